@@ -1,0 +1,116 @@
+===============================
+Vanext design review findings
+===============================
+
+1 Plan review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, with
+no circuit simulation. Each finding below carries the test or run that covers
+it in this project, and its state in the current tree. A run named as not yet
+built is open and stands in ``signoff/pending``.
+
+.. list-table:: Findings of the plan review
+   :header-rows: 1
+   :widths: 5 32 10 28 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and state
+   * - R1
+     - An undegenerated Gilbert quad driven by the signal compresses by 1 dB near
+       35 mV peak, so the victim came out 7 dB low and NEXT on a settled victim
+       saw a gain near 0.02. Suppression fell to about 0 dB in the lane.
+     - Blocks NEXT suppression
+     - Every VGA takes its signal on an emitter-degenerated lower pair and its
+       weight on the quad. A follower shifts the CTLE output down, and the VGA
+       tails are lv NMOS.
+     - ``vga`` bench: gain and 1 dB compression at 0.6 Vppd at each corner
+       (STATE_R1). The ``suppression`` bench is not built yet.
+   * - R2
+     - Three taps 20 ps apart cannot fit NEXT as seen at the CTLE output, whose
+       undershoot lasts beyond 100 ps; 6.6 to 9 dB after weight rounding.
+     - Blocks NEXT suppression
+     - The taps sum on the FIR's own load, which drives a scaled CTLE replica on
+       the victim's peaking code, so the FIR fits only the coupler pulse. Taps
+       about 25 ps apart with edges near 30 ps.
+     - Hand fit of the tap weights on transistors at typical (STATE_R2). The
+       Python budget's fit at every corner is not built yet.
+   * - R3
+     - Training at one sampling phase leaves two taps sharing a regressor, so the
+       needed weights are never reached; the monitor threshold DAC stopped
+       below the data level.
+     - Blocks NEXT suppression
+     - The monitor clock has its own tuned delay of at least 1 UI, adaptation
+       runs at several monitor phases, the threshold DAC is 8-bit signed, and
+       the model sweeps the aggressor phase.
+     - Monitor delay range in the ``delay`` bench (STATE_R3). The model sweep
+       and the logic-bench case are not built yet.
+   * - R4
+     - The delay search kept the code with the largest centre-tap weight, which
+       follows the sampling phase, not the coupled path.
+     - Blocks NEXT suppression
+     - A short three-tap adaptation at each candidate code, rejecting codes
+       where a weight rails, keeping the fewest monitor samples outside the
+       data level plus or minus a margin.
+     - Logic-bench case at both ends and the middle of the range: not built yet.
+   * - R5
+     - Eight tuned cells gave only 92 to 100 ps at the fast corner.
+     - Blocks ``delay_range`` at fast
+     - More tuned cells and a 7-bit DAC.
+     - ``delay`` bench at all three corners (STATE_R5).
+   * - R6
+     - Monitor bits placed in the 32-bit data word differ from the data about
+       one time in four, so the lane errors row fails and PRBS lock times out.
+     - Blocks ``lane_errors``
+     - ``cmos_demux`` has its own ``mon[3:0]`` output, ten converters feed it,
+       and the gearbox carries 64 data and 8 monitor bits.
+     - ``lane_tt`` compares the 32-bit word alone; ``cmos_side`` checks
+       ``mon[3:0]`` apart from the word (STATE_R6). The logic-bench case is not
+       built yet.
+   * - R7
+     - Both HBT 1:2 trees clocked from one phase fit only a 7 ps window that
+       moves 15 ps at slow.
+     - Likely fails the lane error rows
+     - The first divider has quadrature outputs; the even and odd trees are
+       clocked 100 ps apart.
+     - ``dfe_timing`` bench: setup and hold margins at each corner (STATE_R7).
+   * - R8
+     - With unreset dividers the word boundary falls at one of 16 positions, and
+       a lag search of -8 to +8 bits misses the true lag in 7 of 16 power-ups.
+     - Blocks bring-up
+     - Lag search over -40 to +40 bits; the model draws divider start states
+       from its seed.
+     - Logic-bench cases: not built yet.
+   * - R9
+     - The vertical budget ignored that the cursors sum to the long-run level,
+       so the slow-corner inner eye is about 62 to 74 mVppd, not 130.
+     - Degrades ``eye_inner`` margin
+     - The Python budget derives the cursors from the channel model at each
+       corner, and the CTLE has four peaking codes.
+     - ``eye_inner_mv`` of ``lane_tt`` at typical (STATE_R9). The budget and the
+       slow-corner ``lane`` run are not built yet.
+   * - R10
+     - The energy table missed the termination current, the followers ahead of
+       the comparators, a tenth converter and the weight DACs.
+     - Degrades ``energy`` margin
+     - The termination's centre tap is decoupled and weakly biased, and the
+       slow demux latches run at 0.35 mA.
+     - ``energy_pj_per_bit`` of ``lane_tt`` and the per-block current table in
+       the README (STATE_R10).
+   * - R11
+     - CI time counted only four lanes, while each lane repeats its block
+       simulations and the offset bench stepped a search on transistors.
+     - Degrades the CI time aim
+     - Offset against code in one run, the chosen code checked in a second;
+       planted faults aim at short benches.
+     - CI log times per bench (STATE_R11).
+   * - R12
+     - A configuration of kind models runs no DRC or LVS, so a drawn summation
+       node with swapped inputs would pass.
+     - Blocks the requirement on drawn blocks
+     - A locked analog configuration for the drawn summation node with DRC, LVS
+       and one row, and a layout fault aimed at LVS.
+     - Not built yet; the summation node is not drawn.

@@ -1,0 +1,40 @@
+* ==============================================================================
+* canceller.sp  behavioural aggressor buffer, delay cell and DACs
+* ==============================================================================
+
+.subckt agg_buf aggp aggn outp outn vbn vcas vcc gnd
+bx gnd x i={tanh((v(aggp)-v(aggn))/0.05)*1m}
+rx x gnd 1k
+cx x gnd 8f
+ep outp gnd value={v(vcc)-0.15+0.15*v(x)}
+en outn gnd value={v(vcc)-0.15-0.15*v(x)}
+isup vcc gnd 1m
+.ends agg_buf
+
+* delay set by the time constant of node x, tuned from vtune
+.subckt delay_cell inp inn outp outn vtune vbn vcas vcc gnd
+bx gnd x i={(tanh((v(inp)-v(inn))/0.1)-v(x))*10f/(10p+15p*(v(vtune)-1.0)/0.6)}
+cx x gnd 10f
+ep outp gnd value={v(vcc)-0.15+0.15*v(x)}
+en outn gnd value={v(vcc)-0.15-0.15*v(x)}
+isup vcc gnd 0.7m
+.ends delay_cell
+
+.subckt delay_dac code6 code5 code4 code3 code2 code1 code0 vtune vbn vcas vcc vdd gnd
+ev vtune gnd value={1.0+0.6*((v(code6)>0.6)*64+(v(code5)>0.6)*32+(v(code4)>0.6)*16+(v(code3)>0.6)*8+(v(code2)>0.6)*4+(v(code1)>0.6)*2+(v(code0)>0.6))/127}
+isup vcc gnd 0.3m
+.ends delay_dac
+
+.subckt weight_dac sign code4 code3 code2 code1 code0 ctlp ctln vbn vcas vcc vdd gnd
+.param fs=0.15
+ep ctlp gnd value={v(vcc)-0.3+0.5*fs*(1-2*(v(sign)>0.6))*((v(code4)>0.6)*16+(v(code3)>0.6)*8+(v(code2)>0.6)*4+(v(code1)>0.6)*2+(v(code0)>0.6))/31}
+en ctln gnd value={v(vcc)-0.3-0.5*fs*(1-2*(v(sign)>0.6))*((v(code4)>0.6)*16+(v(code3)>0.6)*8+(v(code2)>0.6)*4+(v(code1)>0.6)*2+(v(code0)>0.6))/31}
+isup vcc gnd 0.2m
+.ends weight_dac
+
+.subckt bias iref vbn vcas vcc vdd gnd
+rref iref gnd 5.64k
+ebn vbn gnd value={0.564}
+ecas vcas gnd value={1.234}
+isup vcc gnd 0.45m
+.ends bias

@@ -1,0 +1,60 @@
+* ==============================================================================
+* front.sp  behavioural pad, termination, CTLE, VGA and summation node
+* ==============================================================================
+* Stand-ins with the ports and levels of the transistor blocks, used to close
+* the lane before each block is swapped for its transistor version. Each one
+* draws its planned supply current from vcc.
+
+.subckt pad_esd pad core vcc gnd
+cpad pad gnd 200f
+rser pad core 1
+.ends pad_esd
+
+.subckt rx_term inp inn vcc gnd
+rp inp ct 50
+rn inn ct 50
+cct ct gnd 10p
+ect cref gnd vcc gnd 1
+vshift cref cbias -0.25
+rct ct cbias 4k
+.ends rx_term
+
+.subckt ctle inp inn outp outn peak1 peak0 vbn vcas vcc vdd gnd
+.param scale=1
+* zero and first pole
+gin gnd n1 value={(v(inp)-v(inn))*1m}
+r1 n1 gnd 1k
+b2 n1 n2 i={(v(n1)-v(n2))/(1000/(1.6+1.0*(v(peak0)>0.6)+2.2*(v(peak1)>0.6)))}
+c1 n2 gnd 40f
+* second pole and output levels
+e2 n3 gnd n1 gnd 1
+r3 n3 n4 100
+c3 n4 gnd 0.25p
+ep outp gnd value={v(vcc)-0.25+0.5*v(n4)}
+en outn gnd value={v(vcc)-0.25-0.5*v(n4)}
+isup vcc gnd {6m/scale}
+.ends ctle
+
+.subckt vga inp inn ctlp ctln iop ion vbn vcas vcc gnd
+bp iop gnd i={1.5m+1.5m*tanh((v(inp)-v(inn))/0.45)*tanh((v(ctlp)-v(ctln))/0.05)}
+bn ion gnd i={1.5m-1.5m*tanh((v(inp)-v(inn))/0.45)*tanh((v(ctlp)-v(ctln))/0.05)}
+.ends vga
+
+.subckt sumnode vip vin cip cin vctlp vctln cctlp cctln outp outn vbn vcas vcc gnd
+* followers
+efv1 vfp gnd value={v(vip)-0.9}
+efv2 vfn gnd value={v(vin)-0.9}
+efc1 cfp gnd value={v(cip)-0.9}
+efc2 cfn gnd value={v(cin)-0.9}
+* victim and canceller cells on one load
+xv vfp vfn vctlp vctln ln lp vbn vcas vcc gnd vga
+xc cfp cfn cctlp cctln ln lp vbn vcas vcc gnd vga
+rlp vcc lp 150
+rln vcc ln 150
+clp lp gnd 120f
+cln ln gnd 120f
+* output followers
+eop outp gnd value={v(lp)-0.9}
+eon outn gnd value={v(ln)-0.9}
+isup vcc gnd 6m
+.ends sumnode

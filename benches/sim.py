@@ -22,12 +22,13 @@ KIT_INIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/
 FIGURE = re.compile(r"^\s*figure:\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 FAILURES = (
-    re.compile(r"^\s*Error", re.I),
-    re.compile(r"\bfailed\b", re.I),
+    re.compile(r"^\s*Error\b"),
+    re.compile(r"\bmeas\w*\b.*\bfailed\b", re.I),
     re.compile(r"timestep too small", re.I),
-    re.compile(r"simulation\(s\) aborted", re.I),
+    re.compile(r"aborted", re.I),
     re.compile(r"could not find", re.I),
     re.compile(r"unknown (subckt|model|parameter)", re.I),
+    re.compile(r"no such vector", re.I),
 )
 
 
@@ -74,8 +75,9 @@ def figures(log_text, may_fail=()):
     return found
 
 
-def run(template, name=None, may_fail=()):
-    folder, header, netlist = environment()
+def run(template, name=None, may_fail=(), netlist=None):
+    folder, header, given = environment()
+    netlist = netlist or given
     name = name or Path(template).stem
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"

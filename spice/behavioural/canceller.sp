@@ -38,3 +38,16 @@ ebn vbn gnd value={0.564}
 ecas vcas gnd value={1.234}
 isup vcc gnd 0.45m
 .ends bias
+
+.subckt fir_load t0p t0n t1p t1n t2p t2n s0p s0n s1p s1n s2p s2n outp outn vbn vcas vcc gnd
+e0p s0p gnd value={v(t0p)-0.9}
+e0n s0n gnd value={v(t0n)-0.9}
+e1p s1p gnd value={v(t1p)-0.9}
+e1n s1n gnd value={v(t1n)-0.9}
+e2p s2p gnd value={v(t2p)-0.9}
+e2n s2n gnd value={v(t2n)-0.9}
+rcm vcc top 27
+rlp top outp 30
+rln top outn 30
+isup vcc gnd 1.8m
+.ends fir_load

@@ -21,15 +21,15 @@ rct ct cbias 4k
 
 .subckt ctle inp inn outp outn peak1 peak0 vbn vcas vcc vdd gnd
 .param scale=1
-* zero and first pole
-gin gnd n1 value={(v(inp)-v(inn))*1m}
-r1 n1 gnd 1k
-b2 n1 n2 i={(v(n1)-v(n2))/(1000/(1.6+1.0*(v(peak0)>0.6)+2.2*(v(peak1)>0.6)))}
-c1 n2 gnd 40f
-* second pole and output levels
-e2 n3 gnd n1 gnd 1
+* high-pass shelf: Ra to ground, Rb across C from the input copy
+ein v1 gnd value={v(inp)-v(inn)}
+b2 v1 n1 i={(v(v1)-v(n1))/(1000*(1.0+0.4*(v(peak0)>0.6)+1.1*(v(peak1)>0.6)))}
+c1 v1 n1 32f
+ra n1 gnd 1k
+* DC gain back to one, second pole near 10 GHz
+e2 n3 gnd value={v(n1)*(2.0+0.4*(v(peak0)>0.6)+1.1*(v(peak1)>0.6))}
 r3 n3 n4 100
-c3 n4 gnd 0.25p
+c3 n4 gnd 0.16p
 ep outp gnd value={v(vcc)-0.25+0.5*v(n4)}
 en outn gnd value={v(vcc)-0.25-0.5*v(n4)}
 isup vcc gnd {6m/scale}

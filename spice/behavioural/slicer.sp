@@ -2,11 +2,12 @@
 * slicer.sp  behavioural comparator, DFE mux, latches and dividers
 * ==============================================================================
 * A latch is node m on 10 fF, driven towards the input while its clock is
-* high and towards its own sign while the clock is low.
+* high and towards its own sign while the clock is low. The 1 mV input offset
+* stands in for mismatch, so a divider leaves its balanced start.
 
 .subckt blatch dp dn ckp ckn m vcc gnd
 .param tau=8p
-bm gnd m i={10f/tau*(0.5*(1+tanh((v(ckp)-v(ckn))/0.03))*(tanh((v(dp)-v(dn))/0.02)-v(m))+0.5*(1-tanh((v(ckp)-v(ckn))/0.03))*(tanh(4*v(m))-v(m)))}
+bm gnd m i={10f/tau*(0.5*(1+tanh((v(ckp)-v(ckn))/0.03))*(tanh((v(dp)-v(dn)+1m)/0.02)-v(m))+0.5*(1-tanh((v(ckp)-v(ckn))/0.03))*(tanh(4*v(m))-v(m)))}
 cm m gnd 10f
 .ends blatch
 

@@ -1,0 +1,275 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# lane.py  whole-lane bench: PRBS7 through channel and transistor lane
+# ==============================================================================
+"""Run the lane at one corner and print its figures.
+
+The deck is built here: far-end and aggressor transmitters, the channel
+model, the 5 GHz clock, the reference current, the codes and the lane
+itself. Afterwards the 32-bit words are read on clk312 and compared with the
+bits sent, the slicer-input eye is taken at the comparators' sampling
+instants, and the supply currents give the energy per bit.
+"""
+
+import argparse
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lanecheck as lc  # noqa: E402
+import patterns  # noqa: E402
+import sim  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+LANE = ROOT / "spice/levels/lane.sp"
+LEVELS = ["delay_line", "monitor_delay", "fir", "canceller", "dfe", "demux_hbt", "monitor", "lane"]
+BEHAVIOURAL = ROOT / "spice/behavioural"
+SUBCKT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", re.M | re.S | re.I)
+
+BITRATE = 10e9
+UI = 1 / BITRATE
+EDGE = 30e-12
+SETTLE = 12e-9
+
+
+# ------------------------------------------------------------------------------
+# Codes
+# ------------------------------------------------------------------------------
+
+def bits_of(value, width, signed):
+    low, high = (-(1 << (width - 1)), (1 << (width - 1)) - 1) if signed else (0, (1 << width) - 1)
+    if not low <= value <= high:
+        raise ValueError(f"code {value} does not fit {width} bits")
+    value &= (1 << width) - 1
+    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def sign_magnitude(value, width):
+    if abs(value) >= 1 << width:
+        raise ValueError(f"weight {value} does not fit {width} bits and a sign")
+    return [int(value < 0)] + bits_of(abs(value), width, signed=False)
+
+
+def code_levels(codes):
+    """Map every code port of the lane to 0 or 1."""
+    levels = {}
+
+    def put(names, values):
+        for name, value in zip(names, values):
+            levels[name] = value
+
+    put(["peak1", "peak0"], bits_of(codes["ctle"]["peak"], 2, signed=False))
+    put([f"dly{k}" for k in range(6, -1, -1)], bits_of(codes["canceller"]["delay"], 7, signed=False))
+    for tap, weight in enumerate(codes["canceller"]["taps"]):
+        put([f"w{tap}s"] + [f"w{tap}c{k}" for k in range(4, -1, -1)], sign_magnitude(weight, 5))
+    put(["vws"] + [f"vwc{k}" for k in range(4, -1, -1)], sign_magnitude(codes["summation"]["victim"], 5))
+    put([f"cwc{k}" for k in range(4, -1, -1)], bits_of(codes["summation"]["canceller"], 5, signed=False))
+
+    h1 = codes["dfe"]["h1"]
+    thresholds = {"evp": h1, "evn": -h1, "odp": h1, "odn": -h1, "mnt": codes["monitor"]["threshold"]}
+    trims = dict(zip(["evp", "evn", "odp", "odn"], codes["dfe"]["trim"]))
+    trims["mnt"] = codes["monitor"]["trim"]
+    for unit in thresholds:
+        put([f"{unit}_thr{k}" for k in range(7, -1, -1)], bits_of(thresholds[unit], 8, signed=True))
+        put([f"{unit}_trim{k}" for k in range(5, -1, -1)], bits_of(trims[unit], 6, signed=True))
+    put([f"mdl{k}" for k in range(6, -1, -1)], bits_of(codes["monitor"]["delay"], 7, signed=False))
+    return levels
+
+
+def lane_ports():
+    text = LANE.read_text()
+    match = re.search(r"^\.subckt\s+lane\s+(.*?)^(?!\+)", text, re.M | re.S)
+    if not match:
+        raise sim.BenchError(f"{LANE} holds no .subckt lane")
+    return match.group(1).replace("+", " ").split()
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def pwl_source(name, node_p, node_n, bits, amplitude, common, delay):
+    return patterns.differential_pwl([int(bit) for bit in bits], UI, EDGE, amplitude, common, delay,
+                                     names=(f"v{name}p", f"v{name}n"),
+                                     nodes=((node_p, "0"), (node_n, "0")))
+
+
+def deck(codes, victim, aggressor, stop):
+    bench = codes["bench"]
+    levels = code_levels(codes)
+    ports = lane_ports()
+    lines = ["* lane bench, written by lane.py"]
+    lines += [f".include $ROOT/spice/levels/{name}.sp" for name in LEVELS]
+    lines += [".include $ROOT/channel/backplane.sp", ".options noinit", ""]
+
+    lines += ["* supplies, one ammeter for each supply group",
+              "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}"]
+    for port in ports:
+        if port.startswith(("vcc_", "vdd_")):
+            lines.append(f"vi_{port} {port.split('_')[0]} {port} 0")
+
+    lines += ["", "* far-end transmitter and channel"]
+    lines.append(pwl_source("far", "farp", "farn", victim, 1.0, "vcc-0.25", 0.0))
+    lines += ["rfarp farp txp 50", "rfarn farn txn 50"]
+    lines.append("xchannel txp txn padp padn aggtxp aggtxn channel")
+
+    lines += ["", "* local aggressor: serialiser copy into the canceller, driver into the connector"]
+    delay = bench["aggressor_delay_ps"] * 1e-12
+    driver = delay + bench["tx_latency_ps"] * 1e-12
+    lines.append(pwl_source("agt", "agtp", "agtn", aggressor, 1.0, "vcc-0.25", driver))
+    lines += ["ragtp agtp aggtxp 50", "ragtn agtn aggtxn 50"]
+    lines.append(pwl_source("ags", "agsp", "agsn", aggressor, 0.6, "vcc-0.15", delay))
+    lines += ["ragsp agsp aggp 50", "ragsn agsn aggn 50"]
+
+    lines += ["", "* 5 GHz clock through 50 Ohm per side, reference current"]
+    phase = bench["clock_delay_ps"] * 1e-12
+    lines += [f"vckp ck0p 0 PULSE({{vcc-0.5}} {{vcc-0.2}} {phase:.4g} 25p 25p 75p 200p)",
+              f"vckn ck0n 0 PULSE({{vcc-0.2}} {{vcc-0.5}} {phase:.4g} 25p 25p 75p 200p)",
+              "rckp ck0p ckp 50", "rckn ck0n ckn 50",
+              "iiref vcc iref 100u", "riref vcc iref 1meg"]
+
+    lines += ["", "* register codes"]
+    for port in ports:
+        if port in levels:
+            lines.append(f"vc_{port} {port} 0 {{{'vdd' if levels[port] else 0}}}")
+
+    code_port = re.compile(r"peak\d|dly\d|w\d(s|c\d)|vw(s|c\d)|cwc\d|(evp|evn|odp|odn|mnt)_(thr|trim)\d|mdl\d")
+    missing = [port for port in ports if code_port.fullmatch(port) and port not in levels]
+    if missing:
+        raise sim.BenchError(f"no code for lane ports {missing}")
+
+    nets = ["0" if port == "gnd" else port for port in ports]
+    lines += ["", "* lane", "xlane " + " ".join(nets) + " lane", ""]
+    probes = ["v(clk312)"] + [f"v(word{k})" for k in range(32)] + [f"v(mon{k})" for k in range(4)]
+    probes += ["v(xlane.slp)", "v(xlane.sln)", "v(xlane.ckep)", "v(xlane.cken)"]
+    probes += [f"i(vi_{p})" for p in ports if p.startswith(("vcc_", "vdd_"))]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=7",
+              f"save {' '.join(probes)}",
+              f"tran 0.5p {stop:.4g} 0 2p",
+              f"wrdata lane.txt {' '.join(probes)}",
+              "echo \"figure: done = 1\"",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------------------
+
+def read_table(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if data.shape[1] != len(names):
+        raise sim.BenchError(f"{path}: {len(names)} names but {data.shape[1]} columns")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def measure(table, victim, ports, vdd, vcc):
+    time = table["time"]
+    bus = [table[f"v(word{k})"] for k in range(32)]
+    stream = lc.word_bits(time, table["v(clk312)"], bus, vdd / 2, start=SETTLE)
+    offset, errors, bits = lc.compare(stream, victim)
+
+    clock = table["v(xlane.ckep)"] - table["v(xlane.cken)"]
+    instants = np.sort(np.concatenate([lc.crossings(time, clock, 0.0, True),
+                                       lc.crossings(time, clock, 0.0, False)]))
+    instants = instants[(instants > SETTLE) & (instants < time[-1] - UI)]
+    slicer = table["v(xlane.slp)"] - table["v(xlane.sln)"]
+    samples = lc.sample(time, slicer, instants)
+    first = int(round(instants[0] / UI))
+    lag = lc.latency(samples, victim, 40, first=first)
+    index = first + np.arange(samples.size) - lag
+    eye = lc.eye_inner(samples, victim[index], victim[index - 1])
+
+    currents, volts, groups = {}, {}, {}
+    for port in ports:
+        if port.startswith(("vcc_", "vdd_")):
+            supply = port.split("_")[0]
+            currents[port] = table[f"i(vi_{port})"]
+            volts[port] = vcc if supply == "vcc" else vdd
+            window = time >= SETTLE
+            groups[port] = float(np.mean(currents[port][window]))
+    energy = lc.energy_per_bit(time, currents, volts, BITRATE, SETTLE)
+    figures = {"errors": errors, "bits": bits, "eye_inner_mv": 1e3 * eye,
+               "energy_pj_per_bit": 1e12 * energy, "word_offset": offset, "slicer_lag_ui": lag}
+    figures.update({f"ma_{name}": 1e3 * value for name, value in groups.items()})
+    return figures, {"instants": instants, "samples": samples, "current": victim[index]}
+
+
+# ------------------------------------------------------------------------------
+# Behavioural stand-ins
+# ------------------------------------------------------------------------------
+
+def subcircuits(text):
+    return {match.group(1).lower(): match.group(0) for match in SUBCKT.finditer(text)}
+
+
+def mixed_netlist(netlist, behavioural, target):
+    """Cell netlist with the named cells replaced by their behavioural stand-ins.
+
+    behavioural is a set of cell names, or {"all"}. Helper subcircuits of the
+    stand-ins (names that are no lane cell) are always kept.
+    """
+    transistor = subcircuits(Path(netlist).read_text())
+    stand_in = {}
+    for path in sorted(BEHAVIOURAL.glob("*.sp")):
+        stand_in.update(subcircuits(path.read_text()))
+    chosen = set(stand_in) if "all" in behavioural else set(behavioural)
+    unknown = chosen - set(stand_in)
+    if unknown:
+        raise sim.BenchError(f"no behavioural stand-in for {sorted(unknown)}")
+    parts = ["* cell netlist with behavioural stand-ins for " + ", ".join(sorted(chosen))]
+    for name, text in stand_in.items():
+        if name in chosen or name not in transistor:
+            parts.append(text)
+    for name, text in transistor.items():
+        if name not in chosen:
+            parts.append(text)
+    Path(target).write_text("\n".join(parts) + "\n")
+    return Path(target)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--hand", action="store_true", help="codes set by hand")
+    parser.add_argument("--codes", type=Path)
+    parser.add_argument("--bits", type=int, default=420)
+    parser.add_argument("--behavioural", default="",
+                        help="comma-separated cells run as behavioural stand-ins, or all")
+    args = parser.parse_args(argv)
+    path = args.codes or (ROOT / "lane/hand_codes.toml")
+    try:
+        codes = tomllib.loads(path.read_text())
+        folder, header, netlist = sim.environment()
+        count = args.bits + int(SETTLE / UI) + 40
+        victim = np.array(patterns.prbs7(count, seed=codes["bench"]["victim_seed"]))
+        aggressor = np.array(patterns.prbs31(count, seed=codes["bench"]["aggressor_seed"]))
+        stop = count * UI
+        template = folder / "lane_template.sp"
+        template.write_text(deck(codes, victim, aggressor, stop))
+        if args.behavioural:
+            chosen = {name.strip() for name in args.behavioural.split(",") if name.strip()}
+            netlist = mixed_netlist(netlist, chosen, folder / "cells_mixed.spice")
+        sim.run(template, name="lane", netlist=netlist)
+        table = read_table(folder / "lane.txt")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vcc = float(os.environ["SIGNOFF_VCC"])
+        figures, eye = measure(table, victim, lane_ports(), vdd, vcc)
+        np.savez(folder / "eye.npz", **eye)
+    except (sim.BenchError, lc.MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"lane.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

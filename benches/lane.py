@@ -151,6 +151,11 @@ def deck(codes, victim, aggressor, stop):
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=7",
               f"save {' '.join(probes)}",
+              # A Newton operating point fails with many latches at their
+              # balanced point and with HBT self-heating, and vbn settles
+              # slowly under the DAC gate load, so the operating point comes
+              # from an 80 ns pseudo-transient.
+              "optran 0 0 0 100p 80n 0",
               f"tran 0.5p {stop:.4g} 0 2p",
               f"wrdata lane.txt {' '.join(probes)}",
               "echo \"figure: done = 1\"",
@@ -214,14 +219,15 @@ def subcircuits(text):
 def mixed_netlist(netlist, behavioural, target):
     """Cell netlist with the named cells replaced by their behavioural stand-ins.
 
-    behavioural is a set of cell names, or {"all"}. Helper subcircuits of the
+    behavioural is a set of cell names, or {"all"}; "rest" alone keeps every
+    transistor cell given and fills in the others. Helper subcircuits of the
     stand-ins (names that are no lane cell) are always kept.
     """
     transistor = subcircuits(Path(netlist).read_text())
     stand_in = {}
     for path in sorted(BEHAVIOURAL.glob("*.sp")):
         stand_in.update(subcircuits(path.read_text()))
-    chosen = set(stand_in) if "all" in behavioural else set(behavioural)
+    chosen = set(stand_in) if "all" in behavioural else set(behavioural) - {"rest"}
     unknown = chosen - set(stand_in)
     if unknown:
         raise sim.BenchError(f"no behavioural stand-in for {sorted(unknown)}")

@@ -1,0 +1,34 @@
+* ==============================================================================
+* monitor.sp  monitor slicer, phase delay, retimer and converter
+* ==============================================================================
+.subckt monitor inp inn ckp ckn ck125p ck125n m
++ trim5 trim4 trim3 trim2 trim1 trim0 thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0
++ code6 code5 code4 code3 code2 code1 code0 vbn vcas vcc vdd gnd
+
+* ------------------------------------------------------------------------------
+* Sampling clock
+* ------------------------------------------------------------------------------
+xdelay   ckp ckn mckp mckn code6 code5 code4 code3 code2 code1 code0
++        vbn vcas vcc vdd gnd monitor_delay
+
+* ------------------------------------------------------------------------------
+* Slicer
+* ------------------------------------------------------------------------------
+xslicer  inp inn mckp mckn sqp sqn trim5 trim4 trim3 trim2 trim1 trim0
++        thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0 vbn vcas vcc vdd gnd comparator
+
+* ------------------------------------------------------------------------------
+* Retimer and converter
+* ------------------------------------------------------------------------------
+* The retimer follows the slicer while ck125p is low and holds while it is high.
+* ck125p also drives the clock converter, so m is held from the rising edge on
+* which cmos_demux takes it until half a cycle later.
+xretime  sqp sqn ck125n ck125p rqp rqn vbn vcas vcc gnd cml_latch itail=0.35m
+xconvert rqp rqn m vbn vcas vcc vdd gnd cml2cmos
+
+* wiring
+* The routes from the delay line to the slicer and from the slicer to the retimer
+* are estimated inside monitor_delay and comparator.
+cw_rqp   rqp  gnd 8f                                      ; wire estimate, retimer to converter
+cw_rqn   rqn  gnd 8f                                      ; wire estimate, retimer to converter
+.ends monitor

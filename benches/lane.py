@@ -126,10 +126,10 @@ def deck(codes, victim, aggressor, stop):
     lines.append(pwl_source("ags", "agsp", "agsn", aggressor, 0.6, "vcc-0.15", delay))
     lines += ["ragsp agsp aggp 50", "ragsn agsn aggn 50"]
 
-    lines += ["", "* 5 GHz clock through 50 Ohm per side, reference current"]
+    lines += ["", "* 5 GHz clock, 1.2 Vppd open circuit through 50 Ohm per side, reference current"]
     phase = bench["clock_delay_ps"] * 1e-12
-    lines += [f"vckp ck0p 0 PULSE({{vcc-0.5}} {{vcc-0.2}} {phase:.4g} 25p 25p 75p 200p)",
-              f"vckn ck0n 0 PULSE({{vcc-0.2}} {{vcc-0.5}} {phase:.4g} 25p 25p 75p 200p)",
+    lines += [f"vckp ck0p 0 PULSE({{vcc-0.5}} {{vcc+0.1}} {phase:.4g} 25p 25p 75p 200p)",
+              f"vckn ck0n 0 PULSE({{vcc+0.1}} {{vcc-0.5}} {phase:.4g} 25p 25p 75p 200p)",
               "rckp ck0p ckp 50", "rckn ck0n ckn 50",
               "iiref vcc iref 100u", "riref vcc iref 1meg"]
 

@@ -13,6 +13,7 @@ isup vcc gnd 1m
 
 * delay set by the time constant of node x, tuned from vtune
 .subckt delay_cell inp inn outp outn vtune vbn vcas vcc gnd
+.param wv=5.2u mt=8 rl=1.1u
 bx gnd x i={(tanh((v(inp)-v(inn))/0.1)-v(x))*10f/(10p+15p*(v(vtune)-1.0)/0.6)}
 cx x gnd 10f
 ep outp gnd value={v(vcc)-0.15+0.15*v(x)}

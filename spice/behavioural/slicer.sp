@@ -25,21 +25,22 @@ isup vcc gnd 2.5m
 .ends comparator
 
 .subckt dfe_mux ap an bp bn selp seln outp outn vbn vcas vcc gnd
+.param itail=0.4m ifollow=0.2m
 bw w gnd v={0.5*(1+tanh((v(selp)-v(seln))/0.03))}
 bo o gnd v={v(w)*(v(ap)-v(an))+(1-v(w))*(v(bp)-v(bn))}
 ro o o2 1k
 co o2 gnd 5f
 eop outp gnd value={v(vcc)-0.15+0.5*v(o2)}
 eon outn gnd value={v(vcc)-0.15-0.5*v(o2)}
-isup vcc gnd 1m
+isup vcc gnd {itail+2*ifollow}
 .ends dfe_mux
 
 .subckt cml_latch dp dn ckp ckn qp qn vbn vcas vcc gnd
-.param units=10
+.param itail=1m
 xl dp dn ckp ckn m vcc gnd blatch
 eqp qp gnd value={v(vcc)-0.15+0.15*v(m)}
 eqn qn gnd value={v(vcc)-0.15-0.15*v(m)}
-isup vcc gnd {units*0.1m}
+isup vcc gnd {itail}
 .ends cml_latch
 
 .subckt clk_buf ckp ckn outp outn vbn vcas vcc gnd
@@ -55,7 +56,7 @@ isup vcc gnd 3m
 .ends clk_buf
 
 .subckt div2 ckp ckn qip qin qqp qqn vbn vcas vcc gnd
-.param units=15
+.param itail=0.4m ifollow=0.3m
 xm sn sp ckp ckn m vcc gnd blatch
 xs m gnd ckn ckp s vcc gnd blatch
 esp sp gnd s gnd 1
@@ -64,7 +65,7 @@ eip qip gnd value={v(vcc)-1.05+0.15*v(m)}
 ein qin gnd value={v(vcc)-1.05-0.15*v(m)}
 eqp qqp gnd value={v(vcc)-1.05+0.15*v(s)}
 eqn qqn gnd value={v(vcc)-1.05-0.15*v(s)}
-isup vcc gnd {units*0.1m}
+isup vcc gnd {2*itail+4*ifollow}
 .ends div2
 
 .subckt cml2cmos inp inn out vbn vcas vcc vdd gnd

@@ -45,7 +45,9 @@ xdmx dep den dop don ckep cken
 + c125p c125n vbn vcas vcc_demux gnd demux_hbt
 
 * monitor comparator path
-xmon slp sln ckep cken c125p c125n mcmos mnt_trim5 mnt_trim4 mnt_trim3 mnt_trim2 mnt_trim1 mnt_trim0 mnt_thr7 mnt_thr6 mnt_thr5 mnt_thr4 mnt_thr3 mnt_thr2 mnt_thr1 mnt_thr0 mdl6 mdl5 mdl4 mdl3 mdl2 mdl1 mdl0
+* The monitor's delay cells take L1 inputs, so they tap the clock pins, which
+* the clock buffer's termination holds at the source's level.
+xmon slp sln ckp ckn c125p c125n mcmos mnt_trim5 mnt_trim4 mnt_trim3 mnt_trim2 mnt_trim1 mnt_trim0 mnt_thr7 mnt_thr6 mnt_thr5 mnt_thr4 mnt_thr3 mnt_thr2 mnt_thr1 mnt_thr0 mdl6 mdl5 mdl4 mdl3 mdl2 mdl1 mdl0
 + vbn vcas vcc_slice vdd_cmos gnd monitor
 
 * CML to CMOS

@@ -8,8 +8,11 @@
 * ------------------------------------------------------------------------------
 * Sampling clock
 * ------------------------------------------------------------------------------
-xdelay   ckp ckn mckp mckn code6 code5 code4 code3 code2 code1 code0
+xdelay   ckp ckn dckp dckn code6 code5 code4 code3 code2 code1 code0
 +        vbn vcas vcc vdd gnd monitor_delay
+
+* The delay cells leave the clock at L1, and the slicer's clock pairs need L2.
+xshift   dckp dckn mckp mckn vbn vcas vcc gnd clk_follower
 
 * ------------------------------------------------------------------------------
 * Slicer

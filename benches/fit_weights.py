@@ -1,0 +1,516 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# fit_weights.py  least-squares canceller codes from tap responses
+# ==============================================================================
+"""Hand-set canceller codes from transistor runs of the canceller bench.
+
+The peaking code is the one whose victim pulse response leaves the widest
+inner eye with one DFE tap, and the unity code puts the victim VGA's gain
+nearest 1. Each tap's contribution at the summation output is then simulated
+on its own, at a known reference code, beside a run with every weight at zero.
+The weights that cancel the zero-weight output best in the least-squares sense
+are found, the tap responses are slid in time to find the alignment delay,
+and the weights are rounded to codes through the measured gain of a tap
+against code. A last run with all three codes confirms the result.
+"""
+
+import argparse
+import itertools
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sim  # noqa: E402
+
+
+class FitError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
+
+def read_columns(path, columns=2):
+    """Numeric columns of an ngspice wrdata file, as an array of rows."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) < columns:
+            raise FitError(f"{path}:{number}: expected {columns} columns")
+        try:
+            rows.append([float(field) for field in fields[:columns]])
+        except ValueError:
+            raise FitError(f"{path}:{number}: not a number") from None
+    data = np.array(rows, dtype=float).reshape(-1, columns)
+    if data.shape[0] < 2:
+        raise FitError(f"{path}: fewer than two rows")
+    if not np.all(np.isfinite(data)):
+        raise FitError(f"{path}: a value is not finite")
+    return data
+
+
+def read_wave(path):
+    data = read_columns(path)
+    time, value = data[:, 0], data[:, 1]
+    if np.any(np.diff(time) <= 0):
+        raise FitError(f"{path}: time is not increasing")
+    return time, value
+
+
+def last_period(time, value, period, step):
+    """Uniform samples of the last whole period of a periodic waveform."""
+    time = np.asarray(time, dtype=float)
+    if period <= 0 or step <= 0 or step >= period:
+        raise FitError("period and step must be positive, step below period")
+    if time[-1] - time[0] < period:
+        raise FitError("waveform is shorter than one period")
+    count = int(round(period / step))
+    grid = time[-1] - period + np.arange(count) * (period / count)
+    return np.interp(grid, time, value)
+
+
+def shifted(signal, samples):
+    """Signal delayed by a (fractional) number of samples, as a periodic wave."""
+    signal = np.asarray(signal, dtype=float)
+    spectrum = np.fft.rfft(signal)
+    frequency = np.fft.rfftfreq(signal.size)
+    return np.fft.irfft(spectrum * np.exp(-2j * np.pi * frequency * samples), signal.size)
+
+
+def peak_to_peak(signal):
+    signal = np.asarray(signal, dtype=float)
+    return float(signal.max() - signal.min())
+
+
+# ------------------------------------------------------------------------------
+# Least squares
+# ------------------------------------------------------------------------------
+
+def _checked(target, responses):
+    target = np.asarray(target, dtype=float)
+    responses = np.atleast_2d(np.asarray(responses, dtype=float))
+    if target.ndim != 1 or target.size < 2:
+        raise FitError("target must be one waveform")
+    if responses.shape[1] != target.size:
+        raise FitError("tap responses and target differ in length")
+    if responses.shape[0] >= target.size:
+        raise FitError("more taps than samples")
+    if not (np.all(np.isfinite(target)) and np.all(np.isfinite(responses))):
+        raise FitError("a sample is not finite")
+    if np.linalg.matrix_rank(responses) < responses.shape[0]:
+        raise FitError("tap responses are linearly dependent")
+    return target, responses
+
+
+def fit(target, responses):
+    """Multipliers a of the tap responses so that target + a @ responses is least."""
+    target, responses = _checked(target, responses)
+    weights, *_ = np.linalg.lstsq(responses.T, -target, rcond=None)
+    return weights
+
+
+def residual(target, responses, weights):
+    target, responses = _checked(target, responses)
+    return target + np.asarray(weights, dtype=float) @ responses
+
+
+def best_shift(target, responses, shifts):
+    """Common delay of the tap responses, in samples, that leaves the least residual."""
+    target, responses = _checked(target, responses)
+    best = None
+    for samples in shifts:
+        moved = np.array([shifted(response, samples) for response in responses])
+        weights = fit(target, moved)
+        energy = float(np.sum(residual(target, moved, weights) ** 2))
+        if best is None or energy < best[2]:
+            best = (float(samples), weights, energy)
+    if best is None:
+        raise FitError("no shift to try")
+    return best
+
+
+# ------------------------------------------------------------------------------
+# Codes
+# ------------------------------------------------------------------------------
+
+def gain_table(codes, gains):
+    """Checked table of signed code against gain, which must rise with code."""
+    codes = np.asarray(codes, dtype=int)
+    gains = np.asarray(gains, dtype=float)
+    if codes.shape != gains.shape or codes.size < 3:
+        raise FitError("gain table needs matching code and gain columns")
+    if not np.all(np.isfinite(gains)):
+        raise FitError("gain table holds a value that is not finite")
+    order = np.argsort(codes)
+    codes, gains = codes[order], gains[order]
+    if np.any(np.diff(codes) == 0):
+        raise FitError("gain table repeats a code")
+    if np.any(np.diff(gains) <= 0):
+        raise FitError("gain does not rise with code")
+    return codes, gains
+
+
+def nearest_code(codes, values, wanted):
+    """Code whose tabulated value lies nearest to wanted."""
+    codes = np.asarray(codes)
+    values = np.asarray(values, dtype=float)
+    if codes.size == 0 or codes.shape != values.shape:
+        raise FitError("empty or mismatched table")
+    return int(codes[int(np.argmin(np.abs(values - wanted)))])
+
+
+def quantise(target, responses, reference_codes, codes, gains, weights):
+    """Signed codes for the tap multipliers, the best of the bracketing codes.
+
+    Each response was measured at its reference code, so a multiplier a asks
+    for the gain a * gain(reference). The two codes whose gains bracket that
+    value are tried for every tap together, and the set with the least
+    residual is kept.
+    """
+    target, responses = _checked(target, responses)
+    codes, gains = gain_table(codes, gains)
+    if len(reference_codes) != responses.shape[0] or len(weights) != responses.shape[0]:
+        raise FitError("one reference code and one weight per tap")
+    reference = []
+    choices = []
+    for code, weight in zip(reference_codes, weights):
+        if code not in codes:
+            raise FitError(f"reference code {code} is not in the gain table")
+        gain = gains[list(codes).index(code)]
+        if gain == 0:
+            raise FitError("a reference code has zero gain")
+        reference.append(gain)
+        wanted = weight * gain
+        above = int(np.searchsorted(gains, wanted))
+        choices.append(sorted({codes[max(above - 1, 0)], codes[min(above, codes.size - 1)]}))
+    best = None
+    for chosen in itertools.product(*choices):
+        scale = [gains[list(codes).index(code)] / ref for code, ref in zip(chosen, reference)]
+        energy = float(np.sum(residual(target, responses, scale) ** 2))
+        if best is None or energy < best[1]:
+            best = ([int(code) for code in chosen], energy)
+    return best[0]
+
+
+def delay_table(codes, delays):
+    """Checked table of delay code against tap delay, monotonic either way."""
+    codes = np.asarray(codes, dtype=int)
+    delays = np.asarray(delays, dtype=float)
+    if codes.shape != delays.shape or codes.size < 2 or np.any(np.diff(codes) <= 0):
+        raise FitError("delay table needs rising codes with one delay each")
+    steps = np.diff(delays)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise FitError("tap delay is not monotonic in code")
+    return codes, delays
+
+
+def inner_eye(time, wave, unit):
+    """Inner eye of a pulse response with one DFE tap, at the best phase.
+
+    The cursors are read one unit apart. The first post-cursor is removed by
+    the DFE and every other cursor closes the eye by its magnitude.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise FitError("pulse response needs one rising time axis")
+    if not np.all(np.isfinite(wave)):
+        raise FitError("pulse response holds a value that is not finite")
+    peak = time[int(np.argmax(wave))]
+    best = None
+    for phase in np.linspace(-unit / 2, unit / 2, 101):
+        main = peak + phase
+        before = np.arange(main - unit, time[0] - 1e-18, -unit)
+        after = np.arange(main + 2 * unit, time[-1] + 1e-18, unit)
+        if before.size == 0 or after.size < 3:
+            raise FitError("pulse response too short around its peak")
+        rest = np.interp(np.concatenate([before, after]), time, wave)
+        eye = float(np.interp(main, time, wave) - np.sum(np.abs(rest)))
+        if best is None or eye > best:
+            best = eye
+    return best
+
+
+def suppression_db(off, on):
+    off, on = peak_to_peak(off), peak_to_peak(on)
+    if on <= 0 or off <= 0:
+        raise FitError("a waveform is flat")
+    return 20 * np.log10(off / on)
+
+
+# ------------------------------------------------------------------------------
+# Transistor runs of the canceller bench
+# ------------------------------------------------------------------------------
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "canceller.sp"
+HAND_CODES = ROOT / "lane" / "hand_codes.toml"
+
+PERIOD = 12.7e-9             # one PRBS7 period at 10 Gb/s
+SAMPLE = 1e-12
+STOP = 14.7e-9
+REFERENCE_CODE = 16          # tap code of the single-tap runs
+DELAY_CODES = list(range(0, 128, 16)) + [127]
+SHIFTS_PS = np.arange(-150.0, 150.5, 1.0)
+
+TRAN = "tran 1p 14.7n 0 2p"
+
+
+def circuit_of(deck_text):
+    """The bench deck without its control section."""
+    head, marker, _ = deck_text.partition("\n.control")
+    if not marker:
+        raise FitError("bench deck has no control section")
+    return head + "\n"
+
+
+def bench_codes(deck_text):
+    """Numeric .param values of the bench deck."""
+    values = {}
+    for line in deck_text.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == ".param" and fields[2] == "=":
+            try:
+                values[fields[1]] = int(fields[3])
+            except ValueError:
+                continue
+    return values
+
+
+def settings(codes):
+    lines = [f"alterparam {name} = {value}" for name, value in codes.items()]
+    return lines + ["reset"]
+
+
+def tran_to(name, codes):
+    return settings(codes) + [TRAN, "let out = v(sump) - v(sumn)", f"wrdata {name} out"]
+
+
+def set_code(sources, code, signed=False):
+    """alter lines that put a code on bench sources, MSB first (sign first if signed)."""
+    lines = []
+    if signed:
+        lines.append(f"alter {sources[0]} dc = {'code_high' if code < 0 else 0}")
+        sources = sources[1:]
+    width = len(sources)
+    for index, source in enumerate(sources):
+        bit = (abs(code) >> (width - 1 - index)) & 1
+        lines.append(f"alter {source} dc = {'code_high' if bit else 0}")
+    return lines
+
+
+UNITY_SOURCES = ["vu4", "vu3", "vu2", "vu1", "vu0"]
+WEIGHT1_SOURCES = ["vw1s", "vw14", "vw13", "vw12", "vw11", "vw10"]
+DELAY_SOURCES = ["vd6", "vd5", "vd4", "vd3", "vd2", "vd1", "vd0"]
+
+
+def sweep_unity():
+    """Victim VGA gain at 100 MHz against its code, canceller VGA alike."""
+    lines = ["alterparam weights_on = 0", "reset"]
+    for code in range(32):
+        lines += set_code(UNITY_SOURCES, code) + [
+            "ac lin 1 100meg 100meg",
+            "let gain = mag((v(sump) - v(sumn))/(v(ctlep) - v(ctlen)))",
+            f"echo \"{code} $&gain\" >> unity.dat",
+        ]
+    return lines
+
+
+def sweep_tap_gain():
+    """FIR output against the middle tap's code, taps held at their DC level."""
+    lines = ["alterparam weights_on = 1", "alterparam weight0 = 0", "alterparam weight1 = 0",
+             "alterparam weight2 = 0", "reset"]
+    for code in range(-31, 32):
+        lines += set_code(WEIGHT1_SOURCES, code, signed=True) + [
+            "op",
+            "let gain = v(xcanc.firp) - v(xcanc.firn)",
+            f"echo \"{code} $&gain\" >> gain.dat",
+        ]
+    return lines
+
+
+def sweep_delay():
+    """Middle tap delay from the serialiser copy's first edge, against code.
+
+    Each code is set by a parameter and a reset: a transient after altering
+    the code sources in place has crashed ngspice.
+    """
+    lines = ["alterparam weights_on = 0"]
+    for code in DELAY_CODES:
+        lines += [
+            f"alterparam delay_code = {code}",
+            "reset",
+            "tran 1p 0.6n 0 2p",
+            "let tap = v(xcanc.t1p) - v(xcanc.t1n)",
+            "meas tran edge when tap=0 cross=1",
+            f"echo \"{code} $&edge\" >> delay.dat",
+        ]
+    return lines
+
+
+def sweep_peaking():
+    """Victim pulse response at the summation output for every peaking code.
+
+    The aggressor driver is held still by launching it after the run ends.
+    """
+    lines = ["alterparam weights_on = 0", "alterparam tx_latency_ps = 20000"]
+    for code in range(4):
+        lines += [f"alterparam peaking = {code}", "reset",
+                  "alter @vfarp[pulse] = [ 0 -0.25 1n 30p 30p 70p 100n ]",
+                  "alter @vfarn[pulse] = [ 0 -0.25 1n 30p 30p 70p 100n ]",
+                  "tran 1p 4n 0 2p", "let out = v(sump) - v(sumn)", f"wrdata pulse{code}.dat out"]
+    return lines
+
+
+def deck(circuit, lines):
+    return (circuit + ".csparam code_high = {vdd}\n.control\nset num_threads=1\n"
+            + "\n".join(lines) + "\n.endc\n.end\n")
+
+
+class Runner:
+    """Runs control sections on the bench circuit, two ngspice runs at a time."""
+
+    def __init__(self, folder, header, netlist, resume=False):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.header, self.netlist = Path(header), Path(netlist)
+        self.resume = resume
+        self.circuit = circuit_of(BENCH.read_text())
+        sim.spiceinit(self.folder)
+
+    def run(self, jobs):
+        """Run (name, control lines, output files) jobs; with resume, skip finished ones."""
+        running = []
+        for name, lines, outputs in jobs:
+            done = self.folder / f"{name}.done"
+            if self.resume and done.exists() and all((self.folder / out).exists() for out in outputs):
+                continue
+            done.unlink(missing_ok=True)
+            for out in outputs:
+                (self.folder / out).unlink(missing_ok=True)
+            template = self.folder / f"{name}.in"
+            template.write_text(deck(self.circuit, lines))
+            path = self.folder / f"{name}.sp"
+            path.write_text(sim.compose(template, self.header, self.netlist))
+            log = open(self.folder / f"{name}.log", "w")
+            running.append((name, subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder,
+                                                   stdout=log, stderr=subprocess.STDOUT), log))
+            if len(running) == 2:
+                self._wait(running.pop(0))
+        while running:
+            self._wait(running.pop(0))
+
+    def _wait(self, job):
+        name, process, log = job
+        process.wait()
+        log.close()
+        text = (self.folder / f"{name}.log").read_text()
+        if process.returncode != 0:
+            raise FitError(f"ngspice failed on {name}; see {self.folder / name}.log")
+        sim.figures(text)
+        (self.folder / f"{name}.done").touch()
+
+    def wave(self, name):
+        time, value = read_wave(self.folder / name)
+        return last_period(time, value, PERIOD, SAMPLE)
+
+    def table(self, name):
+        data = read_columns(self.folder / name)
+        return data[:, 0].astype(int), data[:, 1]
+
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+
+def tap_runs(runner, codes, tag):
+    """Zero-weight output and each tap's contribution at the reference code."""
+    off = dict(codes, weights_on=0, weight0=0, weight1=0, weight2=0)
+    jobs = [(f"{tag}_base", tran_to(f"{tag}_base.dat", off), [f"{tag}_base.dat"])]
+    for tap in range(3):
+        single = dict(codes, weights_on=1, weight0=0, weight1=0, weight2=0)
+        single[f"weight{tap}"] = REFERENCE_CODE
+        jobs.append((f"{tag}_tap{tap}", tran_to(f"{tag}_tap{tap}.dat", single), [f"{tag}_tap{tap}.dat"]))
+    runner.run(jobs)
+    base = runner.wave(f"{tag}_base.dat")
+    responses = np.array([runner.wave(f"{tag}_tap{tap}.dat") - base for tap in range(3)])
+    return base, responses
+
+
+def search(runner, codes, log=print):
+    """Peaking, unity code, alignment delay and tap codes, each found on transistors."""
+    runner.run([("tables", sweep_unity() + sweep_tap_gain(), ["unity.dat", "gain.dat"]),
+                ("pulses", sweep_peaking() + sweep_delay(),
+                 [f"pulse{code}.dat" for code in range(4)] + ["delay.dat"])])
+    eyes = []
+    for code in range(4):
+        time, wave = read_wave(runner.folder / f"pulse{code}.dat")
+        eyes.append(inner_eye(time, wave, 100e-12))
+    codes = dict(codes, peaking=int(np.argmax(eyes)))
+    log("inner eye by peaking code " + ", ".join(f"{1e3 * eye:.1f}" for eye in eyes)
+        + f" mV, peaking code {codes['peaking']}")
+    unity_codes, unity_gains = runner.table("unity.dat")
+    codes["unity"] = nearest_code(unity_codes, unity_gains, 1.0)
+    log(f"unity code {codes['unity']}, gain {unity_gains[list(unity_codes).index(codes['unity'])]:.3f}")
+    gain_codes, gains = gain_table(*runner.table("gain.dat"))
+    delay_codes, delays = delay_table(*runner.table("delay.dat"))
+
+    base, responses = tap_runs(runner, codes, "first")
+    shift, weights, _ = best_shift(base, responses, SHIFTS_PS * 1e-12 / SAMPLE)
+    wanted = np.interp(codes["delay_code"], delay_codes, delays) + shift * SAMPLE
+    if not delays.min() <= wanted <= delays.max():
+        raise FitError(f"the coupled path needs {wanted * 1e12:.0f} ps, outside the delay range")
+    order = np.argsort(delays)
+    codes["delay_code"] = int(round(np.interp(wanted, delays[order], delay_codes[order])))
+    log(f"best shift {shift * SAMPLE * 1e12:+.1f} ps, delay code {codes['delay_code']}")
+
+    base, responses = tap_runs(runner, codes, "second")
+    weights = fit(base, responses)
+    chosen = quantise(base, responses, [REFERENCE_CODE] * 3, gain_codes, gains, weights)
+    gain_of = dict(zip(gain_codes.tolist(), gains))
+    scale = [gain_of[code] / gain_of[REFERENCE_CODE] for code in chosen]
+    predicted = residual(base, responses, scale)
+    log(f"weights {np.round(weights, 3).tolist()} -> codes {chosen}, "
+        f"predicted {suppression_db(base, predicted):.1f} dB")
+    codes.update(weight0=chosen[0], weight1=chosen[1], weight2=chosen[2])
+
+    on = dict(codes, weights_on=1)
+    runner.run([("confirm", tran_to("confirm.dat", on), ["confirm.dat"])])
+    final = runner.wave("confirm.dat")
+    log(f"combined run {1e3 * peak_to_peak(base):.1f} -> {1e3 * peak_to_peak(final):.1f} mVppd, "
+        f"{suppression_db(base, final):.1f} dB")
+    return codes, suppression_db(base, final)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="hand-set canceller codes from transistor runs")
+    parser.add_argument("--folder", type=Path, required=True, help="run folder")
+    parser.add_argument("--header", type=Path, required=True, help="corner header")
+    parser.add_argument("--netlist", type=Path, required=True, help="leaf-cell netlist")
+    parser.add_argument("--resume", action="store_true", help="keep runs finished in the folder")
+    args = parser.parse_args(argv)
+    codes = {name: value for name, value in bench_codes(BENCH.read_text()).items()
+             if name in ("delay_code", "peaking", "unity")}
+    try:
+        runner = Runner(args.folder, args.header, args.netlist, args.resume)
+        codes, suppression = search(runner, codes)
+    except (FitError, OSError) as error:
+        print(f"fit_weights.py: {error}", file=sys.stderr)
+        return 1
+    for name in ("delay_code", "weight0", "weight1", "weight2", "peaking", "unity"):
+        print(f"{name} = {codes[name]}")
+    print(f"suppression_db = {suppression:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,228 @@
+# ==============================================================================
+# test_fit_weights.py  known answers for the canceller weight fit
+# ==============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import fit_weights as fw  # noqa: E402
+
+STEP = 1.0  # ps per sample
+BIT = 100   # samples per bit
+
+
+def prbs7(count, seed=0x55):
+    state, bits = seed, []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return np.array(bits)
+
+
+def taps(spacing=25, edge=30):
+    """Three tap waveforms of one periodic PRBS7, spacing samples apart."""
+    levels = np.repeat(2.0 * prbs7(127) - 1.0, BIT)
+    ramp = np.ones(edge) / edge
+    smooth = np.real(np.fft.ifft(np.fft.fft(levels) * np.fft.fft(ramp, levels.size)))
+    return np.array([fw.shifted(smooth, spacing * k) for k in range(3)])
+
+
+def gains():
+    codes = np.arange(-31, 32)
+    return codes, np.tanh(codes * 0.09)
+
+
+# least squares
+
+def test_fit_recovers_known_weights():
+    responses = taps()
+    true = np.array([0.31, -0.07, -0.22])
+    target = -(true @ responses)
+    assert fw.fit(target, responses) == pytest.approx(true, abs=1e-9)
+
+
+@pytest.mark.parametrize("wrong", [
+    lambda w: -w,
+    lambda w: 2 * w,
+    lambda w: w[::-1],
+])
+def test_fit_catches_a_wrong_sign_factor_or_order(wrong):
+    responses = taps()
+    true = np.array([0.31, -0.07, -0.22])
+    target = -(wrong(true) @ responses)
+    assert not np.allclose(fw.fit(target, responses), true, atol=0.01)
+
+
+def test_fit_leaves_only_what_the_taps_cannot_reach():
+    responses = taps()
+    rng = np.random.default_rng(3)
+    stray = rng.normal(0, 0.01, responses.shape[1])
+    stray -= np.linalg.lstsq(responses.T, stray, rcond=None)[0] @ responses
+    true = np.array([0.2, 0.1, -0.3])
+    target = -(true @ responses) + stray
+    weights = fw.fit(target, responses)
+    assert weights == pytest.approx(true, abs=1e-9)
+    assert fw.residual(target, responses, weights) == pytest.approx(stray, abs=1e-9)
+
+
+def test_best_shift_finds_the_alignment():
+    responses = taps()
+    true = np.array([0.25, 0.05, -0.25])
+    target = -(true @ np.array([fw.shifted(r, 7.5) for r in responses]))
+    shift, weights, energy = fw.best_shift(target, responses, np.arange(-20, 20.5, 0.5))
+    assert shift == pytest.approx(7.5)
+    assert weights == pytest.approx(true, abs=1e-6)
+    assert energy < 1e-12
+    shift, _, _ = fw.best_shift(target, responses, np.arange(20, -20.5, -0.5))
+    assert shift == pytest.approx(7.5)
+
+
+def test_shift_delays_a_periodic_wave():
+    wave = np.sin(2 * np.pi * np.arange(200) / 200)
+    assert fw.shifted(wave, 50) == pytest.approx(np.roll(wave, 50), abs=1e-12)
+    assert fw.shifted(wave, -50) == pytest.approx(np.roll(wave, -50), abs=1e-12)
+
+
+# codes
+
+def test_quantise_returns_the_codes_that_made_the_target():
+    responses = taps()
+    codes, table = gains()
+    reference = [16, 16, 16]
+    true_codes = [9, -2, -13]
+    scale = [table[codes == c][0] / table[codes == 16][0] for c in true_codes]
+    target = -(np.array(scale) @ responses)
+    weights = fw.fit(target, responses)
+    assert fw.quantise(target, responses, reference, codes, table, weights) == true_codes
+
+
+def test_quantise_uses_each_reference_code():
+    responses = taps()
+    codes, table = gains()
+    reference = [8, 16, -4]
+    true_codes = [5, 20, 3]
+    scale = [table[codes == c][0] / table[codes == r][0] for c, r in zip(true_codes, reference)]
+    target = -(np.array(scale) @ responses)
+    weights = fw.fit(target, responses)
+    assert fw.quantise(target, responses, reference, codes, table, weights) == true_codes
+
+
+def test_quantise_between_codes_keeps_the_nearer_one():
+    responses = taps()[:1]
+    codes, table = gains()
+    wanted = table[codes == 6][0] * 0.8 + table[codes == 7][0] * 0.2
+    target = -(wanted / table[codes == 16][0]) * responses[0]
+    weights = fw.fit(target, responses)
+    assert fw.quantise(target, responses, [16], codes, table, weights) == [6]
+
+
+def test_nearest_code_and_suppression():
+    assert fw.nearest_code([0, 1, 2, 3], [10.0, 20.0, 30.0, 40.0], 26.0) == 2
+    assert fw.nearest_code([3, 2, 1, 0], [40.0, 30.0, 20.0, 10.0], 14.0) == 0
+    assert fw.suppression_db([1.0, -1.0], [0.1, -0.1]) == pytest.approx(20.0)
+    assert fw.suppression_db([0.5, -0.5], [0.25, -0.25]) == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_last_period_resamples_the_end():
+    time = np.linspace(0, 3e-9, 3001)
+    wave = np.sin(2 * np.pi * time / 1e-9)
+    period = fw.last_period(time, wave, 1e-9, 1e-12)
+    assert period.size == 1000
+    assert period[250] == pytest.approx(1.0, abs=1e-5)
+
+
+# garbled input
+
+def test_garbled_inputs_fail(tmp_path):
+    responses = taps()
+    with pytest.raises(fw.FitError):
+        fw.fit(np.zeros(10), responses)
+    with pytest.raises(fw.FitError):
+        fw.fit(np.full(responses.shape[1], np.nan), responses)
+    with pytest.raises(fw.FitError):
+        fw.fit(np.zeros(responses.shape[1]), np.array([responses[0], responses[0], responses[1]]))
+    with pytest.raises(fw.FitError):
+        fw.gain_table([0, 1, 2, 3], [0.0, 0.2, 0.1, 0.3])
+    with pytest.raises(fw.FitError):
+        fw.quantise(np.zeros(responses.shape[1]), responses, [16, 16], *gains(), [0, 0, 0])
+    with pytest.raises(fw.FitError):
+        fw.last_period(np.linspace(0, 1, 10), np.zeros(10), 2.0, 0.1)
+
+
+def test_unreadable_waveform_files_fail(tmp_path):
+    with pytest.raises(fw.FitError):
+        fw.read_wave(tmp_path / "missing.dat")
+    cases = {
+        "words.dat": "time value\n0 1\n",
+        "short.dat": "0\n1\n2\n",
+        "nan.dat": "0 1\n1 nan\n2 3\n",
+        "backwards.dat": "0 1\n2 1\n1 1\n",
+        "empty.dat": "",
+    }
+    for name, text in cases.items():
+        (tmp_path / name).write_text(text)
+        with pytest.raises(fw.FitError):
+            fw.read_wave(tmp_path / name)
+    (tmp_path / "good.dat").write_text(" 0.0  1.0\n 1e-12 2.0\n 2e-12 3.0\n")
+    time, value = fw.read_wave(tmp_path / "good.dat")
+    assert value.tolist() == [1.0, 2.0, 3.0]
+
+
+def test_delay_table_takes_either_direction_and_refuses_a_fold():
+    codes, delays = fw.delay_table([0, 8, 16], [250e-12, 240e-12, 220e-12])
+    assert delays.tolist() == [250e-12, 240e-12, 220e-12]
+    fw.delay_table([0, 8, 16], [200e-12, 240e-12, 260e-12])
+    with pytest.raises(fw.FitError):
+        fw.delay_table([0, 8, 16], [200e-12, 240e-12, 230e-12])
+    with pytest.raises(fw.FitError):
+        fw.delay_table([0, 16, 8], [200e-12, 240e-12, 260e-12])
+
+
+# pulse response
+
+def pulse(cursors, unit=100e-12, start=1e-9):
+    """Piecewise-linear pulse response through the given cursors."""
+    time = np.linspace(0, start + (len(cursors) + 4) * unit, 4001)
+    knots = start + unit * np.arange(-1, len(cursors) + 1)
+    values = np.concatenate([[0.0], cursors, [0.0]])
+    return time, np.interp(time, knots, values, left=0.0, right=0.0)
+
+
+def test_inner_eye_of_known_cursors():
+    time, wave = pulse([0.02, 0.2, 0.06, 0.03, -0.01, 0.0, 0.0])
+    assert fw.inner_eye(time, wave, 100e-12) == pytest.approx(0.2 - 0.02 - 0.03 - 0.01, abs=1e-3)
+
+
+def test_inner_eye_is_not_helped_by_a_large_second_cursor():
+    time, first = pulse([0.0, 0.2, 0.08, 0.0, 0.0, 0.0])
+    _, second = pulse([0.0, 0.2, 0.0, 0.08, 0.0, 0.0])
+    assert fw.inner_eye(time, first, 100e-12) == pytest.approx(0.2, abs=1e-3)
+    assert fw.inner_eye(time, second, 100e-12) == pytest.approx(0.12, abs=1e-3)
+
+
+def test_inner_eye_refuses_garbled_responses():
+    time, wave = pulse([0.0, 0.2, 0.05, 0.0, 0.0])
+    with pytest.raises(fw.FitError):
+        fw.inner_eye(time[::-1], wave, 100e-12)
+    with pytest.raises(fw.FitError):
+        fw.inner_eye(time, np.where(time > 1e-9, np.nan, wave), 100e-12)
+    with pytest.raises(fw.FitError):
+        fw.inner_eye(time[:10], wave[:10], 100e-12)
+
+
+# hand codes
+
+def test_bench_runs_the_hand_codes():
+    import tomllib
+    codes = tomllib.loads(fw.HAND_CODES.read_text())
+    bench = fw.bench_codes(fw.BENCH.read_text())
+    assert bench["delay_code"] == codes["canceller"]["delay"]
+    assert [bench[f"weight{tap}"] for tap in range(3)] == codes["canceller"]["taps"]
+    assert bench["peaking"] == codes["ctle"]["peak"]
+    assert bench["unity"] == codes["summation"]["victim"] == codes["summation"]["canceller"]
+    assert bench["tx_latency_ps"] == codes["bench"]["tx_latency_ps"]
+    assert bench["weights_on"] == 1

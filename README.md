@@ -1,0 +1,68 @@
+# Vanext
+
+Vanext is a 10 Gb/s NRZ receiver slice for a line-card switch ASIC that runs
+over legacy backplanes, on IHP SG13G2. Its local transmitters sit beside the
+victim pins of the connector, so near-end crosstalk (NEXT) from the
+neighbouring lane closes the eye. The slice removes that crosstalk ahead of
+its slicers with an active canceller: the neighbour's serial data passes a
+tuned HBT delay line, a three-tap FIR of Gilbert-cell VGAs and a replica of
+the CTLE, and is subtracted in the current domain at the summation node.
+The rest of the path is a degenerated-HBT CTLE, a half-rate loop-unrolled
+one-tap DFE, an HBT 1:8 demultiplexer and a CMOS 1:4 to a 32-bit word at
+312.5 MHz. The analog path uses npn13G2 HBTs at 2.5 V (vcc), and bias,
+DACs, converters and CMOS logic use sg13_lv devices at 1.2 V (vdd).
+
+Every block is a hand-written SPICE subcircuit in `spice/`, simulated in
+ngspice with the kit's models. The channel is the project's own RLGC model.
+
+## 1 Block diagram
+
+```
+far-end TX ─ backplane ─ via ─ connector ─┬─ pad+ESD ─ term ─ CTLE ─────────── victim VGA ─┐
+1.0 Vppd, 50 Ohm                   NEXT ▲                                                   ├─ sum ─┬─ 4 comparators ─ 2 mux ─ 2 latch ─ HBT 1:8 ─ 8 CML2CMOS ─┐
+                                        │                                                   │       └─ monitor comparator ─ retimer ─ CML2CMOS ─────────────┤
+local TX (aggressor) ───────────────────┘      FIR (3 tap VGAs) ─ CTLE replica ─ canceller VGA ┘                                                       CMOS 1:4 ─ 32 b
+aggressor data ─ buffer ─ 16 tuned delay cells ─ tap0 ─ 2 fixed ─ tap1 ─ 2 fixed ─ tap2
+5 GHz CK ─ clock buffer ─ comparators, latches, /2 (quadrature) ─ /2 ─ 1.25 GHz
+5 GHz CK pins ─ monitor phase delay (10 tuned cells) ─ follower ─ monitor comparator
+```
+
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Supply current by block
+
+CURRENT_TABLE
+
+## 4 Running it
+
+Two commands on a fresh machine with the kit, ngspice and `signoff`
+installed. The first runs the transistor lane at the typical corner and
+prints its figures. The second runs the tests: the unit tests, then
+`signoff run` on each configuration in `signoff/`, then the pending list.
+
+```
+make lane
+make test
+```
+
+`signoff` is the project's sign-off tool and must be installed. Its last line
+is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that every failing item stands in `signoff/pending`, which `make test`
+prints. While designing, one bench at one corner is run with
+`signoff sim signoff/vanext.toml BENCH --corner tt`.
+
+## 5 Tree
+
+| Path | Contents |
+|---|---|
+| `spice/` | leaf blocks, one subcircuit a file |
+| `spice/levels/` | netlists above the leaves: delay line, FIR, canceller, DFE, HBT demux, monitor, lane |
+| `spice/behavioural/` | behavioural stand-ins with the leaves' ports, used to close the lane before the transistor blocks |
+| `channel/` | channel generator and its generated netlist |
+| `benches/` | bench decks, the bench runner and the lane bench |
+| `lane/` | codes set by hand for the lane runs |
+| `tests/` | unit tests of the measurements and generators |
+| `signoff/` | signoff configuration, locked limits and the pending list |
+| `doc/` | review findings, design failures and plots |

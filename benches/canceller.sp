@@ -13,16 +13,16 @@ canceller testbench: weight DAC transfer and NEXT suppression at the summation n
 * Hand-set codes, the same as lane/hand_codes.toml. Weights are signed
 * magnitudes. weights_on = 0 zeroes the three tap weights and nothing else.
 .param delay_code = 91
-.param weight0    = -6
-.param weight1    = -6
-.param weight2    = 14
+.param weight0    = -3
+.param weight1    = -11
+.param weight2    = 16
 .param peaking    = 3
 .param unity      = 18
 .param weights_on = 1
 
 * The local transmitter launches its data this long after the serialiser copy
 * reaches the canceller, which puts the coupled path inside the delay range.
-.param tx_latency_ps = 195
+.param tx_latency_ps = 230
 
 .func bit(code, k) {floor(abs(code)/pow(2, k)) - 2*floor(abs(code)/pow(2, k+1))}
 .func negative(code) {code < 0 ? 1 : 0}

@@ -1,4 +1,4 @@
-Alignment delay line and monitor phase delay over all 128 codes
+Alignment delay line over all 128 codes and monitor phase delay
 * ==============================================================================
 * delay.sp  delay line range, step and edge spread on PRBS data
 * ==============================================================================

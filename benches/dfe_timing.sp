@@ -2,7 +2,6 @@ DFE and HBT demux timing with PRBS7 check
 * ==============================================================================
 * dfe_timing.sp  DFE and HBT 1:8 demux, timing margins and bit order
 * ==============================================================================
-.include $ROOT/benches/comparator_standin.sp
 .include $ROOT/spice/levels/dfe.sp
 .include $ROOT/spice/levels/demux_hbt.sp
 

@@ -105,13 +105,17 @@ def deck(codes, victim, aggressor, stop):
     ports = lane_ports()
     lines = ["* lane bench, written by lane.py"]
     lines += [f".include $ROOT/spice/levels/{name}.sp" for name in LEVELS]
-    lines += [".include $ROOT/channel/backplane.sp", ".options noinit", ""]
+    lines += [".include $ROOT/channel/backplane.sp", ".options noinit method=gear maxord=2", ""]
 
     lines += ["* supplies, one ammeter for each supply group",
               "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}"]
+    # Each group is fed through 0.25 Ohm of package and board path with 20 pF
+    # of decoupling, so the switching of the CMOS 1:4 sees a real supply.
     for port in ports:
         if port.startswith(("vcc_", "vdd_")):
-            lines.append(f"vi_{port} {port.split('_')[0]} {port} 0")
+            lines += [f"vi_{port} {port.split('_')[0]} {port}_s 0",
+                      f"rs_{port} {port}_s {port} 0.25",
+                      f"cd_{port} {port} 0 20p"]
 
     lines += ["", "* far-end transmitter and channel"]
     lines.append(pwl_source("far", "farp", "farn", victim, 1.0, "vcc-0.25", 0.0))
@@ -156,7 +160,7 @@ def deck(codes, victim, aggressor, stop):
               # slowly under the DAC gate load, so the operating point comes
               # from an 80 ns pseudo-transient.
               "optran 0 0 0 100p 80n 0",
-              f"tran 0.5p {stop:.4g} 0 2p",
+              f"tran 0.5p {stop:.4g} 0 4p",
               f"wrdata lane.txt {' '.join(probes)}",
               "echo \"figure: done = 1\"",
               ".endc", ".end"]
@@ -205,7 +209,9 @@ def measure(table, victim, ports, vdd, vcc):
     figures = {"errors": errors, "bits": bits, "eye_inner_mv": 1e3 * eye,
                "energy_pj_per_bit": 1e12 * energy, "word_offset": offset, "slicer_lag_ui": lag}
     figures.update({f"ma_{name}": 1e3 * value for name, value in groups.items()})
-    return figures, {"instants": instants, "samples": samples, "current": victim[index]}
+    window = time >= SETTLE
+    return figures, {"instants": instants, "samples": samples, "current": victim[index],
+                     "previous": victim[index - 1], "time": time[window], "slicer": slicer[window]}
 
 
 # ------------------------------------------------------------------------------

@@ -114,3 +114,68 @@ built is open and stands in ``signoff/pending``.
      - A locked analog configuration for the drawn summation node with DRC, LVS
        and one row, and a layout fault aimed at LVS.
      - Not built yet; the summation node is not drawn.
+
+2 Second review
+===============
+
+A second reading of the plan and the specification, again with no
+simulation, raised five cases. Each was checked against the blocks as built,
+and those that held for the plan are kept below.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 5 32 10 28 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and state
+   * - S1
+     - Training ends before mission mode, so a lane trained at 0 C and warmed
+       to 100 C keeps its delay code and weights while the open-loop delay
+       drifts by about 12 ps; suppression falls to about 8 dB, and every
+       bench still passes because each trains where it measures.
+     - Degrades ``eye_inner`` in use
+     - Tap adaptation and a slow one-code delay search keep running in
+       mission mode, and a model case trains with cold parameters and runs
+       with hot ones.
+     - Not built yet: the logic and the model are later work
+       (``mission_tracking`` in ``signoff/pending``).
+   * - S2
+     - A limiting cell with 27 ps of delay has a time constant near 39 ps, so
+       an isolated 100 ps bit loses width in every cell and vanishes by the
+       eighth cell at the slow corner's longest setting, while a delay bench
+       driven by one edge still reports the full range.
+     - Blocks NEXT suppression
+     - Sixteen varactor-tuned cells of at most 18 ps each, and the ``delay``
+       bench measures range and step on PRBS data, counting only codes whose
+       data-dependent edge spread stays within 6 ps.
+     - ``delay`` bench at every corner (STATE_S2).
+   * - S3
+     - The two DFE muxes select each other with no latch, so after zeros a
+       marginal first one is reselected by the other half's next decision and
+       changes within 1 UI, while capture falls in the middle of 2 UI.
+     - Blocks ``lane_errors``
+     - A clocked latch follows each mux and drives the other half's select and
+       the demux. The even latch is transparent while CK is low and the odd
+       one while CK is high, so each decision holds a clean 2 UI and the loop
+       is latch clk-to-q, select follower and select pair within 1 UI.
+     - ``dfe_timing`` bench: loop, setup and hold margins and a PRBS7 check at
+       every corner, as project rows (STATE_S3).
+   * - S4
+     - The lane bench's aggressor phase is left open, so its errors and inner
+       eye can be taken where the NEXT pulses fall near the data crossings.
+     - Blocks ``eye_inner`` at slow
+     - Each corner's lane runs at the aggressor phase that the model reports
+       as worst for the sampled eye, with codes trained at that phase.
+     - Not built yet: the model is later work (``worst_phase`` in
+       ``signoff/pending``). ``lane_tt`` runs at one fixed phase set by hand.
+   * - S5
+     - Six monitor delay cells span only 69 ps at the fast corner, so part of
+       the UI is never sampled and one adaptation phase cannot be set.
+     - Degrades training and the margin scan
+     - Ten cells in the monitor chain, fed from the clock pins and followed by
+       a clock follower to the slicer.
+     - ``monitor_range_ps`` of the ``delay`` bench at every corner, as a
+       project row (STATE_S5).

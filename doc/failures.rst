@@ -12,3 +12,87 @@ and its fix, in the order it was met.
    * - Block
      - Failure and cause
      - Fix
+   * - channel
+     - Loss branches every 24 ps (8 ps sections, every third) gave about 8 dB of ripple near 20 GHz (a Bragg grating of the periodic branches).
+     - 6 ps sections put the branches 18 ps apart and move the ripple to about 28 GHz.
+   * - channel
+     - 30 and 15 Ohm of stub damping gave a broad hump, not a visible notch.
+     - 6 Ohm damping, and the lumped stub's resonance calibrated numerically because a 3-section stub resonates below its quarter-wave frequency.
+   * - channel bench
+     - "&loss: no such variable": AC vectors are out of scope once the transient has run.
+     - The AC results are kept in variables before the transient.
+   * - channel bench
+     - The initial transient solution filled the log with every channel node.
+     - .options noinit.
+   * - vga
+     - First cut gave -0.5 dB at full weight and -13.6 dB at 30 mV: the Nx=1 quad's 28 Ohm emitter resistance widened the steering curve.
+     - An Nx=2 quad and 250 Ohm degeneration.
+   * - vga
+     - With a 185 Ohm load the gain at slow was only +0.04 dB at full weight, leaving no room for unity at the sum node.
+     - 200 Ohm load plus a 0.3 mA quad bleed, which also cut the load drop and the settled-run gain change from -1.0 to -0.67 dB.
+   * - ctle
+     - Binary-weighted switched capacitors cannot give the widening 6/7.5/9/11 dB steps.
+     - Capacitor branches with switches in parallel, single and in series, turning on for codes 1-3, 2-3 and 3 only.
+   * - ctle
+     - A switch from an emitter to ground would see 1.4 to 1.55 V.
+     - Split degeneration capacitor with the switch between the lower plates, near ground.
+   * - benches
+     - A figure named error_max tripped the runner's error filter.
+     - The filter matches ngspice's "Error" as a whole word only.
+   * - benches
+     - Values computed before an ac or tran run cannot be read afterwards; {param} is not expanded inside .control.
+     - Results kept in the const plot; supply values passed with .csparam.
+   * - dfe
+     - With the decision latch transparent while its own clock phase is high, the loop must close within 1 UI of the comparator edge and each decision glitches when its latch reopens, leaving it valid for about 155 ps.
+     - Even latch transparent while CK is low and odd while CK is high, so each latch opens 1 UI after its comparators fire and every decision holds a clean 2 UI.
+   * - demux_hbt
+     - A single 1.25 GHz phase cannot centre both trees, because their first-level windows are 100 ps apart.
+     - The second divider is clocked from the first divider's Q output and its I output clocks all twelve second-level latches; the worst level-2 margin is 52 ps (even hold at slow).
+   * - dfe_timing bench
+     - The operating point converges only after dynamic gmin stepping fails and true gmin stepping takes over, with many latches at their balanced point.
+     - Accepted: the runner fails only on errors, not on this warning.
+   * - dfe_timing bench
+     - X_$name[k] in the control language is read as indexing a list variable.
+     - A temporary vector is filled and copied.
+   * - comparator
+     - 14 mV of hysteresis: when the slave turns transparent its outputs swing through the Cbc of its data pair into the master while the master is still deciding.
+     - Two dummy npn with base and emitter tied give an equal and opposite Cbc; hysteresis below 0.5 mV.
+   * - comparator
+     - Threshold MSB short and 2.7 mV offset at code 0: minimum-size switches dropped 0.17 V and pushed the unit sources towards triode.
+     - Switch widths scale with bit current.
+   * - comparator
+     - 11 mV sensitivity at tt: the master's 640 Ohm track time constant could not settle from a 140 mV bit within half a UI.
+     - 330 Ohm load and a 0.53 mA tail.
+   * - comparator
+     - Preamp input Vce about 1.7 V with L2 inputs and resistor loads.
+     - Cascodes based on vcc, with the DACs entering at the cascode emitters.
+   * - comparator bench
+     - The operating point failed to converge with npn13G2 self-heating near 100 C ("temperature limiting function received NaN").
+     - An ``optran`` pseudo-transient before each run, 80 ns long so that vbn settles under the DAC gate load.
+   * - comparator bench
+     - An offset of about 3 mV not in the circuit: an operating point with an unbalanced input left a thermal offset in the input pair lasting nanoseconds.
+     - The input is held at its centre for the operating point.
+   * - comparator bench
+     - 6 minutes per corner with an operating point for every bisection step.
+     - One run that stops, steps the input with alter and resumes, 1.3 minutes per corner.
+   * - cml2cmos
+     - The first converter (two mirror amplifiers and inverters) gave 45.8 to 53.1 % duty, and 39 to 56 % as inverter sizes changed: the amplifier's output levels did not follow the inverter's switching point.
+     - Self-biased inverter stages and matched PMOS sources; 49.6 to 51.1 %.
+   * - cml2cmos
+     - The clock was lost at slow: the level-shift divider and the pair gates made a pole near 0.3 GHz.
+     - Speed-up capacitors of about 30 fF across the upper divider legs.
+   * - cml2cmos
+     - A divider ratio of 0.6 left the tail drain at 0.29 V at tt with the pair in triode.
+     - Ratio 0.67, tail drain 0.41 V at slow.
+   * - cmos_side bench
+     - 20 minutes at tt with the default solver and every node saved.
+     - KLU, only the needed signals saved, 20 ps maximum step: about 8 minutes.
+   * - cmos_side bench
+     - A measurement loop never ended and ngspice crashed; $&i in a vector name swallowed the letters after it; (a > b) inside let was unreliable; linearize dropped earlier vectors.
+     - Every loop bounded, comparison code kept simple.
+   * - lane
+     - The first mixed lane with transistor comparators stopped with "timestep too small" in the monitor slicer's clock pair: the monitor delay line drove the slicer clock at L1, and fed itself from the L2 clock.
+     - A ``clk_follower`` leaf (emitter followers with cascoded tails) between the monitor delay line and the slicer; the delay line now taps the L1 clock pins at the clock buffer's termination.
+   * - lane
+     - With a uic start and ramped supplies the bias line had not settled by the first compared word (203 errors in 416).
+     - The operating point comes from an 80 ns optran pseudo-transient before the transient run.

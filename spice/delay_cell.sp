@@ -26,7 +26,7 @@ xq1 outn inp tail gnd npn13G2 Nx=1                            ; 0.8 mA, below pe
 xq2 outp inn tail gnd npn13G2 Nx=1
 
 * cascoded tail
-xqc tail vcas cas gnd npn13G2 Nx=1                             ; holds the NMOS drain near 0.45 V
+xqc tail vcas cas gnd npn13G2 Nx=1                             ; holds the NMOS drain near 0.37 V
 xmt cas vbn gnd gnd sg13_lv_nmos w=4u l=0.5u ng=2 m={mt}      ; 8 unit tails
 
 .ends delay_cell

@@ -3,8 +3,10 @@
 * ==============================================================================
 .subckt fir_load t0p t0n t1p t1n t2p t2n s0p s0n s1p s1n s2p s2n outp outn vbn vcas vcc gnd
 
+* MOS junction areas are left to the kit model (as/ad at 0).
+
 * tap followers, L1 to L2
-xf0p  vcc   t0p   s0p   gnd  npn13G2 Nx=1
+xf0p  vcc   t0p   s0p   gnd  npn13G2 Nx=1                      ; 0.3 mA is well below peak fT for Nx=1
 xf0n  vcc   t0n   s0n   gnd  npn13G2 Nx=1
 xf1p  vcc   t1p   s1p   gnd  npn13G2 Nx=1
 xf1n  vcc   t1n   s1n   gnd  npn13G2 Nx=1

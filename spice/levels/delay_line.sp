@@ -7,9 +7,9 @@
 xbuf aggp aggn n0p n0n vbn vcas vcc gnd agg_buf
 
 * tuned cells
-* Sixteen cells of at most 18 ps each, not ten of 27 ps. An isolated 100 ps bit
-* then settles in every cell, and the data-dependent edge spread at the line
-* output stays within 6 ps over the usable codes at every corner.
+* Sixteen cells of at most about 18 ps each. An isolated 100 ps bit settles
+* within every cell, so the data-dependent edge spread at the line output stays
+* within 6 ps over the usable codes at every corner.
 xcell1  n0p  n0n  n1p  n1n  vtune vbn vcas vcc gnd delay_cell
 xcell2  n1p  n1n  n2p  n2n  vtune vbn vcas vcc gnd delay_cell
 xcell3  n2p  n2n  n3p  n3n  vtune vbn vcas vcc gnd delay_cell

@@ -287,21 +287,28 @@ cwsn  sumn  0  50f
 set num_threads=1
 
 * ------------------------------------------------------------------------------
-* Weight DAC transfer over all 63 signed codes
+* Weight DAC transfer at code -31 and from -1 to +31
 * ------------------------------------------------------------------------------
+* Every code change takes a gmin-stepped operating point of the whole deck, so
+* the sweep covers the magnitude steps and the sign change, not both signs.
 setplot const
 let next_off = 0
-dc vcode -31 31 1
+let negative_fs = 0
+dc vcode -31 -31 1
+let const.negative_fs = v(dutp) - v(dutn)
+dc vcode -1 31 1
 let transfer = v(dutp) - v(dutn)
-let lsb = (transfer[62] - transfer[0])/62
-let steps = transfer[1,62] - transfer[0,61]
+let lsb = (transfer[32] - transfer[0])/32
+let steps = transfer[1,32] - transfer[0,31]
 let dnl = abs(steps/lsb - 1)
 let dnl_worst = vecmax(dnl)
-let fs_mv = 1000*transfer[62]
+let fs_mv = 1000*transfer[32]
+let symmetry_mv = 1000*(transfer[32] + negative_fs)
 let dac_ma = -1000*mean(i(vccdac))
 echo "figure: wdac_fs_mv = $&fs_mv"
 echo "figure: wdac_dnl_lsb = $&dnl_worst"
 echo "figure: wdac_ma = $&dac_ma"
+echo "figure: wdac_sign_error_mv = $&symmetry_mv"
 
 * ------------------------------------------------------------------------------
 * NEXT at the summation output, weights zeroed and at the hand codes

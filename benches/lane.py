@@ -250,13 +250,12 @@ def mixed_netlist(netlist, behavioural, target):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--hand", action="store_true", help="codes set by hand")
-    parser.add_argument("--codes", type=Path)
+    parser.add_argument("--codes", type=Path, required=True, help="codes file of the run")
     parser.add_argument("--bits", type=int, default=420)
     parser.add_argument("--behavioural", default="",
                         help="comma-separated cells run as behavioural stand-ins, or all")
     args = parser.parse_args(argv)
-    path = args.codes or (ROOT / "lane/hand_codes.toml")
+    path = args.codes
     try:
         codes = tomllib.loads(path.read_text())
         folder, header, netlist = sim.environment()

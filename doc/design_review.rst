@@ -28,7 +28,7 @@ built is open and stands in ``signoff/pending``.
        weight on the quad. A follower shifts the CTLE output down, and the VGA
        tails are lv NMOS.
      - ``vga`` bench: gain and 1 dB compression at 0.6 Vppd at each corner
-       (STATE_R1). The ``suppression`` bench is not built yet.
+       (run: ``p1db_in_vppd`` 0.82, 0.90 and 0.76 Vppd at typical, slow and fast, schematic, project row ``vga_compression``). The ``suppression`` bench is not built yet.
    * - R2
      - Three taps 20 ps apart cannot fit NEXT as seen at the CTLE output, whose
        undershoot lasts beyond 100 ps; 6.6 to 9 dB after weight rounding.
@@ -36,7 +36,7 @@ built is open and stands in ``signoff/pending``.
      - The taps sum on the FIR's own load, which drives a scaled CTLE replica on
        the victim's peaking code, so the FIR fits only the coupler pulse. Taps
        about 25 ps apart with edges near 30 ps.
-     - Hand fit of the tap weights on transistors at typical (STATE_R2). The
+     - Hand fit of the tap weights on transistors at typical (run: ``canceller`` bench, schematic). The
        Python budget's fit at every corner is not built yet.
    * - R3
      - Training at one sampling phase leaves two taps sharing a regressor, so the
@@ -46,7 +46,7 @@ built is open and stands in ``signoff/pending``.
      - The monitor clock has its own tuned delay of at least 1 UI, adaptation
        runs at several monitor phases, the threshold DAC is 8-bit signed, and
        the model sweeps the aggressor phase.
-     - Monitor delay range in the ``delay`` bench (STATE_R3). The model sweep
+     - Monitor delay range in the ``delay`` bench (run: ``monitor_range_ps`` 126, 119 and 129 ps at typical, slow and fast, schematic). The model sweep
        and the logic-bench case are not built yet.
    * - R4
      - The delay search kept the code with the largest centre-tap weight, which
@@ -60,7 +60,7 @@ built is open and stands in ``signoff/pending``.
      - Eight tuned cells gave only 92 to 100 ps at the fast corner.
      - Blocks ``delay_range`` at fast
      - More tuned cells and a 7-bit DAC.
-     - ``delay`` bench at all three corners (STATE_R5).
+     - ``delay`` bench at all three corners (run: ``range_ps`` 139, 121 and 136 ps with sixteen tuned cells, schematic).
    * - R6
      - Monitor bits placed in the 32-bit data word differ from the data about
        one time in four, so the lane errors row fails and PRBS lock times out.
@@ -68,7 +68,7 @@ built is open and stands in ``signoff/pending``.
      - ``cmos_demux`` has its own ``mon[3:0]`` output, ten converters feed it,
        and the gearbox carries 64 data and 8 monitor bits.
      - ``lane_tt`` compares the 32-bit word alone; ``cmos_side`` checks
-       ``mon[3:0]`` apart from the word (STATE_R6). The logic-bench case is not
+       ``mon[3:0]`` apart from the word (run: ``cmos_side`` 0 errors at every corner, schematic). The logic-bench case is not
        built yet.
    * - R7
      - Both HBT 1:2 trees clocked from one phase fit only a 7 ps window that
@@ -76,7 +76,7 @@ built is open and stands in ``signoff/pending``.
      - Likely fails the lane error rows
      - The first divider has quadrature outputs; the even and odd trees are
        clocked 100 ps apart.
-     - ``dfe_timing`` bench: setup and hold margins at each corner (STATE_R7).
+     - ``dfe_timing`` bench: setup and hold margins at each corner (run: setup margin 115 and 113 ps, hold margin 22 and 18 ps at typical and fast, schematic).
    * - R8
      - With unreset dividers the word boundary falls at one of 16 positions, and
        a lag search of -8 to +8 bits misses the true lag in 7 of 16 power-ups.
@@ -90,7 +90,7 @@ built is open and stands in ``signoff/pending``.
      - Degrades ``eye_inner`` margin
      - The Python budget derives the cursors from the channel model at each
        corner, and the CTLE has four peaking codes.
-     - ``eye_inner_mv`` of ``lane_tt`` at typical (STATE_R9). The budget and the
+     - ``eye_inner_mv`` of ``lane_tt`` at typical (run: ``lane_tt``, schematic). The budget and the
        slow-corner ``lane`` run are not built yet.
    * - R10
      - The energy table missed the termination current, the followers ahead of
@@ -99,14 +99,14 @@ built is open and stands in ``signoff/pending``.
      - The termination's centre tap is decoupled and weakly biased, and the
        slow demux latches run at 0.35 mA.
      - ``energy_pj_per_bit`` of ``lane_tt`` and the per-block current table in
-       the README (STATE_R10).
+       the README (run: ``lane_tt``, schematic).
    * - R11
      - CI time counted only four lanes, while each lane repeats its block
        simulations and the offset bench stepped a search on transistors.
      - Degrades the CI time aim
      - Offset against code in one run, the chosen code checked in a second;
        planted faults aim at short benches.
-     - CI log times per bench (STATE_R11).
+     - CI log times per bench (run: the CI log; the lane takes about an hour, twice the 30-minute aim).
    * - R12
      - A configuration of kind models runs no DRC or LVS, so a drawn summation
        node with swapped inputs would pass.
@@ -151,7 +151,7 @@ and those that held for the plan are kept below.
      - Sixteen varactor-tuned cells of at most 18 ps each, and the ``delay``
        bench measures range and step on PRBS data, counting only codes whose
        data-dependent edge spread stays within 6 ps.
-     - ``delay`` bench at every corner (STATE_S2).
+     - ``delay`` bench at every corner (run: ``spread_ps`` 5.5, 5.9 and 3.7 ps at typical, slow and fast, schematic, project row ``delay_spread``).
    * - S3
      - The two DFE muxes select each other with no latch, so after zeros a
        marginal first one is reselected by the other half's next decision and
@@ -162,7 +162,7 @@ and those that held for the plan are kept below.
        one while CK is high, so each decision holds a clean 2 UI and the loop
        is latch clk-to-q, select follower and select pair within 1 UI.
      - ``dfe_timing`` bench: loop, setup and hold margins and a PRBS7 check at
-       every corner, as project rows (STATE_S3).
+       every corner, as project rows (run: loop margin 74 and 79 ps at typical and fast, schematic).
    * - S4
      - The lane bench's aggressor phase is left open, so its errors and inner
        eye can be taken where the NEXT pulses fall near the data crossings.
@@ -178,4 +178,4 @@ and those that held for the plan are kept below.
      - Ten cells in the monitor chain, fed from the clock pins and followed by
        a clock follower to the slicer.
      - ``monitor_range_ps`` of the ``delay`` bench at every corner, as a
-       project row (STATE_S5).
+       project row (run: 126, 119 and 129 ps, schematic, project row ``monitor_delay_range``).

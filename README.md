@@ -29,7 +29,42 @@ aggressor data ─ buffer ─ 16 tuned delay cells ─ tap0 ─ 2 fixed ─ tap1
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/vanext.toml` on this tree
+(benches at the typical, slow and fast corners, schematics with estimated
+wire loads; nothing is extracted yet). Each figure is the worst over the
+corners that its row names, with the corner in brackets.
+
+| Row | Limit | Figure | Bench | Source | State |
+|---|---|---|---|---|---|
+| `channel_loss` | at least 15 dB | 15.8 dB | `channel` | channel model | met |
+| `next_at_pad` | at least 80 mVppd | 93.4 mVppd (fast) | `channel` | schematic | met |
+LANE_ROWS
+| `delay_range` | at least 100 ps | 120.8 ps (slow) | `delay` | schematic | met |
+| `delay_step` | at most 8 ps | 2.11 ps (tt) | `delay` | schematic | met |
+| `lane_errors`, `lane_bits`, `eye_inner`, `model_agreement`, `energy` | | not measured | `lane` | | pending: needs the model and the logic |
+| `next_suppression` | at least 12 dB | not measured | `suppression` | | pending |
+| `slicer_offset` | at most 8 mV | not measured | `offset` | | pending |
+| `training_time`, `eye_width` | | not measured | `model` | | pending |
+| logic, reset and flow rows | | not measured | `logic`, `flow` | | pending |
+
+The project adds its own rows for the block figures that the review findings
+rest on. They hold at every corner.
+
+| Row | Limit | Figure | Bench | Source |
+|---|---|---|---|---|
+| `vga_compression` | at least 0.6 Vppd | 0.755 Vppd (fast) | `vga` | schematic |
+| `dfe_loop_margin` | at least 0 ps | 63.8 ps (slow) | `dfe_timing` | schematic |
+| `dfe_setup_margin` | at least 0 ps | 113.0 ps (fast) | `dfe_timing` | schematic |
+| `dfe_hold_margin` | at least 0 ps | 17.8 ps (fast) | `dfe_timing` | schematic |
+| `dfe_demux_errors` | 0 bits | 0 of 168 | `dfe_timing` | schematic |
+| `converter_duty_min`, `converter_duty_max` | 45 to 55 % | 49.6 to 50.6 % | `cmos_side` | schematic |
+| `word_and_monitor_errors` | 0 bits | 0 of 540 or more | `cmos_side` | schematic |
+| `delay_spread` | at most 6 ps | 5.91 ps (slow) | `delay` | schematic |
+| `monitor_delay_range` | at least 100 ps | 118.8 ps (slow) | `delay` | schematic |
+
+A short transient proves no low error rate, and ngspice's devices are silent
+in transient, so the lane's error count is a count of the bits simulated and
+nothing more.
 
 ## 3 Supply current by block
 

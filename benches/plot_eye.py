@@ -25,8 +25,8 @@ def main(argv):
         return 2
     data = np.load(Path(argv[1]) / "eye.npz")
     time, slicer, instants = data["time"], data["slicer"], data["instants"]
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for instant in instants[::1]:
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=80)
+    for instant in instants[::3]:
         window = (time > instant - UI) & (time < instant + UI)
         axes.plot((time[window] - instant) * 1e12, slicer[window] * 1e3, color="tab:blue",
                   linewidth=0.4, alpha=0.35)

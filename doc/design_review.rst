@@ -36,7 +36,7 @@ built is open and stands in ``signoff/pending``.
      - The taps sum on the FIR's own load, which drives a scaled CTLE replica on
        the victim's peaking code, so the FIR fits only the coupler pulse. Taps
        about 25 ps apart with edges near 30 ps.
-     - Hand fit of the tap weights on transistors at typical (run: ``canceller`` bench, schematic). The
+     - Hand fit of the tap weights on transistors at typical (run: ``canceller`` bench at typical, schematic: 292 to 64 mVppd, 13.2 dB with the hand codes; the same codes give about 1 dB at slow and 0 dB at fast, so each corner needs its own fit). The
        Python budget's fit at every corner is not built yet.
    * - R3
      - Training at one sampling phase leaves two taps sharing a regressor, so the
@@ -90,7 +90,7 @@ built is open and stands in ``signoff/pending``.
      - Degrades ``eye_inner`` margin
      - The Python budget derives the cursors from the channel model at each
        corner, and the CTLE has four peaking codes.
-     - ``eye_inner_mv`` of ``lane_tt`` at typical (run: ``lane_tt``, schematic). The budget and the
+     - ``eye_inner_mv`` of ``lane_tt`` at typical (not yet measured: the first whole transistor run of ``lane_tt`` did not reach nominal currents). The budget and the
        slow-corner ``lane`` run are not built yet.
    * - R10
      - The energy table missed the termination current, the followers ahead of
@@ -99,7 +99,7 @@ built is open and stands in ``signoff/pending``.
      - The termination's centre tap is decoupled and weakly biased, and the
        slow demux latches run at 0.35 mA.
      - ``energy_pj_per_bit`` of ``lane_tt`` and the per-block current table in
-       the README (run: ``lane_tt``, schematic).
+       the README (block benches at typical sum to about 20.5 pJ/bit, an estimate; the README has the per-block table, and the ``lane_tt`` reading awaits a lane at nominal currents).
    * - R11
      - CI time counted only four lanes, while each lane repeats its block
        simulations and the offset bench stepped a search on transistors.

@@ -96,3 +96,51 @@ and its fix, in the order it was met.
    * - lane
      - With a uic start and ramped supplies the bias line had not settled by the first compared word (203 errors in 416).
      - The operating point comes from an 80 ns optran pseudo-transient before the transient run.
+   * - delay_cell
+     - A PMOS-resistor load lost its swing at the fast end of its range (about 0.1 V), the cells stopped limiting, and the edge spread grew with the square of the cell count (0.35, 1.4 and 5.5 ps after 4, 8 and 16 cells).
+     - The lv PMOS varactors on the outputs tune the load capacitance at fixed swing.
+   * - delay bench
+     - HBT self-heating left the conducting device of each pair about 7 K hotter than its partner after a static start, about 14 mV of offset decaying over 5 ns, read as 5 to 12 ps of false spread.
+     - Every pair's thermal node starts at a common 3 K rise.
+   * - delay bench
+     - With more than about 17 stages at exact balance the initial solve did not converge.
+     - The common thermal start above.
+   * - delay_dac
+     - The DAC cascode Vce exceeded 1.6 V at fast.
+     - The cascode base sits at 0.6 vcc and the code-0 floor is proportional to vcc, both set by matched resistors.
+   * - delay_line
+     - Tap spacing was 43 ps at slow: the 0.4 mA fixed cells were slowed further by the tap loads.
+     - Vtune of the fixed cells tied to vcc and a smaller varactor.
+   * - delay bench
+     - The monitor delay read two edges wrong at slow, where the first clock pulses after the static start vanish.
+     - The phase is taken from steady-state rising edges and unwrapped from code 0.
+   * - delay bench
+     - Timed out at 30 minutes twice: each alterparam and reset re-read the kit libraries, and the monitor chain ran with every line run.
+     - Codes set with alter, the monitor in a separate pass, a PRBS4 period with a 3 ps step.
+   * - delay bench
+     - A failed measure would fail the whole run.
+     - Crossings are counted first and only existing edges are measured.
+   * - lane
+     - The first whole transistor lane stopped at 15.5 ns with "timestep too small" at the CMOS 1:4 supply branch, fed straight from an ideal source.
+     - Every supply group is fed through 0.25 Ohm with 20 pF of decoupling, and the transient uses gear integration.
+   * - fir
+     - Levels may hold no devices, but the FIR needs tap followers and a summing load.
+     - Both moved into the leaf ``fir_load``.
+   * - weight_dac
+     - At full scale the idle DAC cascode floated to 1.40 V over the off switches, over the 1.32 V limit at slow.
+     - A 2.5 uA bleed on each side.
+   * - weight_dac
+     - A cascode base on vcas would give about 1.8 V Vce at fast.
+     - The base comes from a local rhigh divider at 0.68 vcc.
+   * - canceller bench
+     - The DAC transfer read from a transient gave 2.4 LSB DNL, because nodes driven by microamp currents take about 1 ns to settle.
+     - A DC sweep of a decoded code voltage.
+   * - canceller bench
+     - An operating point for every code needed gmin stepping (about 10 s each on the whole deck) and the bench overran 30 minutes.
+     - A reduced sweep: code -31 and -1 to +31.
+   * - canceller bench
+     - Reset undoes earlier alters, a transient after altering code sources in place crashed ngspice, and meas does not take v(a,b).
+     - Alterparam and reset, then alter, then named vectors.
+   * - canceller
+     - The hand codes went stale when the delay line went from 10 to 16 cells: suppression at tt fell from 14.8 to 11.7 dB.
+     - Refitted; any change to the delay line, CTLE or summation node needs a refit.

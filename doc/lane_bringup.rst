@@ -41,12 +41,17 @@ zero, so the behavioural steps carried the NEXT uncancelled.
      - stopped by its 50-minute limit before the end of the transient
    * - 4
      - every leaf
-     - STEP4_RESULT
-     - STEP4_EYE
+     - no comparison
+     - not measured
      - ``lane_tt`` with ``lane/lane_tt_codes.toml``
 
 Step 3 was run with the monitor clock follower in place, after a first try
 without it had stopped on the monitor slicer's clock levels (see the design
 failures). The whole transistor lane of step 4 was first stopped at 15.5 ns
 by a time step collapse at the CMOS 1:4 supply, which the supply network and
-gear integration of the lane bench removed.
+gear integration of the lane bench removed. Its next run reached the end of
+the transient, but its operating point held vbn far from settled: the 100 uA
+reference charges the gates of every tail and DAC on the line, so the tail
+currents rose linearly from about 27 to 50 % of nominal over the run, and the
+run at a 0 ps clock phase saw no edge of the word clock. The lane is therefore
+not yet closed on transistors, and its rows stand in ``signoff/pending``.

@@ -38,7 +38,8 @@ corners that its row names, with the corner in brackets.
 |---|---|---|---|---|---|
 | `channel_loss` | at least 15 dB | 15.8 dB | `channel` | channel model | met |
 | `next_at_pad` | at least 80 mVppd | 93.4 mVppd (fast) | `channel` | schematic | met |
-LANE_ROWS
+| `lane_tt_errors` | 0 bits | not measured | `lane_tt` (tt) | schematic | pending: the first whole transistor run started with its bias line unsettled |
+| `lane_tt_bits` | at least 256 bits | not measured | `lane_tt` (tt) | schematic | pending, as above |
 | `delay_range` | at least 100 ps | 120.8 ps (slow) | `delay` | schematic | met |
 | `delay_step` | at most 8 ps | 2.11 ps (tt) | `delay` | schematic | met |
 | `lane_errors`, `lane_bits`, `eye_inner`, `model_agreement`, `energy` | | not measured | `lane` | | pending: needs the model and the logic |
@@ -68,7 +69,39 @@ nothing more.
 
 ## 3 Supply current by block
 
-CURRENT_TABLE
+The whole transistor lane has not yet run at nominal currents (see
+`signoff/pending`), so the lane bench's per-group current readings are not
+given here yet. The next table gives each block's current from vcc on its own
+bench at the typical corner (schematic).
+
+| Block | Current (mA) | Bench |
+|---|---|---|
+| `rx_term` | 0.11 | `channel` |
+| `ctle` | 6.10 (replica at scale 4: 1.53) | `ctle` |
+| `vga` | 2.43 | `vga` |
+| `sumnode` | 10.2 | `sumnode` |
+| `agg_buf` | 0.95 | `delay` |
+| `delay_cell` | 0.76 tuned, 0.39 fixed or monitor | `delay` |
+| `delay_dac` | 0.10 to 0.22 | `delay` |
+| delay line, 16 tuned and 4 fixed cells | 14.9 | `delay` |
+| monitor delay, 10 cells | 4.1 | `delay` |
+| `weight_dac` | 0.19 | `canceller` |
+| FIR, three VGAs and `fir_load` | 9.3 | `canceller` |
+| `comparator` | 2.43 | `comparator` |
+| `clk_buf` | 4.18 | `comparator` |
+| DFE: four comparators, two muxes, two decision latches | 13.5 | `dfe_timing` |
+| HBT 1:8 with both dividers | 11.2 | `dfe_timing` |
+| ten `cml2cmos` | 0.49 from vcc, 1.22 from vdd | `cmos_side` |
+| `cmos_demux` | 1.5 mW from vdd | `cmos_side` |
+
+`clk_follower` and `bias` have no bench of their own. Summed, the blocks
+above draw about 81 mA from vcc and 2.5 mW from vdd, about 20.5 pJ/bit at
+10 Gb/s against the specification's 22 pJ/bit, an estimate from block
+benches rather than a lane measurement.
+
+The slicer-input eye of bring-up step 2 (front end, DFE latches, muxes and
+dividers on transistors, the rest behavioural; `lane.py` at tt, schematic,
+416 bits) is in `doc/lane_eye.png`.
 
 ## 4 Running it
 

@@ -274,11 +274,13 @@ def main(argv=None):
         vcc = float(os.environ["SIGNOFF_VCC"])
         figures, eye = measure(table, victim, lane_ports(), vdd, vcc)
         np.savez(folder / "eye.npz", **eye)
-    except (sim.BenchError, lc.MeasureError, OSError, KeyError, ValueError) as error:
+    except KeyError as error:
+        print(f"lane.py: missing key {error} in {path} or the run's waveforms", file=sys.stderr)
+        return 1
+    except (sim.BenchError, lc.MeasureError, OSError, ValueError) as error:
         print(f"lane.py: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    sim.print_figures(figures)
     return 0
 
 

@@ -95,6 +95,11 @@ def run(template, name=None, may_fail=(), netlist=None):
     return found
 
 
+def print_figures(found):
+    for key, value in found.items():
+        print(f"{key} = {value:.6g}")
+
+
 def main(argv):
     if len(argv) < 2:
         print("usage: sim.py DECK [--may-fail NAME ...]", file=sys.stderr)
@@ -105,8 +110,7 @@ def main(argv):
     except (BenchError, OSError) as error:
         print(f"sim.py: {error}", file=sys.stderr)
         return 1
-    for key, value in found.items():
-        print(f"{key} = {value:.6g}")
+    print_figures(found)
     return 0
 
 

@@ -144,3 +144,6 @@ and its fix, in the order it was met.
    * - canceller
      - The hand codes went stale when the delay line went from 10 to 16 cells: suppression at tt fell from 14.8 to 11.7 dB.
      - Refitted; any change to the delay line, CTLE or summation node needs a refit.
+   * - lane
+     - The whole transistor lane reached the end of its transient with no word clock: its 80 ns pseudo-transient operating point left vbn far from settled, because the 100 uA reference charges some tens of pF of tail and DAC gates, so the tail currents rose linearly from about 27 to 50 % of nominal over the run and the dividers did not run.
+     - Not yet made. A follower driving the bias line, or a pseudo-transient longer than the line's slew time, comes next; the lane rows stand in ``signoff/pending`` until then.

@@ -146,4 +146,4 @@ and its fix, in the order it was met.
      - Refitted; any change to the delay line, CTLE or summation node needs a refit.
    * - lane
      - The whole transistor lane reached the end of its transient with no word clock: its 80 ns pseudo-transient operating point left vbn far from settled, because the 100 uA reference charges some tens of pF of tail and DAC gates, so the tail currents rose linearly from about 27 to 50 % of nominal over the run and the dividers did not run.
-     - Not yet made. A follower driving the bias line, or a pseudo-transient longer than the line's slew time, comes next; the lane rows stand in ``signoff/pending`` until then.
+     - Not yet made. On the bias block loaded with 1500 unit tail gates, the 80 ns pseudo-transient leaves vbn at 0.485 V against 0.561 V, and one of 1 us in 1 ns steps settles it. A follower driving the bias line, or that longer pseudo-transient, comes next; the lane rows stand in ``signoff/pending`` until then.

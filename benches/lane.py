@@ -226,7 +226,7 @@ def mixed_netlist(netlist, behavioural, target):
     """Cell netlist with the named cells replaced by their behavioural stand-ins.
 
     behavioural is a set of cell names, or {"all"}; "rest" alone keeps every
-    transistor cell given and fills in the others. Helper subcircuits of the
+    transistor cell given and fills in the others. Support subcircuits of the
     stand-ins (names that are no lane cell) are always kept.
     """
     transistor = subcircuits(Path(netlist).read_text())

@@ -12,8 +12,7 @@ vcc   vcc  0 {vcc}
 vdd   vdd  0 {vdd}
 iref  vcc  iref 100u
 rref  vcc  iref 1meg
-xbias iref vbn vcas vcc vdd 0 bias
-
+xbias iref vbn_front vbn vbn_sum vbn_clk vbn_slice vbn_demux vbn_conv vcas vcc vdd 0 bias
 * ------------------------------------------------------------------------------
 * Codes
 * ------------------------------------------------------------------------------

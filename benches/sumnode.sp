@@ -11,8 +11,7 @@ vccsum  vccs  0  {vcc}
 vdd     vdd   0  {vdd}
 iref    vcc   iref  100u
 rref    vcc   iref  1meg
-xbias   iref vbn vcas vcc vdd 0 bias
-
+xbias iref vbn_front vbn_canc vbn vbn_clk vbn_slice vbn_demux vbn_conv vcas vcc vdd 0 bias
 * ------------------------------------------------------------------------------
 * Victim source, CTLE on code 0
 * ------------------------------------------------------------------------------

@@ -10,8 +10,7 @@ vcc   vcc   0  {vcc}
 vdd   vdd   0  {vdd}
 iref  vcc   iref  100u
 rref  vcc   iref  1meg
-xbias iref vbn vcas vcc vdd 0 bias
-
+xbias iref vbn_front vbn_canc vbn vbn_clk vbn_slice vbn_demux vbn_conv vcas vcc vdd 0 bias
 * ------------------------------------------------------------------------------
 * Source: CTLE output, 77 Ohm per side at vcc - 0.25 V
 * ------------------------------------------------------------------------------

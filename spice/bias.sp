@@ -1,24 +1,127 @@
 * ==============================================================================
-* bias.sp  tail gate and cascode base lines from 100 uA
+* bias.sp  group tail lines and cascode base line from 100 uA
 * ==============================================================================
-.subckt bias iref vbn vcas vcc vdd gnd
+.subckt bias iref vbn_front vbn_canc vbn_sum vbn_clk vbn_slice vbn_demux vbn_conv
++ vcas vcc vdd gnd
 
-* tail gate line
-* The reference current enters a unit NMOS diode. Every tail in the slice is a
-* multiple of this device, so the gate voltage alone carries the current.
-xmref vbn vbn gnd gnd sg13_lv_nmos w=4u l=0.5u ng=2        ; unit tail, 100 uA at Vgs about 0.56 V
-xrin iref vbn gnd rppd w=2u l=0.5u                          ; 100 Ohm entry, no DC error at 100 uA
-xcbn vbn gnd cap_cmim w=20u l=20u                           ; 0.6 pF holds the line against tail kick-back
+* ------------------------------------------------------------------------------
+* Reference
+* ------------------------------------------------------------------------------
+* Every tail in the slice is a multiple of the unit NMOS (4/0.5 um, two fingers)
+* at 100 uA. The reference unit and the sink that feeds the PMOS side are both
+* cascoded from ncas, so they see the same Vds although pgate moves by 0.2 V
+* over the corners. Without the cascodes that alone moves the tails by up to 5 %.
+xrin   iref         vref         gnd                       rppd w=2u l=0.5u                               ; 100 Ohm entry, no DC error at 100 uA
+xmref  ref_source   vref         gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2                  ; reference unit, 100 uA
+xmrcas vref         ncas         ref_source   gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=4              ; quarter density, low Vdsat under vref
+xmsink sink_source  vref         gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=10             ; 1 mA, sets how fast pgate settles
+xmscas pgate        ncas         sink_source  gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=40             ; density of xmrcas
 
-* cascode base line
+* NMOS cascode gate
+xrntop vcc          ncas         gnd                       rppd w=1u l=61u                                ; about 16 kOhm, 100 uA from vcc
+xmncas ncas         ncas         ncas_source  gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=4              ; same density as the cascodes
+xrnbot ncas_source  gnd          gnd                       rppd w=1u l=12u                                ; about 3.2 kOhm, 0.33 V under both cascodes
+
+* ------------------------------------------------------------------------------
+* PMOS mirror from vdd
+* ------------------------------------------------------------------------------
+* The mirror devices are cascoded on both sides, so every output copies the
+* 1 mA side at the same Vsd. An uncascoded output sees vdd - vbn, which runs
+* from 0.51 V (slow) to 0.74 V (fast) and moves the tails by up to 2 % more.
+xpdio  pmirror      pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=10            ; 100 uA a unit at low Vdsat, 0.51 V headroom at slow
+xpdcas pgate        pcas         pmirror      vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=10           ; short cascode, little gate on pcas
+
+* pgate starts from the split between this capacitor and the PMOS gates as vdd
+* ramps, which lands it close to its final value. A larger capacitor holds it
+* low, overdrives every line and adds several ns of settling.
+xcpg   pgate        gnd                                    cap_cmim w=60u l=60u                           ; 5.4 pF against about 6 pF of PMOS gate
+
+* PMOS cascode gate, vdd/10
+* The divider is also split capacitively in the same ratio (the cascode gates
+* make up most of the upper part), so pcas follows vdd from the first ramp.
+xrptop vdd          pcas         gnd                       rppd w=1u l=84u                                ; about 21.6 kOhm, 50 uA
+xrpbot pcas         gnd          gnd                       rppd w=1u l=9u                                 ; about 2.4 kOhm
+xcpcas pcas         gnd                                    cap_cmim w=69u l=69u                           ; 7 pF, nine times the cascode coupling
+
+* ------------------------------------------------------------------------------
+* Group lines
+* ------------------------------------------------------------------------------
+* Each group's current enters its own diode, placed with the group, so a ground
+* drop inside one group moves no other group's tails. Every diode runs N units
+* at N x 100 uA. Currents are sized so that each line settles within 10 ns of
+* power-up with the gate load of its group.
+*
+* A tail sits about 0.45 V above ground under its npn cascode at every corner,
+* while the diode's own gate runs from 0.52 V (fast) to 0.63 V (slow). The
+* series NMOS with its gate on vcas drops the difference, so each diode's drain
+* tracks the tails' drain and the tails copy the diode within 1 %. Note that
+* the lines follow vcas during power-up.
+
+* front end, 128 um2 of gate
+xpfr   front_mirror pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=3             ; 300 uA
+xkfr   vbn_front    pcas         front_mirror vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=3            ; cascode, density of xpdcas
+xsfr   vbn_front    vcas         front_drain  gnd          sg13_lv_nmos w=6u l=1u m=3                     ; about 0.12 V at tt, tracks the tail drain
+xdfr   front_drain  vbn_front    gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=3              ; N units at N x 100 uA
+xcfr   vbn_front    gnd                                    cap_cmim w=20u l=20u                           ; 0.6 pF against tail kick-back
+
+* canceller, 1261 um2, mostly delay and weight DAC units
+xpca   canc_mirror  pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=16            ; 1.6 mA
+xkca   vbn_canc     pcas         canc_mirror  vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=16           ; cascode, density of xpdcas
+xsca   vbn_canc     vcas         canc_drain   gnd          sg13_lv_nmos w=6u l=1u m=16                    ; drop to the tail drain level
+xdca   canc_drain   vbn_canc     gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=16             ; N units at N x 100 uA
+
+* summation node and victim weight DAC, 336 um2
+xpsu   sum_mirror   pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=5             ; 500 uA
+xksu   vbn_sum      pcas         sum_mirror   vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=5            ; cascode, density of xpdcas
+xssu   vbn_sum      vcas         sum_drain    gnd          sg13_lv_nmos w=6u l=1u m=5                     ; drop to the tail drain level
+xdsu   sum_drain    vbn_sum      gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=5              ; N units at N x 100 uA
+
+* clock buffer, 88 um2
+xpck   clk_mirror   pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=3             ; 300 uA
+xkck   vbn_clk      pcas         clk_mirror   vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=3            ; cascode, density of xpdcas
+xsck   vbn_clk      vcas         clk_drain    gnd          sg13_lv_nmos w=6u l=1u m=3                     ; drop to the tail drain level
+xdck   clk_drain    vbn_clk      gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=3              ; N units at N x 100 uA
+xcck   vbn_clk      gnd                                    cap_cmim w=20u l=20u                           ; 0.6 pF against tail kick-back
+
+* five comparators, DFE and monitor path, 2713 um2
+* The comparators' long DAC units carry most of this gate, about 22 pF, and the
+* diode's time constant (C/gm) sets the line's settling, so it takes 34 units.
+xpsl   slice_mirror pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=34            ; 3.4 mA
+xksl   vbn_slice    pcas         slice_mirror vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=34           ; cascode, density of xpdcas
+xssl   vbn_slice    vcas         slice_drain  gnd          sg13_lv_nmos w=6u l=1u m=34                    ; drop to the tail drain level
+xdsl   slice_drain  vbn_slice    gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=34             ; N units at N x 100 uA
+
+* HBT demultiplexer and dividers, 210 um2
+xpdm   demux_mirror pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=3             ; 300 uA
+xkdm   vbn_demux    pcas         demux_mirror vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=3            ; cascode, density of xpdcas
+xsdm   vbn_demux    vcas         demux_drain  gnd          sg13_lv_nmos w=6u l=1u m=3                     ; drop to the tail drain level
+xddm   demux_drain  vbn_demux    gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=3              ; N units at N x 100 uA
+
+* converters, 14 um2
+xpcv   conv_mirror  pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=2             ; 200 uA, mostly for the kick-back capacitor
+xkcv   vbn_conv     pcas         conv_mirror  vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=2            ; cascode, density of xpdcas
+xscv   vbn_conv     vcas         conv_drain   gnd          sg13_lv_nmos w=6u l=1u m=2                     ; drop to the tail drain level
+xdcv   conv_drain   vbn_conv     gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=2              ; N units at N x 100 uA
+xccv   vbn_conv     gnd                                    cap_cmim w=20u l=20u                           ; 0.6 pF against tail kick-back
+
+* ------------------------------------------------------------------------------
+* Cascode base line
+* ------------------------------------------------------------------------------
 * vcas sits one Vbe and one unit Vgs above ground, so an npn cascode over a
-* unit-density tail leaves its NMOS drain near 0.5 V at every corner.
-xrtop vcc nstack gnd rppd w=1u l=26u                        ; about 7 kOhm, 130 uA into the stack at tt
+* unit-density tail leaves its NMOS drain near 0.45 V at every corner.
+xrtop vcc nstack gnd rppd w=1u l=26u                        ; about 7 kOhm, 65 uA into the stack at tt
 xqd1 nstack nstack nmid gnd npn13G2 Nx=1                     ; first Vbe of the stack
 xqd2 nmid nmid ngate gnd npn13G2 Nx=1                        ; Vbe the follower gives back
 xmd ngate ngate gnd gnd sg13_lv_nmos w=4u l=0.5u ng=2       ; unit Vgs reference
 xqf vcc nstack vcas gnd npn13G2 Nx=1                         ; follower drives every cascode base
 xrpd vcas gnd gnd rppd w=1u l=14u                            ; about 3.7 kOhm, 0.35 mA follower bias
 xccas vcas gnd cap_cmim w=20u l=20u                          ; 0.6 pF decoupling
+
+* start values for Newton
+* A Newton operating point from all nodes at zero sends the HBTs' self-heating
+* into NaN and gmin stepping fails in larger benches, so the lines start near
+* their typical values.
+.nodeset v(vbn_front)=0.57 v(vbn_canc)=0.57 v(vbn_sum)=0.57 v(vbn_clk)=0.57 v(vbn_slice)=0.57
++ v(vbn_demux)=0.57 v(vbn_conv)=0.57 v(vref)=0.57 v(vcas)=1.23 v(pgate)=0.65 v(pcas)=0.12 v(ncas)=0.8
 
 .ends bias

@@ -33,9 +33,16 @@ en ctln gnd value={v(vcc)-0.3-0.5*fs*(1-2*(v(sign)>0.6))*((v(code4)>0.6)*16+(v(c
 isup vcc gnd 0.2m
 .ends weight_dac
 
-.subckt bias iref vbn vcas vcc vdd gnd
+.subckt bias iref vbn_front vbn_canc vbn_sum vbn_clk vbn_slice vbn_demux vbn_conv
++ vcas vcc vdd gnd
 rref iref gnd 5.64k
-ebn vbn gnd value={0.564}
+ebfr vbn_front gnd value={0.564}
+ebca vbn_canc gnd value={0.564}
+ebsu vbn_sum gnd value={0.564}
+ebck vbn_clk gnd value={0.564}
+ebsl vbn_slice gnd value={0.564}
+ebdm vbn_demux gnd value={0.564}
+ebcv vbn_conv gnd value={0.564}
 ecas vcas gnd value={1.234}
 isup vcc gnd 0.45m
 .ends bias

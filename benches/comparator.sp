@@ -10,7 +10,7 @@ vvcc   vcc      0        {vcc}
 vvdd   vdd      0        {vdd}
 iref   vcc      iref     100u
 rref   vcc      iref     1meg
-xbias  iref     vbn      vcas     vcc  vdd  0  bias
+xbias iref vbn_front vbn_canc vbn_sum vbn_clk vbn vbn_demux vbn_conv vcas vcc vdd 0 bias
 
 * ------------------------------------------------------------------------------
 * Clock
@@ -57,27 +57,42 @@ rdn    dn_set   dn      50
 * ------------------------------------------------------------------------------
 .param thr = 0  trim = 0
 .param ut = {thr+256}  um = {trim+64}
-vthr7  thr7   0  {vdd*(floor(ut/128)-2*floor(ut/256))}
-vthr6  thr6   0  {vdd*(floor(ut/64)-2*floor(ut/128))}
-vthr5  thr5   0  {vdd*(floor(ut/32)-2*floor(ut/64))}
-vthr4  thr4   0  {vdd*(floor(ut/16)-2*floor(ut/32))}
-vthr3  thr3   0  {vdd*(floor(ut/8)-2*floor(ut/16))}
-vthr2  thr2   0  {vdd*(floor(ut/4)-2*floor(ut/8))}
-vthr1  thr1   0  {vdd*(floor(ut/2)-2*floor(ut/4))}
-vthr0  thr0   0  {vdd*(ut-2*floor(ut/2))}
-vtrim5 trim5  0  {vdd*(floor(um/32)-2*floor(um/64))}
-vtrim4 trim4  0  {vdd*(floor(um/16)-2*floor(um/32))}
-vtrim3 trim3  0  {vdd*(floor(um/8)-2*floor(um/16))}
-vtrim2 trim2  0  {vdd*(floor(um/4)-2*floor(um/8))}
-vtrim1 trim1  0  {vdd*(floor(um/2)-2*floor(um/4))}
-vtrim0 trim0  0  {vdd*(um-2*floor(um/2))}
+vthr7    thr7     0  {vdd*(floor(ut/128)-2*floor(ut/256))}
+vthr7_b  thr7_b   0  {vdd*(1-(floor(ut/128)-2*floor(ut/256)))}
+vthr6    thr6     0  {vdd*(floor(ut/64)-2*floor(ut/128))}
+vthr6_b  thr6_b   0  {vdd*(1-(floor(ut/64)-2*floor(ut/128)))}
+vthr5    thr5     0  {vdd*(floor(ut/32)-2*floor(ut/64))}
+vthr5_b  thr5_b   0  {vdd*(1-(floor(ut/32)-2*floor(ut/64)))}
+vthr4    thr4     0  {vdd*(floor(ut/16)-2*floor(ut/32))}
+vthr4_b  thr4_b   0  {vdd*(1-(floor(ut/16)-2*floor(ut/32)))}
+vthr3    thr3     0  {vdd*(floor(ut/8)-2*floor(ut/16))}
+vthr3_b  thr3_b   0  {vdd*(1-(floor(ut/8)-2*floor(ut/16)))}
+vthr2    thr2     0  {vdd*(floor(ut/4)-2*floor(ut/8))}
+vthr2_b  thr2_b   0  {vdd*(1-(floor(ut/4)-2*floor(ut/8)))}
+vthr1    thr1     0  {vdd*(floor(ut/2)-2*floor(ut/4))}
+vthr1_b  thr1_b   0  {vdd*(1-(floor(ut/2)-2*floor(ut/4)))}
+vthr0    thr0     0  {vdd*(ut-2*floor(ut/2))}
+vthr0_b  thr0_b   0  {vdd*(1-(ut-2*floor(ut/2)))}
+vtrim5   trim5    0  {vdd*(floor(um/32)-2*floor(um/64))}
+vtrim5_b trim5_b  0  {vdd*(1-(floor(um/32)-2*floor(um/64)))}
+vtrim4   trim4    0  {vdd*(floor(um/16)-2*floor(um/32))}
+vtrim4_b trim4_b  0  {vdd*(1-(floor(um/16)-2*floor(um/32)))}
+vtrim3   trim3    0  {vdd*(floor(um/8)-2*floor(um/16))}
+vtrim3_b trim3_b  0  {vdd*(1-(floor(um/8)-2*floor(um/16)))}
+vtrim2   trim2    0  {vdd*(floor(um/4)-2*floor(um/8))}
+vtrim2_b trim2_b  0  {vdd*(1-(floor(um/4)-2*floor(um/8)))}
+vtrim1   trim1    0  {vdd*(floor(um/2)-2*floor(um/4))}
+vtrim1_b trim1_b  0  {vdd*(1-(floor(um/2)-2*floor(um/4)))}
+vtrim0   trim0    0  {vdd*(um-2*floor(um/2))}
+vtrim0_b trim0_b  0  {vdd*(1-(um-2*floor(um/2)))}
 
 * ------------------------------------------------------------------------------
 * Comparator under test and its mux input
 * ------------------------------------------------------------------------------
 vicmp  vcc      vcc_dut  0
 xdut   dp dn ck2p ck2n qp qn trim5 trim4 trim3 trim2 trim1 trim0
-+      thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0 vbn vcas vcc_dut vdd 0 comparator
++      trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0
++      thr7_b thr6_b thr5_b thr4_b thr3_b thr2_b thr1_b thr0_b vbn vcas vcc_dut 0 comparator
 
 * copy of the DFE mux data stage, select held on
 vsel   sel      0        {vcc-0.9}
@@ -251,18 +266,24 @@ while step < 66
       let case = case + 1
       let lo = case_low[case]
       let hi = case_high[case]
+      * Braces keep the suffix off the variable name, which ngspice would
+      * otherwise read as source_b.
       let code = case_thr[case] + 256
       let weight = 128
       foreach source vthr7 vthr6 vthr5 vthr4 vthr3 vthr2 vthr1 vthr0
         let level = vddv*(floor(code/weight) - 2*floor(code/(2*weight)))
+        let inverse = vddv - level
         alter $source dc = $&level
+        alter {$source}_b dc = $&inverse
         let weight = weight/2
       end
       let code = case_trim[case] + 64
       let weight = 32
       foreach source vtrim5 vtrim4 vtrim3 vtrim2 vtrim1 vtrim0
         let level = vddv*(floor(code/weight) - 2*floor(code/(2*weight)))
+        let inverse = vddv - level
         alter $source dc = $&level
+        alter {$source}_b dc = $&inverse
         let weight = weight/2
       end
     end

@@ -2,7 +2,8 @@
 * comparator.sp  HBT slicer with threshold and trim DACs
 * ==============================================================================
 .subckt comparator inp inn ckp ckn qp qn trim5 trim4 trim3 trim2 trim1 trim0
-+ thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0 vbn vcas vcc vdd gnd
++ trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0
++ thr7_b thr6_b thr5_b thr4_b thr3_b thr2_b thr1_b thr0_b vbn vcas vcc gnd
 
 * ------------------------------------------------------------------------------
 * Preamp
@@ -41,36 +42,8 @@ xmtn  emit_n   vbn      gnd      gnd  sg13_lv_nmos w=4u l=0.5u ng=2 m=4
 xqdp  cas_p    vcas     dac_p    gnd  npn13G2 Nx=1            ; shields the lv switches from cas_p
 xqdn  cas_n    vcas     dac_n    gnd  npn13G2 Nx=1
 
-* code inverters
-
-xpth7 thr7_b   thr7     vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u          ; static, minimum size
-xnth7 thr7_b   thr7     gnd      gnd  sg13_lv_nmos w=0.3u l=0.13u
-xpth6 thr6_b   thr6     vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u
-xnth6 thr6_b   thr6     gnd      gnd  sg13_lv_nmos w=0.3u l=0.13u
-xpth5 thr5_b   thr5     vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u
-xnth5 thr5_b   thr5     gnd      gnd  sg13_lv_nmos w=0.3u l=0.13u
-xpth4 thr4_b   thr4     vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u
-xnth4 thr4_b   thr4     gnd      gnd  sg13_lv_nmos w=0.3u l=0.13u
-xpth3 thr3_b   thr3     vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u
-xnth3 thr3_b   thr3     gnd      gnd  sg13_lv_nmos w=0.3u l=0.13u
-xpth2 thr2_b   thr2     vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u
-xnth2 thr2_b   thr2     gnd      gnd  sg13_lv_nmos w=0.3u l=0.13u
-xpth1 thr1_b   thr1     vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u
-xnth1 thr1_b   thr1     gnd      gnd  sg13_lv_nmos w=0.3u l=0.13u
-xpth0 thr0_b   thr0     vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u
-xnth0 thr0_b   thr0     gnd      gnd  sg13_lv_nmos w=0.3u l=0.13u
-xptr5 trim5_b  trim5    vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u
-xntr5 trim5_b  trim5    gnd      gnd  sg13_lv_nmos w=0.3u l=0.13u
-xptr4 trim4_b  trim4    vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u
-xntr4 trim4_b  trim4    gnd      gnd  sg13_lv_nmos w=0.3u l=0.13u
-xptr3 trim3_b  trim3    vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u
-xntr3 trim3_b  trim3    gnd      gnd  sg13_lv_nmos w=0.3u l=0.13u
-xptr2 trim2_b  trim2    vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u
-xntr2 trim2_b  trim2    gnd      gnd  sg13_lv_nmos w=0.3u l=0.13u
-xptr1 trim1_b  trim1    vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u
-xntr1 trim1_b  trim1    gnd      gnd  sg13_lv_nmos w=0.3u l=0.13u
-xptr0 trim0_b  trim0    vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u
-xntr0 trim0_b  trim0    gnd      gnd  sg13_lv_nmos w=0.3u l=0.13u
+* Both polarities of every code bit come from the register block, so the
+* switches need no inverters of their own and the cell draws nothing from vdd.
 
 * threshold bits, unit 1.8 uA
 xsth7p dac_p    thr7_b   thr7_s   gnd  sg13_lv_nmos w=8u l=0.13u             ; 0.23 mA with 0.1 V drop

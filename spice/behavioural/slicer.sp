@@ -12,7 +12,8 @@ cm m gnd 10f
 .ends blatch
 
 .subckt comparator inp inn ckp ckn qp qn trim5 trim4 trim3 trim2 trim1 trim0
-+ thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0 vbn vcas vcc vdd gnd
++ trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0
++ thr7_b thr6_b thr5_b thr4_b thr3_b thr2_b thr1_b thr0_b vbn vcas vcc gnd
 * preamp with threshold and trim
 bthr t gnd v={2m*(-128*(v(thr7)>0.6)+64*(v(thr6)>0.6)+32*(v(thr5)>0.6)+16*(v(thr4)>0.6)+8*(v(thr3)>0.6)+4*(v(thr2)>0.6)+2*(v(thr1)>0.6)+(v(thr0)>0.6))+1.5m*(-32*(v(trim5)>0.6)+16*(v(trim4)>0.6)+8*(v(trim3)>0.6)+4*(v(trim2)>0.6)+2*(v(trim1)>0.6)+(v(trim0)>0.6))}
 bpre pre gnd v={v(inp)-v(inn)-v(t)}
@@ -55,7 +56,13 @@ eon outn gnd value={v(vcc)-1.05-0.15*v(x2)}
 isup vcc gnd 3m
 .ends clk_buf
 
-.subckt div2 ckp ckn qip qin qqp qqn vbn vcas vcc gnd
+.subckt clk_follower inp inn outp outn vbn vcas vcc gnd
+eop outp gnd value={v(inp)-0.9}
+eon outn gnd value={v(inn)-0.9}
+isup vcc gnd 1.6m
+.ends clk_follower
+
+.subckt div2 ckp ckn qip qin qqp qqn lqp lqn vbn vcas vcc gnd
 .param itail=0.4m ifollow=0.3m
 xm sn sp ckp ckn m vcc gnd blatch
 xs m gnd ckn ckp s vcc gnd blatch
@@ -65,6 +72,8 @@ eip qip gnd value={v(vcc)-1.05+0.15*v(m)}
 ein qin gnd value={v(vcc)-1.05-0.15*v(m)}
 eqp qqp gnd value={v(vcc)-1.05+0.15*v(s)}
 eqn qqn gnd value={v(vcc)-1.05-0.15*v(s)}
+elqp lqp gnd value={v(vcc)-0.15+0.15*v(s)}
+elqn lqn gnd value={v(vcc)-0.15-0.15*v(s)}
 isup vcc gnd {2*itail+4*ifollow}
 .ends div2
 

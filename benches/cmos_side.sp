@@ -14,8 +14,7 @@ vddc   vddc  0  {vdd}
 vddm   vddm  0  {vdd}
 iref   vcc   iref  100u
 rref   vcc   iref  1meg
-xbias  iref  vbn  vcas  vcc  vdd  0  bias
-
+xbias iref vbn_front vbn_canc vbn_sum vbn_clk vbn_slice vbn_demux vbn vcas vcc vdd 0 bias
 * ------------------------------------------------------------------------------
 * Sources
 * ------------------------------------------------------------------------------
@@ -480,46 +479,56 @@ xdut   d7 d6 d5 d4 d3 d2 d1 d0 m ck
 +      word15 word14 word13 word12 word11 word10 word9 word8 word7 word6 word5 word4 word3 word2 word1 word0
 +      mon3 mon2 mon1 mon0 clk312 vddm 0 cmos_demux
 
-* next stage: one standard-cell input on every output, a clock buffer on clk312
-* The loads use cells that cmos_demux already holds, so the kit netlist that
-* signoff gathers for it covers them too.
-xload0   next0  word0  vdd 0 sg13g2_buf_2
-xload1   next1  word1  vdd 0 sg13g2_buf_2
-xload2   next2  word2  vdd 0 sg13g2_buf_2
-xload3   next3  word3  vdd 0 sg13g2_buf_2
-xload4   next4  word4  vdd 0 sg13g2_buf_2
-xload5   next5  word5  vdd 0 sg13g2_buf_2
-xload6   next6  word6  vdd 0 sg13g2_buf_2
-xload7   next7  word7  vdd 0 sg13g2_buf_2
-xload8   next8  word8  vdd 0 sg13g2_buf_2
-xload9   next9  word9  vdd 0 sg13g2_buf_2
-xload10  next10 word10 vdd 0 sg13g2_buf_2
-xload11  next11 word11 vdd 0 sg13g2_buf_2
-xload12  next12 word12 vdd 0 sg13g2_buf_2
-xload13  next13 word13 vdd 0 sg13g2_buf_2
-xload14  next14 word14 vdd 0 sg13g2_buf_2
-xload15  next15 word15 vdd 0 sg13g2_buf_2
-xload16  next16 word16 vdd 0 sg13g2_buf_2
-xload17  next17 word17 vdd 0 sg13g2_buf_2
-xload18  next18 word18 vdd 0 sg13g2_buf_2
-xload19  next19 word19 vdd 0 sg13g2_buf_2
-xload20  next20 word20 vdd 0 sg13g2_buf_2
-xload21  next21 word21 vdd 0 sg13g2_buf_2
-xload22  next22 word22 vdd 0 sg13g2_buf_2
-xload23  next23 word23 vdd 0 sg13g2_buf_2
-xload24  next24 word24 vdd 0 sg13g2_buf_2
-xload25  next25 word25 vdd 0 sg13g2_buf_2
-xload26  next26 word26 vdd 0 sg13g2_buf_2
-xload27  next27 word27 vdd 0 sg13g2_buf_2
-xload28  next28 word28 vdd 0 sg13g2_buf_2
-xload29  next29 word29 vdd 0 sg13g2_buf_2
-xload30  next30 word30 vdd 0 sg13g2_buf_2
-xload31  next31 word31 vdd 0 sg13g2_buf_2
-xloadm0  nextm0  mon0   vdd 0 sg13g2_buf_2
-xloadm1  nextm1  mon1   vdd 0 sg13g2_buf_2
-xloadm2  nextm2  mon2   vdd 0 sg13g2_buf_2
-xloadm3  nextm3  mon3   vdd 0 sg13g2_buf_2
-xloadck  nextck clk312 vdd 0 sg13g2_buf_4
+* next stage: one gate input on every output, a clock buffer input on clk312
+* The inputs are those of the kit's buf_2 and buf_4, drawn as devices so that
+* the bench needs no standard cells.
+.subckt next_input in vdd gnd
+xn    out  in  gnd  gnd  sg13_lv_nmos w=0.64u l=0.13u   ; input device of a kit buf_2
+xp    out  in  vdd  vdd  sg13_lv_pmos w=1u l=0.13u      ; input device of a kit buf_2
+.ends next_input
+
+.subckt clock_input in vdd gnd
+xn    out  in  gnd  gnd  sg13_lv_nmos w=0.74u l=0.13u   ; input device of a kit buf_4
+xp    out  in  vdd  vdd  sg13_lv_pmos w=1.68u l=0.13u ng=2 ; input device of a kit buf_4
+.ends clock_input
+
+xload0   word0   vdd 0 next_input
+xload1   word1   vdd 0 next_input
+xload2   word2   vdd 0 next_input
+xload3   word3   vdd 0 next_input
+xload4   word4   vdd 0 next_input
+xload5   word5   vdd 0 next_input
+xload6   word6   vdd 0 next_input
+xload7   word7   vdd 0 next_input
+xload8   word8   vdd 0 next_input
+xload9   word9   vdd 0 next_input
+xload10  word10  vdd 0 next_input
+xload11  word11  vdd 0 next_input
+xload12  word12  vdd 0 next_input
+xload13  word13  vdd 0 next_input
+xload14  word14  vdd 0 next_input
+xload15  word15  vdd 0 next_input
+xload16  word16  vdd 0 next_input
+xload17  word17  vdd 0 next_input
+xload18  word18  vdd 0 next_input
+xload19  word19  vdd 0 next_input
+xload20  word20  vdd 0 next_input
+xload21  word21  vdd 0 next_input
+xload22  word22  vdd 0 next_input
+xload23  word23  vdd 0 next_input
+xload24  word24  vdd 0 next_input
+xload25  word25  vdd 0 next_input
+xload26  word26  vdd 0 next_input
+xload27  word27  vdd 0 next_input
+xload28  word28  vdd 0 next_input
+xload29  word29  vdd 0 next_input
+xload30  word30  vdd 0 next_input
+xload31  word31  vdd 0 next_input
+xloadm0  mon0    vdd 0 next_input
+xloadm1  mon1    vdd 0 next_input
+xloadm2  mon2    vdd 0 next_input
+xloadm3  mon3    vdd 0 next_input
+xloadck  clk312  vdd 0 clock_input
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ vcc_dmx  vcc_dmx  0 {vcc}
 vdd      vdd      0 {vdd}
 iref     vcc iref 100u
 rref     vcc iref 1meg
-xbias    iref vbn vcas vcc vdd 0 bias
+xbias iref vbn_front vbn_canc vbn_sum vbn_clk vbn vbn_demux vbn_conv vcas vcc vdd 0 bias
 
 * ------------------------------------------------------------------------------
 * Clock, 5 GHz at L2 through 50 Ohm per side, 25 ps edges
@@ -153,75 +153,135 @@ rdn  dsn inn 50
 * Comparator codes
 * ------------------------------------------------------------------------------
 * Thresholds +-17 codes, about +-41 mV on the stand-in comparator. Trim unused.
-vevp_trim5 evp_trim5 0 0
-vevp_trim4 evp_trim4 0 0
-vevp_trim3 evp_trim3 0 0
-vevp_trim2 evp_trim2 0 0
-vevp_trim1 evp_trim1 0 0
-vevp_trim0 evp_trim0 0 0
-vevp_thr7 evp_thr7 0 0
-vevp_thr6 evp_thr6 0 0
-vevp_thr5 evp_thr5 0 0
-vevp_thr4 evp_thr4 0 {vdd}
-vevp_thr3 evp_thr3 0 0
-vevp_thr2 evp_thr2 0 0
-vevp_thr1 evp_thr1 0 0
-vevp_thr0 evp_thr0 0 {vdd}
-vevn_trim5 evn_trim5 0 0
-vevn_trim4 evn_trim4 0 0
-vevn_trim3 evn_trim3 0 0
-vevn_trim2 evn_trim2 0 0
-vevn_trim1 evn_trim1 0 0
-vevn_trim0 evn_trim0 0 0
-vevn_thr7 evn_thr7 0 {vdd}
-vevn_thr6 evn_thr6 0 {vdd}
-vevn_thr5 evn_thr5 0 {vdd}
-vevn_thr4 evn_thr4 0 0
-vevn_thr3 evn_thr3 0 {vdd}
-vevn_thr2 evn_thr2 0 {vdd}
-vevn_thr1 evn_thr1 0 {vdd}
-vevn_thr0 evn_thr0 0 {vdd}
-vodp_trim5 odp_trim5 0 0
-vodp_trim4 odp_trim4 0 0
-vodp_trim3 odp_trim3 0 0
-vodp_trim2 odp_trim2 0 0
-vodp_trim1 odp_trim1 0 0
-vodp_trim0 odp_trim0 0 0
-vodp_thr7 odp_thr7 0 0
-vodp_thr6 odp_thr6 0 0
-vodp_thr5 odp_thr5 0 0
-vodp_thr4 odp_thr4 0 {vdd}
-vodp_thr3 odp_thr3 0 0
-vodp_thr2 odp_thr2 0 0
-vodp_thr1 odp_thr1 0 0
-vodp_thr0 odp_thr0 0 {vdd}
-vodn_trim5 odn_trim5 0 0
-vodn_trim4 odn_trim4 0 0
-vodn_trim3 odn_trim3 0 0
-vodn_trim2 odn_trim2 0 0
-vodn_trim1 odn_trim1 0 0
-vodn_trim0 odn_trim0 0 0
-vodn_thr7 odn_thr7 0 {vdd}
-vodn_thr6 odn_thr6 0 {vdd}
-vodn_thr5 odn_thr5 0 {vdd}
-vodn_thr4 odn_thr4 0 0
-vodn_thr3 odn_thr3 0 {vdd}
-vodn_thr2 odn_thr2 0 {vdd}
-vodn_thr1 odn_thr1 0 {vdd}
-vodn_thr0 odn_thr0 0 {vdd}
+vevp_trim5   evp_trim5   0 0
+vevp_trim5_b evp_trim5_b 0 {vdd}
+vevp_trim4   evp_trim4   0 0
+vevp_trim4_b evp_trim4_b 0 {vdd}
+vevp_trim3   evp_trim3   0 0
+vevp_trim3_b evp_trim3_b 0 {vdd}
+vevp_trim2   evp_trim2   0 0
+vevp_trim2_b evp_trim2_b 0 {vdd}
+vevp_trim1   evp_trim1   0 0
+vevp_trim1_b evp_trim1_b 0 {vdd}
+vevp_trim0   evp_trim0   0 0
+vevp_trim0_b evp_trim0_b 0 {vdd}
+vevp_thr7    evp_thr7    0 0
+vevp_thr7_b  evp_thr7_b  0 {vdd}
+vevp_thr6    evp_thr6    0 0
+vevp_thr6_b  evp_thr6_b  0 {vdd}
+vevp_thr5    evp_thr5    0 0
+vevp_thr5_b  evp_thr5_b  0 {vdd}
+vevp_thr4    evp_thr4    0 {vdd}
+vevp_thr4_b  evp_thr4_b  0 0
+vevp_thr3    evp_thr3    0 0
+vevp_thr3_b  evp_thr3_b  0 {vdd}
+vevp_thr2    evp_thr2    0 0
+vevp_thr2_b  evp_thr2_b  0 {vdd}
+vevp_thr1    evp_thr1    0 0
+vevp_thr1_b  evp_thr1_b  0 {vdd}
+vevp_thr0    evp_thr0    0 {vdd}
+vevp_thr0_b  evp_thr0_b  0 0
+vevn_trim5   evn_trim5   0 0
+vevn_trim5_b evn_trim5_b 0 {vdd}
+vevn_trim4   evn_trim4   0 0
+vevn_trim4_b evn_trim4_b 0 {vdd}
+vevn_trim3   evn_trim3   0 0
+vevn_trim3_b evn_trim3_b 0 {vdd}
+vevn_trim2   evn_trim2   0 0
+vevn_trim2_b evn_trim2_b 0 {vdd}
+vevn_trim1   evn_trim1   0 0
+vevn_trim1_b evn_trim1_b 0 {vdd}
+vevn_trim0   evn_trim0   0 0
+vevn_trim0_b evn_trim0_b 0 {vdd}
+vevn_thr7    evn_thr7    0 {vdd}
+vevn_thr7_b  evn_thr7_b  0 0
+vevn_thr6    evn_thr6    0 {vdd}
+vevn_thr6_b  evn_thr6_b  0 0
+vevn_thr5    evn_thr5    0 {vdd}
+vevn_thr5_b  evn_thr5_b  0 0
+vevn_thr4    evn_thr4    0 0
+vevn_thr4_b  evn_thr4_b  0 {vdd}
+vevn_thr3    evn_thr3    0 {vdd}
+vevn_thr3_b  evn_thr3_b  0 0
+vevn_thr2    evn_thr2    0 {vdd}
+vevn_thr2_b  evn_thr2_b  0 0
+vevn_thr1    evn_thr1    0 {vdd}
+vevn_thr1_b  evn_thr1_b  0 0
+vevn_thr0    evn_thr0    0 {vdd}
+vevn_thr0_b  evn_thr0_b  0 0
+vodp_trim5   odp_trim5   0 0
+vodp_trim5_b odp_trim5_b 0 {vdd}
+vodp_trim4   odp_trim4   0 0
+vodp_trim4_b odp_trim4_b 0 {vdd}
+vodp_trim3   odp_trim3   0 0
+vodp_trim3_b odp_trim3_b 0 {vdd}
+vodp_trim2   odp_trim2   0 0
+vodp_trim2_b odp_trim2_b 0 {vdd}
+vodp_trim1   odp_trim1   0 0
+vodp_trim1_b odp_trim1_b 0 {vdd}
+vodp_trim0   odp_trim0   0 0
+vodp_trim0_b odp_trim0_b 0 {vdd}
+vodp_thr7    odp_thr7    0 0
+vodp_thr7_b  odp_thr7_b  0 {vdd}
+vodp_thr6    odp_thr6    0 0
+vodp_thr6_b  odp_thr6_b  0 {vdd}
+vodp_thr5    odp_thr5    0 0
+vodp_thr5_b  odp_thr5_b  0 {vdd}
+vodp_thr4    odp_thr4    0 {vdd}
+vodp_thr4_b  odp_thr4_b  0 0
+vodp_thr3    odp_thr3    0 0
+vodp_thr3_b  odp_thr3_b  0 {vdd}
+vodp_thr2    odp_thr2    0 0
+vodp_thr2_b  odp_thr2_b  0 {vdd}
+vodp_thr1    odp_thr1    0 0
+vodp_thr1_b  odp_thr1_b  0 {vdd}
+vodp_thr0    odp_thr0    0 {vdd}
+vodp_thr0_b  odp_thr0_b  0 0
+vodn_trim5   odn_trim5   0 0
+vodn_trim5_b odn_trim5_b 0 {vdd}
+vodn_trim4   odn_trim4   0 0
+vodn_trim4_b odn_trim4_b 0 {vdd}
+vodn_trim3   odn_trim3   0 0
+vodn_trim3_b odn_trim3_b 0 {vdd}
+vodn_trim2   odn_trim2   0 0
+vodn_trim2_b odn_trim2_b 0 {vdd}
+vodn_trim1   odn_trim1   0 0
+vodn_trim1_b odn_trim1_b 0 {vdd}
+vodn_trim0   odn_trim0   0 0
+vodn_trim0_b odn_trim0_b 0 {vdd}
+vodn_thr7    odn_thr7    0 {vdd}
+vodn_thr7_b  odn_thr7_b  0 0
+vodn_thr6    odn_thr6    0 {vdd}
+vodn_thr6_b  odn_thr6_b  0 0
+vodn_thr5    odn_thr5    0 {vdd}
+vodn_thr5_b  odn_thr5_b  0 0
+vodn_thr4    odn_thr4    0 0
+vodn_thr4_b  odn_thr4_b  0 {vdd}
+vodn_thr3    odn_thr3    0 {vdd}
+vodn_thr3_b  odn_thr3_b  0 0
+vodn_thr2    odn_thr2    0 {vdd}
+vodn_thr2_b  odn_thr2_b  0 0
+vodn_thr1    odn_thr1    0 {vdd}
+vodn_thr1_b  odn_thr1_b  0 0
+vodn_thr0    odn_thr0    0 {vdd}
+vodn_thr0_b  odn_thr0_b  0 0
 
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
 xdfe inp inn ckp ckn dep den dop don
-+ evp_trim5 evp_trim4 evp_trim3 evp_trim2 evp_trim1 evp_trim0 evp_thr7 evp_thr6 evp_thr5 evp_thr4 evp_thr3 evp_thr2 evp_thr1 evp_thr0
-+ evn_trim5 evn_trim4 evn_trim3 evn_trim2 evn_trim1 evn_trim0 evn_thr7 evn_thr6 evn_thr5 evn_thr4 evn_thr3 evn_thr2 evn_thr1 evn_thr0
-+ odp_trim5 odp_trim4 odp_trim3 odp_trim2 odp_trim1 odp_trim0 odp_thr7 odp_thr6 odp_thr5 odp_thr4 odp_thr3 odp_thr2 odp_thr1 odp_thr0
-+ odn_trim5 odn_trim4 odn_trim3 odn_trim2 odn_trim1 odn_trim0 odn_thr7 odn_thr6 odn_thr5 odn_thr4 odn_thr3 odn_thr2 odn_thr1 odn_thr0
-+ vbn vcas vcc_dfe vdd 0 dfe
++ evp_trim5 evp_trim4 evp_trim3 evp_trim2 evp_trim1 evp_trim0 evp_trim5_b evp_trim4_b evp_trim3_b evp_trim2_b evp_trim1_b evp_trim0_b evp_thr7 evp_thr6 evp_thr5 evp_thr4 evp_thr3 evp_thr2 evp_thr1 evp_thr0 evp_thr7_b evp_thr6_b evp_thr5_b evp_thr4_b evp_thr3_b evp_thr2_b evp_thr1_b evp_thr0_b
++ evn_trim5 evn_trim4 evn_trim3 evn_trim2 evn_trim1 evn_trim0 evn_trim5_b evn_trim4_b evn_trim3_b evn_trim2_b evn_trim1_b evn_trim0_b evn_thr7 evn_thr6 evn_thr5 evn_thr4 evn_thr3 evn_thr2 evn_thr1 evn_thr0 evn_thr7_b evn_thr6_b evn_thr5_b evn_thr4_b evn_thr3_b evn_thr2_b evn_thr1_b evn_thr0_b
++ odp_trim5 odp_trim4 odp_trim3 odp_trim2 odp_trim1 odp_trim0 odp_trim5_b odp_trim4_b odp_trim3_b odp_trim2_b odp_trim1_b odp_trim0_b odp_thr7 odp_thr6 odp_thr5 odp_thr4 odp_thr3 odp_thr2 odp_thr1 odp_thr0 odp_thr7_b odp_thr6_b odp_thr5_b odp_thr4_b odp_thr3_b odp_thr2_b odp_thr1_b odp_thr0_b
++ odn_trim5 odn_trim4 odn_trim3 odn_trim2 odn_trim1 odn_trim0 odn_trim5_b odn_trim4_b odn_trim3_b odn_trim2_b odn_trim1_b odn_trim0_b odn_thr7 odn_thr6 odn_thr5 odn_thr4 odn_thr3 odn_thr2 odn_thr1 odn_thr0 odn_thr7_b odn_thr6_b odn_thr5_b odn_thr4_b odn_thr3_b odn_thr2_b odn_thr1_b odn_thr0_b
++ vbn vcas vcc_dfe 0 dfe
 xdmx dep den dop don ckp ckn
 + d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n d5p d5n d6p d6n d7p d7n
-+ c125p c125n vbn vcas vcc_dmx 0 demux_hbt
++ c125p c125n c125lp c125ln vbn vcas vcc_dmx 0 demux_hbt
+
+* The L1 copy of the 1.25 GHz clock drives one converter's input follower.
+cw_c125lp c125lp 0 10f                                    ; converter input and wire estimate
+cw_c125ln c125ln 0 10f                                    ; converter input and wire estimate
 
 * next stage, a 0.35 mA latch input on every output and on the clock
 xload0 d0p d0n c125p c125n l0p l0n vbn vcas vcc 0 cml_latch itail=0.35m

@@ -1,7 +1,7 @@
 * ==============================================================================
 * div2.sp  master-slave CML divide-by-two, quadrature L2 outputs
 * ==============================================================================
-.subckt div2 ckp ckn qip qin qqp qqn vbn vcas vcc gnd
+.subckt div2 ckp ckn qip qin qqp qqn sp sn vbn vcas vcc gnd
 .param itail=0.4m
 .param ifollow=0.3m
 .param swing=0.28
@@ -33,6 +33,11 @@ xqs4 sp sn sth gnd npn13G2 Nx=1
 xqs5 std ckn stail gnd npn13G2 Nx=1
 xqs6 sth ckp stail gnd npn13G2 Nx=1
 xmst stail vbn gnd gnd sg13_lv_nmos w={fingers*2u} l=0.5u ng={fingers}
+
+* L1 copy of Q
+* The slave's own nodes are brought out as an L1 copy of the Q output, so a
+* CML-to-CMOS converter can take the divided clock at the level its input
+* follower expects. An L2 input would leave its pair gates near 0.4 V.
 
 * output followers
 * I follows the master and changes after a rising ck edge, Q follows the

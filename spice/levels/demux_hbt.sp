@@ -3,7 +3,7 @@
 * ==============================================================================
 .subckt demux_hbt dep den dop don ckp ckn
 + d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n d5p d5n d6p d6n d7p d7n
-+ clk125p clk125n vbn vcas vcc gnd
++ clk125p clk125n clk125lp clk125ln vbn vcas vcc gnd
 
 * bit order
 * At every rising crossing of clk125, d0..d7 hold eight consecutive bits in
@@ -15,8 +15,8 @@
 * The even tree runs on the I phase and the odd tree on the Q phase, half a
 * CK period later. The second divider runs from Q, which puts its edges near
 * the middle of the first-level outputs of both trees.
-xdiv_a ckp ckn ip in qp qn vbn vcas vcc gnd div2 itail=0.4m ifollow=0.25m
-xdiv_b qp qn jp jn clk125p clk125n vbn vcas vcc gnd div2 itail=0.25m ifollow=0.25m
+xdiv_a ckp ckn ip in qp qn qlp qln vbn vcas vcc gnd div2 itail=0.4m ifollow=0.25m
+xdiv_b qp qn jp jn clk125p clk125n clk125lp clk125ln vbn vcas vcc gnd div2 itail=0.25m ifollow=0.25m
 
 * even first level
 * Each 1:2 is three latches. The a branch is a master-slave pair that takes

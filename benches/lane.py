@@ -14,6 +14,7 @@ instants, and the supply currents give the energy per bit.
 import argparse
 import os
 import re
+import resource
 import sys
 import tomllib
 from pathlib import Path
@@ -34,7 +35,14 @@ SUBCKT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", re.M | re.S | re.
 BITRATE = 10e9
 UI = 1 / BITRATE
 EDGE = 30e-12
-SETTLE = 12e-9
+GROUPS = ["front", "canc", "sum", "clk", "slice", "demux", "conv"]
+
+# A word launched before FILL can hold bits from before the first one sent,
+# the source's idle level, because bits reach the word 2.7 ns after they are
+# sent and a word spans 3.2 ns. The spare bits leave room for the eighth
+# word's read at any word clock phase.
+FILL = 6e-9
+SPARE_BITS = 36
 
 
 # ------------------------------------------------------------------------------
@@ -75,8 +83,12 @@ def code_levels(codes):
     trims = dict(zip(["evp", "evn", "odp", "odn"], codes["dfe"]["trim"]))
     trims["mnt"] = codes["monitor"]["trim"]
     for unit in thresholds:
-        put([f"{unit}_thr{k}" for k in range(7, -1, -1)], bits_of(thresholds[unit], 8, signed=True))
-        put([f"{unit}_trim{k}" for k in range(5, -1, -1)], bits_of(trims[unit], 6, signed=True))
+        threshold = bits_of(thresholds[unit], 8, signed=True)
+        trim = bits_of(trims[unit], 6, signed=True)
+        put([f"{unit}_thr{k}" for k in range(7, -1, -1)], threshold)
+        put([f"{unit}_trim{k}" for k in range(5, -1, -1)], trim)
+        put([f"{unit}_thr{k}_b" for k in range(7, -1, -1)], [1 - bit for bit in threshold])
+        put([f"{unit}_trim{k}_b" for k in range(5, -1, -1)], [1 - bit for bit in trim])
     put([f"mdl{k}" for k in range(6, -1, -1)], bits_of(codes["monitor"]["delay"], 7, signed=False))
     return levels
 
@@ -99,13 +111,13 @@ def pwl_source(name, node_p, node_n, bits, amplitude, common, delay):
                                      nodes=((node_p, "0"), (node_n, "0")))
 
 
-def deck(codes, victim, aggressor, stop):
+def deck(codes, victim, aggressor, stop, op_time=15e-9, max_step=4e-12):
     bench = codes["bench"]
     levels = code_levels(codes)
     ports = lane_ports()
     lines = ["* lane bench, written by lane.py"]
     lines += [f".include $ROOT/spice/levels/{name}.sp" for name in LEVELS]
-    lines += [".include $ROOT/channel/backplane.sp", ".options noinit method=gear maxord=2", ""]
+    lines += [".include $ROOT/channel/backplane.sp", ".options noinit method=gear maxord=2 klu", ""]
 
     lines += ["* supplies, one ammeter for each supply group",
               "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}"]
@@ -142,7 +154,7 @@ def deck(codes, victim, aggressor, stop):
         if port in levels:
             lines.append(f"vc_{port} {port} 0 {{{'vdd' if levels[port] else 0}}}")
 
-    code_port = re.compile(r"peak\d|dly\d|w\d(s|c\d)|vw(s|c\d)|cwc\d|(evp|evn|odp|odn|mnt)_(thr|trim)\d|mdl\d")
+    code_port = re.compile(r"peak\d|dly\d|w\d(s|c\d)|vw(s|c\d)|cwc\d|(evp|evn|odp|odn|mnt)_(thr|trim)\d(_b)?|mdl\d")
     missing = [port for port in ports if code_port.fullmatch(port) and port not in levels]
     if missing:
         raise sim.BenchError(f"no code for lane ports {missing}")
@@ -151,17 +163,21 @@ def deck(codes, victim, aggressor, stop):
     lines += ["", "* lane", "xlane " + " ".join(nets) + " lane", ""]
     probes = ["v(clk312)"] + [f"v(word{k})" for k in range(32)] + [f"v(mon{k})" for k in range(4)]
     probes += ["v(xlane.slp)", "v(xlane.sln)", "v(xlane.ckep)", "v(xlane.cken)"]
+    probes += [f"v(xlane.vbn_{group})" for group in GROUPS] + ["v(xlane.vcas)"]
     probes += [f"i(vi_{p})" for p in ports if p.startswith(("vcc_", "vdd_"))]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=7",
+              "option numdgt=12",
               f"save {' '.join(probes)}",
-              # A Newton operating point fails with many latches at their
-              # balanced point and with HBT self-heating, and vbn settles
-              # slowly under the DAC gate load, so the operating point comes
-              # from an 80 ns pseudo-transient.
-              "optran 0 0 0 100p 80n 0",
-              f"tran 0.5p {stop:.4g} 0 4p",
+              # A Newton operating point of the whole lane fails in gmin and
+              # source stepping, and a pseudo-transient started after them
+              # fails too, so the pseudo-transient runs alone. It lasts a
+              # few times the slowest bias line's settling on the bias
+              # bench, and its first step from all nodes at zero diverges
+              # with steps of 50 ps or more, so it takes 20 ps.
+              f"optran 0 0 0 20p {op_time:.4g} 0",
+              f"tran 0.5p {stop:.4g} 0 {max_step:.4g}",
               f"wrdata lane.txt {' '.join(probes)}",
+              "rusage all",
               "echo \"figure: done = 1\"",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -171,25 +187,46 @@ def deck(codes, victim, aggressor, stop):
 # Results
 # ------------------------------------------------------------------------------
 
+def accounting(log_text):
+    """Time points and analysis seconds from ngspice's rusage report."""
+    found = {}
+    for key, pattern in (("timepoints", r"^Transient timepoints\s*=\s*(\d+)"),
+                         ("analysis_s", r"^Total analysis time \(seconds\)\s*=\s*(\S+)")):
+        match = re.search(pattern, log_text, re.M)
+        if not match:
+            raise sim.BenchError(f"ngspice printed no {key} in its rusage report")
+        found[key] = float(match.group(1))
+    return found
+
+
 def read_table(path):
+    """Columns of a wrdata file by vector name.
+
+    ngspice writes a breakpoint's time point again when it restarts there, so
+    of rows with one time stamp only the last is kept.
+    """
     with open(path) as handle:
         names = handle.readline().split()
         data = np.loadtxt(handle, ndmin=2)
-    if data.shape[1] != len(names):
+    if data.shape[1] != len(names) or names[:1] != ["time"]:
         raise sim.BenchError(f"{path}: {len(names)} names but {data.shape[1]} columns")
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise sim.BenchError(f"{path}: time runs backwards")
+    data = data[np.append(step > 0, True)]
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
 def measure(table, victim, ports, vdd, vcc):
     time = table["time"]
     bus = [table[f"v(word{k})"] for k in range(32)]
-    stream = lc.word_bits(time, table["v(clk312)"], bus, vdd / 2, start=SETTLE)
+    stream, window = lc.word_bits(time, table["v(clk312)"], bus, vdd / 2, start=FILL, span=True)
     offset, errors, bits = lc.compare(stream, victim)
 
     clock = table["v(xlane.ckep)"] - table["v(xlane.cken)"]
     instants = np.sort(np.concatenate([lc.crossings(time, clock, 0.0, True),
                                        lc.crossings(time, clock, 0.0, False)]))
-    instants = instants[(instants > SETTLE) & (instants < time[-1] - UI)]
+    instants = instants[(instants > FILL) & (instants < time[-1] - UI)]
     slicer = table["v(xlane.slp)"] - table["v(xlane.sln)"]
     samples = lc.sample(time, slicer, instants)
     first = int(round(instants[0] / UI))
@@ -197,21 +234,39 @@ def measure(table, victim, ports, vdd, vcc):
     index = first + np.arange(samples.size) - lag
     eye = lc.eye_inner(samples, victim[index], victim[index - 1])
 
-    currents, volts, groups = {}, {}, {}
+    figures = {"errors": errors, "bits": bits, "eye_inner_mv": 1e3 * eye}
+    currents, volts = {}, {}
     for port in ports:
         if port.startswith(("vcc_", "vdd_")):
-            supply = port.split("_")[0]
             currents[port] = table[f"i(vi_{port})"]
-            volts[port] = vcc if supply == "vcc" else vdd
-            window = time >= SETTLE
-            groups[port] = float(np.mean(currents[port][window]))
-    energy = lc.energy_per_bit(time, currents, volts, BITRATE, SETTLE)
-    figures = {"errors": errors, "bits": bits, "eye_inner_mv": 1e3 * eye,
-               "energy_pj_per_bit": 1e12 * energy, "word_offset": offset, "slicer_lag_ui": lag}
-    figures.update({f"ma_{name}": 1e3 * value for name, value in groups.items()})
-    window = time >= SETTLE
+            volts[port] = vcc if port.startswith("vcc_") else vdd
+    figures["energy_pj_per_bit"] = 1e12 * lc.energy_per_bit(time, currents, volts, BITRATE, window[0])
+    figures.update({"word_offset": offset, "slicer_lag_ui": lag})
+
+    # First and last quarter of the compared words. The CMOS 1:4 draws its
+    # current in data-dependent edges, and a group under 0.1 mA is mostly
+    # leakage, so neither is judged.
+    drift = {}
+    for port, current in currents.items():
+        early, late = lc.quarter_means(time, current, *window)
+        average = lc.mean_over(time, current, *window)
+        figures[f"ma_{port}"] = 1e3 * average
+        figures[f"ma_{port}_first"], figures[f"ma_{port}_last"] = 1e3 * early, 1e3 * late
+        if port != "vdd_cmos" and abs(average) >= 1e-4:
+            drift[port] = lc.drift_pct(early, late)
+    if not drift:
+        raise lc.MeasureError("no supply group draws current")
+    figures["current_drift_pct"] = max(drift.values())
+    lines = {}
+    for name in [f"vbn_{group}" for group in GROUPS] + ["vcas"]:
+        early, late = lc.quarter_means(time, table[f"v(xlane.{name})"], *window)
+        figures[f"mv_{name}"] = 1e3 * late
+        lines[name] = lc.drift_pct(early, late)
+    figures["bias_drift_pct"] = max(lines.values())
+
+    keep = time >= window[0]
     return figures, {"instants": instants, "samples": samples, "current": victim[index],
-                     "previous": victim[index - 1], "time": time[window], "slicer": slicer[window]}
+                     "previous": victim[index - 1], "time": time[keep], "slicer": slicer[keep]}
 
 
 # ------------------------------------------------------------------------------
@@ -251,7 +306,9 @@ def mixed_netlist(netlist, behavioural, target):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--codes", type=Path, required=True, help="codes file of the run")
-    parser.add_argument("--bits", type=int, default=420)
+    parser.add_argument("--bits", type=int, default=256, help="bits to compare")
+    parser.add_argument("--op-ns", type=float, default=15.0, help="operating-point pseudo-transient")
+    parser.add_argument("--max-step-ps", type=float, default=4.0, help="largest transient time step")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated cells run as behavioural stand-ins, or all")
     args = parser.parse_args(argv)
@@ -259,20 +316,27 @@ def main(argv=None):
     try:
         codes = tomllib.loads(path.read_text())
         folder, header, netlist = sim.environment()
-        count = args.bits + int(SETTLE / UI) + 40
+        count = args.bits + int(FILL / UI) + SPARE_BITS
         victim = np.array(patterns.prbs7(count, seed=codes["bench"]["victim_seed"]))
         aggressor = np.array(patterns.prbs31(count, seed=codes["bench"]["aggressor_seed"]))
         stop = count * UI
         template = folder / "lane_template.sp"
-        template.write_text(deck(codes, victim, aggressor, stop))
+        template.write_text(deck(codes, victim, aggressor, stop, args.op_ns * 1e-9, args.max_step_ps * 1e-12))
         if args.behavioural:
             chosen = {name.strip() for name in args.behavioural.split(",") if name.strip()}
             netlist = mixed_netlist(netlist, chosen, folder / "cells_mixed.spice")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         sim.run(template, name="lane", netlist=netlist)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         table = read_table(folder / "lane.txt")
         vdd = float(os.environ["SIGNOFF_VDD"])
         vcc = float(os.environ["SIGNOFF_VCC"])
         figures, eye = measure(table, victim, lane_ports(), vdd, vcc)
+        figures.update(accounting((folder / "lane.log").read_text()))
+        figures["cpu_s"] = cpu
+        figures["cpu_s_per_bit"] = cpu / figures["bits"]
+        figures["simulated_bits"] = count
         np.savez(folder / "eye.npz", **eye)
     except KeyError as error:
         print(f"lane.py: missing key {error} in {path} or the run's waveforms", file=sys.stderr)

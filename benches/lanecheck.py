@@ -59,13 +59,14 @@ def sample(time, signal, instants):
 # Word stream
 # ------------------------------------------------------------------------------
 
-def word_bits(time, clock, bits, threshold, start=0.0, margin=0.1):
+def word_bits(time, clock, bits, threshold, start=0.0, margin=0.1, span=False):
     """Bits of a registered parallel bus in arrival order.
 
     bits[k] is bus bit k (bit 0 arrived first). Each word is read just before
     the clock's next rising edge, a fraction margin of the period early, so it
     is the word that the previous edge launched. Words launched before start
-    are left out.
+    are left out. With span, the launch of the first word read and the read of
+    the last one are returned too.
     """
     if len(bits) == 0:
         raise MeasureError("no bus bits given")
@@ -80,7 +81,12 @@ def word_bits(time, clock, bits, threshold, start=0.0, margin=0.1):
     levels = [sample(time, bit, reads[keep]) for bit in bits]
     for index in range(int(keep.sum())):
         stream.extend(int(level[index] > threshold) for level in levels)
-    return np.array(stream, dtype=int)
+    stream = np.array(stream, dtype=int)
+    if not span:
+        return stream
+    if not keep.any():
+        raise MeasureError("no word launched after the start")
+    return stream, (float(launch[keep][0]), float(reads[keep][-1]))
 
 
 def compare(received, sent, lock=32):
@@ -173,3 +179,30 @@ def energy_per_bit(time, currents, volts, bitrate, start):
         span = time[window][-1] - time[window][0]
         power += volts[name] * np.trapezoid(current[window], time[window]) / span
     return power / bitrate
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def mean_over(time, signal, start, stop):
+    """Time average of signal from start to stop."""
+    time, signal = _checked(time, signal)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("averaging window lies outside the waveform")
+    grid = np.concatenate([[start], time[(time > start) & (time < stop)], [stop]])
+    return float(np.trapezoid(np.interp(grid, time, signal), grid) / (stop - start))
+
+
+def quarter_means(time, signal, start, stop):
+    """Averages of signal over the first and the last quarter of start to stop."""
+    quarter = (stop - start) / 4
+    return (mean_over(time, signal, start, start + quarter),
+            mean_over(time, signal, stop - quarter, stop))
+
+
+def drift_pct(early, late):
+    """Change from early to late in percent of early."""
+    if early == 0:
+        raise MeasureError("drift of a quantity that starts at zero")
+    return 100.0 * abs(late - early) / abs(early)

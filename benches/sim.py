@@ -12,6 +12,7 @@ figure makes the run fail.
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -110,8 +111,15 @@ def main(argv):
     except (BenchError, OSError) as error:
         print(f"sim.py: {error}", file=sys.stderr)
         return 1
+    found["cpu_s"] = child_cpu_seconds()
     print_figures(found)
     return 0
+
+
+def child_cpu_seconds():
+    """User and system CPU time of every simulation this process has run."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 if __name__ == "__main__":

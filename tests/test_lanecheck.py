@@ -165,3 +165,52 @@ def test_latency_counts_from_the_first_sample_index():
     assert lc.latency(samples, sent, 30, first=first) == 12
     with pytest.raises(lc.MeasureError):
         lc.latency(samples[:5], sent, 30, first=first)
+
+
+# settling
+
+def test_mean_over_a_ramp_and_a_step():
+    time = np.linspace(0, 10e-9, 1001)
+    ramp = time / 10e-9
+    assert lc.mean_over(time, ramp, 0, 10e-9) == pytest.approx(0.5)
+    assert lc.mean_over(time, ramp, 2.5e-9, 5e-9) == pytest.approx(0.375)
+    step = np.where(time < 4e-9, 1.0, 3.0)
+    assert lc.mean_over(time, step, 0, 8e-9) == pytest.approx(2.0, rel=2e-3)
+
+
+def test_quarter_means_take_early_first():
+    time = np.linspace(0, 8e-9, 801)
+    rising = 1.0 + time / 8e-9
+    early, late = lc.quarter_means(time, rising, 0, 8e-9)
+    assert early == pytest.approx(1.125)
+    assert late == pytest.approx(1.875)
+    early, late = lc.quarter_means(time, rising[::-1], 0, 8e-9)
+    assert early == pytest.approx(1.875)
+    assert late == pytest.approx(1.125)
+
+
+def test_drift_pct_is_relative_to_the_early_value_in_both_directions():
+    assert lc.drift_pct(2.0, 2.02) == pytest.approx(1.0)
+    assert lc.drift_pct(2.02, 2.0) == pytest.approx(0.990099, rel=1e-5)
+    assert lc.drift_pct(-1e-3, -1.5e-3) == pytest.approx(50.0)
+    with pytest.raises(lc.MeasureError):
+        lc.drift_pct(0.0, 1.0)
+
+
+def test_mean_over_refuses_a_window_off_the_waveform():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(lc.MeasureError):
+        lc.mean_over(time, np.zeros(11), 0.5e-9, 2e-9)
+    with pytest.raises(lc.MeasureError):
+        lc.mean_over(time, np.zeros(11), 0.6e-9, 0.4e-9)
+    with pytest.raises(lc.MeasureError):
+        lc.mean_over(time, np.full(11, np.nan), 0, 1e-9)
+
+
+def test_word_bits_span_runs_from_first_launch_to_last_read():
+    words = [0b0001, 0b0110, 0b1000, 0b1111]
+    time, clock, bits = bus(words)
+    stream, (first, last) = lc.word_bits(time, clock, bits, 0.5, start=0.5 * 3.2e-9, span=True)
+    assert first == pytest.approx(3.2e-9, abs=2e-11)
+    assert last == pytest.approx(4 * 3.2e-9 - 0.32e-9, abs=2e-11)
+    assert stream.tolist() == [0, 1, 1, 0, 0, 0, 0, 1, 1, 1, 1, 1]

@@ -146,4 +146,19 @@ and its fix, in the order it was met.
      - Refitted; any change to the delay line, CTLE or summation node needs a refit.
    * - lane
      - The whole transistor lane reached the end of its transient with no word clock: its 80 ns pseudo-transient operating point left vbn far from settled, because the 100 uA reference charges some tens of pF of tail and DAC gates, so the tail currents rose linearly from about 27 to 50 % of nominal over the run and the dividers did not run.
-     - Not yet made. On the bias block loaded with 1500 unit tail gates, the 80 ns pseudo-transient leaves vbn at 0.485 V against 0.561 V, and one of 1 us in 1 ns steps settles it. A follower driving the bias line, or that longer pseudo-transient, comes next; the lane rows stand in ``signoff/pending`` until then.
+     - One tail line for each block group, each fed into its own diode with a current sized to the group's gate load (see the bias entries below), and a bias bench that gives each line's settling time with its real gate load.
+   * - bias
+     - The first group version (a plain NMOS and PMOS mirror into seven diodes) settled in 18 to 23 ns and set the tails 3 to 9 % off the reference. The PMOS gate started at vdd and was pulled down by 200 uA through about 3 pF, and the sink, the PMOS outputs and the group diodes each saw another drain voltage than their reference.
+     - The reference unit and the sink are cascoded from one node, the PMOS mirror is cascoded on both sides, the PMOS gate has a capacitor to ground so it starts near its final value, a series NMOS with its gate on vcas puts each diode's drain at the tails' drain level, and the groups are sized to their loads (7.0 ns and 1.1 % worst over the corners).
+   * - lane
+     - With separate group lines, the pseudo-transient operating point failed at its first step from all nodes at zero ("temperature limiting function received NaN" in an HBT, then "timestep too small"). Tying the lines together hid it, and it came back with the next netlist change at 50 ps steps.
+     - Pseudo-transient steps of 20 ps.
+   * - lane
+     - The 1.25 GHz clock converter took the second divider's L2 output. Its input follower and 0.67 divider then put the pair gates near 0.4 V, so the converted clock barely switched, clk312 stayed flat in the first lane runs, and the time step collapsed at that follower near 18 ns. The cmos_side bench had fed the converters from L1 sources, so it did not show this.
+     - The divider brings out its slave nodes as an L1 copy of the Q output, and the clock converter takes that copy.
+   * - lane bench
+     - At a near-collapse of the time step, wrdata at 7 digits printed 560 rows with one time stamp, and the measurement stopped on a time axis that was not increasing.
+     - Twelve digits.
+   * - comparator bench
+     - ``alter $source_b`` is read as one variable name, so the complement sources of the code bits could not follow a stepped code.
+     - ``alter {$source}_b``.

@@ -297,6 +297,9 @@ cw_c125n c125n 0 30f                                      ; wire estimate, clock
 
 .control
 set num_threads=1
+* A Newton operating point fails at the fast corner, so a pseudo-transient of
+* 20 ps steps, which starts cleanly from all nodes at zero, gives it.
+optran 0 0 0 20p 15n 0
 tran 1p 21n 0 1p
 
 * ------------------------------------------------------------------------------

@@ -162,3 +162,24 @@ and its fix, in the order it was met.
    * - comparator bench
      - ``alter $source_b`` is read as one variable name, so the complement sources of the code bits could not follow a stepped code.
      - ``alter {$source}_b``.
+   * - cmos_demux
+     - The first transistor version had latches without keepers, so about 80 nodes floated at DC, the slow-corner operating point failed, and the bench's measurement loops kept a failed measure's last value and never ended.
+     - A weak keeper on every stored node.
+   * - cmos_demux
+     - A transmission-gate master-slave capture flop let data that changes at the falling edge of ck race through both stages, because the loaded ckb and ckp lines were about 60 ps apart.
+     - Capture flops of clocked inverters, which a clock overlap cannot race through.
+   * - cmos_demux
+     - The heavily loaded NOR phase gates opened about 300 ps late, so the write windows slid out of the ck-high half and the latches could not overwrite their keepers.
+     - A small inverter after each NOR and a three-inverter clock input with strong drivers.
+   * - cmos_demux
+     - The phase counter settled only about 70 ps before the gates reopened at the slow corner.
+     - A lightly loaded clock copy for the counter and counter flops three times the size (111 ps).
+   * - lane bench
+     - The behavioural lane stopped on an unknown subcircuit, because the monitor's clock follower had no stand-in.
+     - A behavioural ``clk_follower``.
+   * - bias
+     - A lean version of the group bias (2.1 mA from vdd in place of 7.8 mA) took 13 to 16 ns to settle without help, so it was given extra units that a timer switches off 13 to 21 ns after power-up. In the lane, whose 15 ns pseudo-transient is shorter than that timer, the cut fell inside the compared words and the bias supply current moved by 58 % between the first and the last quarter.
+     - Not kept. The full-size group bias stays, at about 0.6 pJ/bit more than the lean one; the lean version needs a pseudo-transient that outlasts its timer and its own lane run.
+   * - bias
+     - A ``.nodeset`` of the group lines inside the bias block let the DFE timing bench's Newton operating point converge at the fast corner, but made the cmos_side bench's fail at the typical corner, whose measurement loops then ran until the bench's time limit.
+     - The block carries no start values, and the DFE timing bench takes its operating point from a pseudo-transient of 20 ps steps, as the lane does.

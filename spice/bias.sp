@@ -117,11 +117,4 @@ xqf vcc nstack vcas gnd npn13G2 Nx=1                         ; follower drives e
 xrpd vcas gnd gnd rppd w=1u l=14u                            ; about 3.7 kOhm, 0.35 mA follower bias
 xccas vcas gnd cap_cmim w=20u l=20u                          ; 0.6 pF decoupling
 
-* start values for Newton
-* A Newton operating point from all nodes at zero sends the HBTs' self-heating
-* into NaN and gmin stepping fails in larger benches, so the lines start near
-* their typical values.
-.nodeset v(vbn_front)=0.57 v(vbn_canc)=0.57 v(vbn_sum)=0.57 v(vbn_clk)=0.57 v(vbn_slice)=0.57
-+ v(vbn_demux)=0.57 v(vbn_conv)=0.57 v(vref)=0.57 v(vcas)=1.23 v(pgate)=0.65 v(pcas)=0.12 v(ncas)=0.8
-
 .ends bias

@@ -90,7 +90,7 @@ built is open and stands in ``signoff/pending``.
      - Degrades ``eye_inner`` margin
      - The Python budget derives the cursors from the channel model at each
        corner, and the CTLE has four peaking codes.
-     - ``eye_inner_mv`` of ``lane_tt`` at typical (not yet measured: the first whole transistor run of ``lane_tt`` did not reach nominal currents). The budget and the
+     - ``eye_inner_mv`` of ``lane_tt`` at typical (run: 193 mVppd over 256 compared bits, schematic). The budget and the
        slow-corner ``lane`` run are not built yet.
    * - R10
      - The energy table missed the termination current, the followers ahead of
@@ -99,14 +99,14 @@ built is open and stands in ``signoff/pending``.
      - The termination's centre tap is decoupled and weakly biased, and the
        slow demux latches run at 0.35 mA.
      - ``energy_pj_per_bit`` of ``lane_tt`` and the per-block current table in
-       the README (block benches at typical sum to about 20.5 pJ/bit, an estimate; the README has the per-block table, and the ``lane_tt`` reading awaits a lane at nominal currents).
+       the README (run: ``lane_tt`` 22.06 pJ/bit at typical, schematic, with the group currents in the README; over the limit by the bias block's 7.8 mA from vdd).
    * - R11
      - CI time counted only four lanes, while each lane repeats its block
        simulations and the offset bench stepped a search on transistors.
      - Degrades the CI time aim
      - Offset against code in one run, the chosen code checked in a second;
        planted faults aim at short benches.
-     - CI log times per bench (run: the CI log; the lane takes about an hour, twice the 30-minute aim).
+     - CPU time of each bench from a CI run in ``doc/bench_cost.rst`` (run: 106 CPU minutes, 19 minutes of wall time on eight cores).
    * - R12
      - A configuration of kind models runs no DRC or LVS, so a drawn summation
        node with swapped inputs would pass.
@@ -179,3 +179,85 @@ and those that held for the plan are kept below.
        a clock follower to the slicer.
      - ``monitor_range_ps`` of the ``delay`` bench at every corner, as a
        project row (run: 126, 119 and 129 ps, schematic, project row ``monitor_delay_range``).
+
+3 Review of the first lane
+==========================
+
+The first whole transistor lane was read as a design review would read it,
+the whole CI check was run once on a clean clone, and the lane deck was
+profiled at the typical corner with ngspice's own accounting. The findings
+below continue the numbering of the plan review.
+
+.. list-table:: Findings of the first lane's review
+   :header-rows: 1
+   :widths: 5 32 10 28 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and state
+   * - R13
+     - One 100 uA unit diode set the tail line of every block (about 1500
+       unit gates), so the lane's pseudo-transient left the tails at 27 to
+       50 % of nominal and rising, and no word clock came out.
+     - Blocks the lane rows
+     - One tail line for each block group (front end, canceller, summation
+       node, clock buffer, slicers, demultiplexer, converters), each with its
+       own diode at unit density.
+     - ``lane_tt`` prints each group's current and each bias line over the
+       first and the last quarter of the compared words (run: ``lane_tt`` at tt in the CI run of ``doc/bench_cost.rst``, schematic: worst static group 0.62 %, worst bias line 0.007 %).
+       The ``bias`` bench gives each line's settling with its real gate load
+       (project rows ``bias_settle`` and ``bias_mirror_error``, run:
+       7.0 ns and 1.1 % worst over the corners, schematic).
+   * - R14
+     - The lane cost 5 to 8 CPU seconds a bit after a 4-minute operating
+       point, so CI could not finish on a 2-core machine.
+     - Blocks landing
+     - A lean transistor-level CMOS 1:4 in place of 72 standard-cell flops,
+       code complements from the register block in place of the comparators'
+       280 static inverters, KLU, a 15 ns pseudo-transient at 20 ps steps,
+       and a comparison that starts with the first word that holds no bit of the
+       source's idle level (6 ns).
+     - ``cpu_s`` and ``cpu_s_per_bit`` of ``lane_tt`` (run: 1111 CPU seconds for 352 simulated and 256 compared bits in the loaded CI run, 881 s for 336 simulated bits in an earlier ``signoff sim`` run with fewer simulations beside it, against about 720 s aimed at, so the aim is not met yet). The
+       time step limit stays at 4 ps and the integration at second-order
+       gear, as in the first lane.
+   * - R15
+     - ``dfe_timing`` clocks the DFE from a pulse source, not through
+       ``clk_buf``, so its margins do not carry over to the lane.
+     - Degrades ``lane_errors`` margin
+     - The bench takes its clock through ``clk_buf`` with its full load.
+     - Not run yet.
+   * - R16
+     - The taps are two fixed cells apart, where the specification takes them
+       one fixed cell apart.
+     - Misses the specification's structure
+     - One ``tap_cell`` of two CML stages for each tap step, and a refit of the
+       codes.
+     - Not built yet.
+   * - R17
+     - Group lines fed by a unit diode at 100 uA take 120 to 160 ns to settle
+       under the slicer group's 22 pF of DAC gate.
+     - Blocks the lane rows
+     - Each group's current and diode sized to its gate load.
+     - ``bias`` bench at every corner (run: settling 5.7, 7.0 and 6.4 ns at typical, slow and fast, schematic).
+   * - R18
+     - A single fixed stage slow enough for the tap spacing has edges of 48 to
+       76 ps, and the fit loses 4 to 8 dB.
+     - Blocks the 20 dB stretch
+     - The two-stage ``tap_cell``, and the rail rule on averaged weights.
+     - Not built yet.
+   * - R19
+     - At 2 s/bit four lanes and the block benches overrun 200 CPU minutes.
+     - Blocks landing
+     - As R14, with ``delay`` and ``dfe_timing`` cut next.
+     - The CPU time of every bench from a CI run is in ``doc/bench_cost.rst``
+       (run: 106 CPU minutes in all, lane included).
+   * - R20
+     - Trim codes trained against drawn offsets would inject those offsets
+       into the offset-free transistor lane.
+     - Degrades ``lane_errors`` at slow
+     - Training for ``lane`` and ``suppression`` uses those benches' own
+       offsets (zero).
+     - ``lane_tt`` carries trims of zero from its codes file. The training
+       logic is not built yet.

@@ -50,8 +50,52 @@ without it had stopped on the monitor slicer's clock levels (see the design
 failures). The whole transistor lane of step 4 was first stopped at 15.5 ns
 by a time step collapse at the CMOS 1:4 supply, which the supply network and
 gear integration of the lane bench removed. Its next run reached the end of
-the transient, but its operating point held vbn far from settled: the 100 uA
-reference charges the gates of every tail and DAC on the line, so the tail
-currents rose linearly from about 27 to 50 % of nominal over the run, and the
-run at a 0 ps clock phase saw no edge of the word clock. The lane is therefore
-not yet closed on transistors, and its rows stand in ``signoff/pending``.
+the transient, but its operating point held vbn far from settled, so the
+tail currents rose from about 27 to 50 % of nominal over the run and no word
+clock came out.
+
+The lane was then rebuilt around one tail line for each block group, a
+transistor-level CMOS 1:4 and comparators that take both polarities of their
+codes, and run again as a whole at the typical corner. The next table lists
+those runs in order. Each is the whole transistor lane with the codes of
+``lane/lane_tt_codes.toml`` unless a note says otherwise.
+
+.. list-table:: Whole-lane runs at the typical corner
+   :header-rows: 1
+   :widths: 8 44 16 32
+
+   * - Run
+     - Change before the run
+     - Errors / bits
+     - Note
+   * - 5
+     - group bias lines, code complements, transistor CMOS 1:4
+     - none
+     - operating point failed at its first step (NaN in an HBT's self-heating) with pseudo-transient steps of 100 ps
+   * - 6
+     - pseudo-transient steps of 50 ps, time step limit 10 ps
+     - none
+     - time step collapsed at the clock converter's input follower at 18 ns
+   * - 7
+     - clock converter on the divider's L1 copy, pseudo-transient steps of 20 ps, limit back at 4 ps
+     - 0 / 64
+     - inner eye 200 mV over 64 bits, current drift 0.37 %
+   * - 8
+     - KLU, 15 ns pseudo-transient, comparison from 4 ns
+     - 0 / 288
+     - inner eye 52 mV, 3.06 s/bit
+   * - 9
+     - comparison from 2 ns, clock phase 25 ps earlier
+     - 0 / 256
+     - inner eye 164 mV
+   * - 10
+     - comparison from 6 ns, final bias
+     - 0 / 256
+     - inner eye 193 mV, the CI run quoted in the README
+
+Runs 5 to 8 used unfinished versions of the CMOS 1:4, and runs 5 to 7 of the
+group bias, while those blocks were finished on their own benches. Runs 5 to
+7 were the lane deck run by hand, runs 8 and 9 ``signoff sim`` of
+``lane_tt``, and run 10 the CI check. The comparison start moved back to
+6 ns because a word read earlier can hold bits of the source's idle level,
+which the behavioural lane showed with 122 errors at 2 ns and none at 6 ns.

@@ -24,6 +24,7 @@ far-end TX ─ backplane ─ via ─ connector ─┬─ pad+ESD ─ term ─ CT
 local TX (aggressor) ───────────────────┘      FIR (3 tap VGAs) ─ CTLE replica ─ canceller VGA ┘                                                       CMOS 1:4 ─ 32 b
 aggressor data ─ buffer ─ 16 tuned delay cells ─ tap0 ─ 2 fixed ─ tap1 ─ 2 fixed ─ tap2
 5 GHz CK ─ clock buffer ─ comparators, latches, /2 (quadrature) ─ /2 ─ 1.25 GHz
+100 uA ─ bias ─ one tail line for each block group
 5 GHz CK pins ─ monitor phase delay (10 tuned cells) ─ follower ─ monitor comparator
 ```
 
@@ -38,41 +39,76 @@ corners that its row names, with the corner in brackets.
 |---|---|---|---|---|---|
 | `channel_loss` | at least 15 dB | 15.8 dB | `channel` | channel model | met |
 | `next_at_pad` | at least 80 mVppd | 93.4 mVppd (fast) | `channel` | schematic | met |
-| `lane_tt_errors` | 0 bits | not measured | `lane_tt` (tt) | schematic | pending: the first whole transistor run started with its bias line unsettled |
-| `lane_tt_bits` | at least 256 bits | not measured | `lane_tt` (tt) | schematic | pending, as above |
-| `delay_range` | at least 100 ps | 120.8 ps (slow) | `delay` | schematic | met |
-| `delay_step` | at most 8 ps | 2.11 ps (tt) | `delay` | schematic | met |
+| `lane_tt_errors` | 0 bits | 0 of 256 (tt) | `lane_tt` | schematic | met |
+| `lane_tt_bits` | at least 256 bits | 256 bits (tt) | `lane_tt` | schematic | met |
+| `delay_range` | at least 100 ps | 120.4 ps (slow) | `delay` | schematic | met |
+| `delay_step` | at most 8 ps | 2.16 ps (fast) | `delay` | schematic | met |
 | `lane_errors`, `lane_bits`, `eye_inner`, `model_agreement`, `energy` | | not measured | `lane` | | pending: needs the model and the logic |
 | `next_suppression` | at least 12 dB | not measured | `suppression` | | pending |
 | `slicer_offset` | at most 8 mV | not measured | `offset` | | pending |
 | `training_time`, `eye_width` | | not measured | `model` | | pending |
 | logic, reset and flow rows | | not measured | `logic`, `flow` | | pending |
 
+`lane_tt` carries a PRBS7 at 10 Gb/s from the far-end source through the
+channel model, pads, termination and every block of the data path on
+transistors, with the aggressor's NEXT active and the canceller codes set by
+hand (`lane/lane_tt_codes.toml`). It also prints the figures below, which its
+rows do not judge (run: `lane_tt` at tt in the whole CI run recorded in
+`doc/bench_cost.rst`, schematic).
+
+| Figure | Value | Note |
+|---|---|---|
+| `eye_inner_mv` | 193.4 mVppd | inner eye at the slicer input with h1 applied, over the compared bits |
+| `energy_pj_per_bit` | 22.06 pJ/bit | every supply from pad to 32-bit word, over the specification's 22 pJ/bit (see `signoff/pending`) |
+| `current_drift_pct` | 0.62 % | worst static supply group, first against last quarter of the compared words |
+| `bias_drift_pct` | 0.007 % | worst bias line, the same quarters |
+| `cpu_s`, `cpu_s_per_bit` | 1111 s, 4.34 s/bit | CPU time of the ngspice run (parse, operating point, transient of 352 bits) on a fully loaded 8-core machine; the aim is about 12 minutes |
+
 The project adds its own rows for the block figures that the review findings
 rest on. They hold at every corner.
 
 | Row | Limit | Figure | Bench | Source |
 |---|---|---|---|---|
-| `vga_compression` | at least 0.6 Vppd | 0.755 Vppd (fast) | `vga` | schematic |
-| `dfe_loop_margin` | at least 0 ps | 63.8 ps (slow) | `dfe_timing` | schematic |
-| `dfe_setup_margin` | at least 0 ps | 113.0 ps (fast) | `dfe_timing` | schematic |
-| `dfe_hold_margin` | at least 0 ps | 17.8 ps (fast) | `dfe_timing` | schematic |
+| `vga_compression` | at least 0.6 Vppd | 0.776 Vppd (fast) | `vga` | schematic |
+| `dfe_loop_margin` | at least 0 ps | 64.6 ps (slow) | `dfe_timing` | schematic |
+| `dfe_setup_margin` | at least 0 ps | 112.8 ps (fast) | `dfe_timing` | schematic |
+| `dfe_hold_margin` | at least 0 ps | 17.7 ps (fast) | `dfe_timing` | schematic |
 | `dfe_demux_errors` | 0 bits | 0 of 168 | `dfe_timing` | schematic |
-| `converter_duty_min`, `converter_duty_max` | 45 to 55 % | 49.6 to 50.6 % | `cmos_side` | schematic |
-| `word_and_monitor_errors` | 0 bits | 0 of 540 or more | `cmos_side` | schematic |
-| `delay_spread` | at most 6 ps | 5.91 ps (slow) | `delay` | schematic |
-| `monitor_delay_range` | at least 100 ps | 118.8 ps (slow) | `delay` | schematic |
+| `converter_duty_min`, `converter_duty_max` | 45 to 55 % | 49.6 to 50.8 % | `cmos_side` | schematic |
+| `word_and_monitor_errors` | 0 bits | 0 of 540 | `cmos_side` | schematic |
+| `delay_spread` | at most 6 ps | 5.95 ps (tt) | `delay` | schematic |
+| `monitor_delay_range` | at least 100 ps | 122.2 ps (slow) | `delay` | schematic |
+| `bias_settle` | at most 10 ns | 7.01 ns (slow) | `bias` | schematic |
+| `bias_mirror_error` | at most 2 % | 1.12 % (fast) | `bias` | schematic |
 
 A short transient proves no low error rate, and ngspice's devices are silent
 in transient, so the lane's error count is a count of the bits simulated and
 nothing more.
 
-## 3 Supply current by block
+## 3 Supply current
 
-The whole transistor lane has not yet run at nominal currents (see
-`signoff/pending`), so the lane bench's per-group current readings are not
-given here yet. The next table gives each block's current from vcc on its own
-bench at the typical corner (schematic).
+The lane draws its supplies through one ammeter for each supply group. The
+next table gives each group's average current over the compared words of the
+`lane_tt` run named above (schematic, typical corner).
+
+| Group | Blocks | Supply | Current (mA) | Energy (pJ/bit) |
+|---|---|---|---|---|
+| `vcc_front` | pads, termination, CTLE | vcc | 6.47 | 1.62 |
+| `vcc_canc` | aggressor buffer, delay line and DAC, FIR, CTLE replica, weight DACs | vcc | 27.27 | 6.82 |
+| `vcc_sum` | summation node, victim weight DAC | vcc | 10.73 | 2.68 |
+| `vcc_clk` | clock buffer | vcc | 4.33 | 1.08 |
+| `vcc_slice` | five comparators, DFE muxes and latches, monitor delay, follower, retimer and converter | vcc | 22.32 | 5.58 |
+| `vcc_demux` | HBT 1:8 and dividers | vcc | 11.49 | 2.87 |
+| `vcc_conv` | nine converters (eight data, the 1.25 GHz clock) | vcc | 0.44 | 0.11 |
+| `vcc_bias` | bias, vcc side | vcc | 0.57 | 0.14 |
+| `vdd_bias` | bias, PMOS mirror | vdd | 7.80 | 0.94 |
+| `vdd_dac` | DAC code inputs | vdd | -0.00 | -0.00 |
+| `vdd_cmos` | converter outputs, CMOS 1:4, monitor delay DAC | vdd | 1.78 | 0.21 |
+| total | | | | 22.06 |
+
+The next table gives each block's current from vcc on its own bench at the
+typical corner (schematic). These are the figures of the first build's block
+benches, before the bias lines were split by group.
 
 | Block | Current (mA) | Bench |
 |---|---|---|
@@ -92,16 +128,10 @@ bench at the typical corner (schematic).
 | DFE: four comparators, two muxes, two decision latches | 13.5 | `dfe_timing` |
 | HBT 1:8 with both dividers | 11.2 | `dfe_timing` |
 | ten `cml2cmos` | 0.49 from vcc, 1.22 from vdd | `cmos_side` |
-| `cmos_demux` | 1.5 mW from vdd | `cmos_side` |
+| `cmos_demux` | 0.65 mW from vdd | `cmos_side` |
 
-`clk_follower` and `bias` have no bench of their own. Summed, the blocks
-above draw about 81 mA from vcc and 2.5 mW from vdd, about 20.5 pJ/bit at
-10 Gb/s against the specification's 22 pJ/bit, an estimate from block
-benches rather than a lane measurement.
-
-The slicer-input eye of bring-up step 2 (front end, DFE latches, muxes and
-dividers on transistors, the rest behavioural; `lane.py` at tt, schematic,
-416 bits) is in `doc/lane_eye.png`.
+The slicer-input eye of the `lane_tt` run is in `doc/lane_eye.png`, and the
+CPU time of every bench in a whole CI run is in `doc/bench_cost.rst`.
 
 ## 4 Running it
 
@@ -133,4 +163,4 @@ prints. While designing, one bench at one corner is run with
 | `lane/` | codes set by hand for the lane runs |
 | `tests/` | unit tests of the measurements and generators |
 | `signoff/` | signoff configuration, locked limits and the pending list |
-| `doc/` | review findings, design failures and plots |
+| `doc/` | review findings, design failures, bring-up record, bench CPU time and plots |

@@ -14,7 +14,6 @@ instants, and the supply currents give the energy per bit.
 import argparse
 import os
 import re
-import resource
 import sys
 import tomllib
 from pathlib import Path
@@ -325,10 +324,9 @@ def main(argv=None):
         if args.behavioural:
             chosen = {name.strip() for name in args.behavioural.split(",") if name.strip()}
             netlist = mixed_netlist(netlist, chosen, folder / "cells_mixed.spice")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        before = sim.child_cpu_seconds()
         sim.run(template, name="lane", netlist=netlist)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        cpu = sim.child_cpu_seconds() - before
         table = read_table(folder / "lane.txt")
         vdd = float(os.environ["SIGNOFF_VDD"])
         vcc = float(os.environ["SIGNOFF_VCC"])

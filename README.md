@@ -30,9 +30,9 @@ aggressor data ─ buffer ─ 16 tuned delay cells ─ tap0 ─ 2 fixed ─ tap1
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/vanext.toml` on this tree
-(benches at the typical, slow and fast corners, schematics with estimated
-wire loads; nothing is extracted yet). Each figure is the worst over the
+The figures below come from `signoff run signoff/vanext.toml` in the whole
+CI run recorded in `doc/bench_cost.rst` (benches at the typical, slow and fast
+corners, schematics with estimated wire loads; nothing is extracted yet). Each figure is the worst over the
 corners that its row names, with the corner in brackets.
 
 | Row | Limit | Figure | Bench | Source | State |

@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build lane test unit signoff pending plots clean
+.PHONY: all setup build lane test unit signoff pending plots crossed clean
 
 all: build
 
@@ -55,6 +55,26 @@ pending:
 plots:
 	$(PYTHON) -m pip install --quiet -r requirements-plots.txt
 	$(PYTHON) channel/plot_channel.py
+
+# ------------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ------------------------------------------------------------------------------
+# Each block's shortest bench at the crossings of the specification's ranges.
+# Every run keeps its whole output, with the exit status on its last line,
+# in build/crossed; doc/crossed_corners.rst records the results.
+
+CROSSED         := slow_cold fast_hot slow_bcs fast_wcs
+CROSSED_BENCHES := bias channel vga ctle sumnode comparator dfe_timing cmos_side delay
+CROSSED_LOGS    := $(foreach c,$(CROSSED),$(foreach b,$(CROSSED_BENCHES),build/crossed/$(c).$(b).log))
+
+crossed: $(CROSSED_LOGS)
+	@grep -h "^row \|^exit" $(CROSSED_LOGS)
+
+build/crossed/%.log:
+	@mkdir -p build/crossed
+	@corner=$(word 1,$(subst ., ,$*)); bench=$(word 2,$(subst ., ,$*)); \
+	$(SIGNOFF) sim corners/$$corner.toml $$bench --corner $$corner > $@.run 2>&1; \
+	echo "exit $$? $$bench $$corner" >> $@.run; mv $@.run $@
 
 clean:
 	rm -rf build

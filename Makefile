@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build lane test unit signoff pending plots clean
+.PHONY: all setup build lane budget test unit signoff pending plots clean
 
 all: build
 
@@ -32,6 +32,17 @@ build:
 
 lane: setup build
 	$(SIGNOFF) sim signoff/vanext.toml lane_tt --corner tt
+
+# ------------------------------------------------------------------------------
+# Budget: cursors, canceller fit, training time and energy
+# ------------------------------------------------------------------------------
+# LANE_FIGURES is the printed output of a lane run. The default holds the
+# figures of the lane_tt run given in the README.
+
+LANE_FIGURES ?= tests/cases/budget_lane_tt.txt
+
+budget: setup
+	$(PYTHON) budget/budget.py --lane $(LANE_FIGURES)
 
 # ------------------------------------------------------------------------------
 # Tests: unit tests, then signoff on every configuration

@@ -152,10 +152,11 @@ xmmda  mda      vbn      0        0  sg13_lv_nmos w=4u l=0.5u ng=2 m=7
 set num_threads=1
 
 * The HBT self-heating nodes make a plain Newton start from zero fail, so
-* every operating point is found by an 80 ns transient from zero instead,
-* long enough for the tail gate line with the DAC gates on it. A reset clears
+* every operating point is found by a 15 ns transient from zero instead,
+* a few times the slicer bias line's settling on the bias bench. Steps of 50 ps
+* or more diverge from zero, so it takes 20 ps. A reset clears
 * this setting, so it follows every reset.
-optran 0 0 0 100p 80n 0
+optran 0 0 0 20p 15n 0
 
 * ------------------------------------------------------------------------------
 * Clock to output
@@ -168,7 +169,7 @@ meas tran tedge when ckd=0 rise=2
 let shift = tedge - 262.5p
 alterparam tdata = $&shift
 reset
-optran 0 0 0 100p 80n 0
+optran 0 0 0 20p 15n 0
 tran 1p 1.3n
 let ckd = v(ck2p) - v(ck2n)
 let qd = v(qp) - v(qn)
@@ -210,7 +211,7 @@ alterparam amp = 0
 alterparam odd = 0
 alterparam off = 0
 reset
-optran 0 0 0 100p 80n 0
+optran 0 0 0 20p 15n 0
 let step = 0
 while step < 66
   let tset = $first + step*400p + 50p
@@ -328,7 +329,7 @@ repeat 6
   set mid = "$&mid"
   alterparam amp = $&amp
   reset
-  optran 0 0 0 100p 80n 0
+  optran 0 0 0 20p 15n 0
   tran 2p 1.2n
   set pass = 1
   let k = 2

@@ -1,4 +1,4 @@
-DFE and HBT demux timing with PRBS7 check
+DFE and HBT demux timing through the clock buffer with PRBS4 check
 * ==============================================================================
 * dfe_timing.sp  DFE and HBT 1:8 demux, timing margins and bit order
 * ==============================================================================
@@ -8,151 +8,76 @@ DFE and HBT demux timing with PRBS7 check
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
-* The DFE and the demux have their own vcc sources so that each level's
-* current can be read.
+* The clock buffer, the DFE and the demux have their own vcc sources so that
+* each one's current can be read. Every block sits on its own group line, as
+* in the lane.
 vcc      vcc      0 {vcc}
+vcc_clk  vcc_clk  0 {vcc}
 vcc_dfe  vcc_dfe  0 {vcc}
 vcc_dmx  vcc_dmx  0 {vcc}
 vdd      vdd      0 {vdd}
 iref     vcc iref 100u
 rref     vcc iref 1meg
-xbias iref vbn_front vbn_canc vbn_sum vbn_clk vbn vbn_demux vbn_conv vcas vcc vdd 0 bias
+xbias iref vbn_front vbn_canc vbn_sum vbn_clk vbn_slice vbn_demux vbn_conv vcas vcc vdd 0 bias
 
 * ------------------------------------------------------------------------------
-* Clock, 5 GHz at L2 through 50 Ohm per side, 25 ps edges
+* Clock, 5 GHz through the clock buffer
 * ------------------------------------------------------------------------------
-vckcm ckcm 0 {vcc-1.05}
-vckp  cksp ckcm pulse(-0.15 0.15 0 25p 25p 75p 200p)
-vckn  cksn ckcm pulse(0.15 -0.15 0 25p 25p 75p 200p)
-rckp  cksp ckp 50
-rckn  cksn ckn 50
+* As in the lane, 1.2 Vppd open circuit behind 50 Ohm per side, 25 ps edges.
+* The buffer's outputs carry the four comparators, both decision latches and
+* the first divider, so its falling edge is slewed as in the lane.
+vckp  ck0p 0 pulse({vcc-0.5} {vcc+0.1} 0 25p 25p 75p 200p)
+vckn  ck0n 0 pulse({vcc+0.1} {vcc-0.5} 0 25p 25p 75p 200p)
+rckp  ck0p ckp 50
+rckn  ck0n ckn 50
+xckb  ckp ckn ckep cken vbn_clk vcas vcc_clk 0 clk_buf
+
+* monitor delay input
+* The lane's monitor delay line taps the clock pins. Its first cell is the only
+* one the pins see, so it stands here with its DAC at mid code.
+xmon1 ckp ckn mon1p mon1n vtune vbn_slice vcas vcc 0 delay_cell mt=4 rl=2.4u wv=5u
+cw_mon1p mon1p 0 3f                                       ; wire estimate, 15 um cell to cell
+cw_mon1n mon1n 0 3f                                       ; wire estimate, 15 um cell to cell
+xmdac mdl6 mdl5 mdl4 mdl3 mdl2 mdl1 mdl0 vtune vbn_slice vcas vcc vdd 0 delay_dac
+vmdl6 mdl6 0 {vdd}
+vmdl5 mdl5 0 0
+vmdl4 mdl4 0 0
+vmdl3 mdl3 0 0
+vmdl2 mdl2 0 0
+vmdl1 mdl1 0 0
+vmdl0 mdl0 0 0
 
 * ------------------------------------------------------------------------------
-* Data, 10 Gb/s PRBS7 at L2 through 50 Ohm per side, 30 ps edges
+* Data, 10 Gb/s PRBS4 at L2 through 50 Ohm per side, 30 ps edges
 * ------------------------------------------------------------------------------
-* PRBS7 (x^7 + x^6 + 1, register all ones), first 210 bits. The differential
-* level of bit n is h0 b(n) + h1 b(n-1) with b = +-1, h0 = 60 mV and
-* h1 = 40 mV. Because h1 > h0/2, a comparator with the wrong threshold
+* PRBS4 (x^4 + x^3 + 1, register all ones) repeats every 15 bits. The
+* differential level of bit n is h0 b(n) + h1 b(n-1) with b = +-1, h0 = 60 mV
+* and h1 = 40 mV. Because h1 > h0/2, a comparator with the wrong threshold
 * misjudges the inner levels, so the pattern check sees every wrong select.
-* Bit centres fall on the CK crossings, even bits on the rising ones.
+* A mux output's timing depends on bits n to n-3 (its comparators' levels now
+* and one cycle back, and the selects), and the input carries no ISI beyond
+* one bit. PRBS4 holds every 4-bit history that moves a mux output, and its odd
+* length puts each one on both halves within two periods.
+* tdata puts the bit centres on the buffered CK crossings at tt, even bits on
+* the rising ones.
+.param tdata = 23p
 vdcm dcm 0 {vcc-1.05}
-vdp  dsp dcm pwl(
-+ 0p -0.05 47.5p -0.05 77.5p -0.05 147.5p -0.05 177.5p -0.05 247.5p -0.05 277.5p -0.05 347.5p -0.05
-+ 377.5p -0.05 447.5p -0.05 477.5p -0.05 547.5p -0.05 577.5p 0.01 647.5p 0.01 677.5p -0.01 747.5p -0.01
-+ 777.5p -0.05 847.5p -0.05 877.5p -0.05 947.5p -0.05 977.5p -0.05 1047.5p -0.05 1077.5p -0.05 1147.5p -0.05
-+ 1177.5p 0.01 1247.5p 0.01 1277.5p 0.05 1347.5p 0.05 1377.5p -0.01 1447.5p -0.01 1477.5p -0.05 1547.5p -0.05
-+ 1577.5p -0.05 1647.5p -0.05 1677.5p -0.05 1747.5p -0.05 1777.5p 0.01 1847.5p 0.01 1877.5p -0.01 1947.5p -0.01
-+ 1977.5p 0.01 2047.5p 0.01 2077.5p -0.01 2147.5p -0.01 2177.5p -0.05 2247.5p -0.05 2277.5p -0.05 2347.5p -0.05
-+ 2377.5p 0.01 2447.5p 0.01 2477.5p 0.05 2547.5p 0.05 2577.5p 0.05 2647.5p 0.05 2677.5p 0.05 2747.5p 0.05
-+ 2777.5p -0.01 2847.5p -0.01 2877.5p -0.05 2947.5p -0.05 2977.5p 0.01 3047.5p 0.01 3077.5p -0.01 3147.5p -0.01
-+ 3177.5p -0.05 3247.5p -0.05 3277.5p -0.05 3347.5p -0.05 3377.5p 0.01 3447.5p 0.01 3477.5p -0.01 3547.5p -0.01
-+ 3577.5p 0.01 3647.5p 0.01 3677.5p 0.05 3747.5p 0.05 3777.5p -0.01 3847.5p -0.01 3877.5p -0.05 3947.5p -0.05
-+ 3977.5p 0.01 4047.5p 0.01 4077.5p 0.05 4147.5p 0.05 4177.5p 0.05 4247.5p 0.05 4277.5p -0.01 4347.5p -0.01
-+ 4377.5p 0.01 4447.5p 0.01 4477.5p -0.01 4547.5p -0.01 4577.5p 0.01 4647.5p 0.01 4677.5p -0.01 4747.5p -0.01
-+ 4777.5p -0.05 4847.5p -0.05 4877.5p 0.01 4947.5p 0.01 4977.5p 0.05 5047.5p 0.05 5077.5p 0.05 5147.5p 0.05
-+ 5177.5p 0.05 5247.5p 0.05 5277.5p 0.05 5347.5p 0.05 5377.5p -0.01 5447.5p -0.01 5477.5p 0.01 5547.5p 0.01
-+ 5577.5p -0.01 5647.5p -0.01 5677.5p -0.05 5747.5p -0.05 5777.5p -0.05 5847.5p -0.05 5877.5p -0.05 5947.5p -0.05
-+ 5977.5p 0.01 6047.5p 0.01 6077.5p 0.05 6147.5p 0.05 6177.5p 0.05 6247.5p 0.05 6277.5p -0.01 6347.5p -0.01
-+ 6377.5p -0.05 6447.5p -0.05 6477.5p -0.05 6547.5p -0.05 6577.5p 0.01 6647.5p 0.01 6677.5p -0.01 6747.5p -0.01
-+ 6777.5p -0.05 6847.5p -0.05 6877.5p 0.01 6947.5p 0.01 6977.5p -0.01 7047.5p -0.01 7077.5p -0.05 7147.5p -0.05
-+ 7177.5p 0.01 7247.5p 0.01 7277.5p 0.05 7347.5p 0.05 7377.5p -0.01 7447.5p -0.01 7477.5p 0.01 7547.5p 0.01
-+ 7577.5p 0.05 7647.5p 0.05 7677.5p -0.01 7747.5p -0.01 7777.5p 0.01 7847.5p 0.01 7877.5p -0.01 7947.5p -0.01
-+ 7977.5p 0.01 8047.5p 0.01 8077.5p 0.05 8147.5p 0.05 8177.5p -0.01 8247.5p -0.01 8277.5p 0.01 8347.5p 0.01
-+ 8377.5p 0.05 8447.5p 0.05 8477.5p 0.05 8547.5p 0.05 8577.5p 0.05 8647.5p 0.05 8677.5p -0.01 8747.5p -0.01
-+ 8777.5p 0.01 8847.5p 0.01 8877.5p 0.05 8947.5p 0.05 8977.5p -0.01 9047.5p -0.01 9077.5p -0.05 9147.5p -0.05
-+ 9177.5p -0.05 9247.5p -0.05 9277.5p 0.01 9347.5p 0.01 9377.5p 0.05 9447.5p 0.05 9477.5p -0.01 9547.5p -0.01
-+ 9577.5p 0.01 9647.5p 0.01 9677.5p -0.01 9747.5p -0.01 9777.5p -0.05 9847.5p -0.05 9877.5p 0.01 9947.5p 0.01
-+ 9977.5p -0.01 10047.5p -0.01 10077.5p 0.01 10147.5p 0.01 10177.5p 0.05 10247.5p 0.05 10277.5p 0.05 10347.5p 0.05
-+ 10377.5p -0.01 10447.5p -0.01 10477.5p 0.01 10547.5p 0.01 10577.5p 0.05 10647.5p 0.05 10677.5p 0.05 10747.5p 0.05
-+ 10777.5p -0.01 10847.5p -0.01 10877.5p -0.05 10947.5p -0.05 10977.5p 0.01 11047.5p 0.01 11077.5p 0.05 11147.5p 0.05
-+ 11177.5p -0.01 11247.5p -0.01 11277.5p -0.05 11347.5p -0.05 11377.5p 0.01 11447.5p 0.01 11477.5p -0.01 11547.5p -0.01
-+ 11577.5p 0.01 11647.5p 0.01 11677.5p -0.01 11747.5p -0.01 11777.5p 0.01 11847.5p 0.01 11877.5p -0.01 11947.5p -0.01
-+ 11977.5p 0.01 12047.5p 0.01 12077.5p 0.05 12147.5p 0.05 12177.5p 0.05 12247.5p 0.05 12277.5p 0.05 12347.5p 0.05
-+ 12377.5p 0.05 12447.5p 0.05 12477.5p 0.05 12547.5p 0.05 12577.5p 0.05 12647.5p 0.05 12677.5p -0.01 12747.5p -0.01
-+ 12777.5p -0.05 12847.5p -0.05 12877.5p -0.05 12947.5p -0.05 12977.5p -0.05 13047.5p -0.05 13077.5p -0.05 13147.5p -0.05
-+ 13177.5p -0.05 13247.5p -0.05 13277.5p 0.01 13347.5p 0.01 13377.5p -0.01 13447.5p -0.01 13477.5p -0.05 13547.5p -0.05
-+ 13577.5p -0.05 13647.5p -0.05 13677.5p -0.05 13747.5p -0.05 13777.5p -0.05 13847.5p -0.05 13877.5p 0.01 13947.5p 0.01
-+ 13977.5p 0.05 14047.5p 0.05 14077.5p -0.01 14147.5p -0.01 14177.5p -0.05 14247.5p -0.05 14277.5p -0.05 14347.5p -0.05
-+ 14377.5p -0.05 14447.5p -0.05 14477.5p 0.01 14547.5p 0.01 14577.5p -0.01 14647.5p -0.01 14677.5p 0.01 14747.5p 0.01
-+ 14777.5p -0.01 14847.5p -0.01 14877.5p -0.05 14947.5p -0.05 14977.5p -0.05 15047.5p -0.05 15077.5p 0.01 15147.5p 0.01
-+ 15177.5p 0.05 15247.5p 0.05 15277.5p 0.05 15347.5p 0.05 15377.5p 0.05 15447.5p 0.05 15477.5p -0.01 15547.5p -0.01
-+ 15577.5p -0.05 15647.5p -0.05 15677.5p 0.01 15747.5p 0.01 15777.5p -0.01 15847.5p -0.01 15877.5p -0.05 15947.5p -0.05
-+ 15977.5p -0.05 16047.5p -0.05 16077.5p 0.01 16147.5p 0.01 16177.5p -0.01 16247.5p -0.01 16277.5p 0.01 16347.5p 0.01
-+ 16377.5p 0.05 16447.5p 0.05 16477.5p -0.01 16547.5p -0.01 16577.5p -0.05 16647.5p -0.05 16677.5p 0.01 16747.5p 0.01
-+ 16777.5p 0.05 16847.5p 0.05 16877.5p 0.05 16947.5p 0.05 16977.5p -0.01 17047.5p -0.01 17077.5p 0.01 17147.5p 0.01
-+ 17177.5p -0.01 17247.5p -0.01 17277.5p 0.01 17347.5p 0.01 17377.5p -0.01 17447.5p -0.01 17477.5p -0.05 17547.5p -0.05
-+ 17577.5p 0.01 17647.5p 0.01 17677.5p 0.05 17747.5p 0.05 17777.5p 0.05 17847.5p 0.05 17877.5p 0.05 17947.5p 0.05
-+ 17977.5p 0.05 18047.5p 0.05 18077.5p -0.01 18147.5p -0.01 18177.5p 0.01 18247.5p 0.01 18277.5p -0.01 18347.5p -0.01
-+ 18377.5p -0.05 18447.5p -0.05 18477.5p -0.05 18547.5p -0.05 18577.5p -0.05 18647.5p -0.05 18677.5p 0.01 18747.5p 0.01
-+ 18777.5p 0.05 18847.5p 0.05 18877.5p 0.05 18947.5p 0.05 18977.5p -0.01 19047.5p -0.01 19077.5p -0.05 19147.5p -0.05
-+ 19177.5p -0.05 19247.5p -0.05 19277.5p 0.01 19347.5p 0.01 19377.5p -0.01 19447.5p -0.01 19477.5p -0.05 19547.5p -0.05
-+ 19577.5p 0.01 19647.5p 0.01 19677.5p -0.01 19747.5p -0.01 19777.5p -0.05 19847.5p -0.05 19877.5p 0.01 19947.5p 0.01
-+ 19977.5p 0.05 20047.5p 0.05 20077.5p -0.01 20147.5p -0.01 20177.5p 0.01 20247.5p 0.01 20277.5p 0.05 20347.5p 0.05
-+ 20377.5p -0.01 20447.5p -0.01 20477.5p 0.01 20547.5p 0.01 20577.5p -0.01 20647.5p -0.01 20677.5p 0.01 20747.5p 0.01
-+ 20777.5p 0.05 20847.5p 0.05 20877.5p -0.01
-+ )
-vdn  dsn dcm pwl(
-+ 0p 0.05 47.5p 0.05 77.5p 0.05 147.5p 0.05 177.5p 0.05 247.5p 0.05 277.5p 0.05 347.5p 0.05
-+ 377.5p 0.05 447.5p 0.05 477.5p 0.05 547.5p 0.05 577.5p -0.01 647.5p -0.01 677.5p 0.01 747.5p 0.01
-+ 777.5p 0.05 847.5p 0.05 877.5p 0.05 947.5p 0.05 977.5p 0.05 1047.5p 0.05 1077.5p 0.05 1147.5p 0.05
-+ 1177.5p -0.01 1247.5p -0.01 1277.5p -0.05 1347.5p -0.05 1377.5p 0.01 1447.5p 0.01 1477.5p 0.05 1547.5p 0.05
-+ 1577.5p 0.05 1647.5p 0.05 1677.5p 0.05 1747.5p 0.05 1777.5p -0.01 1847.5p -0.01 1877.5p 0.01 1947.5p 0.01
-+ 1977.5p -0.01 2047.5p -0.01 2077.5p 0.01 2147.5p 0.01 2177.5p 0.05 2247.5p 0.05 2277.5p 0.05 2347.5p 0.05
-+ 2377.5p -0.01 2447.5p -0.01 2477.5p -0.05 2547.5p -0.05 2577.5p -0.05 2647.5p -0.05 2677.5p -0.05 2747.5p -0.05
-+ 2777.5p 0.01 2847.5p 0.01 2877.5p 0.05 2947.5p 0.05 2977.5p -0.01 3047.5p -0.01 3077.5p 0.01 3147.5p 0.01
-+ 3177.5p 0.05 3247.5p 0.05 3277.5p 0.05 3347.5p 0.05 3377.5p -0.01 3447.5p -0.01 3477.5p 0.01 3547.5p 0.01
-+ 3577.5p -0.01 3647.5p -0.01 3677.5p -0.05 3747.5p -0.05 3777.5p 0.01 3847.5p 0.01 3877.5p 0.05 3947.5p 0.05
-+ 3977.5p -0.01 4047.5p -0.01 4077.5p -0.05 4147.5p -0.05 4177.5p -0.05 4247.5p -0.05 4277.5p 0.01 4347.5p 0.01
-+ 4377.5p -0.01 4447.5p -0.01 4477.5p 0.01 4547.5p 0.01 4577.5p -0.01 4647.5p -0.01 4677.5p 0.01 4747.5p 0.01
-+ 4777.5p 0.05 4847.5p 0.05 4877.5p -0.01 4947.5p -0.01 4977.5p -0.05 5047.5p -0.05 5077.5p -0.05 5147.5p -0.05
-+ 5177.5p -0.05 5247.5p -0.05 5277.5p -0.05 5347.5p -0.05 5377.5p 0.01 5447.5p 0.01 5477.5p -0.01 5547.5p -0.01
-+ 5577.5p 0.01 5647.5p 0.01 5677.5p 0.05 5747.5p 0.05 5777.5p 0.05 5847.5p 0.05 5877.5p 0.05 5947.5p 0.05
-+ 5977.5p -0.01 6047.5p -0.01 6077.5p -0.05 6147.5p -0.05 6177.5p -0.05 6247.5p -0.05 6277.5p 0.01 6347.5p 0.01
-+ 6377.5p 0.05 6447.5p 0.05 6477.5p 0.05 6547.5p 0.05 6577.5p -0.01 6647.5p -0.01 6677.5p 0.01 6747.5p 0.01
-+ 6777.5p 0.05 6847.5p 0.05 6877.5p -0.01 6947.5p -0.01 6977.5p 0.01 7047.5p 0.01 7077.5p 0.05 7147.5p 0.05
-+ 7177.5p -0.01 7247.5p -0.01 7277.5p -0.05 7347.5p -0.05 7377.5p 0.01 7447.5p 0.01 7477.5p -0.01 7547.5p -0.01
-+ 7577.5p -0.05 7647.5p -0.05 7677.5p 0.01 7747.5p 0.01 7777.5p -0.01 7847.5p -0.01 7877.5p 0.01 7947.5p 0.01
-+ 7977.5p -0.01 8047.5p -0.01 8077.5p -0.05 8147.5p -0.05 8177.5p 0.01 8247.5p 0.01 8277.5p -0.01 8347.5p -0.01
-+ 8377.5p -0.05 8447.5p -0.05 8477.5p -0.05 8547.5p -0.05 8577.5p -0.05 8647.5p -0.05 8677.5p 0.01 8747.5p 0.01
-+ 8777.5p -0.01 8847.5p -0.01 8877.5p -0.05 8947.5p -0.05 8977.5p 0.01 9047.5p 0.01 9077.5p 0.05 9147.5p 0.05
-+ 9177.5p 0.05 9247.5p 0.05 9277.5p -0.01 9347.5p -0.01 9377.5p -0.05 9447.5p -0.05 9477.5p 0.01 9547.5p 0.01
-+ 9577.5p -0.01 9647.5p -0.01 9677.5p 0.01 9747.5p 0.01 9777.5p 0.05 9847.5p 0.05 9877.5p -0.01 9947.5p -0.01
-+ 9977.5p 0.01 10047.5p 0.01 10077.5p -0.01 10147.5p -0.01 10177.5p -0.05 10247.5p -0.05 10277.5p -0.05 10347.5p -0.05
-+ 10377.5p 0.01 10447.5p 0.01 10477.5p -0.01 10547.5p -0.01 10577.5p -0.05 10647.5p -0.05 10677.5p -0.05 10747.5p -0.05
-+ 10777.5p 0.01 10847.5p 0.01 10877.5p 0.05 10947.5p 0.05 10977.5p -0.01 11047.5p -0.01 11077.5p -0.05 11147.5p -0.05
-+ 11177.5p 0.01 11247.5p 0.01 11277.5p 0.05 11347.5p 0.05 11377.5p -0.01 11447.5p -0.01 11477.5p 0.01 11547.5p 0.01
-+ 11577.5p -0.01 11647.5p -0.01 11677.5p 0.01 11747.5p 0.01 11777.5p -0.01 11847.5p -0.01 11877.5p 0.01 11947.5p 0.01
-+ 11977.5p -0.01 12047.5p -0.01 12077.5p -0.05 12147.5p -0.05 12177.5p -0.05 12247.5p -0.05 12277.5p -0.05 12347.5p -0.05
-+ 12377.5p -0.05 12447.5p -0.05 12477.5p -0.05 12547.5p -0.05 12577.5p -0.05 12647.5p -0.05 12677.5p 0.01 12747.5p 0.01
-+ 12777.5p 0.05 12847.5p 0.05 12877.5p 0.05 12947.5p 0.05 12977.5p 0.05 13047.5p 0.05 13077.5p 0.05 13147.5p 0.05
-+ 13177.5p 0.05 13247.5p 0.05 13277.5p -0.01 13347.5p -0.01 13377.5p 0.01 13447.5p 0.01 13477.5p 0.05 13547.5p 0.05
-+ 13577.5p 0.05 13647.5p 0.05 13677.5p 0.05 13747.5p 0.05 13777.5p 0.05 13847.5p 0.05 13877.5p -0.01 13947.5p -0.01
-+ 13977.5p -0.05 14047.5p -0.05 14077.5p 0.01 14147.5p 0.01 14177.5p 0.05 14247.5p 0.05 14277.5p 0.05 14347.5p 0.05
-+ 14377.5p 0.05 14447.5p 0.05 14477.5p -0.01 14547.5p -0.01 14577.5p 0.01 14647.5p 0.01 14677.5p -0.01 14747.5p -0.01
-+ 14777.5p 0.01 14847.5p 0.01 14877.5p 0.05 14947.5p 0.05 14977.5p 0.05 15047.5p 0.05 15077.5p -0.01 15147.5p -0.01
-+ 15177.5p -0.05 15247.5p -0.05 15277.5p -0.05 15347.5p -0.05 15377.5p -0.05 15447.5p -0.05 15477.5p 0.01 15547.5p 0.01
-+ 15577.5p 0.05 15647.5p 0.05 15677.5p -0.01 15747.5p -0.01 15777.5p 0.01 15847.5p 0.01 15877.5p 0.05 15947.5p 0.05
-+ 15977.5p 0.05 16047.5p 0.05 16077.5p -0.01 16147.5p -0.01 16177.5p 0.01 16247.5p 0.01 16277.5p -0.01 16347.5p -0.01
-+ 16377.5p -0.05 16447.5p -0.05 16477.5p 0.01 16547.5p 0.01 16577.5p 0.05 16647.5p 0.05 16677.5p -0.01 16747.5p -0.01
-+ 16777.5p -0.05 16847.5p -0.05 16877.5p -0.05 16947.5p -0.05 16977.5p 0.01 17047.5p 0.01 17077.5p -0.01 17147.5p -0.01
-+ 17177.5p 0.01 17247.5p 0.01 17277.5p -0.01 17347.5p -0.01 17377.5p 0.01 17447.5p 0.01 17477.5p 0.05 17547.5p 0.05
-+ 17577.5p -0.01 17647.5p -0.01 17677.5p -0.05 17747.5p -0.05 17777.5p -0.05 17847.5p -0.05 17877.5p -0.05 17947.5p -0.05
-+ 17977.5p -0.05 18047.5p -0.05 18077.5p 0.01 18147.5p 0.01 18177.5p -0.01 18247.5p -0.01 18277.5p 0.01 18347.5p 0.01
-+ 18377.5p 0.05 18447.5p 0.05 18477.5p 0.05 18547.5p 0.05 18577.5p 0.05 18647.5p 0.05 18677.5p -0.01 18747.5p -0.01
-+ 18777.5p -0.05 18847.5p -0.05 18877.5p -0.05 18947.5p -0.05 18977.5p 0.01 19047.5p 0.01 19077.5p 0.05 19147.5p 0.05
-+ 19177.5p 0.05 19247.5p 0.05 19277.5p -0.01 19347.5p -0.01 19377.5p 0.01 19447.5p 0.01 19477.5p 0.05 19547.5p 0.05
-+ 19577.5p -0.01 19647.5p -0.01 19677.5p 0.01 19747.5p 0.01 19777.5p 0.05 19847.5p 0.05 19877.5p -0.01 19947.5p -0.01
-+ 19977.5p -0.05 20047.5p -0.05 20077.5p 0.01 20147.5p 0.01 20177.5p -0.01 20247.5p -0.01 20277.5p -0.05 20347.5p -0.05
-+ 20377.5p 0.01 20447.5p 0.01 20477.5p -0.01 20547.5p -0.01 20577.5p 0.01 20647.5p 0.01 20677.5p -0.01 20747.5p -0.01
-+ 20777.5p -0.05 20847.5p -0.05 20877.5p 0.01
-+ )
+vdp  dsp dcm pwl(0p -0.01 35p -0.01 65p -0.05 235p -0.05 265p 0.01 335p 0.01 365p -0.01 435p -0.01
++                465p -0.05 535p -0.05 565p 0.01 635p 0.01 665p 0.05 735p 0.05 765p -0.01 835p -0.01
++                865p 0.01 935p 0.01 965p -0.01 1035p -0.01 1065p 0.01 1135p 0.01 1165p 0.05 1435p 0.05
++                1465p -0.01 1500p -0.01) r=0 td={tdata}
+vdn  dsn dcm pwl(0p 0.01 35p 0.01 65p 0.05 235p 0.05 265p -0.01 335p -0.01 365p 0.01 435p 0.01
++                465p 0.05 535p 0.05 565p -0.01 635p -0.01 665p -0.05 735p -0.05 765p 0.01 835p 0.01
++                865p -0.01 935p -0.01 965p 0.01 1035p 0.01 1065p -0.01 1135p -0.01 1165p -0.05 1435p -0.05
++                1465p 0.01 1500p 0.01) r=0 td={tdata}
 rdp  dsp inp 50
 rdn  dsn inn 50
 
 * ------------------------------------------------------------------------------
 * Comparator codes
 * ------------------------------------------------------------------------------
-* Thresholds +-17 codes, about +-41 mV on the stand-in comparator. Trim unused.
+* Thresholds at +17 and -17 codes, between the inner and outer levels. Trim
+* unused.
 vevp_trim5   evp_trim5   0 0
 vevp_trim5_b evp_trim5_b 0 {vdd}
 vevp_trim4   evp_trim4   0 0
@@ -269,43 +194,48 @@ vodn_thr0_b  odn_thr0_b  0 0
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-xdfe inp inn ckp ckn dep den dop don
+xdfe inp inn ckep cken dep den dop don
 + evp_trim5 evp_trim4 evp_trim3 evp_trim2 evp_trim1 evp_trim0 evp_trim5_b evp_trim4_b evp_trim3_b evp_trim2_b evp_trim1_b evp_trim0_b evp_thr7 evp_thr6 evp_thr5 evp_thr4 evp_thr3 evp_thr2 evp_thr1 evp_thr0 evp_thr7_b evp_thr6_b evp_thr5_b evp_thr4_b evp_thr3_b evp_thr2_b evp_thr1_b evp_thr0_b
 + evn_trim5 evn_trim4 evn_trim3 evn_trim2 evn_trim1 evn_trim0 evn_trim5_b evn_trim4_b evn_trim3_b evn_trim2_b evn_trim1_b evn_trim0_b evn_thr7 evn_thr6 evn_thr5 evn_thr4 evn_thr3 evn_thr2 evn_thr1 evn_thr0 evn_thr7_b evn_thr6_b evn_thr5_b evn_thr4_b evn_thr3_b evn_thr2_b evn_thr1_b evn_thr0_b
 + odp_trim5 odp_trim4 odp_trim3 odp_trim2 odp_trim1 odp_trim0 odp_trim5_b odp_trim4_b odp_trim3_b odp_trim2_b odp_trim1_b odp_trim0_b odp_thr7 odp_thr6 odp_thr5 odp_thr4 odp_thr3 odp_thr2 odp_thr1 odp_thr0 odp_thr7_b odp_thr6_b odp_thr5_b odp_thr4_b odp_thr3_b odp_thr2_b odp_thr1_b odp_thr0_b
 + odn_trim5 odn_trim4 odn_trim3 odn_trim2 odn_trim1 odn_trim0 odn_trim5_b odn_trim4_b odn_trim3_b odn_trim2_b odn_trim1_b odn_trim0_b odn_thr7 odn_thr6 odn_thr5 odn_thr4 odn_thr3 odn_thr2 odn_thr1 odn_thr0 odn_thr7_b odn_thr6_b odn_thr5_b odn_thr4_b odn_thr3_b odn_thr2_b odn_thr1_b odn_thr0_b
-+ vbn vcas vcc_dfe 0 dfe
-xdmx dep den dop don ckp ckn
++ vbn_slice vcas vcc_dfe 0 dfe
+xdmx dep den dop don ckep cken
 + d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n d5p d5n d6p d6n d7p d7n
-+ c125p c125n c125lp c125ln vbn vcas vcc_dmx 0 demux_hbt
++ c125p c125n c125lp c125ln vbn_demux vcas vcc_dmx 0 demux_hbt
 
 * The L1 copy of the 1.25 GHz clock drives one converter's input follower.
 cw_c125lp c125lp 0 10f                                    ; converter input and wire estimate
 cw_c125ln c125ln 0 10f                                    ; converter input and wire estimate
 
 * next stage, a 0.35 mA latch input on every output and on the clock
-xload0 d0p d0n c125p c125n l0p l0n vbn vcas vcc 0 cml_latch itail=0.35m
-xload1 d1p d1n c125p c125n l1p l1n vbn vcas vcc 0 cml_latch itail=0.35m
-xload2 d2p d2n c125p c125n l2p l2n vbn vcas vcc 0 cml_latch itail=0.35m
-xload3 d3p d3n c125p c125n l3p l3n vbn vcas vcc 0 cml_latch itail=0.35m
-xload4 d4p d4n c125p c125n l4p l4n vbn vcas vcc 0 cml_latch itail=0.35m
-xload5 d5p d5n c125p c125n l5p l5n vbn vcas vcc 0 cml_latch itail=0.35m
-xload6 d6p d6n c125p c125n l6p l6n vbn vcas vcc 0 cml_latch itail=0.35m
-xload7 d7p d7n c125p c125n l7p l7n vbn vcas vcc 0 cml_latch itail=0.35m
+xload0 d0p d0n c125p c125n l0p l0n vbn_conv vcas vcc 0 cml_latch itail=0.35m
+xload1 d1p d1n c125p c125n l1p l1n vbn_conv vcas vcc 0 cml_latch itail=0.35m
+xload2 d2p d2n c125p c125n l2p l2n vbn_conv vcas vcc 0 cml_latch itail=0.35m
+xload3 d3p d3n c125p c125n l3p l3n vbn_conv vcas vcc 0 cml_latch itail=0.35m
+xload4 d4p d4n c125p c125n l4p l4n vbn_conv vcas vcc 0 cml_latch itail=0.35m
+xload5 d5p d5n c125p c125n l5p l5n vbn_conv vcas vcc 0 cml_latch itail=0.35m
+xload6 d6p d6n c125p c125n l6p l6n vbn_conv vcas vcc 0 cml_latch itail=0.35m
+xload7 d7p d7n c125p c125n l7p l7n vbn_conv vcas vcc 0 cml_latch itail=0.35m
 cw_c125p c125p 0 30f                                      ; wire estimate, clock to the converters
 cw_c125n c125n 0 30f                                      ; wire estimate, clock to the converters
 
 .control
 set num_threads=1
+option klu
+
 * A Newton operating point fails at the fast corner, so a pseudo-transient of
 * 20 ps steps, which starts cleanly from all nodes at zero, gives it.
 optran 0 0 0 20p 15n 0
-tran 1p 21n 0 1p
+
+* A 4 ps step limit moved no margin by more than 0.2 ps against 1 ps at tt.
+tran 1p 6.25n 0 4p
+rusage all
 
 * ------------------------------------------------------------------------------
 * Differential waveforms
 * ------------------------------------------------------------------------------
-let w_ck  = v(ckp) - v(ckn)
+let w_ck  = v(ckep) - v(cken)
 let w_ii  = v(xdmx.ip) - v(xdmx.in)
 let w_qq  = v(xdmx.qp) - v(xdmx.qn)
 let w_jj  = v(xdmx.jp) - v(xdmx.jn)
@@ -328,41 +258,53 @@ let w_b6  = v(d6p) - v(d6n)
 let w_b7  = v(d7p) - v(d7n)
 let idfe = -mean(i(vcc_dfe)) * 1e3
 let idmx = -mean(i(vcc_dmx)) * 1e3
+let iclk = -mean(i(vcc_clk)) * 1e3
 
 * ------------------------------------------------------------------------------
 * Crossing times after start-up
 * ------------------------------------------------------------------------------
 * Each list is counted from the sampled signs first, so every meas below has
-* a crossing to find.
-let tstart = 4n
-let tstop  = 20.9n
-foreach name ck ii qq jj mev mod de do ea eb oa ob
+* a crossing to find. The DFE window opens at bit 5, once each mux output has
+* four bits of history, and spans both halves of every history in the pattern.
+* The first read of the demux that carries only sent bits comes near 1.8 ns at
+* tt. Its window opens after it and holds five reads, which is the fewest that
+* give every output both levels of the pattern at every word offset.
+let tdfe   = 0.5n
+let tstart = 2n
+let tstop  = 6.2n
+let count = 0
+foreach name ck mev mod ii qq jj de do ea eb oa ob
+  let tfrom = tstart
+  if count lt 3
+    let tfrom = tdfe
+  end
   let sgn = w_$name gt 0
   let npt = length(sgn)
   let step = sgn[1,npt-1] - sgn[0,npt-2]
-  let inside = (time[1,npt-1] gt tstart) * (time[1,npt-1] lt tstop)
+  let inside = (time[1,npt-1] gt tfrom) * (time[1,npt-1] lt tstop)
   let nx = floor(mean(abs(step) * inside) * (npt - 1) + 0.5)
   let xx = vector(nx)
   let k = 1
   while k le nx
-    meas tran tx when w_$name=0 cross=$&k from=$&tstart to=$&tstop
+    meas tran tx when w_$name=0 cross=$&k from=$&tfrom to=$&tstop
     let xx[k-1] = tx
     let k = k + 1
   end
   let x_$name = xx
+  let count = count + 1
 end
 
 * CK edges by direction
 let sgn = w_ck gt 0
 let npt = length(sgn)
 let step = sgn[1,npt-1] - sgn[0,npt-2]
-let inside = (time[1,npt-1] gt tstart) * (time[1,npt-1] lt tstop)
+let inside = (time[1,npt-1] gt tdfe) * (time[1,npt-1] lt tstop)
 let nr = floor(mean((step gt 0) * inside) * (npt - 1) + 0.5)
 let nf = floor(mean((step lt 0) * inside) * (npt - 1) + 0.5)
 let xx = vector(nr)
 let k = 1
 while k le nr
-  meas tran tx when w_ck=0 rise=$&k from=$&tstart to=$&tstop
+  meas tran tx when w_ck=0 rise=$&k from=$&tdfe to=$&tstop
   let xx[k-1] = tx
   let k = k + 1
 end
@@ -370,7 +312,7 @@ let x_ckr = xx
 let xx = vector(nf)
 let k = 1
 while k le nf
-  meas tran tx when w_ck=0 fall=$&k from=$&tstart to=$&tstop
+  meas tran tx when w_ck=0 fall=$&k from=$&tdfe to=$&tstop
   let xx[k-1] = tx
   let k = k + 1
 end
@@ -399,6 +341,7 @@ foreach name mev mod de do ea eb oa ob
   let nc = length(cx)
   let su = 1
   let ho = 1
+  let judged = 0
   let i = 0
   let j = 0
   while i lt nc
@@ -416,8 +359,12 @@ foreach name mev mod de do ea eb oa ob
       if dx[j] - tc lt ho
         let ho = dx[j] - tc
       end
+      let judged = judged + 1
     end
     let i = i + 1
+  end
+  if judged eq 0
+    echo "Error: no $name crossing on both sides of a closing edge"
   end
   let su_$name = su * 1e12
   let ho_$name = ho * 1e12
@@ -438,6 +385,7 @@ foreach name mev mod
   let lx = l_$name
   let nd = length(dx)
   let nl = length(lx)
+  let launched = 0
   let i = 0
   while i lt nl
     let j = 0
@@ -446,10 +394,14 @@ foreach name mev mod
         if dx[j] - lx[i] gt loop
           let loop = dx[j] - lx[i]
         end
+        let launched = launched + 1
       end
       let j = j + 1
     end
     let i = i + 1
+  end
+  if launched eq 0
+    echo "Error: no $name crossing after a launching edge"
   end
 end
 let loop_ps = loop * 1e12
@@ -459,13 +411,17 @@ let loop_margin = 100 - loop_ps
 * Bit order
 * ------------------------------------------------------------------------------
 * d0..d7 are read at each rising crossing of the 1.25 GHz clock and laid end to
-* end, d0 first. The stream must match the sent PRBS at one offset.
-compose sent values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0
+* end, d0 first. The stream must match the repeated PRBS4 at one of its 15
+* offsets.
+compose period values 0 0 0 1 0 0 1 1 0 1 0 1 1 1 1
 let sgn = w_clk gt 0
 let npt = length(sgn)
 let step = sgn[1,npt-1] - sgn[0,npt-2]
 let inside = (time[1,npt-1] gt tstart) * (time[1,npt-1] lt tstop)
 let ns = floor(mean((step gt 0) * inside) * (npt - 1) + 0.5)
+if ns lt 5
+  echo "Error: $&ns reads of the demux outputs, 5 needed"
+end
 let got = vector(8 * ns)
 let k = 1
 while k le ns
@@ -480,12 +436,14 @@ while k le ns
 end
 let nbits = 8 * ns
 let best = nbits
+let bestoff = -1
 let off = 0
-while off le length(sent) - nbits
+while off lt 15
   let miss = 0
   let i = 0
   while i lt nbits
-    if got[i] ne sent[off + i]
+    let at = off + i - 15 * floor((off + i) / 15)
+    if got[i] ne period[at]
       let miss = miss + 1
       if miss ge best
         break
@@ -558,5 +516,6 @@ echo "figure: bits = $&nbits"
 echo "figure: bit_offset = $&bestoff"
 echo "figure: current_dfe_ma = $&idfe"
 echo "figure: current_demux_ma = $&idmx"
+echo "figure: current_clock_ma = $&iclk"
 .endc
 .end

@@ -541,6 +541,11 @@ save v(vdd) v(vddm) v(ck) v(clk312) i(vccc) i(vddc) i(vddm)
 + v(word16) v(word17) v(word18) v(word19) v(word20) v(word21) v(word22) v(word23)
 + v(word24) v(word25) v(word26) v(word27) v(word28) v(word29) v(word30) v(word31)
 + v(mon0) v(mon1) v(mon2) v(mon3)
+
+* The Newton operating point and its stepping fail with NaN in the bias
+* mirrors at slow transistors on a cold die, so a pseudo-transient from all
+* nodes at zero, in 10 ps steps, gives it.
+optran 0 0 0 10p 15n 0
 tran 5p 64n 0 20p
 
 * all that follows works on a uniform 5 ps grid
@@ -560,6 +565,8 @@ let power_mw = -1000*iddm*v(vddm)[0]
 * ------------------------------------------------------------------------------
 * Duty cycle of the converted clock, every cycle after 16 ns
 * ------------------------------------------------------------------------------
+* A failed meas keeps its last value, so a clock that stops would hold these
+* loops still; each is bounded by a count, and the failed meas voids the run.
 let half = v(vdd)[0]/2
 let duty_min_pct = 100
 let duty_max_pct = 0
@@ -578,6 +585,9 @@ while tstart < 60n
   end
   let cycles = cycles + 1
   let tstart = tnext - 10p
+  if cycles > 60
+    break
+  end
 end
 
 * ------------------------------------------------------------------------------
@@ -591,6 +601,9 @@ while tstart < 60n
   let tread[nwords] = tedge
   let nwords = nwords + 1
   let tstart = tedge + 100p
+  if nwords > 19
+    break
+  end
 end
 
 * ------------------------------------------------------------------------------

@@ -51,10 +51,10 @@ xmpb   nb   pbias vdd  vdd  sg13_lv_pmos w=2u l=0.5u    ; 25 uA into nb
 * the swing at every corner. This sets the duty cycle.
 xm3a   oa   na   gnd  gnd  sg13_lv_nmos w=0.5u l=0.13u  ; switching point near 0.6 V
 xm4a   oa   na   vdd  vdd  sg13_lv_pmos w=1.5u l=0.13u  ; raises the switching point to clear the pair
-xrfa   oa   na   gnd       rppd w=0.5u l=40u            ; about 20 kOhm, 0.28 V a side for 25 uA
+xrfa   oa   na   gnd       rppd w=0.5u l=60u            ; about 30 kOhm, so slow MOS with fast rppd still swing 0.5 V
 xm3b   ob   nb   gnd  gnd  sg13_lv_nmos w=0.5u l=0.13u  ; as xm3a
 xm4b   ob   nb   vdd  vdd  sg13_lv_pmos w=1.5u l=0.13u  ; as xm4a
-xrfb   ob   nb   gnd       rppd w=0.5u l=40u            ; as xrfa
+xrfb   ob   nb   gnd       rppd w=0.5u l=60u            ; as xrfa
 
 * ------------------------------------------------------------------------------
 * Slicing and output
@@ -65,10 +65,10 @@ xm5b   ib   ob   gnd  gnd  sg13_lv_nmos w=0.5u l=0.13u  ; as xm5a
 xm6b   ib   ob   vdd  vdd  sg13_lv_pmos w=1.5u l=0.13u  ; as xm6a
 
 * Cross-coupled keepers
-xm7a   ib   ia   gnd  gnd  sg13_lv_nmos w=0.2u l=0.13u  ; weak, aligns the two sides
-xm8a   ib   ia   vdd  vdd  sg13_lv_pmos w=0.4u l=0.13u  ; weak, aligns the two sides
-xm7b   ia   ib   gnd  gnd  sg13_lv_nmos w=0.2u l=0.13u  ; as xm7a
-xm8b   ia   ib   vdd  vdd  sg13_lv_pmos w=0.4u l=0.13u  ; as xm8a
+xm7a   ib   ia   gnd  gnd  sg13_lv_nmos w=0.2u l=0.5u   ; long, so slow hot MOS still overdrive it
+xm8a   ib   ia   vdd  vdd  sg13_lv_pmos w=0.4u l=0.5u   ; as xm7a
+xm7b   ia   ib   gnd  gnd  sg13_lv_nmos w=0.2u l=0.5u   ; as xm7a
+xm8b   ia   ib   vdd  vdd  sg13_lv_pmos w=0.4u l=0.5u   ; as xm7a
 
 * Output inverter, with a copy on the other side to balance the keepers
 xm9a   out  ia   gnd  gnd  sg13_lv_nmos w=1u l=0.13u    ; drives one standard-cell input and its wire

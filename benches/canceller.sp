@@ -12,10 +12,10 @@ canceller testbench: weight DAC transfer and NEXT suppression at the summation n
 * ------------------------------------------------------------------------------
 * Hand-set codes, the same as lane/hand_codes.toml. Weights are signed
 * magnitudes. weights_on = 0 zeroes the three tap weights and nothing else.
-.param delay_code = 91
-.param weight0    = -3
-.param weight1    = -11
-.param weight2    = 16
+.param delay_code = 94
+.param weight0    = -5
+.param weight1    = -7
+.param weight2    = 14
 .param peaking    = 3
 .param unity      = 18
 .param weights_on = 1

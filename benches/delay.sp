@@ -1,6 +1,6 @@
-Alignment delay line over all 128 codes and monitor phase delay
+Alignment delay line over all 128 codes, tap cells and monitor phase delay
 * ==============================================================================
-* delay.sp  delay line range, step and edge spread on PRBS data
+* delay.sp  delay line range, step, spread, tap spacing and monitor delay
 * ==============================================================================
 .include $ROOT/spice/levels/delay_line.sp
 .include $ROOT/spice/levels/monitor_delay.sp
@@ -13,10 +13,12 @@ vdd   vdd  0 {vdd}
 iref  vcc  iref 100u
 rref  vcc  iref 1meg
 xbias iref vbn_front vbn vbn_sum vbn_clk vbn_slice vbn_demux vbn_conv vcas vcc vdd 0 bias
+.csparam supply = {vdd}
+
 * ------------------------------------------------------------------------------
 * Codes
 * ------------------------------------------------------------------------------
-* CMOS levels, set bit by bit from the sweep below
+* CMOS levels, set bit by bit from the sweeps below
 vc6 c6 0 0
 vc5 c5 0 0
 vc4 c4 0 0
@@ -60,14 +62,31 @@ cwfn efn gnd 20f ; wire estimate, clock line to the comparator
 .ends clock_load
 
 * ------------------------------------------------------------------------------
-* Two passes
+* Three passes
 * ------------------------------------------------------------------------------
-* The delay line is swept first with phase 1. The control section then sets
-* phase 2 and resets, so the monitor chain is simulated without the line and
-* neither pays for the other's devices.
+* Phase 1 sweeps every code of the line with a clock pattern, phase 2 puts
+* PRBS data through it at the codes that decide the edge spread, and phase 3
+* runs the monitor chain on its own. The control section moves from one to the
+* next with alterparam and a reset, so no pass pays for another's devices.
 .param phase=1
 
 .if (phase == 1)
+
+* ------------------------------------------------------------------------------
+* Aggressor clock pattern
+* ------------------------------------------------------------------------------
+* 1010 data at 10 Gb/s, L1 levels, 30 ps edges and 50 Ohm per side. Edges are
+* centred at 15, 115, 215 and 315 ps. The third and fourth follow a full clock
+* period, so they carry no trace of the static start.
+vagcm agcm 0 {vcc-0.15}
+vagp  agsp agcm pulse(0.15 -0.15 0 30p 30p 70p 200p)
+vagn  agsn agcm pulse(-0.15 0.15 0 30p 30p 70p 200p)
+rags  agsp aggp 50
+ragn  agsn aggn 50
+
+.endif
+
+.if (phase == 2)
 
 * ------------------------------------------------------------------------------
 * Aggressor data
@@ -87,6 +106,10 @@ vagn  agsn agcm pwl(0p -0.15 100p -0.15 130p 0.15 400p 0.15 430p -0.15 500p -0.1
 rags  agsp aggp 50
 ragn  agsn aggn 50
 
+.endif
+
+.if (phase < 3)
+
 * delay line under test
 xline aggp aggn t0p t0n t1p t1n t2p t2n c6 c5 c4 c3 c2 c1 c0 vbn vcas vcc vdd 0 delay_line
 
@@ -94,13 +117,21 @@ xload0 t0p t0n vbn vcas vcc 0 tap_load
 xload1 t1p t1n vbn vcas vcc 0 tap_load
 xload2 t2p t2n vbn vcas vcc 0 tap_load
 
+.endif
+
 * ------------------------------------------------------------------------------
 * Thermal start
 * ------------------------------------------------------------------------------
-* The switching pairs start at a common junction temperature 3 K above ambient,
-* about their average under data. A static start would leave the conducting
-* device of every pair about 7 K hotter than its partner, an offset of some
-* 14 mV that decays over 5 ns and shows up as duty-cycle distortion.
+* On data the switching pairs start at a common junction temperature 3 K above
+* ambient, about their average under data. A static start would leave the
+* conducting device of every pair about 7 K hotter than its partner, an offset
+* of some 14 mV that decays over 5 ns and shows up as duty-cycle distortion.
+* The clock pass starts from the static operating point instead, because an
+* operating point with held nodes costs about 1.7 times a free one. The offset
+* moves its falling and rising edges in opposite directions, and their mean
+* came within 0.5 ps of a common-temperature start at the usable ones of nine
+* codes from 0 to 127 at every corner.
+.if (phase == 2)
 
 .ic v(xline.xbuf.xq1.t)=3    v(xline.xbuf.xq2.t)=3
 .ic v(xline.xcell1.xq1.t)=3  v(xline.xcell1.xq2.t)=3  v(xline.xcell2.xq1.t)=3  v(xline.xcell2.xq2.t)=3
@@ -111,10 +142,12 @@ xload2 t2p t2n vbn vcas vcc 0 tap_load
 .ic v(xline.xcell11.xq1.t)=3 v(xline.xcell11.xq2.t)=3 v(xline.xcell12.xq1.t)=3 v(xline.xcell12.xq2.t)=3
 .ic v(xline.xcell13.xq1.t)=3 v(xline.xcell13.xq2.t)=3 v(xline.xcell14.xq1.t)=3 v(xline.xcell14.xq2.t)=3
 .ic v(xline.xcell15.xq1.t)=3 v(xline.xcell15.xq2.t)=3 v(xline.xcell16.xq1.t)=3 v(xline.xcell16.xq2.t)=3
-.ic v(xline.xfix1.xq1.t)=3   v(xline.xfix1.xq2.t)=3   v(xline.xfix2.xq1.t)=3   v(xline.xfix2.xq2.t)=3
-.ic v(xline.xfix3.xq1.t)=3   v(xline.xfix3.xq2.t)=3   v(xline.xfix4.xq1.t)=3   v(xline.xfix4.xq2.t)=3
+.ic v(xline.xtap1.xqa1.t)=3  v(xline.xtap1.xqa2.t)=3  v(xline.xtap1.xqb1.t)=3  v(xline.xtap1.xqb2.t)=3
+.ic v(xline.xtap2.xqa1.t)=3  v(xline.xtap2.xqa2.t)=3  v(xline.xtap2.xqb1.t)=3  v(xline.xtap2.xqb2.t)=3
 
-.else
+.endif
+
+.if (phase == 3)
 
 * ------------------------------------------------------------------------------
 * Monitor clock
@@ -136,36 +169,28 @@ xloadm mop mon vbn vcas vcc 0 clock_load
 
 .endif
 
-* ------------------------------------------------------------------------------
-* Code sweep
-* ------------------------------------------------------------------------------
-* Every code gets its own transient. The line delay at a code is the mean over
-* the 8 data edges of the tap-0 crossing time minus the source edge centre,
-* and its spread is the largest minus the smallest of those delays. A code is
-* usable while every edge arrives (8 crossings, none more than 40 ps from the
-* mean) and the spread stays within 6 ps. Usable codes run from code 0 up to
-* the first code that fails.
 .control
 set num_threads=1
 option noopiter
 option noinit
-save v(vdd) v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n)
 
-set usable = 1
-set nusable = -1
-set first = 0
-set last = 0
-set previous = 0
-set worststep = 0
-set worstspread = 0
-set tap01 = 1
-set tap12 = 1
-set tapedge = 0
-set tapedges = none
-op
-let supplyvalue = v(vdd)
-set supply = "$&supplyvalue"
-destroy all
+* ------------------------------------------------------------------------------
+* Clock sweep of every code
+* ------------------------------------------------------------------------------
+* The delay at a code is the mean of the third (falling) and fourth (rising)
+* tap-0 crossings less their source edge centres, and each tap spacing is the
+* mean of the same two edges from one tap to the next. A code is good while
+* four edges reach every tap and its two edge delays agree within 40 ps.
+* Each tap's 20 to 80 % edge is timed on the same two edges against its static
+* level before the first edge arrives. Results are kept in the const plot,
+* which outlives the destroy after every run.
+save v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n)
+setplot const
+let clockgood = vector(128)*0
+let delays = vector(128)*0
+let spacings01 = vector(128)*0
+let spacings12 = vector(128)*0
+let tapedges = vector(128)*0
 
 foreach high 0 1 2 3 4 5 6 7
 foreach low 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -177,27 +202,171 @@ foreach low 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   while index >= 0
     let bit = floor(bitvalue/weight)
     let bitvalue = bitvalue - bit*weight
-    let level = bit*$supply
+    let level = bit*$&supply
+    alter vc$&index dc = $&level
+    let weight = weight/2
+    let index = index - 1
+  end
+  tran 3p 0.75n
+
+  * crossings at each tap
+  let tap0 = v(t0p) - v(t0n)
+  let tap1 = v(t1p) - v(t1n)
+  let tap2 = v(t2p) - v(t2n)
+  let points = length(tap0)
+  let above0 = tap0 gt 0
+  let above1 = tap1 gt 0
+  let above2 = tap2 gt 0
+  let count0 = floor(mean(abs(above0[1,points-1] - above0[0,points-2]))*(points-1) + 0.5)
+  let count1 = floor(mean(abs(above1[1,points-1] - above1[0,points-2]))*(points-1) + 0.5)
+  let count2 = floor(mean(abs(above2[1,points-1] - above2[0,points-2]))*(points-1) + 0.5)
+  let good = (count0 ge 4) * (count1 ge 4) * (count2 ge 4)
+  let meandelay = 0
+  let spacing01 = 0
+  let spacing12 = 0
+  let slowest = 0
+
+  * delay and spacings
+  if good > 0
+    meas tran cross03 when tap0=0 cross=3
+    meas tran cross04 when tap0=0 cross=4
+    meas tran cross13 when tap1=0 cross=3
+    meas tran cross14 when tap1=0 cross=4
+    meas tran cross23 when tap2=0 cross=3
+    meas tran cross24 when tap2=0 cross=4
+    let falldelay = cross03 - 215p
+    let risedelay = cross04 - 315p
+    let meandelay = (falldelay + risedelay)/2
+    let spacing01 = (cross13 - cross03 + cross14 - cross04)/2
+    let spacing12 = (cross23 - cross13 + cross24 - cross14)/2
+    let good = abs(falldelay - risedelay) lt 40p
+  end
+
+  * tap edges, only where each tap swings past both thresholds after its second edge
+  if good > 0
+    meas tran level0 find tap0 at=10p
+    meas tran level1 find tap1 at=10p
+    meas tran level2 find tap2 at=10p
+    let after0 = time gt (cross03 - 60p)
+    let after1 = time gt (cross13 - 60p)
+    let after2 = time gt (cross23 - 60p)
+    let swing0 = (vecmax(tap0*after0 - (1 - after0)) gt 0.6*level0) * (vecmin(tap0*after0 + (1 - after0)) lt -0.6*level0)
+    let swing1 = (vecmax(tap1*after1 - (1 - after1)) gt 0.6*level1) * (vecmin(tap1*after1 + (1 - after1)) lt -0.6*level1)
+    let swing2 = (vecmax(tap2*after2 - (1 - after2)) gt 0.6*level2) * (vecmin(tap2*after2 + (1 - after2)) lt -0.6*level2)
+    let good = swing0 * swing1 * swing2
+  end
+  if good > 0
+    let upper0 = 0.6*level0
+    let lower0 = -0.6*level0
+    let upper1 = 0.6*level1
+    let lower1 = -0.6*level1
+    let upper2 = 0.6*level2
+    let lower2 = -0.6*level2
+    meas tran fall0 trig tap0 val=$&upper0 fall=2 targ tap0 val=$&lower0 fall=2
+    meas tran rise0 trig tap0 val=$&lower0 rise=2 targ tap0 val=$&upper0 rise=2
+    meas tran fall1 trig tap1 val=$&upper1 fall=2 targ tap1 val=$&lower1 fall=2
+    meas tran rise1 trig tap1 val=$&lower1 rise=2 targ tap1 val=$&upper1 rise=2
+    meas tran fall2 trig tap2 val=$&upper2 fall=2 targ tap2 val=$&lower2 fall=2
+    meas tran rise2 trig tap2 val=$&lower2 rise=2 targ tap2 val=$&upper2 rise=2
+    let slowest = fall0
+    if rise0 > slowest
+      let slowest = rise0
+    end
+    if fall1 > slowest
+      let slowest = fall1
+    end
+    if rise1 > slowest
+      let slowest = rise1
+    end
+    if fall2 > slowest
+      let slowest = fall2
+    end
+    if rise2 > slowest
+      let slowest = rise2
+    end
+  end
+
+  let const.clockgood[codevalue] = good
+  let const.delays[codevalue] = meandelay
+  let const.spacings01[codevalue] = spacing01
+  let const.spacings12[codevalue] = spacing12
+  let const.tapedges[codevalue] = slowest
+  echo "code $code good $&good delay_ps $&meandelay tap01 $&spacing01 tap12 $&spacing12 edge $&slowest"
+  destroy all
+end
+end
+
+* last code of the good run from code 0
+setplot const
+let clocktop = -1
+let index = 0
+while index < 128
+  if clockgood[index] > 0
+    let clocktop = index
+  else
+    break
+  end
+  let index = index + 1
+end
+
+* ------------------------------------------------------------------------------
+* Edge spread on PRBS data
+* ------------------------------------------------------------------------------
+* The spread grows with the code, as the cells slow down, so it is worst at
+* the last usable code. Codes 0, 32, 64 and 96 and the clock sweep's last good
+* code are run in rising order until one fails, and the boundary between the
+* last code that passed and the first that failed is then found by bisection.
+* A code passes when all 8 data edges reach tap 0, none lies more than 40 ps
+* from their mean delay, and the largest less the smallest delay stays within
+* 6 ps. The usable codes run from code 0 to the last code that passed.
+alterparam phase=2
+reset
+save v(t0p) v(t0n)
+setplot const
+compose source values 0.115n 0.415n 0.515n 0.715n 0.915n 1.015n 1.115n 1.215n
+compose fixed values 0 32 64 96
+let lowpass = -1
+let highfail = clocktop + 1
+let worstspread = 0
+let tried = 0
+let next = 0
+while highfail - lowpass > 1
+  setplot const
+  if next < 4
+    let candidate = fixed[next]
+    let next = next + 1
+    if candidate >= highfail
+      let next = 4
+      continue
+    end
+  else
+    let untried = (tried eq 0) * (highfail eq clocktop + 1)
+    if untried > 0
+      let candidate = clocktop
+      let tried = 1
+    else
+      let candidate = floor((lowpass + highfail)/2)
+    end
+  end
+  let bitvalue = candidate
+  let weight = 64
+  let index = 6
+  while index >= 0
+    let bit = floor(bitvalue/weight)
+    let bitvalue = bitvalue - bit*weight
+    let level = bit*$&supply
     alter vc$&index dc = $&level
     let weight = weight/2
     let index = index - 1
   end
   tran 3p 1.6n
 
-  * line output crossings
   let tap0 = v(t0p) - v(t0n)
-  let tap1 = v(t1p) - v(t1n)
-  let tap2 = v(t2p) - v(t2n)
   let points = length(tap0)
   let above = tap0 gt 0
   let window = time gt 0.1n
-  let changes = abs(above[1,points-1] - above[0,points-2]) * window[1,points-1]
-  let crossings = floor(mean(changes)*(points-1) + 0.5)
-
-  compose source values 0.115n 0.415n 0.515n 0.715n 0.915n 1.015n 1.115n 1.215n
-  let delays = vector(8)
-  let delays1 = vector(8)
-  let delays2 = vector(8)
+  let crossings = floor(mean(abs(above[1,points-1] - above[0,points-2]) * window[1,points-1])*(points-1) + 0.5)
+  let edgedelays = vector(8)*0
   let edges = crossings
   if edges > 8
     let edges = 8
@@ -205,91 +374,34 @@ foreach low 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let k = 0
   while k < edges
     meas tran cross0 when tap0=0 td=0.1n cross=$&k+1
-    let delays[k] = cross0 - source[k]
+    let edgedelays[k] = cross0 - source[k]
     let k = k + 1
   end
-  let meandelay = mean(delays)
-  let spread = vecmax(delays) - vecmin(delays)
-  let late = vecmax(abs(delays - meandelay))
-  let good = (crossings eq 8) * (late lt 40p) * (spread le 6p)
-
-  * tap spacing, only where all edges arrived
-  if good > 0
-    let k = 0
-    while k < 8
-      meas tran cross1 when tap1=0 td=0.1n cross=$&k+1
-      meas tran cross2 when tap2=0 td=0.1n cross=$&k+1
-      let delays1[k] = cross1 - source[k]
-      let delays2[k] = cross2 - source[k]
-      let k = k + 1
+  let meandelay = mean(edgedelays)
+  let spread = vecmax(edgedelays) - vecmin(edgedelays)
+  let late = vecmax(abs(edgedelays - meandelay))
+  let pass = (crossings eq 8) * (late lt 40p) * (spread le 6p)
+  set trial = "$&candidate"
+  echo "data code $trial pass $&pass delay_ps $&meandelay spread_ps $&spread crossings $&crossings"
+  if pass > 0
+    let const.lowpass = candidate
+    if spread > worstspread
+      let const.worstspread = spread
     end
-    let spacing01 = mean(delays1) - meandelay
-    let spacing12 = mean(delays2) - mean(delays1)
+  else
+    let const.highfail = candidate
   end
-
-  * tap edges at mid code, 20 to 80 % of the first falling edge
-  if codevalue eq 64
-    meas tran level0 find tap0 at=50p
-    meas tran level1 find tap1 at=50p
-    meas tran level2 find tap2 at=50p
-    let upper0 = 0.6*level0
-    let lower0 = -0.6*level0
-    let upper1 = 0.6*level1
-    let lower1 = -0.6*level1
-    let upper2 = 0.6*level2
-    let lower2 = -0.6*level2
-    meas tran edge0 trig tap0 val=$&upper0 fall=1 targ tap0 val=$&lower0 fall=1
-    meas tran edge1 trig tap1 val=$&upper1 fall=1 targ tap1 val=$&lower1 fall=1
-    meas tran edge2 trig tap2 val=$&upper2 fall=1 targ tap2 val=$&lower2 fall=1
-    set tapedges = "$&edge0 $&edge1 $&edge2"
-    let slowest = edge0
-    if edge1 gt slowest
-      let slowest = edge1
-    end
-    if edge2 gt slowest
-      let slowest = edge2
-    end
-    set tapedge = "$&slowest"
-  end
-
-  * usable run from code 0
-  if $usable > 0
-    if good > 0
-      set nusable = "$&codevalue"
-      if codevalue eq 0
-        set first = "$&meandelay"
-      else
-        let change = abs(meandelay - $previous)
-        if change gt $worststep
-          set worststep = "$&change"
-        end
-      end
-      set previous = "$&meandelay"
-      set last = "$&meandelay"
-      if spread gt $worstspread
-        set worstspread = "$&spread"
-      end
-      if spacing01 lt $tap01
-        set tap01 = "$&spacing01"
-      end
-      if spacing12 lt $tap12
-        set tap12 = "$&spacing12"
-      end
-    else
-      set usable = 0
-    end
-  end
-  echo "code $code delay_ps $&meandelay spread_ps $&spread crossings $&crossings"
   destroy all
 end
-end
 
-* monitor pass
+* ------------------------------------------------------------------------------
+* Monitor phase delay
+* ------------------------------------------------------------------------------
 * The first pulses after the static start can shrink away in the slow cells,
 * so the delay is taken from steady-state rising edges after 0.9 ns. Each
 * edge's phase against the 200 ps clock is unwrapped to the delay nearest the
 * previous code's, starting from the first edge at code 0.
-alterparam phase=2
+alterparam phase=3
 reset
 save v(mop) v(mon)
 set monfirst = 0
@@ -302,7 +414,7 @@ foreach code 0 16 32 48 64 80 96 112 127
   while index >= 0
     let bit = floor(bitvalue/weight)
     let bitvalue = bitvalue - bit*weight
-    let level = bit*$supply
+    let level = bit*$&supply
     alter vc$&index dc = $&level
     let weight = weight/2
     let index = index - 1
@@ -333,29 +445,72 @@ foreach code 0 16 32 48 64 80 96 112 127
   destroy all
 end
 
-let range = ($last - $first)*1e12
-let step = $worststep*1e12
-let spreadps = $worstspread*1e12
-let count = $nusable + 1
-let spacinga = $tap01*1e12
-let spacingb = $tap12*1e12
-let spacing = spacinga
-if spacingb lt spacinga
-  let spacing = spacingb
-end
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+* Figures that need a usable code are left out when there is none, so their
+* rows fail rather than pass on an empty sweep. The tap spacing printed is the
+* one with the least margin to the 17 to 35 ps that the three-tap fit allows.
+setplot const
 let monrange = ($monlast - $monfirst)*1e12
-let line0 = $first*1e12
-let edgeps = $tapedge*1e12
-echo "tap edges at code 64, 20 to 80 %: $tapedges"
-echo "figure: range_ps = $&range"
-echo "figure: step_ps = $&step"
-echo "figure: spread_ps = $&spreadps"
-echo "figure: usable_codes = $&count"
-echo "figure: tap_spacing_ps = $&spacing"
-echo "figure: tap01_ps = $&spacinga"
-echo "figure: tap12_ps = $&spacingb"
-echo "figure: delay_code0_ps = $&line0"
-echo "figure: tap_edge_ps = $&edgeps"
 echo "figure: monitor_range_ps = $&monrange"
+let top = lowpass
+let count = top + 1
+echo "figure: usable_codes = $&count"
+if top >= 1
+  let usable = delays[0,top]
+  let steps = abs(usable[1,top] - usable[0,top-1])
+  let range = (usable[top] - usable[0])*1e12
+  let step = vecmax(steps)*1e12
+  let spreadps = worstspread*1e12
+  let line0 = usable[0]*1e12
+  let low01 = vecmin(spacings01[0,top])*1e12
+  let high01 = vecmax(spacings01[0,top])*1e12
+  let low12 = vecmin(spacings12[0,top])*1e12
+  let high12 = vecmax(spacings12[0,top])*1e12
+  let worst01 = low01
+  if 35 - high01 < low01 - 17
+    let worst01 = high01
+  end
+  let worst12 = low12
+  if 35 - high12 < low12 - 17
+    let worst12 = high12
+  end
+  let margin01 = 35 - worst01
+  if worst01 - 17 < margin01
+    let margin01 = worst01 - 17
+  end
+  let margin12 = 35 - worst12
+  if worst12 - 17 < margin12
+    let margin12 = worst12 - 17
+  end
+  let spacing = worst01
+  if margin12 < margin01
+    let spacing = worst12
+  end
+  let lowest = low01
+  if low12 < low01
+    let lowest = low12
+  end
+  let highest = high01
+  if high12 > high01
+    let highest = high12
+  end
+  let edgemax = vecmax(tapedges[0,top])*1e12
+  echo "figure: range_ps = $&range"
+  echo "figure: step_ps = $&step"
+  echo "figure: spread_ps = $&spreadps"
+  echo "figure: delay_code0_ps = $&line0"
+  echo "figure: tap_spacing_ps = $&spacing"
+  echo "figure: tap01_ps = $&worst01"
+  echo "figure: tap12_ps = $&worst12"
+  echo "figure: tap_spacing_min_ps = $&lowest"
+  echo "figure: tap_spacing_max_ps = $&highest"
+  echo "figure: tap_edge_max_ps = $&edgemax"
+  if top >= 64
+    let edgemid = tapedges[64]*1e12
+    echo "figure: tap_edge_ps = $&edgemid"
+  end
+end
 .endc
 .end

@@ -28,15 +28,10 @@ xcell15 n14p n14n n15p n15n vtune vbn vcas vcc gnd delay_cell
 xcell16 n15p n15n t0p  t0n  vtune vbn vcas vcc gnd delay_cell
 xdac code6 code5 code4 code3 code2 code1 code0 vtune vbn vcas vcc vdd gnd delay_dac
 
-* fixed tap cells
-* Each tap step is two cells rather than one slow cell, which keeps the tap
-* edges near 30 ps and their jitter low. These cells run at 0.4 mA because
-* their delay is fixed. Their vtune is tied to vcc, where the varactor sits in
-* depletion at its flat minimum, so no DAC or divider can move the spacing.
-xfix1 t0p  t0n  f1p  f1n  vcc   vbn vcas vcc gnd delay_cell mt=4 rl=2.4u wv=3u
-xfix2 f1p  f1n  t1p  t1n  vcc   vbn vcas vcc gnd delay_cell mt=4 rl=2.4u wv=3u
-xfix3 t1p  t1n  f3p  f3n  vcc   vbn vcas vcc gnd delay_cell mt=4 rl=2.4u wv=3u
-xfix4 f3p  f3n  t2p  t2n  vcc   vbn vcas vcc gnd delay_cell mt=4 rl=2.4u wv=3u
+* tap cells
+* One two-stage cell for each tap step, untuned, so the spacing is fixed.
+xtap1 t0p t0n t1p t1n vbn vcas vcc gnd tap_cell
+xtap2 t1p t1n t2p t2n vbn vcas vcc gnd tap_cell
 
 * wire estimates
 cwn0p  n0p  gnd 3f  ; wire estimate, 15 um cell to cell
@@ -71,10 +66,6 @@ cwn14p n14p gnd 3f  ; wire estimate, 15 um cell to cell
 cwn14n n14n gnd 3f  ; wire estimate, 15 um cell to cell
 cwn15p n15p gnd 3f  ; wire estimate, 15 um cell to cell
 cwn15n n15n gnd 3f  ; wire estimate, 15 um cell to cell
-cwf1p  f1p  gnd 3f  ; wire estimate, 15 um cell to cell
-cwf1n  f1n  gnd 3f  ; wire estimate, 15 um cell to cell
-cwf3p  f3p  gnd 3f  ; wire estimate, 15 um cell to cell
-cwf3n  f3n  gnd 3f  ; wire estimate, 15 um cell to cell
 cwt0p  t0p  gnd 15f ; wire estimate, 60 um to the tap follower
 cwt0n  t0n  gnd 15f ; wire estimate, 60 um to the tap follower
 cwt1p  t1p  gnd 15f ; wire estimate, 60 um to the tap follower

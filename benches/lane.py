@@ -104,13 +104,61 @@ def lane_ports():
 # Deck
 # ------------------------------------------------------------------------------
 
-def pwl_source(name, node_p, node_n, bits, amplitude, common, delay):
-    return patterns.differential_pwl([int(bit) for bit in bits], UI, EDGE, amplitude, common, delay,
-                                     names=(f"v{name}p", f"v{name}n"),
-                                     nodes=((node_p, "0"), (node_n, "0")))
+CLOCK_PERIOD = 200e-12
+CLOCK_EDGE = 25e-12
 
 
-def deck(codes, victim, aggressor, stop, op_time=15e-9, max_step=4e-12):
+def clock_sources(delay, terms=0):
+    """Source lines of the 5 GHz clock, each side 0.6 V around vcc - 0.2.
+
+    With terms = 0 each side is a trapezoid that starts rising at delay, with
+    25 ps edges. Otherwise each side is the sum of the first `terms` odd
+    harmonics of that trapezoid, with the same mid-edge crossings.
+    """
+    if terms == 0:
+        return [f"vckp ck0p 0 PULSE({{vcc-0.5}} {{vcc+0.1}} {delay:.4g} 25p 25p 75p 200p)",
+                f"vckn ck0n 0 PULSE({{vcc+0.1}} {{vcc-0.5}} {delay:.4g} 25p 25p 75p 200p)"]
+    if terms < 0:
+        raise ValueError("clock harmonics must not be negative")
+    crossing = delay + CLOCK_EDGE / 2
+    lines = []
+    for side, sign in (("p", 0.0), ("n", 180.0)):
+        node = f"ck0{side}"
+        for index in range(terms):
+            order = 2 * index + 1
+            angle = np.pi * order * CLOCK_EDGE / CLOCK_PERIOD
+            amplitude = 4 * 0.3 / (order * np.pi) * np.sin(angle) / angle
+            phase = (sign - 360.0 * order * crossing / CLOCK_PERIOD) % 360.0
+            offset = "{vcc-0.2}" if index == 0 else "0"
+            below = "0" if index == terms - 1 else f"ck{side}_h{order + 2}"
+            lines.append(f"vck{side}{order} {node} {below} SIN({offset} {amplitude:.6g} "
+                         f"{order / CLOCK_PERIOD:.6g} 0 0 {phase:.6g})")
+            node = below
+    return lines
+
+
+def pwl_source(name, node_p, node_n, bits, amplitude, common, delay, breakpoints=True):
+    """Differential NRZ source, as PWL voltage sources or as expression sources.
+
+    Both carry the same corners. A PWL source makes ngspice step onto every
+    corner and restart there at a tenth of its step, while the expression
+    source leaves the step to the truncation error control.
+    """
+    bits = [int(bit) for bit in bits]
+    if breakpoints:
+        return patterns.differential_pwl(bits, UI, EDGE, amplitude, common, delay,
+                                         names=(f"v{name}p", f"v{name}n"),
+                                         nodes=((node_p, "0"), (node_n, "0")))
+    half = amplitude / 4
+    points = patterns.nrz_points(bits, UI, EDGE, -half, half, delay)
+    pairs = [f"{time:.12g},{value:.12g}" for time, value in points]
+    body = "\n".join("+ " + ",".join(pairs[start:start + 4]) + ("," if start + 4 < len(pairs) else "")
+                     for start in range(0, len(pairs), 4))
+    return (f"b{name}p {node_p} 0 v={{{common}}}+pwl(time,\n{body})\n"
+            f"b{name}n {node_n} 0 v={{{common}}}-pwl(time,\n{body})\n")
+
+
+def deck(codes, victim, aggressor, stop, op_time=15e-9, max_step=4e-12, clock_terms=2, breakpoints=False):
     bench = codes["bench"]
     levels = code_levels(codes)
     ports = lane_ports()
@@ -128,24 +176,26 @@ def deck(codes, victim, aggressor, stop, op_time=15e-9, max_step=4e-12):
                       f"rs_{port} {port}_s {port} 0.25",
                       f"cd_{port} {port} 0 20p"]
 
+    # ngspice restarts at a tenth of its step on every corner of a PWL or
+    # PULSE source, which cost about a third of the lane's time points, so
+    # the clock is a sum of harmonics and the data come from expression
+    # sources, and neither sets breakpoints.
     lines += ["", "* far-end transmitter and channel"]
-    lines.append(pwl_source("far", "farp", "farn", victim, 1.0, "vcc-0.25", 0.0))
+    lines.append(pwl_source("far", "farp", "farn", victim, 1.0, "vcc-0.25", 0.0, breakpoints))
     lines += ["rfarp farp txp 50", "rfarn farn txn 50"]
     lines.append("xchannel txp txn padp padn aggtxp aggtxn channel")
 
     lines += ["", "* local aggressor: serialiser copy into the canceller, driver into the connector"]
     delay = bench["aggressor_delay_ps"] * 1e-12
     driver = delay + bench["tx_latency_ps"] * 1e-12
-    lines.append(pwl_source("agt", "agtp", "agtn", aggressor, 1.0, "vcc-0.25", driver))
+    lines.append(pwl_source("agt", "agtp", "agtn", aggressor, 1.0, "vcc-0.25", driver, breakpoints))
     lines += ["ragtp agtp aggtxp 50", "ragtn agtn aggtxn 50"]
-    lines.append(pwl_source("ags", "agsp", "agsn", aggressor, 0.6, "vcc-0.15", delay))
+    lines.append(pwl_source("ags", "agsp", "agsn", aggressor, 0.6, "vcc-0.15", delay, breakpoints))
     lines += ["ragsp agsp aggp 50", "ragsn agsn aggn 50"]
 
     lines += ["", "* 5 GHz clock, 1.2 Vppd open circuit through 50 Ohm per side, reference current"]
-    phase = bench["clock_delay_ps"] * 1e-12
-    lines += [f"vckp ck0p 0 PULSE({{vcc-0.5}} {{vcc+0.1}} {phase:.4g} 25p 25p 75p 200p)",
-              f"vckn ck0n 0 PULSE({{vcc+0.1}} {{vcc-0.5}} {phase:.4g} 25p 25p 75p 200p)",
-              "rckp ck0p ckp 50", "rckn ck0n ckn 50",
+    lines += clock_sources(bench["clock_delay_ps"] * 1e-12, clock_terms)
+    lines += ["rckp ck0p ckp 50", "rckn ck0n ckn 50",
               "iiref vcc iref 100u", "riref vcc iref 1meg"]
 
     lines += ["", "* register codes"]
@@ -169,8 +219,8 @@ def deck(codes, victim, aggressor, stop, op_time=15e-9, max_step=4e-12):
               f"save {' '.join(probes)}",
               # A Newton operating point of the whole lane fails in gmin and
               # source stepping, and a pseudo-transient started after them
-              # fails too, so the pseudo-transient runs alone. It lasts a
-              # few times the slowest bias line's settling on the bias
+              # fails too, so the pseudo-transient runs alone. It lasts
+              # about twice the slowest bias line's settling on the bias
               # bench, and its first step from all nodes at zero diverges
               # with steps of 50 ps or more, so it takes 20 ps.
               f"optran 0 0 0 20p {op_time:.4g} 0",
@@ -186,15 +236,33 @@ def deck(codes, victim, aggressor, stop, op_time=15e-9, max_step=4e-12):
 # Results
 # ------------------------------------------------------------------------------
 
+RUSAGE = (("timepoints", r"^Transient timepoints\s*=\s*(\d+)\s*$"),
+          ("iterations", r"^Transient iterations\s*=\s*(\d+)\s*$"),
+          ("analysis_s", r"^Total analysis time \(seconds\)\s*=\s*(\S+)\s*$"),
+          ("transient_s", r"^Transient analysis time\s*=\s*(\S+)\s*$"),
+          ("load_s", r"^Transient load time\s*=\s*(\S+)\s*$"))
+
+
 def accounting(log_text):
-    """Time points and analysis seconds from ngspice's rusage report."""
+    """Time points, Newton iterations and seconds from ngspice's rusage report.
+
+    op_s is the analysis time spent before the transient, which is the
+    pseudo-transient operating point.
+    """
     found = {}
-    for key, pattern in (("timepoints", r"^Transient timepoints\s*=\s*(\d+)"),
-                         ("analysis_s", r"^Total analysis time \(seconds\)\s*=\s*(\S+)")):
+    for key, pattern in RUSAGE:
         match = re.search(pattern, log_text, re.M)
         if not match:
             raise sim.BenchError(f"ngspice printed no {key} in its rusage report")
-        found[key] = float(match.group(1))
+        try:
+            found[key] = float(match.group(1))
+        except ValueError:
+            found[key] = float("nan")
+        if not np.isfinite(found[key]):
+            raise sim.BenchError(f"rusage {key} is not a number: {match.group(1)}")
+    found["op_s"] = found["analysis_s"] - found["transient_s"]
+    if found["op_s"] < 0 or found["load_s"] > found["transient_s"]:
+        raise sim.BenchError("rusage times do not add up")
     return found
 
 
@@ -308,6 +376,10 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, default=256, help="bits to compare")
     parser.add_argument("--op-ns", type=float, default=15.0, help="operating-point pseudo-transient")
     parser.add_argument("--max-step-ps", type=float, default=4.0, help="largest transient time step")
+    parser.add_argument("--stimulus", choices=["pwl", "expression"], default="expression",
+                        help="data sources as PWL voltage sources or as expression sources")
+    parser.add_argument("--clock-terms", type=int, default=2,
+                        help="odd harmonics of the clock, or 0 for a trapezoid")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated cells run as behavioural stand-ins, or all")
     args = parser.parse_args(argv)
@@ -320,7 +392,8 @@ def main(argv=None):
         aggressor = np.array(patterns.prbs31(count, seed=codes["bench"]["aggressor_seed"]))
         stop = count * UI
         template = folder / "lane_template.sp"
-        template.write_text(deck(codes, victim, aggressor, stop, args.op_ns * 1e-9, args.max_step_ps * 1e-12))
+        template.write_text(deck(codes, victim, aggressor, stop, args.op_ns * 1e-9, args.max_step_ps * 1e-12,
+                                 args.clock_terms, args.stimulus == "pwl"))
         if args.behavioural:
             chosen = {name.strip() for name in args.behavioural.split(",") if name.strip()}
             netlist = mixed_netlist(netlist, chosen, folder / "cells_mixed.spice")

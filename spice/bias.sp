@@ -14,8 +14,8 @@
 xrin   iref         vref         gnd                       rppd w=2u l=0.5u                               ; 100 Ohm entry, no DC error at 100 uA
 xmref  ref_source   vref         gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2                  ; reference unit, 100 uA
 xmrcas vref         ncas         ref_source   gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=4              ; quarter density, low Vdsat under vref
-xmsink sink_source  vref         gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=10             ; 1 mA, sets how fast pgate settles
-xmscas pgate        ncas         sink_source  gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=40             ; density of xmrcas
+xmsink sink_source  vref         gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=6              ; 0.6 mA, sets how fast pgate settles
+xmscas pgate        ncas         sink_source  gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=24             ; density of xmrcas
 
 * NMOS cascode gate
 xrntop vcc          ncas         gnd                       rppd w=1u l=61u                                ; about 16 kOhm, 100 uA from vcc
@@ -26,30 +26,30 @@ xrnbot ncas_source  gnd          gnd                       rppd w=1u l=12u      
 * PMOS mirror from vdd
 * ------------------------------------------------------------------------------
 * The mirror devices are cascoded on both sides, so every output copies the
-* 1 mA side at the same Vsd. An uncascoded output sees vdd - vbn, which runs
+* 0.6 mA side at the same Vsd. An uncascoded output sees vdd - vbn, which runs
 * from 0.51 V (slow) to 0.74 V (fast) and moves the tails by up to 2 % more.
-xpdio  pmirror      pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=10            ; 100 uA a unit at low Vdsat, 0.51 V headroom at slow
-xpdcas pgate        pcas         pmirror      vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=10           ; short cascode, little gate on pcas
+xpdio  pmirror      pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=6             ; 100 uA a unit at low Vdsat, 0.51 V headroom at slow
+xpdcas pgate        pcas         pmirror      vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=6            ; short cascode, little gate on pcas
 
 * pgate starts from the split between this capacitor and the PMOS gates as vdd
 * ramps, which lands it close to its final value. A larger capacitor holds it
 * low, overdrives every line and adds several ns of settling.
-xcpg   pgate        gnd                                    cap_cmim w=60u l=60u                           ; 5.4 pF against about 6 pF of PMOS gate
+xcpg   pgate        gnd                                    cap_cmim w=28u l=28u                           ; 1.2 pF against about 2.5 pF of PMOS gate
 
 * PMOS cascode gate, vdd/10
 * The divider is also split capacitively in the same ratio (the cascode gates
 * make up most of the upper part), so pcas follows vdd from the first ramp.
 xrptop vdd          pcas         gnd                       rppd w=1u l=84u                                ; about 21.6 kOhm, 50 uA
 xrpbot pcas         gnd          gnd                       rppd w=1u l=9u                                 ; about 2.4 kOhm
-xcpcas pcas         gnd                                    cap_cmim w=69u l=69u                           ; 7 pF, nine times the cascode coupling
+xcpcas pcas         gnd                                    cap_cmim w=46u l=46u                           ; 3.2 pF, nine times the cascode coupling
 
 * ------------------------------------------------------------------------------
 * Group lines
 * ------------------------------------------------------------------------------
 * Each group's current enters its own diode, placed with the group, so a ground
 * drop inside one group moves no other group's tails. Every diode runs N units
-* at N x 100 uA. Currents are sized so that each line settles within 10 ns of
-* power-up with the gate load of its group.
+* at N x 100 uA, sized so that the diode alone pulls its line back within 1 %
+* in a few ns once the start-up boost below has let go.
 *
 * A tail sits about 0.45 V above ground under its npn cascode at every corner,
 * while the diode's own gate runs from 0.52 V (fast) to 0.63 V (slow). The
@@ -58,51 +58,112 @@ xcpcas pcas         gnd                                    cap_cmim w=69u l=69u 
 * the lines follow vcas during power-up.
 
 * front end, 128 um2 of gate
-xpfr   front_mirror pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=3             ; 300 uA
-xkfr   vbn_front    pcas         front_mirror vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=3            ; cascode, density of xpdcas
-xsfr   vbn_front    vcas         front_drain  gnd          sg13_lv_nmos w=6u l=1u m=3                     ; about 0.12 V at tt, tracks the tail drain
-xdfr   front_drain  vbn_front    gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=3              ; N units at N x 100 uA
+xpfr   front_mirror pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4                 ; 100 uA
+xkfr   vbn_front    pcas         front_mirror vdd          sg13_lv_pmos w=10u l=0.25u ng=2                ; cascode, density of xpdcas
+xsfr   vbn_front    vcas         front_drain  gnd          sg13_lv_nmos w=6u l=1u                         ; about 0.12 V at tt, tracks the tail drain
+xdfr   front_drain  vbn_front    gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2                  ; N units at N x 100 uA
 xcfr   vbn_front    gnd                                    cap_cmim w=20u l=20u                           ; 0.6 pF against tail kick-back
 
 * canceller, 1261 um2, mostly delay and weight DAC units
-xpca   canc_mirror  pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=16            ; 1.6 mA
-xkca   vbn_canc     pcas         canc_mirror  vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=16           ; cascode, density of xpdcas
-xsca   vbn_canc     vcas         canc_drain   gnd          sg13_lv_nmos w=6u l=1u m=16                    ; drop to the tail drain level
-xdca   canc_drain   vbn_canc     gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=16             ; N units at N x 100 uA
+xpca   canc_mirror  pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=5             ; 500 uA
+xkca   vbn_canc     pcas         canc_mirror  vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=5            ; cascode, density of xpdcas
+xsca   vbn_canc     vcas         canc_drain   gnd          sg13_lv_nmos w=6u l=1u m=5                     ; drop to the tail drain level
+xdca   canc_drain   vbn_canc     gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=5              ; N units at N x 100 uA
 
 * summation node and victim weight DAC, 336 um2
-xpsu   sum_mirror   pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=5             ; 500 uA
-xksu   vbn_sum      pcas         sum_mirror   vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=5            ; cascode, density of xpdcas
-xssu   vbn_sum      vcas         sum_drain    gnd          sg13_lv_nmos w=6u l=1u m=5                     ; drop to the tail drain level
-xdsu   sum_drain    vbn_sum      gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=5              ; N units at N x 100 uA
+xpsu   sum_mirror   pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=2             ; 200 uA
+xksu   vbn_sum      pcas         sum_mirror   vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=2            ; cascode, density of xpdcas
+xssu   vbn_sum      vcas         sum_drain    gnd          sg13_lv_nmos w=6u l=1u m=2                     ; drop to the tail drain level
+xdsu   sum_drain    vbn_sum      gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=2              ; N units at N x 100 uA
 
 * clock buffer, 88 um2
-xpck   clk_mirror   pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=3             ; 300 uA
-xkck   vbn_clk      pcas         clk_mirror   vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=3            ; cascode, density of xpdcas
-xsck   vbn_clk      vcas         clk_drain    gnd          sg13_lv_nmos w=6u l=1u m=3                     ; drop to the tail drain level
-xdck   clk_drain    vbn_clk      gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=3              ; N units at N x 100 uA
+xpck   clk_mirror   pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4                 ; 100 uA
+xkck   vbn_clk      pcas         clk_mirror   vdd          sg13_lv_pmos w=10u l=0.25u ng=2                ; cascode, density of xpdcas
+xsck   vbn_clk      vcas         clk_drain    gnd          sg13_lv_nmos w=6u l=1u                         ; drop to the tail drain level
+xdck   clk_drain    vbn_clk      gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2                  ; N units at N x 100 uA
 xcck   vbn_clk      gnd                                    cap_cmim w=20u l=20u                           ; 0.6 pF against tail kick-back
 
 * five comparators, DFE and monitor path, 2713 um2
 * The comparators' long DAC units carry most of this gate, about 22 pF, and the
-* diode's time constant (C/gm) sets the line's settling, so it takes 34 units.
-xpsl   slice_mirror pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=34            ; 3.4 mA
-xksl   vbn_slice    pcas         slice_mirror vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=34           ; cascode, density of xpdcas
-xssl   vbn_slice    vcas         slice_drain  gnd          sg13_lv_nmos w=6u l=1u m=34                    ; drop to the tail drain level
-xdsl   slice_drain  vbn_slice    gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=34             ; N units at N x 100 uA
+* diode's time constant (C/gm) sets the last part of the line's settling, so it
+* takes 10 units.
+xpsl   slice_mirror pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=10            ; 1 mA
+xksl   vbn_slice    pcas         slice_mirror vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=10           ; cascode, density of xpdcas
+xssl   vbn_slice    vcas         slice_drain  gnd          sg13_lv_nmos w=6u l=1u m=10                    ; drop to the tail drain level
+xdsl   slice_drain  vbn_slice    gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=10             ; N units at N x 100 uA
 
 * HBT demultiplexer and dividers, 210 um2
-xpdm   demux_mirror pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=3             ; 300 uA
-xkdm   vbn_demux    pcas         demux_mirror vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=3            ; cascode, density of xpdcas
-xsdm   vbn_demux    vcas         demux_drain  gnd          sg13_lv_nmos w=6u l=1u m=3                     ; drop to the tail drain level
-xddm   demux_drain  vbn_demux    gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=3              ; N units at N x 100 uA
+xpdm   demux_mirror pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4                 ; 100 uA
+xkdm   vbn_demux    pcas         demux_mirror vdd          sg13_lv_pmos w=10u l=0.25u ng=2                ; cascode, density of xpdcas
+xsdm   vbn_demux    vcas         demux_drain  gnd          sg13_lv_nmos w=6u l=1u                         ; drop to the tail drain level
+xddm   demux_drain  vbn_demux    gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2                  ; N units at N x 100 uA
 
 * converters, 14 um2
-xpcv   conv_mirror  pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=2             ; 200 uA, mostly for the kick-back capacitor
-xkcv   vbn_conv     pcas         conv_mirror  vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=2            ; cascode, density of xpdcas
-xscv   vbn_conv     vcas         conv_drain   gnd          sg13_lv_nmos w=6u l=1u m=2                     ; drop to the tail drain level
-xdcv   conv_drain   vbn_conv     gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=2              ; N units at N x 100 uA
+xpcv   conv_mirror  pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4                 ; 100 uA
+xkcv   vbn_conv     pcas         conv_mirror  vdd          sg13_lv_pmos w=10u l=0.25u ng=2                ; cascode, density of xpdcas
+xscv   vbn_conv     vcas         conv_drain   gnd          sg13_lv_nmos w=6u l=1u                         ; drop to the tail drain level
+xdcv   conv_drain   vbn_conv     gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2                  ; N units at N x 100 uA
 xccv   vbn_conv     gnd                                    cap_cmim w=20u l=20u                           ; 0.6 pF against tail kick-back
+
+* ------------------------------------------------------------------------------
+* Start-up boost
+* ------------------------------------------------------------------------------
+* Each line has a sense unit, a quarter-width NMOS on the line, against a 16 uA
+* PMOS copy. While the line is more than about 55 mV below its final value the
+* sense node is high, the inverter turns the boost PMOS on, and the line is
+* charged from vdd at about 0.1 V/ns. Above that the boost is off and draws
+* only leakage, so the diode sets the final value. The boost ends on the
+* line's own level, not on a time, so a longer or shorter power-up changes
+* nothing.
+
+* front end
+xqfr   front_sense  vbn_front    gnd          gnd          sg13_lv_nmos w=1u l=0.5u                       ; sense unit, unit density and length
+xrfr   front_sense  pgate        vdd          vdd          sg13_lv_pmos w=3.2u l=0.5u                     ; 16 uA, sets the threshold
+xnfr   front_boost  front_sense  gnd          gnd          sg13_lv_nmos w=0.5u l=0.13u                    ; inverter, turns the boost on
+xifr   front_boost  front_sense  vdd          vdd          sg13_lv_pmos w=1u l=0.13u                      ; inverter, holds the boost off
+xbfr   vbn_front    front_boost  vdd          vdd          sg13_lv_pmos w=1.5u l=0.13u                    ; boost, about 0.6 um a pF of line
+
+* canceller
+xqca   canc_sense   vbn_canc     gnd          gnd          sg13_lv_nmos w=1u l=0.5u                       ; sense unit, as xqfr
+xrca   canc_sense   pgate        vdd          vdd          sg13_lv_pmos w=3.2u l=0.5u                     ; threshold, as xrfr
+xnca   canc_boost   canc_sense   gnd          gnd          sg13_lv_nmos w=0.5u l=0.13u                    ; inverter, turns the boost on
+xica   canc_boost   canc_sense   vdd          vdd          sg13_lv_pmos w=1u l=0.13u                      ; inverter, holds the boost off
+xbca   vbn_canc     canc_boost   vdd          vdd          sg13_lv_pmos w=7u l=0.13u                      ; boost, about 11 pF of line
+
+* summation node
+xqsu   sum_sense    vbn_sum      gnd          gnd          sg13_lv_nmos w=1u l=0.5u                       ; sense unit, as xqfr
+xrsu   sum_sense    pgate        vdd          vdd          sg13_lv_pmos w=3.2u l=0.5u                     ; threshold, as xrfr
+xnsu   sum_boost    sum_sense    gnd          gnd          sg13_lv_nmos w=0.5u l=0.13u                    ; inverter, turns the boost on
+xisu   sum_boost    sum_sense    vdd          vdd          sg13_lv_pmos w=1u l=0.13u                      ; inverter, holds the boost off
+xbsu   vbn_sum      sum_boost    vdd          vdd          sg13_lv_pmos w=2u l=0.13u                      ; boost, about 3 pF of line
+
+* clock buffer
+xqck   clk_sense    vbn_clk      gnd          gnd          sg13_lv_nmos w=1u l=0.5u                       ; sense unit, as xqfr
+xrck   clk_sense    pgate        vdd          vdd          sg13_lv_pmos w=3.2u l=0.5u                     ; threshold, as xrfr
+xnck   clk_boost    clk_sense    gnd          gnd          sg13_lv_nmos w=0.5u l=0.13u                    ; inverter, turns the boost on
+xick   clk_boost    clk_sense    vdd          vdd          sg13_lv_pmos w=1u l=0.13u                      ; inverter, holds the boost off
+xbck   vbn_clk      clk_boost    vdd          vdd          sg13_lv_pmos w=1u l=0.13u                      ; boost, about 1.4 pF of line
+
+* comparators
+xqsl   slice_sense  vbn_slice    gnd          gnd          sg13_lv_nmos w=1u l=0.5u                       ; sense unit, as xqfr
+xrsl   slice_sense  pgate        vdd          vdd          sg13_lv_pmos w=3.2u l=0.5u                     ; threshold, as xrfr
+xnsl   slice_boost  slice_sense  gnd          gnd          sg13_lv_nmos w=0.5u l=0.13u                    ; inverter, turns the boost on
+xisl   slice_boost  slice_sense  vdd          vdd          sg13_lv_pmos w=1u l=0.13u                      ; inverter, holds the boost off
+xbsl   vbn_slice    slice_boost  vdd          vdd          sg13_lv_pmos w=14u l=0.13u                     ; boost, about 24 pF of line
+
+* HBT demultiplexer
+xqdm   demux_sense  vbn_demux    gnd          gnd          sg13_lv_nmos w=1u l=0.5u                       ; sense unit, as xqfr
+xrdm   demux_sense  pgate        vdd          vdd          sg13_lv_pmos w=3.2u l=0.5u                     ; threshold, as xrfr
+xndm   demux_boost  demux_sense  gnd          gnd          sg13_lv_nmos w=0.5u l=0.13u                    ; inverter, turns the boost on
+xidm   demux_boost  demux_sense  vdd          vdd          sg13_lv_pmos w=1u l=0.13u                      ; inverter, holds the boost off
+xbdm   vbn_demux    demux_boost  vdd          vdd          sg13_lv_pmos w=1.2u l=0.13u                    ; boost, about 2 pF of line
+
+* converters
+xqcv   conv_sense   vbn_conv     gnd          gnd          sg13_lv_nmos w=1u l=0.5u                       ; sense unit, as xqfr
+xrcv   conv_sense   pgate        vdd          vdd          sg13_lv_pmos w=3.2u l=0.5u                     ; threshold, as xrfr
+xncv   conv_boost   conv_sense   gnd          gnd          sg13_lv_nmos w=0.5u l=0.13u                    ; inverter, turns the boost on
+xicv   conv_boost   conv_sense   vdd          vdd          sg13_lv_pmos w=1u l=0.13u                      ; inverter, holds the boost off
+xbcv   vbn_conv     conv_boost   vdd          vdd          sg13_lv_pmos w=0.5u l=0.13u                    ; boost, about 0.8 pF of line
 
 * ------------------------------------------------------------------------------
 * Cascode base line

@@ -4,10 +4,12 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import lane  # noqa: E402
+import patterns  # noqa: E402
 import sim  # noqa: E402
 
 CODES = {
@@ -20,9 +22,14 @@ CODES = {
 
 RUSAGE = """No. of Data Rows : 4001
 Total elapsed time (seconds) = 612.5
+Total iterations = 52000
+Transient iterations = 50000
 Transient timepoints = 12345
 Accepted timepoints = 12000
 Total analysis time (seconds) = 598.25
+Transient analysis time = 550.5
+Transient load time = 460.25
+Transient iterations for the last time point = 0
 """
 
 
@@ -61,7 +68,13 @@ def test_codes_out_of_range_are_refused():
 
 def test_accounting_reads_time_points_and_analysis_time():
     found = lane.accounting(RUSAGE)
-    assert found == {"timepoints": 12345.0, "analysis_s": 598.25}
+    assert found == {"timepoints": 12345.0, "iterations": 50000.0, "analysis_s": 598.25,
+                     "transient_s": 550.5, "load_s": 460.25, "op_s": 47.75}
+
+
+def test_accounting_takes_transient_iterations_not_the_total_or_the_last_point():
+    found = lane.accounting(RUSAGE.replace("Total iterations = 52000", "Total iterations = 1"))
+    assert found["iterations"] == 50000.0
 
 
 def test_accounting_refuses_a_log_without_rusage():
@@ -69,6 +82,19 @@ def test_accounting_refuses_a_log_without_rusage():
         lane.accounting("No. of Data Rows : 4001\nTotal elapsed time (seconds) = 612.5\n")
     with pytest.raises(sim.BenchError):
         lane.accounting(RUSAGE.replace("Transient timepoints = 12345", "Transient timepoints = many"))
+    with pytest.raises(sim.BenchError):
+        lane.accounting(RUSAGE.replace("Transient load time = 460.25\n", ""))
+    with pytest.raises(sim.BenchError):
+        lane.accounting(RUSAGE.replace("Transient analysis time = 550.5", "Transient analysis time = nan?"))
+    with pytest.raises(sim.BenchError):
+        lane.accounting(RUSAGE.replace("Transient load time = 460.25", "Transient load time = nan"))
+
+
+def test_accounting_refuses_times_that_do_not_add_up():
+    with pytest.raises(sim.BenchError):
+        lane.accounting(RUSAGE.replace("Transient analysis time = 550.5", "Transient analysis time = 650.5"))
+    with pytest.raises(sim.BenchError):
+        lane.accounting(RUSAGE.replace("Transient load time = 460.25", "Transient load time = 560.25"))
 
 
 # waveform table
@@ -93,3 +119,63 @@ def test_read_table_refuses_backward_time_and_short_rows(tmp_path):
         lane.read_table(write_table(tmp_path, "time v(a) v(b)\n0 1\n1e-12 2\n"))
     with pytest.raises(sim.BenchError):
         lane.read_table(write_table(tmp_path, "v(a) time\n0 1\n1e-12 2\n"))
+
+
+# stimulus
+
+def sine_sum(lines, time):
+    """Value of a chain of SIN sources (offset, amplitude, frequency, phase) at time."""
+    total = 0.0
+    for line in lines:
+        offset, amplitude, frequency, _, _, phase = line.split("SIN(")[1].rstrip(")").split()
+        offset = 2.3 if offset == "{vcc-0.2}" else float(offset)
+        total += offset + float(amplitude) * np.sin(2 * np.pi * float(frequency) * time
+                                                    + np.radians(float(phase)))
+    return total
+
+
+def test_trapezoid_clock_is_a_pulse_pair():
+    lines = lane.clock_sources(185e-12, 0)
+    assert lines == ["vckp ck0p 0 PULSE({vcc-0.5} {vcc+0.1} 1.85e-10 25p 25p 75p 200p)",
+                     "vckn ck0n 0 PULSE({vcc+0.1} {vcc-0.5} 1.85e-10 25p 25p 75p 200p)"]
+
+
+def test_harmonic_clock_crosses_at_mid_edge_and_swings_like_the_trapezoid():
+    lines = lane.clock_sources(185e-12, 2)
+    plus = [line for line in lines if line.startswith("vckp")]
+    minus = [line for line in lines if line.startswith("vckn")]
+    assert len(plus) == len(minus) == 2
+    rising = 185e-12 + 12.5e-12
+    step = 1e-13
+    assert abs(sine_sum(plus, rising) - 2.3) < 1e-6
+    assert sine_sum(plus, rising + step) > sine_sum(plus, rising - step)
+    assert sine_sum(minus, rising + step) < sine_sum(minus, rising - step)
+    # the high plateau of the trapezoid lies at 2.6 V, 50 ps after the crossing
+    assert 2.55 < sine_sum(plus, rising + 50e-12) < 2.65
+    assert 1.95 < sine_sum(plus, rising + 150e-12) < 2.05
+    assert abs(sine_sum(plus, rising + 30e-12) + sine_sum(minus, rising + 30e-12) - 4.6) < 1e-6
+
+
+def test_harmonic_clock_refuses_a_negative_count():
+    with pytest.raises(ValueError):
+        lane.clock_sources(185e-12, -1)
+
+
+def corners(text):
+    body = text.split("pwl(time,")[1].split(")")[0].replace("+", " ").replace("\n", " ")
+    values = [float(item) for item in body.replace(",", " ").split()]
+    return values
+
+
+def test_expression_source_carries_the_pwl_corners():
+    bits = [0, 1, 1, 0, 1, 0, 0, 0, 1]
+    text = lane.pwl_source("far", "farp", "farn", bits, 1.0, "vcc-0.25", 30e-12, breakpoints=False)
+    plus, minus = text.strip().split("\nbfarn")
+    assert plus.startswith("bfarp farp 0 v={vcc-0.25}+pwl(time,")
+    assert minus.startswith(" farn 0 v={vcc-0.25}-pwl(time,")
+    expected = [value for point in patterns.nrz_points(bits, 100e-12, 30e-12, -0.25, 0.25, 30e-12)
+                for value in point]
+    assert corners(plus) == pytest.approx(expected, abs=1e-15)
+    assert corners(minus) == pytest.approx(expected, abs=1e-15)
+    # the first one ends its rising edge at 160 ps on the plus side
+    assert corners(plus)[4:6] == pytest.approx([160e-12, 0.25], abs=1e-15)

@@ -1,0 +1,322 @@
+=====================
+Vanext slice logic
+=====================
+
+1 Design
+========
+
+The slice logic brings the receiver up and keeps it running. It calibrates
+the offsets of the five comparators, finds the aggressor's lag and the
+canceller's delay code, adapts the three tap weights, locks a PRBS checker and
+then tracks the coupled path in mission mode. It is synthesisable
+SystemVerilog in ``rtl/``, one module a file, and runs on ``clk156``
+(156.25 MHz) apart from the pairing half of the gearbox, which runs on
+``clk312``. ``rst_n`` asserts asynchronously and is released synchronously in
+each clock domain. The modules are listed in the next table.
+
+=======================  ==========================================================================
+Module                   Function
+=======================  ==========================================================================
+``vx_ctrl``              top level, reset synchronisers, comparator observation during calibration
+``vx_regs``              APB register block, code outputs with their complements, overrides
+``vx_seq``               bring-up sequencer with a time-out on every bring-up state
+``vx_offset_cal``        linear trim search of the five comparators
+``vx_canceller_train``   monitor alignment, lag search, tap timing, delay search, adaptation, tracking
+``vx_prbs``              PRBS7 and PRBS31 generator and checker on 64-bit words, error and bit counters
+``vx_gearbox``           32 data, 4 monitor and 32 aggressor bits at 312.5 MHz to 64, 8 and 64 at 156.25 MHz
+=======================  ==========================================================================
+
+Bit 0 of every word is the earliest bit. The gearbox pairs two ``clk312``
+words as ``{second, first}``, so the 64-bit word stays in arrival order
+whichever ``clk312`` edge its pairing starts on.
+
+2 Ports of vx_ctrl
+==================
+
+The ports of the top level are listed in the next table. Signed codes are
+two's complement. A weight or the victim code of -32 is never driven.
+
+=======================================================  =====  ====================================================
+Port                                                     Width  Function
+=======================================================  =====  ====================================================
+``clk312``, ``clk156``                                   1      clocks, ``clk156`` rises with every second ``clk312`` edge
+``rst_n``                                                1      reset, active low
+``auto_start``                                           1      starts a bring-up after reset without a register write
+``psel``, ``penable``, ``pwrite``, ``paddr[7:0]``,       APB    register access on ``clk156``, ``pready`` always high,
+``pwdata``, ``prdata``, ``pready``, ``pslverr``                 ``pslverr`` on an unmapped address
+``word[31:0]``, ``mon[3:0]``, ``agg_word[31:0]``         68     slice words on ``clk312``
+``ctle_peak``                                            2      CTLE and replica peaking
+``delay_code``                                           7      canceller alignment delay
+``tap0``, ``tap1``, ``tap2``                             6      tap weights, -31..31
+``victim_code``                                          6      victim VGA, 0 during calibration and tap timing
+``canceller_code``                                       5      canceller VGA
+``h1``                                                   8      DFE threshold code
+``thr0`` .. ``thr3``, ``thr0_b`` .. ``thr3_b``           8      thresholds of evp, evn, odp, odn (+h1, -h1, +h1, -h1) and complements
+``trim0`` .. ``trim3``, ``trim0_b`` .. ``trim3_b``       6      trims of evp, evn, odp, odn and complements
+``mon_threshold``, ``mon_threshold_b``                   8      monitor threshold and complement
+``mon_trim``, ``mon_trim_b``                             6      monitor trim and complement
+``mon_delay``                                            7      monitor phase delay
+``state``, ``status``                                    4      sequencer state and status code (section 4)
+``mission``, ``error``, ``prbs_locked``                  1      state flags and checker lock
+``pattern[63:0]``                                        64     PRBS generator word, bit 0 first
+=======================================================  =====  ====================================================
+
+3 Register map
+==============
+
+Every register is 32 bits wide at a word address. The reset values are set
+for a bring-up at 156.25 MHz within the 1 ms that the specification allows
+for calibration and training, and CYCLES reports the time that a bring-up
+took. Time-outs count units of 64 ``clk156``
+cycles (0.41 us). Log2 fields set a number of samples as a power of two and
+must not exceed 14. The registers are listed in the next table.
+
+=======  ===========  ==========================================================================  ============
+Address  Name         Fields                                                                      Reset
+=======  ===========  ==========================================================================  ============
+0x00     CONTROL      0 start (pulse), 1 restart to idle (pulse), 2 tracking enable,              0x044
+                      3 PRBS31, 4 invert PRBS, 5 clear counters (pulse), 6 generator enable,
+                      7 filtered regressor, 8 checker on outside the sequence
+0x04     STATUS       3:0 state, 7:4 status code, 10:8 failing unit, 12 mission, 13 error,       read only
+                      14 PRBS locked, 15 even comparators on odd word bits
+0x08     ANALOG       1:0 ctle_peak, 13:8 victim_code, 20:16 canceller_code, 31:24 h1             ctle 3, victim 18,
+                                                                                                  canceller 18, h1 7
+0x0C     TRIM         5:0 evp, 13:8 evn, 21:16 odp, 29:24 odn (written by calibration)            0
+0x10     MONITOR      5:0 mon_trim, 15:8 mon_threshold, 22:16 mon_delay (written by training)     delay 64
+0x14     CANCELLER    6:0 delay_code, 13:8 tap0, 21:16 tap1, 29:24 tap2 (written by training)     delay 64
+0x18     LAG          7:0 lag, 10:8 phase of the peak, 31:16 peak correlation                     read only
+0x1C     RESULT       15:0 outside samples of the best code, 22:16 best code,                     read only
+                      30:24 accepted codes
+0x20     TO_RESET     15:0 time-out of the reset state                                            4
+0x24     TO_BIAS      15:0 time-out of bias settling                                              8
+0x28     TO_OFFSET    15:0 time-out of offset calibration                                         120
+0x2C     TO_LAG       15:0 time-out of the lag search                                             300
+0x30     TO_DELAY     15:0 time-out of the delay search                                           1100
+0x34     TO_ADAPT     15:0 time-out of tap adaptation                                             500
+0x38     TO_LOCK      15:0 time-out of PRBS lock                                                  200
+0x3C     BRINGUP      7:0 cycles in reset, 31:16 cycles of bias settling                          16, 156
+0x40     CAL          7:0 decisions for a majority, 15:8 settle cycles after a trim step          64, 16
+0x44     LEVEL        7:0 start of the data level, 11:8 log2 samples a level step,                60, 3, 8
+                      23:16 margin of the outside count (threshold codes)
+0x48     LAGCFG       4:0 log2 samples a lag group, 31:16 smallest accepted peak                  9, 24
+0x4C     PHASE        6:0 first monitor phase code, 14:8 step between phases,                     16, 21, 5, 16
+                      18:16 number of phases, 31:24 settle cycles after a code change
+0x50     DELAYCFG     6:0 first code, 14:8 last code, 19:16 coarse step, 23:20 fine step (0 off)  0, 127, 8, 2
+0x54     ADAPT        3:0 log2 samples a weight step, 11:4 rounds at each candidate code,         3, 4, 16, 8, 5
+                      19:12 rounds of the final adaptation, 27:20 weight steps a phase visit,
+                      31:28 log2 samples a weight step of the final adaptation
+0x58     SELECT       7:4 rail margin in quarter codes, 12:8 log2 samples of each outside count   1, 8
+0x5C     TIMING       4:0 log2 samples of alignment and tap timing, 12:8 tap timing weight        6, 31
+0x60     LOCKCFG      15:0 clean words for lock                                                   64
+0x64     TRACK        3:0 log2 samples a mission weight step, 11:8 drift threshold,               7, 2, 4
+                      31:16 rounds between delay moves
+0x68     FILTER       3:0, 7:4, 11:8 signed regressor coefficients c0, c1, c2                     1, 0, 0
+0x6C     ERRORS       PRBS errors since the last clear, saturating                                read only
+0x70     BITS_LOW     checked bits, low word                                                      read only
+0x74     BITS_HIGH    15:0 checked bits, high part                                                read only
+0x78     CYCLES       ``clk156`` cycles from the reset state to mission or error                  read only
+=======  ===========  ==========================================================================  ============
+
+The engines write the trim, monitor and canceller registers while they run,
+and a write by the engine wins over an APB write in the same cycle. Codes
+written by hand stay in place while the sequencer is idle, so the slice can
+run on hand-set codes with the checker turned on by CONTROL bit 8.
+
+4 Sequencer
+===========
+
+A bring-up starts from the idle state on a start pulse or with
+``auto_start`` high. Each bring-up state has its own time-out register, and
+a time-out or a failure stops the sequencer in the error state with a status
+code. It never reaches mission mode from there; a restart pulse returns it to
+idle. The states are listed in the next table.
+
+=====  ==============  ===============  =======================================================
+Code   State           Time-out         Leaves when
+=====  ==============  ===============  =======================================================
+0      idle            none             start pulse or ``auto_start``
+1      reset           TO_RESET         the reset cycles have passed, engines cleared
+2      bias settle     TO_BIAS          the bias settling cycles have passed
+3      offset cal      TO_OFFSET        every comparator is trimmed, or one fails
+4      lag search      TO_LAG           the lag is found, or no peak reaches the smallest peak
+5      delay search    TO_DELAY         the best accepted code is chosen, or every code is rejected
+6      tap adaptation  TO_ADAPT         the final adaptation ends
+7      PRBS lock       TO_LOCK          the checker locks
+8      mission         none             restart
+9      error           none             restart
+=====  ==============  ===============  =======================================================
+
+The status code holds the state number after a time-out in that state. The
+failures have their own codes, listed in the next table.
+
+======  ============================================================================
+Status  Meaning
+======  ============================================================================
+0       no error
+1..7    time-out in the state of that number
+10      offset calibration failed, the failing unit is in STATUS 10:8
+11      lag search found no peak of at least the smallest accepted peak
+12      delay search rejected every candidate code
+======  ============================================================================
+
+5 Offset calibration
+====================
+
+The victim VGA code is held at zero, so every slicer input sits at common
+mode, and the monitor threshold at zero. The word boundary can fall on
+either parity, so the even comparators are located first. With evp and evn
+forced to decide 0 (threshold +127) and odp and odn to decide 1 (threshold
+-128), the even bits of the word read 0.
+
+A p comparator is seen on every bit that follows a one while both n
+comparators are forced to decide 1, and an n comparator on every bit that
+follows a zero while both p comparators are forced to decide 0. Note that a p
+comparator forced to 1 would hide the n comparators, because the DFE would
+then select it after every bit. The monitor comparator is seen on ``mon``.
+
+Each unit is searched from trim 0 in the order evp, evn, odp, odn, monitor.
+A positive trim raises the comparator's threshold, so a majority of ones
+steps the trim up and a majority of zeros steps it down until the majority
+changes, and the code at the change is kept. A unit whose trim reaches -32 or
++31 without a change fails, and its number (0 evp to 4 monitor) is reported.
+``vx_offset_cal`` can be driven alone, from a table of offsets for example.
+Its ports are listed in the next table.
+
+==================  =====  ======  ===========================================================
+Port                Width  Dir     Function
+==================  =====  ======  ===========================================================
+``clk``, ``rst_n``  1      in      clock and asynchronous reset
+``start``           1      in      pulse, starts with unit 0 and clears every trim
+``decisions``       8      in      decisions that make one majority
+``settle``          8      in      cycles ignored after each trim step
+``sample_valid``    1      in      the counts below are valid in this cycle
+``sample_count``    7      in      decisions of the unit under test seen in this cycle
+``sample_ones``     7      in      how many of them were ones
+``unit``            3      out     unit under test
+``busy``            1      out     search running
+``done``, ``fail``  1      out     held until the next start
+``fail_unit``       3      out     unit whose trim reached an end
+``trim0..trim4``    6      out     trim codes of evp, evn, odp, odn and the monitor
+==================  =====  ======  ===========================================================
+
+A tie counts as a majority of zeros. A single comparator decision per cycle
+is a count of 1 with ones of 0 or 1.
+
+6 Canceller training
+====================
+
+6.1 Monitor alignment and lag search
+------------------------------------
+
+The retimer and the CMOS 1:4 deliver the monitor sample some bits after the
+decision of the data bit that it is tagged to (about 9 UI in the model at
+the typical corner), and the delay changes with the monitor phase. At each
+of the monitor phases the trainer therefore first sets the monitor threshold
+to zero and correlates the monitor with the data bits 8j to 8j + 15, and the
+best match gives that phase's data bit. The error sign is the monitor's
+decision against the data level on samples whose data bit is a one that
+follows a one, which takes the first post-cursor, the largest term of the
+victim's own ISI, out of the error. The data level of each phase tracks those
+samples in steps of one threshold code.
+
+With all weights at zero, the lag search then correlates the error sign with
+the aggressor bits at lags -40 to +40 in nine groups of nine lags, at every
+monitor phase, because the NEXT pulse can fall between the samples of one
+phase. The lag with the largest correlation magnitude is kept. A lag L pairs
+the sample tagged to data bit n with aggressor bit n - L.
+
+6.2 Tap timing and delay search
+-------------------------------
+
+At each candidate delay code the trainer measures which aggressor bit each
+tap carries at each monitor phase. The victim VGA goes to zero gain and the
+monitor threshold to zero, one tap at a time is set to the timing weight, and
+the monitor's decisions are correlated with the aggressor bits at the lag
+and four bits either side. The best lag of each tap and phase gives its
+regressor bit, and the sign of the correlation the tap's polarity.
+
+A short sign-sign adaptation then runs from zero weights, visiting the
+phases in turn. A weight steps by one code against the sign of the summed
+product of the error sign and the tap's regressor over a block of samples.
+The regressor is the tap's aggressor bit, or with CONTROL bit 7 the sign of
+c0, c1 and c2 applied to that bit and the two before it. Over the last round
+each weight is averaged, and a code where an averaged weight exceeds 31 less
+the rail margin in magnitude is rejected. A weight that dithers onto its
+rail at times keeps its code. The weights are then set to their averages,
+rounded to codes, so that their dither does not blur the count. The trainer then counts the monitor samples
+above the data level plus the margin and below the data level less the
+margin at every phase. Each accepted code is scored with the sum of its own
+count and those of its two neighbours in the pass (its own count stands in
+for a neighbour that is missing or rejected), and the code with the lowest
+score is kept. The sum averages out the counting noise and favours the
+middle of a wide good region over its edge.
+
+The candidate codes run from the first to the last code in coarse steps. A
+fine pass then steps through half a coarse step either side of the coarse
+winner, and its codes compete with the coarse ones.
+
+6.3 Tap adaptation and tracking
+-------------------------------
+
+At the chosen code the tap timing is measured again and the final
+adaptation runs for its own number of rounds, with longer blocks than the
+search so that the weights dither less. It ends with the weights set to
+their averages over its last round.
+
+In mission mode the adaptation goes on with longer blocks still. After every
+weight step the trainer adds the difference between ``|tap2| - |tap0|`` and
+its value at mission entry to a drift sum. After the set number of rounds it
+moves the delay code one step up when the mean drift is at least the drift
+threshold and one step down when it is at most minus the threshold, and
+starts a new sum. The mean is used because one snapshot of dithering weights
+would walk the code. A larger delay code delays the canceller, so a coupled
+path that grows slower with temperature is followed. The tap timing is not
+measured again in mission mode, because that needs the victim VGA at zero
+gain.
+
+7 PRBS generator and checker
+============================
+
+Both sequences follow a[n] = a[n-p] xor a[n-q] (x^7 + x^6 + 1 and
+x^31 + x^28 + 1), without inversion unless CONTROL bit 4 is set. The checker
+seeds itself from one received word and then runs free, so a wrong bit
+counts once. It locks after the set number of clean words, and a word with
+half its bits wrong makes it seed again. Errors and bits count only while it
+is locked, and only data bits reach it.
+
+8 Verification
+==============
+
+The ``logic`` bench (``benches/logic.py``) synthesises ``vx_ctrl`` with Yosys
+and fails on any latch, holds it in reset in Icarus with known inputs and
+counts the output bits that are unknown after release, and builds the
+testbench ``benches/logic/tb_logic.sv`` with the model in Verilator. It prints
+``failures``, ``cases``, ``unknown_outputs`` and ``cells``, and names each case
+with its result. The model runs on the parameter files of the typical corner
+at 27, 0 and 100 C in ``tests/cases``, and every case misses when one of them
+is absent. The cases are listed in the next table.
+
+=====================  ==========================================================================
+Case                   Passes when
+=====================  ==========================================================================
+prbs7, prbs31          the checker locks on the gearbox output and counts every injected error once
+gearbox_monitor        each monitor bit sits beside its data bit and none reaches the checker
+timeouts_early         reset, bias and offset time-outs each stop in the error state with their status
+calibration            every residual offset is within 1.5 trim LSB
+calibration_fail       an offset of 48 trim LSB on odp stops in the error state, status 10, unit 2
+timeouts_training      lag, delay, adaptation and lock time-outs each stop with their status
+lag_low_end            the lag is found on a main NEXT cursor with the window's low end on it
+lag_high_end           the same at the window's high end
+lag_seed6 .. 8         the same at other word boundaries and gearbox start states
+delay_early, _middle,  the coupled path moved so that the model's best code is near 12, 64 and 115;
+delay_late             the least-squares fit at the chosen code is within 3 dB of the best code's
+weights_apart          all three weights of the middle case end at least 2 codes from zero
+weight_rail            with the NEXT scaled so that a fitted weight is 29, a weight reaches its rail
+                       and the chosen code is kept within 3 dB of the best
+tracking               trained at 0 C and run at 100 C, no PRBS error and the residual NEXT energy
+                       within 3 dB of the trained lane's
+=====================  ==========================================================================
+
+The suppression that judges a delay code is the NEXT energy against the
+residual energy of every cursor at instants 5 ps apart across the UI, at the
+model's aggressor phase, with least-squares weights rounded to codes.

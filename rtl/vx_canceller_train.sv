@@ -1,0 +1,887 @@
+// ==============================================================================
+// vx_canceller_train.sv  lag search, delay search, tap adaptation, tracking
+// ==============================================================================
+// Monitor sample mon8[j] is tagged to data bit 8j, but the retimer and the
+// CMOS 1:4 deliver it some bits after that bit's own decision. The lag
+// search first finds, at each monitor phase, the data bit 8j + d that the
+// sample belongs to. The error sign is the monitor's decision against the
+// data level on samples whose data bit is a one after a one. A lag L pairs
+// the sample tagged to bit n with aggressor bit n - L, both counted on the
+// logic's own word streams.
+
+module vx_canceller_train (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               engine_reset,
+  input  logic               start,
+  input  logic [2:0]         command,
+  input  logic               track_enable,
+
+  input  logic [63:0]        data,
+  input  logic [7:0]         mon8,
+  input  logic [63:0]        agg,
+
+  input  logic [6:0]         delay_start,
+  input  logic signed [7:0]  level_start,
+  input  logic [3:0]         level_block,
+  input  logic [7:0]         level_margin,
+  input  logic [4:0]         lag_samples,
+  input  logic [15:0]        lag_minimum,
+  input  logic [6:0]         phase_first,
+  input  logic [6:0]         phase_step,
+  input  logic [2:0]         phase_count,
+  input  logic [7:0]         code_settle,
+  input  logic [6:0]         delay_first,
+  input  logic [6:0]         delay_last,
+  input  logic [3:0]         delay_step,
+  input  logic [3:0]         delay_fine_step,
+  input  logic [3:0]         adapt_block,
+  input  logic [3:0]         final_block,
+  input  logic [7:0]         search_rounds,
+  input  logic [7:0]         adapt_rounds,
+  input  logic [7:0]         segment_steps,
+  input  logic [3:0]         rail_quarters,
+  input  logic [4:0]         count_samples,
+  input  logic [4:0]         timing_samples,
+  input  logic [4:0]         timing_weight,
+  input  logic [3:0]         track_block,
+  input  logic [3:0]         track_threshold,
+  input  logic [15:0]        track_rounds,
+  input  logic               regressor_filter,
+  input  logic signed [3:0]  filter0,
+  input  logic signed [3:0]  filter1,
+  input  logic signed [3:0]  filter2,
+
+  output logic               done,
+  output logic               fail,
+  output logic               active,
+  output logic               victim_zero,
+  output logic [6:0]         delay_code,
+  output logic signed [5:0]  tap0,
+  output logic signed [5:0]  tap1,
+  output logic signed [5:0]  tap2,
+  output logic signed [7:0]  mon_threshold,
+  output logic [6:0]         mon_delay,
+  output logic signed [7:0]  lag,
+  output logic [2:0]         lag_phase,
+  output logic [15:0]        lag_peak,
+  output logic [15:0]        best_outside,
+  output logic [6:0]         best_code,
+  output logic [6:0]         accepted_codes
+);
+
+  localparam logic [2:0] RUN_LAG = 3'd1, RUN_DELAY = 3'd2, RUN_ADAPT = 3'd3, RUN_TRACK = 3'd4;
+
+  localparam logic [4:0] T_IDLE = 5'd0, T_SETTLE = 5'd1, T_LAG_LEVEL = 5'd2, T_LAG_GROUP = 5'd3;
+  localparam logic [4:0] T_LAG_NEXT = 5'd4, T_TIME_SET = 5'd5, T_TIME_RUN = 5'd6, T_TIME_NEXT = 5'd7;
+  localparam logic [4:0] T_ADAPT_SET = 5'd8, T_ADAPT_RUN = 5'd9, T_ADAPT_NEXT = 5'd10;
+  localparam logic [4:0] T_COUNT_SET = 5'd11, T_COUNT_RUN = 5'd12, T_COUNT_NEXT = 5'd13;
+  localparam logic [4:0] T_CODE_END = 5'd14, T_CODE_NEXT = 5'd15, T_TRACK_ROUND = 5'd16;
+  localparam logic [4:0] T_FINISH = 5'd17, T_ALIGN_RUN = 5'd18, T_ALIGN_PICK = 5'd19;
+  localparam logic [4:0] T_AVERAGE = 5'd20, T_AVERAGE_END = 5'd21;
+
+  localparam int LAGS = 9;
+  localparam int OFFSETS = 16;
+
+  // ----------------------------------------------------------------------------
+  // Word history
+  // ----------------------------------------------------------------------------
+  // Victim samples come from the previous word, so aggressor bits up to 44
+  // bits later and earlier are at hand.
+
+  logic [63:0]  data_last, agg_last, agg_older;
+  logic [7:0]   mon_last;
+  logic [191:0] history;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      data_last <= '0;
+      mon_last  <= '0;
+      agg_last  <= '0;
+      agg_older <= '0;
+    end else begin
+      data_last <= data;
+      mon_last  <= mon8;
+      agg_last  <= agg;
+      agg_older <= agg_last;
+    end
+  end
+
+  assign history = {agg, agg_last, agg_older};
+
+  // ----------------------------------------------------------------------------
+  // State
+  // ----------------------------------------------------------------------------
+
+  logic [4:0]         step, resume;
+  logic [2:0]         mode;
+  logic [7:0]         wait_count;
+  logic [2:0]         phase;
+  logic [1:0]         tap_index;
+  logic [7:0]         round, rounds;
+  logic [7:0]         segment;
+  logic [3:0]         group;
+  logic               high_half, fine_pass;
+  logic [6:0]         code, coarse_best, fine_last;
+  logic signed [7:0]  base;
+  logic signed [7:0]  level [0:7];
+  logic [3:0]         tap_offset [0:2][0:7];
+  logic [3:0]         monitor_offset [0:7];
+  logic signed [15:0] alignment [0:OFFSETS-1];
+  logic               threshold_zero;
+  logic               tap_negative [0:2][0:7];
+  logic signed [5:0]  weight [0:2];
+  logic signed [15:0] correlation [0:LAGS-1];
+  logic signed [15:0] gradient [0:2];
+  logic signed [15:0] level_sum;
+  logic [15:0]        samples, level_samples, outside, steps_averaged;
+  logic [17:0]        best_score;
+  logic signed [19:0] weight_sum [0:2];
+  logic [15:0]        track_count;
+  logic [2:0]         average_bit;
+  logic [21:0]        remainder [0:2];
+  logic [4:0]         quotient [0:2];
+  logic [6:0]         left_code, middle_code;
+  logic [15:0]        left_count, middle_count;
+  logic               left_ok, middle_ok;
+  logic signed [7:0]  balance_start;
+  logic signed [23:0] drift_sum;
+  logic [23:0]        drift_bound;
+
+  // ----------------------------------------------------------------------------
+  // Sample masks and sums
+  // ----------------------------------------------------------------------------
+
+  logic         timing, aligning, counting, level_tracking, adapting;
+  logic [7:0]   valid;
+  logic [7:0]   shift;
+  logic [73:0]  window;
+  logic [3:0]   valid_count;
+  logic signed [4:0] level_step;
+  logic signed [4:0] lag_step [0:LAGS-1];
+  logic signed [4:0] tap_step [0:2];
+  logic [3:0]   ones_count, zeros_count;
+
+  assign timing         = step == T_TIME_RUN;
+  assign aligning       = step == T_ALIGN_RUN;
+  assign counting       = step == T_COUNT_RUN;
+  assign adapting       = step == T_ADAPT_RUN && (mode != RUN_TRACK || track_enable);
+  assign level_tracking = step == T_LAG_LEVEL || step == T_LAG_GROUP || adapting;
+
+  // The error is taken on a one that follows a one, so the first
+  // post-cursor, the largest term of the victim's own ISI, drops out of it.
+  logic [128:0] data_window;
+  logic         data_older_last;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) data_older_last <= 1'b0;
+    else        data_older_last <= data_last[63];
+
+  assign data_window = {data, data_last, data_older_last};
+
+  always_comb begin
+    for (int j = 0; j < 8; j++)
+      valid[j] = (timing || aligning) ? 1'b1
+               : data_window[8 * j + 1 + int'(monitor_offset[phase])]
+                 && data_window[8 * j + int'(monitor_offset[phase])];
+  end
+
+  logic signed [4:0] align_step [0:OFFSETS-1];
+
+  always_comb begin
+    for (int d = 0; d < OFFSETS; d++) begin
+      align_step[d] = '0;
+      for (int j = 0; j < 8; j++)
+        align_step[d] = align_step[d] + ((mon_last[j] == data_window[8 * j + 1 + d]) ? 5'sd1 : -5'sd1);
+    end
+  end
+
+  logic [3:0]         best_offset;
+  logic signed [15:0] best_alignment;
+
+  always_comb begin
+    best_offset    = '0;
+    best_alignment = alignment[0];
+    for (int d = 1; d < OFFSETS; d++) begin
+      if (alignment[d] > best_alignment) begin
+        best_alignment = alignment[d];
+        best_offset    = 4'(d);
+      end
+    end
+  end
+
+  assign shift  = 8'(8'sd54 - base);
+  assign window = 74'(history >> shift);
+
+  function automatic logic regressor(input logic [73:0] bits, input int position,
+                                     input logic use_filter, input logic signed [3:0] c0,
+                                     input logic signed [3:0] c1, input logic signed [3:0] c2);
+    logic signed [6:0] sum;
+    if (!use_filter) return bits[position];
+    sum = (bits[position]     ? 7'(c0) : -7'(c0))
+        + (bits[position - 1] ? 7'(c1) : -7'(c1))
+        + (bits[position - 2] ? 7'(c2) : -7'(c2));
+    return (sum == 0) ? bits[position] : !sum[6];
+  endfunction
+
+  logic [7:0] regressors [0:2];
+
+  always_comb begin
+    for (int k = 0; k < 3; k++)
+      for (int j = 0; j < 8; j++)
+        regressors[k][j] = regressor(window, 8 * j + 10 - int'(tap_offset[k][phase]),
+                                     regressor_filter, filter0, filter1, filter2)
+                           ^ tap_negative[k][phase];
+  end
+
+  always_comb begin
+    valid_count = '0;
+    level_step  = '0;
+    ones_count  = '0;
+    zeros_count = '0;
+    for (int i = 0; i < LAGS; i++) lag_step[i] = '0;
+    for (int k = 0; k < 3; k++) tap_step[k] = '0;
+    for (int j = 0; j < 8; j++) begin
+      if (valid[j]) begin
+        valid_count = valid_count + 4'd1;
+        level_step  = level_step + (mon_last[j] ? 5'sd1 : -5'sd1);
+        ones_count  = ones_count + 4'(mon_last[j]);
+        zeros_count = zeros_count + 4'(!mon_last[j]);
+        for (int i = 0; i < LAGS; i++)
+          lag_step[i] = lag_step[i] + ((mon_last[j] == window[8 * j + 10 - i]) ? 5'sd1 : -5'sd1);
+        for (int k = 0; k < 3; k++)
+          tap_step[k] = tap_step[k] + ((mon_last[j] == regressors[k][j]) ? 5'sd1 : -5'sd1);
+      end
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Helpers
+  // ----------------------------------------------------------------------------
+
+  function automatic logic signed [15:0] magnitude(input logic signed [15:0] value);
+    return value[15] ? -value : value;
+  endfunction
+
+  function automatic logic signed [7:0] clamp8(input logic signed [9:0] value);
+    if (value > 10'sd127) return 8'sd127;
+    if (value < -10'sd128) return -8'sd128;
+    return value[7:0];
+  endfunction
+
+  function automatic logic [6:0] phase_code(input logic [6:0] first, input logic [6:0] spacing,
+                                            input logic [2:0] index);
+    logic [9:0] value;
+    value = 10'(first) + 10'(spacing) * 10'(index);
+    return (value > 10'd127) ? 7'd127 : value[6:0];
+  endfunction
+
+  function automatic logic [6:0] clamp_code(input logic signed [8:0] value);
+    if (value < 0) return 7'd0;
+    if (value > 9'sd127) return 7'd127;
+    return value[6:0];
+  endfunction
+
+  logic [15:0]        block_length, rail_limit_scaled;
+  logic signed [15:0] best_correlation;
+  logic [3:0]         best_index;
+  logic [5:0]         magnitude0, magnitude2;
+  logic signed [7:0]  balance;
+  logic [21:0]        rail_bound;
+
+  always_comb begin
+    best_index       = '0;
+    best_correlation = magnitude(correlation[0]);
+    for (int i = 1; i < LAGS; i++) begin
+      if (magnitude(correlation[i]) > best_correlation) begin
+        best_correlation = magnitude(correlation[i]);
+        best_index       = 4'(i);
+      end
+    end
+  end
+
+  assign block_length = 16'd1 << ((mode == RUN_TRACK) ? track_block :
+                                  (mode == RUN_ADAPT) ? final_block : adapt_block);
+  assign magnitude0   = weight[0][5] ? 6'(-weight[0]) : 6'(weight[0]);
+  assign magnitude2   = weight[2][5] ? 6'(-weight[2]) : 6'(weight[2]);
+  assign balance      = 8'(magnitude2) - 8'(magnitude0);
+
+  // A code scores the outside counts of itself and of its accepted
+  // neighbours, its own count standing in for a missing neighbour. The sum
+  // averages out the counting noise, and a code in the middle of a wide good
+  // region wins over one at its edge.
+
+  function automatic logic [17:0] score(input logic [15:0] own, input logic left_here,
+                                        input logic [15:0] left, input logic right_here,
+                                        input logic [15:0] right);
+    return 18'(left_here ? left : own) + 18'(own) + 18'(right_here ? right : own);
+  endfunction
+
+  // a weight averaged over the last round is on its rail when its mean
+  // magnitude exceeds 31 less rail_quarters quarter codes
+  assign rail_bound = 22'(7'd124 - 7'(rail_quarters)) * 22'(steps_averaged);
+
+  // ----------------------------------------------------------------------------
+  // Sequence
+  // ----------------------------------------------------------------------------
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      step           <= T_IDLE;
+      resume         <= T_IDLE;
+      mode           <= '0;
+      wait_count     <= '0;
+      phase          <= '0;
+      tap_index      <= '0;
+      round          <= '0;
+      rounds         <= '0;
+      segment        <= '0;
+      group          <= '0;
+      high_half      <= 1'b0;
+      fine_pass      <= 1'b0;
+      code           <= 7'd64;
+      coarse_best    <= '0;
+      fine_last      <= '0;
+      base           <= '0;
+      samples        <= '0;
+      level_samples  <= '0;
+      level_sum      <= '0;
+      outside        <= '0;
+      steps_averaged <= '0;
+      track_count    <= '0;
+      balance_start  <= '0;
+      drift_sum      <= '0;
+      drift_bound    <= '0;
+      average_bit    <= '0;
+      for (int k = 0; k < 3; k++) begin
+        remainder[k] <= '0;
+        quotient[k]  <= '0;
+      end
+      left_code      <= '0;
+      middle_code    <= '0;
+      left_count     <= '0;
+      middle_count   <= '0;
+      left_ok        <= 1'b0;
+      middle_ok      <= 1'b0;
+      done           <= 1'b0;
+      fail           <= 1'b0;
+      victim_zero    <= 1'b0;
+      lag            <= '0;
+      lag_phase      <= '0;
+      lag_peak       <= '0;
+      best_outside   <= 16'hFFFF;
+      best_code      <= '0;
+      accepted_codes <= '0;
+      threshold_zero <= 1'b0;
+      for (int p = 0; p < 8; p++) begin
+        level[p]          <= '0;
+        monitor_offset[p] <= '0;
+      end
+      for (int d = 0; d < OFFSETS; d++) alignment[d] <= '0;
+      for (int k = 0; k < 3; k++) begin
+        weight[k]     <= '0;
+        gradient[k]   <= '0;
+        weight_sum[k] <= '0;
+        for (int p = 0; p < 8; p++) begin
+          tap_offset[k][p]   <= 4'd4;
+          tap_negative[k][p] <= 1'b0;
+        end
+      end
+      for (int i = 0; i < LAGS; i++) correlation[i] <= '0;
+    end else if (engine_reset) begin
+      step           <= T_IDLE;
+      done           <= 1'b0;
+      fail           <= 1'b0;
+      victim_zero    <= 1'b0;
+      threshold_zero <= 1'b0;
+      code           <= delay_start;
+      lag            <= '0;
+      lag_phase      <= '0;
+      lag_peak       <= '0;
+      best_outside   <= 16'hFFFF;
+      best_code      <= '0;
+      accepted_codes <= '0;
+      for (int p = 0; p < 8; p++) level[p] <= level_start;
+      for (int k = 0; k < 3; k++) weight[k] <= '0;
+    end else begin
+      done <= 1'b0;
+      fail <= 1'b0;
+
+      // data level on ones, at the phase in use
+      if (level_tracking) begin
+        if (level_samples + 16'(valid_count) >= (16'd1 << level_block)) begin
+          if (level_sum + 16'(level_step) > 0)
+            level[phase] <= clamp8(10'(level[phase]) + 10'sd1);
+          else if (level_sum + 16'(level_step) < 0)
+            level[phase] <= clamp8(10'(level[phase]) - 10'sd1);
+          level_samples <= '0;
+          level_sum     <= '0;
+        end else begin
+          level_samples <= level_samples + 16'(valid_count);
+          level_sum     <= level_sum + 16'(level_step);
+        end
+      end
+
+      case (step)
+        T_IDLE: begin
+          victim_zero <= 1'b0;
+          if (start) begin
+            mode <= command;
+            case (command)
+              RUN_LAG: begin
+                phase          <= '0;
+                lag_peak       <= '0;
+                for (int k = 0; k < 3; k++) weight[k] <= '0;
+                threshold_zero <= 1'b1;
+                wait_count     <= code_settle;
+                resume         <= T_ALIGN_RUN;
+                step           <= T_SETTLE;
+              end
+              RUN_DELAY: begin
+                left_ok        <= 1'b0;
+                middle_ok      <= 1'b0;
+                code           <= delay_first;
+                fine_pass      <= 1'b0;
+                best_outside   <= 16'hFFFF;
+                best_score     <= '1;
+                best_code      <= delay_first;
+                accepted_codes <= '0;
+                phase          <= '0;
+                tap_index      <= '0;
+                step           <= T_TIME_SET;
+              end
+              RUN_ADAPT: begin
+                code      <= best_code;
+                phase     <= '0;
+                tap_index <= '0;
+                step      <= T_TIME_SET;
+              end
+              RUN_TRACK: begin
+                rounds        <= 8'd1;
+                round         <= '0;
+                phase         <= '0;
+                track_count   <= '0;
+                balance_start <= balance;
+                drift_sum     <= '0;
+                drift_bound   <= '0;
+                step          <= T_ADAPT_SET;
+              end
+              default: ;
+            endcase
+          end
+        end
+
+        T_SETTLE: begin
+          if (wait_count == 0) begin
+            step          <= resume;
+            samples       <= '0;
+            level_samples <= '0;
+            level_sum     <= '0;
+            for (int i = 0; i < LAGS; i++) correlation[i] <= '0;
+            for (int d = 0; d < OFFSETS; d++) alignment[d] <= '0;
+            for (int k = 0; k < 3; k++) gradient[k] <= '0;
+          end else begin
+            wait_count <= wait_count - 8'd1;
+          end
+        end
+
+        // ------------------------------------------------------------------
+        // Monitor alignment: threshold at zero, the sample follows its bit
+        // ------------------------------------------------------------------
+
+        T_ALIGN_RUN: begin
+          if (samples >= (16'd1 << timing_samples)) begin
+            step <= T_ALIGN_PICK;
+          end else begin
+            samples <= samples + 16'(valid_count);
+            for (int d = 0; d < OFFSETS; d++) alignment[d] <= alignment[d] + 16'(align_step[d]);
+          end
+        end
+
+        T_ALIGN_PICK: begin
+          monitor_offset[phase] <= best_offset;
+          threshold_zero        <= 1'b0;
+          wait_count            <= code_settle;
+          resume                <= T_LAG_LEVEL;
+          step                  <= T_SETTLE;
+        end
+
+        // ------------------------------------------------------------------
+        // Lag search
+        // ------------------------------------------------------------------
+
+        T_LAG_LEVEL: begin
+          if (samples >= (16'd1 << lag_samples)) begin
+            step    <= T_LAG_GROUP;
+            group   <= '0;
+            base    <= -8'sd40;
+            samples <= '0;
+            for (int i = 0; i < LAGS; i++) correlation[i] <= '0;
+          end else begin
+            samples <= samples + 16'(valid_count);
+          end
+        end
+
+        T_LAG_GROUP: begin
+          if (samples >= (16'd1 << lag_samples)) begin
+            step <= T_LAG_NEXT;
+          end else begin
+            samples <= samples + 16'(valid_count);
+            for (int i = 0; i < LAGS; i++) correlation[i] <= correlation[i] + 16'(lag_step[i]);
+          end
+        end
+
+        T_LAG_NEXT: begin
+          if (best_correlation > lag_peak) begin
+            lag_peak  <= best_correlation;
+            lag       <= base + 8'(best_index);
+            lag_phase <= phase;
+          end
+          samples <= '0;
+          for (int i = 0; i < LAGS; i++) correlation[i] <= '0;
+          if (group != 4'd8) begin
+            group <= group + 4'd1;
+            base  <= base + 8'sd9;
+            step  <= T_LAG_GROUP;
+          end else if (phase + 3'd1 < phase_count) begin
+            // the NEXT pulse may fall between the samples of one phase
+            phase          <= phase + 3'd1;
+            threshold_zero <= 1'b1;
+            wait_count     <= code_settle;
+            resume         <= T_ALIGN_RUN;
+            step           <= T_SETTLE;
+          end else begin
+            step <= T_FINISH;
+          end
+        end
+
+        // ------------------------------------------------------------------
+        // Tap timing: victim at zero gain, one tap on, monitor at zero
+        // ------------------------------------------------------------------
+
+        T_TIME_SET: begin
+          victim_zero <= 1'b1;
+          base        <= lag - 8'sd4;
+          for (int k = 0; k < 3; k++)
+            weight[k] <= (2'(k) == tap_index) ? 6'(timing_weight) : 6'sd0;
+          wait_count  <= code_settle;
+          resume      <= T_TIME_RUN;
+          step        <= T_SETTLE;
+        end
+
+        T_TIME_RUN: begin
+          if (samples >= (16'd1 << timing_samples)) begin
+            step <= T_TIME_NEXT;
+          end else begin
+            samples <= samples + 16'(valid_count);
+            for (int i = 0; i < LAGS; i++) correlation[i] <= correlation[i] + 16'(lag_step[i]);
+          end
+        end
+
+        T_TIME_NEXT: begin
+          tap_offset[tap_index][phase]   <= best_index;
+          tap_negative[tap_index][phase] <= correlation[best_index][15];
+          if (tap_index != 2'd2) begin
+            tap_index <= tap_index + 2'd1;
+            step      <= T_TIME_SET;
+          end else if (phase + 3'd1 < phase_count) begin
+            tap_index <= '0;
+            phase     <= phase + 3'd1;
+            step      <= T_TIME_SET;
+          end else begin
+            victim_zero <= 1'b0;
+            for (int k = 0; k < 3; k++) begin
+              weight[k]     <= '0;
+              weight_sum[k] <= '0;
+            end
+            steps_averaged <= '0;
+            rounds         <= (mode == RUN_DELAY) ? search_rounds : adapt_rounds;
+            round          <= '0;
+            phase          <= '0;
+            step           <= T_ADAPT_SET;
+          end
+        end
+
+        // ------------------------------------------------------------------
+        // Sign-sign adaptation, one segment at each phase in turn
+        // ------------------------------------------------------------------
+
+        T_ADAPT_SET: begin
+          segment    <= '0;
+          wait_count <= code_settle;
+          resume     <= T_ADAPT_RUN;
+          step       <= T_SETTLE;
+        end
+
+        T_ADAPT_RUN: begin
+          if (segment >= segment_steps) begin
+            step <= T_ADAPT_NEXT;
+          end else if (adapting) begin
+            if (samples + 16'(valid_count) >= block_length) begin
+              for (int k = 0; k < 3; k++) begin
+                logic signed [15:0] total;
+                logic signed [5:0]  moved;
+                total = gradient[k] + 16'(tap_step[k]);
+                moved = weight[k];
+                if (total > 0 && weight[k] != -6'sd31) moved = weight[k] - 6'sd1;
+                if (total < 0 && weight[k] != 6'sd31)  moved = weight[k] + 6'sd1;
+                weight[k]   <= moved;
+                gradient[k] <= '0;
+                if (round + 8'd1 == rounds && mode != RUN_TRACK)
+                  weight_sum[k] <= weight_sum[k] + 20'(moved);
+              end
+              if (round + 8'd1 == rounds && mode != RUN_TRACK) steps_averaged <= steps_averaged + 16'd1;
+              // drift of the outer weights summed over every mission step
+              if (mode == RUN_TRACK) begin
+                drift_sum   <= drift_sum + 24'(balance - balance_start);
+                drift_bound <= drift_bound + 24'(track_threshold);
+              end
+              samples <= '0;
+              segment <= segment + 8'd1;
+            end else begin
+              samples <= samples + 16'(valid_count);
+              for (int k = 0; k < 3; k++) gradient[k] <= gradient[k] + 16'(tap_step[k]);
+            end
+          end
+        end
+
+        T_ADAPT_NEXT: begin
+          if (phase + 3'd1 < phase_count) begin
+            phase <= phase + 3'd1;
+            step  <= T_ADAPT_SET;
+          end else begin
+            phase <= '0;
+            if (mode == RUN_TRACK) begin
+              step <= T_TRACK_ROUND;
+            end else if (round + 8'd1 < rounds) begin
+              round <= round + 8'd1;
+              step  <= T_ADAPT_SET;
+            end else begin
+              // weights averaged over the last round, rounded to codes
+              average_bit <= 3'd4;
+              for (int k = 0; k < 3; k++) begin
+                remainder[k] <= (weight_sum[k][19] ? 22'(-weight_sum[k]) : 22'(weight_sum[k]))
+                                + 22'(steps_averaged >> 1);
+                quotient[k]  <= '0;
+              end
+              step <= T_AVERAGE;
+            end
+          end
+        end
+
+        T_AVERAGE: begin
+          for (int k = 0; k < 3; k++) begin
+            logic [21:0] part;
+            part = 22'(steps_averaged) << average_bit;
+            if (remainder[k] >= part) begin
+              remainder[k]              <= remainder[k] - part;
+              quotient[k][average_bit]  <= 1'b1;
+            end
+          end
+          if (average_bit == 0) step <= T_AVERAGE_END;
+          else average_bit <= average_bit - 3'd1;
+        end
+
+        T_AVERAGE_END: begin
+          if (steps_averaged != 0)
+            for (int k = 0; k < 3; k++)
+              weight[k] <= weight_sum[k][19] ? -6'(quotient[k]) : 6'(quotient[k]);
+          if (mode == RUN_DELAY) begin
+            high_half <= 1'b1;
+            outside   <= '0;
+            step      <= T_COUNT_SET;
+          end else begin
+            step <= T_FINISH;
+          end
+        end
+
+        // ------------------------------------------------------------------
+        // Monitor samples outside the data level plus or minus the margin
+        // ------------------------------------------------------------------
+
+        T_COUNT_SET: begin
+          wait_count <= code_settle;
+          resume     <= T_COUNT_RUN;
+          step       <= T_SETTLE;
+        end
+
+        T_COUNT_RUN: begin
+          if (samples >= (16'd1 << count_samples)) begin
+            step <= T_COUNT_NEXT;
+          end else begin
+            samples <= samples + 16'(valid_count);
+            outside <= outside + 16'(high_half ? ones_count : zeros_count);
+          end
+        end
+
+        T_COUNT_NEXT: begin
+          if (high_half) begin
+            high_half <= 1'b0;
+            step      <= T_COUNT_SET;
+          end else if (phase + 3'd1 < phase_count) begin
+            high_half <= 1'b1;
+            phase     <= phase + 3'd1;
+            step      <= T_COUNT_SET;
+          end else begin
+            phase <= '0;
+            step  <= T_CODE_END;
+          end
+        end
+
+        // ------------------------------------------------------------------
+        // Candidate delay codes, coarse then fine
+        // ------------------------------------------------------------------
+
+        T_CODE_END: begin
+          logic       reject;
+          logic [17:0] middle_score;
+          reject = 1'b0;
+          for (int k = 0; k < 3; k++) begin
+            logic [21:0] mean4;
+            mean4 = weight_sum[k][19] ? 22'(-weight_sum[k]) << 2 : 22'(weight_sum[k]) << 2;
+            if (mean4 > rail_bound) reject = 1'b1;
+          end
+          if (!reject) accepted_codes <= accepted_codes + 7'd1;
+          middle_score = score(middle_count, left_ok, left_count, !reject, outside);
+          if (middle_ok && middle_score < best_score) begin
+            best_score   <= middle_score;
+            best_outside <= middle_count;
+            best_code    <= middle_code;
+          end
+          left_code    <= middle_code;
+          left_count   <= middle_count;
+          left_ok      <= middle_ok;
+          middle_code  <= code;
+          middle_count <= outside;
+          middle_ok    <= !reject;
+          step         <= T_CODE_NEXT;
+        end
+
+        T_CODE_NEXT: begin
+          logic [8:0]  candidate, last;
+          logic        more;
+          logic [17:0] middle_score;
+          phase     <= '0;
+          tap_index <= '0;
+          more      = 1'b0;
+          candidate = '0;
+          last      = 9'(fine_last);
+          if (!fine_pass) begin
+            if (delay_step != 0 && 9'(code) + 9'(delay_step) <= 9'(delay_last)) begin
+              more      = 1'b1;
+              candidate = 9'(code) + 9'(delay_step);
+            end
+          end else begin
+            candidate = 9'(code) + 9'(delay_fine_step);
+            if (candidate == 9'(coarse_best)) candidate = candidate + 9'(delay_fine_step);
+            more = candidate <= 9'(fine_last);
+          end
+
+          if (more) begin
+            code <= candidate[6:0];
+            step <= T_TIME_SET;
+          end else begin
+            // close the pass: score its last code, then start the fine pass
+            middle_score = score(middle_count, left_ok, left_count, 1'b0, 16'd0);
+            left_ok   <= 1'b0;
+            middle_ok <= 1'b0;
+            step      <= T_FINISH;
+            if (middle_ok && middle_score < best_score) begin
+              best_score   <= middle_score;
+              best_outside <= middle_count;
+              best_code    <= middle_code;
+            end
+            if (!fine_pass && delay_fine_step != 0) begin
+              logic [6:0] centre;
+              centre = (middle_ok && middle_score < best_score) ? middle_code : best_code;
+              if (accepted_codes != 0) begin
+                // the coarse winner is not measured again
+                last      = 9'(clamp_code(9'(centre) + 9'(delay_step >> 1)));
+                candidate = 9'(clamp_code(9'(centre) - 9'(delay_step >> 1)));
+                if (candidate == 9'(centre)) candidate = candidate + 9'(delay_fine_step);
+                fine_pass   <= 1'b1;
+                coarse_best <= centre;
+                fine_last   <= last[6:0];
+                if (candidate <= last) begin
+                  code <= candidate[6:0];
+                  step <= T_TIME_SET;
+                end
+              end
+            end
+          end
+        end
+
+        // ------------------------------------------------------------------
+        // Mission: slow adaptation and delay tracking
+        // ------------------------------------------------------------------
+
+        T_TRACK_ROUND: begin
+          step <= T_ADAPT_SET;
+          if (track_enable) begin
+            if (track_count + 16'd1 >= track_rounds) begin
+              // the mean drift, not one dithering snapshot, moves the code
+              track_count <= '0;
+              drift_sum   <= '0;
+              drift_bound <= '0;
+              if (drift_bound != 0 && drift_sum >= $signed(drift_bound) && code != 7'd127)
+                code <= code + 7'd1;
+              else if (drift_bound != 0 && -drift_sum >= $signed(drift_bound) && code != 7'd0)
+                code <= code - 7'd1;
+            end else begin
+              track_count <= track_count + 16'd1;
+            end
+          end
+        end
+
+        // ------------------------------------------------------------------
+        // Result
+        // ------------------------------------------------------------------
+
+        T_FINISH: begin
+          step        <= T_IDLE;
+          victim_zero <= 1'b0;
+          case (mode)
+            RUN_LAG:   if (lag_peak < lag_minimum) fail <= 1'b1; else done <= 1'b1;
+            RUN_DELAY: begin
+              if (accepted_codes == 0) begin
+                fail <= 1'b1;
+              end else begin
+                done <= 1'b1;
+                code <= best_code;
+              end
+            end
+            default:   done <= 1'b1;
+          endcase
+        end
+
+        default: step <= T_IDLE;
+      endcase
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Codes
+  // ----------------------------------------------------------------------------
+
+  logic signed [7:0] level_now;
+
+  assign level_now = level[phase];
+  assign active    = step != T_IDLE;
+
+  assign delay_code = code;
+  assign tap0       = weight[0];
+  assign tap1       = weight[1];
+  assign tap2       = weight[2];
+  assign mon_delay  = phase_code(phase_first, phase_step, phase);
+
+  always_comb begin
+    if (victim_zero || threshold_zero)
+      mon_threshold = '0;
+    else if (step == T_COUNT_SET || step == T_COUNT_RUN || (step == T_SETTLE && resume == T_COUNT_RUN))
+      mon_threshold = high_half ? clamp8(10'(level_now) + 10'(level_margin))
+                                : clamp8(10'(level_now) - 10'(level_margin));
+    else
+      mon_threshold = level_now;
+  end
+
+endmodule

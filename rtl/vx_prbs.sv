@@ -1,0 +1,135 @@
+// ==============================================================================
+// vx_prbs.sv  PRBS7 and PRBS31 generator and checker, 64-bit words
+// ==============================================================================
+// Both sequences follow a[n] = a[n-p] ^ a[n-q] (x^7 + x^6 + 1 and
+// x^31 + x^28 + 1), bit 0 of a word earliest. A history holds the last 31
+// bits, with bit 0 the most recent.
+
+module vx_prbs (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        prbs31,
+  input  logic        invert,
+  input  logic        gen_enable,
+  output logic [63:0] gen_word,
+  input  logic        check_enable,
+  input  logic [63:0] data,
+  input  logic [15:0] lock_words,
+  input  logic        clear,
+  output logic        locked,
+  output logic [31:0] errors,
+  output logic [47:0] bits
+);
+
+  // ----------------------------------------------------------------------------
+  // Next word of the sequence
+  // ----------------------------------------------------------------------------
+
+  function automatic logic [94:0] advance(input logic [30:0] history, input logic long_sequence);
+    logic [94:0] chain;
+    for (int k = 0; k < 31; k++) chain[30 - k] = history[k];
+    for (int n = 31; n < 95; n++)
+      chain[n] = long_sequence ? chain[n - 31] ^ chain[n - 28] : chain[n - 7] ^ chain[n - 6];
+    return chain;
+  endfunction
+
+  function automatic logic [30:0] history_of(input logic [94:0] chain);
+    logic [30:0] history;
+    for (int k = 0; k < 31; k++) history[k] = chain[94 - k];
+    return history;
+  endfunction
+
+  function automatic logic [30:0] tail_of(input logic [63:0] value);
+    logic [30:0] history;
+    for (int k = 0; k < 31; k++) history[k] = value[63 - k];
+    return history;
+  endfunction
+
+  function automatic logic [6:0] ones64(input logic [63:0] value);
+    logic [6:0] count;
+    count = '0;
+    for (int k = 0; k < 64; k++) count = count + 7'(value[k]);
+    return count;
+  endfunction
+
+  // ----------------------------------------------------------------------------
+  // Generator
+  // ----------------------------------------------------------------------------
+
+  logic [30:0] gen_history;
+  logic [94:0] gen_chain;
+
+  assign gen_chain = advance(gen_history, prbs31);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      gen_history <= '1;
+      gen_word    <= '0;
+    end else if (gen_enable) begin
+      gen_history <= history_of(gen_chain);
+      gen_word    <= gen_chain[94:31] ^ {64{invert}};
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Checker
+  // ----------------------------------------------------------------------------
+  // The checker seeds its history from one received word and then runs free,
+  // so a wrong bit counts once. A word with half its bits wrong means the
+  // sequence was lost, and the checker seeds again.
+
+  logic [30:0] check_history;
+  logic [94:0] check_chain;
+  logic [63:0] received, mismatch;
+  logic [6:0]  wrong;
+  logic        seeded;
+  logic [15:0] clean_words;
+
+  assign received    = data ^ {64{invert}};
+  assign check_chain = advance(check_history, prbs31);
+  assign mismatch    = received ^ check_chain[94:31];
+  assign wrong       = ones64(mismatch);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      check_history <= '0;
+      seeded        <= 1'b0;
+      locked        <= 1'b0;
+      clean_words   <= '0;
+      errors        <= '0;
+      bits          <= '0;
+    end else begin
+      if (clear) begin
+        errors <= '0;
+        bits   <= '0;
+      end
+
+      if (!check_enable) begin
+        seeded      <= 1'b0;
+        locked      <= 1'b0;
+        clean_words <= '0;
+      end else if (!seeded || wrong >= 7'd32) begin
+        check_history <= tail_of(received);
+        seeded        <= 1'b1;
+        locked        <= 1'b0;
+        clean_words   <= '0;
+      end else begin
+        check_history <= history_of(check_chain);
+        if (!locked) begin
+          if (wrong != 0) begin
+            seeded <= 1'b0;
+          end else if (clean_words + 16'd1 >= lock_words) begin
+            locked <= 1'b1;
+          end else begin
+            clean_words <= clean_words + 16'd1;
+          end
+        end else if (!clear) begin
+          if (errors <= 32'hFFFF_FFFF - 32'd64) errors <= errors + 32'(wrong);
+          else errors <= 32'hFFFF_FFFF;
+          bits <= bits + 48'd64;
+        end
+      end
+    end
+  end
+
+endmodule

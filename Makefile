@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build lane test unit signoff pending plots clean
+.PHONY: all setup build lane test unit signoff pending plots clean model-params synth
 
 all: build
 
@@ -32,6 +32,25 @@ build:
 
 lane: setup build
 	$(SIGNOFF) sim signoff/vanext.toml lane_tt --corner tt
+
+# ------------------------------------------------------------------------------
+# Model parameter files for the logic bench
+# ------------------------------------------------------------------------------
+# Transistor extraction at the typical corner at 27, 0 and 100 C, about ten
+# CPU minutes each, written to tests/cases.
+
+model-params:
+	$(PYTHON) model/make_params.py --signoff $(SIGNOFF)
+
+# ------------------------------------------------------------------------------
+# Logic synthesis
+# ------------------------------------------------------------------------------
+# Generic Yosys synthesis of vx_ctrl, which fails on any latch.
+
+synth:
+	mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -s rtl/synth.ys
+	grep -E "^ +[0-9]+ +cells$$" build/synth/yosys.log | tail -1
 
 # ------------------------------------------------------------------------------
 # Tests: unit tests, then signoff on every configuration

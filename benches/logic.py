@@ -1,0 +1,532 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# logic.py  logic bench: synthesis, reset test, cases around the model
+# ==============================================================================
+"""Builds and runs everything in its run folder ($SIGNOFF_DIR, or --out).
+
+Yosys synthesises vx_ctrl and must report no latch. Icarus holds vx_ctrl in
+reset with known inputs, releases it and counts unknown output bits.
+Verilator builds the testbench around the slice model once, and each case
+runs it with its own plusargs. A case passes when the testbench reports no
+missed check and the checks made here on its results hold.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+RTL = ["vx_gearbox", "vx_prbs", "vx_offset_cal", "vx_regs", "vx_seq", "vx_canceller_train", "vx_ctrl"]
+CASES_DIR = ROOT / "tests" / "cases"
+PARAMS = {"tt": "model_params_tt.txt", "cold": "model_params_cold.txt", "hot": "model_params_hot.txt"}
+
+SEED = 3
+LAG_WINDOW = 40
+DELAY_TARGETS = {"delay_early": 12, "delay_middle": 64, "delay_late": 115}
+SUPPRESSION_SLACK_DB = 3.0     # chosen code against the model's best
+RAIL_TARGET = 29.0             # least-squares weight of the rail case
+FIT_TAU_PS = np.arange(-50.0, 50.0, 10.0)     # instants of the least-squares fit
+UI_TAU_PS = np.arange(-50.0, 50.0, 5.0)       # instants of the residual energy
+HOT_AT_US = 700
+TRACK_RUN_US = 200
+
+
+CASE_NAMES = [
+    "prbs7", "prbs31", "gearbox_monitor", "timeouts_early", "calibration", "calibration_fail",
+    "timeouts_training", "lag_low_end", "lag_high_end", "lag_seed6", "lag_seed7", "lag_seed8",
+    "delay_early", "delay_middle", "delay_late", "weights_apart", "weight_rail", "tracking",
+]
+
+
+class LogicError(RuntimeError):
+    """A tool failed or its output could not be read."""
+
+
+# ------------------------------------------------------------------------------
+# Output parsing
+# ------------------------------------------------------------------------------
+
+CASE_LINE = re.compile(r"^case (\S+) (PASS|FAIL) misses = (\d+)$")
+CHECK_LINE = re.compile(r"^check (pass|FAIL) (.+)$")
+RESULT_LINE = re.compile(r"^result (\w+) = (.*)$")
+FIGURE_LINE = re.compile(r"^(\w+) = ([-+]?\d+)$")
+
+
+def parse_run(text):
+    """Verdict, checks and results of one testbench run."""
+    found = []
+    checks = []
+    results = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("case "):
+            match = CASE_LINE.match(line)
+            if not match:
+                raise LogicError(f"garbled case line: {line!r}")
+            found.append((match.group(1), match.group(2) == "PASS", int(match.group(3))))
+        elif line.startswith("check "):
+            match = CHECK_LINE.match(line)
+            if not match:
+                raise LogicError(f"garbled check line: {line!r}")
+            checks.append((match.group(1) == "pass", match.group(2)))
+        elif line.startswith("result "):
+            match = RESULT_LINE.match(line)
+            if not match:
+                raise LogicError(f"garbled result line: {line!r}")
+            results.setdefault(match.group(1), []).append(match.group(2).strip())
+    if len(found) != 1:
+        raise LogicError(f"expected one case line, found {len(found)}")
+    name, passed, misses = found[0]
+    failed = sum(1 for ok, _ in checks if not ok)
+    if failed != misses or passed != (misses == 0):
+        raise LogicError(f"case {name}: verdict and checks disagree ({failed} failed, {misses} reported)")
+    return {"name": name, "passed": passed, "checks": checks, "results": results}
+
+
+def result_number(run, key, index=-1):
+    values = run["results"].get(key)
+    if not values:
+        raise LogicError(f"case {run['name']}: no result {key}")
+    try:
+        return float(values[index])
+    except ValueError:
+        raise LogicError(f"case {run['name']}: result {key} is not a number: {values[index]!r}") from None
+
+
+def result_numbers(run, key, index=-1):
+    values = run["results"].get(key)
+    if not values:
+        raise LogicError(f"case {run['name']}: no result {key}")
+    try:
+        return [int(field) for field in values[index].split()]
+    except ValueError:
+        raise LogicError(f"case {run['name']}: result {key} is not a list of integers") from None
+
+
+def parse_figure(text, name):
+    """The single `name = integer` line of a tool's output."""
+    values = [int(match.group(2)) for match in map(FIGURE_LINE.match, text.splitlines())
+              if match and match.group(1) == name]
+    if len(values) != 1:
+        raise LogicError(f"expected one '{name} = N' line, found {len(values)}")
+    return values[0]
+
+
+def parse_cells(log_text):
+    """Cell count of the last statistics in a Yosys log."""
+    counts = re.findall(r"^\s*(\d+)\s+cells\s*$", log_text, re.M)
+    if not counts:
+        raise LogicError("no cell count in the Yosys log")
+    return int(counts[-1])
+
+
+def latch_cells(log_text):
+    """Latch cells named in the last statistics of a Yosys log."""
+    start = log_text.rfind("Printing statistics")
+    if start < 0:
+        raise LogicError("no statistics in the Yosys log")
+    return sum(int(count) for count, cell in re.findall(r"^\s*(\d+)\s+\$_?(\w*latch\w*|sr\w*)\s*$",
+                                                         log_text[start:], re.M | re.I))
+
+
+# ------------------------------------------------------------------------------
+# Model arithmetic
+# ------------------------------------------------------------------------------
+
+def codes_of(params, delay=64, taps=(0, 0, 0), h1=0):
+    unity = int(round(params["unity_code"]))
+    return {"delay": int(delay), "taps": [int(w) for w in taps], "victim": unity, "canceller": unity, "h1": h1}
+
+
+def h1_code(params):
+    """DFE threshold code from the victim's first post-cursor at the data instant."""
+    import superpose
+    codes = codes_of(params)
+    first, values = superpose.cursors(params, codes, params["aggressor_delay_ps"])
+    main = superpose.main_cursor(params, codes) - first
+    return int(round(1e3 * values[main + 1] / params["thr_lsb_mv"]))
+
+
+def aggressor_cursors(params, delay, taps, tau):
+    import superpose
+    codes = codes_of(params, delay, taps)
+    return superpose.cursors(params, codes, params["aggressor_delay_ps"], tau, aggressor=True)[1]
+
+
+def fitted_weights(params, delay):
+    """Least-squares tap weights against the NEXT over instants across the UI."""
+    rows, target = [], []
+    for tau in FIT_TAU_PS:
+        base = aggressor_cursors(params, delay, (0, 0, 0), tau)
+        units = []
+        for tap in range(3):
+            taps = [0, 0, 0]
+            taps[tap] = 1
+            units.append(aggressor_cursors(params, delay, taps, tau) - base)
+        rows.append(np.stack(units, axis=1))
+        target.append(-base)
+    weights, *_ = np.linalg.lstsq(np.concatenate(rows), np.concatenate(target), rcond=None)
+    return weights
+
+
+def suppression(params, delay, taps):
+    """NEXT energy over the UI against the residual with these codes, in dB.
+
+    Every cursor at every instant across the UI counts, so the figure does
+    not hang on where one instant falls against the NEXT pulse.
+    """
+    base = residual = 0.0
+    for tau in UI_TAU_PS:
+        base += float(np.sum(aggressor_cursors(params, delay, (0, 0, 0), tau) ** 2))
+        residual += float(np.sum(aggressor_cursors(params, delay, taps, tau) ** 2))
+    if base <= 0 or residual <= 0:
+        raise LogicError("no NEXT or no residual in the model")
+    return 10 * math.log10(base / residual)
+
+
+def best_delay(params):
+    """Delay code of the model's best fit, with its suppression and weights."""
+    best = None
+    for delay in range(128):
+        weights = np.clip(np.round(fitted_weights(params, delay)), -31, 31)
+        figure = suppression(params, delay, weights)
+        if best is None or figure > best[1]:
+            best = (delay, figure, weights)
+    return best
+
+
+def shifted_params(params, shift_ps):
+    """The same slice with the coupled path shift_ps later."""
+    moved = dict(params)
+    moved["next_t0_ps"] = params["next_t0_ps"] + shift_ps
+    return moved
+
+
+def scaled_params(params, factor):
+    """The same slice with the NEXT scaled by factor."""
+    scaled = dict(params)
+    scaled["next_pulse"] = np.asarray(params["next_pulse"], dtype=float) * factor
+    return scaled
+
+
+# ------------------------------------------------------------------------------
+# Tools
+# ------------------------------------------------------------------------------
+
+def run_tool(command, folder, log_name, cwd=None):
+    result = subprocess.run(command, cwd=cwd or folder, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (folder / log_name).write_text(text)
+    return result.returncode, text
+
+
+def synthesise(folder):
+    code, text = run_tool(["yosys", "-q", "-l", str(folder / "yosys.log"), "-s", str(ROOT / "rtl" / "synth.ys")],
+                          folder, "yosys.out", cwd=ROOT)
+    log = (folder / "yosys.log").read_text() if (folder / "yosys.log").is_file() else ""
+    if code != 0:
+        raise LogicError(f"Yosys failed (exit {code}), see {folder / 'yosys.out'}")
+    if re.search(r"^ERROR", log, re.M):
+        raise LogicError("Yosys log holds an error")
+    latches = latch_cells(log)
+    if latches:
+        raise LogicError(f"synthesis left {latches} latch cells")
+    return parse_cells(log)
+
+
+def reset_test(folder):
+    sources = [str(ROOT / "benches" / "logic" / "reset_test.sv")] + [str(ROOT / "rtl" / f"{name}.sv") for name in RTL]
+    code, _ = run_tool(["iverilog", "-g2012", "-o", str(folder / "reset_test.vvp"), "-s", "reset_test"] + sources,
+                       folder, "iverilog.log")
+    if code != 0:
+        raise LogicError(f"Icarus compile failed, see {folder / 'iverilog.log'}")
+    code, text = run_tool(["vvp", "-n", str(folder / "reset_test.vvp")], folder, "reset_test.log")
+    if code != 0 or "error" in text.lower():
+        raise LogicError(f"reset test failed, see {folder / 'reset_test.log'}")
+    if parse_figure(text, "output_bits") < 300:
+        raise LogicError("reset test watched too few output bits")
+    return parse_figure(text, "unknown_outputs")
+
+
+def build_bench(folder):
+    sources = [str(ROOT / "rtl" / f"{name}.sv") for name in RTL]
+    sources += [str(ROOT / "model" / "vx_model.sv"), str(ROOT / "benches" / "logic" / "tb_logic.sv")]
+    command = ["verilator", "--binary", "-O2", "--timing", "--timescale", "1ps/1ps", "-Wno-fatal", "-Wno-lint",
+               "-Wno-style", "--top-module", "tb_logic", "-Mdir", str(folder / "obj"), "-o", "tb_logic",
+               "-CFLAGS", "-O2"] + sources
+    code, _ = run_tool(command, folder, "verilator.log")
+    binary = folder / "obj" / "tb_logic"
+    if code != 0 or not binary.is_file():
+        raise LogicError(f"Verilator build failed, see {folder / 'verilator.log'}")
+    return binary
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+class Bench:
+    def __init__(self, folder, binary, params_dir):
+        self.folder = folder
+        self.binary = binary
+        self.params_dir = params_dir
+        self.outcomes = []
+
+    def params_path(self, key):
+        path = self.params_dir / PARAMS[key]
+        if not path.is_file():
+            raise LogicError(f"no model parameter file {path}")
+        return path
+
+    def derived(self, name, params, note):
+        import params as pf
+        path = self.folder / f"{name}_params.txt"
+        pf.write(path, params, header=[f"written by benches/logic.py: {note}"])
+        return path
+
+    def simulate(self, case, tb_case, params_path, *plusargs, seed=SEED):
+        command = [str(self.binary), f"+case={tb_case}", f"+seed={seed}", f"+params={params_path}", *plusargs]
+        result = subprocess.run(command, cwd=self.folder, capture_output=True, text=True)
+        text = result.stdout + result.stderr
+        (self.folder / f"{case}.log").write_text(" ".join(command) + "\n" + text)
+        if result.returncode != 0:
+            raise LogicError(f"testbench exited with {result.returncode}")
+        if re.search(r"%(Error|Fatal)", text):
+            raise LogicError("testbench or model reported an error")
+        return parse_run(text)
+
+    def record(self, case, function):
+        notes = []
+        try:
+            passed = function(notes)
+        except (LogicError, ValueError, KeyError) as error:
+            passed = False
+            notes.append(str(error))
+        self.outcomes.append((case, passed, notes))
+        print(f"case {case}: {'pass' if passed else 'FAIL'}" + (f" ({'; '.join(notes)})" if notes else ""))
+        sys.stdout.flush()
+
+
+def tb_verdict(run, notes):
+    for ok, text in run["checks"]:
+        if not ok:
+            notes.append(text)
+    return run["passed"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="logic bench")
+    parser.add_argument("--out", help="run folder, when not run by signoff")
+    parser.add_argument("--params-dir", default=str(CASES_DIR), help="folder of the model parameter files")
+    args = parser.parse_args(argv)
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder):
+        raise SystemExit("logic.py: no run folder (SIGNOFF_DIR or --out)")
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+    import params as pf
+
+    # synthesis and reset test
+    cells = synthesise(folder)
+    unknown = reset_test(folder)
+    binary = build_bench(folder)
+    bench = Bench(folder, binary, Path(args.params_dir))
+    record = bench.record
+
+    # ----------------------------------------------------------------------
+    # Cases without the model's loops
+    # ----------------------------------------------------------------------
+
+    # Every case runs the testbench, which holds the model, so a missing
+    # parameter file leaves every case as a miss.
+    missing = [name for name in PARAMS.values() if not (bench.params_dir / name).is_file()]
+    if missing:
+        for case in CASE_NAMES:
+            bench.outcomes.append((case, False, [f"no model parameter file {', '.join(missing)}"]))
+            print(f"case {case}: FAIL (no model parameter file {', '.join(missing)} in {bench.params_dir})")
+        report(bench, cells, unknown, None, started)
+        return 1
+
+    tt_path = bench.params_path("tt")
+    tt = pf.read(tt_path)
+    h1 = f"+h1={h1_code(tt)}"
+
+    for name in ("prbs7", "prbs31", "gearbox_monitor", "timeouts_early"):
+        record(name, lambda notes, name=name: tb_verdict(bench.simulate(name, name, tt_path), notes))
+
+    # ----------------------------------------------------------------------
+    # Calibration and time-outs around the model
+    # ----------------------------------------------------------------------
+
+    record("calibration", lambda notes: tb_verdict(bench.simulate("calibration", "calibration", tt_path, seed=5),
+                                                   notes))
+
+    def calibration_fail(notes):
+        beyond = 1.5 * 32 * tt["trim_lsb_mv"]
+        run = bench.simulate("calibration_fail", "calibration_fail", tt_path, f"+offset2_mv={beyond:.2f}")
+        ok = tb_verdict(run, notes)
+        if result_number(run, "fail_unit") != 2:
+            notes.append("wrong failing unit")
+            ok = False
+        return ok
+
+    record("calibration_fail", calibration_fail)
+    record("timeouts_training", lambda notes: tb_verdict(
+        bench.simulate("timeouts_training", "timeouts_training", tt_path, h1), notes))
+
+    # ----------------------------------------------------------------------
+    # Lag at the window ends and at several start states
+    # ----------------------------------------------------------------------
+
+    def lag_case(name, seed, end):
+        def body(notes):
+            agg_lag = 0
+            if end:
+                probe = bench.simulate(f"{name}_probe", "probe", tt_path, seed=seed)
+                lags = [int(value) for value in probe["results"].get("probe_lag", [])]
+                if not lags:
+                    raise LogicError("probe found no NEXT cursor")
+                agg_lag = LAG_WINDOW - max(lags) if end > 0 else -LAG_WINDOW - min(lags)
+                notes.append(f"agg_lag {agg_lag}")
+            run = bench.simulate(name, "bringup", tt_path, h1, "+stop_state=5", f"+agg_lag={agg_lag}", seed=seed)
+            notes.append(f"lag {int(result_number(run, 'lag_found'))}")
+            return tb_verdict(run, notes)
+        record(name, body)
+
+    lag_case("lag_low_end", 11, -1)
+    lag_case("lag_high_end", 12, +1)
+    for seed in (6, 7, 8):
+        lag_case(f"lag_seed{seed}", seed, 0)
+
+    # ----------------------------------------------------------------------
+    # Coupled-path delay, weights and the rail
+    # ----------------------------------------------------------------------
+
+    base_code, _, _ = best_delay(tt)
+    delay_runs = {}
+
+    def delay_case(name, target):
+        def body(notes):
+            shift = tt["delay_ps"][target] - tt["delay_ps"][base_code]
+            params = shifted_params(tt, shift)
+            best, best_db, _ = best_delay(params)
+            path = bench.derived(name, params, f"coupled path {shift:+.1f} ps from the typical file")
+            run = bench.simulate(name, "bringup", path, h1, "+run_us=20")
+            delay_runs[name] = run
+            ok = tb_verdict(run, notes)
+            chosen = int(result_number(run, "delay_code", 0))
+            chosen_db = suppression(params, chosen, np.clip(np.round(fitted_weights(params, chosen)), -31, 31))
+            trained_db = suppression(params, chosen, result_numbers(run, "taps", 0))
+            print(f"result {name} best_code = {best} chosen_code = {chosen} best_db = {best_db:.2f} "
+                  f"chosen_fit_db = {chosen_db:.2f} trained_db = {trained_db:.2f}")
+            notes.append(f"code {chosen} against best {best}, {chosen_db:.1f} against {best_db:.1f} dB")
+            if chosen_db < best_db - SUPPRESSION_SLACK_DB:
+                notes.append("chosen code fits worse than the best by more than the slack")
+                ok = False
+            return ok
+        record(name, body)
+
+    for name, target in DELAY_TARGETS.items():
+        delay_case(name, target)
+
+    def weights_apart(notes):
+        run = delay_runs.get("delay_middle")
+        if run is None:
+            raise LogicError("the middle delay run did not complete")
+        taps = result_numbers(run, "taps", 0)
+        notes.append(f"weights {taps}")
+        return all(abs(weight) >= 2 for weight in taps)
+
+    record("weights_apart", weights_apart)
+
+    def weight_rail(notes):
+        weights = fitted_weights(tt, base_code)
+        params = scaled_params(tt, RAIL_TARGET / np.max(np.abs(weights)))
+        best, best_db, best_weights = best_delay(params)
+        path = bench.derived("weight_rail", params, f"NEXT scaled so the largest fitted weight is {RAIL_TARGET}")
+        run = bench.simulate("weight_rail", "bringup", path, h1, "+run_us=20")
+        ok = tb_verdict(run, notes)
+        chosen = int(result_number(run, "delay_code", 0))
+        chosen_db = suppression(params, chosen, np.clip(np.round(fitted_weights(params, chosen)), -31, 31))
+        largest = int(result_number(run, "largest_weight"))
+        print(f"result weight_rail best_code = {best} chosen_code = {chosen} best_weights = {best_weights.tolist()} "
+              f"largest_weight = {largest}")
+        notes.append(f"code {chosen} against best {best}, largest weight {largest}")
+        if largest < 31:
+            notes.append("no weight reached its rail")
+            ok = False
+        if chosen_db < best_db - SUPPRESSION_SLACK_DB:
+            notes.append("the code with a weight on its rail was not kept")
+            ok = False
+        return ok
+
+    record("weight_rail", weight_rail)
+
+    # ----------------------------------------------------------------------
+    # Tracking from 0 C to 100 C
+    # ----------------------------------------------------------------------
+
+    def tracking(notes):
+        cold_path, hot_path = bench.params_path("cold"), bench.params_path("hot")
+        cold, hot = pf.read(cold_path), pf.read(hot_path)
+        run = bench.simulate("tracking", "bringup", cold_path, f"+h1={h1_code(cold)}", f"+params_hot={hot_path}",
+                             f"+hot_at_us={HOT_AT_US}", f"+run_us={TRACK_RUN_US}")
+        ok = tb_verdict(run, notes)
+        entry = float(result_number(run, "mission_entry_us"))
+        if entry >= HOT_AT_US:
+            notes.append("the lane was not in mission before the hot parameters")
+            ok = False
+        trained = (int(result_number(run, "delay_code", 0)), result_numbers(run, "taps", 0))
+        final = (int(result_number(run, "delay_code", -1)), result_numbers(run, "taps", -1))
+        cold_db = suppression(cold, *trained)
+        untracked_db = suppression(hot, *trained)
+        tracked_db = suppression(hot, *final)
+        print(f"result tracking cold_db = {cold_db:.2f} hot_untracked_db = {untracked_db:.2f} "
+              f"hot_tracked_db = {tracked_db:.2f} codes {trained} -> {final}")
+        notes.append(f"{cold_db:.1f} dB cold, {tracked_db:.1f} dB hot")
+        if tracked_db < cold_db - SUPPRESSION_SLACK_DB:
+            notes.append("suppression lost")
+            ok = False
+        return ok
+
+    record("tracking", tracking)
+
+    if [case for case, _, _ in bench.outcomes] != CASE_NAMES:
+        raise LogicError("the cases run differ from the bench's list")
+    report(bench, cells, unknown, delay_runs.get("delay_middle"), started)
+    return 0
+
+
+def report(bench, cells, unknown, middle, started):
+    from sim import child_cpu_seconds
+    failures = sum(1 for _, passed, _ in bench.outcomes if not passed)
+    for case, passed, _ in bench.outcomes:
+        if not passed:
+            print(f"miss {case}")
+    if middle is not None and middle["results"].get("train_us"):
+        print(f"train_us = {result_number(middle, 'train_us'):.1f}")
+    print(f"failures = {failures}")
+    print(f"cases = {len(bench.outcomes)}")
+    print(f"unknown_outputs = {unknown}")
+    print(f"cells = {cells}")
+    print(f"cpu_s = {child_cpu_seconds():.1f}")
+    print(f"wall_s = {time.time() - started:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except LogicError as error:
+        print(f"logic.py: {error}", file=sys.stderr)
+        sys.exit(1)

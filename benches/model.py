@@ -1,0 +1,295 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py  model and lane benches: extraction, training, transistor lane
+# ==============================================================================
+"""Extract the model's parameters, train the logic on the model, and with
+--lane run the transistor lane at the codes found and the worst aggressor phase.
+
+Training with the comparator offsets drawn from the extracted sigma gives the
+training time. A second training with zero offsets gives the codes for the
+eye, the phase sweep and the lane, because the transistor lane carries no
+mismatch and trim codes found against drawn offsets would inject them.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import extract  # noqa: E402
+import lane  # noqa: E402
+import lanecheck as lc  # noqa: E402
+import params as pf  # noqa: E402
+import patterns  # noqa: E402
+import sim  # noqa: E402
+import superpose as sp  # noqa: E402
+
+SOURCES = [ROOT / "model" / "vx_model.sv", ROOT / "model" / "tb_model.sv"]
+RTL = ROOT / "rtl"
+SEED = 1
+LIMIT_US = 2000.0
+MISSION_US = 20.0
+PHASE_STEP_PS = 10.0
+RESULT = re.compile(r"^result:\s*(\w+)\s*=\s*(-?\d+(?:\.\d*)?)\s*$")
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+class TrainingError(ModelError):
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
+
+
+# ------------------------------------------------------------------------------
+# Verilator
+# ------------------------------------------------------------------------------
+
+def build(folder):
+    sources = sorted(RTL.glob("*.sv"))
+    if not any(path.name == "vx_ctrl.sv" for path in sources):
+        raise ModelError("rtl/vx_ctrl.sv is missing, so there is no logic to train")
+    target = folder / "obj_model"
+    command = ["verilator", "--binary", "--timing", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "-CFLAGS", "-O2", "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O1 -j2", "--Mdir", str(target),
+               "--top-module", "tb_model"] + [str(path) for path in SOURCES + sources]
+    result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "verilator.log").write_text(result.stdout)
+    if result.returncode != 0 or not (target / "Vtb_model").is_file():
+        raise ModelError(f"Verilator build failed; see {folder / 'verilator.log'}")
+    return target / "Vtb_model"
+
+
+def results(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("result:"):
+            match = RESULT.match(line)
+            if not match:
+                raise ModelError(f"unparsed result line: {line.strip()}")
+            found[match.group(1)] = float(match.group(2))
+    if "trained" not in found:
+        raise ModelError("the model run printed no result")
+    return found
+
+
+def train(binary, folder, params_path, name, offsets, phase_ps):
+    arguments = [str(binary), f"+params={params_path}", f"+seed={SEED}", f"+offsets={offsets}",
+                 f"+agg_phase_ps={phase_ps}", f"+limit_us={LIMIT_US}", f"+mission_us={MISSION_US}"]
+    result = subprocess.run(arguments, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / f"{name}.log").write_text(result.stdout)
+    if result.returncode != 0 or "%Error" in result.stdout:
+        raise ModelError(f"model run {name} failed; see {folder / name}.log")
+    found = results(result.stdout)
+    match = re.search(r"vx_model: linear_violations = (\d+)", result.stdout)
+    if not match:
+        raise ModelError(f"model run {name} printed no linear-range count")
+    found["linear_violations"] = int(match.group(1))
+    return found
+
+
+def consistency(binary, folder, params_path, params):
+    """Largest difference in mV between the SystemVerilog model and superpose.py.
+
+    The first decisions are dumped without noise or jitter and those from
+    100 to 200 ns, while the logic still holds its reset codes, are
+    recomputed here.
+    """
+    dump = folder / "consistency.txt"
+    arguments = [str(binary), f"+params={params_path}", f"+seed={SEED}", "+offsets=0", "+noise_mv=0",
+                 "+jitter_ps=0", "+limit_us=0.4", f"+dump={dump}", "+dump_bits=3000"]
+    result = subprocess.run(arguments, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "consistency.log").write_text(result.stdout)
+    if result.returncode != 0 or not dump.is_file():
+        raise ModelError(f"the consistency run failed; see {folder / 'consistency.log'}")
+    data = np.loadtxt(dump, ndmin=2)
+    if data.shape[0] < 2000 or data.shape[1] != 3:
+        raise ModelError(f"{dump}: too few decisions")
+    index, values = data[:, 0].astype(int), data[:, 1]
+    keep = (index >= 1000) & (index < 2000)
+    count = int(index.max()) + 1
+    bench = tomllib.loads(extract.LANE_CODES.read_text())["bench"]
+    codes = {"delay": 64, "taps": [0, 0, 0], "victim": int(params["unity_code"]),
+             "canceller": int(params["unity_code"])}
+    victim = patterns.prbs7(count, seed=bench["victim_seed"])
+    aggressor = patterns.prbs31(count, seed=bench["aggressor_seed"])
+    expected = 1e3 * sp.samples(params, codes, params["aggressor_delay_ps"], victim, aggressor)
+    return float(np.max(np.abs(expected[index[keep]] - values[keep])))
+
+
+def codes_of(found):
+    return {"delay": int(found["delay_code"]), "taps": [int(found[f"tap{k}"]) for k in range(3)],
+            "victim": int(found["victim_code"]), "canceller": int(found["canceller_code"]),
+            "h1": int(found["h1"]), "peak": int(found["ctle_peak"])}
+
+
+# ------------------------------------------------------------------------------
+# Lane
+# ------------------------------------------------------------------------------
+
+def lane_codes(found, phase_ps):
+    bench = tomllib.loads(extract.LANE_CODES.read_text())["bench"]
+    bench = dict(bench, aggressor_delay_ps=phase_ps)
+    codes = {"bench": bench, "ctle": {"peak": int(found["ctle_peak"])},
+             "canceller": {"delay": int(found["delay_code"]), "taps": [int(found[f"tap{k}"]) for k in range(3)]},
+             "summation": {"victim": int(found["victim_code"]), "canceller": int(found["canceller_code"])},
+             "dfe": {"h1": int(found["h1"]), "trim": [int(found[f"trim{k}"]) for k in range(4)]},
+             "monitor": {"threshold": int(found["mon_threshold"]), "trim": int(found["mon_trim"]),
+                         "delay": int(found["mon_delay"])}}
+    return codes
+
+
+def toml_text(codes):
+    lines = ["# Codes found by the logic trained on the model, aggressor at the worst phase.",
+             "# Written by benches/model.py."]
+    for section, values in codes.items():
+        lines.append(f"\n[{section}]")
+        for key, value in values.items():
+            if isinstance(value, list):
+                lines.append(f"{key} = [{', '.join(str(int(item)) for item in value)}]")
+            elif isinstance(value, float) and not value.is_integer():
+                lines.append(f"{key} = {value}")
+            else:
+                lines.append(f"{key} = {int(value)}")
+    return "\n".join(lines) + "\n"
+
+
+def model_inner_eye(params, codes, phase_ps, bench, bits):
+    """Inner eye of the model over the lane bench's compared bits and instants."""
+    count = bits + int(lane.FILL / lane.UI) + lane.SPARE_BITS
+    victim = np.array(patterns.prbs7(count, seed=bench["victim_seed"]))
+    aggressor = np.array(patterns.prbs31(count, seed=bench["aggressor_seed"]))
+    values = sp.samples(params, codes, phase_ps, victim, aggressor)
+    instants = sp.instant(params) * 1e-12 + np.arange(count) * lane.UI
+    keep = (instants > lane.FILL) & (instants < count * lane.UI - lane.UI)
+    first = int(np.nonzero(keep)[0][0])
+    samples = values[keep]
+    lag = lc.latency(samples, victim, 40, first=first)
+    index = first + np.arange(samples.size) - lag
+    return lc.eye_inner(samples, victim[index], victim[index - 1])
+
+
+def run_lane(folder, codes_path, bits):
+    command = [sys.executable, str(ROOT / "benches" / "lane.py"), "--codes", str(codes_path), "--bits", str(bits)]
+    result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "lane_bench.log").write_text(result.stdout)
+    if result.returncode != 0:
+        raise ModelError(f"the lane run failed; see {folder / 'lane_bench.log'}")
+    found = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    for key in ("errors", "bits", "eye_inner_mv", "energy_pj_per_bit", "cpu_s"):
+        if key not in found:
+            raise ModelError(f"the lane run printed no {key}")
+    return found
+
+
+def eye_error_pct(model_mv, lane_mv):
+    if lane_mv <= 0:
+        raise ModelError("the transistor lane's inner eye is closed")
+    return 100.0 * abs(model_mv - lane_mv) / lane_mv
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def bench(with_lane, bits):
+    folder, header, netlist = sim.environment()
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    figures = {}
+
+    params, figures["extract_cpu_s"] = extract.extract(folder, header, netlist, corner, temperature, vdd)
+    params_path = folder / "model_params.txt"
+    pf.write(params_path, params, [f"written by model/extract.py at corner {corner}, {temperature:g} C"])
+    figures.update(trim_lsb_mv=params["trim_lsb_mv"], thr_lsb_mv=params["thr_lsb_mv"],
+                   offset_sigma_mv=params["offset_sigma_mv"], linear_mv=params["linear_mv"],
+                   tap_spacing_ps=params["tap_spacing_ps"], delay_range_ps=params["delay_ps"][-1])
+
+    binary = build(folder)
+    mismatch = consistency(binary, folder, params_path, params)
+    figures["model_mismatch_mv"] = mismatch
+    if mismatch > 0.01:
+        raise ModelError(f"the SystemVerilog model and superpose.py differ by {mismatch:.3f} mV")
+    nominal = params["aggressor_delay_ps"]
+    drawn = train(binary, folder, params_path, "train_drawn", 1, nominal)
+    clean = train(binary, folder, params_path, "train_zero", 0, nominal)
+    for name, found in (("drawn", drawn), ("zero", clean)):
+        if not found["trained"]:
+            raise TrainingError(f"training with {name} offsets stopped in state {found['state']:.0f}, "
+                                f"status {found['status']:.0f}, after {found['time_us']:.1f} us", figures)
+    figures["train_time_us"] = drawn["time_us"]
+    codes = codes_of(clean)
+    figures.update(code_delay=codes["delay"], code_w0=codes["taps"][0], code_w1=codes["taps"][1],
+                   code_w2=codes["taps"][2], code_victim=codes["victim"], code_h1=codes["h1"],
+                   code_mon_delay=clean["mon_delay"], code_mon_threshold=clean["mon_threshold"])
+    for k in range(4):
+        figures[f"code_trim{k}"] = clean[f"trim{k}"]
+    figures.update(model_errors=clean["errors"], model_bits=clean["bits"],
+                   model_errors_drawn=drawn["errors"],
+                   linear_violations=clean["linear_violations"] + drawn["linear_violations"])
+
+    # The tap adaptation steps the monitor phase over the whole UI, so its
+    # weights fit the residual waveform rather than one sampling instant, and
+    # an aggressor phase change only moves the instants along that waveform.
+    # The weights trained at the nominal phase are therefore swept unchanged.
+    phases = nominal + np.arange(0.0, 100.0, PHASE_STEP_PS)
+    worst, eyes = sp.worst_phase(params, codes, phases)
+    figures["worst_phase_ps"] = worst
+    figures["eye_worst_case_mv"] = 1e3 * min(eyes)
+    figures["next_suppression_db"] = sp.suppression_db(params, codes, worst)
+    width, _, _ = sp.statistical_eye(params, codes, worst)
+    figures["eye_width_ui"] = width
+
+    codes_path = folder / "lane_codes.toml"
+    lane_set = lane_codes(clean, worst)
+    codes_path.write_text(toml_text(lane_set))
+    figures["eye_model_mv"] = 1e3 * model_inner_eye(params, codes, worst, lane_set["bench"], bits)
+
+    if with_lane:
+        found = run_lane(folder, codes_path, bits)
+        for key in ("errors", "bits", "eye_inner_mv", "energy_pj_per_bit"):
+            figures[key] = found[key]
+        figures["lane_cpu_s"] = found["cpu_s"]
+        figures["eye_error_pct"] = eye_error_pct(figures["eye_model_mv"], found["eye_inner_mv"])
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--lane", action="store_true", help="go on to the transistor lane")
+    parser.add_argument("--bits", type=int, default=256, help="bits the lane compares")
+    args = parser.parse_args(argv)
+    try:
+        figures = bench(args.lane, args.bits)
+    except TrainingError as error:
+        print(f"model.py: {error}", file=sys.stderr)
+        sim.print_figures(dict(error.figures, cpu_s=sim.child_cpu_seconds()))
+        return 1
+    except (ModelError, extract.ExtractError, pf.ParamError, sp.EyeError, sim.BenchError, lc.MeasureError,
+            OSError, KeyError, ValueError) as error:
+        print(f"model.py: {error}", file=sys.stderr)
+        print(f"cpu_s = {sim.child_cpu_seconds():.1f}")
+        return 1
+    figures["cpu_s"] = sim.child_cpu_seconds()
+    print("# eye_width_ui is an estimate at 1e-12 with 1 mV rms noise and 1 ps rms jitter")
+    sim.print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

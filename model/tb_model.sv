@@ -1,0 +1,149 @@
+// ==============================================================================
+// tb_model.sv  logic trained on the slice model, codes and errors
+// ==============================================================================
+`timescale 1ps / 1ps
+
+module tb_model;
+
+  logic        clk312, clk156, rst_n;
+  logic [31:0] word, agg_word;
+  logic [3:0]  mon;
+
+  logic        psel, penable, pwrite;
+  logic [7:0]  paddr;
+  logic [31:0] pwdata, prdata;
+  logic        pready, pslverr;
+
+  logic [1:0]  ctle_peak;
+  logic [6:0]  delay_code, mon_delay;
+  logic [5:0]  tap0, tap1, tap2, victim_code, mon_trim, mon_trim_b;
+  logic [4:0]  canceller_code;
+  logic [7:0]  h1, thr0, thr1, thr2, thr3, thr0_b, thr1_b, thr2_b, thr3_b;
+  logic [5:0]  trim0, trim1, trim2, trim3, trim0_b, trim1_b, trim2_b, trim3_b;
+  logic [7:0]  mon_threshold, mon_threshold_b;
+  logic [3:0]  state, status;
+  logic        mission, error, prbs_locked;
+  logic [63:0] pattern;
+
+  vx_model model (
+    .clk312 (clk312), .clk156 (clk156), .word (word), .mon (mon), .agg_word (agg_word),
+    .ctle_peak (ctle_peak), .delay_code (delay_code), .tap_w0 (tap0), .tap_w1 (tap1),
+    .tap_w2 (tap2), .victim_code (victim_code), .canceller_code (canceller_code),
+    .thr_evp (thr0), .thr_evn (thr1), .thr_odp (thr2), .thr_odn (thr3), .thr_mnt (mon_threshold),
+    .thr_evp_b (thr0_b), .thr_evn_b (thr1_b), .thr_odp_b (thr2_b), .thr_odn_b (thr3_b),
+    .thr_mnt_b (mon_threshold_b),
+    .trim_evp (trim0), .trim_evn (trim1), .trim_odp (trim2), .trim_odn (trim3), .trim_mnt (mon_trim),
+    .trim_evp_b (trim0_b), .trim_evn_b (trim1_b), .trim_odp_b (trim2_b), .trim_odn_b (trim3_b),
+    .trim_mnt_b (mon_trim_b),
+    .mon_delay (mon_delay)
+  );
+
+  vx_ctrl logic_top (
+    .clk312 (clk312), .clk156 (clk156), .rst_n (rst_n), .auto_start (1'b1),
+    .psel (psel), .penable (penable), .pwrite (pwrite), .paddr (paddr), .pwdata (pwdata),
+    .prdata (prdata), .pready (pready), .pslverr (pslverr),
+    .word (word), .mon (mon), .agg_word (agg_word),
+    .ctle_peak (ctle_peak), .delay_code (delay_code), .tap0 (tap0), .tap1 (tap1), .tap2 (tap2),
+    .victim_code (victim_code), .canceller_code (canceller_code), .h1 (h1),
+    .thr0 (thr0), .thr1 (thr1), .thr2 (thr2), .thr3 (thr3),
+    .thr0_b (thr0_b), .thr1_b (thr1_b), .thr2_b (thr2_b), .thr3_b (thr3_b),
+    .trim0 (trim0), .trim1 (trim1), .trim2 (trim2), .trim3 (trim3),
+    .trim0_b (trim0_b), .trim1_b (trim1_b), .trim2_b (trim2_b), .trim3_b (trim3_b),
+    .mon_threshold (mon_threshold), .mon_threshold_b (mon_threshold_b),
+    .mon_trim (mon_trim), .mon_trim_b (mon_trim_b), .mon_delay (mon_delay),
+    .state (state), .status (status), .mission (mission), .error (error),
+    .prbs_locked (prbs_locked), .pattern (pattern)
+  );
+
+  // ----------------------------------------------------------------------------
+  // APB access
+  // ----------------------------------------------------------------------------
+
+  localparam logic [7:0] A_CONTROL = 8'h00, A_ERRORS = 8'h6C, A_BITS_LOW = 8'h70, A_CYCLES = 8'h78;
+  localparam logic [31:0] CHECKING = 32'h144;
+
+  task automatic apb_write(input logic [7:0] address, input logic [31:0] value);
+    @(negedge clk156);
+    psel = 1'b1; pwrite = 1'b1; paddr = address; pwdata = value; penable = 1'b0;
+    @(negedge clk156);
+    penable = 1'b1;
+    @(negedge clk156);
+    psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [7:0] address, output logic [31:0] value);
+    @(negedge clk156);
+    psel = 1'b1; pwrite = 1'b0; paddr = address; penable = 1'b0;
+    @(negedge clk156);
+    penable = 1'b1;
+    #1 value = prdata;
+    @(negedge clk156);
+    psel = 1'b0; penable = 1'b0;
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // Bring-up, then a stretch of mission mode
+  // ----------------------------------------------------------------------------
+  // +limit_us=T bounds the bring-up, +mission_us=T sets the stretch over which
+  // the PRBS checker's errors are counted.
+
+  task automatic show_codes();
+    $display("result: ctle_peak = %0d", ctle_peak);
+    $display("result: delay_code = %0d", delay_code);
+    $display("result: tap0 = %0d", $signed(tap0));
+    $display("result: tap1 = %0d", $signed(tap1));
+    $display("result: tap2 = %0d", $signed(tap2));
+    $display("result: victim_code = %0d", $signed(victim_code));
+    $display("result: canceller_code = %0d", canceller_code);
+    $display("result: h1 = %0d", $signed(h1));
+    $display("result: trim0 = %0d", $signed(trim0));
+    $display("result: trim1 = %0d", $signed(trim1));
+    $display("result: trim2 = %0d", $signed(trim2));
+    $display("result: trim3 = %0d", $signed(trim3));
+    $display("result: mon_threshold = %0d", $signed(mon_threshold));
+    $display("result: mon_trim = %0d", $signed(mon_trim));
+    $display("result: mon_delay = %0d", mon_delay);
+  endtask
+
+  real         limit_us, mission_us, released, trained;
+  logic [31:0] cycles, errors_start, errors_end, bits_start, bits_end;
+
+  initial begin
+    if (!$value$plusargs("limit_us=%f", limit_us)) limit_us = 2000.0;
+    if (!$value$plusargs("mission_us=%f", mission_us)) mission_us = 20.0;
+    psel = 1'b0; penable = 1'b0; pwrite = 1'b0; paddr = '0; pwdata = '0;
+    rst_n = 1'b0;
+    #20ns rst_n = 1'b1;
+    released = $realtime;
+    fork
+      wait (mission || error);
+      #(limit_us * 1.0e6);
+    join_any
+    trained = $realtime;
+    if (!mission) begin
+      $display("result: trained = 0");
+      $display("result: state = %0d", state);
+      $display("result: status = %0d", status);
+      $display("result: time_us = %.3f", (trained - released) / 1.0e6);
+      show_codes();
+      $finish;
+    end
+    apb_read(A_CYCLES, cycles);
+    apb_write(A_CONTROL, CHECKING);
+    #2us;
+    apb_read(A_ERRORS, errors_start);
+    apb_read(A_BITS_LOW, bits_start);
+    #(mission_us * 1.0e6);
+    apb_read(A_ERRORS, errors_end);
+    apb_read(A_BITS_LOW, bits_end);
+    $display("result: trained = 1");
+    $display("result: time_us = %.3f", (trained - released) / 1.0e6);
+    $display("result: train_cycles = %0d", cycles);
+    $display("result: errors = %0d", errors_end - errors_start);
+    $display("result: bits = %0d", bits_end - bits_start);
+    $display("result: locked = %0d", prbs_locked);
+    show_codes();
+    $finish;
+  end
+
+endmodule

@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build lane budget test unit signoff pending plots crossed clean
+.PHONY: all setup build lane budget model lane-trained model-params synth test unit signoff pending plots crossed clean
 
 all: build
 
@@ -43,6 +43,38 @@ LANE_FIGURES ?= tests/cases/budget_lane_tt.txt
 
 budget: setup
 	$(PYTHON) budget/budget.py --lane $(LANE_FIGURES)
+
+# ------------------------------------------------------------------------------
+# Model and trained lane, outside CI
+# ------------------------------------------------------------------------------
+# CORNER picks the corner; lane-trained goes on to the transistor lane.
+
+CORNER ?= tt
+
+model:
+	$(SIGNOFF) sim model/model.toml model --corner $(CORNER)
+
+lane-trained:
+	$(SIGNOFF) sim model/model.toml lane --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Model parameter files for the logic bench
+# ------------------------------------------------------------------------------
+# Transistor extraction at the typical corner at 27, 0 and 100 C, about ten
+# CPU minutes each, written to tests/cases.
+
+model-params:
+	$(PYTHON) model/make_params.py --signoff $(SIGNOFF)
+
+# ------------------------------------------------------------------------------
+# Logic synthesis
+# ------------------------------------------------------------------------------
+# Generic Yosys synthesis of vx_ctrl, which fails on any latch.
+
+synth:
+	mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -s rtl/synth.ys
+	grep -E "^ +[0-9]+ +cells$$" build/synth/yosys.log | tail -1
 
 # ------------------------------------------------------------------------------
 # Tests: unit tests, then signoff on every configuration

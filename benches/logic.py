@@ -349,8 +349,9 @@ def main(argv=None):
     # ----------------------------------------------------------------------
 
     # Every case runs the testbench, which holds the model, so a missing
-    # parameter file leaves every case as a miss.
-    missing = [name for name in PARAMS.values() if not (bench.params_dir / name).is_file()]
+    # typical-corner file leaves every case as a miss. The tracking case
+    # alone reads the cold and hot files, and misses without them.
+    missing = [PARAMS["tt"]] if not (bench.params_dir / PARAMS["tt"]).is_file() else []
     if missing:
         for case in CASE_NAMES:
             bench.outcomes.append((case, False, [f"no model parameter file {', '.join(missing)}"]))

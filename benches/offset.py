@@ -47,7 +47,7 @@ START = 450e-12
 # the lane for its operating point, then with a finer time step as well.
 ATTEMPTS = ((5e-12, "optran 0 0 0 100p 20n 0"), (5e-12, "optran 0 0 0 20p 15n 0"),
             (2.5e-12, "optran 0 0 0 20p 15n 0"))
-NOMINAL_LSB = 1.5e-3
+NOMINAL_LSB = 3.0e-3
 
 FIRST_HALF_WIDTH = 32e-3            # code 0, about the balanced input
 FIRST_STEPS = 8

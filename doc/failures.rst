@@ -183,3 +183,66 @@ and its fix, in the order it was met.
    * - bias
      - A ``.nodeset`` of the group lines inside the bias block let the DFE timing bench's Newton operating point converge at the fast corner, but made the cmos_side bench's fail at the typical corner, whose measurement loops then ran until the bench's time limit.
      - The block carries no start values, and the DFE timing bench takes its operating point from a pseudo-transient of 20 ps steps, as the lane does.
+   * - dfe_timing bench
+     - With the clock through ``clk_buf`` the margin loops started at 1 s and 0, so a latch or mux that never crossed zero gave passing margins, and a demux check with no reads gave 0 errors in 0 bits. In the control language ``vector(0)`` holds one zero, so no crossing read as one at t = 0.
+     - The bench prints an error, which fails the run, when no edge is judged or fewer than five reads are taken.
+   * - dfe_timing bench
+     - ``clk_buf`` delays the comparator clock by about 10 ps at tt, so data centred on the source crossings was sampled late, and the first 1.25 GHz reads still held bits from before the pattern.
+     - The data is moved 23 ps, and the demux window opens at 2 ns.
+   * - tap_cell
+     - Two equal 0.4 mA stages gave 17 to 19 ps of tap spacing at tt with 18 ps edges, because the varactor load of the old fixed cells was gone, and equal 0.3 mA stages left it 1 ps inside the window.
+     - A slower first stage (0.2 mA on a longer load) that drives only the second: 20 to 32 ps over codes and corners.
+   * - delay bench
+     - A 5 or 8 ps step limit moved the slow-corner line delay by 1.6 and 5.6 ps, because the error builds up over 16 cells. At each code, gmin stepping took about 1000 iterations, more than half of the bench's CPU time.
+     - The 3 ps limit stays. The clock pass starts from the free operating point (within 0.5 ps of one with the thermal nodes held) and PRBS data runs only at the spread codes; the bench still costs 10 to 12 CPU minutes a corner.
+   * - bias
+     - A level-switched boost with a narrow sense device ended about 1 ns late, and the lines overshot by 40 to 50 mV, which the one-unit diodes took 17 ns to pull back. A proportional boost of mirrors with gain leaked at fast (mirror error 1.4 %) and hardly helped near the end.
+     - The sense ratio is set for about 55 mV below the final level, the PMOS gate capacitor starts the gate near its final value, and the diodes are sized for the last approach (6.3 to 8.0 ns, no timer).
+   * - lane bench
+     - An ``.ic`` precharge of the bias lines does not hold under the pseudo-transient, which starts with the gate charges at zero, and trtol saved only 1 % of time points, because about 1440 restarts after the corners of the clock and data sources set the step.
+     - The clock is written as its first two odd harmonics and the data as expression sources, which set no breakpoints: 33 % fewer time points, inner eye 4.4 % lower.
+   * - offset bench
+     - A stop and resume of the transient for each bisection step cost about 0.3 s, because every resume redoes the device temperature setup.
+     - ngspice runs as a shared library and sets inputs and codes through external sources while the transient runs.
+   * - offset bench
+     - Comparators sampling on the falling edge were left latched during the operating point with one hold device 4 K hotter than its partner, which read as up to 4 mV of drifting offset, and a comparator far from its trip point started 1.7 K out of balance.
+     - Every comparator samples on the rising edge, and a loop that acts only during the operating point holds each input where its master latch balances.
+   * - offset bench
+     - An external source's value adds to its ``dc`` value, so setting both doubled the trim codes.
+     - The ``dc`` values are 0.
+   * - comparator
+     - Kit mismatch spreads the comparator offsets by 15 to 20 mV, and the 1.5 mV trim step covers about 48 mV, so at slow one comparator of the twelve samples sat at 51 mV and the logic's search failed as designed.
+     - A trim unit twice the current (3 mV step, about 96 mV range); the offset bench's bisection plan takes the new nominal step.
+   * - model extraction
+     - With copies of the comparator input stage as the summation node's load, the model's eye at the hand codes was 322 mV against the transistor lane's 193 mV.
+     - The lane's own DFE and monitor with their clock held as the load, and pulse responses fitted to PRBS data by least squares (39 % error left).
+   * - model extraction
+     - The monitor instant was first folded to 62 ps before its data bit, and training diverged to a lock time-out. The transistor retimer and CMOS 1:4 pair each monitor bit with a decision four clock periods later.
+     - The extraction adds the four periods (about 961 ps at tt).
+   * - model extraction
+     - With the comparators' clock held, the pseudo-transient operating point failed at 20 ps steps, and stepping the monitor code inside one transient stalled the retimer's time step.
+     - 10 ps steps, and a short run for each monitor code.
+   * - vx_canceller_train
+     - The lag search at one monitor phase saw every correlation at noise level, because the 40 ps NEXT lobes fell between that phase's samples.
+     - The lag search runs at every monitor phase and keeps the strongest peak.
+   * - vx_offset_cal
+     - Forcing only the other pair of comparators could lock the DFE into 1010 on the parity that never selects the unit under test, and calibration timed out at some seeds.
+     - The three other DFE comparators are all forced, so the unit is selected on every bit of its parity.
+   * - vx_ctrl
+     - Verilator starts registers at zero, so the local resets never saw an edge. The PRBS counters cleared in idle, so the bit count stayed 0, and the engines wrote their registers through idle, wiping codes set by hand.
+     - Reset synchronisers hold ones in reset, counters clear on entering reset only, and engines write only in reset and while they run.
+   * - vx_canceller_train
+     - The delay search's count was dominated by the victim's own ISI, so neighbouring codes differed by noise, and 8-sample blocks left the weights dithering by 3 LSB, costing up to 13 dB. In tracking, single snapshots of dithering weights walked the code 8 steps.
+     - Errors are taken on a one after a one, each code is scored with its neighbours, the final adaptation uses 32-sample blocks and averaged weights, and tracking moves the code on the mean drift over its interval.
+   * - budget deck
+     - Each side of the source moved by half the differential swing, which launched 2 Vppd and drove the CTLE out of its linear range.
+     - Each side moves by a quarter of the open-circuit swing, as in the channel stimulus.
+   * - comparator bench
+     - The 80 ns pseudo-transient at 100 ps steps failed ("timestep too small") at slow and cold and at fast and hot on low supplies.
+     - 15 ns at 20 ps steps, as the lane.
+   * - cmos_side bench
+     - At slow and cold, and with slow transistors against fast passives, the Newton operating point failed with NaN in the bias mirrors, and the duty and word loops then spun on empty vectors (a failed measure keeps its last value) until the 30-minute limit.
+     - A pseudo-transient operating point at 10 ps steps, and every measurement loop bounded by a count.
+   * - cml2cmos
+     - With slow transistors hot on a low supply against fast rppd, the transimpedance stage swung only 0.17 V each way about its switching point and could not overdrive the keepers: the converted clock reached 0.6 V, 7 % duty, 353 errors in 720 bits.
+     - A 30 kOhm feedback resistor and keepers of 0.5 um length: full swing, duty 50 to 54.5 % at every crossed and locked corner.

@@ -72,26 +72,26 @@ xsth0n dac_n    thr0_b   thr0_s   gnd  sg13_lv_nmos w=0.5u l=0.13u
 xith0  thr0_s   vbn      gnd      gnd  sg13_lv_nmos w=0.35u l=4u m=1
 xithc  dac_n    vbn      gnd      gnd  sg13_lv_nmos w=0.35u l=4u m=1         ; half-step centring unit
 
-* trim bits, unit 1.3 uA
+* trim bits, unit 2.6 uA
 xstr5p dac_p    trim5_b  trim5_s  gnd  sg13_lv_nmos w=2u l=0.13u
 xstr5n dac_n    trim5    trim5_s  gnd  sg13_lv_nmos w=2u l=0.13u
-xitr5  trim5_s  vbn      gnd      gnd  sg13_lv_nmos w=0.25u l=4u m=32        ; 0.73 of the threshold unit, 1.5 mV step
+xitr5  trim5_s  vbn      gnd      gnd  sg13_lv_nmos w=0.4u l=3.2u m=32      ; 1.4 threshold units, 3 mV step: the kit's mismatch spreads offsets by 15 to 20 mV rms
 xstr4p dac_p    trim4    trim4_s  gnd  sg13_lv_nmos w=1u l=0.13u
 xstr4n dac_n    trim4_b  trim4_s  gnd  sg13_lv_nmos w=1u l=0.13u
-xitr4  trim4_s  vbn      gnd      gnd  sg13_lv_nmos w=0.25u l=4u m=16
+xitr4  trim4_s  vbn      gnd      gnd  sg13_lv_nmos w=0.4u l=3.2u m=16
 xstr3p dac_p    trim3    trim3_s  gnd  sg13_lv_nmos w=0.5u l=0.13u
 xstr3n dac_n    trim3_b  trim3_s  gnd  sg13_lv_nmos w=0.5u l=0.13u
-xitr3  trim3_s  vbn      gnd      gnd  sg13_lv_nmos w=0.25u l=4u m=8
+xitr3  trim3_s  vbn      gnd      gnd  sg13_lv_nmos w=0.4u l=3.2u m=8
 xstr2p dac_p    trim2    trim2_s  gnd  sg13_lv_nmos w=0.5u l=0.13u
 xstr2n dac_n    trim2_b  trim2_s  gnd  sg13_lv_nmos w=0.5u l=0.13u
-xitr2  trim2_s  vbn      gnd      gnd  sg13_lv_nmos w=0.25u l=4u m=4
+xitr2  trim2_s  vbn      gnd      gnd  sg13_lv_nmos w=0.4u l=3.2u m=4
 xstr1p dac_p    trim1    trim1_s  gnd  sg13_lv_nmos w=0.5u l=0.13u
 xstr1n dac_n    trim1_b  trim1_s  gnd  sg13_lv_nmos w=0.5u l=0.13u
-xitr1  trim1_s  vbn      gnd      gnd  sg13_lv_nmos w=0.25u l=4u m=2
+xitr1  trim1_s  vbn      gnd      gnd  sg13_lv_nmos w=0.4u l=3.2u m=2
 xstr0p dac_p    trim0    trim0_s  gnd  sg13_lv_nmos w=0.5u l=0.13u
 xstr0n dac_n    trim0_b  trim0_s  gnd  sg13_lv_nmos w=0.5u l=0.13u
-xitr0  trim0_s  vbn      gnd      gnd  sg13_lv_nmos w=0.25u l=4u m=1
-xitrc  dac_n    vbn      gnd      gnd  sg13_lv_nmos w=0.25u l=4u m=1         ; half-step centring unit
+xitr0  trim0_s  vbn      gnd      gnd  sg13_lv_nmos w=0.4u l=3.2u m=1
+xitrc  dac_n    vbn      gnd      gnd  sg13_lv_nmos w=0.4u l=3.2u m=1         ; half-step centring unit
 
 * ------------------------------------------------------------------------------
 * Master latch

@@ -102,13 +102,14 @@ def test_majority_is_one_below_the_crossing():
 
 
 def test_second_code_lies_near_the_crossing():
-    assert offset.second_code(-25e-3) == 17
-    assert offset.second_code(7e-3) == -5
-    assert offset.second_code(-1e-3) == 4
-    assert offset.second_code(1e-3) == -4
-    assert offset.second_code(0.0) == 4
-    assert offset.second_code(-80e-3) == 31
-    assert offset.second_code(80e-3) == -32
+    assert offset.second_code(-25e-3, lsb=1.5e-3) == 17
+    assert offset.second_code(7e-3, lsb=1.5e-3) == -5
+    assert offset.second_code(-1e-3, lsb=1.5e-3) == 4
+    assert offset.second_code(1e-3, lsb=1.5e-3) == -4
+    assert offset.second_code(0.0, lsb=1.5e-3) == 4
+    assert offset.second_code(-80e-3, lsb=1.5e-3) == 31
+    assert offset.second_code(80e-3, lsb=1.5e-3) == -32
+    assert offset.second_code(-25e-3) == 8
     with pytest.raises(offset.OffsetError):
         offset.second_code(math.nan)
 
@@ -213,7 +214,7 @@ class FakeLibrary:
     point, as a latch offset that only shows when the slicer is clocked.
     """
 
-    def __init__(self, bench, trips, lsb=1.5e-3, step=5e-12, latch=1.5e-3):
+    def __init__(self, bench, trips, lsb=offset.NOMINAL_LSB, step=5e-12, latch=1.5e-3):
         self.bench, self.trips, self.lsb, self.step, self.latch = bench, trips, lsb, step, latch
 
     def value(self, name, time):
@@ -257,12 +258,12 @@ def test_bisection_timing_finds_made_up_trip_points():
         assert code0 == 0
         assert trip0 == pytest.approx(TRIPS[unit], abs=2 * offset.FIRST_HALF_WIDTH / 2**offset.FIRST_STEPS)
         assert code2 == offset.second_code(trip0)
-        assert trip2 == pytest.approx(TRIPS[unit] + code2 * 1.5e-3, abs=40e-3 / 2**offset.SECOND_STEPS)
+        assert trip2 == pytest.approx(TRIPS[unit] + code2 * offset.NOMINAL_LSB, abs=40e-3 / 2**offset.SECOND_STEPS)
 
 
 def test_check_run_searches_about_the_chosen_code():
     codes = {"evp": 2, "evn": 17, "odp": -5, "odn": -1, "mnt": 6}
-    plan = offset.CheckPlan(codes, {unit: TRIPS[unit] + codes[unit] * 1.5e-3 + 1e-3 for unit in codes})
+    plan = offset.CheckPlan(codes, {unit: TRIPS[unit] + codes[unit] * offset.NOMINAL_LSB + 1e-3 for unit in codes})
     bench = offset.Transistors(plan)
     stop = offset.START + offset.cycles_of(plan) * offset.PERIOD + 2 * offset.READ_DELAY
     FakeLibrary(bench, TRIPS).run(stop)
@@ -270,13 +271,13 @@ def test_check_run_searches_about_the_chosen_code():
     for unit, found in bench.results().items():
         code, residual = found["done"]["check"]
         assert code == codes[unit]
-        expected = TRIPS[unit] + codes[unit] * 1.5e-3
+        expected = TRIPS[unit] + codes[unit] * offset.NOMINAL_LSB
         assert residual == pytest.approx(expected, abs=2 * offset.CHECK_HALF_WIDTH / 2**offset.CHECK_STEPS)
 
 
 def test_search_outside_its_window_is_reported():
     codes = {"evp": 2, "evn": 17, "odp": -5, "odn": -1, "mnt": 6}
-    plan = offset.CheckPlan(codes, {unit: TRIPS[unit] + codes[unit] * 1.5e-3 + 20e-3 for unit in codes})
+    plan = offset.CheckPlan(codes, {unit: TRIPS[unit] + codes[unit] * offset.NOMINAL_LSB + 20e-3 for unit in codes})
     bench = offset.Transistors(plan)
     stop = offset.START + offset.cycles_of(plan) * offset.PERIOD + 2 * offset.READ_DELAY
     FakeLibrary(bench, TRIPS).run(stop)

@@ -28,7 +28,7 @@ built is open and stands in ``signoff/pending``.
        weight on the quad. A follower shifts the CTLE output down, and the VGA
        tails are lv NMOS.
      - ``vga`` bench: gain and 1 dB compression at 0.6 Vppd at each corner
-       (run: ``p1db_in_vppd`` 0.82, 0.90 and 0.76 Vppd at typical, slow and fast, schematic, project row ``vga_compression``). The ``suppression`` bench is not built yet.
+       (run: ``p1db_in_vppd`` 0.84, 0.93 and 0.78 Vppd at typical, slow and fast, ``signoff sim`` on this tree, schematic, project row ``vga_compression``). The ``suppression`` bench is not built yet.
    * - R2
      - Three taps 20 ps apart cannot fit NEXT as seen at the CTLE output, whose
        undershoot lasts beyond 100 ps; 6.6 to 9 dB after weight rounding.
@@ -36,8 +36,16 @@ built is open and stands in ``signoff/pending``.
      - The taps sum on the FIR's own load, which drives a scaled CTLE replica on
        the victim's peaking code, so the FIR fits only the coupler pulse. Taps
        about 25 ps apart with edges near 30 ps.
-     - Hand fit of the tap weights on transistors at typical (run: ``canceller`` bench at typical, schematic: 292 to 64 mVppd, 13.2 dB with the hand codes; the same codes give about 1 dB at slow and 0 dB at fast, so each corner needs its own fit). The
-       Python budget's fit at every corner is not built yet.
+     - Hand fit of the tap weights on transistors at typical with the
+       two-stage tap cells (run: ``fit_weights.py`` through the canceller
+       bench at typical, schematic: 300.9 to 62.1 mVppd, 13.7 dB). The Python
+       budget's least-squares fit (``make budget``) gives 16 to 21 dB with the
+       replica over spacings of 17 to 35 ps and 30 ps edges, 8 to 14 dB
+       without it, and 16.2, 14.0 and 17.7 dB with the built taps at typical,
+       slow and fast after weight quantisation. The residual is the coupler
+       pulse's edges against the taps' and a tail of about 12 % of the NEXT
+       peak 60 ps after each pulse, so the 20 dB stretch is out of the fit's
+       reach.
    * - R3
      - Training at one sampling phase leaves two taps sharing a regressor, so the
        needed weights are never reached; the monitor threshold DAC stopped
@@ -46,8 +54,10 @@ built is open and stands in ``signoff/pending``.
      - The monitor clock has its own tuned delay of at least 1 UI, adaptation
        runs at several monitor phases, the threshold DAC is 8-bit signed, and
        the model sweeps the aggressor phase.
-     - Monitor delay range in the ``delay`` bench (run: ``monitor_range_ps`` 126, 119 and 129 ps at typical, slow and fast, schematic). The model sweep
-       and the logic-bench case are not built yet.
+     - Monitor delay range in the ``delay`` bench (run: ``monitor_range_ps`` 129.1, 122.2 and 131.7 ps at typical, slow and fast, schematic). The model
+       sweeps the aggressor phase in 10 ps steps (90 ps worst at typical, a
+       model run outside CI). The logic bench's ``weights_apart`` case is a
+       listed miss: the weights ended at -1, -6 and 5.
    * - R4
      - The delay search kept the code with the largest centre-tap weight, which
        follows the sampling phase, not the coupled path.
@@ -55,12 +65,15 @@ built is open and stands in ``signoff/pending``.
      - A short three-tap adaptation at each candidate code, rejecting codes
        where a weight rails, keeping the fewest monitor samples outside the
        data level plus or minus a margin.
-     - Logic-bench case at both ends and the middle of the range: not built yet.
+     - Logic-bench cases ``delay_early``, ``delay_middle`` and ``delay_late``
+       (run: ``logic`` on this tree): the early case passes (code 24 against
+       the model's best 10, 9.5 against 10.1 dB), the middle and late cases
+       are listed misses (4.8 and 6.2 dB against 10.1 dB).
    * - R5
      - Eight tuned cells gave only 92 to 100 ps at the fast corner.
      - Blocks ``delay_range`` at fast
      - More tuned cells and a 7-bit DAC.
-     - ``delay`` bench at all three corners (run: ``range_ps`` 139, 121 and 136 ps with sixteen tuned cells, schematic).
+     - ``delay`` bench at all three corners (run: ``range_ps`` 140.6, 119.9 and 138.1 ps with sixteen tuned cells, schematic), and 117.1 to 126.2 ps at two crossed corners.
    * - R6
      - Monitor bits placed in the 32-bit data word differ from the data about
        one time in four, so the lane errors row fails and PRBS lock times out.
@@ -68,30 +81,35 @@ built is open and stands in ``signoff/pending``.
      - ``cmos_demux`` has its own ``mon[3:0]`` output, ten converters feed it,
        and the gearbox carries 64 data and 8 monitor bits.
      - ``lane_tt`` compares the 32-bit word alone; ``cmos_side`` checks
-       ``mon[3:0]`` apart from the word (run: ``cmos_side`` 0 errors at every corner, schematic). The logic-bench case is not
-       built yet.
+       ``mon[3:0]`` apart from the word (run: ``cmos_side`` 0 errors at every corner, schematic). The logic bench's
+       ``gearbox_monitor`` case passes.
    * - R7
      - Both HBT 1:2 trees clocked from one phase fit only a 7 ps window that
        moves 15 ps at slow.
      - Likely fails the lane error rows
      - The first divider has quadrature outputs; the even and odd trees are
        clocked 100 ps apart.
-     - ``dfe_timing`` bench: setup and hold margins at each corner (run: setup margin 115 and 113 ps, hold margin 22 and 18 ps at typical and fast, schematic).
+     - ``dfe_timing`` bench with ``clk_buf`` in the clock path: setup and hold margins at each corner (run: setup margin 115.5 and 112.9 ps, hold margin 22.6 and 18.3 ps at typical and fast, schematic).
    * - R8
      - With unreset dividers the word boundary falls at one of 16 positions, and
        a lag search of -8 to +8 bits misses the true lag in 7 of 16 power-ups.
      - Blocks bring-up
      - Lag search over -40 to +40 bits; the model draws divider start states
        from its seed.
-     - Logic-bench cases: not built yet.
+     - Logic-bench cases ``lag_low_end`` (-40), ``lag_high_end`` (+38) and
+       three drawn start states (seeds 6 to 8), all passing (run: ``logic``
+       on this tree).
    * - R9
      - The vertical budget ignored that the cursors sum to the long-run level,
        so the slow-corner inner eye is about 62 to 74 mVppd, not 130.
      - Degrades ``eye_inner`` margin
      - The Python budget derives the cursors from the channel model at each
        corner, and the CTLE has four peaking codes.
-     - ``eye_inner_mv`` of ``lane_tt`` at typical (run: 193 mVppd over 256 compared bits, schematic). The budget and the
-       slow-corner ``lane`` run are not built yet.
+     - ``eye_inner_mv`` of ``lane_tt`` at typical (run: 189.6 mVppd over 256 compared bits, schematic). The budget gives
+       h0 of 200 to 216 mV and residual ISI of 75 to 76 mVppd at the CTLE
+       output at peaking code 3, an inner eye of 325 to 356 mVppd before
+       NEXT and 247 to 282 mVppd after NEXT 12 dB down. The slow-corner
+       ``lane`` run is not made yet.
    * - R10
      - The energy table missed the termination current, the followers ahead of
        the comparators, a tenth converter and the weight DACs.
@@ -99,7 +117,7 @@ built is open and stands in ``signoff/pending``.
      - The termination's centre tap is decoupled and weakly biased, and the
        slow demux latches run at 0.35 mA.
      - ``energy_pj_per_bit`` of ``lane_tt`` and the per-block current table in
-       the README (run: ``lane_tt`` 22.06 pJ/bit at typical, schematic, with the group currents in the README; over the limit by the bias block's 7.8 mA from vdd).
+       the README (run: ``lane_tt`` 21.33 pJ/bit at typical with the lean bias block, schematic, with the group currents in the README).
    * - R11
      - CI time counted only four lanes, while each lane repeats its block
        simulations and the offset bench stepped a search on transistors.
@@ -140,7 +158,9 @@ and those that held for the plan are kept below.
      - Tap adaptation and a slow one-code delay search keep running in
        mission mode, and a model case trains with cold parameters and runs
        with hot ones.
-     - Not built yet: the logic and the model are later work
+     - The logic keeps tap adaptation and a one-step delay search running in
+       mission mode. The logic bench's ``tracking`` case needs cold and hot
+       parameter files of the model and is a listed miss until they exist
        (``mission_tracking`` in ``signoff/pending``).
    * - S2
      - A limiting cell with 27 ps of delay has a time constant near 39 ps, so
@@ -169,8 +189,10 @@ and those that held for the plan are kept below.
      - Blocks ``eye_inner`` at slow
      - Each corner's lane runs at the aggressor phase that the model reports
        as worst for the sampled eye, with codes trained at that phase.
-     - Not built yet: the model is later work (``worst_phase`` in
-       ``signoff/pending``). ``lane_tt`` runs at one fixed phase set by hand.
+     - The model reports the worst phase (90 ps at typical, a model run
+       outside CI) and the ``lane`` bench of ``model/model.toml`` runs there,
+       but it is not run in CI yet (``worst_phase`` in ``signoff/pending``).
+       ``lane_tt`` runs at one fixed phase set by hand.
    * - S5
      - Six monitor delay cells span only 69 ps at the fast corner, so part of
        the UI is never sampled and one adaptation phase cannot be set.
@@ -206,10 +228,14 @@ below continue the numbering of the plan review.
        node, clock buffer, slicers, demultiplexer, converters), each with its
        own diode at unit density.
      - ``lane_tt`` prints each group's current and each bias line over the
-       first and the last quarter of the compared words (run: ``lane_tt`` at tt in the CI run of ``doc/bench_cost.rst``, schematic: worst static group 0.62 %, worst bias line 0.007 %).
+       first and the last quarter of the compared words (run: ``lane_tt`` at tt with the lean bias block, ``signoff sim`` on this tree, schematic: worst static group 0.60 %, worst bias line 0.009 %).
        The ``bias`` bench gives each line's settling with its real gate load
-       (project rows ``bias_settle`` and ``bias_mirror_error``, run:
-       7.0 ns and 1.1 % worst over the corners, schematic).
+       (project rows ``bias_settle`` and ``bias_mirror_error``). The lean
+       bias block (2.9 mA from vdd, a start-up boost switched off by each
+       line's own level) gives 6.6, 6.3 and 8.0 ns and 0.55, 0.88 and 1.12 %
+       at typical, slow and fast (runs: ``signoff sim`` of ``bias`` on this
+       tree, schematic). At the crossed corner of slow MOS on a cold die the
+       mirror error is 3.4 % (``doc/crossed_corners.rst``).
    * - R14
      - The lane cost 5 to 8 CPU seconds a bit after a 4-minute operating
        point, so CI could not finish on a 2-core machine.
@@ -219,22 +245,33 @@ below continue the numbering of the plan review.
        280 static inverters, KLU, a 15 ns pseudo-transient at 20 ps steps,
        and a comparison that starts with the first word that holds no bit of the
        source's idle level (6 ns).
-     - ``cpu_s`` and ``cpu_s_per_bit`` of ``lane_tt`` (run: 1111 CPU seconds for 352 simulated and 256 compared bits in the loaded CI run, 881 s for 336 simulated bits in an earlier ``signoff sim`` run with fewer simulations beside it, against about 720 s aimed at, so the aim is not met yet). The
+     - ``cpu_s`` and ``cpu_s_per_bit`` of ``lane_tt`` (run: ``signoff sim`` on this tree at a load of 7 to 12 on eight cores, 1090 CPU seconds for 352 simulated and 256 compared bits, 8811 time points, against about 720 s aimed at, so the aim is not shown). The
        time step limit stays at 4 ps and the integration at second-order
-       gear, as in the first lane.
+       gear. The clock is written as its first two odd harmonics and the
+       data as expression sources, which set no breakpoints and cut the time
+       points by a third, with the inner eye 4.4 % lower.
    * - R15
      - ``dfe_timing`` clocks the DFE from a pulse source, not through
        ``clk_buf``, so its margins do not carry over to the lane.
      - Degrades ``lane_errors`` margin
      - The bench takes its clock through ``clk_buf`` with its full load.
-     - Not run yet.
+     - ``dfe_timing`` takes its clock from a 1.2 Vppd source through 50 Ohm
+       into ``clk_buf``, which drives the four comparators, both decision
+       latches, the first divider and the first monitor delay cell, on PRBS4
+       data, which holds every four-bit history on both halves (runs:
+       ``signoff sim`` at the three corners, schematic: loop margin 63.8 ps
+       at slow, setup 112.9 ps and hold 18.3 ps at fast, 0 errors).
    * - R16
      - The taps are two fixed cells apart, where the specification takes them
        one fixed cell apart.
      - Misses the specification's structure
      - One ``tap_cell`` of two CML stages for each tap step, and a refit of the
        codes.
-     - Not built yet.
+     - ``tap_spacing_ps`` of ``delay``: 23.6, 31.7 and 20.0 ps worst at
+       typical, slow and fast, and 22.2 to 29.0 ps at two crossed corners.
+       The refit at typical gave delay code 94 and weights -5, -7 and 14, and
+       ``lane_tt`` carries them with 0 errors (runs: ``signoff sim`` of
+       ``delay`` and ``lane_tt``, schematic).
    * - R17
      - Group lines fed by a unit diode at 100 uA take 120 to 160 ns to settle
        under the slicer group's 22 pF of DAC gate.
@@ -246,18 +283,33 @@ below continue the numbering of the plan review.
        76 ps, and the fit loses 4 to 8 dB.
      - Blocks the 20 dB stretch
      - The two-stage ``tap_cell``, and the rail rule on averaged weights.
-     - Not built yet.
+     - ``tap_edge_ps`` of ``delay``: 33.1, 39.0 and 28.6 ps at typical, slow
+       and fast. The budget's fit with the built taps and the CTLE replica
+       gives 16.2, 14.0 and 17.7 dB with the 5-bit-and-sign DAC, not the 22
+       to 32 dB of the review's calculation (``doc/budget.rst``). The logic
+       bench's ``weight_rail`` case is a listed miss.
    * - R19
      - At 2 s/bit four lanes and the block benches overrun 200 CPU minutes.
      - Blocks landing
      - As R14, with ``delay`` and ``dfe_timing`` cut next.
-     - The CPU time of every bench from a CI run is in ``doc/bench_cost.rst``
-       (run: 106 CPU minutes in all, lane included).
+     - The CPU time of every bench from a CI run is in ``doc/bench_cost.rst``.
+       ``dfe_timing`` went from about 8 to 1.5 CPU minutes a corner, and
+       ``delay`` from 16 to 18 to 10 to 12, against an aim of about 5. The
+       lane at typical costs 1090 CPU seconds on a loaded machine, with its
+       clock written as two odd harmonics and its data as expression
+       sources, which cut its time points by 33 %.
    * - R20
      - Trim codes trained against drawn offsets would inject those offsets
        into the offset-free transistor lane.
      - Degrades ``lane_errors`` at slow
      - Training for ``lane`` and ``suppression`` uses those benches' own
        offsets (zero).
-     - ``lane_tt`` carries trims of zero from its codes file. The training
-       logic is not built yet.
+     - ``lane_tt`` carries trims of zero from its codes file. The model
+       bench trains the logic with zero offsets for the codes it hands to
+       the lane, and with offsets drawn from a sigma of 4.6 mV computed from
+       the kit's coefficients for ``train_time_us``. The offset bench, with
+       the kit's own mismatch, measures offsets about four times that spread
+       (worst 51 mV at slow), because the loads, cascodes and DAC units that
+       the computed sigma leaves out contribute. The trim step was doubled to
+       3 mV, and ``slicer_offset`` is 4.8, 4.2 and 4.2 mV worst of 60 at
+       typical, slow and fast.

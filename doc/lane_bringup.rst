@@ -91,7 +91,23 @@ those runs in order. Each is the whole transistor lane with the codes of
    * - 10
      - comparison from 6 ns, final bias
      - 0 / 256
-     - inner eye 193 mV, the CI run quoted in the README
+     - inner eye 193 mV, the whole CI run of the first lane
+   * - 11
+     - two-stage tap cells, codes refitted (delay 94, weights -5, -7, 14)
+     - 0 / 256
+     - inner eye 188.5 mV, 21.91 pJ/bit, 1371 CPU s
+   * - 12
+     - lean bias block (2.93 mA from vdd), first tap cells
+     - 0 / 256
+     - inner eye 192.4 mV, 21.47 pJ/bit, drifts 0.58 and 0.009 %
+   * - 13
+     - as 12, clock as two odd harmonics, data as expression sources
+     - 0 / 256
+     - inner eye 183.9 mV, 8811 time points against 13155, 1090 CPU s
+   * - 14
+     - runs 11 and 13 merged, converter with 30 kOhm feedback
+     - 0 / 256
+     - inner eye 189.6 mV, 21.32 pJ/bit, drifts 0.60 and 0.009 %, 1090 CPU s
 
 Runs 5 to 8 used unfinished versions of the CMOS 1:4, and runs 5 to 7 of the
 group bias, while those blocks were finished on their own benches. Runs 5 to
@@ -99,3 +115,12 @@ group bias, while those blocks were finished on their own benches. Runs 5 to
 ``lane_tt``, and run 10 the CI check. The comparison start moved back to
 6 ns because a word read earlier can hold bits of the source's idle level,
 which the behavioural lane showed with 122 errors at 2 ns and none at 6 ns.
+
+Runs 11 to 14 were ``signoff sim`` of ``lane_tt`` on a machine at a load of
+7 to 15 on eight cores, so their CPU times are high. Runs 11 and 12 were made
+on separate branches, and run 14 on the merged tree. Run 13 was one of three
+cost attempts: trtol 14 saved 1 % of time points, the harmonic clock alone
+saved 16 % with the eye 2.5 % lower, and the expression sources took the
+saving to 33 % with the eye 4.4 % lower, inside the 5 % that the lane's
+accuracy rule allows. The clock phase of the hand codes was tuned on the
+trapezoid clock and was not tuned again.

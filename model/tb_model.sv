@@ -38,22 +38,7 @@ module tb_model;
     .mon_delay (mon_delay)
   );
 
-  vx_ctrl logic_top (
-    .clk312 (clk312), .clk156 (clk156), .rst_n (rst_n), .auto_start (1'b1),
-    .psel (psel), .penable (penable), .pwrite (pwrite), .paddr (paddr), .pwdata (pwdata),
-    .prdata (prdata), .pready (pready), .pslverr (pslverr),
-    .word (word), .mon (mon), .agg_word (agg_word),
-    .ctle_peak (ctle_peak), .delay_code (delay_code), .tap0 (tap0), .tap1 (tap1), .tap2 (tap2),
-    .victim_code (victim_code), .canceller_code (canceller_code), .h1 (h1),
-    .thr0 (thr0), .thr1 (thr1), .thr2 (thr2), .thr3 (thr3),
-    .thr0_b (thr0_b), .thr1_b (thr1_b), .thr2_b (thr2_b), .thr3_b (thr3_b),
-    .trim0 (trim0), .trim1 (trim1), .trim2 (trim2), .trim3 (trim3),
-    .trim0_b (trim0_b), .trim1_b (trim1_b), .trim2_b (trim2_b), .trim3_b (trim3_b),
-    .mon_threshold (mon_threshold), .mon_threshold_b (mon_threshold_b),
-    .mon_trim (mon_trim), .mon_trim_b (mon_trim_b), .mon_delay (mon_delay),
-    .state (state), .status (status), .mission (mission), .error (error),
-    .prbs_locked (prbs_locked), .pattern (pattern)
-  );
+  vx_ctrl logic_top (.auto_start (1'b1), .*);
 
   // ----------------------------------------------------------------------------
   // APB access

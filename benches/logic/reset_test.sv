@@ -25,20 +25,8 @@ module reset_test;
   logic [63:0] pattern;
 
   vx_ctrl dut (
-    .clk312 (clk312), .clk156 (clk156), .rst_n (rst_n), .auto_start (1'b0),
-    .psel (1'b0), .penable (1'b0), .pwrite (1'b0), .paddr (8'h00), .pwdata (32'h0),
-    .prdata (prdata), .pready (pready), .pslverr (pslverr),
-    .word (32'h0), .mon (4'h0), .agg_word (32'h0),
-    .ctle_peak (ctle_peak), .delay_code (delay_code), .tap0 (tap0), .tap1 (tap1), .tap2 (tap2),
-    .victim_code (victim_code), .canceller_code (canceller_code), .h1 (h1),
-    .thr0 (thr0), .thr1 (thr1), .thr2 (thr2), .thr3 (thr3),
-    .thr0_b (thr0_b), .thr1_b (thr1_b), .thr2_b (thr2_b), .thr3_b (thr3_b),
-    .trim0 (trim0), .trim1 (trim1), .trim2 (trim2), .trim3 (trim3),
-    .trim0_b (trim0_b), .trim1_b (trim1_b), .trim2_b (trim2_b), .trim3_b (trim3_b),
-    .mon_threshold (mon_threshold), .mon_threshold_b (mon_threshold_b),
-    .mon_trim (mon_trim), .mon_trim_b (mon_trim_b), .mon_delay (mon_delay),
-    .state (state), .status (status), .mission (mission), .error (error),
-    .prbs_locked (prbs_locked), .pattern (pattern)
+    .auto_start (1'b0), .psel (1'b0), .penable (1'b0), .pwrite (1'b0), .paddr (8'h00),
+    .pwdata (32'h0), .word (32'h0), .mon (4'h0), .agg_word (32'h0), .*
   );
 
   // ----------------------------------------------------------------------------

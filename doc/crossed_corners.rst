@@ -115,8 +115,8 @@ gives each bench's outcome and its deciding figures.
    * - ``delay``
      - met: range 126.2 ps, step 2.38 ps, spread 5.87 ps, tap spacing 29.0 ps
      - met: 117.1 ps, 1.66 ps, 2.65 ps, 22.2 ps
-     - see ``make crossed`` log
-     - see ``make crossed`` log
+     - missed: range 95.4 ps and monitor range 92.0 ps (limits 100), step 1.40 ps, spread 1.91 ps
+     - failed: a measurement of the clock pass found no falling edge
 
 3 Failures and what was done
 ============================
@@ -153,3 +153,19 @@ between the reference unit and the tails' drain level: the series NMOS that
 sets each diode's drain does not track the HBT cascode above every tail when
 the die is cold on slow MOS. An HBT in its place, with its base on ``vcas``,
 would track. It is listed here and not yet mended.
+
+
+The alignment delay line and the monitor delay both fall short of their
+100 ps range with slow transistors against fast passives (``slow_bcs``):
+95.4 and 92.0 ps. Their delay is set by the varactor-loaded rppd loads,
+which are lowest there, while the slow HBTs at 100 C do not make up for it.
+Two more tuned cells in each line, or a wider varactor span, would restore
+the range, at about 1.5 mA and a refit of the canceller codes. It is listed
+here and not yet mended.
+
+At fast transistors against slow passives (``fast_wcs``) the delay bench
+stopped on a measurement of its clock pass ("fall0 ... out of interval"), so
+no figure was taken there. The clock pass runs 0.75 ns at each code, and
+the second falling edge at the first tap most likely falls outside it where
+slow passives lengthen the line, but this was not checked. It is listed
+here and not yet mended.

@@ -246,3 +246,9 @@ and its fix, in the order it was met.
    * - cml2cmos
      - With slow transistors hot on a low supply against fast rppd, the transimpedance stage swung only 0.17 V each way about its switching point and could not overdrive the keepers: the converted clock reached 0.6 V, 7 % duty, 353 errors in 720 bits.
      - A 30 kOhm feedback resistor and keepers of 0.5 um length: full swing, duty 50 to 54.5 % at every crossed and locked corner.
+   * - vx_canceller_train
+     - The delay search scored each code by monitor samples outside the data level plus or minus a margin. That count was mostly the victim's own ISI (864 to 937 at every code in the middle case), so the choice followed counting noise: code 40 against the model's best 64, 4.8 against 10.1 dB.
+     - Each code is scored by the summed squared correlation of the error sign with the aggressor bits at nine lags around the found lag, on samples where a one follows a one: codes within 0.6 to 1.2 dB of the best, and training 462 us in place of 551.
+   * - vx_regs
+     - Linear steps of the monitor delay code (16 + 21 i) give only 3.7 to 65 ps of delay because the delay curve is convex, so two taps carry the same aggressor bit at every phase and move in lockstep.
+     - Not mended yet: phase codes 56 + 17 i cover the UI with gaps of 26 ps or less, but one case then took one PRBS error in 199872 bits, and the default was kept.

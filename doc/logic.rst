@@ -85,7 +85,7 @@ Address  Name         Fields                                                    
 0x10     MONITOR      5:0 mon_trim, 15:8 mon_threshold, 22:16 mon_delay (written by training)     delay 64
 0x14     CANCELLER    6:0 delay_code, 13:8 tap0, 21:16 tap1, 29:24 tap2 (written by training)     delay 64
 0x18     LAG          7:0 lag, 10:8 phase of the peak, 31:16 peak correlation                     read only
-0x1C     RESULT       15:0 outside samples of the best code, 22:16 best code,                     read only
+0x1C     RESULT       15:0 residual score of the best code, 22:16 best code,                      read only
                       30:24 accepted codes
 0x20     TO_RESET     15:0 time-out of the reset state                                            4
 0x24     TO_BIAS      15:0 time-out of bias settling                                              8
@@ -97,7 +97,7 @@ Address  Name         Fields                                                    
 0x3C     BRINGUP      7:0 cycles in reset, 31:16 cycles of bias settling                          16, 156
 0x40     CAL          7:0 decisions for a majority, 15:8 settle cycles after a trim step          64, 16
 0x44     LEVEL        7:0 start of the data level, 11:8 log2 samples a level step,                60, 3, 8
-                      23:16 margin of the outside count (threshold codes)
+                      23:16 not used by the delay search (threshold codes)
 0x48     LAGCFG       4:0 log2 samples a lag group, 31:16 smallest accepted peak                  9, 24
 0x4C     PHASE        6:0 first monitor phase code, 14:8 step between phases,                     16, 21, 5, 16
                       18:16 number of phases, 31:24 settle cycles after a code change
@@ -105,7 +105,7 @@ Address  Name         Fields                                                    
 0x54     ADAPT        3:0 log2 samples a weight step, 11:4 rounds at each candidate code,         3, 4, 16, 8, 5
                       19:12 rounds of the final adaptation, 27:20 weight steps a phase visit,
                       31:28 log2 samples a weight step of the final adaptation
-0x58     SELECT       7:4 rail margin in quarter codes, 12:8 log2 samples of each outside count   1, 8
+0x58     SELECT       7:4 rail margin in quarter codes, 12:8 log2 samples of each score           1, 8
 0x5C     TIMING       4:0 log2 samples of alignment and tap timing, 12:8 tap timing weight        6, 31
 0x60     LOCKCFG      15:0 clean words for lock                                                   64
 0x64     TRACK        3:0 log2 samples a mission weight step, 11:8 drift threshold,               7, 2, 4
@@ -243,13 +243,18 @@ c0, c1 and c2 applied to that bit and the two before it. Over the last round
 each weight is averaged, and a code where an averaged weight exceeds 31 less
 the rail margin in magnitude is rejected. A weight that dithers onto its
 rail at times keeps its code. The weights are then set to their averages,
-rounded to codes, so that their dither does not blur the count. The trainer then counts the monitor samples
-above the data level plus the margin and below the data level less the
-margin at every phase. Each accepted code is scored with the sum of its own
-count and those of its two neighbours in the pass (its own count stands in
+rounded to codes, so that their dither does not blur the score. With the
+threshold at the data level, the trainer then correlates the monitor's error
+sign, on samples where a one follows a one, with the aggressor bits at the
+nine lags around the found lag, at every phase, and sums the squared
+correlations. The sum tracks the residual NEXT energy alone, because the
+victim's own ISI is uncorrelated with the aggressor. A count of samples
+outside the data level plus or minus a margin was dominated by that ISI and
+chose codes by its noise. Each accepted code is scored with the sum of its
+own figure and those of its two neighbours in the pass (its own stands in
 for a neighbour that is missing or rejected), and the code with the lowest
-score is kept. The sum averages out the counting noise and favours the
-middle of a wide good region over its edge.
+score is kept. The sum averages out the noise and favours the middle of a
+wide good region over its edge.
 
 The candidate codes run from the first to the last code in coarse steps. A
 fine pass then steps through half a coarse step either side of the coarse

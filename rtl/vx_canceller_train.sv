@@ -78,7 +78,7 @@ module vx_canceller_train (
   localparam logic [4:0] T_COUNT_SET = 5'd11, T_COUNT_RUN = 5'd12, T_COUNT_NEXT = 5'd13;
   localparam logic [4:0] T_CODE_END = 5'd14, T_CODE_NEXT = 5'd15, T_TRACK_ROUND = 5'd16;
   localparam logic [4:0] T_FINISH = 5'd17, T_ALIGN_RUN = 5'd18, T_ALIGN_PICK = 5'd19;
-  localparam logic [4:0] T_AVERAGE = 5'd20, T_AVERAGE_END = 5'd21;
+  localparam logic [4:0] T_AVERAGE = 5'd20, T_AVERAGE_END = 5'd21, T_COUNT_SUM = 5'd22;
 
   localparam int LAGS = 9;
   localparam int OFFSETS = 16;
@@ -121,7 +121,7 @@ module vx_canceller_train (
   logic [7:0]         round, rounds;
   logic [7:0]         segment;
   logic [3:0]         group;
-  logic               high_half, fine_pass;
+  logic               fine_pass;
   logic [6:0]         code, coarse_best, fine_last;
   logic signed [7:0]  base;
   logic signed [7:0]  level [0:7];
@@ -135,6 +135,8 @@ module vx_canceller_train (
   logic signed [15:0] gradient [0:2];
   logic signed [15:0] level_sum;
   logic [15:0]        samples, level_samples, outside, steps_averaged;
+  logic [35:0]        energy;
+  logic [3:0]         lag_index;
   logic [17:0]        best_score;
   logic signed [19:0] weight_sum [0:2];
   logic [15:0]        track_count;
@@ -152,7 +154,7 @@ module vx_canceller_train (
   // Sample masks and sums
   // ----------------------------------------------------------------------------
 
-  logic         timing, aligning, counting, level_tracking, adapting;
+  logic         timing, aligning, level_tracking, adapting;
   logic [7:0]   valid;
   logic [7:0]   shift;
   logic [73:0]  window;
@@ -160,11 +162,9 @@ module vx_canceller_train (
   logic signed [4:0] level_step;
   logic signed [4:0] lag_step [0:LAGS-1];
   logic signed [4:0] tap_step [0:2];
-  logic [3:0]   ones_count, zeros_count;
 
   assign timing         = step == T_TIME_RUN;
   assign aligning       = step == T_ALIGN_RUN;
-  assign counting       = step == T_COUNT_RUN;
   assign adapting       = step == T_ADAPT_RUN && (mode != RUN_TRACK || track_enable);
   assign level_tracking = step == T_LAG_LEVEL || step == T_LAG_GROUP || adapting;
 
@@ -237,16 +237,12 @@ module vx_canceller_train (
   always_comb begin
     valid_count = '0;
     level_step  = '0;
-    ones_count  = '0;
-    zeros_count = '0;
     for (int i = 0; i < LAGS; i++) lag_step[i] = '0;
     for (int k = 0; k < 3; k++) tap_step[k] = '0;
     for (int j = 0; j < 8; j++) begin
       if (valid[j]) begin
         valid_count = valid_count + 4'd1;
         level_step  = level_step + (mon_last[j] ? 5'sd1 : -5'sd1);
-        ones_count  = ones_count + 4'(mon_last[j]);
-        zeros_count = zeros_count + 4'(!mon_last[j]);
         for (int i = 0; i < LAGS; i++)
           lag_step[i] = lag_step[i] + ((mon_last[j] == window[8 * j + 10 - i]) ? 5'sd1 : -5'sd1);
         for (int k = 0; k < 3; k++)
@@ -306,10 +302,10 @@ module vx_canceller_train (
   assign magnitude2   = weight[2][5] ? 6'(-weight[2]) : 6'(weight[2]);
   assign balance      = 8'(magnitude2) - 8'(magnitude0);
 
-  // A code scores the outside counts of itself and of its accepted
-  // neighbours, its own count standing in for a missing neighbour. The sum
-  // averages out the counting noise, and a code in the middle of a wide good
-  // region wins over one at its edge.
+  // A code scores the residual NEXT of itself and of its accepted
+  // neighbours, its own figure standing in for a missing neighbour. The sum
+  // averages out the noise of the short adaptations, and a code in the middle
+  // of a wide good region wins over one at its edge.
 
   function automatic logic [17:0] score(input logic [15:0] own, input logic left_here,
                                         input logic [15:0] left, input logic right_here,
@@ -337,7 +333,8 @@ module vx_canceller_train (
       rounds         <= '0;
       segment        <= '0;
       group          <= '0;
-      high_half      <= 1'b0;
+      energy         <= '0;
+      lag_index      <= '0;
       fine_pass      <= 1'b0;
       code           <= 7'd64;
       coarse_best    <= '0;
@@ -687,17 +684,18 @@ module vx_canceller_train (
             for (int k = 0; k < 3; k++)
               weight[k] <= weight_sum[k][19] ? -6'(quotient[k]) : 6'(quotient[k]);
           if (mode == RUN_DELAY) begin
-            high_half <= 1'b1;
-            outside   <= '0;
-            step      <= T_COUNT_SET;
+            energy <= '0;
+            step   <= T_COUNT_SET;
           end else begin
             step <= T_FINISH;
           end
         end
 
         // ------------------------------------------------------------------
-        // Monitor samples outside the data level plus or minus the margin
+        // Residual NEXT: error sign against the aggressor bits at each lag
         // ------------------------------------------------------------------
+        // The squared correlations sum the residual cursors' energy, and the
+        // victim's own ISI, which no tap weight can change, only adds noise.
 
         T_COUNT_SET: begin
           wait_count <= code_settle;
@@ -707,24 +705,31 @@ module vx_canceller_train (
 
         T_COUNT_RUN: begin
           if (samples >= (16'd1 << count_samples)) begin
-            step <= T_COUNT_NEXT;
+            lag_index <= '0;
+            step      <= T_COUNT_SUM;
           end else begin
             samples <= samples + 16'(valid_count);
-            outside <= outside + 16'(high_half ? ones_count : zeros_count);
+            for (int i = 0; i < LAGS; i++) correlation[i] <= correlation[i] + 16'(lag_step[i]);
           end
         end
 
+        T_COUNT_SUM: begin
+          logic signed [31:0] square;
+          square = 32'(correlation[lag_index]) * 32'(correlation[lag_index]);
+          energy <= energy + 36'(unsigned'(square));
+          if (lag_index == 4'(LAGS - 1)) step <= T_COUNT_NEXT;
+          else lag_index <= lag_index + 4'd1;
+        end
+
         T_COUNT_NEXT: begin
-          if (high_half) begin
-            high_half <= 1'b0;
-            step      <= T_COUNT_SET;
-          end else if (phase + 3'd1 < phase_count) begin
-            high_half <= 1'b1;
-            phase     <= phase + 3'd1;
-            step      <= T_COUNT_SET;
+          if (phase + 3'd1 < phase_count) begin
+            phase <= phase + 3'd1;
+            step  <= T_COUNT_SET;
           end else begin
-            phase <= '0;
-            step  <= T_CODE_END;
+            // in units of the noise floor of one lag at one phase
+            outside <= ((energy >> count_samples) > 36'hFFFF) ? 16'hFFFF : 16'(energy >> count_samples);
+            phase   <= '0;
+            step    <= T_CODE_END;
           end
         end
 
@@ -877,9 +882,6 @@ module vx_canceller_train (
   always_comb begin
     if (victim_zero || threshold_zero)
       mon_threshold = '0;
-    else if (step == T_COUNT_SET || step == T_COUNT_RUN || (step == T_SETTLE && resume == T_COUNT_RUN))
-      mon_threshold = high_half ? clamp8(10'(level_now) + 10'(level_margin))
-                                : clamp8(10'(level_now) - 10'(level_margin));
     else
       mon_threshold = level_now;
   end

@@ -57,7 +57,9 @@ built is open and stands in ``signoff/pending``.
      - Monitor delay range in the ``delay`` bench (run: ``monitor_range_ps`` 129.1, 122.2 and 131.7 ps at typical, slow and fast, schematic). The model
        sweeps the aggressor phase in 10 ps steps (90 ps worst at typical, a
        model run outside CI). The logic bench's ``weights_apart`` case is a
-       listed miss: the weights ended at -1, -6 and 5.
+       listed miss: the weights end at -1, -4 and 8, because the linear steps
+       of the monitor delay code leave a 39 ps gap in the UI, where two taps
+       share their aggressor bit at every phase.
    * - R4
      - The delay search kept the code with the largest centre-tap weight, which
        follows the sampling phase, not the coupled path.
@@ -66,9 +68,11 @@ built is open and stands in ``signoff/pending``.
        where a weight rails, keeping the fewest monitor samples outside the
        data level plus or minus a margin.
      - Logic-bench cases ``delay_early``, ``delay_middle`` and ``delay_late``
-       (run: ``logic`` on this tree): the early case passes (code 24 against
-       the model's best 10, 9.5 against 10.1 dB), the middle and late cases
-       are listed misses (4.8 and 6.2 dB against 10.1 dB).
+       (run: ``logic`` on this tree, model): all three pass, with codes 0, 68
+       and 116 fitting within 0.3 to 1.2 dB of the model's best (10.1 dB).
+       Counting samples outside the data level had chosen codes 40 and 108
+       (4.8 and 6.2 dB); each code is now scored by the residual NEXT's
+       correlation with the aggressor.
    * - R5
      - Eight tuned cells gave only 92 to 100 ps at the fast corner.
      - Blocks ``delay_range`` at fast

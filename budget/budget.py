@@ -39,13 +39,13 @@ DAC_CODES = 31               # 5 bits and a sign
 SPACINGS_PS = np.arange(17, 36)
 PLAN_EDGE_PS = 30.0          # 20 to 80 %
 
-# Smallest tap steps over the usable delay codes and slowest tap edge (20 to
-# 80 %) at code 64, from the delay bench at each corner in the whole CI run of
-# the first lane.
+# Tap steps of the two-stage tap cells (first and second cell, at the code
+# where the worse one is printed) and the slowest tap edge (20 to 80 %) at
+# code 64, from the delay bench at each corner on the tree of this file.
 BUILT_TAPS = {
-    "tt":   {"steps_ps": (27.65, 26.36), "edge_ps": 34.29},
-    "slow": {"steps_ps": (32.99, 31.54), "edge_ps": 39.92},
-    "fast": {"steps_ps": (24.22, 23.12), "edge_ps": 30.21},
+    "tt":   {"steps_ps": (25.26, 23.58), "edge_ps": 33.07},
+    "slow": {"steps_ps": (31.73, 28.99), "edge_ps": 38.98},
+    "fast": {"steps_ps": (21.47, 20.00), "edge_ps": 28.56},
 }
 
 TRAINING_CLOCK = 156.25e6

@@ -77,11 +77,12 @@ come out a few tenths of a dB ahead of the ideal one.
 
 Tap edges are 20 to 80 % times, built as linear ramps of 1/0.6 of that time.
 The plan's taps are 17 to 35 ps apart in 1 ps steps with 30 ps edges. The
-built taps are those of the delay bench at each corner in the whole CI run of
-the first lane (Vanext bench CPU time, section 1). They are given in the next
-table and must be updated when the delay line changes.
+built taps are the two-stage tap cells' spacings and edges that the delay
+bench prints at each corner, from ``signoff sim`` runs on the tree of this
+document. They are given in the next table and must be updated when the
+delay line changes.
 
-.. list-table:: Built taps, smallest steps over the usable codes and edges at code 64
+.. list-table:: Built taps, steps at the code of the worse spacing and edges at code 64
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -90,17 +91,17 @@ table and must be updated when the delay line changes.
      - slow
      - fast
    * - Tap 0 to tap 1 (ps)
-     - 27.65
-     - 32.99
-     - 24.22
+     - 25.26
+     - 31.73
+     - 21.47
    * - Tap 1 to tap 2 (ps)
-     - 26.36
-     - 31.54
-     - 23.12
+     - 23.58
+     - 28.99
+     - 20.00
    * - Slowest tap edge, 20 to 80 % (ps)
-     - 34.29
-     - 39.92
-     - 30.21
+     - 33.07
+     - 38.98
+     - 28.56
 
 4 Training time and energy
 ==========================
@@ -172,18 +173,18 @@ CPU seconds of ngspice on a shared 8-core machine.
      - 9.4 to 14.2
      - 7.8 to 14.6
    * - Replica fit, built taps, 5 bits and sign (dB)
-     - 16.2
-     - 14.0
-     - 17.7
+     - 15.1
+     - 15.1
+     - 17.4
    * - Energy at tt (pJ/bit)
-     - 22.05
+     - 21.32
      -
      -
 
 The CTLE at code 3 lifts NEXT to about 300 mVppd at its output, well above
 the plan's 180 mVppd, while the inner eye stays wide. The replica fit reaches
-the 12 dB row at every corner but not the 20 dB stretch, and the slow
-corner's built taps (33 and 32 ps apart with 40 ps edges) leave 14.0 dB. The
+the 12 dB row at every corner but not the 20 dB stretch, and the built taps
+leave 15.1 dB at typical and slow. The
 residual holds both the difference in shape between the coupler pulse and the
 taps' edges and a tail of about 12 % of the NEXT peak that follows each
 coupler pulse by some 60 ps.

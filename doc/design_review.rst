@@ -41,7 +41,7 @@ built is open and stands in ``signoff/pending``.
        bench at typical, schematic: 300.9 to 62.1 mVppd, 13.7 dB). The Python
        budget's least-squares fit (``make budget``) gives 16 to 21 dB with the
        replica over spacings of 17 to 35 ps and 30 ps edges, 8 to 14 dB
-       without it, and 16.2, 14.0 and 17.7 dB with the built taps at typical,
+       without it, and 15.1, 15.1 and 17.4 dB with the built taps at typical,
        slow and fast after weight quantisation. The residual is the coupler
        pulse's edges against the taps' and a tail of about 12 % of the NEXT
        peak 60 ps after each pulse, so the 20 dB stretch is out of the fit's
@@ -289,7 +289,7 @@ below continue the numbering of the plan review.
      - The two-stage ``tap_cell``, and the rail rule on averaged weights.
      - ``tap_edge_ps`` of ``delay``: 33.1, 39.0 and 28.6 ps at typical, slow
        and fast. The budget's fit with the built taps and the CTLE replica
-       gives 16.2, 14.0 and 17.7 dB with the 5-bit-and-sign DAC, not the 22
+       gives 15.1, 15.1 and 17.4 dB with the 5-bit-and-sign DAC, not the 22
        to 32 dB of the review's calculation (``doc/budget.rst``). The logic
        bench's ``weight_rail`` case is a listed miss.
    * - R19

@@ -252,3 +252,6 @@ and its fix, in the order it was met.
    * - vx_regs
      - Linear steps of the monitor delay code (16 + 21 i) give only 3.7 to 65 ps of delay because the delay curve is convex, so two taps carry the same aggressor bit at every phase and move in lockstep.
      - Not mended yet: phase codes 56 + 17 i cover the UI with gaps of 26 ps or less, but one case then took one PRBS error in 199872 bits, and the default was kept.
+   * - model extraction
+     - On the merged tree (lean bias, tap cells, wider trim step) the monitor-clock run at delay code 64 failed its pseudo-transient operating point, with NaN in the bias mirrors, at 27 and 100 C, after 32 CPU minutes of extraction, so no parameter file was written. The same NaN stopped the DFE timing bench at two crossed corners and the converter bench at two others.
+     - Not mended yet. The operating point of every deck that holds the bias block starts from all nodes at zero, and its step must be chosen per deck; a start that does not depend on the step is still needed.

@@ -177,7 +177,7 @@ CPU seconds of ngspice on a shared 8-core machine.
      - 15.1
      - 17.4
    * - Energy at tt (pJ/bit)
-     - 21.32
+     - 21.42
      -
      -
 

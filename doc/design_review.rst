@@ -28,7 +28,7 @@ built is open and stands in ``signoff/pending``.
        weight on the quad. A follower shifts the CTLE output down, and the VGA
        tails are lv NMOS.
      - ``vga`` bench: gain and 1 dB compression at 0.6 Vppd at each corner
-       (run: ``p1db_in_vppd`` 0.84, 0.93 and 0.78 Vppd at typical, slow and fast, ``signoff sim`` on this tree, schematic, project row ``vga_compression``). The ``suppression`` bench is not built yet.
+       (run: ``p1db_in_vppd`` 0.84, 0.93 and 0.78 Vppd at typical, slow and fast, schematic, project row ``vga_compression``). The ``suppression`` bench is not built yet.
    * - R2
      - Three taps 20 ps apart cannot fit NEXT as seen at the CTLE output, whose
        undershoot lasts beyond 100 ps; 6.6 to 9 dB after weight rounding.
@@ -121,14 +121,14 @@ built is open and stands in ``signoff/pending``.
      - The termination's centre tap is decoupled and weakly biased, and the
        slow demux latches run at 0.35 mA.
      - ``energy_pj_per_bit`` of ``lane_tt`` and the per-block current table in
-       the README (run: ``lane_tt`` 21.33 pJ/bit at typical with the lean bias block, schematic, with the group currents in the README).
+       the README (run: ``lane_tt`` 21.42 pJ/bit at typical with the lean bias block in the whole CI run, schematic, with the group currents in the README).
    * - R11
      - CI time counted only four lanes, while each lane repeats its block
        simulations and the offset bench stepped a search on transistors.
      - Degrades the CI time aim
      - Offset against code in one run, the chosen code checked in a second;
        planted faults aim at short benches.
-     - CPU time of each bench from a CI run in ``doc/bench_cost.rst`` (run: 106 CPU minutes, 19 minutes of wall time on eight cores).
+     - CPU time of each bench from a CI run in ``doc/bench_cost.rst`` (run: 88 CPU minutes, 16 minutes of wall time on eight cores; the model and lane benches, which repeat the block extraction, are not in it yet).
    * - R12
      - A configuration of kind models runs no DRC or LVS, so a drawn summation
        node with swapped inputs would pass.
@@ -232,7 +232,7 @@ below continue the numbering of the plan review.
        node, clock buffer, slicers, demultiplexer, converters), each with its
        own diode at unit density.
      - ``lane_tt`` prints each group's current and each bias line over the
-       first and the last quarter of the compared words (run: ``lane_tt`` at tt with the lean bias block, ``signoff sim`` on this tree, schematic: worst static group 0.60 %, worst bias line 0.009 %).
+       first and the last quarter of the compared words (run: ``lane_tt`` at tt with the lean bias block in the whole CI run of ``doc/bench_cost.rst``, schematic: worst static group 0.61 %, worst bias line 0.010 %).
        The ``bias`` bench gives each line's settling with its real gate load
        (project rows ``bias_settle`` and ``bias_mirror_error``). The lean
        bias block (2.9 mA from vdd, a start-up boost switched off by each
@@ -249,7 +249,7 @@ below continue the numbering of the plan review.
        280 static inverters, KLU, a 15 ns pseudo-transient at 20 ps steps,
        and a comparison that starts with the first word that holds no bit of the
        source's idle level (6 ns).
-     - ``cpu_s`` and ``cpu_s_per_bit`` of ``lane_tt`` (run: ``signoff sim`` on this tree at a load of 7 to 12 on eight cores, 1090 CPU seconds for 352 simulated and 256 compared bits, 8811 time points, against about 720 s aimed at, so the aim is not shown). The
+     - ``cpu_s`` and ``cpu_s_per_bit`` of ``lane_tt`` (run: the whole CI run of ``doc/bench_cost.rst``, 793 CPU seconds for 352 simulated and 256 compared bits, 3.10 s/bit, 8811 time points, against about 720 s aimed at, so the aim is not met yet). The
        time step limit stays at 4 ps and the integration at second-order
        gear. The clock is written as its first two odd harmonics and the
        data as expression sources, which set no breakpoints and cut the time
@@ -297,9 +297,11 @@ below continue the numbering of the plan review.
      - Blocks landing
      - As R14, with ``delay`` and ``dfe_timing`` cut next.
      - The CPU time of every bench from a CI run is in ``doc/bench_cost.rst``.
-       ``dfe_timing`` went from about 8 to 1.5 CPU minutes a corner, and
-       ``delay`` from 16 to 18 to 10 to 12, against an aim of about 5. The
-       lane at typical costs 1090 CPU seconds on a loaded machine, with its
+       ``dfe_timing`` went from about 8 to 1.3 CPU minutes a corner, and
+       ``delay`` from 16 to 18 to 8 to 10, against an aim of about 5, and the
+       whole CI run from 106 to 88 CPU minutes with the offset and logic
+       benches and a planted fault added. The lane at typical costs 793 CPU
+       seconds, with its
        clock written as two odd harmonics and its data as expression
        sources, which cut its time points by 33 %.
    * - R20

@@ -108,6 +108,10 @@ those runs in order. Each is the whole transistor lane with the codes of
      - runs 11 and 13 merged, converter with 30 kOhm feedback
      - 0 / 256
      - inner eye 189.6 mV, 21.32 pJ/bit, drifts 0.60 and 0.009 %, 1090 CPU s
+   * - 15
+     - comparators' trim step doubled
+     - 0 / 256
+     - inner eye 189.6 mV, 21.42 pJ/bit, drifts 0.61 and 0.010 %, 793 CPU s, the whole CI run quoted in the README
 
 Runs 5 to 8 used unfinished versions of the CMOS 1:4, and runs 5 to 7 of the
 group bias, while those blocks were finished on their own benches. Runs 5 to
@@ -116,7 +120,7 @@ group bias, while those blocks were finished on their own benches. Runs 5 to
 6 ns because a word read earlier can hold bits of the source's idle level,
 which the behavioural lane showed with 122 errors at 2 ns and none at 6 ns.
 
-Runs 11 to 14 were ``signoff sim`` of ``lane_tt`` on a machine at a load of
+Runs 11 to 14 were ``signoff sim`` of ``lane_tt``, and run 15 the CI check, on a machine at a load of
 7 to 15 on eight cores, so their CPU times are high. Runs 11 and 12 were made
 on separate branches, and run 14 on the merged tree. Run 13 was one of three
 cost attempts: trtol 14 saved 1 % of time points, the harmonic clock alone

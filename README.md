@@ -30,10 +30,10 @@ aggressor data ─ buffer ─ 16 tuned delay cells ─ tap0 ─ tap cell ─ tap
 
 ## 2 Results
 
-The figures below come from `signoff sim` of each bench at the typical, slow
-and fast corners on this tree (schematics with estimated wire loads; nothing
-is extracted yet), and the whole CI run recorded in `doc/bench_cost.rst`
-repeats them. Each figure is the worst over the corners that its row names,
+The figures below come from `signoff run signoff/vanext.toml` in the whole
+CI run recorded in `doc/bench_cost.rst` (benches at the typical, slow and
+fast corners, schematics with estimated wire loads; nothing is extracted
+yet). The model figures come from a model run outside CI, as the table says. Each figure is the worst over the corners that its row names,
 with the corner in brackets.
 
 | Row | Limit | Figure | Bench | Source | State |
@@ -58,16 +58,16 @@ with the corner in brackets.
 channel model, pads, termination and every block of the data path on
 transistors, with the aggressor's NEXT active and the canceller codes set by
 hand (`lane/lane_tt_codes.toml`). It also prints the figures below, which its
-rows do not judge (run: `signoff sim` of `lane_tt` at tt on this tree,
-before the comparators' trim step was doubled, schematic).
+rows do not judge (run: `lane_tt` at tt in the whole CI run recorded in
+`doc/bench_cost.rst`, schematic).
 
 | Figure | Value | Note |
 |---|---|---|
 | `eye_inner_mv` | 189.6 mVppd | inner eye at the slicer input with h1 applied, over the compared bits |
-| `energy_pj_per_bit` | 21.32 pJ/bit | every supply from pad to 32-bit word, under the specification's 22 pJ/bit; the `energy` row reads the trained lane, which is not in CI yet |
-| `current_drift_pct` | 0.60 % | worst static supply group, first against last quarter of the compared words |
-| `bias_drift_pct` | 0.009 % | worst bias line, the same quarters |
-| `cpu_s`, `cpu_s_per_bit` | 1090 s, 4.26 s/bit | CPU time of the ngspice run (parse, operating point, transient of 352 bits) at a load of 7 to 12 on eight cores; the aim is about 12 minutes |
+| `energy_pj_per_bit` | 21.42 pJ/bit | every supply from pad to 32-bit word, under the specification's 22 pJ/bit; the `energy` row reads the trained lane, which is not in CI yet |
+| `current_drift_pct` | 0.61 % | worst static supply group, first against last quarter of the compared words |
+| `bias_drift_pct` | 0.010 % | worst bias line, the same quarters |
+| `cpu_s`, `cpu_s_per_bit` | 793 s, 3.10 s/bit | CPU time of the ngspice run (parse, operating point, transient of 352 bits) in the CI run on eight cores; the aim is about 12 minutes (720 s) |
 
 The project adds its own rows for the block figures that the review findings
 rest on. They hold at every corner.
@@ -107,14 +107,14 @@ next table gives each group's average current over the compared words of the
 | `vcc_canc` | aggressor buffer, delay line and DAC, tap cells, FIR, CTLE replica, weight DACs | vcc | 26.69 | 6.67 |
 | `vcc_sum` | summation node, victim weight DAC | vcc | 10.73 | 2.68 |
 | `vcc_clk` | clock buffer | vcc | 4.33 | 1.08 |
-| `vcc_slice` | five comparators, DFE muxes and latches, monitor delay, follower, retimer and converter | vcc | 22.32 | 5.58 |
+| `vcc_slice` | five comparators, DFE muxes and latches, monitor delay, follower, retimer and converter | vcc | 22.69 | 5.67 |
 | `vcc_demux` | HBT 1:8 and dividers | vcc | 11.49 | 2.87 |
 | `vcc_conv` | nine converters (eight data, the 1.25 GHz clock) | vcc | 0.44 | 0.11 |
 | `vcc_bias` | bias, vcc side | vcc | 0.57 | 0.14 |
 | `vdd_bias` | bias, PMOS mirror and start-up boost | vdd | 2.93 | 0.35 |
 | `vdd_dac` | DAC code inputs | vdd | -0.00 | -0.00 |
 | `vdd_cmos` | converter outputs, CMOS 1:4, monitor delay DAC | vdd | 1.79 | 0.21 |
-| total | | | | 21.32 |
+| total | | | | 21.42 |
 
 `make budget` prints the budget of cursors, inner eye, canceller fit,
 training time and energy from the channel model and the CTLE at each corner

@@ -262,7 +262,7 @@ def build_bench(folder):
     sources = [str(ROOT / "rtl" / f"{name}.sv") for name in RTL]
     sources += [str(ROOT / "model" / "vx_model.sv"), str(ROOT / "benches" / "logic" / "tb_logic.sv")]
     command = ["verilator", "--binary", "-O2", "--timing", "--timescale", "1ps/1ps", "-Wno-fatal", "-Wno-lint",
-               "-Wno-style", "--top-module", "tb_logic", "-Mdir", str(folder / "obj"), "-o", "tb_logic",
+               "-Wno-style", "-I" + str(ROOT / "model"), "--top-module", "tb_logic", "-Mdir", str(folder / "obj"), "-o", "tb_logic",
                "-CFLAGS", "-O2"] + sources
     code, _ = run_tool(command, folder, "verilator.log")
     binary = folder / "obj" / "tb_logic"

@@ -62,7 +62,7 @@ def build(folder):
     target = folder / "obj_model"
     command = ["verilator", "--binary", "--timing", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "-CFLAGS", "-O2", "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O1 -j2", "--Mdir", str(target),
-               "--top-module", "tb_model"] + [str(path) for path in SOURCES + sources]
+               "-I" + str(ROOT / "model"), "--top-module", "tb_model"] + [str(path) for path in SOURCES + sources]
     result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "verilator.log").write_text(result.stdout)
     if result.returncode != 0 or not (target / "Vtb_model").is_file():

@@ -47,24 +47,7 @@ module tb_model;
   localparam logic [7:0] A_CONTROL = 8'h00, A_ERRORS = 8'h6C, A_BITS_LOW = 8'h70, A_CYCLES = 8'h78;
   localparam logic [31:0] CHECKING = 32'h144;
 
-  task automatic apb_write(input logic [7:0] address, input logic [31:0] value);
-    @(negedge clk156);
-    psel = 1'b1; pwrite = 1'b1; paddr = address; pwdata = value; penable = 1'b0;
-    @(negedge clk156);
-    penable = 1'b1;
-    @(negedge clk156);
-    psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
-  endtask
-
-  task automatic apb_read(input logic [7:0] address, output logic [31:0] value);
-    @(negedge clk156);
-    psel = 1'b1; pwrite = 1'b0; paddr = address; penable = 1'b0;
-    @(negedge clk156);
-    penable = 1'b1;
-    #1 value = prdata;
-    @(negedge clk156);
-    psel = 1'b0; penable = 1'b0;
-  endtask
+  `include "apb_master.svh"
 
   // ----------------------------------------------------------------------------
   // Bring-up, then a stretch of mission mode

@@ -77,24 +77,7 @@ module tb_logic;
   // APB master, driven on falling edges
   // ----------------------------------------------------------------------------
 
-  task automatic apb_write(input logic [7:0] address, input logic [31:0] value);
-    @(negedge clk156);
-    psel = 1'b1; pwrite = 1'b1; paddr = address; pwdata = value; penable = 1'b0;
-    @(negedge clk156);
-    penable = 1'b1;
-    @(negedge clk156);
-    psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
-  endtask
-
-  task automatic apb_read(input logic [7:0] address, output logic [31:0] value);
-    @(negedge clk156);
-    psel = 1'b1; pwrite = 1'b0; paddr = address; penable = 1'b0;
-    @(negedge clk156);
-    penable = 1'b1;
-    #1 value = prdata;
-    @(negedge clk156);
-    psel = 1'b0; penable = 1'b0;
-  endtask
+  `include "apb_master.svh"
 
   // ----------------------------------------------------------------------------
   // Pattern source: PRBS words with injected errors, monitor bits that tag

@@ -255,3 +255,18 @@ and its fix, in the order it was met.
    * - model extraction
      - On the merged tree (lean bias, tap cells, wider trim step) the monitor-clock run at delay code 64 failed its pseudo-transient operating point, with NaN in the bias mirrors, at 27 and 100 C, after 32 CPU minutes of extraction, so no parameter file was written. The same NaN stopped the DFE timing bench at two crossed corners and the converter bench at two others.
      - Not mended yet. The operating point of every deck that holds the bias block starts from all nodes at zero, and its step must be chosen per deck; a start that does not depend on the step is still needed.
+   * - bias
+     - With a 0.2 to 0.3 mA sink the PMOS gate took 8 to 10 ns at slow to come within a few mV, and every line followed it; at fast the PMOS cascode gate started 90 mV high with a 1.5 pF split.
+     - A 0.6 mA sink, the PMOS gate capacitor sized again, and the cascode gate kept at its vdd/10 capacitive split (3.2 pF).
+   * - offset bench
+     - A 10 ps step limit stalled with NaN at fast and slow, and a pseudo-transient of 0.8 ns steps failed at some seeds, each failed operating point costing up to 2 CPU minutes. The failures named the retimer's hold-side clock device, and persisted with its clock held, driven from clk_buf, and with the retimer removed; the cause was not found.
+     - 5 ps steps and 100 ps pseudo-transient steps, and a stalled run is retried with the lane's 20 ps pseudo-transient and then a 2.5 ps step (about one run in eight).
+   * - offset bench
+     - A copied stand-in for the divider's clock pairs, collectors on vcc at over 1.6 V Vce, stalled with NaN.
+     - Removed; the monitor's two clock pairs stand in for that load on clk_buf.
+   * - model bench
+     - The extraction with the lane's slicers on the summation node overran the 30-minute bench limit on a loaded machine, and an ngspice variable set after one operating point was not seen after the next.
+     - The limit is 60 minutes and the model benches run outside CI; a one-point DC sweep gives the tail-mismatch sensitivity in one analysis. Loading the node with bare comparators would cut the cost and is not done yet.
+   * - dfe_timing bench
+     - Its 20 ps pseudo-transient hit NaN in the HBT self-heating with fast transistors hot and with slow transistors against fast passives; 10 ps steps pass there but fail at the locked slow corner.
+     - Not mended; the bench keeps 20 ps, and the two crossings are listed in the crossed-corner record.

@@ -48,7 +48,7 @@ with the corner in brackets.
 | `logic_cases` | at least 8 | 18 | `logic` | model | met |
 | `reset_unknowns` | 0 outputs | 0 of 302 output bits | `logic` | Icarus | met |
 | `logic_failures` | 0 | 3 listed misses | `logic` | model | pending |
-| `training_time` | at most 1000 us | 549.8 us (tt, outside CI, on the design before the lean bias and the tap cells) | `model` | model | pending: not in CI |
+| `training_time` | at most 1000 us | 549.8 us (tt, `make model` outside CI, on the design before the lean bias and the tap cells) | `model` | model | pending: not in CI |
 | `eye_width` | at least 0.25 UI | 0.20 UI (tt, outside CI, the same design), an estimate at 1e-12 with 1 mV rms noise and 1 ps rms jitter | `model` | model | pending |
 | `lane_errors`, `lane_bits`, `eye_inner`, `model_agreement`, `energy` | | not measured in CI | `lane` | | pending: the lane bench with trained codes runs outside CI |
 | `next_suppression` | at least 12 dB | not measured | `suppression` | | pending: bench not built |
@@ -88,7 +88,7 @@ rest on. They hold at every corner.
 
 The `delay` bench also prints the tap spacing of the two-stage tap cells,
 23.6, 31.7 and 20.0 ps worst at typical, slow and fast, and their edges,
-33.1, 39.0 and 28.6 ps. The crossed corners of the specification's ranges
+33.1, 39.0 and 28.6 ps (run: the same CI run, schematic). The crossed corners of the specification's ranges
 are recorded in `doc/crossed_corners.rst`, failures included.
 
 A short transient proves no low error rate, and ngspice's devices are silent

@@ -9,9 +9,11 @@ Every bench prints its own CPU time as ``cpu_s``: ``benches/sim.py`` reads
 the CPU time of the ngspice process it ran, ``benches/lane.py`` that of the
 lane's ngspice run, and ``benches/offset.py`` and ``benches/logic.py`` those
 of every simulation they ran. The next table gives those figures from one
-whole ``.ci/run`` on a clean clone of this tree (15.8 minutes of wall time,
-88 CPU minutes of user time in all, verdict SIGNOFF OPEN with every open
-item in ``signoff/pending``). signoff ran up to eight simulations at once
+whole ``.ci/run`` on a clean clone of commit 1c6a6c2 (15.8 minutes of wall
+time, 88 CPU minutes of user time in all, verdict SIGNOFF OPEN with every
+open item in ``signoff/pending``). A second whole run after the model
+testbenches' APB tasks moved to one include gave the same verdict in 15.4
+minutes and 83 CPU minutes. signoff ran up to eight simulations at once
 on that 8-core machine, so each figure includes the slowdown of a loaded
 machine, and a quiet machine runs faster.
 

@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build lane budget model lane-trained model-params synth test unit signoff pending plots crossed clean
+.PHONY: all setup build lane budget model lane-trained model-params model-codes synth test unit signoff pending plots crossed clean
 
 all: build
 
@@ -65,6 +65,18 @@ lane-trained:
 
 model-params:
 	$(PYTHON) model/make_params.py --signoff $(SIGNOFF)
+
+# ------------------------------------------------------------------------------
+# Model codes for the suppression bench
+# ------------------------------------------------------------------------------
+# Codes and worst aggressor phase of finished model runs at tt, slow and fast,
+# written to lane/model_codes.toml. MODEL_RUNS names the run folders; left
+# empty, the one finished run of each corner under build/signoff is taken.
+
+MODEL_RUNS ?=
+
+model-codes:
+	$(PYTHON) model/write_codes.py $(MODEL_RUNS)
 
 # ------------------------------------------------------------------------------
 # Logic synthesis

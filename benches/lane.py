@@ -222,7 +222,8 @@ def deck(codes, victim, aggressor, stop, op_time=15e-9, max_step=4e-12, clock_te
               # fails too, so the pseudo-transient runs alone. It lasts
               # about twice the slowest bias line's settling on the bias
               # bench, and its first step from all nodes at zero diverges
-              # with steps of 50 ps or more, so it takes 20 ps.
+              # with steps of 50 ps or more, so it takes 20 ps. sim.run halves
+              # the step when the start fails all the same.
               f"optran 0 0 0 20p {op_time:.4g} 0",
               f"tran 0.5p {stop:.4g} 0 {max_step:.4g}",
               f"wrdata lane.txt {' '.join(probes)}",

@@ -38,6 +38,8 @@ SEED = 1
 LIMIT_US = 2000.0
 MISSION_US = 20.0
 PHASE_STEP_PS = 10.0
+RESET_VICTIM = 18
+RESET_CANCELLER = 18
 RESULT = re.compile(r"^result:\s*(\w+)\s*=\s*(-?\d+(?:\.\d*)?)\s*$")
 
 
@@ -119,8 +121,9 @@ def consistency(binary, folder, params_path, params):
     keep = (index >= 1000) & (index < 2000)
     count = int(index.max()) + 1
     bench = tomllib.loads(extract.LANE_CODES.read_text())["bench"]
-    codes = {"delay": 64, "taps": [0, 0, 0], "victim": int(params["unity_code"]),
-             "canceller": int(params["unity_code"])}
+    # The logic's register reset codes, which hold over the compared window
+    # whatever unity code the extraction found (24 at slow, 16 at fast).
+    codes = {"delay": 64, "taps": [0, 0, 0], "victim": RESET_VICTIM, "canceller": RESET_CANCELLER}
     victim = patterns.prbs7(count, seed=bench["victim_seed"])
     aggressor = patterns.prbs31(count, seed=bench["aggressor_seed"])
     expected = 1e3 * sp.samples(params, codes, params["aggressor_delay_ps"], victim, aggressor)

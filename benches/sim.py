@@ -7,7 +7,8 @@
 The deck's first line is its title. `$ROOT` in the deck is replaced by the
 project root. Figures are printed by the deck as `echo "figure: name = value"`
 and passed on as `name = value`. A log with an error, a failed measure or no
-figure makes the run fail.
+figure makes the run fail. A deck whose pseudo-transient operating point
+fails is run again with a smaller optran step.
 """
 
 import os
@@ -35,6 +36,82 @@ FAILURES = (
 
 class BenchError(RuntimeError):
     pass
+
+
+# ------------------------------------------------------------------------------
+# Robust start
+# ------------------------------------------------------------------------------
+
+OPTRAN = re.compile(r"^(\s*optran(?:\s+\S+){3}\s+)(\S+)", re.M | re.I)
+START_FAILED = re.compile(r"transient op failed", re.I)
+START_RETRIES = 2
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class Run:
+    def __init__(self, text, returncode, cpu_s, step_ps, attempts):
+        self.text, self.returncode, self.cpu_s = text, returncode, cpu_s
+        self.step_ps, self.attempts = step_ps, attempts
+
+
+def seconds(value):
+    """A SPICE time such as 20p, 1e-11 or 0.02n, in seconds."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)s?", value.strip(), re.I)
+    if not match:
+        raise BenchError(f"unreadable time {value!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2).lower(), 1.0)
+
+
+def optran_step_ps(deck_text):
+    """Step of the deck's pseudo-transient operating point in ps, or None without one."""
+    steps = OPTRAN.findall(deck_text)
+    if len(steps) > 1:
+        raise BenchError("a deck with more than one optran line")
+    return 1e12 * seconds(steps[0][1]) if steps else None
+
+
+def with_optran_step(deck_text, step_ps):
+    return OPTRAN.sub(lambda match: f"{match.group(1)}{step_ps:g}p", deck_text)
+
+
+def start_failed(log_text):
+    """True when the pseudo-transient operating point gave up (after a NaN, as a rule)."""
+    return bool(START_FAILED.search(log_text))
+
+
+def ngspice(deck, env=None, retries=START_RETRIES, note=print):
+    """Run a deck in its folder into NAME.log, halving the optran step after a failed start.
+
+    The pseudo-transient start of the latch-bearing decks fails at some steps
+    and solvers with a NaN in the temperature limiting function, and a smaller
+    step has always found the point, so the deck is run again at half the step,
+    at most `retries` times. Each failed log is kept as NAME.startK.log.
+    """
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    original = deck.read_text()
+    step = optran_step_ps(original)
+    env = env or dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    cpu_s = 0.0
+    attempt = 0
+    while True:
+        with open(log, "w") as handle:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, env=env,
+                                       stdout=handle, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        cpu_s += usage.ru_utime + usage.ru_stime
+        text = log.read_text()
+        if step is None or attempt == retries or not start_failed(text):
+            break
+        attempt += 1
+        log.rename(deck.with_name(f"{deck.stem}.start{attempt}.log"))
+        step /= 2
+        deck.write_text(with_optran_step(original, step))
+    if attempt:
+        outcome = "failed again" if start_failed(text) else "found the operating point"
+        note(f"note: {deck.stem} {outcome} with the optran step cut to {step:g} ps")
+    return Run(text, process.returncode, cpu_s, step, attempt + 1)
 
 
 def environment():
@@ -84,13 +161,10 @@ def run(template, name=None, may_fail=(), netlist=None):
     log = folder / f"{name}.log"
     deck.write_text(compose(template, header, netlist))
     spiceinit(folder)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(result.stdout)
+    result = ngspice(deck)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}; see {log}")
-    found = figures(result.stdout, may_fail)
+    found = figures(result.text, may_fail)
     if not found:
         raise BenchError(f"{deck.name} printed no figure; see {log}")
     return found

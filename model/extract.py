@@ -14,9 +14,9 @@ rises at clock_delay_ps + k * 200 ps.
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -38,15 +38,25 @@ PEAK = 3                       # CTLE code of the lane
 TAP_REF_DELAY = 64             # delay code of the tap responses
 TAP_REF_WEIGHT = 16            # weight code of the tap responses
 UNITY = 18                     # victim and canceller VGA code of the response runs
-BASE_BITS = 160                # bits of victim and aggressor PRBS, weights at zero
-TAP_BITS = 110                 # bits of aggressor PRBS with one tap at TAP_REF_WEIGHT
+SERIALISER_SEED = 0x0D5A3C71   # tap stream, independent of the connector's aggressor stream
+BASE_BITS = 110                # bits of victim PRBS7, every weight at zero
+TAP_BITS = 50                  # bits with one tap at TAP_REF_WEIGHT, taps 0, 1, 2 in turn, victim quiet
+FIRST_BIT = 20                 # first bit fitted after the start
+STEP_BITS = 15                 # bits left out after each weight step
 VICTIM_SPAN = 35               # cursors fitted for a victim bit
-AGGRESSOR_SPAN = 30            # cursors fitted for an aggressor bit
+AGGRESSOR_SPAN = 30            # cursors fitted for an aggressor bit through the connector
+TAP_SPAN = 12                  # cursors fitted for an aggressor bit through one tap
 DELAY_CODES = [0, 16, 32, 48, 64, 80, 96, 112, 127]
-WEIGHT_CODES = [-31, -16, -8, -4, 0, 4, 8, 16, 24, 31]
-VICTIM_CODES = [-31, -16, -8, 0, 8, 16, 17, 18, 19, 20, 24, 31]
+MONITOR_CODES = [0, 16, 32, 48, 64, 80, 96, 112, 127]
+WEIGHT_CODES = [0, 4, 8, 16, 24, 31]
+VICTIM_CODES = [8, 16, 17, 18, 19, 20, 24, 31]
 SPAN_V = 3.0                   # DC sweep of the far-end source
-CLOCK_SPAN_PS = 1400.0         # clock run at each monitor code, edges read after 400 ps
+HOLD_BITS = 10                 # last level of every data source held this long
+CLOCK_SPAN_PS = 1200.0         # clock run at each monitor code, edges read after 400 ps
+OPTRAN = "optran 0 0 0 20p 15n 0"
+MONITOR_OPTRAN = "optran 0 0 0 20p 30n 0"
+OPTIONS = ".options noinit method=gear maxord=2 klu"
+DC_OPTIONS = ".options noinit method=gear maxord=2"
 
 # The slot is set by the retimer and CMOS 1:4 clocking, which no block deck
 # here holds. In the transistor lane at tt with the hand-set codes
@@ -115,35 +125,24 @@ class Runner:
         self.cpu_s = {}
 
     def run(self, jobs):
-        running = []
+        decks = []
         for name, text in jobs:
             template = self.folder / f"{name}.in"
             template.write_text(text)
             deck = self.folder / f"{name}.sp"
             deck.write_text(sim.compose(template, self.header, self.netlist))
-            log = open(self.folder / f"{name}.log", "w")
-            env = dict(os.environ, PDK="ihp-sg13g2")
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, env=env,
-                                       stdout=log, stderr=subprocess.STDOUT)
-            running.append((name, process, log))
-            if len(running) == self.jobs:
-                self._wait(running.pop(0))
-        while running:
-            self._wait(running.pop(0))
-
-    def _wait(self, job):
-        name, process, log = job
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        self.cpu_s[name] = usage.ru_utime + usage.ru_stime
-        log.close()
-        text = (self.folder / f"{name}.log").read_text()
-        if process.returncode != 0:
-            raise ExtractError(f"ngspice exited with {process.returncode} on {name}")
-        check_log(name, text)
-        if "record: done" not in text:
-            raise ExtractError(f"{name} stopped before its end")
-        self.logs[name] = text
+            decks.append((name, deck))
+        with ThreadPoolExecutor(self.jobs) as pool:
+            finished = list(pool.map(lambda job: (job[0], sim.ngspice(job[1])), decks))
+        for name, result in finished:
+            self.cpu_s[name] = result.cpu_s
+        for name, result in finished:
+            if result.returncode != 0:
+                raise ExtractError(f"ngspice exited with {result.returncode} on {name}")
+            check_log(name, result.text)
+            if "record: done" not in result.text:
+                raise ExtractError(f"{name} stopped before its end")
+            self.logs[name] = result.text
 
     def table(self, name):
         return lane.read_table(self.folder / name)
@@ -212,20 +211,37 @@ cwsn sln 0 50f                                            ; wire estimate, sum n
 
 
 def pwl(name, plus, minus, bits, amplitude, common, delay_ps):
-    return lane.pwl_source(name, plus, minus, bits, amplitude, common, delay_ps * 1e-12)
+    """Differential NRZ expression source, as in the lane bench.
+
+    An expression source runs on along its last segment past its last
+    corner, so a corner HOLD_BITS after the last bit holds its level.
+    """
+    half = amplitude / 4
+    delay = delay_ps * 1e-12
+    points = patterns.nrz_points([int(bit) for bit in bits], UI_PS * 1e-12, EDGE, -half, half, delay)
+    points.append((delay + (len(bits) + HOLD_BITS) * UI_PS * 1e-12, points[-1][1]))
+    pairs = [f"{time:.12g},{value:.12g}" for time, value in points]
+    body = ",\n".join("+ " + ",".join(pairs[start:start + 4]) for start in range(0, len(pairs), 4))
+    return (f"b{name}p {plus} 0 v={{{common}}}+pwl(time,\n{body})\n"
+            f"b{name}n {minus} 0 v={{{common}}}-pwl(time,\n{body})\n")
 
 
-def front_deck(codes, vdd, victim_bits, aggressor_bits, timing, control, slicers=False, segments=()):
+def front_deck(codes, vdd, victim_bits, aggressor_bits, timing, control, slicers=False, segments=(),
+               serialiser_bits=None):
     """Channel, front end, canceller and summation node with their sources.
 
     With slicers the summation node drives the lane's own DFE and monitor,
     whose emitter-follower load sets the pulse's tail; otherwise it drives
     copies of the comparator input stage, enough for DC and 100 MHz gains.
+    The serialiser copy carries serialiser_bits, by default the aggressor
+    bits. Data sources are expression sources, as in the lane bench.
     """
     lines = ["model extraction: channel, front end, canceller and summation node",
              ".include $ROOT/channel/backplane.sp"]
     lines += [f".include $ROOT/spice/levels/{name}.sp" for name in ("delay_line", "fir", "canceller")]
-    lines += [".options noinit method=gear maxord=2", SUPPLIES]
+    # KLU met singular matrices in the DC analyses of the gain run, which
+    # keeps the default solver.
+    lines += [OPTIONS if victim_bits is not None else DC_OPTIONS, SUPPLIES]
     if victim_bits is None:
         lines += ["* far-end source for the DC sweep and the AC gain",
                   "vfarcm farcm 0 {vcc-0.25}", "vdiff dd 0 dc 0 ac 1",
@@ -237,7 +253,8 @@ def front_deck(codes, vdd, victim_bits, aggressor_bits, timing, control, slicers
     driver = timing["aggressor_delay_ps"] + timing["tx_latency_ps"]
     lines.append(pwl("agt", "agtp", "agtn", aggressor_bits, 1.0, "vcc-0.25", driver))
     lines += ["ragtp agtp aggtxp 50", "ragtn agtn aggtxn 50"]
-    lines.append(pwl("ags", "agsp", "agsn", aggressor_bits, 0.6, "vcc-0.15", timing["aggressor_delay_ps"]))
+    serialiser = aggressor_bits if serialiser_bits is None else serialiser_bits
+    lines.append(pwl("ags", "agsp", "agsn", serialiser, 0.6, "vcc-0.15", timing["aggressor_delay_ps"]))
     lines += ["ragsp agsp aggp 50", "ragsn agsn aggn 50", ""]
     lines += code_sources(codes, FRONT_PORTS, vdd, segments)
     lines += ["xpadp padp corep vcc 0 pad_esd", "xpadn padn coren vcc 0 pad_esd",
@@ -260,8 +277,8 @@ def front_deck(codes, vdd, victim_bits, aggressor_bits, timing, control, slicers
 def transient(stop_ns, table):
     # The comparators' latches defeat a Newton operating point, so it is
     # found by a pseudo-transient as in the lane bench.
-    return ["save v(slp) v(sln)", "optran 0 0 0 10p 15n 0", f"tran 1p {stop_ns}n 0 2p",
-            "let out = v(slp) - v(sln)", f"wrdata {table} out"]
+    return ["save v(slp) v(sln)", OPTRAN, f"tran 0.5p {stop_ns:.4g}n 0 4p",
+            "let out = v(slp) - v(sln)", f"wrdata {table} out", "rusage all"]
 
 
 def set_code(prefix, value, vdd, signed=True, width=5):
@@ -275,7 +292,10 @@ def set_code(prefix, value, vdd, signed=True, width=5):
 
 
 def gain_control(vdd):
-    lines = ["save all", "op", "let vzero = v(slp) - v(sln)", "print vzero"]
+    # Every op here needs gmin stepping, about 6 s, so only the positive codes
+    # are run. Both VGAs are sign-magnitude, and the negative codes mirrored
+    # the positive ones within 0.1 % in earlier runs of every code.
+    lines = ["save all"]
     for code in WEIGHT_CODES:
         lines += set_code("w1", code, vdd) + ["op", "let g = v(xcanc.firp) - v(xcanc.firn)",
                                               f"echo \"record: weight {code} $&g\""]
@@ -287,15 +307,21 @@ def gain_control(vdd):
             f"echo \"record: victim {code} $&g\""]
     # The path is differential and was symmetric within 0.1 mV at 1 dB
     # compression, so one polarity is swept.
-    lines += [f"dc vdiff 0 {SPAN_V} 0.05", "let out = v(slp) - v(sln)", "wrdata linear.txt out"]
+    lines += [f"dc vdiff 0 {SPAN_V} 0.05", "let out = v(slp) - v(sln)", "wrdata linear.txt out", "rusage all"]
     return lines
+
+
+def gain_deck(vdd, timing):
+    return front_deck(base_codes(), vdd, None, [0] * 20, timing, gain_control(vdd))
 
 
 def delay_deck(vdd):
     """Aggressor buffer and delay line on a 5 GHz pattern, tap followers as load."""
-    bits = [0] * 4 + [1, 0] * 6
+    bits = [0] * 3 + [1, 0] * 5
+    # KLU met a singular matrix in this deck's operating point at the slow
+    # corner and failed it at the fast one, so the default solver runs here.
     lines = ["model extraction: alignment delay line against code",
-             ".include $ROOT/spice/levels/delay_line.sp", ".options noinit method=gear maxord=2",
+             ".include $ROOT/spice/levels/delay_line.sp", DC_OPTIONS,
              SUPPLIES, pwl("ags", "agsp", "agsn", bits, 0.6, "vcc-0.15", 0.0),
              "ragsp agsp aggp 50", "ragsn agsn aggn 50"]
     lines += [f"vc_c{k} c{k} 0 0" for k in range(7)]
@@ -324,10 +350,10 @@ def delay_deck(vdd):
     for code in DELAY_CODES:
         for bit in range(7):
             lines.append(f"alter vc_c{bit} dc = {vdd if (code >> bit) & 1 else 0}")
-        lines += [f"tran 1p {stop:.3f}n 0 2p", "let tap0 = v(t0p) - v(t0n)", "let tap1 = v(t1p) - v(t1n)",
+        lines += [f"tran 0.5p {stop:.3f}n 0 4p", "let tap0 = v(t0p) - v(t0n)", "let tap1 = v(t1p) - v(t1n)",
                   "let tap2 = v(t2p) - v(t2n)", "let source = v(agsp) - v(agsn)",
                   f"wrdata delay_{code}.txt source tap0 tap1 tap2"]
-    lines += ["echo \"record: done 1\"", ".endc", ".end"]
+    lines += ["rusage all", "echo \"record: done 1\"", ".endc", ".end"]
     return "\n".join(lines) + "\n", bits
 
 
@@ -378,16 +404,51 @@ def slicer_block(vdd, timing, codes, monitor_code=None, clock_held=False):
 def clock_deck(vdd, timing, code):
     """Clock buffer with the DFE and first divider as its load, and the monitor path at one code."""
     lines = ["model extraction: clock buffer and monitor clock at one code"] + SLICER_INCLUDES + [
-             ".options noinit method=gear maxord=2", SUPPLIES,
+             OPTIONS, SUPPLIES,
              "* slicer inputs held at the summation node's level",
              "vslp slps 0 {vcc-1.05}", "vsln slns 0 {vcc-1.05}", "rslp slps slp 50", "rsln slns sln 50"]
     lines += slicer_block(vdd, timing, base_codes(), monitor_code=code)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
               "save v(ckep) v(cken) v(xmon.mckp) v(xmon.mckn)",
-              "optran 0 0 0 20p 15n 0",
-              f"tran 1p {CLOCK_SPAN_PS * 1e-3:.3f}n 0 2p", "let clock = v(ckep) - v(cken)",
-              "let monitor = v(xmon.mckp) - v(xmon.mckn)", f"wrdata clock_{code}.txt clock monitor",
+              OPTRAN, f"tran 0.5p {CLOCK_SPAN_PS * 1e-3:.3f}n 0 4p", "let clock = v(ckep) - v(cken)",
+              "let monitor = v(xmon.mckp) - v(xmon.mckn)", "wrdata clock.txt clock monitor", "rusage all",
               "echo \"record: done 1\"", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def monitor_deck(vdd, timing):
+    """Monitor phase delay, clock follower and slicer on the 5 GHz clock, every code in turn.
+
+    The pseudo-transient start leaves the delay DAC's decoupled tuning node
+    unsettled: the monitor's delay at code 48 moved by 10 ps between 10 and
+    30 ns of it. After 30 ns the curve at tt lay within 0.3 ps up to code 48
+    and 6 ps at code 127 of the one from a Newton operating point, which
+    fails at the fast corner. Each code starts from MONITOR_OPTRAN, and the
+    clock deck keeps code 0 for the absolute instants.
+    """
+    phase = timing["clock_delay_ps"]
+    thresholds = [f"thr{bit}" for bit in range(7, -1, -1)]
+    trims = [f"trim{bit}" for bit in range(5, -1, -1)]
+    codes = trims + [f"{name}_b" for name in trims] + thresholds + [f"{name}_b" for name in thresholds]
+    lines = ["model extraction: monitor clock delay against code", ".include $ROOT/spice/levels/monitor_delay.sp"]
+    lines += [OPTIONS, SUPPLIES,
+              f"vckp ck0p 0 PULSE({{vcc-0.5}} {{vcc+0.1}} {phase:.4g}p 25p 25p 75p 200p)",
+              f"vckn ck0n 0 PULSE({{vcc+0.1}} {{vcc-0.5}} {phase:.4g}p 25p 25p 75p 200p)",
+              "rckp ck0p ckp 50", "rckn ck0n ckn 50",
+              "* slicer inputs held at the summation node's level, codes at zero",
+              "vslp slps 0 {vcc-1.05}", "vsln slns 0 {vcc-1.05}", "rslp slps slp 50", "rsln slns sln 50"]
+    lines += [f"vc_{name} {name} 0 {vdd if name.endswith('_b') else 0}" for name in codes]
+    lines += [f"vc_mdl{bit} mdl{bit} 0 0" for bit in range(7)]
+    lines += ["xdelay ckp ckn dckp dckn mdl6 mdl5 mdl4 mdl3 mdl2 mdl1 mdl0 vbn_slice vcas vcc vdd 0 monitor_delay",
+              "xshift dckp dckn mckp mckn vbn_slice vcas vcc 0 clk_follower",
+              "xslicer slp sln mckp mckn sqp sqn " + " ".join(codes) + " vbn_slice vcas vcc 0 comparator",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              "save v(ckp) v(ckn) v(mckp) v(mckn)", MONITOR_OPTRAN]
+    for code in MONITOR_CODES:
+        lines += [f"alter vc_mdl{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(7)]
+        lines += [f"tran 0.5p {CLOCK_SPAN_PS * 1e-3:.3f}n 0 4p", "let clock = v(ckp) - v(ckn)",
+                  "let monitor = v(mckp) - v(mckn)", f"wrdata monitor_{code}.txt clock monitor"]
+    lines += ["rusage all", "echo \"record: done 1\"", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -447,45 +508,78 @@ def symbols_at(bits, index):
     return symbols[np.clip(index, 0, None)]
 
 
-def fitted_pulses(table, streams, spans, first_bit, last_bit=None, grid_ps=GRID_PS, ui_ps=UI_PS):
+def segment_pulses(table, shared, segments, grid_ps=GRID_PS, ui_ps=UI_PS):
     """Least-squares pulse responses of independent bit streams in one waveform.
 
     Stream s's bit n adds p_s(t - n UI) to the output, with p_s on the lane's
-    axis from 0 to spans[s] UI. At each grid offset g within a UI the samples
-    at g + k UI (k from first_bit on) are fitted with the cursors of every
-    stream and a constant, so each p_s is returned on the grid from 0. Bits
-    from first_bit up to last_bit (the waveform's end if None) are fitted.
+    axis from 0 to its span in UI. The shared streams [(bits, span), ...]
+    act over the whole waveform. Each segment (first_bit, last_bit,
+    streams) fits the samples of bits first_bit up to last_bit (the
+    waveform's end if None) and adds its own streams and a constant there.
+    At each grid offset g within a UI the samples at g + k UI are fitted
+    together, so each pulse is returned on the grid from 0. Returns the
+    shared pulses and a list of pulses for each segment.
     """
     time_ps = table["time"] * 1e12
     value = table["out"]
     steps = int(round(ui_ps / grid_ps))
-    last = int((time_ps[-1] - ui_ps) // ui_ps)
-    if last_bit is not None:
-        if last_bit > last:
+    end = int((time_ps[-1] - ui_ps) // ui_ps)
+    rows = []
+    for first, last, streams in segments:
+        last = end if last is None else last
+        if last > end:
             raise ExtractError("a pulse fit runs past the end of its waveform")
-        last = last_bit
-    k = np.arange(first_bit, last)
-    unknowns = sum(spans) + 1
+        rows.append(np.arange(first, last))
+        own = sum(span for _, span in streams) + 1
+        if 2 * rows[-1].size < 3 * own:
+            raise ExtractError(f"{rows[-1].size} bits for {own} unknowns in a pulse fit segment")
+    k = np.concatenate(rows)
+    if np.unique(k).size != k.size:
+        raise ExtractError("pulse fit segments overlap")
+    unknowns = sum(span for _, span in shared) + sum(sum(span for _, span in streams) + 1
+                                                     for _, _, streams in segments)
     if 2 * k.size < 3 * unknowns:
         raise ExtractError(f"{k.size} bits for {unknowns} unknowns in a pulse fit")
-    for bits in streams:
-        if len(bits) <= last:
+    for bits, _ in shared + [stream for _, _, streams in segments for stream in streams]:
+        if len(bits) <= k.max():
             raise ExtractError("a bit stream ends before the waveform")
-    columns = []
-    for bits, span in zip(streams, spans):
-        columns += [symbols_at(bits, k - d) for d in range(span)]
-    matrix = np.array(columns + [np.ones(k.size)]).T
+
+    columns, slices = [], []
+
+    def add(bits, span, inside=None):
+        slices.append(slice(len(columns), len(columns) + span))
+        for d in range(span):
+            column = symbols_at(bits, k - d)
+            columns.append(column if inside is None else np.where(inside, column, 0.0))
+
+    for bits, span in shared:
+        add(bits, span)
+    for index, (_, _, streams) in enumerate(segments):
+        inside = np.concatenate([np.full(row.size, index == other) for other, row in enumerate(rows)])
+        for bits, span in streams:
+            add(bits, span, inside)
+        columns.append(inside.astype(float))
+    matrix = np.array(columns).T
     if np.linalg.matrix_rank(matrix) < unknowns:
         raise ExtractError("the bit streams do not separate the cursors")
-    pulses = [np.zeros(span * steps) for span in spans]
+
+    pulses = [np.zeros((part.stop - part.start) * steps) for part in slices]
     for g in range(steps):
         samples = np.interp(k * ui_ps + g * grid_ps, time_ps, value)
         solution, *_ = np.linalg.lstsq(matrix, samples, rcond=None)
-        start = 0
-        for pulse, span in zip(pulses, spans):
-            pulse[g::steps] = solution[start:start + span]
-            start += span
-    return pulses
+        for pulse, part in zip(pulses, slices):
+            pulse[g::steps] = solution[part]
+    own, start = [], len(shared)
+    for _, _, streams in segments:
+        own.append(pulses[start:start + len(streams)])
+        start += len(streams)
+    return pulses[:len(shared)], own
+
+
+def fitted_pulses(table, streams, spans, first_bit, last_bit=None, grid_ps=GRID_PS, ui_ps=UI_PS):
+    """Pulse responses of streams acting over bits first_bit up to last_bit, and a constant."""
+    found, _ = segment_pulses(table, list(zip(streams, spans)), [(first_bit, last_bit, [])], grid_ps, ui_ps)
+    return found
 
 
 def crossing_times(time_ps, signal):
@@ -600,7 +694,7 @@ def extract(folder, header, netlist, corner, temperature_c, vdd, rerun=True):
     if rerun:
         simulate(runner, timing, vdd)
     else:
-        names = ["responses1", "responses2", "gains", "delay", "comparator"] + [f"clock_{code}" for code in DELAY_CODES]
+        names = ["responses", "gains", "delay", "comparator", "clock", "monitor"]
         for name in names:
             text = (runner.folder / f"{name}.log").read_text()
             check_log(name, text)
@@ -609,46 +703,69 @@ def extract(folder, header, netlist, corner, temperature_c, vdd, rerun=True):
 
 
 def response_bits():
+    """Victim, connector aggressor and serialiser streams of the response run."""
     bench = tomllib.loads(LANE_CODES.read_text())["bench"]
-    victim = patterns.prbs7(BASE_BITS, seed=bench["victim_seed"])
-    aggressor = patterns.prbs31(BASE_BITS + TAP_BITS, seed=bench["aggressor_seed"])
-    return victim, aggressor
+    count = BASE_BITS + 3 * TAP_BITS
+    victim = patterns.prbs7(BASE_BITS, seed=bench["victim_seed"]) + [0] * (3 * TAP_BITS)
+    return (victim, patterns.prbs31(count, seed=bench["aggressor_seed"]),
+            patterns.prbs31(count, seed=SERIALISER_SEED))
 
 
-def tap_segments(first):
-    """Weight segments of the two response runs: (start bit, taps) each."""
+def tap_weights():
     weights = []
     for tap in range(3):
         taps = [0, 0, 0]
         taps[tap] = TAP_REF_WEIGHT
         weights.append(taps)
-    if first:
-        return [(BASE_BITS, weights[0])]
-    return [(0, weights[1]), (TAP_BITS, weights[2])]
+    return weights
+
+
+def response_segments(serialiser):
+    """Fitted bits of the base segment and of each tap's segment, with the tap stream in the latter."""
+    segments = [(FIRST_BIT, BASE_BITS, [])]
+    for tap in range(3):
+        start = BASE_BITS + tap * TAP_BITS
+        segments.append((start + STEP_BITS, start + TAP_BITS if tap < 2 else None, [(serialiser, TAP_SPAN)]))
+    return segments
 
 
 def simulate(runner, timing, vdd):
-    # Each pseudo-transient operating point of these decks costs more than a
-    # minute, so the first run takes the base segment and tap 0 and the
-    # second taps 1 and 2, the weights stepping between segments.
-    victim, aggressor = response_bits()
-    first_bits = BASE_BITS + TAP_BITS
-    first = front_deck(base_codes(), vdd, victim + [0] * TAP_BITS, aggressor[:first_bits], timing,
-                       transient(first_bits * UI_PS * 1e-3, "responses1.txt"), slicers=True,
-                       segments=[(start * UI_PS, taps) for start, taps in tap_segments(True)])
-    segments = tap_segments(False)
-    second = front_deck(base_codes(taps=segments[0][1]), vdd, [0] * 2 * TAP_BITS, aggressor[:2 * TAP_BITS], timing,
-                        transient(2 * TAP_BITS * UI_PS * 1e-3, "responses2.txt"), slicers=True,
-                        segments=[(segments[1][0] * UI_PS, segments[1][1])])
+    # One run carries all five responses: victim and NEXT with every weight
+    # at zero, then each tap in turn with the victim quiet. The serialiser
+    # copy carries a stream independent of the connector's, so NEXT and the
+    # taps separate in one fit. With the victim, NEXT and a tap all active
+    # the slicer input reached the 1 dB compression level, and two runs that
+    # differed only in the length of the start differed by 5 to 25 mV rms,
+    # so the victim is quiet during the taps.
+    victim, aggressor, serialiser = response_bits()
+    weights = tap_weights()
+    segments = [((BASE_BITS + tap * TAP_BITS) * UI_PS, weights[tap]) for tap in range(3)]
+    responses = front_deck(base_codes(), vdd, victim, aggressor, timing,
+                           transient(len(victim) * UI_PS * 1e-3, "responses.txt"), slicers=True,
+                           segments=segments, serialiser_bits=serialiser)
     delay_text, _ = delay_deck(vdd)
-    quiet = [0] * 20
-    jobs = [("responses1", first), ("responses2", second),
-            ("gains", front_deck(base_codes(), vdd, None, quiet, timing, gain_control(vdd))),
-            ("delay", delay_text), ("comparator", comparator_deck())]
-    # A monitor code stepped within one transient stalled the retimer's time
-    # step, so every code has its own run.
-    jobs += [(f"clock_{code}", clock_deck(vdd, timing, code)) for code in DELAY_CODES]
+    jobs = [("responses", responses), ("gains", gain_deck(vdd, timing)), ("delay", delay_text),
+            ("clock", clock_deck(vdd, timing, 0)), ("monitor", monitor_deck(vdd, timing)),
+            ("comparator", comparator_deck())]
     runner.run(jobs)
+
+
+def mirrored(rows, zero=None):
+    """Code-value rows of the positive codes with the negative codes added by sign-magnitude symmetry.
+
+    With zero None the code 0 value is read from the rows; otherwise it is zero.
+    """
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 2 or np.any(rows[:, 0] < 0):
+        raise ExtractError("gain rows must be (code >= 0, value) pairs")
+    if zero is None:
+        if 0 not in rows[:, 0]:
+            raise ExtractError("no gain at code 0")
+        zero = rows[rows[:, 0] == 0, 1][0]
+    positive = rows[rows[:, 0] > 0]
+    positive = positive[np.argsort(positive[:, 0])]
+    negative = np.column_stack([-positive[:, 0], 2 * zero - positive[:, 1]])
+    return np.vstack([negative[::-1], [[0.0, zero]], positive])
 
 
 def reduce(runner, timing, corner, temperature_c):
@@ -658,6 +775,7 @@ def reduce(runner, timing, corner, temperature_c):
     victim = np.array(found.get("victim", []))
     if weight.shape != (len(WEIGHT_CODES), 2) or victim.shape != (len(VICTIM_CODES), 2):
         raise ExtractError("the gain run printed too few records")
+    weight, victim = mirrored(weight), mirrored(victim, zero=0.0)
     # The tap VGA compresses toward full scale, so one LSB is the slope about
     # code 0 and weight_gain(31) falls well short of 31.
     zero = np.interp(0, *weight.T)
@@ -673,18 +791,12 @@ def reduce(runner, timing, corner, temperature_c):
     # responses, scaled from code UNITY to the unity code
     ui = UI_PS
     scale = np.interp(unity, np.arange(-31, 32), victim_gain) / np.interp(UNITY, np.arange(-31, 32), victim_gain)
-    victim_bits, aggressor_bits = response_bits()
-    first, second = runner.table("responses1.txt"), runner.table("responses2.txt")
-    victim_pulse, next_pulse = fitted_pulses(first, [victim_bits + [0] * TAP_BITS, aggressor_bits],
-                                             [VICTIM_SPAN, AGGRESSOR_SPAN], VICTIM_SPAN, BASE_BITS)
+    victim_bits, aggressor_bits, serialiser_bits = response_bits()
+    (victim_pulse, next_pulse), taps = segment_pulses(
+        runner.table("responses.txt"), [(victim_bits, VICTIM_SPAN), (aggressor_bits, AGGRESSOR_SPAN)],
+        response_segments(serialiser_bits))
     reference = np.interp(TAP_REF_WEIGHT, np.arange(-31, 32), weight_gain)
-    tap_pulses = []
-    # Each segment is fitted from VICTIM_SPAN bits after its start, when the
-    # previous segment's responses and the DAC step have died away.
-    for table, start in ((first, BASE_BITS), (second, 0), (second, TAP_BITS)):
-        combined, = fitted_pulses(table, [aggressor_bits], [AGGRESSOR_SPAN], start + VICTIM_SPAN,
-                                  start + TAP_BITS - 1)
-        tap_pulses.append(scale * (combined - next_pulse) / reference)
+    tap_pulses = [scale * pulse / reference for (pulse,) in taps[1:]]
     victim_pulse, next_pulse = scale * victim_pulse, scale * next_pulse
 
     # delay line
@@ -697,19 +809,18 @@ def reduce(runner, timing, corner, temperature_c):
 
     # clocks
     phase = timing["clock_delay_ps"]
-    monitor = []
-    aperture = None
-    for code in DELAY_CODES:
-        edges = clock_instants(runner.table(f"clock_{code}.txt"), 400.0)
-        if aperture is None:
-            aperture = periodic_mean(edges["clock"] - phase, 200.0)
-        monitor.append(periodic_mean(edges["monitor"] - phase, 200.0))
+    edges = clock_instants(runner.table("clock.txt"), 400.0)
+    aperture = periodic_mean(edges["clock"] - phase, 200.0)
     # The retimer and the CMOS 1:4 pair mon[j] with the monitor decision of
     # the clock edge MONITOR_SLOT periods after the edge of data bit 8j.
-    first = monitor[0] + MONITOR_SLOT * 200.0
+    first = periodic_mean(edges["monitor"] - phase, 200.0) + MONITOR_SLOT * 200.0
+    monitor = []
+    for code in MONITOR_CODES:
+        edges = clock_instants(runner.table(f"monitor_{code}.txt"), 400.0)
+        monitor.append(periodic_mean(edges["monitor"] - phase, 200.0))
     # A delay that runs past one clock period would show as a jump of -200 ps.
     monitor = np.unwrap((np.array(monitor) - monitor[0]) * 2 * np.pi / 200.0) * 200.0 / (2 * np.pi)
-    mon_delay = expand(DELAY_CODES, monitor, 0, 127)
+    mon_delay = expand(MONITOR_CODES, monitor, 0, 127)
 
     # comparator
     comp = {key: value[0][0] for key, value in records(runner.logs["comparator"]).items()}

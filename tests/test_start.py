@@ -1,0 +1,136 @@
+# ==============================================================================
+# test_start.py  optran step retries of the deck runner
+# ==============================================================================
+import os
+import stat
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import sim  # noqa: E402
+
+# Stands in for ngspice: the start fails whenever the deck's optran step is
+# above FAKE_LIMIT_PS, as the latch decks do, and every call is counted.
+FAKE = """#!{python}
+import os, re, sys
+text = open(sys.argv[-1]).read()
+with open("calls.txt", "a") as handle:
+    handle.write("x")
+match = re.search(r"optran 0 0 0 (\\S+)", text)
+step = match and (float(match.group(1)[:-1]) if match.group(1).endswith("p") else 1e12 * float(match.group(1)))
+if match and step > float(os.environ["FAKE_LIMIT_PS"]):
+    print("Note: Transient op started")
+    print("The temperature limiting function received NaN.")
+    print("Error: Transient op failed, timestep too small")
+    sys.exit(1)
+if "optran" not in text and os.environ["FAKE_LIMIT_PS"] == "0":
+    print("Error: no convergence")
+    sys.exit(1)
+print("Note: Transient op finished successfully")
+print("figure: done = 1")
+"""
+
+DECK = "test deck\nv1 a 0 1\n.control\noptran 0 0 0 {step} 15n 0\ntran 1p 1n\n.endc\n.end\n"
+
+
+@pytest.fixture
+def fake(tmp_path, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    script = bin_dir / "ngspice"
+    script.write_text(FAKE.format(python=sys.executable))
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    work = tmp_path / "run"
+    work.mkdir()
+    return work
+
+
+def deck(folder, step="20p"):
+    path = folder / "clock.sp"
+    path.write_text(DECK.format(step=step))
+    return path
+
+
+def calls(folder):
+    return len((folder / "calls.txt").read_text())
+
+
+def test_a_good_start_runs_once_without_a_note(fake, monkeypatch):
+    monkeypatch.setenv("FAKE_LIMIT_PS", "20")
+    notes = []
+    run = sim.ngspice(deck(fake), note=notes.append)
+    assert (run.returncode, run.step_ps, run.attempts, calls(fake)) == (0, 20.0, 1, 1)
+    assert notes == []
+
+
+def test_a_failed_start_is_run_again_at_half_the_step(fake, monkeypatch):
+    monkeypatch.setenv("FAKE_LIMIT_PS", "12")
+    notes = []
+    path = deck(fake)
+    run = sim.ngspice(path, note=notes.append)
+    assert (run.returncode, run.step_ps, run.attempts, calls(fake)) == (0, 10.0, 2, 2)
+    assert "optran 0 0 0 10p 15n 0" in path.read_text()
+    assert "figure: done = 1" in (fake / "clock.log").read_text()
+    assert "Transient op failed" in (fake / "clock.start1.log").read_text()
+    assert len(notes) == 1 and "10 ps" in notes[0] and "=" not in notes[0]
+
+
+def test_the_step_falls_from_whatever_the_deck_holds(fake, monkeypatch):
+    monkeypatch.setenv("FAKE_LIMIT_PS", "3")
+    run = sim.ngspice(deck(fake, "1.2e-11"), note=lambda line: None)
+    assert (run.returncode, run.step_ps, calls(fake)) == (0, 3.0, 3)
+
+
+def test_a_start_that_fails_at_every_step_fails(fake, monkeypatch):
+    monkeypatch.setenv("FAKE_LIMIT_PS", "2")
+    notes = []
+    run = sim.ngspice(deck(fake), note=notes.append)
+    assert (run.returncode, run.step_ps, calls(fake)) == (1, 5.0, 3)
+    assert sim.start_failed(run.text)
+    assert "failed again" in notes[0]
+
+
+def test_sim_run_fails_a_deck_whose_start_never_succeeds(fake, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_LIMIT_PS", "1")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (fake / name).write_text("* empty\n")
+        monkeypatch.setenv(name, str(fake / name))
+    monkeypatch.setenv("SIGNOFF_DIR", str(fake))
+    template = fake / "bench.in"
+    template.write_text(DECK.format(step="20p"))
+    with pytest.raises(sim.BenchError):
+        sim.run(template, name="bench")
+    monkeypatch.setenv("FAKE_LIMIT_PS", "10")
+    assert sim.run(template, name="bench") == {"done": 1.0}
+    assert "cut to 10 ps" in capsys.readouterr().out
+
+
+def test_other_failures_are_not_retried(fake, monkeypatch):
+    monkeypatch.setenv("FAKE_LIMIT_PS", "0")
+    path = fake / "plain.sp"
+    path.write_text("test deck\nv1 a 0 1\n.control\ntran 1p 1n\n.endc\n.end\n")
+    run = sim.ngspice(path, note=lambda line: None)
+    assert (run.returncode, run.step_ps, calls(fake)) == (1, None, 1)
+
+
+def test_optran_step_is_read_in_any_unit():
+    assert sim.optran_step_ps("optran 0 0 0 20p 15n 0\n") == pytest.approx(20.0)
+    assert sim.optran_step_ps("  OPTRAN 0 0 0 0.01n 8n 0\n") == pytest.approx(10.0)
+    assert sim.optran_step_ps("optran 0 0 0 5e-12 8n 0\n") == pytest.approx(5.0)
+    assert sim.optran_step_ps("tran 1p 1n\n") is None
+
+
+def test_a_garbled_or_doubled_optran_line_fails():
+    with pytest.raises(sim.BenchError):
+        sim.optran_step_ps("optran 0 0 0 fast 15n 0\n")
+    with pytest.raises(sim.BenchError):
+        sim.optran_step_ps("optran 0 0 0 20p 15n 0\noptran 0 0 0 10p 15n 0\n")
+
+
+def test_a_nan_that_the_start_survives_is_no_failure():
+    assert not sim.start_failed("The temperature limiting function received NaN.\n"
+                                "Note: Transient op finished successfully\n")
+    assert sim.start_failed("Error: Transient op failed, timestep too small\n")

@@ -34,7 +34,10 @@ SEED = 3
 LAG_WINDOW = 40
 DELAY_TARGETS = {"delay_early": 12, "delay_middle": 64, "delay_late": 115}
 SUPPRESSION_SLACK_DB = 3.0     # chosen code against the model's best
-RAIL_TARGET = 29.0             # least-squares weight of the rail case
+RAIL_EXCESS = 1.1              # largest least-squares weight of the rail case against code 31's gain
+APART_GAIN = 3.0               # smallest least-squares weight of the apart case, LSB
+APART_LEAST = 2                # smallest trained weight magnitude of the apart case
+APART_TOLERANCE = 2            # trained weight against the least-squares code
 FIT_TAU_PS = np.arange(-50.0, 50.0, 10.0)     # instants of the least-squares fit
 UI_TAU_PS = np.arange(-50.0, 50.0, 5.0)       # instants of the residual energy
 HOT_AT_US = 700
@@ -163,6 +166,17 @@ def aggressor_cursors(params, delay, taps, tau):
     return superpose.cursors(params, codes, params["aggressor_delay_ps"], tau, aggressor=True)[1]
 
 
+def weight_codes(params, gains):
+    """Tap codes whose weight gains lie nearest the given gains in LSB."""
+    table = np.asarray(params["weight_gain"], dtype=float)
+    gains = np.atleast_1d(np.asarray(gains, dtype=float))
+    if table.shape != (63,) or not np.all(np.isfinite(table)):
+        raise LogicError("weight_gain must hold 63 finite values")
+    if not np.all(np.isfinite(gains)):
+        raise LogicError("a weight gain is not finite")
+    return np.array([int(np.argmin(np.abs(table - gain))) - 31 for gain in gains])
+
+
 def fitted_weights(params, delay):
     """Least-squares tap weights against the NEXT over instants across the UI."""
     rows, target = [], []
@@ -198,7 +212,7 @@ def best_delay(params):
     """Delay code of the model's best fit, with its suppression and weights."""
     best = None
     for delay in range(128):
-        weights = np.clip(np.round(fitted_weights(params, delay)), -31, 31)
+        weights = weight_codes(params, fitted_weights(params, delay))
         figure = suppression(params, delay, weights)
         if best is None or figure > best[1]:
             best = (delay, figure, weights)
@@ -212,11 +226,33 @@ def shifted_params(params, shift_ps):
     return moved
 
 
-def scaled_params(params, factor):
-    """The same slice with the NEXT scaled by factor."""
+def tap_scaled_params(params, factor):
+    """The same slice with the three tap responses scaled by factor."""
     scaled = dict(params)
-    scaled["next_pulse"] = np.asarray(params["next_pulse"], dtype=float) * factor
+    for tap in range(3):
+        scaled[f"tap{tap}_pulse"] = np.asarray(params[f"tap{tap}_pulse"], dtype=float) * factor
     return scaled
+
+
+def apart_delay(params, best, best_db):
+    """Delay code nearest the best whose least-squares weights all clear APART_GAIN.
+
+    Only codes that fit within the slack of the best count. Returns the
+    code, its least-squares gains and their codes.
+    """
+    found = None
+    for delay in range(128):
+        gains = fitted_weights(params, delay)
+        if np.min(np.abs(gains)) < APART_GAIN:
+            continue
+        codes = weight_codes(params, gains)
+        if suppression(params, delay, codes) < best_db - SUPPRESSION_SLACK_DB:
+            continue
+        if found is None or abs(delay - best) < abs(found[0] - best):
+            found = (delay, gains, codes)
+    if found is None:
+        raise LogicError("no delay code needs all three weights apart from zero")
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -427,7 +463,7 @@ def main(argv=None):
             delay_runs[name] = run
             ok = tb_verdict(run, notes)
             chosen = int(result_number(run, "delay_code", 0))
-            chosen_db = suppression(params, chosen, np.clip(np.round(fitted_weights(params, chosen)), -31, 31))
+            chosen_db = suppression(params, chosen, weight_codes(params, fitted_weights(params, chosen)))
             trained_db = suppression(params, chosen, result_numbers(run, "taps", 0))
             print(f"result {name} best_code = {best} chosen_code = {chosen} best_db = {best_db:.2f} "
                   f"chosen_fit_db = {chosen_db:.2f} trained_db = {trained_db:.2f}")
@@ -441,28 +477,51 @@ def main(argv=None):
     for name, target in DELAY_TARGETS.items():
         delay_case(name, target)
 
+    # Design review R3: every weight must move away from zero. The case runs
+    # at the code nearest the middle case's best where the least-squares
+    # optimum needs all three weights, with that code the only candidate.
     def weights_apart(notes):
-        run = delay_runs.get("delay_middle")
-        if run is None:
-            raise LogicError("the middle delay run did not complete")
+        shift = tt["delay_ps"][DELAY_TARGETS["delay_middle"]] - tt["delay_ps"][base_code]
+        params = shifted_params(tt, shift)
+        best, best_db, _ = best_delay(params)
+        delay, gains, codes = apart_delay(params, best, best_db)
+        path = bench.derived("weights_apart", params, f"coupled path {shift:+.1f} ps from the typical file")
+        run = bench.simulate("weights_apart", "bringup", path, h1, f"+delay_code={delay}", "+run_us=20")
+        ok = tb_verdict(run, notes)
         taps = result_numbers(run, "taps", 0)
-        notes.append(f"weights {taps}")
-        return all(abs(weight) >= 2 for weight in taps)
+        print(f"result weights_apart best_code = {best} code = {delay} "
+              f"fitted = {' '.join(f'{gain:.2f}' for gain in gains)} fitted_codes = {codes.tolist()} trained = {taps}")
+        notes.append(f"code {delay}, weights {taps} against {codes.tolist()}")
+        if int(result_number(run, "delay_code", 0)) != delay:
+            notes.append("the delay code moved")
+            ok = False
+        if min(abs(weight) for weight in taps) < APART_LEAST:
+            notes.append("a weight stayed near zero")
+            ok = False
+        if max(abs(weight - code) for weight, code in zip(taps, codes)) > APART_TOLERANCE:
+            notes.append(f"a weight is more than {APART_TOLERANCE} codes from the optimum")
+            ok = False
+        return ok
 
     record("weights_apart", weights_apart)
 
+    # Design review R18: at the best code a weight dithers on its rail. The
+    # tap responses are scaled down so that the optimum passes code 31's gain
+    # at the normal NEXT, because more NEXT closes the victim eye before PRBS
+    # lock.
     def weight_rail(notes):
-        weights = fitted_weights(tt, base_code)
-        params = scaled_params(tt, RAIL_TARGET / np.max(np.abs(weights)))
-        best, best_db, best_weights = best_delay(params)
-        path = bench.derived("weight_rail", params, f"NEXT scaled so the largest fitted weight is {RAIL_TARGET}")
+        target = RAIL_EXCESS * float(pf.code_table(tt, "weight_gain", 31))
+        factor = float(np.max(np.abs(fitted_weights(tt, base_code)))) / target
+        params = tap_scaled_params(tt, factor)
+        best, best_db, best_codes = best_delay(params)
+        path = bench.derived("weight_rail", params, f"tap responses scaled by {factor:.4f}")
         run = bench.simulate("weight_rail", "bringup", path, h1, "+run_us=20")
         ok = tb_verdict(run, notes)
         chosen = int(result_number(run, "delay_code", 0))
-        chosen_db = suppression(params, chosen, np.clip(np.round(fitted_weights(params, chosen)), -31, 31))
+        chosen_db = suppression(params, chosen, weight_codes(params, fitted_weights(params, chosen)))
         largest = int(result_number(run, "largest_weight"))
-        print(f"result weight_rail best_code = {best} chosen_code = {chosen} best_weights = {best_weights.tolist()} "
-              f"largest_weight = {largest}")
+        print(f"result weight_rail best_code = {best} chosen_code = {chosen} best_codes = {best_codes.tolist()} "
+              f"best_db = {best_db:.2f} chosen_fit_db = {chosen_db:.2f} largest_weight = {largest}")
         notes.append(f"code {chosen} against best {best}, largest weight {largest}")
         if largest < 31:
             notes.append("no weight reached its rail")

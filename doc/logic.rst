@@ -315,13 +315,19 @@ lag_high_end           the same at the window's high end
 lag_seed6 .. 8         the same at other word boundaries and gearbox start states
 delay_early, _middle,  the coupled path moved so that the model's best code is near 12, 64 and 115;
 delay_late             the least-squares fit at the chosen code is within 3 dB of the best code's
-weights_apart          all three weights of the middle case end at least 2 codes from zero
-weight_rail            with the NEXT scaled so that a fitted weight is 29, a weight reaches its rail
-                       and the chosen code is kept within 3 dB of the best
+weights_apart          with the middle case's coupled path and one candidate code, the code nearest the
+                       best at which every least-squares weight is at least 3 LSB from zero, every
+                       trained weight is at least 2 codes from zero and within 2 codes of the optimum
+weight_rail            with the tap responses scaled so that the best code's largest least-squares
+                       weight is 10 % above the gain of code 31, a weight reaches its rail with the
+                       victim on and the chosen code is kept within 3 dB of the best
 tracking               trained at 0 C and run at 100 C, no PRBS error and the residual NEXT energy
                        within 3 dB of the trained lane's
 =====================  ==========================================================================
 
 The suppression that judges a delay code is the NEXT energy against the
 residual energy of every cursor at instants 5 ps apart across the UI, at the
-model's aggressor phase, with least-squares weights rounded to codes.
+model's aggressor phase, with least-squares weights. The fit gives each weight
+as a gain in LSB, and the code whose entry in the model's weight gain table
+lies nearest is used, because the gain compresses above about 16 codes (code
+31 gives about 17 LSB at the typical corner).

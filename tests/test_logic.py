@@ -1,12 +1,14 @@
 # ==============================================================================
-# test_logic.py  known answers for the logic bench's parsing
+# test_logic.py  known answers for the logic bench's parsing and fits
 # ==============================================================================
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import logic  # noqa: E402
 
 RUN = """\
@@ -103,3 +105,54 @@ def test_a_yosys_log_without_statistics_fails():
         logic.parse_cells("ERROR: syntax error\n")
     with pytest.raises(logic.LogicError):
         logic.latch_cells("ERROR: syntax error\n")
+
+
+# weight codes and the apart case's delay code
+
+HALF_GAIN = {"weight_gain": 0.5 * np.arange(-31, 32)}
+
+
+def test_weight_codes_take_the_nearest_gain():
+    assert logic.weight_codes(HALF_GAIN, [1.0, -3.2, 0.1]).tolist() == [2, -6, 0]
+    assert logic.weight_codes(HALF_GAIN, [-3.2, 1.0]).tolist() == [-6, 2]
+
+
+def test_weight_codes_stop_at_the_rails():
+    assert logic.weight_codes(HALF_GAIN, [40.0, -40.0]).tolist() == [31, -31]
+
+
+@pytest.mark.parametrize("params, gains", [
+    ({"weight_gain": np.arange(10.0)}, [1.0]),                       # short table
+    ({"weight_gain": np.full(63, np.nan)}, [1.0]),                   # garbled table
+    (HALF_GAIN, [1.0, float("nan")]),                                # garbled gain
+])
+def test_weight_codes_refuse_bad_input(params, gains):
+    with pytest.raises(logic.LogicError):
+        logic.weight_codes(params, gains)
+
+
+def test_weight_codes_need_the_table():
+    with pytest.raises(KeyError):
+        logic.weight_codes({}, [1.0])
+
+
+def test_apart_delay_of_the_typical_middle_case():
+    import params as pf
+    typical = pf.read(logic.CASES_DIR / "model_params_tt.txt")
+    base, _, _ = logic.best_delay(typical)
+    middle = logic.shifted_params(typical, typical["delay_ps"][64] - typical["delay_ps"][base])
+    best, best_db, best_codes = logic.best_delay(middle)
+    assert min(abs(best_codes)) < logic.APART_GAIN
+    delay, gains, codes = logic.apart_delay(middle, best, best_db)
+    assert delay == 69
+    assert np.all(np.abs(gains) >= logic.APART_GAIN)
+    assert codes.tolist() == [-3, -4, 8]
+
+
+def test_apart_delay_fails_without_such_a_code():
+    import params as pf
+    typical = pf.read(logic.CASES_DIR / "model_params_tt.txt")
+    flat = logic.tap_scaled_params(typical, 1e3)
+    best, best_db, _ = logic.best_delay(flat)
+    with pytest.raises(logic.LogicError):
+        logic.apart_delay(flat, best, best_db)

@@ -127,20 +127,26 @@ module tb_logic;
   int         timeout_defaults [3]  = '{300, 1100, 500};
   string      timeout_names [3]     = '{"lag_timeout", "delay_timeout", "adapt_timeout"};
 
-  // largest weight magnitude from the tap adaptation on
+  // largest weight magnitude from the tap adaptation on. The tap timing
+  // drives the timing weight with the victim at zero gain, and the taps
+  // follow the victim code one cycle late, so a weight counts only after
+  // two cycles with the victim on.
   int largest_weight;
+  bit victim_was_on;
 
   function automatic int magnitude(input logic [5:0] code);
     return ($signed(code) < 0) ? -int'($signed(code)) : int'($signed(code));
   endfunction
 
   always @(posedge clk156) begin
-    if (int'(state) >= S_ADAPT && int'(state) <= S_MISSION) begin
+    if (int'(state) >= S_ADAPT && int'(state) <= S_MISSION && victim_code != 0 && victim_was_on) begin
       if (magnitude(tap0) > largest_weight) largest_weight = magnitude(tap0);
       if (magnitude(tap1) > largest_weight) largest_weight = magnitude(tap1);
       if (magnitude(tap2) > largest_weight) largest_weight = magnitude(tap2);
     end
+    victim_was_on = victim_code != 0;
   end
+
   bit    entered_mission;
 
   task automatic check(input bit condition, input string what);
@@ -313,10 +319,14 @@ module tb_logic;
 
   task automatic case_bringup(input int stop_state, input int run_us);
     real         hot_at_us;
+    int          pinned_code;
     bit          reached;
     logic [31:0] value, errors, bits_low;
     reset_logic();
     if ($value$plusargs("h1=%d", h1_code)) apb_write(A_ANALOG, {8'(h1_code), 24'h12_1203});
+    // one candidate code, no coarse or fine steps
+    if ($value$plusargs("delay_code=%d", pinned_code))
+      apb_write(A_DELAYCFG, {8'd0, 4'd0, 4'd0, 1'b0, 7'(pinned_code), 1'b0, 7'(pinned_code)});
     apb_write(A_CONTROL, CONTROL_DEFAULT | START);
     wait_state(stop_state, 400000, reached);
     if (!reached) begin

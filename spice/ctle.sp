@@ -29,29 +29,34 @@ xcf   e1    e2    cap_cmim w=8u l=8u m={k}                     ; 0.38 pF, code 0
 * never sees the 1.4 V emitter level. Branch a is on for codes 1 to 3, branch b
 * for codes 2 and 3, branch c for code 3 alone, which gives the wider last step
 * without a decoder.
+*
+* The lower plates rest at ground. At power-up they follow the emitters to
+* about 0.9 V and hold the switches off until they discharge, so the DC path
+* of each plate is scaled with its capacitor for a time constant under 4 ns.
+* With 13.6 kOhm on branch c the peaking took over 100 ns to come in.
 
 * branch a, peak0 or peak1
 xcap  e1    pa    cap_cmim w=5.8u l=5.8u m={k}                 ; 0.2 pF per side
 xcan  e2    na    cap_cmim w=5.8u l=5.8u m={k}
 xsa0  pa    peak0 na   gnd  sg13_lv_nmos w=16u l=0.13u ng=4 m={k}
 xsa1  pa    peak1 na   gnd  sg13_lv_nmos w=16u l=0.13u ng=4 m={k}
-xrap  pa    gnd   gnd  rhigh w=0.5u l=5u                       ; DC path for the floating plates
-xran  na    gnd   gnd  rhigh w=0.5u l=5u
+xrap  pa    gnd   gnd  rhigh w=0.5u l=5u m={k}                 ; DC path for the floating plates
+xran  na    gnd   gnd  rhigh w=0.5u l=5u m={k}
 
 * branch b, peak1
 xcbp  e1    pb    cap_cmim w=9.5u l=9.5u m={k}                 ; 0.54 pF per side
 xcbn  e2    nb    cap_cmim w=9.5u l=9.5u m={k}
 xsb   pb    peak1 nb   gnd  sg13_lv_nmos w=20u l=0.13u ng=4 m={k}
-xrbp  pb    gnd   gnd  rhigh w=0.5u l=5u
-xrbn  nb    gnd   gnd  rhigh w=0.5u l=5u
+xrbp  pb    gnd   gnd  rhigh w=0.5u l=5u m={k}
+xrbn  nb    gnd   gnd  rhigh w=0.5u l=5u m={k}
 
 * branch c, peak1 and peak0
 xccp  e1    pc    cap_cmim w=21u l=21u m={k}                   ; 2.6 pF per side
 xccn  e2    nc    cap_cmim w=21u l=21u m={k}
 xsc1  pc    peak1 mc   gnd  sg13_lv_nmos w=64u l=0.13u ng=16 m={k} ; 4 Ohm each, small beside 2.6 pF at 5 GHz
 xsc0  mc    peak0 nc   gnd  sg13_lv_nmos w=64u l=0.13u ng=16 m={k}
-xrcp  pc    gnd   gnd  rhigh w=0.5u l=5u
-xrcn  nc    gnd   gnd  rhigh w=0.5u l=5u
+xrcp  pc    gnd   gnd  rhigh w=0.5u l=2u m={k}                 ; 1.5 kOhm, plates settle in 4 ns
+xrcn  nc    gnd   gnd  rhigh w=0.5u l=2u m={k}
 
 * ------------------------------------------------------------------------------
 * Tails

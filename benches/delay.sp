@@ -171,8 +171,15 @@ xloadm mop mon vbn vcas vcc 0 clock_load
 
 .control
 set num_threads=1
-option noopiter
 option noinit
+
+* solver
+* A gmin step gives up after 20 iterations in place of 50 and retries with a
+* smaller step, which cuts each code's operating point from about 1020 to 770
+* iterations for the same result. A reset drops these options, so each pass
+* sets them again.
+option noopiter
+option itl2=20
 
 * ------------------------------------------------------------------------------
 * Clock sweep of every code
@@ -184,8 +191,14 @@ option noinit
 * Each tap's 20 to 80 % edge is timed on the same two edges against its static
 * level before the first edge arrives. Results are kept in the const plot,
 * which outlives the destroy after every run.
+*
+* The delay grows by at most 3 ps a code, so each run stops 80 ps after the
+* last tap-2 edge of the code before, about 60 ps after the edges it times.
+* Every time point before that is the one the full 0.75 ns run takes. A code
+* that overran its shorter window would read as not good, never as good.
 save v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n)
 setplot const
+let clockstop = 0.75n
 let clockgood = vector(128)*0
 let delays = vector(128)*0
 let spacings01 = vector(128)*0
@@ -207,7 +220,7 @@ foreach low 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let weight = weight/2
     let index = index - 1
   end
-  tran 3p 0.75n
+  tran 3p $&clockstop
 
   * crossings at each tap
   let tap0 = v(t0p) - v(t0n)
@@ -247,9 +260,12 @@ foreach low 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     meas tran level0 find tap0 at=10p
     meas tran level1 find tap1 at=10p
     meas tran level2 find tap2 at=10p
-    let after0 = time gt (cross03 - 60p)
-    let after1 = time gt (cross13 - 60p)
-    let after2 = time gt (cross23 - 60p)
+    let from0 = cross03 - 60p
+    let from1 = cross13 - 60p
+    let from2 = cross23 - 60p
+    let after0 = time gt from0
+    let after1 = time gt from1
+    let after2 = time gt from2
     let swing0 = (vecmax(tap0*after0 - (1 - after0)) gt 0.6*level0) * (vecmin(tap0*after0 + (1 - after0)) lt -0.6*level0)
     let swing1 = (vecmax(tap1*after1 - (1 - after1)) gt 0.6*level1) * (vecmin(tap1*after1 + (1 - after1)) lt -0.6*level1)
     let swing2 = (vecmax(tap2*after2 - (1 - after2)) gt 0.6*level2) * (vecmin(tap2*after2 + (1 - after2)) lt -0.6*level2)
@@ -262,12 +278,15 @@ foreach low 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let lower1 = -0.6*level1
     let upper2 = 0.6*level2
     let lower2 = -0.6*level2
-    meas tran fall0 trig tap0 val=$&upper0 fall=2 targ tap0 val=$&lower0 fall=2
-    meas tran rise0 trig tap0 val=$&lower0 rise=2 targ tap0 val=$&upper0 rise=2
-    meas tran fall1 trig tap1 val=$&upper1 fall=2 targ tap1 val=$&lower1 fall=2
-    meas tran rise1 trig tap1 val=$&lower1 rise=2 targ tap1 val=$&upper1 rise=2
-    meas tran fall2 trig tap2 val=$&upper2 fall=2 targ tap2 val=$&lower2 fall=2
-    meas tran rise2 trig tap2 val=$&lower2 rise=2 targ tap2 val=$&upper2 rise=2
+    * Start 60 ps before the third crossing, because the first pulse can shrink
+    * inside both thresholds on a long line, and then the second threshold
+    * crossing from the start is the fourth edge's, or lies outside the run.
+    meas tran fall0 trig tap0 val=$&upper0 fall=1 td=$&from0 targ tap0 val=$&lower0 fall=1 td=$&from0
+    meas tran rise0 trig tap0 val=$&lower0 rise=1 td=$&from0 targ tap0 val=$&upper0 rise=1 td=$&from0
+    meas tran fall1 trig tap1 val=$&upper1 fall=1 td=$&from1 targ tap1 val=$&lower1 fall=1 td=$&from1
+    meas tran rise1 trig tap1 val=$&lower1 rise=1 td=$&from1 targ tap1 val=$&upper1 rise=1 td=$&from1
+    meas tran fall2 trig tap2 val=$&upper2 fall=1 td=$&from2 targ tap2 val=$&lower2 fall=1 td=$&from2
+    meas tran rise2 trig tap2 val=$&lower2 rise=1 td=$&from2 targ tap2 val=$&upper2 rise=1 td=$&from2
     let slowest = fall0
     if rise0 > slowest
       let slowest = rise0
@@ -287,6 +306,13 @@ foreach low 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 
   let const.clockgood[codevalue] = good
+  let const.clockstop = 0.75n
+  if good > 0
+    let const.clockstop = cross24 + 80p
+    if const.clockstop > 0.75n
+      let const.clockstop = 0.75n
+    end
+  end
   let const.delays[codevalue] = meandelay
   let const.spacings01[codevalue] = spacing01
   let const.spacings12[codevalue] = spacing12
@@ -318,9 +344,14 @@ end
 * last code that passed and the first that failed is then found by bisection.
 * A code passes when all 8 data edges reach tap 0, none lies more than 40 ps
 * from their mean delay, and the largest less the smallest delay stays within
-* 6 ps. The usable codes run from code 0 to the last code that passed.
+* 6 ps. The usable codes run from code 0 to the last code that passed. Each
+* run stops 80 ps after the last source edge plus the clock delay at its code,
+* twice the lateness that fails a code, and holds every earlier time point of
+* a full 1.6 ns run.
 alterparam phase=2
 reset
+option noopiter
+option itl2=20
 save v(t0p) v(t0n)
 setplot const
 compose source values 0.115n 0.415n 0.515n 0.715n 0.915n 1.015n 1.115n 1.215n
@@ -359,7 +390,11 @@ while highfail - lowpass > 1
     let weight = weight/2
     let index = index - 1
   end
-  tran 3p 1.6n
+  let datastop = 1.215n + delays[candidate] + 80p
+  if datastop > 1.6n
+    let datastop = 1.6n
+  end
+  tran 3p $&datastop
 
   let tap0 = v(t0p) - v(t0n)
   let points = length(tap0)
@@ -403,6 +438,8 @@ end
 * previous code's, starting from the first edge at code 0.
 alterparam phase=3
 reset
+option noopiter
+option itl2=20
 save v(mop) v(mon)
 set monfirst = 0
 set monlast = 0

@@ -60,8 +60,12 @@ crossed configuration, on the tree of the commit that adds this document.
 The ``vga``, ``ctle``, ``sumnode``, ``channel`` and ``comparator`` runs were
 made before the lean bias block and the comparators' wider trim step were
 merged, and were not repeated with them. The ``bias``, ``dfe_timing``,
-``cmos_side`` and ``delay`` runs are on the merged design. The next table
-gives each bench's outcome and its deciding figures.
+``cmos_side`` and ``delay`` runs are on the merged design. The ``delay``
+runs at ``slow_bcs`` and ``fast_wcs`` were repeated on 21 December 2026,
+after the bench's tap-edge measurement was mended (section 3), with
+``signoff sim corners/slow_bcs.toml delay --corner slow_bcs`` and
+``signoff sim corners/fast_wcs.toml delay --corner fast_wcs``. The next
+table gives each bench's outcome and its deciding figures.
 
 .. list-table:: Crossed-corner runs
    :header-rows: 1
@@ -116,7 +120,7 @@ gives each bench's outcome and its deciding figures.
      - met: range 126.2 ps, step 2.38 ps, spread 5.87 ps, tap spacing 29.0 ps
      - met: 117.1 ps, 1.66 ps, 2.65 ps, 22.2 ps
      - missed: range 95.4 ps and monitor range 92.0 ps (limits 100), step 1.40 ps, spread 1.91 ps
-     - failed: a measurement of the clock pass found no falling edge
+     - met: range 129.1 ps, step 2.87 ps, spread 5.81 ps over 96 usable codes, tap spacing 22.9 ps, monitor range 163.4 ps
 
 3 Failures and what was done
 ============================
@@ -151,9 +155,58 @@ against 2 %) and comes close at ``fast_hot`` (1.97 %), in both the first and
 the lean design. Every line sits at the same voltage, so the error lies
 between the reference unit and the tails' drain level: the series NMOS that
 sets each diode's drain does not track the HBT cascode above every tail when
-the die is cold on slow MOS. An HBT in its place, with its base on ``vcas``,
-would track. It is listed here and not yet mended.
+the die is cold on slow MOS. It is listed here and not yet mended.
 
+A copy of the bias testbench that also prints the drain levels was run with
+ngspice on 21 December 2026, on the netlist and corner headers that signoff
+had composed. Its final state (the transient at 100 ns) gives the next
+table at the locked corners and at two crossings.
+
+.. list-table:: Drain levels behind the mirror error
+   :header-rows: 1
+   :widths: 16 16 16 16 16
+
+   * - Corner
+     - Unit tail drain
+     - Group diode drain
+     - Reference unit drain
+     - Mirror error, signed
+   * - ``tt``
+     - 446 mV
+     - 464 mV
+     - 334 mV
+     - -0.55 %
+   * - ``slow``
+     - 451 mV
+     - 432 mV
+     - 301 mV
+     - -0.88 %
+   * - ``fast``
+     - 450 mV
+     - 445 mV
+     - 368 mV
+     - +1.12 %
+   * - ``fast_hot``
+     - 421 mV
+     - 386 mV
+     - 330 mV
+     - +1.97 %
+   * - ``slow_cold``
+     - 420 mV
+     - 498 mV
+     - 297 mV
+     - -3.42 %
+
+A least-squares fit of the five errors to the two drain differences (tail
+less diode, tail less reference unit) leaves no residual above 0.18 %. It
+weighs each 10 mV that the diode's drain sits above the tails' drain at
+about -0.37 %, and the reference unit's drain about as much the other way.
+With the diode's drain on the tails' level, the fit puts every one of the
+five corners within 1.6 %, so a diode drain that tracks the tails' drain
+would mend ``slow_cold``. An npn in place of the series NMOS does not fit,
+because the line sits only 0.1 to 0.2 V above the tails' drain and the npn
+would saturate. A replica tail under its own npn cascode that sets the gate
+of the series devices is the candidate. It was neither built nor simulated.
 
 The alignment delay line and the monitor delay both fall short of their
 100 ps range with slow transistors against fast passives (``slow_bcs``):
@@ -163,9 +216,26 @@ Two more tuned cells in each line, or a wider varactor span, would restore
 the range, at about 1.5 mA and a refit of the canceller codes. It is listed
 here and not yet mended.
 
+At ``slow_bcs`` every code is usable and the data edge spread is only
+1.9 ps, so the range there is set by the tuning span, not by the spread.
+The span cannot grow, because the varactors' gate-to-well drop at code 127
+(about 1.16 V at the nominal vcc) is already close to the 1.2 V that the DAC keeps it under.
+The data line needs about 5 % more tuned range and the monitor line about
+9 %, which leaves a larger varactor or more cells. Both cost margin where
+the line is limited by its spread: at the locked slow corner the spread is
+5.98 ps against 6 ps with 115 usable codes, and a slower cell is expected
+to shorten that run. A change of the cell would also need the lane,
+canceller and DFE timing benches, which include it, at every locked corner.
+The monitor line's varactor is set where the monitor delay places its
+cells, not in the cell. No change was built.
+
 At fast transistors against slow passives (``fast_wcs``) the delay bench
-stopped on a measurement of its clock pass ("fall0 ... out of interval"), so
-no figure was taken there. The clock pass runs 0.75 ns at each code, and
-the second falling edge at the first tap most likely falls outside it where
-slow passives lengthen the line, but this was not checked. It is listed
-here and not yet mended.
+stopped on a measurement of its clock pass ("fall0 ... out of interval") at
+codes 125 to 127. The window was not the cause: the third and fourth tap-0
+crossings lay at 552 and 625 ps, inside the 0.75 ns run. On that longest
+line the first pulse after the static start no longer reached the lower
+60 % threshold at tap 0, so a second crossing of it, counted from the start
+of the run, did not exist. Each tap edge is now timed on the first threshold
+crossings from 60 ps before its zero crossing, the window in which the swing
+check already looked. The figures at the three locked corners did not change,
+and the repeated run at ``fast_wcs`` met every row of the bench (table above).

@@ -270,3 +270,33 @@ and its fix, in the order it was met.
    * - dfe_timing bench
      - Its 20 ps pseudo-transient hit NaN in the HBT self-heating with fast transistors hot and with slow transistors against fast passives; 10 ps steps pass there but fail at the locked slow corner.
      - Not mended; the bench keeps 20 ps, and the two crossings are listed in the crossed-corner record.
+   * - lane
+     - The slicer-input amplitude of the transistor lane grew by about 17 % every PRBS7 period through the compared bits. Fits of the lane's own pulse response went from a 153 mV main cursor with a long tail (bits 35 to 160) to 187 mV with none (bits 200 to 349), and the model extraction, fitted early in its run, carried the same tail. The CTLE's switched peaking capacitors reach ground through 13.6 kOhm, so the 2.6 pF branch took about 35 ns to discharge after the 15 ns pseudo-transient, and its switches stayed off until then. An ``.ic`` on the plates only sets their first value in a pseudo-transient and does not hold them. Clocking the extraction's comparators or giving them the lane's codes did not change the tail.
+     - The plate resistors scale with the capacitors, 1.5 kOhm on the 2.6 pF branch (3.9 ns). The lane's pulse is then the same in every window (211 mV main cursor), and the inner eye at the hand codes is 243 mV.
+   * - delay DAC
+     - The tuning voltage settled with about 9 ns against 1.4 pF of varactors and moved by 0.12 V, about 18 ps of delay, through the lane's compared bits. The NEXT residual of the canceller bench fell from 62 to 39 mVppd between its first period and 25 ns later for the same reason.
+     - The divider at a quarter of its impedance, each current unit four times as strong at the same gate area (w = 0.6 um, l = 3 um), and the switches four times as wide. The range at tt is 120 ps, and the lane draws 0.16 pJ/bit more.
+   * - lane at fast
+     - With the tt hand codes the lane's 20 ps pseudo-transient failed with NaN in the HBT self-heating at the clock converter's follower. With 10 ps steps it passed once, and the transient then stopped at 6.511 ns with the time step collapsed at the same device. Twice the follower current changed nothing, not even the failing time point.
+     - See the entries below on the start of the operating point.
+   * - logic bench
+     - The bench rounded least-squares gains in LSB and used them as tap codes, although code 31 gives only 17 LSB at tt, which moved every case's set-up and put the rail case's fitted weight out of reach.
+     - Weights go through the model's gain table to the nearest code.
+   * - logic bench
+     - The weight_rail case counted the largest weight from the start of adaptation, which includes the tap-timing step's weight of 31 with the victim off, so it passed whatever the adaptation did.
+     - The largest weight is counted only after two cycles with the victim on.
+   * - logic bench
+     - At the middle case's best code the least-squares optimum itself has tap 0 near -1, so the weights_apart rule tested nothing the logic could reach.
+     - The case runs at the nearest code whose optimum clears 3 LSB on every tap (code 69).
+   * - tap training
+     - Weighting each tap's update by a response measured with a swept monitor threshold gave about 2 counts of noise on cursors of 5 to 15, the update became unstable along tap 0 against tap 1, and mission weights drifted to -1.8 dB.
+     - Reverted.
+   * - delay bench
+     - At fast transistors against slow passives the clock pass stopped at codes 125 to 127: the first pulse after the static start never reached the lower threshold at tap 0, so the second crossing counted from time 0 did not exist.
+     - Edges are timed from 60 ps before each zero crossing, the swing check's own window.
+   * - delay bench
+     - KLU gave the same crossings 9 % faster at tt, but its operating point failed at slow; nodesets seeded from code 0 cut Newton to 11 to 14 iterations at tt and fast but failed at slow, where the gmin fallback cost 793 s. ``option`` settings also did not survive ``alterparam`` and ``reset``, so two passes ran without ``noopiter``.
+     - Default solver, each run stopped after its last tap crossing, and the options set again after every reset (about 25 % less CPU).
+   * - suppression bench
+     - A copy of the comparator preamp as the summation node's load made every operating point method fail.
+     - The plain input-pair load of the canceller bench stays, with a comment that it loads the node harder than the preamp.

@@ -138,7 +138,7 @@ def test_weight_codes_need_the_table():
 
 def test_apart_delay_of_the_typical_middle_case():
     import params as pf
-    typical = pf.read(logic.CASES_DIR / "model_params_tt.txt")
+    typical = pf.read(logic.CASES_DIR / "model_params_fixture.txt")
     base, _, _ = logic.best_delay(typical)
     middle = logic.shifted_params(typical, typical["delay_ps"][64] - typical["delay_ps"][base])
     best, best_db, best_codes = logic.best_delay(middle)
@@ -151,7 +151,7 @@ def test_apart_delay_of_the_typical_middle_case():
 
 def test_apart_delay_fails_without_such_a_code():
     import params as pf
-    typical = pf.read(logic.CASES_DIR / "model_params_tt.txt")
+    typical = pf.read(logic.CASES_DIR / "model_params_fixture.txt")
     flat = logic.tap_scaled_params(typical, 1e3)
     best, best_db, _ = logic.best_delay(flat)
     with pytest.raises(logic.LogicError):

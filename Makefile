@@ -45,17 +45,17 @@ budget: setup
 	$(PYTHON) budget/budget.py --lane $(LANE_FIGURES)
 
 # ------------------------------------------------------------------------------
-# Model and trained lane, outside CI
+# Model and trained lane at one corner
 # ------------------------------------------------------------------------------
 # CORNER picks the corner; lane-trained goes on to the transistor lane.
 
 CORNER ?= tt
 
 model:
-	$(SIGNOFF) sim model/model.toml model --corner $(CORNER)
+	$(SIGNOFF) sim signoff/vanext.toml model --corner $(CORNER)
 
 lane-trained:
-	$(SIGNOFF) sim model/model.toml lane --corner $(CORNER)
+	$(SIGNOFF) sim signoff/vanext.toml lane --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Model parameter files for the logic bench

@@ -51,7 +51,7 @@ cwfr   vbn_front 0 50f                                                ; wire est
 * canceller, 1261 um2
 xlcat  drain vbn_canc  0 0 sg13_lv_nmos w=4u    l=0.5u ng=2  m=259   ; agg_buf, delay cells, tap VGAs, FIR load, replica, 260 units
 xlcaw  drain vbn_canc  0 0 sg13_lv_nmos w=0.5u  l=4u         m=256   ; tap and canceller weight DAC units
-xlcad  drain vbn_canc  0 0 sg13_lv_nmos w=0.6u  l=3u         m=127   ; delay DAC units
+xlcad  drain vbn_canc  0 0 sg13_lv_nmos w=0.6u  l=2.7u        m=127   ; delay DAC units
 cwca   vbn_canc  0 300f                                               ; wire estimate, along the delay line
 
 * summation node and victim weight DAC, 336 um2
@@ -67,7 +67,7 @@ cwck   vbn_clk   0 50f                                                ; wire est
 xlslt  drain vbn_slice 0 0 sg13_lv_nmos w=4u    l=0.5u ng=2  m=145   ; comparator, clock follower and monitor cell tails, 146 units
 xlslh  drain vbn_slice 0 0 sg13_lv_nmos w=0.35u l=4u         m=1280  ; threshold DAC units, five comparators
 xlslr  drain vbn_slice 0 0 sg13_lv_nmos w=0.4u  l=3.2u       m=320   ; trim DAC units, five comparators
-xlsld  drain vbn_slice 0 0 sg13_lv_nmos w=0.6u  l=3u         m=127   ; monitor delay DAC units
+xlsld  drain vbn_slice 0 0 sg13_lv_nmos w=0.6u  l=2.7u        m=127   ; monitor delay DAC units
 xlslm  drain vbn_slice 0 0 sg13_lv_nmos w=16u   l=0.5u ng=8  m=2     ; DFE mux tails
 xlslf  drain vbn_slice 0 0 sg13_lv_nmos w=8u    l=0.5u ng=4  m=4     ; DFE mux followers
 xlsll  drain vbn_slice 0 0 sg13_lv_nmos w=40u   l=0.5u ng=20 m=2     ; DFE decision latches

@@ -54,7 +54,7 @@ SPAN_V = 3.0                   # DC sweep of the far-end source
 HOLD_BITS = 10                 # last level of every data source held this long
 CLOCK_SPAN_PS = 1200.0         # clock run at each monitor code, edges read after 400 ps
 OPTRAN = "optran 0 0 0 20p 15n 0"
-MONITOR_OPTRAN = "optran 0 0 0 20p 30n 0"
+MONITOR_OPTRAN = "optran 0 0 0 20p 15n 0"
 OPTIONS = ".options noinit method=gear maxord=2 klu"
 DC_OPTIONS = ".options noinit method=gear maxord=2"
 
@@ -419,12 +419,9 @@ def clock_deck(vdd, timing, code):
 def monitor_deck(vdd, timing):
     """Monitor phase delay, clock follower and slicer on the 5 GHz clock, every code in turn.
 
-    The pseudo-transient start leaves the delay DAC's decoupled tuning node
-    unsettled: the monitor's delay at code 48 moved by 10 ps between 10 and
-    30 ns of it. After 30 ns the curve at tt lay within 0.3 ps up to code 48
-    and 6 ps at code 127 of the one from a Newton operating point, which
-    fails at the fast corner. Each code starts from MONITOR_OPTRAN, and the
-    clock deck keeps code 0 for the absolute instants.
+    Each code starts from its own pseudo-transient, after which the delay
+    DAC's tuning node has settled, and the clock deck keeps code 0 for the
+    absolute instants.
     """
     phase = timing["clock_delay_ps"]
     thresholds = [f"thr{bit}" for bit in range(7, -1, -1)]

@@ -23,7 +23,7 @@ RUNS = {"model_params_tt.txt": 27, "model_params_cold.txt": 0, "model_params_hot
 def generate(name, temperature, signoff, jobs, reuse=None):
     if reuse is None:
         out = ROOT / "build" / "dev" / f"params_{temperature}"
-        command = [signoff, "sim", "model/model.toml", "model", "--corner", "tt", "--at", f"temp={temperature}",
+        command = [signoff, "sim", "signoff/vanext.toml", "model", "--corner", "tt", "--at", f"temp={temperature}",
                    "--out", str(out)]
         subprocess.run(command, cwd=ROOT, check=False, env=dict(os.environ, VANEXT_EXTRACT_JOBS=str(jobs)))
     else:

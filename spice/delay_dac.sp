@@ -34,12 +34,12 @@ xsw3 sum code3 d3 gnd sg13_lv_nmos w=2u l=0.13u m=2
 xsw2 sum code2 d2 gnd sg13_lv_nmos w=2u l=0.13u m=1
 xsw1 sum code1 d1 gnd sg13_lv_nmos w=2u l=0.13u m=1
 xsw0 sum code0 d0 gnd sg13_lv_nmos w=2u l=0.13u m=1
-xu6 d6 vbn gnd gnd sg13_lv_nmos w=0.6u l=3u m=64                ; LSB unit, about 4.4 uA, the gate area of the old 1.1 uA unit
-xu5 d5 vbn gnd gnd sg13_lv_nmos w=0.6u l=3u m=32
-xu4 d4 vbn gnd gnd sg13_lv_nmos w=0.6u l=3u m=16
-xu3 d3 vbn gnd gnd sg13_lv_nmos w=0.6u l=3u m=8
-xu2 d2 vbn gnd gnd sg13_lv_nmos w=0.6u l=3u m=4
-xu1 d1 vbn gnd gnd sg13_lv_nmos w=0.6u l=3u m=2
-xu0 d0 vbn gnd gnd sg13_lv_nmos w=0.6u l=3u m=1
+xu6 d6 vbn gnd gnd sg13_lv_nmos w=0.6u l=2.7u m=64                ; LSB unit, about 4.4 uA in less gate area than four 1.1 uA units
+xu5 d5 vbn gnd gnd sg13_lv_nmos w=0.6u l=2.7u m=32
+xu4 d4 vbn gnd gnd sg13_lv_nmos w=0.6u l=2.7u m=16
+xu3 d3 vbn gnd gnd sg13_lv_nmos w=0.6u l=2.7u m=8
+xu2 d2 vbn gnd gnd sg13_lv_nmos w=0.6u l=2.7u m=4
+xu1 d1 vbn gnd gnd sg13_lv_nmos w=0.6u l=2.7u m=2
+xu0 d0 vbn gnd gnd sg13_lv_nmos w=0.6u l=2.7u m=1
 
 .ends delay_dac

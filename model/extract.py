@@ -471,7 +471,7 @@ def comparator_deck():
              "vdth dth 0 {vcc-1.7}",
              "xith dth vbn_slice 0 0 sg13_lv_nmos w=0.35u l=4u m=1 ; threshold unit",
              "vdtr dtr 0 {vcc-1.7}",
-             "xitr dtr vbn_slice 0 0 sg13_lv_nmos w=0.25u l=4u m=1 ; trim unit",
+             "xitr dtr vbn_slice 0 0 sg13_lv_nmos w=0.4u l=3.2u m=1 ; trim unit",
              ".control", "set num_threads=1", "option numdgt=10",
              "dc vin -2m 2m 1m",
              "let idiff = i(vlp) - i(vln)",

@@ -312,10 +312,11 @@ def build_bench(folder):
 # ------------------------------------------------------------------------------
 
 class Bench:
-    def __init__(self, folder, binary, params_dir):
+    def __init__(self, folder, binary, params_dir, seed=SEED):
         self.folder = folder
         self.binary = binary
         self.params_dir = params_dir
+        self.seed = seed
         self.outcomes = []
 
     def params_path(self, key):
@@ -330,7 +331,8 @@ class Bench:
         pf.write(path, params, header=[f"written by benches/logic.py: {note}"])
         return path
 
-    def simulate(self, case, tb_case, params_path, *plusargs, seed=SEED):
+    def simulate(self, case, tb_case, params_path, *plusargs, seed=None):
+        seed = self.seed if seed is None else seed
         command = [str(self.binary), f"+case={tb_case}", f"+seed={seed}", f"+params={params_path}", *plusargs]
         result = subprocess.run(command, cwd=self.folder, capture_output=True, text=True)
         text = result.stdout + result.stderr
@@ -364,6 +366,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="logic bench")
     parser.add_argument("--out", help="run folder, when not run by signoff")
     parser.add_argument("--params-dir", default=str(CASES_DIR), help="folder of the model parameter files")
+    parser.add_argument("--seed", type=int, default=SEED, help="model seed of the cases that do not set their own")
     args = parser.parse_args(argv)
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR", ""))
     if not str(folder):
@@ -377,7 +380,7 @@ def main(argv=None):
     cells = synthesise(folder)
     unknown = reset_test(folder)
     binary = build_bench(folder)
-    bench = Bench(folder, binary, Path(args.params_dir))
+    bench = Bench(folder, binary, Path(args.params_dir), args.seed)
     record = bench.record
 
     # ----------------------------------------------------------------------

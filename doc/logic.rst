@@ -90,7 +90,7 @@ Address  Name         Fields                                                    
 0x20     TO_RESET     15:0 time-out of the reset state                                            4
 0x24     TO_BIAS      15:0 time-out of bias settling                                              8
 0x28     TO_OFFSET    15:0 time-out of offset calibration                                         120
-0x2C     TO_LAG       15:0 time-out of the lag search                                             300
+0x2C     TO_LAG       15:0 time-out of the phase sweep and lag search                             800
 0x30     TO_DELAY     15:0 time-out of the delay search                                           1100
 0x34     TO_ADAPT     15:0 time-out of tap adaptation                                             500
 0x38     TO_LOCK      15:0 time-out of PRBS lock                                                  200
@@ -99,13 +99,15 @@ Address  Name         Fields                                                    
 0x44     LEVEL        7:0 start of the data level, 11:8 log2 samples a level step,                60, 3, 8
                       23:16 not used by the delay search (threshold codes)
 0x48     LAGCFG       4:0 log2 samples a lag group, 31:16 smallest accepted peak                  9, 24
-0x4C     PHASE        6:0 first monitor phase code, 14:8 step between phases,                     16, 21, 5, 16
-                      18:16 number of phases, 31:24 settle cycles after a code change
+0x4C     PHASE        6:0 first code of the phase sweep, 14:8 spacing of the phases in ps,        0, 17, 6, 2, 16
+                      18:16 number of phases, 21:20 log2 code step of the sweep,
+                      31:24 settle cycles after a code change
 0x50     DELAYCFG     6:0 first code, 14:8 last code, 19:16 coarse step, 23:20 fine step (0 off)  0, 127, 8, 2
-0x54     ADAPT        3:0 log2 samples a weight step, 11:4 rounds at each candidate code,         3, 4, 16, 8, 5
+0x54     ADAPT        3:0 log2 samples a weight step, 11:4 rounds at each candidate code,         3, 4, 24, 8, 4
                       19:12 rounds of the final adaptation, 27:20 weight steps a phase visit,
                       31:28 log2 samples a weight step of the final adaptation
-0x58     SELECT       7:4 rail margin in quarter codes, 12:8 log2 samples of each score           1, 8
+0x58     SELECT       7:4 rail margin in quarter codes, 12:8 log2 samples of each score,          1, 8, 2, 1
+                      17:16 log2 of the first weight step, 23:20 rounds at each weight step
 0x5C     TIMING       4:0 log2 samples of alignment and tap timing, 12:8 tap timing weight        6, 31
 0x60     LOCKCFG      15:0 clean words for lock                                                   64
 0x64     TRACK        3:0 log2 samples a mission weight step, 11:8 drift threshold,               7, 2, 4
@@ -205,7 +207,38 @@ is a count of 1 with ones of 0 or 1.
 6 Canceller training
 ====================
 
-6.1 Monitor alignment and lag search
+6.1 Monitor phases
+------------------
+
+The monitor phases must sample the UI evenly, so that at some phase every
+pair of taps carries different aggressor bits. The monitor delay against its
+code is far from linear (about 0.25 ps a code at the low end and 1.6 ps at
+the high end at the typical corner), so the codes are found by measurement.
+The lag search starts with a sweep of the monitor code from the first code
+in steps of four codes. At each code the monitor is aligned to its data bit
+as in 6.2, and the monitor threshold then tracks the median slicer input of
+a one that has a zero before it and a one after it, and then of a one that
+has a one before it and a zero after it. The difference of the two levels
+is twice the later neighbour's cursor less the earlier neighbour's. It rises
+steadily with the sampling instant and falls back by its whole range where
+the sample passes to the next data bit. The sum of the two levels is twice
+the main cursor.
+
+Each tracker steps by one threshold code on a majority of eight samples and
+is averaged over 16 steps after its third reversal, because the NEXT of the
+untrained canceller spreads the levels. Between neighbouring codes the
+change of the difference, corrected by the whole range at the jump, is
+weighted by the square of the main cursor. The difference changes about
+twice as fast near the ends of the UI, where the main cursor is low, as in
+its middle. The weight brings the sum closer to a linear function of time,
+but the phases still land several picoseconds from their targets. One UI is
+the weighted distance from the first code to the code where the difference
+returns to its first value after the jump, and the whole sweep stands in
+for it when the monitor delay range is shorter than one UI. Each phase k
+takes the sweep code nearest k times the phase spacing. The sweep takes
+about 120 us in the model at the typical corner.
+
+6.2 Monitor alignment and lag search
 ------------------------------------
 
 The retimer and the CMOS 1:4 deliver the monitor sample some bits after the
@@ -225,7 +258,7 @@ monitor phase, because the NEXT pulse can fall between the samples of one
 phase. The lag with the largest correlation magnitude is kept. A lag L pairs
 the sample tagged to data bit n with aggressor bit n - L.
 
-6.2 Tap timing and delay search
+6.3 Tap timing and delay search
 -------------------------------
 
 At each candidate delay code the trainer measures which aggressor bit each
@@ -236,8 +269,10 @@ and four bits either side. The best lag of each tap and phase gives its
 regressor bit, and the sign of the correlation the tap's polarity.
 
 A short sign-sign adaptation then runs from zero weights, visiting the
-phases in turn. A weight steps by one code against the sign of the summed
-product of the error sign and the tap's regressor over a block of samples.
+phases in turn. A weight steps against the sign of the summed product of the
+error sign and the tap's regressor over a block of samples. The step starts
+at four codes and halves after each round down to one code, because two taps
+whose regressors differ at few phases move apart slowly at one code a step.
 The regressor is the tap's aggressor bit, or with CONTROL bit 7 the sign of
 c0, c1 and c2 applied to that bit and the two before it. Over the last round
 each weight is averaged, and a code where an averaged weight exceeds 31 less
@@ -250,17 +285,20 @@ nine lags around the found lag, at every phase, and sums the squared
 correlations. The sum tracks the residual NEXT energy alone, because the
 victim's own ISI is uncorrelated with the aggressor. A count of samples
 outside the data level plus or minus a margin was dominated by that ISI and
-chose codes by its noise. Each accepted code is scored with the sum of its
-own figure and those of its two neighbours in the pass (its own stands in
-for a neighbour that is missing or rejected), and the code with the lowest
-score is kept. The sum averages out the noise and favours the middle of a
-wide good region over its edge.
+chose codes by its noise. Each accepted code is scored with the sum of
+twice its own figure and those of its two neighbours in the pass (its own
+stands in for a neighbour that is missing or rejected), and the code with
+the lowest score is kept. The sum averages out the noise and favours the
+middle of a wide good region over its edge. The own figure counts twice
+because a coarse step spans 11 to 15 ps in the upper half of the delay
+range, and with equal weights two good neighbours carried a poorer code
+past a sharp best one.
 
 The candidate codes run from the first to the last code in coarse steps. A
 fine pass then steps through half a coarse step either side of the coarse
 winner, and its codes compete with the coarse ones.
 
-6.3 Tap adaptation and tracking
+6.4 Tap adaptation and tracking
 -------------------------------
 
 At the chosen code the tap timing is measured again and the final
@@ -299,7 +337,9 @@ testbench ``benches/logic/tb_logic.sv`` with the model in Verilator. It prints
 ``failures``, ``cases``, ``unknown_outputs`` and ``cells``, and names each case
 with its result. The model runs on the parameter files of the typical corner
 at 27, 0 and 100 C in ``tests/cases``, and every case misses when one of them
-is absent. The cases are listed in the next table.
+is absent. The cases run at model seed 3 unless they set their own, and
+``python3 benches/logic.py --out DIR --seed N`` runs them at another seed
+outside the sign-off flow. The cases are listed in the next table.
 
 =====================  ==========================================================================
 Case                   Passes when

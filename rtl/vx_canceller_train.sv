@@ -27,8 +27,9 @@ module vx_canceller_train (
   input  logic [7:0]         level_margin,
   input  logic [4:0]         lag_samples,
   input  logic [15:0]        lag_minimum,
-  input  logic [6:0]         phase_first,
-  input  logic [6:0]         phase_step,
+  input  logic [6:0]         sweep_first,
+  input  logic [1:0]         sweep_shift,
+  input  logic [6:0]         phase_spacing,
   input  logic [2:0]         phase_count,
   input  logic [7:0]         code_settle,
   input  logic [6:0]         delay_first,
@@ -41,6 +42,8 @@ module vx_canceller_train (
   input  logic [7:0]         adapt_rounds,
   input  logic [7:0]         segment_steps,
   input  logic [3:0]         rail_quarters,
+  input  logic [1:0]         stride_first,
+  input  logic [3:0]         stride_rounds,
   input  logic [4:0]         count_samples,
   input  logic [4:0]         timing_samples,
   input  logic [4:0]         timing_weight,
@@ -79,9 +82,17 @@ module vx_canceller_train (
   localparam logic [4:0] T_CODE_END = 5'd14, T_CODE_NEXT = 5'd15, T_TRACK_ROUND = 5'd16;
   localparam logic [4:0] T_FINISH = 5'd17, T_ALIGN_RUN = 5'd18, T_ALIGN_PICK = 5'd19;
   localparam logic [4:0] T_AVERAGE = 5'd20, T_AVERAGE_END = 5'd21, T_COUNT_SUM = 5'd22;
+  localparam logic [4:0] T_SWEEP_ALIGN = 5'd23, T_SWEEP_LEVEL = 5'd24, T_SWEEP_RANGE = 5'd25;
+  localparam logic [4:0] T_SWEEP_PICK = 5'd26, T_SWEEP_END = 5'd27, T_SWEEP_UNIT = 5'd28;
+  localparam logic [4:0] T_SWEEP_TARGETS = 5'd29;
 
   localparam int LAGS = 9;
   localparam int OFFSETS = 16;
+  localparam int POINTS = 32;
+  localparam int SWEEP_BLOCK   = 8;     // samples a level step of the phase sweep
+  localparam int SWEEP_TURNS   = 3;     // level reversals before the average starts
+  localparam int SWEEP_WARM    = 255;   // level steps at most before the average
+  localparam int SWEEP_AVERAGE = 16;    // level steps averaged at each pattern
 
   // ----------------------------------------------------------------------------
   // Word history
@@ -149,12 +160,42 @@ module vx_canceller_train (
   logic signed [7:0]  balance_start;
   logic signed [23:0] drift_sum;
   logic [23:0]        drift_bound;
+  logic [1:0]         stride_shift;
+  logic [3:0]         stride_count;
+
+  // monitor phase sweep
+  logic [6:0]         phase_codes [0:7];
+  logic [4:0]         point;
+  logic [5:0]         points;
+  logic [3:0]         sweep_offset;
+  logic               pattern_late;
+  logic               warming;
+  logic [2:0]         turns;
+  logic signed [1:0]  last_move;
+  logic [7:0]         level_steps;
+  logic               sweeping;
+  logic signed [7:0]  sweep_level [0:1];
+  logic signed [13:0] pattern_sum;
+  logic signed [13:0] late_sum;
+  logic signed [13:0] spread [0:POINTS-1];
+  logic [7:0]         height [0:POINTS-1];
+  logic signed [13:0] spread_low, spread_high;
+  logic signed [3:0]  wraps_seen;
+  logic               found;
+  logic signed [27:0] unwrapped, ui_length;
+  logic [1:0]         stage;
+  logic signed [27:0] advance_held, return_held;
+  logic signed [1:0]  wraps_held;
+  logic               returned_held;
+  logic signed [37:0] scaled_held;
+  logic [34:0]        target_step;
+  logic [35:0]        distance [0:7];
 
   // ----------------------------------------------------------------------------
   // Sample masks and sums
   // ----------------------------------------------------------------------------
 
-  logic         timing, aligning, level_tracking, adapting;
+  logic         timing, aligning, level_tracking, adapting, sweep_tracking;
   logic [7:0]   valid;
   logic [7:0]   shift;
   logic [73:0]  window;
@@ -164,7 +205,8 @@ module vx_canceller_train (
   logic signed [4:0] tap_step [0:2];
 
   assign timing         = step == T_TIME_RUN;
-  assign aligning       = step == T_ALIGN_RUN;
+  assign aligning       = step == T_ALIGN_RUN || step == T_SWEEP_ALIGN;
+  assign sweep_tracking = step == T_SWEEP_LEVEL;
   assign adapting       = step == T_ADAPT_RUN && (mode != RUN_TRACK || track_enable);
   assign level_tracking = step == T_LAG_LEVEL || step == T_LAG_GROUP || adapting;
 
@@ -179,11 +221,20 @@ module vx_canceller_train (
 
   assign data_window = {data, data_last, data_older_last};
 
+  // The phase sweep tracks the level of a one between a zero and a one, in
+  // either order, so the two neighbours' cursors enter with opposite signs.
   always_comb begin
-    for (int j = 0; j < 8; j++)
-      valid[j] = (timing || aligning) ? 1'b1
-               : data_window[8 * j + 1 + int'(monitor_offset[phase])]
-                 && data_window[8 * j + int'(monitor_offset[phase])];
+    for (int j = 0; j < 8; j++) begin
+      if (timing || aligning)
+        valid[j] = 1'b1;
+      else if (sweep_tracking)
+        valid[j] = data_window[8 * j + 1 + int'(sweep_offset)]
+                   && data_window[8 * j + 2 + int'(sweep_offset)] == pattern_late
+                   && data_window[8 * j + int'(sweep_offset)] == !pattern_late;
+      else
+        valid[j] = data_window[8 * j + 1 + int'(monitor_offset[phase])]
+                   && data_window[8 * j + int'(monitor_offset[phase])];
+    end
   end
 
   logic signed [4:0] align_step [0:OFFSETS-1];
@@ -265,13 +316,6 @@ module vx_canceller_train (
     return value[7:0];
   endfunction
 
-  function automatic logic [6:0] phase_code(input logic [6:0] first, input logic [6:0] spacing,
-                                            input logic [2:0] index);
-    logic [9:0] value;
-    value = 10'(first) + 10'(spacing) * 10'(index);
-    return (value > 10'd127) ? 7'd127 : value[6:0];
-  endfunction
-
   function automatic logic [6:0] clamp_code(input logic signed [8:0] value);
     if (value < 0) return 7'd0;
     if (value > 9'sd127) return 7'd127;
@@ -302,20 +346,52 @@ module vx_canceller_train (
   assign magnitude2   = weight[2][5] ? 6'(-weight[2]) : 6'(weight[2]);
   assign balance      = 8'(magnitude2) - 8'(magnitude0);
 
-  // A code scores the residual NEXT of itself and of its accepted
-  // neighbours, its own figure standing in for a missing neighbour. The sum
-  // averages out the noise of the short adaptations, and a code in the middle
-  // of a wide good region wins over one at its edge.
+  // A code scores twice the residual NEXT of itself and that of each
+  // accepted neighbour, its own figure standing in for a missing neighbour.
+  // The sum averages out the noise of the short adaptations, and a code in
+  // the middle of a wide good region wins over one at its edge. Its own
+  // figure counts twice, because a coarse step spans 11 to 15 ps in the
+  // upper half of the delay range, and an equal weight let two good neighbours
+  // carry a poorer code past a sharp best one.
 
   function automatic logic [17:0] score(input logic [15:0] own, input logic left_here,
                                         input logic [15:0] left, input logic right_here,
                                         input logic [15:0] right);
-    return 18'(left_here ? left : own) + 18'(own) + 18'(right_here ? right : own);
+    return 18'(left_here ? left : own) + (18'(own) << 1) + 18'(right_here ? right : own);
   endfunction
 
   // a weight averaged over the last round is on its rail when its mean
   // magnitude exceeds 31 less rail_quarters quarter codes
   assign rail_bound = 22'(7'd124 - 7'(rail_quarters)) * 22'(steps_averaged);
+
+  // position change of the phase sweep from the last point to this one
+  logic signed [15:0] sweep_range, sweep_change, return_change;
+  logic signed [1:0]  sweep_wraps;
+  logic [8:0]         sweep_mean;
+  logic [5:0]         mean_scaled, height_scaled;
+  logic [11:0]        sweep_weight, point_weight;
+  logic signed [27:0] sweep_advance, return_advance;
+
+  always_comb begin
+    sweep_range  = 16'(spread_high) - 16'(spread_low);
+    sweep_change = (point == 0) ? 16'sd0 : 16'(spread[point]) - 16'(spread[point - 5'd1]);
+    sweep_wraps  = '0;
+    if (2 * sweep_change > sweep_range) begin
+      sweep_change = sweep_change - sweep_range;
+      sweep_wraps  = -2'sd1;
+    end else if (2 * sweep_change < -sweep_range) begin
+      sweep_change = sweep_change + sweep_range;
+      sweep_wraps  = 2'sd1;
+    end
+    sweep_mean     = (point == 0) ? 9'(height[point]) : (9'(height[point]) + 9'(height[point - 5'd1])) >> 1;
+    mean_scaled    = 6'(sweep_mean >> 2);
+    height_scaled  = 6'(height[point] >> 2);
+    sweep_weight   = 12'(mean_scaled) * 12'(mean_scaled);
+    point_weight   = 12'(height_scaled) * 12'(height_scaled);
+    return_change  = 16'(spread[point]) - 16'(spread[0]);
+    sweep_advance  = 28'($signed(sweep_change[14:0]) * $signed({1'b0, sweep_weight}));
+    return_advance = 28'($signed(return_change[14:0]) * $signed({1'b0, point_weight}));
+  end
 
   // ----------------------------------------------------------------------------
   // Sequence
@@ -350,6 +426,42 @@ module vx_canceller_train (
       drift_sum      <= '0;
       drift_bound    <= '0;
       average_bit    <= '0;
+      stride_shift   <= '0;
+      stride_count   <= '0;
+      point          <= '0;
+      points         <= '0;
+      sweep_offset   <= '0;
+      pattern_late   <= 1'b0;
+      warming        <= 1'b0;
+      turns          <= '0;
+      last_move      <= '0;
+      level_steps    <= '0;
+      sweeping       <= 1'b0;
+      sweep_level[0] <= '0;
+      sweep_level[1] <= '0;
+      pattern_sum    <= '0;
+      late_sum       <= '0;
+      spread_low     <= '0;
+      spread_high    <= '0;
+      unwrapped      <= '0;
+      ui_length      <= '0;
+      stage          <= '0;
+      advance_held   <= '0;
+      return_held    <= '0;
+      wraps_held     <= '0;
+      returned_held  <= 1'b0;
+      scaled_held    <= '0;
+      wraps_seen     <= '0;
+      found          <= 1'b0;
+      target_step    <= '0;
+      for (int i = 0; i < POINTS; i++) begin
+        spread[i] <= '0;
+        height[i] <= '0;
+      end
+      for (int p = 0; p < 8; p++) begin
+        phase_codes[p] <= '0;
+        distance[p]    <= '0;
+      end
       for (int k = 0; k < 3; k++) begin
         remainder[k] <= '0;
         quotient[k]  <= '0;
@@ -404,6 +516,12 @@ module vx_canceller_train (
       done <= 1'b0;
       fail <= 1'b0;
 
+      // sweep arithmetic of the current point, one cycle behind
+      advance_held  <= sweep_advance;
+      return_held   <= return_advance;
+      wraps_held    <= sweep_wraps;
+      returned_held <= point != 0 && spread[point] >= spread[0] && spread[point - 5'd1] < spread[0];
+
       // data level on ones, at the phase in use
       if (level_tracking) begin
         if (level_samples + 16'(valid_count) >= (16'd1 << level_block)) begin
@@ -429,9 +547,14 @@ module vx_canceller_train (
                 phase          <= '0;
                 lag_peak       <= '0;
                 for (int k = 0; k < 3; k++) weight[k] <= '0;
+                point          <= '0;
+                points         <= '0;
+                sweeping       <= 1'b1;
+                sweep_level[0] <= level_start;
+                sweep_level[1] <= level_start;
                 threshold_zero <= 1'b1;
                 wait_count     <= code_settle;
-                resume         <= T_ALIGN_RUN;
+                resume         <= T_SWEEP_ALIGN;
                 step           <= T_SETTLE;
               end
               RUN_DELAY: begin
@@ -456,6 +579,7 @@ module vx_canceller_train (
               RUN_TRACK: begin
                 rounds        <= 8'd1;
                 round         <= '0;
+                stride_shift  <= '0;
                 phase         <= '0;
                 track_count   <= '0;
                 balance_start <= balance;
@@ -501,6 +625,194 @@ module vx_canceller_train (
           wait_count            <= code_settle;
           resume                <= T_LAG_LEVEL;
           step                  <= T_SETTLE;
+        end
+
+        // ------------------------------------------------------------------
+        // Monitor phase sweep
+        // ------------------------------------------------------------------
+        // At each sweep code the level of a one is tracked with a zero before
+        // it and a one after it, and the other way round. The difference is
+        // twice the later neighbour's cursor less the earlier one's. It rises
+        // steadily across the UI and drops by its whole range where the
+        // sample passes to the next data bit, so it measures the instant.
+
+        T_SWEEP_ALIGN: begin
+          if (samples >= (16'd1 << timing_samples)) begin
+            sweep_offset   <= best_offset;
+            threshold_zero <= 1'b0;
+            pattern_late   <= 1'b1;
+            warming        <= 1'b1;
+            turns          <= '0;
+            last_move      <= '0;
+            level_steps    <= '0;
+            pattern_sum    <= '0;
+            wait_count     <= code_settle;
+            resume         <= T_SWEEP_LEVEL;
+            step           <= T_SETTLE;
+          end else begin
+            samples <= samples + 16'(valid_count);
+            for (int d = 0; d < OFFSETS; d++) alignment[d] <= alignment[d] + 16'(align_step[d]);
+          end
+        end
+
+        T_SWEEP_LEVEL: begin
+          if (level_samples + 16'(valid_count) >= 16'(SWEEP_BLOCK)) begin
+            logic signed [1:0]  move;
+            logic signed [7:0]  moved;
+            logic signed [13:0] total;
+            move = (level_sum + 16'(level_step) > 0) ? 2'sd1
+                 : (level_sum + 16'(level_step) < 0) ? -2'sd1 : 2'sd0;
+            moved = clamp8(10'(sweep_level[pattern_late]) + 10'(move));
+            sweep_level[pattern_late] <= moved;
+            level_samples <= '0;
+            level_sum     <= '0;
+            level_steps   <= level_steps + 8'd1;
+            if (move != 0) last_move <= move;
+            total = pattern_sum + 14'(moved);
+            if (warming) begin
+              // NEXT spreads the level, so a single reversal is no sign of arrival
+              if (last_move != 0 && move != 0 && move != last_move) turns <= turns + 3'd1;
+              if (turns == 3'(SWEEP_TURNS) || level_steps == 8'(SWEEP_WARM)) begin
+                warming     <= 1'b0;
+                level_steps <= '0;
+              end
+            end else if (level_steps + 8'd1 < 8'(SWEEP_AVERAGE)) begin
+              pattern_sum <= total;
+            end else if (pattern_late) begin
+              late_sum     <= total;
+              pattern_late <= 1'b0;
+              warming      <= 1'b1;
+              turns        <= '0;
+              last_move    <= '0;
+              level_steps  <= '0;
+              pattern_sum  <= '0;
+              wait_count   <= code_settle;
+              resume       <= T_SWEEP_LEVEL;
+              step         <= T_SETTLE;
+            end else begin
+              logic signed [13:0] difference;
+              logic [8:0]         next_code;
+              logic signed [14:0] both;
+              difference    = late_sum - total;
+              both          = (15'(late_sum) + 15'(total)) >>> 4;
+              spread[point] <= difference;
+              height[point] <= (both < 0) ? 8'd0 : (both > 15'sd255) ? 8'd255 : 8'(both);
+              if (point == 0 || difference < spread_low)  spread_low  <= difference;
+              if (point == 0 || difference > spread_high) spread_high <= difference;
+              next_code = 9'(sweep_first) + (9'(point + 5'd1) << sweep_shift);
+              if (point != 5'(POINTS - 1) && next_code <= 9'd127) begin
+                point          <= point + 5'd1;
+                threshold_zero <= 1'b1;
+                wait_count     <= code_settle;
+                resume         <= T_SWEEP_ALIGN;
+                step           <= T_SETTLE;
+              end else begin
+                points <= 6'(point) + 6'd1;
+                step   <= T_SWEEP_RANGE;
+              end
+            end
+          end else begin
+            level_samples <= level_samples + 16'(valid_count);
+            level_sum     <= level_sum + 16'(level_step);
+          end
+        end
+
+        // The difference changes fastest near the ends of the UI, where the
+        // main cursor is low, so each change is weighted by the square of the
+        // main cursor. One UI is the weighted distance from the first code to
+        // the code where its difference returns after the jump.
+        T_SWEEP_RANGE: begin
+          unwrapped  <= '0;
+          point      <= '0;
+          stage      <= '0;
+          wraps_seen <= '0;
+          found      <= 1'b0;
+          step       <= T_SWEEP_UNIT;
+        end
+
+        // two cycles a point, the first for the held arithmetic
+        T_SWEEP_UNIT: begin
+          logic signed [27:0] position;
+          logic signed [3:0]  wraps;
+          logic               hit;
+          if (stage == 0) begin
+            stage <= 2'd1;
+          end else begin
+            // the alignment may flip back and forth near the jump
+            position   = unwrapped + advance_held;
+            wraps      = wraps_seen + 4'(wraps_held);
+            hit        = !found && wraps > 0 && wraps_held == 0 && returned_held;
+            unwrapped  <= position;
+            wraps_seen <= wraps;
+            stage      <= '0;
+            if (hit) begin
+              found     <= 1'b1;
+              ui_length <= position - return_held;
+            end
+            if (6'(point) + 6'd1 >= points) begin
+              // a sweep shorter than one UI takes its whole length
+              if (!found && !hit) ui_length <= position;
+              target_step <= '0;
+              level_steps <= '0;
+              step        <= T_SWEEP_TARGETS;
+            end else begin
+              point <= point + 5'd1;
+            end
+          end
+        end
+
+        // the spacing of the phases in UI lengths, by repeated addition
+        T_SWEEP_TARGETS: begin
+          if (level_steps < 8'(phase_spacing)) begin
+            if (!ui_length[27]) target_step <= target_step + 35'(ui_length);
+            level_steps <= level_steps + 8'd1;
+          end else begin
+            unwrapped <= '0;
+            point     <= '0;
+            stage     <= '0;
+            for (int p = 0; p < 8; p++) begin
+              distance[p]    <= '1;
+              phase_codes[p] <= sweep_first;
+            end
+            step <= T_SWEEP_PICK;
+          end
+        end
+
+        // each phase takes the sweep code nearest its instant, three cycles a point
+        T_SWEEP_PICK: begin
+          logic signed [27:0] position;
+          logic signed [37:0] gap;
+          case (stage)
+            2'd0: stage <= 2'd1;
+            2'd1: begin
+              position    = unwrapped + advance_held;
+              unwrapped   <= position;
+              scaled_held <= 38'(position) * 38'sd100;
+              stage       <= 2'd2;
+            end
+            default: begin
+              for (int p = 0; p < 8; p++) begin
+                gap = scaled_held - $signed({3'd0, 35'(38'(p) * 38'(target_step))});
+                if (gap < 0) gap = -gap;
+                if (3'(p) < phase_count && 36'(gap) < distance[p]) begin
+                  distance[p]    <= 36'(gap);
+                  phase_codes[p] <= 7'(9'(sweep_first) + (9'(point) << sweep_shift));
+                end
+              end
+              stage <= '0;
+              if (6'(point) + 6'd1 >= points) step <= T_SWEEP_END;
+              else point <= point + 5'd1;
+            end
+          endcase
+        end
+
+        T_SWEEP_END: begin
+          sweeping       <= 1'b0;
+          phase          <= '0;
+          threshold_zero <= 1'b1;
+          wait_count     <= code_settle;
+          resume         <= T_ALIGN_RUN;
+          step           <= T_SETTLE;
         end
 
         // ------------------------------------------------------------------
@@ -594,6 +906,8 @@ module vx_canceller_train (
             steps_averaged <= '0;
             rounds         <= (mode == RUN_DELAY) ? search_rounds : adapt_rounds;
             round          <= '0;
+            stride_shift   <= stride_first;
+            stride_count   <= '0;
             phase          <= '0;
             step           <= T_ADAPT_SET;
           end
@@ -617,11 +931,13 @@ module vx_canceller_train (
             if (samples + 16'(valid_count) >= block_length) begin
               for (int k = 0; k < 3; k++) begin
                 logic signed [15:0] total;
+                logic signed [6:0]  stepped;
                 logic signed [5:0]  moved;
-                total = gradient[k] + 16'(tap_step[k]);
-                moved = weight[k];
-                if (total > 0 && weight[k] != -6'sd31) moved = weight[k] - 6'sd1;
-                if (total < 0 && weight[k] != 6'sd31)  moved = weight[k] + 6'sd1;
+                total   = gradient[k] + 16'(tap_step[k]);
+                stepped = 7'(weight[k]);
+                if (total > 0) stepped = stepped - (7'sd1 <<< stride_shift);
+                if (total < 0) stepped = stepped + (7'sd1 <<< stride_shift);
+                moved = (stepped < -7'sd31) ? -6'sd31 : (stepped > 7'sd31) ? 6'sd31 : 6'(stepped);
                 weight[k]   <= moved;
                 gradient[k] <= '0;
                 if (round + 8'd1 == rounds && mode != RUN_TRACK)
@@ -651,8 +967,15 @@ module vx_canceller_train (
             if (mode == RUN_TRACK) begin
               step <= T_TRACK_ROUND;
             end else if (round + 8'd1 < rounds) begin
+              // the weight step halves after its rounds, down to one code
               round <= round + 8'd1;
               step  <= T_ADAPT_SET;
+              if (stride_count + 4'd1 >= stride_rounds) begin
+                stride_count <= '0;
+                if (stride_shift != 0) stride_shift <= stride_shift - 2'd1;
+              end else begin
+                stride_count <= stride_count + 4'd1;
+              end
             end else begin
               // weights averaged over the last round, rounded to codes
               average_bit <= 3'd4;
@@ -877,11 +1200,13 @@ module vx_canceller_train (
   assign tap0       = weight[0];
   assign tap1       = weight[1];
   assign tap2       = weight[2];
-  assign mon_delay  = phase_code(phase_first, phase_step, phase);
+  assign mon_delay  = sweeping ? 7'(9'(sweep_first) + (9'(point) << sweep_shift)) : phase_codes[phase];
 
   always_comb begin
     if (victim_zero || threshold_zero)
       mon_threshold = '0;
+    else if (sweeping)
+      mon_threshold = sweep_level[pattern_late];
     else
       mon_threshold = level_now;
   end

@@ -109,10 +109,12 @@ module vx_ctrl (
   logic [15:0]        bias_settle, lag_minimum, lock_words, track_rounds;
   logic signed [7:0]  level_start;
   logic [3:0]         level_block, delay_step, delay_fine_step, adapt_block, final_block, rail_quarters;
+  logic [3:0]         stride_rounds;
+  logic [1:0]         sweep_shift, stride_first;
   logic [3:0]         track_block, track_threshold;
   logic [4:0]         lag_samples, count_samples, timing_samples, timing_weight;
   logic [2:0]         lag_phase, phase_count;
-  logic [6:0]         phase_first, phase_step, delay_first, delay_last;
+  logic [6:0]         sweep_first, phase_spacing, delay_first, delay_last;
   logic [7:0]         search_rounds, adapt_rounds, segment_steps;
   logic signed [3:0]  filter0, filter1, filter2;
 
@@ -147,12 +149,13 @@ module vx_ctrl (
     .timeout_lock (timeout_lock), .reset_cycles (reset_cycles), .bias_settle (bias_settle),
     .cal_decisions (cal_decisions), .cal_settle (cal_settle), .level_start (level_start),
     .level_block (level_block), .level_margin (level_margin), .lag_samples (lag_samples),
-    .lag_minimum (lag_minimum), .phase_first (phase_first),
-    .phase_step (phase_step), .phase_count (phase_count), .code_settle (code_settle),
+    .lag_minimum (lag_minimum), .sweep_first (sweep_first), .sweep_shift (sweep_shift),
+    .phase_spacing (phase_spacing), .phase_count (phase_count), .code_settle (code_settle),
     .delay_first (delay_first), .delay_last (delay_last), .delay_step (delay_step),
     .delay_fine_step (delay_fine_step), .adapt_block (adapt_block), .final_block (final_block),
     .search_rounds (search_rounds), .adapt_rounds (adapt_rounds),
     .segment_steps (segment_steps), .rail_quarters (rail_quarters),
+    .stride_first (stride_first), .stride_rounds (stride_rounds),
     .count_samples (count_samples), .timing_samples (timing_samples),
     .timing_weight (timing_weight), .lock_words (lock_words), .track_block (track_block),
     .track_threshold (track_threshold), .track_rounds (track_rounds),
@@ -170,7 +173,7 @@ module vx_ctrl (
     .hw_tap2 (engine_reset ? 6'sd0 : train_tap2),
     .hw_monitor_write (monitor_write),
     .hw_mon_threshold (engine_reset ? level_start : train_mon_threshold),
-    .hw_mon_delay (engine_reset ? phase_first : train_mon_delay),
+    .hw_mon_delay (engine_reset ? sweep_first : train_mon_delay),
     .force_victim_zero (cal_forcing || train_victim_zero),
     .force_monitor_zero (cal_forcing),
     .force_thresholds (force_thresholds),
@@ -333,12 +336,14 @@ module vx_ctrl (
     .data (data), .mon8 (mon8), .agg (agg),
     .delay_start (delay_code), .level_start (level_start), .level_block (level_block),
     .level_margin (level_margin), .lag_samples (lag_samples),
-    .lag_minimum (lag_minimum), .phase_first (phase_first), .phase_step (phase_step),
-    .phase_count (phase_count), .code_settle (code_settle), .delay_first (delay_first),
+    .lag_minimum (lag_minimum), .sweep_first (sweep_first), .sweep_shift (sweep_shift),
+    .phase_spacing (phase_spacing), .phase_count (phase_count), .code_settle (code_settle),
+    .delay_first (delay_first),
     .delay_last (delay_last), .delay_step (delay_step), .delay_fine_step (delay_fine_step),
     .adapt_block (adapt_block), .final_block (final_block), .search_rounds (search_rounds),
     .adapt_rounds (adapt_rounds),
     .segment_steps (segment_steps), .rail_quarters (rail_quarters),
+    .stride_first (stride_first), .stride_rounds (stride_rounds),
     .count_samples (count_samples), .timing_samples (timing_samples),
     .timing_weight (timing_weight), .track_block (track_block),
     .track_threshold (track_threshold), .track_rounds (track_rounds),

@@ -44,8 +44,9 @@ module vx_regs (
   output logic [7:0]         level_margin,
   output logic [4:0]         lag_samples,
   output logic [15:0]        lag_minimum,
-  output logic [6:0]         phase_first,
-  output logic [6:0]         phase_step,
+  output logic [6:0]         sweep_first,
+  output logic [1:0]         sweep_shift,
+  output logic [6:0]         phase_spacing,
   output logic [2:0]         phase_count,
   output logic [7:0]         code_settle,
   output logic [6:0]         delay_first,
@@ -58,6 +59,8 @@ module vx_regs (
   output logic [7:0]         adapt_rounds,
   output logic [7:0]         segment_steps,
   output logic [3:0]         rail_quarters,
+  output logic [1:0]         stride_first,
+  output logic [3:0]         stride_rounds,
   output logic [4:0]         count_samples,
   output logic [4:0]         timing_samples,
   output logic [4:0]         timing_weight,
@@ -193,7 +196,7 @@ module vx_regs (
       to_reset  <= 16'd4;
       to_bias   <= 16'd8;
       to_offset <= 16'd120;
-      to_lag    <= 16'd300;
+      to_lag    <= 16'd800;
       to_delay  <= 16'd1100;
       to_adapt  <= 16'd500;
       to_lock   <= 16'd200;
@@ -201,10 +204,10 @@ module vx_regs (
       cal       <= {16'd0, 8'd16, 8'd64};
       level     <= {8'd0, 8'd8, 4'd0, 4'd3, 8'sd60};
       lagcfg    <= {16'd24, 11'd0, 5'd9};
-      phase     <= {8'd16, 5'd0, 3'd5, 1'b0, 7'd21, 1'b0, 7'd16};
+      phase     <= {8'd16, 2'd0, 2'd2, 1'b0, 3'd6, 1'b0, 7'd17, 1'b0, 7'd0};
       delaycfg  <= {8'd0, 4'd2, 4'd8, 1'b0, 7'd127, 1'b0, 7'd0};
-      adapt     <= {4'd5, 8'd8, 8'd16, 8'd4, 4'd3};
-      select    <= {19'd0, 5'd8, 4'd1, 4'd0};
+      adapt     <= {4'd4, 8'd8, 8'd24, 8'd4, 4'd3};
+      select    <= {8'd0, 4'd1, 2'd0, 2'd2, 3'd0, 5'd8, 4'd1, 4'd0};
       timing    <= {19'd0, 5'd31, 3'd0, 5'd6};
       lockcfg   <= {16'd0, 16'd64};
       track     <= {16'd4, 4'd0, 4'd2, 4'd0, 4'd7};
@@ -330,8 +333,9 @@ module vx_regs (
   assign level_margin     = level[23:16];
   assign lag_samples      = lagcfg[4:0];
   assign lag_minimum      = lagcfg[31:16];
-  assign phase_first      = phase[6:0];
-  assign phase_step       = phase[14:8];
+  assign sweep_first      = phase[6:0];
+  assign phase_spacing    = phase[14:8];
+  assign sweep_shift      = phase[21:20];
   assign phase_count      = phase[18:16];
   assign code_settle      = phase[31:24];
   assign delay_first      = delaycfg[6:0];
@@ -345,6 +349,8 @@ module vx_regs (
   assign final_block      = adapt[31:28];
   assign rail_quarters    = select[7:4];
   assign count_samples    = select[12:8];
+  assign stride_first     = select[17:16];
+  assign stride_rounds    = select[23:20];
   assign timing_samples   = timing[4:0];
   assign timing_weight    = timing[12:8];
   assign lock_words       = lockcfg[15:0];

@@ -124,7 +124,7 @@ module tb_logic;
 
   logic [7:0] timeout_addresses [3] = '{8'h2C, 8'h30, 8'h34};
   int         timeout_states [3]    = '{4, 5, 6};
-  int         timeout_defaults [3]  = '{300, 1100, 500};
+  int         timeout_defaults [3]  = '{800, 1100, 500};
   string      timeout_names [3]     = '{"lag_timeout", "delay_timeout", "adapt_timeout"};
 
   // largest weight magnitude from the tap adaptation on. The tap timing
@@ -384,6 +384,20 @@ module tb_logic;
   end
 
   always @(posedge clk156)
+    if ((int'(dut.trainer.step) == 1 && int'(dut.trainer.resume) == 23 && dut.trainer.wait_count == 1
+         && dut.trainer.point != 0) || int'(dut.trainer.step) == 25)
+      $display("trace sweep point %0d offset %0d spread %0d levels %0d %0d sum %0d at %.1f us", dut.trainer.point,
+               dut.trainer.sweep_offset, dut.trainer.spread[dut.trainer.point - (int'(dut.trainer.step) == 1)],
+               dut.trainer.sweep_level[1], dut.trainer.sweep_level[0], dut.trainer.late_sum, $realtime / 1.0e6);
+
+  always @(posedge clk156)
+    if (int'(dut.trainer.step) == 27)
+      $display("trace phases %0d %0d %0d %0d %0d %0d spread %0d to %0d over %0d codes, UI %0d found %0d", dut.trainer.phase_codes[0],
+               dut.trainer.phase_codes[1], dut.trainer.phase_codes[2], dut.trainer.phase_codes[3],
+               dut.trainer.phase_codes[4], dut.trainer.phase_codes[5], dut.trainer.spread_low, dut.trainer.spread_high, dut.trainer.points,
+               dut.trainer.ui_length, dut.trainer.found);
+
+  always @(posedge clk156)
     if (int'(dut.trainer.step) == 14)
       $display("trace code %0d outside %0d taps %0d %0d %0d sums %0d %0d %0d of %0d", dut.trainer.code,
                dut.trainer.outside, $signed(tap0), $signed(tap1), $signed(tap2), dut.trainer.weight_sum[0],
@@ -404,8 +418,8 @@ module tb_logic;
     check(lags_taken[phase] && hit, "lag on a main NEXT cursor");
   endtask
 
-  // NEXT cursors at each monitor phase before any training, for the bench to
-  // place the lag at the ends of the search window
+  // NEXT cursors at every code of the monitor phase sweep before any
+  // training, for the bench to place the lag at the ends of the search window
   task automatic case_probe();
     logic [31:0] phase, monitor;
     real         largest, value;
@@ -413,10 +427,7 @@ module tb_logic;
     apb_read(A_PHASE, phase);
     apb_read(A_MONITOR, monitor);
     $display("result boundary = %0d", model.boundary);
-    for (int p = 0; p < int'(phase[18:16]); p++) begin
-      int code;
-      code = int'(phase[6:0]) + p * int'(phase[14:8]);
-      if (code > 127) code = 127;
+    for (int code = int'(phase[6:0]); code <= 127; code += 1 << int'(phase[21:20])) begin
       apb_write(A_MONITOR, {monitor[31:23], 7'(code), monitor[15:0]});
       repeat (8) @(posedge clk156);
       largest = 0.0;

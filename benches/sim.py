@@ -45,6 +45,8 @@ class BenchError(RuntimeError):
 OPTRAN = re.compile(r"^(\s*optran(?:\s+\S+){3}\s+)(\S+)", re.M | re.I)
 START_FAILED = re.compile(r"transient op failed", re.I)
 START_RETRIES = 2
+TRAN = re.compile(r"^([ \t]*tran(?:[ \t]+\S+){3}[ \t]+)(\S+)", re.M | re.I)
+STEP_COLLAPSED = re.compile(r"timestep too small;\s*time\s*=", re.I)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -79,21 +81,45 @@ def start_failed(log_text):
     return bool(START_FAILED.search(log_text))
 
 
+def tran_max_step_ps(deck_text):
+    """Largest step of the deck's transient in ps, or None unless the deck runs one transient that sets it."""
+    if len(re.findall(r"^[ \t]*tran[ \t]", deck_text, re.M | re.I)) != 1:
+        return None
+    steps = TRAN.findall(deck_text)
+    return 1e12 * seconds(steps[0][1]) if steps else None
+
+
+def with_tran_max_step(deck_text, step_ps):
+    return TRAN.sub(lambda match: f"{match.group(1)}{step_ps:g}p", deck_text)
+
+
+def step_collapsed(log_text):
+    """True when a transient stopped after its start with its time step collapsed."""
+    return bool(STEP_COLLAPSED.search(log_text))
+
+
 def ngspice(deck, env=None, retries=START_RETRIES, note=print):
     """Run a deck in its folder into NAME.log, halving the optran step after a failed start.
 
     The pseudo-transient start of the latch-bearing decks fails at some steps
     and solvers with a NaN in the temperature limiting function, and a smaller
     step has always found the point, so the deck is run again at half the step,
-    at most `retries` times. Each failed log is kept as NAME.startK.log.
+    at most `retries` times. The same NaN can stop the transient itself when a
+    Newton iteration pushes an HBT's thermal node below absolute zero, which a
+    deck with one transient survives at half its largest step, so it is run
+    once more at that step. Each failed log is kept as NAME.startK.log or
+    NAME.stepK.log.
     """
     deck = Path(deck)
     log = deck.with_suffix(".log")
     original = deck.read_text()
     step = optran_step_ps(original)
+    max_step = tran_max_step_ps(original)
+    halved = False
     env = env or dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
     cpu_s = 0.0
     attempt = 0
+    runs = 0
     while True:
         with open(log, "w") as handle:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, env=env,
@@ -101,17 +127,29 @@ def ngspice(deck, env=None, retries=START_RETRIES, note=print):
             _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         cpu_s += usage.ru_utime + usage.ru_stime
+        runs += 1
         text = log.read_text()
-        if step is None or attempt == retries or not start_failed(text):
-            break
-        attempt += 1
-        log.rename(deck.with_name(f"{deck.stem}.start{attempt}.log"))
-        step /= 2
-        deck.write_text(with_optran_step(original, step))
+        if step is not None and attempt < retries and start_failed(text):
+            attempt += 1
+            log.rename(deck.with_name(f"{deck.stem}.start{attempt}.log"))
+            step /= 2
+            deck.write_text(with_optran_step(original, step))
+            continue
+        if max_step is not None and not halved and not start_failed(text) and step_collapsed(text):
+            halved = True
+            log.rename(deck.with_name(f"{deck.stem}.step1.log"))
+            max_step /= 2
+            current = deck.read_text()
+            deck.write_text(with_tran_max_step(current, max_step))
+            continue
+        break
     if attempt:
         outcome = "failed again" if start_failed(text) else "found the operating point"
         note(f"note: {deck.stem} {outcome} with the optran step cut to {step:g} ps")
-    return Run(text, process.returncode, cpu_s, step, attempt + 1)
+    if halved:
+        outcome = "stopped again" if step_collapsed(text) else "ran to its end"
+        note(f"note: {deck.stem} {outcome} with its largest time step cut to {max_step:g} ps")
+    return Run(text, process.returncode, cpu_s, step, runs)
 
 
 def environment():

@@ -25,6 +25,11 @@ if match and step > float(os.environ["FAKE_LIMIT_PS"]):
     print("The temperature limiting function received NaN.")
     print("Error: Transient op failed, timestep too small")
     sys.exit(1)
+tran = re.search(r"^tran \\S+ \\S+ \\S+ (\\S+)p", text, re.M)
+if tran and float(tran.group(1)) > float(os.environ.get("FAKE_TRAN_LIMIT_PS", "1e9")):
+    print("Note: Transient op finished successfully")
+    print("doAnalyses: TRAN:  Timestep too small; time = 6.51107e-09, timestep = 5e-24: trouble with q1")
+    sys.exit(1)
 if "optran" not in text and os.environ["FAKE_LIMIT_PS"] == "0":
     print("Error: no convergence")
     sys.exit(1)
@@ -134,3 +139,47 @@ def test_a_nan_that_the_start_survives_is_no_failure():
     assert not sim.start_failed("The temperature limiting function received NaN.\n"
                                 "Note: Transient op finished successfully\n")
     assert sim.start_failed("Error: Transient op failed, timestep too small\n")
+
+
+STEPPED = "test deck\nv1 a 0 1\n.control\noptran 0 0 0 20p 15n 0\ntran 0.5p 35n 0 4p\n.endc\n.end\n"
+
+
+def test_a_collapsed_transient_is_run_again_at_half_its_largest_step(fake, monkeypatch):
+    monkeypatch.setenv("FAKE_LIMIT_PS", "20")
+    monkeypatch.setenv("FAKE_TRAN_LIMIT_PS", "3")
+    path = fake / "lane.sp"
+    path.write_text(STEPPED)
+    notes = []
+    run = sim.ngspice(path, note=notes.append)
+    assert (run.returncode, run.attempts, calls(fake)) == (0, 2, 2)
+    assert "tran 0.5p 35n 0 2p" in path.read_text()
+    assert "Timestep too small" in (fake / "lane.step1.log").read_text()
+    assert len(notes) == 1 and "2 ps" in notes[0] and "ran to its end" in notes[0]
+
+
+def test_a_transient_that_collapses_again_fails(fake, monkeypatch):
+    monkeypatch.setenv("FAKE_LIMIT_PS", "20")
+    monkeypatch.setenv("FAKE_TRAN_LIMIT_PS", "1")
+    path = fake / "lane.sp"
+    path.write_text(STEPPED)
+    notes = []
+    run = sim.ngspice(path, note=notes.append)
+    assert (run.returncode, calls(fake)) == (1, 2)
+    assert "stopped again" in notes[0]
+
+
+def test_the_start_and_the_step_are_both_retried(fake, monkeypatch):
+    monkeypatch.setenv("FAKE_LIMIT_PS", "10")
+    monkeypatch.setenv("FAKE_TRAN_LIMIT_PS", "3")
+    path = fake / "lane.sp"
+    path.write_text(STEPPED)
+    run = sim.ngspice(path, note=lambda line: None)
+    assert (run.returncode, run.step_ps, calls(fake)) == (0, 10.0, 3)
+    assert "optran 0 0 0 10p 15n 0" in path.read_text() and "tran 0.5p 35n 0 2p" in path.read_text()
+
+
+def test_a_start_failure_is_not_taken_for_a_collapsed_step():
+    assert not sim.step_collapsed("doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with q1")
+    assert sim.step_collapsed("doAnalyses: TRAN:  Timestep too small; time = 6.5e-09, timestep = 5e-24")
+    assert sim.tran_max_step_ps("tran 0.5p 35n 0 4p\n") == pytest.approx(4.0)
+    assert sim.tran_max_step_ps("tran 1p 1n\ntran 1p 2n 0 4p\n") is None

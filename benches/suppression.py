@@ -27,13 +27,13 @@ CODES = ROOT / "lane" / "model_codes.toml"
 LEVELS = ["delay_line", "fir", "canceller"]
 
 # NEXT is measured over one whole period of the repeated PRBS7 aggressor.
-# With the weights on, the residual still moved by about 2 % between windows
-# starting 2 and 25 ns into the run, so that run settles for 10 ns first; with
-# the weights zeroed 2 ns is enough. The step stays at 2 ps because a 4 ps
+# With the weights on, windows starting 2, 4, 8 and 25 ns into the run gave
+# residuals within 3 %, so that run settles for 4 ns first; with the weights
+# zeroed 2 ns is enough. The step stays at 2 ps because a 4 ps
 # step left about 3 mVppd more residual.
 UI = 100e-12
 PERIOD = 127 * UI
-SETTLE = {"off": 2e-9, "on": 10e-9}
+SETTLE = {"off": 2e-9, "on": 4e-9}
 PERIODS = 1
 MAX_STEP = "2p"
 

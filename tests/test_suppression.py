@@ -124,17 +124,17 @@ def test_codes_map_to_deck_parameters():
 def test_windows_follow_the_aggressor_phase():
     values = sp.parameters(tt_codes())
     assert sp.window(values, "off") == pytest.approx((2e-9, 14.7e-9))
-    assert sp.window(values, "on") == pytest.approx((10e-9, 22.7e-9))
+    assert sp.window(values, "on") == pytest.approx((4e-9, 16.7e-9))
     values["aggressor_delay_ps"] = 60
     assert sp.window(values, "off") == pytest.approx((2.06e-9, 14.76e-9))
-    assert sp.window(values, "on", periods=2) == pytest.approx((10.06e-9, 35.46e-9))
+    assert sp.window(values, "on", periods=2) == pytest.approx((4.06e-9, 29.46e-9))
 
 
 def test_each_run_stops_at_the_end_of_its_window():
     text = sp.deck(sp.parameters(tt_codes()))
     off, on = text.split("alterparam weights_on = 1")
     assert "tran 1p 1.47e-08 0 2p" in off and "wrdata next_off.txt" in off
-    assert "tran 1p 2.27e-08 0 2p" in on and "wrdata next_on.txt" in on
+    assert "tran 1p 1.67e-08 0 2p" in on and "wrdata next_on.txt" in on
 
 
 def test_missing_codes_file_or_corner_fails(tmp_path):

@@ -54,12 +54,16 @@ built is open and stands in ``signoff/pending``.
      - The monitor clock has its own tuned delay of at least 1 UI, adaptation
        runs at several monitor phases, the threshold DAC is 8-bit signed, and
        the model sweeps the aggressor phase.
-     - Monitor delay range in the ``delay`` bench (run: ``monitor_range_ps`` 129.1, 122.2 and 131.7 ps at typical, slow and fast, schematic). The model
-       sweeps the aggressor phase in 10 ps steps (90 ps worst at typical, a
-       model run outside CI). The logic bench's ``weights_apart`` case is a
-       listed miss: the weights end at -1, -4 and 8, because the linear steps
-       of the monitor delay code leave a 39 ps gap in the UI, where two taps
-       share their aggressor bit at every phase.
+     - Monitor delay range in the ``delay`` bench (runs: ``signoff sim`` of
+       ``delay`` at each corner on this tree, ``monitor_range_ps`` 127.5, 124.6
+       and 124.1 ps at typical, slow and fast, schematic). The logic now
+       measures each monitor code's sampling instant in a sweep and adapts at
+       six phases 17 ps apart, in place of linear code steps, which had left
+       a 39 ps gap. The logic bench's ``weights_apart`` case passes (weights
+       -8, 4 and 4 against a least-squares optimum of -8, 4 and 5, at the
+       bench's seed; other seeds were run by hand and some miss). The model
+       sweeps the aggressor phase in 10 ps steps, and the ``lane`` bench runs
+       at its worst phase (0, 30 and 40 ps at typical, slow and fast).
    * - R4
      - The delay search kept the code with the largest centre-tap weight, which
        follows the sampling phase, not the coupled path.
@@ -193,10 +197,11 @@ and those that held for the plan are kept below.
      - Blocks ``eye_inner`` at slow
      - Each corner's lane runs at the aggressor phase that the model reports
        as worst for the sampled eye, with codes trained at that phase.
-     - The model reports the worst phase (90 ps at typical, a model run
-       outside CI) and the ``lane`` bench of ``model/model.toml`` runs there,
-       but it is not run in CI yet (``worst_phase`` in ``signoff/pending``).
-       ``lane_tt`` runs at one fixed phase set by hand.
+     - The ``lane`` bench, in CI at every corner, runs at the phase that the
+       model reports as worst (0, 30 and 40 ps at typical, slow and fast in
+       the runs of this tree), with 0 errors and inner eyes of 291, 237 and
+       278 mVppd (runs: ``signoff sim`` of ``lane`` at each corner,
+       schematic). ``lane_tt`` runs at one fixed phase set by hand.
    * - S5
      - Six monitor delay cells span only 69 ps at the fast corner, so part of
        the UI is never sampled and one adaptation phase cannot be set.
@@ -291,7 +296,9 @@ below continue the numbering of the plan review.
        and fast. The budget's fit with the built taps and the CTLE replica
        gives 15.1, 15.1 and 17.4 dB with the 5-bit-and-sign DAC, not the 22
        to 32 dB of the review's calculation (``doc/budget.rst``). The logic
-       bench's ``weight_rail`` case is a listed miss.
+       bench's ``weight_rail`` case is a listed miss: with the taps scaled so
+       that the best code needs a weight past its rail, the delay search keeps
+       code 94 against the best 96.
    * - R19
      - At 2 s/bit four lanes and the block benches overrun 200 CPU minutes.
      - Blocks landing
@@ -313,7 +320,9 @@ below continue the numbering of the plan review.
      - ``lane_tt`` carries trims of zero from its codes file. The model
        bench trains the logic with zero offsets for the codes it hands to
        the lane, and with offsets drawn from a sigma of 4.6 mV computed from
-       the kit's coefficients for ``train_time_us``. The offset bench, with
+       the kit's coefficients for ``train_time_us``. The ``lane`` bench runs
+       those codes with 0 errors in 256 bits at typical, slow and fast (runs:
+       ``signoff sim`` of ``lane`` at each corner on this tree, schematic). The offset bench, with
        the kit's own mismatch, measures offsets about four times that spread
        (worst 51 mV at slow), because the loads, cascodes and DAC units that
        the computed sigma leaves out contribute. The trim step was doubled to

@@ -300,3 +300,33 @@ and its fix, in the order it was met.
    * - suppression bench
      - A copy of the comparator preamp as the summation node's load made every operating point method fail.
      - The plain input-pair load of the canceller bench stays, with a comment that it loads the node harder than the preamp.
+   * - model extraction
+     - An expression source ``pwl(time, ...)`` carries on along its last segment, so the delay deck's source ramped to -9 V and the taps showed extra edges.
+     - Each source gets a last corner ten bits after its last bit.
+   * - model extraction
+     - KLU met singular matrices in the gain deck's DC analyses and the delay deck's operating point at slow and fast.
+     - Transient decks use KLU, and the decks that start from a Newton operating point keep the default solver.
+   * - model extraction
+     - With the victim, NEXT and a tap all active in one run the slicer input reached the 1 dB compression level, and two runs that differed only in the length of their start differed by 5 to 25 mV rms.
+     - The victim is quiet while the taps run, and the serialiser copy carries its own PRBS31, so NEXT and the taps separate in one fit.
+   * - model bench
+     - The check that the SystemVerilog model and the numpy equations agree used the extracted unity code while the logic holds its reset code 18, so it failed at every corner whose unity code is not 18 (43 mV at slow).
+     - The check uses the logic's reset codes.
+   * - model extraction
+     - The comparator copy kept the trim unit of before the trim step was doubled (w = 0.25 um, l = 4 um), so the model's trim step was half the transistors'. At 100 C its first DC point also failed with a NaN, which the corrected unit does not meet.
+     - The copy takes the comparator's unit (w = 0.4 um, l = 3.2 um).
+   * - lane at fast
+     - Traps on the first invalid floating-point operation placed the NaN in the self-heating of a demultiplexer latch, a DFE mux and a comparator clock device, each in or near soft saturation by design. A diverging Newton iteration stepped a thermal node to about -335 K, below absolute zero, where the model takes a power of a negative number. ngspice keeps the NaN in the start of every retry and then names the last HBT of the netlist, the clock converter's follower, which was healthy (30 uA, 0.3 K above ambient).
+     - The deck runner halves the optran step after a failed start (at most twice) and the largest time step once after a transient's step collapses. With a 2 ps largest step the lane at fast ran to its end with the tt hand codes (0 errors in 256 bits, hand run).
+   * - tap training
+     - With the canceller untrained, NEXT spreads each pattern's level by about 20 threshold codes, so a 4-sample majority in the monitor-phase tracker reversed far from the median and ended its settling early.
+     - 8-sample blocks, and the tracker waits for three reversals.
+   * - tap training
+     - Near the monitor's jump to the next bit the alignment flipped between neighbouring bits, a false return to the first level gave a UI of 1779 counts in place of about 456000, and every phase landed on code 0; a 5-bit point counter also overflowed at 32 points.
+     - Wraps are counted with their sign and a return must cross from below; the counter has 6 bits.
+   * - tap training
+     - Mapping the level difference linearly to time gave 7 to 10 ps of error, because it changes about twice as fast at the ends of the UI as in its middle; with five measured phases a 30 ps gap held the window where taps 0 and 1 carry different bits, so their weights stayed equal.
+     - The difference is weighted by the square of the main cursor, and six phases 17 ps apart are used.
+   * - logic synthesis
+     - Yosys and ABC ran for more than 4 minutes on 28 x 28 and 35 x 35 combinational multipliers.
+     - Narrower multipliers, the target step built by repeated addition, and a pipelined sweep (about 30 s).

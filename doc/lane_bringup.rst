@@ -112,6 +112,18 @@ those runs in order. Each is the whole transistor lane with the codes of
      - comparators' trim step doubled
      - 0 / 256
      - inner eye 189.6 mV, 21.42 pJ/bit, drifts 0.61 and 0.010 %, 793 CPU s, the whole CI run quoted in the README
+   * - 16
+     - run 15's deck with the CTLE's plates held at 0 V by ``.ic``
+     - not compared
+     - unchanged: the hold only sets the start of a pseudo-transient, the amplitude still grew by 16 and 19 % from one PRBS7 period to the next
+   * - 17
+     - CTLE plate resistors at 1.5 kOhm, delay DAC four times stiffer, 10 ps pseudo-transient
+     - not compared
+     - pulse the same in every window (211 mV main cursor), inner eye 243 mV at the hand codes, 21.58 pJ/bit
+   * - 18 to 20
+     - ``lane`` bench: codes the logic found on the model at each corner, aggressor at the model's worst phase
+     - 0 / 256 at tt, slow and fast
+     - inner eye 291, 237 and 278 mV, model against lane 7.2, 1.1 and 14.3 %, 21.56 pJ/bit at tt
 
 Runs 5 to 8 used unfinished versions of the CMOS 1:4, and runs 5 to 7 of the
 group bias, while those blocks were finished on their own benches. Runs 5 to
@@ -128,3 +140,11 @@ saved 16 % with the eye 2.5 % lower, and the expression sources took the
 saving to 33 % with the eye 4.4 % lower, inside the 5 % that the lane's
 accuracy rule allows. The clock phase of the hand codes was tuned on the
 trapezoid clock and was not tuned again.
+
+Runs 16 and 17 were the lane deck run by hand at tt, after fits of the
+lane's own slicer input showed its main cursor growing from 153 to 187 mV
+over the run. Runs 18 to 20 were ``signoff sim`` of ``lane`` at tt, slow and
+fast on this tree. Before either change, the lane with the hand codes gave
+0 errors and an inner eye of 40.2 mV at the slow corner (``signoff sim`` of
+``lane_tt`` at slow), and at the fast corner it stopped on a NaN in the HBT
+self-heating, which ``doc/failures.rst`` describes.

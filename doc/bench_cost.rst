@@ -6,16 +6,18 @@ Vanext bench CPU time
 ==================
 
 Every bench prints its own CPU time as ``cpu_s``: ``benches/sim.py`` reads
-the CPU time of the ngspice process it ran, ``benches/lane.py`` that of the
-lane's ngspice run, and ``benches/offset.py`` and ``benches/logic.py`` those
-of every simulation they ran. The next table gives those figures from one
-whole ``.ci/run`` on a clean clone of commit 1c6a6c2 (15.8 minutes of wall
-time, 88 CPU minutes of user time in all, verdict SIGNOFF OPEN with every
-open item in ``signoff/pending``). A second whole run after the model
-testbenches' APB tasks moved to one include gave the same verdict in 15.4
-minutes and 83 CPU minutes. signoff ran up to eight simulations at once
-on that 8-core machine, so each figure includes the slowdown of a loaded
-machine, and a quiet machine runs faster.
+the CPU time of the ngspice processes it ran, retries included,
+``benches/lane.py`` that of the lane's ngspice run, ``benches/model.py``
+that of its extraction, Verilator runs and lane, and ``benches/offset.py``
+and ``benches/logic.py`` those of every simulation they ran. The next table
+gives those figures from one whole ``.ci/run`` on a clean clone of commit
+5c5ec0d (77 minutes of wall time, verdict SIGNOFF FAIL on ``model_agreement``
+at fast alone, whose pending row was added after the run). signoff ran up
+to eight simulations at once on an 8-core machine that other simulations
+shared, at a load of about 9, so each figure is high: ``lane_tt`` took 21.5
+CPU minutes here against 13.2 in the previous whole run of nearly the same
+deck on a quieter machine. The planted fault's ``dfe_timing`` runs took 93 s
+of wall time and print no CPU time of their own.
 
 .. list-table:: CPU minutes of each bench by corner
    :header-rows: 1
@@ -27,72 +29,79 @@ machine, and a quiet machine runs faster.
      - fast
      - Sum
    * - ``bias``
-     - 0.1
-     - 0.1
-     - 0.1
-     - 0.4
+     - 0.2
+     - 0.2
+     - 0.2
+     - 0.5
    * - ``channel``
-     - 0.3
-     - 0.3
-     - 0.4
-     - 1.1
+     - 0.5
+     - 0.5
+     - 0.5
+     - 1.4
    * - ``cmos_side``
-     - 3.3
-     - 3.1
-     - 3.2
-     - 9.7
+     - 4.7
+     - 4.6
+     - 4.9
+     - 14.3
    * - ``delay``
-     - 8.8
-     - 9.7
-     - 8.2
-     - 26.7
+     - 9.8
+     - 11.7
+     - 10.7
+     - 32.2
    * - ``dfe_timing``
-     - 1.3
-     - 1.2
-     - 1.3
-     - 3.8
-   * - ``lane_tt``
-     - 13.2
-     - none, the row is at tt alone
-     - none, the row is at tt alone
-     - 13.2
-   * - ``logic``
-     - 4.0
-     - none, no corner bears on it
-     - none, no corner bears on it
-     - 4.0
-   * - ``offset``, 12 samples a corner
-     - 6.7
-     - 6.8
-     - 7.7
-     - 21.1
-   * - ``vga``
-     - 1.8
-     - 2.0
      - 1.7
-     - 5.5
-   * - fault ``dfe_select_swapped`` (``dfe_timing``)
-     - 0.7
-     - 0.7
-     - 0.8
-     - 2.2
+     - 1.6
+     - 1.8
+     - 5.2
+   * - ``lane``
+     - 35.5
+     - 34.5
+     - 64.6
+     - 134.5
+   * - ``lane_tt``
+     - 21.5
+     - none, the row is at tt alone
+     - none, the row is at tt alone
+     - 21.5
+   * - ``logic``
+     - 6.9
+     - none, no corner bears on it
+     - none, no corner bears on it
+     - 6.9
+   * - ``model``
+     - 14.4
+     - 15.4
+     - 17.6
+     - 47.4
+   * - ``offset``, 12 samples a corner
+     - 9.6
+     - 8.3
+     - 10.9
+     - 28.7
+   * - ``suppression``
+     - 9.4
+     - 10.1
+     - 10.4
+     - 29.9
+   * - ``vga``
+     - 2.1
+     - 2.3
+     - 2.1
+     - 6.5
    * - Total
      -
      -
      -
-     - 87.7
+     - 329.0
 
-The sum stays under the 200 CPU minutes that CI can spend on a 2-core
-machine within its 120 minutes. The benches that no row reads (``ctle``,
-``sumnode``, ``comparator``, ``canceller``, ``lane_behavioural``) are not
-run. The ``model`` and trained ``lane`` benches run from
-``model/model.toml`` outside CI, because their block extraction alone takes
-about 32 CPU minutes a corner, which the sum cannot hold three times over
-beside three trained lanes.
-
-The lane at the typical corner took 13.2 CPU minutes (3.10 s/bit for 352
-simulated bits), near the aim of about 12. Its clock is written as two odd
-harmonics and its data as expression sources, which set no breakpoints, so
-it takes 8811 time points in place of 13155. The ``delay`` bench, at 8 to
-10 CPU minutes a corner, is the largest block bench: its operating point at
-each of the 128 codes takes about 1000 gmin iterations.
+The sum is 329 CPU minutes, far over the 200 (230 at most) that CI can
+spend on a 2-core machine within its 120 minutes, and the item stands in
+``signoff/pending`` (``ci_cost``). Even scaled by the load, about 200
+minutes would remain. Most of it is the ``model`` and ``lane`` benches:
+each extracts the blocks at its corner on its own (12 to 15 CPU minutes
+here), and the trained lane at the fast corner stopped at 4 ps with a NaN in
+the HBT self-heating and ran again at a 2 ps largest step (2797 s for the
+lane alone). ``suppression`` runs two transients at 2 ps steps, because a
+4 ps step left about 0.7 dB of error in the residual. The benches that no
+row reads (``ctle``, ``sumnode``, ``comparator``, ``canceller``,
+``lane_behavioural``) are not run.

@@ -254,7 +254,7 @@ below continue the numbering of the plan review.
        280 static inverters, KLU, a 15 ns pseudo-transient at 20 ps steps,
        and a comparison that starts with the first word that holds no bit of the
        source's idle level (6 ns).
-     - ``cpu_s`` and ``cpu_s_per_bit`` of ``lane_tt`` (run: the whole CI run of ``doc/bench_cost.rst``, 793 CPU seconds for 352 simulated and 256 compared bits, 3.10 s/bit, 8811 time points, against about 720 s aimed at, so the aim is not met yet). The
+     - ``cpu_s`` and ``cpu_s_per_bit`` of ``lane_tt`` (runs: 793 CPU seconds, 3.10 s/bit, in the whole CI run of commit 1c6a6c2, and 1291 s, 5.04 s/bit, with the same 8811 time points, in the more heavily loaded whole CI run of ``doc/bench_cost.rst``; the aim of about 720 s is not met). The
        time step limit stays at 4 ps and the integration at second-order
        gear. The clock is written as its first two odd harmonics and the
        data as expression sources, which set no breakpoints and cut the time
@@ -304,6 +304,9 @@ below continue the numbering of the plan review.
      - Blocks landing
      - As R14, with ``delay`` and ``dfe_timing`` cut next.
      - The CPU time of every bench from a CI run is in ``doc/bench_cost.rst``.
+       With the ``model``, trained ``lane`` and ``suppression`` benches in
+       CI the sum is 329 CPU minutes on a loaded machine, over the limit
+       (``ci_cost`` in ``signoff/pending``). Before them:
        ``dfe_timing`` went from about 8 to 1.3 CPU minutes a corner, and
        ``delay`` from 16 to 18 to 8 to 10, against an aim of about 5, and the
        whole CI run from 106 to 88 CPU minutes with the offset and logic

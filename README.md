@@ -31,10 +31,12 @@ aggressor data ─ buffer ─ 16 tuned delay cells ─ tap0 ─ tap cell ─ tap
 ## 2 Results
 
 The figures below come from `signoff run signoff/vanext.toml` in the whole
-CI run recorded in `doc/bench_cost.rst` (benches at the typical, slow and
-fast corners, schematics with estimated wire loads; nothing is extracted
-yet). The model figures come from a model run outside CI, as the table says. Each figure is the worst over the corners that its row names,
-with the corner in brackets.
+CI run of commit 5c5ec0d recorded in `doc/bench_cost.rst` (benches at the
+typical, slow and fast corners, schematics with estimated wire loads;
+nothing is extracted yet). That run ended SIGNOFF FAIL, because
+`model_agreement` missed at fast without a row in `signoff/pending`; the
+row was added after it. Each figure is the worst over the corners that its row names, with
+the corner in brackets.
 
 | Row | Limit | Figure | Bench | Source | State |
 |---|---|---|---|---|---|
@@ -42,17 +44,32 @@ with the corner in brackets.
 | `next_at_pad` | at least 80 mVppd | 93.4 mVppd (fast) | `channel` | schematic | met |
 | `lane_tt_errors` | 0 bits | 0 of 256 (tt) | `lane_tt` | schematic | met |
 | `lane_tt_bits` | at least 256 bits | 256 bits (tt) | `lane_tt` | schematic | met |
-| `delay_range` | at least 100 ps | 119.9 ps (slow) | `delay` | schematic | met |
-| `delay_step` | at most 8 ps | 2.15 ps (fast) | `delay` | schematic | met |
+| `lane_errors` | 0 bits | 0 of 256 at each corner (the fast run finished at a 2 ps largest step after its 4 ps run stopped) | `lane` | schematic | met |
+| `lane_bits` | at least 256 bits | 256 bits | `lane` | schematic | met |
+| `eye_inner` | at least 40 mVppd | 153.1 mVppd (slow); 264.1 at tt and 214.8 at fast, not judged | `lane` | schematic | met |
+| `model_agreement` | at most 20 % | 23.9 % (fast); 2.5 at tt, 6.5 at slow | `lane` | model against schematic | pending |
+| `energy` | at most 22 pJ/bit | 21.53 pJ/bit (tt) | `lane` | schematic | met |
+| `next_suppression` | at least 12 dB | 4.0 dB (fast); 7.2 at tt, 10.0 at slow | `suppression` | schematic | pending |
 | `slicer_offset` | at most 8 mV | 4.82 mV (tt), worst of 12 samples of five comparators | `offset` | schematic, kit mismatch | met |
+| `delay_range` | at least 100 ps | 120.2 ps (slow) | `delay` | schematic | met |
+| `delay_step` | at most 8 ps | 2.09 ps (tt) | `delay` | schematic | met |
+| `training_time` | at most 1000 us | 671.8 us (tt) | `model` | model | met |
+| `eye_width` | at least 0.25 UI | 0.57 UI (tt), an estimate at 1e-12 with 1 mV rms noise and 1 ps rms jitter | `model` | model | met |
 | `logic_cases` | at least 8 | 18 | `logic` | model | met |
-| `reset_unknowns` | 0 outputs | 0 of 302 output bits | `logic` | Icarus | met |
-| `logic_failures` | 0 | 3 listed misses | `logic` | model | pending |
-| `training_time` | at most 1000 us | 549.8 us (tt, `make model` outside CI, on the design before the lean bias and the tap cells) | `model` | model | pending: not in CI |
-| `eye_width` | at least 0.25 UI | 0.20 UI (tt, outside CI, the same design), an estimate at 1e-12 with 1 mV rms noise and 1 ps rms jitter | `model` | model | pending |
-| `lane_errors`, `lane_bits`, `eye_inner`, `model_agreement`, `energy` | | not measured in CI | `lane` | | pending: the lane bench with trained codes runs outside CI |
-| `next_suppression` | at least 12 dB | not measured | `suppression` | | pending: bench not built |
+| `reset_unknowns` | 0 outputs | 0 | `logic` | Icarus | met |
+| `logic_failures` | 0 | 1 listed miss (`weight_rail`) | `logic` | model | pending |
 | flow rows | | not measured | `flow` | | pending: flow not built |
+
+The stretch rows are printed and gate nothing: `energy_stretch` (14 pJ/bit)
+is missed at 21.53 pJ/bit and `next_suppression_stretch` (20 dB) at 4.0 dB.
+
+The `lane` bench extracts the blocks at its corner, trains the logic on the
+model with those parameters, and runs the whole transistor lane with the
+codes found, at the aggressor phase that the model reports as worst. The
+`suppression` bench reads the model's codes for each corner from
+`lane/model_codes.toml`, which `make model-codes` wrote from `lane` runs of
+this tree before the last change to the extraction's comparator copy, so
+its codes differ from those that the CI's own model runs found.
 
 `lane_tt` carries a PRBS7 at 10 Gb/s from the far-end source through the
 channel model, pads, termination and every block of the data path on
@@ -63,11 +80,11 @@ rows do not judge (run: `lane_tt` at tt in the whole CI run recorded in
 
 | Figure | Value | Note |
 |---|---|---|
-| `eye_inner_mv` | 189.6 mVppd | inner eye at the slicer input with h1 applied, over the compared bits |
-| `energy_pj_per_bit` | 21.42 pJ/bit | every supply from pad to 32-bit word, under the specification's 22 pJ/bit; the `energy` row reads the trained lane, which is not in CI yet |
-| `current_drift_pct` | 0.61 % | worst static supply group, first against last quarter of the compared words |
-| `bias_drift_pct` | 0.010 % | worst bias line, the same quarters |
-| `cpu_s`, `cpu_s_per_bit` | 793 s, 3.10 s/bit | CPU time of the ngspice run (parse, operating point, transient of 352 bits) in the CI run on eight cores; the aim is about 12 minutes (720 s) |
+| `eye_inner_mv` | 327.6 mVppd | inner eye at the slicer input with h1 applied, over the compared bits |
+| `energy_pj_per_bit` | 21.59 pJ/bit | every supply from pad to 32-bit word |
+| `current_drift_pct` | 0.19 % | worst static supply group, first against last quarter of the compared words |
+| `bias_drift_pct` | 0.008 % | worst bias line, the same quarters |
+| `cpu_s`, `cpu_s_per_bit` | 1291 s, 5.04 s/bit | CPU time of the ngspice run (parse, operating point, transient of 352 bits) in the CI run on eight cores at a load of about 9; the aim is about 12 minutes (720 s) |
 
 The project adds its own rows for the block figures that the review findings
 rest on. They hold at every corner.
@@ -81,15 +98,16 @@ rest on. They hold at every corner.
 | `dfe_demux_errors` | 0 bits | 0 of 40, every four-bit history | `dfe_timing` | schematic |
 | `converter_duty_min`, `converter_duty_max` | 45 to 55 % | 50.0 to 52.3 % | `cmos_side` | schematic |
 | `word_and_monitor_errors` | 0 bits | 0 of 576 | `cmos_side` | schematic |
-| `delay_spread` | at most 6 ps | 5.98 ps (slow) | `delay` | schematic |
-| `monitor_delay_range` | at least 100 ps | 122.2 ps (slow) | `delay` | schematic |
-| `bias_settle` | at most 10 ns | 8.01 ns (fast) | `bias` | schematic |
+| `delay_spread` | at most 6 ps | 5.93 ps (slow) | `delay` | schematic |
+| `monitor_delay_range` | at least 100 ps | 124.1 ps (fast) | `delay` | schematic |
+| `bias_settle` | at most 10 ns | 7.99 ns (fast) | `bias` | schematic |
 | `bias_mirror_error` | at most 2 % | 1.12 % (fast) | `bias` | schematic |
 
 The `delay` bench also prints the tap spacing of the two-stage tap cells,
-23.6, 31.7 and 20.0 ps worst at typical, slow and fast, and their edges,
-33.1, 39.0 and 28.6 ps (run: the same CI run, schematic). The crossed corners of the specification's ranges
-are recorded in `doc/crossed_corners.rst`, failures included.
+23.6, 31.7 and 20.0 ps at typical, slow and fast, and their edges, 33.0,
+39.0 and 28.6 ps (run: the same CI run, schematic). The crossed corners of
+the specification's ranges are recorded in `doc/crossed_corners.rst`,
+failures included.
 
 A short transient proves no low error rate, and ngspice's devices are silent
 in transient, so the lane's error count is a count of the bits simulated and
@@ -103,24 +121,24 @@ next table gives each group's average current over the compared words of the
 
 | Group | Blocks | Supply | Current (mA) | Energy (pJ/bit) |
 |---|---|---|---|---|
-| `vcc_front` | pads, termination, CTLE | vcc | 6.47 | 1.62 |
-| `vcc_canc` | aggressor buffer, delay line and DAC, tap cells, FIR, CTLE replica, weight DACs | vcc | 26.69 | 6.67 |
+| `vcc_front` | pads, termination, CTLE | vcc | 6.40 | 1.60 |
+| `vcc_canc` | aggressor buffer, delay line and DAC, tap cells, FIR, CTLE replica, weight DACs | vcc | 27.11 | 6.78 |
 | `vcc_sum` | summation node, victim weight DAC | vcc | 10.73 | 2.68 |
 | `vcc_clk` | clock buffer | vcc | 4.33 | 1.08 |
-| `vcc_slice` | five comparators, DFE muxes and latches, monitor delay, follower, retimer and converter | vcc | 22.69 | 5.67 |
+| `vcc_slice` | five comparators, DFE muxes and latches, monitor delay and its DAC, follower, retimer and converter | vcc | 23.03 | 5.76 |
 | `vcc_demux` | HBT 1:8 and dividers | vcc | 11.49 | 2.87 |
 | `vcc_conv` | nine converters (eight data, the 1.25 GHz clock) | vcc | 0.44 | 0.11 |
 | `vcc_bias` | bias, vcc side | vcc | 0.57 | 0.14 |
 | `vdd_bias` | bias, PMOS mirror and start-up boost | vdd | 2.93 | 0.35 |
 | `vdd_dac` | DAC code inputs | vdd | -0.00 | -0.00 |
-| `vdd_cmos` | converter outputs, CMOS 1:4, monitor delay DAC | vdd | 1.79 | 0.21 |
-| total | | | | 21.42 |
+| `vdd_cmos` | converter outputs, CMOS 1:4 | vdd | 1.79 | 0.22 |
+| total | | | | 21.59 |
 
 `make budget` prints the budget of cursors, inner eye, canceller fit,
 training time and energy from the channel model and the CTLE at each corner
-(`doc/budget.rst`). The slicer-input eye of the first `lane_tt` run of the
-whole CI check is in `doc/lane_eye.png`, and the CPU time of every bench in
-a whole CI run is in `doc/bench_cost.rst`.
+(`doc/budget.rst`). The slicer-input eye of the `lane` run at the slow corner
+of the whole CI check is in `doc/lane_eye.png`, and the CPU time of every
+bench in a whole CI run is in `doc/bench_cost.rst`.
 
 ## 4 Running it
 
@@ -140,14 +158,15 @@ that every failing item stands in `signoff/pending`, which `make test`
 prints. While designing, one bench at one corner is run with
 `signoff sim signoff/vanext.toml BENCH --corner tt`.
 
-Longer runs are make targets outside CI, and the next table lists them.
+Runs outside CI and single benches are make targets, and the next table lists them.
 
 | Target | Run |
 |---|---|
 | `make budget` | the Python budget at the three corners, about 2 CPU minutes |
 | `make synth` | Yosys synthesis of the logic, which fails on a latch |
-| `make model CORNER=tt` | block extraction, then the logic trained on the model, about 40 CPU minutes |
-| `make lane-trained CORNER=tt` | the same, then the whole transistor lane with the codes found, at the model's worst aggressor phase |
+| `make model CORNER=tt` | the model bench at one corner: block extraction, then the logic trained on the model |
+| `make lane-trained CORNER=tt` | the lane bench at one corner: the same, then the whole transistor lane with the codes found, at the model's worst aggressor phase |
+| `make model-codes` | `lane/model_codes.toml` from finished model or lane runs at tt, slow and fast |
 | `make model-params` | the model parameter files that the logic bench reads, at the typical corner at 27, 0 and 100 C |
 | `make crossed` | each block's shortest bench at the four crossed corners of `corners/` |
 
@@ -157,14 +176,14 @@ Longer runs are make targets outside CI, and the next table lists them.
 |---|---|
 | `spice/` | leaf blocks, one subcircuit a file |
 | `rtl/` | the slice's logic in SystemVerilog (`doc/logic.rst`) |
-| `model/` | the real-number model, its block extraction and the configuration of the model benches |
+| `model/` | the real-number model and its block extraction |
 | `budget/` | the Python budget |
 | `corners/` | configurations of the crossed corners |
 | `spice/levels/` | netlists above the leaves: delay line, FIR, canceller, DFE, HBT demux, monitor, lane |
 | `spice/behavioural/` | behavioural stand-ins with the leaves' ports, used to close the lane before the transistor blocks |
 | `channel/` | channel generator and its generated netlist |
 | `benches/` | bench decks, the bench runner and the lane bench |
-| `lane/` | codes set by hand for the lane runs |
+| `lane/` | codes set by hand for `lane_tt`, and the model's codes for the suppression bench |
 | `tests/` | unit tests of the measurements and generators, model parameter files for the logic bench, planted faults |
 | `signoff/` | signoff configuration, locked limits and the pending list |
 | `doc/` | review findings, design failures, bring-up record, bench CPU time and plots |

@@ -330,3 +330,9 @@ and its fix, in the order it was met.
    * - logic synthesis
      - Yosys and ABC ran for more than 4 minutes on 28 x 28 and 35 x 35 combinational multipliers.
      - Narrower multipliers, the target step built by repeated addition, and a pipelined sweep (about 30 s).
+   * - tap training
+     - The trained weights stop short of the least-squares optimum (-1, -6 and 6 against -1, -7 and 9 at the best code at seed 5), and which logic-bench cases miss changes with the seed: one at seed 3, two at seed 4 and five at seed 5. The weight_rail case misses at the bench's seed, because the delay search keeps code 94 against the best 96 when the best code needs a weight past its rail.
+     - Not mended: the case stays a listed miss and ``logic_failures`` stands in ``signoff/pending``.
+   * - lane at fast
+     - In the whole CI run of commit 5c5ec0d the trained lane at fast stopped at its 4 ps largest step with the NaN described above, ran to its end at 2 ps (2797 CPU s for the lane alone), and its inner eye lay 23.9 % from the model's, where a run before the extraction's comparator copy was mended gave 14.3 %.
+     - Not mended: ``model_agreement`` stands in ``signoff/pending``, and the fast lane's cost in ``ci_cost``.

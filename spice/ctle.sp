@@ -47,7 +47,7 @@ xran  na    gnd   gnd  rhigh w=0.5u l=5u m={k}
 xcbp  e1    pb    cap_cmim w=9.5u l=9.5u m={k}                 ; 0.54 pF per side
 xcbn  e2    nb    cap_cmim w=9.5u l=9.5u m={k}
 xsb   pb    peak1 nb   gnd  sg13_lv_nmos w=20u l=0.13u ng=4 m={k}
-xrbp  pb    gnd   gnd  rhigh w=0.5u l=5u m={k}
+xrbp  pb    gnd   gnd  rhigh w=0.5u l=5u m={k}                 ; as xrap, 1.8 ns with 0.54 pF
 xrbn  nb    gnd   gnd  rhigh w=0.5u l=5u m={k}
 
 * branch c, peak1 and peak0

@@ -227,8 +227,8 @@ tran 4p $&tend
 * are bracketed, because compose reads a space before a minus sign as a
 * subtraction.
 
-compose case_low  values (-0.02) (-0.02) 0.14   (-0.27) 0.025  (-0.07)
-compose case_high values 0.02    0.02    0.27   (-0.14) 0.07   (-0.025)
+compose case_low  values (-0.02) (-0.02) 0.14   (-0.27) 0.05   (-0.14)
+compose case_high values 0.02    0.02    0.27   (-0.14) 0.14   (-0.05)
 compose case_pre  values (-10m)  10m     (-10m) (-10m)  (-10m) (-10m)
 compose case_thr  values 0       0       100    (-100)  0      0
 compose case_trim values 0       0       0      0       31     (-32)

@@ -43,6 +43,16 @@ GROUPS = ["front", "canc", "sum", "clk", "slice", "demux", "conv"]
 FILL = 6e-9
 SPARE_BITS = 36
 
+# The simulator gives the latches no mismatch, so the dividers and the demux
+# latches, which hold no data at power-up, start balanced. When the demux
+# tail line came up, about 2 ns into the power-up, they resolved from
+# round-off within one pseudo-transient step and the Newton iteration
+# diverged. A small current into one side of each divider and of each demux
+# latch output sets their state while the supplies rise, as mismatch would.
+DEMUX_LATCHES = ["ea1", "ea", "eb", "oa1", "oa", "ob", "eaa1", "eba1", "oaa1", "oba1"]
+KICKED = (["xlane.xdmx.qlp", "xlane.c125lp"] + [f"xlane.xdmx.{name}p" for name in DEMUX_LATCHES]
+          + [f"xlane.d{k}p" for k in range(8)])
+
 
 # ------------------------------------------------------------------------------
 # Codes
@@ -108,22 +118,29 @@ CLOCK_PERIOD = 200e-12
 CLOCK_EDGE = 25e-12
 
 
+def following_power(name, node, raw):
+    """Source line that holds `node` at the voltage of `raw` times the power node."""
+    return f"b{name} {node} 0 v=v({sim.POWER})*v({raw})"
+
+
 def clock_sources(delay, terms=0):
     """Source lines of the 5 GHz clock, each side 0.6 V around vcc - 0.2.
 
     With terms = 0 each side is a trapezoid that starts rising at delay, with
     25 ps edges. Otherwise each side is the sum of the first `terms` odd
-    harmonics of that trapezoid, with the same mid-edge crossings.
+    harmonics of that trapezoid, with the same mid-edge crossings. Either is
+    built on ck0p_raw and ck0n_raw and scaled by the power node.
     """
-    if terms == 0:
-        return [f"vckp ck0p 0 PULSE({{vcc-0.5}} {{vcc+0.1}} {delay:.4g} 25p 25p 75p 200p)",
-                f"vckn ck0n 0 PULSE({{vcc+0.1}} {{vcc-0.5}} {delay:.4g} 25p 25p 75p 200p)"]
     if terms < 0:
         raise ValueError("clock harmonics must not be negative")
+    scaled = [following_power("ckp", "ck0p", "ck0p_raw"), following_power("ckn", "ck0n", "ck0n_raw")]
+    if terms == 0:
+        return [f"vckp ck0p_raw 0 PULSE({{vcc-0.5}} {{vcc+0.1}} {delay:.4g} 25p 25p 75p 200p)",
+                f"vckn ck0n_raw 0 PULSE({{vcc+0.1}} {{vcc-0.5}} {delay:.4g} 25p 25p 75p 200p)"] + scaled
     crossing = delay + CLOCK_EDGE / 2
     lines = []
     for side, sign in (("p", 0.0), ("n", 180.0)):
-        node = f"ck0{side}"
+        node = f"ck0{side}_raw"
         for index in range(terms):
             order = 2 * index + 1
             angle = np.pi * order * CLOCK_EDGE / CLOCK_PERIOD
@@ -134,28 +151,31 @@ def clock_sources(delay, terms=0):
             lines.append(f"vck{side}{order} {node} {below} SIN({offset} {amplitude:.6g} "
                          f"{order / CLOCK_PERIOD:.6g} 0 0 {phase:.6g})")
             node = below
-    return lines
+    return lines + scaled
 
 
 def pwl_source(name, node_p, node_n, bits, amplitude, common, delay, breakpoints=True):
     """Differential NRZ source, as PWL voltage sources or as expression sources.
 
-    Both carry the same corners. A PWL source makes ngspice step onto every
-    corner and restart there at a tenth of its step, while the expression
-    source leaves the step to the truncation error control.
+    Both carry the same corners and follow the power node. A PWL source makes
+    ngspice step onto every corner and restart there at a tenth of its step,
+    while the expression source leaves the step to the truncation error
+    control.
     """
     bits = [int(bit) for bit in bits]
     if breakpoints:
-        return patterns.differential_pwl(bits, UI, EDGE, amplitude, common, delay,
-                                         names=(f"v{name}p", f"v{name}n"),
-                                         nodes=((node_p, "0"), (node_n, "0")))
+        raw = patterns.differential_pwl(bits, UI, EDGE, amplitude, common, delay,
+                                        names=(f"v{name}p", f"v{name}n"),
+                                        nodes=((f"{node_p}_raw", "0"), (f"{node_n}_raw", "0")))
+        return (raw + following_power(f"{name}p", node_p, f"{node_p}_raw") + "\n"
+                + following_power(f"{name}n", node_n, f"{node_n}_raw") + "\n")
     half = amplitude / 4
     points = patterns.nrz_points(bits, UI, EDGE, -half, half, delay)
     pairs = [f"{time:.12g},{value:.12g}" for time, value in points]
     body = "\n".join("+ " + ",".join(pairs[start:start + 4]) + ("," if start + 4 < len(pairs) else "")
                      for start in range(0, len(pairs), 4))
-    return (f"b{name}p {node_p} 0 v={{{common}}}+pwl(time,\n{body})\n"
-            f"b{name}n {node_n} 0 v={{{common}}}-pwl(time,\n{body})\n")
+    return (f"b{name}p {node_p} 0 v=v({sim.POWER})*({{{common}}}+pwl(time,\n{body}))\n"
+            f"b{name}n {node_n} 0 v=v({sim.POWER})*({{{common}}}-pwl(time,\n{body}))\n")
 
 
 def deck(codes, victim, aggressor, stop, op_time=15e-9, max_step=4e-12, clock_terms=2, breakpoints=False):
@@ -166,8 +186,9 @@ def deck(codes, victim, aggressor, stop, op_time=15e-9, max_step=4e-12, clock_te
     lines += [f".include $ROOT/spice/levels/{name}.sp" for name in LEVELS]
     lines += [".include $ROOT/channel/backplane.sp", ".options noinit method=gear maxord=2 klu", ""]
 
-    lines += ["* supplies, one ammeter for each supply group",
-              "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}"]
+    lines += ["* power-up network, supplies and one ammeter for each supply group"]
+    lines += sim.power_up()
+    lines += [f"evcc vcc 0 {sim.POWER} 0 {{vcc}}", f"evdd vdd 0 {sim.POWER} 0 {{vdd}}"]
     # Each group is fed through 0.25 Ohm of package and board path with 20 pF
     # of decoupling, so the switching of the CMOS 1:4 sees a real supply.
     for port in ports:
@@ -196,12 +217,15 @@ def deck(codes, victim, aggressor, stop, op_time=15e-9, max_step=4e-12, clock_te
     lines += ["", "* 5 GHz clock, 1.2 Vppd open circuit through 50 Ohm per side, reference current"]
     lines += clock_sources(bench["clock_delay_ps"] * 1e-12, clock_terms)
     lines += ["rckp ck0p ckp 50", "rckn ck0n ckn 50",
-              "iiref vcc iref 100u", "riref vcc iref 1meg"]
+              f"giref vcc iref {sim.POWER} 0 100u", "riref vcc iref 1meg"]
 
     lines += ["", "* register codes"]
     for port in ports:
         if port in levels:
-            lines.append(f"vc_{port} {port} 0 {{{'vdd' if levels[port] else 0}}}")
+            if levels[port]:
+                lines.append(f"ec_{port} {port} 0 {sim.POWER} 0 {{vdd}}")
+            else:
+                lines.append(f"vc_{port} {port} 0 0")
 
     code_port = re.compile(r"peak\d|dly\d|w\d(s|c\d)|vw(s|c\d)|cwc\d|(evp|evn|odp|odn|mnt)_(thr|trim)\d(_b)?|mdl\d")
     missing = [port for port in ports if code_port.fullmatch(port) and port not in levels]
@@ -209,7 +233,8 @@ def deck(codes, victim, aggressor, stop, op_time=15e-9, max_step=4e-12, clock_te
         raise sim.BenchError(f"no code for lane ports {missing}")
 
     nets = ["0" if port == "gnd" else port for port in ports]
-    lines += ["", "* lane", "xlane " + " ".join(nets) + " lane", ""]
+    lines += ["", "* lane", "xlane " + " ".join(nets) + " lane"]
+    lines += [sim.power_up_kick(f"kick{index}", node) for index, node in enumerate(KICKED)] + [""]
     probes = ["v(clk312)"] + [f"v(word{k})" for k in range(32)] + [f"v(mon{k})" for k in range(4)]
     probes += ["v(xlane.slp)", "v(xlane.sln)", "v(xlane.ckep)", "v(xlane.cken)"]
     probes += [f"v(xlane.vbn_{group})" for group in GROUPS] + ["v(xlane.vcas)"]
@@ -217,14 +242,9 @@ def deck(codes, victim, aggressor, stop, op_time=15e-9, max_step=4e-12, clock_te
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=12",
               f"save {' '.join(probes)}",
-              # A Newton operating point of the whole lane fails in gmin and
-              # source stepping, and a pseudo-transient started after them
-              # fails too, so the pseudo-transient runs alone. It lasts
-              # about twice the slowest bias line's settling on the bias
-              # bench, and its first step from all nodes at zero diverges
-              # with steps of 50 ps or more, so it takes 20 ps. sim.run halves
-              # the step when the start fails all the same.
-              f"optran 0 0 0 20p {op_time:.4g} 0",
+              # The pseudo-transient powers the lane up and lasts about twice
+              # the slowest bias line's settling on the bias bench.
+              sim.start(op_time),
               f"tran 0.5p {stop:.4g} 0 {max_step:.4g}",
               f"wrdata lane.txt {' '.join(probes)}",
               "rusage all",

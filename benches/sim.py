@@ -39,7 +39,52 @@ class BenchError(RuntimeError):
 
 
 # ------------------------------------------------------------------------------
-# Robust start
+# Start
+# ------------------------------------------------------------------------------
+# Every transistor deck powers up inside its pseudo-transient. The deck's
+# supplies, reference current, clocks, data and code levels are scaled by the
+# power node, which rises from 0 to 1 V through two isolated RC poles
+# (0.3 ns each, 10 to 90 % in about 1 ns, as the bias bench ramps) and then
+# holds at exactly 1 V, so the transient that follows sees the plain sources.
+# The pseudo-transient then starts from all nodes at zero with every source at
+# zero, and no node sees a step at its first time point.
+#
+# Note that optran's own ramp argument must stay 0: ngspice 45 ramps only
+# current sources with it, as a raised cosine that does not stop at the ramp
+# time, and leaves the last factor on them for the transient.
+
+POWER = "power"
+POWER_UP_TAU = 0.3e-9
+START_STEP = 20e-12
+START_TIME = 15e-9
+
+
+def start(time=START_TIME, step=START_STEP):
+    """The pseudo-transient line of a deck that holds the power-up network."""
+    return f"optran 0 0 0 {step * 1e12:.4g}p {time * 1e9:.4g}n 0"
+
+
+START = start()
+
+
+def power_up(node=POWER, tau=POWER_UP_TAU):
+    """Lines of the soft-start network that drives `node`."""
+    farads = f"{tau / 1e3:.6g}"
+    return [f"vpower_in {node}_in 0 1",
+            f"rpower_a {node}_in {node}_a 1k",
+            f"cpower_a {node}_a 0 {farads}",
+            f"epower_b {node}_b 0 {node}_a 0 1",
+            f"rpower_b {node}_b {node} 1k",
+            f"cpower_b {node} 0 {farads}"]
+
+
+def power_up_kick(name, node, peak=20e-6):
+    """Current into `node` that peaks at half power and is below 1e-18 A once the power node holds."""
+    return f"b{name} 0 {node} i={4 * peak:.6g}*v({POWER})*(1-v({POWER}))"
+
+
+# ------------------------------------------------------------------------------
+# Retries
 # ------------------------------------------------------------------------------
 
 OPTRAN = re.compile(r"^(\s*optran(?:\s+\S+){3}\s+)(\S+)", re.M | re.I)
@@ -65,11 +110,15 @@ def seconds(value):
 
 
 def optran_step_ps(deck_text):
-    """Step of the deck's pseudo-transient operating point in ps, or None without one."""
-    steps = OPTRAN.findall(deck_text)
+    """Step of the deck's pseudo-transient operating point in ps, or None without one.
+
+    A deck may start several analyses the same way, and a retry then halves
+    every start, so their steps must agree.
+    """
+    steps = {round(1e12 * seconds(step), 6) for _, step in OPTRAN.findall(deck_text)}
     if len(steps) > 1:
-        raise BenchError("a deck with more than one optran line")
-    return 1e12 * seconds(steps[0][1]) if steps else None
+        raise BenchError(f"optran lines with different steps: {sorted(steps)} ps")
+    return steps.pop() if steps else None
 
 
 def with_optran_step(deck_text, step_ps):
@@ -165,6 +214,7 @@ def compose(template, header, netlist):
     if not lines or not lines[0].strip():
         raise BenchError(f"{template}: no title line")
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+    body = body.replace("$POWER_UP", "\n".join(power_up())).replace("$START", START)
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
 

@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_lane.py  known answers for the lane bench's codes and accounting
 # ==============================================================================
+import re
 import sys
 from pathlib import Path
 
@@ -134,10 +135,12 @@ def sine_sum(lines, time):
     return total
 
 
-def test_trapezoid_clock_is_a_pulse_pair():
+def test_trapezoid_clock_is_a_pulse_pair_scaled_by_the_power_node():
     lines = lane.clock_sources(185e-12, 0)
-    assert lines == ["vckp ck0p 0 PULSE({vcc-0.5} {vcc+0.1} 1.85e-10 25p 25p 75p 200p)",
-                     "vckn ck0n 0 PULSE({vcc+0.1} {vcc-0.5} 1.85e-10 25p 25p 75p 200p)"]
+    assert lines == ["vckp ck0p_raw 0 PULSE({vcc-0.5} {vcc+0.1} 1.85e-10 25p 25p 75p 200p)",
+                     "vckn ck0n_raw 0 PULSE({vcc+0.1} {vcc-0.5} 1.85e-10 25p 25p 75p 200p)",
+                     "bckp ck0p 0 v=v(power)*v(ck0p_raw)",
+                     "bckn ck0n 0 v=v(power)*v(ck0n_raw)"]
 
 
 def test_harmonic_clock_crosses_at_mid_edge_and_swings_like_the_trapezoid():
@@ -171,11 +174,96 @@ def test_expression_source_carries_the_pwl_corners():
     bits = [0, 1, 1, 0, 1, 0, 0, 0, 1]
     text = lane.pwl_source("far", "farp", "farn", bits, 1.0, "vcc-0.25", 30e-12, breakpoints=False)
     plus, minus = text.strip().split("\nbfarn")
-    assert plus.startswith("bfarp farp 0 v={vcc-0.25}+pwl(time,")
-    assert minus.startswith(" farn 0 v={vcc-0.25}-pwl(time,")
+    assert plus.startswith("bfarp farp 0 v=v(power)*({vcc-0.25}+pwl(time,")
+    assert minus.startswith(" farn 0 v=v(power)*({vcc-0.25}-pwl(time,")
     expected = [value for point in patterns.nrz_points(bits, 100e-12, 30e-12, -0.25, 0.25, 30e-12)
                 for value in point]
     assert corners(plus) == pytest.approx(expected, abs=1e-15)
     assert corners(minus) == pytest.approx(expected, abs=1e-15)
     # the first one ends its rising edge at 160 ps on the plus side
     assert corners(plus)[4:6] == pytest.approx([160e-12, 0.25], abs=1e-15)
+
+
+def test_pwl_source_feeds_its_nodes_through_the_power_node():
+    text = lane.pwl_source("far", "farp", "farn", [0, 1, 1, 0], 1.0, "vcc-0.25", 0.0, breakpoints=True)
+    assert "vfarp farp_raw 0 pwl(" in text and "vfarn farn_raw 0 pwl(" in text
+    assert "bfarp farp 0 v=v(power)*v(farp_raw)" in text
+    assert "bfarn farn 0 v=v(power)*v(farn_raw)" in text
+
+
+# power-up
+
+def lane_deck(**options):
+    bits = np.array(patterns.prbs7(40, seed=0x7F))
+    codes = dict(CODES, bench={"victim_seed": 0x7F, "aggressor_seed": 1, "clock_delay_ps": 185,
+                               "aggressor_delay_ps": 0, "tx_latency_ps": 230})
+    return lane.deck(codes, bits, bits, 4e-9, **options)
+
+
+def test_every_source_of_the_lane_deck_follows_the_power_node():
+    text = lane_deck()
+    independent, driven = [], []
+    netlist = text.split(".control")[0]
+    for line in netlist.splitlines():
+        name = line.split()[0].lower() if line.strip() else ""
+        if name.startswith(("v", "i")) and not name.startswith("vi_"):
+            independent.append(line)
+        if name.startswith(("e", "g", "b")):
+            driven.append(line)
+    # Besides the power network's own 1 V and the zero codes, fixed sources
+    # only feed raw nodes that a power-scaled source follows.
+    others = [line for line in independent if not line.split()[0].startswith(("vc_", "vpower_in"))]
+    assert "vpower_in power_in 0 1" in independent
+    for line in others:
+        nodes = line.split()[1:3]
+        assert all(node == "0" or node.endswith("_raw") or "_h" in node for node in nodes), line
+    for raw in {node for line in others for node in line.split()[1:3] if node.endswith("_raw")}:
+        assert f"v=v(power)*v({raw})" in text
+    assert all(line.split()[3] == "0" for line in independent if line.startswith("vc_"))
+    assert driven and all("power" in line for line in driven if not line.startswith("epower_b"))
+    assert "evcc vcc 0 power 0 {vcc}" in text and "evdd vdd 0 power 0 {vdd}" in text
+    assert "giref vcc iref power 0 100u" in text
+
+
+def test_the_lane_starts_with_the_runner_start_line():
+    text = lane_deck(op_time=15e-9)
+    assert sim.START in text
+    assert "optran 0 0 0 20p 10n 0" in lane_deck(op_time=10e-9)
+    assert "tran 0.5p 4e-09 0 4e-12" in text
+
+
+def test_power_up_network_has_two_poles_of_the_stated_time_constant():
+    lines = sim.power_up()
+    values = {line.split()[0]: line.split()[-1] for line in lines}
+    ohms, farads = 1e3, float(values["cpower_a"])
+    assert values["rpower_a"] == values["rpower_b"] == "1k"
+    assert ohms * farads == pytest.approx(sim.POWER_UP_TAU)
+    assert ohms * float(values["cpower_b"]) == pytest.approx(sim.POWER_UP_TAU)
+    assert "epower_b power_b 0 power_a 0 1" in lines
+
+
+def kick_current(line, power):
+    expression = line.split("i=", 1)[1].replace("v(power)", "power")
+    return eval(expression, {"power": power})
+
+
+def test_power_up_kick_peaks_at_half_power_and_vanishes_at_full_power():
+    line = sim.power_up_kick("kick0", "xlane.d0p")
+    assert line.startswith("bkick0 0 xlane.d0p i=")
+    assert kick_current(line, 0.5) == pytest.approx(20e-6)
+    assert kick_current(line, 0.25) == pytest.approx(15e-6)
+    assert kick_current(line, 0.0) == 0 and kick_current(line, 1.0) == 0
+
+
+def test_kicked_nodes_are_nets_of_the_lane():
+    lane_text = lane.LANE.read_text()
+    demux_text = (lane.ROOT / "spice/levels/demux_hbt.sp").read_text()
+    assert "xdmx " in lane_text and " c125lp " in lane_text
+    assert re.search(r"^xdiv_a .* qlp qln ", demux_text, re.M)
+    # every kicked demux net is the p output of one latch, and d0p to d7p are lane nets
+    for name in lane.DEMUX_LATCHES:
+        assert len(re.findall(rf"^xl\w* .* {name}p {name}n vbn ", demux_text, re.M)) == 1, name
+    assert all(re.search(rf"\sd{k}p d{k}n\s", lane_text) for k in range(8))
+    assert len(lane.KICKED) == len(set(lane.KICKED)) == 20
+    text = lane_deck()
+    assert all(f" 0 {node} i=" in text for node in lane.KICKED)

@@ -128,11 +128,19 @@ def test_optran_step_is_read_in_any_unit():
     assert sim.optran_step_ps("tran 1p 1n\n") is None
 
 
-def test_a_garbled_or_doubled_optran_line_fails():
+def test_a_garbled_optran_line_or_unequal_starts_fail():
     with pytest.raises(sim.BenchError):
         sim.optran_step_ps("optran 0 0 0 fast 15n 0\n")
     with pytest.raises(sim.BenchError):
         sim.optran_step_ps("optran 0 0 0 20p 15n 0\noptran 0 0 0 10p 15n 0\n")
+    with pytest.raises(sim.BenchError):
+        sim.optran_step_ps("optran 0 0 0 10p 15n 0\noptran 0 0 0 20p 15n 0\n")
+
+
+def test_equal_starts_are_read_once_and_all_halved():
+    text = "optran 0 0 0 20p 15n 0\ntran 1p 1n\noptran 0 0 0 0.02n 15n 0\n"
+    assert sim.optran_step_ps(text) == pytest.approx(20.0)
+    assert sim.with_optran_step(text, 10.0).count("optran 0 0 0 10p 15n 0") == 2
 
 
 def test_a_nan_that_the_start_survives_is_no_failure():

@@ -15,21 +15,12 @@
 * w and ng.
 
 * loads
-xrlp  vcc      pre_p    gnd      rppd w=1u l=0.85u            ; 290 Ohm, 0.12 V below vcc at balance
+xrlp  vcc      pre_p    gnd      rppd w=1u l=0.85u            ; 290 Ohm, 0.2 V below vcc at balance
 xrln  vcc      pre_n    gnd      rppd w=1u l=0.85u
 
 * cascodes
-xqcp  pre_p    vcc      cas_p    gnd  npn13G2 Nx=1            ; 0.42 mA and the DAC's difference, well below peak fT
+xqcp  pre_p    vcc      cas_p    gnd  npn13G2 Nx=1            ; 0.7 mA with the DAC share, well below peak fT
 xqcn  pre_n    vcc      cas_n    gnd  npn13G2 Nx=1
-
-* DAC common-mode feed
-* The DACs sink about 0.31 mA a side whatever their codes. Drawn through the
-* loads, it held pre_p and pre_n 0.2 V below vcc, which left the master
-* latch's clock pair and these cascodes forward biased by 0.2 to 0.27 V at
-* fast, and a Newton iteration there drove an HBT's thermal node below
-* absolute zero. These resistors supply most of that share from vcc instead.
-xrfp  vcc      cas_p    gnd      rppd w=1u l=11u              ; 2.9 kOhm, 0.3 mA from one Vbe below vcc
-xrfn  vcc      cas_n    gnd      rppd w=1u l=11u
 
 * input pair
 xqip  cas_n    inp      emit_p   gnd  npn13G2 Nx=1            ; smallest device, light load on the followers
@@ -124,9 +115,9 @@ xmmt  mas_tail vbn      gnd      gnd  sg13_lv_nmos w=4u l=0.5u ng=2 m=5   ; 0.53
 * ------------------------------------------------------------------------------
 * Transparent while ckp is high, so qp and qn change only after a rising edge.
 * Its data and hold pairs and the kickback dummies sit forward biased by the
-* output swing. At 0.265 V the quasi-saturation node of the monitor slicer's
-* dummy diverged in a Newton iteration of the lane at fast, so the swing is
-* 0.2 V.
+* output swing. At 0.265 V the Newton iterations of the lane at fast and of
+* the DFE timing bench at long steps diverged from the internal collector
+* nodes of a slave data device, so the swing is 0.2 V.
 
 xrsp  vcc      qp       gnd      rppd w=1u l=1.19u            ; 380 Ohm, 0.2 V swing still switches the DFE mux fully
 xrsn  vcc      qn       gnd      rppd w=1u l=1.19u

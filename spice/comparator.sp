@@ -114,13 +114,9 @@ xmmt  mas_tail vbn      gnd      gnd  sg13_lv_nmos w=4u l=0.5u ng=2 m=5   ; 0.53
 * Slave latch
 * ------------------------------------------------------------------------------
 * Transparent while ckp is high, so qp and qn change only after a rising edge.
-* Its data and hold pairs and the kickback dummies sit forward biased by the
-* output swing. At 0.265 V the Newton iterations of the lane at fast and of
-* the DFE timing bench at long steps diverged from the internal collector
-* nodes of a slave data device, so the swing is 0.2 V.
 
-xrsp  vcc      qp       gnd      rppd w=1u l=1.19u            ; 380 Ohm, 0.2 V swing still switches the DFE mux fully
-xrsn  vcc      qn       gnd      rppd w=1u l=1.19u
+xrsp  vcc      qp       gnd      rppd w=1u l=1.65u            ; 500 Ohm, L1 swing at 0.53 mA
+xrsn  vcc      qn       gnd      rppd w=1u l=1.65u
 xqsdp qn       mas_p    sla_data gnd  npn13G2 Nx=1
 xqsdn qp       mas_n    sla_data gnd  npn13G2 Nx=1
 xqshp qn       qp       sla_hold gnd  npn13G2 Nx=1

@@ -242,8 +242,10 @@ def deck(codes, victim, aggressor, stop, op_time=15e-9, max_step=4e-12, clock_te
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=12",
               f"save {' '.join(probes)}",
-              # The pseudo-transient powers the lane up and lasts about twice
-              # the slowest bias line's settling on the bias bench.
+              # A Newton operating point of the whole lane fails in gmin and
+              # source stepping, so the pseudo-transient runs alone. It
+              # powers the lane up and lasts about twice the slowest bias
+              # line's settling on the bias bench.
               sim.start(op_time),
               f"tran 0.5p {stop:.4g} 0 {max_step:.4g}",
               f"wrdata lane.txt {' '.join(probes)}",

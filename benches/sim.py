@@ -5,10 +5,12 @@
 """Run a bench deck with the corner header and cell netlist that signoff gives.
 
 The deck's first line is its title. `$ROOT` in the deck is replaced by the
-project root. Figures are printed by the deck as `echo "figure: name = value"`
-and passed on as `name = value`. A log with an error, a failed measure or no
-figure makes the run fail. A deck whose pseudo-transient operating point
-fails is run again with a smaller optran step.
+project root, and `$POWER_UP` and `$START` by the power-up network and the
+pseudo-transient line of the start below. Figures are printed by the deck as
+`echo "figure: name = value"` and passed on as `name = value`. A log with an
+error, a failed measure or no figure makes the run fail. A deck whose
+pseudo-transient operating point fails is run again with a smaller optran
+step.
 """
 
 import os
@@ -41,17 +43,15 @@ class BenchError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Start
 # ------------------------------------------------------------------------------
-# Every transistor deck powers up inside its pseudo-transient. The deck's
-# supplies, reference current, clocks, data and code levels are scaled by the
-# power node, which rises from 0 to 1 V through two isolated RC poles
-# (0.3 ns each, 10 to 90 % in about 1 ns, as the bias bench ramps) and then
-# holds at exactly 1 V, so the transient that follows sees the plain sources.
-# The pseudo-transient then starts from all nodes at zero with every source at
-# zero, and no node sees a step at its first time point.
+# A deck powers up inside its pseudo-transient when its supplies, reference,
+# clocks, data and codes are scaled by the power node. The node rises through
+# two 0.3 ns RC poles, about as fast as the bias bench's ramp, and holds at
+# 1 V within 1e-14 afterwards, so no node steps at the first time point and
+# the transient sees the plain sources.
 #
-# Note that optran's own ramp argument must stay 0: ngspice 45 ramps only
-# current sources with it, as a raised cosine that does not stop at the ramp
-# time, and leaves the last factor on them for the transient.
+# optran's own ramp argument must stay 0: ngspice 45 ramps only current
+# sources with it, as a raised cosine that does not stop at the ramp time,
+# and leaves the last factor on them for the transient.
 
 POWER = "power"
 POWER_UP_TAU = 0.3e-9

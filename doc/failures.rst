@@ -336,3 +336,51 @@ and its fix, in the order it was met.
    * - lane at fast
      - In the whole CI run of commit 5c5ec0d the trained lane at fast stopped at its 4 ps largest step with the NaN described above, ran to its end at 2 ps (2797 CPU s for the lane alone), and its inner eye lay 23.9 % from the model's, where a run before the extraction's comparator copy was mended gave 14.3 %.
      - Not mended: ``model_agreement`` stands in ``signoff/pending``, and the fast lane's cost in ``ci_cost``.
+
+Lane start and time step
+========================
+
+These notes come from ``signoff sim`` runs of ``lane_tt`` and of the trained
+fast codes, from lane decks that stop after their start, and from
+``dfe_timing`` at fast with its largest step raised from 4 ps, which collapses
+within a minute and served as a quick test. The first invalid floating-point
+operation was trapped in ngspice, and the Newton iterates were read at every
+matrix load to find where each divergence began. Every divergence began at
+the internal collector nodes of HBTs and ended with a thermal node below
+absolute zero, usually in another device, and ngspice then named the last
+HBT of the netlist.
+
+.. list-table:: Lane start and time step
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - lane
+     - The 20 ps pseudo-transient start of ``lane_tt`` at tt failed at its first time point (70 rejected points, node voltages near 1e12 V, singular matrix at ``vdd_cmos``), and the runner's 10 ps retry found the point. The supplies, clock, data and codes stepped from zero to their full values at the first time point while every node started at zero.
+     - The lane powers up inside the pseudo-transient. Every source is scaled by a power node that rises through two 0.3 ns RC poles, so nothing steps at the first time point (``sim.power_up``).
+   * - lane
+     - optran's own ramp (its last argument) was tried first. In ngspice 45 it scales current sources only, as a raised cosine that does not stop at the ramp time, and its last factor stays on them in the transient: a 10 ns ramp in a 15 ns pseudo-transient left every current source at half its value.
+     - Not used. The ramp argument stays 0.
+   * - lane
+     - With the power-up alone, the trained lane at fast failed its 20 ps start about 2 ns into the power-up, and the typical lane at 50 ps steps. The dividers and the demux latches hold no data at power-up and have no mismatch in the simulator, so they stayed balanced until the demux tail line came up, then resolved from round-off within one step. The iterates diverged first at demux latches.
+     - A current of at most 20 uA into one side of each divider and each demux latch output while the power node rises, below 1e-18 A afterwards. The start then passed at 20 and 30 ps steps at tt and at fast with the trained codes. At 40 ps and above it still fails in the demux latches, so the step stays 20 ps.
+   * - cml2cmos
+     - The collapse with singular matrices at a data converter's feedback resistor, seen on a second channel outside the project, was not met on the project's channel. In two failed starts the first invalid operation came in a data converter's input follower. Where the iterates of a failed start were traced, they had diverged first at demux latches, whose outputs the converters take.
+     - Not mended in the converter.
+   * - comparator
+     - ``dfe_timing`` at fast collapsed at an 8 ps largest step 35 ps into its transient, with the first invalid operation in a master clock device (``xqmct``). The DAC current of about 0.31 mA a side, drawn through the preamp loads, holds ``pre_p`` and ``pre_n`` 0.2 V below vcc, which forward biases that device and the preamp cascodes by 0.2 to 0.27 V. Resistors of 2.9 kOhm from vcc to the cascode emitters, which fed most of that share, let the bench run at 7, 8, 10, 11 and 12 ps, but the trained lane at fast then collapsed at 21.14 ns at its 4 ps step, twice, at a metastable decision of the monitor slicer.
+     - Not kept. Without the resistors the same lane ran to its end.
+   * - comparator
+     - In that lane the iterates diverged first at the internal collector nodes of the monitor slicer's slave data device and master hold device, forward biased by the 0.265 V slave swing and the 0.175 V master swing. Slave loads of 380 Ohm (0.2 V swing) let the lane run to its end, kept every ``dfe_timing`` row met (loop margin 68.0 ps at slow), and the comparator bench gave the same trip points. But one of the twelve ``offset`` samples at fast then failed its start at every retry, where the committed comparator passes all twelve.
+     - Not kept. The lane runs at 4 ps with the committed comparator and the start above.
+   * - cml_latch, dfe_mux, div2
+     - Swings of 0.22 V in place of 0.28 V let ``dfe_timing`` at fast run at 15 ps and moved its collapse at 16 ps from 0.15 to 2.8 ns, but it still failed at 13 ps, where the iterates diverged at the hold pairs of demux and load latches, whose forward bias is their own swing.
+     - Not kept: the gain did not justify new margins on every latch.
+   * - dfe_timing bench
+     - A smaller iteration limit (``itl4`` of 6) gave the same iterations and the same collapse, the Sparse solver the same time points and collapse, and ``trtol`` of 1 made the start fail at every step.
+     - Not used.
+   * - comparator bench
+     - The bench stopped on its own check, a trip point at the edge of its window, with the comparator as committed as well as with the changes above: its trim windows still followed the trim step of before it was doubled. The runner also refused its four equal optran lines.
+     - Trim windows of 50 to 140 mV, and the runner accepts several optran lines of one step.

@@ -148,3 +148,117 @@ fast on this tree. Before either change, the lane with the hand codes gave
 0 errors and an inner eye of 40.2 mV at the slow corner (``signoff sim`` of
 ``lane_tt`` at slow), and at the fast corner it stopped on a NaN in the HBT
 self-heating, which ``doc/failures.rst`` describes.
+
+Power-up start
+==============
+
+The lane's pseudo-transient used to start from every node at zero with the
+supplies, clock, data and codes at their full values, so its first time point
+held a step of every source. It now powers the lane up: every source follows
+a soft-start node that rises through two 0.3 ns RC poles, and the dividers
+and demux latches get a small current into one side while the supplies rise,
+because the simulator gives them no mismatch and they would otherwise power
+up balanced (``doc/failures.rst`` has the failures that led there). The
+pseudo-transient keeps its 15 ns and its 20 ps steps. Short lane decks that
+stop after their start passed at 20 and 30 ps steps at tt and at fast with
+the trained codes, and failed at 40 ps and above.
+
+The next table compares ``signoff sim`` runs of the tree before the change
+(commit 7ee4b4b) with the same runs after it. The trained codes are the
+``[fast]`` tables of ``lane/model_codes.toml``. Every run compared 256 bits of
+352 simulated at a 4 ps largest step and gave 0 errors. The runs shared an
+8-core machine with other simulations at a load of 5 to 9, so their CPU times
+move by 10 to 20 % from run to run, while the time points and Newton
+iterations do not.
+
+.. list-table:: Lane runs before and after the power-up start (schematic)
+   :header-rows: 1
+   :widths: 14 12 20 11 11 9 9 9 9
+
+   * - Codes, corner
+     - Tree
+     - Start
+     - Inner eye (mV)
+     - Energy (pJ/bit)
+     - CPU (s)
+     - Start (s)
+     - Time points
+     - Iterations
+   * - hand, tt
+     - before
+     - 20 ps failed, 10 ps retry
+     - 327.6
+     - 21.59
+     - 1066
+     - 121
+     - 8811
+     - 41990
+   * - hand, tt
+     - after
+     - 20 ps
+     - 327.5
+     - 21.59
+     - 951
+     - 51
+     - 8811
+     - 41995
+   * - hand, slow
+     - before
+     - 20 ps
+     - 212.6
+     - 19.96
+     - 842
+     - 76
+     - 8811
+     - 37962
+   * - hand, slow
+     - after
+     - 20 ps
+     - 212.6
+     - 19.96
+     - 868
+     - 53
+     - 8811
+     - 37991
+   * - hand, fast
+     - before
+     - 20 ps
+     - 231.0
+     - 23.62
+     - 1161
+     - 75
+     - 8811
+     - 51893
+   * - hand, fast
+     - after
+     - 20 ps
+     - 231.3
+     - 23.62
+     - 1222
+     - 71
+     - 8811
+     - 51950
+   * - trained, fast
+     - before
+     - 20 ps
+     - 277.8
+     - 23.57
+     - 1114
+     - 83
+     - 8811
+     - 51026
+   * - trained, fast
+     - after
+     - 20 ps
+     - 277.8
+     - 23.57
+     - 1297
+     - 57
+     - 8811
+     - 51033
+
+The start column gives the CPU time of the pseudo-transient in the run that
+was kept, and the failed 20 ps start at tt cost another 30 s before it. With
+the comparator's DAC share fed from vcc, an intermediate change that was
+not kept, the trained lane at fast collapsed twice at 21.14 ns at its 4 ps
+step and ran again at 2 ps.

@@ -113,6 +113,12 @@ A short transient proves no low error rate, and ngspice's devices are silent
 in transient, so the lane's error count is a count of the bits simulated and
 nothing more.
 
+Both lane benches power the lane up inside a 15 ns pseudo-transient of 20 ps
+steps. Every supply, the reference current, the clock, the data and the codes
+follow one soft-start node, and the dividers and demux latches get a small
+start-up current, so that no node steps at the first time point and no latch
+powers up balanced. `doc/lane_bringup.rst` gives the runs that chose it.
+
 ## 3 Supply current
 
 The lane draws its supplies through one ammeter for each supply group. The

@@ -62,8 +62,11 @@ def build(folder):
     if not any(path.name == "vx_ctrl.sv" for path in sources):
         raise ModelError("rtl/vx_ctrl.sv is missing, so there is no logic to train")
     target = folder / "obj_model"
+    # The model and the logic run in the fast files, so only they are
+    # optimised: the run library and the slow files at -O0 build in 70
+    # against 83 CPU seconds and train at the same speed.
     command = ["verilator", "--binary", "--timing", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-               "-CFLAGS", "-O2", "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O1 -j2", "--Mdir", str(target),
+               "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O0 OPT_GLOBAL=-O0 -j2", "--Mdir", str(target),
                "-I" + str(ROOT / "model"), "--top-module", "tb_model"] + [str(path) for path in SOURCES + sources]
     result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "verilator.log").write_text(result.stdout)
@@ -100,16 +103,23 @@ def train(binary, folder, params_path, name, offsets, phase_ps):
     return found
 
 
+# Canceller codes held on the model for the consistency check, near those
+# that the logic trains, so that the canceller, the compression and the NEXT
+# scale all take part.
+CHECK_CODES = {"delay": 96, "taps": [-5, -7, 14]}
+
+
 def consistency(binary, folder, params_path, params):
     """Largest difference in mV between the SystemVerilog model and superpose.py.
 
-    The first decisions are dumped without noise or jitter and those from
-    100 to 200 ns, while the logic still holds its reset codes, are
-    recomputed here.
+    The first decisions are dumped without noise or jitter, with the
+    canceller codes of CHECK_CODES held on the model and the logic's reset
+    codes on the VGAs, and those from 100 to 200 ns are recomputed here.
     """
     dump = folder / "consistency.txt"
+    held = [f"+hold_delay={CHECK_CODES['delay']}"] + [f"+hold_w{k}={w}" for k, w in enumerate(CHECK_CODES["taps"])]
     arguments = [str(binary), f"+params={params_path}", f"+seed={SEED}", "+offsets=0", "+noise_mv=0",
-                 "+jitter_ps=0", "+limit_us=0.4", f"+dump={dump}", "+dump_bits=3000"]
+                 "+jitter_ps=0", "+limit_us=0.4", f"+dump={dump}", "+dump_bits=3000"] + held
     result = subprocess.run(arguments, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "consistency.log").write_text(result.stdout)
     if result.returncode != 0 or not dump.is_file():
@@ -121,9 +131,10 @@ def consistency(binary, folder, params_path, params):
     keep = (index >= 1000) & (index < 2000)
     count = int(index.max()) + 1
     bench = tomllib.loads(extract.LANE_CODES.read_text())["bench"]
-    # The logic's register reset codes, which hold over the compared window
-    # whatever unity code the extraction found (24 at slow, 16 at fast).
-    codes = {"delay": 64, "taps": [0, 0, 0], "victim": RESET_VICTIM, "canceller": RESET_CANCELLER}
+    # The logic's register reset codes on the VGAs, which hold over the
+    # compared window whatever unity code the extraction found (24 at slow,
+    # 16 at fast).
+    codes = dict(CHECK_CODES, victim=RESET_VICTIM, canceller=RESET_CANCELLER)
     victim = patterns.prbs7(count, seed=bench["victim_seed"])
     aggressor = patterns.prbs31(count, seed=bench["aggressor_seed"])
     expected = 1e3 * sp.samples(params, codes, params["aggressor_delay_ps"], victim, aggressor)
@@ -216,12 +227,16 @@ def bench(with_lane, bits):
     vdd = float(os.environ["SIGNOFF_VDD"])
     figures = {}
 
-    params, figures["extract_cpu_s"] = extract.extract(folder, header, netlist, corner, temperature, vdd)
+    params, checks, cpu = extract.extract(folder, header, netlist, corner, temperature, vdd)
+    figures["extract_cpu_s"] = sum(cpu.values())
+    figures.update({f"extract_{name}_cpu_s": seconds for name, seconds in cpu.items()})
     params_path = folder / "model_params.txt"
     pf.write(params_path, params, [f"written by model/extract.py at corner {corner}, {temperature:g} C"])
     figures.update(trim_lsb_mv=params["trim_lsb_mv"], thr_lsb_mv=params["thr_lsb_mv"],
                    offset_sigma_mv=params["offset_sigma_mv"], linear_mv=params["linear_mv"],
-                   tap_spacing_ps=params["tap_spacing_ps"], delay_range_ps=params["delay_ps"][-1])
+                   tap_spacing_ps=params["tap_spacing_ps"], delay_range_ps=params["delay_ps"][-1],
+                   next_peak_mv=1e3 * float(np.max(np.abs(params["next_pulse"]))),
+                   held_high_mv=params["held_high_mv"], held_low_mv=params["held_low_mv"], **checks)
 
     binary = build(folder)
     mismatch = consistency(binary, folder, params_path, params)
@@ -254,7 +269,8 @@ def bench(with_lane, bits):
     worst, eyes = sp.worst_phase(params, codes, phases)
     figures["worst_phase_ps"] = worst
     figures["eye_worst_case_mv"] = 1e3 * min(eyes)
-    figures["next_suppression_db"] = sp.suppression_db(params, codes, worst)
+    off, on, ratio = sp.model_suppression(params, codes)
+    figures.update(model_suppression_db=ratio, model_next_off_mvppd=1e3 * off, model_next_on_mvppd=1e3 * on)
     width, _, _ = sp.statistical_eye(params, codes, worst)
     figures["eye_width_ui"] = width
 

@@ -39,22 +39,41 @@ TAP_REF_DELAY = 64             # delay code of the tap responses
 TAP_REF_WEIGHT = 16            # weight code of the tap responses
 UNITY = 18                     # victim and canceller VGA code of the response runs
 SERIALISER_SEED = 0x0D5A3C71   # tap stream, independent of the connector's aggressor stream
-BASE_BITS = 110                # bits of victim PRBS7, every weight at zero
-TAP_BITS = 50                  # bits with one tap at TAP_REF_WEIGHT, taps 0, 1, 2 in turn, victim quiet
-FIRST_BIT = 20                 # first bit fitted after the start
-STEP_BITS = 15                 # bits left out after each weight step
-VICTIM_SPAN = 35               # cursors fitted for a victim bit
-AGGRESSOR_SPAN = 30            # cursors fitted for an aggressor bit through the connector
-TAP_SPAN = 12                  # cursors fitted for an aggressor bit through one tap
-DELAY_CODES = [0, 16, 32, 48, 64, 80, 96, 112, 127]
-MONITOR_CODES = [0, 16, 32, 48, 64, 80, 96, 112, 127]
-WEIGHT_CODES = [0, 4, 8, 16, 24, 31]
-VICTIM_CODES = [8, 16, 17, 18, 19, 20, 24, 31]
+
+# Response run, in bits: the three tap segments with the victim quiet, the
+# victim held high and then low, and last the victim's PRBS7 with the
+# aggressor held.
+TAP_BITS = 36
+HELD_BITS = 32
+VICTIM_BITS = 70
+FIRST_BIT = 10                 # first bit fitted after the start
+STEP_BITS = 10                 # bits left out after each weight or level step
+COMPRESSION_PASSES = 3         # fits of the quiet NEXT, each on the output less the last one's compression
+
+# The victim reaches the slicer about ten bits after it leaves the far end,
+# and nothing of it arrives within its first VICTIM_CURSORS[0] bits, so its
+# level steps are sent that much early. They then land at the start of the
+# held segments and stay out of the tap segments.
+VICTIM_LEAD = 6
+
+# Fitted cursors of each response, first cursor and count.
+VICTIM_CURSORS = (6, 30)
+NEXT_CURSORS = (0, 16)
+HELD_CURSORS = (0, 8)          # NEXT with the victim held, main lobes only
+TAP_CURSORS = (0, 10)
+
+DELAY_CODES = [0, 32, 64, 80, 96, 112, 127]
+MONITOR_CODES = [0, 48, 80, 112, 127]
 SPAN_V = 3.0                   # DC sweep of the far-end source
+SPAN_STEP_V = 0.05
+GAIN_STEP_V = 0.02             # far-end offsets of the victim gain sweeps
+WEIGHT_CODES = [0, 4, 8, 24, 31]
+VICTIM_CODES = [8, 16, 20, 24, 31]
+TRANSFER_WEIGHT = 16           # tap weight read in the transfer sweep, victim at UNITY
+TRANSFER_STEP_MV = 5.0         # grid of the tabled compression
 HOLD_BITS = 10                 # last level of every data source held this long
-CLOCK_SPAN_PS = 1200.0         # clock run at each monitor code, edges read after 400 ps
+CLOCK_SPAN_PS = 1200.0         # clock runs, edges read after 400 ps
 OPTRAN = "optran 0 0 0 20p 15n 0"
-MONITOR_OPTRAN = "optran 0 0 0 20p 15n 0"
 OPTIONS = ".options noinit method=gear maxord=2 klu"
 DC_OPTIONS = ".options noinit method=gear maxord=2"
 
@@ -114,7 +133,8 @@ class Runner:
     """Runs decks in the run folder, two ngspice processes at a time.
 
     VANEXT_EXTRACT_JOBS=1 runs them one at a time, for a machine that runs
-    another simulation beside the extraction.
+    another simulation beside the extraction. Jobs are started in the order
+    given, so the longest deck goes first.
     """
 
     def __init__(self, folder, header, netlist):
@@ -145,11 +165,14 @@ class Runner:
             self.logs[name] = result.text
 
     def table(self, name):
-        return lane.read_table(self.folder / name)
+        path = self.folder / name
+        if not path.is_file():
+            raise ExtractError(f"{path}: no such table")
+        return lane.read_table(path)
 
 
 # ------------------------------------------------------------------------------
-# Decks
+# Sources and codes
 # ------------------------------------------------------------------------------
 
 def bench_timing():
@@ -157,8 +180,19 @@ def bench_timing():
     return {key: float(bench[key]) for key in ("clock_delay_ps", "aggressor_delay_ps", "tx_latency_ps")}
 
 
+def base_codes(unity=UNITY, delay=TAP_REF_DELAY, taps=(0, 0, 0), victim=None):
+    return {"ctle": {"peak": PEAK}, "canceller": {"delay": delay, "taps": list(taps)},
+            "summation": {"victim": unity if victim is None else victim, "canceller": unity},
+            "dfe": {"h1": 0, "trim": [0, 0, 0, 0]}, "monitor": {"threshold": 0, "trim": 0, "delay": 0}}
+
+
+FRONT_PORTS = (["peak1", "peak0"] + [f"dly{k}" for k in range(6, -1, -1)]
+               + [f"w{t}{b}" for t in range(3) for b in ["s", "c4", "c3", "c2", "c1", "c0"]]
+               + ["vws"] + [f"vwc{k}" for k in range(4, -1, -1)] + [f"cwc{k}" for k in range(4, -1, -1)])
+
+
 def code_sources(codes, ports, vdd, segments=()):
-    """DC code sources, or PWL ones where segments [(start_ps, taps), ...] change the weights."""
+    """DC code sources, PWL ones where segments [(start_ps, taps), ...] change the weights."""
     levels = lane.code_levels(codes)
     lines = []
     for port in ports:
@@ -175,15 +209,53 @@ def code_sources(codes, ports, vdd, segments=()):
     return lines
 
 
-def base_codes(unity=UNITY, delay=TAP_REF_DELAY, taps=(0, 0, 0), victim=None):
-    return {"ctle": {"peak": PEAK}, "canceller": {"delay": delay, "taps": list(taps)},
-            "summation": {"victim": unity if victim is None else victim, "canceller": unity},
-            "dfe": {"h1": 0, "trim": [0, 0, 0, 0]}, "monitor": {"threshold": 0, "trim": 0, "delay": 0}}
+def set_code(prefix, value, vdd):
+    """alter lines that put a sign-magnitude code on the deck's code sources."""
+    lines = [f"alter vc_{prefix}s dc = {vdd if value < 0 else 0}"]
+    for bit in range(4, -1, -1):
+        lines.append(f"alter vc_{prefix}c{bit} dc = {vdd if (abs(value) >> bit) & 1 else 0}")
+    return lines
 
 
-FRONT_PORTS = (["peak1", "peak0"] + [f"dly{k}" for k in range(6, -1, -1)]
-               + [f"w{t}{b}" for t in range(3) for b in ["s", "c4", "c3", "c2", "c1", "c0"]]
-               + ["vws"] + [f"vwc{k}" for k in range(4, -1, -1)] + [f"cwc{k}" for k in range(4, -1, -1)])
+def level_points(symbols, ui, edge, half, delay=0.0):
+    """(time, value) corners of a waveform of symbols -1, 0 or +1 times half.
+
+    As patterns.nrz_points: the first symbol's level holds from time 0 and a
+    change takes exactly edge from the start of its bit, so a step to or
+    from the quiet level 0 is half a full edge at the same slope time.
+    """
+    if len(symbols) == 0 or any(symbol not in (-1, 0, 1) for symbol in symbols):
+        raise ExtractError("symbols must be -1, 0 or +1")
+    symbols = [int(symbol) for symbol in symbols]
+    points = [(0.0, symbols[0] * half)]
+    for index in range(1, len(symbols)):
+        if symbols[index] != symbols[index - 1]:
+            start = delay + index * ui
+            points += [(start, symbols[index - 1] * half), (start + edge, symbols[index] * half)]
+    points.append((delay + (len(symbols) + HOLD_BITS) * ui, symbols[-1] * half))
+    return points
+
+
+def source(name, plus, minus, symbols, amplitude, common, delay_ps):
+    """Differential expression source of symbols, amplitude open circuit, as in the lane bench.
+
+    An expression source runs on along its last segment past its last
+    corner, so a corner HOLD_BITS after the last bit holds its level.
+    """
+    points = level_points(symbols, UI_PS * 1e-12, EDGE, amplitude / 4, delay_ps * 1e-12)
+    pairs = [f"{time:.12g},{value:.12g}" for time, value in points]
+    body = ",\n".join("+ " + ",".join(pairs[start:start + 4]) for start in range(0, len(pairs), 4))
+    return (f"b{name}p {plus} 0 v={{{common}}}+pwl(time,\n{body})\n"
+            f"b{name}n {minus} 0 v={{{common}}}-pwl(time,\n{body})\n")
+
+
+def symbols_of(bits):
+    return [2 * int(bit) - 1 for bit in bits]
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
 
 SUPPLIES = """vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
@@ -192,69 +264,77 @@ riref vcc iref 1meg
 xbias iref vbn_front vbn_canc vbn_sum vbn_clk vbn_slice vbn_demux vbn_conv vcas vcc vdd 0 bias
 """
 
-SLICER_LOAD = """* five comparator input stages and 50 fF of wire on the summation output
+# The lane loads the summation output with the five comparators' inputs and
+# nothing else. Their input devices see a cascode emitter at the collector
+# and the degenerated tails at the emitter, so a copy of the preamp presents
+# the same load; the latches behind the cascodes do not reach the input.
+SLICER_LOAD = """* preamps of the five comparators on the summation output
 .subckt slicer_input inp inn vbn vcc gnd
-xqa  ca  inp  e  gnd npn13G2 Nx=1                         ; as the comparator input device
-xqb  cb  inn  e  gnd npn13G2 Nx=1
-xrla vcc ca   gnd rppd w=1u l=2u                          ; collector load in place of the cascode
-xrlb vcc cb   gnd rppd w=1u l=2u
-xmt  e   vbn  gnd gnd sg13_lv_nmos w=4u l=0.5u ng=2 m=8    ; both comparator tails
+xrlp  vcc    pre_p  gnd    rppd w=1u l=0.85u                       ; preamp load
+xrln  vcc    pre_n  gnd    rppd w=1u l=0.85u
+xqcp  pre_p  vcc    cas_p  gnd  npn13G2 Nx=1                       ; preamp cascode
+xqcn  pre_n  vcc    cas_n  gnd  npn13G2 Nx=1
+xqip  cas_n  inp    emit_p gnd  npn13G2 Nx=1                       ; input pair
+xqin  cas_p  inn    emit_n gnd  npn13G2 Nx=1
+xrdeg emit_p emit_n gnd    rppd w=1u l=3.55u                       ; degeneration
+xmtp  emit_p vbn    gnd    gnd  sg13_lv_nmos w=4u l=0.5u ng=2 m=4  ; tails
+xmtn  emit_n vbn    gnd    gnd  sg13_lv_nmos w=4u l=0.5u ng=2 m=4
 .ends slicer_input
 xsl1 slp sln vbn_slice vcc 0 slicer_input
 xsl2 slp sln vbn_slice vcc 0 slicer_input
 xsl3 slp sln vbn_slice vcc 0 slicer_input
 xsl4 slp sln vbn_slice vcc 0 slicer_input
 xsl5 slp sln vbn_slice vcc 0 slicer_input
-cwsp slp 0 50f                                            ; wire estimate, sum node to five slicers
-cwsn sln 0 50f                                            ; wire estimate, sum node to five slicers
 """
 
+# Every Newton operating point failed with the preamp copies, their cascode
+# bases on vcc, as it did in the suppression bench, so the DC decks take
+# plain input pairs. At DC the node sees only their base currents, and five
+# pairs draw about the same as five preamps.
+DC_SLICER_LOAD = """* input pairs of the five comparators on the summation output
+.subckt slicer_input inp inn vbn vcc gnd
+xqa  ca  inp  e   gnd npn13G2 Nx=1                         ; as the comparator input device
+xqb  cb  inn  e   gnd npn13G2 Nx=1
+xrla vcc ca   gnd rppd w=1u l=2u                           ; collector load in place of the cascode
+xrlb vcc cb   gnd rppd w=1u l=2u
+xmt  e   vbn  gnd gnd sg13_lv_nmos w=4u l=0.5u ng=2 m=8     ; both comparator tails
+.ends slicer_input
+xsl1 slp sln vbn_slice vcc 0 slicer_input
+xsl2 slp sln vbn_slice vcc 0 slicer_input
+xsl3 slp sln vbn_slice vcc 0 slicer_input
+xsl4 slp sln vbn_slice vcc 0 slicer_input
+xsl5 slp sln vbn_slice vcc 0 slicer_input
+"""
 
-def pwl(name, plus, minus, bits, amplitude, common, delay_ps):
-    """Differential NRZ expression source, as in the lane bench.
+CONTROL_HEAD = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+CONTROL_TAIL = ["rusage all", "echo \"record: done 1\"", ".endc", ".end"]
 
-    An expression source runs on along its last segment past its last
-    corner, so a corner HOLD_BITS after the last bit holds its level.
+
+def front_deck(title, codes, vdd, timing, control, victim=None, aggressor=None, serialiser=None,
+               segments=()):
+    """Channel, front end, canceller and summation node on the comparator inputs.
+
+    victim, aggressor and serialiser are symbol lists of the far-end source,
+    the local driver into the connector and the serialiser copy into the
+    canceller. With victim None the far end is a DC source for sweeps.
     """
-    half = amplitude / 4
-    delay = delay_ps * 1e-12
-    points = patterns.nrz_points([int(bit) for bit in bits], UI_PS * 1e-12, EDGE, -half, half, delay)
-    points.append((delay + (len(bits) + HOLD_BITS) * UI_PS * 1e-12, points[-1][1]))
-    pairs = [f"{time:.12g},{value:.12g}" for time, value in points]
-    body = ",\n".join("+ " + ",".join(pairs[start:start + 4]) for start in range(0, len(pairs), 4))
-    return (f"b{name}p {plus} 0 v={{{common}}}+pwl(time,\n{body})\n"
-            f"b{name}n {minus} 0 v={{{common}}}-pwl(time,\n{body})\n")
-
-
-def front_deck(codes, vdd, victim_bits, aggressor_bits, timing, control, slicers=False, segments=(),
-               serialiser_bits=None):
-    """Channel, front end, canceller and summation node with their sources.
-
-    With slicers the summation node drives the lane's own DFE and monitor,
-    whose emitter-follower load sets the pulse's tail; otherwise it drives
-    copies of the comparator input stage, enough for DC and 100 MHz gains.
-    The serialiser copy carries serialiser_bits, by default the aggressor
-    bits. Data sources are expression sources, as in the lane bench.
-    """
-    lines = ["model extraction: channel, front end, canceller and summation node",
-             ".include $ROOT/channel/backplane.sp"]
+    lines = [title, ".include $ROOT/channel/backplane.sp"]
     lines += [f".include $ROOT/spice/levels/{name}.sp" for name in ("delay_line", "fir", "canceller")]
-    # KLU met singular matrices in the DC analyses of the gain run, which
-    # keeps the default solver.
-    lines += [OPTIONS if victim_bits is not None else DC_OPTIONS, SUPPLIES]
-    if victim_bits is None:
-        lines += ["* far-end source for the DC sweep and the AC gain",
-                  "vfarcm farcm 0 {vcc-0.25}", "vdiff dd 0 dc 0 ac 1",
+    lines += [OPTIONS if victim is not None else DC_OPTIONS, SUPPLIES]
+    if victim is None:
+        lines += ["* far-end source for the DC sweeps",
+                  "vfarcm farcm 0 {vcc-0.25}", "vdiff dd 0 dc 0",
                   "efarp farp farcm dd 0 0.5", "efarn farn farcm dd 0 -0.5"]
     else:
-        lines.append(pwl("far", "farp", "farn", victim_bits, 1.0, "vcc-0.25", 0.0))
+        lines.append(source("far", "farp", "farn", victim, 1.0, "vcc-0.25", 0.0))
     lines += ["rfarp farp txp 50", "rfarn farn txn 50",
               "xchannel txp txn padp padn aggtxp aggtxn channel"]
+    aggressor = aggressor if aggressor is not None else [-1]
+    serialiser = serialiser if serialiser is not None else aggressor
     driver = timing["aggressor_delay_ps"] + timing["tx_latency_ps"]
-    lines.append(pwl("agt", "agtp", "agtn", aggressor_bits, 1.0, "vcc-0.25", driver))
+    lines.append(source("agt", "agtp", "agtn", aggressor, 1.0, "vcc-0.25", driver))
     lines += ["ragtp agtp aggtxp 50", "ragtn agtn aggtxn 50"]
-    serialiser = aggressor_bits if serialiser_bits is None else serialiser_bits
-    lines.append(pwl("ags", "agsp", "agsn", serialiser, 0.6, "vcc-0.15", timing["aggressor_delay_ps"]))
+    lines.append(source("ags", "agsp", "agsn", serialiser, 0.6, "vcc-0.15", timing["aggressor_delay_ps"]))
     lines += ["ragsp agsp aggp 50", "ragsn agsn aggn 50", ""]
     lines += code_sources(codes, FRONT_PORTS, vdd, segments)
     lines += ["xpadp padp corep vcc 0 pad_esd", "xpadn padn coren vcc 0 pad_esd",
@@ -264,88 +344,110 @@ def front_deck(codes, vdd, victim_bits, aggressor_bits, timing, control, slicers
               "+ w0s w0c4 w0c3 w0c2 w0c1 w0c0 w1s w1c4 w1c3 w1c2 w1c1 w1c0 w2s w2c4 w2c3 w2c2 w2c1 w2c0",
               "+ cwc4 cwc3 cwc2 cwc1 cwc0 peak1 peak0 vbn_canc vcas vcc vdd 0 canceller",
               "xvw vws vwc4 vwc3 vwc2 vwc1 vwc0 vctlp vctln vbn_sum vcas vcc vdd 0 weight_dac",
-              "xsum ctp ctn cap can vctlp vctln cctlp cctln slp sln vbn_sum vcas vcc 0 sumnode"]
-    if slicers:
-        lines += SLICER_INCLUDES + slicer_block(vdd, timing, codes, monitor_code=64, clock_held=True)
-    else:
-        lines.append(SLICER_LOAD)
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
-    lines += control + ["echo \"record: done 1\"", ".endc", ".end"]
+              "xsum ctp ctn cap can vctlp vctln cctlp cctln slp sln vbn_sum vcas vcc 0 sumnode",
+              SLICER_LOAD if victim is not None else DC_SLICER_LOAD]
+    lines += CONTROL_HEAD + control + CONTROL_TAIL
     return "\n".join(lines) + "\n"
 
 
-def transient(stop_ns, table):
-    # The comparators' latches defeat a Newton operating point, so it is
-    # found by a pseudo-transient as in the lane bench.
-    return ["save v(slp) v(sln)", OPTRAN, f"tran 0.5p {stop_ns:.4g}n 0 4p",
-            "let out = v(slp) - v(sln)", f"wrdata {table} out", "rusage all"]
+def response_streams():
+    """Victim, connector and serialiser symbols of the response run, and its segment starts."""
+    bench = tomllib.loads(LANE_CODES.read_text())["bench"]
+    taps_end = 3 * TAP_BITS
+    held_end = taps_end + 2 * HELD_BITS
+    count = held_end + VICTIM_BITS
+    victim = ([0] * (taps_end - VICTIM_LEAD) + [1] * HELD_BITS + [-1] * HELD_BITS
+              + symbols_of(patterns.prbs7(VICTIM_BITS + VICTIM_LEAD, seed=bench["victim_seed"])))
+    aggressor = symbols_of(patterns.prbs31(held_end, seed=bench["aggressor_seed"]))
+    serialiser = symbols_of(patterns.prbs31(held_end, seed=SERIALISER_SEED))
+    aggressor += [aggressor[-1]] * VICTIM_BITS
+    serialiser += [serialiser[-1]] * VICTIM_BITS
+    starts = {"taps": [k * TAP_BITS for k in range(3)], "high": taps_end, "low": taps_end + HELD_BITS,
+              "victim": held_end, "end": count}
+    return victim, aggressor, serialiser, starts
 
 
-def set_code(prefix, value, vdd, signed=True, width=5):
-    """alter lines that put a code on the deck's code sources."""
-    lines = []
-    if signed:
-        lines.append(f"alter vc_{prefix}s dc = {vdd if value < 0 else 0}")
-    for bit in range(width - 1, -1, -1):
-        lines.append(f"alter vc_{prefix}c{bit} dc = {vdd if (abs(value) >> bit) & 1 else 0}")
-    return lines
+def tap_weights(tap):
+    taps = [0, 0, 0]
+    taps[tap] = TAP_REF_WEIGHT
+    return taps
 
 
-def gain_control(vdd):
-    # Every op here needs gmin stepping, about 6 s, so only the positive codes
-    # are run. Both VGAs are sign-magnitude, and the negative codes mirrored
-    # the positive ones within 0.1 % in earlier runs of every code.
-    lines = ["save all"]
-    for code in WEIGHT_CODES:
-        lines += set_code("w1", code, vdd) + ["op", "let g = v(xcanc.firp) - v(xcanc.firn)",
-                                              f"echo \"record: weight {code} $&g\""]
-    lines += set_code("w1", 0, vdd)
-    for code in VICTIM_CODES:
-        lines += set_code("vw", code, vdd) + [
-            "ac lin 1 100meg 100meg",
-            "let g = real((v(slp) - v(sln))/(v(ctp) - v(ctn)))",
-            f"echo \"record: victim {code} $&g\""]
-    # The path is differential and was symmetric within 0.1 mV at 1 dB
-    # compression, so one polarity is swept.
-    lines += [f"dc vdiff 0 {SPAN_V} 0.05", "let out = v(slp) - v(sln)", "wrdata linear.txt out", "rusage all"]
-    return lines
+def response_deck(vdd, timing):
+    victim, aggressor, serialiser, starts = response_streams()
+    segments = [(starts["taps"][1] * UI_PS, tap_weights(1)), (starts["taps"][2] * UI_PS, tap_weights(2)),
+                (starts["high"] * UI_PS, [0, 0, 0])]
+    control = ["save v(slp) v(sln)", OPTRAN, f"tran 0.5p {starts['end'] * UI_PS * 1e-3:.4g}n 0 4p",
+               "let out = v(slp) - v(sln)", "wrdata responses.txt out"]
+    return front_deck("model extraction: responses with the victim quiet, held and active",
+                      base_codes(taps=tap_weights(0)), vdd, timing, control, victim, aggressor, serialiser,
+                      segments)
 
 
 def gain_deck(vdd, timing):
-    return front_deck(base_codes(), vdd, None, [0] * 20, timing, gain_control(vdd))
+    # Each analysis is a DC sweep of the far-end source by two points about
+    # zero, which gives the victim VGA's gain at one code and the FIR output
+    # at one tap weight, because only the first point of a sweep needs gmin
+    # stepping (about 7 s here). Code sweeps were tried and met gmin stepping
+    # at every code. Both VGAs are sign-magnitude, and the negative codes
+    # mirrored the positive ones within 0.1 % in earlier runs of every code.
+    control = ["save all"]
+    for weight, victim in zip(WEIGHT_CODES, VICTIM_CODES):
+        control += set_code("w1", weight, vdd) + set_code("vw", victim, vdd)
+        control += [f"dc vdiff {-GAIN_STEP_V} {GAIN_STEP_V} {2 * GAIN_STEP_V}"] + gain_records(weight, victim, 0, 1)
+    # The last pair's sweep runs on as the transfer, victim at UNITY. The path
+    # is differential and was symmetric within 0.1 mV at 1 dB compression, so
+    # one polarity is swept.
+    control += set_code("w1", TRANSFER_WEIGHT, vdd) + set_code("vw", UNITY, vdd)
+    control += [f"dc vdiff {-SPAN_STEP_V} {SPAN_V} {SPAN_STEP_V}"] + gain_records(TRANSFER_WEIGHT, UNITY, 0, 2)
+    control += ["wrdata linear.txt out"]
+    # HBT self-heating (about 5 ns for the VGAs' Nx=2 devices) lifts the DC
+    # gains by 1.5 to 3.5 % over the gain at signal frequencies, so the
+    # victim gain at UNITY is also taken at 100 MHz and the DC gains are
+    # scaled to it.
+    control += ["alter vdiff ac = 1", "ac lin 1 100meg 100meg",
+                "let g = real((v(slp) - v(sln))/(v(ctp) - v(ctn)))", f"echo \"record: signal {UNITY} $&g\""]
+    # KLU met singular matrices in these DC analyses, so the default solver runs here.
+    return front_deck("model extraction: tap weight and victim gains, victim path transfer",
+                      base_codes(), vdd, timing, control)
+
+
+def gain_records(weight, victim, low, high):
+    return ["let fir = v(xcanc.firp) - v(xcanc.firn)", "let out = v(slp) - v(sln)", "let ct = v(ctp) - v(ctn)",
+            "let wg = fir[0]", f"let vg = (out[{high}] - out[{low}])/(ct[{high}] - ct[{low}])",
+            f"echo \"record: weight {weight} $&wg\"", f"echo \"record: victim {victim} $&vg\""]
 
 
 def delay_deck(vdd):
     """Aggressor buffer and delay line on a 5 GHz pattern, tap followers as load."""
-    bits = [0] * 3 + [1, 0] * 5
+    bits = [0] * 3 + [1, 0] * 4
     # KLU met a singular matrix in this deck's operating point at the slow
     # corner and failed it at the fast one, so the default solver runs here.
     lines = ["model extraction: alignment delay line against code",
              ".include $ROOT/spice/levels/delay_line.sp", DC_OPTIONS,
-             SUPPLIES, pwl("ags", "agsp", "agsn", bits, 0.6, "vcc-0.15", 0.0),
+             SUPPLIES, source("ags", "agsp", "agsn", symbols_of(bits), 0.6, "vcc-0.15", 0.0),
              "ragsp agsp aggp 50", "ragsn agsn aggn 50"]
     lines += [f"vc_c{k} c{k} 0 0" for k in range(7)]
     lines += ["xline aggp aggn t0p t0n t1p t1n t2p t2n c6 c5 c4 c3 c2 c1 c0 vbn_canc vcas vcc vdd 0 delay_line",
               ".subckt tap_load inp inn vbn vcas vcc gnd",
-              "xqfp vcc inp  efp gnd npn13G2 Nx=1                   ; tap VGA input follower",
-              "xqfn vcc inn  efn gnd npn13G2 Nx=1",
-              "xqcp efp vcas cfp gnd npn13G2 Nx=1",
-              "xqcn efn vcas cfn gnd npn13G2 Nx=1",
-              "xmfp cfp vbn  gnd gnd sg13_lv_nmos w=4u l=0.5u ng=2 m=5 ; follower tail as in the FIR",
-              "xmfn cfn vbn  gnd gnd sg13_lv_nmos w=4u l=0.5u ng=2 m=5",
-              "xqlp colp efp ep gnd npn13G2 Nx=2                    ; degenerated lower pair of the tap VGA",
-              "xqln coln efn en gnd npn13G2 Nx=2",
-              "xrep ep   tail gnd rppd w=1u l=2u                    ; VGA degeneration",
-              "xren en   tail gnd rppd w=1u l=2u",
-              "xmtl tail vbn gnd gnd sg13_lv_nmos w=4u l=0.5u ng=2 m=10 ; VGA tail",
-              "xrcp vcc  colp gnd rppd w=1u l=3.6u                  ; stands in for the quad's drop",
-              "xrcn vcc  coln gnd rppd w=1u l=3.6u",
+              "xqfp vcc  inp  efp  gnd npn13G2 Nx=1                    ; tap VGA input follower",
+              "xqfn vcc  inn  efn  gnd npn13G2 Nx=1",
+              "xqcp efp  vcas cfp  gnd npn13G2 Nx=1",
+              "xqcn efn  vcas cfn  gnd npn13G2 Nx=1",
+              "xmfp cfp  vbn  gnd  gnd sg13_lv_nmos w=4u l=0.5u ng=2 m=5  ; follower tail as in the FIR",
+              "xmfn cfn  vbn  gnd  gnd sg13_lv_nmos w=4u l=0.5u ng=2 m=5",
+              "xqlp colp efp  ep   gnd npn13G2 Nx=2                    ; degenerated lower pair of the tap VGA",
+              "xqln coln efn  en   gnd npn13G2 Nx=2",
+              "xrep ep   tail gnd  rppd w=1u l=2u                      ; VGA degeneration",
+              "xren en   tail gnd  rppd w=1u l=2u",
+              "xmtl tail vbn  gnd  gnd sg13_lv_nmos w=4u l=0.5u ng=2 m=10 ; VGA tail",
+              "xrcp vcc  colp gnd  rppd w=1u l=3.6u                    ; stands in for the quad's drop",
+              "xrcn vcc  coln gnd  rppd w=1u l=3.6u",
               ".ends tap_load",
               "xload0 t0p t0n vbn_canc vcas vcc 0 tap_load",
               "xload1 t1p t1n vbn_canc vcas vcc 0 tap_load",
-              "xload2 t2p t2n vbn_canc vcas vcc 0 tap_load",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              "save v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n) v(agsp) v(agsn)"]
+              "xload2 t2p t2n vbn_canc vcas vcc 0 tap_load"]
+    lines += CONTROL_HEAD + ["save v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n) v(agsp) v(agsn)"]
     stop = (len(bits) * UI_PS + 400) * 1e-3
     for code in DELAY_CODES:
         for bit in range(7):
@@ -353,8 +455,8 @@ def delay_deck(vdd):
         lines += [f"tran 0.5p {stop:.3f}n 0 4p", "let tap0 = v(t0p) - v(t0n)", "let tap1 = v(t1p) - v(t1n)",
                   "let tap2 = v(t2p) - v(t2n)", "let source = v(agsp) - v(agsn)",
                   f"wrdata delay_{code}.txt source tap0 tap1 tap2"]
-    lines += ["rusage all", "echo \"record: done 1\"", ".endc", ".end"]
-    return "\n".join(lines) + "\n", bits
+    lines += CONTROL_TAIL
+    return "\n".join(lines) + "\n"
 
 
 def dfe_nets():
@@ -364,55 +466,26 @@ def dfe_nets():
     return match.group(1).replace("+", " ").split()[:-1]
 
 
-SLICER_INCLUDES = [".include $ROOT/spice/levels/dfe.sp", ".include $ROOT/spice/levels/monitor.sp",
-                   ".include $ROOT/spice/levels/monitor_delay.sp"]
-
-
-def slicer_block(vdd, timing, codes, monitor_code=None, clock_held=False):
-    """The lane's clock buffer, DFE, first divider and monitor on slp and sln.
-
-    With monitor_code None the monitor delay code is left to the caller
-    (sources vc_mdl0 to vc_mdl6). With clock_held the clock stays high, which
-    keeps the comparators' input load and costs no switching: their kickback
-    on the summation node was under 0.1 mVpp in a clocked run.
-    """
+def clock_deck(vdd, timing):
+    """Clock buffer with the lane's DFE and first divider as its load."""
     nets = dfe_nets()
-    levels = lane.code_levels(codes)
+    levels = lane.code_levels(base_codes())
     code_nets = [net for net in nets if net in levels]
-    mon_codes = [net.replace("evp", "mnt") for net in code_nets if net.startswith("evp_")]
-    phase = timing["clock_delay_ps"]
     supply = {"gnd": "0", "vcc_slice": "vcc"}
-    if clock_held:
-        lines = ["vckp ck0p 0 {vcc+0.1}", "vckn ck0n 0 {vcc-0.5}"]
-    else:
-        lines = [f"vckp ck0p 0 PULSE({{vcc-0.5}} {{vcc+0.1}} {phase:.4g}p 25p 25p 75p 200p)",
-                 f"vckn ck0n 0 PULSE({{vcc+0.1}} {{vcc-0.5}} {phase:.4g}p 25p 25p 75p 200p)"]
-    lines += ["rckp ck0p ckp 50", "rckn ck0n ckn 50",
-             "* the 1.25 GHz retimer clock held still",
-             "vc125p c125p 0 {vcc-0.1}", "vc125n c125n 0 {vcc-0.3}"]
-    lines += [f"vc_{net} {net} 0 {vdd * levels[net]:.4g}" for net in code_nets + mon_codes]
-    if monitor_code is not None:
-        lines += [f"vc_mdl{bit} mdl{bit} 0 {vdd * ((monitor_code >> bit) & 1):.4g}" for bit in range(7)]
-    lines += ["xckb ckp ckn ckep cken vbn_clk vcas vcc 0 clk_buf",
-              "xdfe " + " ".join(supply.get(net, net) for net in nets) + " dfe",
-              "xdiv ckep cken ip in qp qn qlp qln vbn_demux vcas vcc 0 div2 itail=0.4m ifollow=0.25m",
-              "xmon slp sln ckp ckn c125p c125n mcmos " + " ".join(mon_codes)
-              + " mdl6 mdl5 mdl4 mdl3 mdl2 mdl1 mdl0 vbn_slice vcas vcc vdd 0 monitor"]
-    return lines
-
-
-def clock_deck(vdd, timing, code):
-    """Clock buffer with the DFE and first divider as its load, and the monitor path at one code."""
-    lines = ["model extraction: clock buffer and monitor clock at one code"] + SLICER_INCLUDES + [
+    phase = timing["clock_delay_ps"]
+    lines = ["model extraction: clock buffer with its load", ".include $ROOT/spice/levels/dfe.sp",
              OPTIONS, SUPPLIES,
+             f"vckp ck0p 0 PULSE({{vcc-0.5}} {{vcc+0.1}} {phase:.4g}p 25p 25p 75p 200p)",
+             f"vckn ck0n 0 PULSE({{vcc+0.1}} {{vcc-0.5}} {phase:.4g}p 25p 25p 75p 200p)",
+             "rckp ck0p ckp 50", "rckn ck0n ckn 50",
              "* slicer inputs held at the summation node's level",
              "vslp slps 0 {vcc-1.05}", "vsln slns 0 {vcc-1.05}", "rslp slps slp 50", "rsln slns sln 50"]
-    lines += slicer_block(vdd, timing, base_codes(), monitor_code=code)
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              "save v(ckep) v(cken) v(xmon.mckp) v(xmon.mckn)",
-              OPTRAN, f"tran 0.5p {CLOCK_SPAN_PS * 1e-3:.3f}n 0 4p", "let clock = v(ckep) - v(cken)",
-              "let monitor = v(xmon.mckp) - v(xmon.mckn)", "wrdata clock.txt clock monitor", "rusage all",
-              "echo \"record: done 1\"", ".endc", ".end"]
+    lines += [f"vc_{net} {net} 0 {vdd * levels[net]:.4g}" for net in code_nets]
+    lines += ["xckb ckp ckn ckep cken vbn_clk vcas vcc 0 clk_buf",
+              "xdfe " + " ".join(supply.get(net, net) for net in nets) + " dfe",
+              "xdiv ckep cken ip in qp qn qlp qln vbn_demux vcas vcc 0 div2 itail=0.4m ifollow=0.25m"]
+    lines += CONTROL_HEAD + ["save v(ckep) v(cken)", OPTRAN, f"tran 0.5p {CLOCK_SPAN_PS * 1e-3:.3f}n 0 4p",
+                             "let clock = v(ckep) - v(cken)", "wrdata clock.txt clock"] + CONTROL_TAIL
     return "\n".join(lines) + "\n"
 
 
@@ -420,8 +493,7 @@ def monitor_deck(vdd, timing):
     """Monitor phase delay, clock follower and slicer on the 5 GHz clock, every code in turn.
 
     Each code starts from its own pseudo-transient, after which the delay
-    DAC's tuning node has settled, and the clock deck keeps code 0 for the
-    absolute instants.
+    DAC's tuning node has settled.
     """
     phase = timing["clock_delay_ps"]
     thresholds = [f"thr{bit}" for bit in range(7, -1, -1)]
@@ -438,14 +510,13 @@ def monitor_deck(vdd, timing):
     lines += [f"vc_mdl{bit} mdl{bit} 0 0" for bit in range(7)]
     lines += ["xdelay ckp ckn dckp dckn mdl6 mdl5 mdl4 mdl3 mdl2 mdl1 mdl0 vbn_slice vcas vcc vdd 0 monitor_delay",
               "xshift dckp dckn mckp mckn vbn_slice vcas vcc 0 clk_follower",
-              "xslicer slp sln mckp mckn sqp sqn " + " ".join(codes) + " vbn_slice vcas vcc 0 comparator",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              "save v(ckp) v(ckn) v(mckp) v(mckn)", MONITOR_OPTRAN]
+              "xslicer slp sln mckp mckn sqp sqn " + " ".join(codes) + " vbn_slice vcas vcc 0 comparator"]
+    lines += CONTROL_HEAD + ["save v(ckp) v(ckn) v(mckp) v(mckn)", OPTRAN]
     for code in MONITOR_CODES:
         lines += [f"alter vc_mdl{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(7)]
         lines += [f"tran 0.5p {CLOCK_SPAN_PS * 1e-3:.3f}n 0 4p", "let clock = v(ckp) - v(ckn)",
                   "let monitor = v(mckp) - v(mckn)", f"wrdata monitor_{code}.txt clock monitor"]
-    lines += ["rusage all", "echo \"record: done 1\"", ".endc", ".end"]
+    lines += CONTROL_TAIL
     return "\n".join(lines) + "\n"
 
 
@@ -495,151 +566,156 @@ def comparator_deck():
     return "\n".join(lines) + "\n"
 
 
+def simulate(runner, timing, vdd):
+    # The response run is the longest, so it starts first and the other
+    # decks share the second process.
+    jobs = [("responses", response_deck(vdd, timing)), ("gains", gain_deck(vdd, timing)),
+            ("delay", delay_deck(vdd)), ("monitor", monitor_deck(vdd, timing)),
+            ("clock", clock_deck(vdd, timing)), ("comparator", comparator_deck())]
+    runner.run(jobs)
+
+
 # ------------------------------------------------------------------------------
-# Reductions
+# Pulse fits
 # ------------------------------------------------------------------------------
 
-def symbols_at(bits, index):
-    """+-1 of bits at index; before the first bit the source holds the first bit's level."""
-    symbols = 2 * np.asarray(bits, dtype=float) - 1
-    return symbols[np.clip(index, 0, None)]
+def symbols_at(symbols, index):
+    """Symbols at index; a source holds its first symbol before it and its last one after it."""
+    symbols = np.asarray(symbols, dtype=float)
+    return symbols[np.clip(index, 0, symbols.size - 1)]
 
 
-def segment_pulses(table, shared, segments, grid_ps=GRID_PS, ui_ps=UI_PS):
-    """Least-squares pulse responses of independent bit streams in one waveform.
+def pulse_fit(time_ps, value, terms, segments, grid_ps=GRID_PS, ui_ps=UI_PS):
+    """Least-squares pulse responses of symbol streams in one waveform.
 
-    Stream s's bit n adds p_s(t - n UI) to the output, with p_s on the lane's
-    axis from 0 to its span in UI. The shared streams [(bits, span), ...]
-    act over the whole waveform. Each segment (first_bit, last_bit,
-    streams) fits the samples of bits first_bit up to last_bit (the
-    waveform's end if None) and adds its own streams and a constant there.
-    At each grid offset g within a UI the samples at g + k UI are fitted
-    together, so each pulse is returned on the grid from 0. Returns the
-    shared pulses and a list of pulses for each segment.
+    Symbol n of a term adds s_n * p(t - n UI), with p sampled on the grid
+    from first * UI over span UI. segments [(first_bit, last_bit), ...] are
+    the fitted bits, last_bit None for the waveform's end, and each carries
+    a constant of its own. A term (symbols, first, span, where) acts on the
+    segments listed in where, or on all with where None. At each grid offset
+    g within a UI the samples at g + k UI are fitted together. Returns the
+    pulses and the constants.
     """
-    time_ps = table["time"] * 1e12
-    value = table["out"]
+    time_ps = np.asarray(time_ps, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time_ps.size < 2 or time_ps.shape != value.shape:
+        raise ExtractError("a pulse fit needs a waveform")
     steps = int(round(ui_ps / grid_ps))
     end = int((time_ps[-1] - ui_ps) // ui_ps)
     rows = []
-    for first, last, streams in segments:
+    for first, last in segments:
         last = end if last is None else last
         if last > end:
             raise ExtractError("a pulse fit runs past the end of its waveform")
+        if last <= first:
+            raise ExtractError("a pulse fit segment holds no bits")
         rows.append(np.arange(first, last))
-        own = sum(span for _, span in streams) + 1
-        if 2 * rows[-1].size < 3 * own:
-            raise ExtractError(f"{rows[-1].size} bits for {own} unknowns in a pulse fit segment")
     k = np.concatenate(rows)
     if np.unique(k).size != k.size:
         raise ExtractError("pulse fit segments overlap")
-    unknowns = sum(span for _, span in shared) + sum(sum(span for _, span in streams) + 1
-                                                     for _, _, streams in segments)
+    owner = np.concatenate([np.full(row.size, index) for index, row in enumerate(rows)])
+    unknowns = sum(span for _, _, span, _ in terms) + len(segments)
     if 2 * k.size < 3 * unknowns:
         raise ExtractError(f"{k.size} bits for {unknowns} unknowns in a pulse fit")
-    for bits, _ in shared + [stream for _, _, streams in segments for stream in streams]:
-        if len(bits) <= k.max():
-            raise ExtractError("a bit stream ends before the waveform")
+    for index, _ in enumerate(segments):
+        own = sum(span for _, _, span, where in terms if where is not None and index in where) + 1
+        if 2 * rows[index].size < 3 * own:
+            raise ExtractError(f"{rows[index].size} bits for {own} unknowns in pulse fit segment {index}")
 
     columns, slices = [], []
-
-    def add(bits, span, inside=None):
+    for symbols, first, span, where in terms:
+        if len(symbols) <= k.max():
+            raise ExtractError("a symbol stream ends before the waveform")
+        inside = np.ones(k.size, dtype=bool) if where is None else np.isin(owner, list(where))
         slices.append(slice(len(columns), len(columns) + span))
-        for d in range(span):
-            column = symbols_at(bits, k - d)
-            columns.append(column if inside is None else np.where(inside, column, 0.0))
-
-    for bits, span in shared:
-        add(bits, span)
-    for index, (_, _, streams) in enumerate(segments):
-        inside = np.concatenate([np.full(row.size, index == other) for other, row in enumerate(rows)])
-        for bits, span in streams:
-            add(bits, span, inside)
-        columns.append(inside.astype(float))
+        for d in range(first, first + span):
+            columns.append(np.where(inside, symbols_at(symbols, k - d), 0.0))
+    for index, _ in enumerate(segments):
+        columns.append((owner == index).astype(float))
     matrix = np.array(columns).T
     if np.linalg.matrix_rank(matrix) < unknowns:
-        raise ExtractError("the bit streams do not separate the cursors")
+        raise ExtractError("the symbol streams do not separate the cursors")
 
     pulses = [np.zeros((part.stop - part.start) * steps) for part in slices]
+    constants = np.zeros((steps, len(segments)))
     for g in range(steps):
         samples = np.interp(k * ui_ps + g * grid_ps, time_ps, value)
         solution, *_ = np.linalg.lstsq(matrix, samples, rcond=None)
         for pulse, part in zip(pulses, slices):
             pulse[g::steps] = solution[part]
-    own, start = [], len(shared)
-    for _, _, streams in segments:
-        own.append(pulses[start:start + len(streams)])
-        start += len(streams)
-    return pulses[:len(shared)], own
+        constants[g] = solution[-len(segments):]
+    return pulses, constants.mean(axis=0)
 
 
-def fitted_pulses(table, streams, spans, first_bit, last_bit=None, grid_ps=GRID_PS, ui_ps=UI_PS):
-    """Pulse responses of streams acting over bits first_bit up to last_bit, and a constant."""
-    found, _ = segment_pulses(table, list(zip(streams, spans)), [(first_bit, last_bit, [])], grid_ps, ui_ps)
-    return found
+def waveform_of(time_ps, terms, pulses, grid_ps=GRID_PS, ui_ps=UI_PS):
+    """Sum of the terms' symbols times their pulses at the given times (the fit's model)."""
+    time_ps = np.asarray(time_ps, dtype=float)
+    total = np.zeros(time_ps.size)
+    for (symbols, first, span, _), pulse in zip(terms, pulses):
+        axis = first * ui_ps + grid_ps * np.arange(pulse.size)
+        last = int(np.ceil(time_ps.max() / ui_ps))
+        for n in range(-(first + span) - 1, last + 1):
+            total += symbols_at(symbols, n) * np.interp(time_ps - n * ui_ps, axis, pulse, left=0.0, right=0.0)
+    return total
 
 
-def crossing_times(time_ps, signal):
-    above = signal > 0
-    index = np.nonzero(above[:-1] != above[1:])[0]
-    v0, v1 = signal[index], signal[index + 1]
-    return time_ps[index] + -v0 / (v1 - v0) * (time_ps[index + 1] - time_ps[index])
+# ------------------------------------------------------------------------------
+# Compression
+# ------------------------------------------------------------------------------
+
+def transfer(drive, out, step_mv=TRANSFER_STEP_MV):
+    """Tabled compression of a DC transfer swept from zero outward.
+
+    The output is referred to its own small-signal slope, so the table gives
+    the path's output against the output it would have if linear, on a grid
+    from 0 in step_mv, in mV. The path is differential and symmetric, so the
+    table holds the positive side alone. It ends where the output's slope
+    falls below a hundredth of its small-signal slope, and the model holds
+    that level beyond.
+    """
+    drive = np.asarray(drive, dtype=float)
+    out = np.asarray(out, dtype=float)
+    if drive.size < 4 or abs(drive[0]) > 1e-9 or np.any(np.diff(np.abs(drive)) <= 0):
+        raise ExtractError("transfer sweep must rise from zero")
+    drive = np.abs(drive - drive[0])
+    if not np.all(np.isfinite(out)):
+        raise ExtractError("the transfer holds a value that is not finite")
+    out = np.abs(out - out[0])
+    slope = out[1] / drive[1]
+    if not slope > 0:
+        raise ExtractError("the transfer has no gain")
+    flat = np.nonzero(np.diff(out) / np.diff(drive) < 0.01 * slope)[0]
+    last = flat[0] + 1 if flat.size else out.size
+    if last < 4:
+        raise ExtractError("the transfer stops rising within its first points")
+    linear_mv = 1e3 * slope * drive[:last]
+    out_mv = 1e3 * out[:last]
+    grid = np.arange(0.0, linear_mv[-1], step_mv)
+    return np.interp(grid, linear_mv, out_mv)
 
 
-def edge_delays(table, count):
-    """Mean delay of each tap after the source over the last count edges."""
-    time_ps = table["time"] * 1e12
-    source = crossing_times(time_ps, table["source"])
-    delays = []
-    for tap in ("tap0", "tap1", "tap2"):
-        out = crossing_times(time_ps, table[tap])
-        if out.size != source.size:
-            raise ExtractError(f"{tap}: {out.size} edges for {source.size} at the source")
-        delays.append(float(np.mean(out[-count:] - source[-count:])))
-    return delays
+def compress(table, step_mv, linear_mv):
+    """Output of a tabled compression at linear values in mV, as the model applies it."""
+    return pf.compressed({"compression_mv": table, "compression_step_mv": step_mv}, linear_mv)
 
 
-def clock_instants(table, after_ps):
-    time_ps = table["time"] * 1e12
-    found = {}
-    for name in ("clock", "monitor"):
-        signal = table[name]
-        above = signal > 0
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-        v0, v1 = signal[index], signal[index + 1]
-        rising = time_ps[index] + -v0 / (v1 - v0) * (time_ps[index + 1] - time_ps[index])
-        rising = rising[rising > after_ps]
-        if rising.size < 2:
-            raise ExtractError(f"{name} has fewer than two rising edges")
-        found[name] = rising
-    return found
+def expand_compression(table, step_mv):
+    """The linear value in mV for outputs in mV, the inverse of compress."""
+    grid = step_mv * np.arange(table.size)
+
+    def inverse(out_mv):
+        out_mv = np.asarray(out_mv, dtype=float)
+        if np.any(np.abs(out_mv) >= table[-1]):
+            raise ExtractError("an output lies beyond the measured transfer")
+        return np.sign(out_mv) * np.interp(np.abs(out_mv), table, grid)
+    return inverse
 
 
-def periodic_mean(times, period):
-    """Mean position of edges within a period, in 0 to period."""
-    angle = np.asarray(times, dtype=float) * 2 * np.pi / period
-    mean = math.atan2(np.mean(np.sin(angle)), np.mean(np.cos(angle)))
-    return (mean * period / (2 * np.pi)) % period
-
-
-def sweep_table(path):
-    """Sweep and `out` columns of a DC wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise ExtractError(f"{path}: no such file")
-    with open(path) as handle:
-        names = handle.readline().split()
-        data = np.loadtxt(handle, ndmin=2)
-    if "out" not in names or data.shape[1] != len(names) or data.shape[0] < 4:
-        raise ExtractError(f"{path}: unexpected columns {names}")
-    return data[:, 0], data[:, names.index("out")]
-
-
-def expand(codes, values, low, high):
-    """A value for every code from low to high by linear interpolation."""
-    codes = np.asarray(codes, dtype=float)
-    order = np.argsort(codes)
-    return np.interp(np.arange(low, high + 1), codes[order], np.asarray(values, dtype=float)[order])
+def rescaled(table, step_mv, scale):
+    """The compression of the same path with its gain after the compression scaled by scale."""
+    grid = step_mv * np.arange(table.size)
+    limit = scale * grid[-1]
+    return scale * np.interp(np.arange(0.0, limit, step_mv) / scale, grid, table)
 
 
 def compression_level(drive, out):
@@ -657,6 +733,138 @@ def compression_level(drive, out):
     r0, r1 = ratio[k - 2] if k >= 2 else 1.0, ratio[k - 1]
     fraction = (r0 - 10 ** (-1 / 20)) / (r0 - r1) if r0 != r1 else 1.0
     return abs(out[k - 1] + fraction * (out[k] - out[k - 1]))
+
+
+def slope(values, reference):
+    """Regression slope of values on reference."""
+    values = np.asarray(values, dtype=float)
+    reference = np.asarray(reference, dtype=float) - np.mean(reference)
+    return float(np.dot(values - values.mean(), reference) / np.dot(reference, reference))
+
+
+def next_gain(table, step_mv, victim_mv, next_mv, scale):
+    """The model's gain on the NEXT with the victim at victim_mv, NEXT next_mv scaled by scale.
+
+    The victim path passes both as compress(victim + scale * next), and the
+    gain is the regression slope of what the NEXT adds on the NEXT itself.
+    """
+    victim_mv = np.asarray(victim_mv, dtype=float)
+    next_mv = np.asarray(next_mv, dtype=float)
+    added = compress(table, step_mv, victim_mv + scale * next_mv) - compress(table, step_mv, victim_mv)
+    return slope(added, next_mv)
+
+
+def next_scale(table, step_mv, victim_mv, next_mv, measured):
+    """Scale of the NEXT that gives the model the measured gain, by bisection over 0 to 3."""
+    if not np.ptp(next_mv) > 0:
+        raise ExtractError("no NEXT to scale")
+    low, high = 0.0, 3.0
+    if not next_gain(table, step_mv, victim_mv, next_mv, low) <= measured \
+            <= next_gain(table, step_mv, victim_mv, next_mv, high):
+        raise ExtractError(f"a held NEXT gain of {measured:.3f} lies outside the model's reach")
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        if next_gain(table, step_mv, victim_mv, next_mv, middle) < measured:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+# ------------------------------------------------------------------------------
+# Delay and clock reductions
+# ------------------------------------------------------------------------------
+
+def crossing_times(time_ps, signal):
+    above = signal > 0
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    v0, v1 = signal[index], signal[index + 1]
+    return time_ps[index] + -v0 / (v1 - v0) * (time_ps[index + 1] - time_ps[index])
+
+
+def edge_delays(table, count):
+    """Mean delay of each tap after the source over the last count edges."""
+    time_ps = table["time"] * 1e12
+    source_edges = crossing_times(time_ps, table["source"])
+    delays = []
+    for tap in ("tap0", "tap1", "tap2"):
+        out = crossing_times(time_ps, table[tap])
+        if out.size != source_edges.size:
+            raise ExtractError(f"{tap}: {out.size} edges for {source_edges.size} at the source")
+        delays.append(float(np.mean(out[-count:] - source_edges[-count:])))
+    return delays
+
+
+def clock_instants(table, name, after_ps):
+    time_ps = table["time"] * 1e12
+    signal = table[name]
+    above = signal > 0
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    v0, v1 = signal[index], signal[index + 1]
+    rising = time_ps[index] + -v0 / (v1 - v0) * (time_ps[index + 1] - time_ps[index])
+    rising = rising[rising > after_ps]
+    if rising.size < 2:
+        raise ExtractError(f"{name} has fewer than two rising edges")
+    return rising
+
+
+def periodic_mean(times, period):
+    """Mean position of edges within a period, in 0 to period."""
+    angle = np.asarray(times, dtype=float) * 2 * np.pi / period
+    mean = math.atan2(np.mean(np.sin(angle)), np.mean(np.cos(angle)))
+    return (mean * period / (2 * np.pi)) % period
+
+
+def sweep_table(path, columns=("out",)):
+    """Sweep column and the named columns of a DC wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractError(f"{path}: no such file")
+    with open(path) as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if any(name not in names for name in columns) or data.shape[1] != len(names) or data.shape[0] < 4:
+        raise ExtractError(f"{path}: unexpected columns {names}")
+    return (data[:, 0],) + tuple(data[:, names.index(name)] for name in columns)
+
+
+def monotone_curve(codes, values, low, high):
+    """A value for every code from low to high by monotone cubic interpolation.
+
+    Delay against code bends sharply toward the top of the range, where
+    straight lines between codes 32 apart were off by up to 4 ps, so the
+    measured codes are joined by a shape-preserving cubic (Fritsch and
+    Carlson).
+    """
+    codes = np.asarray(codes, dtype=float)
+    values = np.asarray(values, dtype=float)
+    order = np.argsort(codes)
+    codes, values = codes[order], values[order]
+    if codes.size < 3 or np.any(np.diff(codes) <= 0):
+        raise ExtractError("a curve needs three distinct codes")
+    step = np.diff(codes)
+    slope = np.diff(values) / step
+    tangent = np.zeros(codes.size)
+    for k in range(1, codes.size - 1):
+        if slope[k - 1] * slope[k] > 0:
+            w1, w2 = 2 * step[k] + step[k - 1], step[k] + 2 * step[k - 1]
+            tangent[k] = (w1 + w2) / (w1 / slope[k - 1] + w2 / slope[k])
+
+    def end(h0, h1, d0, d1):
+        value = ((2 * h0 + h1) * d0 - h0 * d1) / (h0 + h1)
+        if np.sign(value) != np.sign(d0):
+            return 0.0
+        if np.sign(d0) != np.sign(d1) and abs(value) > abs(3 * d0):
+            return 3 * d0
+        return value
+
+    tangent[0] = end(step[0], step[1], slope[0], slope[1])
+    tangent[-1] = end(step[-1], step[-2], slope[-1], slope[-2])
+    at = np.arange(low, high + 1, dtype=float)
+    k = np.clip(np.searchsorted(codes, at, side="right") - 1, 0, step.size - 1)
+    t = (at - codes[k]) / step[k]
+    return ((2 * t ** 3 - 3 * t ** 2 + 1) * values[k] + (t ** 3 - 2 * t ** 2 + t) * step[k] * tangent[k]
+            + (-2 * t ** 3 + 3 * t ** 2) * values[k + 1] + (t ** 3 - t ** 2) * step[k] * tangent[k + 1])
 
 
 def offset_sigma(found, temperature_c):
@@ -681,72 +889,6 @@ def offset_sigma(found, temperature_c):
     return math.hypot(pair, tails)
 
 
-# ------------------------------------------------------------------------------
-# Extraction
-# ------------------------------------------------------------------------------
-
-def extract(folder, header, netlist, corner, temperature_c, vdd, rerun=True):
-    timing = bench_timing()
-    runner = Runner(folder, header, netlist)
-    if rerun:
-        simulate(runner, timing, vdd)
-    else:
-        names = ["responses", "gains", "delay", "comparator", "clock", "monitor"]
-        for name in names:
-            text = (runner.folder / f"{name}.log").read_text()
-            check_log(name, text)
-            runner.logs[name] = text
-    return reduce(runner, timing, corner, temperature_c), sum(runner.cpu_s.values())
-
-
-def response_bits():
-    """Victim, connector aggressor and serialiser streams of the response run."""
-    bench = tomllib.loads(LANE_CODES.read_text())["bench"]
-    count = BASE_BITS + 3 * TAP_BITS
-    victim = patterns.prbs7(BASE_BITS, seed=bench["victim_seed"]) + [0] * (3 * TAP_BITS)
-    return (victim, patterns.prbs31(count, seed=bench["aggressor_seed"]),
-            patterns.prbs31(count, seed=SERIALISER_SEED))
-
-
-def tap_weights():
-    weights = []
-    for tap in range(3):
-        taps = [0, 0, 0]
-        taps[tap] = TAP_REF_WEIGHT
-        weights.append(taps)
-    return weights
-
-
-def response_segments(serialiser):
-    """Fitted bits of the base segment and of each tap's segment, with the tap stream in the latter."""
-    segments = [(FIRST_BIT, BASE_BITS, [])]
-    for tap in range(3):
-        start = BASE_BITS + tap * TAP_BITS
-        segments.append((start + STEP_BITS, start + TAP_BITS if tap < 2 else None, [(serialiser, TAP_SPAN)]))
-    return segments
-
-
-def simulate(runner, timing, vdd):
-    # One run carries all five responses: victim and NEXT with every weight
-    # at zero, then each tap in turn with the victim quiet. The serialiser
-    # copy carries a stream independent of the connector's, so NEXT and the
-    # taps separate in one fit. With the victim, NEXT and a tap all active
-    # the slicer input reached the 1 dB compression level, and two runs that
-    # differed only in the length of the start differed by 5 to 25 mV rms,
-    # so the victim is quiet during the taps.
-    victim, aggressor, serialiser = response_bits()
-    weights = tap_weights()
-    segments = [((BASE_BITS + tap * TAP_BITS) * UI_PS, weights[tap]) for tap in range(3)]
-    responses = front_deck(base_codes(), vdd, victim, aggressor, timing,
-                           transient(len(victim) * UI_PS * 1e-3, "responses.txt"), slicers=True,
-                           segments=segments, serialiser_bits=serialiser)
-    delay_text, _ = delay_deck(vdd)
-    jobs = [("responses", responses), ("gains", gain_deck(vdd, timing)), ("delay", delay_text),
-            ("clock", clock_deck(vdd, timing, 0)), ("monitor", monitor_deck(vdd, timing)),
-            ("comparator", comparator_deck())]
-    runner.run(jobs)
-
-
 def mirrored(rows, zero=None):
     """Code-value rows of the positive codes with the negative codes added by sign-magnitude symmetry.
 
@@ -765,12 +907,22 @@ def mirrored(rows, zero=None):
     return np.vstack([negative[::-1], [[0.0, zero]], positive])
 
 
-def reduce(runner, timing, corner, temperature_c):
-    # gains
+def expand(codes, values, low, high):
+    """A value for every code from low to high by linear interpolation."""
+    codes = np.asarray(codes, dtype=float)
+    order = np.argsort(codes)
+    return np.interp(np.arange(low, high + 1), codes[order], np.asarray(values, dtype=float)[order])
+
+
+# ------------------------------------------------------------------------------
+# Extraction
+# ------------------------------------------------------------------------------
+
+def reduce_gains(runner):
     found = records(runner.logs["gains"])
     weight = np.array(found.get("weight", []))
     victim = np.array(found.get("victim", []))
-    if weight.shape != (len(WEIGHT_CODES), 2) or victim.shape != (len(VICTIM_CODES), 2):
+    if weight.shape != (len(WEIGHT_CODES) + 1, 2) or victim.shape != (len(VICTIM_CODES) + 1, 2):
         raise ExtractError("the gain run printed too few records")
     weight, victim = mirrored(weight), mirrored(victim, zero=0.0)
     # The tap VGA compresses toward full scale, so one LSB is the slope about
@@ -778,46 +930,115 @@ def reduce(runner, timing, corner, temperature_c):
     zero = np.interp(0, *weight.T)
     lsb = (np.interp(4, *weight.T) - np.interp(-4, *weight.T)) / 8
     weight_gain = expand(weight[:, 0], (weight[:, 1] - zero) / lsb, -31, 31)
-    positive = victim[victim[:, 0] > 0]
-    unity = int(positive[np.argmin(np.abs(positive[:, 1] - 1.0)), 0])
-    victim_gain = expand(victim[:, 0], victim[:, 1] / np.interp(unity, *victim.T), -31, 31)
+    signal = np.array(found.get("signal", []))
+    if signal.shape != (1, 2) or signal[0, 0] != UNITY:
+        raise ExtractError("the gain run printed no gain at signal frequencies")
+    absolute = expand(victim[:, 0], victim[:, 1], -31, 31)
+    absolute *= signal[0, 1] / absolute[UNITY + 31]
+    unity = int(np.argmin(np.abs(absolute[32:] - 1.0))) + 1
+    victim_gain = absolute / absolute[unity + 31]
     if not np.all(np.diff(weight_gain) > 0) or not np.all(np.diff(victim_gain) > 0):
         raise ExtractError("a gain does not rise with its code")
-    linear = compression_level(*sweep_table(runner.folder / "linear.txt"))
+    return weight_gain, victim_gain, unity
 
-    # responses, scaled from code UNITY to the unity code
-    ui = UI_PS
-    scale = np.interp(unity, np.arange(-31, 32), victim_gain) / np.interp(UNITY, np.arange(-31, 32), victim_gain)
-    victim_bits, aggressor_bits, serialiser_bits = response_bits()
-    (victim_pulse, next_pulse), taps = segment_pulses(
-        runner.table("responses.txt"), [(victim_bits, VICTIM_SPAN), (aggressor_bits, AGGRESSOR_SPAN)],
-        response_segments(serialiser_bits))
-    reference = np.interp(TAP_REF_WEIGHT, np.arange(-31, 32), weight_gain)
-    tap_pulses = [scale * pulse / reference for (pulse,) in taps[1:]]
-    victim_pulse, next_pulse = scale * victim_pulse, scale * next_pulse
+
+def fit_samples(rows):
+    """Times of every grid offset of the given bits."""
+    rows = np.asarray(rows)
+    return (rows[:, None] * UI_PS + GRID_PS * np.arange(int(UI_PS / GRID_PS))[None, :]).ravel()
+
+
+def reduce_responses(table, scale, table_mv, reference):
+    """Pulses, held NEXT and its scale from the response run, all at the unity code.
+
+    table_mv is the compression at the run's own code and reference the tap
+    weight gain of TAP_REF_WEIGHT. Returns a dict of parameter entries and
+    the figures of the run's checks.
+    """
+    victim, aggressor, serialiser, starts = response_streams()
+    time_ps = table["time"] * 1e12
+    out_mv = 1e3 * table["out"]
+
+    # NEXT and taps with the victim quiet. The NEXT alone reaches about
+    # 150 mV, where the victim path compresses it by 1 to 3 %, and the
+    # model compresses it again, so the fit is repeated on the output less
+    # the compression of the NEXT found so far.
+    tap_segments = [(starts["taps"][0] + FIRST_BIT, starts["taps"][1])]
+    tap_segments += [(starts["taps"][k] + STEP_BITS, starts["taps"][k] + TAP_BITS) for k in (1, 2)]
+    next_term = (aggressor, *NEXT_CURSORS, None)
+    terms = [next_term] + [(serialiser, *TAP_CURSORS, {k}) for k in range(3)]
+    inside = time_ps < (starts["high"] + 2) * UI_PS
+    corrected = out_mv[inside]
+    for _ in range(COMPRESSION_PASSES):
+        (next_pulse, *tap_pulses), _ = pulse_fit(time_ps[inside], corrected, terms, tap_segments)
+        quiet = waveform_of(time_ps[inside], [next_term], [next_pulse])
+        corrected = out_mv[inside] - compress(table_mv, TRANSFER_STEP_MV, quiet) + quiet
+
+    # victim, fitted on the linear values behind the compression
+    inverse = expand_compression(table_mv, TRANSFER_STEP_MV)
+    first = starts["victim"] + STEP_BITS
+    inside = time_ps >= (first - 1) * UI_PS
+    victim_term = (victim, *VICTIM_CURSORS, None)
+    (victim_pulse,), _ = pulse_fit(time_ps[inside], inverse(out_mv[inside]), [victim_term], [(first, None)])
+
+    # NEXT with the victim held: the measured pulse, and the scale that
+    # gives the model the measured gain on top of its own victim waveform
+    held, figures = {}, {}
+    for name in ("high", "low"):
+        first, last = starts[name] + STEP_BITS, starts[name] + HELD_BITS
+        (pulse,), _ = pulse_fit(time_ps, out_mv, [(aggressor, *HELD_CURSORS, None)], [(first, last)])
+        at = fit_samples(np.arange(first, last))
+        quiet = waveform_of(at, [next_term], [next_pulse])
+        level = waveform_of(at, [victim_term], [victim_pulse])
+        measured = np.interp(at, time_ps, out_mv) - compress(table_mv, TRANSFER_STEP_MV, level)
+        gain = slope(measured, quiet)
+        held[name] = {"pulse": pulse, "level": float(level.mean()),
+                      "scale": next_scale(table_mv, TRANSFER_STEP_MV, level, quiet, gain)}
+        figures[f"next_gain_{name}"] = gain
+        figures[f"next_scale_{name}"] = held[name]["scale"]
+
+    result = {"victim_t0_ps": VICTIM_CURSORS[0] * UI_PS, "victim_pulse": 1e-3 * scale * victim_pulse,
+              "next_t0_ps": NEXT_CURSORS[0] * UI_PS, "next_pulse": 1e-3 * scale * next_pulse,
+              "next_high_pulse": 1e-3 * scale * held["high"]["pulse"],
+              "next_low_pulse": 1e-3 * scale * held["low"]["pulse"],
+              "held_high_mv": scale * held["high"]["level"], "held_low_mv": scale * held["low"]["level"],
+              "next_scale_high": held["high"]["scale"], "next_scale_low": held["low"]["scale"]}
+    for tap in range(3):
+        result[f"tap{tap}_t0_ps"] = TAP_CURSORS[0] * UI_PS
+        result[f"tap{tap}_pulse"] = 1e-3 * scale * tap_pulses[tap] / reference
+    return result, figures
+
+
+def reduce(runner, timing, corner, temperature_c):
+    weight_gain, victim_gain, unity = reduce_gains(runner)
+    codes = np.arange(-31, 32)
+    scale = np.interp(unity, codes, victim_gain) / np.interp(UNITY, codes, victim_gain)
+    drive, out = sweep_table(runner.folder / "linear.txt")
+    drive, out = drive[1:], out[1:]
+    linear = compression_level(drive, out)
+    run_table = transfer(drive, out)
+
+    reference = np.interp(TAP_REF_WEIGHT, codes, weight_gain)
+    responses, figures = reduce_responses(runner.table("responses.txt"), scale, run_table, reference)
 
     # delay line
-    line = []
-    for code in DELAY_CODES:
-        line.append(edge_delays(runner.table(f"delay_{code}.txt"), 8))
-    line = np.array(line)
-    delay_ps = expand(DELAY_CODES, line[:, 0] - line[0, 0], 0, 127)
+    line = np.array([edge_delays(runner.table(f"delay_{code}.txt"), 6) for code in DELAY_CODES])
+    delay_ps = monotone_curve(DELAY_CODES, line[:, 0] - line[0, 0], 0, 127)
     spacing = float(np.mean(np.concatenate([line[:, 1] - line[:, 0], line[:, 2] - line[:, 1]])))
 
     # clocks
     phase = timing["clock_delay_ps"]
-    edges = clock_instants(runner.table("clock.txt"), 400.0)
-    aperture = periodic_mean(edges["clock"] - phase, 200.0)
-    # The retimer and the CMOS 1:4 pair mon[j] with the monitor decision of
-    # the clock edge MONITOR_SLOT periods after the edge of data bit 8j.
-    first = periodic_mean(edges["monitor"] - phase, 200.0) + MONITOR_SLOT * 200.0
+    aperture = periodic_mean(clock_instants(runner.table("clock.txt"), "clock", 400.0) - phase, 200.0)
     monitor = []
     for code in MONITOR_CODES:
-        edges = clock_instants(runner.table(f"monitor_{code}.txt"), 400.0)
-        monitor.append(periodic_mean(edges["monitor"] - phase, 200.0))
+        edges = clock_instants(runner.table(f"monitor_{code}.txt"), "monitor", 400.0)
+        monitor.append(periodic_mean(edges - phase, 200.0))
+    # The retimer and the CMOS 1:4 pair mon[j] with the monitor decision of
+    # the clock edge MONITOR_SLOT periods after the edge of data bit 8j.
+    first = monitor[0] + MONITOR_SLOT * 200.0
     # A delay that runs past one clock period would show as a jump of -200 ps.
     monitor = np.unwrap((np.array(monitor) - monitor[0]) * 2 * np.pi / 200.0) * 200.0 / (2 * np.pi)
-    mon_delay = expand(MONITOR_CODES, monitor, 0, 127)
+    mon_delay = monotone_curve(MONITOR_CODES, monitor, 0, 127)
 
     # comparator
     comp = {key: value[0][0] for key, value in records(runner.logs["comparator"]).items()}
@@ -828,19 +1049,37 @@ def reduce(runner, timing, corner, temperature_c):
     trim_lsb = abs(2 * comp["trim_unit_a"] / comp["preamp_gm"])
 
     result = {
-        "corner": corner, "ui_ps": ui, "grid_ps": GRID_PS, **timing, "aperture_ps": aperture,
-        "victim_t0_ps": 0.0, "victim_pulse": victim_pulse,
-        "next_t0_ps": 0.0, "next_pulse": next_pulse,
+        "corner": corner, "ui_ps": UI_PS, "grid_ps": GRID_PS, **timing, "aperture_ps": aperture,
         "tap_ref_delay_code": TAP_REF_DELAY, "delay_ps": delay_ps, "mon_delay_ps": mon_delay,
         "mon_aperture_ps": first, "tap_spacing_ps": spacing, "weight_gain": weight_gain,
         "victim_gain": victim_gain, "unity_code": unity, "trim_lsb_mv": 1e3 * trim_lsb,
-        "thr_lsb_mv": 1e3 * thr_lsb, "linear_mv": 1e3 * linear,
+        "thr_lsb_mv": 1e3 * thr_lsb, "linear_mv": 1e3 * scale * linear,
         "offset_sigma_mv": 1e3 * offset_sigma(comp, temperature_c), "ctle_peak": PEAK,
+        "compression_step_mv": TRANSFER_STEP_MV,
+        "compression_mv": rescaled(run_table, TRANSFER_STEP_MV, scale), **responses,
     }
-    for tap in range(3):
-        result[f"tap{tap}_t0_ps"] = 0.0
-        result[f"tap{tap}_pulse"] = tap_pulses[tap]
-    return pf.check(result)
+    return pf.check(result), figures
+
+
+DECKS = ["responses", "gains", "delay", "monitor", "clock", "comparator"]
+
+
+def extract(folder, header, netlist, corner, temperature_c, vdd, rerun=True):
+    """Parameters, the figures of the extraction's own checks, and each deck's CPU seconds."""
+    timing = bench_timing()
+    runner = Runner(folder, header, netlist)
+    if rerun:
+        simulate(runner, timing, vdd)
+    else:
+        for name in DECKS:
+            path = runner.folder / f"{name}.log"
+            if not path.is_file():
+                raise ExtractError(f"{path}: no such log")
+            text = path.read_text()
+            check_log(name, text)
+            runner.logs[name] = text
+    params, figures = reduce(runner, timing, corner, temperature_c)
+    return params, figures, dict(runner.cpu_s)
 
 
 def main(argv=None):
@@ -850,7 +1089,7 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     rerun = "--reduce" not in (argv or sys.argv[1:])
     try:
-        result, _ = extract(folder, header, netlist, corner, temperature, vdd, rerun)
+        result, _, _ = extract(folder, header, netlist, corner, temperature, vdd, rerun)
     except (ExtractError, pf.ParamError, sim.BenchError, OSError, KeyError) as error:
         print(f"extract.py: {error}", file=sys.stderr)
         return 1

@@ -23,13 +23,16 @@ SCALARS = [
     "ui_ps", "grid_ps", "clock_delay_ps", "aggressor_delay_ps", "tx_latency_ps", "aperture_ps",
     "victim_t0_ps", "next_t0_ps", "tap0_t0_ps", "tap1_t0_ps", "tap2_t0_ps", "tap_ref_delay_code",
     "mon_aperture_ps", "tap_spacing_ps", "unity_code", "trim_lsb_mv", "thr_lsb_mv", "linear_mv",
-    "offset_sigma_mv", "ctle_peak",
+    "offset_sigma_mv", "ctle_peak", "compression_step_mv", "held_high_mv", "held_low_mv",
+    "next_scale_high", "next_scale_low",
 ]
 VECTORS = {
     "victim_pulse": None, "next_pulse": None, "tap0_pulse": None, "tap1_pulse": None,
     "tap2_pulse": None, "delay_ps": 128, "mon_delay_ps": 128, "weight_gain": 63, "victim_gain": 63,
+    "compression_mv": None, "next_high_pulse": None, "next_low_pulse": None,
 }
-POSITIVE = ["ui_ps", "grid_ps", "trim_lsb_mv", "thr_lsb_mv", "linear_mv", "offset_sigma_mv"]
+POSITIVE = ["ui_ps", "grid_ps", "trim_lsb_mv", "thr_lsb_mv", "linear_mv", "offset_sigma_mv",
+            "compression_step_mv", "held_high_mv", "next_scale_high", "next_scale_low"]
 
 
 def check(params):
@@ -57,6 +60,11 @@ def check(params):
             raise ParamError(f"{key} must be relative to code 0")
     if params["ui_ps"] != 100:
         raise ParamError("the unit interval must be 100 ps")
+    if params["held_low_mv"] >= 0:
+        raise ParamError("held_low_mv must be negative")
+    table = np.asarray(params["compression_mv"], dtype=float)
+    if table[0] != 0 or np.any(np.diff(table) <= 0):
+        raise ParamError("compression_mv must start at 0 and rise")
     return params
 
 
@@ -127,6 +135,23 @@ def response_at(params, name, time_ps):
     start = params[f"{name}_t0_ps"]
     axis = start + params["grid_ps"] * np.arange(values.size)
     return np.interp(time_ps, axis, values, left=0.0, right=0.0)
+
+
+def compressed(params, linear_mv):
+    """The victim path's output in mV for its linear value in mV, odd and flat past the table."""
+    table = np.asarray(params["compression_mv"], dtype=float)
+    position = np.abs(np.asarray(linear_mv, dtype=float)) / params["compression_step_mv"]
+    index = np.minimum(np.floor(position).astype(int), table.size - 2)
+    fraction = np.minimum(position - index, 1.0)
+    return np.sign(linear_mv) * (table[index] + fraction * (table[index + 1] - table[index]))
+
+
+def next_scale(params, victim_mv):
+    """Scale of the NEXT with the victim path at victim_mv, 1 when quiet, held flat past the held levels."""
+    victim_mv = np.asarray(victim_mv, dtype=float)
+    high = np.interp(victim_mv, [0.0, params["held_high_mv"]], [1.0, params["next_scale_high"]])
+    low = np.interp(victim_mv, [params["held_low_mv"], 0.0], [params["next_scale_low"], 1.0])
+    return np.where(victim_mv >= 0, high, low)
 
 
 def code_table(params, key, code):

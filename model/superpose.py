@@ -4,22 +4,31 @@
 # ==============================================================================
 """The model's equations in numpy, for the eye, the phase sweep and the checks.
 
-Decision k is taken at clock_delay + aperture + tau + k UI. Victim bit n
-adds victim_gain * victim_pulse(t - n UI); aggressor bit m adds
-victim_gain * next_pulse(t - m UI - shift) and, through the canceller VGA,
-sum_K weight_gain(wK) * tapK_pulse(t - m UI - shift - line), where shift is
-the aggressor phase less the extraction's and line is delay_ps(code) less
-delay_ps at the reference code. vx_model.sv computes the same sums.
+Decision k is taken at clock_delay + aperture + tau + k UI. The victim path
+carries victim bit n as victim_pulse(t - n UI) and aggressor bit m as
+next_pulse(t - m UI - shift), both at the unity code, and passes their sum
+x_v + c(x_v) x_n through its compression, scaled by victim_gain. The
+canceller adds sum_K weight_gain(wK) * tapK_pulse(t - m UI - shift - line)
+through the canceller VGA, where shift is the aggressor phase less the
+extraction's and line is delay_ps(code) less delay_ps at the reference code.
+vx_model.sv computes the same sums.
 """
 
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 
-from params import ParamError, code_table, response_at
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import patterns  # noqa: E402
+from params import ParamError, code_table, compressed, next_scale, response_at  # noqa: E402
 
 SPAN = 64
 BIN_MV = 0.05
+SUPPRESSION_SEED = 0x7F        # aggressor period of the suppression measurement
+SUPPRESSION_STEP_PS = 1.0
+RESOLUTION_V = 1e-9            # smallest peak to peak that counts as a residual
 
 
 class EyeError(ValueError):
@@ -27,48 +36,99 @@ class EyeError(ValueError):
 
 
 # ------------------------------------------------------------------------------
-# Cursors
+# Responses
 # ------------------------------------------------------------------------------
 
 def gain(params, key, code):
     return code_table(params, key, int(code))
 
 
-def aggressor_response(params, codes, time_ps, phase_ps):
-    """Aggressor bit 0's contribution at times on the lane's axis."""
+def canceller_response(params, codes, time_ps, phase_ps):
+    """Aggressor bit 0's contribution through the canceller at times on the lane's axis."""
     shifted = np.asarray(time_ps, dtype=float) - (phase_ps - params["aggressor_delay_ps"])
     delay = int(codes["delay"])
     if not 0 <= delay <= 127:
         raise ParamError(f"delay code {delay} outside 0..127")
     line = params["delay_ps"][delay] - params["delay_ps"][int(params["tap_ref_delay_code"])]
-    canceller = sum(gain(params, "weight_gain", weight) * response_at(params, f"tap{tap}", shifted - line)
-                    for tap, weight in enumerate(codes["taps"]))
     canceller_code = int(codes["canceller"])
     if not 0 <= canceller_code <= 31:
         raise ParamError(f"canceller code {canceller_code} outside 0..31")
-    return (gain(params, "victim_gain", codes["victim"]) * response_at(params, "next", shifted)
-            + gain(params, "victim_gain", canceller_code) * canceller)
+    taps = sum(gain(params, "weight_gain", weight) * response_at(params, f"tap{tap}", shifted - line)
+               for tap, weight in enumerate(codes["taps"]))
+    return gain(params, "victim_gain", canceller_code) * taps
+
+
+def next_response(params, time_ps, phase_ps):
+    """Aggressor bit 0's NEXT at the unity code, before the victim path's compression."""
+    return response_at(params, "next", np.asarray(time_ps, dtype=float) - (phase_ps - params["aggressor_delay_ps"]))
+
+
+def aggressor_response(params, codes, time_ps, phase_ps):
+    """Aggressor bit 0's contribution with the victim quiet and the victim path linear."""
+    return (gain(params, "victim_gain", codes["victim"]) * next_response(params, time_ps, phase_ps)
+            + canceller_response(params, codes, time_ps, phase_ps))
 
 
 def victim_response(params, codes, time_ps):
     return gain(params, "victim_gain", codes["victim"]) * response_at(params, "victim", time_ps)
 
 
+def slicer_input(params, codes, victim_v, next_v, canceller_v):
+    """Slicer input in volts from the victim path's linear victim and NEXT parts and the canceller's."""
+    victim_mv = 1e3 * np.asarray(victim_v, dtype=float)
+    linear = victim_mv + next_scale(params, victim_mv) * 1e3 * np.asarray(next_v, dtype=float)
+    return (gain(params, "victim_gain", codes["victim"]) * 1e-3 * compressed(params, linear)
+            + np.asarray(canceller_v, dtype=float))
+
+
+# ------------------------------------------------------------------------------
+# Cursors
+# ------------------------------------------------------------------------------
+
 def instant(params, tau_ps=0.0):
     return params["clock_delay_ps"] + params["aperture_ps"] + tau_ps
 
 
-def cursors(params, codes, phase_ps, tau_ps=0.0, aggressor=False):
-    """Cursor d (bit k - d at decision k) for d = first .. first + SPAN - 1."""
+def window(params, phase_ps, tau_ps, aggressor):
+    """Index of the first cursor and the sampling times of the SPAN cursors of one stream."""
     at = instant(params, tau_ps)
     start = params["victim_t0_ps"] if not aggressor else (
         min(params["next_t0_ps"], *[params[f"tap{k}_t0_ps"] for k in range(3)])
         + phase_ps - params["aggressor_delay_ps"] - 200.0)
     first = int(math.floor((start - at) / params["ui_ps"])) - 1
-    times = at + (first + np.arange(SPAN)) * params["ui_ps"]
+    return first, at + (first + np.arange(SPAN)) * params["ui_ps"]
+
+
+def cursors(params, codes, phase_ps, tau_ps=0.0, aggressor=False):
+    """Cursor d (bit k - d at decision k) for d = first .. first + SPAN - 1, victim path linear.
+
+    The aggressor's cursors hold the NEXT at the victim code and the
+    canceller, as the victim path passes them when the victim is quiet.
+    """
+    first, times = window(params, phase_ps, tau_ps, aggressor)
     if aggressor:
         return first, aggressor_response(params, codes, times, phase_ps)
     return first, victim_response(params, codes, times)
+
+
+def stream_cursors(params, codes, phase_ps, tau_ps=0.0):
+    """Cursors of the victim and NEXT at the unity code and of the canceller, each as (first, values)."""
+    first, times = window(params, phase_ps, tau_ps, False)
+    victim = (first, response_at(params, "victim", times))
+    first, times = window(params, phase_ps, tau_ps, True)
+    return {"victim": victim, "next": (first, next_response(params, times, phase_ps)),
+            "canceller": (first, canceller_response(params, codes, times, phase_ps))}
+
+
+def superposed(first, values, symbols, count):
+    """Sum of cursor d times symbol k - d at each decision k, symbols -1 before index 0."""
+    padding = SPAN + abs(first) + 1
+    padded = np.concatenate([-np.ones(padding), symbols[:count], -np.ones(padding)])
+    total = np.zeros(count)
+    for j, value in enumerate(values):
+        d = first + j
+        total += value * padded[padding - d:padding - d + count]
+    return total
 
 
 def samples(params, codes, phase_ps, victim_bits, aggressor_bits, tau_ps=0.0):
@@ -76,15 +136,10 @@ def samples(params, codes, phase_ps, victim_bits, aggressor_bits, tau_ps=0.0):
     victim = 2 * np.asarray(victim_bits, dtype=float) - 1
     aggressor = 2 * np.asarray(aggressor_bits, dtype=float) - 1
     count = min(victim.size, aggressor.size)
-    total = np.zeros(count)
-    for symbols, is_aggressor in ((victim, False), (aggressor, True)):
-        first, values = cursors(params, codes, phase_ps, tau_ps, is_aggressor)
-        padded = np.concatenate([-np.ones(SPAN + abs(first) + 1), symbols[:count], -np.ones(SPAN + abs(first) + 1)])
-        origin = SPAN + abs(first) + 1
-        for j, value in enumerate(values):
-            d = first + j
-            total += value * padded[origin - d:origin - d + count]
-    return total
+    streams = stream_cursors(params, codes, phase_ps, tau_ps)
+    return slicer_input(params, codes, superposed(*streams["victim"], victim, count),
+                        superposed(*streams["next"], aggressor, count),
+                        superposed(*streams["canceller"], aggressor, count))
 
 
 def main_cursor(params, codes):
@@ -195,18 +250,37 @@ def statistical_eye(params, codes, phase_ps, noise_mv=1.0, jitter_ps=1.0, step_p
 # Aggressor phase
 # ------------------------------------------------------------------------------
 
-def residual_peak(params, codes, phase_ps):
-    """Peak aggressor contribution at the data instants (sum of cursor magnitudes)."""
-    _, values = cursors(params, codes, phase_ps, aggressor=True)
-    return float(np.sum(np.abs(values)))
+def aggressor_waveform(params, codes, symbols, step_ps=SUPPRESSION_STEP_PS):
+    """Summation output in volts over one period of a repeated aggressor pattern, the victim quiet."""
+    symbols = np.asarray(symbols, dtype=float)
+    period = symbols.size * params["ui_ps"]
+    time_ps = np.arange(0.0, period, step_ps)
+    longest = max(np.asarray(params[f"{name}_pulse"]).size for name in ("next", "tap0", "tap1", "tap2"))
+    reach = int(math.ceil((longest * params["grid_ps"] + 400.0) / params["ui_ps"])) + 2
+    next_v = np.zeros(time_ps.size)
+    canceller_v = np.zeros(time_ps.size)
+    phase = params["aggressor_delay_ps"]
+    for m in range(-reach - symbols.size, symbols.size + reach):
+        at = time_ps - m * params["ui_ps"]
+        next_v += symbols[m % symbols.size] * next_response(params, at, phase)
+        canceller_v += symbols[m % symbols.size] * canceller_response(params, codes, at, phase)
+    return time_ps, slicer_input(params, codes, np.zeros(time_ps.size), next_v, canceller_v)
 
 
-def suppression_db(params, codes, phase_ps):
-    off = dict(codes, taps=[0, 0, 0])
-    residual = residual_peak(params, codes, phase_ps)
-    if residual <= 0:
-        raise EyeError("no aggressor residual")
-    return 20 * math.log10(residual_peak(params, off, phase_ps) / residual)
+def model_suppression(params, codes):
+    """NEXT peak to peak with the three tap weights zeroed and at the codes, over one PRBS7 period, and its ratio.
+
+    As the suppression bench measures it on transistors: the aggressor
+    repeats one period of PRBS7, the victim is quiet, and the output is the
+    summation node's. Returns the two figures in volts and the ratio in dB.
+    """
+    symbols = 2 * np.asarray(patterns.prbs7(127, seed=SUPPRESSION_SEED), dtype=float) - 1
+    _, on = aggressor_waveform(params, codes, symbols)
+    _, off = aggressor_waveform(params, dict(codes, taps=[0, 0, 0]), symbols)
+    off_v, on_v = float(np.ptp(off)), float(np.ptp(on))
+    if not (off_v > RESOLUTION_V and on_v > RESOLUTION_V):
+        raise EyeError("no NEXT or no residual in the model")
+    return off_v, on_v, 20 * math.log10(off_v / on_v)
 
 
 def inner_eye(params, codes, phase_ps):

@@ -25,10 +25,34 @@ module tb_model;
   logic        mission, error, prbs_locked;
   logic [63:0] pattern;
 
+  // ----------------------------------------------------------------------------
+  // Canceller codes seen by the model
+  // ----------------------------------------------------------------------------
+  // +hold_delay=N with +hold_w0..2=W holds the model's canceller codes while
+  // the logic runs, for the bench's check of the model's equations.
+
+  logic        hold;
+  int          hold_delay, hold_w [3];
+  logic [6:0]  model_delay;
+  logic [5:0]  model_tap0, model_tap1, model_tap2;
+
+  initial begin
+    hold = $value$plusargs("hold_delay=%d", hold_delay);
+    foreach (hold_w[k]) hold_w[k] = 0;
+    void'($value$plusargs("hold_w0=%d", hold_w[0]));
+    void'($value$plusargs("hold_w1=%d", hold_w[1]));
+    void'($value$plusargs("hold_w2=%d", hold_w[2]));
+  end
+
+  assign model_delay = hold ? 7'(hold_delay) : delay_code;
+  assign model_tap0  = hold ? 6'(hold_w[0]) : tap0;
+  assign model_tap1  = hold ? 6'(hold_w[1]) : tap1;
+  assign model_tap2  = hold ? 6'(hold_w[2]) : tap2;
+
   vx_model model (
     .clk312 (clk312), .clk156 (clk156), .word (word), .mon (mon), .agg_word (agg_word),
-    .ctle_peak (ctle_peak), .delay_code (delay_code), .tap_w0 (tap0), .tap_w1 (tap1),
-    .tap_w2 (tap2), .victim_code (victim_code), .canceller_code (canceller_code),
+    .ctle_peak (ctle_peak), .delay_code (model_delay), .tap_w0 (model_tap0), .tap_w1 (model_tap1),
+    .tap_w2 (model_tap2), .victim_code (victim_code), .canceller_code (canceller_code),
     .thr_evp (thr0), .thr_evn (thr1), .thr_odp (thr2), .thr_odn (thr3), .thr_mnt (mon_threshold),
     .thr_evp_b (thr0_b), .thr_evn_b (thr1_b), .thr_odp_b (thr2_b), .thr_odn_b (thr3_b),
     .thr_mnt_b (mon_threshold_b),

@@ -31,11 +31,15 @@ module vx_model (
   localparam int EVP = 0, EVN = 1, ODP = 2, ODN = 3, MNT = 4;
   localparam int HISTORY = 1024;
 
+  localparam int KEYS = 37;
+
   real   ui_ps, grid_ps, clock_delay_ps, aggressor_delay_ps, aperture_ps, mon_aperture_ps;
   real   victim_t0_ps, next_t0_ps, tap_t0_ps [3];
   real   victim_pulse [], next_pulse [], tap0_pulse [], tap1_pulse [], tap2_pulse [];
   real   delay_ps [128], mon_delay_ps [128], weight_gain [63], victim_gain [63];
   real   tap_ref_delay_code, trim_lsb_mv, thr_lsb_mv, linear_mv, offset_sigma_mv, extracted_peak;
+  real   compression_mv [], compression_step_mv;
+  real   held_high_mv, held_low_mv, next_scale_high, next_scale_low;
   int    loaded_keys;
 
   function automatic void store(string key, real values [$]);
@@ -57,6 +61,12 @@ module vx_model (
       "linear_mv":          linear_mv = values[0];
       "offset_sigma_mv":    offset_sigma_mv = values[0];
       "ctle_peak":          extracted_peak = values[0];
+      "compression_step_mv": compression_step_mv = values[0];
+      "held_high_mv":       held_high_mv = values[0];
+      "held_low_mv":        held_low_mv = values[0];
+      "next_scale_high":    next_scale_high = values[0];
+      "next_scale_low":     next_scale_low = values[0];
+      "compression_mv":     begin compression_mv = new[values.size()]; foreach (values[i]) compression_mv[i] = values[i]; end
       "victim_pulse":       begin victim_pulse = new[values.size()]; foreach (values[i]) victim_pulse[i] = values[i]; end
       "next_pulse":         begin next_pulse = new[values.size()]; foreach (values[i]) next_pulse[i] = values[i]; end
       "tap0_pulse":         begin tap0_pulse = new[values.size()]; foreach (values[i]) tap0_pulse[i] = values[i]; end
@@ -66,7 +76,7 @@ module vx_model (
       "mon_delay_ps":       foreach (mon_delay_ps[i]) mon_delay_ps[i] = values[i];
       "weight_gain":        foreach (weight_gain[i]) weight_gain[i] = values[i];
       "victim_gain":        foreach (victim_gain[i]) victim_gain[i] = values[i];
-      "tx_latency_ps", "tap_spacing_ps", "unity_code": ;
+      "tx_latency_ps", "tap_spacing_ps", "unity_code", "next_high_pulse", "next_low_pulse": ;
       default:              loaded_keys = loaded_keys - 1;
     endcase
     loaded_keys = loaded_keys + 1;
@@ -106,8 +116,10 @@ module vx_model (
       store(key, values);
     end
     $fclose(fd);
-    if (loaded_keys != 29) $fatal(1, "vx_model: %s holds %0d of the 29 keys", path, loaded_keys);
+    if (loaded_keys != KEYS) $fatal(1, "vx_model: %s holds %0d of the %0d keys", path, loaded_keys, KEYS);
     if (ui_ps != 100.0) $fatal(1, "vx_model: the unit interval must be 100 ps");
+    if (compression_mv.size() < 2 || compression_step_mv <= 0.0)
+      $fatal(1, "vx_model: %s holds no compression table", path);
   endfunction
 
   // ----------------------------------------------------------------------------
@@ -221,23 +233,27 @@ module vx_model (
   // ----------------------------------------------------------------------------
   // Responses at the sampling instants
   // ----------------------------------------------------------------------------
-  // Victim bit n adds victim_gain * victim_pulse(t - n UI) to the slicer input,
-  // and aggressor bit m adds victim_gain * next_pulse(t - m UI - shift) and,
-  // through the canceller VGA, sum_K weight_gain(wK) * tapK_pulse(t - m UI -
-  // shift - (delay_ps(code) - delay_ps(ref))), where shift moves the aggressor
-  // from the extraction's phase to the model's. Decision k is taken at
-  // clock_delay + aperture + k UI (monitor: mon_aperture + mon_delay_ps(code)
-  // in place of aperture), so each response enters as cursors one UI apart.
+  // Victim bit n adds victim_pulse(t - n UI) and aggressor bit m adds
+  // next_pulse(t - m UI - shift) to the victim path, both at the unity code,
+  // and the path passes x_v + c(x_v) x_n through its compression, scaled by
+  // victim_gain. The canceller adds sum_K weight_gain(wK) * tapK_pulse(t - m UI
+  // - shift - (delay_ps(code) - delay_ps(ref))) through the canceller VGA,
+  // where shift moves the aggressor from the extraction's phase to the
+  // model's. Decision k is taken at clock_delay + aperture + k UI (monitor:
+  // mon_aperture + mon_delay_ps(code) in place of aperture), so each response
+  // enters as cursors one UI apart.
 
   localparam int SPAN = 64;
+  localparam int VICTIM = 0, NEXT = 1, CANCELLER = 2;
 
   typedef struct {
     real value [SPAN];
     real slope [SPAN];
     int  first;
+    int  count;
   } cursors_t;
 
-  cursors_t victim_data, aggressor_data, victim_mon, aggressor_mon;
+  cursors_t data_cursors [3], monitor_cursors [3];
 
   function automatic real sampled(real pulse [], real t0, real time_ps);
     real position, fraction;
@@ -249,48 +265,72 @@ module vx_model (
     return pulse[index] + fraction * (pulse[index + 1] - pulse[index]);
   endfunction
 
-  function automatic real signed_code(logic [5:0] code);
-    return real'($signed(code));
+  function automatic real shift_ps();
+    return agg_phase_ps - aggressor_delay_ps;
   endfunction
 
-  function automatic real victim_at(real time_ps);
-    return victim_gain[$signed(victim_code) + 31] * sampled(victim_pulse, victim_t0_ps, time_ps);
+  function automatic real line_ps();
+    return delay_ps[delay_code] - delay_ps[int'(tap_ref_delay_code)];
   endfunction
 
-  function automatic real aggressor_at(real time_ps);
-    real shifted, aligned, canceller;
-    shifted = time_ps - (agg_phase_ps - aggressor_delay_ps);
-    aligned = shifted - (delay_ps[delay_code] - delay_ps[int'(tap_ref_delay_code)]);
-    canceller = weight_gain[$signed(tap_w0) + 31] * sampled(tap0_pulse, tap_t0_ps[0], aligned)
-              + weight_gain[$signed(tap_w1) + 31] * sampled(tap1_pulse, tap_t0_ps[1], aligned)
-              + weight_gain[$signed(tap_w2) + 31] * sampled(tap2_pulse, tap_t0_ps[2], aligned);
-    return victim_gain[$signed(victim_code) + 31] * sampled(next_pulse, next_t0_ps, shifted)
-         + victim_gain[canceller_code + 31] * canceller;
+  function automatic real response_at(int stream, real time_ps);
+    real aligned;
+    case (stream)
+      VICTIM: return sampled(victim_pulse, victim_t0_ps, time_ps);
+      NEXT:   return sampled(next_pulse, next_t0_ps, time_ps - shift_ps());
+      default: begin
+        aligned = time_ps - shift_ps() - line_ps();
+        return victim_gain[canceller_code + 31]
+               * (weight_gain[$signed(tap_w0) + 31] * sampled(tap0_pulse, tap_t0_ps[0], aligned)
+                  + weight_gain[$signed(tap_w1) + 31] * sampled(tap1_pulse, tap_t0_ps[1], aligned)
+                  + weight_gain[$signed(tap_w2) + 31] * sampled(tap2_pulse, tap_t0_ps[2], aligned));
+      end
+    endcase
   endfunction
 
-  function automatic cursors_t cursors(bit aggressor, real instant, real start_ps);
+  // Cursors past a response's end are zero, so each stream stops at its own
+  // last cursor to save time.
+  function automatic cursors_t cursors(int stream, real instant, real start_ps, real end_ps);
     cursors_t result;
     real      time_ps;
     result.first = int'($floor((start_ps - instant) / ui_ps)) - 1;
+    result.count = int'($floor((end_ps - instant) / ui_ps)) + 2 - result.first;
+    if (result.count > SPAN) result.count = SPAN;
+    if (result.count < 1) result.count = 1;
     for (int j = 0; j < SPAN; j++) begin
+      result.value[j] = 0.0;
+      result.slope[j] = 0.0;
+    end
+    for (int j = 0; j < result.count; j++) begin
       time_ps = instant + real'(result.first + j) * ui_ps;
-      if (aggressor) begin
-        result.value[j] = aggressor_at(time_ps);
-        result.slope[j] = (aggressor_at(time_ps + 1.0) - aggressor_at(time_ps - 1.0)) / 2.0;
-      end else begin
-        result.value[j] = victim_at(time_ps);
-        result.slope[j] = (victim_at(time_ps + 1.0) - victim_at(time_ps - 1.0)) / 2.0;
-      end
+      result.value[j] = response_at(stream, time_ps);
+      result.slope[j] = (response_at(stream, time_ps + 1.0) - response_at(stream, time_ps - 1.0)) / 2.0;
     end
     return result;
   endfunction
 
-  function automatic real window_start(bit aggressor);
+  // The aggressor's streams share the window of superpose.py, whose first
+  // cursor starts 200 ps ahead of the earliest response.
+  function automatic real window_start(int stream);
     real start;
-    if (!aggressor) return victim_t0_ps;
+    if (stream == VICTIM) return victim_t0_ps;
     start = next_t0_ps;
     foreach (tap_t0_ps[i]) if (tap_t0_ps[i] < start) start = tap_t0_ps[i];
-    return start + (agg_phase_ps - aggressor_delay_ps) - 200.0;
+    return start + shift_ps() - 200.0;
+  endfunction
+
+  function automatic real window_end(int stream);
+    real finish, line;
+    if (stream == VICTIM) return victim_t0_ps + grid_ps * real'(victim_pulse.size());
+    finish = next_t0_ps + grid_ps * real'(next_pulse.size());
+    line = line_ps();
+    if (tap_t0_ps[0] + line + grid_ps * real'(tap0_pulse.size()) > finish)
+      finish = tap_t0_ps[0] + line + grid_ps * real'(tap0_pulse.size());
+    if (tap_t0_ps[1] + line + grid_ps * real'(tap1_pulse.size()) > finish)
+      finish = tap_t0_ps[1] + line + grid_ps * real'(tap1_pulse.size());
+    if (tap_t0_ps[2] + line + grid_ps * real'(tap2_pulse.size()) > finish)
+      finish = tap_t0_ps[2] + line + grid_ps * real'(tap2_pulse.size());
+    return finish + shift_ps();
   endfunction
 
   // main cursor of the victim: decision k carries victim bit k - main_cursor
@@ -300,39 +340,69 @@ module vx_model (
     real data_instant, monitor_instant, largest;
     data_instant = clock_delay_ps + aperture_ps;
     monitor_instant = clock_delay_ps + mon_aperture_ps + mon_delay_ps[mon_delay];
-    victim_data = cursors(1'b0, data_instant, window_start(1'b0));
-    aggressor_data = cursors(1'b1, data_instant, window_start(1'b1));
-    victim_mon = cursors(1'b0, monitor_instant, window_start(1'b0));
-    aggressor_mon = cursors(1'b1, monitor_instant, window_start(1'b1));
+    for (int stream = VICTIM; stream <= CANCELLER; stream++) begin
+      data_cursors[stream] = cursors(stream, data_instant, window_start(stream), window_end(stream));
+      monitor_cursors[stream] = cursors(stream, monitor_instant, window_start(stream), window_end(stream));
+    end
     largest = 0.0;
-    for (int j = 0; j < SPAN; j++)
-      if (victim_data.value[j] > largest) begin
-        largest = victim_data.value[j];
-        main_cursor = victim_data.first + j;
+    for (int j = 0; j < data_cursors[VICTIM].count; j++)
+      if (data_cursors[VICTIM].value[j] > largest) begin
+        largest = data_cursors[VICTIM].value[j];
+        main_cursor = data_cursors[VICTIM].first + j;
       end
   endfunction
 
-  // slicer input at decision k, jittered by dt
-  function automatic real slicer_input(longint k, real dt, bit monitor);
-    real    total, victim_cursor, aggressor_cursor;
-    longint n, m;
+  // victim path compression, odd and flat past its table
+  function automatic real compressed(real linear);
+    real position, fraction, magnitude;
+    int  index, last;
+    last = compression_mv.size() - 2;
+    position = (linear < 0.0 ? -linear : linear) / compression_step_mv;
+    index = int'($floor(position));
+    if (index > last) index = last;
+    fraction = position - real'(index);
+    if (fraction > 1.0) fraction = 1.0;
+    magnitude = compression_mv[index] + fraction * (compression_mv[index + 1] - compression_mv[index]);
+    return linear < 0.0 ? -magnitude : magnitude;
+  endfunction
+
+  // scale of the NEXT with the victim path's level, from the held runs
+  function automatic real next_scale(real victim_mv);
+    if (victim_mv >= 0.0) begin
+      if (victim_mv >= held_high_mv) return next_scale_high;
+      return 1.0 + (next_scale_high - 1.0) * victim_mv / held_high_mv;
+    end
+    if (victim_mv <= held_low_mv) return next_scale_low;
+    return 1.0 + (next_scale_low - 1.0) * victim_mv / held_low_mv;
+  endfunction
+
+  function automatic real stream_sum(cursors_t set, longint k, real dt, bit aggressor);
+    real    total, value;
+    longint n;
     total = 0.0;
-    for (int j = 0; j < SPAN; j++) begin
-      if (monitor) begin
-        n = k - (victim_mon.first + j);
-        m = k - (aggressor_mon.first + j);
-        victim_cursor = victim_mon.value[j] + dt * victim_mon.slope[j];
-        aggressor_cursor = aggressor_mon.value[j] + dt * aggressor_mon.slope[j];
-      end else begin
-        n = k - (victim_data.first + j);
-        m = k - (aggressor_data.first + j);
-        victim_cursor = victim_data.value[j] + dt * victim_data.slope[j];
-        aggressor_cursor = aggressor_data.value[j] + dt * aggressor_data.slope[j];
-      end
-      total += (n < 0 || !victim_bits[int'(n % HISTORY)]) ? -victim_cursor : victim_cursor;
-      total += (m < 0 || !aggressor_bits[int'(m % HISTORY)]) ? -aggressor_cursor : aggressor_cursor;
+    for (int j = 0; j < set.count; j++) begin
+      n = k - (set.first + j);
+      value = set.value[j] + dt * set.slope[j];
+      if (aggressor) total += (n < 0 || !aggressor_bits[int'(n % HISTORY)]) ? -value : value;
+      else total += (n < 0 || !victim_bits[int'(n % HISTORY)]) ? -value : value;
     end
     return total;
+  endfunction
+
+  // slicer input in mV at decision k, jittered by dt
+  function automatic real slicer_input(longint k, real dt, bit monitor);
+    real victim_mv, next_mv, canceller_mv;
+    if (monitor) begin
+      victim_mv = 1.0e3 * stream_sum(monitor_cursors[VICTIM], k, dt, 1'b0);
+      next_mv = 1.0e3 * stream_sum(monitor_cursors[NEXT], k, dt, 1'b1);
+      canceller_mv = 1.0e3 * stream_sum(monitor_cursors[CANCELLER], k, dt, 1'b1);
+    end else begin
+      victim_mv = 1.0e3 * stream_sum(data_cursors[VICTIM], k, dt, 1'b0);
+      next_mv = 1.0e3 * stream_sum(data_cursors[NEXT], k, dt, 1'b1);
+      canceller_mv = 1.0e3 * stream_sum(data_cursors[CANCELLER], k, dt, 1'b1);
+    end
+    return victim_gain[$signed(victim_code) + 31] * compressed(victim_mv + next_scale(victim_mv) * next_mv)
+           + canceller_mv;
   endfunction
 
   // ----------------------------------------------------------------------------
@@ -398,7 +468,7 @@ module vx_model (
       k = word_index * 32 + 2 * boundary + i;
       noise = noise_mv * gaussian();
       dt = jitter_ps * gaussian();
-      input_mv = 1.0e3 * slicer_input(k, dt, 1'b0) + noise;
+      input_mv = slicer_input(k, dt, 1'b0) + noise;
       if (input_mv > linear_mv || input_mv < -linear_mv) linear_violations++;
       if (k % 2 == 0) begin
         decision = last_odd ? compare(input_mv, EVP, thr_evp, trim_evp) : compare(input_mv, EVN, thr_evn, trim_evn);
@@ -413,7 +483,7 @@ module vx_model (
         if (decision != victim_bits[int'((k - main_cursor) % HISTORY)]) bit_errors++;
       end
       if (i % 8 == 0)
-        mon_next[i / 8] = compare(1.0e3 * slicer_input(k, jitter_ps * gaussian(), 1'b1) + noise_mv * gaussian(),
+        mon_next[i / 8] = compare(slicer_input(k, jitter_ps * gaussian(), 1'b1) + noise_mv * gaussian(),
                                   MNT, thr_mnt, trim_mnt);
       if (dump_fd != 0 && k < dump_bits)
         $fwrite(dump_fd, "%0d %.6f %0d\n", k, input_mv, decision);

@@ -60,7 +60,7 @@ def test_linear_transfer_has_no_compression_point():
         ex.compression_level(np.arange(0.0, 1.0, 0.1), 2 * np.arange(0.0, 1.0, 0.1))
 
 
-# gains and records
+# records
 
 def test_expand_interpolates_between_measured_codes():
     assert ex.expand([0, 4, -4], [0.0, 4.0, -4.0], -4, 4).tolist() == [-4, -3, -2, -1, 0, 1, 2, 3, 4]
@@ -96,36 +96,209 @@ def test_offset_sigma_combines_pair_and_tails():
     assert ex.offset_sigma(found, 27.0) == pytest.approx(both)
 
 
-# least-squares pulses
+# compression tables
 
-def test_fitted_pulses_recover_two_streams_and_fail_when_short():
-    rng = np.random.default_rng(3)
-    victim = rng.integers(0, 2, 400)
-    aggressor = rng.integers(0, 2, 400)
-    grid = np.arange(0.0, 1000.0, 2.0)
-    true_victim = 0.2 * np.exp(-((grid - 300.0) / 40.0) ** 2) - 0.03 * np.exp(-((grid - 420.0) / 40.0) ** 2)
-    true_aggressor = -0.05 * np.exp(-((grid - 150.0) / 30.0) ** 2)
-    time_ps = np.arange(0.0, 40000.0, 1.0)
-    out = np.full(time_ps.size, 0.01)
-    for bits, pulse in ((victim, true_victim), (aggressor, true_aggressor)):
-        symbols = 2 * bits - 1.0
-        for n in range(400):
-            start = n * 100
-            stop = min(start + grid.size * 2, time_ps.size)
-            out[start:stop] += symbols[n] * np.interp(time_ps[start:stop] - start, grid, pulse)
-        # before bit 0 the source holds bit 0's level
-        for n in range(-10, 0):
-            start, stop = 0, max(0, n * 100 + grid.size * 2)
-            out[start:stop] += symbols[0] * np.interp(time_ps[start:stop] - n * 100, grid, pulse)
-    table = {"time": time_ps * 1e-12, "out": out}
-    fitted_victim, fitted_aggressor = ex.fitted_pulses(table, [victim, aggressor], [10, 10], 12)
-    np.testing.assert_allclose(fitted_victim, true_victim, atol=1e-9)
-    np.testing.assert_allclose(fitted_aggressor, true_aggressor, atol=1e-9)
+def tanh_transfer(limit_v=0.35, gain=0.8, span_v=3.0, step_v=0.05):
+    drive = np.arange(0.0, span_v + step_v / 2, step_v)
+    return drive, limit_v * np.tanh(gain * drive / limit_v)
+
+
+def test_transfer_tables_the_output_against_its_linear_value():
+    drive, out = tanh_transfer()
+    table = ex.transfer(drive, out)
+    assert table[0] == 0.0
+    # slope from the first point, tanh(x)/x = 0.99984 at x = 0.04 / 0.35
+    slope = out[1] / drive[1]
+    linear = 1e3 * slope * 0.5
+    assert ex.compress(table, ex.TRANSFER_STEP_MV, linear) == pytest.approx(1e3 * 0.35 * np.tanh(0.8 * 0.5 / 0.35),
+                                                                              rel=2e-3)
+    assert ex.compress(table, ex.TRANSFER_STEP_MV, -linear) == pytest.approx(-ex.compress(table, 5.0, linear))
+
+
+def test_transfer_ends_where_the_output_flattens_and_holds_beyond():
+    drive, out = tanh_transfer()
+    table = ex.transfer(drive, out)
+    # the slope of tanh falls to a hundredth at 0.35 / 0.8 * atanh(sqrt(0.99)) = 1.31 V of drive,
+    # 1047 mV of linear output
+    assert 1000.0 < (table.size - 1) * ex.TRANSFER_STEP_MV < 1100.0
+    assert ex.compress(table, 5.0, 1e4) == pytest.approx(table[-1])
+
+
+def test_transfer_of_a_path_without_gain_or_from_a_wrong_start_fails():
+    drive, out = tanh_transfer()
     with pytest.raises(ex.ExtractError):
-        ex.fitted_pulses({"time": time_ps[:3000] * 1e-12, "out": out[:3000]}, [victim, aggressor], [10, 10], 12)
-
-
-def test_fit_window_past_the_waveform_fails():
-    table = {"time": np.arange(0.0, 5000.0) * 1e-12, "out": np.zeros(5000)}
+        ex.transfer(drive, np.zeros_like(out))
     with pytest.raises(ex.ExtractError):
-        ex.fitted_pulses(table, [[0, 1] * 40], [2], 5, last_bit=60)
+        ex.transfer(drive + 0.05, out)
+    with pytest.raises(ex.ExtractError):
+        ex.transfer(drive, np.where(drive > 0.1, 0.0, out))
+    with pytest.raises(ex.ExtractError):
+        ex.transfer(drive, np.where(drive > 1.0, np.nan, out))
+
+
+def test_expansion_inverts_the_compression_and_refuses_saturated_outputs():
+    table = ex.transfer(*tanh_transfer())
+    inverse = ex.expand_compression(table, 5.0)
+    linear = np.array([-420.0, -10.0, 0.0, 37.5, 600.0])
+    np.testing.assert_allclose(inverse(ex.compress(table, 5.0, linear)), linear, atol=1e-6)
+    with pytest.raises(ex.ExtractError):
+        inverse([table[-1] + 1.0])
+
+
+def test_rescaled_table_is_the_same_stage_behind_a_gain():
+    table = ex.transfer(*tanh_transfer())
+    doubled = ex.rescaled(table, 5.0, 2.0)
+    assert ex.compress(doubled, 5.0, 400.0) == pytest.approx(2 * ex.compress(table, 5.0, 200.0), rel=1e-6)
+    assert ex.compress(doubled, 5.0, 30.0) == pytest.approx(30.0, rel=1e-3)
+
+
+# NEXT scale at a held victim level
+
+def test_next_gain_of_a_linear_path_is_its_scale():
+    table = 5.0 * np.arange(400.0)
+    rng = np.random.default_rng(1)
+    quiet = 60.0 * rng.standard_normal(2000)
+    assert ex.next_gain(table, 5.0, np.full(2000, 250.0), quiet, 0.8) == pytest.approx(0.8, rel=1e-9)
+    assert ex.next_scale(table, 5.0, np.full(2000, 250.0), quiet, 0.7) == pytest.approx(0.7, abs=1e-9)
+
+
+def test_next_scale_makes_up_for_a_clipped_polarity():
+    # the path clips at 300 mV, so with the victim at 250 mV a NEXT of +-100 mV
+    # passes 50 mV one way and 100 mV the other: a gain of 0.75
+    grid = 5.0 * np.arange(200)
+    table = np.where(grid <= 300.0, grid, 300.0 + 1e-3 * (grid - 300.0))
+    quiet = np.tile([100.0, -100.0], 500)
+    assert ex.next_gain(table, 5.0, np.full(1000, 250.0), quiet, 1.0) == pytest.approx(0.75, abs=1e-3)
+    assert ex.next_scale(table, 5.0, np.full(1000, 250.0), quiet, 0.75) == pytest.approx(1.0, abs=1e-3)
+    # a measured 0.6 needs the NEXT scaled down until neither side clips much more
+    scale = ex.next_scale(table, 5.0, np.full(1000, 250.0), quiet, 0.6)
+    assert ex.next_gain(table, 5.0, np.full(1000, 250.0), quiet, scale) == pytest.approx(0.6, abs=1e-6)
+    assert 0.6 < scale < 1.0
+
+
+def test_next_scale_out_of_reach_or_without_next_fails():
+    table = 5.0 * np.arange(400.0)
+    with pytest.raises(ex.ExtractError):
+        ex.next_scale(table, 5.0, np.zeros(10), np.ones(10), 3.5)
+    with pytest.raises(ex.ExtractError):
+        ex.next_scale(table, 5.0, np.zeros(10), np.zeros(10), 1.0)
+
+
+# delay curves
+
+def test_monotone_curve_passes_its_codes_and_follows_a_bend():
+    codes = [0, 32, 64, 80, 96, 112, 127]
+    truth = 140.0 * (np.arange(128) / 127.0) ** 2.5
+    curve = ex.monotone_curve(codes, truth[codes], 0, 127)
+    np.testing.assert_allclose(curve[codes], truth[codes], atol=1e-9)
+    assert np.all(np.diff(curve) >= 0)
+    # 0.60 ps at worst against 2.56 ps for straight lines between the codes
+    assert np.max(np.abs(curve - truth)) < 0.7
+    straight = np.interp(np.arange(128), codes, truth[codes])
+    assert np.max(np.abs(straight - truth)) > 2.0
+    shuffled = ex.monotone_curve(codes[::-1], truth[codes][::-1], 0, 127)
+    np.testing.assert_allclose(shuffled, curve)
+
+
+def test_monotone_curve_needs_three_distinct_codes():
+    with pytest.raises(ex.ExtractError):
+        ex.monotone_curve([0, 127], [0.0, 100.0], 0, 127)
+    with pytest.raises(ex.ExtractError):
+        ex.monotone_curve([0, 64, 64], [0.0, 30.0, 31.0], 0, 127)
+
+
+# gains
+
+class Logs:
+    def __init__(self, text):
+        self.logs = {"gains": text}
+
+
+def gain_log(signal=1.013, victim_at_unity=1.029, extra=""):
+    weights = {0: 0.0, 4: -0.0113, 8: -0.0219, 16: -0.0382, 24: -0.0460, 31: -0.0483}
+    victims = {8: 0.5365, 16: 0.9577, 18: victim_at_unity, 20: 1.0824, 24: 1.1576, 31: 1.2133}
+    lines = [f"record: weight {code} {value}" for code, value in weights.items()]
+    lines += [f"record: victim {code} {value}" for code, value in victims.items()]
+    if signal is not None:
+        lines.append(f"record: signal 18 {signal}")
+    return "\n".join(lines) + "\n" + extra
+
+
+def test_gains_are_scaled_to_the_signal_gain_at_the_unity_code():
+    weight, victim, unity = ex.reduce_gains(Logs(gain_log()))
+    assert weight[31] == 0.0 and weight[31 + 4] == pytest.approx(4.0)
+    assert weight[31 + 16] == pytest.approx(0.0382 / 0.0113 * 4, rel=1e-6)
+    assert weight[31 - 8] == pytest.approx(-weight[31 + 8])
+    # 18 holds 1.013 at signal frequencies, 17 would hold 0.99
+    assert unity == 18 and victim[31 + 18] == 1.0
+    assert victim[31 + 20] == pytest.approx(1.0824 / 1.029, rel=1e-6)
+    # a signal gain 3 % lower moves unity up a code
+    assert ex.reduce_gains(Logs(gain_log(signal=0.975)))[2] == 19
+
+
+def test_gains_without_the_signal_record_or_a_code_fail():
+    with pytest.raises(ex.ExtractError):
+        ex.reduce_gains(Logs(gain_log(signal=None)))
+    with pytest.raises(ex.ExtractError):
+        ex.reduce_gains(Logs(gain_log().replace("record: weight 24 -0.046\n", "")))
+
+
+# response run
+
+def gaussian(height, centre_ps, width_ps, span):
+    axis = ex.GRID_PS * np.arange(int(span * ex.UI_PS / ex.GRID_PS))
+    return height * np.exp(-((axis - centre_ps) / width_ps) ** 2)
+
+
+@pytest.fixture(scope="module")
+def response_run():
+    """A response run of made-up pulses through a tanh victim path, NEXT passed at 0.8 while held."""
+    victim, aggressor, serialiser, starts = ex.response_streams()
+    drive, out = tanh_transfer()
+    table_mv = ex.transfer(drive, out)
+    victim_pulse = gaussian(210.0, 450.0, 60.0, ex.VICTIM_CURSORS[1]) + gaussian(30.0, 560.0, 60.0, ex.VICTIM_CURSORS[1])
+    next_pulse = gaussian(70.0, 280.0, 30.0, ex.NEXT_CURSORS[1]) - gaussian(70.0, 380.0, 30.0, ex.NEXT_CURSORS[1])
+    taps = [gaussian(100.0, 270.0 + 25 * k, 35.0, ex.TAP_CURSORS[1]) for k in range(3)]
+    time_ps = np.arange(0.0, starts["end"] * ex.UI_PS, 1.0)
+    victim_term = (victim, *ex.VICTIM_CURSORS, None)
+    next_term = (aggressor, *ex.NEXT_CURSORS, None)
+    victim_mv = ex.waveform_of(time_ps, [victim_term], [victim_pulse])
+    next_mv = ex.waveform_of(time_ps, [next_term], [next_pulse])
+    held = (time_ps >= starts["high"] * ex.UI_PS) & (time_ps < starts["victim"] * ex.UI_PS)
+    linear = victim_mv + np.where(held, 0.8, 1.0) * next_mv
+    out_mv = ex.compress(table_mv, ex.TRANSFER_STEP_MV, linear) + 3.0
+    for k in range(3):
+        first = starts["taps"][k] * ex.UI_PS
+        last = starts["taps"][k + 1] * ex.UI_PS if k < 2 else starts["high"] * ex.UI_PS
+        # each weight step takes effect at its segment start
+        part = (time_ps >= first) & (time_ps < last)
+        out_mv[part] += ex.waveform_of(time_ps[part], [(serialiser, *ex.TAP_CURSORS, None)], [taps[k]])
+    table = {"time": 1e-12 * time_ps, "out": 1e-3 * out_mv}
+    return table, table_mv, victim_pulse, next_pulse, taps
+
+
+def test_response_run_gives_back_its_pulses_and_the_held_scale(response_run):
+    table, table_mv, victim_pulse, next_pulse, taps = response_run
+    result, figures = ex.reduce_responses(table, 2.0, table_mv, 10.0)
+    # scaled to a unity code of twice the run's gain, taps per weight LSB
+    np.testing.assert_allclose(result["victim_pulse"], 2e-3 * victim_pulse, atol=2e-3 * 1.5)
+    assert np.max(result["victim_pulse"]) == pytest.approx(2e-3 * np.max(victim_pulse), rel=0.01)
+    assert np.max(result["next_pulse"]) == pytest.approx(2e-3 * 70.0, rel=0.03)
+    for tap in range(3):
+        found = result[f"tap{tap}_pulse"]
+        assert abs(int(np.argmax(found)) - int(np.argmax(taps[tap]))) <= 1
+        assert np.max(found) == pytest.approx(2e-3 * 100.0 / 10.0, rel=0.03)
+    assert result["next_scale_high"] == pytest.approx(0.8, abs=0.03)
+    assert result["next_scale_low"] == pytest.approx(0.8, abs=0.03)
+    # the held levels are the victim's cursor sums over the UI, (210 + 30) x sqrt(pi) x 60 / 100 at the run's gain
+    level = (210.0 + 30.0) * np.sqrt(np.pi) * 60.0 / 100.0
+    assert result["held_high_mv"] == pytest.approx(2 * level, rel=0.02)
+    assert result["held_low_mv"] == pytest.approx(-2 * level, rel=0.02)
+    assert figures["next_gain_high"] < 0.8
+
+
+def test_response_run_that_ends_early_fails(response_run):
+    table, table_mv, *_ = response_run
+    short = {"time": table["time"][:15000], "out": table["out"][:15000]}
+    with pytest.raises(ex.ExtractError):
+        ex.reduce_responses(short, 1.0, table_mv, 10.0)

@@ -115,23 +115,61 @@ def test_samples_superpose_victim_and_aggressor_bits():
     assert out[6] == pytest.approx(-0.2 - 0.05 - 0.03)
 
 
-def test_tap_weight_cancels_next_and_phase_moves_it():
+def test_victim_path_compresses_victim_and_next_together():
     values = made_up()
-    assert sp.residual_peak(values, CODES, 0.0) == pytest.approx(0.03)
-    cancelled = dict(CODES, taps=[30, 0, 0])
-    assert sp.residual_peak(values, cancelled, 0.0) == pytest.approx(0.0, abs=1e-12)
-    assert sp.residual_peak(values, CODES, 10.0) == pytest.approx(0.03 * 0.75)
-    assert sp.residual_peak(values, cancelled, 10.0) == pytest.approx(0.0, abs=1e-12)
+    # flat at 210 mV: a one with the NEXT on top clips, and the canceller does not
+    values["compression_mv"] = np.minimum(5.0 * np.arange(100), 210.0)
+    values["compression_mv"][42:] += 1e-3 * np.arange(58)
+    values["tap1_pulse"] = triangle(300.0, 0.0005)
+    codes = dict(CODES, taps=[0, 10, 0])
+    victim = [0, 0, 0, 0, 1, 0, 0, 0, 0, 0]
+    aggressor = [0, 0, 0, 0, 1, 0, 0, 0, 0, 0]
+    out = sp.samples(values, codes, 0.0, victim, aggressor)
+    # decision 7: victim 0.2 - 0.05 = 0.15, NEXT +0.03 - 0.03 (bits 4 and 3), canceller +5 mV for bit 4
+    linear = 0.2 - 0.05 + 0.03
+    assert out[7] == pytest.approx(1e-3 * min(1e3 * linear, 210.0) + 0.005 - 0.0, abs=1e-6)
+    values["compression_mv"] = 5.0 * np.arange(400, dtype=float)
+    assert sp.samples(values, codes, 0.0, victim, aggressor)[7] == pytest.approx(linear + 0.005)
 
 
-def test_suppression_follows_the_aggressor_phase():
+def test_next_scale_applies_at_the_victim_level():
+    values = made_up()
+    values.update(next_scale_high=0.5, held_high_mv=100.0, next_scale_low=1.0, held_low_mv=-100.0)
+    victim = [0, 0, 0, 0, 1, 1, 1, 1, 1, 1]
+    aggressor = [1] * 10
+    # decision 9: victim bits 6 and 5 at 0.2 + 0.05, over the held level, so the NEXT passes at half
+    assert sp.samples(values, CODES, 0.0, victim, aggressor)[9] == pytest.approx(0.25 + 0.5 * 0.03)
+    victim = [1, 1, 1, 1, 0, 0, 0, 0, 0, 0]
+    assert sp.samples(values, CODES, 0.0, victim, aggressor)[9] == pytest.approx(-0.25 + 0.03)
+
+
+def test_suppression_is_peak_to_peak_over_a_period_with_and_without_the_taps():
+    values = made_up()
+    # triangles 80 ps wide never overlap, so the NEXT swings 2 x 30 mV
+    off, on, ratio = sp.model_suppression(values, dict(CODES, taps=[15, 0, 0]))
+    assert off == pytest.approx(0.06, rel=1e-3)
+    assert on == pytest.approx(0.03, rel=1e-3)
+    assert ratio == pytest.approx(6.02, abs=0.01)
+    # the wrong sign adds to the NEXT
+    assert sp.model_suppression(values, dict(CODES, taps=[-15, 0, 0]))[2] == pytest.approx(-3.52, abs=0.01)
+    # the aggressor phase moves the whole waveform, not the figure
+    moved = dict(values, aggressor_delay_ps=37.0)
+    assert sp.model_suppression(moved, dict(CODES, taps=[15, 0, 0]))[2] == pytest.approx(6.02, abs=0.01)
+
+
+def test_suppression_follows_the_canceller_timing():
     values = made_up()
     values["tap0_pulse"] = triangle(310.0, -0.001)   # the canceller is 10 ps late
-    codes = dict(CODES, taps=[30, 0, 0])
-    # A later aggressor samples both triangles earlier: the residual stays at
-    # 7.5 mV while the NEXT falls from 30 to 7.5 mV, so 12, 9.5, 6 and 0 dB.
-    figures = [sp.suppression_db(values, codes, phase) for phase in (0.0, 10.0, 20.0, 30.0)]
-    assert figures == pytest.approx([12.04, 9.54, 6.02, 0.0], abs=0.01)
+    # residual: two triangles 10 ps apart, peak 30 * 10 / 40 = 7.5 mV each way
+    off, on, ratio = sp.model_suppression(values, dict(CODES, taps=[30, 0, 0]))
+    assert on == pytest.approx(0.015, rel=1e-3)
+    assert ratio == pytest.approx(12.04, abs=0.01)
+
+
+def test_suppression_without_residual_fails():
+    values = made_up()
+    with pytest.raises(sp.EyeError):
+        sp.model_suppression(values, dict(CODES, taps=[30, 0, 0]))
 
 
 def test_inner_eye_counts_every_cursor_and_the_dfe_residue():

@@ -13,11 +13,13 @@ import params as pf  # noqa: E402
 
 def example():
     values = {key: 1.0 for key in pf.SCALARS}
-    values.update(ui_ps=100.0, grid_ps=2.0, unity_code=18.0, tap_ref_delay_code=64.0)
+    values.update(ui_ps=100.0, grid_ps=2.0, unity_code=18.0, tap_ref_delay_code=64.0, compression_step_mv=5.0,
+                  held_high_mv=250.0, held_low_mv=-250.0)
     values["corner"] = "tt"
     for key, count in pf.VECTORS.items():
         values[key] = np.linspace(0.0, 1.0, count or 50)
     values["weight_gain"] = np.arange(-31, 32, dtype=float)
+    values["compression_mv"] = 5.0 * np.arange(400, dtype=float)
     return values
 
 
@@ -52,6 +54,20 @@ def test_response_is_interpolated_on_its_own_axis():
     assert pf.response_at(values, "next", 200.0) == 0.0
 
 
+def test_compression_is_odd_and_flat_past_its_table():
+    values = example()
+    values["compression_mv"] = np.array([0.0, 5.0, 9.0, 12.0])
+    np.testing.assert_allclose(pf.compressed(values, [2.5, 7.5, -7.5, 12.5, 15.0, 400.0, -400.0]),
+                               [2.5, 7.0, -7.0, 10.5, 12.0, 12.0, -12.0])
+
+
+def test_next_scale_follows_the_victim_level_either_way():
+    values = example()
+    values.update(next_scale_high=0.8, next_scale_low=0.6, held_high_mv=200.0, held_low_mv=-100.0)
+    np.testing.assert_allclose(pf.next_scale(values, [0.0, 100.0, 200.0, 500.0, -50.0, -100.0, -900.0]),
+                               [1.0, 0.9, 0.8, 0.8, 0.8, 0.6, 0.6])
+
+
 def test_code_table_is_indexed_from_minus_31():
     values = example()
     assert pf.code_table(values, "weight_gain", -31) == -31
@@ -71,6 +87,10 @@ def test_code_table_is_indexed_from_minus_31():
     lambda text: text + "grid_ps 1 2\n",
     lambda text: text.replace("ui_ps 1 100", "ui_ps 1 50"),
     lambda text: text.replace("ui_ps 1 100", "ui_ps"),
+    lambda text: text.replace("held_low_mv 1 -250", "held_low_mv 1 250"),
+    lambda text: text.replace("compression_mv 400 0 5 10", "compression_mv 400 0 5 5"),
+    lambda text: text.replace("compression_mv 400 0 5", "compression_mv 400 1 5"),
+    lambda text: text.replace("next_scale_high 1 1", "next_scale_high 1 0"),
 ])
 def test_garbled_file_fails(edit):
     text = pf.dumps(example())

@@ -336,3 +336,38 @@ and its fix, in the order it was met.
    * - lane at fast
      - In the whole CI run of commit 5c5ec0d the trained lane at fast stopped at its 4 ps largest step with the NaN described above, ran to its end at 2 ps (2797 CPU s for the lane alone), and its inner eye lay 23.9 % from the model's, where a run before the extraction's comparator copy was mended gave 14.3 %.
      - Not mended: ``model_agreement`` stands in ``signoff/pending``, and the fast lane's cost in ``ci_cost``.
+
+Model extraction and canceller path
+===================================
+
+The notes below were met while the model's extraction was made cheaper and
+given the victim path's compression.
+
+.. list-table:: Failures and fixes of the model extraction
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - model extraction
+     - NEXT fitted beside an active victim came out 23 % small (58 against 75 mV peak at tt), because the victim path compresses the NEXT on the victim's long runs and a linear fit spreads that loss over every sample. The victim pulse fitted in the same run carried 1 to 5 mV of noise on every cursor.
+     - NEXT and the taps are fitted with the victim quiet, the victim pulse with the aggressor held and on the output passed back through the measured compression, and the compression and the NEXT's scale at the held levels enter the model. The timing of the new NEXT against the taps moved by only 1 to 3 ps, so the 8 to 11 ps lead of the trained canceller on transistors is not explained by the extraction. Not mended.
+   * - model extraction
+     - The transfer sweep of the old gain deck ran at victim code 31, the last code of the AC loop before it, so ``linear_mv`` was the 1 dB level at code 31 (381 mV at tt) and not at the unity code (313 mV).
+     - The sweep sets the unity code itself.
+   * - model extraction
+     - Copies of the comparator preamp, their cascode bases on vcc, as the summation node's load made every Newton operating point of the gain deck fail, gmin and source stepping included, as in the suppression bench. They run in the transient decks from a pseudo-transient.
+     - The gain deck takes plain input pairs, which draw the same base current at DC.
+   * - model extraction
+     - DC sweeps of a decoded code voltage met gmin stepping at every whole code, and with fractional codes, where each bit moves linearly between two codes, the operating point failed at the first fraction.
+     - Each tap weight and victim code is set with ``alter`` and a DC sweep of the far-end source by two points about zero reads both, one gmin-stepped point each.
+   * - model extraction
+     - Victim VGA gains read at DC lay 1.5 to 3.6 % above those at 100 MHz, because the HBTs' self-heating (about 5 ns for the Nx=2 devices) follows a DC input. That moved the code nearest unity gain by one.
+     - The gain at the unity code is also taken at 100 MHz and the DC gains are scaled to it.
+   * - model extraction
+     - A fit of the full 16 UI NEXT in a held segment of 22 bits left too few bits for its unknowns.
+     - The held NEXT is kept for its main lobes (8 UI), and the scale is found from the model's own gain.
+   * - tap training
+     - With the compression and the held NEXT scale in the model, the logic trained at tt to delay code 108 and weights -12, 28 and -7, which leave 1.7 dB of suppression, where the least-squares codes of the same model give 15.8 dB (code 92, weights -4, -9, 16). With the compression left out of the same parameters it trained to code 92 and weights -3, -9, 15 (14.4 dB). Its errors are taken on a one after a one, where the victim path passes the NEXT at about 0.75 of its quiet gain and clips one polarity more than the other.
+     - Not mended in the model, which now shows what the transistor path does; the training logic must weigh samples where the victim path is linear.

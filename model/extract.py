@@ -40,14 +40,24 @@ TAP_REF_WEIGHT = 16            # weight code of the tap responses
 UNITY = 18                     # victim and canceller VGA code of the response runs
 SERIALISER_SEED = 0x0D5A3C71   # tap stream, independent of the connector's aggressor stream
 
-# Response run, in bits: the three tap segments with the victim quiet, the
-# victim held high and then low, and last the victim's PRBS7 with the
-# aggressor held.
-TAP_BITS = 36
-HELD_BITS = 32
+# Response runs, in bits. The canceller run holds the three tap segments
+# with the victim quiet and then the victim held high and low, and the
+# victim run the victim's PRBS7 with the aggressor held.
+TAP_BITS = 32
+HELD_BITS = 28
 VICTIM_BITS = 70
 FIRST_BIT = 10                 # first bit fitted after the start
 STEP_BITS = 10                 # bits left out after each weight or level step
+
+# At the lane's 4 ps largest step the taps came out 3.8 to 4.4 ps late against
+# a 2 ps run, and the NEXT 0.4 ps, because the integration lag adds up over
+# the sixteen delay cells. With 4 ps the model's canceller led the NEXT by
+# 0.3 ps where the transistor suppression bench, at 2 ps, gave 5.2 ps, so the
+# canceller run and the delay line take the suppression bench's 2 ps. The
+# victim and clock runs keep the lane's 4 ps, against which the model's eye
+# is compared.
+CANCELLER_STEP = "2p"
+LANE_STEP = "4p"
 COMPRESSION_PASSES = 3         # fits of the quiet NEXT, each on the output less the last one's compression
 
 # The victim reaches the slicer about ten bits after it leaves the far end,
@@ -60,7 +70,7 @@ VICTIM_LEAD = 6
 VICTIM_CURSORS = (6, 30)
 NEXT_CURSORS = (0, 16)
 HELD_CURSORS = (0, 8)          # NEXT with the victim held, main lobes only
-TAP_CURSORS = (0, 10)
+TAP_CURSORS = (0, 8)
 
 DELAY_CODES = [0, 32, 64, 80, 96, 112, 127]
 MONITOR_CODES = [0, 48, 80, 112, 127]
@@ -350,21 +360,23 @@ def front_deck(title, codes, vdd, timing, control, victim=None, aggressor=None, 
     return "\n".join(lines) + "\n"
 
 
-def response_streams():
-    """Victim, connector and serialiser symbols of the response run, and its segment starts."""
+def canceller_streams():
+    """Victim, connector and serialiser symbols of the canceller run, and its segment starts."""
     bench = tomllib.loads(LANE_CODES.read_text())["bench"]
     taps_end = 3 * TAP_BITS
-    held_end = taps_end + 2 * HELD_BITS
-    count = held_end + VICTIM_BITS
-    victim = ([0] * (taps_end - VICTIM_LEAD) + [1] * HELD_BITS + [-1] * HELD_BITS
-              + symbols_of(patterns.prbs7(VICTIM_BITS + VICTIM_LEAD, seed=bench["victim_seed"])))
-    aggressor = symbols_of(patterns.prbs31(held_end, seed=bench["aggressor_seed"]))
-    serialiser = symbols_of(patterns.prbs31(held_end, seed=SERIALISER_SEED))
-    aggressor += [aggressor[-1]] * VICTIM_BITS
-    serialiser += [serialiser[-1]] * VICTIM_BITS
+    count = taps_end + 2 * HELD_BITS
+    victim = [0] * (taps_end - VICTIM_LEAD) + [1] * HELD_BITS + [-1] * (HELD_BITS + VICTIM_LEAD)
+    aggressor = symbols_of(patterns.prbs31(count, seed=bench["aggressor_seed"]))
+    serialiser = symbols_of(patterns.prbs31(count, seed=SERIALISER_SEED))
     starts = {"taps": [k * TAP_BITS for k in range(3)], "high": taps_end, "low": taps_end + HELD_BITS,
-              "victim": held_end, "end": count}
+              "end": count}
     return victim, aggressor, serialiser, starts
+
+
+def victim_streams():
+    """Victim symbols of the victim run; the aggressor stays at one level."""
+    bench = tomllib.loads(LANE_CODES.read_text())["bench"]
+    return symbols_of(patterns.prbs7(VICTIM_BITS, seed=bench["victim_seed"]))
 
 
 def tap_weights(tap):
@@ -373,15 +385,24 @@ def tap_weights(tap):
     return taps
 
 
-def response_deck(vdd, timing):
-    victim, aggressor, serialiser, starts = response_streams()
+def transient(stop_bits, step, table):
+    return ["save v(slp) v(sln)", OPTRAN, f"tran 0.5p {stop_bits * UI_PS * 1e-3:.4g}n 0 {step}",
+            "let out = v(slp) - v(sln)", f"wrdata {table} out"]
+
+
+def canceller_deck(vdd, timing):
+    victim, aggressor, serialiser, starts = canceller_streams()
     segments = [(starts["taps"][1] * UI_PS, tap_weights(1)), (starts["taps"][2] * UI_PS, tap_weights(2)),
                 (starts["high"] * UI_PS, [0, 0, 0])]
-    control = ["save v(slp) v(sln)", OPTRAN, f"tran 0.5p {starts['end'] * UI_PS * 1e-3:.4g}n 0 4p",
-               "let out = v(slp) - v(sln)", "wrdata responses.txt out"]
-    return front_deck("model extraction: responses with the victim quiet, held and active",
-                      base_codes(taps=tap_weights(0)), vdd, timing, control, victim, aggressor, serialiser,
+    return front_deck("model extraction: NEXT and taps with the victim quiet, NEXT with the victim held",
+                      base_codes(taps=tap_weights(0)), vdd, timing,
+                      transient(starts["end"] + 2, CANCELLER_STEP, "canceller.txt"), victim, aggressor, serialiser,
                       segments)
+
+
+def victim_deck(vdd, timing):
+    return front_deck("model extraction: victim pulse with the aggressor held", base_codes(), vdd, timing,
+                      transient(VICTIM_BITS + 2, LANE_STEP, "victim.txt"), victim_streams())
 
 
 def gain_deck(vdd, timing):
@@ -420,7 +441,7 @@ def gain_records(weight, victim, low, high):
 
 def delay_deck(vdd):
     """Aggressor buffer and delay line on a 5 GHz pattern, tap followers as load."""
-    bits = [0] * 3 + [1, 0] * 4
+    bits = [0] * 3 + [1, 0] * 3
     # KLU met a singular matrix in this deck's operating point at the slow
     # corner and failed it at the fast one, so the default solver runs here.
     lines = ["model extraction: alignment delay line against code",
@@ -452,7 +473,7 @@ def delay_deck(vdd):
     for code in DELAY_CODES:
         for bit in range(7):
             lines.append(f"alter vc_c{bit} dc = {vdd if (code >> bit) & 1 else 0}")
-        lines += [f"tran 0.5p {stop:.3f}n 0 4p", "let tap0 = v(t0p) - v(t0n)", "let tap1 = v(t1p) - v(t1n)",
+        lines += [f"tran 0.5p {stop:.3f}n 0 {CANCELLER_STEP}", "let tap0 = v(t0p) - v(t0n)", "let tap1 = v(t1p) - v(t1n)",
                   "let tap2 = v(t2p) - v(t2n)", "let source = v(agsp) - v(agsn)",
                   f"wrdata delay_{code}.txt source tap0 tap1 tap2"]
     lines += CONTROL_TAIL
@@ -484,7 +505,8 @@ def clock_deck(vdd, timing):
     lines += ["xckb ckp ckn ckep cken vbn_clk vcas vcc 0 clk_buf",
               "xdfe " + " ".join(supply.get(net, net) for net in nets) + " dfe",
               "xdiv ckep cken ip in qp qn qlp qln vbn_demux vcas vcc 0 div2 itail=0.4m ifollow=0.25m"]
-    lines += CONTROL_HEAD + ["save v(ckep) v(cken)", OPTRAN, f"tran 0.5p {CLOCK_SPAN_PS * 1e-3:.3f}n 0 4p",
+    lines += CONTROL_HEAD + ["save v(ckep) v(cken)", OPTRAN,
+                             f"tran 0.5p {CLOCK_SPAN_PS * 1e-3:.3f}n 0 {LANE_STEP}",
                              "let clock = v(ckep) - v(cken)", "wrdata clock.txt clock"] + CONTROL_TAIL
     return "\n".join(lines) + "\n"
 
@@ -514,7 +536,7 @@ def monitor_deck(vdd, timing):
     lines += CONTROL_HEAD + ["save v(ckp) v(ckn) v(mckp) v(mckn)", OPTRAN]
     for code in MONITOR_CODES:
         lines += [f"alter vc_mdl{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(7)]
-        lines += [f"tran 0.5p {CLOCK_SPAN_PS * 1e-3:.3f}n 0 4p", "let clock = v(ckp) - v(ckn)",
+        lines += [f"tran 0.5p {CLOCK_SPAN_PS * 1e-3:.3f}n 0 {LANE_STEP}", "let clock = v(ckp) - v(ckn)",
                   "let monitor = v(mckp) - v(mckn)", f"wrdata monitor_{code}.txt clock monitor"]
     lines += CONTROL_TAIL
     return "\n".join(lines) + "\n"
@@ -567,10 +589,10 @@ def comparator_deck():
 
 
 def simulate(runner, timing, vdd):
-    # The response run is the longest, so it starts first and the other
+    # The canceller run is the longest, so it starts first and the other
     # decks share the second process.
-    jobs = [("responses", response_deck(vdd, timing)), ("gains", gain_deck(vdd, timing)),
-            ("delay", delay_deck(vdd)), ("monitor", monitor_deck(vdd, timing)),
+    jobs = [("canceller", canceller_deck(vdd, timing)), ("victim", victim_deck(vdd, timing)),
+            ("gains", gain_deck(vdd, timing)), ("delay", delay_deck(vdd)), ("monitor", monitor_deck(vdd, timing)),
             ("clock", clock_deck(vdd, timing)), ("comparator", comparator_deck())]
     runner.run(jobs)
 
@@ -948,16 +970,16 @@ def fit_samples(rows):
     return (rows[:, None] * UI_PS + GRID_PS * np.arange(int(UI_PS / GRID_PS))[None, :]).ravel()
 
 
-def reduce_responses(table, scale, table_mv, reference):
-    """Pulses, held NEXT and its scale from the response run, all at the unity code.
+def reduce_responses(canceller, victim_run, scale, table_mv, reference):
+    """Pulses, held NEXT and its scale from the two response runs, all at the unity code.
 
-    table_mv is the compression at the run's own code and reference the tap
+    table_mv is the compression at the runs' own code and reference the tap
     weight gain of TAP_REF_WEIGHT. Returns a dict of parameter entries and
-    the figures of the run's checks.
+    the figures of the runs' checks.
     """
-    victim, aggressor, serialiser, starts = response_streams()
-    time_ps = table["time"] * 1e12
-    out_mv = 1e3 * table["out"]
+    victim, aggressor, serialiser, starts = canceller_streams()
+    time_ps = canceller["time"] * 1e12
+    out_mv = 1e3 * canceller["out"]
 
     # NEXT and taps with the victim quiet. The NEXT alone reaches about
     # 150 mV, where the victim path compresses it by 1 to 3 %, and the
@@ -976,13 +998,12 @@ def reduce_responses(table, scale, table_mv, reference):
 
     # victim, fitted on the linear values behind the compression
     inverse = expand_compression(table_mv, TRANSFER_STEP_MV)
-    first = starts["victim"] + STEP_BITS
-    inside = time_ps >= (first - 1) * UI_PS
-    victim_term = (victim, *VICTIM_CURSORS, None)
-    (victim_pulse,), _ = pulse_fit(time_ps[inside], inverse(out_mv[inside]), [victim_term], [(first, None)])
+    (victim_pulse,), _ = pulse_fit(victim_run["time"] * 1e12, inverse(1e3 * victim_run["out"]),
+                                   [(victim_streams(), *VICTIM_CURSORS, None)], [(FIRST_BIT, VICTIM_BITS)])
 
     # NEXT with the victim held: the measured pulse, and the scale that
     # gives the model the measured gain on top of its own victim waveform
+    victim_term = (victim, *VICTIM_CURSORS, None)
     held, figures = {}, {}
     for name in ("high", "low"):
         first, last = starts[name] + STEP_BITS, starts[name] + HELD_BITS
@@ -1019,10 +1040,11 @@ def reduce(runner, timing, corner, temperature_c):
     run_table = transfer(drive, out)
 
     reference = np.interp(TAP_REF_WEIGHT, codes, weight_gain)
-    responses, figures = reduce_responses(runner.table("responses.txt"), scale, run_table, reference)
+    responses, figures = reduce_responses(runner.table("canceller.txt"), runner.table("victim.txt"), scale,
+                                          run_table, reference)
 
     # delay line
-    line = np.array([edge_delays(runner.table(f"delay_{code}.txt"), 6) for code in DELAY_CODES])
+    line = np.array([edge_delays(runner.table(f"delay_{code}.txt"), 4) for code in DELAY_CODES])
     delay_ps = monotone_curve(DELAY_CODES, line[:, 0] - line[0, 0], 0, 127)
     spacing = float(np.mean(np.concatenate([line[:, 1] - line[:, 0], line[:, 2] - line[:, 1]])))
 
@@ -1061,7 +1083,7 @@ def reduce(runner, timing, corner, temperature_c):
     return pf.check(result), figures
 
 
-DECKS = ["responses", "gains", "delay", "monitor", "clock", "comparator"]
+DECKS = ["canceller", "victim", "gains", "delay", "monitor", "clock", "comparator"]
 
 
 def extract(folder, header, netlist, corner, temperature_c, vdd, rerun=True):

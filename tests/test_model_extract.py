@@ -251,36 +251,36 @@ def gaussian(height, centre_ps, width_ps, span):
 
 
 @pytest.fixture(scope="module")
-def response_run():
-    """A response run of made-up pulses through a tanh victim path, NEXT passed at 0.8 while held."""
-    victim, aggressor, serialiser, starts = ex.response_streams()
+def response_runs():
+    """Response runs of made-up pulses through a tanh victim path, NEXT passed at 0.8 while held."""
+    victim, aggressor, serialiser, starts = ex.canceller_streams()
     drive, out = tanh_transfer()
     table_mv = ex.transfer(drive, out)
     victim_pulse = gaussian(210.0, 450.0, 60.0, ex.VICTIM_CURSORS[1]) + gaussian(30.0, 560.0, 60.0, ex.VICTIM_CURSORS[1])
     next_pulse = gaussian(70.0, 280.0, 30.0, ex.NEXT_CURSORS[1]) - gaussian(70.0, 380.0, 30.0, ex.NEXT_CURSORS[1])
     taps = [gaussian(100.0, 270.0 + 25 * k, 35.0, ex.TAP_CURSORS[1]) for k in range(3)]
-    time_ps = np.arange(0.0, starts["end"] * ex.UI_PS, 1.0)
-    victim_term = (victim, *ex.VICTIM_CURSORS, None)
-    next_term = (aggressor, *ex.NEXT_CURSORS, None)
-    victim_mv = ex.waveform_of(time_ps, [victim_term], [victim_pulse])
-    next_mv = ex.waveform_of(time_ps, [next_term], [next_pulse])
-    held = (time_ps >= starts["high"] * ex.UI_PS) & (time_ps < starts["victim"] * ex.UI_PS)
-    linear = victim_mv + np.where(held, 0.8, 1.0) * next_mv
-    out_mv = ex.compress(table_mv, ex.TRANSFER_STEP_MV, linear) + 3.0
+    time_ps = np.arange(0.0, (starts["end"] + 2) * ex.UI_PS, 1.0)
+    victim_mv = ex.waveform_of(time_ps, [(victim, *ex.VICTIM_CURSORS, None)], [victim_pulse])
+    next_mv = ex.waveform_of(time_ps, [(aggressor, *ex.NEXT_CURSORS, None)], [next_pulse])
+    held = time_ps >= starts["high"] * ex.UI_PS
+    out_mv = ex.compress(table_mv, ex.TRANSFER_STEP_MV, victim_mv + np.where(held, 0.8, 1.0) * next_mv) + 3.0
     for k in range(3):
         first = starts["taps"][k] * ex.UI_PS
         last = starts["taps"][k + 1] * ex.UI_PS if k < 2 else starts["high"] * ex.UI_PS
         # each weight step takes effect at its segment start
         part = (time_ps >= first) & (time_ps < last)
         out_mv[part] += ex.waveform_of(time_ps[part], [(serialiser, *ex.TAP_CURSORS, None)], [taps[k]])
-    table = {"time": 1e-12 * time_ps, "out": 1e-3 * out_mv}
-    return table, table_mv, victim_pulse, next_pulse, taps
+    canceller = {"time": 1e-12 * time_ps, "out": 1e-3 * out_mv}
+    time_ps = np.arange(0.0, (ex.VICTIM_BITS + 2) * ex.UI_PS, 1.0)
+    linear = ex.waveform_of(time_ps, [(ex.victim_streams(), *ex.VICTIM_CURSORS, None)], [victim_pulse])
+    victim_run = {"time": 1e-12 * time_ps, "out": 1e-3 * (ex.compress(table_mv, ex.TRANSFER_STEP_MV, linear) - 2.0)}
+    return canceller, victim_run, table_mv, victim_pulse, next_pulse, taps
 
 
-def test_response_run_gives_back_its_pulses_and_the_held_scale(response_run):
-    table, table_mv, victim_pulse, next_pulse, taps = response_run
-    result, figures = ex.reduce_responses(table, 2.0, table_mv, 10.0)
-    # scaled to a unity code of twice the run's gain, taps per weight LSB
+def test_response_runs_give_back_their_pulses_and_the_held_scale(response_runs):
+    canceller, victim_run, table_mv, victim_pulse, next_pulse, taps = response_runs
+    result, figures = ex.reduce_responses(canceller, victim_run, 2.0, table_mv, 10.0)
+    # scaled to a unity code of twice the runs' gain, taps per weight LSB
     np.testing.assert_allclose(result["victim_pulse"], 2e-3 * victim_pulse, atol=2e-3 * 1.5)
     assert np.max(result["victim_pulse"]) == pytest.approx(2e-3 * np.max(victim_pulse), rel=0.01)
     assert np.max(result["next_pulse"]) == pytest.approx(2e-3 * 70.0, rel=0.03)
@@ -290,15 +290,18 @@ def test_response_run_gives_back_its_pulses_and_the_held_scale(response_run):
         assert np.max(found) == pytest.approx(2e-3 * 100.0 / 10.0, rel=0.03)
     assert result["next_scale_high"] == pytest.approx(0.8, abs=0.03)
     assert result["next_scale_low"] == pytest.approx(0.8, abs=0.03)
-    # the held levels are the victim's cursor sums over the UI, (210 + 30) x sqrt(pi) x 60 / 100 at the run's gain
+    # the held levels are the victim's cursor sums over the UI, (210 + 30) x sqrt(pi) x 60 / 100 at the runs' gain
     level = (210.0 + 30.0) * np.sqrt(np.pi) * 60.0 / 100.0
     assert result["held_high_mv"] == pytest.approx(2 * level, rel=0.02)
     assert result["held_low_mv"] == pytest.approx(-2 * level, rel=0.02)
     assert figures["next_gain_high"] < 0.8
 
 
-def test_response_run_that_ends_early_fails(response_run):
-    table, table_mv, *_ = response_run
-    short = {"time": table["time"][:15000], "out": table["out"][:15000]}
+def test_response_run_that_ends_early_fails(response_runs):
+    canceller, victim_run, table_mv, *_ = response_runs
+    short = {"time": canceller["time"][:12000], "out": canceller["out"][:12000]}
     with pytest.raises(ex.ExtractError):
-        ex.reduce_responses(short, 1.0, table_mv, 10.0)
+        ex.reduce_responses(short, victim_run, 1.0, table_mv, 10.0)
+    short = {"time": victim_run["time"][:3000], "out": victim_run["out"][:3000]}
+    with pytest.raises(ex.ExtractError):
+        ex.reduce_responses(canceller, short, 1.0, table_mv, 10.0)

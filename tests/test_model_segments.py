@@ -132,16 +132,16 @@ def test_garbled_symbols_fail(symbols):
         ex.level_points(symbols, 100e-12, 30e-12, 0.25)
 
 
-def test_response_run_keeps_the_victim_quiet_through_the_tap_segments():
-    victim, aggressor, serialiser, starts = ex.response_streams()
+def test_canceller_run_keeps_the_victim_quiet_through_the_tap_segments():
+    victim, aggressor, serialiser, starts = ex.canceller_streams()
     assert len(victim) == len(aggressor) == len(serialiser) == starts["end"]
     # nothing of a victim step reaches the slicer within VICTIM_CURSORS[0] bits
     assert set(victim[:starts["high"] - ex.VICTIM_LEAD]) == {0}
     assert ex.VICTIM_LEAD <= ex.VICTIM_CURSORS[0]
     assert set(victim[starts["high"]:starts["low"] - ex.VICTIM_LEAD]) == {1}
-    assert set(victim[starts["low"]:starts["victim"] - ex.VICTIM_LEAD]) == {-1}
-    assert len(set(aggressor[starts["victim"]:])) == 1 and len(set(serialiser[starts["victim"]:])) == 1
-    assert aggressor[:starts["victim"]] != serialiser[:starts["victim"]]
+    assert set(victim[starts["low"]:]) == {-1}
+    assert aggressor != serialiser
+    assert len(ex.victim_streams()) == ex.VICTIM_BITS
 
 
 # gains

@@ -354,6 +354,9 @@ given the victim path's compression.
      - NEXT fitted beside an active victim came out 23 % small (58 against 75 mV peak at tt), because the victim path compresses the NEXT on the victim's long runs and a linear fit spreads that loss over every sample. The victim pulse fitted in the same run carried 1 to 5 mV of noise on every cursor.
      - NEXT and the taps are fitted with the victim quiet, the victim pulse with the aggressor held and on the output passed back through the measured compression, and the compression and the NEXT's scale at the held levels enter the model. The timing of the new NEXT against the taps moved by only 1 to 3 ps, so the 8 to 11 ps lead of the trained canceller on transistors is not explained by the extraction. Not mended.
    * - model extraction
+     - With the taps extracted under the lane's gear integration at 4 ps, the model's canceller led the NEXT by 0.3 ps at tt (codes 92, -4, -9 and 16) and predicted 15.9 dB, where the suppression bench's deck on transistors, trapezoidal at 2 ps, gave a lead of 5.2 ps and 9.96 dB. Gear at 4 ps put the taps 5 to 6 ps late against trapezoidal integration at 2 ps and the NEXT 0.5 ps, because the integration lag adds up over the sixteen delay cells; gear at 2 ps and trapezoidal at 4 ps both left the taps 1.3 ps late.
+     - The canceller run and the delay deck take the suppression bench's integration (trapezoidal, 2 ps): a lead of 4.8 ps and 9.15 dB from the model at those codes. The victim and clock runs keep the lane's, and the transistor lane's own canceller stays 5 to 6 ps late against its NEXT for the same reason. Not mended in the lane.
+   * - model extraction
      - The transfer sweep of the old gain deck ran at victim code 31, the last code of the AC loop before it, so ``linear_mv`` was the 1 dB level at code 31 (381 mV at tt) and not at the unity code (313 mV).
      - The sweep sets the unity code itself.
    * - model extraction

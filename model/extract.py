@@ -49,13 +49,13 @@ VICTIM_BITS = 70
 FIRST_BIT = 10                 # first bit fitted after the start
 STEP_BITS = 10                 # bits left out after each weight or level step
 
-# At the lane's 4 ps largest step the taps came out 3.8 to 4.4 ps late against
-# a 2 ps run, and the NEXT 0.4 ps, because the integration lag adds up over
-# the sixteen delay cells. With 4 ps the model's canceller led the NEXT by
-# 0.3 ps where the transistor suppression bench, at 2 ps, gave 5.2 ps, so the
-# canceller run and the delay line take the suppression bench's 2 ps. The
-# victim and clock runs keep the lane's 4 ps, against which the model's eye
-# is compared.
+# The lane's gear integration at its 4 ps largest step put the taps 5 to 6 ps
+# late against trapezoidal integration at 2 ps, and the NEXT 0.5 ps, because
+# the lag adds up over the sixteen delay cells. With those taps the model's
+# canceller led the NEXT by 0.3 ps at tt where the transistor suppression
+# bench, trapezoidal at 2 ps, gave 5.2 ps. So the canceller run and the delay
+# line take the suppression bench's integration, and the victim and clock
+# runs keep the lane's, against which the model's eye is compared.
 CANCELLER_STEP = "2p"
 LANE_STEP = "4p"
 COMPRESSION_PASSES = 3         # fits of the quiet NEXT, each on the output less the last one's compression
@@ -86,6 +86,8 @@ CLOCK_SPAN_PS = 1200.0         # clock runs, edges read after 400 ps
 OPTRAN = "optran 0 0 0 20p 15n 0"
 OPTIONS = ".options noinit method=gear maxord=2 klu"
 DC_OPTIONS = ".options noinit method=gear maxord=2"
+CANCELLER_OPTIONS = ".options noinit klu"
+DELAY_OPTIONS = ".options noinit"
 
 # The slot is set by the retimer and CMOS 1:4 clocking, which no block deck
 # here holds. In the transistor lane at tt with the hand-set codes
@@ -321,7 +323,7 @@ CONTROL_TAIL = ["rusage all", "echo \"record: done 1\"", ".endc", ".end"]
 
 
 def front_deck(title, codes, vdd, timing, control, victim=None, aggressor=None, serialiser=None,
-               segments=()):
+               segments=(), options=OPTIONS):
     """Channel, front end, canceller and summation node on the comparator inputs.
 
     victim, aggressor and serialiser are symbol lists of the far-end source,
@@ -330,7 +332,7 @@ def front_deck(title, codes, vdd, timing, control, victim=None, aggressor=None, 
     """
     lines = [title, ".include $ROOT/channel/backplane.sp"]
     lines += [f".include $ROOT/spice/levels/{name}.sp" for name in ("delay_line", "fir", "canceller")]
-    lines += [OPTIONS if victim is not None else DC_OPTIONS, SUPPLIES]
+    lines += [options if victim is not None else DC_OPTIONS, SUPPLIES]
     if victim is None:
         lines += ["* far-end source for the DC sweeps",
                   "vfarcm farcm 0 {vcc-0.25}", "vdiff dd 0 dc 0",
@@ -397,7 +399,7 @@ def canceller_deck(vdd, timing):
     return front_deck("model extraction: NEXT and taps with the victim quiet, NEXT with the victim held",
                       base_codes(taps=tap_weights(0)), vdd, timing,
                       transient(starts["end"] + 2, CANCELLER_STEP, "canceller.txt"), victim, aggressor, serialiser,
-                      segments)
+                      segments, CANCELLER_OPTIONS)
 
 
 def victim_deck(vdd, timing):
@@ -445,7 +447,7 @@ def delay_deck(vdd):
     # KLU met a singular matrix in this deck's operating point at the slow
     # corner and failed it at the fast one, so the default solver runs here.
     lines = ["model extraction: alignment delay line against code",
-             ".include $ROOT/spice/levels/delay_line.sp", DC_OPTIONS,
+             ".include $ROOT/spice/levels/delay_line.sp", DELAY_OPTIONS,
              SUPPLIES, source("ags", "agsp", "agsn", symbols_of(bits), 0.6, "vcc-0.15", 0.0),
              "ragsp agsp aggp 50", "ragsn agsn aggn 50"]
     lines += [f"vc_c{k} c{k} 0 0" for k in range(7)]

@@ -279,7 +279,7 @@ xbias iref vbn_front vbn_canc vbn_sum vbn_clk vbn_slice vbn_demux vbn_conv vcas 
 # The lane loads the summation output with the five comparators' inputs and
 # nothing else. Their input devices see a cascode emitter at the collector
 # and the degenerated tails at the emitter, so a copy of the preamp presents
-# the same load; the latches behind the cascodes do not reach the input.
+# the same load. The latches behind the cascodes do not reach the input.
 SLICER_LOAD = """* preamps of the five comparators on the summation output
 .subckt slicer_input inp inn vbn vcc gnd
 xrlp  vcc    pre_p  gnd    rppd w=1u l=0.85u                       ; preamp load

@@ -705,14 +705,14 @@ def transfer(drive, out, step_mv=TRANSFER_STEP_MV):
     if not np.all(np.isfinite(out)):
         raise ExtractError("the transfer holds a value that is not finite")
     out = np.abs(out - out[0])
-    slope = out[1] / drive[1]
-    if not slope > 0:
+    small_signal = out[1] / drive[1]
+    if not small_signal > 0:
         raise ExtractError("the transfer has no gain")
-    flat = np.nonzero(np.diff(out) / np.diff(drive) < 0.01 * slope)[0]
+    flat = np.nonzero(np.diff(out) / np.diff(drive) < 0.01 * small_signal)[0]
     last = flat[0] + 1 if flat.size else out.size
     if last < 4:
         raise ExtractError("the transfer stops rising within its first points")
-    linear_mv = 1e3 * slope * drive[:last]
+    linear_mv = 1e3 * small_signal * drive[:last]
     out_mv = 1e3 * out[:last]
     grid = np.arange(0.0, linear_mv[-1], step_mv)
     return np.interp(grid, linear_mv, out_mv)

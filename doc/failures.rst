@@ -352,7 +352,7 @@ given the victim path's compression.
      - Fix
    * - model extraction
      - NEXT fitted beside an active victim came out 23 % small (58 against 75 mV peak at tt), because the victim path compresses the NEXT on the victim's long runs and a linear fit spreads that loss over every sample. The victim pulse fitted in the same run carried 1 to 5 mV of noise on every cursor.
-     - NEXT and the taps are fitted with the victim quiet, the victim pulse with the aggressor held and on the output passed back through the measured compression, and the compression and the NEXT's scale at the held levels enter the model. The timing of the new NEXT against the taps moved by only 1 to 3 ps, so the 8 to 11 ps lead of the trained canceller on transistors is not explained by the extraction. Not mended.
+     - NEXT and the taps are fitted with the victim quiet, the victim pulse with the aggressor held and on the output passed back through the measured compression, and the compression and the NEXT's scale at the held levels enter the model. The timing of the NEXT against the taps moved by only 1 to 3 ps with the victim quiet; the lead of the trained canceller on transistors came from the integration of the extraction's runs (next note).
    * - model extraction
      - With the taps extracted under the lane's gear integration at 4 ps, the model's canceller led the NEXT by 0.3 ps at tt (codes 92, -4, -9 and 16) and predicted 15.9 dB, where the suppression bench's deck on transistors, trapezoidal at 2 ps, gave a lead of 5.2 ps and 9.96 dB. Gear at 4 ps put the taps 5 to 6 ps late against trapezoidal integration at 2 ps and the NEXT 0.5 ps, because the integration lag adds up over the sixteen delay cells; gear at 2 ps and trapezoidal at 4 ps both left the taps 1.3 ps late.
      - The canceller run and the delay deck take the suppression bench's integration (trapezoidal, 2 ps): a lead of 4.8 ps and 9.15 dB from the model at those codes. The victim and clock runs keep the lane's, and the transistor lane's own canceller stays 5 to 6 ps late against its NEXT for the same reason. Not mended in the lane.
@@ -374,3 +374,6 @@ given the victim path's compression.
    * - tap training
      - With the compression and the held NEXT scale in the model, the logic trained at tt to delay code 108 and weights -12, 28 and -7, which leave 1.7 dB of suppression, where the least-squares codes of the same model give 15.8 dB (code 92, weights -4, -9, 16). With the compression left out of the same parameters it trained to code 92 and weights -3, -9, 15 (14.4 dB). Its errors are taken on a one after a one, where the victim path passes the NEXT at about 0.75 of its quiet gain and clips one polarity more than the other.
      - Not mended in the model, which now shows what the transistor path does; the training logic must weigh samples where the victim path is linear.
+   * - lane at fast
+     - With the compression in the model the trained lane at fast gave a 229.5 mVppd inner eye against the model's 285.8 mVppd, 24.5 % apart (``signoff sim`` of ``lane`` at fast on this tree, schematic, 0 errors in 256 bits at the 4 ps step). Sample by sample the model was within 16.0 mV rms of the lane's slicer input, against 22.5 mV with the compression left out, and the largest errors sat at the samples that bound the eye, where the residual NEXT adds up. With the model's taps moved 6 ps later, as the lane's gear integration at 4 ps moves them against the suppression bench's, the error fell to 6.0 mV rms and the eyes lay 7.2 % apart.
+     - Not mended: the model keeps the suppression bench's canceller timing, and the lane needs an integration whose lag over the delay line stays near 1 ps (gear at 2 ps or trapezoidal at 4 ps in the canceller runs here). ``model_agreement`` stays in ``signoff/pending``.

@@ -255,6 +255,10 @@ module vx_model (
 
   cursors_t data_cursors [3], monitor_cursors [3];
 
+  // The logic bench reads the aggressor's cursors at the monitor as the
+  // victim path passes them with the victim quiet, to place the expected lags.
+  cursors_t aggressor_mon;
+
   function automatic real sampled(real pulse [], real t0, real time_ps);
     real position, fraction;
     int  index;
@@ -343,6 +347,11 @@ module vx_model (
     for (int stream = VICTIM; stream <= CANCELLER; stream++) begin
       data_cursors[stream] = cursors(stream, data_instant, window_start(stream), window_end(stream));
       monitor_cursors[stream] = cursors(stream, monitor_instant, window_start(stream), window_end(stream));
+    end
+    aggressor_mon = monitor_cursors[CANCELLER];
+    for (int j = 0; j < SPAN; j++) begin
+      aggressor_mon.value[j] += victim_gain[$signed(victim_code) + 31] * monitor_cursors[NEXT].value[j];
+      aggressor_mon.slope[j] += victim_gain[$signed(victim_code) + 31] * monitor_cursors[NEXT].slope[j];
     end
     largest = 0.0;
     for (int j = 0; j < data_cursors[VICTIM].count; j++)

@@ -373,7 +373,7 @@ given the victim path's compression.
      - The held NEXT is kept for its main lobes (8 UI), and the scale is found from the model's own gain.
    * - tap training
      - With the compression and the held NEXT scale in the model, the logic trained at tt to delay code 108 and weights -12, 28 and -7, which leave 1.7 dB of suppression, where the least-squares codes of the same model give 15.8 dB (code 92, weights -4, -9, 16). With the compression left out of the same parameters it trained to code 92 and weights -3, -9, 15 (14.4 dB). Its errors are taken on a one after a one, where the victim path passes the NEXT at about 0.75 of its quiet gain and clips one polarity more than the other.
-     - Not mended in the model, which now shows what the transistor path does; the training logic must weigh samples where the victim path is linear.
+     - Not mended in the model, which now shows what the transistor path does; the training logic must weigh samples where the victim path is linear. In the model bench on this tree the trained codes leave 4.6, 6.1 and 10.0 dB at tt, slow and fast, and with the new parameter files the logic bench misses three cases (delay_late, weights_apart and weight_rail) where it missed one.
    * - lane at fast
      - With the compression in the model the trained lane at fast gave a 229.5 mVppd inner eye against the model's 285.8 mVppd, 24.5 % apart (``signoff sim`` of ``lane`` at fast on this tree, schematic, 0 errors in 256 bits at the 4 ps step). Sample by sample the model was within 16.0 mV rms of the lane's slicer input, against 22.5 mV with the compression left out, and the largest errors sat at the samples that bound the eye, where the residual NEXT adds up. The suppression bench's deck at the lane's codes (delay 112, weights -4, -4 and 8) gave 8.56 dB with its trapezoidal integration at 2 ps and 7.31 dB with the lane's gear at 4 ps, against the model's 9.97 dB. The canceller led the NEXT by 1.5 and 5.6 ps there and by 1.9 ps in the model, and the model's canceller was 6 % stronger than the transistors'. With the model's taps scaled by 0.94 and moved 4.1 ps later the sample error fell to 6.1 mV rms and the eyes lay 7.9 % apart.
      - Not mended: the model keeps the suppression bench's canceller timing, and the lane needs an integration whose lag over the delay line stays near 1 ps (gear at 2 ps or trapezoidal at 4 ps in the canceller runs here). The 6 % is not yet traced; the tap weights come from DC operating points and the trained weights at fast are small. ``model_agreement`` stays in ``signoff/pending``.

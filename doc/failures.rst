@@ -336,3 +336,44 @@ and its fix, in the order it was met.
    * - lane at fast
      - In the whole CI run of commit 5c5ec0d the trained lane at fast stopped at its 4 ps largest step with the NaN described above, ran to its end at 2 ps (2797 CPU s for the lane alone), and its inner eye lay 23.9 % from the model's, where a run before the extraction's comparator copy was mended gave 14.3 %.
      - Not mended: ``model_agreement`` stands in ``signoff/pending``, and the fast lane's cost in ``ci_cost``.
+
+Model extraction and canceller path
+===================================
+
+The notes below were met while the model's extraction was made cheaper and
+given the victim path's compression.
+
+.. list-table:: Failures and fixes of the model extraction
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - model extraction
+     - NEXT fitted beside an active victim came out 23 % small (58 against 75 mV peak at tt), because the victim path compresses the NEXT on the victim's long runs and a linear fit spreads that loss over every sample. The victim pulse fitted in the same run carried 1 to 5 mV of noise on every cursor.
+     - NEXT and the taps are fitted with the victim quiet, the victim pulse with the aggressor held and on the output passed back through the measured compression, and the compression and the NEXT's scale at the held levels enter the model. The timing of the NEXT against the taps moved by only 1 to 3 ps with the victim quiet; the lead of the trained canceller on transistors came from the integration of the extraction's runs (next note).
+   * - model extraction
+     - With the taps extracted under the lane's gear integration at 4 ps, the model's canceller led the NEXT by 0.3 ps at tt (codes 92, -4, -9 and 16) and predicted 15.9 dB, where the suppression bench's deck on transistors, trapezoidal at 2 ps, gave a lead of 5.2 ps and 9.96 dB. Gear at 4 ps put the taps 5 to 6 ps late against trapezoidal integration at 2 ps and the NEXT 0.5 ps, because the integration lag adds up over the sixteen delay cells; gear at 2 ps and trapezoidal at 4 ps both left the taps 1.3 ps late.
+     - The canceller run and the delay deck take the suppression bench's integration (trapezoidal, 2 ps): a lead of 4.8 ps and 9.15 dB from the model at those codes. The victim and clock runs keep the lane's, and the transistor lane's own canceller stays 5 to 6 ps late against its NEXT for the same reason. Not mended in the lane.
+   * - model extraction
+     - The transfer sweep of the old gain deck ran at victim code 31, the last code of the AC loop before it, so ``linear_mv`` was the 1 dB level at code 31 (381 mV at tt) and not at the unity code (313 mV).
+     - The sweep sets the unity code itself.
+   * - model extraction
+     - Copies of the comparator preamp, their cascode bases on vcc, as the summation node's load made every Newton operating point of the gain deck fail, gmin and source stepping included, as in the suppression bench. They run in the transient decks from a pseudo-transient.
+     - The gain deck takes plain input pairs, which draw the same base current at DC.
+   * - model extraction
+     - DC sweeps of a decoded code voltage met gmin stepping at every whole code, and with fractional codes, where each bit moves linearly between two codes, the operating point failed at the first fraction.
+     - Each tap weight and victim code is set with ``alter`` and a DC sweep of the far-end source by two points about zero reads both, one gmin-stepped point each.
+   * - model extraction
+     - Victim VGA gains read at DC lay 1.5 to 3.6 % above those at 100 MHz, because the HBTs' self-heating (about 5 ns for the Nx=2 devices) follows a DC input. That moved the code nearest unity gain by one.
+     - The gain at the unity code is also taken at 100 MHz and the DC gains are scaled to it.
+   * - model extraction
+     - A fit of the full 16 UI NEXT in a held segment of 22 bits left too few bits for its unknowns.
+     - The held NEXT is kept for its main lobes (8 UI), and the scale is found from the model's own gain.
+   * - tap training
+     - With the compression and the held NEXT scale in the model, the logic trained at tt to delay code 108 and weights -12, 28 and -7, which leave 1.7 dB of suppression, where the least-squares codes of the same model give 15.8 dB (code 92, weights -4, -9, 16). With the compression left out of the same parameters it trained to code 92 and weights -3, -9, 15 (14.4 dB). Its errors are taken on a one after a one, where the victim path passes the NEXT at about 0.75 of its quiet gain and clips one polarity more than the other.
+     - Not mended in the model, which now shows what the transistor path does; the training logic must weigh samples where the victim path is linear. In the model bench on this tree the trained codes leave 4.6, 6.1 and 10.0 dB at tt, slow and fast, and with the new parameter files the logic bench misses three cases (delay_late, weights_apart and weight_rail) where it missed one.
+   * - lane at fast
+     - With the compression in the model the trained lane at fast gave a 229.5 mVppd inner eye against the model's 285.8 mVppd, 24.5 % apart (``signoff sim`` of ``lane`` at fast on this tree, schematic, 0 errors in 256 bits at the 4 ps step). Sample by sample the model was within 16.0 mV rms of the lane's slicer input, against 22.5 mV with the compression left out, and the largest errors sat at the samples that bound the eye, where the residual NEXT adds up. The suppression bench's deck at the lane's codes (delay 112, weights -4, -4 and 8) gave 8.56 dB with its trapezoidal integration at 2 ps and 7.31 dB with the lane's gear at 4 ps, against the model's 9.97 dB. The canceller led the NEXT by 1.5 and 5.6 ps there and by 1.9 ps in the model, and the model's canceller was 6 % stronger than the transistors'. With the model's taps scaled by 0.94 and moved 4.1 ps later the sample error fell to 6.1 mV rms and the eyes lay 7.9 % apart.
+     - Not mended: the model keeps the suppression bench's canceller timing, and the lane needs an integration whose lag over the delay line stays near 1 ps (gear at 2 ps or trapezoidal at 4 ps in the canceller runs here). The 6 % is not yet traced; the tap weights come from DC operating points and the trained weights at fast are small. ``model_agreement`` stays in ``signoff/pending``.

@@ -24,7 +24,8 @@ build:
 	$(PYTHON) channel/make_channel.py
 	$(PYTHON) benches/patterns.py
 	$(PYTHON) spice/behavioural/make_cmos_demux.py
-	git diff --exit-code -- channel spice/behavioural benches/channel_stimulus.sp
+	$(PYTHON) benches/suppression.py --stimulus benches/next_stimulus.sp
+	git diff --exit-code -- channel spice/behavioural benches/channel_stimulus.sp benches/next_stimulus.sp
 
 # ------------------------------------------------------------------------------
 # Main job: the transistor lane at the typical corner

@@ -70,9 +70,12 @@ model-params:
 # ------------------------------------------------------------------------------
 # Model codes for the suppression bench
 # ------------------------------------------------------------------------------
-# Codes and worst aggressor phase of finished model runs at tt, slow and fast,
-# written to lane/model_codes.toml. MODEL_RUNS names the run folders; left
-# empty, the one finished run of each corner under build/signoff is taken.
+# Codes, worst aggressor phase and the model's predicted suppression of
+# finished model or lane runs at tt, slow and fast, written to
+# lane/model_codes.toml with the digest of the sources that the runs read. The
+# runs must come from this tree as it stands. MODEL_RUNS names the run
+# folders. Left empty, the one finished run of each corner under
+# build/signoff is taken.
 
 MODEL_RUNS ?=
 

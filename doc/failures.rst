@@ -336,3 +336,27 @@ and its fix, in the order it was met.
    * - lane at fast
      - In the whole CI run of commit 5c5ec0d the trained lane at fast stopped at its 4 ps largest step with the NaN described above, ran to its end at 2 ps (2797 CPU s for the lane alone), and its inner eye lay 23.9 % from the model's, where a run before the extraction's comparator copy was mended gave 14.3 %.
      - Not mended: ``model_agreement`` stands in ``signoff/pending``, and the fast lane's cost in ``ci_cost``.
+
+One-run suppression bench
+=========================
+
+The failures below were met while the suppression bench was moved to one
+transient with the lane's slicers as its load. Every figure comes from the
+schematic at tt with the codes of ``lane/model_codes.toml`` as committed.
+
+.. list-table:: Failures and fixes of the one-run suppression bench
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - suppression bench
+     - With gear integration, which the extraction and the lane use, the figures moved with the largest time step. The emulation offset was -7.51 ps at 1 ps, -6.47 ps at 2 ps and -2.90 ps at 4 ps, and the suppression 7.27, 7.95 and 10.76 dB. The error grows with the square of the step and delays the canceller path, which passes sixteen delay cells, two tap cells and the replica, against the NEXT path.
+     - The bench integrates by the trapezoidal rule at 2 ps (-7.52 ps and 7.26 dB). At 4 ps the trapezoidal rule gave -6.60 ps and 7.83 dB, so the step stays at 2 ps. Not mended: the extraction's response and delay runs and the lane still use gear at a 4 ps largest step, which moves the canceller's timing by about 4.6 ps at tt.
+   * - suppression bench
+     - After the weights are switched on, the residual drifts slowly. Windows starting 2, 4 and 12 ns after the switch gave 129.8, 129.8 and 128.1 mVppd (0.11 dB), and the largest difference between one period and the next fell only from 3.6 to 2.6 mV between 2 and 4 ns.
+     - Not mended: the window starts 2 ns after the switch, and the figure may read about 0.1 dB low.
+   * - suppression bench
+     - One transient with the lane's DFE and monitor as load costs more than the two transients with plain input pairs did (9.4 to 10.4 CPU minutes a corner in the loaded CI run of 5c5ec0d): 844, 832 and 877 CPU seconds at tt, slow and fast on a machine at a load of about 8, against an aim of about 300. Every one of its 14465 to 14485 time points is set by the 2 ps largest step, and device evaluation takes 81 % of the transient. The planted fault reruns the bench at every corner, so CI spends about 85 CPU minutes on it.
+     - Not mended: the settling windows were cut to 1.5 and 2 ns, which saved about 9 %.

@@ -353,7 +353,7 @@ schematic at tt with the codes of ``lane/model_codes.toml`` as committed.
      - Fix
    * - suppression bench
      - With gear integration, which the extraction and the lane use, the figures moved with the largest time step. The emulation offset was -7.51 ps at 1 ps, -6.47 ps at 2 ps and -2.90 ps at 4 ps, and the suppression 7.27, 7.95 and 10.76 dB. The error grows with the square of the step and delays the canceller path, which passes sixteen delay cells, two tap cells and the replica, against the NEXT path.
-     - The bench integrates by the trapezoidal rule at 2 ps (-7.52 ps and 7.26 dB). At 4 ps the trapezoidal rule gave -6.60 ps and 7.83 dB, so the step stays at 2 ps. Not mended: the extraction's response and delay runs and the lane still use gear at a 4 ps largest step, which moves the canceller's timing by about 4.6 ps at tt.
+     - The bench integrates by the trapezoidal rule at 2 ps (-7.52 ps and 7.26 dB). At 4 ps the trapezoidal rule gave -6.60 ps and 7.83 dB, so the step stays at 2 ps. Not mended: the extraction's response and delay runs and the lane still use gear at a 4 ps largest step, which moved this bench's emulation offset by 4.6 ps at tt.
    * - suppression bench
      - After the weights are switched on, the residual drifts slowly. Windows starting 2, 4 and 12 ns after the switch gave 129.8, 129.8 and 128.1 mVppd (0.11 dB), and the largest difference between one period and the next fell only from 3.6 to 2.6 mV between 2 and 4 ns.
      - Not mended: the window starts 2 ns after the switch, and the figure may read about 0.1 dB low.

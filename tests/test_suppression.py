@@ -320,3 +320,60 @@ def test_missing_or_garbled_model_table_fails(tmp_path, table):
 def test_committed_stimulus_matches_its_generator():
     committed = Path(sp.ROOT / "benches" / "next_stimulus.sp").read_text()
     assert committed == sp.stimulus_text(), "run make build to write benches/next_stimulus.sp again"
+
+
+# ------------------------------------------------------------------------------
+# Bench run
+# ------------------------------------------------------------------------------
+
+RUSAGE = """Total analysis time (seconds) = 800
+Transient analysis time = 760
+Transient load time = 600
+Transient timepoints = 14465
+Transient iterations = 55000
+"""
+
+
+def fake_bench(tmp_path, monkeypatch, codes_text):
+    codes = tmp_path / "codes.toml"
+    codes.write_text(codes_text)
+    times = sp.timeline(sp.parameters(sp.corner_codes(codes, "tt")))
+    time = np.arange(0, times["stop"] + 0.5e-12, 1e-12)
+    on = np.where(time >= times["switch"], 1.0, 0.0)
+    value = next_like(time) - on * 0.75 * next_like(time, 3e-12)
+
+    def run(template, name=None, may_fail=(), netlist=None):
+        assert "optran" in Path(template).read_text()
+        write_table(tmp_path / "next.txt", time, value)
+        (tmp_path / "suppression.log").write_text(RUSAGE)
+        return {"done": 1.0}
+
+    monkeypatch.setattr(sp.sim, "environment", lambda: (tmp_path, tmp_path / "h.spice", tmp_path / "c.spice"))
+    monkeypatch.setattr(sp.sim, "run", run)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    return ["--codes", str(codes)]
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_a_run_with_the_models_figure_prints_its_error(tmp_path, monkeypatch, capsys):
+    args = fake_bench(tmp_path, monkeypatch, TT_CODES.read_text() + MODEL_TABLE)
+    assert sp.main(args) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["emulation_offset_ps"] == pytest.approx(3.0, abs=0.05)
+    assert figures["model_error_db"] == pytest.approx(abs(13.5 - figures["next_suppression_db"]), abs=1e-4)
+    assert figures["timepoints"] == 14465
+
+
+def test_a_run_without_the_models_figure_prints_the_rest_and_fails(tmp_path, monkeypatch, capsys):
+    args = fake_bench(tmp_path, monkeypatch, TT_CODES.read_text())
+    assert sp.main(args) == 1
+    output = capsys.readouterr()
+    figures = printed(output.out)
+    assert {"next_suppression_db", "next_off_mvppd", "next_on_mvppd", "emulation_offset_ps",
+            "emulation_offset_abs_ps"} <= set(figures)
+    assert "model_error_db" not in figures
+    assert "make model-codes" in output.err

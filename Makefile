@@ -24,7 +24,8 @@ build:
 	$(PYTHON) channel/make_channel.py
 	$(PYTHON) benches/patterns.py
 	$(PYTHON) spice/behavioural/make_cmos_demux.py
-	git diff --exit-code -- channel spice/behavioural benches/channel_stimulus.sp
+	$(PYTHON) benches/suppression.py --stimulus benches/next_stimulus.sp
+	git diff --exit-code -- channel spice/behavioural benches/channel_stimulus.sp benches/next_stimulus.sp
 
 # ------------------------------------------------------------------------------
 # Main job: the transistor lane at the typical corner
@@ -69,9 +70,12 @@ model-params:
 # ------------------------------------------------------------------------------
 # Model codes for the suppression bench
 # ------------------------------------------------------------------------------
-# Codes and worst aggressor phase of finished model runs at tt, slow and fast,
-# written to lane/model_codes.toml. MODEL_RUNS names the run folders; left
-# empty, the one finished run of each corner under build/signoff is taken.
+# Codes, worst aggressor phase and the model's predicted suppression of
+# finished model or lane runs at tt, slow and fast, written to
+# lane/model_codes.toml with the digest of the sources that the runs read. The
+# runs must come from this tree as it stands. MODEL_RUNS names the run
+# folders. Left empty, the one finished run of each corner under
+# build/signoff is taken.
 
 MODEL_RUNS ?=
 

@@ -12,6 +12,7 @@ missed check and the checks made here on its results hold.
 """
 
 import argparse
+import itertools
 import math
 import os
 import re
@@ -26,29 +27,40 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
-RTL = ["vx_gearbox", "vx_prbs", "vx_offset_cal", "vx_regs", "vx_seq", "vx_canceller_train", "vx_ctrl"]
+RTL = ["vx_train_pkg", "vx_multiply", "vx_gearbox", "vx_prbs", "vx_offset_cal", "vx_regs", "vx_seq",
+       "vx_phase_sweep", "vx_lag_search", "vx_tap_solver", "vx_delay_search", "vx_canceller_train", "vx_ctrl"]
 CASES_DIR = ROOT / "tests" / "cases"
 PARAMS = {"tt": "model_params_tt.txt", "cold": "model_params_cold.txt", "hot": "model_params_hot.txt"}
 
 SEED = 3
+SEEDS = (3, 4, 5, 6, 7, 8, 9, 10)
 LAG_WINDOW = 40
 DELAY_TARGETS = {"delay_early": 12, "delay_middle": 64, "delay_late": 115}
-SUPPRESSION_SLACK_DB = 3.0     # chosen code against the model's best
+
+# Trained codes may lose at most the margin that the canceller's transistor
+# least-squares optimum leaves over the specification's 12 dB at its worst
+# corner (13.2 dB at fast), or the lane cannot meet 12 dB even with a
+# perfect model.
+TOLERANCE_DB = 1.2
+
 RAIL_EXCESS = 1.1              # largest least-squares weight of the rail case against code 31's gain
 APART_GAIN = 3.0               # smallest least-squares weight of the apart case, LSB
+APART_WINDOW_DB = 3.0          # the apart case's code lies this close to the best code's optimum
 APART_LEAST = 2                # smallest trained weight magnitude of the apart case
-APART_TOLERANCE = 2            # trained weight against the least-squares code
+SEARCH_SPAN = 3                # codes searched either side of the box optimum, per weight
 FIT_TAU_PS = np.arange(-50.0, 50.0, 10.0)     # instants of the least-squares fit
 UI_TAU_PS = np.arange(-50.0, 50.0, 5.0)       # instants of the residual energy
-HOT_AT_US = 700
-TRACK_RUN_US = 200
+RUN_US = 5
+HOT_AT_US = 850
+TRACK_RUN_US = 150
 
 
+TRAINING_CASES = ["delay_early", "delay_middle", "delay_late", "weights_apart", "weight_rail", "tracking"]
 CASE_NAMES = [
     "prbs7", "prbs31", "gearbox_monitor", "timeouts_early", "calibration", "calibration_fail",
-    "timeouts_training", "lag_low_end", "lag_high_end", "lag_seed6", "lag_seed7", "lag_seed8",
-    "delay_early", "delay_middle", "delay_late", "weights_apart", "weight_rail", "tracking",
-]
+    "timeouts_training", "restart", "hand_write", "lag_low_end", "lag_high_end", "lag_seed6", "lag_seed7",
+    "lag_seed8",
+] + [f"{case}_seed{seed}" for case in TRAINING_CASES for seed in SEEDS]
 
 
 class LogicError(RuntimeError):
@@ -208,14 +220,111 @@ def suppression(params, delay, taps):
     return 10 * math.log10(base / residual)
 
 
+def fit_problem(params, delay):
+    """Residual energy over the UI as a quadratic in the three tap gains.
+
+    Returns (A, b, c) with energy(g) = g A g + 2 b g + c, g in LSB of weight
+    gain, over the cursors at every instant of UI_TAU_PS.
+    """
+    unit = float(pf_code_table(params, 1))
+    if unit <= 0:
+        raise LogicError("weight gain of code 1 is not positive")
+    rows, target = [], []
+    for tau in UI_TAU_PS:
+        base = aggressor_cursors(params, delay, (0, 0, 0), tau)
+        units = []
+        for tap in range(3):
+            taps = [0, 0, 0]
+            taps[tap] = 1
+            units.append((aggressor_cursors(params, delay, taps, tau) - base) / unit)
+        rows.append(np.stack(units, axis=1))
+        target.append(base)
+    matrix, base = np.concatenate(rows), np.concatenate(target)
+    return matrix.T @ matrix, matrix.T @ base, float(base @ base)
+
+
+def pf_code_table(params, code):
+    table = np.asarray(params["weight_gain"], dtype=float)
+    if table.shape != (63,) or not np.all(np.isfinite(table)):
+        raise LogicError("weight_gain must hold 63 finite values")
+    return table[code + 31]
+
+
+def problem_db(problem, gains):
+    matrix, vector, constant = problem
+    gains = np.asarray(gains, dtype=float)
+    residual = float(gains @ matrix @ gains + 2 * vector @ gains + constant)
+    if constant <= 0 or residual <= 0:
+        raise LogicError("no NEXT or no residual in the model")
+    return 10 * math.log10(constant / residual)
+
+
+def box_optimum(problem, low, high):
+    """Gains that minimise the quadratic inside the box [low, high] on each tap.
+
+    Every choice of free taps and taps held at either bound is solved, and the
+    feasible choice of least energy is kept.
+    """
+    matrix, vector, _ = problem
+    best = None
+    for pattern in np.ndindex(3, 3, 3):
+        gains = np.zeros(3)
+        free = [tap for tap in range(3) if pattern[tap] == 0]
+        for tap in range(3):
+            if pattern[tap] == 1:
+                gains[tap] = low
+            elif pattern[tap] == 2:
+                gains[tap] = high
+        if free:
+            held = [tap for tap in range(3) if tap not in free]
+            rhs = -vector[free] - matrix[np.ix_(free, held)] @ gains[held]
+            try:
+                gains[free] = np.linalg.solve(matrix[np.ix_(free, free)], rhs)
+            except np.linalg.LinAlgError:
+                continue
+        if np.any(gains < low - 1e-9) or np.any(gains > high + 1e-9):
+            continue
+        energy = float(gains @ matrix @ gains + 2 * vector @ gains)
+        if best is None or energy < best[0]:
+            best = (energy, gains)
+    if best is None:
+        raise LogicError("no box optimum")
+    return best[1]
+
+
+def optimum_codes(params, delay):
+    """Integer least-squares optimum of the tap codes within the -31..31 rail.
+
+    Codes map to gains through the model's weight gain table. The search
+    starts at the codes nearest the box optimum and moves its window until
+    the best set lies inside it.
+    """
+    table = np.asarray(params["weight_gain"], dtype=float)
+    weight_codes(params, [0.0])
+    problem = fit_problem(params, delay)
+    centre = weight_codes(params, box_optimum(problem, table[0], table[62]))
+    for _ in range(8):
+        spans = [range(max(-31, code - SEARCH_SPAN), min(31, code + SEARCH_SPAN) + 1) for code in centre]
+        best = None
+        for codes in itertools.product(*spans):
+            figure = problem_db(problem, table[np.array(codes) + 31])
+            if best is None or figure > best[0]:
+                best = (figure, np.array(codes))
+        inside = all(abs(code - middle) < SEARCH_SPAN or abs(code) == 31
+                     for code, middle in zip(best[1], centre))
+        if inside:
+            return best[1], best[0]
+        centre = best[1]
+    raise LogicError(f"the integer optimum at code {delay} did not settle")
+
+
 def best_delay(params):
-    """Delay code of the model's best fit, with its suppression and weights."""
+    """Delay code of the model's integer optimum, with its suppression and codes."""
     best = None
     for delay in range(128):
-        weights = weight_codes(params, fitted_weights(params, delay))
-        figure = suppression(params, delay, weights)
+        codes, figure = optimum_codes(params, delay)
         if best is None or figure > best[1]:
-            best = (delay, figure, weights)
+            best = (delay, figure, codes)
     return best
 
 
@@ -237,19 +346,20 @@ def tap_scaled_params(params, factor):
 def apart_delay(params, best, best_db):
     """Delay code nearest the best whose least-squares weights all clear APART_GAIN.
 
-    Only codes that fit within the slack of the best count. Returns the
-    code, its least-squares gains and their codes.
+    Only codes whose integer optimum lies within APART_WINDOW_DB of the best
+    count. Returns the code, its least-squares gains, its optimum codes and
+    their suppression.
     """
     found = None
     for delay in range(128):
         gains = fitted_weights(params, delay)
         if np.min(np.abs(gains)) < APART_GAIN:
             continue
-        codes = weight_codes(params, gains)
-        if suppression(params, delay, codes) < best_db - SUPPRESSION_SLACK_DB:
+        codes, figure = optimum_codes(params, delay)
+        if figure < best_db - APART_WINDOW_DB:
             continue
         if found is None or abs(delay - best) < abs(found[0] - best):
-            found = (delay, gains, codes)
+            found = (delay, gains, codes, figure)
     if found is None:
         raise LogicError("no delay code needs all three weights apart from zero")
     return found
@@ -297,7 +407,7 @@ def reset_test(folder):
 def build_bench(folder):
     sources = [str(ROOT / "rtl" / f"{name}.sv") for name in RTL]
     sources += [str(ROOT / "model" / "vx_model.sv"), str(ROOT / "benches" / "logic" / "tb_logic.sv")]
-    command = ["verilator", "--binary", "-O2", "--timing", "--timescale", "1ps/1ps", "-Wno-fatal", "-Wno-lint",
+    command = ["verilator", "--binary", "-O2", "--build-jobs", "2", "--timing", "--timescale", "1ps/1ps", "-Wno-fatal", "-Wno-lint",
                "-Wno-style", "-I" + str(ROOT / "model"), "--top-module", "tb_logic", "-Mdir", str(folder / "obj"), "-o", "tb_logic",
                "-CFLAGS", "-O2"] + sources
     code, _ = run_tool(command, folder, "verilator.log")
@@ -425,6 +535,11 @@ def main(argv=None):
     record("timeouts_training", lambda notes: tb_verdict(
         bench.simulate("timeouts_training", "timeouts_training", tt_path, h1), notes))
 
+    # Design review R24: restarts after every state's time-out, and codes
+    # written by hand in mission with tracking off
+    record("restart", lambda notes: tb_verdict(bench.simulate("restart", "restart", tt_path, h1), notes))
+    record("hand_write", lambda notes: tb_verdict(bench.simulate("hand_write", "hand_write", tt_path, h1), notes))
+
     # ----------------------------------------------------------------------
     # Lag at the window ends and at several start states
     # ----------------------------------------------------------------------
@@ -450,135 +565,170 @@ def main(argv=None):
         lag_case(f"lag_seed{seed}", seed, 0)
 
     # ----------------------------------------------------------------------
-    # Coupled-path delay, weights and the rail
+    # Coupled-path delay, weights, the rail and tracking at every seed
     # ----------------------------------------------------------------------
+    # Each case's parameters and integer optimum are found once, and the
+    # same case then runs at each seed of SEEDS.
 
     base_code, _, _ = best_delay(tt)
-    delay_runs = {}
+    setups = {}
+    for name, target in DELAY_TARGETS.items():
+        shift = tt["delay_ps"][target] - tt["delay_ps"][base_code]
+        params = shifted_params(tt, shift)
+        setups[name] = (bench.derived(name, params, f"coupled path {shift:+.1f} ps from the typical file"),
+                        params, best_delay(params))
+    train_runs = []
 
-    def delay_case(name, target):
+    def judge(notes, run, params, best, best_db, chosen, taps):
+        """The trained codes against the integer optimum, within TOLERANCE_DB."""
+        _, chosen_db = optimum_codes(params, chosen)
+        trained_db = suppression(params, chosen, taps)
+        notes.append(f"code {chosen} against best {best}, {trained_db:.1f} dB trained, "
+                     f"{chosen_db:.1f} at the code's optimum, {best_db:.1f} at the best")
+        ok = True
+        if chosen_db < best_db - TOLERANCE_DB:
+            notes.append("the chosen code's optimum misses the tolerance")
+            ok = False
+        if trained_db < best_db - TOLERANCE_DB:
+            notes.append("the trained codes miss the tolerance")
+            ok = False
+        return ok, chosen_db, trained_db
+
+    def delay_case(name, seed):
         def body(notes):
-            shift = tt["delay_ps"][target] - tt["delay_ps"][base_code]
-            params = shifted_params(tt, shift)
-            best, best_db, _ = best_delay(params)
-            path = bench.derived(name, params, f"coupled path {shift:+.1f} ps from the typical file")
-            run = bench.simulate(name, "bringup", path, h1, "+run_us=20")
-            delay_runs[name] = run
+            path, params, (best, best_db, best_codes) = setups[name]
+            run = bench.simulate(f"{name}_seed{seed}", "bringup", path, h1, f"+run_us={RUN_US}", seed=seed)
+            train_runs.append(run)
             ok = tb_verdict(run, notes)
             chosen = int(result_number(run, "delay_code", 0))
-            chosen_db = suppression(params, chosen, weight_codes(params, fitted_weights(params, chosen)))
-            trained_db = suppression(params, chosen, result_numbers(run, "taps", 0))
-            print(f"result {name} best_code = {best} chosen_code = {chosen} best_db = {best_db:.2f} "
-                  f"chosen_fit_db = {chosen_db:.2f} trained_db = {trained_db:.2f}")
-            notes.append(f"code {chosen} against best {best}, {chosen_db:.1f} against {best_db:.1f} dB")
-            if chosen_db < best_db - SUPPRESSION_SLACK_DB:
-                notes.append("chosen code fits worse than the best by more than the slack")
-                ok = False
-            return ok
-        record(name, body)
-
-    for name, target in DELAY_TARGETS.items():
-        delay_case(name, target)
+            taps = result_numbers(run, "taps", 0)
+            judged, chosen_db, trained_db = judge(notes, run, params, best, best_db, chosen, taps)
+            print(f"result {name}_seed{seed} best_code = {best} best_codes = {best_codes.tolist()} "
+                  f"best_db = {best_db:.2f} chosen_code = {chosen} chosen_optimum_db = {chosen_db:.2f} "
+                  f"taps = {taps} trained_db = {trained_db:.2f}")
+            return ok and judged
+        record(f"{name}_seed{seed}", body)
 
     # Design review R3: every weight must move away from zero. The case runs
     # at the code nearest the middle case's best where the least-squares
     # optimum needs all three weights, with that code the only candidate.
-    def weights_apart(notes):
-        shift = tt["delay_ps"][DELAY_TARGETS["delay_middle"]] - tt["delay_ps"][base_code]
-        params = shifted_params(tt, shift)
-        best, best_db, _ = best_delay(params)
-        delay, gains, codes = apart_delay(params, best, best_db)
-        path = bench.derived("weights_apart", params, f"coupled path {shift:+.1f} ps from the typical file")
-        run = bench.simulate("weights_apart", "bringup", path, h1, f"+delay_code={delay}", "+run_us=20")
-        ok = tb_verdict(run, notes)
-        taps = result_numbers(run, "taps", 0)
-        print(f"result weights_apart best_code = {best} code = {delay} "
-              f"fitted = {' '.join(f'{gain:.2f}' for gain in gains)} fitted_codes = {codes.tolist()} trained = {taps}")
-        notes.append(f"code {delay}, weights {taps} against {codes.tolist()}")
-        if int(result_number(run, "delay_code", 0)) != delay:
-            notes.append("the delay code moved")
-            ok = False
-        if min(abs(weight) for weight in taps) < APART_LEAST:
-            notes.append("a weight stayed near zero")
-            ok = False
-        if max(abs(weight - code) for weight, code in zip(taps, codes)) > APART_TOLERANCE:
-            notes.append(f"a weight is more than {APART_TOLERANCE} codes from the optimum")
-            ok = False
-        return ok
+    middle_path, middle, (middle_best, middle_db, _) = setups["delay_middle"]
+    apart = apart_delay(middle, middle_best, middle_db)
 
-    record("weights_apart", weights_apart)
+    def weights_apart(seed):
+        def body(notes):
+            delay, gains, codes, figure = apart
+            run = bench.simulate(f"weights_apart_seed{seed}", "bringup", middle_path, h1, f"+delay_code={delay}",
+                                 f"+run_us={RUN_US}", seed=seed)
+            train_runs.append(run)
+            ok = tb_verdict(run, notes)
+            taps = result_numbers(run, "taps", 0)
+            trained_db = suppression(middle, delay, taps)
+            print(f"result weights_apart_seed{seed} code = {delay} fitted = {' '.join(f'{gain:.2f}' for gain in gains)} "
+                  f"optimum_codes = {codes.tolist()} optimum_db = {figure:.2f} taps = {taps} trained_db = {trained_db:.2f}")
+            notes.append(f"code {delay}, weights {taps} against {codes.tolist()}, {trained_db:.1f} against {figure:.1f} dB")
+            if int(result_number(run, "delay_code", 0)) != delay:
+                notes.append("the delay code moved")
+                ok = False
+            if min(abs(weight) for weight in taps) < APART_LEAST:
+                notes.append("a weight stayed near zero")
+                ok = False
+            if trained_db < figure - TOLERANCE_DB:
+                notes.append("the trained weights miss the tolerance")
+                ok = False
+            return ok
+        record(f"weights_apart_seed{seed}", body)
 
     # Design review R18: at the best code a weight dithers on its rail. The
     # tap responses are scaled down so that the optimum passes code 31's gain
     # at the normal NEXT, because more NEXT closes the victim eye before PRBS
-    # lock.
-    def weight_rail(notes):
-        target = RAIL_EXCESS * float(pf.code_table(tt, "weight_gain", 31))
-        factor = float(np.max(np.abs(fitted_weights(tt, base_code)))) / target
-        params = tap_scaled_params(tt, factor)
-        best, best_db, best_codes = best_delay(params)
-        path = bench.derived("weight_rail", params, f"tap responses scaled by {factor:.4f}")
-        run = bench.simulate("weight_rail", "bringup", path, h1, "+run_us=20")
-        ok = tb_verdict(run, notes)
-        chosen = int(result_number(run, "delay_code", 0))
-        chosen_db = suppression(params, chosen, weight_codes(params, fitted_weights(params, chosen)))
-        largest = int(result_number(run, "largest_weight"))
-        print(f"result weight_rail best_code = {best} chosen_code = {chosen} best_codes = {best_codes.tolist()} "
-              f"best_db = {best_db:.2f} chosen_fit_db = {chosen_db:.2f} largest_weight = {largest}")
-        notes.append(f"code {chosen} against best {best}, largest weight {largest}")
-        if largest < 31:
-            notes.append("no weight reached its rail")
-            ok = False
-        if chosen_db < best_db - SUPPRESSION_SLACK_DB:
-            notes.append("the code with a weight on its rail was not kept")
-            ok = False
-        return ok
+    # lock. The optimum that judges it keeps every code within the rail.
+    target = RAIL_EXCESS * float(pf.code_table(tt, "weight_gain", 31))
+    factor = float(np.max(np.abs(fitted_weights(tt, base_code)))) / target
+    rail_params = tap_scaled_params(tt, factor)
+    rail_path = bench.derived("weight_rail", rail_params, f"tap responses scaled by {factor:.4f}")
+    rail_best = best_delay(rail_params)
 
-    record("weight_rail", weight_rail)
+    def weight_rail(seed):
+        def body(notes):
+            best, best_db, best_codes = rail_best
+            run = bench.simulate(f"weight_rail_seed{seed}", "bringup", rail_path, h1, f"+run_us={RUN_US}", seed=seed)
+            train_runs.append(run)
+            ok = tb_verdict(run, notes)
+            chosen = int(result_number(run, "delay_code", 0))
+            taps = result_numbers(run, "taps", 0)
+            largest = int(result_number(run, "largest_weight"))
+            judged, chosen_db, trained_db = judge(notes, run, rail_params, best, best_db, chosen, taps)
+            print(f"result weight_rail_seed{seed} best_code = {best} best_codes = {best_codes.tolist()} "
+                  f"best_db = {best_db:.2f} chosen_code = {chosen} chosen_optimum_db = {chosen_db:.2f} "
+                  f"taps = {taps} trained_db = {trained_db:.2f} largest_weight = {largest}")
+            if largest < 31:
+                notes.append("no weight reached its rail")
+                ok = False
+            return ok and judged
+        record(f"weight_rail_seed{seed}", body)
 
-    # ----------------------------------------------------------------------
-    # Tracking from 0 C to 100 C
-    # ----------------------------------------------------------------------
+    # Trained at 0 C, run at 100 C, and judged against the optimum of the hot
+    # parameters.
+    cold_path, hot_path = bench.params_path("cold"), bench.params_path("hot")
+    cold, hot = pf.read(cold_path), pf.read(hot_path)
+    hot_best = best_delay(hot)
 
-    def tracking(notes):
-        cold_path, hot_path = bench.params_path("cold"), bench.params_path("hot")
-        cold, hot = pf.read(cold_path), pf.read(hot_path)
-        run = bench.simulate("tracking", "bringup", cold_path, f"+h1={h1_code(cold)}", f"+params_hot={hot_path}",
-                             f"+hot_at_us={HOT_AT_US}", f"+run_us={TRACK_RUN_US}")
-        ok = tb_verdict(run, notes)
-        entry = float(result_number(run, "mission_entry_us"))
-        if entry >= HOT_AT_US:
-            notes.append("the lane was not in mission before the hot parameters")
-            ok = False
-        trained = (int(result_number(run, "delay_code", 0)), result_numbers(run, "taps", 0))
-        final = (int(result_number(run, "delay_code", -1)), result_numbers(run, "taps", -1))
-        cold_db = suppression(cold, *trained)
-        untracked_db = suppression(hot, *trained)
-        tracked_db = suppression(hot, *final)
-        print(f"result tracking cold_db = {cold_db:.2f} hot_untracked_db = {untracked_db:.2f} "
-              f"hot_tracked_db = {tracked_db:.2f} codes {trained} -> {final}")
-        notes.append(f"{cold_db:.1f} dB cold, {tracked_db:.1f} dB hot")
-        if tracked_db < cold_db - SUPPRESSION_SLACK_DB:
-            notes.append("suppression lost")
-            ok = False
-        return ok
+    def tracking(seed):
+        def body(notes):
+            best, best_db, best_codes = hot_best
+            run = bench.simulate(f"tracking_seed{seed}", "bringup", cold_path, f"+h1={h1_code(cold)}",
+                                 f"+params_hot={hot_path}", f"+hot_at_us={HOT_AT_US}", f"+run_us={TRACK_RUN_US}",
+                                 seed=seed)
+            ok = tb_verdict(run, notes)
+            entry = float(result_number(run, "mission_entry_us"))
+            if entry >= HOT_AT_US:
+                notes.append("the lane was not in mission before the hot parameters")
+                ok = False
+            trained = (int(result_number(run, "delay_code", 0)), result_numbers(run, "taps", 0))
+            final = (int(result_number(run, "delay_code", -1)), result_numbers(run, "taps", -1))
+            cold_db = suppression(cold, *trained)
+            untracked_db = suppression(hot, *trained)
+            _, final_optimum_db = optimum_codes(hot, final[0])
+            tracked_db = suppression(hot, *final)
+            print(f"result tracking_seed{seed} cold_db = {cold_db:.2f} hot_untracked_db = {untracked_db:.2f} "
+                  f"hot_tracked_db = {tracked_db:.2f} hot_best_code = {best} hot_best_codes = {best_codes.tolist()} "
+                  f"hot_best_db = {best_db:.2f} codes {trained} -> {final}")
+            notes.append(f"{cold_db:.1f} dB cold, {tracked_db:.1f} dB hot against the hot optimum's {best_db:.1f}")
+            if tracked_db < best_db - TOLERANCE_DB:
+                notes.append("the tracked codes miss the tolerance")
+                ok = False
+            return ok
+        record(f"tracking_seed{seed}", body)
 
-    record("tracking", tracking)
+    for seed in SEEDS:
+        delay_case("delay_early", seed)
+    for seed in SEEDS:
+        delay_case("delay_middle", seed)
+    for seed in SEEDS:
+        delay_case("delay_late", seed)
+    for seed in SEEDS:
+        weights_apart(seed)
+    for seed in SEEDS:
+        weight_rail(seed)
+    for seed in SEEDS:
+        tracking(seed)
 
     if [case for case, _, _ in bench.outcomes] != CASE_NAMES:
         raise LogicError("the cases run differ from the bench's list")
-    report(bench, cells, unknown, delay_runs.get("delay_middle"), started)
+    report(bench, cells, unknown, train_runs, started)
     return 0
 
 
-def report(bench, cells, unknown, middle, started):
+def report(bench, cells, unknown, train_runs, started):
     from sim import child_cpu_seconds
     failures = sum(1 for _, passed, _ in bench.outcomes if not passed)
     for case, passed, _ in bench.outcomes:
         if not passed:
             print(f"miss {case}")
-    if middle is not None and middle["results"].get("train_us"):
-        print(f"train_us = {result_number(middle, 'train_us'):.1f}")
+    times = [result_number(run, "train_us") for run in train_runs or [] if run["results"].get("train_us")]
+    if times:
+        print(f"train_us_max = {max(times):.1f}")
     print(f"failures = {failures}")
     print(f"cases = {len(bench.outcomes)}")
     print(f"unknown_outputs = {unknown}")

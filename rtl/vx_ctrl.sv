@@ -102,33 +102,32 @@ module vx_ctrl (
   // ----------------------------------------------------------------------------
 
   logic               start, restart, track_enable, prbs31, prbs_invert, counter_clear;
-  logic               generator_enable, regressor_filter, checker_on;
+  logic               generator_enable, checker_on;
   logic [15:0]        timeout_reset, timeout_bias, timeout_offset, timeout_lag;
   logic [15:0]        timeout_delay, timeout_adapt, timeout_lock;
-  logic [7:0]         reset_cycles, cal_decisions, cal_settle, level_margin, code_settle;
+  logic [7:0]         reset_cycles, cal_decisions, cal_settle, code_settle;
   logic [15:0]        bias_settle, lag_minimum, lock_words, track_rounds;
   logic signed [7:0]  level_start;
   logic [3:0]         level_block, delay_step, delay_fine_step, adapt_block, final_block, rail_quarters;
-  logic [3:0]         stride_rounds;
-  logic [1:0]         sweep_shift, stride_first;
+  logic [3:0]         stride_rounds, averaged_rounds, cursor_shift, step_down;
+  logic [1:0]         sweep_shift, stride_first, dither_shift;
   logic [3:0]         track_block, track_threshold;
-  logic [4:0]         lag_samples, count_samples, timing_samples, timing_weight;
+  logic [4:0]         lag_samples, count_samples, timing_samples, timing_weight, cursor_samples;
   logic [2:0]         lag_phase, phase_count;
   logic [6:0]         sweep_first, phase_spacing, delay_first, delay_last;
-  logic [7:0]         search_rounds, adapt_rounds, segment_steps;
-  logic signed [3:0]  filter0, filter1, filter2;
+  logic [7:0]         search_rounds, adapt_rounds;
 
   logic [2:0]         fail_unit;
   logic               even_offset;
   logic signed [7:0]  lag;
-  logic [15:0]        lag_peak, best_outside;
+  logic [15:0]        lag_peak, best_score;
   logic [6:0]         best_code, accepted_codes;
   logic [31:0]        prbs_errors, train_cycles;
   logic [47:0]        prbs_bits;
 
   logic               cal_busy, trim_write, canceller_write, monitor_write;
   logic signed [5:0]  cal_trim0, cal_trim1, cal_trim2, cal_trim3, cal_trim4;
-  logic               train_active, train_victim_zero;
+  logic               train_writing, train_victim_zero;
   logic [6:0]         train_delay_code, train_mon_delay;
   logic signed [5:0]  train_tap0, train_tap1, train_tap2;
   logic signed [7:0]  train_mon_threshold;
@@ -141,28 +140,28 @@ module vx_ctrl (
     .prdata (prdata), .pready (pready), .pslverr (pslverr),
     .start (start), .restart (restart), .track_enable (track_enable), .prbs31 (prbs31),
     .prbs_invert (prbs_invert), .counter_clear (counter_clear),
-    .generator_enable (generator_enable), .regressor_filter (regressor_filter),
+    .generator_enable (generator_enable),
     .checker_on (checker_on),
     .timeout_reset (timeout_reset), .timeout_bias (timeout_bias),
     .timeout_offset (timeout_offset), .timeout_lag (timeout_lag),
     .timeout_delay (timeout_delay), .timeout_adapt (timeout_adapt),
     .timeout_lock (timeout_lock), .reset_cycles (reset_cycles), .bias_settle (bias_settle),
     .cal_decisions (cal_decisions), .cal_settle (cal_settle), .level_start (level_start),
-    .level_block (level_block), .level_margin (level_margin), .lag_samples (lag_samples),
+    .level_block (level_block), .lag_samples (lag_samples),
     .lag_minimum (lag_minimum), .sweep_first (sweep_first), .sweep_shift (sweep_shift),
     .phase_spacing (phase_spacing), .phase_count (phase_count), .code_settle (code_settle),
     .delay_first (delay_first), .delay_last (delay_last), .delay_step (delay_step),
     .delay_fine_step (delay_fine_step), .adapt_block (adapt_block), .final_block (final_block),
     .search_rounds (search_rounds), .adapt_rounds (adapt_rounds),
-    .segment_steps (segment_steps), .rail_quarters (rail_quarters),
-    .stride_first (stride_first), .stride_rounds (stride_rounds),
+    .averaged_rounds (averaged_rounds), .rail_quarters (rail_quarters),
+    .stride_first (stride_first), .stride_rounds (stride_rounds), .step_down (step_down),
     .count_samples (count_samples), .timing_samples (timing_samples),
-    .timing_weight (timing_weight), .lock_words (lock_words), .track_block (track_block),
+    .timing_weight (timing_weight), .cursor_samples (cursor_samples), .cursor_shift (cursor_shift),
+    .dither_shift (dither_shift), .lock_words (lock_words), .track_block (track_block),
     .track_threshold (track_threshold), .track_rounds (track_rounds),
-    .filter0 (filter0), .filter1 (filter1), .filter2 (filter2),
     .state (state), .status (status), .fail_unit (fail_unit), .prbs_locked (prbs_locked),
     .even_parity (even_offset), .lag (lag), .lag_phase (lag_phase), .lag_peak (lag_peak),
-    .best_outside (best_outside), .best_code (best_code), .accepted_codes (accepted_codes),
+    .best_score (best_score), .best_code (best_code), .accepted_codes (accepted_codes),
     .prbs_errors (prbs_errors), .prbs_bits (prbs_bits), .train_cycles (train_cycles),
     .hw_trim_write (trim_write), .hw_trim0 (cal_trim0), .hw_trim1 (cal_trim1),
     .hw_trim2 (cal_trim2), .hw_trim3 (cal_trim3), .hw_trim4 (cal_trim4),
@@ -281,7 +280,7 @@ module vx_ctrl (
   end
 
   always_comb begin
-    for (int k = 0; k < 64; k++) even_ones = '0;
+    even_ones = '0;
     for (int k = 0; k < 64; k += 2) even_ones = even_ones + 7'(data[k]);
   end
 
@@ -294,11 +293,19 @@ module vx_ctrl (
     end
   end
 
-  assign sample_count = (unit == 3'd4) ? 7'(ones64({56'd0, 8'hFF})) : ones64(selected);
-  assign sample_ones  = (unit == 3'd4) ? 7'(ones64({56'd0, mon8}))  : ones64(selected & data);
+  // counts are registered, one cycle inside the settle time after each step
+  always_ff @(posedge clk156 or negedge rst156_n) begin
+    if (!rst156_n) begin
+      sample_count <= '0;
+      sample_ones  <= '0;
+    end else begin
+      sample_count <= (unit == 3'd4) ? 7'd8 : ones64(selected);
+      sample_ones  <= (unit == 3'd4) ? ones64({56'd0, mon8}) : ones64(selected & data);
+    end
+  end
 
   vx_offset_cal offset_cal (
-    .clk (clk156), .rst_n (rst156_n), .start (cal_go),
+    .clk (clk156), .rst_n (rst156_n), .clear (engine_reset), .start (cal_go),
     .decisions (cal_decisions), .settle (cal_settle),
     .sample_valid (1'b1), .sample_count (sample_count), .sample_ones (sample_ones),
     .unit (unit), .busy (cal_busy), .done (cal_done), .fail (cal_fail), .fail_unit (fail_unit),
@@ -334,32 +341,29 @@ module vx_ctrl (
     .clk (clk156), .rst_n (rst156_n), .engine_reset (engine_reset),
     .start (train_start), .command (train_command), .track_enable (track_enable),
     .data (data), .mon8 (mon8), .agg (agg),
-    .delay_start (delay_code), .level_start (level_start), .level_block (level_block),
-    .level_margin (level_margin), .lag_samples (lag_samples),
-    .lag_minimum (lag_minimum), .sweep_first (sweep_first), .sweep_shift (sweep_shift),
+    .delay_start (delay_code), .tap0_start (tap0), .tap1_start (tap1), .tap2_start (tap2),
+    .level_start (level_start), .level_block (level_block),
+    .lag_samples (lag_samples), .lag_minimum (lag_minimum),
+    .sweep_first (sweep_first), .sweep_shift (sweep_shift),
     .phase_spacing (phase_spacing), .phase_count (phase_count), .code_settle (code_settle),
-    .delay_first (delay_first),
-    .delay_last (delay_last), .delay_step (delay_step), .delay_fine_step (delay_fine_step),
-    .adapt_block (adapt_block), .final_block (final_block), .search_rounds (search_rounds),
-    .adapt_rounds (adapt_rounds),
-    .segment_steps (segment_steps), .rail_quarters (rail_quarters),
-    .stride_first (stride_first), .stride_rounds (stride_rounds),
-    .count_samples (count_samples), .timing_samples (timing_samples),
-    .timing_weight (timing_weight), .track_block (track_block),
-    .track_threshold (track_threshold), .track_rounds (track_rounds),
-    .regressor_filter (regressor_filter), .filter0 (filter0), .filter1 (filter1),
-    .filter2 (filter2),
-    .done (train_done), .fail (train_fail), .active (train_active),
+    .delay_first (delay_first), .delay_last (delay_last), .delay_step (delay_step),
+    .delay_fine_step (delay_fine_step), .adapt_block (adapt_block), .final_block (final_block),
+    .search_rounds (search_rounds), .adapt_rounds (adapt_rounds), .averaged_rounds (averaged_rounds),
+    .rail_quarters (rail_quarters), .stride_first (stride_first), .stride_rounds (stride_rounds),
+    .step_down (step_down), .count_samples (count_samples), .timing_samples (timing_samples),
+    .timing_weight (timing_weight), .cursor_samples (cursor_samples), .cursor_shift (cursor_shift),
+    .dither_shift (dither_shift), .track_block (track_block), .track_threshold (track_threshold), .track_rounds (track_rounds),
+    .done (train_done), .fail (train_fail), .writing (train_writing),
     .victim_zero (train_victim_zero), .delay_code (train_delay_code),
     .tap0 (train_tap0), .tap1 (train_tap1), .tap2 (train_tap2),
     .mon_threshold (train_mon_threshold), .mon_delay (train_mon_delay),
-    .lag (lag), .lag_phase (lag_phase), .lag_peak (lag_peak), .best_outside (best_outside), .best_code (best_code),
-    .accepted_codes (accepted_codes)
+    .lag (lag), .lag_phase (lag_phase), .lag_peak (lag_peak),
+    .best_score (best_score), .best_code (best_code), .accepted_codes (accepted_codes)
   );
 
-  // codes set by hand stay while the sequencer is idle
-  assign canceller_write = train_active || state == 4'd1;
-  assign monitor_write   = train_active || state == 4'd1;
+  // codes set by hand stay while no engine runs
+  assign canceller_write = train_writing || state == 4'd1;
+  assign monitor_write   = train_writing || state == 4'd1;
 
   // ----------------------------------------------------------------------------
   // PRBS generator and checker

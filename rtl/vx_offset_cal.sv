@@ -8,6 +8,7 @@
 module vx_offset_cal (
   input  logic              clk,
   input  logic              rst_n,
+  input  logic              clear,
   input  logic              start,
   input  logic [7:0]        decisions,
   input  logic [7:0]        settle,
@@ -56,6 +57,11 @@ module vx_offset_cal (
       trim2      <= '0;
       trim3      <= '0;
       trim4      <= '0;
+    end else if (clear) begin
+      phase <= IDLE;
+      busy  <= 1'b0;
+      done  <= 1'b0;
+      fail  <= 1'b0;
     end else begin
       case (phase)
         IDLE: begin

@@ -76,57 +76,70 @@ module vx_prbs (
   // ----------------------------------------------------------------------------
   // The checker seeds its history from one received word and then runs free,
   // so a wrong bit counts once. A word with half its bits wrong means the
-  // sequence was lost, and the checker seeds again.
+  // sequence was lost, and the checker seeds again. The mismatch is counted
+  // and judged two cycles after its word, so a seed also drops the words
+  // still in those two stages.
 
   logic [30:0] check_history;
   logic [94:0] check_chain;
-  logic [63:0] received, mismatch;
+  logic [63:0] received, mismatch, mismatch_held;
   logic [6:0]  wrong;
-  logic        seeded;
+  logic        seeded, mismatch_valid, wrong_valid, reseed;
   logic [15:0] clean_words;
+  logic [41:0] words;
 
   assign received    = data ^ {64{invert}};
   assign check_chain = advance(check_history, prbs31);
   assign mismatch    = received ^ check_chain[94:31];
-  assign wrong       = ones64(mismatch);
+  assign reseed      = wrong_valid && (wrong >= 7'd32 || (!locked && wrong != 0));
+  assign bits        = {words, 6'd0};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      check_history <= '0;
-      seeded        <= 1'b0;
-      locked        <= 1'b0;
-      clean_words   <= '0;
-      errors        <= '0;
-      bits          <= '0;
+      check_history  <= '0;
+      seeded         <= 1'b0;
+      locked         <= 1'b0;
+      clean_words    <= '0;
+      errors         <= '0;
+      words          <= '0;
+      mismatch_held  <= '0;
+      mismatch_valid <= 1'b0;
+      wrong          <= '0;
+      wrong_valid    <= 1'b0;
     end else begin
       if (clear) begin
         errors <= '0;
-        bits   <= '0;
+        words  <= '0;
       end
 
       if (!check_enable) begin
-        seeded      <= 1'b0;
-        locked      <= 1'b0;
-        clean_words <= '0;
-      end else if (!seeded || wrong >= 7'd32) begin
-        check_history <= tail_of(received);
-        seeded        <= 1'b1;
-        locked        <= 1'b0;
-        clean_words   <= '0;
+        seeded         <= 1'b0;
+        locked         <= 1'b0;
+        clean_words    <= '0;
+        mismatch_valid <= 1'b0;
+        wrong_valid    <= 1'b0;
+      end else if (!seeded || reseed) begin
+        check_history  <= tail_of(received);
+        seeded         <= 1'b1;
+        locked         <= 1'b0;
+        clean_words    <= '0;
+        mismatch_valid <= 1'b0;
+        wrong_valid    <= 1'b0;
       end else begin
-        check_history <= history_of(check_chain);
-        if (!locked) begin
-          if (wrong != 0) begin
-            seeded <= 1'b0;
-          end else if (clean_words + 16'd1 >= lock_words) begin
-            locked <= 1'b1;
-          end else begin
-            clean_words <= clean_words + 16'd1;
+        check_history  <= history_of(check_chain);
+        mismatch_held  <= mismatch;
+        mismatch_valid <= 1'b1;
+        wrong          <= ones64(mismatch_held);
+        wrong_valid    <= mismatch_valid;
+        if (wrong_valid) begin
+          if (!locked) begin
+            if (clean_words + 16'd1 >= lock_words) locked <= 1'b1;
+            else clean_words <= clean_words + 16'd1;
+          end else if (!clear) begin
+            if (errors <= 32'hFFFF_FFFF - 32'd64) errors <= errors + 32'(wrong);
+            else errors <= 32'hFFFF_FFFF;
+            words <= words + 42'd1;
           end
-        end else if (!clear) begin
-          if (errors <= 32'hFFFF_FFFF - 32'd64) errors <= errors + 32'(wrong);
-          else errors <= 32'hFFFF_FFFF;
-          bits <= bits + 48'd64;
         end
       end
     end

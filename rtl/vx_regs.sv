@@ -24,7 +24,6 @@ module vx_regs (
   output logic               prbs_invert,
   output logic               counter_clear,
   output logic               generator_enable,
-  output logic               regressor_filter,
   output logic               checker_on,
 
   // limits
@@ -41,7 +40,6 @@ module vx_regs (
   output logic [7:0]         cal_settle,
   output logic signed [7:0]  level_start,
   output logic [3:0]         level_block,
-  output logic [7:0]         level_margin,
   output logic [4:0]         lag_samples,
   output logic [15:0]        lag_minimum,
   output logic [6:0]         sweep_first,
@@ -57,20 +55,21 @@ module vx_regs (
   output logic [3:0]         final_block,
   output logic [7:0]         search_rounds,
   output logic [7:0]         adapt_rounds,
-  output logic [7:0]         segment_steps,
+  output logic [3:0]         averaged_rounds,
   output logic [3:0]         rail_quarters,
   output logic [1:0]         stride_first,
+  output logic [3:0]         step_down,
   output logic [3:0]         stride_rounds,
   output logic [4:0]         count_samples,
   output logic [4:0]         timing_samples,
   output logic [4:0]         timing_weight,
+  output logic [4:0]         cursor_samples,
+  output logic [3:0]         cursor_shift,
+  output logic [1:0]         dither_shift,
   output logic [15:0]        lock_words,
   output logic [3:0]         track_block,
   output logic [3:0]         track_threshold,
   output logic [15:0]        track_rounds,
-  output logic signed [3:0]  filter0,
-  output logic signed [3:0]  filter1,
-  output logic signed [3:0]  filter2,
 
   // status
   input  logic [3:0]         state,
@@ -81,7 +80,7 @@ module vx_regs (
   input  logic signed [7:0]  lag,
   input  logic [2:0]         lag_phase,
   input  logic [15:0]        lag_peak,
-  input  logic [15:0]        best_outside,
+  input  logic [15:0]        best_score,
   input  logic [6:0]         best_code,
   input  logic [6:0]         accepted_codes,
   input  logic [31:0]        prbs_errors,
@@ -158,7 +157,7 @@ module vx_regs (
   localparam logic [7:0] A_LEVEL     = 8'h44, A_LAGCFG   = 8'h48, A_PHASE     = 8'h4C;
   localparam logic [7:0] A_DELAYCFG  = 8'h50, A_ADAPT    = 8'h54, A_SELECT    = 8'h58;
   localparam logic [7:0] A_TIMING    = 8'h5C, A_LOCKCFG  = 8'h60, A_TRACK     = 8'h64;
-  localparam logic [7:0] A_FILTER    = 8'h68, A_ERRORS   = 8'h6C, A_BITS_LOW  = 8'h70;
+  localparam logic [7:0] A_ERRORS    = 8'h6C, A_BITS_LOW  = 8'h70;
   localparam logic [7:0] A_BITS_HIGH = 8'h74, A_CYCLES   = 8'h78;
 
   // ----------------------------------------------------------------------------
@@ -169,7 +168,7 @@ module vx_regs (
   logic [31:0] analog, trims, monitor, canceller;
   logic [15:0] to_reset, to_bias, to_offset, to_lag, to_delay, to_adapt, to_lock;
   logic [31:0] bringup, cal, level, lagcfg, phase, delaycfg, adapt, select, timing;
-  logic [31:0] lockcfg, track, filter;
+  logic [31:0] lockcfg, track;
   logic        write;
 
   assign write   = psel && penable && pwrite;
@@ -180,7 +179,7 @@ module vx_regs (
       A_CONTROL, A_STATUS, A_ANALOG, A_TRIM, A_MONITOR, A_CANCEL, A_LAG, A_RESULT,
       A_TO_RESET, A_TO_BIAS, A_TO_OFFSET, A_TO_LAG, A_TO_DELAY, A_TO_ADAPT, A_TO_LOCK,
       A_BRINGUP, A_CAL, A_LEVEL, A_LAGCFG, A_PHASE, A_DELAYCFG, A_ADAPT, A_SELECT,
-      A_TIMING, A_LOCKCFG, A_TRACK, A_FILTER, A_ERRORS, A_BITS_LOW, A_BITS_HIGH,
+      A_TIMING, A_LOCKCFG, A_TRACK, A_ERRORS, A_BITS_LOW, A_BITS_HIGH,
       A_CYCLES: pslverr = 1'b0;
       default:  pslverr = psel && penable;
     endcase
@@ -195,23 +194,22 @@ module vx_regs (
       canceller <= {25'b0, 7'd64};
       to_reset  <= 16'd4;
       to_bias   <= 16'd8;
-      to_offset <= 16'd120;
-      to_lag    <= 16'd800;
-      to_delay  <= 16'd1100;
-      to_adapt  <= 16'd500;
-      to_lock   <= 16'd200;
+      to_offset <= 16'd80;
+      to_lag    <= 16'd750;
+      to_delay  <= 16'd1150;
+      to_adapt  <= 16'd250;
+      to_lock   <= 16'd40;
       bringup   <= {16'd156, 8'd0, 8'd16};
       cal       <= {16'd0, 8'd16, 8'd64};
       level     <= {8'd0, 8'd8, 4'd0, 4'd3, 8'sd60};
       lagcfg    <= {16'd24, 11'd0, 5'd9};
-      phase     <= {8'd16, 2'd0, 2'd2, 1'b0, 3'd6, 1'b0, 7'd17, 1'b0, 7'd0};
+      phase     <= {8'd8, 2'd0, 2'd2, 1'b0, 3'd6, 1'b0, 7'd17, 1'b0, 7'd0};
       delaycfg  <= {8'd0, 4'd2, 4'd8, 1'b0, 7'd127, 1'b0, 7'd0};
-      adapt     <= {4'd4, 8'd8, 8'd24, 8'd4, 4'd3};
-      select    <= {8'd0, 4'd1, 2'd0, 2'd2, 3'd0, 5'd8, 4'd1, 4'd0};
-      timing    <= {19'd0, 5'd31, 3'd0, 5'd6};
+      adapt     <= {4'd7, 4'd0, 4'd2, 8'd16, 8'd3, 4'd6};
+      select    <= {4'd4, 4'd0, 4'd1, 2'd0, 2'd0, 3'd0, 5'd7, 4'd0, 4'd0};
+      timing    <= {2'd0, 2'd2, 4'd3, 3'd0, 5'd8, 3'd0, 5'd31, 3'd0, 5'd6};
       lockcfg   <= {16'd0, 16'd64};
       track     <= {16'd4, 4'd0, 4'd2, 4'd0, 4'd7};
-      filter    <= {20'd0, 4'sd0, 4'sd0, 4'sd1};
     end else begin
       // start, restart and counter clear are pulses
       control[1:0] <= 2'b00;
@@ -242,7 +240,6 @@ module vx_regs (
           A_TIMING:    timing    <= pwdata;
           A_LOCKCFG:   lockcfg   <= pwdata;
           A_TRACK:     track     <= pwdata;
-          A_FILTER:    filter    <= pwdata;
           default: ;
         endcase
       end
@@ -275,7 +272,7 @@ module vx_regs (
       A_MONITOR:   prdata = monitor;
       A_CANCEL:    prdata = canceller;
       A_LAG:       prdata = {lag_peak, 5'd0, lag_phase, lag};
-      A_RESULT:    prdata = {1'b0, accepted_codes, 1'b0, best_code, best_outside};
+      A_RESULT:    prdata = {1'b0, accepted_codes, 1'b0, best_code, best_score};
       A_TO_RESET:  prdata = {16'd0, to_reset};
       A_TO_BIAS:   prdata = {16'd0, to_bias};
       A_TO_OFFSET: prdata = {16'd0, to_offset};
@@ -294,7 +291,6 @@ module vx_regs (
       A_TIMING:    prdata = timing;
       A_LOCKCFG:   prdata = lockcfg;
       A_TRACK:     prdata = track;
-      A_FILTER:    prdata = filter;
       A_ERRORS:    prdata = prbs_errors;
       A_BITS_LOW:  prdata = prbs_bits[31:0];
       A_BITS_HIGH: prdata = {16'd0, prbs_bits[47:32]};
@@ -314,7 +310,6 @@ module vx_regs (
   assign prbs_invert      = control[4];
   assign counter_clear    = control[5];
   assign generator_enable = control[6];
-  assign regressor_filter = control[7];
   assign checker_on       = control[8];
 
   assign timeout_reset    = to_reset;
@@ -330,7 +325,6 @@ module vx_regs (
   assign cal_settle       = cal[15:8];
   assign level_start      = level[7:0];
   assign level_block      = level[11:8];
-  assign level_margin     = level[23:16];
   assign lag_samples      = lagcfg[4:0];
   assign lag_minimum      = lagcfg[31:16];
   assign sweep_first      = phase[6:0];
@@ -345,21 +339,22 @@ module vx_regs (
   assign adapt_block      = adapt[3:0];
   assign search_rounds    = adapt[11:4];
   assign adapt_rounds     = adapt[19:12];
-  assign segment_steps    = adapt[27:20];
+  assign averaged_rounds  = adapt[23:20];
   assign final_block      = adapt[31:28];
   assign rail_quarters    = select[7:4];
   assign count_samples    = select[12:8];
   assign stride_first     = select[17:16];
   assign stride_rounds    = select[23:20];
+  assign step_down        = select[31:28];
   assign timing_samples   = timing[4:0];
   assign timing_weight    = timing[12:8];
+  assign cursor_samples   = timing[20:16];
+  assign cursor_shift     = timing[27:24];
+  assign dither_shift     = timing[29:28];
   assign lock_words       = lockcfg[15:0];
   assign track_block      = track[3:0];
   assign track_threshold  = track[11:8];
   assign track_rounds     = track[31:16];
-  assign filter0          = filter[3:0];
-  assign filter1          = filter[7:4];
-  assign filter2          = filter[11:8];
 
   // ----------------------------------------------------------------------------
   // Codes and their complements

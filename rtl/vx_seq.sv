@@ -2,7 +2,9 @@
 // vx_seq.sv  bring-up sequencer with a time-out on every state
 // ==============================================================================
 
-module vx_seq (
+module vx_seq
+  import vx_train_pkg::*;
+(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        auto_start,
@@ -44,9 +46,6 @@ module vx_seq (
 
   // a time-out reports the number of its state
   localparam logic [3:0] OFFSET_FAIL = 4'd10, LAG_FAIL = 4'd11, DELAY_FAIL = 4'd12;
-
-  localparam logic [2:0] RUN_NONE = 3'd0, RUN_LAG = 3'd1, RUN_DELAY = 3'd2;
-  localparam logic [2:0] RUN_ADAPT = 3'd3, RUN_TRACK = 3'd4;
 
   logic [3:0]  next;
   logic [5:0]  prescale;
@@ -157,7 +156,8 @@ module vx_seq (
     end
   end
 
-  assign engine_reset = state == IDLE || state == RESET;
+  // the error state stops every engine, so none writes codes from there
+  assign engine_reset = state == IDLE || state == RESET || state == ERROR;
   assign check_enable = state == LOCK || state == MISSION;
 
 endmodule

@@ -143,10 +143,11 @@ def test_apart_delay_of_the_typical_middle_case():
     middle = logic.shifted_params(typical, typical["delay_ps"][64] - typical["delay_ps"][base])
     best, best_db, best_codes = logic.best_delay(middle)
     assert min(abs(best_codes)) < logic.APART_GAIN
-    delay, gains, codes = logic.apart_delay(middle, best, best_db)
+    delay, gains, codes, figure = logic.apart_delay(middle, best, best_db)
     assert delay == 69
     assert np.all(np.abs(gains) >= logic.APART_GAIN)
     assert codes.tolist() == [-3, -4, 8]
+    assert figure == pytest.approx(9.20, abs=0.01)
 
 
 def test_apart_delay_fails_without_such_a_code():
@@ -156,3 +157,123 @@ def test_apart_delay_fails_without_such_a_code():
     best, best_db, _ = logic.best_delay(flat)
     with pytest.raises(logic.LogicError):
         logic.apart_delay(flat, best, best_db)
+
+
+# integer optimum within the rail
+
+IDENTITY = (np.eye(3), np.array([-2.0, 0.5, 10.0]), 200.0)
+
+
+def test_box_optimum_holds_a_tap_at_its_bound():
+    assert logic.box_optimum(IDENTITY, -5.0, 5.0).tolist() == pytest.approx([2.0, -0.5, -5.0])
+    swapped = (np.eye(3), np.array([10.0, 0.5, -2.0]), 200.0)
+    assert logic.box_optimum(swapped, -5.0, 5.0).tolist() == pytest.approx([-5.0, -0.5, 2.0])
+
+
+def test_problem_db_of_a_known_quadratic():
+    # energy 200 - 4 - 0.25 - 100 = 95.75 at the free optimum
+    assert logic.problem_db(IDENTITY, [2.0, -0.5, -10.0]) == pytest.approx(10 * np.log10(200 / 95.75))
+    with pytest.raises(logic.LogicError):
+        logic.problem_db((np.zeros((3, 3)), np.zeros(3), 0.0), [0.0, 0.0, 0.0])
+
+
+def test_optimum_codes_match_the_residual_figure():
+    import params as pf
+    typical = pf.read(logic.CASES_DIR / "model_params_fixture.txt")
+    codes, figure = logic.optimum_codes(typical, 97)
+    assert codes.tolist() == [-9, 7, 3]
+    assert figure == pytest.approx(7.533, abs=0.01)
+    assert logic.suppression(typical, 97, codes) == pytest.approx(figure)
+    # one code off on any tap is worse
+    for tap in range(3):
+        for move in (-1, 1):
+            other = codes.copy()
+            other[tap] += move
+            assert logic.suppression(typical, 97, other) < figure
+
+
+def test_optimum_on_the_rail_is_not_the_clipped_fit():
+    import params as pf
+    rail = logic.tap_scaled_params(pf.read(logic.CASES_DIR / "model_params_fixture.txt"), 0.4)
+    codes, figure = logic.optimum_codes(rail, 97)
+    clipped = np.clip(logic.weight_codes(rail, logic.fitted_weights(rail, 97)), -31, 31)
+    assert codes.tolist() == [-31, 13, 11]
+    assert clipped.tolist() == [-31, 22, 9]
+    assert figure > logic.suppression(rail, 97, clipped) + 0.5
+
+
+def test_optimum_codes_need_the_gain_table():
+    import params as pf
+    typical = pf.read(logic.CASES_DIR / "model_params_fixture.txt")
+    garbled = dict(typical, weight_gain=np.full(63, np.nan))
+    with pytest.raises(logic.LogicError):
+        logic.optimum_codes(garbled, 97)
+
+
+def test_case_list_holds_every_training_case_at_every_seed():
+    assert len(logic.SEEDS) >= 8 and len(set(logic.SEEDS)) == len(logic.SEEDS)
+    for case in logic.TRAINING_CASES:
+        assert [name for name in logic.CASE_NAMES if name.startswith(case + "_seed")] == \
+            [f"{case}_seed{seed}" for seed in logic.SEEDS]
+    assert len(set(logic.CASE_NAMES)) == len(logic.CASE_NAMES)
+
+
+# buffer trees of the timing estimate
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "rtl"))
+import fanout_tree  # noqa: E402
+
+LIBERTY = """\
+library (demo) {
+  cell (sg13g2_buf_4) {
+    pin (A) { direction : input; }
+    pin (X) { direction : output; }
+  }
+  cell (sg13g2_inv_1) {
+    pin (A) { direction : input; }
+    pin (Y) { direction : output; }
+  }
+}
+"""
+
+
+def netlist(loads):
+    cells = "".join(f"  sg13g2_inv_1 \\load{k}  (\n    .A(\\wide[0] ),\n    .Y(out{k})\n  );\n" for k in range(loads))
+    return f"module demo(wide, clk);\n  input clk;\n  wire \\wide[0] ;\n{cells}endmodule\n"
+
+
+def fanouts(text):
+    counts = {}
+    for match in fanout_tree.INSTANCE.finditer(text):
+        for pin, net in fanout_tree.PIN.findall(match.group(3)):
+            if pin == "A":
+                counts[net.strip()] = counts.get(net.strip(), 0) + 1
+    return counts
+
+
+def test_buffer_trees_limit_every_fanout():
+    directions = fanout_tree.pin_directions(LIBERTY)
+    assert directions["sg13g2_buf_4"] == {"A": "input", "X": "output"}
+    text, count = fanout_tree.buffer_trees(netlist(30), directions, 12, "sg13g2_buf_4", set())
+    assert count == 3
+    counts = fanouts(text)
+    assert max(counts.values()) <= 12
+    assert counts["\\wide[0]"] == 3
+    small, count = fanout_tree.buffer_trees(netlist(12), directions, 12, "sg13g2_buf_4", set())
+    assert count == 0
+
+
+def test_buffer_trees_nest_for_a_very_wide_net():
+    directions = fanout_tree.pin_directions(LIBERTY)
+    text, count = fanout_tree.buffer_trees(netlist(200), directions, 12, "sg13g2_buf_4", set())
+    assert count == 17 + 2
+    assert max(fanouts(text).values()) <= 12
+
+
+def test_buffer_trees_refuse_unknown_cells_and_empty_netlists():
+    directions = fanout_tree.pin_directions(LIBERTY)
+    with pytest.raises(fanout_tree.NetlistError):
+        fanout_tree.buffer_trees(netlist(3).replace("sg13g2_inv_1", "sg13g2_nokit_1"), directions, 12,
+                                 "sg13g2_buf_4", set())
+    with pytest.raises(fanout_tree.NetlistError):
+        fanout_tree.buffer_trees("module demo();\nendmodule\n", directions, 12, "sg13g2_buf_4", set())

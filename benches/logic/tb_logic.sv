@@ -66,7 +66,7 @@ module tb_logic;
   localparam logic [7:0] A_CYCLES = 8'h78;
 
   localparam logic [31:0] CONTROL_DEFAULT = 32'h044;
-  localparam logic [31:0] START = 32'h001, RESTART = 32'h002, PRBS31 = 32'h008;
+  localparam logic [31:0] START = 32'h001, RESTART = 32'h002, TRACKING = 32'h004, PRBS31 = 32'h008;
   localparam logic [31:0] CLEAR = 32'h020, CHECKER_ON = 32'h100;
 
   localparam int S_IDLE = 0, S_RESET = 1, S_BIAS = 2, S_OFFSET = 3, S_LAG = 4, S_DELAY = 5;
@@ -122,10 +122,9 @@ module tb_logic;
   string case_name;
   int    misses, seed, h1_code;
 
-  logic [7:0] timeout_addresses [3] = '{8'h2C, 8'h30, 8'h34};
-  int         timeout_states [3]    = '{4, 5, 6};
-  int         timeout_defaults [3]  = '{800, 1100, 500};
-  string      timeout_names [3]     = '{"lag_timeout", "delay_timeout", "adapt_timeout"};
+  logic [7:0] timeout_addresses [7] = '{8'h20, 8'h24, 8'h28, 8'h2C, 8'h30, 8'h34, 8'h38};
+  string      timeout_names [7]     = '{"reset_timeout", "bias_timeout", "offset_timeout", "lag_timeout",
+                                        "delay_timeout", "adapt_timeout", "lock_timeout"};
 
   // largest weight magnitude from the tap adaptation on. The tap timing
   // drives the timing weight with the victim at zero gain, and the taps
@@ -277,7 +276,7 @@ module tb_logic;
     $display("result lag = %0d", $signed(value[7:0]));
     $display("result lag_peak = %0d", value[31:16]);
     apb_read(A_RESULT, value);
-    $display("result best_outside = %0d", value[15:0]);
+    $display("result best_score = %0d", value[15:0]);
     $display("result accepted_codes = %0d", value[30:24]);
     $display("result delay_code = %0d", delay_code);
     $display("result taps = %0d %0d %0d", $signed(tap0), $signed(tap1), $signed(tap2));
@@ -364,8 +363,8 @@ module tb_logic;
 
   always @(posedge clk156) begin
     int phase;
-    phase = int'(dut.trainer.phase);
-    if (use_model && !lags_taken[phase] && int'(state) == S_LAG && int'(dut.trainer.step) == 3) begin
+    phase = int'(dut.trainer.lag_search.control.phase);
+    if (use_model && !lags_taken[phase] && int'(state) == S_LAG && int'(dut.trainer.lag_search.step) == 5) begin
       real largest, value;
       largest = 0.0;
       for (int j = 0; j < 64; j++) begin
@@ -384,24 +383,49 @@ module tb_logic;
   end
 
   always @(posedge clk156)
-    if ((int'(dut.trainer.step) == 1 && int'(dut.trainer.resume) == 23 && dut.trainer.wait_count == 1
-         && dut.trainer.point != 0) || int'(dut.trainer.step) == 25)
-      $display("trace sweep point %0d offset %0d spread %0d levels %0d %0d sum %0d at %.1f us", dut.trainer.point,
-               dut.trainer.sweep_offset, dut.trainer.spread[dut.trainer.point - (int'(dut.trainer.step) == 1)],
-               dut.trainer.sweep_level[1], dut.trainer.sweep_level[0], dut.trainer.late_sum, $realtime / 1.0e6);
+    if (int'(dut.trainer.phase_sweep.step) == 10)
+      $display("trace phases %0d %0d %0d %0d %0d %0d spread %0d to %0d over %0d codes, UI %0d found %0d at %.1f us",
+               dut.trainer.phase_sweep.codes[0], dut.trainer.phase_sweep.codes[1], dut.trainer.phase_sweep.codes[2],
+               dut.trainer.phase_sweep.codes[3], dut.trainer.phase_sweep.codes[4], dut.trainer.phase_sweep.codes[5],
+               dut.trainer.phase_sweep.spread_low, dut.trainer.phase_sweep.spread_high, dut.trainer.phase_sweep.points,
+               dut.trainer.phase_sweep.ui_length, dut.trainer.phase_sweep.found, $realtime / 1.0e6);
 
   always @(posedge clk156)
-    if (int'(dut.trainer.step) == 27)
-      $display("trace phases %0d %0d %0d %0d %0d %0d spread %0d to %0d over %0d codes, UI %0d found %0d", dut.trainer.phase_codes[0],
-               dut.trainer.phase_codes[1], dut.trainer.phase_codes[2], dut.trainer.phase_codes[3],
-               dut.trainer.phase_codes[4], dut.trainer.phase_codes[5], dut.trainer.spread_low, dut.trainer.spread_high, dut.trainer.points,
-               dut.trainer.ui_length, dut.trainer.found);
+    if (int'(dut.trainer.delay_search.step) == 16)
+      $display("trace code %0d score %0d taps %0d %0d %0d at %.1f us", dut.trainer.delay_search.code,
+               dut.trainer.delay_search.energy >> dut.count_samples, $signed(tap0), $signed(tap1), $signed(tap2),
+               $realtime / 1.0e6);
+
+  // +trace_code=N prints the cursor vectors and every weight step at code N
+  int trace_code = -1;
+  initial if (!$value$plusargs("trace_code=%d", trace_code)) trace_code = -1;
 
   always @(posedge clk156)
-    if (int'(dut.trainer.step) == 14)
-      $display("trace code %0d outside %0d taps %0d %0d %0d sums %0d %0d %0d of %0d", dut.trainer.code,
-               dut.trainer.outside, $signed(tap0), $signed(tap1), $signed(tap2), dut.trainer.weight_sum[0],
-               dut.trainer.weight_sum[1], dut.trainer.weight_sum[2], dut.trainer.steps_averaged);
+    if (trace_code >= 0 && int'(dut.trainer.delay_search.code) == trace_code) begin
+      if (int'(dut.trainer.delay_search.step) == 5)
+        for (int p = 0; p < 6; p++)
+          for (int k = 0; k < 3; k++)
+            $display("trace cursor phase %0d tap %0d: %0d %0d %0d %0d %0d %0d %0d %0d %0d", p, k,
+                     dut.trainer.delay_search.cursor[k][p][0], dut.trainer.delay_search.cursor[k][p][1],
+                     dut.trainer.delay_search.cursor[k][p][2], dut.trainer.delay_search.cursor[k][p][3],
+                     dut.trainer.delay_search.cursor[k][p][4], dut.trainer.delay_search.cursor[k][p][5],
+                     dut.trainer.delay_search.cursor[k][p][6], dut.trainer.delay_search.cursor[k][p][7],
+                     dut.trainer.delay_search.cursor[k][p][8]);
+      if (int'(dut.trainer.delay_search.step) == 10)
+        $display("trace step phase %0d corr %0d %0d %0d %0d %0d %0d %0d %0d %0d gradient %0d %0d %0d taps %0d %0d %0d",
+                 dut.trainer.delay_search.phase,
+                 dut.trainer.delay_search.snapshot[0], dut.trainer.delay_search.snapshot[1],
+                 dut.trainer.delay_search.snapshot[2], dut.trainer.delay_search.snapshot[3],
+                 dut.trainer.delay_search.snapshot[4], dut.trainer.delay_search.snapshot[5],
+                 dut.trainer.delay_search.snapshot[6], dut.trainer.delay_search.snapshot[7],
+                 dut.trainer.delay_search.snapshot[8],
+                 dut.trainer.delay_search.gradient[0], dut.trainer.delay_search.gradient[1],
+                 dut.trainer.delay_search.gradient[2], $signed(tap0), $signed(tap1), $signed(tap2));
+    end
+
+  always @(posedge clk156)
+    if (dut.sequencer.entered)
+      $display("trace state %0d at %.1f us", state, $realtime / 1.0e6);
 
   task automatic check_lag();
     logic [31:0] value;
@@ -445,23 +469,87 @@ module tb_logic;
     end
   endtask
 
+  // a short training: one candidate code, few rounds, a coarse sweep and
+  // short lag groups, enough to reach mission on the typical parameters
+  task automatic short_training();
+    apb_write(A_DELAYCFG, {8'd0, 4'd0, 4'd0, 1'b0, 7'd96, 1'b0, 7'd96});
+    apb_write(A_ADAPT, {4'd6, 4'd0, 4'd1, 8'd2, 8'd1, 4'd6});
+    apb_write(A_LAGCFG, {16'd24, 11'd0, 5'd7});
+    apb_write(A_PHASE, {8'd8, 2'd0, 2'd3, 1'b0, 3'd6, 1'b0, 7'd17, 1'b0, 7'd0});
+  endtask
+
   task automatic case_timeouts_training();
+    logic [31:0] saved;
     reset_logic();
     if ($value$plusargs("h1=%d", h1_code)) apb_write(A_ANALOG, {8'(h1_code), 24'h12_1203});
-    // four delay codes and one round of adaptation reach the later states sooner
-    apb_write(A_DELAYCFG, {8'd0, 4'd0, 4'd15, 1'b0, 7'd127, 1'b0, 7'd0});
-    apb_write(A_ADAPT, {4'd5, 8'd8, 8'd1, 8'd1, 4'd3});
-    foreach (timeout_names[i]) begin
+    short_training();
+    for (int i = 3; i < 6; i++) begin
+      apb_read(timeout_addresses[i], saved);
       apb_write(timeout_addresses[i], 1);
       apb_write(A_CONTROL, CONTROL_DEFAULT | START);
-      expect_error(timeout_states[i], timeout_names[i]);
-      apb_write(timeout_addresses[i], timeout_defaults[i]);
+      expect_error(i + 1, timeout_names[i]);
+      apb_write(timeout_addresses[i], saved);
       apb_write(A_CONTROL, CONTROL_DEFAULT | RESTART);
     end
     // a checker expecting PRBS31 never locks on the PRBS7 victim
     apb_write(A_CONTROL, CONTROL_DEFAULT | PRBS31 | START);
     expect_error(S_LOCK, "lock_timeout");
     check(!entered_mission, "never in mission");
+  endtask
+
+  // Design review R24: after a time-out in each bring-up state, a restart and
+  // a new start must reach mission.
+  task automatic case_restart();
+    logic [31:0] saved;
+    bit          reached;
+    reset_logic();
+    if ($value$plusargs("h1=%d", h1_code)) apb_write(A_ANALOG, {8'(h1_code), 24'h12_1203});
+    short_training();
+    foreach (timeout_addresses[i]) begin
+      apb_read(timeout_addresses[i], saved);
+      apb_write(timeout_addresses[i], 0);
+      apb_write(A_CONTROL, CONTROL_DEFAULT | START);
+      expect_error(i + 1, timeout_names[i]);
+      apb_write(timeout_addresses[i], saved);
+      apb_write(A_CONTROL, CONTROL_DEFAULT | RESTART);
+      repeat (4) @(posedge clk156);
+      check(int'(state) == S_IDLE && !dut.cal_busy && !dut.train_writing,
+            {"restart after the ", timeout_names[i], " leaves every engine idle"});
+      apb_write(A_CONTROL, CONTROL_DEFAULT | START);
+      wait_state(S_MISSION, 400000, reached);
+      $display("result %s_restart_state = %0d at %.1f us", timeout_names[i], state, $realtime / 1.0e6);
+      check(reached, {"mission after the ", timeout_names[i], " and a restart"});
+      apb_write(A_CONTROL, CONTROL_DEFAULT | RESTART);
+      repeat (4) @(posedge clk156);
+    end
+  endtask
+
+  // Design review R24: with tracking off, canceller codes written by hand in
+  // mission stay in place.
+  task automatic case_hand_write();
+    logic [31:0] value, written;
+    bit          reached;
+    reset_logic();
+    if ($value$plusargs("h1=%d", h1_code)) apb_write(A_ANALOG, {8'(h1_code), 24'h12_1203});
+    short_training();
+    apb_write(A_CONTROL, (CONTROL_DEFAULT & ~TRACKING) | START);
+    wait_state(S_MISSION, 400000, reached);
+    check(reached, "reaches mission with tracking off");
+    apb_read(A_CANCEL, value);
+    written = {2'b0, 6'(-3), 2'b0, 6'd9, 2'b0, 6'(-5), 1'b0, 7'(int'(value[6:0]) ^ 7'd5)};
+    apb_write(A_CANCEL, written);
+    repeat (20 * 156) @(posedge clk156);
+    apb_read(A_CANCEL, value);
+    $display("result written = %08h", written);
+    $display("result held = %08h", value);
+    check(value == written, "canceller register holds the hand-written codes");
+    check(delay_code == written[6:0] && $signed(tap0) == -5 && $signed(tap1) == 9 && $signed(tap2) == -3,
+          "canceller codes at the slice follow the register");
+    check(int'(state) == S_MISSION, "stays in mission");
+    // tracking then starts from the codes written by hand
+    apb_write(A_CONTROL, CONTROL_DEFAULT);
+    repeat (3) @(posedge clk156);
+    check(delay_code == written[6:0], "tracking starts from the hand-written delay code");
   endtask
 
   // ----------------------------------------------------------------------------
@@ -501,6 +589,8 @@ module tb_logic;
       "bringup":            case_bringup(stop_state, run_us);
       "probe":              case_probe();
       "timeouts_training":  case_timeouts_training();
+      "restart":            case_restart();
+      "hand_write":         case_hand_write();
       default: begin
         misses++;
         $display("check FAIL unknown case %s", case_name);

@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build lane budget model lane-trained model-params model-codes synth test unit signoff pending plots crossed clean
+.PHONY: all setup build lane budget model lane-trained model-params model-codes synth timing test unit signoff pending plots crossed clean
 
 all: build
 
@@ -87,6 +87,24 @@ synth:
 	mkdir -p build/synth
 	yosys -q -l build/synth/yosys.log -s rtl/synth.ys
 	grep -E "^ +[0-9]+ +cells$$" build/synth/yosys.log | tail -1
+
+# ------------------------------------------------------------------------------
+# Timing estimate before placement
+# ------------------------------------------------------------------------------
+# vx_ctrl mapped to the kit's slow standard cells, buffer trees on nets of
+# more than 12 loads, then OpenSTA at 156.25 MHz with a 5 % derate and no
+# wire load. The kit's OpenROAD flow replaces this estimate.
+
+SLOW_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+
+timing:
+	mkdir -p build/timing
+	yosys -q -l build/timing/yosys.log -c rtl/timing_map.tcl
+	$(PYTHON) rtl/fanout_tree.py build/timing/vx_ctrl.v $(SLOW_LIB) build/timing/vx_ctrl_buffered.v \
+	  --clock clk156 --clock clk312
+	sta -no_init -exit rtl/timing_sta.tcl > build/timing/sta.log
+	grep -E "^worst slack|^tns" build/timing/sta.log
+	grep -E "cells$$|Chip area" build/timing/cells.txt
 
 # ------------------------------------------------------------------------------
 # Tests: unit tests, then signoff on every configuration

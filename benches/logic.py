@@ -51,8 +51,9 @@ SEARCH_SPAN = 3                # codes searched either side of the box optimum, 
 FIT_TAU_PS = np.arange(-50.0, 50.0, 10.0)     # instants of the least-squares fit
 UI_TAU_PS = np.arange(-50.0, 50.0, 5.0)       # instants of the residual energy
 RUN_US = 5
-HOT_AT_US = 850
+HOT_AT_US = 750
 TRACK_RUN_US = 150
+QUICK = "+quick_lag"           # the training cases' shorter phase sweep and lag groups
 
 
 TRAINING_CASES = ["delay_early", "delay_middle", "delay_late", "weights_apart", "weight_rail", "tracking"]
@@ -407,7 +408,7 @@ def reset_test(folder):
 def build_bench(folder):
     sources = [str(ROOT / "rtl" / f"{name}.sv") for name in RTL]
     sources += [str(ROOT / "model" / "vx_model.sv"), str(ROOT / "benches" / "logic" / "tb_logic.sv")]
-    command = ["verilator", "--binary", "-O2", "--build-jobs", "2", "--timing", "--timescale", "1ps/1ps", "-Wno-fatal", "-Wno-lint",
+    command = ["verilator", "--binary", "-O3", "--x-assign", "fast", "--x-initial", "fast", "--build-jobs", "2", "--timing", "--timescale", "1ps/1ps", "-Wno-fatal", "-Wno-lint",
                "-Wno-style", "-I" + str(ROOT / "model"), "--top-module", "tb_logic", "-Mdir", str(folder / "obj"), "-o", "tb_logic",
                "-CFLAGS", "-O2"] + sources
     code, _ = run_tool(command, folder, "verilator.log")
@@ -597,7 +598,7 @@ def main(argv=None):
     def delay_case(name, seed):
         def body(notes):
             path, params, (best, best_db, best_codes) = setups[name]
-            run = bench.simulate(f"{name}_seed{seed}", "bringup", path, h1, f"+run_us={RUN_US}", seed=seed)
+            run = bench.simulate(f"{name}_seed{seed}", "bringup", path, h1, f"+run_us={RUN_US}", QUICK, seed=seed)
             train_runs.append(run)
             ok = tb_verdict(run, notes)
             chosen = int(result_number(run, "delay_code", 0))
@@ -619,7 +620,7 @@ def main(argv=None):
         def body(notes):
             delay, gains, codes, figure = apart
             run = bench.simulate(f"weights_apart_seed{seed}", "bringup", middle_path, h1, f"+delay_code={delay}",
-                                 f"+run_us={RUN_US}", seed=seed)
+                                 f"+run_us={RUN_US}", QUICK, seed=seed)
             train_runs.append(run)
             ok = tb_verdict(run, notes)
             taps = result_numbers(run, "taps", 0)
@@ -652,7 +653,8 @@ def main(argv=None):
     def weight_rail(seed):
         def body(notes):
             best, best_db, best_codes = rail_best
-            run = bench.simulate(f"weight_rail_seed{seed}", "bringup", rail_path, h1, f"+run_us={RUN_US}", seed=seed)
+            run = bench.simulate(f"weight_rail_seed{seed}", "bringup", rail_path, h1, f"+run_us={RUN_US}", QUICK,
+                                 seed=seed)
             train_runs.append(run)
             ok = tb_verdict(run, notes)
             chosen = int(result_number(run, "delay_code", 0))
@@ -679,7 +681,7 @@ def main(argv=None):
             best, best_db, best_codes = hot_best
             run = bench.simulate(f"tracking_seed{seed}", "bringup", cold_path, f"+h1={h1_code(cold)}",
                                  f"+params_hot={hot_path}", f"+hot_at_us={HOT_AT_US}", f"+run_us={TRACK_RUN_US}",
-                                 seed=seed)
+                                 QUICK, seed=seed)
             ok = tb_verdict(run, notes)
             entry = float(result_number(run, "mission_entry_us"))
             if entry >= HOT_AT_US:

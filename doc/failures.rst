@@ -336,3 +336,39 @@ and its fix, in the order it was met.
    * - lane at fast
      - In the whole CI run of commit 5c5ec0d the trained lane at fast stopped at its 4 ps largest step with the NaN described above, ran to its end at 2 ps (2797 CPU s for the lane alone), and its inner eye lay 23.9 % from the model's, where a run before the extraction's comparator copy was mended gave 14.3 %.
      - Not mended: ``model_agreement`` stands in ``signoff/pending``, and the fast lane's cost in ``ci_cost``.
+
+Split trainer and one objective
+===============================
+
+These failures were met while the trainer was split by task and moved to one
+objective for the delay search and the weights (review findings R22, R23,
+R24 and R34).
+
+.. list-table:: Failures and fixes of the split trainer
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - tap timing
+     - With the victim at zero gain and the monitor threshold at zero, one tap at full weight gives correlations of about +1 at the lag of its largest cursor and about 0 everywhere else (Monte Carlo on the typical parameters), so a cursor vector measured that way only says which bit the tap carries, and projections on it left the old regressor's fault in place: the fixed point at code 97 gave 10.4 dB against 13.5 dB.
+     - The monitor threshold runs a sawtooth over plus and minus 64 codes during the measurement, so each correlation grows in proportion to its cursor. A sawtooth of plus and minus 128 codes halved the correlations and left them at about 2 codes of noise on 12.
+   * - tap adaptation
+     - Sign steps of each weight on its own projection, one after every phase visit, swung the correlations of one phase from -40 to +63 of 64 within two rounds and left the weights up to 11 codes from the model's optimum along the taps' weakest direction ((-10, 3, 5) against (-4, -6, 11) at code 92, 8.6 against 12.7 dB), because the three cursor vectors are nearly parallel (smallest eigenvalue of their Gram matrix 1.5 % of the largest).
+     - The step is the gradient times the inverse of the cursor vectors' Gram matrix (``vx_tap_solver``), a quarter to a half of the solved correction, with fractional weights between steps.
+   * - tap adaptation
+     - With one weight on its rail the solved step still counted on that weight to move, so the other weights stopped short: (-13, -13, 31) in the rail case against the optimum (-31, 1, 31), 7.8 against 13.7 dB.
+     - A tap on its rail that the step pushes further is held, and the other taps are solved again without it.
+   * - delay search
+     - The score weights each monitor phase by the slicer's gain there, which is highest where the victim's own ISI is lowest, and it ranked codes 100 to 104 above 96 at the typical corner, while the residual energy taken evenly across the UI puts 96 (13.3 dB with its trained weights) above 102 (9.0 dB).
+     - Not mended. The logic bench judges the trained codes against the even figure and lists the misses.
+   * - tracking
+     - At 100 C the tracking moves the delay code from about 96 to 84 or 85, near the hot optimum's 83, but the cursor vectors are those of the code chosen cold, so the weights settle away from the optimum (-18, 7, 7 against -5, -10, 16; 6.8 against 14.9 dB).
+     - Not mended. The cursor vectors cannot be measured in mission, because that needs the victim VGA at zero gain.
+   * - vx_canceller_train
+     - Icarus refused a variable index into a member of a packed structure (``state.monitor_offset[control.phase]``), and elements of packed arrays declared ``signed`` are unsigned, so negative sample counts were zero-extended into the correlations and the sweep levels.
+     - Plain copies of the structure's members are used as indices, and arrays of signed elements are unpacked.
+   * - timing estimate
+     - Without buffer trees the reset synchronisers drove about 3900 pins and the trainer's engine select several hundred, which gave 40 to 75 ns of delay; ABC's ``buffer`` command put a buffer after nearly every gate and doubled the cell count; the library's wire-load model for the design's area (200k, 0.14 pF for a net of one load) left no path that could close.
+     - ``rtl/fanout_tree.py`` builds buffer trees of at most 12 loads after mapping, and no wire load is applied before placement.
+   * - timing estimate
+     - Yosys's generic ABC pass inside ``synth`` turned every adder into a ripple carry (about 0.2 ns a bit at the slow corner), so 28- to 44-bit accumulators took 6 to 9 ns.
+     - Carry chains are mapped as Kogge-Stone trees and only the Liberty ABC pass maps the logic.

@@ -21,7 +21,13 @@ Module                   Function
 ``vx_regs``              APB register block, code outputs with their complements, overrides
 ``vx_seq``               bring-up sequencer with a time-out on every bring-up state
 ``vx_offset_cal``        linear trim search of the five comparators
-``vx_canceller_train``   monitor alignment, lag search, tap timing, delay search, adaptation, tracking
+``vx_canceller_train``   trainer top: word history, sample sums, shared state, choice of engine
+``vx_phase_sweep``       monitor codes that sample the UI evenly
+``vx_lag_search``        monitor alignment and lag search at every phase
+``vx_delay_search``      tap cursor vectors, delay search, adaptation and tracking
+``vx_tap_solver``        Gram matrix of the cursor vectors and the weight steps
+``vx_multiply``          unsigned product in two pipeline stages
+``vx_train_pkg``         run codes, sample masks and the shared state of the trainer
 ``vx_prbs``              PRBS7 and PRBS31 generator and checker on 64-bit words, error and bit counters
 ``vx_gearbox``           32 data, 4 monitor and 32 aggressor bits at 312.5 MHz to 64, 8 and 64 at 156.25 MHz
 =======================  ==========================================================================
@@ -64,19 +70,20 @@ Port                                                     Width  Function
 3 Register map
 ==============
 
-Every register is 32 bits wide at a word address. The reset values are set
-for a bring-up at 156.25 MHz within the 1 ms that the specification allows
-for calibration and training, and CYCLES reports the time that a bring-up
-took. Time-outs count units of 64 ``clk156``
-cycles (0.41 us). Log2 fields set a number of samples as a power of two and
-must not exceed 14. The registers are listed in the next table.
+Every register is 32 bits wide at a word address. The reset values give a
+bring-up at 156.25 MHz within the 1 ms that the specification allows for
+calibration and training, and the time-outs of the seven bring-up states add
+up to 2282 units (935 us), so no bring-up can pass 1 ms either. CYCLES reports
+the time that a bring-up took. Time-outs count units of 64 ``clk156`` cycles
+(0.41 us). Log2 fields set a number of samples as a power of two and must not
+exceed 14. The registers are listed in the next table.
 
 =======  ===========  ==========================================================================  ============
 Address  Name         Fields                                                                      Reset
 =======  ===========  ==========================================================================  ============
 0x00     CONTROL      0 start (pulse), 1 restart to idle (pulse), 2 tracking enable,              0x044
                       3 PRBS31, 4 invert PRBS, 5 clear counters (pulse), 6 generator enable,
-                      7 filtered regressor, 8 checker on outside the sequence
+                      8 checker on outside the sequence
 0x04     STATUS       3:0 state, 7:4 status code, 10:8 failing unit, 12 mission, 13 error,       read only
                       14 PRBS locked, 15 even comparators on odd word bits
 0x08     ANALOG       1:0 ctle_peak, 13:8 victim_code, 20:16 canceller_code, 31:24 h1             ctle 3, victim 18,
@@ -89,40 +96,44 @@ Address  Name         Fields                                                    
                       30:24 accepted codes
 0x20     TO_RESET     15:0 time-out of the reset state                                            4
 0x24     TO_BIAS      15:0 time-out of bias settling                                              8
-0x28     TO_OFFSET    15:0 time-out of offset calibration                                         120
-0x2C     TO_LAG       15:0 time-out of the phase sweep and lag search                             800
-0x30     TO_DELAY     15:0 time-out of the delay search                                           1100
-0x34     TO_ADAPT     15:0 time-out of tap adaptation                                             500
-0x38     TO_LOCK      15:0 time-out of PRBS lock                                                  200
+0x28     TO_OFFSET    15:0 time-out of offset calibration                                         80
+0x2C     TO_LAG       15:0 time-out of the phase sweep and lag search                             750
+0x30     TO_DELAY     15:0 time-out of the delay search                                           1150
+0x34     TO_ADAPT     15:0 time-out of tap adaptation                                             250
+0x38     TO_LOCK      15:0 time-out of PRBS lock                                                  40
 0x3C     BRINGUP      7:0 cycles in reset, 31:16 cycles of bias settling                          16, 156
 0x40     CAL          7:0 decisions for a majority, 15:8 settle cycles after a trim step          64, 16
-0x44     LEVEL        7:0 start of the data level, 11:8 log2 samples a level step,                60, 3, 8
-                      23:16 not used by the delay search (threshold codes)
+0x44     LEVEL        7:0 start of the data level, 11:8 log2 samples a level step                 60, 3
 0x48     LAGCFG       4:0 log2 samples a lag group, 31:16 smallest accepted peak                  9, 24
-0x4C     PHASE        6:0 first code of the phase sweep, 14:8 spacing of the phases in ps,        0, 17, 6, 2, 16
+0x4C     PHASE        6:0 first code of the phase sweep, 14:8 spacing of the phases in ps,        0, 17, 6, 2, 8
                       18:16 number of phases, 21:20 log2 code step of the sweep,
                       31:24 settle cycles after a code change
 0x50     DELAYCFG     6:0 first code, 14:8 last code, 19:16 coarse step, 23:20 fine step (0 off)  0, 127, 8, 2
-0x54     ADAPT        3:0 log2 samples a weight step, 11:4 rounds at each candidate code,         3, 4, 24, 8, 4
-                      19:12 rounds of the final adaptation, 27:20 weight steps a phase visit,
-                      31:28 log2 samples a weight step of the final adaptation
-0x58     SELECT       7:4 rail margin in quarter codes, 12:8 log2 samples of each score,          1, 8, 2, 1
-                      17:16 log2 of the first weight step, 23:20 rounds at each weight step
-0x5C     TIMING       4:0 log2 samples of alignment and tap timing, 12:8 tap timing weight        6, 31
+0x54     ADAPT        3:0 log2 samples a phase visit of the search, 11:4 rounds at each           6, 3, 16, 2,
+                      candidate code, 19:12 rounds of the final adaptation, 23:20 rounds          2, 7
+                      averaged at each candidate, 27:24 extra log2 samples of the cursors
+                      at the chosen code, 31:28 log2 samples a phase visit of the final
+                      adaptation
+0x58     SELECT       7:4 rail margin in quarter codes (0 off), 12:8 log2 samples of each         0, 7, 0, 1, 4
+                      score, 17:16 log2 of the first sign step, 23:20 rounds at each sign
+                      step, 31:28 step scale of the solved steps
+0x5C     TIMING       4:0 log2 samples of the monitor alignment, 12:8 tap timing weight,          6, 31, 8, 3, 2
+                      20:16 log2 samples of the cursor vectors, 27:24 right shift of their
+                      correlations, 29:28 log2 of the threshold step of the dither
 0x60     LOCKCFG      15:0 clean words for lock                                                   64
-0x64     TRACK        3:0 log2 samples a mission weight step, 11:8 drift threshold,               7, 2, 4
+0x64     TRACK        3:0 log2 samples a mission phase visit, 11:8 drift threshold,              7, 2, 4
                       31:16 rounds between delay moves
-0x68     FILTER       3:0, 7:4, 11:8 signed regressor coefficients c0, c1, c2                     1, 0, 0
 0x6C     ERRORS       PRBS errors since the last clear, saturating                                read only
 0x70     BITS_LOW     checked bits, low word                                                      read only
 0x74     BITS_HIGH    15:0 checked bits, high part                                                read only
 0x78     CYCLES       ``clk156`` cycles from the reset state to mission or error                  read only
 =======  ===========  ==========================================================================  ============
 
-The engines write the trim, monitor and canceller registers while they run,
-and a write by the engine wins over an APB write in the same cycle. Codes
-written by hand stay in place while the sequencer is idle, so the slice can
-run on hand-set codes with the checker turned on by CONTROL bit 8.
+An engine writes the trim, monitor and canceller registers only while its own
+state runs, and a write by the engine wins over an APB write in the same
+cycle. Codes written by hand stay in place while the sequencer is idle or in
+the error state, and in mission while tracking is off, so the slice can run
+on hand-set codes with the checker turned on by CONTROL bit 8.
 
 4 Sequencer
 ===========
@@ -130,8 +141,12 @@ run on hand-set codes with the checker turned on by CONTROL bit 8.
 A bring-up starts from the idle state on a start pulse or with
 ``auto_start`` high. Each bring-up state has its own time-out register, and
 a time-out or a failure stops the sequencer in the error state with a status
-code. It never reaches mission mode from there; a restart pulse returns it to
-idle. The states are listed in the next table.
+code. It never reaches mission mode from there, and a restart pulse returns
+it to idle. The idle, reset and error states hold every engine in its own
+reset, so after a time-out in any state no engine is left running or writing
+codes, and a restart followed by a start brings the slice up again. The
+results of the last run (LAG, RESULT) are kept until the next run starts. The
+states are listed in the next table.
 
 =====  ==============  ===============  =======================================================
 Code   State           Time-out         Leaves when
@@ -188,6 +203,7 @@ Its ports are listed in the next table.
 Port                Width  Dir     Function
 ==================  =====  ======  ===========================================================
 ``clk``, ``rst_n``  1      in      clock and asynchronous reset
+``clear``           1      in      returns the search to idle, trims kept
 ``start``           1      in      pulse, starts with unit 0 and clears every trim
 ``decisions``       8      in      decisions that make one majority
 ``settle``          8      in      cycles ignored after each trim step
@@ -258,64 +274,110 @@ monitor phase, because the NEXT pulse can fall between the samples of one
 phase. The lag with the largest correlation magnitude is kept. A lag L pairs
 the sample tagged to data bit n with aggressor bit n - L.
 
-6.3 Tap timing and delay search
--------------------------------
+6.3 Tap cursor vectors
+----------------------
 
-At each candidate delay code the trainer measures which aggressor bit each
-tap carries at each monitor phase. The victim VGA goes to zero gain and the
-monitor threshold to zero, one tap at a time is set to the timing weight, and
-the monitor's decisions are correlated with the aggressor bits at the lag
-and four bits either side. The best lag of each tap and phase gives its
-regressor bit, and the sign of the correlation the tap's polarity.
+The delay search and the adaptation work on one objective: the correlation
+of the error sign with the aggressor bits at the nine lags around the found
+lag (the found lag and four either side), at every monitor phase. That
+correlation is the residual NEXT cursor at each lag and phase, scaled by the
+slicer's gain at that phase. Each weight moves on the correlation projected
+on its own tap's cursor vector, so two taps that carry the same aggressor bit
+at one phase are told apart at the phases where they do not.
 
-A short sign-sign adaptation then runs from zero weights, visiting the
-phases in turn. A weight steps against the sign of the summed product of the
-error sign and the tap's regressor over a block of samples. The step starts
-at four codes and halves after each round down to one code, because two taps
-whose regressors differ at few phases move apart slowly at one code a step.
-The regressor is the tap's aggressor bit, or with CONTROL bit 7 the sign of
-c0, c1 and c2 applied to that bit and the two before it. Over the last round
-each weight is averaged, and a code where an averaged weight exceeds 31 less
-the rail margin in magnitude is rejected. A weight that dithers onto its
-rail at times keeps its code. The weights are then set to their averages,
-rounded to codes, so that their dither does not blur the score. With the
-threshold at the data level, the trainer then correlates the monitor's error
-sign, on samples where a one follows a one, with the aggressor bits at the
-nine lags around the found lag, at every phase, and sums the squared
-correlations. The sum tracks the residual NEXT energy alone, because the
-victim's own ISI is uncorrelated with the aggressor. A count of samples
-outside the data level plus or minus a margin was dominated by that ISI and
-chose codes by its noise. Each accepted code is scored with the sum of
-twice its own figure and those of its two neighbours in the pass (its own
-stands in for a neighbour that is missing or rejected), and the code with
-the lowest score is kept. The sum averages out the noise and favours the
-middle of a wide good region over its edge. The own figure counts twice
-because a coarse step spans 11 to 15 ps in the upper half of the delay
-range, and with equal weights two good neighbours carried a poorer code
-past a sharp best one.
+At each candidate delay code the trainer measures the three cursor vectors.
+The victim VGA goes to zero gain, one tap at a time is set to the timing
+weight, and the monitor's decisions are correlated with the aggressor bits at
+the nine lags, at every phase. A fixed threshold would only report which bit
+the tap's largest cursor carries, because that cursor decides the sign of
+almost every sample. The monitor threshold therefore runs a sawtooth of 32
+cycles over plus and minus 64 codes (about 140 mV at the typical corner, a
+little more than a tap's largest cursor at full weight), and the correlation
+then grows in proportion to each cursor. The correlations are shifted to
+6-bit signed codes (TIMING 27:24). With the reset values a measurement takes
+256 samples at each tap and phase, and four times as many at the chosen code,
+where the final adaptation uses them.
+
+6.4 Adaptation
+--------------
+
+The adaptation visits the phases in turn. At each visit the error sign is
+correlated with the aggressor bits at the nine lags over a block of samples,
+and the correlation is projected on each tap's cursor vector at that phase by
+three multipliers, one lag a cycle. The gradient of each weight is the sum of
+every phase's last projection, and the weights step after every visit, so an
+update waits for one block and not for a round of all phases.
+
+With taps 25 ps apart the three cursor vectors are nearly parallel (the
+smallest eigenvalue of their Gram matrix is about 1.5 % of the largest at the
+typical corner), so steps along each tap's own projection move the weights
+together and hardly along their differences, and sign steps left the weights
+several codes from the optimum along that direction. The step is therefore
+the gradient multiplied by the inverse of the Gram matrix of the measured
+cursor vectors, which ``vx_tap_solver`` forms once per code from the stored
+vectors as its adjugate and determinant. The division by the determinant is a
+right shift by the position of its leading one, less the step scale (SELECT
+31:28), so each step is a quarter to a half of the solved correction, and no
+step exceeds two codes. The weights carry six fraction bits between steps.
+A tap on its rail that the step would push further is held, and the other
+taps take the step of the smaller system without it. A Gram matrix whose
+determinant is not positive falls back to sign steps of each tap's own
+projection (SELECT 17:16 and 23:20).
+
+The weights of each candidate start from those of the code before it, and
+over the last rounds (ADAPT 23:20) each weight is averaged. A code where an
+averaged weight exceeds 31 less the rail margin in magnitude is rejected when
+the margin is set. The margin is zero at reset, because the score below
+already charges a weight held on its rail with the residual it leaves.
+
+6.5 Delay search
+----------------
+
+Each candidate code is scored by its own residual: with the weights set to
+their averages, the error sign is correlated with the aggressor bits at the
+nine lags at every phase, over the same number of samples at every code
+(SELECT 12:8), and the squared correlations are summed. The sum tracks the
+residual NEXT energy as the monitor sees it, because the victim's own ISI is
+uncorrelated with the aggressor. The code with the lowest score is kept.
 
 The candidate codes run from the first to the last code in coarse steps. A
-fine pass then steps through half a coarse step either side of the coarse
-winner, and its codes compete with the coarse ones.
+fine pass then steps through the codes on the coarse winner's grid within
+half a coarse step of it, the winner included and measured again, starting
+from the winner's weights, and the best code of the fine pass is kept. With
+the reset values the search visits 21 codes.
 
-6.4 Tap adaptation and tracking
--------------------------------
+Note that the score weights each phase by the slicer's gain there, which is
+highest where the victim's own ISI at the monitor is lowest. It can therefore
+rank two codes differently from a residual energy taken evenly across the UI,
+which is what the logic bench judges (section 9).
 
-At the chosen code the tap timing is measured again and the final
-adaptation runs for its own number of rounds, with longer blocks than the
-search so that the weights dither less. It ends with the weights set to
-their averages over its last round.
+6.6 Final adaptation and tracking
+---------------------------------
 
-In mission mode the adaptation goes on with longer blocks still. After every
-weight step the trainer adds the difference between ``|tap2| - |tap0|`` and
-its value at mission entry to a drift sum. After the set number of rounds it
-moves the delay code one step up when the mean drift is at least the drift
-threshold and one step down when it is at most minus the threshold, and
-starts a new sum. The mean is used because one snapshot of dithering weights
-would walk the code. A larger delay code delays the canceller, so a coupled
-path that grows slower with temperature is followed. The tap timing is not
-measured again in mission mode, because that needs the victim VGA at zero
-gain.
+At the chosen code the cursor vectors are measured again with four times the
+samples and the final adaptation runs for its own number of rounds, with
+longer blocks than the search. It ends with the weights set to their averages
+over its second half.
+
+In mission mode the adaptation goes on with longer blocks still, with the
+cursor vectors of the chosen code. After every weight step the trainer adds
+the difference between ``|tap2| - |tap0|`` and its value at mission entry to
+a drift sum. After the set number of rounds it moves the delay code one step
+up when the mean drift is at least the drift threshold and one step down when
+it is at most minus the threshold, and starts a new sum. A larger delay code
+delays the canceller, so a coupled path that grows slower with temperature is
+followed. The cursor vectors are not measured again in mission mode, because
+that needs the victim VGA at zero gain. Tracking runs only while CONTROL bit 2
+is set, and it starts from the codes in the CANCELLER register, so codes
+written by hand while it was off are where it starts.
+
+6.7 Training time
+-----------------
+
+The time of each step of a bring-up on the typical model parameters is given
+in the next table (logic bench, case delay_middle at seed 3, model).
+
+TIME_TABLE
 
 7 PRBS generator and checker
 ============================
@@ -325,21 +387,57 @@ x^31 + x^28 + 1), without inversion unless CONTROL bit 4 is set. The checker
 seeds itself from one received word and then runs free, so a wrong bit
 counts once. It locks after the set number of clean words, and a word with
 half its bits wrong makes it seed again. Errors and bits count only while it
-is locked, and only data bits reach it.
+is locked, and only data bits reach it. The mismatch of a word is counted and
+judged two cycles after the word, so a new seed also drops the two words
+still in those stages.
 
-8 Verification
+8 Timing estimate
+=================
+
+The logic must close timing at 156.25 MHz at the slow corner with a 5 %
+derate. Until the kit's OpenROAD flow is built, ``make timing`` gives an
+estimate before placement: Yosys maps ``vx_ctrl`` to the kit's slow standard
+cells (``sg13g2_stdcell_slow_1p08V_125C``) with carry chains as Kogge-Stone
+trees, ``rtl/fanout_tree.py`` puts buffer trees on every net of more than 12
+loads, as the flow's repair would, and OpenSTA times the result. The clock
+nets are ideal and no wire load is applied, which the flow's parasitics will
+replace. The estimate's settings are listed in the next table.
+
+=============================  =================================================================
+Setting                        Value
+=============================  =================================================================
+clocks                         ``clk312`` 3.2 ns, ``clk156`` its divide-by-two, uncertainty 0.1 ns
+derate                         1.05 on late paths, 0.95 on early paths
+inputs                         zero input delay, driven by ``sg13g2_buf_2``
+outputs                        zero output delay, 10 fF of load
+reset                          ``rst_n`` is a false path, the synchronisers' outputs are timed
+=============================  =================================================================
+
+Every maximum over candidates (alignment offsets, lags, delay codes) is taken
+one candidate a cycle, every product passes ``vx_multiply`` in two pipeline
+stages with registered operands, and the sample path registers the window
+settings, the matches of each sample and the sums in turn. The results of the
+estimate are in the next table.
+
+TIMING_TABLE
+
+9 Verification
 ==============
 
 The ``logic`` bench (``benches/logic.py``) synthesises ``vx_ctrl`` with Yosys
 and fails on any latch, holds it in reset in Icarus with known inputs and
 counts the output bits that are unknown after release, and builds the
-testbench ``benches/logic/tb_logic.sv`` with the model in Verilator. It prints
-``failures``, ``cases``, ``unknown_outputs`` and ``cells``, and names each case
-with its result. The model runs on the parameter files of the typical corner
-at 27, 0 and 100 C in ``tests/cases``, and every case misses when one of them
-is absent. The cases run at model seed 3 unless they set their own, and
-``python3 benches/logic.py --out DIR --seed N`` runs them at another seed
-outside the sign-off flow. The cases are listed in the next table.
+testbench ``benches/logic/tb_logic.sv`` with the model in Verilator once for
+every case. It prints ``failures``, ``cases``, ``unknown_outputs`` and
+``cells``, names each case with its result and lists every miss. The model
+runs on the parameter files of the typical corner at 27, 0 and 100 C in
+``tests/cases``, and every case misses when one of them is absent. The
+training cases run at each model seed of a fixed list (3 to 10), the others
+at seed 3 unless they set their own, and ``python3 benches/logic.py --out DIR
+--seed N`` moves the latter to another seed outside the sign-off flow. The
+training cases set the phase sweep to half its codes and the lag groups to a
+quarter of their samples (``+quick_lag``) to save time, because the lag cases
+cover the full search. The cases are listed in the next table.
 
 =====================  ==========================================================================
 Case                   Passes when
@@ -350,24 +448,43 @@ timeouts_early         reset, bias and offset time-outs each stop in the error s
 calibration            every residual offset is within 1.5 trim LSB
 calibration_fail       an offset of 48 trim LSB on odp stops in the error state, status 10, unit 2
 timeouts_training      lag, delay, adaptation and lock time-outs each stop with their status
+restart                after a time-out in each of the seven bring-up states, a restart leaves every
+                       engine idle and a new start reaches mission
+hand_write             with tracking off, canceller codes written in mission stay in the register
+                       and at the slice for 20 us, and tracking then starts from them
 lag_low_end            the lag is found on a main NEXT cursor with the window's low end on it
 lag_high_end           the same at the window's high end
 lag_seed6 .. 8         the same at other word boundaries and gearbox start states
 delay_early, _middle,  the coupled path moved so that the model's best code is near 12, 64 and 115;
-delay_late             the least-squares fit at the chosen code is within 3 dB of the best code's
+delay_late             the trained codes are within the tolerance of the integer optimum
 weights_apart          with the middle case's coupled path and one candidate code, the code nearest the
-                       best at which every least-squares weight is at least 3 LSB from zero, every
-                       trained weight is at least 2 codes from zero and within 2 codes of the optimum
+                       best at which every least-squares weight is at least 3 LSB from zero; every
+                       trained weight is at least 2 codes from zero and the weights are within the
+                       tolerance of that code's integer optimum
 weight_rail            with the tap responses scaled so that the best code's largest least-squares
                        weight is 10 % above the gain of code 31, a weight reaches its rail with the
-                       victim on and the chosen code is kept within 3 dB of the best
-tracking               trained at 0 C and run at 100 C, no PRBS error and the residual NEXT energy
-                       within 3 dB of the trained lane's
+                       victim on and the trained codes are within the tolerance of the optimum
+tracking               trained at 0 C and run at 100 C, no PRBS error and the codes after 150 us at
+                       100 C within the tolerance of the optimum of the 100 C parameters
 =====================  ==========================================================================
 
-The suppression that judges a delay code is the NEXT energy against the
-residual energy of every cursor at instants 5 ps apart across the UI, at the
-model's aggressor phase, with least-squares weights. The fit gives each weight
-as a gain in LSB, and the code whose entry in the model's weight gain table
-lies nearest is used, because the gain compresses above about 16 codes (code
-31 gives about 17 LSB at the typical corner).
+The figure that judges a set of codes is the NEXT energy against the residual
+energy of every cursor at instants 5 ps apart across the UI, at the model's
+aggressor phase. The optimum is the set of integer tap codes (-31 to 31)
+that maximises it at each delay code, found from the box-constrained
+least-squares gains by a search over the codes around them, with each code's
+gain taken from the model's weight gain table, which compresses above about
+16 codes (code 31 gives about 17 LSB at the typical corner). Clipping the
+unconstrained fit to the rail is not that optimum.
+
+The tolerance is 1.2 dB. It is the smallest margin of the canceller's
+least-squares optimum on transistors over the specification's 12 dB, at the
+fast corner (13.2 dB). Training that loses more than that cannot meet 12 dB
+at that corner even with a perfect model. It was set before the training
+results were known. A delay case or the rail case passes when the trained
+codes' figure is within the tolerance of the best code's optimum, and the
+chosen code's own optimum is reported beside it, so a miss shows whether the
+delay code or the weights lost the margin.
+
+RESULTS
+

@@ -12,7 +12,10 @@ read_slang rtl/vx_train_pkg.sv rtl/vx_multiply.sv rtl/vx_gearbox.sv rtl/vx_prbs.
   rtl/vx_seq.sv rtl/vx_phase_sweep.sv rtl/vx_lag_search.sv rtl/vx_tap_solver.sv rtl/vx_delay_search.sv \
   rtl/vx_canceller_train.sv rtl/vx_ctrl.sv --top vx_ctrl
 hierarchy -check -top vx_ctrl
-synth -top vx_ctrl -flatten
+# Carry chains as Kogge-Stone trees, as a timing-driven flow would choose.
+synth -top vx_ctrl -flatten -run begin:fine
+techmap -map +/techmap.v -map +/choices/kogge-stone.v
+synth -top vx_ctrl -run fine: -noabc
 select -assert-none {t:$dlatch t:$adlatch t:$_DLATCH_* t:$_DLATCHSR_* t:$sr t:$_SR_*}
 
 # ------------------------------------------------------------------------------
@@ -21,10 +24,10 @@ select -assert-none {t:$dlatch t:$adlatch t:$_DLATCH_* t:$_DLATCHSR_* t:$sr t:$_
 # abc aims at the derated period (6.4 ns less 5 %) and sizes its gates,
 # because no placement follows to repair them.
 
-set abc_script "+strash;&get -n;&fraig -x;&put;scorr;dc2;dretime;strash;&get -n;&dch -f;&nf -D 6080;&put;buffer -p -N 16 -G 1000;topo;upsize -D 6080;dnsize -D 6080;stime -p"
+set abc_script "+strash;&get -n;&fraig -x;&put;scorr;dc2;dretime;strash;&get -n;&dch -f;&nf -D 5000;&put;buffer -p -N 16 -G 1000;topo;upsize -D 5000;dnsize -D 5000;stime -p"
 
 dfflibmap -liberty $liberty
-abc -liberty $liberty -D 6080 -script $abc_script
+abc -liberty $liberty -D 5000 -script $abc_script
 opt_clean -purge
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 setundef -zero

@@ -54,6 +54,7 @@ module vx_canceller_train
   input  logic [4:0]         timing_weight,
   input  logic [4:0]         cursor_samples,
   input  logic [3:0]         cursor_shift,
+  input  logic [3:0]         final_extra,
   input  logic [1:0]         dither_shift,
   input  logic [3:0]         track_block,
   input  logic [3:0]         track_threshold,
@@ -166,28 +167,45 @@ module vx_canceller_train
   // ----------------------------------------------------------------------------
   // Sample masks and sums
   // ----------------------------------------------------------------------------
-  // The sums of one word are registered before any engine adds them, so an
-  // engine sees a change of its controls one cycle late. Every engine waits
-  // out a settle time or a search over cycles after such a change.
+  // The mask and window settings, each sample's matches and the sums of one
+  // word are registered in turn, so an engine sees a change of its settings
+  // three cycles late. Every engine waits out a settle time or a few cycles
+  // before it starts its sums after such a change.
 
   logic [7:0]  valid;
   logic [7:0]  shift;
   logic [73:0] window;
-  logic [3:0]  offset_now;
+  logic [3:0]  offset_held, pattern_held;
+  logic [1:0]  mask_held;
+  logic        late_held;
 
-  assign offset_now = monitor_offsets[phase_now];
-  assign shift      = 8'(8'sd54 - base_now);
-  assign window     = 74'(history >> shift);
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      shift        <= 8'd54;
+      offset_held  <= '0;
+      pattern_held <= '0;
+      mask_held    <= MASK_ALL;
+      late_held    <= 1'b0;
+    end else begin
+      shift        <= 8'(8'sd54 - base_now);
+      offset_held  <= monitor_offsets[phase_now];
+      pattern_held <= pattern_offset;
+      mask_held    <= mask_now;
+      late_held    <= pattern_late;
+    end
+  end
+
+  assign window = 74'(history >> shift);
 
   always_comb begin
     for (int j = 0; j < 8; j++) begin
-      case (mask_now)
+      case (mask_held)
         MASK_PATTERN:
-          valid[j] = data_window[8 * j + 1 + int'(pattern_offset)]
-                     && data_window[8 * j + 2 + int'(pattern_offset)] == pattern_late
-                     && data_window[8 * j + int'(pattern_offset)] == !pattern_late;
+          valid[j] = data_window[8 * j + 1 + int'(pattern_held)]
+                     && data_window[8 * j + 2 + int'(pattern_held)] == late_held
+                     && data_window[8 * j + int'(pattern_held)] == !late_held;
         MASK_ERROR:
-          valid[j] = data_window[8 * j + 1 + int'(offset_now)] && data_window[8 * j + int'(offset_now)];
+          valid[j] = data_window[8 * j + 1 + int'(offset_held)] && data_window[8 * j + int'(offset_held)];
         default:
           valid[j] = 1'b1;
       endcase
@@ -199,21 +217,41 @@ module vx_canceller_train
   logic signed [4:0]             word_lag [LAGS], sample_lag [LAGS];
   logic signed [4:0]             word_align [OFFSETS], sample_align [OFFSETS];
 
+  // one bit a sample: valid, decision, match with each lag's and each data
+  // offset's bit
+  logic [7:0]              valid_held, mon_held;
+  logic [8*LAGS-1:0]       lag_match;
+  logic [8*OFFSETS-1:0]    align_match;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      valid_held  <= '0;
+      mon_held    <= '0;
+      lag_match   <= '0;
+      align_match <= '0;
+    end else begin
+      valid_held <= valid;
+      mon_held   <= mon_last;
+      for (int j = 0; j < 8; j++) begin
+        for (int i = 0; i < LAGS; i++) lag_match[8 * i + j] <= mon_last[j] == window[8 * j + 10 - i];
+        for (int d = 0; d < OFFSETS; d++) align_match[8 * d + j] <= mon_last[j] == data_window[8 * j + 1 + d];
+      end
+    end
+  end
+
   always_comb begin
     word_count = '0;
     word_level = '0;
     for (int i = 0; i < LAGS; i++) word_lag[i] = '0;
     for (int d = 0; d < OFFSETS; d++) begin
       word_align[d] = '0;
-      for (int j = 0; j < 8; j++)
-        word_align[d] = word_align[d] + ((mon_last[j] == data_window[8 * j + 1 + d]) ? 5'sd1 : -5'sd1);
+      for (int j = 0; j < 8; j++) word_align[d] = word_align[d] + (align_match[8 * d + j] ? 5'sd1 : -5'sd1);
     end
     for (int j = 0; j < 8; j++) begin
-      if (valid[j]) begin
+      if (valid_held[j]) begin
         word_count = word_count + 4'd1;
-        word_level = word_level + (mon_last[j] ? 5'sd1 : -5'sd1);
-        for (int i = 0; i < LAGS; i++)
-          word_lag[i] = word_lag[i] + ((mon_last[j] == window[8 * j + 10 - i]) ? 5'sd1 : -5'sd1);
+        word_level = word_level + (mon_held[j] ? 5'sd1 : -5'sd1);
+        for (int i = 0; i < LAGS; i++) word_lag[i] = word_lag[i] + (lag_match[8 * i + j] ? 5'sd1 : -5'sd1);
       end
     end
   end
@@ -447,7 +485,7 @@ module vx_canceller_train
     .search_rounds (search_rounds), .adapt_rounds (adapt_rounds), .averaged_rounds (averaged_rounds),
     .rail_quarters (rail_quarters), .stride_first (stride_first), .stride_rounds (stride_rounds),
     .step_down (step_down), .count_samples (count_samples), .timing_weight (timing_weight),
-    .cursor_samples (cursor_samples), .cursor_shift (cursor_shift),
+    .cursor_samples (cursor_samples), .cursor_shift (cursor_shift), .final_extra (final_extra),
     .track_block (track_block), .track_threshold (track_threshold), .track_rounds (track_rounds),
     .samples (samples), .correlation (correlation),
     .control (delay_control), .done (delay_done), .fail (delay_fail),

@@ -109,7 +109,7 @@ module vx_ctrl (
   logic [15:0]        bias_settle, lag_minimum, lock_words, track_rounds;
   logic signed [7:0]  level_start;
   logic [3:0]         level_block, delay_step, delay_fine_step, adapt_block, final_block, rail_quarters;
-  logic [3:0]         stride_rounds, averaged_rounds, cursor_shift, step_down;
+  logic [3:0]         stride_rounds, averaged_rounds, cursor_shift, step_down, final_extra;
   logic [1:0]         sweep_shift, stride_first, dither_shift;
   logic [3:0]         track_block, track_threshold;
   logic [4:0]         lag_samples, count_samples, timing_samples, timing_weight, cursor_samples;
@@ -153,7 +153,7 @@ module vx_ctrl (
     .delay_first (delay_first), .delay_last (delay_last), .delay_step (delay_step),
     .delay_fine_step (delay_fine_step), .adapt_block (adapt_block), .final_block (final_block),
     .search_rounds (search_rounds), .adapt_rounds (adapt_rounds),
-    .averaged_rounds (averaged_rounds), .rail_quarters (rail_quarters),
+    .averaged_rounds (averaged_rounds), .final_extra (final_extra), .rail_quarters (rail_quarters),
     .stride_first (stride_first), .stride_rounds (stride_rounds), .step_down (step_down),
     .count_samples (count_samples), .timing_samples (timing_samples),
     .timing_weight (timing_weight), .cursor_samples (cursor_samples), .cursor_shift (cursor_shift),
@@ -293,14 +293,24 @@ module vx_ctrl (
     end
   end
 
-  // counts are registered, one cycle inside the settle time after each step
+  // the selected decisions and then their counts are registered, two cycles
+  // inside the settle time after each step
+  logic [63:0] selected_held, ones_held;
+  logic        monitor_held;
+
   always_ff @(posedge clk156 or negedge rst156_n) begin
     if (!rst156_n) begin
-      sample_count <= '0;
-      sample_ones  <= '0;
+      selected_held <= '0;
+      ones_held     <= '0;
+      monitor_held  <= 1'b0;
+      sample_count  <= '0;
+      sample_ones   <= '0;
     end else begin
-      sample_count <= (unit == 3'd4) ? 7'd8 : ones64(selected);
-      sample_ones  <= (unit == 3'd4) ? ones64({56'd0, mon8}) : ones64(selected & data);
+      selected_held <= (unit == 3'd4) ? 64'hFF : selected;
+      ones_held     <= (unit == 3'd4) ? {56'd0, mon8} : selected & data;
+      monitor_held  <= unit == 3'd4;
+      sample_count  <= monitor_held ? 7'd8 : ones64(selected_held);
+      sample_ones   <= ones64(ones_held);
     end
   end
 
@@ -352,7 +362,7 @@ module vx_ctrl (
     .rail_quarters (rail_quarters), .stride_first (stride_first), .stride_rounds (stride_rounds),
     .step_down (step_down), .count_samples (count_samples), .timing_samples (timing_samples),
     .timing_weight (timing_weight), .cursor_samples (cursor_samples), .cursor_shift (cursor_shift),
-    .dither_shift (dither_shift), .track_block (track_block), .track_threshold (track_threshold), .track_rounds (track_rounds),
+    .final_extra (final_extra), .dither_shift (dither_shift), .track_block (track_block), .track_threshold (track_threshold), .track_rounds (track_rounds),
     .done (train_done), .fail (train_fail), .writing (train_writing),
     .victim_zero (train_victim_zero), .delay_code (train_delay_code),
     .tap0 (train_tap0), .tap1 (train_tap1), .tap2 (train_tap2),

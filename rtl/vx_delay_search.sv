@@ -42,6 +42,7 @@ module vx_delay_search
   input  logic [4:0]         timing_weight,
   input  logic [4:0]         cursor_samples,
   input  logic [3:0]         cursor_shift,
+  input  logic [3:0]         final_extra,
   input  logic [3:0]         track_block,
   input  logic [3:0]         track_threshold,
   input  logic [15:0]        track_rounds,
@@ -70,7 +71,7 @@ module vx_delay_search
   localparam logic [4:0] D_AVERAGE_END = 5'd12, D_SCORE_SET = 5'd13, D_SCORE_RUN = 5'd14, D_SCORE_SUM = 5'd15;
   localparam logic [4:0] D_CODE_END = 5'd16, D_CODE_NEXT = 5'd17, D_FINE_START = 5'd18, D_TRACK_START = 5'd19;
   localparam logic [4:0] D_TRACK_ROUND = 5'd20, D_HOLD = 5'd21, D_FINISH = 5'd22, D_NEXT = 5'd23;
-  localparam logic [4:0] D_GRAM = 5'd24, D_SOLVE = 5'd25;
+  localparam logic [4:0] D_GRAM = 5'd24, D_SOLVE = 5'd25, D_GRADIENT_SUM = 5'd26, D_SUM = 5'd27;
 
   // ----------------------------------------------------------------------------
   // State
@@ -98,11 +99,14 @@ module vx_delay_search
   logic signed [5:0]  cursor [0:TAPS-1][0:PHASES-1][0:LAGS-1];
   logic signed [23:0] projection [0:PHASES-1][0:TAPS-1];
   logic signed [26:0] gradient [0:TAPS-1];
+  logic signed [24:0] change [0:TAPS-1];
+  logic signed [23:0] previous [0:TAPS-1];
 
   logic signed [19:0] weight_sum [0:TAPS-1];
   logic [15:0]        steps_averaged;
   logic [22:0]        rail_bound;
   logic [2:0]         average_bit;
+  logic [21:0]        divisor;
   logic [21:0]        remainder [0:TAPS-1];
   logic [4:0]         quotient [0:TAPS-1];
   logic [35:0]        energy;
@@ -116,11 +120,21 @@ module vx_delay_search
   logic [5:0]         magnitude0, magnitude2;
   logic signed [7:0]  balance;
 
+  // the final code's cursors take more samples, scaled to the same codes
+  logic [4:0] timing_log2;
+  logic [4:0] timing_shift;
+
+  assign timing_log2  = (mode == RUN_ADAPT) ? cursor_samples + 5'(final_extra) : cursor_samples;
+  assign timing_shift = (mode == RUN_ADAPT) ? 5'(cursor_shift) + 5'(final_extra) : 5'(cursor_shift);
+
   assign block_length = 16'd1 << ((mode == RUN_TRACK) ? track_block :
                                   (mode == RUN_ADAPT) ? final_block : adapt_block);
   assign magnitude0   = weight[0][5] ? 6'(-weight[0]) : 6'(weight[0]);
   assign magnitude2   = weight[2][5] ? 6'(-weight[2]) : 6'(weight[2]);
-  assign balance      = 8'(magnitude2) - 8'(magnitude0);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) balance <= '0;
+    else        balance <= 8'(magnitude2) - 8'(magnitude0);
 
   // ----------------------------------------------------------------------------
   // Products over the lags
@@ -132,10 +146,12 @@ module vx_delay_search
   logic signed [15:0] snapshot [0:LAGS-1];
   logic               mac_start, mac_square, mac_running, mac_done;
   logic [3:0]         mac_feed;
-  logic [1:0]         mac_valid;
-  logic [1:0][2:0]    mac_sign;
-  logic [14:0]        mac_a;
-  logic [TAPS-1:0][14:0] mac_b;
+  localparam int MAC_DELAY = 1 + multiply_latency(15);
+
+  logic [MAC_DELAY-1:0]      mac_valid;
+  logic [MAC_DELAY-1:0][2:0] mac_sign;
+  logic [14:0]        mac_a, operand_a;
+  logic [TAPS-1:0][14:0] mac_b, operand_b;
   logic [TAPS-1:0][29:0] mac_product;
   logic signed [35:0] mac_sum [0:TAPS-1];
   logic [2:0]         feed_sign;
@@ -156,9 +172,20 @@ module vx_delay_search
     end
   end
 
+  // operands are registered ahead of the multipliers
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      operand_a <= '0;
+      operand_b <= '0;
+    end else begin
+      operand_a <= mac_a;
+      operand_b <= mac_b;
+    end
+  end
+
   for (genvar k = 0; k < TAPS; k++) begin : products
     vx_multiply #(.A(15), .B(15)) multiplier (
-      .clk (clk), .rst_n (rst_n), .a (mac_a), .b (mac_b[k]), .product (mac_product[k]));
+      .clk (clk), .rst_n (rst_n), .a (operand_a), .b (operand_b[k]), .product (mac_product[k]));
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -171,22 +198,22 @@ module vx_delay_search
       for (int k = 0; k < TAPS; k++) mac_sum[k] <= '0;
     end else begin
       mac_done  <= 1'b0;
-      mac_valid <= {mac_valid[0], mac_running && mac_feed < 4'(LAGS)};
-      mac_sign  <= {mac_sign[0], feed_sign};
+      mac_valid <= {mac_valid[MAC_DELAY-2:0], mac_running && mac_feed < 4'(LAGS)};
+      mac_sign  <= {mac_sign[MAC_DELAY-2:0], feed_sign};
       if (mac_start) begin
         mac_running <= 1'b1;
         mac_feed    <= '0;
         for (int k = 0; k < TAPS; k++) mac_sum[k] <= '0;
       end else if (mac_running) begin
         if (mac_feed < 4'(LAGS)) mac_feed <= mac_feed + 4'd1;
-        else if (mac_valid == 2'b00) begin
+        else if (mac_valid == '0) begin
           mac_running <= 1'b0;
           mac_done    <= 1'b1;
         end
       end
-      if (mac_valid[1])
+      if (mac_valid[MAC_DELAY-1])
         for (int k = 0; k < TAPS; k++)
-          mac_sum[k] <= mac_sign[1][k] ? mac_sum[k] - 36'(mac_product[k]) : mac_sum[k] + 36'(mac_product[k]);
+          mac_sum[k] <= mac_sign[MAC_DELAY-1][k] ? mac_sum[k] - 36'(mac_product[k]) : mac_sum[k] + 36'(mac_product[k]);
     end
   end
 
@@ -194,7 +221,8 @@ module vx_delay_search
   // Solved steps
   // ----------------------------------------------------------------------------
 
-  logic                  gram_start, gram_done, solvable, solve_start, solve_done;
+  logic                  gram_start, gram_done, solvable, solve_start, solve_done, reduced;
+  logic [TAPS-1:0]       held;
   logic [2:0]            read_phase;
   logic [3:0]            read_lag;
   logic [TAPS-1:0][5:0]  read_cursor;
@@ -215,7 +243,7 @@ module vx_delay_search
     .clk (clk), .rst_n (rst_n), .clear (clear),
     .gram_start (gram_start), .phase_count (phase_count), .read_phase (read_phase), .read_lag (read_lag),
     .read_cursor (read_cursor), .gram_done (gram_done), .solvable (solvable),
-    .step_start (solve_start), .gradient (gradient_port), .block_log2 (block_log2), .step_down (step_down),
+    .step_start (solve_start), .held (held), .gradient (gradient_port), .block_log2 (block_log2), .step_down (step_down),
     .step_done (solve_done), .delta (delta)
   );
 
@@ -265,6 +293,7 @@ module vx_delay_search
       steps_averaged   <= '0;
       rail_bound       <= '0;
       average_bit      <= '0;
+      divisor          <= '0;
       energy           <= '0;
       balance_start    <= '0;
       drift_sum        <= '0;
@@ -279,6 +308,8 @@ module vx_delay_search
       mac_square       <= 1'b0;
       gram_start       <= 1'b0;
       solve_start      <= 1'b0;
+      held             <= '0;
+      reduced          <= 1'b0;
       best_score       <= '1;
       best_code        <= '0;
       accepted_codes   <= '0;
@@ -290,6 +321,8 @@ module vx_delay_search
         best_weight[k]   <= '0;
         coarse_weight[k] <= '0;
         gradient[k]      <= '0;
+        change[k]        <= '0;
+        previous[k]      <= '0;
         weight_sum[k]    <= '0;
         remainder[k]     <= '0;
         quotient[k]      <= '0;
@@ -380,7 +413,7 @@ module vx_delay_search
         end
 
         D_TIME_RUN: begin
-          if (!control.clear && samples >= (16'd1 << cursor_samples)) begin
+          if (!control.clear && samples >= (16'd1 << timing_log2)) begin
             control.correlate <= 1'b0;
             step              <= D_TIME_STORE;
           end
@@ -388,7 +421,7 @@ module vx_delay_search
 
         D_TIME_STORE: begin
           for (int i = 0; i < LAGS; i++)
-            cursor[tap_index][phase][i] <= saturate6($signed(correlation[i]) >>> cursor_shift);
+            cursor[tap_index][phase][i] <= saturate6($signed(correlation[i]) >>> timing_shift);
           if (tap_index != 2'd2) begin
             tap_index <= tap_index + 2'd1;
             step      <= D_TIME_SET;
@@ -462,23 +495,47 @@ module vx_delay_search
           end
         end
 
-        D_PROJECT: if (mac_done) step <= D_GRADIENT;
+        D_PROJECT: begin
+          for (int k = 0; k < TAPS; k++) previous[k] <= projection[phase][k];
+          if (mac_done) step <= D_GRADIENT;
+        end
 
         // the running projection keeps every phase's last correlation
         D_GRADIENT: begin
           for (int k = 0; k < TAPS; k++) begin
-            gradient[k]          <= gradient[k] + 27'($signed(mac_sum[k][23:0])) - 27'(projection[phase][k]);
+            change[k]            <= 25'($signed(mac_sum[k][23:0])) - 25'(previous[k]);
             projection[phase][k] <= mac_sum[k][23:0];
           end
+          step <= D_GRADIENT_SUM;
+        end
+
+        D_GRADIENT_SUM: begin
+          for (int k = 0; k < TAPS; k++) gradient[k] <= gradient[k] + 27'(change[k]);
+          held        <= '0;
+          reduced     <= 1'b0;
           solve_start <= 1'b1;
           step        <= D_SOLVE;
         end
 
-        D_SOLVE: if (solve_done) step <= D_STEP;
+        // a tap on its rail that the step pushes further is held, and the
+        // others are solved again without it
+        D_SOLVE: begin
+          if (solve_done) begin
+            logic [TAPS-1:0] pushed;
+            for (int k = 0; k < TAPS; k++)
+              pushed[k] = solvable && ((weight_fine[k] >= 12'sd1984 && $signed(delta[k]) < 0)
+                                    || (weight_fine[k] <= -12'sd1984 && $signed(delta[k]) > 0));
+            if (!reduced && pushed != 0) begin
+              held        <= pushed;
+              reduced     <= 1'b1;
+              solve_start <= 1'b1;
+            end else begin
+              step <= D_STEP;
+            end
+          end
+        end
 
         D_STEP: begin
-          logic averaging;
-          averaging = mode != RUN_TRACK && round >= average_from;
           for (int k = 0; k < TAPS; k++) begin
             logic signed [6:0]  stepped;
             logic signed [12:0] fine;
@@ -498,9 +555,14 @@ module vx_delay_search
               weight_fine[k] <= 12'(moved) <<< 6;
             end
             weight[k] <= moved;
-            if (averaging) weight_sum[k] <= weight_sum[k] + 20'(moved);
           end
-          if (averaging) begin
+          step <= D_SUM;
+        end
+
+        // sums of the stepped weights, one cycle after the step
+        D_SUM: begin
+          if (mode != RUN_TRACK && round >= average_from) begin
+            for (int k = 0; k < TAPS; k++) weight_sum[k] <= weight_sum[k] + 20'(weight[k]);
             steps_averaged <= steps_averaged + 16'd1;
             rail_bound     <= rail_bound + 23'(7'd124 - 7'(rail_quarters));
           end
@@ -509,7 +571,6 @@ module vx_delay_search
             drift_sum   <= drift_sum + 24'(balance - balance_start);
             drift_bound <= drift_bound + 24'(track_threshold);
           end
-
           step <= D_NEXT;
         end
 
@@ -533,6 +594,7 @@ module vx_delay_search
               end
             end else begin
               average_bit <= 3'd4;
+              divisor     <= 22'(steps_averaged) << 4;
               step        <= D_AVERAGE;
               for (int k = 0; k < TAPS; k++) begin
                 remainder[k] <= (weight_sum[k][19] ? 22'(-weight_sum[k]) : 22'(weight_sum[k]))
@@ -546,13 +608,12 @@ module vx_delay_search
         // averages rounded to codes, one quotient bit a cycle
         D_AVERAGE: begin
           for (int k = 0; k < TAPS; k++) begin
-            logic [21:0] part;
-            part = 22'(steps_averaged) << average_bit;
-            if (remainder[k] >= part) begin
-              remainder[k]             <= remainder[k] - part;
+            if (remainder[k] >= divisor) begin
+              remainder[k]             <= remainder[k] - divisor;
               quotient[k][average_bit] <= 1'b1;
             end
           end
+          divisor <= divisor >> 1;
           if (average_bit == 0) step <= D_AVERAGE_END;
           else average_bit <= average_bit - 3'd1;
         end

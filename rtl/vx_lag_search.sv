@@ -40,6 +40,7 @@ module vx_lag_search
 
   localparam logic [3:0] S_IDLE = 4'd0, S_SETTLE = 4'd1, S_ALIGN = 4'd2, S_ALIGN_PICK = 4'd3;
   localparam logic [3:0] S_LEVEL = 4'd4, S_GROUP = 4'd5, S_PEAK = 4'd6, S_NEXT = 4'd7, S_FINISH = 4'd8;
+  localparam logic [3:0] S_GROUP_START = 4'd9;
 
   logic [3:0]         step, resume;
   logic [7:0]         wait_count;
@@ -147,11 +148,21 @@ module vx_lag_search
 
         S_LEVEL: begin
           if (!control.clear && samples >= (16'd1 << lag_samples)) begin
-            group             <= '0;
-            control.base      <= -8'sd40;
+            group        <= '0;
+            control.base <= -8'sd40;
+            wait_count   <= 8'd3;
+            step         <= S_GROUP_START;
+          end
+        end
+
+        // the sums follow a new base three cycles later
+        S_GROUP_START: begin
+          if (wait_count == 0) begin
             control.clear     <= 1'b1;
             control.correlate <= 1'b1;
             step              <= S_GROUP;
+          end else begin
+            wait_count <= wait_count - 8'd1;
           end
         end
 
@@ -186,11 +197,10 @@ module vx_lag_search
             lag_phase <= control.phase;
           end
           if (group != 4'd8) begin
-            group             <= group + 4'd1;
-            control.base      <= control.base + 8'sd9;
-            control.clear     <= 1'b1;
-            control.correlate <= 1'b1;
-            step              <= S_GROUP;
+            group        <= group + 4'd1;
+            control.base <= control.base + 8'sd9;
+            wait_count   <= 8'd3;
+            step         <= S_GROUP_START;
           end else if (control.phase + 3'd1 < phase_count) begin
             // the NEXT pulse may fall between the samples of one phase
             control.phase  <= control.phase + 3'd1;

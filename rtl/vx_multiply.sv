@@ -1,8 +1,13 @@
 // ==============================================================================
-// vx_multiply.sv  unsigned product in two pipeline stages
+// vx_multiply.sv  unsigned product in pipeline stages
 // ==============================================================================
+// The first stage forms a times each two bits of b, and every later stage
+// adds neighbouring terms in pairs, so each stage holds one adder. The
+// result arrives multiply_latency(B) cycles after its operands.
 
-module vx_multiply #(
+module vx_multiply
+  import vx_train_pkg::*;
+#(
   parameter int A = 16,
   parameter int B = 12
 ) (
@@ -13,29 +18,35 @@ module vx_multiply #(
   output logic [A+B-1:0]   product
 );
 
-  localparam int CHUNKS = (B + 3) / 4;
+  localparam int W       = A + B;
+  localparam int TERMS   = (B + 1) / 2;
+  localparam int LEVELS  = multiply_latency(B) - 1;
+  localparam int WIDE    = 1 << LEVELS;
 
-  logic [4*CHUNKS-1:0]         b_wide;
-  logic [CHUNKS-1:0][A+3:0]    part;
+  logic [2*TERMS-1:0] b_wide;
 
-  assign b_wide = (4 * CHUNKS)'(b);
+  assign b_wide = (2 * TERMS)'(b);
 
-  // a times each four bits of b, then the shifted sum
+  // level 0 holds the two-bit terms, level L the sums of 2^L of them
+  logic [W-1:0] term [0:LEVELS][0:WIDE-1];
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      part    <= '0;
-      product <= '0;
+      for (int l = 0; l <= LEVELS; l++)
+        for (int t = 0; t < WIDE; t++) term[l][t] <= '0;
     end else begin
-      for (int c = 0; c < CHUNKS; c++) part[c] <= (A + 4)'(a) * (A + 4)'(b_wide[4 * c +: 4]);
-      product <= sum_parts(part);
+      for (int t = 0; t < WIDE; t++) begin
+        if (t < TERMS)
+          term[0][t] <= ((b_wide[2 * t] ? W'(a) : '0) + (b_wide[2 * t + 1] ? W'(a) << 1 : '0)) << (2 * t);
+        else
+          term[0][t] <= '0;
+      end
+      for (int l = 1; l <= LEVELS; l++)
+        for (int t = 0; t < WIDE; t++)
+          term[l][t] <= (t < (WIDE >> l)) ? term[l-1][2 * t] + term[l-1][2 * t + 1] : '0;
     end
   end
 
-  function automatic logic [A+B-1:0] sum_parts(input logic [CHUNKS-1:0][A+3:0] parts);
-    logic [A+4*CHUNKS-1:0] total;
-    total = '0;
-    for (int c = 0; c < CHUNKS; c++) total = total + ((A + 4 * CHUNKS)'(parts[c]) << (4 * c));
-    return total[A+B-1:0];
-  endfunction
+  assign product = term[LEVELS][0];
 
 endmodule

@@ -44,11 +44,12 @@ module vx_phase_sweep
   localparam int TURNS   = 3;     // level reversals before the average starts
   localparam int WARM    = 255;   // level steps at most before the average
   localparam int AVERAGE = 16;    // level steps averaged at each pattern
-  localparam int LATENCY = 6;     // cycles of the arithmetic of one point
+  localparam int LATENCY = 3 + multiply_latency(6) + multiply_latency(12);   // cycles of one point's arithmetic
 
   localparam logic [3:0] S_IDLE = 4'd0, S_SETTLE = 4'd1, S_ALIGN = 4'd2, S_ALIGN_PICK = 4'd3;
   localparam logic [3:0] S_LEVEL = 4'd4, S_RANGE = 4'd5, S_UNIT = 4'd6, S_TARGETS = 4'd7;
   localparam logic [3:0] S_PICK = 4'd8, S_PICK_PHASE = 4'd9, S_END = 4'd10, S_LEVEL_STEP = 4'd11, S_POINT = 4'd12;
+  localparam logic [3:0] S_UNIT_END = 4'd13, S_PICK_SCALE = 4'd14;
 
   logic [3:0]         step, resume;
   logic [7:0]         wait_count;
@@ -67,8 +68,9 @@ module vx_phase_sweep
   logic signed [13:0] spread_low, spread_high;
   logic signed [3:0]  wraps_seen;
   logic               found;
-  logic signed [27:0] unwrapped, ui_length;
-  logic [2:0]         stage;
+  logic signed [27:0] unwrapped, ui_length, return_length;
+  logic               hit_held;
+  logic [3:0]         stage;
   logic [34:0]        target_step;
   logic [35:0]        distance [0:PHASES-1];
   logic [6:0]         codes [0:PHASES-1];
@@ -90,9 +92,32 @@ module vx_phase_sweep
   logic [5:0]         mean_scaled, height_scaled;
   logic               returned_now;
 
+  // this point's and the last point's figures, registered first
+  logic signed [13:0] spread_now, spread_last, spread_first;
+  logic [7:0]         height_now, height_last;
+  logic               first_point;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      spread_now   <= '0;
+      spread_last  <= '0;
+      spread_first <= '0;
+      height_now   <= '0;
+      height_last  <= '0;
+      first_point  <= 1'b1;
+    end else begin
+      spread_now   <= spread[point];
+      spread_last  <= spread[point - 5'd1];
+      spread_first <= spread[0];
+      height_now   <= height[point];
+      height_last  <= height[point - 5'd1];
+      first_point  <= point == 0;
+    end
+  end
+
   always_comb begin
     range_now     = 16'(spread_high) - 16'(spread_low);
-    change        = (point == 0) ? 16'sd0 : 16'(spread[point]) - 16'(spread[point - 5'd1]);
+    change        = first_point ? 16'sd0 : 16'(spread_now) - 16'(spread_last);
     wraps_now     = '0;
     if (2 * change > range_now) begin
       change    = change - range_now;
@@ -101,11 +126,11 @@ module vx_phase_sweep
       change    = change + range_now;
       wraps_now = 2'sd1;
     end
-    mean_now      = (point == 0) ? 9'(height[point]) : (9'(height[point]) + 9'(height[point - 5'd1])) >> 1;
+    mean_now      = first_point ? 9'(height_now) : (9'(height_now) + 9'(height_last)) >> 1;
     mean_scaled   = 6'(mean_now >> 2);
-    height_scaled = 6'(height[point] >> 2);
-    return_change = 16'(spread[point]) - 16'(spread[0]);
-    returned_now  = point != 0 && spread[point] >= spread[0] && spread[point - 5'd1] < spread[0];
+    height_scaled = 6'(height_now >> 2);
+    return_change = 16'(spread_now) - 16'(spread_first);
+    returned_now  = !first_point && spread_now >= spread_first && spread_last < spread_first;
   end
 
   logic signed [15:0] change_held, return_held;
@@ -177,6 +202,8 @@ module vx_phase_sweep
       found          <= 1'b0;
       unwrapped      <= '0;
       ui_length      <= '0;
+      return_length  <= '0;
+      hit_held       <= 1'b0;
       stage          <= '0;
       target_step    <= '0;
       pick_phase     <= '0;
@@ -353,8 +380,13 @@ module vx_phase_sweep
           logic signed [27:0] position;
           logic signed [3:0]  wraps;
           logic               hit;
-          if (stage != 3'(LATENCY - 1)) begin
-            stage <= stage + 3'd1;
+          if (stage != 4'(LATENCY - 1)) begin
+            stage <= stage + 4'd1;
+            // the return found at the last stage is measured one cycle later
+            if (stage == 4'd0 && hit_held) begin
+              ui_length <= unwrapped - return_length;
+              hit_held  <= 1'b0;
+            end
           end else begin
             // the alignment may flip back and forth near the jump
             position   = unwrapped + advance;
@@ -364,19 +396,28 @@ module vx_phase_sweep
             wraps_seen <= wraps;
             stage      <= '0;
             if (hit) begin
-              found     <= 1'b1;
-              ui_length <= position - return_advance;
+              found         <= 1'b1;
+              hit_held      <= 1'b1;
+              return_length <= return_advance;
             end
             if (6'(point) + 6'd1 >= points) begin
               // a sweep shorter than one UI takes its whole length
               if (!found && !hit) ui_length <= position;
               target_step <= '0;
               level_steps <= '0;
-              step        <= S_TARGETS;
+              step        <= S_UNIT_END;
             end else begin
               point <= point + 5'd1;
             end
           end
+        end
+
+        S_UNIT_END: begin
+          if (hit_held) begin
+            ui_length <= unwrapped - return_length;
+            hit_held  <= 1'b0;
+          end
+          step <= S_TARGETS;
         end
 
         // the spacing of the phases in UI lengths, by repeated addition
@@ -399,24 +440,29 @@ module vx_phase_sweep
         // each phase takes the sweep code nearest its instant
         S_PICK: begin
           logic signed [27:0] position;
-          if (stage != 3'(LATENCY - 1)) begin
-            stage <= stage + 3'd1;
+          if (stage != 4'(LATENCY - 1)) begin
+            stage <= stage + 4'd1;
           end else begin
             position   = unwrapped + advance;
             unwrapped  <= position;
-            scaled     <= (38'(position) <<< 6) + (38'(position) <<< 5) + (38'(position) <<< 2);
-            target     <= '0;
-            pick_phase <= '0;
-            stage      <= '0;
-            step       <= S_PICK_PHASE;
+            step       <= S_PICK_SCALE;
           end
+        end
+
+        // position times 100
+        S_PICK_SCALE: begin
+          scaled     <= (38'(unwrapped) <<< 6) + (38'(unwrapped) <<< 5) + (38'(unwrapped) <<< 2);
+          target     <= '0;
+          pick_phase <= '0;
+          stage      <= '0;
+          step       <= S_PICK_PHASE;
         end
 
         // two cycles a phase: the distance, then the comparison
         S_PICK_PHASE: begin
           if (stage == 0) begin
             gap   <= (scaled >= target) ? 38'(scaled - target) : 38'(target - scaled);
-            stage <= 3'd1;
+            stage <= 4'd1;
           end else begin
             if (pick_phase < phase_count && 36'(gap) < distance[pick_phase]) begin
               distance[pick_phase] <= 36'(gap);

@@ -25,12 +25,19 @@ module vx_prbs (
   // Next word of the sequence
   // ----------------------------------------------------------------------------
 
+  // Each sequence is its own XOR network, chosen once at the end, so no
+  // select sits inside the recursion.
   function automatic logic [94:0] advance(input logic [30:0] history, input logic long_sequence);
-    logic [94:0] chain;
-    for (int k = 0; k < 31; k++) chain[30 - k] = history[k];
-    for (int n = 31; n < 95; n++)
-      chain[n] = long_sequence ? chain[n - 31] ^ chain[n - 28] : chain[n - 7] ^ chain[n - 6];
-    return chain;
+    logic [94:0] long_chain, short_chain;
+    for (int k = 0; k < 31; k++) begin
+      long_chain[30 - k]  = history[k];
+      short_chain[30 - k] = history[k];
+    end
+    for (int n = 31; n < 95; n++) begin
+      long_chain[n]  = long_chain[n - 31] ^ long_chain[n - 28];
+      short_chain[n] = short_chain[n - 7] ^ short_chain[n - 6];
+    end
+    return long_sequence ? long_chain : short_chain;
   endfunction
 
   function automatic logic [30:0] history_of(input logic [94:0] chain);
@@ -84,7 +91,8 @@ module vx_prbs (
   logic [94:0] check_chain;
   logic [63:0] received, mismatch, mismatch_held;
   logic [6:0]  wrong;
-  logic        seeded, mismatch_valid, wrong_valid, reseed;
+  logic        seeded, mismatch_valid, wrong_valid, reseed, counting;
+  logic [6:0]  counted;
   logic [15:0] clean_words;
   logic [41:0] words;
 
@@ -106,6 +114,8 @@ module vx_prbs (
       mismatch_valid <= 1'b0;
       wrong          <= '0;
       wrong_valid    <= 1'b0;
+      counting       <= 1'b0;
+      counted        <= '0;
     end else begin
       if (clear) begin
         errors <= '0;
@@ -131,16 +141,19 @@ module vx_prbs (
         mismatch_valid <= 1'b1;
         wrong          <= ones64(mismatch_held);
         wrong_valid    <= mismatch_valid;
-        if (wrong_valid) begin
-          if (!locked) begin
-            if (clean_words + 16'd1 >= lock_words) locked <= 1'b1;
-            else clean_words <= clean_words + 16'd1;
-          end else if (!clear) begin
-            if (errors <= 32'hFFFF_FFFF - 32'd64) errors <= errors + 32'(wrong);
-            else errors <= 32'hFFFF_FFFF;
-            words <= words + 42'd1;
-          end
+        if (wrong_valid && !locked) begin
+          if (clean_words + 16'd1 >= lock_words) locked <= 1'b1;
+          else clean_words <= clean_words + 16'd1;
         end
+      end
+
+      // counted one cycle after the word is judged
+      counting <= check_enable && seeded && !reseed && wrong_valid && locked;
+      counted  <= wrong;
+      if (counting && !clear) begin
+        if (errors <= 32'hFFFF_FFFF - 32'd64) errors <= errors + 32'(counted);
+        else errors <= 32'hFFFF_FFFF;
+        words <= words + 42'd1;
       end
     end
   end

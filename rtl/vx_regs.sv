@@ -56,6 +56,7 @@ module vx_regs (
   output logic [7:0]         search_rounds,
   output logic [7:0]         adapt_rounds,
   output logic [3:0]         averaged_rounds,
+  output logic [3:0]         final_extra,
   output logic [3:0]         rail_quarters,
   output logic [1:0]         stride_first,
   output logic [3:0]         step_down,
@@ -203,9 +204,9 @@ module vx_regs (
       cal       <= {16'd0, 8'd16, 8'd64};
       level     <= {8'd0, 8'd8, 4'd0, 4'd3, 8'sd60};
       lagcfg    <= {16'd24, 11'd0, 5'd9};
-      phase     <= {8'd8, 2'd0, 2'd2, 1'b0, 3'd6, 1'b0, 7'd17, 1'b0, 7'd0};
+      phase     <= {8'd10, 2'd0, 2'd2, 1'b0, 3'd6, 1'b0, 7'd17, 1'b0, 7'd0};
       delaycfg  <= {8'd0, 4'd2, 4'd8, 1'b0, 7'd127, 1'b0, 7'd0};
-      adapt     <= {4'd7, 4'd0, 4'd2, 8'd16, 8'd3, 4'd6};
+      adapt     <= {4'd7, 4'd2, 4'd2, 8'd16, 8'd3, 4'd6};
       select    <= {4'd4, 4'd0, 4'd1, 2'd0, 2'd0, 3'd0, 5'd7, 4'd0, 4'd0};
       timing    <= {2'd0, 2'd2, 4'd3, 3'd0, 5'd8, 3'd0, 5'd31, 3'd0, 5'd6};
       lockcfg   <= {16'd0, 16'd64};
@@ -340,6 +341,7 @@ module vx_regs (
   assign search_rounds    = adapt[11:4];
   assign adapt_rounds     = adapt[19:12];
   assign averaged_rounds  = adapt[23:20];
+  assign final_extra      = adapt[27:24];
   assign final_block      = adapt[31:28];
   assign rail_quarters    = select[7:4];
   assign count_samples    = select[12:8];

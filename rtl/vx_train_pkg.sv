@@ -52,6 +52,11 @@ package vx_train_pkg;
     logic              level;             // tracks the data level of the phase
   } sample_control_t;
 
-  typedef logic [LAGS-1:0][15:0] correlations_t;   // two's complement elements
+  typedef logic [LAGS-1:0][15:0] correlations_t;
+
+  // cycles from the operands of vx_multiply to its product
+  function automatic int multiply_latency(input int b);
+    return 1 + $clog2((b + 1) / 2);
+  endfunction   // two's complement elements
 
 endpackage

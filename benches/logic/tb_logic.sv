@@ -326,6 +326,12 @@ module tb_logic;
     // one candidate code, no coarse or fine steps
     if ($value$plusargs("delay_code=%d", pinned_code))
       apb_write(A_DELAYCFG, {8'd0, 4'd0, 4'd0, 1'b0, 7'(pinned_code), 1'b0, 7'(pinned_code)});
+    // +quick_lag halves the phase sweep and quarters the lag groups, for
+    // cases that judge the delay search and the weights
+    if ($test$plusargs("quick_lag")) begin
+      apb_write(A_LAGCFG, {16'd24, 11'd0, 5'd7});
+      apb_write(A_PHASE, {8'd10, 2'd0, 2'd3, 1'b0, 3'd6, 1'b0, 7'd17, 1'b0, 7'd0});
+    end
     apb_write(A_CONTROL, CONTROL_DEFAULT | START);
     wait_state(stop_state, 400000, reached);
     if (!reached) begin
@@ -475,7 +481,7 @@ module tb_logic;
     apb_write(A_DELAYCFG, {8'd0, 4'd0, 4'd0, 1'b0, 7'd96, 1'b0, 7'd96});
     apb_write(A_ADAPT, {4'd6, 4'd0, 4'd1, 8'd2, 8'd1, 4'd6});
     apb_write(A_LAGCFG, {16'd24, 11'd0, 5'd7});
-    apb_write(A_PHASE, {8'd8, 2'd0, 2'd3, 1'b0, 3'd6, 1'b0, 7'd17, 1'b0, 7'd0});
+    apb_write(A_PHASE, {8'd10, 2'd0, 2'd3, 1'b0, 3'd6, 1'b0, 7'd17, 1'b0, 7'd0});
   endtask
 
   task automatic case_timeouts_training();

@@ -27,7 +27,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
-RTL = ["vx_train_pkg", "vx_multiply", "vx_gearbox", "vx_prbs", "vx_offset_cal", "vx_regs", "vx_seq",
+RTL = ["vx_canceller_pkg", "vx_multiply", "vx_gearbox", "vx_prbs", "vx_offset_cal", "vx_regs", "vx_seq",
        "vx_phase_sweep", "vx_lag_search", "vx_tap_solver", "vx_delay_search", "vx_canceller_train", "vx_ctrl"]
 CASES_DIR = ROOT / "tests" / "cases"
 PARAMS = {"tt": "model_params_tt.txt", "cold": "model_params_cold.txt", "hot": "model_params_hot.txt"}

@@ -27,7 +27,7 @@ Module                   Function
 ``vx_delay_search``      tap cursor vectors, delay search, adaptation and tracking
 ``vx_tap_solver``        Gram matrix of the cursor vectors and the weight steps
 ``vx_multiply``          unsigned product in two pipeline stages
-``vx_train_pkg``         run codes, sample masks and the shared state of the trainer
+``vx_canceller_pkg``         run codes, sample masks and the shared state of the trainer
 ``vx_prbs``              PRBS7 and PRBS31 generator and checker on 64-bit words, error and bit counters
 ``vx_gearbox``           32 data, 4 monitor and 32 aggressor bits at 312.5 MHz to 64, 8 and 64 at 156.25 MHz
 =======================  ==========================================================================

@@ -8,7 +8,7 @@ set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdce
 set out     build/timing
 
 read_liberty -lib $liberty
-read_slang rtl/vx_train_pkg.sv rtl/vx_multiply.sv rtl/vx_gearbox.sv rtl/vx_prbs.sv rtl/vx_offset_cal.sv rtl/vx_regs.sv \
+read_slang rtl/vx_canceller_pkg.sv rtl/vx_multiply.sv rtl/vx_gearbox.sv rtl/vx_prbs.sv rtl/vx_offset_cal.sv rtl/vx_regs.sv \
   rtl/vx_seq.sv rtl/vx_phase_sweep.sv rtl/vx_lag_search.sv rtl/vx_tap_solver.sv rtl/vx_delay_search.sv \
   rtl/vx_canceller_train.sv rtl/vx_ctrl.sv --top vx_ctrl
 hierarchy -check -top vx_ctrl
@@ -21,13 +21,14 @@ select -assert-none {t:$dlatch t:$adlatch t:$_DLATCH_* t:$_DLATCHSR_* t:$sr t:$_
 # ------------------------------------------------------------------------------
 # Cells
 # ------------------------------------------------------------------------------
-# abc aims at the derated period (6.4 ns less 5 %) and sizes its gates,
+# abc aims at 4.5 ns, well inside the derated period of 6.08 ns, because the
+# buffer trees added after it take their own delay, and it sizes its gates,
 # because no placement follows to repair them.
 
-set abc_script "+strash;&get -n;&fraig -x;&put;scorr;dc2;dretime;strash;&get -n;&dch -f;&nf -D 5000;&put;buffer -p -N 16 -G 1000;topo;upsize -D 5000;dnsize -D 5000;stime -p"
+set abc_script "+strash;&get -n;&fraig -x;&put;scorr;dc2;dretime;strash;&get -n;&dch -f;&nf -D 4500;&put;buffer -p -N 16 -G 1000;topo;upsize -D 4500;dnsize -D 4500;stime -p"
 
 dfflibmap -liberty $liberty
-abc -liberty $liberty -D 5000 -script $abc_script
+abc -liberty $liberty -D 4500 -script $abc_script
 opt_clean -purge
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 setundef -zero

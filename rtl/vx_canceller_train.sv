@@ -8,7 +8,7 @@
 // logic's own word streams.
 
 module vx_canceller_train
-  import vx_train_pkg::*;
+  import vx_canceller_pkg::*;
 (
   input  logic               clk,
   input  logic               rst_n,

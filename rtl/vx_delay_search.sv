@@ -8,7 +8,7 @@
 // that carry the same bit at one phase are told apart at the others.
 
 module vx_delay_search
-  import vx_train_pkg::*;
+  import vx_canceller_pkg::*;
 (
   input  logic               clk,
   input  logic               rst_n,
@@ -72,6 +72,7 @@ module vx_delay_search
   localparam logic [4:0] D_CODE_END = 5'd16, D_CODE_NEXT = 5'd17, D_FINE_START = 5'd18, D_TRACK_START = 5'd19;
   localparam logic [4:0] D_TRACK_ROUND = 5'd20, D_HOLD = 5'd21, D_FINISH = 5'd22, D_NEXT = 5'd23;
   localparam logic [4:0] D_GRAM = 5'd24, D_SOLVE = 5'd25, D_GRADIENT_SUM = 5'd26, D_SUM = 5'd27;
+  localparam logic [4:0] D_SCORE_ADD = 5'd28;
 
   // ----------------------------------------------------------------------------
   // State
@@ -109,12 +110,14 @@ module vx_delay_search
   logic [21:0]        divisor;
   logic [21:0]        remainder [0:TAPS-1];
   logic [4:0]         quotient [0:TAPS-1];
-  logic [35:0]        energy;
+  logic [23:0]        energy;
+  logic [21:0]        phase_energy;
 
   logic signed [7:0]  balance_start;
   logic signed [23:0] drift_sum;
   logic [23:0]        drift_bound;
   logic [15:0]        track_count;
+  logic               track_due;
 
   logic [15:0]        block_length;
   logic [5:0]         magnitude0, magnitude2;
@@ -132,9 +135,15 @@ module vx_delay_search
   assign magnitude0   = weight[0][5] ? 6'(-weight[0]) : 6'(weight[0]);
   assign magnitude2   = weight[2][5] ? 6'(-weight[2]) : 6'(weight[2]);
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) balance <= '0;
-    else        balance <= 8'(magnitude2) - 8'(magnitude0);
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      balance   <= '0;
+      track_due <= 1'b0;
+    end else begin
+      balance   <= 8'(magnitude2) - 8'(magnitude0);
+      track_due <= track_count + 16'd1 >= track_rounds;
+    end
+  end
 
   // ----------------------------------------------------------------------------
   // Products over the lags
@@ -295,6 +304,7 @@ module vx_delay_search
       average_bit      <= '0;
       divisor          <= '0;
       energy           <= '0;
+      phase_energy     <= '0;
       balance_start    <= '0;
       drift_sum        <= '0;
       drift_bound      <= '0;
@@ -657,16 +667,22 @@ module vx_delay_search
           end
         end
 
+        // each phase's sum is scaled down before it is added
         D_SCORE_SUM: begin
           if (mac_done) begin
-            energy <= energy + 36'(unsigned'(mac_sum[0]));
-            if (phase + 3'd1 < phase_count) begin
-              phase <= phase + 3'd1;
-              step  <= D_SCORE_SET;
-            end else begin
-              phase <= '0;
-              step  <= D_CODE_END;
-            end
+            phase_energy <= 22'(36'(unsigned'(mac_sum[0])) >> count_samples);
+            step         <= D_SCORE_ADD;
+          end
+        end
+
+        D_SCORE_ADD: begin
+          energy <= energy + 24'(phase_energy);
+          if (phase + 3'd1 < phase_count) begin
+            phase <= phase + 3'd1;
+            step  <= D_SCORE_SET;
+          end else begin
+            phase <= '0;
+            step  <= D_CODE_END;
           end
         end
 
@@ -684,7 +700,7 @@ module vx_delay_search
             if (mean4 > rail_bound) reject = 1'b1;
           end
           // in units of the noise floor of one lag at one phase
-          score = ((energy >> count_samples) > 36'hFFFF) ? 16'hFFFF : 16'(energy >> count_samples);
+          score = (energy > 24'hFFFF) ? 16'hFFFF : 16'(energy);
           if (!reject) begin
             accepted_codes <= accepted_codes + 7'd1;
             if (fine_pass) fine_accepted <= fine_accepted + 7'd1;
@@ -789,7 +805,7 @@ module vx_delay_search
 
         D_TRACK_ROUND: begin
           step <= D_VISIT_SET;
-          if (track_count + 16'd1 >= track_rounds) begin
+          if (track_due) begin
             // the mean drift, not one dithering snapshot, moves the code
             track_count <= '0;
             drift_sum   <= '0;

@@ -7,7 +7,7 @@
 // and the lag of the largest magnitude over every group and phase is kept.
 
 module vx_lag_search
-  import vx_train_pkg::*;
+  import vx_canceller_pkg::*;
 (
   input  logic              clk,
   input  logic              rst_n,

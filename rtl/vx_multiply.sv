@@ -6,7 +6,7 @@
 // result arrives multiply_latency(B) cycles after its operands.
 
 module vx_multiply
-  import vx_train_pkg::*;
+  import vx_canceller_pkg::*;
 #(
   parameter int A = 16,
   parameter int B = 12

@@ -8,7 +8,7 @@
 // so it measures the sampling instant.
 
 module vx_phase_sweep
-  import vx_train_pkg::*;
+  import vx_canceller_pkg::*;
 (
   input  logic                   clk,
   input  logic                   rst_n,
@@ -72,11 +72,11 @@ module vx_phase_sweep
   logic               hit_held;
   logic [3:0]         stage;
   logic [34:0]        target_step;
-  logic [35:0]        distance [0:PHASES-1];
+  logic [29:0]        distance [0:PHASES-1];
   logic [6:0]         codes [0:PHASES-1];
   logic [2:0]         pick_phase;
-  logic signed [37:0] target, scaled;
-  logic [37:0]        gap;
+  logic signed [29:0] target, scaled;
+  logic [29:0]        gap;
 
   // ----------------------------------------------------------------------------
   // Arithmetic of one point
@@ -451,7 +451,8 @@ module vx_phase_sweep
 
         // position times 100
         S_PICK_SCALE: begin
-          scaled     <= (38'(unwrapped) <<< 6) + (38'(unwrapped) <<< 5) + (38'(unwrapped) <<< 2);
+          // positions lose eight bits first, far below the spacing of the codes
+          scaled     <= (30'(unwrapped >>> 8) <<< 6) + (30'(unwrapped >>> 8) <<< 5) + (30'(unwrapped >>> 8) <<< 2);
           target     <= '0;
           pick_phase <= '0;
           stage      <= '0;
@@ -461,14 +462,14 @@ module vx_phase_sweep
         // two cycles a phase: the distance, then the comparison
         S_PICK_PHASE: begin
           if (stage == 0) begin
-            gap   <= (scaled >= target) ? 38'(scaled - target) : 38'(target - scaled);
+            gap   <= (scaled >= target) ? 30'(scaled - target) : 30'(target - scaled);
             stage <= 4'd1;
           end else begin
-            if (pick_phase < phase_count && 36'(gap) < distance[pick_phase]) begin
-              distance[pick_phase] <= 36'(gap);
+            if (pick_phase < phase_count && gap < distance[pick_phase]) begin
+              distance[pick_phase] <= gap;
               codes[pick_phase]    <= 7'(9'(sweep_first) + (9'(point) << sweep_shift));
             end
-            target <= target + $signed({3'd0, target_step});
+            target <= target + $signed({3'd0, 27'(target_step >> 8)});
             stage  <= '0;
             if (pick_phase != 3'(PHASES - 1)) begin
               pick_phase <= pick_phase + 3'd1;

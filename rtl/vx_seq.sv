@@ -3,7 +3,7 @@
 // ==============================================================================
 
 module vx_seq
-  import vx_train_pkg::*;
+  import vx_canceller_pkg::*;
 (
   input  logic        clk,
   input  logic        rst_n,
@@ -51,7 +51,7 @@ module vx_seq
   logic [5:0]  prescale;
   logic [15:0] units, limit;
   logic [15:0] dwell;
-  logic        entered, expired, counting;
+  logic        entered, expired, counting, cycles_full;
 
   always_comb begin
     case (state)
@@ -123,6 +123,7 @@ module vx_seq
       train_start   <= 1'b0;
       train_command <= RUN_NONE;
       train_cycles  <= '0;
+      cycles_full   <= 1'b0;
     end else begin
       cal_start   <= 1'b0;
       train_start <= 1'b0;
@@ -136,10 +137,7 @@ module vx_seq
         prescale <= '0;
         units    <= '0;
         dwell    <= '0;
-        if (next == RESET) begin
-          status       <= '0;
-          train_cycles <= '0;
-        end
+        if (next == RESET) status <= '0;
         cal_start     <= next == OFFSET;
         train_start   <= next == LAG || next == DELAY || next == ADAPT || next == MISSION;
         train_command <= (next == LAG)     ? RUN_LAG   :
@@ -152,7 +150,10 @@ module vx_seq
         if (dwell != 16'hFFFF) dwell <= dwell + 16'd1;
       end
 
-      if (counting && train_cycles != 32'hFFFF_FFFF) train_cycles <= train_cycles + 32'd1;
+      // cleared in the first cycle of the reset state, saturating near the top
+      if (entered && state == RESET) train_cycles <= '0;
+      else if (counting && !cycles_full) train_cycles <= train_cycles + 32'd1;
+      cycles_full <= &train_cycles[31:1];
     end
   end
 

@@ -10,7 +10,7 @@
 // system, whose determinant is that tap's cofactor.
 
 module vx_tap_solver
-  import vx_train_pkg::*;
+  import vx_canceller_pkg::*;
 (
   input  logic                    clk,
   input  logic                    rst_n,
@@ -56,9 +56,11 @@ module vx_tap_solver
   // ----------------------------------------------------------------------------
   // Gram matrix, one phase and lag a cycle
   // ----------------------------------------------------------------------------
-  // The six small products of one lag are registered before they are added.
+  // The cursors of one lag and then their six small products are registered
+  // before they are added.
 
-  logic               gram_feed, gram_add;
+  logic               gram_feed, gram_held, gram_add;
+  logic [TAPS-1:0][5:0] cursor_held;
   logic signed [10:0] gram_product [0:5];
 
   function automatic logic signed [10:0] small_product(input logic [5:0] a, input logic [5:0] b);
@@ -67,16 +69,20 @@ module vx_tap_solver
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      gram_add <= 1'b0;
+      gram_held   <= 1'b0;
+      gram_add    <= 1'b0;
+      cursor_held <= '0;
       for (int e = 0; e < 6; e++) gram_product[e] <= '0;
     end else begin
-      gram_add        <= gram_feed;
-      gram_product[M00] <= small_product(read_cursor[0], read_cursor[0]);
-      gram_product[M11] <= small_product(read_cursor[1], read_cursor[1]);
-      gram_product[M22] <= small_product(read_cursor[2], read_cursor[2]);
-      gram_product[M01] <= small_product(read_cursor[0], read_cursor[1]);
-      gram_product[M02] <= small_product(read_cursor[0], read_cursor[2]);
-      gram_product[M12] <= small_product(read_cursor[1], read_cursor[2]);
+      gram_held         <= gram_feed;
+      gram_add          <= gram_held;
+      cursor_held       <= read_cursor;
+      gram_product[M00] <= small_product(cursor_held[0], cursor_held[0]);
+      gram_product[M11] <= small_product(cursor_held[1], cursor_held[1]);
+      gram_product[M22] <= small_product(cursor_held[2], cursor_held[2]);
+      gram_product[M01] <= small_product(cursor_held[0], cursor_held[1]);
+      gram_product[M02] <= small_product(cursor_held[0], cursor_held[2]);
+      gram_product[M12] <= small_product(cursor_held[1], cursor_held[2]);
     end
   end
 
@@ -206,20 +212,31 @@ module vx_tap_solver
   // ----------------------------------------------------------------------------
 
   logic [5:0]         shift_total;
-  logic               store, store_pending;
-  logic [4:0]         store_operation;
+  logic               store, store_pending, adding, adding_first, adding_last;
+  logic [4:0]         store_operation, adding_operation;
+  logic signed [43:0] signed_product;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       store           <= 1'b0;
       store_operation <= '0;
+      signed_product  <= '0;
+      adding          <= 1'b0;
+      adding_first    <= 1'b0;
+      adding_last     <= 1'b0;
+      adding_operation <= '0;
     end else begin
-      store           <= issued[DELAY-1] && issued_last[DELAY-1];
-      store_operation <= issued_operation[DELAY-1];
+      signed_product  <= issued_negate[DELAY-1] ? -44'(wide_product) : 44'(wide_product);
+      adding          <= issued[DELAY-1];
+      adding_first    <= issued_first[DELAY-1];
+      adding_last     <= issued[DELAY-1] && issued_last[DELAY-1];
+      adding_operation <= issued_operation[DELAY-1];
+      store           <= adding && adding_last;
+      store_operation <= adding_operation;
     end
   end
 
-  assign store_pending = issued[DELAY-1] && issued_last[DELAY-1];
+  assign store_pending = adding || (issued[DELAY-1] && issued_last[DELAY-1]);
   assign shift_total = (shift_base > 6'(step_down)) ? shift_base - 6'(step_down) : 6'd0;
 
   function automatic logic [1:0] free_of(input logic [TAPS-1:0] mask);
@@ -292,11 +309,9 @@ module vx_tap_solver
         for (int e = 0; e < 6; e++) gram[e] <= gram[e] + 20'(gram_product[e]);
 
       // one accumulator for every group of products, stored at its last
-      if (issued[DELAY-1]) begin
-        logic signed [43:0] base;
-        base  = issued_first[DELAY-1] ? 44'sd0 : total;
-        total <= issued_negate[DELAY-1] ? base - 44'(wide_product) : base + 44'(wide_product);
-      end
+      // the signed product is registered, then added
+      if (adding)
+        total <= (adding_first ? 44'sd0 : total) + signed_product;
 
       // a group's sum is stored one cycle after its last product
       if (store) begin
@@ -356,8 +371,8 @@ module vx_tap_solver
 
         S_GRAM: begin
           if (read_phase >= phase_count) begin
-            // two cycles for the last products to be added
-            if (read_lag == 4'd2) begin
+            // three cycles for the last products to be added
+            if (read_lag == 4'd3) begin
               for (int e = 0; e < 6; e++) begin
                 entry[e]    <= 13'(gram[e] >>> 4);
                 adjugate[e] <= '0;

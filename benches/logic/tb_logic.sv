@@ -399,7 +399,7 @@ module tb_logic;
   always @(posedge clk156)
     if (int'(dut.trainer.delay_search.step) == 16)
       $display("trace code %0d score %0d taps %0d %0d %0d at %.1f us", dut.trainer.delay_search.code,
-               dut.trainer.delay_search.energy >> dut.count_samples, $signed(tap0), $signed(tap1), $signed(tap2),
+               dut.trainer.delay_search.energy, $signed(tap0), $signed(tap1), $signed(tap2),
                $realtime / 1.0e6);
 
   // +trace_code=N prints the cursor vectors and every weight step at code N

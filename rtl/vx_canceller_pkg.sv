@@ -1,8 +1,8 @@
 // ==============================================================================
-// vx_train_pkg.sv  run codes and shared state of the trainer
+// vx_canceller_pkg.sv  run codes and shared state of the trainer
 // ==============================================================================
 
-package vx_train_pkg;
+package vx_canceller_pkg;
 
   localparam int LAGS    = 9;     // lags of one correlation group
   localparam int OFFSETS = 16;    // data bits a monitor sample may belong to

@@ -361,8 +361,17 @@ R24 and R34).
      - The score weights each monitor phase by the slicer's gain there, which is highest where the victim's own ISI is lowest, and it ranked codes 100 to 104 above 96 at the typical corner, while the residual energy taken evenly across the UI puts 96 (13.3 dB with its trained weights) above 102 (9.0 dB).
      - Not mended. The logic bench judges the trained codes against the even figure and lists the misses.
    * - tracking
-     - At 100 C the tracking moves the delay code from about 96 to 84 or 85, near the hot optimum's 83, but the cursor vectors are those of the code chosen cold, so the weights settle away from the optimum (-18, 7, 7 against -5, -10, 16; 6.8 against 14.9 dB).
+     - At 100 C the tracking moves the delay code 8 to 10 codes toward the hot optimum's 83, but the cursor vectors are those of the code chosen cold, so the solved steps point the wrong way and the weights run to their rails ((-31, 21, 4) at code 88 at seed 3, 4.4 against 14.9 dB; 0 of 8 seeds within the tolerance).
      - Not mended. The cursor vectors cannot be measured in mission, because that needs the victim VGA at zero gain.
+   * - delay search
+     - In the delay_middle case the search chose codes 30 to 50 at five of eight seeds against the best code 60 (optimum 7.9 to 12.1 dB at the chosen codes against 13.5 dB), where the delay curve is flat and the monitor-weighted score differs little between codes.
+     - Not mended; listed as misses.
+   * - tap adaptation
+     - In the weights_apart case tap 0 settles at -4 against the optimum's -5 at every seed, which alone costs about 1.2 dB. The fixed point of the monitor-weighted objective on the model lies at (-4, -5, 11), not at the even figure's (-5, -4, 10).
+     - Not mended; listed as misses.
+   * - logic bench
+     - With eight seeds the 48 training runs are whole bring-ups of about 600 us of model time at about 40 us a second, so the bench took 1058 CPU seconds against an aim of about 600. Verilator at -O3 with fast X handling saved about 15 %, and a shorter phase sweep and lag groups in the training cases about 17 % of each run.
+     - Not mended; the bench's time limit is raised to 60 minutes.
    * - vx_canceller_train
      - Icarus refused a variable index into a member of a packed structure (``state.monitor_offset[control.phase]``), and elements of packed arrays declared ``signed`` are unsigned, so negative sample counts were zero-extended into the correlations and the sweep levels.
      - Plain copies of the structure's members are used as indices, and arrays of signed elements are unpacked.

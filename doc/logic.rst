@@ -73,7 +73,7 @@ Port                                                     Width  Function
 Every register is 32 bits wide at a word address. The reset values give a
 bring-up at 156.25 MHz within the 1 ms that the specification allows for
 calibration and training, and the time-outs of the seven bring-up states add
-up to 2282 units (935 us), so no bring-up can pass 1 ms either. CYCLES reports
+up to 2332 units (955 us), so no bring-up can pass 1 ms either. CYCLES reports
 the time that a bring-up took. Time-outs count units of 64 ``clk156`` cycles
 (0.41 us). Log2 fields set a number of samples as a power of two and must not
 exceed 14. The registers are listed in the next table.
@@ -97,15 +97,15 @@ Address  Name         Fields                                                    
 0x20     TO_RESET     15:0 time-out of the reset state                                            4
 0x24     TO_BIAS      15:0 time-out of bias settling                                              8
 0x28     TO_OFFSET    15:0 time-out of offset calibration                                         80
-0x2C     TO_LAG       15:0 time-out of the phase sweep and lag search                             750
-0x30     TO_DELAY     15:0 time-out of the delay search                                           1150
-0x34     TO_ADAPT     15:0 time-out of tap adaptation                                             250
+0x2C     TO_LAG       15:0 time-out of the phase sweep and lag search                             720
+0x30     TO_DELAY     15:0 time-out of the delay search                                           1200
+0x34     TO_ADAPT     15:0 time-out of tap adaptation                                             280
 0x38     TO_LOCK      15:0 time-out of PRBS lock                                                  40
 0x3C     BRINGUP      7:0 cycles in reset, 31:16 cycles of bias settling                          16, 156
 0x40     CAL          7:0 decisions for a majority, 15:8 settle cycles after a trim step          64, 16
 0x44     LEVEL        7:0 start of the data level, 11:8 log2 samples a level step                 60, 3
 0x48     LAGCFG       4:0 log2 samples a lag group, 31:16 smallest accepted peak                  9, 24
-0x4C     PHASE        6:0 first code of the phase sweep, 14:8 spacing of the phases in ps,        0, 17, 6, 2, 8
+0x4C     PHASE        6:0 first code of the phase sweep, 14:8 spacing of the phases in ps,        0, 17, 6, 2, 10
                       18:16 number of phases, 21:20 log2 code step of the sweep,
                       31:24 settle cycles after a code change
 0x50     DELAYCFG     6:0 first code, 14:8 last code, 19:16 coarse step, 23:20 fine step (0 off)  0, 127, 8, 2
@@ -252,7 +252,7 @@ the weighted distance from the first code to the code where the difference
 returns to its first value after the jump, and the whole sweep stands in
 for it when the monitor delay range is shorter than one UI. Each phase k
 takes the sweep code nearest k times the phase spacing. The sweep takes
-about 120 us in the model at the typical corner.
+about 143 us in the model at the typical corner.
 
 6.2 Monitor alignment and lag search
 ------------------------------------
@@ -375,9 +375,26 @@ written by hand while it was off are where it starts.
 -----------------
 
 The time of each step of a bring-up on the typical model parameters is given
-in the next table (logic bench, case delay_middle at seed 3, model).
+in the next table, with the time-out that bounds it. The sweep and lag search
+come from the logic bench's case lag_seed6 and the later steps from its case
+delay_middle at seed 3 (model, commit 8db25fc).
 
-TIME_TABLE
+=====================  ==========  ============================
+Step                   Time (us)   Time-out (us)
+=====================  ==========  ============================
+reset and bias         1.2         1.6 and 3.3
+offset calibration     2.5         32.8
+phase sweep            143         294.9 (with the lag search)
+lag search             105
+delay search           416         491.5
+tap adaptation         90          114.7
+PRBS lock              0.4         16.4
+total                  758         955
+=====================  ==========  ============================
+
+On the model bench's own parameter files the training takes 757.3, 744.3
+and 753.8 us at the typical, slow and fast corners (``train_time_us``, model,
+drawn offsets, seed 1).
 
 7 PRBS generator and checker
 ============================
@@ -419,7 +436,19 @@ stages with registered operands, and the sample path registers the window
 settings, the matches of each sample and the sums in turn. The results of the
 estimate are in the next table.
 
-TIMING_TABLE
+====================================  ==============================================
+Figure                                Value
+====================================  ==============================================
+worst setup slack, ``clk156``         +0.375 ns (lag search, largest correlation)
+worst setup slack, ``clk312``         +1.890 ns (gearbox pairing)
+worst recovery slack, reset           +2.079 ns
+worst hold slack                      +0.123 ns
+cells                                 74357 mapped, 5465 buffers in the trees
+cell area before the trees            1.122 mm2
+====================================  ==============================================
+
+These figures come from ``make timing`` on commit 8db25fc (Yosys 0.69,
+OpenSTA 3.1.0, no placement, no wire load).
 
 9 Verification
 ==============
@@ -486,5 +515,27 @@ codes' figure is within the tolerance of the best code's optimum, and the
 chosen code's own optimum is reported beside it, so a miss shows whether the
 delay code or the weights lost the margin.
 
-RESULTS
+The results of the training cases are summarised in the next table (logic
+bench, commit 8db25fc, model, seeds 3 to 10). The best code's optimum is
+13.5 dB in the three delay cases and 13.7 dB in the rail case, and the hot
+optimum of the tracking case is 14.9 dB at code 83.
+
+===============  ======  =====================  ==========================================================
+Case             Passed  Trained figure (dB)    Misses
+===============  ======  =====================  ==========================================================
+delay_early      7 of 8  12.0 to 13.5           seed 3 (code 4, weights one code from the optimum)
+delay_middle     2 of 8  6.4 to 12.4            codes 30 to 50 chosen at five seeds against the best 60,
+                                                and the weights one or two codes off at the others
+delay_late       3 of 8  10.1 to 13.4           weights one code off (seeds 3, 4, 9), codes 108 and 110
+weights_apart    2 of 8  11.0 to 12.6           tap 0 at -4 against -5 at every seed, tap 1 and 2 along
+                                                their weak direction at some
+weight_rail      4 of 8  11.7 to 12.9           codes 94 and 98 against 96, tap 2 short of its rail
+tracking         0 of 8  4.2 to 12.0 at 100 C   the delay code moves 8 to 10 codes toward the hot optimum,
+                                                and the weights then run to their rails
+===============  ======  =====================  ==========================================================
+
+Every other case passes, so the bench reports 30 failures in 62 cases
+(``logic_failures`` is not met). The bench took 1058 CPU seconds on a loaded
+machine, against an aim of about ten minutes, because each of the 48 training
+runs is a whole bring-up of about 600 us of model time.
 

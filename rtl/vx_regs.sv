@@ -196,9 +196,9 @@ module vx_regs (
       to_reset  <= 16'd4;
       to_bias   <= 16'd8;
       to_offset <= 16'd80;
-      to_lag    <= 16'd750;
-      to_delay  <= 16'd1150;
-      to_adapt  <= 16'd250;
+      to_lag    <= 16'd720;
+      to_delay  <= 16'd1200;
+      to_adapt  <= 16'd280;
       to_lock   <= 16'd40;
       bringup   <= {16'd156, 8'd0, 8'd16};
       cal       <= {16'd0, 8'd16, 8'd64};

@@ -26,8 +26,8 @@ Module                   Function
 ``vx_lag_search``        monitor alignment and lag search at every phase
 ``vx_delay_search``      tap cursor vectors, delay search, adaptation and tracking
 ``vx_tap_solver``        Gram matrix of the cursor vectors and the weight steps
-``vx_multiply``          unsigned product in two pipeline stages
-``vx_canceller_pkg``         run codes, sample masks and the shared state of the trainer
+``vx_multiply``          unsigned product with one adder a pipeline stage
+``vx_canceller_pkg``     run codes, sample masks and the shared state of the trainer
 ``vx_prbs``              PRBS7 and PRBS31 generator and checker on 64-bit words, error and bit counters
 ``vx_gearbox``           32 data, 4 monitor and 32 aggressor bits at 312.5 MHz to 64, 8 and 64 at 156.25 MHz
 =======================  ==========================================================================
@@ -84,7 +84,7 @@ Address  Name         Fields                                                    
 0x00     CONTROL      0 start (pulse), 1 restart to idle (pulse), 2 tracking enable,              0x044
                       3 PRBS31, 4 invert PRBS, 5 clear counters (pulse), 6 generator enable,
                       8 checker on outside the sequence
-0x04     STATUS       3:0 state, 7:4 status code, 10:8 failing unit, 12 mission, 13 error,       read only
+0x04     STATUS       3:0 state, 7:4 status code, 10:8 failing unit, 12 mission, 13 error,        read only
                       14 PRBS locked, 15 even comparators on odd word bits
 0x08     ANALOG       1:0 ctle_peak, 13:8 victim_code, 20:16 canceller_code, 31:24 h1             ctle 3, victim 18,
                                                                                                   canceller 18, h1 7
@@ -121,7 +121,7 @@ Address  Name         Fields                                                    
                       20:16 log2 samples of the cursor vectors, 27:24 right shift of their
                       correlations, 29:28 log2 of the threshold step of the dither
 0x60     LOCKCFG      15:0 clean words for lock                                                   64
-0x64     TRACK        3:0 log2 samples a mission phase visit, 11:8 drift threshold,              7, 2, 4
+0x64     TRACK        3:0 log2 samples a mission phase visit, 11:8 drift threshold,               7, 2, 4
                       31:16 rounds between delay moves
 0x6C     ERRORS       PRBS errors since the last clear, saturating                                read only
 0x70     BITS_LOW     checked bits, low word                                                      read only
@@ -431,9 +431,9 @@ reset                          ``rst_n`` is a false path, the synchronisers' out
 =============================  =================================================================
 
 Every maximum over candidates (alignment offsets, lags, delay codes) is taken
-one candidate a cycle, every product passes ``vx_multiply`` in two pipeline
-stages with registered operands, and the sample path registers the window
-settings, the matches of each sample and the sums in turn. The results of the
+one candidate a cycle, every product passes ``vx_multiply`` with registered
+operands and one adder a pipeline stage, and the sample path registers the
+window settings, the matches of each sample and the sums in turn. The results of the
 estimate are in the next table.
 
 ====================================  ==============================================

@@ -439,15 +439,15 @@ estimate are in the next table.
 ====================================  ==============================================
 Figure                                Value
 ====================================  ==============================================
-worst setup slack, ``clk156``         +0.375 ns (lag search, largest correlation)
+worst setup slack, ``clk156``         +0.277 ns
 worst setup slack, ``clk312``         +1.890 ns (gearbox pairing)
 worst recovery slack, reset           +2.079 ns
 worst hold slack                      +0.123 ns
-cells                                 74357 mapped, 5465 buffers in the trees
+cells                                 74330 mapped, 5464 buffers in the trees
 cell area before the trees            1.122 mm2
 ====================================  ==============================================
 
-These figures come from ``make timing`` on commit 8db25fc (Yosys 0.69,
+These figures come from ``make timing`` on commit 03e746b (Yosys 0.69,
 OpenSTA 3.1.0, no placement, no wire load).
 
 9 Verification

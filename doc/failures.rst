@@ -370,7 +370,7 @@ R24 and R34).
      - In the weights_apart case tap 0 settles at -4 against the optimum's -5 at every seed, which alone costs about 1.2 dB. The fixed point of the monitor-weighted objective on the model lies at (-4, -5, 11), not at the even figure's (-5, -4, 10).
      - Not mended; listed as misses.
    * - logic bench
-     - With eight seeds the 48 training runs are whole bring-ups of about 600 us of model time at about 40 us a second, so the bench took 1058 CPU seconds against an aim of about 600. Verilator at -O3 with fast X handling saved about 15 %, and a shorter phase sweep and lag groups in the training cases about 17 % of each run.
+     - With eight seeds the 48 training runs are whole bring-ups of about 600 us of model time at about 40 us a second, so the bench took 1058 to 1157 CPU seconds on a loaded machine against an aim of about 600. Verilator at -O3 with fast X handling saved about 15 %, and a shorter phase sweep and lag groups in the training cases about 17 % of each run.
      - Not mended; the bench's time limit is raised to 60 minutes.
    * - vx_canceller_train
      - Icarus refused a variable index into a member of a packed structure (``state.monitor_offset[control.phase]``), and elements of packed arrays declared ``signed`` are unsigned, so negative sample counts were zero-extended into the correlations and the sweep levels.

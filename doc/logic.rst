@@ -516,7 +516,8 @@ chosen code's own optimum is reported beside it, so a miss shows whether the
 delay code or the weights lost the margin.
 
 The results of the training cases are summarised in the next table (logic
-bench, commit 8db25fc, model, seeds 3 to 10). The best code's optimum is
+bench on commits 8db25fc and 03e746b, which gave the same codes, model, seeds
+3 to 10). The best code's optimum is
 13.5 dB in the three delay cases and 13.7 dB in the rail case, and the hot
 optimum of the tracking case is 14.9 dB at code 83.
 
@@ -535,7 +536,7 @@ tracking         0 of 8  4.2 to 12.0 at 100 C   the delay code moves 8 to 10 cod
 ===============  ======  =====================  ==========================================================
 
 Every other case passes, so the bench reports 30 failures in 62 cases
-(``logic_failures`` is not met). The bench took 1058 CPU seconds on a loaded
-machine, against an aim of about ten minutes, because each of the 48 training
-runs is a whole bring-up of about 600 us of model time.
+(``logic_failures`` is not met). The bench took 1157 CPU seconds on a loaded
+machine (commit 03e746b), against an aim of about ten minutes, because each of
+the 48 training runs is a whole bring-up of about 600 us of model time.
 

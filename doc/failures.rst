@@ -401,3 +401,48 @@ schematic at tt with the codes of ``lane/model_codes.toml`` as committed.
    * - suppression bench
      - One transient with the lane's DFE and monitor as load costs more than the two transients with plain input pairs did (9.4 to 10.4 CPU minutes a corner in the loaded CI run of 5c5ec0d): 844, 832 and 877 CPU seconds at tt, slow and fast on a machine at a load of about 8, against an aim of about 300. Every one of its 14465 to 14485 time points is set by the 2 ps largest step, and device evaluation takes 81 % of the transient. The planted fault reruns the bench at every corner, so CI spends about 85 CPU minutes on it.
      - Not mended: the settling windows were cut to 1.5 and 2 ns, which saved about 9 %.
+
+Split trainer and one objective
+===============================
+
+These failures were met while the trainer was split by task and moved to one
+objective for the delay search and the weights (review findings R22, R23,
+R24 and R34).
+
+.. list-table:: Failures and fixes of the split trainer
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - tap timing
+     - With the victim at zero gain and the monitor threshold at zero, one tap at full weight gives correlations of about +1 at the lag of its largest cursor and about 0 everywhere else (Monte Carlo on the typical parameters), so a cursor vector measured that way only says which bit the tap carries, and projections on it left the old regressor's fault in place: the fixed point at code 97 gave 10.4 dB against 13.5 dB.
+     - The monitor threshold runs a sawtooth over plus and minus 64 codes during the measurement, so each correlation grows in proportion to its cursor. A sawtooth of plus and minus 128 codes halved the correlations and left them at about 2 codes of noise on 12.
+   * - tap adaptation
+     - Sign steps of each weight on its own projection, one after every phase visit, swung the correlations of one phase from -40 to +63 of 64 within two rounds and left the weights up to 11 codes from the model's optimum along the taps' weakest direction ((-10, 3, 5) against (-4, -6, 11) at code 92, 8.6 against 12.7 dB), because the three cursor vectors are nearly parallel (smallest eigenvalue of their Gram matrix 1.5 % of the largest).
+     - The step is the gradient times the inverse of the cursor vectors' Gram matrix (``vx_tap_solver``), a quarter to a half of the solved correction, with fractional weights between steps.
+   * - tap adaptation
+     - With one weight on its rail the solved step still counted on that weight to move, so the other weights stopped short: (-13, -13, 31) in the rail case against the optimum (-31, 1, 31), 7.8 against 13.7 dB.
+     - A tap on its rail that the step pushes further is held, and the other taps are solved again without it.
+   * - delay search
+     - The score weights each monitor phase by the slicer's gain there, which is highest where the victim's own ISI is lowest, and it ranked codes 100 to 104 above 96 at the typical corner, while the residual energy taken evenly across the UI puts 96 (13.3 dB with its trained weights) above 102 (9.0 dB).
+     - Not mended. The logic bench judges the trained codes against the even figure and lists the misses.
+   * - tracking
+     - At 100 C the tracking moves the delay code 8 to 10 codes toward the hot optimum's 83, but the cursor vectors are those of the code chosen cold, so the solved steps point the wrong way and the weights run to their rails ((-31, 21, 4) at code 88 at seed 3, 4.4 against 14.9 dB; 0 of 8 seeds within the tolerance).
+     - Not mended. The cursor vectors cannot be measured in mission, because that needs the victim VGA at zero gain.
+   * - delay search
+     - In the delay_middle case the search chose codes 30 to 50 at five of eight seeds against the best code 60 (optimum 7.9 to 12.1 dB at the chosen codes against 13.5 dB), where the delay curve is flat and the monitor-weighted score differs little between codes.
+     - Not mended; listed as misses.
+   * - tap adaptation
+     - In the weights_apart case tap 0 settles at -4 against the optimum's -5 at every seed, which alone costs about 1.2 dB. The fixed point of the monitor-weighted objective on the model lies at (-4, -5, 11), not at the even figure's (-5, -4, 10).
+     - Not mended; listed as misses.
+   * - logic bench
+     - With eight seeds the 48 training runs are whole bring-ups of about 600 us of model time at about 40 us a second, so the bench took 1058 to 1157 CPU seconds on a loaded machine against an aim of about 600. Verilator at -O3 with fast X handling saved about 15 %, and a shorter phase sweep and lag groups in the training cases about 17 % of each run.
+     - Not mended; the bench's time limit is raised to 60 minutes.
+   * - vx_canceller_train
+     - Icarus refused a variable index into a member of a packed structure (``state.monitor_offset[control.phase]``), and elements of packed arrays declared ``signed`` are unsigned, so negative sample counts were zero-extended into the correlations and the sweep levels.
+     - Plain copies of the structure's members are used as indices, and arrays of signed elements are unpacked.
+   * - timing estimate
+     - Without buffer trees the reset synchronisers drove about 3900 pins and the trainer's engine select several hundred, which gave 40 to 75 ns of delay; ABC's ``buffer`` command put a buffer after nearly every gate and doubled the cell count; the library's wire-load model for the design's area (200k, 0.14 pF for a net of one load) left no path that could close.
+     - ``rtl/fanout_tree.py`` builds buffer trees of at most 12 loads after mapping, and no wire load is applied before placement.
+   * - timing estimate
+     - Yosys's generic ABC pass inside ``synth`` turned every adder into a ripple carry (about 0.2 ns a bit at the slow corner), so 28- to 44-bit accumulators took 6 to 9 ns.
+     - Carry chains are mapped as Kogge-Stone trees and only the Liberty ABC pass maps the logic.

@@ -25,12 +25,19 @@ module vx_prbs (
   // Next word of the sequence
   // ----------------------------------------------------------------------------
 
+  // Each sequence is its own XOR network, chosen once at the end, so no
+  // select sits inside the recursion.
   function automatic logic [94:0] advance(input logic [30:0] history, input logic long_sequence);
-    logic [94:0] chain;
-    for (int k = 0; k < 31; k++) chain[30 - k] = history[k];
-    for (int n = 31; n < 95; n++)
-      chain[n] = long_sequence ? chain[n - 31] ^ chain[n - 28] : chain[n - 7] ^ chain[n - 6];
-    return chain;
+    logic [94:0] long_chain, short_chain;
+    for (int k = 0; k < 31; k++) begin
+      long_chain[30 - k]  = history[k];
+      short_chain[30 - k] = history[k];
+    end
+    for (int n = 31; n < 95; n++) begin
+      long_chain[n]  = long_chain[n - 31] ^ long_chain[n - 28];
+      short_chain[n] = short_chain[n - 7] ^ short_chain[n - 6];
+    end
+    return long_sequence ? long_chain : short_chain;
   endfunction
 
   function automatic logic [30:0] history_of(input logic [94:0] chain);
@@ -76,58 +83,77 @@ module vx_prbs (
   // ----------------------------------------------------------------------------
   // The checker seeds its history from one received word and then runs free,
   // so a wrong bit counts once. A word with half its bits wrong means the
-  // sequence was lost, and the checker seeds again.
+  // sequence was lost, and the checker seeds again. The mismatch is counted
+  // and judged two cycles after its word, so a seed also drops the words
+  // still in those two stages.
 
   logic [30:0] check_history;
   logic [94:0] check_chain;
-  logic [63:0] received, mismatch;
+  logic [63:0] received, mismatch, mismatch_held;
   logic [6:0]  wrong;
-  logic        seeded;
+  logic        seeded, mismatch_valid, wrong_valid, reseed, counting;
+  logic [6:0]  counted;
   logic [15:0] clean_words;
+  logic [41:0] words;
 
   assign received    = data ^ {64{invert}};
   assign check_chain = advance(check_history, prbs31);
   assign mismatch    = received ^ check_chain[94:31];
-  assign wrong       = ones64(mismatch);
+  assign reseed      = wrong_valid && (wrong >= 7'd32 || (!locked && wrong != 0));
+  assign bits        = {words, 6'd0};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      check_history <= '0;
-      seeded        <= 1'b0;
-      locked        <= 1'b0;
-      clean_words   <= '0;
-      errors        <= '0;
-      bits          <= '0;
+      check_history  <= '0;
+      seeded         <= 1'b0;
+      locked         <= 1'b0;
+      clean_words    <= '0;
+      errors         <= '0;
+      words          <= '0;
+      mismatch_held  <= '0;
+      mismatch_valid <= 1'b0;
+      wrong          <= '0;
+      wrong_valid    <= 1'b0;
+      counting       <= 1'b0;
+      counted        <= '0;
     end else begin
       if (clear) begin
         errors <= '0;
-        bits   <= '0;
+        words  <= '0;
       end
 
       if (!check_enable) begin
-        seeded      <= 1'b0;
-        locked      <= 1'b0;
-        clean_words <= '0;
-      end else if (!seeded || wrong >= 7'd32) begin
-        check_history <= tail_of(received);
-        seeded        <= 1'b1;
-        locked        <= 1'b0;
-        clean_words   <= '0;
+        seeded         <= 1'b0;
+        locked         <= 1'b0;
+        clean_words    <= '0;
+        mismatch_valid <= 1'b0;
+        wrong_valid    <= 1'b0;
+      end else if (!seeded || reseed) begin
+        check_history  <= tail_of(received);
+        seeded         <= 1'b1;
+        locked         <= 1'b0;
+        clean_words    <= '0;
+        mismatch_valid <= 1'b0;
+        wrong_valid    <= 1'b0;
       end else begin
-        check_history <= history_of(check_chain);
-        if (!locked) begin
-          if (wrong != 0) begin
-            seeded <= 1'b0;
-          end else if (clean_words + 16'd1 >= lock_words) begin
-            locked <= 1'b1;
-          end else begin
-            clean_words <= clean_words + 16'd1;
-          end
-        end else if (!clear) begin
-          if (errors <= 32'hFFFF_FFFF - 32'd64) errors <= errors + 32'(wrong);
-          else errors <= 32'hFFFF_FFFF;
-          bits <= bits + 48'd64;
+        check_history  <= history_of(check_chain);
+        mismatch_held  <= mismatch;
+        mismatch_valid <= 1'b1;
+        wrong          <= ones64(mismatch_held);
+        wrong_valid    <= mismatch_valid;
+        if (wrong_valid && !locked) begin
+          if (clean_words + 16'd1 >= lock_words) locked <= 1'b1;
+          else clean_words <= clean_words + 16'd1;
         end
+      end
+
+      // counted one cycle after the word is judged
+      counting <= check_enable && seeded && !reseed && wrong_valid && locked;
+      counted  <= wrong;
+      if (counting && !clear) begin
+        if (errors <= 32'hFFFF_FFFF - 32'd64) errors <= errors + 32'(counted);
+        else errors <= 32'hFFFF_FFFF;
+        words <= words + 42'd1;
       end
     end
   end

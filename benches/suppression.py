@@ -217,21 +217,18 @@ def code_sources(codes, switch, vdd):
 
 
 def deck(codes, values, vdd, times, max_step=MAX_STEP):
-    timing = {"clock_delay_ps": float(codes["bench"]["clock_delay_ps"]),
-              "aggressor_delay_ps": float(values["aggressor_delay_ps"]),
-              "tx_latency_ps": float(values["tx_latency_ps"])}
     lines = ["suppression testbench: NEXT at the summation node, weights zeroed then on",
              ".include $ROOT/channel/backplane.sp"]
-    lines += [f".include $ROOT/spice/levels/{name}.sp" for name in LEVELS] + extract.SLICER_INCLUDES
+    lines += [f".include $ROOT/spice/levels/{name}.sp" for name in LEVELS]
     lines += [OPTIONS, ".include $ROOT/benches/suppression.sp", ""]
 
     lines += ["* aggressor, one PRBS7 period repeated"] + aggressor_sources(values, times["stop"]) + [""]
     lines += ["* codes"] + code_sources(codes, times["switch"], vdd) + [""]
-    lines += ["* slicers with the clock held"]
-    lines += extract.slicer_block(vdd, timing, codes, monitor_code=codes["monitor"]["delay"], clock_held=True)
-
-    # The comparators' latches defeat a Newton operating point, so the run
-    # starts from a pseudo-transient as the extraction does.
+    # The five comparator preamps are the extraction's load too, so the model
+    # and this bench see the same summation output. Their cascode bases on
+    # vcc defeat a Newton operating point, so the run starts from a
+    # pseudo-transient as the extraction does.
+    lines += [extract.SLICER_LOAD]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=12", "save v(slp) v(sln)", OPTRAN,
               f"tran 1p {times['stop']:.6g} 0 {max_step * 1e12:g}p",

@@ -260,8 +260,7 @@ def test_deck_runs_one_transient_from_a_pseudo_transient_start():
     assert text.count("\ntran ") == 1 and "tran 1p 2.89e-08 0 2p" in text
     assert ".options noinit klu" in text and "gear" not in text
     assert text.index("optran 0 0 0 20p 15n 0") < text.index("\ntran ")
-    assert "vckp ck0p 0 {vcc+0.1}" in text and "xdfe slp sln" in text and "xmon slp sln" in text
-    assert "vc_mdl0 mdl0 0 0" in text and "vc_mdl6 mdl6 0 1.2" in text
+    assert text.count(" slicer_input\n") == 6 and "xdfe" not in text
 
 
 def test_missing_codes_file_or_corner_fails(tmp_path):

@@ -1,4 +1,4 @@
-Alignment delay line over all 128 codes, tap cells and monitor phase delay
+Alignment delay line over its codes, tap cells and monitor phase delay
 * ==============================================================================
 * delay.sp  delay line range, step, spread, tap spacing and monitor delay
 * ==============================================================================
@@ -13,19 +13,21 @@ vdd   vdd  0 {vdd}
 iref  vcc  iref 100u
 rref  vcc  iref 1meg
 xbias iref vbn_front vbn vbn_sum vbn_clk vbn_slice vbn_demux vbn_conv vcas vcc vdd 0 bias
-.csparam supply = {vdd}
 
 * ------------------------------------------------------------------------------
 * Codes
 * ------------------------------------------------------------------------------
-* CMOS levels, set bit by bit from the sweeps below
-vc6 c6 0 0
-vc5 c5 0 0
-vc4 c4 0 0
-vc3 c3 0 0
-vc2 c2 0 0
-vc1 c1 0 0
-vc0 c0 0 0
+* The code is one level on vcode, decoded into the seven CMOS inputs, so a DC
+* sweep of vcode steps the DAC through every code with each point starting
+* from the one before.
+vcode code 0 0
+bc6 c6 0 v = {vdd}*(floor(floor(v(code)+0.5)/64) - 2*floor(floor(v(code)+0.5)/128))
+bc5 c5 0 v = {vdd}*(floor(floor(v(code)+0.5)/32) - 2*floor(floor(v(code)+0.5)/64))
+bc4 c4 0 v = {vdd}*(floor(floor(v(code)+0.5)/16) - 2*floor(floor(v(code)+0.5)/32))
+bc3 c3 0 v = {vdd}*(floor(floor(v(code)+0.5)/8) - 2*floor(floor(v(code)+0.5)/16))
+bc2 c2 0 v = {vdd}*(floor(floor(v(code)+0.5)/4) - 2*floor(floor(v(code)+0.5)/8))
+bc1 c1 0 v = {vdd}*(floor(floor(v(code)+0.5)/2) - 2*floor(floor(v(code)+0.5)/4))
+bc0 c0 0 v = {vdd}*(floor(v(code)+0.5) - 2*floor(floor(v(code)+0.5)/2))
 
 * ------------------------------------------------------------------------------
 * Next-stage loads
@@ -64,10 +66,11 @@ cwfn efn gnd 20f ; wire estimate, clock line to the comparator
 * ------------------------------------------------------------------------------
 * Three passes
 * ------------------------------------------------------------------------------
-* Phase 1 sweeps every code of the line with a clock pattern, phase 2 puts
-* PRBS data through it at the codes that decide the edge spread, and phase 3
-* runs the monitor chain on its own. The control section moves from one to the
-* next with alterparam and a reset, so no pass pays for another's devices.
+* Phase 1 sweeps the DAC at DC and runs a clock pattern at sampled codes,
+* phase 2 puts PRBS data through the line at the codes that decide the edge
+* spread, and phase 3 runs the monitor chain on its own. The control section
+* moves from one to the next with alterparam and a reset, so no pass pays for
+* another's devices.
 .param phase=1
 
 .if (phase == 1)
@@ -122,28 +125,36 @@ xload2 t2p t2n vbn vcas vcc 0 tap_load
 * ------------------------------------------------------------------------------
 * Thermal start
 * ------------------------------------------------------------------------------
-* On data the switching pairs start at a common junction temperature 3 K above
-* ambient, about their average under data. A static start would leave the
-* conducting device of every pair about 7 K hotter than its partner, an offset
-* of some 14 mV that decays over 5 ns and shows up as duty-cycle distortion.
-* The clock pass starts from the static operating point instead, because an
-* operating point with held nodes costs about 1.7 times a free one. The offset
-* moves its falling and rising edges in opposite directions, and their mean
-* came within 0.5 ps of a common-temperature start at the usable ones of nine
-* codes from 0 to 127 at every corner.
+* On data the switching pairs start at a common junction temperature above
+* ambient, about their average under data: 3 K at 0.8 to 1 mA, 2 K at 0.4 mA
+* and 1 K at 0.2 mA. A static start would leave the conducting device of every
+* pair hotter than its partner (7 K at 0.8 mA), an offset that decays over
+* 5 ns and shows up as duty-cycle distortion. The clock pass starts from the
+* static operating point instead, because an operating point with held nodes
+* costs about 1.7 times a free one. The offset moves its falling and rising
+* edges in opposite directions, and their mean came within 0.5 ps of a
+* common-temperature start at the usable ones of nine codes from 0 to 127 at
+* every corner with the 16-cell line.
 .if (phase == 2)
 
-.ic v(xline.xbuf.xq1.t)=3    v(xline.xbuf.xq2.t)=3
-.ic v(xline.xcell1.xq1.t)=3  v(xline.xcell1.xq2.t)=3  v(xline.xcell2.xq1.t)=3  v(xline.xcell2.xq2.t)=3
-.ic v(xline.xcell3.xq1.t)=3  v(xline.xcell3.xq2.t)=3  v(xline.xcell4.xq1.t)=3  v(xline.xcell4.xq2.t)=3
-.ic v(xline.xcell5.xq1.t)=3  v(xline.xcell5.xq2.t)=3  v(xline.xcell6.xq1.t)=3  v(xline.xcell6.xq2.t)=3
-.ic v(xline.xcell7.xq1.t)=3  v(xline.xcell7.xq2.t)=3  v(xline.xcell8.xq1.t)=3  v(xline.xcell8.xq2.t)=3
-.ic v(xline.xcell9.xq1.t)=3  v(xline.xcell9.xq2.t)=3  v(xline.xcell10.xq1.t)=3 v(xline.xcell10.xq2.t)=3
-.ic v(xline.xcell11.xq1.t)=3 v(xline.xcell11.xq2.t)=3 v(xline.xcell12.xq1.t)=3 v(xline.xcell12.xq2.t)=3
-.ic v(xline.xcell13.xq1.t)=3 v(xline.xcell13.xq2.t)=3 v(xline.xcell14.xq1.t)=3 v(xline.xcell14.xq2.t)=3
-.ic v(xline.xcell15.xq1.t)=3 v(xline.xcell15.xq2.t)=3 v(xline.xcell16.xq1.t)=3 v(xline.xcell16.xq2.t)=3
-.ic v(xline.xtap1.xqa1.t)=3  v(xline.xtap1.xqa2.t)=3  v(xline.xtap1.xqb1.t)=3  v(xline.xtap1.xqb2.t)=3
-.ic v(xline.xtap2.xqa1.t)=3  v(xline.xtap2.xqa2.t)=3  v(xline.xtap2.xqb1.t)=3  v(xline.xtap2.xqb2.t)=3
+.ic v(xline.xbuf.xq1.t)=3 v(xline.xbuf.xq2.t)=3 v(xline.xcell28.xq1.t)=3 v(xline.xcell28.xq2.t)=3
+.ic v(xline.xcell1.xq1.t)=2 v(xline.xcell1.xq2.t)=2 v(xline.xcell2.xq1.t)=2 v(xline.xcell2.xq2.t)=2
+.ic v(xline.xcell3.xq1.t)=2 v(xline.xcell3.xq2.t)=2 v(xline.xcell4.xq1.t)=2 v(xline.xcell4.xq2.t)=2
+.ic v(xline.xcell5.xq1.t)=2 v(xline.xcell5.xq2.t)=2 v(xline.xcell6.xq1.t)=2 v(xline.xcell6.xq2.t)=2
+.ic v(xline.xcell7.xq1.t)=2 v(xline.xcell7.xq2.t)=2 v(xline.xcell8.xq1.t)=2 v(xline.xcell8.xq2.t)=2
+.ic v(xline.xcell9.xq1.t)=2 v(xline.xcell9.xq2.t)=2 v(xline.xcell10.xq1.t)=2 v(xline.xcell10.xq2.t)=2
+.ic v(xline.xcell11.xq1.t)=2 v(xline.xcell11.xq2.t)=2 v(xline.xcell12.xq1.t)=2 v(xline.xcell12.xq2.t)=2
+.ic v(xline.xcell13.xq1.t)=2 v(xline.xcell13.xq2.t)=2 v(xline.xcell14.xq1.t)=2 v(xline.xcell14.xq2.t)=2
+.ic v(xline.xcell15.xq1.t)=2 v(xline.xcell15.xq2.t)=2 v(xline.xcell16.xq1.t)=2 v(xline.xcell16.xq2.t)=2
+.ic v(xline.xcell17.xq1.t)=2 v(xline.xcell17.xq2.t)=2 v(xline.xcell18.xq1.t)=2 v(xline.xcell18.xq2.t)=2
+.ic v(xline.xcell19.xq1.t)=2 v(xline.xcell19.xq2.t)=2 v(xline.xcell20.xq1.t)=2 v(xline.xcell20.xq2.t)=2
+.ic v(xline.xcell21.xq1.t)=2 v(xline.xcell21.xq2.t)=2 v(xline.xcell22.xq1.t)=2 v(xline.xcell22.xq2.t)=2
+.ic v(xline.xcell23.xq1.t)=2 v(xline.xcell23.xq2.t)=2 v(xline.xcell24.xq1.t)=2 v(xline.xcell24.xq2.t)=2
+.ic v(xline.xcell25.xq1.t)=2 v(xline.xcell25.xq2.t)=2 v(xline.xcell26.xq1.t)=2 v(xline.xcell26.xq2.t)=2
+.ic v(xline.xcell27.xq1.t)=2 v(xline.xcell27.xq2.t)=2
+.ic v(xline.xtap1.xqo1.t)=2 v(xline.xtap1.xqo2.t)=2 v(xline.xtap2.xqo1.t)=2 v(xline.xtap2.xqo2.t)=2
+.ic v(xline.xtap1.xqa1.t)=1 v(xline.xtap1.xqa2.t)=1 v(xline.xtap1.xqb1.t)=1 v(xline.xtap1.xqb2.t)=1
+.ic v(xline.xtap2.xqa1.t)=1 v(xline.xtap2.xqa2.t)=1 v(xline.xtap2.xqb1.t)=1 v(xline.xtap2.xqb2.t)=1
 
 .endif
 
@@ -171,6 +182,8 @@ xloadm mop mon vbn vcas vcc 0 clock_load
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 option noinit
 
 * solver
@@ -180,9 +193,20 @@ option noinit
 * sets them again.
 option noopiter
 option itl2=20
+option numdgt=12
 
 * ------------------------------------------------------------------------------
-* Clock sweep of every code
+* DAC transfer
+* ------------------------------------------------------------------------------
+* The line's DC state does not depend on the code, and vtune draws no DC
+* current, so one sweep gives the tuning voltage of every code.
+dc vcode 0 127 1
+let tune = v(xline.vtune)
+wrdata dac.dat tune
+destroy all
+
+* ------------------------------------------------------------------------------
+* Clock runs at every eighth code and the top one
 * ------------------------------------------------------------------------------
 * The delay at a code is the mean of the third (falling) and fourth (rising)
 * tap-0 crossings less their source edge centres, and each tap spacing is the
@@ -192,10 +216,10 @@ option itl2=20
 * level before the first edge arrives. Results are kept in the const plot,
 * which outlives the destroy after every run.
 *
-* The delay grows by at most 3 ps a code, so each run stops 80 ps after the
-* last tap-2 edge of the code before, about 60 ps after the edges it times.
-* Every time point before that is the one the full 0.75 ns run takes. A code
-* that overran its shorter window would read as not good, never as good.
+* The delay grows by at most 3 ps a code, so each run stops 110 ps after the
+* last tap-2 edge of the sample before, at least 80 ps after the edges it
+* times. Every time point before that is the one the full 0.75 ns run takes.
+* A code that overran its shorter window would read as not good, never as good.
 save v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n)
 setplot const
 let clockstop = 0.75n
@@ -203,23 +227,9 @@ let clockgood = vector(128)*0
 let delays = vector(128)*0
 let spacings01 = vector(128)*0
 let spacings12 = vector(128)*0
-let tapedges = vector(128)*0
 
-foreach high 0 1 2 3 4 5 6 7
-foreach low 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let codevalue = 16*$high + $low
-  set code = "$&codevalue"
-  let bitvalue = codevalue
-  let weight = 64
-  let index = 6
-  while index >= 0
-    let bit = floor(bitvalue/weight)
-    let bitvalue = bitvalue - bit*weight
-    let level = bit*$&supply
-    alter vc$&index dc = $&level
-    let weight = weight/2
-    let index = index - 1
-  end
+foreach code 0 8 16 24 32 40 48 56 64 72 80 88 96 104 112 120 127
+  alter vcode dc = $code
   tran 3p $&clockstop
 
   * crossings at each tap
@@ -305,30 +315,30 @@ foreach low 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
   end
 
-  let const.clockgood[codevalue] = good
+  let const.clockgood[$code] = good
   let const.clockstop = 0.75n
   if good > 0
-    let const.clockstop = cross24 + 80p
+    let const.clockstop = cross24 + 110p
     if const.clockstop > 0.75n
       let const.clockstop = 0.75n
     end
   end
-  let const.delays[codevalue] = meandelay
-  let const.spacings01[codevalue] = spacing01
-  let const.spacings12[codevalue] = spacing12
-  let const.tapedges[codevalue] = slowest
-  echo "code $code good $&good delay_ps $&meandelay tap01 $&spacing01 tap12 $&spacing12 edge $&slowest"
+  let const.delays[$code] = meandelay
+  let const.spacings01[$code] = spacing01
+  let const.spacings12[$code] = spacing12
+  echo "clock code $code good $&good delay_ps $&meandelay tap01 $&spacing01 tap12 $&spacing12 edge $&slowest"
   destroy all
 end
-end
 
-* last code of the good run from code 0
+* last sample of the good run from code 0
 setplot const
+compose samples values 0 8 16 24 32 40 48 56 64 72 80 88 96 104 112 120 127
 let clocktop = -1
 let index = 0
-while index < 128
-  if clockgood[index] > 0
-    let clocktop = index
+while index < length(samples)
+  let sample = samples[index]
+  if clockgood[sample] > 0
+    let clocktop = sample
   else
     break
   end
@@ -339,20 +349,22 @@ end
 * Edge spread on PRBS data
 * ------------------------------------------------------------------------------
 * The spread grows with the code, as the cells slow down, so it is worst at
-* the last usable code. Codes 0, 32, 64 and 96 and the clock sweep's last good
+* the last usable code. Codes 0, 32, 64 and 96 and the clock runs' last good
 * code are run in rising order until one fails, and the boundary between the
 * last code that passed and the first that failed is then found by bisection.
 * A code passes when all 8 data edges reach tap 0, none lies more than 40 ps
 * from their mean delay, and the largest less the smallest delay stays within
 * 6 ps. The usable codes run from code 0 to the last code that passed. Each
-* run stops 80 ps after the last source edge plus the clock delay at its code,
-* twice the lateness that fails a code, and holds every earlier time point of
-* a full 1.6 ns run.
+* run stops 80 ps after the last source edge plus the clock delay and both tap
+* spacings of the next sampled code, twice the lateness that fails a code at
+* tap 0, and holds every earlier time point of a full 2 ns run. The three
+* taps are written out for the spread at each tap.
 alterparam phase=2
 reset
 option noopiter
 option itl2=20
-save v(t0p) v(t0n)
+option numdgt=12
+save v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n)
 setplot const
 compose source values 0.115n 0.415n 0.515n 0.715n 0.915n 1.015n 1.115n 1.215n
 compose fixed values 0 32 64 96
@@ -379,24 +391,20 @@ while highfail - lowpass > 1
       let candidate = floor((lowpass + highfail)/2)
     end
   end
-  let bitvalue = candidate
-  let weight = 64
-  let index = 6
-  while index >= 0
-    let bit = floor(bitvalue/weight)
-    let bitvalue = bitvalue - bit*weight
-    let level = bit*$&supply
-    alter vc$&index dc = $&level
-    let weight = weight/2
-    let index = index - 1
+  alter vcode dc = $&candidate
+  let nextsample = 8*ceil(candidate/8)
+  if nextsample > 127
+    let nextsample = 127
   end
-  let datastop = 1.215n + delays[candidate] + 80p
-  if datastop > 1.6n
-    let datastop = 1.6n
+  let datastop = 1.215n + delays[nextsample] + spacings01[nextsample] + spacings12[nextsample] + 80p
+  if datastop > 2n
+    let datastop = 2n
   end
   tran 3p $&datastop
 
   let tap0 = v(t0p) - v(t0n)
+  let tap1 = v(t1p) - v(t1n)
+  let tap2 = v(t2p) - v(t2n)
   let points = length(tap0)
   let above = tap0 gt 0
   let window = time gt 0.1n
@@ -418,6 +426,7 @@ while highfail - lowpass > 1
   let pass = (crossings eq 8) * (late lt 40p) * (spread le 6p)
   set trial = "$&candidate"
   echo "data code $trial pass $&pass delay_ps $&meandelay spread_ps $&spread crossings $&crossings"
+  wrdata data{$trial}.dat tap0 tap1 tap2
   if pass > 0
     let const.lowpass = candidate
     if spread > worstspread
@@ -435,7 +444,9 @@ end
 * The first pulses after the static start can shrink away in the slow cells,
 * so the delay is taken from steady-state rising edges after 0.9 ns. Each
 * edge's phase against the 200 ps clock is unwrapped to the delay nearest the
-* previous code's, starting from the first edge at code 0.
+* previous code's, starting from the first edge at code 0. The codes are
+* spaced so that the delay moves by well under half a clock period from one
+* to the next at every corner.
 alterparam phase=3
 reset
 option noopiter
@@ -444,18 +455,8 @@ save v(mop) v(mon)
 set monfirst = 0
 set monlast = 0
 set monprevious = 0
-foreach code 0 16 32 48 64 80 96 112 127
-  let bitvalue = $code
-  let weight = 64
-  let index = 6
-  while index >= 0
-    let bit = floor(bitvalue/weight)
-    let bitvalue = bitvalue - bit*weight
-    let level = bit*$&supply
-    alter vc$&index dc = $&level
-    let weight = weight/2
-    let index = index - 1
-  end
+foreach code 0 64 96 112 127
+  alter vcode dc = $code
   tran 3p 1.6n
   let clock = v(mop) - v(mon)
   if $code eq 0
@@ -485,69 +486,17 @@ end
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-* Figures that need a usable code are left out when there is none, so their
-* rows fail rather than pass on an empty sweep. The tap spacing printed is the
-* one with the least margin to the 17 to 35 ps that the three-tap fit allows.
+* The clock figures and the spread at each tap are worked out by delay.py from
+* the lines and files above. A figure that needs a usable code is left out
+* when there is none, so its row fails rather than passes on an empty sweep.
 setplot const
 let monrange = ($monlast - $monfirst)*1e12
 echo "figure: monitor_range_ps = $&monrange"
-let top = lowpass
-let count = top + 1
+let count = lowpass + 1
 echo "figure: usable_codes = $&count"
-if top >= 1
-  let usable = delays[0,top]
-  let steps = abs(usable[1,top] - usable[0,top-1])
-  let range = (usable[top] - usable[0])*1e12
-  let step = vecmax(steps)*1e12
+if lowpass >= 1
   let spreadps = worstspread*1e12
-  let line0 = usable[0]*1e12
-  let low01 = vecmin(spacings01[0,top])*1e12
-  let high01 = vecmax(spacings01[0,top])*1e12
-  let low12 = vecmin(spacings12[0,top])*1e12
-  let high12 = vecmax(spacings12[0,top])*1e12
-  let worst01 = low01
-  if 35 - high01 < low01 - 17
-    let worst01 = high01
-  end
-  let worst12 = low12
-  if 35 - high12 < low12 - 17
-    let worst12 = high12
-  end
-  let margin01 = 35 - worst01
-  if worst01 - 17 < margin01
-    let margin01 = worst01 - 17
-  end
-  let margin12 = 35 - worst12
-  if worst12 - 17 < margin12
-    let margin12 = worst12 - 17
-  end
-  let spacing = worst01
-  if margin12 < margin01
-    let spacing = worst12
-  end
-  let lowest = low01
-  if low12 < low01
-    let lowest = low12
-  end
-  let highest = high01
-  if high12 > high01
-    let highest = high12
-  end
-  let edgemax = vecmax(tapedges[0,top])*1e12
-  echo "figure: range_ps = $&range"
-  echo "figure: step_ps = $&step"
   echo "figure: spread_ps = $&spreadps"
-  echo "figure: delay_code0_ps = $&line0"
-  echo "figure: tap_spacing_ps = $&spacing"
-  echo "figure: tap01_ps = $&worst01"
-  echo "figure: tap12_ps = $&worst12"
-  echo "figure: tap_spacing_min_ps = $&lowest"
-  echo "figure: tap_spacing_max_ps = $&highest"
-  echo "figure: tap_edge_max_ps = $&edgemax"
-  if top >= 64
-    let edgemid = tapedges[64]*1e12
-    echo "figure: tap_edge_ps = $&edgemid"
-  end
 end
 .endc
 .end

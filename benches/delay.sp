@@ -218,11 +218,11 @@ destroy all
 *
 * The delay grows by at most 3 ps a code, so each run stops 110 ps after the
 * last tap-2 edge of the sample before, at least 80 ps after the edges it
-* times. Every time point before that is the one the full 0.75 ns run takes.
+* times. Every time point before that is the one the full 1 ns run takes.
 * A code that overran its shorter window would read as not good, never as good.
 save v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n)
 setplot const
-let clockstop = 0.75n
+let clockstop = 1n
 let clockgood = vector(128)*0
 let delays = vector(128)*0
 let spacings01 = vector(128)*0
@@ -265,7 +265,9 @@ foreach code 0 8 16 24 32 40 48 56 64 72 80 88 96 104 112 120 127
     let good = abs(falldelay - risedelay) lt 40p
   end
 
-  * tap edges, only where each tap swings past both thresholds after its second edge
+  * tap edges, only where each tap is past its upper threshold before the third
+  * crossing, past the lower one between the third and fourth, and past the
+  * upper one again before the run ends
   if good > 0
     meas tran level0 find tap0 at=10p
     meas tran level1 find tap1 at=10p
@@ -273,12 +275,18 @@ foreach code 0 8 16 24 32 40 48 56 64 72 80 88 96 104 112 120 127
     let from0 = cross03 - 60p
     let from1 = cross13 - 60p
     let from2 = cross23 - 60p
-    let after0 = time gt from0
-    let after1 = time gt from1
-    let after2 = time gt from2
-    let swing0 = (vecmax(tap0*after0 - (1 - after0)) gt 0.6*level0) * (vecmin(tap0*after0 + (1 - after0)) lt -0.6*level0)
-    let swing1 = (vecmax(tap1*after1 - (1 - after1)) gt 0.6*level1) * (vecmin(tap1*after1 + (1 - after1)) lt -0.6*level1)
-    let swing2 = (vecmax(tap2*after2 - (1 - after2)) gt 0.6*level2) * (vecmin(tap2*after2 + (1 - after2)) lt -0.6*level2)
+    let before0 = (time gt from0) * (time lt cross03)
+    let before1 = (time gt from1) * (time lt cross13)
+    let before2 = (time gt from2) * (time lt cross23)
+    let between0 = (time gt cross03) * (time lt cross04)
+    let between1 = (time gt cross13) * (time lt cross14)
+    let between2 = (time gt cross23) * (time lt cross24)
+    let after0 = time gt cross04
+    let after1 = time gt cross14
+    let after2 = time gt cross24
+    let swing0 = (vecmax(tap0*before0 - (1 - before0)) gt 0.6*level0) * (vecmin(tap0*between0 + (1 - between0)) lt -0.6*level0) * (vecmax(tap0*after0 - (1 - after0)) gt 0.6*level0)
+    let swing1 = (vecmax(tap1*before1 - (1 - before1)) gt 0.6*level1) * (vecmin(tap1*between1 + (1 - between1)) lt -0.6*level1) * (vecmax(tap1*after1 - (1 - after1)) gt 0.6*level1)
+    let swing2 = (vecmax(tap2*before2 - (1 - before2)) gt 0.6*level2) * (vecmin(tap2*between2 + (1 - between2)) lt -0.6*level2) * (vecmax(tap2*after2 - (1 - after2)) gt 0.6*level2)
     let good = swing0 * swing1 * swing2
   end
   if good > 0
@@ -316,11 +324,11 @@ foreach code 0 8 16 24 32 40 48 56 64 72 80 88 96 104 112 120 127
   end
 
   let const.clockgood[$code] = good
-  let const.clockstop = 0.75n
+  let const.clockstop = 1n
   if good > 0
     let const.clockstop = cross24 + 110p
-    if const.clockstop > 0.75n
-      let const.clockstop = 0.75n
+    if const.clockstop > 1n
+      let const.clockstop = 1n
     end
   end
   let const.delays[$code] = meandelay

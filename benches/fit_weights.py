@@ -16,6 +16,7 @@ against code. A last run with all three codes confirms the result.
 
 import argparse
 import itertools
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -139,6 +140,63 @@ def best_shift(target, responses, shifts):
 
 
 # ------------------------------------------------------------------------------
+# Linearity of a tap
+# ------------------------------------------------------------------------------
+
+def linear_part(response, bits, samples_per_bit, lags=range(-4, 12)):
+    """The part of a periodic response that a linear pulse reproduces.
+
+    The response holds one period of len(bits) bits starting at bit 0. At each
+    sample phase within the bit, the samples are fitted by least squares to
+    a constant and the bits (as +1 and -1) at the given lags, so any linear
+    pulse whose memory lies within the lags is reproduced exactly.
+    """
+    response = np.asarray(response, dtype=float)
+    levels = 2.0 * np.asarray(bits, dtype=float) - 1.0
+    count = levels.size
+    if samples_per_bit < 1 or response.size != count * samples_per_bit:
+        raise FitError("response must hold one whole period of the bits")
+    if not np.all(np.isin(bits, (0, 1))):
+        raise FitError("bits must be 0 or 1")
+    lags = list(lags)
+    if len(lags) + 1 >= count:
+        raise FitError("more lags than bits")
+    index = np.arange(count)
+    regressors = np.column_stack([np.ones(count)] + [levels[(index - lag) % count] for lag in lags])
+    phases = response.reshape(count, samples_per_bit)
+    solution, *_ = np.linalg.lstsq(regressors, phases, rcond=None)
+    return (regressors @ solution).reshape(-1)
+
+
+def nonlinear_db(response, linear):
+    """How far the part that no linear pulse reproduces lies below the response."""
+    response = np.asarray(response, dtype=float)
+    rest = response - np.asarray(linear, dtype=float)
+    if np.ptp(response) == 0:
+        raise FitError("the response is flat")
+    swing = np.sqrt(np.mean((response - response.mean()) ** 2))
+    if not np.any(rest):
+        return float("inf")
+    return float(20 * np.log10(swing / np.sqrt(np.mean(rest ** 2))))
+
+
+def pwl_bits(circuit_text, source, bit_time=100e-12, count=127):
+    """Bits of a CML PWL source in the circuit, read half a bit after each bit starts."""
+    match = re.search(rf"^{source}\s+\S+\s+\S+\s+pwl\((.*?)\)", circuit_text, re.M | re.S)
+    if not match:
+        raise FitError(f"no PWL source {source}")
+    corners = re.findall(r"(\d+)p\s+\{vcc-0\.15([+-])0\.15\}", match.group(1).replace("\n+", " "))
+    if len(corners) < 2:
+        raise FitError(f"source {source} has no readable corners")
+    times = np.array([float(time) * 1e-12 for time, _ in corners])
+    levels = np.array([1.0 if sign == "+" else -1.0 for _, sign in corners])
+    if np.any(np.diff(times) < 0) or times[-1] < (count - 0.5) * bit_time:
+        raise FitError(f"source {source} does not cover {count} bits")
+    middle = (np.arange(count) + 0.5) * bit_time
+    return (np.interp(middle, times, levels) > 0).astype(int)
+
+
+# ------------------------------------------------------------------------------
 # Codes
 # ------------------------------------------------------------------------------
 
@@ -253,6 +311,7 @@ def suppression_db(off, on):
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "canceller.sp"
+SOURCES = ROOT / "benches" / "suppression.sp"
 HAND_CODES = ROOT / "lane" / "hand_codes.toml"
 
 PERIOD = 12.7e-9             # one PRBS7 period at 10 Gb/s
@@ -475,6 +534,12 @@ def search(runner, codes, log=print):
 
     base, responses = tap_runs(runner, codes, "second")
     weights = fit(base, responses)
+    optimum = suppression_db(base, residual(base, responses, weights))
+    linear = linearity(runner, responses)
+    linear_weights = fit(base, linear)
+    linear_optimum = suppression_db(base, residual(base, linear, linear_weights))
+    log("nonlinear part " + ", ".join(f"{nonlinear_db(r, l):.1f}" for r, l in zip(responses, linear))
+        + f" dB below each tap; optimum {optimum:.1f} dB, with linear taps {linear_optimum:.1f} dB")
     chosen = quantise(base, responses, [REFERENCE_CODE] * 3, gain_codes, gains, weights)
     gain_of = dict(zip(gain_codes.tolist(), gains))
     scale = [gain_of[code] / gain_of[REFERENCE_CODE] for code in chosen]
@@ -488,7 +553,32 @@ def search(runner, codes, log=print):
     final = runner.wave("confirm.dat")
     log(f"combined run {1e3 * peak_to_peak(base):.1f} -> {1e3 * peak_to_peak(final):.1f} mVppd, "
         f"{suppression_db(base, final):.1f} dB")
-    return codes, suppression_db(base, final)
+    figures = {
+        "suppression_db": suppression_db(base, final),
+        "optimum_db": optimum,
+        "linear_optimum_db": linear_optimum,
+    }
+    for tap, (response, part) in enumerate(zip(responses, linear)):
+        figures[f"tap{tap}_nonlinear_db"] = nonlinear_db(response, part)
+    return codes, figures
+
+
+def linearity(runner, responses):
+    """The linear part of each tap response, against the serialiser copy's bits.
+
+    The last period starts a whole number of periods after the source's own
+    start, so it begins on the source's first bit once the aggressor delay is
+    a whole number of bits.
+    """
+    codes = bench_codes(runner.circuit)
+    delay_ps = codes.get("aggressor_delay_ps", 0)
+    if delay_ps % 100:
+        raise FitError("the linearity check needs an aggressor delay of whole bits")
+    bits = np.roll(pwl_bits(SOURCES.read_text(), "vserp"), delay_ps // 100)
+    start = int(round((STOP - PERIOD) / 100e-12))
+    bits = np.roll(bits, -start)
+    per_bit = int(round(100e-12 / SAMPLE))
+    return np.array([linear_part(response, bits, per_bit) for response in responses])
 
 
 def main(argv):
@@ -497,18 +587,22 @@ def main(argv):
     parser.add_argument("--header", type=Path, required=True, help="corner header")
     parser.add_argument("--netlist", type=Path, required=True, help="leaf-cell netlist")
     parser.add_argument("--resume", action="store_true", help="keep runs finished in the folder")
+    parser.add_argument("--tx-latency-ps", type=int, help="local transmitter latency in place of the bench's")
     args = parser.parse_args(argv)
     codes = {name: value for name, value in bench_codes(BENCH.read_text()).items()
              if name in ("delay_code", "peaking", "unity")}
+    if args.tx_latency_ps is not None:
+        codes["tx_latency_ps"] = args.tx_latency_ps
     try:
         runner = Runner(args.folder, args.header, args.netlist, args.resume)
-        codes, suppression = search(runner, codes)
+        codes, figures = search(runner, codes)
     except (FitError, OSError) as error:
         print(f"fit_weights.py: {error}", file=sys.stderr)
         return 1
     for name in ("delay_code", "weight0", "weight1", "weight2", "peaking", "unity"):
         print(f"{name} = {codes[name]}")
-    print(f"suppression_db = {suppression:.2f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}")
     return 0
 
 

@@ -226,3 +226,64 @@ def test_bench_runs_the_hand_codes():
     assert bench["unity"] == codes["summation"]["victim"] == codes["summation"]["canceller"]
     assert bench["tx_latency_ps"] == codes["bench"]["tx_latency_ps"]
     assert bench["weights_on"] == 1
+
+
+# linearity of a tap
+
+def periodic_response(bits, pulse, extra=None, per_bit=10):
+    """Sampled response to ±1 bits of a linear pulse (cursor by lag and phase), plus an extra term."""
+    levels = 2.0 * np.asarray(bits) - 1.0
+    count = levels.size
+    out = np.zeros((count, per_bit))
+    for lag, shape in pulse.items():
+        out += np.outer(np.roll(levels, lag), shape)
+    if extra is not None:
+        out += extra
+    return out.reshape(-1)
+
+
+def test_a_linear_tap_has_no_nonlinear_part():
+    bits = prbs7(127)
+    pulse = {2: np.linspace(0.0, 0.1, 10), 3: np.full(10, 0.1), 4: np.linspace(0.1, 0.0, 10)}
+    response = periodic_response(bits, pulse) + 0.02
+    linear = fw.linear_part(response, bits, 10)
+    assert linear == pytest.approx(response, abs=1e-12)
+    assert fw.nonlinear_db(response, linear) > 200
+
+
+def test_nonlinear_part_of_a_known_size():
+    bits = prbs7(127)
+    pulse = {3: np.full(10, 0.1)}
+    levels = 2.0 * bits - 1.0
+    # A term of 60 bits' memory lies outside every lag the fit takes.
+    far = np.outer(np.roll(levels, 60), np.full(10, 1.0))
+    for size in (0.01, 0.02):
+        response = periodic_response(bits, pulse, size * far)
+        below = fw.nonlinear_db(response, fw.linear_part(response, bits, 10))
+        expected = 20 * np.log10(np.sqrt(0.1**2 + size**2) / size)
+        assert below == pytest.approx(expected, abs=0.05)
+
+
+def test_linearity_refuses_garbled_input():
+    bits = prbs7(127)
+    with pytest.raises(fw.FitError):
+        fw.linear_part(np.zeros(127 * 10 - 1), bits, 10)
+    with pytest.raises(fw.FitError):
+        fw.linear_part(np.zeros(127 * 10), np.where(bits > 0, 2, 0), 10)
+    with pytest.raises(fw.FitError):
+        fw.nonlinear_db(np.full(20, 0.3), np.zeros(20))
+
+
+def test_pwl_bits_are_read_at_mid_bit():
+    text = ("vserp serp 0 pwl(\n+ 0p {vcc-0.15+0.15} 30p {vcc-0.15-0.15} 200p {vcc-0.15-0.15}"
+            " 230p {vcc-0.15+0.15} 300p\n+ {vcc-0.15+0.15} 330p {vcc-0.15-0.15} 500p {vcc-0.15-0.15} ) r=0\n")
+    assert fw.pwl_bits(text, "vserp", count=5).tolist() == [0, 0, 1, 0, 0]
+    with pytest.raises(fw.FitError):
+        fw.pwl_bits(text, "vserp", count=8)
+    with pytest.raises(fw.FitError):
+        fw.pwl_bits(text, "vsern", count=5)
+
+
+def test_the_bench_sends_prbs7_on_the_serialiser_copy():
+    bits = fw.pwl_bits(fw.SOURCES.read_text(), "vserp")
+    assert bits.tolist() == prbs7(127, seed=0x7F).tolist()

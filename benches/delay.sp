@@ -132,9 +132,8 @@ xload2 t2p t2n vbn vcas vcc 0 tap_load
 * 5 ns and shows up as duty-cycle distortion. The clock pass starts from the
 * static operating point instead, because an operating point with held nodes
 * costs about 1.7 times a free one. The offset moves its falling and rising
-* edges in opposite directions, and their mean came within 0.5 ps of a
-* common-temperature start at the usable ones of nine codes from 0 to 127 at
-* every corner with the 16-cell line.
+* edges in opposite directions, and their mean came within 0.7 ps of a
+* common-temperature start at codes 0, 64 and 127 at slow.
 .if (phase == 2)
 
 .ic v(xline.xbuf.xq1.t)=3 v(xline.xbuf.xq2.t)=3 v(xline.xcell28.xq1.t)=3 v(xline.xcell28.xq2.t)=3

@@ -436,9 +436,12 @@ def deck(circuit, lines):
 
 
 class Runner:
-    """Runs control sections on the bench circuit, two ngspice runs at a time."""
+    """Runs control sections on the bench circuit, `jobs` ngspice runs at a time."""
 
-    def __init__(self, folder, header, netlist, resume=False):
+    def __init__(self, folder, header, netlist, resume=False, jobs=2):
+        if jobs < 1:
+            raise FitError("at least one ngspice run at a time")
+        self.jobs = jobs
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header, self.netlist = Path(header), Path(netlist)
@@ -463,7 +466,7 @@ class Runner:
             log = open(self.folder / f"{name}.log", "w")
             running.append((name, subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder,
                                                    stdout=log, stderr=subprocess.STDOUT), log))
-            if len(running) == 2:
+            if len(running) == self.jobs:
                 self._wait(running.pop(0))
         while running:
             self._wait(running.pop(0))
@@ -588,13 +591,14 @@ def main(argv):
     parser.add_argument("--netlist", type=Path, required=True, help="leaf-cell netlist")
     parser.add_argument("--resume", action="store_true", help="keep runs finished in the folder")
     parser.add_argument("--tx-latency-ps", type=int, help="local transmitter latency in place of the bench's")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     args = parser.parse_args(argv)
     codes = {name: value for name, value in bench_codes(BENCH.read_text()).items()
              if name in ("delay_code", "peaking", "unity")}
     if args.tx_latency_ps is not None:
         codes["tx_latency_ps"] = args.tx_latency_ps
     try:
-        runner = Runner(args.folder, args.header, args.netlist, args.resume)
+        runner = Runner(args.folder, args.header, args.netlist, args.resume, args.jobs)
         codes, figures = search(runner, codes)
     except (FitError, OSError) as error:
         print(f"fit_weights.py: {error}", file=sys.stderr)

@@ -508,21 +508,33 @@ def tap_runs(runner, codes, tag):
     return base, responses
 
 
-def search(runner, codes, log=print):
-    """Peaking, unity code, alignment delay and tap codes, each found on transistors."""
-    runner.run([("tables", sweep_unity() + sweep_tap_gain(), ["unity.dat", "gain.dat"]),
-                ("pulses", sweep_peaking() + sweep_delay(),
-                 [f"pulse{code}.dat" for code in range(4)] + ["delay.dat"])])
-    eyes = []
-    for code in range(4):
-        time, wave = read_wave(runner.folder / f"pulse{code}.dat")
-        eyes.append(inner_eye(time, wave, 100e-12))
-    codes = dict(codes, peaking=int(np.argmax(eyes)))
-    log("inner eye by peaking code " + ", ".join(f"{1e3 * eye:.1f}" for eye in eyes)
-        + f" mV, peaking code {codes['peaking']}")
-    unity_codes, unity_gains = runner.table("unity.dat")
-    codes["unity"] = nearest_code(unity_codes, unity_gains, 1.0)
-    log(f"unity code {codes['unity']}, gain {unity_gains[list(unity_codes).index(codes['unity'])]:.3f}")
+def search(runner, codes, log=print, given=()):
+    """Peaking, unity code, alignment delay and tap codes, each found on transistors.
+
+    A peaking or unity code named in `given` is taken from `codes` and not
+    searched, which saves its sweep.
+    """
+    tables = ([] if "unity" in given else sweep_unity()) + sweep_tap_gain()
+    pulses = ([] if "peaking" in given else sweep_peaking()) + sweep_delay()
+    runner.run([("tables", tables, ([] if "unity" in given else ["unity.dat"]) + ["gain.dat"]),
+                ("pulses", pulses, ([] if "peaking" in given else [f"pulse{code}.dat" for code in range(4)])
+                 + ["delay.dat"])])
+    if "peaking" in given:
+        log(f"peaking code {codes['peaking']}, as given")
+    else:
+        eyes = []
+        for code in range(4):
+            time, wave = read_wave(runner.folder / f"pulse{code}.dat")
+            eyes.append(inner_eye(time, wave, 100e-12))
+        codes = dict(codes, peaking=int(np.argmax(eyes)))
+        log("inner eye by peaking code " + ", ".join(f"{1e3 * eye:.1f}" for eye in eyes)
+            + f" mV, peaking code {codes['peaking']}")
+    if "unity" in given:
+        log(f"unity code {codes['unity']}, as given")
+    else:
+        unity_codes, unity_gains = runner.table("unity.dat")
+        codes["unity"] = nearest_code(unity_codes, unity_gains, 1.0)
+        log(f"unity code {codes['unity']}, gain {unity_gains[list(unity_codes).index(codes['unity'])]:.3f}")
     gain_codes, gains = gain_table(*runner.table("gain.dat"))
     delay_codes, delays = delay_table(*runner.table("delay.dat"))
 
@@ -532,10 +544,12 @@ def search(runner, codes, log=print):
     if not delays.min() <= wanted <= delays.max():
         raise FitError(f"the coupled path needs {wanted * 1e12:.0f} ps, outside the delay range")
     order = np.argsort(delays)
+    start = codes["delay_code"]
     codes["delay_code"] = int(round(np.interp(wanted, delays[order], delay_codes[order])))
     log(f"best shift {shift * SAMPLE * 1e12:+.1f} ps, delay code {codes['delay_code']}")
 
-    base, responses = tap_runs(runner, codes, "second")
+    if codes["delay_code"] != start:
+        base, responses = tap_runs(runner, codes, "second")
     weights = fit(base, responses)
     optimum = suppression_db(base, residual(base, responses, weights))
     linear = linearity(runner, responses)
@@ -592,14 +606,24 @@ def main(argv):
     parser.add_argument("--resume", action="store_true", help="keep runs finished in the folder")
     parser.add_argument("--tx-latency-ps", type=int, help="local transmitter latency in place of the bench's")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
+    parser.add_argument("--delay-code", type=int, help="first delay code in place of the bench's")
+    parser.add_argument("--peaking", type=int, help="peaking code to keep, with no peaking search")
+    parser.add_argument("--unity", type=int, help="unity code to keep, with no unity search")
     args = parser.parse_args(argv)
     codes = {name: value for name, value in bench_codes(BENCH.read_text()).items()
              if name in ("delay_code", "peaking", "unity")}
+    given = []
     if args.tx_latency_ps is not None:
         codes["tx_latency_ps"] = args.tx_latency_ps
+    if args.delay_code is not None:
+        codes["delay_code"] = args.delay_code
+    for name in ("peaking", "unity"):
+        if getattr(args, name) is not None:
+            codes[name] = getattr(args, name)
+            given.append(name)
     try:
         runner = Runner(args.folder, args.header, args.netlist, args.resume, args.jobs)
-        codes, figures = search(runner, codes)
+        codes, figures = search(runner, codes, given=given)
     except (FitError, OSError) as error:
         print(f"fit_weights.py: {error}", file=sys.stderr)
         return 1

@@ -336,3 +336,59 @@ and its fix, in the order it was met.
    * - lane at fast
      - In the whole CI run of commit 5c5ec0d the trained lane at fast stopped at its 4 ps largest step with the NaN described above, ran to its end at 2 ps (2797 CPU s for the lane alone), and its inner eye lay 23.9 % from the model's, where a run before the extraction's comparator copy was mended gave 14.3 %.
      - Not mended: ``model_agreement`` stands in ``signoff/pending``, and the fast lane's cost in ``ci_cost``.
+
+Delay line and tap cells
+========================
+
+These notes cover the rework of the alignment delay line, its tap cells and
+the delay bench for the tap-path nonlinearity (review findings R26 and R35).
+Unless a note names the bench, its figures come from transistor runs of the
+line with its tap loads on the bench's PRBS4 pattern, made outside the bench.
+
+.. list-table:: Failures and fixes of the delay line, tap cells and delay bench
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - delay_line
+     - Twenty cells at 0.6 mA on the same 0.27 V swing, each varactor scaled with the current, gave no less spread for the same range (6.9 ps at code 127 at slow over 146 ps). The device and wire capacitance does not scale with the current, so each cell was slower at the same tuning.
+     - The swing was halved instead, with 28 cells at 0.4 mA (last note of this table).
+   * - delay_cell
+     - A second pole in each cell (a series rppd to a second node, the varactor split between the two) added delay and far more spread: 17 ps at code 96 at slow, and the line lost its edges at code 127.
+     - Not kept.
+   * - delay_cell
+     - Fixed capacitors in place of the varactors gave the same spread at the same delay (3.3 ps at 257 ps at tt, where the varactor line gives about 3 ps), so the varactor's C-V shape does not cause the spread.
+     - None needed. The spread follows each cell's time constant.
+   * - tap_cell
+     - A faster two-stage cell (output stage at 0.4 mA on 0.66 kOhm) cut the spread it adds at slow from 1.1 to 0.4 ps, but left the spacing near 18 ps at fast, 1 ps from the 17 ps limit. A slower first stage (1.7 kOhm) brought the spacing back and added 1.1 ps of spread at slow again.
+     - Three stages: two fast low-swing stages at 0.2 mA and the output stage at 0.4 mA, 20 to 32 ps over codes and corners with 0.3 ps added at slow.
+   * - delay_dac
+     - With its LSB units on vbn, the span (unit current times the rppd top resistor) followed the cells' own load resistance, so the slow corner got the most tuning and the most spread, and slow transistors against fast passives the least range.
+     - The unit current is set by vcc across an rppd resistor, and the span no longer moves with sheet resistance.
+   * - delay_dac
+     - The first local reference (70 uA into units of the former size) had to charge about 2 pF of unit gates and left vtune 167 mV short after the lane's 15 ns pseudo-transient at slow, against 4.6 mV with the units on vbn.
+     - Units of a quarter of the gate area: 5.4 mV at slow and 1.4 mV at fast. Their mismatch is about twice the former, which no bench here simulates.
+   * - delay bench
+     - The clock sweep of all 128 codes took about 480 of the bench's 708 CPU s at tt on a loaded machine, 3.7 s a code, 40 % of it the operating point. Nodesets from code 0 on every node outside the DAC did not shorten that operating point: Newton still fell back to gmin stepping at slow.
+     - A DC sweep gives the tuning voltage of every code, the clock pattern runs at every eighth code, and the delay of each code is interpolated in tuning voltage. On the 16-cell line at tt the sampled codes read exactly as before, the interpolated delays lay within 0.05 ps of the full sweep, and the step read 2.07 ps against 2.09 ps. The bench took 215 CPU s against 708 s.
+   * - delay bench
+     - On the 28-cell line at slow the 0.75 ns clock window ended before the last tap-2 edge of code 127, and the rising-edge measure failed, because the swing check took the upper threshold from anywhere after the third crossing.
+     - A 1 ns window, and each threshold is checked in its own interval (before the third crossing, between the third and fourth, after the fourth).
+   * - delay bench
+     - ``wrdata data$trial.dat`` asked for a variable named ``trial.dat``.
+     - ``data{$trial}.dat``.
+   * - delay_line
+     - The first operating point of every run of the 28-cell line prints "The temperature limiting function received NaN" once during gmin stepping, which then completes. The 16-cell line printed none, and the same line with the former DAC prints it too.
+     - Not mended. The figures come from the converged operating point.
+   * - delay_line
+     - The code-0 delay rose from 140, 167 and 123 ps to 200, 246 and 170 ps at tt, slow and fast, because each short cell keeps its own fixed delay. With the bench's 230 ps transmitter latency the coupled path (about 200 ps of line delay at slow) lies below the line's range at slow.
+     - Not mended in the line. A transmitter latency of 300 ps puts the coupled path inside the range at every corner, and the canceller fits ran with it (Vanext delay line and tap cells, section 5). The lane, model and suppression codes need the same change.
+   * - delay_line
+     - Spread over the usable codes came from the slowest cells at the top codes, where a 16-cell line needs about 19 ps a cell at slow (9.7 ps of spread at code 127).
+     - 27 cells at 0.4 mA on a 0.14 V swing and a last cell at 0.8 mA driving tap 0, 1.2 mA less than the 16 cells. Each cell is shorter, and the spread at the three taps is at most 2.0 ps over every code at slow (``delay`` bench).
+   * - canceller fit
+     - With the 28-cell line and three-stage tap cells the canceller's least-squares optimum on transistors at tt fell to 9.8 dB (11.8 dB with linear taps), where the same runs of the 16-cell line give 14.3 dB, although the crossing-time spread at the taps fell from about 6 to 1 ps. The new tap responses differ from the former ones by 0.6 % of their energy, mostly above 7 GHz, and drift about twice as much over the fitted period from the thermal state of the DC operating point.
+     - Not mended. The cause of the loss beyond the drift was not found (Vanext delay line and tap cells, section 5).
+

@@ -4,8 +4,9 @@
 .subckt delay_cell inp inn outp outn vtune vbn vcas vcc gnd
 .param wv=2.5u mt=4 rl=1.1u
 
-* The defaults size the tuned data-line cell. The line's last cell, the fixed
-* tap cells and the monitor clock cells pass their own tail, load and varactor.
+* The defaults size the tuned data-line cell. The line's last cell and the
+* monitor clock cells pass their own tail and varactor, and the monitor cells
+* their own load.
 
 * loads
 xrlp vcc outp gnd rppd w=1u l={rl}                             ; 356 Ohm, 0.14 V swing at 0.4 mA

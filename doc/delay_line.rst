@@ -330,22 +330,19 @@ of latency. The next table gives the results.
      - 23 min, four runs only
 
 The design review gives 14.3, 16.3 and 13.2 dB at the rounded codes and
-15.8, 16.7 and 15.8 dB with linear taps for the 16-cell line. The 28-cell line
-cuts the crossing-time spread at the taps from about 6 ps to about 1 ps, but
-the canceller's optimum falls at every corner, and its taps carry a larger
-part that no linear pulse reproduces. The tap responses of the two lines at
-tt agree within 0.6 % of their energy after a common 3 ps shift and a 4 ps
-low-pass on the new ones, and the difference lies mostly above 7 GHz, where
-most of the fit's residual lies too. Putting the 16-cell line's responses in
-place of the new ones against the same NEXT gives back 14.4 dB, each tap
-accounting for part of the loss (tap 2 the most), and neither a low-pass nor
-a boost of the new responses recovers it. Terms of rise against fall explain
-2 % of the nonlinear part. The nonlinear part drifts over the fitted period
-from the thermal state of the DC operating point, about twice as much as the
-16-cell line's: on the last 3.7 ns of the period alone the fit gives 14.0 dB
-for the new line and 16.6 dB for the 16-cell line. The cause of the rest of
-the loss was not found, so the crossing-time spread that the delay bench
-measures is not the property that limits the canceller.
+15.8, 16.7 and 15.8 dB with linear taps for the 16-cell line. In these runs
+the fitted period starts 2 ns after the DC operating point, and the new line
+has not settled by then. The conducting device of each pair starts hotter
+than its partner, and the tap responses drift over the period, about twice
+as much as the 16-cell line's. The same tap runs of the new line at tt, at
+code 96 but 24.7 ns long so that the fitted period starts 12 ns after the
+operating point, give 14.5 dB at that code, 14.7 dB at the best alignment and
+16.2 dB with linear taps, with the nonlinear part 35.6, 35.4 and 34.9 dB
+below taps 0, 1 and 2. The 16-cell line was not run that long, and slow and
+fast were not run that long either, so the settled optimum at those corners
+is not known. A canceller or lane bench that fits or compares within a few
+nanoseconds of its operating point will read the new line low until its
+start is longer or thermally balanced, as the delay bench's PRBS pass is.
 
 6 Limits
 ========

@@ -389,6 +389,5 @@ line with its tap loads on the bench's PRBS4 pattern, made outside the bench.
      - Spread over the usable codes came from the slowest cells at the top codes, where a 16-cell line needs about 19 ps a cell at slow (9.7 ps of spread at code 127).
      - 27 cells at 0.4 mA on a 0.14 V swing and a last cell at 0.8 mA driving tap 0, 1.2 mA less than the 16 cells. Each cell is shorter, and the spread at the three taps is at most 2.0 ps over every code at slow (``delay`` bench).
    * - canceller fit
-     - With the 28-cell line and three-stage tap cells the canceller's least-squares codes on transistors give 9.8, 11.8 and 8.1 dB at tt, slow and fast, against 14.3, 16.3 and 13.2 dB for the 16-cell line (the same runs of the 16-cell line at tt give 14.5 dB at the best alignment), although the crossing-time spread at the taps fell from about 6 to 1 ps at tt. With linear taps the new line gives 12.4, 13.5 and 10.1 dB. The new tap responses differ from the former ones by 0.6 % of their energy, mostly above 7 GHz, and drift about twice as much over the fitted period from the thermal state of the DC operating point.
-     - Not mended. The cause of the loss beyond the drift was not found (Vanext delay line and tap cells, section 5).
-
+     - With the 28-cell line and three-stage tap cells the canceller's least-squares codes on transistors gave 9.8, 11.8 and 8.1 dB at tt, slow and fast, against 14.3, 16.3 and 13.2 dB for the 16-cell line, in runs whose fitted period starts 2 ns after the DC operating point. The new line's tap responses drift over that period from the thermal imbalance of the static start, about twice as much as the 16-cell line's, and the drift reads as a part that no linear pulse reproduces (30 dB below the taps at tt).
+     - Not mended in the benches. With the fitted period starting 12 ns after the operating point the new line gives 14.5 dB at tt at the same code, 16.2 dB with linear taps, and its nonlinear part lies 35 dB below (Vanext delay line and tap cells, section 5). The canceller, suppression and lane benches need a longer or thermally balanced start with this line.

@@ -23,7 +23,7 @@ canceller testbench: weight DAC transfer and NEXT suppression at the summation n
 
 * The local transmitter launches its data this long after the serialiser copy
 * reaches the canceller, which puts the coupled path inside the delay range.
-.param tx_latency_ps = 230
+.param tx_latency_ps = 300
 .param aggressor_delay_ps = 0
 
 .include $ROOT/benches/suppression.sp

@@ -311,7 +311,7 @@ def suppression_db(off, on):
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "canceller.sp"
-SOURCES = ROOT / "benches" / "suppression.sp"
+SOURCES = ROOT / "benches" / "next_stimulus.sp"
 HAND_CODES = ROOT / "lane" / "hand_codes.toml"
 
 PERIOD = 12.7e-9             # one PRBS7 period at 10 Gb/s

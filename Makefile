@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build lane budget model lane-trained model-params model-codes synth test unit signoff pending plots crossed clean
+.PHONY: all setup build lane budget model lane-trained model-params model-codes synth timing test unit signoff pending plots crossed clean
 
 all: build
 
@@ -24,7 +24,8 @@ build:
 	$(PYTHON) channel/make_channel.py
 	$(PYTHON) benches/patterns.py
 	$(PYTHON) spice/behavioural/make_cmos_demux.py
-	git diff --exit-code -- channel spice/behavioural benches/channel_stimulus.sp
+	$(PYTHON) benches/suppression.py --stimulus benches/next_stimulus.sp
+	git diff --exit-code -- channel spice/behavioural benches/channel_stimulus.sp benches/next_stimulus.sp
 
 # ------------------------------------------------------------------------------
 # Main job: the transistor lane at the typical corner
@@ -69,9 +70,12 @@ model-params:
 # ------------------------------------------------------------------------------
 # Model codes for the suppression bench
 # ------------------------------------------------------------------------------
-# Codes and worst aggressor phase of finished model runs at tt, slow and fast,
-# written to lane/model_codes.toml. MODEL_RUNS names the run folders; left
-# empty, the one finished run of each corner under build/signoff is taken.
+# Codes, worst aggressor phase and the model's predicted suppression of
+# finished model or lane runs at tt, slow and fast, written to
+# lane/model_codes.toml with the digest of the sources that the runs read. The
+# runs must come from this tree as it stands. MODEL_RUNS names the run
+# folders. Left empty, the one finished run of each corner under
+# build/signoff is taken.
 
 MODEL_RUNS ?=
 
@@ -87,6 +91,24 @@ synth:
 	mkdir -p build/synth
 	yosys -q -l build/synth/yosys.log -s rtl/synth.ys
 	grep -E "^ +[0-9]+ +cells$$" build/synth/yosys.log | tail -1
+
+# ------------------------------------------------------------------------------
+# Timing estimate before placement
+# ------------------------------------------------------------------------------
+# vx_ctrl mapped to the kit's slow standard cells, buffer trees on nets of
+# more than 12 loads, then OpenSTA at 156.25 MHz with a 5 % derate and no
+# wire load. The kit's OpenROAD flow replaces this estimate.
+
+SLOW_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+
+timing:
+	mkdir -p build/timing
+	yosys -q -l build/timing/yosys.log -c rtl/timing_map.tcl
+	$(PYTHON) rtl/fanout_tree.py build/timing/vx_ctrl.v $(SLOW_LIB) build/timing/vx_ctrl_buffered.v \
+	  --clock clk156 --clock clk312
+	sta -no_init -exit rtl/timing_sta.tcl > build/timing/sta.log
+	grep -E "^worst slack|^tns" build/timing/sta.log
+	grep -E "cells$$|Chip area" build/timing/cells.txt
 
 # ------------------------------------------------------------------------------
 # Tests: unit tests, then signoff on every configuration

@@ -337,6 +337,171 @@ and its fix, in the order it was met.
      - In the whole CI run of commit 5c5ec0d the trained lane at fast stopped at its 4 ps largest step with the NaN described above, ran to its end at 2 ps (2797 CPU s for the lane alone), and its inner eye lay 23.9 % from the model's, where a run before the extraction's comparator copy was mended gave 14.3 %.
      - Not mended: ``model_agreement`` stands in ``signoff/pending``, and the fast lane's cost in ``ci_cost``.
 
+Model extraction and canceller path
+===================================
+
+The notes below were met while the model's extraction was made cheaper and
+given the victim path's compression.
+
+.. list-table:: Failures and fixes of the model extraction
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - model extraction
+     - NEXT fitted beside an active victim came out 23 % small (58 against 75 mV peak at tt), because the victim path compresses the NEXT on the victim's long runs and a linear fit spreads that loss over every sample. The victim pulse fitted in the same run carried 1 to 5 mV of noise on every cursor.
+     - NEXT and the taps are fitted with the victim quiet, the victim pulse with the aggressor held and on the output passed back through the measured compression, and the compression and the NEXT's scale at the held levels enter the model. The timing of the NEXT against the taps moved by only 1 to 3 ps with the victim quiet; the lead of the trained canceller on transistors came from the integration of the extraction's runs (next note).
+   * - model extraction
+     - With the taps extracted under the lane's gear integration at 4 ps, the model's canceller led the NEXT by 0.3 ps at tt (codes 92, -4, -9 and 16) and predicted 15.9 dB, where the suppression bench's deck on transistors, trapezoidal at 2 ps, gave a lead of 5.2 ps and 9.96 dB. Gear at 4 ps put the taps 5 to 6 ps late against trapezoidal integration at 2 ps and the NEXT 0.5 ps, because the integration lag adds up over the sixteen delay cells; gear at 2 ps and trapezoidal at 4 ps both left the taps 1.3 ps late.
+     - The canceller run and the delay deck take the suppression bench's integration (trapezoidal, 2 ps): a lead of 4.8 ps and 9.15 dB from the model at those codes. The victim and clock runs keep the lane's, and the transistor lane's own canceller stays 5 to 6 ps late against its NEXT for the same reason. Not mended in the lane.
+   * - model extraction
+     - The transfer sweep of the old gain deck ran at victim code 31, the last code of the AC loop before it, so ``linear_mv`` was the 1 dB level at code 31 (381 mV at tt) and not at the unity code (313 mV).
+     - The sweep sets the unity code itself.
+   * - model extraction
+     - Copies of the comparator preamp, their cascode bases on vcc, as the summation node's load made every Newton operating point of the gain deck fail, gmin and source stepping included, as in the suppression bench. They run in the transient decks from a pseudo-transient.
+     - The gain deck takes plain input pairs, which draw the same base current at DC.
+   * - model extraction
+     - DC sweeps of a decoded code voltage met gmin stepping at every whole code, and with fractional codes, where each bit moves linearly between two codes, the operating point failed at the first fraction.
+     - Each tap weight and victim code is set with ``alter`` and a DC sweep of the far-end source by two points about zero reads both, one gmin-stepped point each.
+   * - model extraction
+     - Victim VGA gains read at DC lay 1.5 to 3.6 % above those at 100 MHz, because the HBTs' self-heating (about 5 ns for the Nx=2 devices) follows a DC input. That moved the code nearest unity gain by one.
+     - The gain at the unity code is also taken at 100 MHz and the DC gains are scaled to it.
+   * - model extraction
+     - A fit of the full 16 UI NEXT in a held segment of 22 bits left too few bits for its unknowns.
+     - The held NEXT is kept for its main lobes (8 UI), and the scale is found from the model's own gain.
+   * - tap training
+     - With the compression and the held NEXT scale in the model, the logic trained at tt to delay code 108 and weights -12, 28 and -7, which leave 1.7 dB of suppression, where the least-squares codes of the same model give 15.8 dB (code 92, weights -4, -9, 16). With the compression left out of the same parameters it trained to code 92 and weights -3, -9, 15 (14.4 dB). Its errors are taken on a one after a one, where the victim path passes the NEXT at about 0.75 of its quiet gain and clips one polarity more than the other.
+     - Not mended in the model, which now shows what the transistor path does; the training logic must weigh samples where the victim path is linear. In the model bench on this tree the trained codes leave 4.6, 6.1 and 10.0 dB at tt, slow and fast, and with the new parameter files the logic bench misses three cases (delay_late, weights_apart and weight_rail) where it missed one.
+   * - lane at fast
+     - With the compression in the model the trained lane at fast gave a 229.5 mVppd inner eye against the model's 285.8 mVppd, 24.5 % apart (``signoff sim`` of ``lane`` at fast on this tree, schematic, 0 errors in 256 bits at the 4 ps step). Sample by sample the model was within 16.0 mV rms of the lane's slicer input, against 22.5 mV with the compression left out, and the largest errors sat at the samples that bound the eye, where the residual NEXT adds up. The suppression bench's deck at the lane's codes (delay 112, weights -4, -4 and 8) gave 8.56 dB with its trapezoidal integration at 2 ps and 7.31 dB with the lane's gear at 4 ps, against the model's 9.97 dB. The canceller led the NEXT by 1.5 and 5.6 ps there and by 1.9 ps in the model, and the model's canceller was 6 % stronger than the transistors'. With the model's taps scaled by 0.94 and moved 4.1 ps later the sample error fell to 6.1 mV rms and the eyes lay 7.9 % apart.
+     - Not mended: the model keeps the suppression bench's canceller timing, and the lane needs an integration whose lag over the delay line stays near 1 ps (gear at 2 ps or trapezoidal at 4 ps in the canceller runs here). The 6 % is not yet traced; the tap weights come from DC operating points and the trained weights at fast are small. ``model_agreement`` stays in ``signoff/pending``.
+
+One-run suppression bench
+=========================
+
+The failures below were met while the suppression bench was moved to one
+transient with the lane's slicers as its load. Every figure comes from the
+schematic at tt with the codes of ``lane/model_codes.toml`` as committed.
+
+.. list-table:: Failures and fixes of the one-run suppression bench
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - suppression bench
+     - With gear integration, which the extraction and the lane use, the figures moved with the largest time step. The emulation offset was -7.51 ps at 1 ps, -6.47 ps at 2 ps and -2.90 ps at 4 ps, and the suppression 7.27, 7.95 and 10.76 dB. The error grows with the square of the step and delays the canceller path, which passes sixteen delay cells, two tap cells and the replica, against the NEXT path.
+     - The bench integrates by the trapezoidal rule at 2 ps (-7.52 ps and 7.26 dB). At 4 ps the trapezoidal rule gave -6.60 ps and 7.83 dB, so the step stays at 2 ps. Not mended: the extraction's response and delay runs and the lane still use gear at a 4 ps largest step, which moved this bench's emulation offset by 4.6 ps at tt.
+   * - suppression bench
+     - After the weights are switched on, the residual drifts slowly. Windows starting 2, 4 and 12 ns after the switch gave 129.8, 129.8 and 128.1 mVppd (0.11 dB), and the largest difference between one period and the next fell only from 3.6 to 2.6 mV between 2 and 4 ns.
+     - Not mended: the window starts 2 ns after the switch, and the figure may read about 0.1 dB low.
+   * - suppression bench
+     - One transient with the lane's DFE and monitor as load costs more than the two transients with plain input pairs did (9.4 to 10.4 CPU minutes a corner in the loaded CI run of 5c5ec0d): 844, 832 and 877 CPU seconds at tt, slow and fast on a machine at a load of about 8, against an aim of about 300. Every one of its 14465 to 14485 time points is set by the 2 ps largest step, and device evaluation takes 81 % of the transient. The planted fault reruns the bench at every corner, so CI spends about 85 CPU minutes on it.
+     - Not mended: the settling windows were cut to 1.5 and 2 ns, which saved about 9 %.
+
+Split trainer and one objective
+===============================
+
+These failures were met while the trainer was split by task and moved to one
+objective for the delay search and the weights (review findings R22, R23,
+R24 and R34).
+
+.. list-table:: Failures and fixes of the split trainer
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - tap timing
+     - With the victim at zero gain and the monitor threshold at zero, one tap at full weight gives correlations of about +1 at the lag of its largest cursor and about 0 everywhere else (Monte Carlo on the typical parameters), so a cursor vector measured that way only says which bit the tap carries, and projections on it left the old regressor's fault in place: the fixed point at code 97 gave 10.4 dB against 13.5 dB.
+     - The monitor threshold runs a sawtooth over plus and minus 64 codes during the measurement, so each correlation grows in proportion to its cursor. A sawtooth of plus and minus 128 codes halved the correlations and left them at about 2 codes of noise on 12.
+   * - tap adaptation
+     - Sign steps of each weight on its own projection, one after every phase visit, swung the correlations of one phase from -40 to +63 of 64 within two rounds and left the weights up to 11 codes from the model's optimum along the taps' weakest direction ((-10, 3, 5) against (-4, -6, 11) at code 92, 8.6 against 12.7 dB), because the three cursor vectors are nearly parallel (smallest eigenvalue of their Gram matrix 1.5 % of the largest).
+     - The step is the gradient times the inverse of the cursor vectors' Gram matrix (``vx_tap_solver``), a quarter to a half of the solved correction, with fractional weights between steps.
+   * - tap adaptation
+     - With one weight on its rail the solved step still counted on that weight to move, so the other weights stopped short: (-13, -13, 31) in the rail case against the optimum (-31, 1, 31), 7.8 against 13.7 dB.
+     - A tap on its rail that the step pushes further is held, and the other taps are solved again without it.
+   * - delay search
+     - The score weights each monitor phase by the slicer's gain there, which is highest where the victim's own ISI is lowest, and it ranked codes 100 to 104 above 96 at the typical corner, while the residual energy taken evenly across the UI puts 96 (13.3 dB with its trained weights) above 102 (9.0 dB).
+     - Not mended. The logic bench judges the trained codes against the even figure and lists the misses.
+   * - tracking
+     - At 100 C the tracking moves the delay code 8 to 10 codes toward the hot optimum's 83, but the cursor vectors are those of the code chosen cold, so the solved steps point the wrong way and the weights run to their rails ((-31, 21, 4) at code 88 at seed 3, 4.4 against 14.9 dB; 0 of 8 seeds within the tolerance).
+     - Not mended. The cursor vectors cannot be measured in mission, because that needs the victim VGA at zero gain.
+   * - delay search
+     - In the delay_middle case the search chose codes 30 to 50 at five of eight seeds against the best code 60 (optimum 7.9 to 12.1 dB at the chosen codes against 13.5 dB), where the delay curve is flat and the monitor-weighted score differs little between codes.
+     - Not mended; listed as misses.
+   * - tap adaptation
+     - In the weights_apart case tap 0 settles at -4 against the optimum's -5 at every seed, which alone costs about 1.2 dB. The fixed point of the monitor-weighted objective on the model lies at (-4, -5, 11), not at the even figure's (-5, -4, 10).
+     - Not mended; listed as misses.
+   * - logic bench
+     - With eight seeds the 48 training runs are whole bring-ups of about 600 us of model time at about 40 us a second, so the bench took 1058 to 1157 CPU seconds on a loaded machine against an aim of about 600. Verilator at -O3 with fast X handling saved about 15 %, and a shorter phase sweep and lag groups in the training cases about 17 % of each run.
+     - Not mended; the bench's time limit is raised to 60 minutes.
+   * - vx_canceller_train
+     - Icarus refused a variable index into a member of a packed structure (``state.monitor_offset[control.phase]``), and elements of packed arrays declared ``signed`` are unsigned, so negative sample counts were zero-extended into the correlations and the sweep levels.
+     - Plain copies of the structure's members are used as indices, and arrays of signed elements are unpacked.
+   * - timing estimate
+     - Without buffer trees the reset synchronisers drove about 3900 pins and the trainer's engine select several hundred, which gave 40 to 75 ns of delay; ABC's ``buffer`` command put a buffer after nearly every gate and doubled the cell count; the library's wire-load model for the design's area (200k, 0.14 pF for a net of one load) left no path that could close.
+     - ``rtl/fanout_tree.py`` builds buffer trees of at most 12 loads after mapping, and no wire load is applied before placement.
+   * - timing estimate
+     - Yosys's generic ABC pass inside ``synth`` turned every adder into a ripple carry (about 0.2 ns a bit at the slow corner), so 28- to 44-bit accumulators took 6 to 9 ns.
+     - Carry chains are mapped as Kogge-Stone trees and only the Liberty ABC pass maps the logic.
+
+Delay line and tap cells
+========================
+
+These notes cover the rework of the alignment delay line, its tap cells and
+the delay bench for the tap-path nonlinearity (review findings R26 and R35).
+Unless a note names the bench, its figures come from transistor runs of the
+line with its tap loads on the bench's PRBS4 pattern, made outside the bench.
+
+.. list-table:: Failures and fixes of the delay line, tap cells and delay bench
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - delay_line
+     - Twenty cells at 0.6 mA on the same 0.27 V swing, each varactor scaled with the current, gave no less spread for the same range (6.9 ps at code 127 at slow over 146 ps). The device and wire capacitance does not scale with the current, so each cell was slower at the same tuning.
+     - The swing was halved instead, with 28 cells at 0.4 mA (last note of this table).
+   * - delay_cell
+     - A second pole in each cell (a series rppd to a second node, the varactor split between the two) added delay and far more spread: 17 ps at code 96 at slow, and the line lost its edges at code 127.
+     - Not kept.
+   * - delay_cell
+     - Fixed capacitors in place of the varactors gave the same spread at the same delay (3.3 ps at 257 ps at tt, where the varactor line gives about 3 ps), so the varactor's C-V shape does not cause the spread.
+     - None needed. The spread follows each cell's time constant.
+   * - tap_cell
+     - A faster two-stage cell (output stage at 0.4 mA on 0.66 kOhm) cut the spread it adds at slow from 1.1 to 0.4 ps, but left the spacing near 18 ps at fast, 1 ps from the 17 ps limit. A slower first stage (1.7 kOhm) brought the spacing back and added 1.1 ps of spread at slow again.
+     - Three stages: two fast low-swing stages at 0.2 mA and the output stage at 0.4 mA, 20 to 32 ps over codes and corners with 0.3 ps added at slow.
+   * - delay_dac
+     - With its LSB units on vbn, the span (unit current times the rppd top resistor) followed the cells' own load resistance, so the slow corner got the most tuning and the most spread, and slow transistors against fast passives the least range.
+     - The unit current is set by vcc across an rppd resistor, and the span no longer moves with sheet resistance.
+   * - delay_dac
+     - The first local reference (70 uA into units of the former size) had to charge about 2 pF of unit gates and left vtune 167 mV short after the lane's 15 ns pseudo-transient at slow, against 4.6 mV with the units on vbn.
+     - Units of a quarter of the gate area: 5.4 mV at slow and 1.4 mV at fast. Their mismatch is about twice the former, which no bench here simulates.
+   * - delay bench
+     - The clock sweep of all 128 codes took about 480 of the bench's 708 CPU s at tt on a loaded machine, 3.7 s a code, 40 % of it the operating point. Nodesets from code 0 on every node outside the DAC did not shorten that operating point: Newton still fell back to gmin stepping at slow.
+     - A DC sweep gives the tuning voltage of every code, the clock pattern runs at every eighth code, and the delay of each code is interpolated in tuning voltage. On the 16-cell line at tt the sampled codes read exactly as before, the interpolated delays lay within 0.05 ps of the full sweep, and the step read 2.07 ps against 2.09 ps. The bench took 215 CPU s against 708 s.
+   * - delay bench
+     - On the 28-cell line at slow the 0.75 ns clock window ended before the last tap-2 edge of code 127, and the rising-edge measure failed, because the swing check took the upper threshold from anywhere after the third crossing.
+     - A 1 ns window, and each threshold is checked in its own interval (before the third crossing, between the third and fourth, after the fourth).
+   * - delay bench
+     - ``wrdata data$trial.dat`` asked for a variable named ``trial.dat``.
+     - ``data{$trial}.dat``.
+   * - delay_line
+     - The first operating point of every run of the 28-cell line prints "The temperature limiting function received NaN" once during gmin stepping, which then completes. The 16-cell line printed none, and the same line with the former DAC prints it too.
+     - Not mended. The figures come from the converged operating point.
+   * - delay_line
+     - The code-0 delay rose from 140, 167 and 123 ps to 200, 246 and 170 ps at tt, slow and fast, because each short cell keeps its own fixed delay. With the bench's 230 ps transmitter latency the coupled path (about 200 ps of line delay at slow) lies below the line's range at slow.
+     - Not mended in the line. A transmitter latency of 300 ps puts the coupled path inside the range at every corner, and the canceller fits ran with it (Vanext delay line and tap cells, section 5). The lane, model and suppression codes need the same change.
+   * - delay_line
+     - Spread over the usable codes came from the slowest cells at the top codes, where a 16-cell line needs about 19 ps a cell at slow (9.7 ps of spread at code 127).
+     - 27 cells at 0.4 mA on a 0.14 V swing and a last cell at 0.8 mA driving tap 0, 1.2 mA less than the 16 cells. Each cell is shorter, and the spread at the three taps is at most 2.0 ps over every code at slow (``delay`` bench).
+   * - canceller fit
+     - With the 28-cell line and three-stage tap cells the canceller's least-squares codes on transistors gave 9.8, 11.8 and 8.1 dB at tt, slow and fast, against 14.3, 16.3 and 13.2 dB for the 16-cell line, in runs whose fitted period starts 2 ns after the DC operating point. The new line's tap responses drift over that period from the thermal imbalance of the static start, about twice as much as the 16-cell line's, and the drift reads as a part that no linear pulse reproduces (30 dB below the taps at tt).
+     - Not mended in the benches. With the fitted period starting 12 ns after the operating point the new line gives 14.5 dB at tt at the same code, 16.2 dB with linear taps, and its nonlinear part lies 35 dB below (Vanext delay line and tap cells, section 5). The canceller, suppression and lane benches need a longer or thermally balanced start with this line.
+
 Lane start and time step
 ========================
 

@@ -2,7 +2,9 @@
 // vx_seq.sv  bring-up sequencer with a time-out on every state
 // ==============================================================================
 
-module vx_seq (
+module vx_seq
+  import vx_canceller_pkg::*;
+(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        auto_start,
@@ -45,14 +47,11 @@ module vx_seq (
   // a time-out reports the number of its state
   localparam logic [3:0] OFFSET_FAIL = 4'd10, LAG_FAIL = 4'd11, DELAY_FAIL = 4'd12;
 
-  localparam logic [2:0] RUN_NONE = 3'd0, RUN_LAG = 3'd1, RUN_DELAY = 3'd2;
-  localparam logic [2:0] RUN_ADAPT = 3'd3, RUN_TRACK = 3'd4;
-
   logic [3:0]  next;
   logic [5:0]  prescale;
   logic [15:0] units, limit;
   logic [15:0] dwell;
-  logic        entered, expired, counting;
+  logic        entered, expired, counting, cycles_full;
 
   always_comb begin
     case (state)
@@ -124,6 +123,7 @@ module vx_seq (
       train_start   <= 1'b0;
       train_command <= RUN_NONE;
       train_cycles  <= '0;
+      cycles_full   <= 1'b0;
     end else begin
       cal_start   <= 1'b0;
       train_start <= 1'b0;
@@ -137,10 +137,7 @@ module vx_seq (
         prescale <= '0;
         units    <= '0;
         dwell    <= '0;
-        if (next == RESET) begin
-          status       <= '0;
-          train_cycles <= '0;
-        end
+        if (next == RESET) status <= '0;
         cal_start     <= next == OFFSET;
         train_start   <= next == LAG || next == DELAY || next == ADAPT || next == MISSION;
         train_command <= (next == LAG)     ? RUN_LAG   :
@@ -153,11 +150,15 @@ module vx_seq (
         if (dwell != 16'hFFFF) dwell <= dwell + 16'd1;
       end
 
-      if (counting && train_cycles != 32'hFFFF_FFFF) train_cycles <= train_cycles + 32'd1;
+      // cleared in the first cycle of the reset state, saturating near the top
+      if (entered && state == RESET) train_cycles <= '0;
+      else if (counting && !cycles_full) train_cycles <= train_cycles + 32'd1;
+      cycles_full <= &train_cycles[31:1];
     end
   end
 
-  assign engine_reset = state == IDLE || state == RESET;
+  // the error state stops every engine, so none writes codes from there
+  assign engine_reset = state == IDLE || state == RESET || state == ERROR;
   assign check_enable = state == LOCK || state == MISSION;
 
 endmodule

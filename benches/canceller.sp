@@ -12,10 +12,10 @@ canceller testbench: weight DAC transfer and NEXT suppression at the summation n
 * ------------------------------------------------------------------------------
 * Hand-set codes, the same as lane/hand_codes.toml. Weights are signed
 * magnitudes. weights_on = 0 zeroes the three tap weights and nothing else.
-.param delay_code = 94
-.param weight0    = -5
-.param weight1    = -7
-.param weight2    = 14
+.param delay_code = 96
+.param weight0    = -6
+.param weight1    = -4
+.param weight2    = 12
 .param peaking    = 3
 .param unity      = 18
 .param canceller_unity = {unity}

@@ -549,3 +549,38 @@ HBT of the netlist.
    * - comparator bench
      - The bench stopped on its own check, a trip point at the edge of its window, with the comparator as committed as well as with the changes above: its trim windows still followed the trim step of before it was doubled. The runner also refused its four equal optran lines.
      - Trim windows of 50 to 140 mV, and the runner accepts several optran lines of one step.
+
+Extraction cost
+===============
+
+These notes come from runs of single extraction decks at the typical
+corner, each reduced against the decks of a ``signoff sim`` run of the
+``model`` bench on the same tree, and from refits of that run's canceller
+table. Iteration counts are ngspice's own, because CPU seconds on the shared
+machine varied by up to 20 % between identical runs.
+
+.. list-table:: Failures and fixes of the extraction's cost
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - canceller run
+     - Trapezoidal integration at a 2.5 ps largest step took 19 % fewer transient iterations than at 2 ps, but moved the three taps by 0.32, 0.33 and 0.37 ps against the NEXT's 0.02 ps, over the 0.3 ps that the canceller's timing allows.
+     - Not kept. The canceller run stays at 2 ps.
+   * - canceller run
+     - Fewer bits after each weight step moved the fitted taps: with 8 or 6 settling bits in place of 10 and the same 22 fitted bits a segment, tap 1 moved by 0.24 and 0.75 ps and its peak by 1.3 and 1.5 %. With 10 settling bits the window moved one bit later moved the taps by up to 0.64 ps, so the tap fit depends on its window at that level.
+     - Not kept. The tap segments stay at 32 bits with 10 left out.
+   * - start
+     - A pseudo-transient at a 40 ps step in place of 20 ps gave the same canceller parameters but only 11 % fewer start iterations, because most of its points are not set by that step. A 7.5 ns pseudo-transient in place of 15 ns on the victim run raised the victim pulse by 0.55 % and the NEXT scale at the high level from 0.939 to 0.956, because the HBTs' thermal nodes had not settled.
+     - Not kept. Every start stays at 15 ns and 20 ps.
+   * - delay run
+     - Five or six codes in place of seven left the monotone curve 0.9 to 1.2 ps off at the codes between (code 49 without 32, code 85 without 80), against 0.4 ps for the seven codes.
+     - Not kept. The leading bits of the pattern were cut from three to one instead, which gave the same delays to 0.001 ps and 15 % fewer time points.
+   * - monitor run
+     - Four codes in place of five left the monitor curve 4.8 to 10.8 ps off at the codes between, because its slope triples above code 48 (18 ps from code 0 to 48, 63 ps from 80 to 112).
+     - Not kept.
+   * - gain sweep
+     - With the code inputs ramped over 20 sweep points between pairs, three of the five ramps still fell back to gmin stepping; over 50 points, two. Ramps that put 12 mV a point around the code inverters' threshold fell back as often (7254 against 7227 iterations), so the inverters alone do not cause it. The cause was not found.
+     - Not mended. The sweep takes 7227 iterations against 11707 for the six analyses before.

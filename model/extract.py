@@ -41,11 +41,11 @@ UNITY = 18                     # victim and canceller VGA code of the response r
 SERIALISER_SEED = 0x0D5A3C71   # tap stream, independent of the connector's aggressor stream
 
 # Response runs, in bits. The canceller run holds the three tap segments
-# with the victim quiet and then the victim held high and low, and the
-# victim run the victim's PRBS7 with the aggressor held.
+# with the victim quiet, and the victim run the victim's PRBS7 with the
+# aggressor held and then the victim held high and low.
 TAP_BITS = 32
 HELD_BITS = 28
-VICTIM_BITS = 70
+VICTIM_BITS = 57
 FIRST_BIT = 10                 # first bit fitted after the start
 STEP_BITS = 10                 # bits left out after each weight or level step
 
@@ -55,7 +55,9 @@ STEP_BITS = 10                 # bits left out after each weight or level step
 # canceller led the NEXT by 0.3 ps at tt where the transistor suppression
 # bench, trapezoidal at 2 ps, gave 5.2 ps. So the canceller run and the delay
 # line take the suppression bench's integration, and the victim and clock
-# runs keep the lane's, against which the model's eye is compared.
+# runs keep the lane's, against which the model's eye is compared. The held
+# segments ride on the victim run, at about half the cost a bit, because
+# the model reads only gains and levels from them.
 CANCELLER_STEP = "2p"
 LANE_STEP = "4p"
 COMPRESSION_PASSES = 3         # fits of the quiet NEXT, each on the output less the last one's compression
@@ -63,7 +65,7 @@ COMPRESSION_PASSES = 3         # fits of the quiet NEXT, each on the output less
 # The victim reaches the slicer about ten bits after it leaves the far end,
 # and nothing of it arrives within its first VICTIM_CURSORS[0] bits, so its
 # level steps are sent that much early. They then land at the start of the
-# held segments and stay out of the tap segments.
+# held segments and stay out of the victim's own segment.
 VICTIM_LEAD = 6
 
 # Fitted cursors of each response, first cursor and count.
@@ -73,10 +75,12 @@ HELD_CURSORS = (0, 8)          # NEXT with the victim held, main lobes only
 TAP_CURSORS = (0, 8)
 
 DELAY_CODES = [0, 32, 64, 80, 96, 112, 127]
+DELAY_LEAD = 3                 # bits before the first edge of the delay runs
 MONITOR_CODES = [0, 48, 80, 112, 127]
 SPAN_V = 3.0                   # DC sweep of the far-end source
 SPAN_STEP_V = 0.05
 GAIN_STEP_V = 0.02             # far-end offsets of the victim gain sweeps
+GAIN_SPAN = 50                 # sweep points from one pair of gain codes to the next
 WEIGHT_CODES = [0, 4, 8, 24, 31]
 VICTIM_CODES = [8, 16, 20, 24, 31]
 TRANSFER_WEIGHT = 16           # tap weight read in the transfer sweep, victim at UNITY
@@ -221,6 +225,35 @@ def code_sources(codes, ports, vdd, segments=()):
     return lines
 
 
+def swept_levels(sweep):
+    """(port, [(position, level), ...]) of every code port that changes along a DC sweep.
+
+    sweep holds the corners (position, codes, drive_v) of the sweep, and a
+    port runs linearly from one corner's level to the next.
+    """
+    if not sweep:
+        return []
+    positions = [position for position, _, _ in sweep]
+    if any(later <= earlier for earlier, later in zip(positions, positions[1:])):
+        raise ExtractError("sweep corners must rise in position")
+    levels = [lane.code_levels(codes) for _, codes, _ in sweep]
+    return [(port, list(zip(positions, [level[port] for level in levels])))
+            for port in FRONT_PORTS if len({level[port] for level in levels}) > 1]
+
+
+def swept_sources(sweep, vdd):
+    """Far-end drive and code sources that follow the node of the DC sweep source vsweep."""
+    def pwl(name, node, corners):
+        pairs = [f"{position:g},{value:.6g}" for position, value in corners]
+        body = ",\n".join("+ " + ",".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6))
+        return f"b{name} {node} 0 v=pwl(v(sweep),\n{body})"
+
+    lines = ["vsweep sweep 0 dc 0", pwl("drive", "dd0", [(position, drive) for position, _, drive in sweep])]
+    for port, corners in swept_levels(sweep):
+        lines.append(pwl(f"c_{port}", port, [(position, vdd * level) for position, level in corners]))
+    return lines
+
+
 def set_code(prefix, value, vdd):
     """alter lines that put a sign-magnitude code on the deck's code sources."""
     lines = [f"alter vc_{prefix}s dc = {vdd if value < 0 else 0}"]
@@ -323,7 +356,7 @@ CONTROL_TAIL = ["rusage all", "echo \"record: done 1\"", ".endc", ".end"]
 
 
 def front_deck(title, codes, vdd, timing, control, victim=None, aggressor=None, serialiser=None,
-               segments=(), options=OPTIONS):
+               segments=(), options=OPTIONS, sweep=()):
     """Channel, front end, canceller and summation node on the comparator inputs.
 
     victim, aggressor and serialiser are symbol lists of the far-end source,
@@ -335,8 +368,9 @@ def front_deck(title, codes, vdd, timing, control, victim=None, aggressor=None, 
     lines += [options if victim is not None else DC_OPTIONS, SUPPLIES]
     if victim is None:
         lines += ["* far-end source for the DC sweeps",
-                  "vfarcm farcm 0 {vcc-0.25}", "vdiff dd 0 dc 0",
+                  "vfarcm farcm 0 {vcc-0.25}", "vdiff dd dd0 dc 0",
                   "efarp farp farcm dd 0 0.5", "efarn farn farcm dd 0 -0.5"]
+        lines += swept_sources(sweep, vdd) if sweep else ["vdrive dd0 0 dc 0"]
     else:
         lines.append(source("far", "farp", "farn", victim, 1.0, "vcc-0.25", 0.0))
     lines += ["rfarp farp txp 50", "rfarn farn txn 50",
@@ -348,7 +382,8 @@ def front_deck(title, codes, vdd, timing, control, victim=None, aggressor=None, 
     lines += ["ragtp agtp aggtxp 50", "ragtn agtn aggtxn 50"]
     lines.append(source("ags", "agsp", "agsn", serialiser, 0.6, "vcc-0.15", timing["aggressor_delay_ps"]))
     lines += ["ragsp agsp aggp 50", "ragsn agsn aggn 50", ""]
-    lines += code_sources(codes, FRONT_PORTS, vdd, segments)
+    swept = {port for port, _ in swept_levels(sweep)}
+    lines += code_sources(codes, [port for port in FRONT_PORTS if port not in swept], vdd, segments)
     lines += ["xpadp padp corep vcc 0 pad_esd", "xpadn padn coren vcc 0 pad_esd",
               "xterm corep coren vcc 0 rx_term",
               "xctle corep coren ctp ctn peak1 peak0 vbn_front vcas vcc vdd 0 ctle",
@@ -365,20 +400,30 @@ def front_deck(title, codes, vdd, timing, control, victim=None, aggressor=None, 
 def canceller_streams():
     """Victim, connector and serialiser symbols of the canceller run, and its segment starts."""
     bench = tomllib.loads(LANE_CODES.read_text())["bench"]
-    taps_end = 3 * TAP_BITS
-    count = taps_end + 2 * HELD_BITS
-    victim = [0] * (taps_end - VICTIM_LEAD) + [1] * HELD_BITS + [-1] * (HELD_BITS + VICTIM_LEAD)
+    count = 3 * TAP_BITS
+    victim = [0] * count
     aggressor = symbols_of(patterns.prbs31(count, seed=bench["aggressor_seed"]))
     serialiser = symbols_of(patterns.prbs31(count, seed=SERIALISER_SEED))
-    starts = {"taps": [k * TAP_BITS for k in range(3)], "high": taps_end, "low": taps_end + HELD_BITS,
-              "end": count}
+    starts = {"taps": [k * TAP_BITS for k in range(3)], "end": count}
     return victim, aggressor, serialiser, starts
 
 
 def victim_streams():
-    """Victim symbols of the victim run; the aggressor stays at one level."""
+    """Victim, connector and serialiser symbols of the victim run, and its segment starts.
+
+    The victim's PRBS7 runs with the aggressor held, and the held segments
+    follow with the aggressor and the serialiser on, weights at zero. Their
+    streams go on from the end of the canceller run's streams.
+    """
     bench = tomllib.loads(LANE_CODES.read_text())["bench"]
-    return symbols_of(patterns.prbs7(VICTIM_BITS, seed=bench["victim_seed"]))
+    count = VICTIM_BITS + 2 * HELD_BITS
+    prbs = symbols_of(patterns.prbs7(VICTIM_BITS, seed=bench["victim_seed"]))
+    victim = prbs[:VICTIM_BITS - VICTIM_LEAD] + [1] * HELD_BITS + [-1] * (HELD_BITS + VICTIM_LEAD)
+    skip, held = 3 * TAP_BITS, 2 * HELD_BITS
+    aggressor = [-1] * VICTIM_BITS + symbols_of(patterns.prbs31(skip + held, seed=bench["aggressor_seed"])[skip:])
+    serialiser = [-1] * VICTIM_BITS + symbols_of(patterns.prbs31(skip + held, seed=SERIALISER_SEED)[skip:])
+    starts = {"victim": 0, "high": VICTIM_BITS, "low": VICTIM_BITS + HELD_BITS, "end": count}
+    return victim, aggressor, serialiser, starts
 
 
 def tap_weights(tap):
@@ -394,56 +439,79 @@ def transient(stop_bits, step, table):
 
 def canceller_deck(vdd, timing):
     victim, aggressor, serialiser, starts = canceller_streams()
-    segments = [(starts["taps"][1] * UI_PS, tap_weights(1)), (starts["taps"][2] * UI_PS, tap_weights(2)),
-                (starts["high"] * UI_PS, [0, 0, 0])]
-    return front_deck("model extraction: NEXT and taps with the victim quiet, NEXT with the victim held",
+    segments = [(starts["taps"][1] * UI_PS, tap_weights(1)), (starts["taps"][2] * UI_PS, tap_weights(2))]
+    return front_deck("model extraction: NEXT and taps with the victim quiet",
                       base_codes(taps=tap_weights(0)), vdd, timing,
                       transient(starts["end"] + 2, CANCELLER_STEP, "canceller.txt"), victim, aggressor, serialiser,
                       segments, CANCELLER_OPTIONS)
 
 
 def victim_deck(vdd, timing):
-    return front_deck("model extraction: victim pulse with the aggressor held", base_codes(), vdd, timing,
-                      transient(VICTIM_BITS + 2, LANE_STEP, "victim.txt"), victim_streams())
+    victim, aggressor, serialiser, starts = victim_streams()
+    return front_deck("model extraction: victim pulse with the aggressor held, NEXT with the victim held",
+                      base_codes(), vdd, timing, transient(starts["end"] + 2, LANE_STEP, "victim.txt"),
+                      victim, aggressor, serialiser)
+
+
+def gain_sweep():
+    """Corners (position, codes, drive_v) of the gain deck's one DC sweep.
+
+    Each pair of a tap weight and a victim code holds for two points at the
+    far-end offsets, and the transfer follows at the unity code, one point
+    for each SPAN_STEP_V of drive from -SPAN_STEP_V to SPAN_V.
+    """
+    corners = []
+    for index, (weight, victim) in enumerate(zip(WEIGHT_CODES, VICTIM_CODES)):
+        codes = base_codes(taps=(0, weight, 0), victim=victim)
+        corners += [(index * GAIN_SPAN, codes, -GAIN_STEP_V), (index * GAIN_SPAN + 1, codes, GAIN_STEP_V)]
+    codes = base_codes(taps=(0, TRANSFER_WEIGHT, 0), victim=UNITY)
+    points = int(round(SPAN_V / SPAN_STEP_V)) + 1
+    corners += [(transfer_start(), codes, -SPAN_STEP_V), (transfer_start() + points, codes, SPAN_V)]
+    return corners
+
+
+def transfer_start():
+    return len(WEIGHT_CODES) * GAIN_SPAN
 
 
 def gain_deck(vdd, timing):
-    # Each analysis is a DC sweep of the far-end source by two points about
-    # zero, which gives the victim VGA's gain at one code and the FIR output
-    # at one tap weight, because only the first point of a sweep needs gmin
-    # stepping (about 7 s here). Code sweeps were tried and met gmin stepping
-    # at every code. Both VGAs are sign-magnitude, and the negative codes
+    # One DC sweep carries every gain code and the transfer, because every
+    # new analysis starts with gmin stepping (about 7 s here). The codes move
+    # from pair to pair as ramps of GAIN_SPAN points, which Newton mostly
+    # follows from point to point. A code stepped in one point met gmin
+    # stepping every time, and at tt two of the five ramps still fall back
+    # to it once. Both VGAs are sign-magnitude, and the negative codes
     # mirrored the positive ones within 0.1 % in earlier runs of every code.
-    control = ["save all"]
-    for weight, victim in zip(WEIGHT_CODES, VICTIM_CODES):
-        control += set_code("w1", weight, vdd) + set_code("vw", victim, vdd)
-        control += [f"dc vdiff {-GAIN_STEP_V} {GAIN_STEP_V} {2 * GAIN_STEP_V}"] + gain_records(weight, victim, 0, 1)
-    # The last pair's sweep runs on as the transfer, victim at UNITY. The path
-    # is differential and was symmetric within 0.1 mV at 1 dB compression, so
-    # one polarity is swept.
-    control += set_code("w1", TRANSFER_WEIGHT, vdd) + set_code("vw", UNITY, vdd)
-    control += [f"dc vdiff {-SPAN_STEP_V} {SPAN_V} {SPAN_STEP_V}"] + gain_records(TRANSFER_WEIGHT, UNITY, 0, 2)
-    control += ["wrdata linear.txt out"]
+    sweep = gain_sweep()
+    control = ["save all", f"dc vsweep 0 {sweep[-1][0]} 1",
+               "let fir = v(xcanc.firp) - v(xcanc.firn)", "let out = v(slp) - v(sln)", "let ct = v(ctp) - v(ctn)",
+               "let drive = v(dd)"]
+    for index, (weight, victim) in enumerate(zip(WEIGHT_CODES, VICTIM_CODES)):
+        control += gain_records(weight, victim, index * GAIN_SPAN, index * GAIN_SPAN + 1)
+    # The transfer runs at UNITY. The path is differential and was
+    # symmetric within 0.1 mV at 1 dB compression, so one polarity is swept.
+    start = transfer_start()
+    control += gain_records(TRANSFER_WEIGHT, UNITY, start, start + 2)
+    control += ["wrdata linear.txt drive out"]
     # HBT self-heating (about 5 ns for the VGAs' Nx=2 devices) lifts the DC
     # gains by 1.5 to 3.5 % over the gain at signal frequencies, so the
     # victim gain at UNITY is also taken at 100 MHz and the DC gains are
     # scaled to it.
-    control += ["alter vdiff ac = 1", "ac lin 1 100meg 100meg",
+    control += [f"alter vsweep dc = {start + 1}", "alter vdiff ac = 1", "ac lin 1 100meg 100meg",
                 "let g = real((v(slp) - v(sln))/(v(ctp) - v(ctn)))", f"echo \"record: signal {UNITY} $&g\""]
     # KLU met singular matrices in these DC analyses, so the default solver runs here.
     return front_deck("model extraction: tap weight and victim gains, victim path transfer",
-                      base_codes(), vdd, timing, control)
+                      sweep[0][1], vdd, timing, control, sweep=sweep)
 
 
 def gain_records(weight, victim, low, high):
-    return ["let fir = v(xcanc.firp) - v(xcanc.firn)", "let out = v(slp) - v(sln)", "let ct = v(ctp) - v(ctn)",
-            "let wg = fir[0]", f"let vg = (out[{high}] - out[{low}])/(ct[{high}] - ct[{low}])",
+    return [f"let wg = fir[{low}]", f"let vg = (out[{high}] - out[{low}])/(ct[{high}] - ct[{low}])",
             f"echo \"record: weight {weight} $&wg\"", f"echo \"record: victim {victim} $&vg\""]
 
 
 def delay_deck(vdd):
     """Aggressor buffer and delay line on a 5 GHz pattern, tap followers as load."""
-    bits = [0] * 3 + [1, 0] * 3
+    bits = [0] * DELAY_LEAD + [1, 0] * 3
     # KLU met a singular matrix in this deck's operating point at the slow
     # corner and failed it at the fast one, so the default solver runs here.
     lines = ["model extraction: alignment delay line against code",
@@ -852,6 +920,15 @@ def sweep_table(path, columns=("out",)):
     return (data[:, 0],) + tuple(data[:, names.index(name)] for name in columns)
 
 
+def transfer_rows(path):
+    """Drive and output of the transfer part of the gain sweep, from zero drive on."""
+    position, drive, out = sweep_table(path, ("drive", "out"))
+    transfer_part = position > transfer_start() + 0.5
+    if np.count_nonzero(transfer_part) < 4:
+        raise ExtractError(f"{path}: the sweep holds no transfer")
+    return drive[transfer_part], out[transfer_part]
+
+
 def monotone_curve(codes, values, low, high):
     """A value for every code from low to high by monotone cubic interpolation.
 
@@ -979,7 +1056,7 @@ def reduce_responses(canceller, victim_run, scale, table_mv, reference):
     weight gain of TAP_REF_WEIGHT. Returns a dict of parameter entries and
     the figures of the runs' checks.
     """
-    victim, aggressor, serialiser, starts = canceller_streams()
+    _, aggressor, serialiser, starts = canceller_streams()
     time_ps = canceller["time"] * 1e12
     out_mv = 1e3 * canceller["out"]
 
@@ -991,21 +1068,25 @@ def reduce_responses(canceller, victim_run, scale, table_mv, reference):
     tap_segments += [(starts["taps"][k] + STEP_BITS, starts["taps"][k] + TAP_BITS) for k in (1, 2)]
     next_term = (aggressor, *NEXT_CURSORS, None)
     terms = [next_term] + [(serialiser, *TAP_CURSORS, {k}) for k in range(3)]
-    inside = time_ps < (starts["high"] + 2) * UI_PS
-    corrected = out_mv[inside]
+    corrected = out_mv
     for _ in range(COMPRESSION_PASSES):
-        (next_pulse, *tap_pulses), _ = pulse_fit(time_ps[inside], corrected, terms, tap_segments)
-        quiet = waveform_of(time_ps[inside], [next_term], [next_pulse])
-        corrected = out_mv[inside] - compress(table_mv, TRANSFER_STEP_MV, quiet) + quiet
+        (next_pulse, *tap_pulses), _ = pulse_fit(time_ps, corrected, terms, tap_segments)
+        quiet = waveform_of(time_ps, [next_term], [next_pulse])
+        corrected = out_mv - compress(table_mv, TRANSFER_STEP_MV, quiet) + quiet
 
     # victim, fitted on the linear values behind the compression
+    victim, aggressor, _, starts = victim_streams()
+    time_ps = victim_run["time"] * 1e12
+    out_mv = 1e3 * victim_run["out"]
+    victim_part = time_ps < (starts["high"] + 2) * UI_PS
     inverse = expand_compression(table_mv, TRANSFER_STEP_MV)
-    (victim_pulse,), _ = pulse_fit(victim_run["time"] * 1e12, inverse(1e3 * victim_run["out"]),
-                                   [(victim_streams(), *VICTIM_CURSORS, None)], [(FIRST_BIT, VICTIM_BITS)])
+    (victim_pulse,), _ = pulse_fit(time_ps[victim_part], inverse(out_mv[victim_part]),
+                                   [(victim, *VICTIM_CURSORS, None)], [(FIRST_BIT, starts["high"])])
 
     # NEXT with the victim held: the measured pulse, and the scale that
     # gives the model the measured gain on top of its own victim waveform
     victim_term = (victim, *VICTIM_CURSORS, None)
+    next_term = (aggressor, *NEXT_CURSORS, None)
     held, figures = {}, {}
     for name in ("high", "low"):
         first, last = starts[name] + STEP_BITS, starts[name] + HELD_BITS
@@ -1036,8 +1117,7 @@ def reduce(runner, timing, corner, temperature_c):
     weight_gain, victim_gain, unity = reduce_gains(runner)
     codes = np.arange(-31, 32)
     scale = np.interp(unity, codes, victim_gain) / np.interp(UNITY, codes, victim_gain)
-    drive, out = sweep_table(runner.folder / "linear.txt")
-    drive, out = drive[1:], out[1:]
+    drive, out = transfer_rows(runner.folder / "linear.txt")
     linear = compression_level(drive, out)
     run_table = transfer(drive, out)
 

@@ -253,27 +253,33 @@ def gaussian(height, centre_ps, width_ps, span):
 @pytest.fixture(scope="module")
 def response_runs():
     """Response runs of made-up pulses through a tanh victim path, NEXT passed at 0.8 while held."""
-    victim, aggressor, serialiser, starts = ex.canceller_streams()
+    _, aggressor, serialiser, starts = ex.canceller_streams()
     drive, out = tanh_transfer()
     table_mv = ex.transfer(drive, out)
     victim_pulse = gaussian(210.0, 450.0, 60.0, ex.VICTIM_CURSORS[1]) + gaussian(30.0, 560.0, 60.0, ex.VICTIM_CURSORS[1])
     next_pulse = gaussian(70.0, 280.0, 30.0, ex.NEXT_CURSORS[1]) - gaussian(70.0, 380.0, 30.0, ex.NEXT_CURSORS[1])
     taps = [gaussian(100.0, 270.0 + 25 * k, 35.0, ex.TAP_CURSORS[1]) for k in range(3)]
+
+    # canceller run, victim quiet
     time_ps = np.arange(0.0, (starts["end"] + 2) * ex.UI_PS, 1.0)
-    victim_mv = ex.waveform_of(time_ps, [(victim, *ex.VICTIM_CURSORS, None)], [victim_pulse])
     next_mv = ex.waveform_of(time_ps, [(aggressor, *ex.NEXT_CURSORS, None)], [next_pulse])
-    held = time_ps >= starts["high"] * ex.UI_PS
-    out_mv = ex.compress(table_mv, ex.TRANSFER_STEP_MV, victim_mv + np.where(held, 0.8, 1.0) * next_mv) + 3.0
+    out_mv = ex.compress(table_mv, ex.TRANSFER_STEP_MV, next_mv) + 3.0
     for k in range(3):
         first = starts["taps"][k] * ex.UI_PS
-        last = starts["taps"][k + 1] * ex.UI_PS if k < 2 else starts["high"] * ex.UI_PS
+        last = starts["taps"][k + 1] * ex.UI_PS if k < 2 else np.inf
         # each weight step takes effect at its segment start
         part = (time_ps >= first) & (time_ps < last)
         out_mv[part] += ex.waveform_of(time_ps[part], [(serialiser, *ex.TAP_CURSORS, None)], [taps[k]])
     canceller = {"time": 1e-12 * time_ps, "out": 1e-3 * out_mv}
-    time_ps = np.arange(0.0, (ex.VICTIM_BITS + 2) * ex.UI_PS, 1.0)
-    linear = ex.waveform_of(time_ps, [(ex.victim_streams(), *ex.VICTIM_CURSORS, None)], [victim_pulse])
-    victim_run = {"time": 1e-12 * time_ps, "out": 1e-3 * (ex.compress(table_mv, ex.TRANSFER_STEP_MV, linear) - 2.0)}
+
+    # victim run, then the victim held with the aggressor on
+    victim, aggressor, _, starts = ex.victim_streams()
+    time_ps = np.arange(0.0, (starts["end"] + 2) * ex.UI_PS, 1.0)
+    linear = ex.waveform_of(time_ps, [(victim, *ex.VICTIM_CURSORS, None)], [victim_pulse])
+    next_mv = ex.waveform_of(time_ps, [(aggressor, *ex.NEXT_CURSORS, None)], [next_pulse])
+    held = time_ps >= starts["high"] * ex.UI_PS
+    out_mv = ex.compress(table_mv, ex.TRANSFER_STEP_MV, linear + np.where(held, 0.8, 1.0) * next_mv) - 2.0
+    victim_run = {"time": 1e-12 * time_ps, "out": 1e-3 * out_mv}
     return canceller, victim_run, table_mv, victim_pulse, next_pulse, taps
 
 
@@ -299,9 +305,67 @@ def test_response_runs_give_back_their_pulses_and_the_held_scale(response_runs):
 
 def test_response_run_that_ends_early_fails(response_runs):
     canceller, victim_run, table_mv, *_ = response_runs
-    short = {"time": canceller["time"][:12000], "out": canceller["out"][:12000]}
+    short = {"time": canceller["time"][:9000], "out": canceller["out"][:9000]}
     with pytest.raises(ex.ExtractError):
         ex.reduce_responses(short, victim_run, 1.0, table_mv, 10.0)
+    # a victim run that stops within its second held segment
+    short = {"time": victim_run["time"][:9000], "out": victim_run["out"][:9000]}
+    with pytest.raises(ex.ExtractError):
+        ex.reduce_responses(canceller, short, 1.0, table_mv, 10.0)
     short = {"time": victim_run["time"][:3000], "out": victim_run["out"][:3000]}
     with pytest.raises(ex.ExtractError):
         ex.reduce_responses(canceller, short, 1.0, table_mv, 10.0)
+
+
+# gain sweep
+
+def pwl_corners(deck, name):
+    """Corners of the B-source pwl of v(sweep) that the deck names `name`."""
+    text = deck.split(f"\n{name} ", 1)[1].split("pwl(v(sweep),", 1)[1].split(")", 1)[0]
+    values = [float(value) for value in text.replace("+", " ").replace(",", " ").split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_gain_sweep_holds_each_code_pair_at_the_recorded_points():
+    deck = ex.gain_deck(1.2, {"clock_delay_ps": 185.0, "aggressor_delay_ps": 0.0, "tx_latency_ps": 300.0})
+    position, drive = pwl_corners(deck, "bdrive")
+    low, high = [], []
+    for line in deck.splitlines():
+        if line.startswith("let vg = "):
+            indices = [int(part.split("]")[0]) for part in line.split("[")[1:]]
+            high.append(indices[0])
+            low.append(indices[1])
+    assert len(low) == len(ex.WEIGHT_CODES) + 1
+    start = ex.transfer_start()
+    # each pair of the victim gain sweeps at -20 and +20 mV, the transfer at -50 and +50 mV
+    np.testing.assert_allclose(np.interp(low[:-1], position, drive), -ex.GAIN_STEP_V)
+    np.testing.assert_allclose(np.interp(high[:-1], position, drive), ex.GAIN_STEP_V)
+    assert (low[-1], high[-1]) == (start, start + 2)
+    np.testing.assert_allclose(np.interp([start, start + 1, start + 2, start + 61], position, drive),
+                               [-0.05, 0.0, 0.05, 3.0], atol=1e-12)
+    assert f"dc vsweep 0 {start + 61} 1" in deck
+    # weight 24 (11000) to 31 (11111): bit 0 ramps up between the fourth and fifth pair
+    position, level = pwl_corners(deck, "bc_w1c0")
+    np.testing.assert_allclose(np.interp([3 * ex.GAIN_SPAN + 1, 4 * ex.GAIN_SPAN], position, level), [0.0, 1.2])
+    ramp = np.interp(3 * ex.GAIN_SPAN + 1 + np.arange(ex.GAIN_SPAN), position, level)
+    assert np.all(np.diff(ramp) >= 0) and np.max(np.diff(ramp)) < 0.03
+    # the tap-0 code and the victim sign never change, so they stay plain sources
+    assert "\nvc_w0c4 w0c4 0 0" in deck and "\nbc_vws " not in deck
+
+
+def test_sweep_corners_that_do_not_rise_fail():
+    codes = ex.base_codes()
+    with pytest.raises(ex.ExtractError):
+        ex.swept_levels([(0, codes, 0.0), (0, ex.base_codes(taps=(0, 4, 0)), 0.0)])
+
+
+def test_transfer_rows_are_read_from_the_sweep_table(tmp_path):
+    path = tmp_path / "linear.txt"
+    start = ex.transfer_start()
+    rows = [(k, 0.02 * (-1) ** k, 0.5) for k in range(start)] + [(start + k, -0.05 + 0.05 * k, 0.1 * k) for k in range(62)]
+    path.write_text(" v-sweep drive out\n" + "\n".join(f"{a} {b} {c}" for a, b, c in rows) + "\n")
+    drive, out = ex.transfer_rows(path)
+    assert drive[0] == pytest.approx(0.0) and drive.size == 61 and out[-1] == pytest.approx(6.1)
+    path.write_text(" v-sweep out\n" + "\n".join(f"{a} {c}" for a, _, c in rows) + "\n")
+    with pytest.raises(ex.ExtractError):
+        ex.transfer_rows(path)

@@ -134,14 +134,24 @@ def test_garbled_symbols_fail(symbols):
 
 def test_canceller_run_keeps_the_victim_quiet_through_the_tap_segments():
     victim, aggressor, serialiser, starts = ex.canceller_streams()
+    assert len(victim) == len(aggressor) == len(serialiser) == starts["end"] == 3 * ex.TAP_BITS
+    assert set(victim) == {0}
+    assert aggressor != serialiser
+
+
+def test_victim_run_holds_the_aggressor_until_the_held_segments():
+    victim, aggressor, serialiser, starts = ex.victim_streams()
     assert len(victim) == len(aggressor) == len(serialiser) == starts["end"]
     # nothing of a victim step reaches the slicer within VICTIM_CURSORS[0] bits
-    assert set(victim[:starts["high"] - ex.VICTIM_LEAD]) == {0}
     assert ex.VICTIM_LEAD <= ex.VICTIM_CURSORS[0]
-    assert set(victim[starts["high"]:starts["low"] - ex.VICTIM_LEAD]) == {1}
-    assert set(victim[starts["low"]:]) == {-1}
-    assert aggressor != serialiser
-    assert len(ex.victim_streams()) == ex.VICTIM_BITS
+    assert set(victim[starts["high"] - ex.VICTIM_LEAD:starts["low"] - ex.VICTIM_LEAD]) == {1}
+    assert set(victim[starts["low"] - ex.VICTIM_LEAD:]) == {-1}
+    assert len(set(victim[:starts["high"] - ex.VICTIM_LEAD])) == 2
+    assert set(aggressor[:starts["high"]]) == set(serialiser[:starts["high"]]) == {-1}
+    assert aggressor[starts["high"]:] != serialiser[starts["high"]:]
+    # the held segments go on with the canceller run's streams
+    _, canceller_aggressor, _, _ = ex.canceller_streams()
+    assert len(set(aggressor[starts["high"]:])) == 2 and aggressor[starts["high"]:starts["high"] + 8] != canceller_aggressor[:8]
 
 
 # gains

@@ -582,5 +582,5 @@ machine varied by up to 20 % between identical runs.
      - Four codes in place of five left the monitor curve 4.8 to 10.8 ps off at the codes between, because its slope triples above code 48 (18 ps from code 0 to 48, 63 ps from 80 to 112).
      - Not kept.
    * - gain sweep
-     - With the code inputs ramped over 20 sweep points between pairs, three of the five ramps still fell back to gmin stepping; over 50 points, two. Ramps that put 12 mV a point around the code inverters' threshold fell back as often (7254 against 7227 iterations), so the inverters alone do not cause it. The cause was not found.
-     - Not mended. The sweep takes 7227 iterations against 11707 for the six analyses before.
+     - One DC sweep in place of the six analyses of the gain deck, with the code inputs ramped between the pairs of codes, took 7227 Newton iterations at tt against 11707 and gave the same gains to 1e-5, because only its first point needs gmin stepping. But two to three of its five ramps still fell back to gmin stepping (over 20 or 50 points a ramp, and with 12 mV a point around the code inverters' threshold), and ngspice 45 then aborted on a corrupted heap ("malloc(): unaligned tcache chunk detected") in the analysis after the sweep at slow, and in the third of five such sweeps in one deck at tt. A transfer iteration limit of 400 (``itl2``) cut the fallbacks to one at tt but took 18753 iterations.
+     - Not kept. The gain deck keeps one analysis per pair of codes.

@@ -75,12 +75,11 @@ HELD_CURSORS = (0, 8)          # NEXT with the victim held, main lobes only
 TAP_CURSORS = (0, 8)
 
 DELAY_CODES = [0, 32, 64, 80, 96, 112, 127]
-DELAY_LEAD = 3                 # bits before the first edge of the delay runs
+DELAY_LEAD = 1                 # bits before the first edge of the delay runs
 MONITOR_CODES = [0, 48, 80, 112, 127]
 SPAN_V = 3.0                   # DC sweep of the far-end source
 SPAN_STEP_V = 0.05
 GAIN_STEP_V = 0.02             # far-end offsets of the victim gain sweeps
-GAIN_SPAN = 50                 # sweep points from one pair of gain codes to the next
 WEIGHT_CODES = [0, 4, 8, 24, 31]
 VICTIM_CODES = [8, 16, 20, 24, 31]
 TRANSFER_WEIGHT = 16           # tap weight read in the transfer sweep, victim at UNITY
@@ -225,35 +224,6 @@ def code_sources(codes, ports, vdd, segments=()):
     return lines
 
 
-def swept_levels(sweep):
-    """(port, [(position, level), ...]) of every code port that changes along a DC sweep.
-
-    sweep holds the corners (position, codes, drive_v) of the sweep, and a
-    port runs linearly from one corner's level to the next.
-    """
-    if not sweep:
-        return []
-    positions = [position for position, _, _ in sweep]
-    if any(later <= earlier for earlier, later in zip(positions, positions[1:])):
-        raise ExtractError("sweep corners must rise in position")
-    levels = [lane.code_levels(codes) for _, codes, _ in sweep]
-    return [(port, list(zip(positions, [level[port] for level in levels])))
-            for port in FRONT_PORTS if len({level[port] for level in levels}) > 1]
-
-
-def swept_sources(sweep, vdd):
-    """Far-end drive and code sources that follow the node of the DC sweep source vsweep."""
-    def pwl(name, node, corners):
-        pairs = [f"{position:g},{value:.6g}" for position, value in corners]
-        body = ",\n".join("+ " + ",".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6))
-        return f"b{name} {node} 0 v=pwl(v(sweep),\n{body})"
-
-    lines = ["vsweep sweep 0 dc 0", pwl("drive", "dd0", [(position, drive) for position, _, drive in sweep])]
-    for port, corners in swept_levels(sweep):
-        lines.append(pwl(f"c_{port}", port, [(position, vdd * level) for position, level in corners]))
-    return lines
-
-
 def set_code(prefix, value, vdd):
     """alter lines that put a sign-magnitude code on the deck's code sources."""
     lines = [f"alter vc_{prefix}s dc = {vdd if value < 0 else 0}"]
@@ -356,7 +326,7 @@ CONTROL_TAIL = ["rusage all", "echo \"record: done 1\"", ".endc", ".end"]
 
 
 def front_deck(title, codes, vdd, timing, control, victim=None, aggressor=None, serialiser=None,
-               segments=(), options=OPTIONS, sweep=()):
+               segments=(), options=OPTIONS):
     """Channel, front end, canceller and summation node on the comparator inputs.
 
     victim, aggressor and serialiser are symbol lists of the far-end source,
@@ -368,9 +338,8 @@ def front_deck(title, codes, vdd, timing, control, victim=None, aggressor=None, 
     lines += [options if victim is not None else DC_OPTIONS, SUPPLIES]
     if victim is None:
         lines += ["* far-end source for the DC sweeps",
-                  "vfarcm farcm 0 {vcc-0.25}", "vdiff dd dd0 dc 0",
+                  "vfarcm farcm 0 {vcc-0.25}", "vdiff dd 0 dc 0",
                   "efarp farp farcm dd 0 0.5", "efarn farn farcm dd 0 -0.5"]
-        lines += swept_sources(sweep, vdd) if sweep else ["vdrive dd0 0 dc 0"]
     else:
         lines.append(source("far", "farp", "farn", victim, 1.0, "vcc-0.25", 0.0))
     lines += ["rfarp farp txp 50", "rfarn farn txn 50",
@@ -382,8 +351,7 @@ def front_deck(title, codes, vdd, timing, control, victim=None, aggressor=None, 
     lines += ["ragtp agtp aggtxp 50", "ragtn agtn aggtxn 50"]
     lines.append(source("ags", "agsp", "agsn", serialiser, 0.6, "vcc-0.15", timing["aggressor_delay_ps"]))
     lines += ["ragsp agsp aggp 50", "ragsn agsn aggn 50", ""]
-    swept = {port for port, _ in swept_levels(sweep)}
-    lines += code_sources(codes, [port for port in FRONT_PORTS if port not in swept], vdd, segments)
+    lines += code_sources(codes, FRONT_PORTS, vdd, segments)
     lines += ["xpadp padp corep vcc 0 pad_esd", "xpadn padn coren vcc 0 pad_esd",
               "xterm corep coren vcc 0 rx_term",
               "xctle corep coren ctp ctn peak1 peak0 vbn_front vcas vcc vdd 0 ctle",
@@ -453,59 +421,37 @@ def victim_deck(vdd, timing):
                       victim, aggressor, serialiser)
 
 
-def gain_sweep():
-    """Corners (position, codes, drive_v) of the gain deck's one DC sweep.
-
-    Each pair of a tap weight and a victim code holds for two points at the
-    far-end offsets, and the transfer follows at the unity code, one point
-    for each SPAN_STEP_V of drive from -SPAN_STEP_V to SPAN_V.
-    """
-    corners = []
-    for index, (weight, victim) in enumerate(zip(WEIGHT_CODES, VICTIM_CODES)):
-        codes = base_codes(taps=(0, weight, 0), victim=victim)
-        corners += [(index * GAIN_SPAN, codes, -GAIN_STEP_V), (index * GAIN_SPAN + 1, codes, GAIN_STEP_V)]
-    codes = base_codes(taps=(0, TRANSFER_WEIGHT, 0), victim=UNITY)
-    points = int(round(SPAN_V / SPAN_STEP_V)) + 1
-    corners += [(transfer_start(), codes, -SPAN_STEP_V), (transfer_start() + points, codes, SPAN_V)]
-    return corners
-
-
-def transfer_start():
-    return len(WEIGHT_CODES) * GAIN_SPAN
-
-
 def gain_deck(vdd, timing):
-    # One DC sweep carries every gain code and the transfer, because every
-    # new analysis starts with gmin stepping (about 7 s here). The codes move
-    # from pair to pair as ramps of GAIN_SPAN points, which Newton mostly
-    # follows from point to point. A code stepped in one point met gmin
-    # stepping every time, and at tt two of the five ramps still fall back
-    # to it once. Both VGAs are sign-magnitude, and the negative codes
+    # Each analysis is a DC sweep of the far-end source by two points about
+    # zero, which gives the victim VGA's gain at one code and the FIR output
+    # at one tap weight, because only the first point of a sweep needs gmin
+    # stepping (about 7 s here). Code sweeps were tried and met gmin stepping
+    # at every code. Both VGAs are sign-magnitude, and the negative codes
     # mirrored the positive ones within 0.1 % in earlier runs of every code.
-    sweep = gain_sweep()
-    control = ["save all", f"dc vsweep 0 {sweep[-1][0]} 1",
-               "let fir = v(xcanc.firp) - v(xcanc.firn)", "let out = v(slp) - v(sln)", "let ct = v(ctp) - v(ctn)",
-               "let drive = v(dd)"]
-    for index, (weight, victim) in enumerate(zip(WEIGHT_CODES, VICTIM_CODES)):
-        control += gain_records(weight, victim, index * GAIN_SPAN, index * GAIN_SPAN + 1)
-    # The transfer runs at UNITY. The path is differential and was
-    # symmetric within 0.1 mV at 1 dB compression, so one polarity is swept.
-    start = transfer_start()
-    control += gain_records(TRANSFER_WEIGHT, UNITY, start, start + 2)
-    control += ["wrdata linear.txt drive out"]
+    control = ["save all"]
+    for weight, victim in zip(WEIGHT_CODES, VICTIM_CODES):
+        control += set_code("w1", weight, vdd) + set_code("vw", victim, vdd)
+        control += [f"dc vdiff {-GAIN_STEP_V} {GAIN_STEP_V} {2 * GAIN_STEP_V}"] + gain_records(weight, victim, 0, 1)
+    # The last pair's sweep runs on as the transfer, victim at UNITY. The path
+    # is differential and was symmetric within 0.1 mV at 1 dB compression, so
+    # one polarity is swept.
+    control += set_code("w1", TRANSFER_WEIGHT, vdd) + set_code("vw", UNITY, vdd)
+    control += [f"dc vdiff {-SPAN_STEP_V} {SPAN_V} {SPAN_STEP_V}"] + gain_records(TRANSFER_WEIGHT, UNITY, 0, 2)
+    control += ["wrdata linear.txt out"]
     # HBT self-heating (about 5 ns for the VGAs' Nx=2 devices) lifts the DC
     # gains by 1.5 to 3.5 % over the gain at signal frequencies, so the
     # victim gain at UNITY is also taken at 100 MHz and the DC gains are
     # scaled to it.
-    control += [f"alter vsweep dc = {start + 1}", "alter vdiff ac = 1", "ac lin 1 100meg 100meg",
+    control += ["alter vdiff ac = 1", "ac lin 1 100meg 100meg",
                 "let g = real((v(slp) - v(sln))/(v(ctp) - v(ctn)))", f"echo \"record: signal {UNITY} $&g\""]
     # KLU met singular matrices in these DC analyses, so the default solver runs here.
     return front_deck("model extraction: tap weight and victim gains, victim path transfer",
-                      sweep[0][1], vdd, timing, control, sweep=sweep)
+                      base_codes(), vdd, timing, control)
 
 
 def gain_records(weight, victim, low, high):
-    return [f"let wg = fir[{low}]", f"let vg = (out[{high}] - out[{low}])/(ct[{high}] - ct[{low}])",
+    return ["let fir = v(xcanc.firp) - v(xcanc.firn)", "let out = v(slp) - v(sln)", "let ct = v(ctp) - v(ctn)",
+            "let wg = fir[0]", f"let vg = (out[{high}] - out[{low}])/(ct[{high}] - ct[{low}])",
             f"echo \"record: weight {weight} $&wg\"", f"echo \"record: victim {victim} $&vg\""]
 
 
@@ -920,15 +866,6 @@ def sweep_table(path, columns=("out",)):
     return (data[:, 0],) + tuple(data[:, names.index(name)] for name in columns)
 
 
-def transfer_rows(path):
-    """Drive and output of the transfer part of the gain sweep, from zero drive on."""
-    position, drive, out = sweep_table(path, ("drive", "out"))
-    transfer_part = position > transfer_start() + 0.5
-    if np.count_nonzero(transfer_part) < 4:
-        raise ExtractError(f"{path}: the sweep holds no transfer")
-    return drive[transfer_part], out[transfer_part]
-
-
 def monotone_curve(codes, values, low, high):
     """A value for every code from low to high by monotone cubic interpolation.
 
@@ -1117,7 +1054,8 @@ def reduce(runner, timing, corner, temperature_c):
     weight_gain, victim_gain, unity = reduce_gains(runner)
     codes = np.arange(-31, 32)
     scale = np.interp(unity, codes, victim_gain) / np.interp(UNITY, codes, victim_gain)
-    drive, out = transfer_rows(runner.folder / "linear.txt")
+    drive, out = sweep_table(runner.folder / "linear.txt")
+    drive, out = drive[1:], out[1:]
     linear = compression_level(drive, out)
     run_table = transfer(drive, out)
 

@@ -557,7 +557,7 @@ These notes come from runs of single extraction decks at the typical
 corner, each reduced against the decks of a ``signoff sim`` run of the
 ``model`` bench on the same tree, and from refits of that run's canceller
 table. Iteration counts are ngspice's own, because CPU seconds on the shared
-machine varied by up to 20 % between identical runs.
+machine varied widely between runs of the same deck (last note).
 
 .. list-table:: Failures and fixes of the extraction's cost
    :header-rows: 1
@@ -577,10 +577,16 @@ machine varied by up to 20 % between identical runs.
      - Not kept. Every start stays at 15 ns and 20 ps.
    * - delay run
      - Five or six codes in place of seven left the monotone curve 0.9 to 1.2 ps off at the codes between (code 49 without 32, code 85 without 80), against 0.4 ps for the seven codes.
-     - Not kept. The leading bits of the pattern were cut from three to one instead, which gave the same delays to 0.001 ps and 15 % fewer time points.
+     - Not kept. The leading bits of the pattern were cut from three to one instead, which gave every tap delay within 0.001 ps at tt, slow and fast with 15 % fewer time points.
    * - monitor run
      - Four codes in place of five left the monitor curve 4.8 to 10.8 ps off at the codes between, because its slope triples above code 48 (18 ps from code 0 to 48, 63 ps from 80 to 112).
      - Not kept.
    * - gain sweep
      - One DC sweep in place of the six analyses of the gain deck, with the code inputs ramped between the pairs of codes, took 7227 Newton iterations at tt against 11707 and gave the same gains to 1e-5, because only its first point needs gmin stepping. But two to three of its five ramps still fell back to gmin stepping (over 20 or 50 points a ramp, and with 12 mV a point around the code inverters' threshold), and ngspice 45 then aborted on a corrupted heap ("malloc(): unaligned tcache chunk detected") in the analysis after the sweep at slow, and in the third of five such sweeps in one deck at tt. A transfer iteration limit of 400 (``itl2``) cut the fallbacks to one at tt but took 18753 iterations.
      - Not kept. The gain deck keeps one analysis per pair of codes.
+   * - training
+     - Parameter changes of 0.1 to 0.4 % moved the trained codes of the model bench by up to 18 delay codes and 8 weight codes (62; -2, -8, 14 to 44; 2, -16, 17 at slow, 6.7 against 4.7 dB of model suppression), while each set of codes gave the same model figures under either parameter file. With the earlier tt file, raising ``next_scale_high`` alone by 0.0021 moved the weights from -6, 2, 6 to -5, 0, 7. The delay search and the tap adaptation land on different points of a flat objective.
+     - Not mended in the extraction. The codes move with any extraction change, so a comparison of extractions must read the model figures at fixed codes.
+   * - cost figures
+     - The bench's CPU seconds of one deck varied by up to 70 % between runs of the same deck on the shared machine (delay 74 to 125 s at tt at loads of 3 to 9), so a saving of 10 to 20 % does not show in one run's figures.
+     - Savings are judged by ngspice's Newton iteration counts of the same deck.

@@ -549,3 +549,44 @@ HBT of the netlist.
    * - comparator bench
      - The bench stopped on its own check, a trip point at the edge of its window, with the comparator as committed as well as with the changes above: its trim windows still followed the trim step of before it was doubled. The runner also refused its four equal optran lines.
      - Trim windows of 50 to 140 mV, and the runner accepts several optran lines of one step.
+
+Extraction cost
+===============
+
+These notes come from runs of single extraction decks at the typical
+corner, each reduced against the decks of a ``signoff sim`` run of the
+``model`` bench on the same tree, and from refits of that run's canceller
+table. Iteration counts are ngspice's own, because CPU seconds on the shared
+machine varied widely between runs of the same deck (last note).
+
+.. list-table:: Failures and fixes of the extraction's cost
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - canceller run
+     - Trapezoidal integration at a 2.5 ps largest step took 19 % fewer transient iterations than at 2 ps, but moved the three taps by 0.32, 0.33 and 0.37 ps against the NEXT's 0.02 ps, over the 0.3 ps that the canceller's timing allows.
+     - Not kept. The canceller run stays at 2 ps.
+   * - canceller run
+     - Fewer bits after each weight step moved the fitted taps: with 8 or 6 settling bits in place of 10 and the same 22 fitted bits a segment, tap 1 moved by 0.24 and 0.75 ps and its peak by 1.3 and 1.5 %. With 10 settling bits the window moved one bit later moved the taps by up to 0.64 ps, so the tap fit depends on its window at that level.
+     - Not kept. The tap segments stay at 32 bits with 10 left out.
+   * - start
+     - A pseudo-transient at a 40 ps step in place of 20 ps gave the same canceller parameters but only 11 % fewer start iterations, because most of its points are not set by that step. A 7.5 ns pseudo-transient in place of 15 ns on the victim run raised the victim pulse by 0.55 % and the NEXT scale at the high level from 0.939 to 0.956, because the HBTs' thermal nodes had not settled.
+     - Not kept. Every start stays at 15 ns and 20 ps.
+   * - delay run
+     - Five or six codes in place of seven left the monotone curve 0.9 to 1.2 ps off at the codes between (code 49 without 32, code 85 without 80), against 0.4 ps for the seven codes.
+     - Not kept. The leading bits of the pattern were cut from three to one instead, which gave every tap delay within 0.001 ps at tt, slow and fast with 15 % fewer time points.
+   * - monitor run
+     - Four codes in place of five left the monitor curve 4.8 to 10.8 ps off at the codes between, because its slope triples above code 48 (18 ps from code 0 to 48, 63 ps from 80 to 112).
+     - Not kept.
+   * - gain sweep
+     - One DC sweep in place of the six analyses of the gain deck, with the code inputs ramped between the pairs of codes, took 7227 Newton iterations at tt against 11707 and gave the same gains to 1e-5, because only its first point needs gmin stepping. But two to three of its five ramps still fell back to gmin stepping (over 20 or 50 points a ramp, and with 12 mV a point around the code inverters' threshold), and ngspice 45 then aborted on a corrupted heap ("malloc(): unaligned tcache chunk detected") in the analysis after the sweep at slow, and in the third of five such sweeps in one deck at tt. A transfer iteration limit of 400 (``itl2``) cut the fallbacks to one at tt but took 18753 iterations.
+     - Not kept. The gain deck keeps one analysis per pair of codes.
+   * - training
+     - Parameter changes of 0.1 to 0.4 % moved the trained codes of the model bench by up to 18 delay codes and 8 weight codes (62; -2, -8, 14 to 44; 2, -16, 17 at slow, 6.7 against 4.7 dB of model suppression), while each set of codes gave the same model figures under either parameter file. With the earlier tt file, raising ``next_scale_high`` alone by 0.0021 moved the weights from -6, 2, 6 to -5, 0, 7. The delay search and the tap adaptation land on different points of a flat objective.
+     - Not mended in the extraction. The codes move with any extraction change, so a comparison of extractions must read the model figures at fixed codes.
+   * - cost figures
+     - The bench's CPU seconds of one deck varied by up to 70 % between runs of the same deck on the shared machine (delay 74 to 125 s at tt at loads of 3 to 9), so a saving of 10 to 20 % does not show in one run's figures.
+     - Savings are judged by ngspice's Newton iteration counts of the same deck.

@@ -41,11 +41,11 @@ UNITY = 18                     # victim and canceller VGA code of the response r
 SERIALISER_SEED = 0x0D5A3C71   # tap stream, independent of the connector's aggressor stream
 
 # Response runs, in bits. The canceller run holds the three tap segments
-# with the victim quiet and then the victim held high and low, and the
-# victim run the victim's PRBS7 with the aggressor held.
+# with the victim quiet, and the victim run the victim's PRBS7 with the
+# aggressor held and then the victim held high and low.
 TAP_BITS = 32
 HELD_BITS = 28
-VICTIM_BITS = 70
+VICTIM_BITS = 57
 FIRST_BIT = 10                 # first bit fitted after the start
 STEP_BITS = 10                 # bits left out after each weight or level step
 
@@ -55,7 +55,9 @@ STEP_BITS = 10                 # bits left out after each weight or level step
 # canceller led the NEXT by 0.3 ps at tt where the transistor suppression
 # bench, trapezoidal at 2 ps, gave 5.2 ps. So the canceller run and the delay
 # line take the suppression bench's integration, and the victim and clock
-# runs keep the lane's, against which the model's eye is compared.
+# runs keep the lane's, against which the model's eye is compared. The held
+# segments ride on the victim run, at about half the cost a bit, because
+# the model reads only gains and levels from them.
 CANCELLER_STEP = "2p"
 LANE_STEP = "4p"
 COMPRESSION_PASSES = 3         # fits of the quiet NEXT, each on the output less the last one's compression
@@ -63,7 +65,7 @@ COMPRESSION_PASSES = 3         # fits of the quiet NEXT, each on the output less
 # The victim reaches the slicer about ten bits after it leaves the far end,
 # and nothing of it arrives within its first VICTIM_CURSORS[0] bits, so its
 # level steps are sent that much early. They then land at the start of the
-# held segments and stay out of the tap segments.
+# held segments and stay out of the victim's own segment.
 VICTIM_LEAD = 6
 
 # Fitted cursors of each response, first cursor and count.
@@ -73,6 +75,7 @@ HELD_CURSORS = (0, 8)          # NEXT with the victim held, main lobes only
 TAP_CURSORS = (0, 8)
 
 DELAY_CODES = [0, 32, 64, 80, 96, 112, 127]
+DELAY_LEAD = 1                 # bits before the first edge of the delay runs
 MONITOR_CODES = [0, 48, 80, 112, 127]
 SPAN_V = 3.0                   # DC sweep of the far-end source
 SPAN_STEP_V = 0.05
@@ -365,20 +368,30 @@ def front_deck(title, codes, vdd, timing, control, victim=None, aggressor=None, 
 def canceller_streams():
     """Victim, connector and serialiser symbols of the canceller run, and its segment starts."""
     bench = tomllib.loads(LANE_CODES.read_text())["bench"]
-    taps_end = 3 * TAP_BITS
-    count = taps_end + 2 * HELD_BITS
-    victim = [0] * (taps_end - VICTIM_LEAD) + [1] * HELD_BITS + [-1] * (HELD_BITS + VICTIM_LEAD)
+    count = 3 * TAP_BITS
+    victim = [0] * count
     aggressor = symbols_of(patterns.prbs31(count, seed=bench["aggressor_seed"]))
     serialiser = symbols_of(patterns.prbs31(count, seed=SERIALISER_SEED))
-    starts = {"taps": [k * TAP_BITS for k in range(3)], "high": taps_end, "low": taps_end + HELD_BITS,
-              "end": count}
+    starts = {"taps": [k * TAP_BITS for k in range(3)], "end": count}
     return victim, aggressor, serialiser, starts
 
 
 def victim_streams():
-    """Victim symbols of the victim run; the aggressor stays at one level."""
+    """Victim, connector and serialiser symbols of the victim run, and its segment starts.
+
+    The victim's PRBS7 runs with the aggressor held, and the held segments
+    follow with the aggressor and the serialiser on, weights at zero. Their
+    streams go on from the end of the canceller run's streams.
+    """
     bench = tomllib.loads(LANE_CODES.read_text())["bench"]
-    return symbols_of(patterns.prbs7(VICTIM_BITS, seed=bench["victim_seed"]))
+    count = VICTIM_BITS + 2 * HELD_BITS
+    prbs = symbols_of(patterns.prbs7(VICTIM_BITS, seed=bench["victim_seed"]))
+    victim = prbs[:VICTIM_BITS - VICTIM_LEAD] + [1] * HELD_BITS + [-1] * (HELD_BITS + VICTIM_LEAD)
+    skip, held = 3 * TAP_BITS, 2 * HELD_BITS
+    aggressor = [-1] * VICTIM_BITS + symbols_of(patterns.prbs31(skip + held, seed=bench["aggressor_seed"])[skip:])
+    serialiser = [-1] * VICTIM_BITS + symbols_of(patterns.prbs31(skip + held, seed=SERIALISER_SEED)[skip:])
+    starts = {"victim": 0, "high": VICTIM_BITS, "low": VICTIM_BITS + HELD_BITS, "end": count}
+    return victim, aggressor, serialiser, starts
 
 
 def tap_weights(tap):
@@ -394,17 +407,18 @@ def transient(stop_bits, step, table):
 
 def canceller_deck(vdd, timing):
     victim, aggressor, serialiser, starts = canceller_streams()
-    segments = [(starts["taps"][1] * UI_PS, tap_weights(1)), (starts["taps"][2] * UI_PS, tap_weights(2)),
-                (starts["high"] * UI_PS, [0, 0, 0])]
-    return front_deck("model extraction: NEXT and taps with the victim quiet, NEXT with the victim held",
+    segments = [(starts["taps"][1] * UI_PS, tap_weights(1)), (starts["taps"][2] * UI_PS, tap_weights(2))]
+    return front_deck("model extraction: NEXT and taps with the victim quiet",
                       base_codes(taps=tap_weights(0)), vdd, timing,
                       transient(starts["end"] + 2, CANCELLER_STEP, "canceller.txt"), victim, aggressor, serialiser,
                       segments, CANCELLER_OPTIONS)
 
 
 def victim_deck(vdd, timing):
-    return front_deck("model extraction: victim pulse with the aggressor held", base_codes(), vdd, timing,
-                      transient(VICTIM_BITS + 2, LANE_STEP, "victim.txt"), victim_streams())
+    victim, aggressor, serialiser, starts = victim_streams()
+    return front_deck("model extraction: victim pulse with the aggressor held, NEXT with the victim held",
+                      base_codes(), vdd, timing, transient(starts["end"] + 2, LANE_STEP, "victim.txt"),
+                      victim, aggressor, serialiser)
 
 
 def gain_deck(vdd, timing):
@@ -443,7 +457,7 @@ def gain_records(weight, victim, low, high):
 
 def delay_deck(vdd):
     """Aggressor buffer and delay line on a 5 GHz pattern, tap followers as load."""
-    bits = [0] * 3 + [1, 0] * 3
+    bits = [0] * DELAY_LEAD + [1, 0] * 3
     # KLU met a singular matrix in this deck's operating point at the slow
     # corner and failed it at the fast one, so the default solver runs here.
     lines = ["model extraction: alignment delay line against code",
@@ -979,7 +993,7 @@ def reduce_responses(canceller, victim_run, scale, table_mv, reference):
     weight gain of TAP_REF_WEIGHT. Returns a dict of parameter entries and
     the figures of the runs' checks.
     """
-    victim, aggressor, serialiser, starts = canceller_streams()
+    _, aggressor, serialiser, starts = canceller_streams()
     time_ps = canceller["time"] * 1e12
     out_mv = 1e3 * canceller["out"]
 
@@ -991,21 +1005,25 @@ def reduce_responses(canceller, victim_run, scale, table_mv, reference):
     tap_segments += [(starts["taps"][k] + STEP_BITS, starts["taps"][k] + TAP_BITS) for k in (1, 2)]
     next_term = (aggressor, *NEXT_CURSORS, None)
     terms = [next_term] + [(serialiser, *TAP_CURSORS, {k}) for k in range(3)]
-    inside = time_ps < (starts["high"] + 2) * UI_PS
-    corrected = out_mv[inside]
+    corrected = out_mv
     for _ in range(COMPRESSION_PASSES):
-        (next_pulse, *tap_pulses), _ = pulse_fit(time_ps[inside], corrected, terms, tap_segments)
-        quiet = waveform_of(time_ps[inside], [next_term], [next_pulse])
-        corrected = out_mv[inside] - compress(table_mv, TRANSFER_STEP_MV, quiet) + quiet
+        (next_pulse, *tap_pulses), _ = pulse_fit(time_ps, corrected, terms, tap_segments)
+        quiet = waveform_of(time_ps, [next_term], [next_pulse])
+        corrected = out_mv - compress(table_mv, TRANSFER_STEP_MV, quiet) + quiet
 
     # victim, fitted on the linear values behind the compression
+    victim, aggressor, _, starts = victim_streams()
+    time_ps = victim_run["time"] * 1e12
+    out_mv = 1e3 * victim_run["out"]
+    victim_part = time_ps < (starts["high"] + 2) * UI_PS
     inverse = expand_compression(table_mv, TRANSFER_STEP_MV)
-    (victim_pulse,), _ = pulse_fit(victim_run["time"] * 1e12, inverse(1e3 * victim_run["out"]),
-                                   [(victim_streams(), *VICTIM_CURSORS, None)], [(FIRST_BIT, VICTIM_BITS)])
+    (victim_pulse,), _ = pulse_fit(time_ps[victim_part], inverse(out_mv[victim_part]),
+                                   [(victim, *VICTIM_CURSORS, None)], [(FIRST_BIT, starts["high"])])
 
     # NEXT with the victim held: the measured pulse, and the scale that
     # gives the model the measured gain on top of its own victim waveform
     victim_term = (victim, *VICTIM_CURSORS, None)
+    next_term = (aggressor, *NEXT_CURSORS, None)
     held, figures = {}, {}
     for name in ("high", "low"):
         first, last = starts[name] + STEP_BITS, starts[name] + HELD_BITS

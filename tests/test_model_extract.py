@@ -253,27 +253,33 @@ def gaussian(height, centre_ps, width_ps, span):
 @pytest.fixture(scope="module")
 def response_runs():
     """Response runs of made-up pulses through a tanh victim path, NEXT passed at 0.8 while held."""
-    victim, aggressor, serialiser, starts = ex.canceller_streams()
+    _, aggressor, serialiser, starts = ex.canceller_streams()
     drive, out = tanh_transfer()
     table_mv = ex.transfer(drive, out)
     victim_pulse = gaussian(210.0, 450.0, 60.0, ex.VICTIM_CURSORS[1]) + gaussian(30.0, 560.0, 60.0, ex.VICTIM_CURSORS[1])
     next_pulse = gaussian(70.0, 280.0, 30.0, ex.NEXT_CURSORS[1]) - gaussian(70.0, 380.0, 30.0, ex.NEXT_CURSORS[1])
     taps = [gaussian(100.0, 270.0 + 25 * k, 35.0, ex.TAP_CURSORS[1]) for k in range(3)]
+
+    # canceller run, victim quiet
     time_ps = np.arange(0.0, (starts["end"] + 2) * ex.UI_PS, 1.0)
-    victim_mv = ex.waveform_of(time_ps, [(victim, *ex.VICTIM_CURSORS, None)], [victim_pulse])
     next_mv = ex.waveform_of(time_ps, [(aggressor, *ex.NEXT_CURSORS, None)], [next_pulse])
-    held = time_ps >= starts["high"] * ex.UI_PS
-    out_mv = ex.compress(table_mv, ex.TRANSFER_STEP_MV, victim_mv + np.where(held, 0.8, 1.0) * next_mv) + 3.0
+    out_mv = ex.compress(table_mv, ex.TRANSFER_STEP_MV, next_mv) + 3.0
     for k in range(3):
         first = starts["taps"][k] * ex.UI_PS
-        last = starts["taps"][k + 1] * ex.UI_PS if k < 2 else starts["high"] * ex.UI_PS
+        last = starts["taps"][k + 1] * ex.UI_PS if k < 2 else np.inf
         # each weight step takes effect at its segment start
         part = (time_ps >= first) & (time_ps < last)
         out_mv[part] += ex.waveform_of(time_ps[part], [(serialiser, *ex.TAP_CURSORS, None)], [taps[k]])
     canceller = {"time": 1e-12 * time_ps, "out": 1e-3 * out_mv}
-    time_ps = np.arange(0.0, (ex.VICTIM_BITS + 2) * ex.UI_PS, 1.0)
-    linear = ex.waveform_of(time_ps, [(ex.victim_streams(), *ex.VICTIM_CURSORS, None)], [victim_pulse])
-    victim_run = {"time": 1e-12 * time_ps, "out": 1e-3 * (ex.compress(table_mv, ex.TRANSFER_STEP_MV, linear) - 2.0)}
+
+    # victim run, then the victim held with the aggressor on
+    victim, aggressor, _, starts = ex.victim_streams()
+    time_ps = np.arange(0.0, (starts["end"] + 2) * ex.UI_PS, 1.0)
+    linear = ex.waveform_of(time_ps, [(victim, *ex.VICTIM_CURSORS, None)], [victim_pulse])
+    next_mv = ex.waveform_of(time_ps, [(aggressor, *ex.NEXT_CURSORS, None)], [next_pulse])
+    held = time_ps >= starts["high"] * ex.UI_PS
+    out_mv = ex.compress(table_mv, ex.TRANSFER_STEP_MV, linear + np.where(held, 0.8, 1.0) * next_mv) - 2.0
+    victim_run = {"time": 1e-12 * time_ps, "out": 1e-3 * out_mv}
     return canceller, victim_run, table_mv, victim_pulse, next_pulse, taps
 
 
@@ -299,9 +305,13 @@ def test_response_runs_give_back_their_pulses_and_the_held_scale(response_runs):
 
 def test_response_run_that_ends_early_fails(response_runs):
     canceller, victim_run, table_mv, *_ = response_runs
-    short = {"time": canceller["time"][:12000], "out": canceller["out"][:12000]}
+    short = {"time": canceller["time"][:9000], "out": canceller["out"][:9000]}
     with pytest.raises(ex.ExtractError):
         ex.reduce_responses(short, victim_run, 1.0, table_mv, 10.0)
+    # a victim run that stops within its second held segment
+    short = {"time": victim_run["time"][:9000], "out": victim_run["out"][:9000]}
+    with pytest.raises(ex.ExtractError):
+        ex.reduce_responses(canceller, short, 1.0, table_mv, 10.0)
     short = {"time": victim_run["time"][:3000], "out": victim_run["out"][:3000]}
     with pytest.raises(ex.ExtractError):
         ex.reduce_responses(canceller, short, 1.0, table_mv, 10.0)

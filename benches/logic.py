@@ -173,6 +173,58 @@ def h1_code(params):
     return int(round(1e3 * values[main + 1] / params["thr_lsb_mv"]))
 
 
+def training_gain(params, bits=2000):
+    """NEXT gain of the adaptation's samples against the quiet victim path.
+
+    The adaptation samples the monitor on a one after a one, across the UI,
+    where the victim path compresses and passes the NEXT at less than its
+    quiet gain. The gain is the least-squares ratio of the NEXT as the
+    compressed path passes it to the NEXT at the victim's own VGA gain.
+    """
+    import patterns
+    import superpose
+    codes = codes_of(params)
+    victim_bits = np.array(patterns.prbs7(bits, seed=0x7F))
+    aggressor = 2.0 * np.array(patterns.prbs31(bits, seed=0x2545F491)) - 1.0
+    victim = 2.0 * victim_bits - 1.0
+    main = superpose.main_cursor(params, codes)
+    decisions = np.arange(200, bits)
+    ones = (victim_bits[decisions - main] == 1) & (victim_bits[decisions - main - 1] == 1)
+    quiet = superpose.gain(params, "victim_gain", codes["victim"])
+    passed = linear = 0.0
+    for tau in FIT_TAU_PS:
+        streams = superpose.stream_cursors(params, codes, params["aggressor_delay_ps"], tau)
+        own = superpose.superposed(*streams["victim"], victim, bits)
+        next_v = superpose.superposed(*streams["next"], aggressor, bits)
+        silent = np.zeros(bits)
+        through = (superpose.slicer_input(params, codes, own, next_v, silent)
+                   - superpose.slicer_input(params, codes, own, silent, silent))[decisions][ones]
+        reference = quiet * next_v[decisions][ones]
+        passed += float(np.dot(through, reference))
+        linear += float(np.dot(reference, reference))
+    if linear <= 0.0:
+        raise LogicError("no NEXT at the adaptation's samples")
+    return passed / linear
+
+
+def training_code(params):
+    """Canceller VGA code for the delay search and the adaptation (TRAINGAIN).
+
+    The largest code whose gain against the unity code's is at most the
+    training samples' NEXT gain. Rounding down was kept because the
+    adaptation also settles a little short of the least-squares weights.
+    """
+    table = np.asarray(params["victim_gain"], dtype=float)
+    if table.shape != (63,) or not np.all(np.isfinite(table)):
+        raise LogicError("victim_gain must hold 63 finite values")
+    unity = int(round(params["unity_code"]))
+    ratio = training_gain(params)
+    fits = [code for code in range(1, 32) if table[code + 31] <= ratio * table[unity + 31]]
+    if not fits:
+        raise LogicError(f"no canceller code at or below {ratio:.3f} of the unity gain")
+    return max(fits)
+
+
 def aggressor_cursors(params, delay, taps, tau):
     import superpose
     codes = codes_of(params, delay, taps)

@@ -26,6 +26,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import extract  # noqa: E402
 import lane  # noqa: E402
+import logic  # noqa: E402
 import lanecheck as lc  # noqa: E402
 import params as pf  # noqa: E402
 import patterns  # noqa: E402
@@ -88,9 +89,24 @@ def results(text):
     return found
 
 
-def train(binary, folder, params_path, name, offsets, phase_ps):
+def register_codes(params, train_code):
+    """Plusargs of the codes that the host writes from the extraction before a bring-up.
+
+    The victim and canceller VGAs sit at the unity code and h1 at the
+    victim's first post-cursor. The delay search and the adaptation run the
+    canceller at the training code, and tracking stays off in mission,
+    because it adapts at the unity code with the victim active and would
+    pull the weights back to the compressed NEXT.
+    """
+    unity = int(round(params["unity_code"]))
+    return [f"+victim_code={unity}", f"+canceller_code={unity}", f"+h1={logic.h1_code(params)}",
+            f"+train_code={train_code}", "+tracking=0"]
+
+
+def train(binary, folder, params_path, name, offsets, phase_ps, registers=()):
     arguments = [str(binary), f"+params={params_path}", f"+seed={SEED}", f"+offsets={offsets}",
-                 f"+agg_phase_ps={phase_ps}", f"+limit_us={LIMIT_US}", f"+mission_us={MISSION_US}"]
+                 f"+agg_phase_ps={phase_ps}", f"+limit_us={LIMIT_US}", f"+mission_us={MISSION_US}",
+                 *registers]
     result = subprocess.run(arguments, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / f"{name}.log").write_text(result.stdout)
     if result.returncode != 0 or "%Error" in result.stdout:
@@ -244,8 +260,10 @@ def bench(with_lane, bits):
     if mismatch > 0.01:
         raise ModelError(f"the SystemVerilog model and superpose.py differ by {mismatch:.3f} mV")
     nominal = params["aggressor_delay_ps"]
-    drawn = train(binary, folder, params_path, "train_drawn", 1, nominal)
-    clean = train(binary, folder, params_path, "train_zero", 0, nominal)
+    figures["code_train_canceller"] = logic.training_code(params)
+    registers = register_codes(params, figures["code_train_canceller"])
+    drawn = train(binary, folder, params_path, "train_drawn", 1, nominal, registers)
+    clean = train(binary, folder, params_path, "train_zero", 0, nominal, registers)
     for name, found in (("drawn", drawn), ("zero", clean)):
         if not found["trained"]:
             raise TrainingError(f"training with {name} offsets stopped in state {found['state']:.0f}, "
@@ -299,7 +317,8 @@ def main(argv=None):
         print(f"model.py: {error}", file=sys.stderr)
         sim.print_figures(dict(error.figures, cpu_s=sim.child_cpu_seconds()))
         return 1
-    except (ModelError, extract.ExtractError, pf.ParamError, sp.EyeError, sim.BenchError, lc.MeasureError,
+    except (ModelError, logic.LogicError, extract.ExtractError, pf.ParamError, sp.EyeError, sim.BenchError,
+            lc.MeasureError,
             OSError, KeyError, ValueError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         print(f"cpu_s = {sim.child_cpu_seconds():.1f}")

@@ -5,7 +5,7 @@
 
 module tb_model;
 
-  logic        clk312, clk156, rst_n;
+  logic        clk312, clk156, rst_n, auto_start;
   logic [31:0] word, agg_word;
   logic [3:0]  mon;
 
@@ -62,22 +62,49 @@ module tb_model;
     .mon_delay (mon_delay)
   );
 
-  vx_ctrl logic_top (.auto_start (1'b1), .*);
+  vx_ctrl logic_top (.*);
 
   // ----------------------------------------------------------------------------
   // APB access
   // ----------------------------------------------------------------------------
 
-  localparam logic [7:0] A_CONTROL = 8'h00, A_ERRORS = 8'h6C, A_BITS_LOW = 8'h70, A_CYCLES = 8'h78;
-  localparam logic [31:0] CHECKING = 32'h144;
+  localparam logic [7:0] A_CONTROL = 8'h00, A_ANALOG = 8'h08, A_ERRORS = 8'h6C, A_BITS_LOW = 8'h70;
+  localparam logic [7:0] A_TRAINGAIN = 8'h68, A_CYCLES = 8'h78;
+  localparam logic [31:0] CHECKING = 32'h140, TRACKING = 32'h004;
 
   `include "apb_master.svh"
+
+  // ----------------------------------------------------------------------------
+  // Register writes ahead of the bring-up
+  // ----------------------------------------------------------------------------
+  // +victim_code=N, +canceller_code=N and +h1=N set the ANALOG register from
+  // the extraction (reset codes otherwise), +train_code=N sets the canceller
+  // code of the delay search and the adaptation (TRAINGAIN), and
+  // +writeK=AADDDDDDDD (K = 0..7, hex address and data) writes any other
+  // register. The bring-up starts after the writes.
+
+  task automatic setup_registers();
+    int          victim, canceller, h1_code, train_code;
+    logic [39:0] write;
+    string       name;
+    if (!$value$plusargs("victim_code=%d", victim)) victim = 18;
+    if (!$value$plusargs("canceller_code=%d", canceller)) canceller = 18;
+    if (!$value$plusargs("h1=%d", h1_code)) h1_code = 7;
+    if (tracking == 0) apb_write(A_CONTROL, CHECKING & ~32'h100);
+    apb_write(A_ANALOG, {8'(h1_code), 3'd0, 5'(canceller), 2'd0, 6'(victim), 6'd0, 2'(int'(model.extracted_peak))});
+    if ($value$plusargs("train_code=%d", train_code)) apb_write(A_TRAINGAIN, 32'h100 | 32'(train_code[4:0]));
+    for (int k = 0; k < 8; k++) begin
+      name = $sformatf("write%0d=%%h", k);
+      if ($value$plusargs(name, write)) apb_write(write[39:32], write[31:0]);
+    end
+  endtask
 
   // ----------------------------------------------------------------------------
   // Bring-up, then a stretch of mission mode
   // ----------------------------------------------------------------------------
   // +limit_us=T bounds the bring-up, +mission_us=T sets the stretch over which
-  // the PRBS checker's errors are counted.
+  // the PRBS checker's errors are counted, and +tracking=0 keeps the trained
+  // codes over it.
 
   task automatic show_codes();
     $display("result: ctle_peak = %0d", ctle_peak);
@@ -98,14 +125,19 @@ module tb_model;
   endtask
 
   real         limit_us, mission_us, released, trained;
+  int          tracking;
   logic [31:0] cycles, errors_start, errors_end, bits_start, bits_end;
 
   initial begin
     if (!$value$plusargs("limit_us=%f", limit_us)) limit_us = 2000.0;
+    if (!$value$plusargs("tracking=%d", tracking)) tracking = 1;
     if (!$value$plusargs("mission_us=%f", mission_us)) mission_us = 20.0;
     psel = 1'b0; penable = 1'b0; pwrite = 1'b0; paddr = '0; pwdata = '0;
+    auto_start = 1'b0;
     rst_n = 1'b0;
     #20ns rst_n = 1'b1;
+    setup_registers();
+    auto_start = 1'b1;
     released = $realtime;
     fork
       wait (mission || error);
@@ -121,7 +153,7 @@ module tb_model;
       $finish;
     end
     apb_read(A_CYCLES, cycles);
-    apb_write(A_CONTROL, CHECKING);
+    apb_write(A_CONTROL, tracking != 0 ? CHECKING | TRACKING : CHECKING);
     #2us;
     apb_read(A_ERRORS, errors_start);
     apb_read(A_BITS_LOW, bits_start);

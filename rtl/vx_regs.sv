@@ -158,7 +158,7 @@ module vx_regs (
   localparam logic [7:0] A_LEVEL     = 8'h44, A_LAGCFG   = 8'h48, A_PHASE     = 8'h4C;
   localparam logic [7:0] A_DELAYCFG  = 8'h50, A_ADAPT    = 8'h54, A_SELECT    = 8'h58;
   localparam logic [7:0] A_TIMING    = 8'h5C, A_LOCKCFG  = 8'h60, A_TRACK     = 8'h64;
-  localparam logic [7:0] A_ERRORS    = 8'h6C, A_BITS_LOW  = 8'h70;
+  localparam logic [7:0] A_TRAINGAIN = 8'h68, A_ERRORS   = 8'h6C, A_BITS_LOW  = 8'h70;
   localparam logic [7:0] A_BITS_HIGH = 8'h74, A_CYCLES   = 8'h78;
 
   // ----------------------------------------------------------------------------
@@ -170,6 +170,7 @@ module vx_regs (
   logic [15:0] to_reset, to_bias, to_offset, to_lag, to_delay, to_adapt, to_lock;
   logic [31:0] bringup, cal, level, lagcfg, phase, delaycfg, adapt, select, timing;
   logic [31:0] lockcfg, track;
+  logic [8:0]  traingain;
   logic        write;
 
   assign write   = psel && penable && pwrite;
@@ -180,7 +181,7 @@ module vx_regs (
       A_CONTROL, A_STATUS, A_ANALOG, A_TRIM, A_MONITOR, A_CANCEL, A_LAG, A_RESULT,
       A_TO_RESET, A_TO_BIAS, A_TO_OFFSET, A_TO_LAG, A_TO_DELAY, A_TO_ADAPT, A_TO_LOCK,
       A_BRINGUP, A_CAL, A_LEVEL, A_LAGCFG, A_PHASE, A_DELAYCFG, A_ADAPT, A_SELECT,
-      A_TIMING, A_LOCKCFG, A_TRACK, A_ERRORS, A_BITS_LOW, A_BITS_HIGH,
+      A_TIMING, A_LOCKCFG, A_TRACK, A_TRAINGAIN, A_ERRORS, A_BITS_LOW, A_BITS_HIGH,
       A_CYCLES: pslverr = 1'b0;
       default:  pslverr = psel && penable;
     endcase
@@ -211,6 +212,7 @@ module vx_regs (
       timing    <= {2'd0, 2'd2, 4'd3, 3'd0, 5'd8, 3'd0, 5'd31, 3'd0, 5'd6};
       lockcfg   <= {16'd0, 16'd64};
       track     <= {16'd4, 4'd0, 4'd2, 4'd0, 4'd7};
+      traingain <= '0;
     end else begin
       // start, restart and counter clear are pulses
       control[1:0] <= 2'b00;
@@ -241,6 +243,7 @@ module vx_regs (
           A_TIMING:    timing    <= pwdata;
           A_LOCKCFG:   lockcfg   <= pwdata;
           A_TRACK:     track     <= pwdata;
+          A_TRAINGAIN: traingain <= pwdata[8:0];
           default: ;
         endcase
       end
@@ -292,6 +295,7 @@ module vx_regs (
       A_TIMING:    prdata = timing;
       A_LOCKCFG:   prdata = lockcfg;
       A_TRACK:     prdata = track;
+      A_TRAINGAIN: prdata = {23'd0, traingain};
       A_ERRORS:    prdata = prbs_errors;
       A_BITS_LOW:  prdata = prbs_bits[31:0];
       A_BITS_HIGH: prdata = {16'd0, prbs_bits[47:32]};
@@ -372,7 +376,10 @@ module vx_regs (
 
   assign ctle_peak      = analog[1:0];
   assign victim_code    = force_victim_zero ? 6'sd0 : weight(analog[13:8]);
-  assign canceller_code = analog[20:16];
+  // The delay search and the adaptation may run the canceller VGA at its own
+  // code, so that weights trained against the compressed NEXT of the active
+  // victim fit the quiet NEXT at the ANALOG code.
+  assign canceller_code = (traingain[8] && (state == 4'd5 || state == 4'd6)) ? traingain[4:0] : analog[20:16];
   assign h1             = analog[31:24];
   assign minus_h1       = (h1 == -8'sd128) ? 8'sd127 : -h1;
 

@@ -385,13 +385,19 @@ module vx_model (
     return 1.0 + (next_scale_low - 1.0) * victim_mv / held_low_mv;
   endfunction
 
-  function automatic real stream_sum(cursors_t set, longint k, real dt, bit aggressor);
+  // The sums read the cursor tables in place, because a copy of a table for
+  // every decision took about a tenth of a training run.
+  function automatic real stream_sum(bit monitor, int stream, longint k, real dt, bit aggressor);
     real    total, value;
     longint n;
+    int     first, count;
+    first = monitor ? monitor_cursors[stream].first : data_cursors[stream].first;
+    count = monitor ? monitor_cursors[stream].count : data_cursors[stream].count;
     total = 0.0;
-    for (int j = 0; j < set.count; j++) begin
-      n = k - (set.first + j);
-      value = set.value[j] + dt * set.slope[j];
+    for (int j = 0; j < count; j++) begin
+      n = k - (first + j);
+      value = monitor ? monitor_cursors[stream].value[j] + dt * monitor_cursors[stream].slope[j]
+                      : data_cursors[stream].value[j] + dt * data_cursors[stream].slope[j];
       if (aggressor) total += (n < 0 || !aggressor_bits[int'(n % HISTORY)]) ? -value : value;
       else total += (n < 0 || !victim_bits[int'(n % HISTORY)]) ? -value : value;
     end
@@ -401,15 +407,9 @@ module vx_model (
   // slicer input in mV at decision k, jittered by dt
   function automatic real slicer_input(longint k, real dt, bit monitor);
     real victim_mv, next_mv, canceller_mv;
-    if (monitor) begin
-      victim_mv = 1.0e3 * stream_sum(monitor_cursors[VICTIM], k, dt, 1'b0);
-      next_mv = 1.0e3 * stream_sum(monitor_cursors[NEXT], k, dt, 1'b1);
-      canceller_mv = 1.0e3 * stream_sum(monitor_cursors[CANCELLER], k, dt, 1'b1);
-    end else begin
-      victim_mv = 1.0e3 * stream_sum(data_cursors[VICTIM], k, dt, 1'b0);
-      next_mv = 1.0e3 * stream_sum(data_cursors[NEXT], k, dt, 1'b1);
-      canceller_mv = 1.0e3 * stream_sum(data_cursors[CANCELLER], k, dt, 1'b1);
-    end
+    victim_mv = 1.0e3 * stream_sum(monitor, VICTIM, k, dt, 1'b0);
+    next_mv = 1.0e3 * stream_sum(monitor, NEXT, k, dt, 1'b1);
+    canceller_mv = 1.0e3 * stream_sum(monitor, CANCELLER, k, dt, 1'b1);
     return victim_gain[$signed(victim_code) + 31] * compressed(victim_mv + next_scale(victim_mv) * next_mv)
            + canceller_mv;
   endfunction

@@ -56,6 +56,7 @@ module vx_canceller_train
   input  logic [3:0]         cursor_shift,
   input  logic [3:0]         final_extra,
   input  logic [1:0]         dither_shift,
+  input  logic [1:0]         adapt_dither,
   input  logic [3:0]         track_block,
   input  logic [3:0]         track_threshold,
   input  logic [15:0]        track_rounds,
@@ -511,6 +512,13 @@ module vx_canceller_train
 
   assign dither_level = 8'($signed({1'b0, dither_count}) - 6'sd16) <<< dither_shift;
 
+  // Around the data level the adaptation may dither the threshold too, so
+  // that the error sign's correlation grows with the residual alike at every
+  // phase, whatever the spread of the victim's own ISI there.
+  logic signed [9:0] adapt_offset;
+
+  assign adapt_offset = 10'($signed({1'b0, dither_count}) - 6'sd16) <<< (adapt_dither - 2'd1);
+
   assign writing    = owner == OWNER_SWEEP || owner == OWNER_LAG || (owner == OWNER_DELAY && delay_writing);
   assign delay_code = code;
   assign tap0       = weight0;
@@ -526,6 +534,8 @@ module vx_canceller_train
       mon_threshold = '0;
     else if (owner == OWNER_DELAY && delay_threshold_dither)
       mon_threshold = dither_level;
+    else if (owner == OWNER_DELAY && sums_level && adapt_dither != 0)
+      mon_threshold = clamp8(10'(level[phase_now]) + adapt_offset);
     else
       mon_threshold = level[phase_now];
   end

@@ -110,7 +110,7 @@ module vx_ctrl (
   logic signed [7:0]  level_start;
   logic [3:0]         level_block, delay_step, delay_fine_step, adapt_block, final_block, rail_quarters;
   logic [3:0]         stride_rounds, averaged_rounds, cursor_shift, step_down, final_extra;
-  logic [1:0]         sweep_shift, stride_first, dither_shift;
+  logic [1:0]         sweep_shift, stride_first, dither_shift, adapt_dither;
   logic [3:0]         track_block, track_threshold;
   logic [4:0]         lag_samples, count_samples, timing_samples, timing_weight, cursor_samples;
   logic [2:0]         lag_phase, phase_count;
@@ -157,7 +157,7 @@ module vx_ctrl (
     .stride_first (stride_first), .stride_rounds (stride_rounds), .step_down (step_down),
     .count_samples (count_samples), .timing_samples (timing_samples),
     .timing_weight (timing_weight), .cursor_samples (cursor_samples), .cursor_shift (cursor_shift),
-    .dither_shift (dither_shift), .lock_words (lock_words), .track_block (track_block),
+    .dither_shift (dither_shift), .adapt_dither (adapt_dither), .lock_words (lock_words), .track_block (track_block),
     .track_threshold (track_threshold), .track_rounds (track_rounds),
     .state (state), .status (status), .fail_unit (fail_unit), .prbs_locked (prbs_locked),
     .even_parity (even_offset), .lag (lag), .lag_phase (lag_phase), .lag_peak (lag_peak),
@@ -362,7 +362,7 @@ module vx_ctrl (
     .rail_quarters (rail_quarters), .stride_first (stride_first), .stride_rounds (stride_rounds),
     .step_down (step_down), .count_samples (count_samples), .timing_samples (timing_samples),
     .timing_weight (timing_weight), .cursor_samples (cursor_samples), .cursor_shift (cursor_shift),
-    .final_extra (final_extra), .dither_shift (dither_shift), .track_block (track_block), .track_threshold (track_threshold), .track_rounds (track_rounds),
+    .final_extra (final_extra), .dither_shift (dither_shift), .adapt_dither (adapt_dither), .track_block (track_block), .track_threshold (track_threshold), .track_rounds (track_rounds),
     .done (train_done), .fail (train_fail), .writing (train_writing),
     .victim_zero (train_victim_zero), .delay_code (train_delay_code),
     .tap0 (train_tap0), .tap1 (train_tap1), .tap2 (train_tap2),

@@ -67,6 +67,7 @@ module vx_regs (
   output logic [4:0]         cursor_samples,
   output logic [3:0]         cursor_shift,
   output logic [1:0]         dither_shift,
+  output logic [1:0]         adapt_dither,
   output logic [15:0]        lock_words,
   output logic [3:0]         track_block,
   output logic [3:0]         track_threshold,
@@ -209,7 +210,7 @@ module vx_regs (
       delaycfg  <= {8'd0, 4'd2, 4'd8, 1'b0, 7'd127, 1'b0, 7'd0};
       adapt     <= {4'd7, 4'd2, 4'd2, 8'd16, 8'd3, 4'd6};
       select    <= {4'd4, 4'd0, 4'd1, 2'd0, 2'd0, 3'd0, 5'd7, 4'd0, 4'd0};
-      timing    <= {2'd0, 2'd2, 4'd3, 3'd0, 5'd8, 3'd0, 5'd31, 3'd0, 5'd6};
+      timing    <= {2'd1, 2'd2, 4'd3, 3'd0, 5'd8, 3'd0, 5'd31, 3'd0, 5'd6};
       lockcfg   <= {16'd0, 16'd64};
       track     <= {16'd4, 4'd0, 4'd2, 4'd0, 4'd7};
       traingain <= '0;
@@ -357,6 +358,7 @@ module vx_regs (
   assign cursor_samples   = timing[20:16];
   assign cursor_shift     = timing[27:24];
   assign dither_shift     = timing[29:28];
+  assign adapt_dither     = timing[31:30];
   assign lock_words       = lockcfg[15:0];
   assign track_block      = track[3:0];
   assign track_threshold  = track[11:8];

@@ -62,7 +62,7 @@ module tb_logic;
   localparam logic [7:0] A_TO_LAG = 8'h2C, A_TO_DELAY = 8'h30, A_TO_ADAPT = 8'h34;
   localparam logic [7:0] A_TO_LOCK = 8'h38, A_PHASE = 8'h4C, A_LAGCFG = 8'h48;
   localparam logic [7:0] A_DELAYCFG = 8'h50, A_ADAPT = 8'h54;
-  localparam logic [7:0] A_ERRORS = 8'h6C, A_BITS_LOW = 8'h70, A_BITS_HIGH = 8'h74;
+  localparam logic [7:0] A_TRAINGAIN = 8'h68, A_ERRORS = 8'h6C, A_BITS_LOW = 8'h70, A_BITS_HIGH = 8'h74;
   localparam logic [7:0] A_CYCLES = 8'h78;
 
   localparam logic [31:0] CONTROL_DEFAULT = 32'h044;
@@ -169,6 +169,21 @@ module tb_logic;
       end
       if (int'(state) == S_ERROR) break;
     end
+  endtask
+
+  // +h1=N, +victim_code=N and +canceller_code=N set the ANALOG register as
+  // the host sets it from the extraction, +train_code=N sets TRAINGAIN, and
+  // +writeK=AADDDDDDDD (K = 0..7, hex address and data) writes any register.
+  task automatic write_codes();
+    int          victim, canceller, train_code;
+    logic [39:0] write;
+    if (!$value$plusargs("h1=%d", h1_code)) h1_code = 7;
+    if (!$value$plusargs("victim_code=%d", victim)) victim = 18;
+    if (!$value$plusargs("canceller_code=%d", canceller)) canceller = 18;
+    apb_write(A_ANALOG, {8'(h1_code), 3'd0, 5'(canceller), 2'd0, 6'(victim), 8'h03});
+    if ($value$plusargs("train_code=%d", train_code)) apb_write(A_TRAINGAIN, 32'h100 | 32'(train_code[4:0]));
+    for (int k = 0; k < 8; k++)
+      if ($value$plusargs($sformatf("write%0d=%%h", k), write)) apb_write(write[39:32], write[31:0]);
   endtask
 
   task automatic reset_logic();
@@ -322,7 +337,7 @@ module tb_logic;
     bit          reached;
     logic [31:0] value, errors, bits_low;
     reset_logic();
-    if ($value$plusargs("h1=%d", h1_code)) apb_write(A_ANALOG, {8'(h1_code), 24'h12_1203});
+    write_codes();
     // one candidate code, no coarse or fine steps
     if ($value$plusargs("delay_code=%d", pinned_code))
       apb_write(A_DELAYCFG, {8'd0, 4'd0, 4'd0, 1'b0, 7'(pinned_code), 1'b0, 7'(pinned_code)});
@@ -487,7 +502,7 @@ module tb_logic;
   task automatic case_timeouts_training();
     logic [31:0] saved;
     reset_logic();
-    if ($value$plusargs("h1=%d", h1_code)) apb_write(A_ANALOG, {8'(h1_code), 24'h12_1203});
+    write_codes();
     short_training();
     for (int i = 3; i < 6; i++) begin
       apb_read(timeout_addresses[i], saved);
@@ -509,7 +524,7 @@ module tb_logic;
     logic [31:0] saved;
     bit          reached;
     reset_logic();
-    if ($value$plusargs("h1=%d", h1_code)) apb_write(A_ANALOG, {8'(h1_code), 24'h12_1203});
+    write_codes();
     short_training();
     foreach (timeout_addresses[i]) begin
       apb_read(timeout_addresses[i], saved);
@@ -536,7 +551,7 @@ module tb_logic;
     logic [31:0] value, written;
     bit          reached;
     reset_logic();
-    if ($value$plusargs("h1=%d", h1_code)) apb_write(A_ANALOG, {8'(h1_code), 24'h12_1203});
+    write_codes();
     short_training();
     apb_write(A_CONTROL, (CONTROL_DEFAULT & ~TRACKING) | START);
     wait_state(S_MISSION, 400000, reached);

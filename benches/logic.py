@@ -21,7 +21,11 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
+# one BLAS thread, as every simulation of the project
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -37,11 +41,11 @@ SEEDS = (3, 4, 5, 6, 7, 8, 9, 10)
 LAG_WINDOW = 40
 DELAY_TARGETS = {"delay_early": 12, "delay_middle": 64, "delay_late": 115}
 
-# Trained codes may lose at most the margin that the canceller's transistor
-# least-squares optimum leaves over the specification's 12 dB at its worst
-# corner (13.2 dB at fast), or the lane cannot meet 12 dB even with a
-# perfect model.
-TOLERANCE_DB = 1.2
+# Trained codes may lose at most 1 dB of the model's quiet suppression
+# against its integer optimum. At fast the model's best codes give 13.6 dB
+# on transistors, 1.6 dB over the specification's 12 dB, and 0.6 dB of that
+# is kept for the spread between the model and the transistors.
+TOLERANCE_DB = 1.0
 
 RAIL_EXCESS = 1.1              # largest least-squares weight of the rail case against code 31's gain
 APART_GAIN = 3.0               # smallest least-squares weight of the apart case, LSB
@@ -171,6 +175,13 @@ def h1_code(params):
     first, values = superpose.cursors(params, codes, params["aggressor_delay_ps"])
     main = superpose.main_cursor(params, codes) - first
     return int(round(1e3 * values[main + 1] / params["thr_lsb_mv"]))
+
+
+def register_args(params):
+    """Plusargs of the codes that the host writes from a parameter file before a bring-up."""
+    unity = int(round(params["unity_code"]))
+    return [f"+h1={h1_code(params)}", f"+victim_code={unity}", f"+canceller_code={unity}",
+            f"+train_code={training_code(params)}"]
 
 
 def training_gain(params, bits=2000):
@@ -381,6 +392,89 @@ def best_delay(params):
     return best
 
 
+# ------------------------------------------------------------------------------
+# Quiet suppression
+# ------------------------------------------------------------------------------
+# The training cases are judged by the figure of the suppression row as the
+# model gives it: NEXT peak to peak over one PRBS7 period with the victim
+# quiet, at the trained codes against the weights zeroed, with both VGAs at
+# the unity code.
+
+def quiet_codes(params, delay, taps):
+    codes = codes_of(params, delay, taps, h1_code(params))
+    codes["peak"] = int(params["ctle_peak"])
+    return codes
+
+
+def quiet_suppression(params, delay, taps):
+    import superpose
+    return superpose.model_suppression(params, quiet_codes(params, delay, taps))[2]
+
+
+def quiet_problem(params):
+    """The NEXT waveform with the weights zeroed and each tap's waveform per LSB at the reference line.
+
+    A tap's waveform at another delay code is the same periodic waveform
+    later by the line's extra delay.
+    """
+    import patterns
+    import superpose
+    symbols = 2 * np.asarray(patterns.prbs7(127, seed=superpose.SUPPRESSION_SEED), dtype=float) - 1
+    reference = int(params["tap_ref_delay_code"])
+    time_ps, off = superpose.aggressor_waveform(params, quiet_codes(params, reference, (0, 0, 0)), symbols)
+    unit = float(pf_code_table(params, 1))
+    taps = []
+    for tap in range(3):
+        weights = [0, 0, 0]
+        weights[tap] = 1
+        _, wave = superpose.aggressor_waveform(params, quiet_codes(params, reference, weights), symbols)
+        taps.append((wave - off) / unit)
+    return time_ps, off, np.array(taps)
+
+
+def quiet_search(params, problem, delay, span=2):
+    """Integer codes within the rail of the least peak-to-peak residual at one delay code.
+
+    The search covers span codes either side of the codes nearest the
+    least-squares gains, each clipped to -31..31.
+    """
+    time_ps, off, taps = problem
+    period = time_ps[-1] - time_ps[0] + (time_ps[1] - time_ps[0])
+    line = params["delay_ps"][delay] - params["delay_ps"][int(params["tap_ref_delay_code"])]
+    shifted = np.array([np.interp(time_ps - line, time_ps, wave, period=period) for wave in taps]).T
+    gains, *_ = np.linalg.lstsq(shifted, -off, rcond=None)
+    table = np.asarray(params["weight_gain"], dtype=float)
+    centre = weight_codes(params, np.clip(gains, table[0], table[62]))
+    spans = [range(max(-31, code - span), min(31, code + span) + 1) for code in centre]
+    sets = np.array(list(itertools.product(*spans)))
+    residual = off[:, None] + shifted @ table[sets + 31].T
+    spread = np.ptp(residual, axis=0)
+    best = int(np.argmin(spread))
+    return sets[best], 20 * math.log10(np.ptp(off) / spread[best])
+
+
+def best_quiet_delay(params, refine=3):
+    """Delay code and codes of the model's best quiet suppression, within the rail.
+
+    Every code is searched on the shifted waveforms, and the best few are
+    measured again by the model's own figure.
+    """
+    problem = quiet_problem(params)
+    found = sorted(((quiet_search(params, problem, delay)[1], delay) for delay in range(128)), reverse=True)
+    best = None
+    for _, delay in found[:refine]:
+        codes, _ = quiet_search(params, problem, delay)
+        figure = quiet_suppression(params, delay, codes)
+        if best is None or figure > best[1]:
+            best = (delay, figure, codes)
+    return best, problem
+
+
+def quiet_optimum_at(params, problem, delay):
+    codes, _ = quiet_search(params, problem, delay)
+    return codes, quiet_suppression(params, delay, codes)
+
+
 def shifted_params(params, shift_ps):
     """The same slice with the coupled path shift_ps later."""
     moved = dict(params)
@@ -563,7 +657,7 @@ def main(argv=None):
 
     tt_path = bench.params_path("tt")
     tt = pf.read(tt_path)
-    h1 = f"+h1={h1_code(tt)}"
+    h1 = register_args(tt)
 
     for name in ("prbs7", "prbs31", "gearbox_monitor", "timeouts_early"):
         record(name, lambda notes, name=name: tb_verdict(bench.simulate(name, name, tt_path), notes))
@@ -586,12 +680,12 @@ def main(argv=None):
 
     record("calibration_fail", calibration_fail)
     record("timeouts_training", lambda notes: tb_verdict(
-        bench.simulate("timeouts_training", "timeouts_training", tt_path, h1), notes))
+        bench.simulate("timeouts_training", "timeouts_training", tt_path, *h1), notes))
 
     # Design review R24: restarts after every state's time-out, and codes
     # written by hand in mission with tracking off
-    record("restart", lambda notes: tb_verdict(bench.simulate("restart", "restart", tt_path, h1), notes))
-    record("hand_write", lambda notes: tb_verdict(bench.simulate("hand_write", "hand_write", tt_path, h1), notes))
+    record("restart", lambda notes: tb_verdict(bench.simulate("restart", "restart", tt_path, *h1), notes))
+    record("hand_write", lambda notes: tb_verdict(bench.simulate("hand_write", "hand_write", tt_path, *h1), notes))
 
     # ----------------------------------------------------------------------
     # Lag at the window ends and at several start states
@@ -607,7 +701,7 @@ def main(argv=None):
                     raise LogicError("probe found no NEXT cursor")
                 agg_lag = LAG_WINDOW - max(lags) if end > 0 else -LAG_WINDOW - min(lags)
                 notes.append(f"agg_lag {agg_lag}")
-            run = bench.simulate(name, "bringup", tt_path, h1, "+stop_state=5", f"+agg_lag={agg_lag}", seed=seed)
+            run = bench.simulate(name, "bringup", tt_path, *h1, "+stop_state=5", f"+agg_lag={agg_lag}", seed=seed)
             notes.append(f"lag {int(result_number(run, 'lag_found'))}")
             return tb_verdict(run, notes)
         record(name, body)
@@ -628,14 +722,15 @@ def main(argv=None):
     for name, target in DELAY_TARGETS.items():
         shift = tt["delay_ps"][target] - tt["delay_ps"][base_code]
         params = shifted_params(tt, shift)
+        quiet, problem = best_quiet_delay(params)
         setups[name] = (bench.derived(name, params, f"coupled path {shift:+.1f} ps from the typical file"),
-                        params, best_delay(params))
+                        params, quiet, problem, register_args(params))
     train_runs = []
 
-    def judge(notes, run, params, best, best_db, chosen, taps):
+    def judge(notes, run, params, problem, best, best_db, chosen, taps):
         """The trained codes against the integer optimum, within TOLERANCE_DB."""
-        _, chosen_db = optimum_codes(params, chosen)
-        trained_db = suppression(params, chosen, taps)
+        _, chosen_db = quiet_optimum_at(params, problem, chosen)
+        trained_db = quiet_suppression(params, chosen, taps)
         notes.append(f"code {chosen} against best {best}, {trained_db:.1f} dB trained, "
                      f"{chosen_db:.1f} at the code's optimum, {best_db:.1f} at the best")
         ok = True
@@ -649,13 +744,13 @@ def main(argv=None):
 
     def delay_case(name, seed):
         def body(notes):
-            path, params, (best, best_db, best_codes) = setups[name]
-            run = bench.simulate(f"{name}_seed{seed}", "bringup", path, h1, f"+run_us={RUN_US}", QUICK, seed=seed)
+            path, params, (best, best_db, best_codes), problem, codes = setups[name]
+            run = bench.simulate(f"{name}_seed{seed}", "bringup", path, *codes, f"+run_us={RUN_US}", QUICK, seed=seed)
             train_runs.append(run)
             ok = tb_verdict(run, notes)
             chosen = int(result_number(run, "delay_code", 0))
             taps = result_numbers(run, "taps", 0)
-            judged, chosen_db, trained_db = judge(notes, run, params, best, best_db, chosen, taps)
+            judged, chosen_db, trained_db = judge(notes, run, params, problem, best, best_db, chosen, taps)
             print(f"result {name}_seed{seed} best_code = {best} best_codes = {best_codes.tolist()} "
                   f"best_db = {best_db:.2f} chosen_code = {chosen} chosen_optimum_db = {chosen_db:.2f} "
                   f"taps = {taps} trained_db = {trained_db:.2f}")
@@ -665,18 +760,21 @@ def main(argv=None):
     # Design review R3: every weight must move away from zero. The case runs
     # at the code nearest the middle case's best where the least-squares
     # optimum needs all three weights, with that code the only candidate.
-    middle_path, middle, (middle_best, middle_db, _) = setups["delay_middle"]
+    middle_path, middle, _, middle_problem, middle_codes = setups["delay_middle"]
+    middle_best, middle_db, _ = best_delay(middle)
     apart = apart_delay(middle, middle_best, middle_db)
+    apart_codes, apart_db = quiet_optimum_at(middle, middle_problem, apart[0])
 
     def weights_apart(seed):
         def body(notes):
-            delay, gains, codes, figure = apart
-            run = bench.simulate(f"weights_apart_seed{seed}", "bringup", middle_path, h1, f"+delay_code={delay}",
-                                 f"+run_us={RUN_US}", QUICK, seed=seed)
+            delay, gains = apart[:2]
+            codes, figure = apart_codes, apart_db
+            run = bench.simulate(f"weights_apart_seed{seed}", "bringup", middle_path, *middle_codes,
+                                 f"+delay_code={delay}", f"+run_us={RUN_US}", QUICK, seed=seed)
             train_runs.append(run)
             ok = tb_verdict(run, notes)
             taps = result_numbers(run, "taps", 0)
-            trained_db = suppression(middle, delay, taps)
+            trained_db = quiet_suppression(middle, delay, taps)
             print(f"result weights_apart_seed{seed} code = {delay} fitted = {' '.join(f'{gain:.2f}' for gain in gains)} "
                   f"optimum_codes = {codes.tolist()} optimum_db = {figure:.2f} taps = {taps} trained_db = {trained_db:.2f}")
             notes.append(f"code {delay}, weights {taps} against {codes.tolist()}, {trained_db:.1f} against {figure:.1f} dB")
@@ -700,19 +798,20 @@ def main(argv=None):
     factor = float(np.max(np.abs(fitted_weights(tt, base_code)))) / target
     rail_params = tap_scaled_params(tt, factor)
     rail_path = bench.derived("weight_rail", rail_params, f"tap responses scaled by {factor:.4f}")
-    rail_best = best_delay(rail_params)
+    rail_best, rail_problem = best_quiet_delay(rail_params)
+    rail_codes = register_args(rail_params)
 
     def weight_rail(seed):
         def body(notes):
             best, best_db, best_codes = rail_best
-            run = bench.simulate(f"weight_rail_seed{seed}", "bringup", rail_path, h1, f"+run_us={RUN_US}", QUICK,
-                                 seed=seed)
+            run = bench.simulate(f"weight_rail_seed{seed}", "bringup", rail_path, *rail_codes, f"+run_us={RUN_US}",
+                                 QUICK, seed=seed)
             train_runs.append(run)
             ok = tb_verdict(run, notes)
             chosen = int(result_number(run, "delay_code", 0))
             taps = result_numbers(run, "taps", 0)
             largest = int(result_number(run, "largest_weight"))
-            judged, chosen_db, trained_db = judge(notes, run, rail_params, best, best_db, chosen, taps)
+            judged, chosen_db, trained_db = judge(notes, run, rail_params, rail_problem, best, best_db, chosen, taps)
             print(f"result weight_rail_seed{seed} best_code = {best} best_codes = {best_codes.tolist()} "
                   f"best_db = {best_db:.2f} chosen_code = {chosen} chosen_optimum_db = {chosen_db:.2f} "
                   f"taps = {taps} trained_db = {trained_db:.2f} largest_weight = {largest}")
@@ -726,12 +825,13 @@ def main(argv=None):
     # parameters.
     cold_path, hot_path = bench.params_path("cold"), bench.params_path("hot")
     cold, hot = pf.read(cold_path), pf.read(hot_path)
-    hot_best = best_delay(hot)
+    hot_best, hot_problem = best_quiet_delay(hot)
+    cold_codes = register_args(cold)
 
     def tracking(seed):
         def body(notes):
             best, best_db, best_codes = hot_best
-            run = bench.simulate(f"tracking_seed{seed}", "bringup", cold_path, f"+h1={h1_code(cold)}",
+            run = bench.simulate(f"tracking_seed{seed}", "bringup", cold_path, *cold_codes,
                                  f"+params_hot={hot_path}", f"+hot_at_us={HOT_AT_US}", f"+run_us={TRACK_RUN_US}",
                                  QUICK, seed=seed)
             ok = tb_verdict(run, notes)
@@ -741,10 +841,9 @@ def main(argv=None):
                 ok = False
             trained = (int(result_number(run, "delay_code", 0)), result_numbers(run, "taps", 0))
             final = (int(result_number(run, "delay_code", -1)), result_numbers(run, "taps", -1))
-            cold_db = suppression(cold, *trained)
-            untracked_db = suppression(hot, *trained)
-            _, final_optimum_db = optimum_codes(hot, final[0])
-            tracked_db = suppression(hot, *final)
+            cold_db = quiet_suppression(cold, *trained)
+            untracked_db = quiet_suppression(hot, *trained)
+            tracked_db = quiet_suppression(hot, *final)
             print(f"result tracking_seed{seed} cold_db = {cold_db:.2f} hot_untracked_db = {untracked_db:.2f} "
                   f"hot_tracked_db = {tracked_db:.2f} hot_best_code = {best} hot_best_codes = {best_codes.tolist()} "
                   f"hot_best_db = {best_db:.2f} codes {trained} -> {final}")

@@ -549,3 +549,34 @@ HBT of the netlist.
    * - comparator bench
      - The bench stopped on its own check, a trip point at the edge of its window, with the comparator as committed as well as with the changes above: its trim windows still followed the trim step of before it was doubled. The runner also refused its four equal optran lines.
      - Trim windows of 50 to 140 mV, and the runner accepts several optran lines of one step.
+
+Canceller training on the compressed model
+==========================================
+
+These notes come from the model testbench (``model/tb_model.sv``) run on the
+model parameter files of the ``model`` bench at tt, slow and fast, with the
+seed of the bench and no drawn offsets, and from ``model`` bench runs at tt
+and slow. The figure is the model's quiet suppression at the trained codes.
+
+.. list-table:: Canceller training
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - trainer
+     - Trained at the unity code, the weights reached 6.5 to 7.8 dB against the model's own best of 11.3 to 13.4 dB. On the adaptation's samples the compressed victim path passes the NEXT at about 0.81 of its quiet gain, and the canceller is added behind it.
+     - The TRAINGAIN code runs the canceller VGA at that fraction during the delay search and the adaptation (Vanext slice logic, section 6.5).
+   * - trainer
+     - With TRAINGAIN alone the weights still settled 10 to 20 % short along tap 0 (9.7 dB at tt), although the least-squares fit of the active residual on the same samples matches the quiet fit to half a code. The error sign weights each phase by the slicer's gain there.
+     - The adaptation dithers its threshold around the data level by plus and minus 16 codes, which gave 12.2 dB at tt.
+   * - trainer
+     - Mission tracking with the codes of TRAINGAIN pulls the weights back to the compressed NEXT within 2 us (98; -10, 3, 8 to -7, 2, 8 at tt), because it adapts at the unity code with the victim active.
+     - Not mended. The model bench runs mission with tracking off.
+   * - trainer
+     - The same dither during the delay search's scores, twice the score samples, or four search rounds at each candidate each moved the chosen delay code by 2 to 24 codes between seeds and corners, and at slow one picked code 36 with two weights near their rails (5.3 dB).
+     - Not kept. At fast the search still chooses 110 against the best 105 (9.4 against 11.8 dB).
+   * - trainer
+     - Dither of plus and minus 32 codes around the data level clipped the monitor threshold at +127 codes on the upper level (about 97 codes at tt).
+     - Plus and minus 16 codes.

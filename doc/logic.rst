@@ -55,7 +55,7 @@ Port                                                     Width  Function
 ``delay_code``                                           7      canceller alignment delay
 ``tap0``, ``tap1``, ``tap2``                             6      tap weights, -31..31
 ``victim_code``                                          6      victim VGA, 0 during calibration and tap timing
-``canceller_code``                                       5      canceller VGA
+``canceller_code``                                       5      canceller VGA, the TRAINGAIN code in states 5 and 6
 ``h1``                                                   8      DFE threshold code
 ``thr0`` .. ``thr3``, ``thr0_b`` .. ``thr3_b``           8      thresholds of evp, evn, odp, odn (+h1, -h1, +h1, -h1) and complements
 ``trim0`` .. ``trim3``, ``trim0_b`` .. ``trim3_b``       6      trims of evp, evn, odp, odn and complements
@@ -117,12 +117,15 @@ Address  Name         Fields                                                    
 0x58     SELECT       7:4 rail margin in quarter codes (0 off), 12:8 log2 samples of each         0, 7, 0, 1, 4
                       score, 17:16 log2 of the first sign step, 23:20 rounds at each sign
                       step, 31:28 step scale of the solved steps
-0x5C     TIMING       4:0 log2 samples of the monitor alignment, 12:8 tap timing weight,          6, 31, 8, 3, 2
-                      20:16 log2 samples of the cursor vectors, 27:24 right shift of their
-                      correlations, 29:28 log2 of the threshold step of the dither
+0x5C     TIMING       4:0 log2 samples of the monitor alignment, 12:8 tap timing weight,          6, 31, 8, 3, 2,
+                      20:16 log2 samples of the cursor vectors, 27:24 right shift of their        1
+                      correlations, 29:28 log2 of the threshold step of the dither,
+                      31:30 dither of the adaptation, steps of 2^(n-1) codes (0 off)
 0x60     LOCKCFG      15:0 clean words for lock                                                   64
 0x64     TRACK        3:0 log2 samples a mission phase visit, 11:8 drift threshold,               7, 2, 4
                       31:16 rounds between delay moves
+0x68     TRAINGAIN    4:0 canceller VGA code during the delay search and the tap adaptation,      0
+                      8 enable (the ANALOG code otherwise)
 0x6C     ERRORS       PRBS errors since the last clear, saturating                                read only
 0x70     BITS_LOW     checked bits, low word                                                      read only
 0x74     BITS_HIGH    15:0 checked bits, high part                                                read only
@@ -330,7 +333,49 @@ averaged weight exceeds 31 less the rail margin in magnitude is rejected when
 the margin is set. The margin is zero at reset, because the score below
 already charges a weight held on its rail with the residual it leaves.
 
-6.5 Delay search
+The threshold of the adaptation runs the same 32-cycle sawtooth around each
+phase's data level, over plus and minus 16 codes with the reset value of
+TIMING 31:30 (about 34 mV at the typical corner). Without it the error sign
+weights each phase by the slicer's gain there, which is highest where the
+victim's own ISI is narrowest, and the weights settle where that weighted
+residual is least rather than the residual across the UI. In the model at
+the typical corner the dither raised the quiet suppression at the trained
+codes from 9.7 to 12.2 dB (seed 1, no drawn offsets).
+
+6.5 Canceller gain during training
+----------------------------------
+
+The victim path compresses, and the canceller is added behind it. On the
+samples that the adaptation uses (a one after a one, across the UI) the
+path passes the NEXT at about 0.81 to 0.83 of its quiet gain in the model,
+so weights trained there cancel only that part of the quiet NEXT, and the
+quiet suppression at those weights is 6 to 8 dB. During the delay search
+and the tap adaptation (states 5 and 6) the canceller VGA therefore runs at
+the TRAINGAIN code, whose gain is that fraction of the unity code's. The
+weights then fit the quiet NEXT when the ANALOG code returns after training.
+The code is a host setting taken from the model's extraction, as h1 is. The
+benches take it as the largest code whose gain against the unity code is at
+most the least-squares ratio of the NEXT as the compressed path passes it to
+the NEXT at the unity gain, over ones that follow a one at instants 10 ps
+apart across the UI. Rounding down was kept because the adaptation settles a
+little short of the least-squares weights. The codes are 13, 18 and 11 on
+the model parameters of the typical, slow and fast corners, against unity
+codes of 18, 25 and 15.
+
+The canceller VGA was kept as the handle because it scales the three taps
+together and is identical to the victim VGA, so the ratio is one register
+value. Scaling the weights in the logic was not kept, because the weight
+gain compresses above about 5 codes and the logic steps codes, not gains.
+Training on samples near the data crossings alone, where the path is nearly
+linear, loses 1 to 4 dB of fit with the aggressor phase.
+
+Note that mission tracking adapts at the ANALOG code with the victim active,
+so it pulls the weights back to the compressed NEXT within a few
+microseconds. With TRAINGAIN set, tracking (CONTROL bit 2) must stay off
+until it carries the same correction, and the model bench runs mission with
+it off.
+
+6.6 Delay search
 ----------------
 
 Each candidate code is scored by its own residual: with the weights set to
@@ -351,7 +396,7 @@ highest where the victim's own ISI at the monitor is lowest. It can therefore
 rank two codes differently from a residual energy taken evenly across the UI,
 which is what the logic bench judges (section 9).
 
-6.6 Final adaptation and tracking
+6.7 Final adaptation and tracking
 ---------------------------------
 
 At the chosen code the cursor vectors are measured again with four times the
@@ -371,7 +416,7 @@ that needs the victim VGA at zero gain. Tracking runs only while CONTROL bit 2
 is set, and it starts from the codes in the CANCELLER register, so codes
 written by hand while it was off are where it starts.
 
-6.7 Training time
+6.8 Training time
 -----------------
 
 The time of each step of a bring-up on the typical model parameters is given

@@ -277,3 +277,70 @@ def test_buffer_trees_refuse_unknown_cells_and_empty_netlists():
                                  "sg13g2_buf_4", set())
     with pytest.raises(fanout_tree.NetlistError):
         fanout_tree.buffer_trees("module demo();\nendmodule\n", directions, 12, "sg13g2_buf_4", set())
+
+
+# training code and quiet suppression
+
+def linear_path(params, scale):
+    """The typical file with an uncompressed victim path passing the NEXT at scale."""
+    flat = dict(params)
+    step = float(params["compression_step_mv"])
+    flat["compression_mv"] = step * np.arange(len(params["compression_mv"]), dtype=float)
+    flat["held_high_mv"], flat["held_low_mv"] = 1e-3, -1e-3
+    flat["next_scale_high"] = flat["next_scale_low"] = scale
+    return flat
+
+
+def test_training_gain_follows_the_next_scale():
+    import params as pf
+    typical = pf.read(logic.CASES_DIR / "model_params_tt.txt")
+    assert logic.training_gain(linear_path(typical, 1.0)) == pytest.approx(1.0, abs=1e-6)
+    assert logic.training_gain(linear_path(typical, 0.5)) == pytest.approx(0.5, abs=1e-6)
+    assert 0.6 < logic.training_gain(typical) < 0.95
+
+
+def test_training_code_rounds_down_to_the_gain():
+    import params as pf
+    typical = pf.read(logic.CASES_DIR / "model_params_tt.txt")
+    unity = int(typical["unity_code"])
+    table = np.asarray(typical["victim_gain"])
+    assert logic.training_code(linear_path(typical, 1.0)) == unity
+    half = logic.training_code(linear_path(typical, 0.5))
+    assert table[half + 31] <= 0.5 * table[unity + 31] < table[half + 32]
+    assert logic.training_code(typical) < unity
+
+
+def test_training_code_needs_the_gain_table():
+    import params as pf
+    typical = pf.read(logic.CASES_DIR / "model_params_tt.txt")
+    garbled = dict(typical, victim_gain=np.asarray(typical["victim_gain"])[:40])
+    with pytest.raises(logic.LogicError):
+        logic.training_code(garbled)
+
+
+def test_register_args_carry_the_extraction():
+    import params as pf
+    typical = pf.read(logic.CASES_DIR / "model_params_tt.txt")
+    unity = int(typical["unity_code"])
+    args = logic.register_args(typical)
+    assert f"+victim_code={unity}" in args and f"+canceller_code={unity}" in args
+    assert f"+h1={logic.h1_code(typical)}" in args
+    assert f"+train_code={logic.training_code(typical)}" in args
+
+
+def test_quiet_search_matches_the_model_figure_and_the_rail():
+    import params as pf
+    typical = pf.read(logic.CASES_DIR / "model_params_tt.txt")
+    problem = logic.quiet_problem(typical)
+    codes, figure = logic.quiet_optimum_at(typical, problem, 97)
+    assert figure > 10.0
+    assert logic.quiet_suppression(typical, 97, -np.asarray(codes)) < 0.0
+    for tap in range(3):
+        for step in (-1, 1):
+            other = list(codes)
+            other[tap] += step
+            assert logic.quiet_suppression(typical, 97, other) < figure + 0.05
+    assert logic.quiet_suppression(typical, 97, [0, 0, 0]) == pytest.approx(0.0, abs=1e-9)
+    weak = logic.tap_scaled_params(typical, 0.3)
+    codes, _ = logic.quiet_optimum_at(weak, logic.quiet_problem(weak), 97)
+    assert max(abs(int(code)) for code in codes) == 31

@@ -484,15 +484,15 @@ estimate are in the next table.
 ====================================  ==============================================
 Figure                                Value
 ====================================  ==============================================
-worst setup slack, ``clk156``         +0.277 ns
+worst setup slack, ``clk156``         +0.321 ns
 worst setup slack, ``clk312``         +1.890 ns (gearbox pairing)
 worst recovery slack, reset           +2.079 ns
 worst hold slack                      +0.123 ns
-cells                                 74330 mapped, 5464 buffers in the trees
-cell area before the trees            1.122 mm2
+cells                                 74982 mapped, 5441 buffers in the trees
+cell area before the trees            1.124 mm2
 ====================================  ==============================================
 
-These figures come from ``make timing`` on commit 03e746b (Yosys 0.69,
+These figures come from ``make timing`` on commit 0f27142 (Yosys 0.69,
 OpenSTA 3.1.0, no placement, no wire load).
 
 9 Verification
@@ -542,23 +542,32 @@ tracking               trained at 0 C and run at 100 C, no PRBS error and the co
                        100 C within the tolerance of the optimum of the 100 C parameters
 =====================  ==========================================================================
 
-The figure that judges a set of codes is the NEXT energy against the residual
-energy of every cursor at instants 5 ps apart across the UI, at the model's
-aggressor phase. The optimum is the set of integer tap codes (-31 to 31)
-that maximises it at each delay code, found from the box-constrained
-least-squares gains by a search over the codes around them, with each code's
-gain taken from the model's weight gain table, which compresses above about
-16 codes (code 31 gives about 17 LSB at the typical corner). Clipping the
-unconstrained fit to the rail is not that optimum.
+Every bring-up case writes the codes that the host sets from the parameter
+file it runs on: the unity code on both VGAs, h1 from the victim's first
+post-cursor, and the TRAINGAIN code of section 6.5.
 
-The tolerance is 1.2 dB. It is the smallest margin of the canceller's
-least-squares optimum on transistors over the specification's 12 dB, at the
-fast corner (13.2 dB). Training that loses more than that cannot meet 12 dB
-at that corner even with a perfect model. It was set before the training
+The figure that judges a set of codes is the one that the suppression row
+uses, as the model gives it: the NEXT peak to peak at the summation output
+over one PRBS7 period of the aggressor with the victim quiet, at the trained
+codes against the weights zeroed, with both VGAs at the unity code
+(``model_suppression`` of the model's equations). The optimum is the set of
+integer tap codes within the rail (-31 to 31) that maximises it. At every
+delay code the codes within two of those nearest the least-squares gains
+are searched on the tap waveforms shifted by the line's delay, and the three
+best delay codes are then measured again by the model's own figure. Each
+code's gain comes from the model's weight gain table, which compresses above
+about 5 codes (code 31 gives about 17 LSB at the typical corner), so
+clipping the unconstrained fit to the rail is not that optimum.
+
+The tolerance is 1.0 dB. At the fast corner the model's best codes give
+13.6 dB on transistors (suppression bench, schematic), 1.6 dB over the
+specification's 12 dB, and 0.6 dB of that is kept for the spread between
+the model's figure and the transistors'. It was set before the training
 results were known. A delay case or the rail case passes when the trained
 codes' figure is within the tolerance of the best code's optimum, and the
 chosen code's own optimum is reported beside it, so a miss shows whether the
-delay code or the weights lost the margin.
+delay code or the weights lost the margin. The tracking case is judged
+against the optimum of the 100 C parameters.
 
 The results of the training cases are summarised in the next table (logic
 bench on commits 8db25fc and 03e746b, which gave the same codes, model, seeds

@@ -404,10 +404,50 @@ module vx_model (
     return total;
   endfunction
 
+  // A PRBS7 victim repeats every 127 bits, so its sums of the cursor values
+  // and of their slopes are kept for each decision modulo 127 once every
+  // cursor lies on a sent bit, until the victim's cursors change.
+  localparam int PERIOD = 127;
+
+  real victim_values [2][PERIOD], victim_slopes [2][PERIOD];
+  bit  victim_known [2][PERIOD];
+
+  function automatic void forget_victim();
+    foreach (victim_known[i, j]) victim_known[i][j] = 1'b0;
+  endfunction
+
+  function automatic real victim_sum(bit monitor, longint k, real dt);
+    int  index, first, count;
+    real values, slopes, value, slope;
+    first = monitor ? monitor_cursors[VICTIM].first : data_cursors[VICTIM].first;
+    count = monitor ? monitor_cursors[VICTIM].count : data_cursors[VICTIM].count;
+    if (victim_order != 7 || k - longint'(first + count - 1) < 0) return stream_sum(monitor, VICTIM, k, dt, 1'b0);
+    index = int'(k % PERIOD);
+    if (!victim_known[monitor][index]) begin
+      values = 0.0;
+      slopes = 0.0;
+      for (int j = 0; j < count; j++) begin
+        value = monitor ? monitor_cursors[VICTIM].value[j] : data_cursors[VICTIM].value[j];
+        slope = monitor ? monitor_cursors[VICTIM].slope[j] : data_cursors[VICTIM].slope[j];
+        if (victim_bits[int'((k - (first + j)) % HISTORY)]) begin
+          values += value;
+          slopes += slope;
+        end else begin
+          values -= value;
+          slopes -= slope;
+        end
+      end
+      victim_values[monitor][index] = values;
+      victim_slopes[monitor][index] = slopes;
+      victim_known[monitor][index] = 1'b1;
+    end
+    return victim_values[monitor][index] + dt * victim_slopes[monitor][index];
+  endfunction
+
   // slicer input in mV at decision k, jittered by dt
   function automatic real slicer_input(longint k, real dt, bit monitor);
     real victim_mv, next_mv, canceller_mv;
-    victim_mv = 1.0e3 * stream_sum(monitor, VICTIM, k, dt, 1'b0);
+    victim_mv = 1.0e3 * victim_sum(monitor, k, dt);
     next_mv = 1.0e3 * stream_sum(monitor, NEXT, k, dt, 1'b1);
     canceller_mv = 1.0e3 * stream_sum(monitor, CANCELLER, k, dt, 1'b1);
     return victim_gain[$signed(victim_code) + 31] * compressed(victim_mv + next_scale(victim_mv) * next_mv)
@@ -465,6 +505,7 @@ module vx_model (
     if (stale || delay_code != seen_delay || mon_delay != seen_mon_delay || tap_w0 != seen_w0
         || tap_w1 != seen_w1 || tap_w2 != seen_w2 || victim_code != seen_victim
         || canceller_code != seen_canceller) begin
+      if (stale || mon_delay != seen_mon_delay) forget_victim();
       update_cursors();
       {seen_delay, seen_mon_delay, seen_w0, seen_w1, seen_w2} = {delay_code, mon_delay, tap_w0, tap_w1, tap_w2};
       {seen_victim, seen_canceller} = {victim_code, canceller_code};

@@ -437,9 +437,32 @@ PRBS lock              0.4         16.4
 total                  758         955
 =====================  ==========  ============================
 
-On the model bench's own parameter files the training takes 757.3, 744.3
-and 753.8 us at the typical, slow and fast corners (``train_time_us``, model,
+On the model bench's own parameter files the training takes 758.7, 750.6
+and 760.2 us at the typical, slow and fast corners (``train_time_us``, model,
 drawn offsets, seed 1).
+
+The codes trained without drawn offsets, which the model bench passes to
+the lane, are compared with the model's own best codes in the next table.
+The best codes come from every fourth delay code and the integer weights
+near the least-squares fit, scored by the model's quiet suppression. The
+figures come from ``model`` bench runs of commits 389cdf0 (typical) and
+37b8ba7 (slow and fast), whose parameter files were the same as those of
+the best codes.
+
+======  ==================  ===============  ==================  ===============
+Corner  Best codes          Best (dB)        Trained codes       Trained (dB)
+======  ==================  ===============  ==================  ===============
+tt      97; -8, -1, 10      13.4             94; -6, -5, 13      12.2
+slow    60; -4, -10, 18     11.3             66; -6, -5, 15      9.3
+fast    105; -6, -4, 13     11.8             110; -9, 4, 7       9.4
+======  ==================  ===============  ==================  ===============
+
+Only the typical corner comes near the 1 dB that the training may lose. The
+delay search lands 3, 6 and 5 codes from the best code, where the chosen
+code's own optimum is 12.7, 10.4 and 9.7 dB at the typical, slow and fast
+corners, and the weights lose another 0.5, 1.1 and 0.3 dB. The result also moves with rounding: a model
+change that altered only the last bits of the jittered sums moved the slow
+result from 58; -4, -12, 19 (10.8 dB) to the codes above.
 
 7 PRBS generator and checker
 ============================
@@ -570,27 +593,35 @@ delay code or the weights lost the margin. The tracking case is judged
 against the optimum of the 100 C parameters.
 
 The results of the training cases are summarised in the next table (logic
-bench on commits 8db25fc and 03e746b, which gave the same codes, model, seeds
-3 to 10). The best code's optimum is
-13.5 dB in the three delay cases and 13.7 dB in the rail case, and the hot
-optimum of the tracking case is 14.9 dB at code 83.
+bench on commit 389cdf0, model, seeds 3 to 10). It ran on the parameter
+file of the typical corner from a ``model`` bench run of this tree at 27 C
+and on the 0 and 100 C files committed in ``tests/cases``, which were made
+from an earlier tree. The best code's optimum is 13.4, 13.2 and 13.2 dB in
+the early, middle and late delay cases and 13.4 dB in the rail case, the
+optimum of the apart case's code is 12.7 dB, and the hot optimum of the
+tracking case is 16.7 dB at code 85.
 
 ===============  ======  =====================  ==========================================================
 Case             Passed  Trained figure (dB)    Misses
 ===============  ======  =====================  ==========================================================
-delay_early      7 of 8  12.0 to 13.5           seed 3 (code 4, weights one code from the optimum)
-delay_middle     2 of 8  6.4 to 12.4            codes 30 to 50 chosen at five seeds against the best 60,
-                                                and the weights one or two codes off at the others
-delay_late       3 of 8  10.1 to 13.4           weights one code off (seeds 3, 4, 9), codes 108 and 110
-weights_apart    2 of 8  11.0 to 12.6           tap 0 at -4 against -5 at every seed, tap 1 and 2 along
-                                                their weak direction at some
-weight_rail      4 of 8  11.7 to 12.9           codes 94 and 98 against 96, tap 2 short of its rail
-tracking         0 of 8  4.2 to 12.0 at 100 C   the delay code moves 8 to 10 codes toward the hot optimum,
-                                                and the weights then run to their rails
+delay_early      3 of 8  9.7 to 12.7            codes 6 to 36 against the best 28, and at code 28 weights
+                                                along the weak direction (seed 6)
+delay_middle     3 of 8  10.1 to 12.2           codes 60 to 66 against the best 69
+delay_late       1 of 8  8.9 to 12.3            codes 116 to 120 against 119, tap 0 one or two codes long
+weights_apart    5 of 8  10.9 to 12.6           tap 2 two or three codes long with tap 1 along the weak
+                                                direction
+weight_rail      1 of 8  8.4 to 12.8            codes 92 to 102 against 97, and no weight on its rail at
+                                                three seeds
+tracking         0 of 8  2.2 to 9.5 at 100 C    tracking adapts at the unity code with the victim active
+                                                and moves the delay code 10 to 14 codes, and the weights
+                                                then run toward their rails
 ===============  ======  =====================  ==========================================================
 
-Every other case passes, so the bench reports 30 failures in 62 cases
-(``logic_failures`` is not met). The bench took 1157 CPU seconds on a loaded
-machine (commit 03e746b), against an aim of about ten minutes, because each of
-the 48 training runs is a whole bring-up of about 600 us of model time.
+Every other case passes, so the bench reports 35 failures in 62 cases
+(``logic_failures`` is not met). Most misses lose their margin in the delay
+search, which lands up to a coarse step from the best code, and in the
+weights along the Gram matrix's weak direction, where one code costs about
+1 dB of the peak-to-peak figure. The bench took 710 CPU seconds (844 s of
+wall time on a loaded machine) before the model kept the victim's sums,
+which cut a training run from about 14 to 10 CPU seconds.
 

@@ -460,9 +460,9 @@ fast    105; -6, -4, 13     11.8             110; -9, 4, 7       9.4
 Only the typical corner comes near the 1 dB that the training may lose. The
 delay search lands 3, 6 and 5 codes from the best code, where the chosen
 code's own optimum is 12.7, 10.4 and 9.7 dB at the typical, slow and fast
-corners, and the weights lose another 0.5, 1.1 and 0.3 dB. The result also moves with rounding: a model
-change that altered only the last bits of the jittered sums moved the slow
-result from 58; -4, -12, 19 (10.8 dB) to the codes above.
+corners, and the weights lose another 0.5, 1.1 and 0.3 dB. The result also moves with the start: one more
+register write before the bring-up, which starts it three cycles later
+against the model's bit streams, gives 58; -4, -12, 19 (10.8 dB) at slow.
 
 7 PRBS generator and checker
 ============================
@@ -593,7 +593,8 @@ delay code or the weights lost the margin. The tracking case is judged
 against the optimum of the 100 C parameters.
 
 The results of the training cases are summarised in the next table (logic
-bench on commit 389cdf0, model, seeds 3 to 10). It ran on the parameter
+bench on commits 389cdf0 and 37b8ba7, which gave the same codes, model,
+seeds 3 to 10). It ran on the parameter
 file of the typical corner from a ``model`` bench run of this tree at 27 C
 and on the 0 and 100 C files committed in ``tests/cases``, which were made
 from an earlier tree. The best code's optimum is 13.4, 13.2 and 13.2 dB in
@@ -621,7 +622,6 @@ Every other case passes, so the bench reports 35 failures in 62 cases
 (``logic_failures`` is not met). Most misses lose their margin in the delay
 search, which lands up to a coarse step from the best code, and in the
 weights along the Gram matrix's weak direction, where one code costs about
-1 dB of the peak-to-peak figure. The bench took 710 CPU seconds (844 s of
-wall time on a loaded machine) before the model kept the victim's sums,
-which cut a training run from about 14 to 10 CPU seconds.
+1 dB of the peak-to-peak figure. The bench took 648 CPU seconds (681 s of
+wall time on a loaded machine, commit 37b8ba7, the same results).
 

@@ -578,5 +578,11 @@ and slow. The figure is the model's quiet suppression at the trained codes.
      - The same dither during the delay search's scores, twice the score samples, or four search rounds at each candidate each moved the chosen delay code by 2 to 24 codes between seeds and corners, and at slow one picked code 36 with two weights near their rails (5.3 dB).
      - Not kept. At fast the search still chooses 110 against the best 105 (9.4 against 11.8 dB).
    * - trainer
+     - The trained codes move with the start and the seed. One more register write before the bring-up (three cycles later against the model's bit streams) moved slow from 66; -6, -5, 15 (9.3 dB) to 58; -4, -12, 19 (10.8 dB), and seeds 2 and 3 gave 9.8 and 3.5 dB at slow (code 40 with tap 2 at 21) and 12.1 and 9.7 dB at fast.
+     - Not mended. The delay search scores each candidate after three rounds that start from the last code's weights, so a score follows the path of the search.
+   * - trainer
+     - A fine pass of step 1 over the coarse winner's half step gave worse codes at every corner (11.5, 8.6 and 9.0 dB at seed 1) and 80 us more training.
+     - Not kept.
+   * - trainer
      - Dither of plus and minus 32 codes around the data level clipped the monitor threshold at +127 codes on the upper level (about 97 codes at tt).
      - Plus and minus 16 codes.

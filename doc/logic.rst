@@ -55,7 +55,7 @@ Port                                                     Width  Function
 ``delay_code``                                           7      canceller alignment delay
 ``tap0``, ``tap1``, ``tap2``                             6      tap weights, -31..31
 ``victim_code``                                          6      victim VGA, 0 during calibration and tap timing
-``canceller_code``                                       5      canceller VGA
+``canceller_code``                                       5      canceller VGA, the TRAINGAIN code in states 5 and 6
 ``h1``                                                   8      DFE threshold code
 ``thr0`` .. ``thr3``, ``thr0_b`` .. ``thr3_b``           8      thresholds of evp, evn, odp, odn (+h1, -h1, +h1, -h1) and complements
 ``trim0`` .. ``trim3``, ``trim0_b`` .. ``trim3_b``       6      trims of evp, evn, odp, odn and complements
@@ -117,12 +117,15 @@ Address  Name         Fields                                                    
 0x58     SELECT       7:4 rail margin in quarter codes (0 off), 12:8 log2 samples of each         0, 7, 0, 1, 4
                       score, 17:16 log2 of the first sign step, 23:20 rounds at each sign
                       step, 31:28 step scale of the solved steps
-0x5C     TIMING       4:0 log2 samples of the monitor alignment, 12:8 tap timing weight,          6, 31, 8, 3, 2
-                      20:16 log2 samples of the cursor vectors, 27:24 right shift of their
-                      correlations, 29:28 log2 of the threshold step of the dither
+0x5C     TIMING       4:0 log2 samples of the monitor alignment, 12:8 tap timing weight,          6, 31, 8, 3, 2,
+                      20:16 log2 samples of the cursor vectors, 27:24 right shift of their        1
+                      correlations, 29:28 log2 of the threshold step of the dither,
+                      31:30 dither of the adaptation, steps of 2^(n-1) codes (0 off)
 0x60     LOCKCFG      15:0 clean words for lock                                                   64
 0x64     TRACK        3:0 log2 samples a mission phase visit, 11:8 drift threshold,               7, 2, 4
                       31:16 rounds between delay moves
+0x68     TRAINGAIN    4:0 canceller VGA code during the delay search and the tap adaptation,      0
+                      8 enable (the ANALOG code otherwise)
 0x6C     ERRORS       PRBS errors since the last clear, saturating                                read only
 0x70     BITS_LOW     checked bits, low word                                                      read only
 0x74     BITS_HIGH    15:0 checked bits, high part                                                read only
@@ -330,7 +333,49 @@ averaged weight exceeds 31 less the rail margin in magnitude is rejected when
 the margin is set. The margin is zero at reset, because the score below
 already charges a weight held on its rail with the residual it leaves.
 
-6.5 Delay search
+The threshold of the adaptation runs the same 32-cycle sawtooth around each
+phase's data level, over plus and minus 16 codes with the reset value of
+TIMING 31:30 (about 34 mV at the typical corner). Without it the error sign
+weights each phase by the slicer's gain there, which is highest where the
+victim's own ISI is narrowest, and the weights settle where that weighted
+residual is least rather than the residual across the UI. In the model at
+the typical corner the dither raised the quiet suppression at the trained
+codes from 9.7 to 12.2 dB (seed 1, no drawn offsets).
+
+6.5 Canceller gain during training
+----------------------------------
+
+The victim path compresses, and the canceller is added behind it. On the
+samples that the adaptation uses (a one after a one, across the UI) the
+path passes the NEXT at about 0.81 to 0.83 of its quiet gain in the model,
+so weights trained there cancel only that part of the quiet NEXT, and the
+quiet suppression at those weights is 6 to 8 dB. During the delay search
+and the tap adaptation (states 5 and 6) the canceller VGA therefore runs at
+the TRAINGAIN code, whose gain is that fraction of the unity code's. The
+weights then fit the quiet NEXT when the ANALOG code returns after training.
+The code is a host setting taken from the model's extraction, as h1 is. The
+benches take it as the largest code whose gain against the unity code is at
+most the least-squares ratio of the NEXT as the compressed path passes it to
+the NEXT at the unity gain, over ones that follow a one at instants 10 ps
+apart across the UI. Rounding down was kept because the adaptation settles a
+little short of the least-squares weights. The codes are 13, 18 and 11 on
+the model parameters of the typical, slow and fast corners, against unity
+codes of 18, 25 and 15.
+
+The canceller VGA was kept as the handle because it scales the three taps
+together and is identical to the victim VGA, so the ratio is one register
+value. Scaling the weights in the logic was not kept, because the weight
+gain compresses above about 5 codes and the logic steps codes, not gains.
+Training on samples near the data crossings alone, where the path is nearly
+linear, loses 1 to 4 dB of fit with the aggressor phase.
+
+Note that mission tracking adapts at the ANALOG code with the victim active,
+so it pulls the weights back to the compressed NEXT within a few
+microseconds. With TRAINGAIN set, tracking (CONTROL bit 2) must stay off
+until it carries the same correction, and the model bench runs mission with
+it off.
+
+6.6 Delay search
 ----------------
 
 Each candidate code is scored by its own residual: with the weights set to
@@ -351,7 +396,7 @@ highest where the victim's own ISI at the monitor is lowest. It can therefore
 rank two codes differently from a residual energy taken evenly across the UI,
 which is what the logic bench judges (section 9).
 
-6.6 Final adaptation and tracking
+6.7 Final adaptation and tracking
 ---------------------------------
 
 At the chosen code the cursor vectors are measured again with four times the
@@ -371,7 +416,7 @@ that needs the victim VGA at zero gain. Tracking runs only while CONTROL bit 2
 is set, and it starts from the codes in the CANCELLER register, so codes
 written by hand while it was off are where it starts.
 
-6.7 Training time
+6.8 Training time
 -----------------
 
 The time of each step of a bring-up on the typical model parameters is given
@@ -392,9 +437,32 @@ PRBS lock              0.4         16.4
 total                  758         955
 =====================  ==========  ============================
 
-On the model bench's own parameter files the training takes 757.3, 744.3
-and 753.8 us at the typical, slow and fast corners (``train_time_us``, model,
+On the model bench's own parameter files the training takes 758.7, 750.6
+and 760.2 us at the typical, slow and fast corners (``train_time_us``, model,
 drawn offsets, seed 1).
+
+The codes trained without drawn offsets, which the model bench passes to
+the lane, are compared with the model's own best codes in the next table.
+The best codes come from every fourth delay code and the integer weights
+near the least-squares fit, scored by the model's quiet suppression. The
+figures come from ``model`` bench runs of commits 389cdf0 (typical) and
+37b8ba7 (slow and fast), whose parameter files were the same as those of
+the best codes.
+
+======  ==================  ===============  ==================  ===============
+Corner  Best codes          Best (dB)        Trained codes       Trained (dB)
+======  ==================  ===============  ==================  ===============
+tt      97; -8, -1, 10      13.4             94; -6, -5, 13      12.2
+slow    60; -4, -10, 18     11.3             66; -6, -5, 15      9.3
+fast    105; -6, -4, 13     11.8             110; -9, 4, 7       9.4
+======  ==================  ===============  ==================  ===============
+
+Only the typical corner comes near the 1 dB that the training may lose. The
+delay search lands 3, 6 and 5 codes from the best code, where the chosen
+code's own optimum is 12.7, 10.4 and 9.7 dB at the typical, slow and fast
+corners, and the weights lose another 0.5, 1.1 and 0.3 dB. The result also moves with the start: one more
+register write before the bring-up, which starts it three cycles later
+against the model's bit streams, gives 58; -4, -12, 19 (10.8 dB) at slow.
 
 7 PRBS generator and checker
 ============================
@@ -439,15 +507,15 @@ estimate are in the next table.
 ====================================  ==============================================
 Figure                                Value
 ====================================  ==============================================
-worst setup slack, ``clk156``         +0.277 ns
+worst setup slack, ``clk156``         +0.321 ns
 worst setup slack, ``clk312``         +1.890 ns (gearbox pairing)
 worst recovery slack, reset           +2.079 ns
 worst hold slack                      +0.123 ns
-cells                                 74330 mapped, 5464 buffers in the trees
-cell area before the trees            1.122 mm2
+cells                                 74982 mapped, 5441 buffers in the trees
+cell area before the trees            1.124 mm2
 ====================================  ==============================================
 
-These figures come from ``make timing`` on commit 03e746b (Yosys 0.69,
+These figures come from ``make timing`` on commit 0f27142 (Yosys 0.69,
 OpenSTA 3.1.0, no placement, no wire load).
 
 9 Verification
@@ -497,46 +565,63 @@ tracking               trained at 0 C and run at 100 C, no PRBS error and the co
                        100 C within the tolerance of the optimum of the 100 C parameters
 =====================  ==========================================================================
 
-The figure that judges a set of codes is the NEXT energy against the residual
-energy of every cursor at instants 5 ps apart across the UI, at the model's
-aggressor phase. The optimum is the set of integer tap codes (-31 to 31)
-that maximises it at each delay code, found from the box-constrained
-least-squares gains by a search over the codes around them, with each code's
-gain taken from the model's weight gain table, which compresses above about
-16 codes (code 31 gives about 17 LSB at the typical corner). Clipping the
-unconstrained fit to the rail is not that optimum.
+Every bring-up case writes the codes that the host sets from the parameter
+file it runs on: the unity code on both VGAs, h1 from the victim's first
+post-cursor, and the TRAINGAIN code of section 6.5.
 
-The tolerance is 1.2 dB. It is the smallest margin of the canceller's
-least-squares optimum on transistors over the specification's 12 dB, at the
-fast corner (13.2 dB). Training that loses more than that cannot meet 12 dB
-at that corner even with a perfect model. It was set before the training
+The figure that judges a set of codes is the one that the suppression row
+uses, as the model gives it: the NEXT peak to peak at the summation output
+over one PRBS7 period of the aggressor with the victim quiet, at the trained
+codes against the weights zeroed, with both VGAs at the unity code
+(``model_suppression`` of the model's equations). The optimum is the set of
+integer tap codes within the rail (-31 to 31) that maximises it. At every
+delay code the codes within two of those nearest the least-squares gains
+are searched on the tap waveforms shifted by the line's delay, and the three
+best delay codes are then measured again by the model's own figure. Each
+code's gain comes from the model's weight gain table, which compresses above
+about 5 codes (code 31 gives about 17 LSB at the typical corner), so
+clipping the unconstrained fit to the rail is not that optimum.
+
+The tolerance is 1.0 dB. At the fast corner the model's best codes give
+13.6 dB on transistors (suppression bench, schematic), 1.6 dB over the
+specification's 12 dB, and 0.6 dB of that is kept for the spread between
+the model's figure and the transistors'. It was set before the training
 results were known. A delay case or the rail case passes when the trained
 codes' figure is within the tolerance of the best code's optimum, and the
 chosen code's own optimum is reported beside it, so a miss shows whether the
-delay code or the weights lost the margin.
+delay code or the weights lost the margin. The tracking case is judged
+against the optimum of the 100 C parameters.
 
 The results of the training cases are summarised in the next table (logic
-bench on commits 8db25fc and 03e746b, which gave the same codes, model, seeds
-3 to 10). The best code's optimum is
-13.5 dB in the three delay cases and 13.7 dB in the rail case, and the hot
-optimum of the tracking case is 14.9 dB at code 83.
+bench on commits 389cdf0 and 37b8ba7, which gave the same codes, model,
+seeds 3 to 10). It ran on the parameter
+file of the typical corner from a ``model`` bench run of this tree at 27 C
+and on the 0 and 100 C files committed in ``tests/cases``, which were made
+from an earlier tree. The best code's optimum is 13.4, 13.2 and 13.2 dB in
+the early, middle and late delay cases and 13.4 dB in the rail case, the
+optimum of the apart case's code is 12.7 dB, and the hot optimum of the
+tracking case is 16.7 dB at code 85.
 
 ===============  ======  =====================  ==========================================================
 Case             Passed  Trained figure (dB)    Misses
 ===============  ======  =====================  ==========================================================
-delay_early      7 of 8  12.0 to 13.5           seed 3 (code 4, weights one code from the optimum)
-delay_middle     2 of 8  6.4 to 12.4            codes 30 to 50 chosen at five seeds against the best 60,
-                                                and the weights one or two codes off at the others
-delay_late       3 of 8  10.1 to 13.4           weights one code off (seeds 3, 4, 9), codes 108 and 110
-weights_apart    2 of 8  11.0 to 12.6           tap 0 at -4 against -5 at every seed, tap 1 and 2 along
-                                                their weak direction at some
-weight_rail      4 of 8  11.7 to 12.9           codes 94 and 98 against 96, tap 2 short of its rail
-tracking         0 of 8  4.2 to 12.0 at 100 C   the delay code moves 8 to 10 codes toward the hot optimum,
-                                                and the weights then run to their rails
+delay_early      3 of 8  9.7 to 12.7            codes 6 to 36 against the best 28, and at code 28 weights
+                                                along the weak direction (seed 6)
+delay_middle     3 of 8  10.1 to 12.2           codes 60 to 66 against the best 69
+delay_late       1 of 8  8.9 to 12.3            codes 116 to 120 against 119, tap 0 one or two codes long
+weights_apart    5 of 8  10.9 to 12.6           tap 2 two or three codes long with tap 1 along the weak
+                                                direction
+weight_rail      1 of 8  8.4 to 12.8            codes 92 to 102 against 97, and no weight on its rail at
+                                                three seeds
+tracking         0 of 8  2.2 to 9.5 at 100 C    tracking adapts at the unity code with the victim active
+                                                and moves the delay code 10 to 14 codes, and the weights
+                                                then run toward their rails
 ===============  ======  =====================  ==========================================================
 
-Every other case passes, so the bench reports 30 failures in 62 cases
-(``logic_failures`` is not met). The bench took 1157 CPU seconds on a loaded
-machine (commit 03e746b), against an aim of about ten minutes, because each of
-the 48 training runs is a whole bring-up of about 600 us of model time.
+Every other case passes, so the bench reports 35 failures in 62 cases
+(``logic_failures`` is not met). Most misses lose their margin in the delay
+search, which lands up to a coarse step from the best code, and in the
+weights along the Gram matrix's weak direction, where one code costs about
+1 dB of the peak-to-peak figure. The bench took 648 CPU seconds (681 s of
+wall time on a loaded machine, commit 37b8ba7, the same results).
 

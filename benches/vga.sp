@@ -201,6 +201,10 @@ foreach vppd 0.05 0.3 0.45 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.4
   end
   let const.previous_vppd = in_vppd
   destroy
+  * The crossing rests on the two inputs around it, so larger ones are not run.
+  if const.p1db > 0
+    break
+  end
 end
 
 * A sweep that never loses 1 dB reports its largest input as a lower bound.

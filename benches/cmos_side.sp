@@ -544,8 +544,10 @@ save v(vdd) v(vddm) v(ck) v(clk312) i(vccc) i(vddc) i(vddm)
 
 * The Newton operating point and its stepping fail with NaN in the bias
 * mirrors at slow transistors on a cold die, so a pseudo-transient from all
-* nodes at zero, in 10 ps steps, gives it.
-optran 0 0 0 10p 15n 0
+* nodes at zero gives it. At 20 ps steps it gave the same figures as at 10 ps
+* at tt and fast for a fifth less time, and it started at a cold slow die. A
+* start that fails is run again at half the step.
+optran 0 0 0 20p 15n 0
 tran 5p 64n 0 20p
 
 * all that follows works on a uniform 5 ps grid

@@ -29,16 +29,19 @@ LEVELS = ["delay_line", "fir", "canceller"]
 # The transient integrates by the trapezoidal rule, not the extraction's gear.
 # At tt gear moved the emulation offset by 1.0 ps at a 2 ps largest step and
 # by 4.6 ps at 4 ps, while the trapezoidal rule at 2 ps came within 0.01 dB
-# and 0.01 ps of gear at 1 ps. At 4 ps it was 0.56 dB off, so 2 ps stays.
+# and 0.01 ps of gear at 1 ps. At 4 ps it was 0.56 dB off and at 3 ps 0.12 dB
+# and 0.6 ps, so 2 ps stays.
 #
 # In a run at tt with two periods on either side of the switch, windows
 # starting 0.5 to 6 ns into the weights-zeroed part agreed within 0.5 mVppd.
+# A start 0.5 ns after the aggressor's in place of 1.5 ns moved the
+# suppression by 0.004 dB and the lag by 0.001 ps at tt.
 # Windows starting 2, 4 and 12 ns after the switch gave 129.8, 129.8 and
 # 128.1 mVppd and lags within 0.05 ps, so the weights-on part settles for 2 ns.
 UI         = 100e-12
 EDGE       = 30e-12
 PERIOD     = 127 * UI
-SETTLE_OFF = 1.5e-9
+SETTLE_OFF = 0.5e-9
 SETTLE_ON  = 2e-9
 RAMP       = 20e-12
 MAX_STEP   = 2e-12

@@ -142,7 +142,7 @@ def test_figures_of_one_run(tmp_path):
     on = np.where(time >= times["switch"], 1.0, 0.0)
     value = next_like(time) - on * 0.75 * next_like(time, lag)
     settling = (time > times["switch"]) & (time < times["on"][0] - 10e-12)
-    value += np.where(time < 1e-9, 0.3, 0.0) + np.where(settling, 0.3, 0.0)
+    value += np.where(time < times["off"][0] - 10e-12, 0.3, 0.0) + np.where(settling, 0.3, 0.0)
     figures = sp.next_figures(write_table(tmp_path / "next.txt", time, value), times, grid=0.5e-12)
     off = sp.peak_to_peak(time, next_like(time), *times["off"])
     on = sp.peak_to_peak(time, next_like(time) - 0.75 * next_like(time, lag), *times["on"])
@@ -198,14 +198,14 @@ def test_codes_map_to_parameters():
 
 def test_windows_follow_the_aggressor_phase():
     times = sp.timeline(sp.parameters(tt_codes()))
-    assert times["off"] == pytest.approx((1.5e-9, 14.2e-9))
-    assert times["switch"] == pytest.approx(14.2e-9)
-    assert times["on"] == pytest.approx((16.2e-9, 28.9e-9))
+    assert times["off"] == pytest.approx((0.5e-9, 13.2e-9))
+    assert times["switch"] == pytest.approx(13.2e-9)
+    assert times["on"] == pytest.approx((15.2e-9, 27.9e-9))
     codes = tt_codes()
     codes["bench"]["aggressor_delay_ps"] = 60
     times = sp.timeline(sp.parameters(codes))
-    assert times["off"][0] == pytest.approx(1.56e-9)
-    assert times["stop"] == pytest.approx(28.96e-9)
+    assert times["off"][0] == pytest.approx(0.56e-9)
+    assert times["stop"] == pytest.approx(27.96e-9)
 
 
 def test_only_the_tap_magnitudes_step_at_the_switch():
@@ -257,7 +257,7 @@ def test_deck_runs_one_transient_from_a_pseudo_transient_start():
     codes = tt_codes()
     values = sp.parameters(codes)
     text = sp.deck(codes, values, 1.2, sp.timeline(values))
-    assert text.count("\ntran ") == 1 and "tran 1p 2.89e-08 0 2p" in text
+    assert text.count("\ntran ") == 1 and "tran 1p 2.79e-08 0 2p" in text
     assert ".options noinit klu" in text and "gear" not in text
     assert text.index("optran 0 0 0 20p 15n 0") < text.index("\ntran ")
     assert text.count(" slicer_input\n") == 6 and "xdfe" not in text

@@ -224,6 +224,15 @@ cw_c125n c125n 0 30f                                      ; wire estimate, clock
 set num_threads=1
 option klu
 
+* Only the vectors that the measurement reads are kept. With every node in the
+* plot the crossing loops below took 28 of the bench's 122 CPU seconds at tt.
+save v(ckep) v(cken) v(xdmx.ip) v(xdmx.in) v(xdmx.qp) v(xdmx.qn) v(xdmx.jp) v(xdmx.jn)
++ v(xdfe.mev_p) v(xdfe.mev_n) v(xdfe.mod_p) v(xdfe.mod_n) v(dep) v(den) v(dop) v(don)
++ v(xdmx.eap) v(xdmx.ean) v(xdmx.ebp) v(xdmx.ebn) v(xdmx.oap) v(xdmx.oan) v(xdmx.obp) v(xdmx.obn)
++ v(c125p) v(c125n) v(d0p) v(d0n) v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n)
++ v(d4p) v(d4n) v(d5p) v(d5n) v(d6p) v(d6n) v(d7p) v(d7n)
++ i(vcc_dfe) i(vcc_dmx) i(vcc_clk)
+
 * A Newton operating point fails at the fast corner, so a pseudo-transient of
 * 20 ps steps, which starts cleanly from all nodes at zero, gives it.
 optran 0 0 0 20p 15n 0

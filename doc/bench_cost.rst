@@ -105,3 +105,132 @@ lane alone). ``suppression`` runs two transients at 2 ps steps, because a
 4 ps step left about 0.7 dB of error in the residual. The benches that no
 row reads (``ctle``, ``sumnode``, ``comparator``, ``canceller``,
 ``lane_behavioural``) are not run.
+
+2 Block benches
+===============
+
+The block benches were run alone with ``signoff sim`` at one corner, one
+simulation at a time for each run, on the shared 8-core machine at a load
+of about 5, before and after each change. Runs of the same deck differed by
+up to 15 % in CPU time with the load, so only differences larger than that
+are savings. The ``cmos_side`` run before the change at tt had ``rusage
+all`` after its transient, which changes no figure. Every figure is from
+the schematic.
+
+.. list-table:: Changes to the block benches
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Bench
+     - Change
+   * - ``vga``
+     - The compression sweep stops once its 1 dB crossing is bracketed, because the crossing rests on the two inputs around it.
+   * - ``cmos_side``
+     - The pseudo-transient operating point takes 20 ps steps in place of 10 ps. The runner halves the step after a failed start, and the cold slow die (``slow_cold`` of the crossed corners) started at 20 ps.
+   * - ``suppression``
+     - The first window starts 0.5 ns after the aggressor in place of 1.5 ns. The step stays 2 ps.
+   * - ``dfe_timing``
+     - The deck saves only the 45 vectors that its measurement reads. With every node in the plot its crossing loops took 28 of its 122 CPU seconds at tt, and about 1 s with the list.
+   * - ``offset``
+     - Not changed.
+
+The next table gives the CPU seconds of each run and the figures that the
+bench's rows read, before and after.
+
+.. list-table:: Block bench runs before and after
+   :header-rows: 1
+   :widths: 14 8 12 12 27 27
+
+   * - Bench
+     - Corner
+     - CPU s before
+     - CPU s after
+     - Figures before
+     - Figures after
+   * - ``vga``
+     - tt
+     - 181.7
+     - 103.8
+     - p1db 0.83867 Vppd, every other figure as after
+     - the same to every printed digit
+   * - ``vga``
+     - slow
+     - 178.8
+     - 134.6
+     - p1db 0.92782 Vppd, every other figure as after
+     - the same to every printed digit
+   * - ``cmos_side``
+     - tt
+     - 289.4
+     - 230.6
+     - duty 50.4706 to 50.5018 %, 0 errors in 576 bits, 0.488316 mA, 1.22507 mA, 0.650634 mW
+     - the same to every printed digit
+   * - ``cmos_side``
+     - fast
+     - 320.3
+     - 265.3
+     - duty 50.0062 to 50.0556 %, 0 errors in 576 bits, 0.649466 mA, 1.54673 mA, 0.739472 mW
+     - the same to every printed digit
+   * - ``cmos_side``
+     - ``slow_cold``
+     - not run
+     - 273.2
+     - not run
+     - duty 50.3125 to 50.3369 %, 0 errors in 576 bits, started at 20 ps
+   * - ``suppression``
+     - tt
+     - 483.6
+     - 472.7
+     - -2.0769 dB, 301.607 and 383.078 mVppd, lag 62.9348 ps, 14465 points
+     - -2.0813 dB, 301.653 and 383.330 mVppd, lag 62.9337 ps, 13965 points
+   * - ``suppression``
+     - fast
+     - 501.9
+     - 489.0
+     - -2.7929 dB, 324.195 and 447.146 mVppd, lag 70.0669 ps, 14485 points
+     - -2.7994 dB, 324.195 and 447.481 mVppd, lag 70.0623 ps, 13985 points
+   * - ``offset``, 12 samples
+     - tt
+     - 685.6
+     - not changed
+     - worst residual 4.815 mV (sample 11), residuals 1.955 to 4.815 mV
+     - not changed
+   * - ``dfe_timing``
+     - tt
+     - 122.1
+     - 88.4
+     - loop margin 72.609 ps, setup 115.48 ps, hold 22.639 ps, 0 errors in 40 bits
+     - the same to every printed digit
+   * - ``dfe_timing``
+     - fast
+     - 137.4
+     - 108.0
+     - loop margin 77.521 ps, setup 112.93 ps, hold 18.27 ps, 0 errors in 40 bits
+     - the same to every printed digit
+
+The suppression figures come from the codes in ``lane/model_codes.toml``,
+which predate the 28-cell delay line and the 300 ps transmitter latency, so
+they say nothing of the canceller. They serve here only to compare the two
+runs, and the bench still exits with an error because that file holds no
+model table. The suppression moved by 0.004 and 0.007 dB and the lag by
+0.001 and 0.005 ps, within the 0.01 dB and 0.01 ps that the bench's own
+step comparison accepts.
+
+The time of the benches that were not changed, or changed little, goes as
+follows. Each ``offset`` sample runs two transients of its own, a table
+run (parse 1.3 s, a 20 ns pseudo-transient of about 4 s, and 4.17 ns of
+searches at about 5 s a nanosecond) and a check run at the chosen codes
+(1.97 ns). ``dfe_timing`` now spends about 16 s on its pseudo-transient and
+69 s on its 6.25 ns transient (2237 points). ``suppression`` spends about 70 s on its pseudo-transient and 380 s on its
+two measured periods at 2 ps. ``cmos_side`` spends about 230 s a corner
+after the change, most of it in the MOS devices of the CMOS 1:4. The
+failures that kept the targets out of reach (``offset`` at most 5,
+``cmos_side`` at most 2 and ``suppression`` about 4 CPU minutes a corner)
+are in the Vanext design failures, section "Cheaper block benches".
+
+Scaled to the runs of a whole CI check (three corners each, and three more
+``dfe_timing`` and ``suppression`` runs under their planted faults), these
+changes save about 10 CPU minutes, far short of the about 80 that the check
+must lose. The wall time of every changed bench stays under half its
+``minutes``: about 8 minutes for ``suppression`` (40) and at most 5 minutes
+for ``cmos_side``, ``vga`` and ``dfe_timing`` (10).

@@ -549,3 +549,36 @@ HBT of the netlist.
    * - comparator bench
      - The bench stopped on its own check, a trip point at the edge of its window, with the comparator as committed as well as with the changes above: its trim windows still followed the trim step of before it was doubled. The runner also refused its four equal optran lines.
      - Trim windows of 50 to 140 mV, and the runner accepts several optran lines of one step.
+
+Cheaper block benches
+=====================
+
+These notes come from ``signoff sim`` runs of the block benches at one
+corner on the shared 8-core machine, made while their CPU time was cut
+(Vanext bench CPU time, section 2). Every figure is from the schematic.
+
+.. list-table:: Failures met while the block benches were made cheaper
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - offset bench
+     - The table's searches, the logic's search in Icarus and the check of the chosen codes were run in one transient, which saved one parse, one operating point and one start per sample (587 against 686 CPU seconds for the 12 samples at tt). The table's figures stayed exactly as before, but the residuals moved by up to 1.38 mV and the worst residual of one sample by 1.07 mV, where the check's step is 0.125 mV. The change of trim code inside the transient leaves a thermal transient in the slicer's devices, the same effect that the operating point's balance servo keeps out of the separate check run.
+     - Not kept. The check keeps its own operating point at the chosen codes.
+   * - offset bench
+     - With KLU the table run gave the same decisions to 1e-11 V but took 31.0 s against 27.4 s.
+     - Not used.
+   * - offset bench
+     - The operating point is the end of a 20 ns pseudo-transient, with no Newton solution after it, and the balance servo has not settled there. A 5 ns pseudo-transient moved the code-0 trip points by up to 1.3 mV and a 30 ns one by up to 0.36 mV.
+     - Not mended. The pseudo-transient stays 20 ns at 100 ps steps, so it is part of the measurement.
+   * - suppression bench
+     - At a 3 ps largest trapezoidal step the bench gave -2.19 dB and a lag of 63.57 ps against -2.08 dB and 62.93 ps at 2 ps (tt, 382 against 484 CPU seconds).
+     - Not used. The step stays 2 ps.
+   * - suppression bench
+     - Its two measured periods at the 2 ps step are 12700 of its 14465 time points (about 380 of its 484 CPU seconds at tt), and its 15 ns pseudo-transient takes about 70 s more. Both are set by the accuracy and the start that the notes above found, so the bench cannot reach about 4 CPU minutes by its run length alone.
+     - Not mended. The start before the first window was cut from 1.5 to 0.5 ns, which saves about 2 %.
+   * - cmos_side bench
+     - Its transient of 64 ns costs about 53 ms a time point (4029 points, 4869 equations, most of the load time in the MOS devices of the CMOS 1:4), and every word read from 14 ns to the end is compared. The words read correctly from 7.9 ns at tt, but the converted clock's duty reaches its extremes only on data after 35 ns, so a shorter run would move the duty figures.
+     - Not mended beyond the 20 ps pseudo-transient step (about a fifth less). The bench stays near 4 CPU minutes a corner.

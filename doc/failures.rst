@@ -568,7 +568,7 @@ corner on the shared 8-core machine, made while their CPU time was cut
      - The table's searches, the logic's search in Icarus and the check of the chosen codes were run in one transient, which saved one parse, one operating point and one start per sample (587 against 686 CPU seconds for the 12 samples at tt). The table's figures stayed exactly as before, but the residuals moved by up to 1.38 mV and the worst residual of one sample by 1.07 mV, where the check's step is 0.125 mV. The change of trim code inside the transient leaves a thermal transient in the slicer's devices, the same effect that the operating point's balance servo keeps out of the separate check run.
      - Not kept. The check keeps its own operating point at the chosen codes.
    * - offset bench
-     - With KLU the table run gave the same decisions to 1e-11 V but took 31.0 s against 27.4 s.
+     - With KLU the table run of one sample gave the same decisions to 1e-11 V but took 31.0 s against 27.4 s, no faster within the spread of the machine's load.
      - Not used.
    * - offset bench
      - The operating point is the end of a 20 ns pseudo-transient, with no Newton solution after it, and the balance servo has not settled there. A 5 ns pseudo-transient moved the code-0 trip points by up to 1.3 mV and a 30 ns one by up to 0.36 mV.

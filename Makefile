@@ -53,7 +53,7 @@ budget: setup
 CORNER ?= tt
 
 model:
-	$(SIGNOFF) sim signoff/vanext.toml model --corner $(CORNER)
+	$(SIGNOFF) sim signoff/vanext.toml extraction --corner $(CORNER)
 
 lane-trained:
 	$(SIGNOFF) sim signoff/vanext.toml lane --corner $(CORNER)

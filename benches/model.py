@@ -41,6 +41,7 @@ MISSION_US = 20.0
 PHASE_STEP_PS = 10.0
 RESET_VICTIM = 18
 RESET_CANCELLER = 18
+CORNER_PARAMS = ROOT / "model" / "corners"
 RESULT = re.compile(r"^result:\s*(\w+)\s*=\s*(-?\d+(?:\.\d*)?)\s*$")
 
 
@@ -236,18 +237,41 @@ def eye_error_pct(model_mv, lane_mv):
 # Bench
 # ------------------------------------------------------------------------------
 
-def bench(with_lane, bits):
+def corner_file(corner):
+    return CORNER_PARAMS / f"model_params_{corner}.txt"
+
+
+def committed_params(corner, temperature):
+    """The corner's parameter file that make model-params wrote from this tree's extraction."""
+    path = corner_file(corner)
+    if not path.is_file():
+        raise ModelError(f"{path.relative_to(ROOT)} is missing; run make model-params")
+    text = path.read_text()
+    made_at = re.search(r"^#.* at corner (\w+), (-?\d+(?:\.\d+)?) C", text, re.M)
+    if not made_at or made_at.group(1) != corner or float(made_at.group(2)) != temperature:
+        raise ModelError(f"{path.relative_to(ROOT)} was not extracted at corner {corner}, {temperature:g} C")
+    params = pf.loads(text)
+    if params["corner"] != corner:
+        raise ModelError(f"{path.relative_to(ROOT)} holds corner {params['corner']}, not {corner}")
+    return params
+
+
+def bench(with_lane, bits, extracting):
     folder, header, netlist = sim.environment()
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
     vdd = float(os.environ["SIGNOFF_VDD"])
     figures = {}
 
-    params, checks, cpu = extract.extract(folder, header, netlist, corner, temperature, vdd)
-    figures["extract_cpu_s"] = sum(cpu.values())
-    figures.update({f"extract_{name}_cpu_s": seconds for name, seconds in cpu.items()})
     params_path = folder / "model_params.txt"
-    pf.write(params_path, params, [f"written by model/extract.py at corner {corner}, {temperature:g} C"])
+    if extracting:
+        params, checks, cpu = extract.extract(folder, header, netlist, corner, temperature, vdd)
+        figures["extract_cpu_s"] = sum(cpu.values())
+        figures.update({f"extract_{name}_cpu_s": seconds for name, seconds in cpu.items()})
+        pf.write(params_path, params, [f"written by model/extract.py at corner {corner}, {temperature:g} C"])
+    else:
+        params, checks = committed_params(corner, temperature), {}
+        pf.write(params_path, params, [f"copied from {corner_file(corner).relative_to(ROOT)}"])
     figures.update(trim_lsb_mv=params["trim_lsb_mv"], thr_lsb_mv=params["thr_lsb_mv"],
                    offset_sigma_mv=params["offset_sigma_mv"], linear_mv=params["linear_mv"],
                    tap_spacing_ps=params["tap_spacing_ps"], delay_range_ps=params["delay_ps"][-1],
@@ -310,9 +334,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--lane", action="store_true", help="go on to the transistor lane")
     parser.add_argument("--bits", type=int, default=256, help="bits the lane compares")
+    parser.add_argument("--extract", action="store_true",
+                        help="extract the blocks at this corner in place of reading model/corners")
     args = parser.parse_args(argv)
     try:
-        figures = bench(args.lane, args.bits)
+        figures = bench(args.lane, args.bits, args.extract)
     except TrainingError as error:
         print(f"model.py: {error}", file=sys.stderr)
         sim.print_figures(dict(error.figures, cpu_s=sim.child_cpu_seconds()))

@@ -17,8 +17,29 @@ CASES = ROOT / "tests" / "cases"
 
 @pytest.mark.parametrize("name", sorted(mp.RUNS))
 def test_parameter_file_was_made_from_this_tree(name):
-    text = (CASES / name).read_text()
+    text = mp.target(name).read_text()
     assert dg.recorded(text) == dg.digest(dg.EXTRACTION), \
         f"{name} was made from another tree; run make model-params"
     pf.loads(text)
 
+
+
+# committed corner files in the model bench
+
+def test_model_bench_reads_its_own_corner(tmp_path, monkeypatch):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import model as mb
+    monkeypatch.setattr(mb, "CORNER_PARAMS", tmp_path)
+    text = mp.target("corner_slow").read_text()
+    (tmp_path / "model_params_slow.txt").write_text(text)
+    assert mb.committed_params("slow", 100.0)["corner"] == "slow"
+    with pytest.raises(mb.ModelError):
+        mb.committed_params("slow", 0.0)
+    (tmp_path / "model_params_fast.txt").write_text(text)
+    with pytest.raises(mb.ModelError):
+        mb.committed_params("fast", 100.0)
+    with pytest.raises(mb.ModelError):
+        mb.committed_params("tt", 27.0)
+    (tmp_path / "model_params_tt.txt").write_text(text.replace("corner 1 slow", "corner 1 tt"))
+    with pytest.raises(mb.ModelError):
+        mb.committed_params("tt", 27.0)

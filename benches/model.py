@@ -12,6 +12,7 @@ mismatch and trim codes found against drawn offsets would inject them.
 """
 
 import argparse
+import hashlib
 import os
 import re
 import subprocess
@@ -241,18 +242,33 @@ def corner_file(corner):
     return CORNER_PARAMS / f"model_params_{corner}.txt"
 
 
-def committed_params(corner, temperature):
-    """The corner's parameter file that make model-params wrote from this tree's extraction."""
+def netlist_digest(text):
+    """sha256 of a cell netlist without its comment lines, one of which names the bench."""
+    lines = [line for line in text.splitlines() if not line.lstrip().startswith("*")]
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
+
+
+NETLIST_LINE = re.compile(r"^# netlist sha256:([0-9a-f]{64})\b", re.M)
+
+
+def committed_params(corner, temperature, netlist):
+    """The corner's parameter file that make model-params wrote from an extraction of this netlist."""
     path = corner_file(corner)
+    shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
     if not path.is_file():
-        raise ModelError(f"{path.relative_to(ROOT)} is missing; run make model-params")
+        raise ModelError(f"{shown} is missing; run make model-params")
     text = path.read_text()
+    recorded = NETLIST_LINE.findall(text)
+    simulated = netlist_digest(Path(netlist).read_text())
+    if recorded != [simulated]:
+        raise ModelError(f"{shown} was not extracted from this bench's netlist; "
+                         f"run make model-params")
     made_at = re.search(r"^#.* at corner (\w+), (-?\d+(?:\.\d+)?) C", text, re.M)
     if not made_at or made_at.group(1) != corner or float(made_at.group(2)) != temperature:
-        raise ModelError(f"{path.relative_to(ROOT)} was not extracted at corner {corner}, {temperature:g} C")
+        raise ModelError(f"{shown} was not extracted at corner {corner}, {temperature:g} C")
     params = pf.loads(text)
     if params["corner"] != corner:
-        raise ModelError(f"{path.relative_to(ROOT)} holds corner {params['corner']}, not {corner}")
+        raise ModelError(f"{shown} holds corner {params['corner']}, not {corner}")
     return params
 
 
@@ -270,7 +286,7 @@ def bench(with_lane, bits, extracting):
         figures.update({f"extract_{name}_cpu_s": seconds for name, seconds in cpu.items()})
         pf.write(params_path, params, [f"written by model/extract.py at corner {corner}, {temperature:g} C"])
     else:
-        params, checks = committed_params(corner, temperature), {}
+        params, checks = committed_params(corner, temperature, netlist), {}
         pf.write(params_path, params, [f"copied from {corner_file(corner).relative_to(ROOT)}"])
     figures.update(trim_lsb_mv=params["trim_lsb_mv"], thr_lsb_mv=params["thr_lsb_mv"],
                    offset_sigma_mv=params["offset_sigma_mv"], linear_mv=params["linear_mv"],

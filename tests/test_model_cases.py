@@ -30,16 +30,35 @@ def test_model_bench_reads_its_own_corner(tmp_path, monkeypatch):
     sys.path.insert(0, str(ROOT / "benches"))
     import model as mb
     monkeypatch.setattr(mb, "CORNER_PARAMS", tmp_path)
-    text = mp.target("corner_slow").read_text()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench model\nr1 a b 1k\n")
+    line = f"# netlist sha256:{mb.netlist_digest(netlist.read_text())} of the cells it simulated\n"
+    text = line + mp.target("corner_slow").read_text().split("\n", 3)[3]
     (tmp_path / "model_params_slow.txt").write_text(text)
-    assert mb.committed_params("slow", 100.0)["corner"] == "slow"
+    assert mb.committed_params("slow", 100.0, netlist)["corner"] == "slow"
+    renamed = tmp_path / "renamed.spice"
+    renamed.write_text("* The cells of bench lane\nr1 a b 1k\n")
+    assert mb.committed_params("slow", 100.0, renamed)["corner"] == "slow"
     with pytest.raises(mb.ModelError):
-        mb.committed_params("slow", 0.0)
+        mb.committed_params("slow", 0.0, netlist)
+    other = tmp_path / "other.spice"
+    other.write_text("* The cells of bench model\nr1 a b 2k\n")
+    with pytest.raises(mb.ModelError):
+        mb.committed_params("slow", 100.0, other)
     (tmp_path / "model_params_fast.txt").write_text(text)
     with pytest.raises(mb.ModelError):
-        mb.committed_params("fast", 100.0)
+        mb.committed_params("fast", 100.0, netlist)
     with pytest.raises(mb.ModelError):
-        mb.committed_params("tt", 27.0)
+        mb.committed_params("tt", 27.0, netlist)
     (tmp_path / "model_params_tt.txt").write_text(text.replace("corner 1 slow", "corner 1 tt"))
     with pytest.raises(mb.ModelError):
-        mb.committed_params("tt", 27.0)
+        mb.committed_params("tt", 27.0, netlist)
+
+
+def test_corner_files_name_the_netlist_they_were_extracted_from():
+    for name in mp.RUNS:
+        assert len(mb_netlist_lines(mp.target(name).read_text())) == 1, name
+
+
+def mb_netlist_lines(text):
+    return [line for line in text.splitlines() if line.startswith("# netlist sha256:")]

@@ -6,8 +6,8 @@
 the runs read, so a unit test can tell when it must be made again.
 
 EXTRACTION covers what the block extraction reads (the parameter files of
-the logic bench), TRAINING adds the logic and the model (the codes file of
-the suppression bench). Paths are globs from the project root.
+the logic bench), TRAINING adds the logic, the model and the corners' parameter files (the
+codes file of the suppression bench). Paths are globs from the project root.
 """
 
 import hashlib
@@ -25,7 +25,7 @@ EXTRACTION = [
 ]
 TRAINING = EXTRACTION + [
     "rtl/*.sv", "model/vx_model.sv", "model/tb_model.sv", "model/apb_master.svh",
-    "model/superpose.py", "benches/model.py",
+    "model/superpose.py", "benches/model.py", "model/corners/*.txt",
 ]
 
 LINE = re.compile(r"^#.*\bdigest sha256:([0-9a-f]{64})\b", re.M)

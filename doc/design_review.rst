@@ -331,3 +331,140 @@ below continue the numbering of the plan review.
        the computed sigma leaves out contribute. The trim step was doubled to
        3 mV, and ``slicer_offset`` is 4.8, 4.2 and 4.2 mV worst of 60 at
        typical, slow and fast.
+
+4 Review of the trained lane
+============================
+
+The trained lane was read again after it carried PRBS7 with no error at
+every corner, with the whole CI check run once on a clean clone. The
+findings continue the numbering above. Each line gives the test or run that
+covers the finding in this tree and its state. Findings R27 to R30, R32 and
+R36 belong to the slicer level, the tails, the crossed corners and the
+summation node's layout, which are not built yet, and they stand in
+``signoff/pending`` under ``corners`` and ``layout``.
+
+.. list-table:: Findings of the trained lane's review
+   :header-rows: 1
+   :widths: 5 32 10 28 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and state
+   * - R21
+     - The model's NEXT was 23 % small and 9 to 14 ps late against its taps,
+       because it was fitted with the victim active, so the trained canceller
+       led the NEXT by 7 to 11 ps.
+     - Blocks ``next_suppression``
+     - NEXT and the taps are extracted with the victim quiet, in runs with
+       the timing of the suppression and lane benches. The model prints its
+       own suppression at the codes it trained (``model_suppression_db``).
+     - Project rows ``canceller_model_error`` (model against transistors,
+       at most 2 dB) and ``emulation_offset`` (at most 2 ps), both from the
+       ``suppression`` bench at every corner. In ``signoff sim`` runs of ``suppression`` at the three corners on this tree (schematic, the model's codes of ``lane/model_codes.toml``) the model error is 1.15, 3.62 and 2.81 dB and the offset 2.18, 0.28 and 0.82 ps at typical, slow and fast. The model error at slow and fast and the offset at typical miss and stand in ``signoff/pending``.
+   * - R22
+     - The one-bit regressors and the delay score could not find the
+       model's own optimum (5.2 dB at tt on the model's parameters against
+       12.6 dB at its best code).
+     - Blocks ``next_suppression``
+     - One objective for the delay search and the adaptation: the residual's
+       correlation with the aggressor bits over the lags and monitor phases,
+       projected on each tap's measured cursor vector, each delay code scored
+       on its own residual with equal sample counts. During the search and
+       the adaptation the canceller VGA runs at a code (TRAINGAIN) whose gain
+       matches the victim path's NEXT gain on the training samples, and the
+       adaptation dithers the monitor threshold about the data level.
+     - The logic bench's training cases at eight seeds, each judged against
+       the integer optimum within the ±31 rail (``doc/logic.rst``). The model bench's trained codes give 12.2, 10.0 and 10.2 dB on the model against its best of 13.4, 11.3 and 11.8 dB, and 13.3, 13.6 and 13.0 dB on transistors, so ``next_suppression`` is met at every corner (runs: ``signoff sim`` of ``model`` and ``suppression`` at each corner on this tree, schematic). The logic bench misses 40 of its 62 cases, listed in ``signoff/pending``.
+   * - R23
+     - The logic missed timing by about 19 ns at 156.25 MHz before placement.
+     - Blocks ``setup_slack``
+     - The trainer split by task (phase sweep, lag search, delay search, tap
+       solver), every maximum taken over several cycles, every product formed
+       serially.
+     - ``make timing`` maps the logic with Yosys to the kit's slow Liberty
+       and times it with OpenSTA at 156.25 MHz with a 5 % derate: setup
+       slack +0.277 ns, hold slack +0.123 ns, 74330 cells (``doc/logic.rst``).
+       The flow's rows wait for the placed and routed logic.
+   * - R24
+     - A restart after a time-out left the offset engine busy, and the
+       training engine wrote codes in the error state and over hand writes.
+     - Blocks bring-up after any failure
+     - A restart and the error state reset every engine, and an engine writes
+       codes only while its own state runs.
+     - Logic-bench cases ``restart`` (a time-out in each of the seven bring-up
+       states, then a restart to mission mode) and the hand write in mission
+       mode with tracking off. Both pass in the logic bench's run on this tree.
+   * - R25
+     - The suppression bench read codes from model runs of an earlier tree.
+     - Hides the suppression as built
+     - ``lane/model_codes.toml`` records a digest of every file its model runs
+       read (``model/digest.py``).
+     - Unit test ``test_committed_codes_match_the_tree`` fails when the
+       tree's digest differs. The committed file carries the digest of this tree, and the model and lane benches read committed parameter files under the same kind of test.
+   * - R26, R35
+     - History-dependent edge timing in the symmetric delay and tap cells
+       spread each tap's edges by 5 to 8 ps and cost up to 3 dB at fast.
+     - Degrades ``next_suppression`` at fast
+     - A 28-cell line of faster cells (the last at twice the current) and
+       three-stage tap cells (``doc/delay_line.rst``).
+     - Project row ``tap_edge_spread`` (at most 3 ps) on the ``delay`` bench.
+       The spread at the three taps is at most 2.0 ps at every corner.
+   * - R27, R32
+     - The slicer benches drive the comparators 0.18 to 0.19 V above the
+       lane's summation output, and the input tails lose 17 % at slow.
+     - Degrades ``slicer_offset`` and the DFE rows
+     - Not built: the slicer's input stage and the benches at the lane's
+       level belong to the next design step.
+     - Open, ``corners`` in ``signoff/pending``.
+   * - R28, R36
+     - Uncascoded latch tails run 8 to 10 % above their unit and cascoded
+       tails 3 to 4 % below at slow.
+     - Degrades energy and latch swing
+     - Not built: ``vcas`` from an HBT at the cascodes' density, latch tails
+       cascoded, the bias bench loaded with every tail kind.
+     - Open, ``corners`` in ``signoff/pending``.
+   * - R29
+     - At slow transistors against fast passives the alignment and monitor
+       lines cover 95.4 and 92.0 ps, and at slow and cold the mirror is 3.4 %
+       off.
+     - Degrades ``delay_range`` and the monitor scan
+     - Not built in this form. The 28-cell line of R35 gives more range at
+       the locked corners, but ``make crossed`` has not been run on it.
+     - Open, ``corners`` in ``signoff/pending``.
+   * - R30
+     - The summation node has wire estimates on its outputs only and no
+       matching plan.
+     - Degrades the layout's first pass
+     - Not built.
+     - Open, ``layout`` in ``signoff/pending``.
+   * - R31
+     - The whole CI check took 102 minutes and failed on ``delay``, with
+       about 360 CPU minutes of benches, the fast lane running twice.
+     - Blocks landing
+     - The lane powers up inside its pseudo-transient from one soft-start
+       node, with small start currents into the dividers and demux latches
+       (``doc/lane_bringup.rst``). The suppression bench runs one transient,
+       the delay bench only the patterns it needs, and the block extraction
+       fewer and shorter runs.
+     - The CPU time of every bench from the CI run, in
+       ``doc/bench_cost.rst``. The trained lane at fast ran at its 4 ps step without a retry in two runs (1374 and 1677 CPU seconds). The model and lane benches read the parameter file of their corner from ``model/corners`` (``make model-params``), which records the digests of the tree and of the netlist it was extracted from, so the extraction no longer runs in CI. Its own cost fell by about 8 % in iterations.
+   * - R33
+     - At fast the victim path passes NEXT at 0.6 to 0.9 of its quiet gain on
+       long runs, which a model of linear responses cannot show.
+     - Degrades ``model_agreement`` and ``next_suppression`` at fast
+     - NEXT is also extracted with the victim held at its long-run levels,
+       and the model scales NEXT with the victim's level and applies the
+       summation path's compression as extracted.
+     - The model bench prints ``next_gain_high``, ``next_gain_low`` and the
+       scales it applies at every corner, and ``model_agreement`` judges the
+       result.
+   * - R34
+     - The new objective would add about 520 us to training, and the
+       time-outs summed to 1032 us.
+     - Blocks ``training_time``
+     - Each update follows each phase visit with a running projection, each
+       delay candidate starts from its neighbour's weights, and the
+       time-outs sum to 955 us.
+     - ``training_time`` at every corner. 758.7, 747.7 and 757.3 us at typical, slow and fast (runs: ``signoff sim`` of ``model`` on this tree, model).

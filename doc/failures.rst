@@ -660,3 +660,23 @@ corner on the shared 8-core machine, made while their CPU time was cut
    * - cmos_side bench
      - Its transient of 64 ns costs about 53 ms a time point (4029 points, 4869 equations, most of the load time in the MOS devices of the CMOS 1:4), and every word read from 14 ns to the end is compared. The words read correctly from 7.9 ns at tt, but the converted clock's duty reaches its extremes only on data after 35 ns, so a shorter run would move the duty figures.
      - Not mended beyond the 20 ps pseudo-transient step (about a fifth less). The bench stays near 4 CPU minutes a corner.
+
+Extraction at fast and the cost of CI
+=====================================
+
+These notes come from ``signoff sim`` runs of ``lane`` at fast on this tree
+and from the gain deck of that run, run again on its own.
+
+.. list-table:: Extraction at fast and the cost of CI
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - extraction
+     - The gain deck of a ``lane`` run at fast aborted with ``malloc(): unaligned tcache chunk detected`` after its second DC operating point, the same deck that passed at fast in an earlier run folder. Its operating points at fast converge only by ngspice's dynamic gmin stepping (spice3 gmin stepping, source stepping and the pseudo-transient start all fail), and the abort came each time during that stepping, so the heap is corrupted there and the folder's path only moves where it shows. With KLU the first codes passed and the operating point of a later code pair failed.
+     - Not mended in the deck. A sweep that first raises every supply, the reference current and the far-end common mode from zero with one swept source, then steps the far-end input, gave every gain within 1e-5 of the passing run with no abort, but took 4.0 CPU minutes against 1.5. The extraction now runs outside CI (``make model-params``), and a run that aborts is run again.
+   * - model and lane benches
+     - Each bench extracted the blocks at its own corner, so CI ran the extraction six times, about 60 CPU minutes of the whole run, and an abort like the one above failed the lane's rows.
+     - The benches read the corner's parameter file from ``model/corners``, written by ``make model-params`` from this tree with its digest, and a unit test fails when the digest differs. Each bench still builds the model and trains the logic on it.

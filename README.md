@@ -170,10 +170,11 @@ Runs outside CI and single benches are make targets, and the next table lists th
 |---|---|
 | `make budget` | the Python budget at the three corners, about 2 CPU minutes |
 | `make synth` | Yosys synthesis of the logic, which fails on a latch |
-| `make model CORNER=tt` | the model bench at one corner: block extraction, then the logic trained on the model |
-| `make lane-trained CORNER=tt` | the lane bench at one corner: the same, then the whole transistor lane with the codes found, at the model's worst aggressor phase |
+| `make model CORNER=tt` | the extraction bench at one corner: block extraction, then the logic trained on the model |
+| `make lane-trained CORNER=tt` | the lane bench at one corner: the logic trained on the committed parameter file, then the whole transistor lane with the codes found, at the model's worst aggressor phase |
+| `make model-params` | the committed model parameter files: `model/corners` at tt, slow and fast for the model and lane benches, and `tests/cases` at the typical corner at 27, 0 and 100 C for the logic bench, about ten CPU minutes each |
 | `make model-codes` | `lane/model_codes.toml` from finished model or lane runs at tt, slow and fast |
-| `make model-params` | the model parameter files that the logic bench reads, at the typical corner at 27, 0 and 100 C |
+| `make timing` | the logic mapped by Yosys to the kit's slow Liberty and timed by OpenSTA at 156.25 MHz with a 5 % derate, an estimate before placement (`doc/logic.rst`) |
 | `make crossed` | each block's shortest bench at the four crossed corners of `corners/` |
 
 ## 5 Tree

@@ -449,7 +449,7 @@ summation node's layout, which are not built yet, and they stand in
        the delay bench only the patterns it needs, and the block extraction
        fewer and shorter runs.
      - The CPU time of every bench from the CI run, in
-       ``doc/bench_cost.rst``. The trained lane at fast ran at its 4 ps step without a retry in two runs (1374 and 1677 CPU seconds). The model and lane benches read the parameter file of their corner from ``model/corners`` (``make model-params``), which records the digests of the tree and of the netlist it was extracted from, so the extraction no longer runs in CI. Its own cost fell by about 8 % in iterations.
+       ``doc/bench_cost.rst``. The trained lane at fast ran at its 4 ps step without a retry in two runs (1374 and 1677 CPU seconds). The model and lane benches read the parameter file of their corner from ``model/corners`` (``make model-params``), which records the digests of the tree and of the netlist it was extracted from, so the extraction no longer runs in CI. Its own cost fell by about 8 % in iterations. The whole CI run of commit d56fa89 on a clean clone took 46.6 minutes and its benches 266.2 CPU minutes at a load of about 8, still over 200 (``ci_cost`` in ``signoff/pending``), with no bench above 30 CPU minutes at one corner.
    * - R33
      - At fast the victim path passes NEXT at 0.6 to 0.9 of its quiet gain on
        long runs, which a model of linear responses cannot show.

@@ -625,3 +625,9 @@ weights along the Gram matrix's weak direction, where one code costs about
 1 dB of the peak-to-peak figure. The bench took 648 CPU seconds (681 s of
 wall time on a loaded machine, commit 37b8ba7, the same results).
 
+With the 0, 27 and 100 C files made again from this tree's extraction
+(``make model-params``), the bench reports 40 failures in 62 cases:
+delay_early 7, delay_middle 7, delay_late 6, weights_apart 4, weight_rail 8
+and tracking 8 of 8 seeds each, in 673 CPU seconds (``python3
+benches/logic.py`` on this tree).
+

@@ -22,7 +22,7 @@ far-end TX ─ backplane ─ via ─ connector ─┬─ pad+ESD ─ term ─ CT
 1.0 Vppd, 50 Ohm                   NEXT ▲                                                   ├─ sum ─┬─ 4 comparators ─ 2 mux ─ 2 latch ─ HBT 1:8 ─ 8 CML2CMOS ─┐
                                         │                                                   │       └─ monitor comparator ─ retimer ─ CML2CMOS ─────────────┤
 local TX (aggressor) ───────────────────┘      FIR (3 tap VGAs) ─ CTLE replica ─ canceller VGA ┘                                                       CMOS 1:4 ─ 32 b
-aggressor data ─ buffer ─ 16 tuned delay cells ─ tap0 ─ tap cell ─ tap1 ─ tap cell ─ tap2
+aggressor data ─ buffer ─ 28 tuned delay cells ─ tap0 ─ tap cell ─ tap1 ─ tap cell ─ tap2
 5 GHz CK ─ clock buffer ─ comparators, latches, /2 (quadrature) ─ /2 ─ 1.25 GHz
 100 uA ─ bias ─ one tail line for each block group
 5 GHz CK pins ─ monitor phase delay (10 tuned cells) ─ follower ─ monitor comparator
@@ -31,12 +31,11 @@ aggressor data ─ buffer ─ 16 tuned delay cells ─ tap0 ─ tap cell ─ tap
 ## 2 Results
 
 The figures below come from `signoff run signoff/vanext.toml` in the whole
-CI run of commit 5c5ec0d recorded in `doc/bench_cost.rst` (benches at the
-typical, slow and fast corners, schematics with estimated wire loads;
-nothing is extracted yet). That run ended SIGNOFF FAIL, because
-`model_agreement` missed at fast without a row in `signoff/pending`; the
-row was added after it. Each figure is the worst over the corners that its row names, with
-the corner in brackets.
+CI run of commit d56fa89 on a clean clone recorded in `doc/bench_cost.rst`
+(benches at the typical, slow and fast corners, schematics with estimated
+wire loads; nothing is extracted yet). The run ended SIGNOFF OPEN: every
+failing row stands in `signoff/pending`. Each figure is the worst over the
+corners that its row names, with the corner in brackets.
 
 | Row | Limit | Figure | Bench | Source | State |
 |---|---|---|---|---|---|
@@ -44,32 +43,35 @@ the corner in brackets.
 | `next_at_pad` | at least 80 mVppd | 93.4 mVppd (fast) | `channel` | schematic | met |
 | `lane_tt_errors` | 0 bits | 0 of 256 (tt) | `lane_tt` | schematic | met |
 | `lane_tt_bits` | at least 256 bits | 256 bits (tt) | `lane_tt` | schematic | met |
-| `lane_errors` | 0 bits | 0 of 256 at each corner (the fast run finished at a 2 ps largest step after its 4 ps run stopped) | `lane` | schematic | met |
+| `lane_errors` | 0 bits | 0 of 256 at each corner, each lane at its 4 ps step with no retry | `lane` | schematic | met |
 | `lane_bits` | at least 256 bits | 256 bits | `lane` | schematic | met |
-| `eye_inner` | at least 40 mVppd | 153.1 mVppd (slow); 264.1 at tt and 214.8 at fast, not judged | `lane` | schematic | met |
-| `model_agreement` | at most 20 % | 23.9 % (fast); 2.5 at tt, 6.5 at slow | `lane` | model against schematic | pending |
-| `energy` | at most 22 pJ/bit | 21.53 pJ/bit (tt) | `lane` | schematic | met |
-| `next_suppression` | at least 12 dB | 4.0 dB (fast); 7.2 at tt, 10.0 at slow | `suppression` | schematic | pending |
+| `eye_inner` | at least 40 mVppd | 264.7 mVppd (slow); 259.9 at tt and 257.4 at fast, not judged | `lane` | schematic | met |
+| `model_agreement` | at most 20 % | 2.65 % (fast); 0.21 at tt, 2.49 at slow | `lane` | model against schematic | met |
+| `energy` | at most 22 pJ/bit | 21.54 pJ/bit (tt) | `lane` | schematic | met |
+| `next_suppression` | at least 12 dB | 12.96 dB (fast); 13.34 at tt, 13.62 at slow | `suppression` | schematic, the model's codes | met |
 | `slicer_offset` | at most 8 mV | 4.82 mV (tt), worst of 12 samples of five comparators | `offset` | schematic, kit mismatch | met |
-| `delay_range` | at least 100 ps | 120.2 ps (slow) | `delay` | schematic | met |
-| `delay_step` | at most 8 ps | 2.09 ps (tt) | `delay` | schematic | met |
-| `training_time` | at most 1000 us | 671.8 us (tt) | `model` | model | met |
-| `eye_width` | at least 0.25 UI | 0.57 UI (tt), an estimate at 1e-12 with 1 mV rms noise and 1 ps rms jitter | `model` | model | met |
-| `logic_cases` | at least 8 | 18 | `logic` | model | met |
+| `delay_range` | at least 100 ps | 130.0 ps (slow) | `delay` | schematic | met |
+| `delay_step` | at most 8 ps | 2.32 ps (fast) | `delay` | schematic | met |
+| `training_time` | at most 1000 us | 758.7 us (tt) | `model` | model | met |
+| `eye_width` | at least 0.25 UI | 0.66 UI (slow), an estimate at 1e-12 with 1 mV rms noise and 1 ps rms jitter | `model` | model | met |
+| `logic_cases` | at least 8 | 62 | `logic` | model | met |
 | `reset_unknowns` | 0 outputs | 0 | `logic` | Icarus | met |
-| `logic_failures` | 0 | 1 listed miss (`weight_rail`) | `logic` | model | pending |
+| `logic_failures` | 0 | 40 of 62 cases miss (training cases at eight seeds judged within 1 dB of the integer optimum) | `logic` | model | pending |
 | flow rows | | not measured | `flow` | | pending: flow not built |
 
 The stretch rows are printed and gate nothing: `energy_stretch` (14 pJ/bit)
-is missed at 21.53 pJ/bit and `next_suppression_stretch` (20 dB) at 4.0 dB.
+is missed at 21.54 pJ/bit and `next_suppression_stretch` (20 dB) at
+12.96 dB.
 
-The `lane` bench extracts the blocks at its corner, trains the logic on the
-model with those parameters, and runs the whole transistor lane with the
-codes found, at the aggressor phase that the model reports as worst. The
+The `model` and `lane` benches read the parameter file of their corner from
+`model/corners`, which `make model-params` wrote from extraction runs of
+this tree with the digests of the tree and of the netlist, train the logic
+on the model, and the `lane` bench then runs the whole transistor lane with
+the codes found, at the aggressor phase that the model reports as worst. The
 `suppression` bench reads the model's codes for each corner from
-`lane/model_codes.toml`, which `make model-codes` wrote from `lane` runs of
-this tree before the last change to the extraction's comparator copy, so
-its codes differ from those that the CI's own model runs found.
+`lane/model_codes.toml`, which `make model-codes` wrote from `model` runs of
+this tree, and a unit test fails when either file's digest differs from the
+tree's.
 
 `lane_tt` carries a PRBS7 at 10 Gb/s from the far-end source through the
 channel model, pads, termination and every block of the data path on
@@ -80,32 +82,37 @@ rows do not judge (run: `lane_tt` at tt in the whole CI run recorded in
 
 | Figure | Value | Note |
 |---|---|---|
-| `eye_inner_mv` | 327.6 mVppd | inner eye at the slicer input with h1 applied, over the compared bits |
-| `energy_pj_per_bit` | 21.59 pJ/bit | every supply from pad to 32-bit word |
-| `current_drift_pct` | 0.19 % | worst static supply group, first against last quarter of the compared words |
-| `bias_drift_pct` | 0.008 % | worst bias line, the same quarters |
-| `cpu_s`, `cpu_s_per_bit` | 1291 s, 5.04 s/bit | CPU time of the ngspice run (parse, operating point, transient of 352 bits) in the CI run on eight cores at a load of about 9; the aim is about 12 minutes (720 s) |
+| `eye_inner_mv` | 319.4 mVppd | inner eye at the slicer input with h1 applied, over the compared bits |
+| `energy_pj_per_bit` | 21.51 pJ/bit | every supply from pad to 32-bit word |
+| `current_drift_pct` | 0.21 % | worst static supply group, first against last quarter of the compared words |
+| `bias_drift_pct` | 0.016 % | worst bias line, the same quarters |
+| `cpu_s`, `cpu_s_per_bit` | 1318 s, 5.15 s/bit | CPU time of the ngspice run (parse, operating point, transient of 352 bits) in the CI run on eight cores at a load of about 8; the aim is about 12 minutes (720 s) |
 
 The project adds its own rows for the block figures that the review findings
-rest on. They hold at every corner.
+rest on. The next table gives them from the same run, worst over the three
+corners.
 
-| Row | Limit | Figure | Bench | Source |
-|---|---|---|---|---|
-| `vga_compression` | at least 0.6 Vppd | 0.780 Vppd (fast) | `vga` | schematic |
-| `dfe_loop_margin` | at least 0 ps | 63.8 ps (slow) | `dfe_timing` | schematic |
-| `dfe_setup_margin` | at least 0 ps | 112.9 ps (fast) | `dfe_timing` | schematic |
-| `dfe_hold_margin` | at least 0 ps | 18.3 ps (fast) | `dfe_timing` | schematic |
-| `dfe_demux_errors` | 0 bits | 0 of 40, every four-bit history | `dfe_timing` | schematic |
-| `converter_duty_min`, `converter_duty_max` | 45 to 55 % | 50.0 to 52.3 % | `cmos_side` | schematic |
-| `word_and_monitor_errors` | 0 bits | 0 of 576 | `cmos_side` | schematic |
-| `delay_spread` | at most 6 ps | 5.93 ps (slow) | `delay` | schematic |
-| `monitor_delay_range` | at least 100 ps | 124.1 ps (fast) | `delay` | schematic |
-| `bias_settle` | at most 10 ns | 7.99 ns (fast) | `bias` | schematic |
-| `bias_mirror_error` | at most 2 % | 1.12 % (fast) | `bias` | schematic |
+| Row | Limit | Figure | Bench | Source | State |
+|---|---|---|---|---|---|
+| `vga_compression` | at least 0.6 Vppd | 0.780 Vppd (fast) | `vga` | schematic | met |
+| `dfe_loop_margin` | at least 0 ps | 63.8 ps (slow) | `dfe_timing` | schematic | met |
+| `dfe_setup_margin` | at least 0 ps | 112.9 ps (fast) | `dfe_timing` | schematic | met |
+| `dfe_hold_margin` | at least 0 ps | 18.3 ps (fast) | `dfe_timing` | schematic | met |
+| `dfe_demux_errors` | 0 bits | 0 of 40, every four-bit history | `dfe_timing` | schematic | met |
+| `converter_duty_min`, `converter_duty_max` | 45 to 55 % | 50.0 to 52.3 % | `cmos_side` | schematic | met |
+| `word_and_monitor_errors` | 0 bits | 0 of 576 | `cmos_side` | schematic | met |
+| `delay_spread` | at most 6 ps | 1.65 ps (slow) | `delay` | schematic | met |
+| `tap_edge_spread` | at most 3 ps | 2.00 ps (slow) | `delay` | schematic | met |
+| `monitor_delay_range` | at least 100 ps | 107.0 ps (slow) | `delay` | schematic | met |
+| `bias_settle` | at most 10 ns | 7.99 ns (fast) | `bias` | schematic | met |
+| `bias_mirror_error` | at most 2 % | 1.12 % (fast) | `bias` | schematic | met |
+| `canceller_model_error` | at most 2 dB | 3.62 dB (slow); 1.15 at tt, 2.81 at fast | `suppression` | model against schematic | pending |
+| `emulation_offset` | at most 2 ps | 2.18 ps (tt); 0.28 at slow, 0.82 at fast | `suppression` | schematic | pending |
 
-The `delay` bench also prints the tap spacing of the two-stage tap cells,
-23.6, 31.7 and 20.0 ps at typical, slow and fast, and their edges, 33.0,
-39.0 and 28.6 ps (run: the same CI run, schematic). The crossed corners of
+The 28-cell alignment line and its three-stage tap cells are described in
+`doc/delay_line.rst`. Their tap spacing is 24.9, 31.0 and 20.8 ps at
+typical, slow and fast (`tap_spacing_ps` of the extraction runs behind
+`model/corners`, schematic). The crossed corners of
 the specification's ranges are recorded in `doc/crossed_corners.rst`,
 failures included.
 
@@ -128,17 +135,17 @@ next table gives each group's average current over the compared words of the
 | Group | Blocks | Supply | Current (mA) | Energy (pJ/bit) |
 |---|---|---|---|---|
 | `vcc_front` | pads, termination, CTLE | vcc | 6.40 | 1.60 |
-| `vcc_canc` | aggressor buffer, delay line and DAC, tap cells, FIR, CTLE replica, weight DACs | vcc | 27.11 | 6.78 |
+| `vcc_canc` | aggressor buffer, delay line and DAC, tap cells, FIR, CTLE replica, weight DACs | vcc | 26.72 | 6.68 |
 | `vcc_sum` | summation node, victim weight DAC | vcc | 10.73 | 2.68 |
 | `vcc_clk` | clock buffer | vcc | 4.33 | 1.08 |
-| `vcc_slice` | five comparators, DFE muxes and latches, monitor delay and its DAC, follower, retimer and converter | vcc | 23.03 | 5.76 |
+| `vcc_slice` | five comparators, DFE muxes and latches, monitor delay and its DAC, follower, retimer and converter | vcc | 23.10 | 5.78 |
 | `vcc_demux` | HBT 1:8 and dividers | vcc | 11.49 | 2.87 |
 | `vcc_conv` | nine converters (eight data, the 1.25 GHz clock) | vcc | 0.44 | 0.11 |
 | `vcc_bias` | bias, vcc side | vcc | 0.57 | 0.14 |
 | `vdd_bias` | bias, PMOS mirror and start-up boost | vdd | 2.93 | 0.35 |
 | `vdd_dac` | DAC code inputs | vdd | -0.00 | -0.00 |
-| `vdd_cmos` | converter outputs, CMOS 1:4 | vdd | 1.79 | 0.22 |
-| total | | | | 21.59 |
+| `vdd_cmos` | converter outputs, CMOS 1:4 | vdd | 1.80 | 0.22 |
+| total | | | | 21.51 |
 
 `make budget` prints the budget of cursors, inner eye, canceller fit,
 training time and energy from the channel model and the CTLE at each corner

@@ -12,7 +12,6 @@ mismatch and trim codes found against drawn offsets would inject them.
 """
 
 import argparse
-import hashlib
 import os
 import re
 import subprocess
@@ -25,6 +24,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
+import digest  # noqa: E402
 import extract  # noqa: E402
 import lane  # noqa: E402
 import logic  # noqa: E402
@@ -242,15 +242,6 @@ def corner_file(corner):
     return CORNER_PARAMS / f"model_params_{corner}.txt"
 
 
-def netlist_digest(text):
-    """sha256 of a cell netlist without its comment lines, one of which names the bench."""
-    lines = [line for line in text.splitlines() if not line.lstrip().startswith("*")]
-    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
-
-
-NETLIST_LINE = re.compile(r"^# netlist sha256:([0-9a-f]{64})\b", re.M)
-
-
 def committed_params(corner, temperature, netlist):
     """The corner's parameter file that make model-params wrote from an extraction of this netlist."""
     path = corner_file(corner)
@@ -258,18 +249,16 @@ def committed_params(corner, temperature, netlist):
     if not path.is_file():
         raise ModelError(f"{shown} is missing; run make model-params")
     text = path.read_text()
-    recorded = NETLIST_LINE.findall(text)
-    simulated = netlist_digest(Path(netlist).read_text())
-    if recorded != [simulated]:
-        raise ModelError(f"{shown} was not extracted from this bench's netlist; "
-                         f"run make model-params")
+    try:
+        same = digest.recorded_netlist(text) == digest.netlist(Path(netlist).read_text())
+    except digest.DigestError as error:
+        raise ModelError(f"{shown}: {error}") from error
+    if not same:
+        raise ModelError(f"{shown} was not extracted from this bench's netlist; run make model-params")
     made_at = re.search(r"^#.* at corner (\w+), (-?\d+(?:\.\d+)?) C", text, re.M)
     if not made_at or made_at.group(1) != corner or float(made_at.group(2)) != temperature:
         raise ModelError(f"{shown} was not extracted at corner {corner}, {temperature:g} C")
-    params = pf.loads(text)
-    if params["corner"] != corner:
-        raise ModelError(f"{shown} holds corner {params['corner']}, not {corner}")
-    return params
+    return pf.loads(text)
 
 
 def bench(with_lane, bits, extracting):

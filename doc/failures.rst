@@ -680,3 +680,6 @@ and from the gain deck of that run, run again on its own.
    * - model and lane benches
      - Each bench extracted the blocks at its own corner, so CI ran the extraction six times, about 60 CPU minutes of the whole run, and an abort like the one above failed the lane's rows.
      - The benches read the corner's parameter file from ``model/corners``, written by ``make model-params`` from this tree with its digest, and a unit test fails when the digest differs. Each bench still builds the model and trains the logic on it.
+   * - model bench
+     - Read from ``model/corners`` alone, the bench never read the netlist it was handed, and signoff refused its figures as not this circuit's. A first netlist digest over the whole file then differed between benches, because the netlist's first comment line names the bench.
+     - Each parameter file records the digest of the cells it was extracted from, comment lines left out, and the bench compares it with its own netlist and stops on a difference (``model/digest.py``).

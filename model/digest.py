@@ -29,6 +29,7 @@ TRAINING = EXTRACTION + [
 ]
 
 LINE = re.compile(r"^#.*\bdigest sha256:([0-9a-f]{64})\b", re.M)
+NETLIST_LINE = re.compile(r"^# netlist sha256:([0-9a-f]{64})\b", re.M)
 
 
 class DigestError(RuntimeError):
@@ -68,6 +69,24 @@ def recorded(text):
     found = LINE.findall(text)
     if len(found) != 1:
         raise DigestError(f"expected one digest line, found {len(found)}")
+    return found[0]
+
+
+def netlist(text):
+    """sha256 of a cell netlist without its comment lines, one of which names the bench."""
+    lines = [line for line in text.splitlines() if not line.lstrip().startswith("*")]
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
+
+
+def netlist_stamp(text):
+    return f"# netlist sha256:{netlist(text)} of the cells it simulated"
+
+
+def recorded_netlist(text):
+    """The netlist digest that a parameter file records."""
+    found = NETLIST_LINE.findall(text)
+    if len(found) != 1:
+        raise DigestError(f"expected one netlist line, found {len(found)}")
     return found[0]
 
 

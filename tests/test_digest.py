@@ -72,3 +72,18 @@ def test_pattern_without_a_file_fails(tmp_path):
 def test_missing_short_or_doubled_digest_line_fails(text):
     with pytest.raises(dg.DigestError):
         dg.recorded(text)
+
+
+# netlist digest
+
+def test_netlist_digest_ignores_comments_and_sees_a_changed_device():
+    base = dg.netlist("* The cells of bench model\nr1 a b 1k\n")
+    assert dg.netlist("* The cells of bench lane\n  * note\nr1 a b 1k\n") == base
+    assert dg.netlist("* The cells of bench model\nr1 a b 2k\n") != base
+    assert dg.recorded_netlist("# digest sha256:" + "0" * 64 + "\n" + dg.netlist_stamp("r1 a b 1k\n")) == base
+
+
+@pytest.mark.parametrize("text", ["", "# netlist sha256:abc\n", (dg.netlist_stamp("r1 a b 1k") + "\n") * 2])
+def test_missing_short_or_doubled_netlist_line_fails(text):
+    with pytest.raises(dg.DigestError):
+        dg.recorded_netlist(text)

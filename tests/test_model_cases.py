@@ -32,7 +32,7 @@ def test_model_bench_reads_its_own_corner(tmp_path, monkeypatch):
     monkeypatch.setattr(mb, "CORNER_PARAMS", tmp_path)
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* The cells of bench model\nr1 a b 1k\n")
-    line = f"# netlist sha256:{mb.netlist_digest(netlist.read_text())} of the cells it simulated\n"
+    line = dg.netlist_stamp(netlist.read_text()) + "\n"
     text = line + mp.target("corner_slow").read_text().split("\n", 3)[3]
     (tmp_path / "model_params_slow.txt").write_text(text)
     assert mb.committed_params("slow", 100.0, netlist)["corner"] == "slow"
@@ -57,8 +57,4 @@ def test_model_bench_reads_its_own_corner(tmp_path, monkeypatch):
 
 def test_corner_files_name_the_netlist_they_were_extracted_from():
     for name in mp.RUNS:
-        assert len(mb_netlist_lines(mp.target(name).read_text())) == 1, name
-
-
-def mb_netlist_lines(text):
-    return [line for line in text.splitlines() if line.startswith("# netlist sha256:")]
+        dg.recorded_netlist(mp.target(name).read_text())

@@ -4,10 +4,22 @@
 # ==============================================================================
 """Residual slicer offset after the logic's trim search, with mismatch.
 
+The five slicers sit behind the summation node at the calibration codes, as
+the lane wires them, and each trip point is the input at the summation node's
+output, with that node's offset included. A search that fails is reported as
+a calibration failure, and the residual is still measured at the codes the
+search left.
+
 Trip points are found by bisection, one clocked decision per step. ngspice
 runs as a shared library, and the bisection sets each slicer's input and trim
 code through external sources while the transient runs: a stop and resume for
-every step cost about 0.3 s on top of the clock cycle it waited for.
+every step cost about 0.3 s on top of the clock cycle it waited for. A
+first transient takes two trip points of each slicer for its table, the
+logic's search runs on the tables, and a second transient searches the
+residual at the codes found. The second starts again from an operating point
+balanced at those codes, because the input pair's self-heating still
+remembers the first run's inputs some nanoseconds later (about 2 mV of
+residual a few cycles after a code step).
 """
 
 import argparse
@@ -31,7 +43,10 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_INIT = Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 UNITS = ("evp", "evn", "odp", "odn", "mnt")
-CODES = range(-32, 32)
+TRIM_BITS = 6
+LOWEST = -2 ** (TRIM_BITS - 1)
+HIGHEST = 2 ** (TRIM_BITS - 1) - 1
+CODES = range(LOWEST, HIGHEST + 1)
 
 # ------------------------------------------------------------------------------
 # Search plan
@@ -43,14 +58,17 @@ PERIOD = 200e-12
 READ_DELAY = 110e-12
 RAMP = 10e-12
 START = 450e-12
-# A run that stalls is run again, first with the finer pseudo-transient of
-# the lane for its operating point, then with a finer time step as well.
-ATTEMPTS = ((5e-12, "optran 0 0 0 100p 20n 0"), (5e-12, "optran 0 0 0 20p 15n 0"),
-            (2.5e-12, "optran 0 0 0 20p 15n 0"))
+# The slicers power up inside the pseudo-transient of the lane's start. A
+# run that stalls is run again, first with a finer pseudo-transient, then
+# with a finer time step as well.
+ATTEMPTS = ((5e-12, sim.START), (5e-12, sim.start(step=10e-12)), (2.5e-12, sim.start(step=10e-12)))
+KICKED = ("ret_p", "dep", "dop")
 NOMINAL_LSB = 3.0e-3
 
-FIRST_HALF_WIDTH = 32e-3            # code 0, about the balanced input
-FIRST_STEPS = 8
+# The master's own mismatch puts the clocked trip point more than 40 mV
+# from the input that balances the tracking master at the operating point.
+FIRST_HALF_WIDTH = 64e-3            # code 0, about the balanced input
+FIRST_STEPS = 9
 SECOND_STEPS = 8
 SECOND_MARGIN = 4e-3
 SECOND_SPREAD = 0.3                 # of the predicted shift from code 0
@@ -92,7 +110,7 @@ def flip_point(decisions, tolerance=0.1e-3):
 
 
 def trip_table(first, second):
-    """Trip point at every code -32..31 from two measured (code, trip) pairs.
+    """Trip point at every trim code from two measured (code, trip) pairs.
 
     The trim DAC adds a fixed step per code, so the trip point is the straight
     line through the two measurements.
@@ -100,7 +118,7 @@ def trip_table(first, second):
     (code_a, trip_a), (code_b, trip_b) = first, second
     for code in (code_a, code_b):
         if code != int(code) or code not in CODES:
-            raise OffsetError(f"trim code {code} outside -32..31")
+            raise OffsetError(f"trim code {code} outside {LOWEST}..{HIGHEST}")
     if code_a == code_b:
         raise OffsetError("both trip points were taken at the same code")
     for trip in (trip_a, trip_b):
@@ -125,7 +143,7 @@ def worst(values):
 def majority(table):
     """Majority decision of each code at zero input: 1 where the trip point is below 0."""
     if sorted(table) != list(CODES):
-        raise OffsetError("the table does not hold every code -32..31")
+        raise OffsetError(f"the table does not hold every code {LOWEST}..{HIGHEST}")
     return {code: int(table[code] < 0) for code in CODES}
 
 
@@ -133,7 +151,7 @@ def second_code(trip0, lsb=NOMINAL_LSB):
     """Code near the predicted crossing, at least MIN_SECOND_CODE away from 0."""
     if not math.isfinite(trip0):
         raise OffsetError("the trip point at code 0 is not finite")
-    code = max(-32, min(31, math.floor(-trip0 / lsb + 0.5)))
+    code = max(LOWEST, min(HIGHEST, math.floor(-trip0 / lsb + 0.5)))
     if abs(code) < MIN_SECOND_CODE:
         code = -MIN_SECOND_CODE if trip0 > 0 else MIN_SECOND_CODE
     return code
@@ -321,6 +339,7 @@ class Transistors:
             self.changes[f"vcode_{unit}"] = (0.0, search.code, search.code)
         self.failure = None
         self.transient = False
+        self.summation_offset = None
 
     # callbacks
     def _char(self, text, ident, user):
@@ -377,6 +396,8 @@ class Transistors:
     def _release(self, sample):
         """Ends the balance of the operating point and moves to the first inputs."""
         start = sample["time"]
+        if "slp" in sample and "sln" in sample:
+            self.summation_offset = sample["slp"] - sample["sln"]
         self.changes["vservo"] = (start, 1.0, 0.0)
         for unit, search in self.searches.items():
             balance = sample[f"xt_{unit}"]
@@ -427,14 +448,15 @@ class Transistors:
         library.ngSpice_Init_Sync(source, current, None, ctypes.byref(ident), None)
 
         deck = folder / "slicers_run.sp"
+        kicks = [sim.power_up_kick(f"kick_{node}", node) for node in KICKED]
         deck.write_text("\n".join(["offset bench slicers", f".include {header}", f".include {netlist}",
-                                   f".include {SLICERS}", ".end", ""]))
+                                   *sim.power_up(), f".include {SLICERS}", *kicks, ".end", ""]))
         probes = " ".join(f"v({unit}_p) v({unit}_n) v(xt_{unit})" for unit in UNITS)
         commands = [*kit_commands(), "set num_threads=1", f"source {deck}",
                     # The HBT self-heating nodes defeat a plain Newton start,
                     # so the operating point comes from a pseudo-transient.
                     self.optran,
-                    f"save v(ck2p) v(ck2n) {probes}",
+                    f"save v(ck2p) v(ck2n) v(slp) v(sln) {probes}",
                     f"tran 10p {stop_time:g} 0 {self.max_step:g}"]
         for command in commands:
             self.lines.append(f"> {command}")
@@ -459,6 +481,12 @@ def kit_commands():
     return commands
 
 
+def tables_of(results):
+    """Trip table of every slicer from its code-0 and second trip points."""
+    return {unit: trip_table(tuple(found["done"]["code0"]), tuple(found["done"]["second"]))
+            for unit, found in results.items()}
+
+
 def run_transistors(plan_path, result_path):
     """Child process: one transient, results and log to result_path."""
     folder, header, netlist = sim.environment()
@@ -467,6 +495,7 @@ def run_transistors(plan_path, result_path):
         plan = TablePlan()
     else:
         plan = CheckPlan(request["codes"], request["centres"])
+
     # The first edge of the searches comes within one period after START.
     max_step = request["max_step"]
     stop_time = START + cycles_of(plan) * PERIOD + READ_DELAY + 2 * max_step
@@ -474,7 +503,8 @@ def run_transistors(plan_path, result_path):
     bench.run(folder, header, netlist, stop_time)
     log = "".join(line if line.endswith("\n") else line + "\n" for line in bench.lines)
     result = {"log": log, "results": bench.results(), "exit": bench.exit_status,
-              "failure": str(bench.failure) if bench.failure else None}
+              "failure": str(bench.failure) if bench.failure else None,
+              "summation_offset": bench.summation_offset}
     Path(result_path).write_text(json.dumps(result))
 
 
@@ -521,7 +551,10 @@ def _transistor_attempt(folder, name, request):
     for unit, found in result["results"].items():
         if not found["finished"]:
             raise OffsetError(f"the {name} run ended before {unit} finished its searches")
-    return result["results"]
+    offset = result["summation_offset"]
+    if offset is None or not math.isfinite(offset):
+        raise OffsetError(f"the {name} run recorded no summation node output")
+    return result
 
 
 # ------------------------------------------------------------------------------
@@ -529,7 +562,7 @@ def _transistor_attempt(folder, name, request):
 # ------------------------------------------------------------------------------
 
 def write_decisions(path, tables):
-    """One line per slicer, 64 majority bits from code 31 down to -32."""
+    """One line per slicer, a majority bit for every code from the highest down."""
     lines = []
     for unit in UNITS:
         bits = majority(tables[unit])
@@ -560,8 +593,28 @@ def search_result(text):
             raise OffsetError(f"the search testbench did not report {key}")
     for unit in UNITS:
         if result[f"trim_{unit}"] not in CODES:
-            raise OffsetError(f"trim code of {unit} outside -32..31")
+            raise OffsetError(f"trim code of {unit} outside {LOWEST}..{HIGHEST}")
     return result
+
+
+def calibration_failures(search, tables, note=print):
+    """1 when the search failed on a unit, 0 when it trimmed every unit.
+
+    A failed search leaves the failing unit at its end code and the units
+    after it at 0, as the lane would run, so the bench measures on.
+    """
+    if search["done"] and not search["fail"]:
+        return 0
+    if not search["fail"]:
+        raise OffsetError("the search testbench reported neither done nor fail")
+    if search.get("unit") not in range(len(UNITS)):
+        raise OffsetError(f"the search failed on unit {search.get('unit')}, which does not exist")
+    unit = UNITS[search["unit"]]
+    table = tables[unit]
+    note(f"offset.py: the trim search of {unit} failed: its trip point is {table[0] * 1e3:.1f} mV at code 0, "
+         f"{table[LOWEST] * 1e3:.1f} mV at {LOWEST} and {table[HIGHEST] * 1e3:.1f} mV at {HIGHEST}",
+         file=sys.stderr)
+    return 1
 
 
 def run_search(folder, tables):
@@ -593,29 +646,22 @@ def main():
     folder, _, _ = sim.environment()
     figures = {}
 
-    found = transistor_run(folder, "table", {"kind": "table"})
-    tables = {}
+    table = transistor_run(folder, "table", {"kind": "table"})
+    figures["summation_offset_mv"] = table["summation_offset"] * 1e3
+    tables = tables_of(table["results"])
     for unit in UNITS:
-        done = found[unit]["done"]
-        tables[unit] = trip_table(tuple(done["code0"]), tuple(done["second"]))
-        figures[f"offset_{unit}_mv"] = done["code0"][1] * 1e3
+        figures[f"offset_{unit}_mv"] = table["results"][unit]["done"]["code0"][1] * 1e3
         figures[f"lsb_{unit}_mv"] = (tables[unit][1] - tables[unit][0]) * 1e3
 
     search = run_search(folder, tables)
     codes = {unit: search[f"trim_{unit}"] for unit in UNITS}
     for unit in UNITS:
         figures[f"trim_{unit}"] = codes[unit]
-    if not search["done"] or search["fail"]:
-        unit = UNITS[search["unit"]] if search["fail"] and search["unit"] < len(UNITS) else "?"
-        detail = ""
-        if unit in tables:
-            detail = (f": its trip point is {tables[unit][0] * 1e3:.1f} mV at code 0, "
-                      f"{tables[unit][-32] * 1e3:.1f} mV at -32 and {tables[unit][31] * 1e3:.1f} mV at 31")
-        raise OffsetError(f"the trim search of {unit} failed{detail}")
+    figures["calibration_failures"] = calibration_failures(search, tables)
 
     centres = {unit: tables[unit][codes[unit]] for unit in UNITS}
-    found = transistor_run(folder, "check", {"kind": "check", "codes": codes, "centres": centres})
-    residual = {unit: found[unit]["done"]["check"][1] for unit in UNITS}
+    check = transistor_run(folder, "check", {"kind": "check", "codes": codes, "centres": centres})
+    residual = {unit: check["results"][unit]["done"]["check"][1] for unit in UNITS}
     for unit in UNITS:
         figures[f"residual_{unit}_mv"] = residual[unit] * 1e3
     figures["table_error_mv"] = worst({unit: residual[unit] - centres[unit] for unit in UNITS}) * 1e3

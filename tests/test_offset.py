@@ -205,6 +205,35 @@ def test_logic_search_fails_beyond_the_trim_range(tmp_path):
     assert result["fail"] == 1 and result["done"] == 0 and result["unit"] == 2
 
 
+# calibration failures
+
+def test_a_finished_search_is_no_failure():
+    tables = {unit: offset.trip_table((0, 10e-3), (10, 40e-3)) for unit in offset.UNITS}
+    notes = []
+    assert offset.calibration_failures({"done": 1, "fail": 0, "unit": 0}, tables, note=notes.append) == 0
+    assert notes == []
+
+
+def test_a_failed_search_counts_once_and_names_its_unit():
+    tables = {unit: offset.trip_table((0, 10e-3), (10, 40e-3)) for unit in offset.UNITS}
+    tables["odp"] = offset.trip_table((0, 150e-3), (-10, 120e-3))
+    notes = []
+    failures = offset.calibration_failures({"done": 0, "fail": 1, "unit": 2}, tables,
+                                           note=lambda text, file=None: notes.append(text))
+    assert failures == 1
+    assert len(notes) == 1 and "of odp failed" in notes[0] and "150.0 mV at code 0" in notes[0]
+
+
+def test_a_garbled_search_result_is_refused():
+    tables = {unit: offset.trip_table((0, 10e-3), (10, 40e-3)) for unit in offset.UNITS}
+    with pytest.raises(offset.OffsetError):
+        offset.calibration_failures({"done": 0, "fail": 0, "unit": 0}, tables)
+    with pytest.raises(offset.OffsetError):
+        offset.calibration_failures({"done": 0, "fail": 1, "unit": 5}, tables)
+    with pytest.raises(offset.OffsetError):
+        offset.calibration_failures({"done": 0, "fail": 1}, tables)
+
+
 # bisection timing against a made-up slicer
 
 class FakeLibrary:
@@ -225,7 +254,7 @@ class FakeLibrary:
     def run(self, stop):
         time = 0.0
         while time <= stop:
-            sample = {"time": time,
+            sample = {"time": time, "slp": 1.1431, "sln": 1.1674,
                       "ck2p": math.sin(2 * math.pi * 5e9 * (time - 80e-12)), "ck2n": 0.0}
             servo = self.value("vservo", time)
             for unit, trip in self.trips.items():
@@ -250,6 +279,7 @@ def test_bisection_timing_finds_made_up_trip_points():
     stop = offset.START + offset.cycles_of(plan) * offset.PERIOD + 2 * offset.READ_DELAY
     FakeLibrary(bench, TRIPS).run(stop)
     assert bench.failure is None
+    assert bench.summation_offset == pytest.approx(-24.3e-3)
     for unit, found in bench.results().items():
         assert found["finished"]
         assert found["done"]["balance"][1] == pytest.approx(TRIPS[unit] - 1.5e-3)

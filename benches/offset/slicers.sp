@@ -1,16 +1,15 @@
 * ==============================================================================
-* slicers.sp  five slicers of the lane with their clocks and loads
+* slicers.sp  summation node and five slicers at calibration
 * ==============================================================================
-* Included by both offset runs, which must expand exactly the same devices in
-* the same order so that one seed gives both runs the same mismatch. Only
-* source values differ between the runs.
-
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
-vvcc   vcc      0        {vcc}
-vvdd   vdd      0        {vdd}
-iref   vcc      iref     100u
+* Supplies, reference, clocks and codes follow the power node of the bench
+* script, so the slicers power up inside the pseudo-transient and no latch
+* starts balanced.
+evcc   vcc      0        power 0 {vcc}
+evdd   vdd      0        power 0 {vdd}
+giref  vcc      iref     power 0 100u
 rref   vcc      iref     1meg
 xbias  iref vbn_front vbn_canc vbn_sum vbn_clk vbn_slice vbn_demux vbn_conv vcas vcc vdd 0 bias
 
@@ -19,22 +18,46 @@ xbias  iref vbn_front vbn_canc vbn_sum vbn_clk vbn_slice vbn_demux vbn_conv vcas
 * ------------------------------------------------------------------------------
 * 5 GHz, 1.2 Vppd open circuit behind 50 Ohm per side, common mode vcc - 0.2 V,
 * 25 ps edges. The first rising edge at the pins is near 62 ps.
-vckp   ckp_src  0        pulse({vcc-0.5} {vcc+0.1} 50p 25p 25p 75p 200p)
-vckn   ckn_src  0        pulse({vcc+0.1} {vcc-0.5} 50p 25p 25p 75p 200p)
+vckd   ckd      0        pulse(-0.6 0.6 50p 25p 25p 75p 200p)
+bckp   ckp_src  0        v = v(power)*({vcc-0.2} + v(ckd)/2)
+bckn   ckn_src  0        v = v(power)*({vcc-0.2} - v(ckd)/2)
 rckp   ckp_src  ckp      50
 rckn   ckn_src  ckn      50
 xclock ckp ckn ck2p ck2n vbn_clk vcas vcc 0 clk_buf
 
 * ------------------------------------------------------------------------------
+* Summation node at the calibration codes
+* ------------------------------------------------------------------------------
+* The lane's summation node drives all five slicers, with the victim weight
+* DAC at code 0 and the canceller VGA's weight DAC at code 18, as offset
+* calibration sets them. The CTLE and replica outputs stand at their idle
+* level behind about their own output resistance.
+eidle    idle     0        power 0 {vcc-0.25}
+rctp     idle     ctp      77
+rctn     idle     ctn      77
+rcap     idle     cap      77
+rcan     idle     can      77
+
+.param ccode = 18
+ecc4     cc4      0  power 0 {vdd*(floor(ccode/16)-2*floor(ccode/32))}
+ecc3     cc3      0  power 0 {vdd*(floor(ccode/8)-2*floor(ccode/16))}
+ecc2     cc2      0  power 0 {vdd*(floor(ccode/4)-2*floor(ccode/8))}
+ecc1     cc1      0  power 0 {vdd*(floor(ccode/2)-2*floor(ccode/4))}
+ecc0     cc0      0  power 0 {vdd*(ccode-2*floor(ccode/2))}
+
+xvw      0 0 0 0 0 0 vctlp vctln vbn_sum vcas vcc vdd 0 weight_dac
+xwu      0 cc4 cc3 cc2 cc1 cc0 cctlp cctln vbn_canc vcas vcc vdd 0 weight_dac
+xsum     ctp ctn cap can vctlp vctln cctlp cctln slp sln vbn_sum vcas vcc 0 sumnode
+
+* ------------------------------------------------------------------------------
 * Slicer inputs
 * ------------------------------------------------------------------------------
-* Each slicer has its own source, so that the five searches run side by side.
-* The bench script sets every x node while the transient runs (external
-* sources of the shared ngspice library, whose value adds to their dc value of
-* 0) and moves it with 10 ps ramps. 20 Ohm is about the output resistance of
-* the summation node's Nx=2 followers at 1.6 mA, and the common mode is the
-* slicer-input level of the lane.
-.param cm = {vcc-1.05}
+* Each slicer has its own source in series with the summation node's outputs,
+* so that the five searches run side by side and every trip point is read at
+* the summation node's output with its offset included. The bench script sets
+* every x node while the transient runs (external sources of the shared
+* ngspice library, whose value adds to their dc value of 0) and moves it with
+* 10 ps ramps.
 vx_evp   x_evp    0        dc 0 external
 vx_evn   x_evn    0        dc 0 external
 vx_odp   x_odp    0        dc 0 external
@@ -69,26 +92,16 @@ bodp_x   xt_odp   0        v = v(x_odp) - 50*v(servo)*v(f_odp)
 bodn_x   xt_odn   0        v = v(x_odn) - 50*v(servo)*v(f_odn)
 bmnt_x   xt_mnt   0        v = v(x_mnt) - 50*v(servo)*v(f_mnt)
 
-bevp_sp  evp_sp   0        v = {cm} + v(xt_evp)/2
-bevp_sn  evp_sn   0        v = {cm} - v(xt_evp)/2
-bevn_sp  evn_sp   0        v = {cm} + v(xt_evn)/2
-bevn_sn  evn_sn   0        v = {cm} - v(xt_evn)/2
-bodp_sp  odp_sp   0        v = {cm} + v(xt_odp)/2
-bodp_sn  odp_sn   0        v = {cm} - v(xt_odp)/2
-bodn_sp  odn_sp   0        v = {cm} + v(xt_odn)/2
-bodn_sn  odn_sn   0        v = {cm} - v(xt_odn)/2
-bmnt_sp  mnt_sp   0        v = {cm} + v(xt_mnt)/2
-bmnt_sn  mnt_sn   0        v = {cm} - v(xt_mnt)/2
-revpp    evp_sp   evp_ip   20                                 ; follower output resistance
-revpn    evp_sn   evp_in   20
-revnp    evn_sp   evn_ip   20
-revnn    evn_sn   evn_in   20
-rodpp    odp_sp   odp_ip   20
-rodpn    odp_sn   odp_in   20
-rodnp    odn_sp   odn_ip   20
-rodnn    odn_sn   odn_in   20
-rmntp    mnt_sp   mnt_ip   20
-rmntn    mnt_sn   mnt_in   20
+bevp_sp  evp_ip   slp      v = v(xt_evp)/2
+bevp_sn  evp_in   sln      v = -v(xt_evp)/2
+bevn_sp  evn_ip   slp      v = v(xt_evn)/2
+bevn_sn  evn_in   sln      v = -v(xt_evn)/2
+bodp_sp  odp_ip   slp      v = v(xt_odp)/2
+bodp_sn  odp_in   sln      v = -v(xt_odp)/2
+bodn_sp  odn_ip   slp      v = v(xt_odn)/2
+bodn_sn  odn_in   sln      v = -v(xt_odn)/2
+bmnt_sp  mnt_ip   slp      v = v(xt_mnt)/2
+bmnt_sn  mnt_in   sln      v = -v(xt_mnt)/2
 cwevpp   evp_ip   0        10f                                ; wire estimate, summation node to slicer
 cwevpn   evp_in   0        10f                                ; wire estimate, summation node to slicer
 cwevnp   evn_ip   0        10f                                ; wire estimate, summation node to slicer
@@ -106,22 +119,22 @@ cwmntn   mnt_in   0        10f                                ; wire estimate, s
 * Every threshold is 0, so one set of threshold bits serves all five slicers.
 * Trim bits are two's complement, as the register block drives them.
 .param ut = 256
-vthr7    thr7     0  {vdd*(floor(ut/128)-2*floor(ut/256))}
-vthr7_b  thr7_b   0  {vdd*(1-(floor(ut/128)-2*floor(ut/256)))}
-vthr6    thr6     0  {vdd*(floor(ut/64)-2*floor(ut/128))}
-vthr6_b  thr6_b   0  {vdd*(1-(floor(ut/64)-2*floor(ut/128)))}
-vthr5    thr5     0  {vdd*(floor(ut/32)-2*floor(ut/64))}
-vthr5_b  thr5_b   0  {vdd*(1-(floor(ut/32)-2*floor(ut/64)))}
-vthr4    thr4     0  {vdd*(floor(ut/16)-2*floor(ut/32))}
-vthr4_b  thr4_b   0  {vdd*(1-(floor(ut/16)-2*floor(ut/32)))}
-vthr3    thr3     0  {vdd*(floor(ut/8)-2*floor(ut/16))}
-vthr3_b  thr3_b   0  {vdd*(1-(floor(ut/8)-2*floor(ut/16)))}
-vthr2    thr2     0  {vdd*(floor(ut/4)-2*floor(ut/8))}
-vthr2_b  thr2_b   0  {vdd*(1-(floor(ut/4)-2*floor(ut/8)))}
-vthr1    thr1     0  {vdd*(floor(ut/2)-2*floor(ut/4))}
-vthr1_b  thr1_b   0  {vdd*(1-(floor(ut/2)-2*floor(ut/4)))}
-vthr0    thr0     0  {vdd*(ut-2*floor(ut/2))}
-vthr0_b  thr0_b   0  {vdd*(1-(ut-2*floor(ut/2)))}
+ethr7    thr7     0  power 0 {vdd*(floor(ut/128)-2*floor(ut/256))}
+ethr7_b  thr7_b   0  power 0 {vdd*(1-(floor(ut/128)-2*floor(ut/256)))}
+ethr6    thr6     0  power 0 {vdd*(floor(ut/64)-2*floor(ut/128))}
+ethr6_b  thr6_b   0  power 0 {vdd*(1-(floor(ut/64)-2*floor(ut/128)))}
+ethr5    thr5     0  power 0 {vdd*(floor(ut/32)-2*floor(ut/64))}
+ethr5_b  thr5_b   0  power 0 {vdd*(1-(floor(ut/32)-2*floor(ut/64)))}
+ethr4    thr4     0  power 0 {vdd*(floor(ut/16)-2*floor(ut/32))}
+ethr4_b  thr4_b   0  power 0 {vdd*(1-(floor(ut/16)-2*floor(ut/32)))}
+ethr3    thr3     0  power 0 {vdd*(floor(ut/8)-2*floor(ut/16))}
+ethr3_b  thr3_b   0  power 0 {vdd*(1-(floor(ut/8)-2*floor(ut/16)))}
+ethr2    thr2     0  power 0 {vdd*(floor(ut/4)-2*floor(ut/8))}
+ethr2_b  thr2_b   0  power 0 {vdd*(1-(floor(ut/4)-2*floor(ut/8)))}
+ethr1    thr1     0  power 0 {vdd*(floor(ut/2)-2*floor(ut/4))}
+ethr1_b  thr1_b   0  power 0 {vdd*(1-(floor(ut/2)-2*floor(ut/4)))}
+ethr0    thr0     0  power 0 {vdd*(ut-2*floor(ut/2))}
+ethr0_b  thr0_b   0  power 0 {vdd*(1-(ut-2*floor(ut/2)))}
 
 * Each slicer's trim code is the voltage of its code node, also set by the
 * bench script, and decoded here into the bits that the register block drives.
@@ -131,70 +144,70 @@ vcode_odp code_odp 0 dc 0 external
 vcode_odn code_odn 0 dc 0 external
 vcode_mnt code_mnt 0 dc 0 external
 
-bevp_trim5   evp_trim5   0 v = {vdd}*(floor((v(code_evp)+64.5)/32) - 2*floor((v(code_evp)+64.5)/64))
-bevp_trim5_b evp_trim5_b 0 v = {vdd}*(1 - floor((v(code_evp)+64.5)/32) + 2*floor((v(code_evp)+64.5)/64))
-bevp_trim4   evp_trim4   0 v = {vdd}*(floor((v(code_evp)+64.5)/16) - 2*floor((v(code_evp)+64.5)/32))
-bevp_trim4_b evp_trim4_b 0 v = {vdd}*(1 - floor((v(code_evp)+64.5)/16) + 2*floor((v(code_evp)+64.5)/32))
-bevp_trim3   evp_trim3   0 v = {vdd}*(floor((v(code_evp)+64.5)/8) - 2*floor((v(code_evp)+64.5)/16))
-bevp_trim3_b evp_trim3_b 0 v = {vdd}*(1 - floor((v(code_evp)+64.5)/8) + 2*floor((v(code_evp)+64.5)/16))
-bevp_trim2   evp_trim2   0 v = {vdd}*(floor((v(code_evp)+64.5)/4) - 2*floor((v(code_evp)+64.5)/8))
-bevp_trim2_b evp_trim2_b 0 v = {vdd}*(1 - floor((v(code_evp)+64.5)/4) + 2*floor((v(code_evp)+64.5)/8))
-bevp_trim1   evp_trim1   0 v = {vdd}*(floor((v(code_evp)+64.5)/2) - 2*floor((v(code_evp)+64.5)/4))
-bevp_trim1_b evp_trim1_b 0 v = {vdd}*(1 - floor((v(code_evp)+64.5)/2) + 2*floor((v(code_evp)+64.5)/4))
-bevp_trim0   evp_trim0   0 v = {vdd}*(floor((v(code_evp)+64.5)/1) - 2*floor((v(code_evp)+64.5)/2))
-bevp_trim0_b evp_trim0_b 0 v = {vdd}*(1 - floor((v(code_evp)+64.5)/1) + 2*floor((v(code_evp)+64.5)/2))
+bevp_trim5   evp_trim5   0 v = v(vdd)*(floor((v(code_evp)+64.5)/32) - 2*floor((v(code_evp)+64.5)/64))
+bevp_trim5_b evp_trim5_b 0 v = v(vdd)*(1 - floor((v(code_evp)+64.5)/32) + 2*floor((v(code_evp)+64.5)/64))
+bevp_trim4   evp_trim4   0 v = v(vdd)*(floor((v(code_evp)+64.5)/16) - 2*floor((v(code_evp)+64.5)/32))
+bevp_trim4_b evp_trim4_b 0 v = v(vdd)*(1 - floor((v(code_evp)+64.5)/16) + 2*floor((v(code_evp)+64.5)/32))
+bevp_trim3   evp_trim3   0 v = v(vdd)*(floor((v(code_evp)+64.5)/8) - 2*floor((v(code_evp)+64.5)/16))
+bevp_trim3_b evp_trim3_b 0 v = v(vdd)*(1 - floor((v(code_evp)+64.5)/8) + 2*floor((v(code_evp)+64.5)/16))
+bevp_trim2   evp_trim2   0 v = v(vdd)*(floor((v(code_evp)+64.5)/4) - 2*floor((v(code_evp)+64.5)/8))
+bevp_trim2_b evp_trim2_b 0 v = v(vdd)*(1 - floor((v(code_evp)+64.5)/4) + 2*floor((v(code_evp)+64.5)/8))
+bevp_trim1   evp_trim1   0 v = v(vdd)*(floor((v(code_evp)+64.5)/2) - 2*floor((v(code_evp)+64.5)/4))
+bevp_trim1_b evp_trim1_b 0 v = v(vdd)*(1 - floor((v(code_evp)+64.5)/2) + 2*floor((v(code_evp)+64.5)/4))
+bevp_trim0   evp_trim0   0 v = v(vdd)*(floor((v(code_evp)+64.5)/1) - 2*floor((v(code_evp)+64.5)/2))
+bevp_trim0_b evp_trim0_b 0 v = v(vdd)*(1 - floor((v(code_evp)+64.5)/1) + 2*floor((v(code_evp)+64.5)/2))
 
-bevn_trim5   evn_trim5   0 v = {vdd}*(floor((v(code_evn)+64.5)/32) - 2*floor((v(code_evn)+64.5)/64))
-bevn_trim5_b evn_trim5_b 0 v = {vdd}*(1 - floor((v(code_evn)+64.5)/32) + 2*floor((v(code_evn)+64.5)/64))
-bevn_trim4   evn_trim4   0 v = {vdd}*(floor((v(code_evn)+64.5)/16) - 2*floor((v(code_evn)+64.5)/32))
-bevn_trim4_b evn_trim4_b 0 v = {vdd}*(1 - floor((v(code_evn)+64.5)/16) + 2*floor((v(code_evn)+64.5)/32))
-bevn_trim3   evn_trim3   0 v = {vdd}*(floor((v(code_evn)+64.5)/8) - 2*floor((v(code_evn)+64.5)/16))
-bevn_trim3_b evn_trim3_b 0 v = {vdd}*(1 - floor((v(code_evn)+64.5)/8) + 2*floor((v(code_evn)+64.5)/16))
-bevn_trim2   evn_trim2   0 v = {vdd}*(floor((v(code_evn)+64.5)/4) - 2*floor((v(code_evn)+64.5)/8))
-bevn_trim2_b evn_trim2_b 0 v = {vdd}*(1 - floor((v(code_evn)+64.5)/4) + 2*floor((v(code_evn)+64.5)/8))
-bevn_trim1   evn_trim1   0 v = {vdd}*(floor((v(code_evn)+64.5)/2) - 2*floor((v(code_evn)+64.5)/4))
-bevn_trim1_b evn_trim1_b 0 v = {vdd}*(1 - floor((v(code_evn)+64.5)/2) + 2*floor((v(code_evn)+64.5)/4))
-bevn_trim0   evn_trim0   0 v = {vdd}*(floor((v(code_evn)+64.5)/1) - 2*floor((v(code_evn)+64.5)/2))
-bevn_trim0_b evn_trim0_b 0 v = {vdd}*(1 - floor((v(code_evn)+64.5)/1) + 2*floor((v(code_evn)+64.5)/2))
+bevn_trim5   evn_trim5   0 v = v(vdd)*(floor((v(code_evn)+64.5)/32) - 2*floor((v(code_evn)+64.5)/64))
+bevn_trim5_b evn_trim5_b 0 v = v(vdd)*(1 - floor((v(code_evn)+64.5)/32) + 2*floor((v(code_evn)+64.5)/64))
+bevn_trim4   evn_trim4   0 v = v(vdd)*(floor((v(code_evn)+64.5)/16) - 2*floor((v(code_evn)+64.5)/32))
+bevn_trim4_b evn_trim4_b 0 v = v(vdd)*(1 - floor((v(code_evn)+64.5)/16) + 2*floor((v(code_evn)+64.5)/32))
+bevn_trim3   evn_trim3   0 v = v(vdd)*(floor((v(code_evn)+64.5)/8) - 2*floor((v(code_evn)+64.5)/16))
+bevn_trim3_b evn_trim3_b 0 v = v(vdd)*(1 - floor((v(code_evn)+64.5)/8) + 2*floor((v(code_evn)+64.5)/16))
+bevn_trim2   evn_trim2   0 v = v(vdd)*(floor((v(code_evn)+64.5)/4) - 2*floor((v(code_evn)+64.5)/8))
+bevn_trim2_b evn_trim2_b 0 v = v(vdd)*(1 - floor((v(code_evn)+64.5)/4) + 2*floor((v(code_evn)+64.5)/8))
+bevn_trim1   evn_trim1   0 v = v(vdd)*(floor((v(code_evn)+64.5)/2) - 2*floor((v(code_evn)+64.5)/4))
+bevn_trim1_b evn_trim1_b 0 v = v(vdd)*(1 - floor((v(code_evn)+64.5)/2) + 2*floor((v(code_evn)+64.5)/4))
+bevn_trim0   evn_trim0   0 v = v(vdd)*(floor((v(code_evn)+64.5)/1) - 2*floor((v(code_evn)+64.5)/2))
+bevn_trim0_b evn_trim0_b 0 v = v(vdd)*(1 - floor((v(code_evn)+64.5)/1) + 2*floor((v(code_evn)+64.5)/2))
 
-bodp_trim5   odp_trim5   0 v = {vdd}*(floor((v(code_odp)+64.5)/32) - 2*floor((v(code_odp)+64.5)/64))
-bodp_trim5_b odp_trim5_b 0 v = {vdd}*(1 - floor((v(code_odp)+64.5)/32) + 2*floor((v(code_odp)+64.5)/64))
-bodp_trim4   odp_trim4   0 v = {vdd}*(floor((v(code_odp)+64.5)/16) - 2*floor((v(code_odp)+64.5)/32))
-bodp_trim4_b odp_trim4_b 0 v = {vdd}*(1 - floor((v(code_odp)+64.5)/16) + 2*floor((v(code_odp)+64.5)/32))
-bodp_trim3   odp_trim3   0 v = {vdd}*(floor((v(code_odp)+64.5)/8) - 2*floor((v(code_odp)+64.5)/16))
-bodp_trim3_b odp_trim3_b 0 v = {vdd}*(1 - floor((v(code_odp)+64.5)/8) + 2*floor((v(code_odp)+64.5)/16))
-bodp_trim2   odp_trim2   0 v = {vdd}*(floor((v(code_odp)+64.5)/4) - 2*floor((v(code_odp)+64.5)/8))
-bodp_trim2_b odp_trim2_b 0 v = {vdd}*(1 - floor((v(code_odp)+64.5)/4) + 2*floor((v(code_odp)+64.5)/8))
-bodp_trim1   odp_trim1   0 v = {vdd}*(floor((v(code_odp)+64.5)/2) - 2*floor((v(code_odp)+64.5)/4))
-bodp_trim1_b odp_trim1_b 0 v = {vdd}*(1 - floor((v(code_odp)+64.5)/2) + 2*floor((v(code_odp)+64.5)/4))
-bodp_trim0   odp_trim0   0 v = {vdd}*(floor((v(code_odp)+64.5)/1) - 2*floor((v(code_odp)+64.5)/2))
-bodp_trim0_b odp_trim0_b 0 v = {vdd}*(1 - floor((v(code_odp)+64.5)/1) + 2*floor((v(code_odp)+64.5)/2))
+bodp_trim5   odp_trim5   0 v = v(vdd)*(floor((v(code_odp)+64.5)/32) - 2*floor((v(code_odp)+64.5)/64))
+bodp_trim5_b odp_trim5_b 0 v = v(vdd)*(1 - floor((v(code_odp)+64.5)/32) + 2*floor((v(code_odp)+64.5)/64))
+bodp_trim4   odp_trim4   0 v = v(vdd)*(floor((v(code_odp)+64.5)/16) - 2*floor((v(code_odp)+64.5)/32))
+bodp_trim4_b odp_trim4_b 0 v = v(vdd)*(1 - floor((v(code_odp)+64.5)/16) + 2*floor((v(code_odp)+64.5)/32))
+bodp_trim3   odp_trim3   0 v = v(vdd)*(floor((v(code_odp)+64.5)/8) - 2*floor((v(code_odp)+64.5)/16))
+bodp_trim3_b odp_trim3_b 0 v = v(vdd)*(1 - floor((v(code_odp)+64.5)/8) + 2*floor((v(code_odp)+64.5)/16))
+bodp_trim2   odp_trim2   0 v = v(vdd)*(floor((v(code_odp)+64.5)/4) - 2*floor((v(code_odp)+64.5)/8))
+bodp_trim2_b odp_trim2_b 0 v = v(vdd)*(1 - floor((v(code_odp)+64.5)/4) + 2*floor((v(code_odp)+64.5)/8))
+bodp_trim1   odp_trim1   0 v = v(vdd)*(floor((v(code_odp)+64.5)/2) - 2*floor((v(code_odp)+64.5)/4))
+bodp_trim1_b odp_trim1_b 0 v = v(vdd)*(1 - floor((v(code_odp)+64.5)/2) + 2*floor((v(code_odp)+64.5)/4))
+bodp_trim0   odp_trim0   0 v = v(vdd)*(floor((v(code_odp)+64.5)/1) - 2*floor((v(code_odp)+64.5)/2))
+bodp_trim0_b odp_trim0_b 0 v = v(vdd)*(1 - floor((v(code_odp)+64.5)/1) + 2*floor((v(code_odp)+64.5)/2))
 
-bodn_trim5   odn_trim5   0 v = {vdd}*(floor((v(code_odn)+64.5)/32) - 2*floor((v(code_odn)+64.5)/64))
-bodn_trim5_b odn_trim5_b 0 v = {vdd}*(1 - floor((v(code_odn)+64.5)/32) + 2*floor((v(code_odn)+64.5)/64))
-bodn_trim4   odn_trim4   0 v = {vdd}*(floor((v(code_odn)+64.5)/16) - 2*floor((v(code_odn)+64.5)/32))
-bodn_trim4_b odn_trim4_b 0 v = {vdd}*(1 - floor((v(code_odn)+64.5)/16) + 2*floor((v(code_odn)+64.5)/32))
-bodn_trim3   odn_trim3   0 v = {vdd}*(floor((v(code_odn)+64.5)/8) - 2*floor((v(code_odn)+64.5)/16))
-bodn_trim3_b odn_trim3_b 0 v = {vdd}*(1 - floor((v(code_odn)+64.5)/8) + 2*floor((v(code_odn)+64.5)/16))
-bodn_trim2   odn_trim2   0 v = {vdd}*(floor((v(code_odn)+64.5)/4) - 2*floor((v(code_odn)+64.5)/8))
-bodn_trim2_b odn_trim2_b 0 v = {vdd}*(1 - floor((v(code_odn)+64.5)/4) + 2*floor((v(code_odn)+64.5)/8))
-bodn_trim1   odn_trim1   0 v = {vdd}*(floor((v(code_odn)+64.5)/2) - 2*floor((v(code_odn)+64.5)/4))
-bodn_trim1_b odn_trim1_b 0 v = {vdd}*(1 - floor((v(code_odn)+64.5)/2) + 2*floor((v(code_odn)+64.5)/4))
-bodn_trim0   odn_trim0   0 v = {vdd}*(floor((v(code_odn)+64.5)/1) - 2*floor((v(code_odn)+64.5)/2))
-bodn_trim0_b odn_trim0_b 0 v = {vdd}*(1 - floor((v(code_odn)+64.5)/1) + 2*floor((v(code_odn)+64.5)/2))
+bodn_trim5   odn_trim5   0 v = v(vdd)*(floor((v(code_odn)+64.5)/32) - 2*floor((v(code_odn)+64.5)/64))
+bodn_trim5_b odn_trim5_b 0 v = v(vdd)*(1 - floor((v(code_odn)+64.5)/32) + 2*floor((v(code_odn)+64.5)/64))
+bodn_trim4   odn_trim4   0 v = v(vdd)*(floor((v(code_odn)+64.5)/16) - 2*floor((v(code_odn)+64.5)/32))
+bodn_trim4_b odn_trim4_b 0 v = v(vdd)*(1 - floor((v(code_odn)+64.5)/16) + 2*floor((v(code_odn)+64.5)/32))
+bodn_trim3   odn_trim3   0 v = v(vdd)*(floor((v(code_odn)+64.5)/8) - 2*floor((v(code_odn)+64.5)/16))
+bodn_trim3_b odn_trim3_b 0 v = v(vdd)*(1 - floor((v(code_odn)+64.5)/8) + 2*floor((v(code_odn)+64.5)/16))
+bodn_trim2   odn_trim2   0 v = v(vdd)*(floor((v(code_odn)+64.5)/4) - 2*floor((v(code_odn)+64.5)/8))
+bodn_trim2_b odn_trim2_b 0 v = v(vdd)*(1 - floor((v(code_odn)+64.5)/4) + 2*floor((v(code_odn)+64.5)/8))
+bodn_trim1   odn_trim1   0 v = v(vdd)*(floor((v(code_odn)+64.5)/2) - 2*floor((v(code_odn)+64.5)/4))
+bodn_trim1_b odn_trim1_b 0 v = v(vdd)*(1 - floor((v(code_odn)+64.5)/2) + 2*floor((v(code_odn)+64.5)/4))
+bodn_trim0   odn_trim0   0 v = v(vdd)*(floor((v(code_odn)+64.5)/1) - 2*floor((v(code_odn)+64.5)/2))
+bodn_trim0_b odn_trim0_b 0 v = v(vdd)*(1 - floor((v(code_odn)+64.5)/1) + 2*floor((v(code_odn)+64.5)/2))
 
-bmnt_trim5   mnt_trim5   0 v = {vdd}*(floor((v(code_mnt)+64.5)/32) - 2*floor((v(code_mnt)+64.5)/64))
-bmnt_trim5_b mnt_trim5_b 0 v = {vdd}*(1 - floor((v(code_mnt)+64.5)/32) + 2*floor((v(code_mnt)+64.5)/64))
-bmnt_trim4   mnt_trim4   0 v = {vdd}*(floor((v(code_mnt)+64.5)/16) - 2*floor((v(code_mnt)+64.5)/32))
-bmnt_trim4_b mnt_trim4_b 0 v = {vdd}*(1 - floor((v(code_mnt)+64.5)/16) + 2*floor((v(code_mnt)+64.5)/32))
-bmnt_trim3   mnt_trim3   0 v = {vdd}*(floor((v(code_mnt)+64.5)/8) - 2*floor((v(code_mnt)+64.5)/16))
-bmnt_trim3_b mnt_trim3_b 0 v = {vdd}*(1 - floor((v(code_mnt)+64.5)/8) + 2*floor((v(code_mnt)+64.5)/16))
-bmnt_trim2   mnt_trim2   0 v = {vdd}*(floor((v(code_mnt)+64.5)/4) - 2*floor((v(code_mnt)+64.5)/8))
-bmnt_trim2_b mnt_trim2_b 0 v = {vdd}*(1 - floor((v(code_mnt)+64.5)/4) + 2*floor((v(code_mnt)+64.5)/8))
-bmnt_trim1   mnt_trim1   0 v = {vdd}*(floor((v(code_mnt)+64.5)/2) - 2*floor((v(code_mnt)+64.5)/4))
-bmnt_trim1_b mnt_trim1_b 0 v = {vdd}*(1 - floor((v(code_mnt)+64.5)/2) + 2*floor((v(code_mnt)+64.5)/4))
-bmnt_trim0   mnt_trim0   0 v = {vdd}*(floor((v(code_mnt)+64.5)/1) - 2*floor((v(code_mnt)+64.5)/2))
-bmnt_trim0_b mnt_trim0_b 0 v = {vdd}*(1 - floor((v(code_mnt)+64.5)/1) + 2*floor((v(code_mnt)+64.5)/2))
+bmnt_trim5   mnt_trim5   0 v = v(vdd)*(floor((v(code_mnt)+64.5)/32) - 2*floor((v(code_mnt)+64.5)/64))
+bmnt_trim5_b mnt_trim5_b 0 v = v(vdd)*(1 - floor((v(code_mnt)+64.5)/32) + 2*floor((v(code_mnt)+64.5)/64))
+bmnt_trim4   mnt_trim4   0 v = v(vdd)*(floor((v(code_mnt)+64.5)/16) - 2*floor((v(code_mnt)+64.5)/32))
+bmnt_trim4_b mnt_trim4_b 0 v = v(vdd)*(1 - floor((v(code_mnt)+64.5)/16) + 2*floor((v(code_mnt)+64.5)/32))
+bmnt_trim3   mnt_trim3   0 v = v(vdd)*(floor((v(code_mnt)+64.5)/8) - 2*floor((v(code_mnt)+64.5)/16))
+bmnt_trim3_b mnt_trim3_b 0 v = v(vdd)*(1 - floor((v(code_mnt)+64.5)/8) + 2*floor((v(code_mnt)+64.5)/16))
+bmnt_trim2   mnt_trim2   0 v = v(vdd)*(floor((v(code_mnt)+64.5)/4) - 2*floor((v(code_mnt)+64.5)/8))
+bmnt_trim2_b mnt_trim2_b 0 v = v(vdd)*(1 - floor((v(code_mnt)+64.5)/4) + 2*floor((v(code_mnt)+64.5)/8))
+bmnt_trim1   mnt_trim1   0 v = v(vdd)*(floor((v(code_mnt)+64.5)/2) - 2*floor((v(code_mnt)+64.5)/4))
+bmnt_trim1_b mnt_trim1_b 0 v = v(vdd)*(1 - floor((v(code_mnt)+64.5)/2) + 2*floor((v(code_mnt)+64.5)/4))
+bmnt_trim0   mnt_trim0   0 v = v(vdd)*(floor((v(code_mnt)+64.5)/1) - 2*floor((v(code_mnt)+64.5)/2))
+bmnt_trim0_b mnt_trim0_b 0 v = v(vdd)*(1 - floor((v(code_mnt)+64.5)/1) + 2*floor((v(code_mnt)+64.5)/2))
 
 * ------------------------------------------------------------------------------
 * DFE comparators, muxes and decision latches
@@ -243,13 +256,15 @@ cw_don   don   0 10f                                          ; wire estimate, d
 * ------------------------------------------------------------------------------
 * Monitor comparator and retimer
 * ------------------------------------------------------------------------------
-* The monitor takes its clock from the clock buffer here, where its two clock
-* pairs stand in for those of the first divider, which the bench leaves out.
-* In the lane its own phase delay and follower move only its sampling instant.
-* The retimer follows the slicer in the second half of every 5 GHz cycle, in
-* place of its 1.25 GHz clock, so the bench needs no second clock source and
-* the slicer still sees the retimer tracking and holding in turn.
-xcmp_mnt mnt_ip mnt_in ck2p ck2n mnt_p mnt_n
+* As in the lane, the monitor's clock comes from the clock pins through a
+* follower. The bench leaves out its phase delay, which moves only the
+* sampling instant, and the first divider, whose two clock pairs the retimer
+* takes from the clock buffer here. The retimer follows the slicer in the
+* second half of every 5 GHz cycle, in place of its 1.25 GHz clock, so the
+* bench needs no second clock source and the slicer still sees the retimer
+* tracking and holding in turn.
+xmfol    ckp ckn mckp mckn vbn_slice vcas vcc 0 clk_follower
+xcmp_mnt mnt_ip mnt_in mckp mckn mnt_p mnt_n
 + mnt_trim5 mnt_trim4 mnt_trim3 mnt_trim2 mnt_trim1 mnt_trim0 mnt_trim5_b mnt_trim4_b mnt_trim3_b mnt_trim2_b mnt_trim1_b mnt_trim0_b
 + thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0 thr7_b thr6_b thr5_b thr4_b thr3_b thr2_b thr1_b thr0_b
 + vbn_slice vcas vcc 0 comparator

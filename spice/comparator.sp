@@ -1,8 +1,8 @@
 * ==============================================================================
 * comparator.sp  HBT slicer with threshold and trim DACs
 * ==============================================================================
-.subckt comparator inp inn ckp ckn qp qn trim5 trim4 trim3 trim2 trim1 trim0
-+ trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0
+.subckt comparator inp inn ckp ckn qp qn trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ trim6_b trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0
 + thr7_b thr6_b thr5_b thr4_b thr3_b thr2_b thr1_b thr0_b vbn vcas vcc gnd
 
 * ------------------------------------------------------------------------------
@@ -15,11 +15,11 @@
 * w and ng.
 
 * loads
-xrlp  vcc      pre_p    gnd      rppd w=1u l=0.85u            ; 290 Ohm, 0.2 V below vcc at balance
+xrlp  vcc      pre_p    gnd      rppd w=1u l=0.85u            ; 290 Ohm, 0.23 V below vcc at balance
 xrln  vcc      pre_n    gnd      rppd w=1u l=0.85u
 
 * cascodes
-xqcp  pre_p    vcc      cas_p    gnd  npn13G2 Nx=1            ; 0.7 mA with the DAC share, well below peak fT
+xqcp  pre_p    vcc      cas_p    gnd  npn13G2 Nx=1            ; 0.8 mA with the DAC share, well below peak fT
 xqcn  pre_n    vcc      cas_n    gnd  npn13G2 Nx=1
 
 * input pair
@@ -73,9 +73,15 @@ xith0  thr0_s   vbn      gnd      gnd  sg13_lv_nmos w=0.35u l=4u m=1
 xithc  dac_n    vbn      gnd      gnd  sg13_lv_nmos w=0.35u l=4u m=1         ; half-step centring unit
 
 * trim bits, unit 2.6 uA
-xstr5p dac_p    trim5_b  trim5_s  gnd  sg13_lv_nmos w=2u l=0.13u
-xstr5n dac_n    trim5    trim5_s  gnd  sg13_lv_nmos w=2u l=0.13u
-xitr5  trim5_s  vbn      gnd      gnd  sg13_lv_nmos w=0.4u l=3.2u m=32      ; 1.4 threshold units, 3 mV step: the kit's mismatch spreads offsets by 15 to 20 mV rms
+* The trim spans about +-190 mV because it cancels the summation node's offset
+* at the calibration codes (about 29 mV rms) on top of the comparator's own
+* 15 to 20 mV rms.
+xstr6p dac_p    trim6_b  trim6_s  gnd  sg13_lv_nmos w=4u l=0.13u
+xstr6n dac_n    trim6    trim6_s  gnd  sg13_lv_nmos w=4u l=0.13u
+xitr6  trim6_s  vbn      gnd      gnd  sg13_lv_nmos w=0.4u l=3.2u m=64      ; 1.4 threshold units, 3 mV step
+xstr5p dac_p    trim5    trim5_s  gnd  sg13_lv_nmos w=2u l=0.13u
+xstr5n dac_n    trim5_b  trim5_s  gnd  sg13_lv_nmos w=2u l=0.13u
+xitr5  trim5_s  vbn      gnd      gnd  sg13_lv_nmos w=0.4u l=3.2u m=32
 xstr4p dac_p    trim4    trim4_s  gnd  sg13_lv_nmos w=1u l=0.13u
 xstr4n dac_n    trim4_b  trim4_s  gnd  sg13_lv_nmos w=1u l=0.13u
 xitr4  trim4_s  vbn      gnd      gnd  sg13_lv_nmos w=0.4u l=3.2u m=16

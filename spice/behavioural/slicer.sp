@@ -11,11 +11,11 @@ bm gnd m i={10f/tau*(0.5*(1+tanh((v(ckp)-v(ckn))/0.03))*(tanh((v(dp)-v(dn)+1m)/0
 cm m gnd 10f
 .ends blatch
 
-.subckt comparator inp inn ckp ckn qp qn trim5 trim4 trim3 trim2 trim1 trim0
-+ trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0
+.subckt comparator inp inn ckp ckn qp qn trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ trim6_b trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0
 + thr7_b thr6_b thr5_b thr4_b thr3_b thr2_b thr1_b thr0_b vbn vcas vcc gnd
 * preamp with threshold and trim
-bthr t gnd v={2m*(-128*(v(thr7)>0.6)+64*(v(thr6)>0.6)+32*(v(thr5)>0.6)+16*(v(thr4)>0.6)+8*(v(thr3)>0.6)+4*(v(thr2)>0.6)+2*(v(thr1)>0.6)+(v(thr0)>0.6))+1.5m*(-32*(v(trim5)>0.6)+16*(v(trim4)>0.6)+8*(v(trim3)>0.6)+4*(v(trim2)>0.6)+2*(v(trim1)>0.6)+(v(trim0)>0.6))}
+bthr t gnd v={2m*(-128*(v(thr7)>0.6)+64*(v(thr6)>0.6)+32*(v(thr5)>0.6)+16*(v(thr4)>0.6)+8*(v(thr3)>0.6)+4*(v(thr2)>0.6)+2*(v(thr1)>0.6)+(v(thr0)>0.6))+1.5m*(-64*(v(trim6)>0.6)+32*(v(trim5)>0.6)+16*(v(trim4)>0.6)+8*(v(trim3)>0.6)+4*(v(trim2)>0.6)+2*(v(trim1)>0.6)+(v(trim0)>0.6))}
 bpre pre gnd v={v(inp)-v(inn)-v(t)}
 * master on low clock, slave on high clock
 xm pre gnd ckn ckp m vcc gnd blatch

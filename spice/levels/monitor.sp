@@ -2,7 +2,7 @@
 * monitor.sp  monitor slicer, phase delay, retimer and converter
 * ==============================================================================
 .subckt monitor inp inn ckp ckn ck125p ck125n m
-+ trim5 trim4 trim3 trim2 trim1 trim0 trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0 thr7_b thr6_b thr5_b thr4_b thr3_b thr2_b thr1_b thr0_b
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim6_b trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0 thr7_b thr6_b thr5_b thr4_b thr3_b thr2_b thr1_b thr0_b
 + code6 code5 code4 code3 code2 code1 code0 vbn vcas vcc vdd gnd
 
 * ------------------------------------------------------------------------------
@@ -17,7 +17,7 @@ xshift   dckp dckn mckp mckn vbn vcas vcc gnd clk_follower
 * ------------------------------------------------------------------------------
 * Slicer
 * ------------------------------------------------------------------------------
-xslicer  inp inn mckp mckn sqp sqn trim5 trim4 trim3 trim2 trim1 trim0 trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b
+xslicer  inp inn mckp mckn sqp sqn trim6 trim5 trim4 trim3 trim2 trim1 trim0 trim6_b trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b
 +        thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0 thr7_b thr6_b thr5_b thr4_b thr3_b thr2_b thr1_b thr0_b
 +        vbn vcas vcc gnd comparator
 

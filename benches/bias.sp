@@ -63,10 +63,10 @@ cwsu   vbn_sum   0 100f                                               ; wire est
 xlck   drain vbn_clk   0 0 sg13_lv_nmos w=4u    l=0.5u ng=2  m=43    ; clk_buf tails, 44 units
 cwck   vbn_clk   0 50f                                                ; wire estimate
 
-* comparators, DFE and monitor path, 2803 um2
+* comparators, DFE and monitor path, 3213 um2
 xlslt  drain vbn_slice 0 0 sg13_lv_nmos w=4u    l=0.5u ng=2  m=145   ; comparator, clock follower and monitor cell tails, 146 units
 xlslh  drain vbn_slice 0 0 sg13_lv_nmos w=0.35u l=4u         m=1280  ; threshold DAC units, five comparators
-xlslr  drain vbn_slice 0 0 sg13_lv_nmos w=0.4u  l=3.2u       m=320   ; trim DAC units, five comparators
+xlslr  drain vbn_slice 0 0 sg13_lv_nmos w=0.4u  l=3.2u       m=640   ; trim DAC units, five comparators
 xlsld  drain vbn_slice 0 0 sg13_lv_nmos w=0.6u  l=2.7u        m=127   ; monitor delay DAC units
 xlslm  drain vbn_slice 0 0 sg13_lv_nmos w=16u   l=0.5u ng=8  m=2     ; DFE mux tails
 xlslf  drain vbn_slice 0 0 sg13_lv_nmos w=8u    l=0.5u ng=4  m=4     ; DFE mux followers

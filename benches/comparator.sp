@@ -56,7 +56,7 @@ rdn    dn_set   dn      50
 * Codes
 * ------------------------------------------------------------------------------
 .param thr = 0  trim = 0
-.param ut = {thr+256}  um = {trim+64}
+.param ut = {thr+256}  um = {trim+128}
 vthr7    thr7     0  {vdd*(floor(ut/128)-2*floor(ut/256))}
 vthr7_b  thr7_b   0  {vdd*(1-(floor(ut/128)-2*floor(ut/256)))}
 vthr6    thr6     0  {vdd*(floor(ut/64)-2*floor(ut/128))}
@@ -73,6 +73,8 @@ vthr1    thr1     0  {vdd*(floor(ut/2)-2*floor(ut/4))}
 vthr1_b  thr1_b   0  {vdd*(1-(floor(ut/2)-2*floor(ut/4)))}
 vthr0    thr0     0  {vdd*(ut-2*floor(ut/2))}
 vthr0_b  thr0_b   0  {vdd*(1-(ut-2*floor(ut/2)))}
+vtrim6   trim6    0  {vdd*(floor(um/64)-2*floor(um/128))}
+vtrim6_b trim6_b  0  {vdd*(1-(floor(um/64)-2*floor(um/128)))}
 vtrim5   trim5    0  {vdd*(floor(um/32)-2*floor(um/64))}
 vtrim5_b trim5_b  0  {vdd*(1-(floor(um/32)-2*floor(um/64)))}
 vtrim4   trim4    0  {vdd*(floor(um/16)-2*floor(um/32))}
@@ -90,8 +92,8 @@ vtrim0_b trim0_b  0  {vdd*(1-(um-2*floor(um/2)))}
 * Comparator under test and its mux input
 * ------------------------------------------------------------------------------
 vicmp  vcc      vcc_dut  0
-xdut   dp dn ck2p ck2n qp qn trim5 trim4 trim3 trim2 trim1 trim0
-+      trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0
+xdut   dp dn ck2p ck2n qp qn trim6 trim5 trim4 trim3 trim2 trim1 trim0
++      trim6_b trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0
 +      thr7_b thr6_b thr5_b thr4_b thr3_b thr2_b thr1_b thr0_b vbn vcas vcc_dut 0 comparator
 
 * copy of the DFE mux data stage, select held on
@@ -227,11 +229,11 @@ tran 4p $&tend
 * are bracketed, because compose reads a space before a minus sign as a
 * subtraction.
 
-compose case_low  values (-0.02) (-0.02) 0.14   (-0.27) 0.05   (-0.14)
-compose case_high values 0.02    0.02    0.27   (-0.14) 0.14   (-0.05)
+compose case_low  values (-0.02) (-0.02) 0.14   (-0.27) 0.12   (-0.24)
+compose case_high values 0.02    0.02    0.27   (-0.14) 0.24   (-0.12)
 compose case_pre  values (-10m)  10m     (-10m) (-10m)  (-10m) (-10m)
 compose case_thr  values 0       0       100    (-100)  0      0
-compose case_trim values 0       0       0      0       31     (-32)
+compose case_trim values 0       0       0      0       63     (-64)
 let trips = vector(6)
 let vddv = @vvdd[dc]
 let lo = case_low[0]
@@ -278,9 +280,9 @@ while step < 66
         alter {$source}_b dc = $&inverse
         let weight = weight/2
       end
-      let code = case_trim[case] + 64
-      let weight = 32
-      foreach source vtrim5 vtrim4 vtrim3 vtrim2 vtrim1 vtrim0
+      let code = case_trim[case] + 128
+      let weight = 64
+      foreach source vtrim6 vtrim5 vtrim4 vtrim3 vtrim2 vtrim1 vtrim0
         let level = vddv*(floor(code/weight) - 2*floor(code/(2*weight)))
         let inverse = vddv - level
         alter $source dc = $&level
@@ -299,7 +301,7 @@ while step < 66
 end
 
 let thr_lsb_mv = (trips[2] - trips[3])/200*1e3
-let trim_lsb_mv = (trips[4] - trips[5])/63*1e3
+let trim_lsb_mv = (trips[4] - trips[5])/127*1e3
 let offset_mv = (trips[0] + trips[1])/2*1e3
 let hysteresis_mv = (trips[0] - trips[1])*1e3
 echo "figure: thr_lsb_mv = $&thr_lsb_mv"

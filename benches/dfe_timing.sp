@@ -78,6 +78,8 @@ rdn  dsn inn 50
 * ------------------------------------------------------------------------------
 * Thresholds at +17 and -17 codes, between the inner and outer levels. Trim
 * unused.
+vevp_trim6   evp_trim6   0 0
+vevp_trim6_b evp_trim6_b 0 {vdd}
 vevp_trim5   evp_trim5   0 0
 vevp_trim5_b evp_trim5_b 0 {vdd}
 vevp_trim4   evp_trim4   0 0
@@ -106,6 +108,8 @@ vevp_thr1    evp_thr1    0 0
 vevp_thr1_b  evp_thr1_b  0 {vdd}
 vevp_thr0    evp_thr0    0 {vdd}
 vevp_thr0_b  evp_thr0_b  0 0
+vevn_trim6   evn_trim6   0 0
+vevn_trim6_b evn_trim6_b 0 {vdd}
 vevn_trim5   evn_trim5   0 0
 vevn_trim5_b evn_trim5_b 0 {vdd}
 vevn_trim4   evn_trim4   0 0
@@ -134,6 +138,8 @@ vevn_thr1    evn_thr1    0 {vdd}
 vevn_thr1_b  evn_thr1_b  0 0
 vevn_thr0    evn_thr0    0 {vdd}
 vevn_thr0_b  evn_thr0_b  0 0
+vodp_trim6   odp_trim6   0 0
+vodp_trim6_b odp_trim6_b 0 {vdd}
 vodp_trim5   odp_trim5   0 0
 vodp_trim5_b odp_trim5_b 0 {vdd}
 vodp_trim4   odp_trim4   0 0
@@ -162,6 +168,8 @@ vodp_thr1    odp_thr1    0 0
 vodp_thr1_b  odp_thr1_b  0 {vdd}
 vodp_thr0    odp_thr0    0 {vdd}
 vodp_thr0_b  odp_thr0_b  0 0
+vodn_trim6   odn_trim6   0 0
+vodn_trim6_b odn_trim6_b 0 {vdd}
 vodn_trim5   odn_trim5   0 0
 vodn_trim5_b odn_trim5_b 0 {vdd}
 vodn_trim4   odn_trim4   0 0
@@ -195,10 +203,10 @@ vodn_thr0_b  odn_thr0_b  0 0
 * Device under test
 * ------------------------------------------------------------------------------
 xdfe inp inn ckep cken dep den dop don
-+ evp_trim5 evp_trim4 evp_trim3 evp_trim2 evp_trim1 evp_trim0 evp_trim5_b evp_trim4_b evp_trim3_b evp_trim2_b evp_trim1_b evp_trim0_b evp_thr7 evp_thr6 evp_thr5 evp_thr4 evp_thr3 evp_thr2 evp_thr1 evp_thr0 evp_thr7_b evp_thr6_b evp_thr5_b evp_thr4_b evp_thr3_b evp_thr2_b evp_thr1_b evp_thr0_b
-+ evn_trim5 evn_trim4 evn_trim3 evn_trim2 evn_trim1 evn_trim0 evn_trim5_b evn_trim4_b evn_trim3_b evn_trim2_b evn_trim1_b evn_trim0_b evn_thr7 evn_thr6 evn_thr5 evn_thr4 evn_thr3 evn_thr2 evn_thr1 evn_thr0 evn_thr7_b evn_thr6_b evn_thr5_b evn_thr4_b evn_thr3_b evn_thr2_b evn_thr1_b evn_thr0_b
-+ odp_trim5 odp_trim4 odp_trim3 odp_trim2 odp_trim1 odp_trim0 odp_trim5_b odp_trim4_b odp_trim3_b odp_trim2_b odp_trim1_b odp_trim0_b odp_thr7 odp_thr6 odp_thr5 odp_thr4 odp_thr3 odp_thr2 odp_thr1 odp_thr0 odp_thr7_b odp_thr6_b odp_thr5_b odp_thr4_b odp_thr3_b odp_thr2_b odp_thr1_b odp_thr0_b
-+ odn_trim5 odn_trim4 odn_trim3 odn_trim2 odn_trim1 odn_trim0 odn_trim5_b odn_trim4_b odn_trim3_b odn_trim2_b odn_trim1_b odn_trim0_b odn_thr7 odn_thr6 odn_thr5 odn_thr4 odn_thr3 odn_thr2 odn_thr1 odn_thr0 odn_thr7_b odn_thr6_b odn_thr5_b odn_thr4_b odn_thr3_b odn_thr2_b odn_thr1_b odn_thr0_b
++ evp_trim6 evp_trim5 evp_trim4 evp_trim3 evp_trim2 evp_trim1 evp_trim0 evp_trim6_b evp_trim5_b evp_trim4_b evp_trim3_b evp_trim2_b evp_trim1_b evp_trim0_b evp_thr7 evp_thr6 evp_thr5 evp_thr4 evp_thr3 evp_thr2 evp_thr1 evp_thr0 evp_thr7_b evp_thr6_b evp_thr5_b evp_thr4_b evp_thr3_b evp_thr2_b evp_thr1_b evp_thr0_b
++ evn_trim6 evn_trim5 evn_trim4 evn_trim3 evn_trim2 evn_trim1 evn_trim0 evn_trim6_b evn_trim5_b evn_trim4_b evn_trim3_b evn_trim2_b evn_trim1_b evn_trim0_b evn_thr7 evn_thr6 evn_thr5 evn_thr4 evn_thr3 evn_thr2 evn_thr1 evn_thr0 evn_thr7_b evn_thr6_b evn_thr5_b evn_thr4_b evn_thr3_b evn_thr2_b evn_thr1_b evn_thr0_b
++ odp_trim6 odp_trim5 odp_trim4 odp_trim3 odp_trim2 odp_trim1 odp_trim0 odp_trim6_b odp_trim5_b odp_trim4_b odp_trim3_b odp_trim2_b odp_trim1_b odp_trim0_b odp_thr7 odp_thr6 odp_thr5 odp_thr4 odp_thr3 odp_thr2 odp_thr1 odp_thr0 odp_thr7_b odp_thr6_b odp_thr5_b odp_thr4_b odp_thr3_b odp_thr2_b odp_thr1_b odp_thr0_b
++ odn_trim6 odn_trim5 odn_trim4 odn_trim3 odn_trim2 odn_trim1 odn_trim0 odn_trim6_b odn_trim5_b odn_trim4_b odn_trim3_b odn_trim2_b odn_trim1_b odn_trim0_b odn_thr7 odn_thr6 odn_thr5 odn_thr4 odn_thr3 odn_thr2 odn_thr1 odn_thr0 odn_thr7_b odn_thr6_b odn_thr5_b odn_thr4_b odn_thr3_b odn_thr2_b odn_thr1_b odn_thr0_b
 + vbn_slice vcas vcc_dfe 0 dfe
 xdmx dep den dop don ckep cken
 + d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n d5p d5n d6p d6n d7p d7n

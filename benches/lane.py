@@ -93,11 +93,11 @@ def code_levels(codes):
     trims["mnt"] = codes["monitor"]["trim"]
     for unit in thresholds:
         threshold = bits_of(thresholds[unit], 8, signed=True)
-        trim = bits_of(trims[unit], 6, signed=True)
+        trim = bits_of(trims[unit], 7, signed=True)
         put([f"{unit}_thr{k}" for k in range(7, -1, -1)], threshold)
-        put([f"{unit}_trim{k}" for k in range(5, -1, -1)], trim)
+        put([f"{unit}_trim{k}" for k in range(6, -1, -1)], trim)
         put([f"{unit}_thr{k}_b" for k in range(7, -1, -1)], [1 - bit for bit in threshold])
-        put([f"{unit}_trim{k}_b" for k in range(5, -1, -1)], [1 - bit for bit in trim])
+        put([f"{unit}_trim{k}_b" for k in range(6, -1, -1)], [1 - bit for bit in trim])
     put([f"mdl{k}" for k in range(6, -1, -1)], bits_of(codes["monitor"]["delay"], 7, signed=False))
     return levels
 

@@ -535,7 +535,7 @@ def monitor_deck(vdd, timing):
     """
     phase = timing["clock_delay_ps"]
     thresholds = [f"thr{bit}" for bit in range(7, -1, -1)]
-    trims = [f"trim{bit}" for bit in range(5, -1, -1)]
+    trims = [f"trim{bit}" for bit in range(6, -1, -1)]
     codes = trims + [f"{name}_b" for name in trims] + thresholds + [f"{name}_b" for name in thresholds]
     lines = ["model extraction: monitor clock delay against code", ".include $ROOT/spice/levels/monitor_delay.sp"]
     lines += [OPTIONS, SUPPLIES,

@@ -17,8 +17,8 @@ CODES = {
     "ctle": {"peak": 2},
     "canceller": {"delay": 5, "taps": [-3, 0, 16]},
     "summation": {"victim": 18, "canceller": 17},
-    "dfe": {"h1": 7, "trim": [1, -1, 0, -32]},
-    "monitor": {"threshold": -128, "trim": 31, "delay": 64},
+    "dfe": {"h1": 7, "trim": [1, -1, 0, -64]},
+    "monitor": {"threshold": -128, "trim": 63, "delay": 64},
 }
 
 RUSAGE = """No. of Data Rows : 4001
@@ -44,20 +44,20 @@ def test_threshold_bits_and_their_complements():
     for unit in ("evp", "evn", "odp", "odn", "mnt"):
         for k in range(8):
             assert levels[f"{unit}_thr{k}_b"] == 1 - levels[f"{unit}_thr{k}"]
-        for k in range(6):
+        for k in range(7):
             assert levels[f"{unit}_trim{k}_b"] == 1 - levels[f"{unit}_trim{k}"]
 
 
 def test_trim_ends_and_monitor_threshold():
     levels = lane.code_levels(CODES)
-    assert [levels[f"odn_trim{k}"] for k in range(5, -1, -1)] == [1, 0, 0, 0, 0, 0]
-    assert [levels[f"mnt_trim{k}"] for k in range(5, -1, -1)] == [0, 1, 1, 1, 1, 1]
+    assert [levels[f"odn_trim{k}"] for k in range(6, -1, -1)] == [1, 0, 0, 0, 0, 0, 0]
+    assert [levels[f"mnt_trim{k}"] for k in range(6, -1, -1)] == [0, 1, 1, 1, 1, 1, 1]
     assert [levels[f"mnt_thr{k}"] for k in range(7, -1, -1)] == [1, 0, 0, 0, 0, 0, 0, 0]
     assert [levels[f"mnt_thr{k}_b"] for k in range(7, -1, -1)] == [0, 1, 1, 1, 1, 1, 1, 1]
 
 
 def test_codes_out_of_range_are_refused():
-    wide = dict(CODES, dfe={"h1": 7, "trim": [32, 0, 0, 0]})
+    wide = dict(CODES, dfe={"h1": 7, "trim": [64, 0, 0, 0]})
     with pytest.raises(ValueError):
         lane.code_levels(wide)
     heavy = dict(CODES, canceller={"delay": 5, "taps": [0, 32, 0]})

@@ -40,6 +40,8 @@ SEED = 3
 SEEDS = (3, 4, 5, 6, 7, 8, 9, 10)
 LAG_WINDOW = 40
 DELAY_TARGETS = {"delay_early": 12, "delay_middle": 64, "delay_late": 115}
+TRIM_HIGH, TRIM_LOW = 63, 64   # trim codes run from -TRIM_LOW to TRIM_HIGH
+WIDE_FRACTION = 0.9            # offsets of the wide calibration case against the ends of the range
 
 # Trained codes may lose at most 1 dB of the model's quiet suppression
 # against its integer optimum. At fast the model's best codes give 13.6 dB
@@ -63,7 +65,7 @@ QUICK = "+quick_lag"           # the training cases' shorter phase sweep and lag
 TRAINING_CASES = ["delay_early", "delay_middle", "delay_late", "weights_apart", "weight_rail", "tracking"]
 CASE_NAMES = [
     "prbs7", "prbs31", "gearbox_monitor", "timeouts_early", "calibration", "calibration_fail",
-    "timeouts_training", "restart", "hand_write", "lag_low_end", "lag_high_end", "lag_seed6", "lag_seed7",
+    "calibration_wide", "timeouts_training", "restart", "hand_write", "lag_low_end", "lag_high_end", "lag_seed6", "lag_seed7",
     "lag_seed8",
 ] + [f"{case}_seed{seed}" for case in TRAINING_CASES for seed in SEEDS]
 
@@ -670,7 +672,7 @@ def main(argv=None):
                                                    notes))
 
     def calibration_fail(notes):
-        beyond = 1.5 * 32 * tt["trim_lsb_mv"]
+        beyond = 1.5 * TRIM_LOW * tt["trim_lsb_mv"]
         run = bench.simulate("calibration_fail", "calibration_fail", tt_path, f"+offset2_mv={beyond:.2f}")
         ok = tb_verdict(run, notes)
         if result_number(run, "fail_unit") != 2:
@@ -679,6 +681,21 @@ def main(argv=None):
         return ok
 
     record("calibration_fail", calibration_fail)
+
+    # Offsets near both ends of the trim range. The monitor's walk to the low
+    # end is the longest of the search, so the case guards TO_OFFSET.
+    def calibration_wide(notes):
+        lsb = tt["trim_lsb_mv"]
+        offsets = [WIDE_FRACTION * lsb * code for code in (TRIM_HIGH, -TRIM_LOW, TRIM_HIGH, -TRIM_LOW, -TRIM_LOW)]
+        forced = [f"+offset{unit}_mv={offset:.2f}" for unit, offset in enumerate(offsets)]
+        run = bench.simulate("calibration_wide", "calibration", tt_path, *forced, seed=5)
+        ok = tb_verdict(run, notes)
+        trims = [int(result_number(run, f"unit{unit}_trim")) for unit in range(5)]
+        notes.append(f"trims {trims} in {result_number(run, 'calibration_us'):.1f} us "
+                     f"of {result_number(run, 'offset_timeout_us'):.1f}")
+        return ok
+
+    record("calibration_wide", calibration_wide)
     record("timeouts_training", lambda notes: tb_verdict(
         bench.simulate("timeouts_training", "timeouts_training", tt_path, *h1), notes))
 

@@ -16,10 +16,11 @@ module tb_model;
 
   logic [1:0]  ctle_peak;
   logic [6:0]  delay_code, mon_delay;
-  logic [5:0]  tap0, tap1, tap2, victim_code, mon_trim, mon_trim_b;
+  logic [5:0]  tap0, tap1, tap2, victim_code;
+  logic [6:0]  mon_trim, mon_trim_b;
   logic [4:0]  canceller_code;
   logic [7:0]  h1, thr0, thr1, thr2, thr3, thr0_b, thr1_b, thr2_b, thr3_b;
-  logic [5:0]  trim0, trim1, trim2, trim3, trim0_b, trim1_b, trim2_b, trim3_b;
+  logic [6:0]  trim0, trim1, trim2, trim3, trim0_b, trim1_b, trim2_b, trim3_b;
   logic [7:0]  mon_threshold, mon_threshold_b;
   logic [3:0]  state, status;
   logic        mission, error, prbs_locked;

@@ -19,8 +19,8 @@ module vx_model (
   input  logic [4:0]  canceller_code,
   input  logic [7:0]  thr_evp, thr_evn, thr_odp, thr_odn, thr_mnt,
   input  logic [7:0]  thr_evp_b, thr_evn_b, thr_odp_b, thr_odn_b, thr_mnt_b,
-  input  logic [5:0]  trim_evp, trim_evn, trim_odp, trim_odn, trim_mnt,
-  input  logic [5:0]  trim_evp_b, trim_evn_b, trim_odp_b, trim_odn_b, trim_mnt_b,
+  input  logic [6:0]  trim_evp, trim_evn, trim_odp, trim_odn, trim_mnt,
+  input  logic [6:0]  trim_evp_b, trim_evn_b, trim_odp_b, trim_odn_b, trim_mnt_b,
   input  logic [6:0]  mon_delay
 );
 
@@ -459,7 +459,7 @@ module vx_model (
   // ----------------------------------------------------------------------------
   // A positive threshold or trim code raises the comparator's threshold.
 
-  function automatic bit compare(real input_mv, int unit, logic [7:0] threshold, logic [5:0] trim);
+  function automatic bit compare(real input_mv, int unit, logic [7:0] threshold, logic [6:0] trim);
     return input_mv + offset_mv[unit] - thr_lsb_mv * real'($signed(threshold))
            - trim_lsb_mv * real'($signed(trim)) > 0.0;
   endfunction

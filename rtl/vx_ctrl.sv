@@ -40,18 +40,18 @@ module vx_ctrl (
   output logic [7:0]         thr1_b,
   output logic [7:0]         thr2_b,
   output logic [7:0]         thr3_b,
-  output logic signed [5:0]  trim0,
-  output logic signed [5:0]  trim1,
-  output logic signed [5:0]  trim2,
-  output logic signed [5:0]  trim3,
-  output logic [5:0]         trim0_b,
-  output logic [5:0]         trim1_b,
-  output logic [5:0]         trim2_b,
-  output logic [5:0]         trim3_b,
+  output logic signed [6:0]  trim0,
+  output logic signed [6:0]  trim1,
+  output logic signed [6:0]  trim2,
+  output logic signed [6:0]  trim3,
+  output logic [6:0]         trim0_b,
+  output logic [6:0]         trim1_b,
+  output logic [6:0]         trim2_b,
+  output logic [6:0]         trim3_b,
   output logic signed [7:0]  mon_threshold,
   output logic [7:0]         mon_threshold_b,
-  output logic signed [5:0]  mon_trim,
-  output logic [5:0]         mon_trim_b,
+  output logic signed [6:0]  mon_trim,
+  output logic [6:0]         mon_trim_b,
   output logic [6:0]         mon_delay,
 
   // status
@@ -126,7 +126,7 @@ module vx_ctrl (
   logic [47:0]        prbs_bits;
 
   logic               cal_busy, trim_write, canceller_write, monitor_write;
-  logic signed [5:0]  cal_trim0, cal_trim1, cal_trim2, cal_trim3, cal_trim4;
+  logic signed [6:0]  cal_trim0, cal_trim1, cal_trim2, cal_trim3, cal_trim4;
   logic               train_writing, train_victim_zero;
   logic [6:0]         train_delay_code, train_mon_delay;
   logic signed [5:0]  train_tap0, train_tap1, train_tap2;

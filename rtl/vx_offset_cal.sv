@@ -20,11 +20,11 @@ module vx_offset_cal (
   output logic              done,
   output logic              fail,
   output logic [2:0]        fail_unit,
-  output logic signed [5:0] trim0,
-  output logic signed [5:0] trim1,
-  output logic signed [5:0] trim2,
-  output logic signed [5:0] trim3,
-  output logic signed [5:0] trim4
+  output logic signed [6:0] trim0,
+  output logic signed [6:0] trim1,
+  output logic signed [6:0] trim2,
+  output logic signed [6:0] trim3,
+  output logic signed [6:0] trim4
 );
 
   localparam logic [1:0] IDLE = 2'd0, WAIT = 2'd1, COUNT = 2'd2, DECIDE = 2'd3;
@@ -33,7 +33,7 @@ module vx_offset_cal (
   logic [7:0]        wait_count;
   logic [8:0]        seen, ones;
   logic              first, reference, majority;
-  logic signed [5:0] trim;
+  logic signed [6:0] trim;
 
   // Ties count as zeros.
   assign majority = {ones, 1'b0} > {1'b0, seen};
@@ -109,7 +109,7 @@ module vx_offset_cal (
           if (first) begin
             first     <= 1'b0;
             reference <= majority;
-            trim      <= majority ? 6'sd1 : -6'sd1;
+            trim      <= majority ? 7'sd1 : -7'sd1;
           end else if (majority != reference) begin
             if (unit == 3'd4) begin
               phase <= IDLE;
@@ -120,13 +120,13 @@ module vx_offset_cal (
               first <= 1'b1;
               trim  <= '0;
             end
-          end else if ((reference && trim == 6'sd31) || (!reference && trim == -6'sd32)) begin
+          end else if ((reference && trim == 7'sd63) || (!reference && trim == -7'sd64)) begin
             phase     <= IDLE;
             busy      <= 1'b0;
             fail      <= 1'b1;
             fail_unit <= unit;
           end else begin
-            trim <= reference ? trim + 6'sd1 : trim - 6'sd1;
+            trim <= reference ? trim + 7'sd1 : trim - 7'sd1;
           end
         end
       endcase

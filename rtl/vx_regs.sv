@@ -91,11 +91,11 @@ module vx_regs (
 
   // hardware writes of the trained codes
   input  logic               hw_trim_write,
-  input  logic signed [5:0]  hw_trim0,
-  input  logic signed [5:0]  hw_trim1,
-  input  logic signed [5:0]  hw_trim2,
-  input  logic signed [5:0]  hw_trim3,
-  input  logic signed [5:0]  hw_trim4,
+  input  logic signed [6:0]  hw_trim0,
+  input  logic signed [6:0]  hw_trim1,
+  input  logic signed [6:0]  hw_trim2,
+  input  logic signed [6:0]  hw_trim3,
+  input  logic signed [6:0]  hw_trim4,
   input  logic               hw_canceller_write,
   input  logic [6:0]         hw_delay_code,
   input  logic signed [5:0]  hw_tap0,
@@ -131,18 +131,18 @@ module vx_regs (
   output logic [7:0]         thr1_b,
   output logic [7:0]         thr2_b,
   output logic [7:0]         thr3_b,
-  output logic signed [5:0]  trim0,
-  output logic signed [5:0]  trim1,
-  output logic signed [5:0]  trim2,
-  output logic signed [5:0]  trim3,
-  output logic [5:0]         trim0_b,
-  output logic [5:0]         trim1_b,
-  output logic [5:0]         trim2_b,
-  output logic [5:0]         trim3_b,
+  output logic signed [6:0]  trim0,
+  output logic signed [6:0]  trim1,
+  output logic signed [6:0]  trim2,
+  output logic signed [6:0]  trim3,
+  output logic [6:0]         trim0_b,
+  output logic [6:0]         trim1_b,
+  output logic [6:0]         trim2_b,
+  output logic [6:0]         trim3_b,
   output logic signed [7:0]  mon_threshold,
   output logic [7:0]         mon_threshold_b,
-  output logic signed [5:0]  mon_trim,
-  output logic [5:0]         mon_trim_b,
+  output logic signed [6:0]  mon_trim,
+  output logic [6:0]         mon_trim_b,
   output logic [6:0]         mon_delay
 );
 
@@ -193,11 +193,11 @@ module vx_regs (
       control   <= 9'h044;
       analog    <= {8'sd7, 3'b0, 5'd18, 2'b0, 6'sd18, 6'b0, 2'd3};
       trims     <= '0;
-      monitor   <= {9'b0, 7'd64, 8'sd0, 2'b0, 6'sd0};
+      monitor   <= {9'b0, 7'd64, 8'sd0, 1'b0, 7'sd0};
       canceller <= {25'b0, 7'd64};
       to_reset  <= 16'd4;
       to_bias   <= 16'd8;
-      to_offset <= 16'd80;
+      to_offset <= 16'd128;
       to_lag    <= 16'd720;
       to_delay  <= 16'd1200;
       to_adapt  <= 16'd280;
@@ -251,8 +251,8 @@ module vx_regs (
 
       // the engines win over a write in the same cycle
       if (hw_trim_write) begin
-        trims   <= {2'b0, hw_trim3, 2'b0, hw_trim2, 2'b0, hw_trim1, 2'b0, hw_trim0};
-        monitor[5:0] <= hw_trim4;
+        trims        <= {1'b0, hw_trim3, 1'b0, hw_trim2, 1'b0, hw_trim1, 1'b0, hw_trim0};
+        monitor[6:0] <= hw_trim4;
       end
       if (hw_canceller_write)
         canceller <= {2'b0, hw_tap2, 2'b0, hw_tap1, 2'b0, hw_tap0, 1'b0, hw_delay_code};
@@ -390,12 +390,12 @@ module vx_regs (
   assign thr2 = force_thresholds ? force_thr2 : h1;
   assign thr3 = force_thresholds ? force_thr3 : minus_h1;
 
-  assign trim0 = trims[5:0];
-  assign trim1 = trims[13:8];
-  assign trim2 = trims[21:16];
-  assign trim3 = trims[29:24];
+  assign trim0 = trims[6:0];
+  assign trim1 = trims[14:8];
+  assign trim2 = trims[22:16];
+  assign trim3 = trims[30:24];
 
-  assign mon_trim      = monitor[5:0];
+  assign mon_trim      = monitor[6:0];
   assign mon_threshold = force_monitor_zero ? 8'sd0 : monitor[15:8];
   assign mon_delay     = monitor[22:16];
 

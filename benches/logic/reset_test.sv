@@ -15,10 +15,11 @@ module reset_test;
   logic        pready, pslverr;
   logic [1:0]  ctle_peak;
   logic [6:0]  delay_code, mon_delay;
-  logic [5:0]  tap0, tap1, tap2, victim_code, mon_trim, mon_trim_b;
+  logic [5:0]  tap0, tap1, tap2, victim_code;
+  logic [6:0]  mon_trim, mon_trim_b;
   logic [4:0]  canceller_code;
   logic [7:0]  h1, thr0, thr1, thr2, thr3, thr0_b, thr1_b, thr2_b, thr3_b;
-  logic [5:0]  trim0, trim1, trim2, trim3, trim0_b, trim1_b, trim2_b, trim3_b;
+  logic [6:0]  trim0, trim1, trim2, trim3, trim0_b, trim1_b, trim2_b, trim3_b;
   logic [7:0]  mon_threshold, mon_threshold_b;
   logic [3:0]  state, status;
   logic        mission, error, prbs_locked;
@@ -33,7 +34,7 @@ module reset_test;
   // Every output bit
   // ----------------------------------------------------------------------------
 
-  wire [301:0] outputs = {
+  wire [311:0] outputs = {
     prdata, pready, pslverr, ctle_peak, delay_code, tap0, tap1, tap2, victim_code,
     canceller_code, h1, thr0, thr1, thr2, thr3, thr0_b, thr1_b, thr2_b, thr3_b,
     trim0, trim1, trim2, trim3, trim0_b, trim1_b, trim2_b, trim3_b,
@@ -41,9 +42,9 @@ module reset_test;
     state, status, mission, error, prbs_locked, pattern
   };
 
-  function automatic int unknown_bits(input logic [301:0] value);
+  function automatic int unknown_bits(input logic [311:0] value);
     int count = 0;
-    for (int k = 0; k < 302; k++)
+    for (int k = 0; k < 312; k++)
       if (value[k] === 1'bx || value[k] === 1'bz) count++;
     return count;
   endfunction

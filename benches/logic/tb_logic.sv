@@ -21,10 +21,11 @@ module tb_logic;
 
   logic [1:0]  ctle_peak;
   logic [6:0]  delay_code, mon_delay;
-  logic [5:0]  tap0, tap1, tap2, victim_code, mon_trim, mon_trim_b;
+  logic [5:0]  tap0, tap1, tap2, victim_code;
+  logic [6:0]  mon_trim, mon_trim_b;
   logic [4:0]  canceller_code;
   logic [7:0]  h1, thr0, thr1, thr2, thr3, thr0_b, thr1_b, thr2_b, thr3_b;
-  logic [5:0]  trim0, trim1, trim2, trim3, trim0_b, trim1_b, trim2_b, trim3_b;
+  logic [6:0]  trim0, trim1, trim2, trim3, trim0_b, trim1_b, trim2_b, trim3_b;
   logic [7:0]  mon_threshold, mon_threshold_b;
   logic [3:0]  state, status;
   logic        mission, error, prbs_locked;
@@ -302,8 +303,9 @@ module tb_logic;
   endtask
 
   task automatic case_calibration(input bit expect_fail);
-    bit  reached;
-    real residual, worst;
+    bit          reached;
+    real         residual, worst, entered_us;
+    logic [31:0] limit;
     reset_logic();
     apb_write(A_CONTROL, CONTROL_DEFAULT | START);
     if (expect_fail) begin
@@ -314,11 +316,16 @@ module tb_logic;
       check(!entered_mission, "never in mission");
       return;
     end
+    wait_state(S_OFFSET, 2000, reached);
+    entered_us = $realtime / 1.0e6;
     wait_state(S_LAG, 200000, reached);
-    check(reached, "calibration done");
+    check(reached, "calibration done inside its time-out");
+    $display("result calibration_us = %.2f", $realtime / 1.0e6 - entered_us);
+    apb_read(A_TO_OFFSET, limit);
+    $display("result offset_timeout_us = %.2f", 64.0 * 6.4e-3 * real'(limit[15:0]));
     worst = 0.0;
     for (int unit = 0; unit < 5; unit++) begin
-      logic [5:0] code;
+      logic [6:0] code;
       code = (unit == 0) ? trim0 : (unit == 1) ? trim1 : (unit == 2) ? trim2 : (unit == 3) ? trim3 : mon_trim;
       residual = model.offset_mv[unit] - model.trim_lsb_mv * real'($signed(code));
       $display("result unit%0d_offset_mv = %.3f", unit, model.offset_mv[unit]);

@@ -10,21 +10,22 @@ module offset_cal_tb;
   localparam int LIMIT     = 40000;
 
   // One line per unit (evp, evn, odp, odn, monitor), written by the bench
-  // script with code 31 first, so bit k holds the decision at code k - 32.
-  logic [63:0] majority [0:4];
+  // script with code 63 first, so bit k holds the decision at code k - 64.
+  logic [127:0] majority [0:4];
 
   logic              clk = 1'b0;
   logic              rst_n = 1'b0;
   logic              start = 1'b0;
   logic [2:0]        unit, fail_unit;
   logic              busy, done, fail;
-  logic signed [5:0] trim [0:4];
-  logic signed [5:0] code;
+  logic signed [6:0] trim [0:4];
+  logic signed [6:0] code;
   logic [6:0]        ones;
 
   vx_offset_cal dut (
     .clk          (clk),
     .rst_n        (rst_n),
+    .clear        (1'b0),
     .start        (start),
     .decisions    (8'(DECISIONS)),
     .settle       (8'(SETTLE)),
@@ -47,10 +48,31 @@ module offset_cal_tb;
 
   // the unit under test decides on the code that the search drives
   assign code = trim[unit];
-  assign ones = 7'(majority[unit][int'(code) + 32]);
+  assign ones = 7'(majority[unit][int'(code) + 64]);
 
   initial begin
-    int cycles;
+    int    cycles, file, digits;
+    string line;
+
+    // a short line would load zero-extended, so every line is counted first
+    file = $fopen("majority.txt", "r");
+    if (file == 0) begin
+      $display("search: error: no majority table");
+      $finish;
+    end
+    for (int k = 0; k < 5; k++) begin
+      line = "";
+      void'($fgets(line, file));
+      digits = 0;
+      for (int i = 0; i < line.len(); i++)
+        if (line[i] == "0" || line[i] == "1") digits++;
+      if (digits != 128) begin
+        $display("search: error: majority table line %0d holds %0d bits, not 128", k, digits);
+        $finish;
+      end
+    end
+    $fclose(file);
+
     $readmemb("majority.txt", majority);
     for (int k = 0; k < 5; k++) begin
       if ($isunknown(majority[k])) begin

@@ -58,9 +58,9 @@ Port                                                     Width  Function
 ``canceller_code``                                       5      canceller VGA, the TRAINGAIN code in states 5 and 6
 ``h1``                                                   8      DFE threshold code
 ``thr0`` .. ``thr3``, ``thr0_b`` .. ``thr3_b``           8      thresholds of evp, evn, odp, odn (+h1, -h1, +h1, -h1) and complements
-``trim0`` .. ``trim3``, ``trim0_b`` .. ``trim3_b``       6      trims of evp, evn, odp, odn and complements
+``trim0`` .. ``trim3``, ``trim0_b`` .. ``trim3_b``       7      trims of evp, evn, odp, odn (-64..63) and complements
 ``mon_threshold``, ``mon_threshold_b``                   8      monitor threshold and complement
-``mon_trim``, ``mon_trim_b``                             6      monitor trim and complement
+``mon_trim``, ``mon_trim_b``                             7      monitor trim and complement
 ``mon_delay``                                            7      monitor phase delay
 ``state``, ``status``                                    4      sequencer state and status code (section 4)
 ``mission``, ``error``, ``prbs_locked``                  1      state flags and checker lock
@@ -73,9 +73,18 @@ Port                                                     Width  Function
 Every register is 32 bits wide at a word address. The reset values give a
 bring-up at 156.25 MHz within the 1 ms that the specification allows for
 calibration and training, and the time-outs of the seven bring-up states add
-up to 2332 units (955 us), so no bring-up can pass 1 ms either. CYCLES reports
+up to 2380 units (975 us), so no bring-up can pass 1 ms either. CYCLES reports
 the time that a bring-up took. Time-outs count units of 64 ``clk156`` cycles
-(0.41 us). Log2 fields set a number of samples as a power of two and must not
+(0.41 us).
+
+TO_OFFSET covers the longest offset calibration, in which every unit walks
+from 0 to -64 in 65 steps. With the reset values of CAL a step takes 21
+cycles on a DFE comparator, which gives 32 decisions a cycle, and 27 on the
+monitor, which gives 8, so the walk takes 4 x 65 x 21 + 65 x 27 = 7215 cycles,
+or 113 units (46.3 us in the logic bench) with the parity search before it.
+The reset value of 128 units (52.4 us) leaves 13 % of margin.
+
+Log2 fields set a number of samples as a power of two and must not
 exceed 14. The registers are listed in the next table.
 
 =======  ===========  ==========================================================================  ============
@@ -88,15 +97,15 @@ Address  Name         Fields                                                    
                       14 PRBS locked, 15 even comparators on odd word bits
 0x08     ANALOG       1:0 ctle_peak, 13:8 victim_code, 20:16 canceller_code, 31:24 h1             ctle 3, victim 18,
                                                                                                   canceller 18, h1 7
-0x0C     TRIM         5:0 evp, 13:8 evn, 21:16 odp, 29:24 odn (written by calibration)            0
-0x10     MONITOR      5:0 mon_trim, 15:8 mon_threshold, 22:16 mon_delay (written by training)     delay 64
+0x0C     TRIM         6:0 evp, 14:8 evn, 22:16 odp, 30:24 odn (written by calibration)            0
+0x10     MONITOR      6:0 mon_trim, 15:8 mon_threshold, 22:16 mon_delay (written by training)     delay 64
 0x14     CANCELLER    6:0 delay_code, 13:8 tap0, 21:16 tap1, 29:24 tap2 (written by training)     delay 64
 0x18     LAG          7:0 lag, 10:8 phase of the peak, 31:16 peak correlation                     read only
 0x1C     RESULT       15:0 residual score of the best code, 22:16 best code,                      read only
                       30:24 accepted codes
 0x20     TO_RESET     15:0 time-out of the reset state                                            4
 0x24     TO_BIAS      15:0 time-out of bias settling                                              8
-0x28     TO_OFFSET    15:0 time-out of offset calibration                                         80
+0x28     TO_OFFSET    15:0 time-out of offset calibration                                         128
 0x2C     TO_LAG       15:0 time-out of the phase sweep and lag search                             720
 0x30     TO_DELAY     15:0 time-out of the delay search                                           1200
 0x34     TO_ADAPT     15:0 time-out of tap adaptation                                             280
@@ -186,7 +195,9 @@ The victim VGA code is held at zero, so every slicer input sits at common
 mode, and the monitor threshold at zero. The word boundary can fall on
 either parity, so the even comparators are located first. With evp and evn
 forced to decide 0 (threshold +127) and odp and odn to decide 1 (threshold
--128), the even bits of the word read 0.
+-128), the even bits of the word read 0. These thresholds lie about 270 mV
+from zero at the typical corner, beyond the trim range of about 190 mV, so a
+comparator that is not trimmed yet still decides as forced.
 
 A p comparator is seen on every bit that follows a one while both n
 comparators are forced to decide 1, and an n comparator on every bit that
@@ -197,8 +208,8 @@ then select it after every bit. The monitor comparator is seen on ``mon``.
 Each unit is searched from trim 0 in the order evp, evn, odp, odn, monitor.
 A positive trim raises the comparator's threshold, so a majority of ones
 steps the trim up and a majority of zeros steps it down until the majority
-changes, and the code at the change is kept. A unit whose trim reaches -32 or
-+31 without a change fails, and its number (0 evp to 4 monitor) is reported.
+changes, and the code at the change is kept. A unit whose trim reaches -64 or
++63 without a change fails, and its number (0 evp to 4 monitor) is reported.
 ``vx_offset_cal`` can be driven alone, from a table of offsets for example.
 Its ports are listed in the next table.
 
@@ -217,7 +228,7 @@ Port                Width  Dir     Function
 ``busy``            1      out     search running
 ``done``, ``fail``  1      out     held until the next start
 ``fail_unit``       3      out     unit whose trim reached an end
-``trim0..trim4``    6      out     trim codes of evp, evn, odp, odn and the monitor
+``trim0..trim4``    7      out     trim codes of evp, evn, odp, odn and the monitor
 ==================  =====  ======  ===========================================================
 
 A tie counts as a majority of zeros. A single comparator decision per cycle
@@ -428,13 +439,13 @@ delay_middle at seed 3 (model, commit 8db25fc).
 Step                   Time (us)   Time-out (us)
 =====================  ==========  ============================
 reset and bias         1.2         1.6 and 3.3
-offset calibration     2.5         32.8
+offset calibration     2.5         52.4
 phase sweep            143         294.9 (with the lag search)
 lag search             105
 delay search           416         491.5
 tap adaptation         90          114.7
 PRBS lock              0.4         16.4
-total                  758         955
+total                  758         975
 =====================  ==========  ============================
 
 On the model bench's own parameter files the training takes 758.7, 750.6
@@ -507,16 +518,16 @@ estimate are in the next table.
 ====================================  ==============================================
 Figure                                Value
 ====================================  ==============================================
-worst setup slack, ``clk156``         +0.321 ns
+worst setup slack, ``clk156``         +0.376 ns
 worst setup slack, ``clk312``         +1.890 ns (gearbox pairing)
 worst recovery slack, reset           +2.079 ns
 worst hold slack                      +0.123 ns
-cells                                 74982 mapped, 5441 buffers in the trees
+cells                                 74544 mapped, 5460 buffers in the trees
 cell area before the trees            1.124 mm2
 ====================================  ==============================================
 
-These figures come from ``make timing`` on commit 0f27142 (Yosys 0.69,
-OpenSTA 3.1.0, no placement, no wire load).
+These figures are an estimate before placement from ``make timing`` on this
+tree (Yosys 0.69, OpenSTA 3.1.0, no wire load).
 
 9 Verification
 ==============
@@ -543,7 +554,10 @@ prbs7, prbs31          the checker locks on the gearbox output and counts every 
 gearbox_monitor        each monitor bit sits beside its data bit and none reaches the checker
 timeouts_early         reset, bias and offset time-outs each stop in the error state with their status
 calibration            every residual offset is within 1.5 trim LSB
-calibration_fail       an offset of 48 trim LSB on odp stops in the error state, status 10, unit 2
+calibration_fail       an offset of 96 trim LSB on odp stops in the error state, status 10, unit 2
+calibration_wide       with offsets of 0.9 x 63 trim LSB on evp and odp and 0.9 x -64 on evn, odn and
+                       the monitor, calibration ends inside its time-out and every residual offset is
+                       within 1.5 trim LSB
 timeouts_training      lag, delay, adaptation and lock time-outs each stop with their status
 restart                after a time-out in each of the seven bring-up states, a restart leaves every
                        engine idle and a new start reaches mission
@@ -626,8 +640,9 @@ weights along the Gram matrix's weak direction, where one code costs about
 wall time on a loaded machine, commit 37b8ba7, the same results).
 
 With the 0, 27 and 100 C files made again from this tree's extraction
-(``make model-params``), the bench reports 40 failures in 62 cases:
+(``make model-params``), the bench reports 40 failures in 63 cases:
 delay_early 7, delay_middle 7, delay_late 6, weights_apart 4, weight_rail 8
-and tracking 8 of 8 seeds each, in 673 CPU seconds (``python3
-benches/logic.py`` on this tree).
+and tracking 8 of 8 seeds each, in 554 CPU seconds (``signoff sim`` of
+``logic`` on this tree). Every calibration case passes, and calibration_wide
+takes 41.8 us of its 52.4 us time-out.
 

@@ -43,7 +43,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_INIT = Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 UNITS = ("evp", "evn", "odp", "odn", "mnt")
-TRIM_BITS = 6
+TRIM_BITS = 7
 LOWEST = -2 ** (TRIM_BITS - 1)
 HIGHEST = 2 ** (TRIM_BITS - 1) - 1
 CODES = range(LOWEST, HIGHEST + 1)

@@ -329,7 +329,8 @@ below continue the numbering of the plan review.
        the kit's own mismatch, measures offsets about four times that spread
        (worst 51 mV at slow), because the loads, cascodes and DAC units that
        the computed sigma leaves out contribute. The trim step was doubled to
-       3 mV, and ``slicer_offset`` is 4.8, 4.2 and 4.2 mV worst of 60 at
+       3 mV. With the slicers behind the summation node and the 7-bit trim
+       of R37, ``slicer_offset`` is 4.63, 4.09 and 3.48 mV worst of 60 at
        typical, slow and fast.
 
 4 Review of the trained lane
@@ -466,5 +467,12 @@ summation node's layout, which are not built yet, and they stand in
      - Blocks ``training_time``
      - Each update follows each phase visit with a running projection, each
        delay candidate starts from its neighbour's weights, and the
-       time-outs sum to 955 us.
+       time-outs sum to 975 us.
      - ``training_time`` at every corner. 758.7, 747.7 and 757.3 us at typical, slow and fast (runs: ``signoff sim`` of ``model`` on this tree, model).
+   * - R37
+     - Calibration failed on 3 of 12 slow samples, because the slicers also
+       see the summation node's offset (up to 86 mV).
+     - Blocks bring-up
+     - Seven-bit trim, about 190 mV each way.
+     - ``offset`` bench behind the summation node: ``calibration_failures``
+       0, ``slicer_offset`` at most 4.6 mV.

@@ -683,3 +683,30 @@ and from the gain deck of that run, run again on its own.
    * - model bench
      - Read from ``model/corners`` alone, the bench never read the netlist it was handed, and signoff refused its figures as not this circuit's. A first netlist digest over the whole file then differed between benches, because the netlist's first comment line names the bench.
      - Each parameter file records the digest of the cells it was extracted from, comment lines left out, and the bench compares it with its own netlist and stops on a difference (``model/digest.py``).
+
+Slicer offset behind the summation node
+=======================================
+
+These notes come from ``signoff sim`` runs of ``offset`` at tt, slow and fast
+with 12 mismatch samples each, and from operating points of the summation
+node with the kit's mismatch at slow.
+
+.. list-table:: Slicer offset behind the summation node
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - comparator trim
+     - Offset calibration failed on three of twelve slow samples (1, 11 and 12), and ``slicer_offset`` reached 87.5 mV. During calibration the slicers see the summation node's output offset on top of their own, -58 to +86 mV over the slow samples, with the victim VGA's quad balanced at code 0. The kit's npn13G2 mismatch is a 10 % sigma of qarea for each instance, whatever its Nx, so a larger quad does not reduce it, and the HBTs give most of the node's offset (22.5 of 28.6 mV rms over 24 operating points). The 6-bit trim reached about 86 mV at slow. The offset bench had driven each comparator from its own ideal source and never saw the node.
+     - The trim DAC has a seventh bit at the same 2.6 uA unit (codes -64..63, about 3 mV a step, about 190 mV each way), and the logic's trims, registers and offset time-out follow it. With the slicers behind the summation node in the offset bench, calibration succeeds on all 36 samples and ``slicer_offset`` is 4.63, 4.09 and 3.48 mV at tt, slow and fast.
+   * - offset bench
+     - With the summation node in the bench, the plain pseudo-transient start of one slow sample failed at every step, on the monitor's retiming latch.
+     - The slicers power up from the soft-start node of the lane benches, with small start currents into the retimer and the DFE decision latches.
+   * - offset bench
+     - On one slow sample the clocked trip point of a comparator lay 41 mV from the input that balanced its tracking master at the operating point, outside the first search window of 32 mV each way, because the master's own mismatch does not show while it tracks.
+     - The first window is 64 mV each way with one more step, which keeps its resolution.
+   * - offset bench
+     - One transient for table, search and check, with the search run from a callback, gave residuals up to 2.5 mV larger than a fresh check run at the same codes, because the input pair's self-heating still follows the earlier inputs a few cycles after a code step.
+     - Not kept. The check still starts from its own operating point, balanced at the chosen codes.

@@ -66,15 +66,15 @@ def test_table_is_the_line_through_both_codes():
     assert table[0] == pytest.approx(-2e-3)
     assert table[1] == pytest.approx(-0.5e-3)
     assert table[8] == pytest.approx(10e-3)
-    assert table[-32] == pytest.approx(-50e-3)
-    assert table[31] == pytest.approx(44.5e-3)
-    assert sorted(table) == list(range(-32, 32))
+    assert table[-64] == pytest.approx(-98e-3)
+    assert table[63] == pytest.approx(92.5e-3)
+    assert sorted(table) == list(range(-64, 64))
 
 
 def test_table_takes_the_codes_in_either_order():
     forward = offset.trip_table((0, 6e-3), (-4, 0.4e-3))
     backward = offset.trip_table((-4, 0.4e-3), (0, 6e-3))
-    for code in range(-32, 32):
+    for code in range(-64, 64):
         assert forward[code] == pytest.approx(backward[code])
     assert forward[-3] == pytest.approx(1.8e-3)
 
@@ -83,7 +83,7 @@ def test_table_refuses_garbled_points():
     with pytest.raises(offset.OffsetError):
         offset.trip_table((4, 1e-3), (4, 2e-3))
     with pytest.raises(offset.OffsetError):
-        offset.trip_table((0, 1e-3), (40, 2e-3))
+        offset.trip_table((0, 1e-3), (70, 2e-3))
     with pytest.raises(offset.OffsetError):
         offset.trip_table((0, 1e-3), (2.5, 2e-3))
     with pytest.raises(offset.OffsetError):
@@ -95,10 +95,10 @@ def test_table_refuses_garbled_points():
 def test_majority_is_one_below_the_crossing():
     bits = offset.majority(offset.trip_table((0, -2.3e-3), (10, 12.7e-3)))
     assert bits[1] == 1 and bits[2] == 0
-    assert bits[-32] == 1 and bits[31] == 0
-    assert sum(bits.values()) == 34
+    assert bits[-64] == 1 and bits[63] == 0
+    assert sum(bits.values()) == 66
     with pytest.raises(offset.OffsetError):
-        offset.majority({code: 0.0 for code in range(-32, 31)})
+        offset.majority({code: 0.0 for code in range(-64, 63)})
 
 
 def test_second_code_lies_near_the_crossing():
@@ -107,22 +107,25 @@ def test_second_code_lies_near_the_crossing():
     assert offset.second_code(-1e-3, lsb=1.5e-3) == 4
     assert offset.second_code(1e-3, lsb=1.5e-3) == -4
     assert offset.second_code(0.0, lsb=1.5e-3) == 4
-    assert offset.second_code(-80e-3, lsb=1.5e-3) == 31
-    assert offset.second_code(80e-3, lsb=1.5e-3) == -32
+    assert offset.second_code(-80e-3, lsb=1.5e-3) == 53
+    assert offset.second_code(-120e-3, lsb=1.5e-3) == 63
+    assert offset.second_code(120e-3, lsb=1.5e-3) == -64
     assert offset.second_code(-25e-3) == 8
     with pytest.raises(offset.OffsetError):
         offset.second_code(math.nan)
 
 
-def test_decision_file_puts_code_31_first(tmp_path):
+def test_decision_file_puts_code_63_first(tmp_path):
     tables = {unit: offset.trip_table((0, -2.3e-3), (10, 12.7e-3)) for unit in offset.UNITS}
     tables["odn"] = offset.trip_table((0, 60e-3), (-10, 45e-3))
+    tables["mnt"] = offset.trip_table((0, 120e-3), (-10, 105e-3))
     path = tmp_path / "majority.txt"
     offset.write_decisions(path, tables)
     lines = path.read_text().split()
-    assert len(lines) == 5 and all(len(line) == 64 for line in lines)
-    assert lines[0] == "0" * 30 + "1" * 34
-    assert lines[3] == "0" * 64
+    assert len(lines) == 5 and all(len(line) == 128 for line in lines)
+    assert lines[0] == "0" * 62 + "1" * 66
+    assert lines[3] == "0" * 104 + "1" * 24
+    assert lines[4] == "0" * 128
 
 
 # worst of five
@@ -182,7 +185,7 @@ def test_search_result_refuses_garbled_output():
     with pytest.raises(offset.OffsetError):
         offset.search_result("search: trim_evp=x trim_evn=17 trim_odp=-5 trim_odn=-1 trim_mnt=6 done=1 fail=0\n")
     with pytest.raises(offset.OffsetError):
-        offset.search_result("search: trim_evp=40 trim_evn=17 trim_odp=-5 trim_odn=-1 trim_mnt=6 done=1 fail=0\n")
+        offset.search_result("search: trim_evp=70 trim_evn=17 trim_odp=-5 trim_odn=-1 trim_mnt=6 done=1 fail=0\n")
     with pytest.raises(offset.OffsetError):
         offset.search_result("")
 
@@ -199,7 +202,7 @@ def test_logic_search_stops_at_the_crossing(tmp_path):
 
 
 def test_logic_search_fails_beyond_the_trim_range(tmp_path):
-    offsets = {"evp": -2.3e-3, "evn": -25e-3, "odp": 60e-3, "odn": 0.4e-3, "mnt": -8.2e-3}
+    offsets = {"evp": -2.3e-3, "evn": -25e-3, "odp": 150e-3, "odn": 0.4e-3, "mnt": -8.2e-3}
     tables = {unit: offset.trip_table((0, value), (10, value + 15e-3)) for unit, value in offsets.items()}
     result = offset.run_search(tmp_path, tables)
     assert result["fail"] == 1 and result["done"] == 0 and result["unit"] == 2

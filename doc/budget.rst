@@ -19,7 +19,7 @@ thread each. A deck holds two copies of the channel model, each with
 node's input followers. One copy carries a far-end step on the victim with
 the aggressor quiet, and the other a step from the local aggressor with the
 victim quiet. Both sources are 1.0 Vppd open circuit through 50 Ohm per side
-with 30 ps edges. Two scale-4 CTLE replicas are fed as the FIR load feeds the
+with linear 30 ps edges (0 to 100 %, 18 ps from 20 to 80 %). Two scale-4 CTLE replicas are fed as the FIR load feeds the
 replica, from 30 Ohm per side near vcc - 0.25 V with a 0.1 Vppd step, one
 with the plan's tap edge and one with the built tap edge of that corner. The
 CTLE and the replicas take the peaking code of the lane's codes file (code 3).

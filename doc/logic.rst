@@ -40,7 +40,10 @@ whichever ``clk312`` edge its pairing starts on.
 ==================
 
 The ports of the top level are listed in the next table. Signed codes are
-two's complement. A weight or the victim code of -32 is never driven.
+two's complement. The lane's weight pins (``w0s`` to ``w2s`` and ``vws`` with
+their magnitude bits) take sign and magnitude, the sign set for a negative
+weight, so ``tap0`` to ``tap2`` and ``victim_code`` are converted between
+``vx_ctrl`` and the lane. A weight or the victim code of -32 is never driven.
 
 =======================================================  =====  ====================================================
 Port                                                     Width  Function

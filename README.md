@@ -59,6 +59,11 @@ corners that its row names, with the corner in brackets.
 | `logic_failures` | 0 | 40 of 62 cases miss (training cases at eight seeds judged within 1 dB of the integer optimum) | `logic` | model | pending |
 | flow rows | | not measured | `flow` | | pending: flow not built |
 
+`next_at_pad` and `next_suppression` are measured with an aggressor of 1.0
+Vppd open circuit through 50 Ohm per side with linear 30 ps edges (0 to
+100 %, 18 ps from 20 to 80 %), and with codes trained on its NEXT. With 30 ps
+from 20 to 80 % the same codes give less than 12 dB.
+
 The stretch rows are printed and gate nothing: `energy_stretch` (14 pJ/bit)
 is missed at 21.54 pJ/bit and `next_suppression_stretch` (20 dB) at
 12.96 dB.

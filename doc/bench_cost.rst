@@ -11,12 +11,12 @@ the CPU time of the ngspice processes it ran, retries included,
 that of its Verilator build and runs and of the lane, and
 ``benches/offset.py`` and ``benches/logic.py`` those of every simulation
 they ran. The next table gives those figures from one whole ``.ci/run`` on
-a clean clone of commit d56fa89 (46.6 minutes of wall time and 268.8 CPU
+a clean clone of commit 26a3a88 (41.2 minutes of wall time and 244.6 CPU
 minutes in all, verdict SIGNOFF OPEN). signoff ran up to eight simulations
-at once on the 8-core machine, which nothing else shared, at a load of
-about 8, so each figure is higher than on a quiet machine: the trained lane
-at fast took 28.8 CPU minutes here against 22.9 in a run of the same deck at
-a load of about 3.
+at once on the 8-core machine, which nothing else shared, at a load of up
+to about 6. CPU time grows with the load: an offset sample took 78 to 139
+CPU seconds here, and 64 to 96 in a run of the offset bench alone at the
+three corners, three samples at a time.
 
 .. list-table:: CPU minutes of each bench by corner
    :header-rows: 1
@@ -29,93 +29,94 @@ a load of about 3.
      - Sum
    * - ``bias``
      - 0.2
-     - 0.2
+     - 0.3
      - 0.2
      - 0.6
    * - ``channel``
-     - 0.6
-     - 0.6
      - 0.7
-     - 1.9
+     - 0.7
+     - 0.7
+     - 2.1
    * - ``cmos_side``
-     - 4.7
-     - 4.8
-     - 5.2
-     - 14.7
+     - 4.2
+     - 4.1
+     - 4.5
+     - 12.8
    * - ``delay``
-     - 5.7
-     - 6.1
-     - 5.9
-     - 17.7
+     - 3.5
+     - 3.6
+     - 3.5
+     - 10.6
    * - ``dfe_timing``
-     - 1.6
-     - 1.5
-     - 1.5
-     - 4.6
+     - 1.0
+     - 1.0
+     - 1.4
+     - 3.4
    * - ``lane``
-     - 23.6
-     - 22.7
-     - 28.8
-     - 75.1
+     - 20.8
+     - 18.2
+     - 24.7
+     - 63.7
    * - ``lane_tt``
-     - 22.0
+     - 19.7
      - none, the row is at tt alone
      - none, the row is at tt alone
-     - 22.0
+     - 19.7
    * - ``logic``
-     - 12.2
+     - 10.0
      - none, no corner bears on it
      - none, no corner bears on it
-     - 12.2
+     - 10.0
    * - ``model``
-     - 1.6
-     - 1.5
-     - 1.7
-     - 4.8
+     - 1.1
+     - 1.1
+     - 1.1
+     - 3.3
    * - ``offset``, 12 samples a corner
-     - 13.1
-     - 11.5
-     - 15.7
-     - 40.3
+     - 19.3
+     - 19.9
+     - 20.8
+     - 60.1
    * - ``suppression``
-     - 9.6
-     - 9.8
-     - 10.7
-     - 30.1
+     - 7.6
+     - 7.8
+     - 8.8
+     - 24.2
    * - ``vga``
-     - 2.3
-     - 2.7
-     - 1.8
-     - 6.8
-   * - fault ``delay_dac_span_short`` (``suppression``)
-     - 10.1
-     - 9.5
-     - 10.4
-     - 30.0
-   * - fault ``dfe_select_swapped`` (``dfe_timing``)
-     - 1.8
+     - 1.3
      - 1.7
-     - 1.9
-     - 5.4
+     - 1.1
+     - 4.1
+   * - fault ``delay_dac_span_short`` (``suppression``)
+     - 7.2
+     - 7.1
+     - 7.8
+     - 22.2
+   * - fault ``dfe_select_swapped`` (``dfe_timing``)
+     - 1.2
+     - 1.1
+     - 1.3
+     - 3.6
    * - Total
      -
      -
      -
-     - 266.2
+     - 240.4
 
-The sum is 266.2 CPU minutes, over the 200 that CI can spend on a
+The sum is 240.4 CPU minutes, over the 200 that CI can spend on a
 2-core machine within its 120 minutes, and the item stands in
 ``signoff/pending`` (``ci_cost``). No bench passed 30 CPU minutes at one
 corner, and each bench's ``minutes`` is at least twice its wall time in
-this run. Against the run of commit 5c5ec0d (329 CPU minutes, 77 minutes
-of wall time) the ``model`` and ``lane`` benches no longer extract the
-blocks, because they read the committed parameter file of their corner
-(``make model-params``), the trained lane at fast runs at its 4 ps step
-with no retry, and ``delay`` fell from about 11 to 6 CPU minutes a corner.
-The three trained lanes, the planted fault's three ``suppression`` runs and
-the twelve offset samples at each corner are most of what remains. The
-benches that no row reads (``ctle``, ``sumnode``, ``comparator``,
-``canceller``, ``lane_behavioural``, ``extraction``) are not run.
+this run. Against the run of commit d56fa89 (266.2 CPU minutes at a load of
+about 8) most benches cost less at the lower load, and ``offset`` grew from
+40.3 to 60.1 CPU minutes, because its slicers now sit behind the summation
+node with its weight DACs and the monitor's clock follower, and each of its
+two transients a sample starts from the lanes' 15 ns soft-start
+pseudo-transient. The three trained lanes, the twelve offset samples at
+each corner and the planted fault's three ``suppression`` runs are most of
+what remains. The benches that no row reads (``ctle``, ``sumnode``,
+``comparator``, ``canceller``, ``lane_behavioural``, ``extraction``) are not
+run.
 
 2 Block benches
 ===============
@@ -229,9 +230,11 @@ step comparison accepts.
 
 The time of the benches that were not changed, or changed little, goes as
 follows. Each ``offset`` sample runs two transients of its own, a table
-run (parse 1.3 s, a 20 ns pseudo-transient of about 4 s, and 4.17 ns of
-searches at about 5 s a nanosecond) and a check run at the chosen codes
-(1.97 ns). ``dfe_timing`` now spends about 16 s on its pseudo-transient and
+run and a check run at the chosen codes, each from its own 15 ns soft-start
+pseudo-transient. In a run of one slow sample at a load of about 4 the
+table run took 36.5 CPU seconds and the check run 23.5 before the soft
+start, which is about 15 s of start and 1.2 s for each 200 ps search
+cycle. ``dfe_timing`` now spends about 16 s on its pseudo-transient and
 69 s on its 6.25 ns transient (2237 points). ``suppression`` spends about 70 s on its pseudo-transient and 380 s on its
 two measured periods at 2 ps. ``cmos_side`` spends about 230 s a corner
 after the change, most of it in the MOS devices of the CMOS 1:4. The

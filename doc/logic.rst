@@ -643,9 +643,9 @@ weights along the Gram matrix's weak direction, where one code costs about
 wall time on a loaded machine, commit 37b8ba7, the same results).
 
 With the 0, 27 and 100 C files made again from this tree's extraction
-(``make model-params``), the bench reports 40 failures in 63 cases:
-delay_early 7, delay_middle 7, delay_late 6, weights_apart 4, weight_rail 8
-and tracking 8 of 8 seeds each, in 554 CPU seconds (``signoff sim`` of
-``logic`` on this tree). Every calibration case passes, and calibration_wide
-takes 41.8 us of its 52.4 us time-out.
+(``make model-params``), the bench reports 39 failures in 63 cases:
+delay_early 6, delay_middle 7, delay_late 6, weights_apart 4, weight_rail 8
+and tracking 8 of 8 seeds each, in 599 CPU seconds (the logic bench in the
+whole CI run of commit 26a3a88). Every calibration case passes, and
+calibration_wide takes 41.8 us of its 52.4 us time-out.
 

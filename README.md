@@ -31,7 +31,7 @@ aggressor data ─ buffer ─ 28 tuned delay cells ─ tap0 ─ tap cell ─ tap
 ## 2 Results
 
 The figures below come from `signoff run signoff/vanext.toml` in the whole
-CI run of commit d56fa89 on a clean clone recorded in `doc/bench_cost.rst`
+CI run of commit 26a3a88 on a clean clone recorded in `doc/bench_cost.rst`
 (benches at the typical, slow and fast corners, schematics with estimated
 wire loads; nothing is extracted yet). The run ended SIGNOFF OPEN: every
 failing row stands in `signoff/pending`. Each figure is the worst over the
@@ -45,18 +45,18 @@ corners that its row names, with the corner in brackets.
 | `lane_tt_bits` | at least 256 bits | 256 bits (tt) | `lane_tt` | schematic | met |
 | `lane_errors` | 0 bits | 0 of 256 at each corner, each lane at its 4 ps step with no retry | `lane` | schematic | met |
 | `lane_bits` | at least 256 bits | 256 bits | `lane` | schematic | met |
-| `eye_inner` | at least 40 mVppd | 264.7 mVppd (slow); 259.9 at tt and 257.4 at fast, not judged | `lane` | schematic | met |
-| `model_agreement` | at most 20 % | 2.65 % (fast); 0.21 at tt, 2.49 at slow | `lane` | model against schematic | met |
-| `energy` | at most 22 pJ/bit | 21.54 pJ/bit (tt) | `lane` | schematic | met |
-| `next_suppression` | at least 12 dB | 12.96 dB (fast); 13.34 at tt, 13.62 at slow | `suppression` | schematic, the model's codes | met |
-| `slicer_offset` | at most 8 mV | 4.82 mV (tt), worst of 12 samples of five comparators | `offset` | schematic, kit mismatch | met |
+| `eye_inner` | at least 40 mVppd | 264.7 mVppd (slow); 259.9 at tt and 265.1 at fast, not judged | `lane` | schematic | met |
+| `model_agreement` | at most 20 % | 4.58 % (fast); 0.21 at tt, 2.47 at slow | `lane` | model against schematic | met |
+| `energy` | at most 22 pJ/bit | 21.74 pJ/bit (tt) | `lane` | schematic | met |
+| `next_suppression` | at least 12 dB | 13.34 dB (tt); 13.62 at slow, 14.61 at fast | `suppression` | schematic, the model's codes | met |
+| `slicer_offset` | at most 8 mV | 4.63 mV (tt); 4.09 at slow, 3.48 at fast, worst of 12 samples of five comparators behind the summation node | `offset` | schematic, kit mismatch | met |
 | `delay_range` | at least 100 ps | 130.0 ps (slow) | `delay` | schematic | met |
 | `delay_step` | at most 8 ps | 2.32 ps (fast) | `delay` | schematic | met |
 | `training_time` | at most 1000 us | 758.7 us (tt) | `model` | model | met |
 | `eye_width` | at least 0.25 UI | 0.66 UI (slow), an estimate at 1e-12 with 1 mV rms noise and 1 ps rms jitter | `model` | model | met |
-| `logic_cases` | at least 8 | 62 | `logic` | model | met |
+| `logic_cases` | at least 8 | 63 | `logic` | model | met |
 | `reset_unknowns` | 0 outputs | 0 | `logic` | Icarus | met |
-| `logic_failures` | 0 | 40 of 62 cases miss (training cases at eight seeds judged within 1 dB of the integer optimum) | `logic` | model | pending |
+| `logic_failures` | 0 | 39 of 63 cases miss (training cases at eight seeds judged within 1 dB of the integer optimum) | `logic` | model | pending |
 | flow rows | | not measured | `flow` | | pending: flow not built |
 
 `next_at_pad` and `next_suppression` are measured with an aggressor of 1.0
@@ -65,8 +65,8 @@ Vppd open circuit through 50 Ohm per side with linear 30 ps edges (0 to
 from 20 to 80 % the same codes give less than 12 dB.
 
 The stretch rows are printed and gate nothing: `energy_stretch` (14 pJ/bit)
-is missed at 21.54 pJ/bit and `next_suppression_stretch` (20 dB) at
-12.96 dB.
+is missed at 21.74 pJ/bit and `next_suppression_stretch` (20 dB) at
+13.34 dB.
 
 The `model` and `lane` benches read the parameter file of their corner from
 `model/corners`, which `make model-params` wrote from extraction runs of
@@ -88,10 +88,10 @@ rows do not judge (run: `lane_tt` at tt in the whole CI run recorded in
 | Figure | Value | Note |
 |---|---|---|
 | `eye_inner_mv` | 319.4 mVppd | inner eye at the slicer input with h1 applied, over the compared bits |
-| `energy_pj_per_bit` | 21.51 pJ/bit | every supply from pad to 32-bit word |
+| `energy_pj_per_bit` | 21.71 pJ/bit | every supply from pad to 32-bit word |
 | `current_drift_pct` | 0.21 % | worst static supply group, first against last quarter of the compared words |
 | `bias_drift_pct` | 0.016 % | worst bias line, the same quarters |
-| `cpu_s`, `cpu_s_per_bit` | 1318 s, 5.15 s/bit | CPU time of the ngspice run (parse, operating point, transient of 352 bits) in the CI run on eight cores at a load of about 8; the aim is about 12 minutes (720 s) |
+| `cpu_s`, `cpu_s_per_bit` | 1183 s, 4.62 s/bit | CPU time of the ngspice run (parse, operating point, transient of 352 bits) in the CI run on eight cores at a load of about 6; the aim is about 12 minutes (720 s) |
 
 The project adds its own rows for the block figures that the review findings
 rest on. The next table gives them from the same run, worst over the three
@@ -100,19 +100,20 @@ corners.
 | Row | Limit | Figure | Bench | Source | State |
 |---|---|---|---|---|---|
 | `vga_compression` | at least 0.6 Vppd | 0.780 Vppd (fast) | `vga` | schematic | met |
-| `dfe_loop_margin` | at least 0 ps | 63.8 ps (slow) | `dfe_timing` | schematic | met |
+| `dfe_loop_margin` | at least 0 ps | 63.7 ps (slow) | `dfe_timing` | schematic | met |
 | `dfe_setup_margin` | at least 0 ps | 112.9 ps (fast) | `dfe_timing` | schematic | met |
 | `dfe_hold_margin` | at least 0 ps | 18.3 ps (fast) | `dfe_timing` | schematic | met |
-| `dfe_demux_errors` | 0 bits | 0 of 40, every four-bit history | `dfe_timing` | schematic | met |
+| `dfe_demux_errors` | 0 bits | 0 of 40 or 48, every four-bit history | `dfe_timing` | schematic | met |
 | `converter_duty_min`, `converter_duty_max` | 45 to 55 % | 50.0 to 52.3 % | `cmos_side` | schematic | met |
 | `word_and_monitor_errors` | 0 bits | 0 of 576 | `cmos_side` | schematic | met |
 | `delay_spread` | at most 6 ps | 1.65 ps (slow) | `delay` | schematic | met |
 | `tap_edge_spread` | at most 3 ps | 2.00 ps (slow) | `delay` | schematic | met |
 | `monitor_delay_range` | at least 100 ps | 107.0 ps (slow) | `delay` | schematic | met |
-| `bias_settle` | at most 10 ns | 7.99 ns (fast) | `bias` | schematic | met |
+| `bias_settle` | at most 10 ns | 7.79 ns (fast) | `bias` | schematic | met |
 | `bias_mirror_error` | at most 2 % | 1.12 % (fast) | `bias` | schematic | met |
-| `canceller_model_error` | at most 2 dB | 3.62 dB (slow); 1.15 at tt, 2.81 at fast | `suppression` | model against schematic | pending |
-| `emulation_offset` | at most 2 ps | 2.18 ps (tt); 0.28 at slow, 0.82 at fast | `suppression` | schematic | pending |
+| `calibration_failures` | 0 samples | 0 of 12 at each corner, slicers behind the summation node | `offset` | schematic, kit mismatch | met |
+| `canceller_model_error` | at most 2 dB | 4.20 dB (fast); 1.15 at tt, 3.62 at slow | `suppression` | model against schematic | pending |
+| `emulation_offset` | at most 2 ps | 2.18 ps (tt); 0.28 at slow, 0.34 at fast | `suppression` | schematic | pending |
 
 The 28-cell alignment line and its three-stage tap cells are described in
 `doc/delay_line.rst`. Their tap spacing is 24.9, 31.0 and 20.8 ps at
@@ -143,14 +144,14 @@ next table gives each group's average current over the compared words of the
 | `vcc_canc` | aggressor buffer, delay line and DAC, tap cells, FIR, CTLE replica, weight DACs | vcc | 26.72 | 6.68 |
 | `vcc_sum` | summation node, victim weight DAC | vcc | 10.73 | 2.68 |
 | `vcc_clk` | clock buffer | vcc | 4.33 | 1.08 |
-| `vcc_slice` | five comparators, DFE muxes and latches, monitor delay and its DAC, follower, retimer and converter | vcc | 23.10 | 5.78 |
+| `vcc_slice` | five comparators, DFE muxes and latches, monitor delay and its DAC, follower, retimer and converter | vcc | 23.89 | 5.97 |
 | `vcc_demux` | HBT 1:8 and dividers | vcc | 11.49 | 2.87 |
 | `vcc_conv` | nine converters (eight data, the 1.25 GHz clock) | vcc | 0.44 | 0.11 |
 | `vcc_bias` | bias, vcc side | vcc | 0.57 | 0.14 |
 | `vdd_bias` | bias, PMOS mirror and start-up boost | vdd | 2.93 | 0.35 |
 | `vdd_dac` | DAC code inputs | vdd | -0.00 | -0.00 |
 | `vdd_cmos` | converter outputs, CMOS 1:4 | vdd | 1.80 | 0.22 |
-| total | | | | 21.51 |
+| total | | | | 21.71 |
 
 `make budget` prints the budget of cursors, inner eye, canceller fit,
 training time and energy from the channel model and the CTLE at each corner

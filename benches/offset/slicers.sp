@@ -144,80 +144,28 @@ vcode_odp code_odp 0 dc 0 external
 vcode_odn code_odn 0 dc 0 external
 vcode_mnt code_mnt 0 dc 0 external
 
-bevp_trim6   evp_trim6   0 v = v(vdd)*(floor((v(code_evp)+128.5)/64) - 2*floor((v(code_evp)+128.5)/128))
-bevp_trim6_b evp_trim6_b 0 v = v(vdd)*(1 - floor((v(code_evp)+128.5)/64) + 2*floor((v(code_evp)+128.5)/128))
-bevp_trim5   evp_trim5   0 v = v(vdd)*(floor((v(code_evp)+128.5)/32) - 2*floor((v(code_evp)+128.5)/64))
-bevp_trim5_b evp_trim5_b 0 v = v(vdd)*(1 - floor((v(code_evp)+128.5)/32) + 2*floor((v(code_evp)+128.5)/64))
-bevp_trim4   evp_trim4   0 v = v(vdd)*(floor((v(code_evp)+128.5)/16) - 2*floor((v(code_evp)+128.5)/32))
-bevp_trim4_b evp_trim4_b 0 v = v(vdd)*(1 - floor((v(code_evp)+128.5)/16) + 2*floor((v(code_evp)+128.5)/32))
-bevp_trim3   evp_trim3   0 v = v(vdd)*(floor((v(code_evp)+128.5)/8) - 2*floor((v(code_evp)+128.5)/16))
-bevp_trim3_b evp_trim3_b 0 v = v(vdd)*(1 - floor((v(code_evp)+128.5)/8) + 2*floor((v(code_evp)+128.5)/16))
-bevp_trim2   evp_trim2   0 v = v(vdd)*(floor((v(code_evp)+128.5)/4) - 2*floor((v(code_evp)+128.5)/8))
-bevp_trim2_b evp_trim2_b 0 v = v(vdd)*(1 - floor((v(code_evp)+128.5)/4) + 2*floor((v(code_evp)+128.5)/8))
-bevp_trim1   evp_trim1   0 v = v(vdd)*(floor((v(code_evp)+128.5)/2) - 2*floor((v(code_evp)+128.5)/4))
-bevp_trim1_b evp_trim1_b 0 v = v(vdd)*(1 - floor((v(code_evp)+128.5)/2) + 2*floor((v(code_evp)+128.5)/4))
-bevp_trim0   evp_trim0   0 v = v(vdd)*(floor((v(code_evp)+128.5)/1) - 2*floor((v(code_evp)+128.5)/2))
-bevp_trim0_b evp_trim0_b 0 v = v(vdd)*(1 - floor((v(code_evp)+128.5)/1) + 2*floor((v(code_evp)+128.5)/2))
+.subckt trim_code code t6 t5 t4 t3 t2 t1 t0 t6_b t5_b t4_b t3_b t2_b t1_b t0_b vdd
+bt6   t6   0 v = v(vdd)*(floor((v(code)+128.5)/64) - 2*floor((v(code)+128.5)/128))
+bt6_b t6_b 0 v = v(vdd)*(1 - floor((v(code)+128.5)/64) + 2*floor((v(code)+128.5)/128))
+bt5   t5   0 v = v(vdd)*(floor((v(code)+128.5)/32) - 2*floor((v(code)+128.5)/64))
+bt5_b t5_b 0 v = v(vdd)*(1 - floor((v(code)+128.5)/32) + 2*floor((v(code)+128.5)/64))
+bt4   t4   0 v = v(vdd)*(floor((v(code)+128.5)/16) - 2*floor((v(code)+128.5)/32))
+bt4_b t4_b 0 v = v(vdd)*(1 - floor((v(code)+128.5)/16) + 2*floor((v(code)+128.5)/32))
+bt3   t3   0 v = v(vdd)*(floor((v(code)+128.5)/8) - 2*floor((v(code)+128.5)/16))
+bt3_b t3_b 0 v = v(vdd)*(1 - floor((v(code)+128.5)/8) + 2*floor((v(code)+128.5)/16))
+bt2   t2   0 v = v(vdd)*(floor((v(code)+128.5)/4) - 2*floor((v(code)+128.5)/8))
+bt2_b t2_b 0 v = v(vdd)*(1 - floor((v(code)+128.5)/4) + 2*floor((v(code)+128.5)/8))
+bt1   t1   0 v = v(vdd)*(floor((v(code)+128.5)/2) - 2*floor((v(code)+128.5)/4))
+bt1_b t1_b 0 v = v(vdd)*(1 - floor((v(code)+128.5)/2) + 2*floor((v(code)+128.5)/4))
+bt0   t0   0 v = v(vdd)*(floor((v(code)+128.5)/1) - 2*floor((v(code)+128.5)/2))
+bt0_b t0_b 0 v = v(vdd)*(1 - floor((v(code)+128.5)/1) + 2*floor((v(code)+128.5)/2))
+.ends trim_code
 
-bevn_trim6   evn_trim6   0 v = v(vdd)*(floor((v(code_evn)+128.5)/64) - 2*floor((v(code_evn)+128.5)/128))
-bevn_trim6_b evn_trim6_b 0 v = v(vdd)*(1 - floor((v(code_evn)+128.5)/64) + 2*floor((v(code_evn)+128.5)/128))
-bevn_trim5   evn_trim5   0 v = v(vdd)*(floor((v(code_evn)+128.5)/32) - 2*floor((v(code_evn)+128.5)/64))
-bevn_trim5_b evn_trim5_b 0 v = v(vdd)*(1 - floor((v(code_evn)+128.5)/32) + 2*floor((v(code_evn)+128.5)/64))
-bevn_trim4   evn_trim4   0 v = v(vdd)*(floor((v(code_evn)+128.5)/16) - 2*floor((v(code_evn)+128.5)/32))
-bevn_trim4_b evn_trim4_b 0 v = v(vdd)*(1 - floor((v(code_evn)+128.5)/16) + 2*floor((v(code_evn)+128.5)/32))
-bevn_trim3   evn_trim3   0 v = v(vdd)*(floor((v(code_evn)+128.5)/8) - 2*floor((v(code_evn)+128.5)/16))
-bevn_trim3_b evn_trim3_b 0 v = v(vdd)*(1 - floor((v(code_evn)+128.5)/8) + 2*floor((v(code_evn)+128.5)/16))
-bevn_trim2   evn_trim2   0 v = v(vdd)*(floor((v(code_evn)+128.5)/4) - 2*floor((v(code_evn)+128.5)/8))
-bevn_trim2_b evn_trim2_b 0 v = v(vdd)*(1 - floor((v(code_evn)+128.5)/4) + 2*floor((v(code_evn)+128.5)/8))
-bevn_trim1   evn_trim1   0 v = v(vdd)*(floor((v(code_evn)+128.5)/2) - 2*floor((v(code_evn)+128.5)/4))
-bevn_trim1_b evn_trim1_b 0 v = v(vdd)*(1 - floor((v(code_evn)+128.5)/2) + 2*floor((v(code_evn)+128.5)/4))
-bevn_trim0   evn_trim0   0 v = v(vdd)*(floor((v(code_evn)+128.5)/1) - 2*floor((v(code_evn)+128.5)/2))
-bevn_trim0_b evn_trim0_b 0 v = v(vdd)*(1 - floor((v(code_evn)+128.5)/1) + 2*floor((v(code_evn)+128.5)/2))
-
-bodp_trim6   odp_trim6   0 v = v(vdd)*(floor((v(code_odp)+128.5)/64) - 2*floor((v(code_odp)+128.5)/128))
-bodp_trim6_b odp_trim6_b 0 v = v(vdd)*(1 - floor((v(code_odp)+128.5)/64) + 2*floor((v(code_odp)+128.5)/128))
-bodp_trim5   odp_trim5   0 v = v(vdd)*(floor((v(code_odp)+128.5)/32) - 2*floor((v(code_odp)+128.5)/64))
-bodp_trim5_b odp_trim5_b 0 v = v(vdd)*(1 - floor((v(code_odp)+128.5)/32) + 2*floor((v(code_odp)+128.5)/64))
-bodp_trim4   odp_trim4   0 v = v(vdd)*(floor((v(code_odp)+128.5)/16) - 2*floor((v(code_odp)+128.5)/32))
-bodp_trim4_b odp_trim4_b 0 v = v(vdd)*(1 - floor((v(code_odp)+128.5)/16) + 2*floor((v(code_odp)+128.5)/32))
-bodp_trim3   odp_trim3   0 v = v(vdd)*(floor((v(code_odp)+128.5)/8) - 2*floor((v(code_odp)+128.5)/16))
-bodp_trim3_b odp_trim3_b 0 v = v(vdd)*(1 - floor((v(code_odp)+128.5)/8) + 2*floor((v(code_odp)+128.5)/16))
-bodp_trim2   odp_trim2   0 v = v(vdd)*(floor((v(code_odp)+128.5)/4) - 2*floor((v(code_odp)+128.5)/8))
-bodp_trim2_b odp_trim2_b 0 v = v(vdd)*(1 - floor((v(code_odp)+128.5)/4) + 2*floor((v(code_odp)+128.5)/8))
-bodp_trim1   odp_trim1   0 v = v(vdd)*(floor((v(code_odp)+128.5)/2) - 2*floor((v(code_odp)+128.5)/4))
-bodp_trim1_b odp_trim1_b 0 v = v(vdd)*(1 - floor((v(code_odp)+128.5)/2) + 2*floor((v(code_odp)+128.5)/4))
-bodp_trim0   odp_trim0   0 v = v(vdd)*(floor((v(code_odp)+128.5)/1) - 2*floor((v(code_odp)+128.5)/2))
-bodp_trim0_b odp_trim0_b 0 v = v(vdd)*(1 - floor((v(code_odp)+128.5)/1) + 2*floor((v(code_odp)+128.5)/2))
-
-bodn_trim6   odn_trim6   0 v = v(vdd)*(floor((v(code_odn)+128.5)/64) - 2*floor((v(code_odn)+128.5)/128))
-bodn_trim6_b odn_trim6_b 0 v = v(vdd)*(1 - floor((v(code_odn)+128.5)/64) + 2*floor((v(code_odn)+128.5)/128))
-bodn_trim5   odn_trim5   0 v = v(vdd)*(floor((v(code_odn)+128.5)/32) - 2*floor((v(code_odn)+128.5)/64))
-bodn_trim5_b odn_trim5_b 0 v = v(vdd)*(1 - floor((v(code_odn)+128.5)/32) + 2*floor((v(code_odn)+128.5)/64))
-bodn_trim4   odn_trim4   0 v = v(vdd)*(floor((v(code_odn)+128.5)/16) - 2*floor((v(code_odn)+128.5)/32))
-bodn_trim4_b odn_trim4_b 0 v = v(vdd)*(1 - floor((v(code_odn)+128.5)/16) + 2*floor((v(code_odn)+128.5)/32))
-bodn_trim3   odn_trim3   0 v = v(vdd)*(floor((v(code_odn)+128.5)/8) - 2*floor((v(code_odn)+128.5)/16))
-bodn_trim3_b odn_trim3_b 0 v = v(vdd)*(1 - floor((v(code_odn)+128.5)/8) + 2*floor((v(code_odn)+128.5)/16))
-bodn_trim2   odn_trim2   0 v = v(vdd)*(floor((v(code_odn)+128.5)/4) - 2*floor((v(code_odn)+128.5)/8))
-bodn_trim2_b odn_trim2_b 0 v = v(vdd)*(1 - floor((v(code_odn)+128.5)/4) + 2*floor((v(code_odn)+128.5)/8))
-bodn_trim1   odn_trim1   0 v = v(vdd)*(floor((v(code_odn)+128.5)/2) - 2*floor((v(code_odn)+128.5)/4))
-bodn_trim1_b odn_trim1_b 0 v = v(vdd)*(1 - floor((v(code_odn)+128.5)/2) + 2*floor((v(code_odn)+128.5)/4))
-bodn_trim0   odn_trim0   0 v = v(vdd)*(floor((v(code_odn)+128.5)/1) - 2*floor((v(code_odn)+128.5)/2))
-bodn_trim0_b odn_trim0_b 0 v = v(vdd)*(1 - floor((v(code_odn)+128.5)/1) + 2*floor((v(code_odn)+128.5)/2))
-
-bmnt_trim6   mnt_trim6   0 v = v(vdd)*(floor((v(code_mnt)+128.5)/64) - 2*floor((v(code_mnt)+128.5)/128))
-bmnt_trim6_b mnt_trim6_b 0 v = v(vdd)*(1 - floor((v(code_mnt)+128.5)/64) + 2*floor((v(code_mnt)+128.5)/128))
-bmnt_trim5   mnt_trim5   0 v = v(vdd)*(floor((v(code_mnt)+128.5)/32) - 2*floor((v(code_mnt)+128.5)/64))
-bmnt_trim5_b mnt_trim5_b 0 v = v(vdd)*(1 - floor((v(code_mnt)+128.5)/32) + 2*floor((v(code_mnt)+128.5)/64))
-bmnt_trim4   mnt_trim4   0 v = v(vdd)*(floor((v(code_mnt)+128.5)/16) - 2*floor((v(code_mnt)+128.5)/32))
-bmnt_trim4_b mnt_trim4_b 0 v = v(vdd)*(1 - floor((v(code_mnt)+128.5)/16) + 2*floor((v(code_mnt)+128.5)/32))
-bmnt_trim3   mnt_trim3   0 v = v(vdd)*(floor((v(code_mnt)+128.5)/8) - 2*floor((v(code_mnt)+128.5)/16))
-bmnt_trim3_b mnt_trim3_b 0 v = v(vdd)*(1 - floor((v(code_mnt)+128.5)/8) + 2*floor((v(code_mnt)+128.5)/16))
-bmnt_trim2   mnt_trim2   0 v = v(vdd)*(floor((v(code_mnt)+128.5)/4) - 2*floor((v(code_mnt)+128.5)/8))
-bmnt_trim2_b mnt_trim2_b 0 v = v(vdd)*(1 - floor((v(code_mnt)+128.5)/4) + 2*floor((v(code_mnt)+128.5)/8))
-bmnt_trim1   mnt_trim1   0 v = v(vdd)*(floor((v(code_mnt)+128.5)/2) - 2*floor((v(code_mnt)+128.5)/4))
-bmnt_trim1_b mnt_trim1_b 0 v = v(vdd)*(1 - floor((v(code_mnt)+128.5)/2) + 2*floor((v(code_mnt)+128.5)/4))
-bmnt_trim0   mnt_trim0   0 v = v(vdd)*(floor((v(code_mnt)+128.5)/1) - 2*floor((v(code_mnt)+128.5)/2))
-bmnt_trim0_b mnt_trim0_b 0 v = v(vdd)*(1 - floor((v(code_mnt)+128.5)/1) + 2*floor((v(code_mnt)+128.5)/2))
+xcode_evp code_evp evp_trim6 evp_trim5 evp_trim4 evp_trim3 evp_trim2 evp_trim1 evp_trim0 evp_trim6_b evp_trim5_b evp_trim4_b evp_trim3_b evp_trim2_b evp_trim1_b evp_trim0_b vdd trim_code
+xcode_evn code_evn evn_trim6 evn_trim5 evn_trim4 evn_trim3 evn_trim2 evn_trim1 evn_trim0 evn_trim6_b evn_trim5_b evn_trim4_b evn_trim3_b evn_trim2_b evn_trim1_b evn_trim0_b vdd trim_code
+xcode_odp code_odp odp_trim6 odp_trim5 odp_trim4 odp_trim3 odp_trim2 odp_trim1 odp_trim0 odp_trim6_b odp_trim5_b odp_trim4_b odp_trim3_b odp_trim2_b odp_trim1_b odp_trim0_b vdd trim_code
+xcode_odn code_odn odn_trim6 odn_trim5 odn_trim4 odn_trim3 odn_trim2 odn_trim1 odn_trim0 odn_trim6_b odn_trim5_b odn_trim4_b odn_trim3_b odn_trim2_b odn_trim1_b odn_trim0_b vdd trim_code
+xcode_mnt code_mnt mnt_trim6 mnt_trim5 mnt_trim4 mnt_trim3 mnt_trim2 mnt_trim1 mnt_trim0 mnt_trim6_b mnt_trim5_b mnt_trim4_b mnt_trim3_b mnt_trim2_b mnt_trim1_b mnt_trim0_b vdd trim_code
 
 * ------------------------------------------------------------------------------
 * DFE comparators, muxes and decision latches

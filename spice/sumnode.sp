@@ -6,6 +6,11 @@
 * Both VGAs are device copies of vga.sp, so the drawn cell holds them
 * directly. MOS junction areas are left to the kit model (as/ad at 0).
 
+* Wire estimates come from the floor plan in doc/sumnode_layout.rst, at
+* 0.17 fF/um of route (0.25 fF/um for the shielded summing nodes) and 0.5 fF
+* for each device terminal reached. Both nodes of a differential pair carry
+* the longer route, as drawn.
+
 * ------------------------------------------------------------------------------
 * Input followers
 * ------------------------------------------------------------------------------
@@ -25,6 +30,15 @@ xqccn cn    vcas  tcn  gnd  npn13G2 Nx=1
 xmfcp tcp   vbn   gnd  gnd  sg13_lv_nmos w=4u l=0.5u ng=2 m=6
 xmfcn tcn   vbn   gnd  gnd  sg13_lv_nmos w=4u l=0.5u ng=2 m=6
 
+cwvp  vp    gnd   4f                                           ; wire estimate, 17 um to lower-pair base and cascode
+cwvn  vn    gnd   4f                                           ; wire estimate, 17 um to lower-pair base and cascode
+cwcp  cp    gnd   4f                                           ; wire estimate, 17 um to lower-pair base and cascode
+cwcn  cn    gnd   4f                                           ; wire estimate, 17 um to lower-pair base and cascode
+cwtvp tvp   gnd   7f                                           ; wire estimate, 39 um down to the tail bank
+cwtvn tvn   gnd   7f                                           ; wire estimate, 39 um down to the tail bank
+cwtcp tcp   gnd   7f                                           ; wire estimate, 39 um down to the tail bank
+cwtcn tcn   gnd   7f                                           ; wire estimate, 39 um down to the tail bank
+
 * ------------------------------------------------------------------------------
 * Victim VGA
 * ------------------------------------------------------------------------------
@@ -39,6 +53,10 @@ xqv3  sumn  vctlp vc1  gnd  npn13G2 Nx=2
 xqv4  sump  vctln vc1  gnd  npn13G2 Nx=2
 xqv5  sump  vctlp vc2  gnd  npn13G2 Nx=2
 xqv6  sumn  vctln vc2  gnd  npn13G2 Nx=2
+cwvc1 vc1   gnd   13f                                          ; wire estimate, 63 um along a quad row to bleed and lower pair
+cwvc2 vc2   gnd   13f                                          ; wire estimate, 63 um along a quad row to bleed and lower pair
+cwve1 ve1   gnd   15f                                          ; wire estimate, 85 um to the degeneration and the interleaved tail
+cwve2 ve2   gnd   15f                                          ; wire estimate, 85 um to the degeneration and the interleaved tail
 
 * ------------------------------------------------------------------------------
 * Canceller VGA
@@ -54,14 +72,18 @@ xqk3  sumn  cctlp kc1  gnd  npn13G2 Nx=2
 xqk4  sump  cctln kc1  gnd  npn13G2 Nx=2
 xqk5  sump  cctlp kc2  gnd  npn13G2 Nx=2
 xqk6  sumn  cctln kc2  gnd  npn13G2 Nx=2
+cwkc1 kc1   gnd   12f                                          ; wire estimate, 62 um along a quad row to bleed and lower pair
+cwkc2 kc2   gnd   12f                                          ; wire estimate, 62 um along a quad row to bleed and lower pair
+cwke1 ke1   gnd   14f                                          ; wire estimate, 77 um to the degeneration and the interleaved tail
+cwke2 ke2   gnd   14f                                          ; wire estimate, 77 um to the degeneration and the interleaved tail
 
 * ------------------------------------------------------------------------------
 * Summing load
 * ------------------------------------------------------------------------------
 xrlp  vcc   sump  gnd  rppd w=4u l=2.8u                        ; 200 Ohm, +1.5 dB at full weight
 xrln  vcc   sumn  gnd  rppd w=4u l=2.8u
-cwsp  sump  gnd   15f                                          ; wire estimate, two VGAs and a follower
-cwsn  sumn  gnd   15f                                          ; wire estimate, two VGAs and a follower
+cwsp  sump  gnd   16f                                          ; wire estimate, 53 um shielded across the quad array to load and follower
+cwsn  sumn  gnd   16f                                          ; wire estimate, 53 um shielded across the quad array to load and follower
 
 * ------------------------------------------------------------------------------
 * Output followers
@@ -74,5 +96,10 @@ xqcp  outp  vcas  top  gnd  npn13G2 Nx=2
 xqcn  outn  vcas  ton  gnd  npn13G2 Nx=2
 xmop  top   vbn   gnd  gnd  sg13_lv_nmos w=4u l=0.5u ng=2 m=16
 xmon  ton   vbn   gnd  gnd  sg13_lv_nmos w=4u l=0.5u ng=2 m=16
+
+cwop  outp  gnd   4f                                           ; wire estimate, 16 um to the cascode and the cell edge
+cwon  outn  gnd   4f                                           ; wire estimate, 16 um to the cascode and the cell edge
+cwtop top   gnd   15f                                          ; wire estimate, 83 um down to the tail bank
+cwton ton   gnd   15f                                          ; wire estimate, 83 um down to the tail bank
 
 .ends sumnode

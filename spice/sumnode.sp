@@ -6,10 +6,10 @@
 * Both VGAs are device copies of vga.sp, so the drawn cell holds them
 * directly. MOS junction areas are left to the kit model (as/ad at 0).
 
-* Wire estimates come from the floor plan in doc/sumnode_layout.rst, at
-* 0.17 fF/um of route (0.25 fF/um for the shielded summing nodes) and 0.5 fF
-* for each device terminal reached. Both nodes of a differential pair carry
-* the longer route, as drawn.
+* The floor plan and the matching plan are in doc/sumnode_layout.rst. Wire
+* estimates take 0.17 fF/um of route (0.25 fF/um for the shielded summing
+* nodes) and 0.5 fF for each device terminal reached. Both nodes of a
+* differential pair carry the longer route, as drawn.
 
 * ------------------------------------------------------------------------------
 * Input followers

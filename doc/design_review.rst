@@ -438,8 +438,12 @@ summation node's layout, which are not built yet, and they stand in
      - The summation node has wire estimates on its outputs only and no
        matching plan.
      - Degrades the layout's first pass
-     - Not built.
-     - Open, ``layout`` in ``signoff/pending``.
+     - A floor plan from the kit's device footprints, a wire estimate on
+       every internal node from it, and a matching plan: both VGAs' quads in
+       one common-centroid array, loads and output followers mirrored about
+       the axis, the VGA tails interleaved, dummies at the ends of every
+       resistor group and tail row (``doc/sumnode_layout.rst``).
+     - In ``signoff sim`` runs of ``sumnode`` at tt, slow and fast on the schematic with the estimates the bandwidth is 18.50, 14.31 and 23.51 GHz against 16.92, 13.44 and 20.91 GHz before, because the capacitance of the degeneration nodes bypasses the degeneration; ``suppression`` at the same corners gives 13.10, 13.59 and 14.43 dB against 13.34, 13.62 and 14.61 dB. The ``sumnode`` bench against the extracted block waits for the drawn cell, ``layout`` in ``signoff/pending``.
    * - R31
      - The whole CI check took 102 minutes and failed on ``delay``, with
        about 360 CPU minutes of benches, the fast lane running twice.

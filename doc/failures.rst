@@ -727,10 +727,10 @@ mismatch at tt, run by hand. Every figure is from the schematic.
      - Failure and cause
      - Fix
    * - summation node
-     - A first quad array mirrored every device about the axis, with the devices that feed ``sump`` on one side and those that feed ``sumn`` on the other. A linear gradient across the axis then shifts the two output sides against each other, and the victim quad at code 0, which gives 16.1 of the node's 20.9 mV rms at tt, turns about 1 mV of offset out of every 0.1 K between the sides.
+     - A first quad array mirrored every device about the axis, with the devices that feed ``sump`` on one side and those that feed ``sumn`` on the other. A linear gradient across the axis then shifts the two output sides against each other. The victim quad at code 0 gives 16.1 of the node's 20.9 mV rms at tt, and a temperature difference of 0.1 K between the sides would add about 1 mV to it.
      - The two devices that feed each output lie on a diagonal of the 2 by 4 array, so both outputs share the array's centroid. The summing nodes then cross the array, and their estimate rose from 15 to 16 fF.
    * - summation node
-     - With wire estimates on every node the unity-weight bandwidth rose from 16.92 to 18.50 GHz at tt, which a reviewer would not expect from added capacitance. The 15 and 14 fF on the degeneration nodes bypass the degeneration resistor at high frequency; without them the estimates give 16.25 GHz.
+     - With wire estimates on every node the unity-weight bandwidth rose from 16.92 to 18.50 GHz at tt, which added capacitance does not usually do. The 15 and 14 fF on the degeneration nodes bypass the degeneration resistor at high frequency; without them the estimates give 16.25 GHz.
      - Kept, because the drawn emitter routes carry that capacitance too. The floor plan records that the drawn block's bandwidth follows its emitter routes.
    * - offset study
      - The first decks held the CTLE and replica outputs with a voltage-controlled source whose control was vcc, so they sat at 2.25 times vcc, and 24 copies of the cell in one deck ran 8.7 CPU minutes before the operating point failed.

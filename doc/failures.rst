@@ -717,7 +717,8 @@ Summation node floor plan
 These notes come from planning the summation node's layout
 (``doc/sumnode_layout.rst``), from ``signoff sim`` runs of ``sumnode`` at
 tt, slow and fast, and from operating points of the cell with the kit's
-mismatch at tt, run by hand. Every figure is from the schematic.
+mismatch at tt, run with ngspice outside the benches. Every figure is from
+the schematic.
 
 .. list-table:: Failures met while planning the summation node's layout
    :header-rows: 1

@@ -296,8 +296,9 @@ mobility scaled by gate area for the lv NMOS, and sheet resistance, width and
 length for rppd. A larger device therefore does not help the HBTs, and the
 layout can only keep a systematic part away.
 
-Operating points of the cell alone at the calibration codes were run by hand
-on the schematic of this tree at tt, outside the project's benches: victim
+Operating points of the cell alone at the calibration codes were run with
+ngspice on the schematic of this tree at tt, outside the project's benches:
+victim
 control at the weight DAC's code-0 levels, canceller control at its code-18
 levels, bias from ideal sources at the bias block's levels, and the CTLE and
 replica outputs idle at vcc - 0.25 V behind 77 Ohm. The kit's mismatch was
@@ -417,7 +418,7 @@ than 0.01 mV and the supply current by less than 0.01 mA. The bandwidth rose bec
 degeneration nodes (``ve1``, ``ve2``, ``ke1``, ``ke2``) bypasses the
 degeneration resistor at high frequency and lifts the VGA's
 transconductance. The response does not peak (its maximum stays within
-0.01 dB of its 100 MHz value at tt). Hand runs of the bench's deck at tt with
+0.01 dB of its 100 MHz value at tt). Runs of the bench's own deck at tt with
 some estimates set to 0.001 fF separate the two effects: the degeneration
 nodes' estimates alone give 19.49 GHz, and every estimate but those gives
 16.25 GHz, so the other nodes cost 0.67 GHz (4 %). The drawn block's

@@ -297,11 +297,11 @@ length for rppd. A larger device therefore does not help the HBTs, and the
 layout can only keep a systematic part away.
 
 Operating points of the cell alone at the calibration codes were run with
-ngspice on the schematic of this tree at tt, outside the project's benches:
-victim
-control at the weight DAC's code-0 levels, canceller control at its code-18
-levels, bias from ideal sources at the bias block's levels, and the CTLE and
-replica outputs idle at vcc - 0.25 V behind 77 Ohm. The kit's mismatch was
+ngspice on the schematic of this tree at tt, outside the project's benches.
+The victim control sat at the weight DAC's code-0 levels, the canceller
+control at its code-18 levels, the bias at the bias block's levels from ideal
+sources, and the CTLE and replica outputs idle at vcc - 0.25 V behind
+77 Ohm. The kit's mismatch was
 switched on in one group of devices at a time, with 24 seeds each. The next
 table gives the rms output offset of each group.
 

@@ -7,9 +7,9 @@
 * directly. MOS junction areas are left to the kit model (as/ad at 0).
 
 * The floor plan and the matching plan are in doc/sumnode_layout.rst. Wire
-* estimates take 0.17 fF/um of route (0.25 fF/um for the shielded summing
-* nodes) and 0.5 fF for each device terminal reached. Both nodes of a
-* differential pair carry the longer route, as drawn.
+* estimates take the kit's routed Metal2 figure of 0.17 fF/um (0.25 fF/um for
+* the shielded summing nodes) and 0.5 fF for each device terminal reached.
+* Both nodes of a differential pair carry the longer route, as drawn.
 
 * ------------------------------------------------------------------------------
 * Input followers

@@ -6,16 +6,20 @@
 * tuned cells
 * A 5 GHz clock has no isolated bits, so these cells may run slower than the
 * data line. They carry a larger varactor and run at 0.4 mA on a longer load.
-xcell1  ckp  ckn  m1p  m1n  vtune vbn vcas vcc gnd delay_cell mt=4 rl=2.4u wv=5u
-xcell2  m1p  m1n  m2p  m2n  vtune vbn vcas vcc gnd delay_cell mt=4 rl=2.4u wv=5u
-xcell3  m2p  m2n  m3p  m3n  vtune vbn vcas vcc gnd delay_cell mt=4 rl=2.4u wv=5u
-xcell4  m3p  m3n  m4p  m4n  vtune vbn vcas vcc gnd delay_cell mt=4 rl=2.4u wv=5u
-xcell5  m4p  m4n  m5p  m5n  vtune vbn vcas vcc gnd delay_cell mt=4 rl=2.4u wv=5u
-xcell6  m5p  m5n  m6p  m6n  vtune vbn vcas vcc gnd delay_cell mt=4 rl=2.4u wv=5u
-xcell7  m6p  m6n  m7p  m7n  vtune vbn vcas vcc gnd delay_cell mt=4 rl=2.4u wv=5u
-xcell8  m7p  m7n  m8p  m8n  vtune vbn vcas vcc gnd delay_cell mt=4 rl=2.4u wv=5u
-xcell9  m8p  m8n  m9p  m9n  vtune vbn vcas vcc gnd delay_cell mt=4 rl=2.4u wv=5u
-xcell10 m9p  m9n  outp outn vtune vbn vcas vcc gnd delay_cell mt=4 rl=2.4u wv=5u
+* The 6 um varactor is set by the range at slow MOS and passives on a cold
+* die, the shortest of every corner (97.9 ps at 5 um). The 2.4 um load gives
+* the most range there, because a longer load lowers the varactors' gate level
+* as much as it adds resistance.
+xcell1  ckp  ckn  m1p  m1n  vtune vbn vcas vcc gnd delay_cell mt=4 rl=2.4u wv=6u
+xcell2  m1p  m1n  m2p  m2n  vtune vbn vcas vcc gnd delay_cell mt=4 rl=2.4u wv=6u
+xcell3  m2p  m2n  m3p  m3n  vtune vbn vcas vcc gnd delay_cell mt=4 rl=2.4u wv=6u
+xcell4  m3p  m3n  m4p  m4n  vtune vbn vcas vcc gnd delay_cell mt=4 rl=2.4u wv=6u
+xcell5  m4p  m4n  m5p  m5n  vtune vbn vcas vcc gnd delay_cell mt=4 rl=2.4u wv=6u
+xcell6  m5p  m5n  m6p  m6n  vtune vbn vcas vcc gnd delay_cell mt=4 rl=2.4u wv=6u
+xcell7  m6p  m6n  m7p  m7n  vtune vbn vcas vcc gnd delay_cell mt=4 rl=2.4u wv=6u
+xcell8  m7p  m7n  m8p  m8n  vtune vbn vcas vcc gnd delay_cell mt=4 rl=2.4u wv=6u
+xcell9  m8p  m8n  m9p  m9n  vtune vbn vcas vcc gnd delay_cell mt=4 rl=2.4u wv=6u
+xcell10 m9p  m9n  outp outn vtune vbn vcas vcc gnd delay_cell mt=4 rl=2.4u wv=6u
 xdac code6 code5 code4 code3 code2 code1 code0 vtune vbn vcas vcc vdd gnd delay_dac
 
 * wire estimates

@@ -176,6 +176,7 @@ xloadm mop mon vbn vcas vcc 0 clock_load
 .ic v(xmon.xcell5.xq1.t)=3   v(xmon.xcell5.xq2.t)=3   v(xmon.xcell6.xq1.t)=3   v(xmon.xcell6.xq2.t)=3
 .ic v(xmon.xcell7.xq1.t)=3   v(xmon.xcell7.xq2.t)=3   v(xmon.xcell8.xq1.t)=3   v(xmon.xcell8.xq2.t)=3
 .ic v(xmon.xcell9.xq1.t)=3   v(xmon.xcell9.xq2.t)=3   v(xmon.xcell10.xq1.t)=3  v(xmon.xcell10.xq2.t)=3
+.ic v(xmon.xcell11.xq1.t)=3  v(xmon.xcell11.xq2.t)=3
 
 .endif
 

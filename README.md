@@ -25,7 +25,7 @@ local TX (aggressor) ───────────────────�
 aggressor data ─ buffer ─ 28 tuned delay cells ─ tap0 ─ tap cell ─ tap1 ─ tap cell ─ tap2
 5 GHz CK ─ clock buffer ─ comparators, latches, /2 (quadrature) ─ /2 ─ 1.25 GHz
 100 uA ─ bias ─ one tail line for each block group
-5 GHz CK pins ─ monitor phase delay (10 tuned cells) ─ follower ─ monitor comparator
+5 GHz CK pins ─ monitor phase delay (11 tuned cells) ─ follower ─ monitor comparator
 ```
 
 ## 2 Results

@@ -53,7 +53,7 @@ The DAC holds vtune 0.14 vcc below vcc at code 0 and adds the code current
 of up to 127 LSB units through the 1.65 kOhm top resistor. The unit current
 is set by vcc across an rppd resistor (about 70 uA into 16 reference units),
 so the span follows neither the sheet resistance nor the bias line. The
-monitor delay (ten cells on its own DAC) is unchanged apart from this DAC.
+monitor delay has its own DAC of the same design (section 7).
 The next table gives the DAC's DC transfer from one DC sweep of each corner.
 
 .. list-table:: Tuning voltage below vcc
@@ -88,86 +88,127 @@ at fast, inside the 1.32 V that an lv device may see.
 =========
 
 The figures below come from ``signoff sim`` of the ``delay`` bench on the
-schematic, at the locked corners with ``signoff/vanext.toml`` and at the
-crossed corner of slow transistors against fast passives with
-``corners/slow_bcs.toml``. Each is the worst over the usable codes, which ran
-from 0 to 127 at every corner. The next table gives them by corner.
+schematic, at the locked corners with ``signoff/vanext.toml`` and at the four
+crossed corners with their configurations in ``corners/``, on the tree with
+the eleven-stage monitor delay (section 7). Each is the worst over the usable
+codes, which ran from 0 to 127 at every corner. The next table gives them by
+corner.
 
 .. list-table:: Delay bench figures
    :header-rows: 1
-   :widths: 32 17 17 17 17
+   :widths: 23 11 11 11 11 11 11 11
 
    * - Figure
      - tt
      - slow
      - fast
+     - slow_cold
+     - fast_hot
      - slow_bcs
+     - fast_wcs
    * - ``range_ps``
      - 143.2
      - 130.0
      - 155.4
+     - 118.5
+     - 135.2
      - 112.7
+     - 177.8
    * - ``step_ps``
      - 2.08
      - 1.71
      - 2.32
+     - 1.96
+     - 1.77
      - 1.48
+     - 2.67
    * - ``tap0_spread_ps`` (``spread_ps``)
      - 0.90
      - 1.65
      - 0.74
+     - 0.67
+     - 0.88
      - 1.13
+     - 1.50
    * - ``tap1_spread_ps``
      - 1.00
      - 1.91
      - 0.80
+     - 0.82
+     - 0.95
      - 1.26
+     - 1.61
    * - ``tap2_spread_ps`` (``tap_edge_spread_ps``)
      - 1.06
      - 2.00
      - 0.83
+     - 0.85
+     - 1.00
      - 1.34
+     - 1.62
    * - ``delay_code0_ps``
      - 199.8
      - 246.1
      - 170.3
+     - 218.0
+     - 192.1
      - 226.7
+     - 187.2
    * - tap spacing, least to most
      - 24.1 to 26.0
      - 30.0 to 32.2
      - 20.1 to 21.7
+     - 26.7 to 28.8
+     - 22.7 to 24.4
      - 27.2 to 29.2
+     - 22.4 to 24.3
    * - ``tap_edge_max_ps``
      - 27.7
      - 33.4
      - 25.3
+     - 29.9
+     - 29.9
      - 34.3
+     - 27.0
    * - ``tap_edge_ps`` (code 64)
      - 27.0
      - 33.2
      - 23.0
+     - 29.8
+     - 25.9
      - 30.3
+     - 26.2
    * - ``monitor_range_ps``
-     - 125.9
-     - 107.0
-     - 143.7
-     - 101.0
+     - 138.8
+     - 118.0
+     - 158.3
+     - 107.9
+     - 135.2
+     - 111.3
+     - 167.8
    * - ``cpu_s``
-     - 310
-     - 225
-     - 198
-     - 253
+     - 222
+     - 273
+     - 243
+     - 193
+     - 257
+     - 206
+     - 228
 
 Every row holds at every corner: ``delay_range`` (at least 100 ps),
 ``delay_step`` (at most 8 ps), ``delay_spread`` (at most 6 ps),
 ``tap_edge_spread`` (at most 3 ps) and ``monitor_delay_range`` (at least
-100 ps). The 16-cell line gave 6.10, 7.21 and 3.43 ps of tap-2 spread over
-its usable codes at tt, slow and fast (exploration runs of the same PRBS4
-pattern, codes 127, 112 and 127), 120.2 ps of range at slow, 95.4 ps of
-alignment range and 92.0 ps of monitor range at slow_bcs, and tap edges of
-33.0, 39.0 and 28.6 ps at code 64. The CPU times were taken on an 8-core
-machine that ran five to eight other simulations beside each bench, and a
-bench took 3.3 to 5.5 minutes of wall time.
+100 ps). The shortest ranges are 112.7 ps for the alignment line at
+``slow_bcs`` and 107.9 ps for the monitor delay at ``slow_cold``. The
+alignment line's figures are those of the runs before the monitor gained its
+eleventh stage, to every printed digit. The 16-cell line gave 6.10, 7.21 and
+3.43 ps of tap-2 spread over its usable codes at tt, slow and fast
+(exploration runs of the same PRBS4 pattern, codes 127, 112 and 127),
+120.2 ps of range at slow, 95.4 ps of alignment range and 92.0 ps of monitor
+range at slow_bcs, and tap edges of 33.0, 39.0 and 28.6 ps at code 64. The
+CPU times were taken on an 8-core machine that ran five to eight other
+simulations beside each bench, and a bench took 3.3 to 5.5 minutes of wall
+time.
 
 3 Supply current
 ================
@@ -364,3 +405,114 @@ cell's pair offset moves its edges by about 0.1 ps per mV.
 The first operating point of every run of the line prints one
 "temperature limiting function received NaN" note during gmin stepping,
 which then completes.
+
+7 Monitor delay
+===============
+
+The monitor comparator's clock is taken from the clock pins through eleven
+``delay_cell`` stages on their own ``delay_dac`` and a ``clk_follower`` to
+the slicer. Each stage runs at 0.4 mA on a 2.4 um rppd load with a 5/1 um
+varactor per side. The chain must move the sampling instant over at least
+one UI (100 ps) at every corner, the crossed corners included, so its
+shortest range sets the number of stages. Ten stages gave 97.9 ps at
+``slow_cold`` and 101.0 ps at ``slow_bcs``. The eleventh adds 0.4 mA from
+``vcc`` in the ``vcc_slice`` group, about 0.1 pJ/bit. The next table gives
+the monitor delay at codes 0 and 127 from the ``delay`` runs of section 2.
+
+.. list-table:: Monitor delay, delay bench
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Code 0
+     - Code 127
+     - ``monitor_range_ps``
+   * - tt
+     - 160.0 ps
+     - 298.8 ps
+     - 138.8 ps
+   * - slow
+     - 187.8 ps
+     - 305.8 ps
+     - 118.0 ps
+   * - fast
+     - 141.2 ps
+     - 299.5 ps
+     - 158.3 ps
+   * - slow_cold
+     - 171.6 ps
+     - 279.5 ps
+     - 107.9 ps
+   * - fast_hot
+     - 154.2 ps
+     - 289.5 ps
+     - 135.2 ps
+   * - slow_bcs
+     - 167.5 ps
+     - 278.8 ps
+     - 111.3 ps
+   * - fast_wcs
+     - 161.2 ps
+     - 329.1 ps
+     - 167.8 ps
+
+The bench loads the chain with a clock follower alone. A hand deck of its
+monitor pass with the lane's ``clk_follower`` and ``comparator`` behind the
+chain, and a differential input of 10 mV that changes sign every clock
+period, was run with ngspice on the same corner libraries. Every run gave
+six full-swing output transitions in six clock periods between 0.9 and
+2.1 ns. The next table gives the clock at the slicer's pins between 0.9 and
+2.1 ns and the clock-to-output delay, at code 127.
+
+.. list-table:: Monitor clock at the slicer, code 127, hand deck
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Clock, least
+     - Clock, most
+     - Clock to output
+   * - tt
+     - -0.198 V
+     - 0.201 V
+     - 22.3 ps
+   * - slow
+     - -0.210 V
+     - 0.211 V
+     - 32.5 ps
+   * - fast
+     - -0.217 V
+     - 0.135 V
+     - 18.0 ps
+   * - slow_cold
+     - -0.221 V
+     - 0.224 V
+     - 22.7 ps
+   * - fast_hot
+     - -0.188 V
+     - 0.190 V
+     - 24.6 ps
+   * - slow_bcs
+     - -0.189 V
+     - 0.192 V
+     - 30.6 ps
+   * - fast_wcs
+     - -0.279 V
+     - 0.072 V
+     - 29.4 ps
+
+At code 0 the clock swings 0.24 to 0.29 V each way at every corner, and the
+clock-to-output delay is 16.5 to 31.6 ps. At ``slow_bcs`` and ``fast_wcs``
+the code-0 runs of this deck needed a 15 ns pseudo-transient start, because
+its plain operating point failed there.
+
+At ``fast`` and ``fast_wcs`` the clock at the slicer starts with a negative
+offset after the static start, which decays over nanoseconds. At
+``fast_wcs`` and code 127 it swings -0.24 to +0.14 V 9 ns after the start.
+The offset comes from the comparator's load, because the deck without the
+comparator (ten 6 um stages at ``fast``) swings symmetrically from 1 ns, and
+its cause was not found.
+With 6 um varactors in ten stages, which reach the same range, the clock at
+``fast_wcs`` and code 127 stayed below zero for about 5 ns and the
+comparator did not toggle until then, so the range is made with a stage
+more, not a slower one. No lane was run with the eleven-stage chain.

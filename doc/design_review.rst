@@ -431,9 +431,16 @@ summation node's layout, which are not built yet, and they stand in
        lines cover 95.4 and 92.0 ps, and at slow and cold the mirror is 3.4 %
        off.
      - Degrades ``delay_range`` and the monitor scan
-     - Not built in this form. The 28-cell line of R35 gives more range at
-       the locked corners, but ``make crossed`` has not been run on it.
-     - Open, ``corners`` in ``signoff/pending``.
+     - The 28-cell line of R35 meets its range at every crossed corner
+       unchanged. The monitor delay has an eleventh cell, 0.4 mA more from
+       ``vcc``. The mirror is left to R28 and R36.
+     - ``delay`` at the three locked and four crossed corners (runs:
+       ``signoff sim`` of ``delay`` with ``signoff/vanext.toml`` and with
+       each configuration in ``corners/``, schematic): alignment and monitor
+       ranges 118.5 and 107.9 ps at ``slow_cold`` and 112.7 and 111.3 ps at
+       ``slow_bcs``, the least of every corner, with every row of the bench
+       met. The ranges are closed. The mirror error at ``slow_cold`` stays
+       open, ``corners`` in ``signoff/pending``.
    * - R30
      - The summation node has wire estimates on its outputs only and no
        matching plan.

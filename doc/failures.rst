@@ -502,6 +502,36 @@ line with its tap loads on the bench's PRBS4 pattern, made outside the bench.
      - With the 28-cell line and three-stage tap cells the canceller's least-squares codes on transistors gave 9.8, 11.8 and 8.1 dB at tt, slow and fast, against 14.3, 16.3 and 13.2 dB for the 16-cell line, in runs whose fitted period starts 2 ns after the DC operating point. The new line's tap responses drift over that period from the thermal imbalance of the static start, about twice as much as the 16-cell line's, and the drift reads as a part that no linear pulse reproduces (30 dB below the taps at tt).
      - Not mended in the benches. With the fitted period starting 12 ns after the operating point the new line gives 14.5 dB at tt at the same code, 16.2 dB with linear taps, and its nonlinear part lies 35 dB below (Vanext delay line and tap cells, section 5). The canceller, suppression and lane benches need a longer or thermally balanced start with this line.
 
+Delay ranges at the crossed corners
+===================================
+
+These notes come from ``signoff sim`` runs of ``delay`` at the locked and
+crossed corners (review finding R29), and from hand decks of the bench's
+monitor pass run with ngspice on the same corner libraries. One hand deck
+copies the monitor pass with its clock load, and a second one puts the lane's
+clock follower and monitor comparator behind the monitor delay, with a
+differential input of 10 mV that changes sign every clock period.
+
+.. list-table:: Failures and fixes of the delay ranges
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - monitor_delay
+     - Ten cells covered 97.9 ps at ``slow_cold`` and 101.0 ps at ``slow_bcs`` (limit 100 ps). The DAC fixes the tuning span (its code-127 drop is 1.04 V at ``slow_cold`` and 1.26 V at ``fast_wcs``, against the varactors' 1.32 V), so each cell's range cannot grow from the DAC side.
+     - An eleventh cell of the same kind, 0.4 mA more from ``vcc`` (0.1 pJ/bit): 107.9 ps at ``slow_cold`` and at least 111 ps at every other corner.
+   * - monitor_delay
+     - Varactors of 6 um in place of 5 um in the ten cells met every row of the bench at every corner (108.0 ps at ``slow_cold``), but slowed the edges at code 127. Behind the lane's follower and comparator the clock at ``fast_wcs`` stayed below zero for about 5 ns after the static start, and the comparator did not toggle until then. The bench's clock load (the follower alone) still showed a 0.17 and -0.27 V swing there.
+     - Not kept.
+   * - monitor_delay
+     - Loads of 2.0 and 2.8 um in place of 2.4 um gave 96.9 and 96.4 ps at ``slow_cold``. A longer load adds resistance but lowers the output level, and with it the varactors' gate-to-well drop.
+     - Not kept.
+   * - delay bench
+     - The monitor pass loads the chain with a clock follower only. With the lane's comparator behind the follower, the clock at the slicer starts with a negative offset after the static start and recovers over nanoseconds (at ``fast`` and code 127 it swings -0.22 to +0.14 V at 1 to 2 ns, with ten or eleven cells). The cause was not found. It comes from the comparator's load, because the same deck without the comparator (ten 6 um stages at ``fast``) swings symmetrically from 1 ns.
+     - Not mended in the bench. The hand deck with the comparator was run on the final chain at every corner (Vanext delay line and tap cells, section 7).
+
 Lane start and time step
 ========================
 
@@ -710,33 +740,3 @@ node with the kit's mismatch at slow.
    * - offset bench
      - One transient for table, search and check, with the search run from a callback, gave residuals up to 2.5 mV larger than a fresh check run at the same codes, because the input pair's self-heating still follows the earlier inputs a few cycles after a code step.
      - Not kept. The check still starts from its own operating point, balanced at the chosen codes.
-
-Delay ranges at the crossed corners
-===================================
-
-These notes come from ``signoff sim`` runs of ``delay`` at the locked and
-crossed corners (review finding R29), and from hand decks of the bench's
-monitor pass run with ngspice on the same corner libraries. One hand deck
-copies the monitor pass with its clock load, and a second one puts the lane's
-clock follower and monitor comparator behind the monitor delay, with a
-differential input of 10 mV that changes sign every clock period.
-
-.. list-table:: Failures and fixes of the delay ranges
-   :header-rows: 1
-   :widths: 18 41 41
-
-   * - Block
-     - Failure and cause
-     - Fix
-   * - monitor_delay
-     - Ten cells covered 97.9 ps at ``slow_cold`` and 101.0 ps at ``slow_bcs`` (limit 100 ps). The DAC fixes the tuning span (its code-127 drop is 1.04 V at ``slow_cold`` and 1.26 V at ``fast_wcs``, against the varactors' 1.32 V), so each cell's range cannot grow from the DAC side.
-     - An eleventh cell of the same kind, 0.4 mA more from ``vcc`` (0.1 pJ/bit): 107.9 ps at ``slow_cold`` and at least 111 ps at every other corner.
-   * - monitor_delay
-     - Varactors of 6 um in place of 5 um in the ten cells met every row of the bench at every corner (108.0 ps at ``slow_cold``), but slowed the edges at code 127. Behind the lane's follower and comparator the clock at ``fast_wcs`` stayed below zero for about 5 ns after the static start, and the comparator did not toggle until then. The bench's clock load (the follower alone) still showed a 0.17 and -0.27 V swing there.
-     - Not kept.
-   * - monitor_delay
-     - Loads of 2.0 and 2.8 um in place of 2.4 um gave 96.9 and 96.4 ps at ``slow_cold``. A longer load adds resistance but lowers the output level, and with it the varactors' gate-to-well drop.
-     - Not kept.
-   * - delay bench
-     - The monitor pass loads the chain with a clock follower only. With the lane's comparator behind the follower, the clock at the slicer starts with a negative offset after the static start and recovers over nanoseconds (at ``fast`` and code 127 it swings -0.22 to +0.14 V at 1 to 2 ns, with ten or eleven cells). The cause was not found. It comes from the comparator's load, because the same deck without the comparator (ten 6 um stages at ``fast``) swings symmetrically from 1 ns.
-     - Not mended in the bench. The hand deck with the comparator was run on the final chain at every corner (Vanext delay line and tap cells, section 7).

@@ -51,36 +51,30 @@ xcpcas pcas         gnd                                    cap_cmim w=46u l=46u 
 * at N x 100 uA, sized so that the diode alone pulls its line back within 1 %
 * in a few ns once the start-up boost below has let go.
 *
-* A tail sits about 0.45 V above ground under its npn cascode at every corner,
-* while the diode's own gate runs from 0.52 V (fast) to 0.63 V (slow). The
-* series NMOS with its gate on vcas drops the difference, so each diode's drain
-* tracks the tails' drain and the tails copy the diode within 1 %. Note that
-* the lines follow vcas during power-up.
+* Every diode is a plain diode, so its drain sits at the unit's own Vgs. The
+* cascode base line below puts every cascoded tail's drain at that same
+* voltage at every corner.
 
 * front end, 128 um2 of gate
-xpfr   front_mirror pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4                 ; 100 uA
+xpfr   front_mirror pgate        vdd          vdd          sg13_lv_pmos w=10u l=0.25u ng=2                ; 100 uA
 xkfr   vbn_front    pcas         front_mirror vdd          sg13_lv_pmos w=10u l=0.25u ng=2                ; cascode, density of xpdcas
-xsfr   vbn_front    vcas         front_drain  gnd          sg13_lv_nmos w=6u l=1u                         ; about 0.12 V at tt, tracks the tail drain
-xdfr   front_drain  vbn_front    gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2                  ; N units at N x 100 uA
+xdfr   vbn_front    vbn_front    gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2                  ; N units at N x 100 uA
 xcfr   vbn_front    gnd                                    cap_cmim w=20u l=20u                           ; 0.6 pF against tail kick-back
 
 * canceller, 1261 um2, mostly delay and weight DAC units
 xpca   canc_mirror  pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=5             ; 500 uA
 xkca   vbn_canc     pcas         canc_mirror  vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=5            ; cascode, density of xpdcas
-xsca   vbn_canc     vcas         canc_drain   gnd          sg13_lv_nmos w=6u l=1u m=5                     ; drop to the tail drain level
-xdca   canc_drain   vbn_canc     gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=5              ; N units at N x 100 uA
+xdca   vbn_canc     vbn_canc     gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=5              ; N units at N x 100 uA
 
 * summation node and victim weight DAC, 336 um2
 xpsu   sum_mirror   pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=2             ; 200 uA
 xksu   vbn_sum      pcas         sum_mirror   vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=2            ; cascode, density of xpdcas
-xssu   vbn_sum      vcas         sum_drain    gnd          sg13_lv_nmos w=6u l=1u m=2                     ; drop to the tail drain level
-xdsu   sum_drain    vbn_sum      gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=2              ; N units at N x 100 uA
+xdsu   vbn_sum      vbn_sum      gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=2              ; N units at N x 100 uA
 
 * clock buffer, 88 um2
-xpck   clk_mirror   pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4                 ; 100 uA
+xpck   clk_mirror   pgate        vdd          vdd          sg13_lv_pmos w=10u l=0.25u ng=2                ; 100 uA
 xkck   vbn_clk      pcas         clk_mirror   vdd          sg13_lv_pmos w=10u l=0.25u ng=2                ; cascode, density of xpdcas
-xsck   vbn_clk      vcas         clk_drain    gnd          sg13_lv_nmos w=6u l=1u                         ; drop to the tail drain level
-xdck   clk_drain    vbn_clk      gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2                  ; N units at N x 100 uA
+xdck   vbn_clk      vbn_clk      gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2                  ; N units at N x 100 uA
 xcck   vbn_clk      gnd                                    cap_cmim w=20u l=20u                           ; 0.6 pF against tail kick-back
 
 * five comparators, DFE and monitor path, 2713 um2
@@ -89,20 +83,17 @@ xcck   vbn_clk      gnd                                    cap_cmim w=20u l=20u 
 * takes 10 units.
 xpsl   slice_mirror pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=10            ; 1 mA
 xksl   vbn_slice    pcas         slice_mirror vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=10           ; cascode, density of xpdcas
-xssl   vbn_slice    vcas         slice_drain  gnd          sg13_lv_nmos w=6u l=1u m=10                    ; drop to the tail drain level
-xdsl   slice_drain  vbn_slice    gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=10             ; N units at N x 100 uA
+xdsl   vbn_slice    vbn_slice    gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=10             ; N units at N x 100 uA
 
 * HBT demultiplexer and dividers, 210 um2
-xpdm   demux_mirror pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4                 ; 100 uA
+xpdm   demux_mirror pgate        vdd          vdd          sg13_lv_pmos w=10u l=0.25u ng=2                ; 100 uA
 xkdm   vbn_demux    pcas         demux_mirror vdd          sg13_lv_pmos w=10u l=0.25u ng=2                ; cascode, density of xpdcas
-xsdm   vbn_demux    vcas         demux_drain  gnd          sg13_lv_nmos w=6u l=1u                         ; drop to the tail drain level
-xddm   demux_drain  vbn_demux    gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2                  ; N units at N x 100 uA
+xddm   vbn_demux    vbn_demux    gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2                  ; N units at N x 100 uA
 
 * converters, 14 um2
-xpcv   conv_mirror  pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4                 ; 100 uA
+xpcv   conv_mirror  pgate        vdd          vdd          sg13_lv_pmos w=10u l=0.25u ng=2                ; 100 uA
 xkcv   vbn_conv     pcas         conv_mirror  vdd          sg13_lv_pmos w=10u l=0.25u ng=2                ; cascode, density of xpdcas
-xscv   vbn_conv     vcas         conv_drain   gnd          sg13_lv_nmos w=6u l=1u                         ; drop to the tail drain level
-xdcv   conv_drain   vbn_conv     gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2                  ; N units at N x 100 uA
+xdcv   vbn_conv     vbn_conv     gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2                  ; N units at N x 100 uA
 xccv   vbn_conv     gnd                                    cap_cmim w=20u l=20u                           ; 0.6 pF against tail kick-back
 
 * ------------------------------------------------------------------------------
@@ -168,14 +159,21 @@ xbcv   vbn_conv     conv_boost   vdd          vdd          sg13_lv_pmos w=0.5u l
 * ------------------------------------------------------------------------------
 * Cascode base line
 * ------------------------------------------------------------------------------
-* vcas sits one Vbe and one unit Vgs above ground, so an npn cascode over a
-* unit-density tail leaves its NMOS drain near 0.45 V at every corner.
-xrtop vcc nstack gnd rppd w=1u l=26u                        ; about 7 kOhm, 65 uA into the stack at tt
-xqd1 nstack nstack nmid gnd npn13G2 Nx=1                     ; first Vbe of the stack
-xqd2 nmid nmid ngate gnd npn13G2 Nx=1                        ; Vbe the follower gives back
-xmd ngate ngate gnd gnd sg13_lv_nmos w=4u l=0.5u ng=2       ; unit Vgs reference
-xqf vcc nstack vcas gnd npn13G2 Nx=1                         ; follower drives every cascode base
-xrpd vcas gnd gnd rppd w=1u l=14u                            ; about 3.7 kOhm, 0.35 mA follower bias
-xccas vcas gnd cap_cmim w=20u l=20u                          ; 0.6 pF decoupling
+* vcas is one npn Vbe at 300 uA in Nx=1, close to the delay cells' 400 uA and
+* inside the 0.2 to 1 mA that the blocks' cascodes run, above one unit Vgs at
+* 100 uA. A cascode's emitter, and so its tail's drain, then sits at the
+* group diode's drain to within the Vbe step between densities (about 24 mV
+* for a factor 2.5). The npn's current comes from vcc through a resistor and
+* moves by about a quarter over the corners, so half of the diode's current
+* comes from the PMOS mirror instead. That halves the spread at the diode and
+* keeps its Vgs within a few mV of the group diodes'. The stack drives the
+* cascode bases directly, and their base current takes a few tens of uA from
+* the resistor's share.
+xrtop  vcc          vcas         gnd                       rppd w=1u l=13u                                ; about 3.5 kOhm, 300 uA at tt
+xqd    vcas         vcas         vcas_drain   gnd          npn13G2 Nx=1                                   ; near the cascodes' density
+xpvc   vcas_mirror  pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=3             ; 300 uA, the exact half
+xkvc   vcas_drain   pcas         vcas_mirror  vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=3            ; cascode, density of xpdcas
+xmd    vcas_drain   vcas_drain   gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=6              ; unit density, so its Vgs is the diodes'
+xccas  vcas         gnd                                    cap_cmim w=28u l=28u                           ; 1.2 pF against base kick-back
 
 .ends bias

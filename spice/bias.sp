@@ -56,7 +56,7 @@ xcpcas pcas         gnd                                    cap_cmim w=46u l=46u 
 * voltage at every corner.
 
 * front end, 128 um2 of gate
-xpfr   front_mirror pgate        vdd          vdd          sg13_lv_pmos w=10u l=0.25u ng=2                ; 100 uA
+xpfr   front_mirror pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4                 ; 100 uA
 xkfr   vbn_front    pcas         front_mirror vdd          sg13_lv_pmos w=10u l=0.25u ng=2                ; cascode, density of xpdcas
 xdfr   vbn_front    vbn_front    gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2                  ; N units at N x 100 uA
 xcfr   vbn_front    gnd                                    cap_cmim w=20u l=20u                           ; 0.6 pF against tail kick-back
@@ -72,7 +72,7 @@ xksu   vbn_sum      pcas         sum_mirror   vdd          sg13_lv_pmos w=10u l=
 xdsu   vbn_sum      vbn_sum      gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=2              ; N units at N x 100 uA
 
 * clock buffer, 88 um2
-xpck   clk_mirror   pgate        vdd          vdd          sg13_lv_pmos w=10u l=0.25u ng=2                ; 100 uA
+xpck   clk_mirror   pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4                 ; 100 uA
 xkck   vbn_clk      pcas         clk_mirror   vdd          sg13_lv_pmos w=10u l=0.25u ng=2                ; cascode, density of xpdcas
 xdck   vbn_clk      vbn_clk      gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2                  ; N units at N x 100 uA
 xcck   vbn_clk      gnd                                    cap_cmim w=20u l=20u                           ; 0.6 pF against tail kick-back
@@ -86,14 +86,14 @@ xksl   vbn_slice    pcas         slice_mirror vdd          sg13_lv_pmos w=10u l=
 xdsl   vbn_slice    vbn_slice    gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=10             ; N units at N x 100 uA
 
 * HBT demultiplexer and dividers, 210 um2
-xpdm   demux_mirror pgate        vdd          vdd          sg13_lv_pmos w=10u l=0.25u ng=2                ; 100 uA
+xpdm   demux_mirror pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4                 ; 100 uA
 xkdm   vbn_demux    pcas         demux_mirror vdd          sg13_lv_pmos w=10u l=0.25u ng=2                ; cascode, density of xpdcas
 xddm   vbn_demux    vbn_demux    gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2                  ; N units at N x 100 uA
 
 * converters, 14 um2
-xpcv   conv_mirror  pgate        vdd          vdd          sg13_lv_pmos w=10u l=0.25u ng=2                ; 100 uA
+xpcv   conv_mirror  pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4                 ; 100 uA
 xkcv   vbn_conv     pcas         conv_mirror  vdd          sg13_lv_pmos w=10u l=0.25u ng=2                ; cascode, density of xpdcas
-xdcv   vbn_conv     vbn_conv     gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2                  ; N units at N x 100 uA
+xdcv   vbn_conv     vbn_conv     gnd          gnd          sg13_lv_nmos w=1u l=0.5u m=4                   ; the converters' 1 um finger, 100 uA
 xccv   vbn_conv     gnd                                    cap_cmim w=20u l=20u                           ; 0.6 pF against tail kick-back
 
 * ------------------------------------------------------------------------------

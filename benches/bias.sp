@@ -27,8 +27,11 @@ vdrain drain  0       pwl(0 0 1n 0.55)
 * number of units times the reference unit's current (iref). A DAC unit's
 * reference is the unit current its block is designed for, as a fraction of
 * the 100 uA unit: weight DAC 0.025 (2.5 uA), threshold 0.018 (1.8 uA) and
-* trim 0.026 (2.6 uA). These are not W/L ratios, which the narrow long units
-* miss by about 60 % at every corner.
+* trim 0.026 (2.6 uA). W/L ratios are not used, because the narrow long units
+* miss them by far (the 0.5/4 um unit carries 57 % more at tt). The
+* converters' return reference is one 1 um finger, a quarter unit. Each
+* cascoded tail runs at the density of the cascodes it stands for, from
+* 0.2 mA (tap cells) to 1 mA (agg_buf) in Nx=1.
 
 * cascoded tail of 50 uA fingers under an Nx=1 npn on vcas
 .subckt casc_tail vbn vcas vcc gnd fingers=2
@@ -74,7 +77,7 @@ xmr   drain  vbn   gnd    gnd  sg13_lv_nmos w=1u l=0.5u
 .ends return_ref
 
 * front end, CTLE tails
-xcfr  vbn_front vcas vcc 0 casc_tail fingers=8
+xcfr  vbn_front vcas vcc 0 casc_tail fingers=16
 * canceller, tap cells and agg_buf, and the weight DACs
 xcca  vbn_canc  vcas vcc 0 casc_tail fingers=4
 xkca  vbn_canc  vcas vcc 0 casc_tail fingers=20
@@ -103,7 +106,7 @@ xrcv  vbn_conv  vdd  0 return_ref
 * The delay DACs take their units from a local reference, not from a line.
 
 * front end, 128 um2
-xlfr   drain vbn_front 0 0 sg13_lv_nmos w=4u    l=0.5u ng=2  m=60    ; CTLE tails, 64 units
+xlfr   drain vbn_front 0 0 sg13_lv_nmos w=4u    l=0.5u ng=2  m=56    ; CTLE tails, 64 units
 cwfr   vbn_front 0 50f                                                ; wire estimate
 
 * canceller, about 1050 um2
@@ -178,11 +181,10 @@ end
 * ------------------------------------------------------------------------------
 * Tail currents against the reference unit
 * ------------------------------------------------------------------------------
-* Each tail's reference in units of iref follows its name: cascoded and latch
-* tails by their 50 uA fingers, DAC bits by their units times the design
-* fraction above, and the return reference as a quarter unit.
+* A tail's reference in units of iref is half its number of fingers, and a
+* DAC bit's is its number of units times the design fraction above.
 let worst_cascoded = 0
-let error = 100*(v.xcfr.vsense#branch[last]/(4*unit_ref) - 1)
+let error = 100*(v.xcfr.vsense#branch[last]/(8*unit_ref) - 1)
 echo "figure: mirror_cfr_pct = $&error"
 if abs(error) > worst_cascoded
   let worst_cascoded = abs(error)
@@ -262,14 +264,19 @@ echo "figure: mirror_rsl_pct = $&error"
 if abs(error) > worst_dac
   let worst_dac = abs(error)
 end
-let error = 100*(v.xrcv.vsense#branch[last]/(0.25*unit_ref) - 1)
-echo "figure: mirror_rcv_pct = $&error"
-if abs(error) > worst_dac
-  let worst_dac = abs(error)
-end
 echo "figure: mirror_dac_pct = $&worst_dac"
 if worst_dac > worst_error
   let worst_error = worst_dac
+end
+let worst_converter = 0
+let error = 100*(v.xrcv.vsense#branch[last]/(0.25*unit_ref) - 1)
+echo "figure: mirror_rcv_pct = $&error"
+if abs(error) > worst_converter
+  let worst_converter = abs(error)
+end
+echo "figure: mirror_converter_pct = $&worst_converter"
+if worst_converter > worst_error
+  let worst_error = worst_converter
 end
 let vcas_mv = 1000*v(vcas)[last]
 echo "figure: vcas_mv = $&vcas_mv"

@@ -423,9 +423,17 @@ summation node's layout, which are not built yet, and they stand in
      - Uncascoded latch tails run 8 to 10 % above their unit and cascoded
        tails 3 to 4 % below at slow.
      - Degrades energy and latch swing
-     - Not built: ``vcas`` from an HBT at the cascodes' density, latch tails
-       cascoded, the bias bench loaded with every tail kind.
-     - Open, ``corners`` in ``signoff/pending``.
+     - Built in part. The group diodes are plain diodes, and ``vcas`` is one
+       npn Vbe at 300 uA in Nx=1 above a unit Vgs, so a cascoded tail's drain
+       sits at its diode's drain. The bias bench carries one tail of every
+       kind on each line. The latch tails are not cascoded, because their
+       node sits at 0.54 to 0.65 V at ``slow_cold`` and an npn cascode on
+       ``vcas`` would saturate.
+     - Open. In the bias bench's runs of 23 December 2026 on the schematic,
+       cascoded tails lie within 0.93 % at tt and 3.32 % at slow (2.74 % at
+       ``slow_cold``), latch tails -0.7 to +11.8 %, and the slicer DAC
+       units up to 17.4 % below their design current, so
+       ``bias_mirror_error`` misses at every corner.
    * - R29
      - At slow transistors against fast passives the alignment and monitor
        lines cover 95.4 and 92.0 ps, and at slow and cold the mirror is 3.4 %

@@ -710,3 +710,40 @@ node with the kit's mismatch at slow.
    * - offset bench
      - One transient for table, search and check, with the search run from a callback, gave residuals up to 2.5 mV larger than a fresh check run at the same codes, because the input pair's self-heating still follows the earlier inputs a few cycles after a code step.
      - Not kept. The check still starts from its own operating point, balanced at the chosen codes.
+
+Tails against their diodes
+==========================
+
+These notes come from ``signoff sim`` runs of ``bias`` at the three locked
+and the four crossed corners on 23 December 2026, with the bench loaded by
+one tail of every kind on each line, and from operating points of the same
+decks with the drain levels printed.
+
+.. list-table:: Tails against their diodes
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - bias
+     - The series NMOS that set each diode's drain from vcas did not follow the npn cascode's Vbe on a cold die with slow MOS, and the unit tail ran 3.42 % below the reference at ``slow_cold``. With the new bench the cascoded tails of that design lay 4.1 to 6.3 % low at ``slow_cold`` and 1.7 to 4.6 % low at slow.
+     - The group diodes are plain diodes, and vcas is one npn Vbe at 300 uA above a unit Vgs, so a cascode's emitter sits at the diode's drain. Cascoded tails lie within 2.74 % at ``slow_cold`` and 3.32 % at slow.
+   * - bias
+     - A vcas stack fed from vcc through a resistor alone moved its current by about a quarter over the corners, and its unit Vgs sat 31 mV under the diodes' at slow and 35 mV over at fast.
+     - Half of the stack's current comes from the PMOS mirror, which leaves 14 mV at slow and 23 mV at fast.
+   * - bias
+     - Every line still runs about 1.4 % below iref at slow and 0.9 % above at fast. pgate sits 0.13 V under the lines at slow and 0.18 V over at fast, and the short cascodes pass part of that to the sink and to the PMOS outputs (10 to 13 mV at Vds near 0.3 V).
+     - Not mended. Cascodes of twice the length moved the error by 0.2 to 0.4 % and lengthened the settling to 11 to 19 ns, so they were not kept.
+   * - bias
+     - The converter tails are single 1 um fingers, which ran 8 % below a 4 um, two-finger diode at tt.
+     - The converter line's diode is four such fingers. The return reference is then 3.5 % low at tt and 9.6 % low at slow, where its drain sits 0.26 V under the diode's.
+   * - bias bench
+     - The gate loads still held delay DAC units on the canceller and slice lines, which the delay DACs have not taken from a line since their local reference.
+     - Removed.
+   * - latch tails
+     - An npn cascode on vcas does not fit under a latch. The clock pair's emitters sit 0.73 to 0.84 V up at tt and only 0.54 to 0.65 V at ``slow_cold``, so the cascode would be 0.5 to 0.8 V forward across its base-collector junction. The latch tails stay uncascoded and run 11.8 % above their unit at fast.
+     - Open. A latch line whose diode drain sits at a replica of the latch node (vcc less two Vbe) would need a new bias port.
+   * - DAC units
+     - The narrow long DAC units (0.35/4, 0.4/3.2, 0.5/4 um) do not keep their ratio to the 4/0.5 um unit. Against their design currents (1.8, 2.6 and 2.5 uA) they lie up to 9.2 % above at fast and 10.5 to 17.4 % below at slow, mostly with temperature. The 0.5/4 um unit carries 57 % more than its W/L ratio at tt.
+     - Open. The ratio follows the device geometry, not the bias, so only units of the unit's width and length would hold it.

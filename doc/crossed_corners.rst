@@ -64,8 +64,10 @@ merged, and were not repeated with them. The ``bias``, ``dfe_timing``,
 runs at ``slow_bcs`` and ``fast_wcs`` were repeated on 21 December 2026,
 after the bench's tap-edge measurement was mended (section 3), with
 ``signoff sim corners/slow_bcs.toml delay --corner slow_bcs`` and
-``signoff sim corners/fast_wcs.toml delay --corner fast_wcs``. The next
-table gives each bench's outcome and its deciding figures.
+``signoff sim corners/fast_wcs.toml delay --corner fast_wcs``. The ``bias``
+runs were repeated on 23 December 2026 with the tail scheme and the bench of
+section 3. The next table gives each bench's outcome and its deciding
+figures.
 
 .. list-table:: Crossed-corner runs
    :header-rows: 1
@@ -77,10 +79,10 @@ table gives each bench's outcome and its deciding figures.
      - ``slow_bcs``
      - ``fast_wcs``
    * - ``bias``
-     - missed: mirror error 3.42 % (limit 2), settling 7.5 ns
-     - met: mirror error 1.97 %, settling 7.7 ns
-     - met: 0.52 %, 7.5 ns
-     - met: 0.54 %, 8.9 ns
+     - missed: mirror error 9.14 % over every tail kind (limit 2), cascoded tails 2.75 %, settling 8.3 ns
+     - missed: 10.15 %, cascoded 1.71 %, 6.3 ns
+     - missed: 17.31 %, cascoded 2.73 %, 5.8 ns
+     - missed: 11.84 %, cascoded 1.83 %, 9.1 ns
    * - ``channel``
      - loss 15.8 dB, NEXT 98.9 mVppd
      - 15.8 dB, 93.7 mVppd
@@ -228,43 +230,43 @@ like) give the next table, each figure the worst of its kind.
      - Converter reference
      - Settling
    * - ``tt``
-     - 0.93 %
+     - 0.92 %
      - 6.89 %
      - 5.61 %
      - 3.53 %
      - 7.13 ns
    * - ``slow``
-     - 3.32 %
+     - 3.33 %
      - 3.02 %
      - 17.37 %
      - 9.62 %
      - 6.25 ns
    * - ``fast``
-     - 2.38 %
+     - 2.39 %
      - 11.84 %
      - 9.15 %
      - 2.06 %
      - 8.09 ns
    * - ``slow_cold``
-     - 2.74 %
+     - 2.75 %
      - 0.71 %
      - 7.14 %
      - 9.14 %
      - 8.31 ns
    * - ``fast_hot``
-     - 1.70 %
+     - 1.71 %
      - 8.83 %
      - 10.15 %
      - 1.62 %
      - 6.25 ns
    * - ``slow_bcs``
-     - 2.72 %
+     - 2.73 %
      - 3.06 %
      - 17.31 %
      - 9.59 %
      - 5.81 ns
    * - ``fast_wcs``
-     - 1.82 %
+     - 1.83 %
      - 11.84 %
      - 9.16 %
      - 2.06 %

@@ -430,7 +430,7 @@ summation node's layout, which are not built yet, and they stand in
        node sits at 0.54 to 0.65 V at ``slow_cold`` and an npn cascode on
        ``vcas`` would saturate.
      - Open. In the bias bench's runs of 23 December 2026 on the schematic,
-       cascoded tails lie within 0.93 % at tt and 3.32 % at slow (2.74 % at
+       cascoded tails lie within 0.92 % at tt and 3.33 % at slow (2.75 % at
        ``slow_cold``), latch tails -0.7 to +11.8 %, and the slicer DAC
        units up to 17.4 % below their design current, so
        ``bias_mirror_error`` misses at every corner.

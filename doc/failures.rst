@@ -728,7 +728,7 @@ decks with the drain levels printed.
      - Fix
    * - bias
      - The series NMOS that set each diode's drain from vcas did not follow the npn cascode's Vbe on a cold die with slow MOS, and the unit tail ran 3.42 % below the reference at ``slow_cold``. With the new bench the cascoded tails of that design lay 4.1 to 6.3 % low at ``slow_cold`` and 1.7 to 4.6 % low at slow.
-     - The group diodes are plain diodes, and vcas is one npn Vbe at 300 uA above a unit Vgs, so a cascode's emitter sits at the diode's drain. Cascoded tails lie within 2.74 % at ``slow_cold`` and 3.32 % at slow.
+     - The group diodes are plain diodes, and vcas is one npn Vbe at 300 uA above a unit Vgs, so a cascode's emitter sits at the diode's drain. Cascoded tails lie within 2.75 % at ``slow_cold`` and 3.33 % at slow.
    * - bias
      - A vcas stack fed from vcc through a resistor alone moved its current by about a quarter over the corners, and its unit Vgs sat 31 mV under the diodes' at slow and 35 mV over at fast.
      - Half of the stack's current comes from the PMOS mirror, which leaves 14 mV at slow and 23 mV at fast.

@@ -61,7 +61,7 @@ xkfr   vbn_front    pcas         front_mirror vdd          sg13_lv_pmos w=10u l=
 xdfr   vbn_front    vbn_front    gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2                  ; N units at N x 100 uA
 xcfr   vbn_front    gnd                                    cap_cmim w=20u l=20u                           ; 0.6 pF against tail kick-back
 
-* canceller, 1261 um2, mostly delay and weight DAC units
+* canceller, about 1050 um2, mostly tail and weight DAC units
 xpca   canc_mirror  pgate        vdd          vdd          sg13_lv_pmos w=20u l=0.5u ng=4 m=5             ; 500 uA
 xkca   vbn_canc     pcas         canc_mirror  vdd          sg13_lv_pmos w=10u l=0.25u ng=2 m=5            ; cascode, density of xpdcas
 xdca   vbn_canc     vbn_canc     gnd          gnd          sg13_lv_nmos w=4u l=0.5u ng=2 m=5              ; N units at N x 100 uA

@@ -747,3 +747,6 @@ decks with the drain levels printed.
    * - DAC units
      - The narrow long DAC units (0.35/4, 0.4/3.2, 0.5/4 um) do not keep their ratio to the 4/0.5 um unit. Against their design currents (1.8, 2.6 and 2.5 uA) they lie up to 9.2 % above at fast and 10.5 to 17.4 % below at slow, mostly with temperature. The 0.5/4 um unit carries 57 % more than its W/L ratio at tt.
      - Open. The ratio follows the device geometry, not the bias, so only units of the unit's width and length would hold it.
+   * - cascode headroom
+     - vcas sits about 0.16 V higher at tt and 0.21 V at ``slow_cold`` than before, which moves every cascode closer to saturation. In a 2 ns transient of the DFE timing deck the clock buffer's output cascodes reach 0.10 V forward at slow and 0.27 V at ``slow_cold``, and in an operating point of the summation node deck its output cascodes sit 0.19 V forward at slow and 0.32 V at ``slow_cold`` before any signal swing.
+     - Open for the summation node's output, whose common mode (1.12 V at ``slow_cold``) is being raised in the slicer's input stage. Every other cascode seen stays below 0.3 V forward.

@@ -749,4 +749,4 @@ decks with the drain levels printed.
      - Open. The ratio follows the device geometry, not the bias, so only units of the unit's width and length would hold it.
    * - cascode headroom
      - vcas sits about 0.16 V higher at tt and 0.21 V at ``slow_cold`` than before, which moves every cascode closer to saturation. In a 2 ns transient of the DFE timing deck the clock buffer's output cascodes reach 0.10 V forward at slow and 0.27 V at ``slow_cold``, and in an operating point of the summation node deck its output cascodes sit 0.19 V forward at slow and 0.32 V at ``slow_cold`` before any signal swing.
-     - Open for the summation node's output, whose common mode (1.12 V at ``slow_cold``) is being raised in the slicer's input stage. Every other cascode seen stays below 0.3 V forward.
+     - Open for the summation node's output, whose common mode is 1.12 V at ``slow_cold``. Every other cascode seen stays below 0.3 V forward.

@@ -4,20 +4,24 @@
 # ==============================================================================
 """Run a bench deck with the corner header and cell netlist that signoff gives.
 
-The deck's first line is its title. `$ROOT` in the deck is replaced by the
-project root, and `$POWER_UP` and `$START` by the power-up network and the
-pseudo-transient line of the start below. Figures are printed by the deck as
-`echo "figure: name = value"` and passed on as `name = value`. A log with an
-error, a failed measure or no figure makes the run fail. A deck whose
-pseudo-transient operating point fails is run again with a smaller optran
-step.
+Every ngspice run of the project starts here, as a batch process or, for the
+offset bench, as a shared library. The deck's first line is its title.
+`$ROOT` in the deck is replaced by the project root, and `$POWER_UP` and
+`$START` by the power-up network and the pseudo-transient line of the start
+below. A template's other `$NAME` placeholders are filled by fill(). Figures
+are printed by the deck as `echo "figure: name = value"` and passed on as
+`name = value`. A log with an error, a failed measure or no figure makes the
+run fail. A deck whose pseudo-transient operating point fails is run again
+with a smaller optran step.
 """
 
+import ctypes
 import os
 import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,6 +38,8 @@ FAILURES = (
     re.compile(r"unknown (subckt|model|parameter)", re.I),
     re.compile(r"no such vector", re.I),
 )
+# Kept apart because some bench decks recover from them on their own.
+STRICT_FAILURES = (re.compile(r"singular matrix", re.I), re.compile(r"no convergence", re.I))
 
 
 class BenchError(RuntimeError):
@@ -209,13 +215,69 @@ def environment():
         raise BenchError(f"{missing.args[0]} is not set; run the bench through signoff") from None
 
 
-def compose(template, header, netlist):
-    lines = Path(template).read_text().splitlines()
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+PLACEHOLDER = re.compile(r"\$([A-Z][A-Z0-9_]*)\b")
+STANDARD = ("ROOT", "POWER_UP", "START")
+
+
+def fill(text, values):
+    """Template text with its $NAME placeholders replaced by values.
+
+    $ROOT, $POWER_UP and $START are left to compose(). A placeholder that no
+    value fills, and a value that no placeholder takes, are refused, so a
+    misspelt name fails before ngspice sees the deck.
+    """
+    wanted = set(PLACEHOLDER.findall(text)) - set(STANDARD)
+    missing, unused = wanted - set(values), set(values) - wanted
+    if missing or unused:
+        raise BenchError("template placeholders " + ", ".join(
+            [f"{name} without a value" for name in sorted(missing)]
+            + [f"{name} not in the template" for name in sorted(unused)]))
+    return PLACEHOLDER.sub(lambda match: str(values.get(match.group(1), match.group(0))), text)
+
+
+def expand(body):
+    """Text with $ROOT, $POWER_UP and $START replaced."""
+    body = body.replace("$ROOT", str(ROOT))
+    return body.replace("$POWER_UP", "\n".join(power_up())).replace("$START", START)
+
+
+def compose_text(text, header, netlist, source="deck"):
+    """Deck text with the corner header and cell netlist after its title."""
+    lines = text.splitlines()
     if not lines or not lines[0].strip():
-        raise BenchError(f"{template}: no title line")
-    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
-    body = body.replace("$POWER_UP", "\n".join(power_up())).replace("$START", START)
+        raise BenchError(f"{source}: no title line")
+    body = expand("\n".join(lines[1:]))
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
+
+
+def compose(template, header, netlist):
+    return compose_text(Path(template).read_text(), header, netlist, template)
+
+
+def write_deck(folder, name, text, header=None, netlist=None, values=None):
+    """NAME.sp in folder from template text, filled, behind header and netlist when given.
+
+    Without a header and netlist the text is a whole deck and is written as
+    it stands once filled.
+    """
+    if values is not None:
+        text = fill(text, values)
+    if (header is None) != (netlist is None):
+        raise BenchError(f"{name}: a deck takes both a header and a netlist, or neither")
+    if header is not None:
+        text = compose_text(text, header, netlist, name)
+    else:
+        title, _, body = text.partition("\n")
+        if not title.strip():
+            raise BenchError(f"{name}: no title line")
+        text = f"{title}\n{expand(body)}"
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
+    return deck
 
 
 def spiceinit(folder):
@@ -224,14 +286,31 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
 
 
+# ------------------------------------------------------------------------------
+# Logs
+# ------------------------------------------------------------------------------
+
+def check_log(log_text, may_fail=(), strict=False):
+    """Refuse a log with an error or a failed measure; strict also refuses a singular matrix.
+
+    Lines that a deck prints itself (figure: and record:) and lines naming a
+    measure in may_fail are not read.
+    """
+    patterns = FAILURES + (STRICT_FAILURES if strict else ())
+    for line in log_text.splitlines():
+        if any(name in line for name in may_fail) or line.lstrip().startswith(("figure:", "record:")):
+            continue
+        for pattern in patterns:
+            if pattern.search(line):
+                raise BenchError(f"ngspice reported: {line.strip()}")
+
+
 def figures(log_text, may_fail=()):
+    check_log(log_text, may_fail)
     found = {}
     for line in log_text.splitlines():
         if any(name in line for name in may_fail):
             continue
-        for pattern in FAILURES:
-            if pattern.search(line) and not line.lstrip().startswith("figure:"):
-                raise BenchError(f"ngspice reported: {line.strip()}")
         match = FIGURE.match(line)
         if match:
             name, value = match.groups()
@@ -239,6 +318,32 @@ def figures(log_text, may_fail=()):
                 raise BenchError(f"figure {name} is not a number: {value}")
             found[name] = float(value)
     return found
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def run_decks(decks, jobs=1, note=print):
+    """Run deck files, at most `jobs` ngspice processes at a time, in the order given.
+
+    Each runs as ngspice() runs it, retries included, in its own folder,
+    which must hold its .spiceinit. The Runs come back in the same order,
+    failed ones too, so the caller judges every log.
+    """
+    if jobs < 1:
+        raise BenchError("at least one ngspice run at a time")
+    with ThreadPoolExecutor(jobs) as pool:
+        return list(pool.map(lambda deck: ngspice(deck, note=note), decks))
+
+
+def checked(run, deck, may_fail=(), strict=False):
+    """The log of a finished run, refused on a non-zero exit or an error in it."""
+    log = Path(deck).with_suffix(".log")
+    if run.returncode != 0:
+        raise BenchError(f"ngspice exited with {run.returncode} on {Path(deck).stem}; see {log}")
+    check_log(run.text, may_fail, strict)
+    return run.text
 
 
 def run(template, name=None, may_fail=(), netlist=None):
@@ -258,6 +363,69 @@ def run(template, name=None, may_fail=(), netlist=None):
     return found
 
 
+# ------------------------------------------------------------------------------
+# Shared library
+# ------------------------------------------------------------------------------
+# The offset bench steers its sources from Python while a transient runs, so
+# it loads ngspice into its own process in place of a batch run.
+
+class VectorValue(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("creal", ctypes.c_double), ("cimag", ctypes.c_double),
+                ("is_scale", ctypes.c_bool), ("is_complex", ctypes.c_bool)]
+
+
+class VectorValues(ctypes.Structure):
+    _fields_ = [("veccount", ctypes.c_int), ("vecindex", ctypes.c_int),
+                ("vecsa", ctypes.POINTER(ctypes.POINTER(VectorValue)))]
+
+
+SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+SEND_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.POINTER(VectorValues), ctypes.c_int, ctypes.c_int,
+                             ctypes.c_void_p)
+SEND_INIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
+BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+GET_SOURCE = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.POINTER(ctypes.c_double), ctypes.c_double,
+                              ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+
+
+def kit_commands():
+    """The kit's ngspice start-up commands (model paths and OSDI devices)."""
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    commands = []
+    for line in KIT_INIT.read_text().splitlines():
+        line = line.strip()
+        if line.startswith(("setcs", "osdi")):
+            commands.append(line.replace("$PDK_ROOT", pdk_root).replace("$PDK", "ihp-sg13g2"))
+    if not any(line.startswith("osdi") for line in commands):
+        raise BenchError(f"{KIT_INIT} loads no OSDI device")
+    return commands
+
+
+class Library:
+    """libngspice in this process, with the caller's output, data and source callbacks.
+
+    The start commands load the kit and hold ngspice to one thread, and must
+    be sent before the deck.
+    """
+
+    def __init__(self, on_char, on_exit, on_data, on_source):
+        self.start = kit_commands() + ["set num_threads=1"]
+        self.library = ctypes.CDLL("libngspice.so")
+        callbacks = (SEND_CHAR(on_char), SEND_STAT(lambda *args: 0), EXIT(on_exit),
+                     SEND_DATA(on_data), SEND_INIT(lambda *args: 0), BG_RUNNING(lambda *args: 0))
+        source = GET_SOURCE(on_source)
+        current = GET_SOURCE(lambda *args: 0)
+        self._keep = (callbacks, source, current)
+        self.library.ngSpice_Init(*callbacks, None)
+        ident = ctypes.c_int(0)
+        self.library.ngSpice_Init_Sync(source, current, None, ctypes.byref(ident), None)
+
+    def command(self, text):
+        self.library.ngSpice_Command(text.encode())
+
+
 def print_figures(found):
     for key, value in found.items():
         print(f"{key} = {value:.6g}")
@@ -265,7 +433,7 @@ def print_figures(found):
 
 def main(argv):
     if len(argv) < 2:
-        print("usage: sim.py DECK [--may-fail NAME ...]", file=sys.stderr)
+        print("usage: python3 -m benches.sim DECK [--may-fail NAME ...]", file=sys.stderr)
         return 2
     may_fail = argv[argv.index("--may-fail") + 1:] if "--may-fail" in argv else []
     try:

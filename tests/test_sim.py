@@ -3,10 +3,10 @@
 # ==============================================================================
 import subprocess
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import sim  # noqa: E402
+import pytest
+
+from benches import sim
 
 BURN = "import time\nwhile time.process_time() < 0.4:\n    pass\n"
 
@@ -29,3 +29,42 @@ def test_compose_expands_the_start_markers(tmp_path):
     assert "vpower_in power_in 0 1" in lines and "cpower_b power 0 3e-13" in lines
     assert "optran 0 0 0 20p 15n 0" in lines
     assert "$" not in text
+
+
+def test_fill_replaces_every_placeholder_and_leaves_ngspice_variables():
+    text = "t $NAME\n.include $ROOT/a.sp\ntran 1p $STOP_TIME 0 $STEP\necho \"$&gain {$group}\"\n"
+    filled = sim.fill(text, {"NAME": "deck", "STOP_TIME": "2n", "STEP": 4})
+    assert filled == "t deck\n.include $ROOT/a.sp\ntran 1p 2n 0 4\necho \"$&gain {$group}\"\n"
+
+
+def test_fill_refuses_a_missing_or_an_unused_value():
+    with pytest.raises(sim.BenchError):
+        sim.fill("t $NAME $STOP\n", {"NAME": "deck"})
+    with pytest.raises(sim.BenchError):
+        sim.fill("t $NAME\n", {"NAME": "deck", "STEP": "2p"})
+
+
+def test_write_deck_composes_behind_the_header_or_writes_a_whole_deck(tmp_path):
+    deck = sim.write_deck(tmp_path, "one", "title $NAME\n.include $ROOT/x.sp\n", tmp_path / "h.spice",
+                          tmp_path / "n.spice", {"NAME": "a"})
+    assert deck == tmp_path / "one.sp"
+    lines = deck.read_text().splitlines()
+    assert lines[:3] == ["title a", f".include {tmp_path / 'h.spice'}", f".include {tmp_path / 'n.spice'}"]
+    assert lines[3] == f".include {sim.ROOT}/x.sp"
+    whole = sim.write_deck(tmp_path, "two", "title\n.include $ROOT/x.sp\n").read_text()
+    assert whole == f"title\n.include {sim.ROOT}/x.sp\n"
+    with pytest.raises(sim.BenchError):
+        sim.write_deck(tmp_path, "three", "\n.end\n")
+    with pytest.raises(sim.BenchError):
+        sim.write_deck(tmp_path, "four", "title\n", tmp_path / "h.spice")
+
+
+def test_check_log_reads_errors_and_strict_failures():
+    sim.check_log("Note: singular matrix, gmin stepping\nfigure: error_max = 1\nrecord: failed 1\n")
+    with pytest.raises(sim.BenchError):
+        sim.check_log("Note: singular matrix, gmin stepping\n", strict=True)
+    with pytest.raises(sim.BenchError):
+        sim.check_log("Error: no such vector out\n")
+    with pytest.raises(sim.BenchError):
+        sim.check_log("meas tran edge failed!\n")
+    sim.check_log("meas tran edge failed!\n", may_fail=("edge",))

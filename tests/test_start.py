@@ -4,12 +4,10 @@
 import os
 import stat
 import sys
-from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import sim  # noqa: E402
+from benches import sim
 
 # Stands in for ngspice: the start fails whenever the deck's optran step is
 # above FAKE_LIMIT_PS, as the latch decks do, and every call is counted.
@@ -191,3 +189,20 @@ def test_a_start_failure_is_not_taken_for_a_collapsed_step():
     assert sim.step_collapsed("doAnalyses: TRAN:  Timestep too small; time = 6.5e-09, timestep = 5e-24")
     assert sim.tran_max_step_ps("tran 0.5p 35n 0 4p\n") == pytest.approx(4.0)
     assert sim.tran_max_step_ps("tran 1p 1n\ntran 1p 2n 0 4p\n") is None
+
+
+def test_a_batch_keeps_its_order_and_retries_each_deck(fake, monkeypatch):
+    monkeypatch.setenv("FAKE_LIMIT_PS", "12")
+    first, second = fake / "first", fake / "second"
+    first.mkdir()
+    second.mkdir()
+    decks = [deck(first, "20p"), deck(second, "5p")]
+    runs = sim.run_decks(decks, jobs=2, note=lambda line: None)
+    assert [(run.step_ps, run.attempts) for run in runs] == [(10.0, 2), (5.0, 1)]
+    assert all(sim.checked(run, path) for run, path in zip(runs, decks))
+    monkeypatch.setenv("FAKE_LIMIT_PS", "1")
+    failed, = sim.run_decks([decks[1]], note=lambda line: None)
+    with pytest.raises(sim.BenchError):
+        sim.checked(failed, decks[1])
+    with pytest.raises(sim.BenchError):
+        sim.run_decks(decks, jobs=0)

@@ -21,10 +21,10 @@ setup:
 # generators, and git diff shows any drift.
 
 build:
-	$(PYTHON) channel/make_channel.py
-	$(PYTHON) benches/patterns.py
+	$(PYTHON) -m channel.make_channel
+	$(PYTHON) -m benches.patterns
 	$(PYTHON) spice/behavioural/make_cmos_demux.py
-	$(PYTHON) benches/suppression.py --stimulus benches/next_stimulus.sp
+	$(PYTHON) -m benches.suppression --stimulus benches/next_stimulus.sp
 	git diff --exit-code -- channel spice/behavioural benches/channel_stimulus.sp benches/next_stimulus.sp
 
 # ------------------------------------------------------------------------------
@@ -43,7 +43,7 @@ lane: setup build
 LANE_FIGURES ?= tests/cases/budget_lane_tt.txt
 
 budget: setup
-	$(PYTHON) budget/budget.py --lane $(LANE_FIGURES)
+	$(PYTHON) -m budget.budget --lane $(LANE_FIGURES)
 
 # ------------------------------------------------------------------------------
 # Model and trained lane at one corner
@@ -65,7 +65,7 @@ lane-trained:
 # CPU minutes each, written to tests/cases.
 
 model-params:
-	$(PYTHON) model/make_params.py --signoff $(SIGNOFF)
+	$(PYTHON) -m model.make_params --signoff $(SIGNOFF)
 
 # ------------------------------------------------------------------------------
 # Model codes for the suppression bench
@@ -80,7 +80,7 @@ model-params:
 MODEL_RUNS ?=
 
 model-codes:
-	$(PYTHON) model/write_codes.py $(MODEL_RUNS)
+	$(PYTHON) -m model.write_codes $(MODEL_RUNS)
 
 # ------------------------------------------------------------------------------
 # Logic synthesis
@@ -131,7 +131,7 @@ pending:
 
 plots:
 	$(PYTHON) -m pip install --quiet -r requirements-plots.txt
-	$(PYTHON) channel/plot_channel.py
+	$(PYTHON) -m channel.plot_channel
 
 # ------------------------------------------------------------------------------
 # Crossed corners, outside CI

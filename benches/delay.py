@@ -17,8 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import sim  # noqa: E402
+from benches import sim, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "delay.sp"
@@ -85,25 +84,10 @@ def data_runs(log_text):
 
 def read_table(path, columns):
     """Rows of a wrdata file with its header line, as an array of `columns` columns."""
-    path = Path(path)
-    if not path.is_file():
-        raise DelayError(f"{path}: no such file")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise DelayError(f"{path}: fewer than two rows")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != columns:
-            raise DelayError(f"{path}:{number}: expected {columns} columns")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise DelayError(f"{path}:{number}: not a number") from None
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise DelayError(f"{path}: a value is not finite")
-    return table
+    try:
+        return waves.read(path, header=True, columns=columns).data
+    except waves.WaveError as error:
+        raise DelayError(str(error)) from None
 
 
 def tuning_voltages(path):
@@ -190,15 +174,6 @@ def code_delays(volts, runs, top):
 # Data edges
 # ------------------------------------------------------------------------------
 
-def crossings(time, value, after):
-    """Zero crossings of a waveform after a time, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    sign = value > 0
-    index = np.nonzero((sign[1:] != sign[:-1]) & (time[1:] > after))[0]
-    return time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
-
-
 def edge_delays(time, value, sources=SOURCE_EDGES, after=DATA_WINDOW):
     """Delay of every data edge at one tap against its source edge.
 
@@ -207,7 +182,10 @@ def edge_delays(time, value, sources=SOURCE_EDGES, after=DATA_WINDOW):
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
-    found = crossings(time, value, after)
+    try:
+        found = waves.crossings(time, value, after=after)
+    except waves.WaveError as error:
+        raise DelayError(str(error)) from None
     if found.size != len(sources):
         raise DelayError(f"{found.size} crossings where {len(sources)} data edges were sent")
     if np.interp(after, time, value) <= 0:

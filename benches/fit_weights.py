@@ -17,14 +17,12 @@ against code. A last run with all three codes confirms the result.
 import argparse
 import itertools
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import sim  # noqa: E402
+from benches import sim, waves
 
 
 class FitError(ValueError):
@@ -36,35 +34,19 @@ class FitError(ValueError):
 # ------------------------------------------------------------------------------
 
 def read_columns(path, columns=2):
-    """Numeric columns of an ngspice wrdata file, as an array of rows."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) < columns:
-            raise FitError(f"{path}:{number}: expected {columns} columns")
-        try:
-            rows.append([float(field) for field in fields[:columns]])
-        except ValueError:
-            raise FitError(f"{path}:{number}: not a number") from None
-    data = np.array(rows, dtype=float).reshape(-1, columns)
-    if data.shape[0] < 2:
-        raise FitError(f"{path}: fewer than two rows")
-    if not np.all(np.isfinite(data)):
-        raise FitError(f"{path}: a value is not finite")
-    return data
+    """Numeric columns of an ngspice wrdata file without a header, as an array of rows."""
+    try:
+        return waves.read(path, columns=columns).data
+    except waves.WaveError as error:
+        raise FitError(str(error)) from None
 
 
 def read_wave(path):
-    data = read_columns(path)
-    time, value = data[:, 0], data[:, 1]
-    if np.any(np.diff(time) <= 0):
-        raise FitError(f"{path}: time is not increasing")
-    return time, value
+    try:
+        data = waves.read(path, columns=2).rising().data
+    except waves.WaveError as error:
+        raise FitError(str(error)) from None
+    return data[:, 0], data[:, 1]
 
 
 def last_period(time, value, period, step):
@@ -451,7 +433,7 @@ class Runner:
 
     def run(self, jobs):
         """Run (name, control lines, output files) jobs; with resume, skip finished ones."""
-        running = []
+        decks = []
         for name, lines, outputs in jobs:
             done = self.folder / f"{name}.done"
             if self.resume and done.exists() and all((self.folder / out).exists() for out in outputs):
@@ -459,27 +441,13 @@ class Runner:
             done.unlink(missing_ok=True)
             for out in outputs:
                 (self.folder / out).unlink(missing_ok=True)
-            template = self.folder / f"{name}.in"
-            template.write_text(deck(self.circuit, lines))
-            path = self.folder / f"{name}.sp"
-            path.write_text(sim.compose(template, self.header, self.netlist))
-            log = open(self.folder / f"{name}.log", "w")
-            running.append((name, subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder,
-                                                   stdout=log, stderr=subprocess.STDOUT), log))
-            if len(running) == self.jobs:
-                self._wait(running.pop(0))
-        while running:
-            self._wait(running.pop(0))
-
-    def _wait(self, job):
-        name, process, log = job
-        process.wait()
-        log.close()
-        text = (self.folder / f"{name}.log").read_text()
-        if process.returncode != 0:
-            raise FitError(f"ngspice failed on {name}; see {self.folder / name}.log")
-        sim.figures(text)
-        (self.folder / f"{name}.done").touch()
+            decks.append(sim.write_deck(self.folder, name, deck(self.circuit, lines), self.header, self.netlist))
+        for path, result in zip(decks, sim.run_decks(decks, self.jobs)):
+            try:
+                sim.checked(result, path)
+            except sim.BenchError as error:
+                raise FitError(str(error)) from None
+            path.with_suffix(".done").touch()
 
     def wave(self, name):
         time, value = read_wave(self.folder / name)

@@ -20,10 +20,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import lanecheck as lc  # noqa: E402
-import patterns  # noqa: E402
-import sim  # noqa: E402
+from benches import lanecheck as lc
+from benches import patterns, sim, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 LANE = ROOT / "spice/levels/lane.sp"
@@ -289,24 +287,6 @@ def accounting(log_text):
     return found
 
 
-def read_table(path):
-    """Columns of a wrdata file by vector name.
-
-    ngspice writes a breakpoint's time point again when it restarts there, so
-    of rows with one time stamp only the last is kept.
-    """
-    with open(path) as handle:
-        names = handle.readline().split()
-        data = np.loadtxt(handle, ndmin=2)
-    if data.shape[1] != len(names) or names[:1] != ["time"]:
-        raise sim.BenchError(f"{path}: {len(names)} names but {data.shape[1]} columns")
-    step = np.diff(data[:, 0])
-    if np.any(step < 0):
-        raise sim.BenchError(f"{path}: time runs backwards")
-    data = data[np.append(step > 0, True)]
-    return {name: data[:, column] for column, name in enumerate(names)}
-
-
 def measure(table, victim, ports, vdd, vcc):
     time = table["time"]
     bus = [table[f"v(word{k})"] for k in range(32)]
@@ -314,8 +294,8 @@ def measure(table, victim, ports, vdd, vcc):
     offset, errors, bits = lc.compare(stream, victim)
 
     clock = table["v(xlane.ckep)"] - table["v(xlane.cken)"]
-    instants = np.sort(np.concatenate([lc.crossings(time, clock, 0.0, True),
-                                       lc.crossings(time, clock, 0.0, False)]))
+    instants = np.sort(np.concatenate([waves.crossings(time, clock, 0.0, True),
+                                       waves.crossings(time, clock, 0.0, False)]))
     instants = instants[(instants > FILL) & (instants < time[-1] - UI)]
     slicer = table["v(xlane.slp)"] - table["v(xlane.sln)"]
     samples = lc.sample(time, slicer, instants)
@@ -423,7 +403,7 @@ def main(argv=None):
         before = sim.child_cpu_seconds()
         sim.run(template, name="lane", netlist=netlist)
         cpu = sim.child_cpu_seconds() - before
-        table = read_table(folder / "lane.txt")
+        table = waves.transient(folder / "lane.txt")
         vdd = float(os.environ["SIGNOFF_VDD"])
         vcc = float(os.environ["SIGNOFF_VCC"])
         figures, eye = measure(table, victim, lane_ports(), vdd, vcc)

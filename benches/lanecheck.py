@@ -9,6 +9,8 @@ simulation, so every function can be checked on made-up signals.
 
 import numpy as np
 
+from benches import waves
+
 
 class MeasureError(ValueError):
     pass
@@ -35,18 +37,6 @@ def _checked(time, *signals):
     return (time, *out)
 
 
-def crossings(time, signal, level, rising=True):
-    """Times at which signal crosses level, by linear interpolation."""
-    time, signal = _checked(time, signal)
-    above = signal > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = signal[index], signal[index + 1]
-    return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
-
-
 def sample(time, signal, instants):
     time, signal = _checked(time, signal)
     instants = np.asarray(instants, dtype=float)
@@ -70,7 +60,7 @@ def word_bits(time, clock, bits, threshold, start=0.0, margin=0.1, span=False):
     """
     if len(bits) == 0:
         raise MeasureError("no bus bits given")
-    edges = crossings(time, clock, threshold, rising=True)
+    edges = waves.crossings(time, clock, threshold, rising=True)
     if edges.size < 3:
         raise MeasureError("fewer than three clock edges")
     period = np.median(np.diff(edges))

@@ -27,9 +27,11 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
+from benches import patterns, sim  # noqa: E402
+from model import params as pf  # noqa: E402
+from model import superpose  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "model"))
 
 RTL = ["vx_canceller_pkg", "vx_multiply", "vx_gearbox", "vx_prbs", "vx_offset_cal", "vx_regs", "vx_seq",
        "vx_phase_sweep", "vx_lag_search", "vx_tap_solver", "vx_delay_search", "vx_canceller_train", "vx_ctrl"]
@@ -172,7 +174,6 @@ def codes_of(params, delay=64, taps=(0, 0, 0), h1=0):
 
 def h1_code(params):
     """DFE threshold code from the victim's first post-cursor at the data instant."""
-    import superpose
     codes = codes_of(params)
     first, values = superpose.cursors(params, codes, params["aggressor_delay_ps"])
     main = superpose.main_cursor(params, codes) - first
@@ -194,8 +195,6 @@ def training_gain(params, bits=2000):
     quiet gain. The gain is the least-squares ratio of the NEXT as the
     compressed path passes it to the NEXT at the victim's own VGA gain.
     """
-    import patterns
-    import superpose
     codes = codes_of(params)
     victim_bits = np.array(patterns.prbs7(bits, seed=0x7F))
     aggressor = 2.0 * np.array(patterns.prbs31(bits, seed=0x2545F491)) - 1.0
@@ -239,7 +238,6 @@ def training_code(params):
 
 
 def aggressor_cursors(params, delay, taps, tau):
-    import superpose
     codes = codes_of(params, delay, taps)
     return superpose.cursors(params, codes, params["aggressor_delay_ps"], tau, aggressor=True)[1]
 
@@ -409,7 +407,6 @@ def quiet_codes(params, delay, taps):
 
 
 def quiet_suppression(params, delay, taps):
-    import superpose
     return superpose.model_suppression(params, quiet_codes(params, delay, taps))[2]
 
 
@@ -419,8 +416,6 @@ def quiet_problem(params):
     A tap's waveform at another delay code is the same periodic waveform
     later by the line's extra delay.
     """
-    import patterns
-    import superpose
     symbols = 2 * np.asarray(patterns.prbs7(127, seed=superpose.SUPPRESSION_SEED), dtype=float) - 1
     reference = int(params["tap_ref_delay_code"])
     time_ps, off = superpose.aggressor_waveform(params, quiet_codes(params, reference, (0, 0, 0)), symbols)
@@ -585,7 +580,6 @@ class Bench:
         return path
 
     def derived(self, name, params, note):
-        import params as pf
         path = self.folder / f"{name}_params.txt"
         pf.write(path, params, header=[f"written by benches/logic.py: {note}"])
         return path
@@ -633,7 +627,6 @@ def main(argv=None):
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
-    import params as pf
 
     # synthesis and reset test
     cells = synthesise(folder)
@@ -891,7 +884,6 @@ def main(argv=None):
 
 
 def report(bench, cells, unknown, train_runs, started):
-    from sim import child_cpu_seconds
     failures = sum(1 for _, passed, _ in bench.outcomes if not passed)
     for case, passed, _ in bench.outcomes:
         if not passed:
@@ -903,7 +895,7 @@ def report(bench, cells, unknown, train_runs, started):
     print(f"cases = {len(bench.outcomes)}")
     print(f"unknown_outputs = {unknown}")
     print(f"cells = {cells}")
-    print(f"cpu_s = {child_cpu_seconds():.1f}")
+    print(f"cpu_s = {sim.child_cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
 
 

@@ -21,18 +21,13 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import lane, logic, patterns, sim
+from benches import lanecheck as lc
+from model import digest, extract
+from model import params as pf
+from model import superpose as sp
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "model"))
-import digest  # noqa: E402
-import extract  # noqa: E402
-import lane  # noqa: E402
-import logic  # noqa: E402
-import lanecheck as lc  # noqa: E402
-import params as pf  # noqa: E402
-import patterns  # noqa: E402
-import sim  # noqa: E402
-import superpose as sp  # noqa: E402
 
 SOURCES = [ROOT / "model" / "vx_model.sv", ROOT / "model" / "tb_model.sv"]
 RTL = ROOT / "rtl"
@@ -212,7 +207,7 @@ def model_inner_eye(params, codes, phase_ps, bench, bits):
 
 
 def run_lane(folder, codes_path, bits):
-    command = [sys.executable, str(ROOT / "benches" / "lane.py"), "--codes", str(codes_path), "--bits", str(bits)]
+    command = [sys.executable, "-m", "benches.lane", "--codes", str(codes_path), "--bits", str(bits)]
     result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "lane_bench.log").write_text(result.stdout)
     if result.returncode != 0:

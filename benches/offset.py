@@ -23,24 +23,20 @@ residual a few cycles after a code step).
 """
 
 import argparse
-import ctypes
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-import sim
+from benches import sim, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 SLICERS = ROOT / "benches/offset/slicers.sp"
 TESTBENCH = ROOT / "benches/offset/offset_cal_tb.sv"
 SEARCH_RTL = ROOT / "rtl/vx_offset_cal.sv"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT_INIT = Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 UNITS = ("evp", "evn", "odp", "odn", "mnt")
 TRIM_BITS = 7
@@ -155,21 +151,6 @@ def second_code(trip0, lsb=NOMINAL_LSB):
     if abs(code) < MIN_SECOND_CODE:
         code = -MIN_SECOND_CODE if trip0 > 0 else MIN_SECOND_CODE
     return code
-
-
-def crossings(times, values, rising):
-    """Times at which values cross 0 in one direction, by linear interpolation."""
-    if len(times) != len(values) or len(times) < 2:
-        raise OffsetError("clock record too short")
-    found = []
-    for index in range(1, len(times)):
-        t0, t1 = times[index - 1], times[index]
-        v0, v1 = values[index - 1], values[index]
-        if not t1 > t0:
-            raise OffsetError("clock record is not in time order")
-        if (v0 < 0 <= v1) if rising else (v0 >= 0 > v1):
-            found.append(t0 + (0 - v0) / (v1 - v0) * (t1 - t0))
-    return found
 
 
 # ------------------------------------------------------------------------------
@@ -298,28 +279,6 @@ def cycles_of(plan):
 # Shared ngspice library
 # ------------------------------------------------------------------------------
 
-class _VecValues(ctypes.Structure):
-    _fields_ = [("name", ctypes.c_char_p), ("creal", ctypes.c_double), ("cimag", ctypes.c_double),
-                ("is_scale", ctypes.c_bool), ("is_complex", ctypes.c_bool)]
-
-
-class _VecValuesAll(ctypes.Structure):
-    _fields_ = [("veccount", ctypes.c_int), ("vecindex", ctypes.c_int),
-                ("vecsa", ctypes.POINTER(ctypes.POINTER(_VecValues)))]
-
-
-_SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
-_SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
-_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
-                         ctypes.c_void_p)
-_SEND_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.POINTER(_VecValuesAll), ctypes.c_int, ctypes.c_int,
-                              ctypes.c_void_p)
-_SEND_INIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
-_BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
-_GET_SOURCE = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.POINTER(ctypes.c_double), ctypes.c_double,
-                               ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
-
-
 class Transistors:
     """One transient of the slicers, with a Bisection for every slicer."""
 
@@ -407,7 +366,7 @@ class Transistors:
     # bisection timing
     def _find_edge(self):
         times, clock = self.clock
-        rising = [t for t in crossings(times, clock, True) if t < START - 20e-12]
+        rising = [t for t in waves.crossings(times, clock, rising=True) if t < START - 20e-12]
         if len(rising) < 2:
             raise OffsetError("the clock at the slicers shows too few edges before the searches")
         self.first_edge = rising[-1] + PERIOD * math.ceil((START - rising[-1]) / PERIOD)
@@ -437,22 +396,14 @@ class Transistors:
             self.cycle += 1
 
     def run(self, folder, header, netlist, stop_time):
-        library = ctypes.CDLL("libngspice.so")
-        callbacks = (_SEND_CHAR(self._char), _SEND_STAT(lambda *args: 0), _EXIT(self._exit),
-                     _SEND_DATA(self._data), _SEND_INIT(lambda *args: 0), _BG_RUNNING(lambda *args: 0))
-        source = _GET_SOURCE(self._source)
-        current = _GET_SOURCE(lambda *args: 0)
-        self._keep = (callbacks, source, current)
-        library.ngSpice_Init(*callbacks, None)
-        ident = ctypes.c_int(0)
-        library.ngSpice_Init_Sync(source, current, None, ctypes.byref(ident), None)
+        library = sim.Library(self._char, self._exit, self._data, self._source)
 
         deck = folder / "slicers_run.sp"
         kicks = [sim.power_up_kick(f"kick_{node}", node) for node in KICKED]
         deck.write_text("\n".join(["offset bench slicers", f".include {header}", f".include {netlist}",
                                    *sim.power_up(), f".include {SLICERS}", *kicks, ".end", ""]))
         probes = " ".join(f"v({unit}_p) v({unit}_n) v(xt_{unit})" for unit in UNITS)
-        commands = [*kit_commands(), "set num_threads=1", f"source {deck}",
+        commands = [*library.start, f"source {deck}",
                     # The HBT self-heating nodes defeat a plain Newton start,
                     # so the operating point comes from a pseudo-transient.
                     self.optran,
@@ -460,25 +411,13 @@ class Transistors:
                     f"tran 10p {stop_time:g} 0 {self.max_step:g}"]
         for command in commands:
             self.lines.append(f"> {command}")
-            library.ngSpice_Command(command.encode())
+            library.command(command)
         self.lines.append(f"> simulated to {self.latest.get('time', 0.0):g} s")
 
     def results(self):
         return {unit: {"done": {name: list(pair) for name, pair in search.done.items()},
                        "log": search.log, "finished": search.finished}
                 for unit, search in self.searches.items()}
-
-
-def kit_commands():
-    """The kit's ngspice start-up commands (model paths and OSDI devices)."""
-    commands = []
-    for line in KIT_INIT.read_text().splitlines():
-        line = line.strip()
-        if line.startswith(("setcs", "osdi")):
-            commands.append(line.replace("$PDK_ROOT", PDK_ROOT).replace("$PDK", "ihp-sg13g2"))
-    if not any(line.startswith("osdi") for line in commands):
-        raise OffsetError(f"{KIT_INIT} loads no OSDI device")
-    return commands
 
 
 def tables_of(results):
@@ -531,8 +470,8 @@ def _transistor_attempt(folder, name, request):
     plan_path.write_text(json.dumps(request))
     if result_path.exists():
         result_path.unlink()
-    child = subprocess.run([sys.executable, __file__, "--transistors", str(plan_path), str(result_path)],
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    child = subprocess.run([sys.executable, "-m", "benches.offset", "--transistors", str(plan_path),
+                            str(result_path)], cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / f"{name}_child.log").write_text(child.stdout)
     if child.returncode != 0 or not result_path.exists():
         raise OffsetError(f"the {name} run failed; see {folder / (name + '_child.log')}")

@@ -12,13 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import lane, patterns, sim, waves
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "model"))
-import extract  # noqa: E402
-import lane  # noqa: E402
-import patterns  # noqa: E402
-import sim  # noqa: E402
 
 CODES = ROOT / "lane" / "model_codes.toml"
 LEVELS = ["delay_line", "fir", "canceller"]
@@ -231,7 +227,7 @@ def deck(codes, values, vdd, times, max_step=MAX_STEP):
     # and this bench see the same summation output. Their cascode bases on
     # vcc defeat a Newton operating point, so the run starts from a
     # pseudo-transient as the extraction does.
-    lines += [extract.SLICER_LOAD]
+    lines += [".include $ROOT/model/decks/slicer_preamps.sp"]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=12", "save v(slp) v(sln)", OPTRAN,
               f"tran 1p {times['stop']:.6g} 0 {max_step * 1e12:g}p",
@@ -246,17 +242,15 @@ def deck(codes, values, vdd, times, max_step=MAX_STEP):
 
 def waveform(path):
     """Time and differential output of a wrdata table."""
-    if not Path(path).is_file():
-        raise SuppressionError(f"{path}: no such table")
     try:
-        table = lane.read_table(path)
-    except (ValueError, sim.BenchError) as error:
-        raise SuppressionError(f"{path}: {error}") from None
+        table = waves.transient(path)
+    except waves.WaveError as error:
+        raise SuppressionError(str(error)) from None
     if "next" not in table:
         raise SuppressionError(f"{path} holds no column next")
     time, value = table["time"], table["next"]
-    if time.size < 2 or not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise SuppressionError(f"{path}: too few rows or a value that is not finite")
+    if time.size < 2:
+        raise SuppressionError(f"{path}: fewer than two time points")
     return time, value
 
 

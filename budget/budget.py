@@ -9,17 +9,15 @@ import os
 import re
 import resource
 import string
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
+from benches import lane, sim, waves
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import lane  # noqa: E402
-import sim  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "deck.sp"
 LIMITS = ROOT / "signoff" / "vanext.limits.toml"
@@ -108,35 +106,18 @@ def deck(corner_name, corner, kit, peaking):
 def simulate(folder, peaking):
     """Step responses at every corner, two ngspice runs at a time."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent))
-    table, running, steps = corners(), [], {}
-
-    def finish(name, process, log):
-        process.wait()
-        log.close()
-        if process.returncode != 0 or not sim.figures((folder / name / "budget.log").read_text()):
-            raise BudgetError(f"ngspice failed at {name}; see {folder / name / 'budget.log'}")
-        steps[name] = lane.read_table(folder / name / "steps.txt")
-
-    try:
-        for name in CORNERS:
-            work = folder / name
-            work.mkdir(parents=True, exist_ok=True)
-            (work / "steps.txt").unlink(missing_ok=True)
-            (work / "budget.sp").write_text(deck(name, table[name], kit, peaking))
-            sim.spiceinit(work)
-            log = open(work / "budget.log", "w")
-            running.append((name, subprocess.Popen(["ngspice", "-b", "budget.sp"], cwd=work, env=env,
-                                                   stdout=log, stderr=subprocess.STDOUT), log))
-            if len(running) == 2:
-                finish(*running.pop(0))
-        while running:
-            finish(*running.pop(0))
-    finally:
-        for _, process, log in running:
-            process.kill()
-            process.wait()
-            log.close()
+    table, decks = corners(), []
+    for name in CORNERS:
+        work = folder / name
+        work.mkdir(parents=True, exist_ok=True)
+        (work / "steps.txt").unlink(missing_ok=True)
+        sim.spiceinit(work)
+        decks.append(sim.write_deck(work, "budget", deck(name, table[name], kit, peaking)))
+    steps = {}
+    for name, path, run in zip(CORNERS, decks, sim.run_decks(decks, jobs=2)):
+        if run.returncode != 0 or not sim.figures(run.text):
+            raise BudgetError(f"ngspice failed at {name}; see {path.with_suffix('.log')}")
+        steps[name] = waves.transient(folder / name / "steps.txt").columns()
     return steps
 
 

@@ -8,9 +8,10 @@ voltage, so a matched channel without loss has S21 = 1.
 """
 
 import math
-from pathlib import Path
 
 import numpy as np
+
+from benches import waves
 
 
 class MeasureError(ValueError):
@@ -18,30 +19,11 @@ class MeasureError(ValueError):
 
 
 def read_wrdata(path, columns):
-    """Rows of an ngspice `wrdata` file as an array of `columns` columns."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != columns:
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasureError(f"{path}:{number}: not finite: {line.strip()}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: first column does not rise")
-    return data
+    """Rows of an ngspice `wrdata` file as an array of `columns` columns, the first rising."""
+    try:
+        return waves.read(path, columns=columns).rising().data
+    except waves.WaveError as error:
+        raise MeasureError(str(error)) from None
 
 
 def complex_trace(data):

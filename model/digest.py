@@ -19,8 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 EXTRACTION = [
     "spice/*.sp", "spice/levels/*.sp", "channel/backplane.sp",
-    "model/extract.py", "model/params.py",
-    "benches/lane.py", "benches/lanecheck.py", "benches/patterns.py", "benches/sim.py",
+    "model/extract.py", "model/params.py", "model/decks/*.sp",
+    "benches/lane.py", "benches/lanecheck.py", "benches/patterns.py", "benches/sim.py", "benches/waves.py",
     "lane/lane_tt_codes.toml", "signoff/vanext.limits.toml",
 ]
 TRAINING = EXTRACTION + [

@@ -4,8 +4,9 @@
 # ==============================================================================
 """Block decks on transistors at the run's corner, reduced to the parameter file.
 
-Every deck takes the corner header and the cell netlist that signoff gives.
-Stimuli follow the lane bench: victim bit n leaves the far-end source at
+The decks are templates in model/decks. Their stimuli, code sources and
+sweep steps are filled in here, and every deck takes the corner header and
+the cell netlist that signoff gives. Stimuli follow the lane bench: victim bit n leaves the far-end source at
 n * 100 ps, aggressor bit m leaves the serialiser copy at m * 100 ps plus the
 aggressor delay and the local driver tx_latency_ps later, and the 5 GHz clock
 rises at clock_delay_ps + k * 200 ps.
@@ -16,18 +17,15 @@ import os
 import re
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+from benches import lane, patterns, sim, waves
+from model import params as pf
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "model"))
-import lane  # noqa: E402
-import params as pf  # noqa: E402
-import patterns  # noqa: E402
-import sim  # noqa: E402
+TEMPLATES = ROOT / "model" / "decks"
 
 UI_PS = 100.0
 GRID_PS = 2.0
@@ -86,11 +84,8 @@ TRANSFER_WEIGHT = 16           # tap weight read in the transfer sweep, victim a
 TRANSFER_STEP_MV = 5.0         # grid of the tabled compression
 HOLD_BITS = 10                 # last level of every data source held this long
 CLOCK_SPAN_PS = 1200.0         # clock runs, edges read after 400 ps
-OPTRAN = "optran 0 0 0 20p 15n 0"
 OPTIONS = ".options noinit method=gear maxord=2 klu"
-DC_OPTIONS = ".options noinit method=gear maxord=2"
 CANCELLER_OPTIONS = ".options noinit klu"
-DELAY_OPTIONS = ".options noinit"
 
 # The slot is set by the retimer and CMOS 1:4 clocking, which no block deck
 # here holds. In the transistor lane at tt with the hand-set codes
@@ -119,16 +114,11 @@ class ExtractError(RuntimeError):
 # Running decks
 # ------------------------------------------------------------------------------
 
-LOG_FAILURES = sim.FAILURES + (re.compile(r"singular matrix", re.I), re.compile(r"no convergence", re.I))
-
-
 def check_log(name, text):
-    for line in text.splitlines():
-        if line.lstrip().startswith(("record:", "figure:")):
-            continue
-        for pattern in LOG_FAILURES:
-            if pattern.search(line):
-                raise ExtractError(f"{name}: ngspice reported: {line.strip()}")
+    try:
+        sim.check_log(text, strict=True)
+    except sim.BenchError as error:
+        raise ExtractError(f"{name}: {error}") from None
 
 
 def records(text):
@@ -160,30 +150,26 @@ class Runner:
         self.cpu_s = {}
 
     def run(self, jobs):
-        decks = []
-        for name, text in jobs:
-            template = self.folder / f"{name}.in"
-            template.write_text(text)
-            deck = self.folder / f"{name}.sp"
-            deck.write_text(sim.compose(template, self.header, self.netlist))
-            decks.append((name, deck))
-        with ThreadPoolExecutor(self.jobs) as pool:
-            finished = list(pool.map(lambda job: (job[0], sim.ngspice(job[1])), decks))
-        for name, result in finished:
+        """Run (name, template in model/decks, placeholder values) jobs."""
+        decks = [sim.write_deck(self.folder, name, (TEMPLATES / template).read_text(), self.header, self.netlist,
+                                values) for name, template, values in jobs]
+        finished = sim.run_decks(decks, self.jobs)
+        for (name, _, _), result in zip(jobs, finished):
             self.cpu_s[name] = result.cpu_s
-        for name, result in finished:
-            if result.returncode != 0:
-                raise ExtractError(f"ngspice exited with {result.returncode} on {name}")
-            check_log(name, result.text)
+        for (name, _, _), deck, result in zip(jobs, decks, finished):
+            try:
+                sim.checked(result, deck, strict=True)
+            except sim.BenchError as error:
+                raise ExtractError(f"{name}: {error}") from None
             if "record: done" not in result.text:
                 raise ExtractError(f"{name} stopped before its end")
             self.logs[name] = result.text
 
     def table(self, name):
-        path = self.folder / name
-        if not path.is_file():
-            raise ExtractError(f"{path}: no such table")
-        return lane.read_table(path)
+        try:
+            return waves.transient(self.folder / name)
+        except waves.WaveError as error:
+            raise ExtractError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------
@@ -272,97 +258,32 @@ def symbols_of(bits):
 # Decks
 # ------------------------------------------------------------------------------
 
-SUPPLIES = """vvcc vcc 0 {vcc}
-vvdd vdd 0 {vdd}
-iiref vcc iref 100u
-riref vcc iref 1meg
-xbias iref vbn_front vbn_canc vbn_sum vbn_clk vbn_slice vbn_demux vbn_conv vcas vcc vdd 0 bias
-"""
+# Every deck is a template in model/decks whose placeholders are filled
+# here: stimuli, code sources and the per-code steps of the sweeps.
 
-# The lane loads the summation output with the five comparators' inputs and
-# nothing else. Their input devices see a cascode emitter at the collector
-# and the degenerated tails at the emitter, so a copy of the preamp presents
-# the same load. The latches behind the cascodes do not reach the input.
-SLICER_LOAD = """* preamps of the five comparators on the summation output
-.subckt slicer_input inp inn vbn vcc gnd
-xrlp  vcc    pre_p  gnd    rppd w=1u l=0.85u                       ; preamp load
-xrln  vcc    pre_n  gnd    rppd w=1u l=0.85u
-xqcp  pre_p  vcc    cas_p  gnd  npn13G2 Nx=1                       ; preamp cascode
-xqcn  pre_n  vcc    cas_n  gnd  npn13G2 Nx=1
-xqip  cas_n  inp    emit_p gnd  npn13G2 Nx=1                       ; input pair
-xqin  cas_p  inn    emit_n gnd  npn13G2 Nx=1
-xrdeg emit_p emit_n gnd    rppd w=1u l=3.55u                       ; degeneration
-xmtp  emit_p vbn    gnd    gnd  sg13_lv_nmos w=4u l=0.5u ng=2 m=4  ; tails
-xmtn  emit_n vbn    gnd    gnd  sg13_lv_nmos w=4u l=0.5u ng=2 m=4
-.ends slicer_input
-xsl1 slp sln vbn_slice vcc 0 slicer_input
-xsl2 slp sln vbn_slice vcc 0 slicer_input
-xsl3 slp sln vbn_slice vcc 0 slicer_input
-xsl4 slp sln vbn_slice vcc 0 slicer_input
-xsl5 slp sln vbn_slice vcc 0 slicer_input
-"""
-
-# Every Newton operating point failed with the preamp copies, their cascode
-# bases on vcc, as it did in the suppression bench, so the DC decks take
-# plain input pairs. At DC the node sees only their base currents, and five
-# pairs draw about the same as five preamps.
-DC_SLICER_LOAD = """* input pairs of the five comparators on the summation output
-.subckt slicer_input inp inn vbn vcc gnd
-xqa  ca  inp  e   gnd npn13G2 Nx=1                         ; as the comparator input device
-xqb  cb  inn  e   gnd npn13G2 Nx=1
-xrla vcc ca   gnd rppd w=1u l=2u                           ; collector load in place of the cascode
-xrlb vcc cb   gnd rppd w=1u l=2u
-xmt  e   vbn  gnd gnd sg13_lv_nmos w=4u l=0.5u ng=2 m=8     ; both comparator tails
-.ends slicer_input
-xsl1 slp sln vbn_slice vcc 0 slicer_input
-xsl2 slp sln vbn_slice vcc 0 slicer_input
-xsl3 slp sln vbn_slice vcc 0 slicer_input
-xsl4 slp sln vbn_slice vcc 0 slicer_input
-xsl5 slp sln vbn_slice vcc 0 slicer_input
-"""
-
-CONTROL_HEAD = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
-CONTROL_TAIL = ["rusage all", "echo \"record: done 1\"", ".endc", ".end"]
-
-
-def front_deck(title, codes, vdd, timing, control, victim=None, aggressor=None, serialiser=None,
-               segments=(), options=OPTIONS):
-    """Channel, front end, canceller and summation node on the comparator inputs.
-
-    victim, aggressor and serialiser are symbol lists of the far-end source,
-    the local driver into the connector and the serialiser copy into the
-    canceller. With victim None the far end is a DC source for sweeps.
-    """
-    lines = [title, ".include $ROOT/channel/backplane.sp"]
-    lines += [f".include $ROOT/spice/levels/{name}.sp" for name in ("delay_line", "fir", "canceller")]
-    lines += [options if victim is not None else DC_OPTIONS, SUPPLIES]
-    if victim is None:
-        lines += ["* far-end source for the DC sweeps",
-                  "vfarcm farcm 0 {vcc-0.25}", "vdiff dd 0 dc 0",
-                  "efarp farp farcm dd 0 0.5", "efarn farn farcm dd 0 -0.5"]
-    else:
-        lines.append(source("far", "farp", "farn", victim, 1.0, "vcc-0.25", 0.0))
-    lines += ["rfarp farp txp 50", "rfarn farn txn 50",
-              "xchannel txp txn padp padn aggtxp aggtxn channel"]
+def aggressor_values(timing, aggressor=None, serialiser=None):
+    """Local driver into the connector and serialiser copy into the canceller, held low without symbols."""
     aggressor = aggressor if aggressor is not None else [-1]
     serialiser = serialiser if serialiser is not None else aggressor
     driver = timing["aggressor_delay_ps"] + timing["tx_latency_ps"]
-    lines.append(source("agt", "agtp", "agtn", aggressor, 1.0, "vcc-0.25", driver))
-    lines += ["ragtp agtp aggtxp 50", "ragtn agtn aggtxn 50"]
-    lines.append(source("ags", "agsp", "agsn", serialiser, 0.6, "vcc-0.15", timing["aggressor_delay_ps"]))
-    lines += ["ragsp agsp aggp 50", "ragsn agsn aggn 50", ""]
-    lines += code_sources(codes, FRONT_PORTS, vdd, segments)
-    lines += ["xpadp padp corep vcc 0 pad_esd", "xpadn padn coren vcc 0 pad_esd",
-              "xterm corep coren vcc 0 rx_term",
-              "xctle corep coren ctp ctn peak1 peak0 vbn_front vcas vcc vdd 0 ctle",
-              "xcanc aggp aggn cap can cctlp cctln dly6 dly5 dly4 dly3 dly2 dly1 dly0",
-              "+ w0s w0c4 w0c3 w0c2 w0c1 w0c0 w1s w1c4 w1c3 w1c2 w1c1 w1c0 w2s w2c4 w2c3 w2c2 w2c1 w2c0",
-              "+ cwc4 cwc3 cwc2 cwc1 cwc0 peak1 peak0 vbn_canc vcas vcc vdd 0 canceller",
-              "xvw vws vwc4 vwc3 vwc2 vwc1 vwc0 vctlp vctln vbn_sum vcas vcc vdd 0 weight_dac",
-              "xsum ctp ctn cap can vctlp vctln cctlp cctln slp sln vbn_sum vcas vcc 0 sumnode",
-              SLICER_LOAD if victim is not None else DC_SLICER_LOAD]
-    lines += CONTROL_HEAD + control + CONTROL_TAIL
-    return "\n".join(lines) + "\n"
+    return {"AGGRESSOR": source("agt", "agtp", "agtn", aggressor, 1.0, "vcc-0.25", driver),
+            "SERIALISER": source("ags", "agsp", "agsn", serialiser, 0.6, "vcc-0.15",
+                                 timing["aggressor_delay_ps"])}
+
+
+def front_deck(purpose, codes, vdd, timing, victim, aggressor, serialiser, stop_bits, step, table,
+               segments=(), options=OPTIONS):
+    """Channel, front end, canceller and summation node on the comparator inputs, one transient.
+
+    victim, aggressor and serialiser are symbol lists of the far-end source,
+    the local driver into the connector and the serialiser copy into the
+    canceller.
+    """
+    values = {"PURPOSE": purpose, "OPTIONS": options,
+              "FAR_END": source("far", "farp", "farn", victim, 1.0, "vcc-0.25", 0.0),
+              "CODES": "\n".join(code_sources(codes, FRONT_PORTS, vdd, segments)),
+              "STOP": f"{stop_bits * UI_PS * 1e-3:.4g}n", "STEP": step, "TABLE": table}
+    return "front.sp", dict(values, **aggressor_values(timing, aggressor, serialiser))
 
 
 def canceller_streams():
@@ -400,25 +321,18 @@ def tap_weights(tap):
     return taps
 
 
-def transient(stop_bits, step, table):
-    return ["save v(slp) v(sln)", OPTRAN, f"tran 0.5p {stop_bits * UI_PS * 1e-3:.4g}n 0 {step}",
-            "let out = v(slp) - v(sln)", f"wrdata {table} out"]
-
-
 def canceller_deck(vdd, timing):
     victim, aggressor, serialiser, starts = canceller_streams()
     segments = [(starts["taps"][1] * UI_PS, tap_weights(1)), (starts["taps"][2] * UI_PS, tap_weights(2))]
-    return front_deck("model extraction: NEXT and taps with the victim quiet",
-                      base_codes(taps=tap_weights(0)), vdd, timing,
-                      transient(starts["end"] + 2, CANCELLER_STEP, "canceller.txt"), victim, aggressor, serialiser,
+    return front_deck("NEXT and taps with the victim quiet", base_codes(taps=tap_weights(0)), vdd, timing,
+                      victim, aggressor, serialiser, starts["end"] + 2, CANCELLER_STEP, "canceller.txt",
                       segments, CANCELLER_OPTIONS)
 
 
 def victim_deck(vdd, timing):
     victim, aggressor, serialiser, starts = victim_streams()
-    return front_deck("model extraction: victim pulse with the aggressor held, NEXT with the victim held",
-                      base_codes(), vdd, timing, transient(starts["end"] + 2, LANE_STEP, "victim.txt"),
-                      victim, aggressor, serialiser)
+    return front_deck("victim pulse with the aggressor held, NEXT with the victim held", base_codes(), vdd,
+                      timing, victim, aggressor, serialiser, starts["end"] + 2, LANE_STEP, "victim.txt")
 
 
 def gain_deck(vdd, timing):
@@ -428,25 +342,18 @@ def gain_deck(vdd, timing):
     # stepping (about 7 s here). Code sweeps were tried and met gmin stepping
     # at every code. Both VGAs are sign-magnitude, and the negative codes
     # mirrored the positive ones within 0.1 % in earlier runs of every code.
-    control = ["save all"]
+    sweeps = []
     for weight, victim in zip(WEIGHT_CODES, VICTIM_CODES):
-        control += set_code("w1", weight, vdd) + set_code("vw", victim, vdd)
-        control += [f"dc vdiff {-GAIN_STEP_V} {GAIN_STEP_V} {2 * GAIN_STEP_V}"] + gain_records(weight, victim, 0, 1)
+        sweeps += set_code("w1", weight, vdd) + set_code("vw", victim, vdd)
+        sweeps += [f"dc vdiff {-GAIN_STEP_V} {GAIN_STEP_V} {2 * GAIN_STEP_V}"] + gain_records(weight, victim, 0, 1)
     # The last pair's sweep runs on as the transfer, victim at UNITY. The path
     # is differential and was symmetric within 0.1 mV at 1 dB compression, so
     # one polarity is swept.
-    control += set_code("w1", TRANSFER_WEIGHT, vdd) + set_code("vw", UNITY, vdd)
-    control += [f"dc vdiff {-SPAN_STEP_V} {SPAN_V} {SPAN_STEP_V}"] + gain_records(TRANSFER_WEIGHT, UNITY, 0, 2)
-    control += ["wrdata linear.txt out"]
-    # HBT self-heating (about 5 ns for the VGAs' Nx=2 devices) lifts the DC
-    # gains by 1.5 to 3.5 % over the gain at signal frequencies, so the
-    # victim gain at UNITY is also taken at 100 MHz and the DC gains are
-    # scaled to it.
-    control += ["alter vdiff ac = 1", "ac lin 1 100meg 100meg",
-                "let g = real((v(slp) - v(sln))/(v(ctp) - v(ctn)))", f"echo \"record: signal {UNITY} $&g\""]
-    # KLU met singular matrices in these DC analyses, so the default solver runs here.
-    return front_deck("model extraction: tap weight and victim gains, victim path transfer",
-                      base_codes(), vdd, timing, control)
+    sweeps += set_code("w1", TRANSFER_WEIGHT, vdd) + set_code("vw", UNITY, vdd)
+    sweeps += [f"dc vdiff {-SPAN_STEP_V} {SPAN_V} {SPAN_STEP_V}"] + gain_records(TRANSFER_WEIGHT, UNITY, 0, 2)
+    values = {"CODES": "\n".join(code_sources(base_codes(), FRONT_PORTS, vdd)), "SWEEPS": "\n".join(sweeps),
+              "UNITY": UNITY}
+    return "gains.sp", dict(values, **aggressor_values(timing))
 
 
 def gain_records(weight, victim, low, high):
@@ -458,42 +365,16 @@ def gain_records(weight, victim, low, high):
 def delay_deck(vdd):
     """Aggressor buffer and delay line on a 5 GHz pattern, tap followers as load."""
     bits = [0] * DELAY_LEAD + [1, 0] * 3
-    # KLU met a singular matrix in this deck's operating point at the slow
-    # corner and failed it at the fast one, so the default solver runs here.
-    lines = ["model extraction: alignment delay line against code",
-             ".include $ROOT/spice/levels/delay_line.sp", DELAY_OPTIONS,
-             SUPPLIES, source("ags", "agsp", "agsn", symbols_of(bits), 0.6, "vcc-0.15", 0.0),
-             "ragsp agsp aggp 50", "ragsn agsn aggn 50"]
-    lines += [f"vc_c{k} c{k} 0 0" for k in range(7)]
-    lines += ["xline aggp aggn t0p t0n t1p t1n t2p t2n c6 c5 c4 c3 c2 c1 c0 vbn_canc vcas vcc vdd 0 delay_line",
-              ".subckt tap_load inp inn vbn vcas vcc gnd",
-              "xqfp vcc  inp  efp  gnd npn13G2 Nx=1                    ; tap VGA input follower",
-              "xqfn vcc  inn  efn  gnd npn13G2 Nx=1",
-              "xqcp efp  vcas cfp  gnd npn13G2 Nx=1",
-              "xqcn efn  vcas cfn  gnd npn13G2 Nx=1",
-              "xmfp cfp  vbn  gnd  gnd sg13_lv_nmos w=4u l=0.5u ng=2 m=5  ; follower tail as in the FIR",
-              "xmfn cfn  vbn  gnd  gnd sg13_lv_nmos w=4u l=0.5u ng=2 m=5",
-              "xqlp colp efp  ep   gnd npn13G2 Nx=2                    ; degenerated lower pair of the tap VGA",
-              "xqln coln efn  en   gnd npn13G2 Nx=2",
-              "xrep ep   tail gnd  rppd w=1u l=2u                      ; VGA degeneration",
-              "xren en   tail gnd  rppd w=1u l=2u",
-              "xmtl tail vbn  gnd  gnd sg13_lv_nmos w=4u l=0.5u ng=2 m=10 ; VGA tail",
-              "xrcp vcc  colp gnd  rppd w=1u l=3.6u                    ; stands in for the quad's drop",
-              "xrcn vcc  coln gnd  rppd w=1u l=3.6u",
-              ".ends tap_load",
-              "xload0 t0p t0n vbn_canc vcas vcc 0 tap_load",
-              "xload1 t1p t1n vbn_canc vcas vcc 0 tap_load",
-              "xload2 t2p t2n vbn_canc vcas vcc 0 tap_load"]
-    lines += CONTROL_HEAD + ["save v(t0p) v(t0n) v(t1p) v(t1n) v(t2p) v(t2n) v(agsp) v(agsn)"]
     stop = (len(bits) * UI_PS + 400) * 1e-3
+    sweep = []
     for code in DELAY_CODES:
         for bit in range(7):
-            lines.append(f"alter vc_c{bit} dc = {vdd if (code >> bit) & 1 else 0}")
-        lines += [f"tran 0.5p {stop:.3f}n 0 {CANCELLER_STEP}", "let tap0 = v(t0p) - v(t0n)", "let tap1 = v(t1p) - v(t1n)",
-                  "let tap2 = v(t2p) - v(t2n)", "let source = v(agsp) - v(agsn)",
+            sweep.append(f"alter vc_c{bit} dc = {vdd if (code >> bit) & 1 else 0}")
+        sweep += [f"tran 0.5p {stop:.3f}n 0 {CANCELLER_STEP}", "let tap0 = v(t0p) - v(t0n)",
+                  "let tap1 = v(t1p) - v(t1n)", "let tap2 = v(t2p) - v(t2n)", "let source = v(agsp) - v(agsn)",
                   f"wrdata delay_{code}.txt source tap0 tap1 tap2"]
-    lines += CONTROL_TAIL
-    return "\n".join(lines) + "\n"
+    return "delay.sp", {"SOURCE": source("ags", "agsp", "agsn", symbols_of(bits), 0.6, "vcc-0.15", 0.0),
+                        "SWEEP": "\n".join(sweep)}
 
 
 def dfe_nets():
@@ -507,109 +388,35 @@ def clock_deck(vdd, timing):
     """Clock buffer with the lane's DFE and first divider as its load."""
     nets = dfe_nets()
     levels = lane.code_levels(base_codes())
-    code_nets = [net for net in nets if net in levels]
     supply = {"gnd": "0", "vcc_slice": "vcc"}
-    phase = timing["clock_delay_ps"]
-    lines = ["model extraction: clock buffer with its load", ".include $ROOT/spice/levels/dfe.sp",
-             OPTIONS, SUPPLIES,
-             f"vckp ck0p 0 PULSE({{vcc-0.5}} {{vcc+0.1}} {phase:.4g}p 25p 25p 75p 200p)",
-             f"vckn ck0n 0 PULSE({{vcc+0.1}} {{vcc-0.5}} {phase:.4g}p 25p 25p 75p 200p)",
-             "rckp ck0p ckp 50", "rckn ck0n ckn 50",
-             "* slicer inputs held at the summation node's level",
-             "vslp slps 0 {vcc-1.05}", "vsln slns 0 {vcc-1.05}", "rslp slps slp 50", "rsln slns sln 50"]
-    lines += [f"vc_{net} {net} 0 {vdd * levels[net]:.4g}" for net in code_nets]
-    lines += ["xckb ckp ckn ckep cken vbn_clk vcas vcc 0 clk_buf",
-              "xdfe " + " ".join(supply.get(net, net) for net in nets) + " dfe",
-              "xdiv ckep cken ip in qp qn qlp qln vbn_demux vcas vcc 0 div2 itail=0.4m ifollow=0.25m"]
-    lines += CONTROL_HEAD + ["save v(ckep) v(cken)", OPTRAN,
-                             f"tran 0.5p {CLOCK_SPAN_PS * 1e-3:.3f}n 0 {LANE_STEP}",
-                             "let clock = v(ckep) - v(cken)", "wrdata clock.txt clock"] + CONTROL_TAIL
-    return "\n".join(lines) + "\n"
+    codes = [f"vc_{net} {net} 0 {vdd * levels[net]:.4g}" for net in nets if net in levels]
+    return "clock.sp", {"PHASE": f"{timing['clock_delay_ps']:.4g}p", "CODES": "\n".join(codes),
+                        "DFE_NETS": " ".join(supply.get(net, net) for net in nets),
+                        "STOP": f"{CLOCK_SPAN_PS * 1e-3:.3f}n", "STEP": LANE_STEP}
 
 
 def monitor_deck(vdd, timing):
-    """Monitor phase delay, clock follower and slicer on the 5 GHz clock, every code in turn.
-
-    Each code starts from its own pseudo-transient, after which the delay
-    DAC's tuning node has settled.
-    """
-    phase = timing["clock_delay_ps"]
+    """Monitor phase delay, clock follower and slicer on the 5 GHz clock, every code in turn."""
     thresholds = [f"thr{bit}" for bit in range(7, -1, -1)]
     trims = [f"trim{bit}" for bit in range(6, -1, -1)]
     codes = trims + [f"{name}_b" for name in trims] + thresholds + [f"{name}_b" for name in thresholds]
-    lines = ["model extraction: monitor clock delay against code", ".include $ROOT/spice/levels/monitor_delay.sp"]
-    lines += [OPTIONS, SUPPLIES,
-              f"vckp ck0p 0 PULSE({{vcc-0.5}} {{vcc+0.1}} {phase:.4g}p 25p 25p 75p 200p)",
-              f"vckn ck0n 0 PULSE({{vcc+0.1}} {{vcc-0.5}} {phase:.4g}p 25p 25p 75p 200p)",
-              "rckp ck0p ckp 50", "rckn ck0n ckn 50",
-              "* slicer inputs held at the summation node's level, codes at zero",
-              "vslp slps 0 {vcc-1.05}", "vsln slns 0 {vcc-1.05}", "rslp slps slp 50", "rsln slns sln 50"]
-    lines += [f"vc_{name} {name} 0 {vdd if name.endswith('_b') else 0}" for name in codes]
-    lines += [f"vc_mdl{bit} mdl{bit} 0 0" for bit in range(7)]
-    lines += ["xdelay ckp ckn dckp dckn mdl6 mdl5 mdl4 mdl3 mdl2 mdl1 mdl0 vbn_slice vcas vcc vdd 0 monitor_delay",
-              "xshift dckp dckn mckp mckn vbn_slice vcas vcc 0 clk_follower",
-              "xslicer slp sln mckp mckn sqp sqn " + " ".join(codes) + " vbn_slice vcas vcc 0 comparator"]
-    lines += CONTROL_HEAD + ["save v(ckp) v(ckn) v(mckp) v(mckn)", OPTRAN]
+    sweep = []
     for code in MONITOR_CODES:
-        lines += [f"alter vc_mdl{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(7)]
-        lines += [f"tran 0.5p {CLOCK_SPAN_PS * 1e-3:.3f}n 0 {LANE_STEP}", "let clock = v(ckp) - v(ckn)",
+        sweep += [f"alter vc_mdl{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(7)]
+        sweep += [f"tran 0.5p {CLOCK_SPAN_PS * 1e-3:.3f}n 0 {LANE_STEP}", "let clock = v(ckp) - v(ckn)",
                   "let monitor = v(mckp) - v(mckn)", f"wrdata monitor_{code}.txt clock monitor"]
-    lines += CONTROL_TAIL
-    return "\n".join(lines) + "\n"
-
-
-def comparator_deck():
-    """A copy of the comparator's preamp at DC: transconductance, DAC units, offset sensitivities."""
-    lines = ["model extraction: comparator preamp gain, DAC units and mismatch sensitivities",
-             ".options noinit", SUPPLIES,
-             "vcm cm 0 {vcc-1.05}", "vin inp cm 0", "rinn cm inn 1",
-             "vlp vcc lp 0", "vln vcc ln 0",
-             "xrlp lp pre_p 0 rppd w=1u l=0.85u                 ; preamp load",
-             "xrln ln pre_n 0 rppd w=1u l=0.85u",
-             "xqcp pre_p vcc cas_p 0 npn13G2 Nx=1                ; preamp cascode",
-             "xqcn pre_n vcc cas_n 0 npn13G2 Nx=1",
-             "xqip cas_n inp emit_p 0 npn13G2 Nx=1               ; input pair",
-             "xqin cas_p inn emit_n 0 npn13G2 Nx=1",
-             "xrdeg emit_p emit_n 0 rppd w=1u l=3.55u            ; degeneration",
-             "xmtp emit_p vbn_slice 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=4   ; tail",
-             "xmtn emit_n vbn_slice 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=4",
-             "iinj emit_p 0 0",
-             "* one tail alone with its gate moved, and one unit of each DAC",
-             "vgt vbn_slice gt 0", "vdt dt 0 {vcc-1.9}",
-             "xmgt dt gt 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=4     ; copy of one tail",
-             "vdth dth 0 {vcc-1.7}",
-             "xith dth vbn_slice 0 0 sg13_lv_nmos w=0.35u l=4u m=1 ; threshold unit",
-             "vdtr dtr 0 {vcc-1.7}",
-             "xitr dtr vbn_slice 0 0 sg13_lv_nmos w=0.4u l=3.2u m=1 ; trim unit",
-             ".control", "set num_threads=1", "option numdgt=10",
-             "dc vin -2m 2m 1m",
-             "let idiff = i(vlp) - i(vln)",
-             "let gm = (idiff[4] - idiff[0])/4m",
-             "let tail = -i(vdt)[2]",
-             "echo \"record: preamp_gm $&gm\"",
-             "echo \"record: tail_a $&tail\"",
-             "op",
-             "let ithr = -i(vdth)",
-             "let itrim = -i(vdtr)",
-             "echo \"record: threshold_unit_a $&ithr\"",
-             "echo \"record: trim_unit_a $&itrim\"",
-             "dc iinj 0 1u 1u",
-             "let idiff = i(vlp) - i(vln)",
-             "let injected = idiff[1] - idiff[0]",
-             "echo \"record: injected_a $&injected\"",
-             "dc vgt -2m 2m 1m",
-             "let slope = abs((i(vdt)[4] - i(vdt)[0])/4m/i(vdt)[2])",
-             "echo \"record: tail_gm_over_id $&slope\"",
-             "echo \"record: done 1\"", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "monitor.sp", {"PHASE": f"{timing['clock_delay_ps']:.4g}p",
+                          "CODES": "\n".join(f"vc_{name} {name} 0 {vdd if name.endswith('_b') else 0}"
+                                             for name in codes),
+                          "SWEEP": "\n".join(sweep)}
 
 
 def simulate(runner, timing, vdd):
     # The canceller run is the longest, so it starts first and the other
     # decks share the second process.
-    jobs = [("canceller", canceller_deck(vdd, timing)), ("victim", victim_deck(vdd, timing)),
-            ("gains", gain_deck(vdd, timing)), ("delay", delay_deck(vdd)), ("monitor", monitor_deck(vdd, timing)),
-            ("clock", clock_deck(vdd, timing)), ("comparator", comparator_deck())]
+    jobs = [("canceller", *canceller_deck(vdd, timing)), ("victim", *victim_deck(vdd, timing)),
+            ("gains", *gain_deck(vdd, timing)), ("delay", *delay_deck(vdd)), ("monitor", *monitor_deck(vdd, timing)),
+            ("clock", *clock_deck(vdd, timing)), ("comparator", "comparator.sp", {})]
     runner.run(jobs)
 
 
@@ -813,20 +620,13 @@ def next_scale(table, step_mv, victim_mv, next_mv, measured):
 # Delay and clock reductions
 # ------------------------------------------------------------------------------
 
-def crossing_times(time_ps, signal):
-    above = signal > 0
-    index = np.nonzero(above[:-1] != above[1:])[0]
-    v0, v1 = signal[index], signal[index + 1]
-    return time_ps[index] + -v0 / (v1 - v0) * (time_ps[index + 1] - time_ps[index])
-
-
 def edge_delays(table, count):
     """Mean delay of each tap after the source over the last count edges."""
     time_ps = table["time"] * 1e12
-    source_edges = crossing_times(time_ps, table["source"])
+    source_edges = waves.crossings(time_ps, table["source"])
     delays = []
     for tap in ("tap0", "tap1", "tap2"):
-        out = crossing_times(time_ps, table[tap])
+        out = waves.crossings(time_ps, table[tap])
         if out.size != source_edges.size:
             raise ExtractError(f"{tap}: {out.size} edges for {source_edges.size} at the source")
         delays.append(float(np.mean(out[-count:] - source_edges[-count:])))
@@ -834,13 +634,7 @@ def edge_delays(table, count):
 
 
 def clock_instants(table, name, after_ps):
-    time_ps = table["time"] * 1e12
-    signal = table[name]
-    above = signal > 0
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    v0, v1 = signal[index], signal[index + 1]
-    rising = time_ps[index] + -v0 / (v1 - v0) * (time_ps[index + 1] - time_ps[index])
-    rising = rising[rising > after_ps]
+    rising = waves.crossings(table["time"] * 1e12, table[name], rising=True, after=after_ps)
     if rising.size < 2:
         raise ExtractError(f"{name} has fewer than two rising edges")
     return rising
@@ -855,15 +649,11 @@ def periodic_mean(times, period):
 
 def sweep_table(path, columns=("out",)):
     """Sweep column and the named columns of a DC wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise ExtractError(f"{path}: no such file")
-    with open(path) as handle:
-        names = handle.readline().split()
-        data = np.loadtxt(handle, ndmin=2)
-    if any(name not in names for name in columns) or data.shape[1] != len(names) or data.shape[0] < 4:
-        raise ExtractError(f"{path}: unexpected columns {names}")
-    return (data[:, 0],) + tuple(data[:, names.index(name)] for name in columns)
+    try:
+        table = waves.read(path, header=True, rows=4)
+        return (table.data[:, 0],) + tuple(table[name] for name in columns)
+    except waves.WaveError as error:
+        raise ExtractError(str(error)) from None
 
 
 def monotone_curve(codes, values, low, high):
@@ -1132,7 +922,7 @@ def main(argv=None):
     rerun = "--reduce" not in (argv or sys.argv[1:])
     try:
         result, _, _ = extract(folder, header, netlist, corner, temperature, vdd, rerun)
-    except (ExtractError, pf.ParamError, sim.BenchError, OSError, KeyError) as error:
+    except (ExtractError, pf.ParamError, sim.BenchError, waves.WaveError, OSError, KeyError) as error:
         print(f"extract.py: {error}", file=sys.stderr)
         return 1
     pf.write(folder / "model_params.txt", result, [f"written by model/extract.py at corner {corner}, {temperature:g} C"])

@@ -17,9 +17,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from model import digest
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-import digest  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 CORNERS = ROOT / "model" / "corners"

@@ -15,14 +15,11 @@ vx_model.sv computes the same sums.
 """
 
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import patterns  # noqa: E402
-from params import ParamError, code_table, compressed, next_scale, response_at  # noqa: E402
+from benches import patterns
+from model.params import ParamError, code_table, compressed, next_scale, response_at
 
 SPAN = 64
 BIN_MV = 0.05

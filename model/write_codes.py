@@ -18,9 +18,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+from model import digest
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-import digest  # noqa: E402
 
 TARGET = ROOT / "lane" / "model_codes.toml"
 CORNERS = ("tt", "slow", "fast")

@@ -1,15 +1,13 @@
 # ==============================================================================
 # test_budget.py  known answers for the budget's cursors, fit and energy
 # ==============================================================================
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "budget"))
-import budget  # noqa: E402
+from budget import budget
 
 CASES = Path(__file__).resolve().parent / "cases"
 

@@ -2,18 +2,15 @@
 # test_channel.py  channel model against its own S21, measurement helpers
 # ==============================================================================
 
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "channel"))
+from benches import sim
+from channel import make_channel, measure
 
-import make_channel  # noqa: E402
-import measure  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 PULSE_WIDTH = 100e-12
 PULSE_EDGE = 30e-12
@@ -23,12 +20,9 @@ FREQUENCY_POINTS = 2001
 
 
 def run_ngspice(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                            text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return result.stdout
+    deck = sim.write_deck(folder, name, text)
+    run, = sim.run_decks([deck])
+    return sim.checked(run, deck)
 
 
 def differential_source(wave):

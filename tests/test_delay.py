@@ -1,14 +1,11 @@
 # ==============================================================================
 # test_delay.py  known answers for the delay bench figures
 # ==============================================================================
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import delay as dl  # noqa: E402
+from benches import delay as dl
 
 PS = 1e-12
 SAMPLES = list(range(0, 128, 8)) + [127]

@@ -2,13 +2,10 @@
 # test_digest.py  digest of the sources that model runs read
 # ==============================================================================
 import hashlib
-import sys
-from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import digest as dg  # noqa: E402
+from model import digest as dg
 
 
 def tree(root, files):

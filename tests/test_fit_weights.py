@@ -1,14 +1,11 @@
 # ==============================================================================
 # test_fit_weights.py  known answers for the canceller weight fit
 # ==============================================================================
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import fit_weights as fw  # noqa: E402
+from benches import fit_weights as fw
 
 STEP = 1.0  # ps per sample
 BIT = 100   # samples per bit

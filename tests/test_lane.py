@@ -2,16 +2,11 @@
 # test_lane.py  known answers for the lane bench's codes and accounting
 # ==============================================================================
 import re
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import lane  # noqa: E402
-import patterns  # noqa: E402
-import sim  # noqa: E402
+from benches import lane, patterns, sim
 
 CODES = {
     "ctle": {"peak": 2},
@@ -96,30 +91,6 @@ def test_accounting_refuses_times_that_do_not_add_up():
         lane.accounting(RUSAGE.replace("Transient analysis time = 550.5", "Transient analysis time = 650.5"))
     with pytest.raises(sim.BenchError):
         lane.accounting(RUSAGE.replace("Transient load time = 460.25", "Transient load time = 560.25"))
-
-
-# waveform table
-
-def write_table(tmp_path, text):
-    path = tmp_path / "lane.txt"
-    path.write_text(text)
-    return path
-
-
-def test_read_table_keeps_the_last_row_of_a_repeated_time(tmp_path):
-    path = write_table(tmp_path, "time v(a)\n0 1\n1e-12 2\n1e-12 3\n2e-12 4\n")
-    table = lane.read_table(path)
-    assert table["time"].tolist() == [0, 1e-12, 2e-12]
-    assert table["v(a)"].tolist() == [1, 3, 4]
-
-
-def test_read_table_refuses_backward_time_and_short_rows(tmp_path):
-    with pytest.raises(sim.BenchError):
-        lane.read_table(write_table(tmp_path, "time v(a)\n0 1\n2e-12 2\n1e-12 3\n"))
-    with pytest.raises((sim.BenchError, ValueError)):
-        lane.read_table(write_table(tmp_path, "time v(a) v(b)\n0 1\n1e-12 2\n"))
-    with pytest.raises(sim.BenchError):
-        lane.read_table(write_table(tmp_path, "v(a) time\n0 1\n1e-12 2\n"))
 
 
 # stimulus

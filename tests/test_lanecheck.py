@@ -1,40 +1,15 @@
 # ==============================================================================
 # test_lanecheck.py  known answers for the lane measurements
 # ==============================================================================
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import lanecheck as lc  # noqa: E402
+from benches import lanecheck as lc
 
 
 def square(time, period, delay=0.0):
     return np.where(((time - delay) % period) < period / 2, 1.0, 0.0)
-
-
-# crossings
-
-def test_crossings_rising_and_falling_of_a_sine():
-    time = np.linspace(0, 1e-9, 20001)
-    wave = np.sin(2 * np.pi * 5e9 * time - 0.3)
-    rising = lc.crossings(time, wave, 0.0, rising=True)
-    falling = lc.crossings(time, wave, 0.0, rising=False)
-    assert rising[0] == pytest.approx(0.3 / (2 * np.pi * 5e9), abs=1e-15)
-    assert falling[0] == pytest.approx((0.3 + np.pi) / (2 * np.pi * 5e9), abs=1e-15)
-    assert len(rising) == 5
-
-
-def test_crossings_refuse_garbled_waveforms():
-    time = np.linspace(0, 1, 10)
-    with pytest.raises(lc.MeasureError):
-        lc.crossings(time, np.full(10, np.nan), 0.5)
-    with pytest.raises(lc.MeasureError):
-        lc.crossings(time, np.zeros(9), 0.5)
-    with pytest.raises(lc.MeasureError):
-        lc.crossings(time[::-1], np.zeros(10), 0.5)
 
 
 # word stream

@@ -1,15 +1,11 @@
 # ==============================================================================
 # test_logic.py  known answers for the logic bench's parsing and fits
 # ==============================================================================
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import logic  # noqa: E402
+from benches import logic
 
 RUN = """\
 vx_model: boundary 13, offsets -5.283 3.499 5.818 -3.333 -1.394 mV
@@ -137,7 +133,7 @@ def test_weight_codes_need_the_table():
 
 
 def test_apart_delay_of_the_typical_middle_case():
-    import params as pf
+    from model import params as pf
     typical = pf.read(logic.CASES_DIR / "model_params_fixture.txt")
     base, _, _ = logic.best_delay(typical)
     middle = logic.shifted_params(typical, typical["delay_ps"][64] - typical["delay_ps"][base])
@@ -151,7 +147,7 @@ def test_apart_delay_of_the_typical_middle_case():
 
 
 def test_apart_delay_fails_without_such_a_code():
-    import params as pf
+    from model import params as pf
     typical = pf.read(logic.CASES_DIR / "model_params_fixture.txt")
     flat = logic.tap_scaled_params(typical, 1e3)
     best, best_db, _ = logic.best_delay(flat)
@@ -178,7 +174,7 @@ def test_problem_db_of_a_known_quadratic():
 
 
 def test_optimum_codes_match_the_residual_figure():
-    import params as pf
+    from model import params as pf
     typical = pf.read(logic.CASES_DIR / "model_params_fixture.txt")
     codes, figure = logic.optimum_codes(typical, 97)
     assert codes.tolist() == [-9, 7, 3]
@@ -193,7 +189,7 @@ def test_optimum_codes_match_the_residual_figure():
 
 
 def test_optimum_on_the_rail_is_not_the_clipped_fit():
-    import params as pf
+    from model import params as pf
     rail = logic.tap_scaled_params(pf.read(logic.CASES_DIR / "model_params_fixture.txt"), 0.4)
     codes, figure = logic.optimum_codes(rail, 97)
     clipped = np.clip(logic.weight_codes(rail, logic.fitted_weights(rail, 97)), -31, 31)
@@ -203,7 +199,7 @@ def test_optimum_on_the_rail_is_not_the_clipped_fit():
 
 
 def test_optimum_codes_need_the_gain_table():
-    import params as pf
+    from model import params as pf
     typical = pf.read(logic.CASES_DIR / "model_params_fixture.txt")
     garbled = dict(typical, weight_gain=np.full(63, np.nan))
     with pytest.raises(logic.LogicError):
@@ -220,8 +216,7 @@ def test_case_list_holds_every_training_case_at_every_seed():
 
 # buffer trees of the timing estimate
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "rtl"))
-import fanout_tree  # noqa: E402
+from rtl import fanout_tree
 
 LIBERTY = """\
 library (demo) {
@@ -292,7 +287,7 @@ def linear_path(params, scale):
 
 
 def test_training_gain_follows_the_next_scale():
-    import params as pf
+    from model import params as pf
     typical = pf.read(logic.CASES_DIR / "model_params_tt.txt")
     assert logic.training_gain(linear_path(typical, 1.0)) == pytest.approx(1.0, abs=1e-6)
     assert logic.training_gain(linear_path(typical, 0.5)) == pytest.approx(0.5, abs=1e-6)
@@ -300,7 +295,7 @@ def test_training_gain_follows_the_next_scale():
 
 
 def test_training_code_rounds_down_to_the_gain():
-    import params as pf
+    from model import params as pf
     typical = pf.read(logic.CASES_DIR / "model_params_tt.txt")
     unity = int(typical["unity_code"])
     table = np.asarray(typical["victim_gain"])
@@ -311,7 +306,7 @@ def test_training_code_rounds_down_to_the_gain():
 
 
 def test_training_code_needs_the_gain_table():
-    import params as pf
+    from model import params as pf
     typical = pf.read(logic.CASES_DIR / "model_params_tt.txt")
     garbled = dict(typical, victim_gain=np.asarray(typical["victim_gain"])[:40])
     with pytest.raises(logic.LogicError):
@@ -319,7 +314,7 @@ def test_training_code_needs_the_gain_table():
 
 
 def test_register_args_carry_the_extraction():
-    import params as pf
+    from model import params as pf
     typical = pf.read(logic.CASES_DIR / "model_params_tt.txt")
     unity = int(typical["unity_code"])
     args = logic.register_args(typical)
@@ -329,7 +324,7 @@ def test_register_args_carry_the_extraction():
 
 
 def test_quiet_search_matches_the_model_figure_and_the_rail():
-    import params as pf
+    from model import params as pf
     typical = pf.read(logic.CASES_DIR / "model_params_tt.txt")
     problem = logic.quiet_problem(typical)
     codes, figure = logic.quiet_optimum_at(typical, problem, 97)

@@ -1,15 +1,12 @@
 # ==============================================================================
 # test_model_bench.py  result parsing and lane codes of the model bench
 # ==============================================================================
-import sys
 import tomllib
-from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import lane  # noqa: E402
-import model  # noqa: E402
+from benches import lane
+from benches import model
 
 RUN = """vx_model: boundary 5, offsets 0.000 0.000 0.000 0.000 0.000 mV
 result: trained = 1

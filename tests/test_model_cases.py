@@ -1,16 +1,14 @@
 # ==============================================================================
 # test_model_cases.py  committed parameter files against the tree
 # ==============================================================================
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-import digest as dg  # noqa: E402
-import make_params as mp  # noqa: E402
-import params as pf  # noqa: E402
+from model import digest as dg
+from model import make_params as mp
+from model import params as pf
 
 CASES = ROOT / "tests" / "cases"
 
@@ -27,8 +25,7 @@ def test_parameter_file_was_made_from_this_tree(name):
 # committed corner files in the model bench
 
 def test_model_bench_reads_its_own_corner(tmp_path, monkeypatch):
-    sys.path.insert(0, str(ROOT / "benches"))
-    import model as mb
+    from benches import model as mb
     monkeypatch.setattr(mb, "CORNER_PARAMS", tmp_path)
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* The cells of bench model\nr1 a b 1k\n")

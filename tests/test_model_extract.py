@@ -2,14 +2,14 @@
 # test_model_extract.py  reductions of the extraction runs
 # ==============================================================================
 import math
-import sys
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import extract as ex  # noqa: E402
+from benches import sim
+from model import extract as ex
 
 
 # delay line
@@ -315,3 +315,21 @@ def test_response_run_that_ends_early_fails(response_runs):
     short = {"time": victim_run["time"][:3000], "out": victim_run["out"][:3000]}
     with pytest.raises(ex.ExtractError):
         ex.reduce_responses(canceller, short, 1.0, table_mv, 10.0)
+
+
+# decks
+
+def test_every_deck_template_is_filled(tmp_path):
+    timing = ex.bench_timing()
+    jobs = [ex.canceller_deck(1.2, timing), ex.victim_deck(1.2, timing), ex.gain_deck(1.2, timing),
+            ex.delay_deck(1.2), ex.monitor_deck(1.2, timing), ex.clock_deck(1.2, timing), ("comparator.sp", {})]
+    for index, (template, values) in enumerate(jobs):
+        deck = sim.write_deck(tmp_path, f"deck{index}", (ex.TEMPLATES / template).read_text(),
+                              tmp_path / "header.spice", tmp_path / "cells.spice", values)
+        text = deck.read_text()
+        assert text.startswith("model extraction: ") and text.rstrip().endswith(".end")
+        assert sim.PLACEHOLDER.search(text) is None
+        for include in re.findall(r"^\.include (\S+)$", text, re.M)[2:]:
+            assert Path(include).is_file(), include
+    assert "tran 0.5p 9.8n 0 2p\n" in (tmp_path / "deck0.sp").read_text()
+    assert "wrdata victim.txt out\n" in (tmp_path / "deck1.sp").read_text()

@@ -2,15 +2,12 @@
 # test_model_eye.py  statistical eye, superposition and phase sweep
 # ==============================================================================
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import superpose as sp  # noqa: E402
-from test_model_params import example  # noqa: E402
+from model import superpose as sp
+from test_model_params import example
 
 
 # ISI distribution

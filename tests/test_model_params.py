@@ -1,14 +1,11 @@
 # ==============================================================================
 # test_model_params.py  parameter file reader and writer
 # ==============================================================================
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import params as pf  # noqa: E402
+from model import params as pf
 
 
 def example():

@@ -1,14 +1,11 @@
 # ==============================================================================
 # test_model_segments.py  pulse fits of the response run and mirrored gains
 # ==============================================================================
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import extract as ex  # noqa: E402
+from model import extract as ex
 
 GRID = np.arange(0.0, 1200.0, 2.0)
 

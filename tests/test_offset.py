@@ -1,15 +1,13 @@
 # ==============================================================================
 # test_offset.py  known answers for the offset bench measurements
 # ==============================================================================
+import ctypes
 import math
 import shutil
-import sys
-from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import offset  # noqa: E402
+from benches import offset
 
 
 def bisect(trip, low, high, steps):
@@ -148,25 +146,6 @@ def test_worst_refuses_a_missing_or_garbled_slicer():
         offset.worst(values)
 
 
-# clock edges
-
-def test_crossings_of_a_sine_in_both_directions():
-    times = [k * 1e-12 for k in range(1001)]
-    values = [math.sin(2 * math.pi * 5e9 * t - 0.3) for t in times]
-    rising = offset.crossings(times, values, True)
-    falling = offset.crossings(times, values, False)
-    assert rising[0] == pytest.approx(0.3 / (2 * math.pi * 5e9), abs=0.05e-12)
-    assert falling[0] == pytest.approx((0.3 + math.pi) / (2 * math.pi * 5e9), abs=0.05e-12)
-    assert len(rising) == 5 and len(falling) == 5
-
-
-def test_crossings_refuse_garbled_records():
-    with pytest.raises(offset.OffsetError):
-        offset.crossings([0.0, 1.0], [1.0], True)
-    with pytest.raises(offset.OffsetError):
-        offset.crossings([0.0, 0.0, 1.0], [-1.0, 1.0, -1.0], True)
-
-
 # search results
 
 def test_search_result_reads_every_code():
@@ -250,7 +229,7 @@ class FakeLibrary:
         self.bench, self.trips, self.lsb, self.step, self.latch = bench, trips, lsb, step, latch
 
     def value(self, name, time):
-        holder = (ctypes_double * 1)()
+        holder = (ctypes.c_double * 1)()
         self.bench._source(holder, time, name.encode(), 0, None)
         return holder[0]
 
@@ -272,7 +251,6 @@ class FakeLibrary:
             time += self.step
 
 
-ctypes_double = offset.ctypes.c_double
 TRIPS = {"evp": -2.3e-3, "evn": -25e-3, "odp": 7e-3, "odn": 0.4e-3, "mnt": -8.2e-3}
 
 

@@ -3,15 +3,13 @@
 # ==============================================================================
 
 import re
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
 
-import patterns  # noqa: E402
+from benches import patterns
 
 # a[n] = a[n-7] xor a[n-6] with a[-1] .. a[-7] all one, worked by hand:
 # a0..a5 = 1^1 = 0, a6 = a[-1]^a0 = 1, a7..a11 = 0, a12 = a5^a6 = 1,

@@ -1,15 +1,13 @@
 # ==============================================================================
 # test_suppression.py  known answers for the NEXT suppression bench
 # ==============================================================================
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import patterns  # noqa: E402
-import suppression as sp  # noqa: E402
+from benches import patterns
+from benches import suppression as sp
 
 CASES = Path(__file__).resolve().parent / "cases"
 TT_CODES = CASES / "suppression_codes_tt.toml"
@@ -260,7 +258,9 @@ def test_deck_runs_one_transient_from_a_pseudo_transient_start():
     assert text.count("\ntran ") == 1 and "tran 1p 2.79e-08 0 2p" in text
     assert ".options noinit klu" in text and "gear" not in text
     assert text.index("optran 0 0 0 20p 15n 0") < text.index("\ntran ")
-    assert text.count(" slicer_input\n") == 6 and "xdfe" not in text
+    assert ".include $ROOT/model/decks/slicer_preamps.sp\n" in text and "xdfe" not in text
+    load = (Path(__file__).resolve().parent.parent / "model" / "decks" / "slicer_preamps.sp").read_text()
+    assert load.count(" slicer_input\n") == 6
 
 
 def test_missing_codes_file_or_corner_fails(tmp_path):

@@ -3,16 +3,14 @@
 # ==============================================================================
 import math
 import os
-import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-import digest  # noqa: E402
-import write_codes as wc  # noqa: E402
+from model import digest
+from model import write_codes as wc
 
 CODES = """[bench]
 victim_seed = 127

@@ -13,8 +13,8 @@ the column's corner, the plan, the delay bench or the lane run.
 
 ``budget/budget.py`` fills the deck ``budget/deck.sp`` for each corner of the
 locked limits (tt, slow and fast, with the kit's corner models, temperature
-and supplies) and runs the three decks in ngspice, two at a time with one
-thread each. A deck holds two copies of the channel model, each with
+and supplies) and runs the three decks through the deck runner of
+``benches/sim.py``, two at a time with one thread each. A deck holds two copies of the channel model, each with
 ``pad_esd``, ``rx_term`` and the ``ctle`` loaded by copies of the summation
 node's input followers. One copy carries a far-end step on the victim with
 the aggressor quiet, and the other a step from the local aggressor with the

@@ -710,3 +710,36 @@ node with the kit's mismatch at slow.
    * - offset bench
      - One transient for table, search and check, with the search run from a callback, gave residuals up to 2.5 mV larger than a fresh check run at the same codes, because the input pair's self-heating still follows the earlier inputs a few cycles after a code step.
      - Not kept. The check still starts from its own operating point, balanced at the chosen codes.
+
+Deck runner and waveform reader
+===============================
+
+These notes were met while every ngspice run was moved to the deck runner of
+``benches/sim.py``, every wrdata table and crossing to ``benches/waves.py``
+and the extraction's decks to templates in ``model/decks``.
+
+.. list-table:: Deck runner and waveform reader
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - benches
+     - The table readers disagreed. The lane's reader let a NaN through and kept the last of repeated time stamps, the canceller fit refused a repeated time stamp, and the delay bench skipped its header line unread.
+     - One reader refuses every value that is not a finite number and a header that holds a number, and each caller keeps its own rule for the first column: repeated time stamps merged for transients, a strictly rising column for the canceller fit and the channel's frequencies.
+   * - benches
+     - The crossing searches disagreed on a sample exactly at the level. The offset bench counted it as above and the others as below, and the delay bench kept a crossing by the end of its interval where the extraction kept it by its interpolated time.
+     - One search counts a sample at the level as below and keeps a crossing by its interpolated time. A waveform that passes through the level gives the same time either way.
+   * - offset bench
+     - The child process of each transient ran ``benches/offset.py`` by its path, which cannot import the bench package from the script's own folder.
+     - The child runs as ``python3 -m benches.offset`` from the project root, as every bench command does.
+   * - offset bench
+     - A unit test reached ctypes through the bench module and failed once the shared-library types moved to the runner.
+     - The test imports ctypes itself.
+   * - extraction
+     - The template folder first took the name ``DECKS``, which already named the deck list that a reduction without runs reads back.
+     - The folder is ``TEMPLATES``.
+   * - suppression bench
+     - Its deck test counted the slicer load's lines in the deck, which now includes them from ``model/decks/slicer_preamps.sp``, the extraction's own file.
+     - The test checks the include line and counts the lines in that file.

@@ -544,7 +544,7 @@ every case. It prints ``failures``, ``cases``, ``unknown_outputs`` and
 runs on the parameter files of the typical corner at 27, 0 and 100 C in
 ``tests/cases``, and every case misses when one of them is absent. The
 training cases run at each model seed of a fixed list (3 to 10), the others
-at seed 3 unless they set their own, and ``python3 benches/logic.py --out DIR
+at seed 3 unless they set their own, and ``python3 -m benches.logic --out DIR
 --seed N`` moves the latter to another seed outside the sign-off flow. The
 training cases set the phase sweep to half its codes and the lag groups to a
 quarter of their samples (``+quick_lag``) to save time, because the lag cases

@@ -177,6 +177,14 @@ that every failing item stands in `signoff/pending`, which `make test`
 prints. While designing, one bench at one corner is run with
 `signoff sim signoff/vanext.toml BENCH --corner tt`.
 
+The Python of `benches/`, `model/`, `budget/` and `channel/` forms packages
+that import each other by name, so every script runs from the project root
+as a module, for example `python3 -m benches.logic --out DIR`. Every ngspice
+run goes through the deck runner in `benches/sim.py`, which fills a deck
+template's placeholders, holds ngspice to one thread, retries a failed start
+and fails a run on an error in its log. Every table that a deck writes with
+`wrdata` is read, and every crossing found, by `benches/waves.py`.
+
 Runs outside CI and single benches are make targets, and the next table lists them.
 
 | Target | Run |
@@ -196,13 +204,13 @@ Runs outside CI and single benches are make targets, and the next table lists th
 |---|---|
 | `spice/` | leaf blocks, one subcircuit a file |
 | `rtl/` | the slice's logic in SystemVerilog (`doc/logic.rst`) |
-| `model/` | the real-number model and its block extraction |
+| `model/` | the real-number model, its block extraction and the extraction's deck templates in `model/decks` |
 | `budget/` | the Python budget |
 | `corners/` | configurations of the crossed corners |
 | `spice/levels/` | netlists above the leaves: delay line, FIR, canceller, DFE, HBT demux, monitor, lane |
 | `spice/behavioural/` | behavioural stand-ins with the leaves' ports, used to close the lane before the transistor blocks |
 | `channel/` | channel generator and its generated netlist |
-| `benches/` | bench decks, the bench runner and the lane bench |
+| `benches/` | bench decks, the deck runner, the waveform reader and the lane bench |
 | `lane/` | codes set by hand for `lane_tt`, and the model's codes for the suppression bench |
 | `tests/` | unit tests of the measurements and generators, model parameter files for the logic bench, planted faults |
 | `signoff/` | signoff configuration, locked limits and the pending list |

@@ -226,7 +226,7 @@ STANDARD = ("ROOT", "POWER_UP", "START")
 def fill(text, values):
     """Template text with its $NAME placeholders replaced by values.
 
-    $ROOT, $POWER_UP and $START are left to compose(). A placeholder that no
+    $ROOT, $POWER_UP and $START are left to expand(). A placeholder that no
     value fills, and a value that no placeholder takes, are refused, so a
     misspelt name fails before ngspice sees the deck.
     """
@@ -261,8 +261,8 @@ def compose(template, header, netlist):
 def write_deck(folder, name, text, header=None, netlist=None, values=None):
     """NAME.sp in folder from template text, filled, behind header and netlist when given.
 
-    Without a header and netlist the text is a whole deck and is written as
-    it stands once filled.
+    Without a header and netlist the text is a whole deck, written once
+    filled and expanded.
     """
     if values is not None:
         text = fill(text, values)

@@ -442,12 +442,15 @@ class Runner:
             for out in outputs:
                 (self.folder / out).unlink(missing_ok=True)
             decks.append(sim.write_deck(self.folder, name, deck(self.circuit, lines), self.header, self.netlist))
-        for path, result in zip(decks, sim.run_decks(decks, self.jobs)):
-            try:
-                sim.checked(result, path)
-            except sim.BenchError as error:
-                raise FitError(str(error)) from None
-            path.with_suffix(".done").touch()
+        try:
+            sim.run_decks(decks, self.jobs, check=self._finished)
+        except sim.BenchError as error:
+            raise FitError(str(error)) from None
+
+    @staticmethod
+    def _finished(deck, run):
+        sim.checked(run, deck)
+        deck.with_suffix(".done").touch()
 
     def wave(self, name):
         time, value = read_wave(self.folder / name)

@@ -324,17 +324,36 @@ def figures(log_text, may_fail=()):
 # Runs
 # ------------------------------------------------------------------------------
 
-def run_decks(decks, jobs=1, note=print):
+def run_decks(decks, jobs=1, note=print, check=None):
     """Run deck files, at most `jobs` ngspice processes at a time, in the order given.
 
     Each runs as ngspice() runs it, retries included, in its own folder,
-    which must hold its .spiceinit. The Runs come back in the same order,
-    failed ones too, so the caller judges every log.
+    which must hold its .spiceinit. The Runs come back in the same order.
+    check(deck, run), when given, judges each run as it ends, and once it
+    raises no further deck starts and its error is raised when the running
+    ones have ended. Without it failed runs come back too.
     """
     if jobs < 1:
         raise BenchError("at least one ngspice run at a time")
+    decks = list(decks)
+    runs = [None] * len(decks)
+    failures = []
+
+    def work(index):
+        if failures:
+            return
+        runs[index] = ngspice(decks[index], note=note)
+        if check is not None:
+            try:
+                check(decks[index], runs[index])
+            except Exception as error:
+                failures.append(error)
+
     with ThreadPoolExecutor(jobs) as pool:
-        return list(pool.map(lambda deck: ngspice(deck, note=note), decks))
+        list(pool.map(work, range(len(decks))))
+    if failures:
+        raise failures[0]
+    return runs
 
 
 def checked(run, deck, may_fail=(), strict=False):

@@ -743,3 +743,9 @@ and the extraction's decks to templates in ``model/decks``.
    * - suppression bench
      - Its deck test counted the slicer load's lines in the deck, which now includes them from ``model/decks/slicer_preamps.sp``, the extraction's own file.
      - The test checks the include line and counts the lines in that file.
+   * - deck runner
+     - The first batch runner ran every deck of a batch before it judged any, so the canceller fit went on to its pulse deck after its sweep deck had failed, where it had stopped at once before.
+     - A check judges each run as it ends, and once it fails no further deck of the batch starts.
+   * - canceller fit
+     - ``benches/fit_weights.py`` fails in its first sweep at tt on this tree, before and after the move, with ``Error: RHS "mag((v(sump) - v(sumn))/(v(ctlep) - v(ctlen)))" invalid``. The canceller bench takes its circuit from ``benches/suppression.sp``, whose summation outputs are ``slp`` and ``sln`` and whose CTLE outputs are ``ctp`` and ``ctn``, and the fit still probes the older names.
+     - Not mended here. The fit's hand codes in ``lane/hand_codes.toml`` come from runs before the bench changed.

@@ -206,3 +206,19 @@ def test_a_batch_keeps_its_order_and_retries_each_deck(fake, monkeypatch):
         sim.checked(failed, decks[1])
     with pytest.raises(sim.BenchError):
         sim.run_decks(decks, jobs=0)
+
+
+def test_a_failed_check_stops_the_decks_not_yet_started(fake, monkeypatch):
+    monkeypatch.setenv("FAKE_LIMIT_PS", "0")
+    first = fake / "plain.sp"
+    first.write_text("test deck\nv1 a 0 1\n.control\ntran 1p 1n\n.endc\n.end\n")
+    second = deck(fake, "5p")
+    with pytest.raises(sim.BenchError):
+        sim.run_decks([first, second], jobs=1, note=lambda line: None,
+                      check=lambda path, run: sim.checked(run, path))
+    assert calls(fake) == 1 and not (fake / "clock.log").exists()
+    monkeypatch.setenv("FAKE_LIMIT_PS", "20")
+    checked = []
+    runs = sim.run_decks([second, second], jobs=1, note=lambda line: None,
+                         check=lambda path, run: checked.append(sim.checked(run, path)))
+    assert len(runs) == 2 and len(checked) == 2

@@ -806,3 +806,42 @@ decks with the drain levels printed.
    * - cascode headroom
      - vcas sits about 0.16 V higher at tt and 0.21 V at ``slow_cold`` than before, which moves every cascode closer to saturation. In a 2 ns transient of the DFE timing deck the clock buffer's output cascodes reach 0.10 V forward at slow and 0.27 V at ``slow_cold``, and in an operating point of the summation node deck its output cascodes sit 0.19 V forward at slow and 0.32 V at ``slow_cold`` before any signal swing.
      - Open for the summation node's output, whose common mode is 1.12 V at ``slow_cold``. Every other cascode seen stays below 0.3 V forward.
+
+Deck runner and waveform reader
+===============================
+
+These notes were met while every ngspice run was moved to the deck runner of
+``benches/sim.py``, every wrdata table and crossing to ``benches/waves.py``
+and the extraction's decks to templates in ``model/decks``.
+
+.. list-table:: Deck runner and waveform reader
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - benches
+     - The table readers disagreed. The lane's reader let a NaN through and kept the last of repeated time stamps, the canceller fit refused a repeated time stamp, and the delay bench skipped its header line unread.
+     - One reader refuses every value that is not a finite number and a header that holds a number, and each caller keeps its own rule for the first column: repeated time stamps merged for transients, a strictly rising column for the canceller fit and the channel's frequencies.
+   * - benches
+     - The crossing searches disagreed on a sample exactly at the level. The offset bench counted it as above and the others as below, and the delay bench kept a crossing by the end of its interval where the extraction kept it by its interpolated time.
+     - One search counts a sample at the level as below and keeps a crossing by its interpolated time. A waveform that passes through the level gives the same time either way.
+   * - offset bench
+     - The child process of each transient ran ``benches/offset.py`` by its path, which cannot import the bench package from the script's own folder.
+     - The child runs as ``python3 -m benches.offset`` from the project root, as every bench command does.
+   * - offset bench
+     - A unit test reached ctypes through the bench module and failed once the shared-library types moved to the runner.
+     - The test imports ctypes itself.
+   * - extraction
+     - The template folder first took the name ``DECKS``, which already named the deck list that a reduction without runs reads back.
+     - The folder is ``TEMPLATES``.
+   * - suppression bench
+     - Its deck test counted the slicer load's lines in the deck, which now includes them from ``model/decks/slicer_preamps.sp``, the extraction's own file.
+     - The test checks the include line and counts the lines in that file.
+   * - deck runner
+     - The first batch runner ran every deck of a batch before it judged any, so the canceller fit went on to its pulse deck after its sweep deck had failed, where it had stopped at once before.
+     - A check judges each run as it ends, and once it fails no further deck of the batch starts.
+   * - canceller fit
+     - ``benches/fit_weights.py`` fails in its first sweep at tt on this tree, before and after the move, with ``Error: RHS "mag((v(sump) - v(sumn))/(v(ctlep) - v(ctlen)))" invalid``. The canceller bench takes its circuit from ``benches/suppression.sp``, whose summation outputs are ``slp`` and ``sln`` and whose CTLE outputs are ``ctp`` and ``ctn``, and the fit still probes the older names.
+     - Not mended here. The fit's hand codes in ``lane/hand_codes.toml`` come from runs before the bench changed.

@@ -2,6 +2,7 @@ comparator bench: clock to output, DAC steps, sensitivity and supply current
 * ==============================================================================
 * comparator.sp  slicer and clock buffer testbench
 * ==============================================================================
+.include $ROOT/benches/slicer_drive.sp
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -28,29 +29,33 @@ xclock ckp      ckn      ck2p     ck2n  vbn  vcas  vcc_clock  0  clk_buf
 * ------------------------------------------------------------------------------
 * Data
 * ------------------------------------------------------------------------------
-* 10 Gb/s behind 50 Ohm per side, 25 ps edges, common mode vcc - 1.05 V. The
-* sampled bits alternate between off + amp and off - amp, and the bit ahead of
-* each one sits at the opposite level (off -+ odd). tdata centres the sampled
-* bits on the rising clock edges at the comparator pins. A lead-in holds the
-* input at off for the operating point, because the self-heating of the input
-* pair keeps any imbalance there for nanoseconds and would show as offset. The
-* DC tests step voffp and voffn during the run.
+* 10 Gb/s with 25 ps edges, as a differential voltage that a copy of the
+* summation node turns into current in its loads, so the slicer sees the
+* lane's common level and the output follower's drive. The sampled bits
+* alternate between off + amp and off - amp, and the bit ahead of each one
+* sits at the opposite level (off -+ odd). tdata centres the sampled bits on
+* the rising clock edges at the comparator pins. A lead-in holds the input at
+* off for the operating point, because the self-heating of the input pair
+* keeps any imbalance there for nanoseconds and would show as offset. The DC
+* tests step voffp and voffn during the run.
 .param off = 0  amp = 0.14  odd = 0.14  tdata = 10p
-.param cm = {vcc-1.05}
-vdp    dp_src   0       pwl(0 {cm-odd/2} 25p {cm+amp/2} 100p {cm+amp/2}
-+                           125p {cm+odd/2} 200p {cm+odd/2} 225p {cm-amp/2}
-+                           300p {cm-amp/2} 325p {cm-odd/2} 400p {cm-odd/2})
+vdp    dp_src   0       pwl(0 {-odd/2} 25p {amp/2} 100p {amp/2}
++                           125p {odd/2} 200p {odd/2} 225p {-amp/2}
++                           300p {-amp/2} 325p {-odd/2} 400p {-odd/2})
 +                           r=0 td={tdata}
-vdn    dn_src   0       pwl(0 {cm+odd/2} 25p {cm-amp/2} 100p {cm-amp/2}
-+                           125p {cm-odd/2} 200p {cm-odd/2} 225p {cm+amp/2}
-+                           300p {cm+amp/2} 325p {cm+odd/2} 400p {cm+odd/2})
+vdn    dn_src   0       pwl(0 {odd/2} 25p {-amp/2} 100p {-amp/2}
++                           125p {-odd/2} 200p {-odd/2} 225p {amp/2}
++                           300p {amp/2} 325p {odd/2} 400p {odd/2})
 +                           r=0 td={tdata}
 vleadp dp_lead  dp_src  pwl(0 {odd/2} 20p {odd/2} 45p 0)
 vleadn dn_lead  dn_src  pwl(0 {-odd/2} 20p {-odd/2} 45p 0)
 voffp  dp_set   dp_lead {off/2}
 voffn  dn_set   dn_lead {-off/2}
-rdp    dp_set   dp      50
-rdn    dn_set   dn      50
+xdrive dp_set   dn_set  dp dn vbn_sum vbn_canc vcas vcc vdd 0 slicer_drive
+
+* The lane's summation node also drives the other four slicers.
+cwdp   dp       0       100f                                  ; four slicer inputs and wiring, 125 fF with the one under test
+cwdn   dn       0       100f                                  ; four slicer inputs and wiring, 125 fF with the one under test
 
 * ------------------------------------------------------------------------------
 * Codes
@@ -163,12 +168,17 @@ optran 0 0 0 20p 15n 0
 * ------------------------------------------------------------------------------
 * Clock to output
 * ------------------------------------------------------------------------------
-* A first run finds the buffer delay, so that the data is centred on the edges.
-* Results are kept in variables because every run starts a new plot.
+* A first run finds the buffer delay and the summation node's delay, so that
+* the data is centred on the edges at the comparator pins. Results are kept in
+* variables because every run starts a new plot.
 tran 2p 0.6n
 let ckd = v(ck2p) - v(ck2n)
+let sent = v(dp_set) - v(dn_set)
+let pins = v(dp) - v(dn)
 meas tran tedge when ckd=0 rise=2
-let shift = tedge - 262.5p
+meas tran tsent when sent=0 fall=1 td=100p
+meas tran tpins when pins=0 fall=1 td=100p
+let shift = tedge - 262.5p - (tpins - tsent)
 alterparam tdata = $&shift
 reset
 optran 0 0 0 20p 15n 0
@@ -304,10 +314,10 @@ let thr_lsb_mv = (trips[2] - trips[3])/200*1e3
 let trim_lsb_mv = (trips[4] - trips[5])/127*1e3
 let offset_mv = (trips[0] + trips[1])/2*1e3
 let hysteresis_mv = (trips[0] - trips[1])*1e3
-echo "figure: thr_lsb_mv = $&thr_lsb_mv"
-echo "figure: trim_lsb_mv = $&trim_lsb_mv"
-echo "figure: offset_mv = $&offset_mv"
-echo "figure: hysteresis_mv = $&hysteresis_mv"
+set thr_lsb = "$&thr_lsb_mv"
+set trim_lsb = "$&trim_lsb_mv"
+set offset = "$&offset_mv"
+set hysteresis = "$&hysteresis_mv"
 let centre = (trips[0] + trips[1])/2
 set centre = "$&centre"
 
@@ -352,6 +362,81 @@ repeat 6
   end
 end
 let sensitivity_mv = exp($hi)*1e3
+set sensitivity = "$&sensitivity_mv"
+
+* ------------------------------------------------------------------------------
+* Input level and input tails
+* ------------------------------------------------------------------------------
+* The input is held at balance, then at +0.3 V and -0.3 V, the bottom of a
+* 0.6 Vppd swing on each side in turn, for 3 ns each, which covers the input
+* pair's self-heating. Each tail's current is averaged over one clock period
+* there, and benches/slicer_level.py compares the bottom with balance.
+alterparam amp = 0
+alterparam odd = 0
+alterparam off = 0
+reset
+optran 0 0 0 20p 15n 0
+delete all
+save all @n.xdut.xmtp.nsg13_lv_nmos[ids] @n.xdut.xmtn.nsg13_lv_nmos[ids]
+stop when time = 3n
+stop when time = 6n
+tran 4p 9n
+alter voffp dc = 0.15
+alter voffn dc = -0.15
+resume
+alter voffp dc = -0.15
+alter voffn dc = 0.15
+resume
+let tailp = @n.xdut.xmtp.nsg13_lv_nmos[ids]
+let tailn = @n.xdut.xmtn.nsg13_lv_nmos[ids]
+let level = (v(dp) + v(dn))/2
+let pinsdiff = v(dp) - v(dn)
+meas tran input_cm avg level from=2.8n to=3n
+meas tran tailp_mid avg tailp from=2.8n to=3n
+meas tran tailn_mid avg tailn from=2.8n to=3n
+meas tran swing_high avg pinsdiff from=5.8n to=6n
+meas tran tailn_low avg tailn from=5.8n to=6n
+meas tran drainn_low avg v(xdut.emit_n) from=5.8n to=6n
+meas tran swing_low avg pinsdiff from=8.8n to=9n
+meas tran tailp_low avg tailp from=8.8n to=9n
+meas tran drainp_low avg v(xdut.emit_p) from=8.8n to=9n
+meas tran drain_mid avg v(xdut.emit_p) from=2.8n to=3n
+if abs(swing_high - 0.3) > 0.015
+  echo "Error: $&swing_high V at the pins for a 0.3 V step"
+end
+if abs(swing_low + 0.3) > 0.015
+  echo "Error: $&swing_low V at the pins for a -0.3 V step"
+end
+
+* DAC steps, offset and sensitivity are referred to the comparator pins
+* through the drive's DC gain.
+let gain = (swing_high - swing_low)/0.6
+let thr_lsb_mv = $thr_lsb*gain
+let trim_lsb_mv = $trim_lsb*gain
+let offset_mv = $offset*gain
+let hysteresis_mv = $hysteresis*gain
+let sensitivity_mv = $sensitivity*gain
+echo "figure: drive_gain = $&gain"
+echo "figure: thr_lsb_mv = $&thr_lsb_mv"
+echo "figure: trim_lsb_mv = $&trim_lsb_mv"
+echo "figure: offset_mv = $&offset_mv"
+echo "figure: hysteresis_mv = $&hysteresis_mv"
 echo "figure: sensitivity_mv = $&sensitivity_mv"
+let input_cm_v = input_cm
+let tail_drain_v = drain_mid
+let tail_p_mid_ua = tailp_mid*1e6
+let tail_p_low_ua = tailp_low*1e6
+let tail_n_mid_ua = tailn_mid*1e6
+let tail_n_low_ua = tailn_low*1e6
+let drain_p_low_v = drainp_low
+let drain_n_low_v = drainn_low
+echo "figure: input_cm_v = $&input_cm_v"
+echo "figure: tail_drain_v = $&tail_drain_v"
+echo "figure: tail_p_mid_ua = $&tail_p_mid_ua"
+echo "figure: tail_p_low_ua = $&tail_p_low_ua"
+echo "figure: tail_n_mid_ua = $&tail_n_mid_ua"
+echo "figure: tail_n_low_ua = $&tail_n_low_ua"
+echo "figure: drain_p_low_v = $&drain_p_low_v"
+echo "figure: drain_n_low_v = $&drain_n_low_v"
 .endc
 .end

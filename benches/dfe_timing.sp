@@ -4,6 +4,7 @@ DFE and HBT demux timing through the clock buffer with PRBS4 check
 * ==============================================================================
 .include $ROOT/spice/levels/dfe.sp
 .include $ROOT/spice/levels/demux_hbt.sp
+.include $ROOT/benches/slicer_drive.sp
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -48,7 +49,7 @@ vmdl1 mdl1 0 0
 vmdl0 mdl0 0 0
 
 * ------------------------------------------------------------------------------
-* Data, 10 Gb/s PRBS4 at L2 through 50 Ohm per side, 30 ps edges
+* Data, 10 Gb/s PRBS4 through the summation node's loads, 30 ps edges
 * ------------------------------------------------------------------------------
 * PRBS4 (x^4 + x^3 + 1, register all ones) repeats every 15 bits. The
 * differential level of bit n is h0 b(n) + h1 b(n-1) with b = +-1, h0 = 60 mV
@@ -58,20 +59,24 @@ vmdl0 mdl0 0 0
 * and one cycle back, and the selects), and the input carries no ISI beyond
 * one bit. PRBS4 holds every 4-bit history that moves a mux output, and its odd
 * length puts each one on both halves within two periods.
-* tdata puts the bit centres on the buffered CK crossings at tt, even bits on
-* the rising ones.
-.param tdata = 23p
-vdcm dcm 0 {vcc-1.05}
-vdp  dsp dcm pwl(0p -0.01 35p -0.01 65p -0.05 235p -0.05 265p 0.01 335p 0.01 365p -0.01 435p -0.01
+* The data voltage drives a copy of the summation node as a current into its
+* loads, so the comparators see the lane's common level and the output
+* follower's drive. tdata puts the bit centres on the buffered CK crossings at
+* tt, even bits on the rising ones, with the 12 ps from source to pins taken off.
+.param tdata = 11p
+vdp  dsp 0 pwl(0p -0.01 35p -0.01 65p -0.05 235p -0.05 265p 0.01 335p 0.01 365p -0.01 435p -0.01
 +                465p -0.05 535p -0.05 565p 0.01 635p 0.01 665p 0.05 735p 0.05 765p -0.01 835p -0.01
 +                865p 0.01 935p 0.01 965p -0.01 1035p -0.01 1065p 0.01 1135p 0.01 1165p 0.05 1435p 0.05
 +                1465p -0.01 1500p -0.01) r=0 td={tdata}
-vdn  dsn dcm pwl(0p 0.01 35p 0.01 65p 0.05 235p 0.05 265p -0.01 335p -0.01 365p 0.01 435p 0.01
+vdn  dsn 0 pwl(0p 0.01 35p 0.01 65p 0.05 235p 0.05 265p -0.01 335p -0.01 365p 0.01 435p 0.01
 +                465p 0.05 535p 0.05 565p -0.01 635p -0.01 665p -0.05 735p -0.05 765p 0.01 835p 0.01
 +                865p -0.01 935p -0.01 965p 0.01 1035p 0.01 1065p -0.01 1135p -0.01 1165p -0.05 1435p -0.05
 +                1465p 0.01 1500p 0.01) r=0 td={tdata}
-rdp  dsp inp 50
-rdn  dsn inn 50
+xdrive dsp dsn inp inn vbn_sum vbn_canc vcas vcc vdd 0 slicer_drive
+
+* The lane's summation node also drives the monitor comparator.
+cw_inp inp 0 40f                                          ; monitor slicer input and wiring, 125 fF with the four comparators
+cw_inn inn 0 40f                                          ; monitor slicer input and wiring, 125 fF with the four comparators
 
 * ------------------------------------------------------------------------------
 * Comparator codes
@@ -234,7 +239,7 @@ option klu
 
 * Only the vectors that the measurement reads are kept. With every node in the
 * plot the crossing loops below took 28 of the bench's 122 CPU seconds at tt.
-save v(ckep) v(cken) v(xdmx.ip) v(xdmx.in) v(xdmx.qp) v(xdmx.qn) v(xdmx.jp) v(xdmx.jn)
+save v(inp) v(inn) v(ckep) v(cken) v(xdmx.ip) v(xdmx.in) v(xdmx.qp) v(xdmx.qn) v(xdmx.jp) v(xdmx.jn)
 + v(xdfe.mev_p) v(xdfe.mev_n) v(xdfe.mod_p) v(xdfe.mod_n) v(dep) v(den) v(dop) v(don)
 + v(xdmx.eap) v(xdmx.ean) v(xdmx.ebp) v(xdmx.ebn) v(xdmx.oap) v(xdmx.oan) v(xdmx.obp) v(xdmx.obn)
 + v(c125p) v(c125n) v(d0p) v(d0n) v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n)
@@ -276,6 +281,7 @@ let w_b7  = v(d7p) - v(d7n)
 let idfe = -mean(i(vcc_dfe)) * 1e3
 let idmx = -mean(i(vcc_dmx)) * 1e3
 let iclk = -mean(i(vcc_clk)) * 1e3
+let input_cm_v = mean(v(inp) + v(inn)) / 2
 
 * ------------------------------------------------------------------------------
 * Crossing times after start-up
@@ -534,5 +540,6 @@ echo "figure: bit_offset = $&bestoff"
 echo "figure: current_dfe_ma = $&idfe"
 echo "figure: current_demux_ma = $&idmx"
 echo "figure: current_clock_ma = $&iclk"
+echo "figure: input_cm_v = $&input_cm_v"
 .endc
 .end

@@ -29,6 +29,8 @@ LANE_CM_V = {
     "fast":     1.4009,
     "fast_hot": 1.2228,
     "slow_bcs": 1.2225,
+    "slow_cold": 1.1067,
+    "fast_wcs": 1.3105,
 }
 
 

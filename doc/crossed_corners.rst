@@ -64,8 +64,11 @@ merged, and were not repeated with them. The ``bias``, ``dfe_timing``,
 runs at ``slow_bcs`` and ``fast_wcs`` were repeated on 21 December 2026,
 after the bench's tap-edge measurement was mended (section 3), with
 ``signoff sim corners/slow_bcs.toml delay --corner slow_bcs`` and
-``signoff sim corners/fast_wcs.toml delay --corner fast_wcs``. The next
-table gives each bench's outcome and its deciding figures.
+``signoff sim corners/fast_wcs.toml delay --corner fast_wcs``. The
+``dfe_timing`` runs were repeated on 23 December 2026 with the comparators
+behind a copy of the summation node, with ``signoff sim corners/NAME.toml
+dfe_timing --corner NAME`` at each crossing. The next table gives each
+bench's outcome and its deciding figures.
 
 .. list-table:: Crossed-corner runs
    :header-rows: 1
@@ -107,10 +110,10 @@ table gives each bench's outcome and its deciding figures.
      - 18.8 ps, 1.7 mV
      - 15.0 ps, 0.49 mV
    * - ``dfe_timing``
-     - met: loop margin 69.2 ps, hold 25.8 ps, 0 errors
-     - met with a 10 ps pseudo-transient step (see below)
-     - met with a 10 ps pseudo-transient step (see below)
-     - met: every row
+     - met: loop margin 69.3 ps, hold 25.8 ps, 0 errors
+     - met: 73.4 ps, 21.1 ps, 0 errors
+     - met: 65.5 ps, 26.8 ps, 0 errors
+     - met: 74.7 ps, 20.0 ps, 0 errors
    * - ``cmos_side``
      - met: duty 50.3 %, 0 errors
      - met: 51.5 %, 0 errors
@@ -145,10 +148,11 @@ at the three locked and four crossed corners with no error, the highest at
 ``slow_bcs``.
 
 The DFE timing bench's pseudo-transient operating point at 20 ps steps hit
-NaN in the HBT self-heating at ``fast_hot`` and ``slow_bcs``. At 10 ps steps
-it passes at every crossing with every row met, but then fails at the locked
-slow corner, so the bench keeps 20 ps and these two crossings stay a listed
-failure of the operating point, not of the circuit.
+NaN in the HBT self-heating at ``fast_hot`` and ``slow_bcs`` in the first
+runs, and at 10 ps it failed at the locked slow corner. The start itself is
+unchanged, and on the later tree it finds the operating point at 20 ps at
+the three locked corners and at all four crossings, with the comparators
+behind the summation node's copy and, at ``fast_hot``, also before it.
 
 The bias block misses its own mirror-error row at ``slow_cold`` (3.42 %
 against 2 %) and comes close at ``fast_hot`` (1.97 %), in both the first and

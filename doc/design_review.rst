@@ -416,9 +416,28 @@ summation node's layout, which are not built yet, and they stand in
      - The slicer benches drive the comparators 0.18 to 0.19 V above the
        lane's summation output, and the input tails lose 17 % at slow.
      - Degrades ``slicer_offset`` and the DFE rows
-     - Not built: the slicer's input stage and the benches at the lane's
-       level belong to the next design step.
-     - Open, ``corners`` in ``signoff/pending``.
+     - The ``comparator`` and ``dfe_timing`` benches drive the comparators
+       through a copy of the summation node whose loads take the data as a
+       current, and print their input level beside the lane's (the
+       ``sumnode`` bench's output level at each corner). The offset bench
+       already had the summation node in front of its slicers. The input
+       stage and the quad bleed are unchanged: no input tail tried holds
+       its current at the lane's level (Vanext design failures, section
+       Slicers at the lane's level).
+     - ``signoff sim`` of ``comparator`` at tt, slow and fast and of
+       ``dfe_timing`` at tt, slow, fast and the four crossings on this tree,
+       schematic. The benches' level lies within 4.7 mV of the lane's at
+       every corner. The DFE rows are met at each of the seven corners with
+       the same margins as before within 0.1 ps (loop margin 63.7 ps at
+       slow). The comparator's clock to output is unchanged within 0.1 ps,
+       its offset and hysteresis within 0.16 mV, and its DAC steps, now
+       referred to the pins through the drive's measured gain, lie up to
+       2.5 % lower (slow). Its sensitivity rose from 0.65, 1.82 and 0.23 mV
+       to 1.64, 3.16 and 0.85 mV at tt, slow and fast, because it now
+       includes the summation node's settling after a 140 mV bit. The worse input tail
+       loses 4.4 %, 7.7 % and 3.5 % at tt, slow and fast at the
+       bottom of a 0.6 Vppd swing, against 2 %. Open, ``corners`` in
+       ``signoff/pending``.
    * - R28, R36
      - Uncascoded latch tails run 8 to 10 % above their unit and cascoded
        tails 3 to 4 % below at slow.

@@ -710,3 +710,29 @@ node with the kit's mismatch at slow.
    * - offset bench
      - One transient for table, search and check, with the search run from a callback, gave residuals up to 2.5 mV larger than a fresh check run at the same codes, because the input pair's self-heating still follows the earlier inputs a few cycles after a code step.
      - Not kept. The check still starts from its own operating point, balanced at the chosen codes.
+
+Slicers at the lane's level
+===========================
+
+These notes come from ``signoff sim`` runs of ``comparator`` and
+``dfe_timing`` with the comparators behind a copy of the summation node, and
+from hand-run ngspice decks at the slow corner that hold a copy of the
+comparator's preamp with ideal inputs at the lane's level (1.1325 V, the
+level of the summation node at the slow lane codes in the same decks).
+
+.. list-table:: Slicers at the lane's level
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - comparator input tails
+     - At the lane's level the input tails sit at 0.354 V at slow and at 0.250 V on the low side at the bottom of a 0.6 Vppd swing, where the worse tail carries 7.7 % less than at balance (4.4 % at tt, 3.5 % at fast). The emitter follows its base by about 0.1 V there, and the unit tail loses current in its knee below about 0.3 V and about 2.8 % per 0.1 V above it at slow. In the preamp copies the unit tails still lose 3.4 % at the benches' old level of vcc - 1.05 V and 2.3 % at 1.6 V. Tails on an ideal gate line below ``vbn`` lose 5.1 to 11 % (16 units at a quarter of their density, or devices of 4/1 um and 4/2 um), a low-voltage cascode of two such stacks 6.9 to 9 %, and an lv NMOS input pair of 16/0.13 um, which lifts the tails to 0.48 V, 2.6 %.
+     - Not mended. A tail on an emitter sees the swing, and even at 1.6 V the unit tails lose 2.3 %. A tail shared at the middle of the degeneration sees no swing but stands 0.21 V below the emitters, so a unit tail there needs them near 0.66 V, about 0.3 V above what the lane gives at slow. That takes a higher summation output or another input device, and neither lies in the comparator's input tails.
+   * - comparator bench
+     - The input tails' currents read 0 A. A ``delete all`` that cleared earlier breakpoints after the ``save`` of the device currents removed the saves too, because ngspice keeps saves and breakpoints in one list.
+     - ``delete all`` comes before ``save``.
+   * - comparator bench
+     - A measure of the data's second crossing at the source failed, because the source starts at balance and its first transition is not counted as a crossing.
+     - Both the source and the pins are read at their first falling crossing after 100 ps.

@@ -5,9 +5,9 @@
 * ------------------------------------------------------------------------------
 * Copy of the summation node
 * ------------------------------------------------------------------------------
-* Every line below is the body of the sumnode subcircuit as drawn, with vbn on
-* vbn_sum, so the loads carry the lane's DC current. A unit test compares
-* them with spice/sumnode.sp.
+* The body is that of the sumnode leaf with its summing loads brought out as
+* ports, so the loads carry the lane's DC current and the followers its
+* level. A unit test holds the two bodies equal.
 .subckt sumnode_copy vip vin cip cin vctlp vctln cctlp cctln outp outn sump sumn vbn vcas vcc gnd
 
 * Both VGAs are device copies of vga.sp, so the drawn cell holds them

@@ -426,7 +426,7 @@ summation node's layout, which are not built yet, and they stand in
        Slicers at the lane's level).
      - ``signoff sim`` of ``comparator`` at tt, slow and fast and of
        ``dfe_timing`` at tt, slow, fast and the four crossings on this tree,
-       schematic. The benches' level lies within 4.7 mV of the lane's at
+       schematic. The benches' level lies within 4.8 mV of the lane's at
        every corner. The DFE rows are met at each of the seven corners with
        the same margins as before within 0.1 ps (loop margin 63.7 ps at
        slow). The comparator's clock to output is unchanged within 0.1 ps,
@@ -436,8 +436,10 @@ summation node's layout, which are not built yet, and they stand in
        to 1.64, 3.16 and 0.85 mV at tt, slow and fast, because it now
        includes the summation node's settling after a 140 mV bit. The worse input tail
        loses 4.4 %, 7.7 % and 3.5 % at tt, slow and fast at the
-       bottom of a 0.6 Vppd swing, against 2 %. Open, ``corners`` in
-       ``signoff/pending``.
+       bottom of a 0.6 Vppd swing, against 2 %, and 15.5 %, 4.2 % and 4.3 % at
+       ``slow_cold``, ``slow_bcs`` and ``fast_wcs``. The ``comparator`` run
+       at ``fast_hot`` stopped at its time limit after two failed starts.
+       Open, ``corners`` in ``signoff/pending``.
    * - R28, R36
      - Uncascoded latch tails run 8 to 10 % above their unit and cascoded
        tails 3 to 4 % below at slow.

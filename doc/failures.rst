@@ -729,10 +729,13 @@ level of the summation node at the slow lane codes in the same decks).
      - Fix
    * - comparator input tails
      - At the lane's level the input tails sit at 0.354 V at slow and at 0.250 V on the low side at the bottom of a 0.6 Vppd swing, where the worse tail carries 7.7 % less than at balance (4.4 % at tt, 3.5 % at fast). The emitter follows its base by about 0.1 V there, and the unit tail loses current in its knee below about 0.3 V and about 2.8 % per 0.1 V above it at slow. In the preamp copies the unit tails still lose 3.4 % at the benches' old level of vcc - 1.05 V and 2.3 % at 1.6 V. Tails on an ideal gate line below ``vbn`` lose 5.1 to 11 % (16 units at a quarter of their density, or devices of 4/1 um and 4/2 um), a low-voltage cascode of two such stacks 6.9 to 9 %, and an lv NMOS input pair of 16/0.13 um, which lifts the tails to 0.48 V, 2.6 %.
-     - Not mended. A tail on an emitter sees the swing, and even at 1.6 V the unit tails lose 2.3 %. A tail shared at the middle of the degeneration sees no swing but stands 0.21 V below the emitters, so a unit tail there needs them near 0.66 V, about 0.3 V above what the lane gives at slow. That takes a higher summation output or another input device, and neither lies in the comparator's input tails.
+     - Not mended. A tail on an emitter sees the swing, and even at 1.6 V the unit tails lose 2.3 %, or 2.5 % under an NMOS pair of 64/0.13 um with its sources at 0.62 V. A tail shared at the middle of a split degeneration sees no swing but stands 0.21 V below the emitters. In the preamp copy eight units there hold their current within 0.2 % with the input at 1.45 V, but at the lane's 1.136 V they sit in their knee and run 25 % under their units. A higher summation output (about 0.3 V at slow and 0.42 V at ``slow_cold``) or another input device is needed, and neither lies in the comparator's input tails.
    * - comparator bench
      - The input tails' currents read 0 A. A ``delete all`` that cleared earlier breakpoints after the ``save`` of the device currents removed the saves too, because ngspice keeps saves and breakpoints in one list.
      - ``delete all`` comes before ``save``.
+   * - comparator bench
+     - With the summation node's copy in the deck, the 20 ps pseudo-transient start of one of the later runs hit NaN in the bias block's self-heating nodes at slow and at ``fast_hot``, and the runner ran the whole deck again at 10 ps (1060 CPU seconds at slow, where one pass takes about 300). At ``fast_hot`` the 10 ps start failed too, and the run passed its 30-minute limit at 5 ps.
+     - Not mended in the deck. The bench has no row, so CI does not run it.
    * - comparator bench
      - A measure of the data's second crossing at the source failed, because the source starts at balance and its first transition is not counted as a crossing.
      - Both the source and the pins are read at their first falling crossing after 100 ps.

@@ -109,10 +109,10 @@ figures.
      - 18.8 ps, 1.7 mV
      - 15.0 ps, 0.49 mV
    * - ``dfe_timing``
-     - met: loop margin 69.2 ps, hold 25.8 ps, 0 errors
-     - met with a 10 ps pseudo-transient step (see below)
-     - met with a 10 ps pseudo-transient step (see below)
-     - met: every row
+     - met: loop margin 69.3 ps, hold 25.8 ps, 0 errors
+     - met: 73.4 ps, 21.1 ps, 0 errors
+     - met: 65.5 ps, 26.8 ps, 0 errors
+     - met: 74.7 ps, 20.0 ps, 0 errors
    * - ``cmos_side``
      - met: duty 50.3 %, 0 errors
      - met: 51.5 %, 0 errors
@@ -147,10 +147,11 @@ at the three locked and four crossed corners with no error, the highest at
 ``slow_bcs``.
 
 The DFE timing bench's pseudo-transient operating point at 20 ps steps hit
-NaN in the HBT self-heating at ``fast_hot`` and ``slow_bcs``. At 10 ps steps
-it passes at every crossing with every row met, but then fails at the locked
-slow corner, so the bench keeps 20 ps and these two crossings stay a listed
-failure of the operating point, not of the circuit.
+NaN in the HBT self-heating at ``fast_hot`` and ``slow_bcs`` in the first
+runs, and at 10 ps it failed at the locked slow corner. The start itself is
+unchanged, and on the later tree it finds the operating point at 20 ps at
+the three locked corners and at all four crossings, with the comparators
+behind the summation node's copy and, at ``fast_hot``, also before it.
 
 The bias block misses its own mirror-error row at ``slow_cold`` (3.42 %
 against 2 %) and comes close at ``fast_hot`` (1.97 %), in both the first and

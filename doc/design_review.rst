@@ -339,10 +339,12 @@ below continue the numbering of the plan review.
 The trained lane was read again after it carried PRBS7 with no error at
 every corner, with the whole CI check run once on a clean clone. The
 findings continue the numbering above. Each line gives the test or run that
-covers the finding in this tree and its state. Findings R27 to R30, R32 and
-R36 belong to the slicer level, the tails, the crossed corners and the
-summation node's layout, which are not built yet, and they stand in
-``signoff/pending`` under ``corners`` and ``layout``.
+covers the finding in this tree and its state. Of findings R27 to R30, R32
+and R36 the slicer benches at the lane's level, the delay ranges at the
+crossed corners and the summation node's floor plan are built. The
+comparator input tails, the latch and DAC tails and the drawn summation node
+are not, and they stand in ``signoff/pending`` under ``corners``,
+``bias_mirror_error`` and ``layout``.
 
 .. list-table:: Findings of the trained lane's review
    :header-rows: 1
@@ -454,7 +456,8 @@ summation node's layout, which are not built yet, and they stand in
        cascoded tails lie within 0.92 % at tt and 3.33 % at slow (2.75 % at
        ``slow_cold``), latch tails -0.7 to +11.8 %, and the slicer DAC
        units up to 17.4 % below their design current, so
-       ``bias_mirror_error`` misses at every corner.
+       ``bias_mirror_error`` misses at every corner and stands in
+       ``signoff/pending``.
    * - R29
      - At slow transistors against fast passives the alignment and monitor
        lines cover 95.4 and 92.0 ps, and at slow and cold the mirror is 3.4 %
@@ -468,8 +471,7 @@ summation node's layout, which are not built yet, and they stand in
        each configuration in ``corners/``, schematic): alignment and monitor
        ranges 118.5 and 107.9 ps at ``slow_cold`` and 112.7 and 111.3 ps at
        ``slow_bcs``, the least of every corner, with every row of the bench
-       met. The ranges are closed. The mirror error at ``slow_cold`` stays
-       open, ``corners`` in ``signoff/pending``.
+       met. The ranges are closed. The mirror error is left to R28 and R36.
    * - R30
      - The summation node has wire estimates on its outputs only and no
        matching plan.

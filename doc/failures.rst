@@ -806,6 +806,9 @@ decks with the drain levels printed.
    * - cascode headroom
      - vcas sits about 0.16 V higher at tt and 0.21 V at ``slow_cold`` than before, which moves every cascode closer to saturation. In a 2 ns transient of the DFE timing deck the clock buffer's output cascodes reach 0.10 V forward at slow and 0.27 V at ``slow_cold``, and in an operating point of the summation node deck its output cascodes sit 0.19 V forward at slow and 0.32 V at ``slow_cold`` before any signal swing.
      - Open for the summation node's output, whose common mode is 1.12 V at ``slow_cold``. Every other cascode seen stays below 0.3 V forward.
+   * - extraction
+     - With the new ``vcas`` the comparator deck's Newton operating point at tt and 100 C received NaN in the HBT self-heating, and its gmin, source and transient fallbacks failed, so ``make model-params`` wrote no hot parameter file. A pseudo-transient of 15 or 60 ns failed the same way.
+     - The deck starts Newton from a node set of ``vcas`` at 1.4 V and the slicer line at 0.55 V, which gives the same figures as a run that converges without it.
 
 Deck runner and waveform reader
 ===============================

@@ -3,6 +3,10 @@ model extraction: comparator preamp gain, DAC units and mismatch sensitivities
 * comparator.sp  copy of the comparator preamp at DC
 * ==============================================================================
 .options noinit
+
+* Newton's operating point fell into NaN in the HBT self-heating at tt and
+* 100 C with vcas one Vbe above a unit Vgs, so it starts near the bias levels.
+.nodeset v(vcas)=1.4 v(vbn_slice)=0.55
 .include $ROOT/model/decks/supplies.sp
 
 vcm cm 0 {vcc-1.05}

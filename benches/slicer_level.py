@@ -24,13 +24,13 @@ from benches import sim
 # sumnode bench (signoff sim at each corner, schematic). The weight DACs steer
 # a constant total current, so the level is the same at the lane's codes.
 LANE_CM_V = {
-    "tt":       1.2601,
-    "slow":     1.1360,
-    "fast":     1.4009,
-    "fast_hot": 1.2228,
-    "slow_bcs": 1.2225,
-    "slow_cold": 1.1067,
-    "fast_wcs": 1.3105,
+    "tt":        1.2746,
+    "slow":      1.1629,
+    "fast":      1.4112,
+    "fast_hot":  1.2426,
+    "slow_bcs":  1.2437,
+    "slow_cold": 1.1236,
+    "fast_wcs":  1.3236,
 }
 
 

@@ -55,19 +55,11 @@ a configuration in ``corners/`` that adds one corner to
 2 Results
 =========
 
-Every result below is from the schematic, with ``signoff sim`` on the
-crossed configuration, on the tree of the commit that adds this document.
-The ``vga``, ``ctle``, ``sumnode``, ``channel`` and ``comparator`` runs were
-made before the lean bias block and the comparators' wider trim step were
-merged, and were not repeated with them. The ``bias``, ``dfe_timing``,
-``cmos_side`` and ``delay`` runs are on the merged design. The ``delay``
-runs at ``slow_bcs`` and ``fast_wcs`` were repeated on 21 December 2026,
-after the bench's tap-edge measurement was mended (section 3), with
-``signoff sim corners/slow_bcs.toml delay --corner slow_bcs`` and
-``signoff sim corners/fast_wcs.toml delay --corner fast_wcs``. The ``bias``
-runs were repeated on 23 December 2026 with the tail scheme and the bench of
-section 3. The next table gives each bench's outcome and its deciding
-figures.
+Every result below is from the schematic, from one ``make crossed`` run on
+23 December 2026 on commit 54ba123, the tree whose circuits the CI run of
+the README uses. Each bench ran as ``signoff sim corners/NAME.toml BENCH
+--corner NAME``, and the logs stay in ``build/crossed``. The next table
+gives each bench's outcome and its deciding figures.
 
 .. list-table:: Crossed-corner runs
    :header-rows: 1
@@ -87,140 +79,95 @@ figures.
      - loss 15.8 dB, NEXT 98.9 mVppd
      - 15.8 dB, 93.7 mVppd
      - 15.8 dB, 93.7 mVppd
-     - 15.8 dB, 99.0 mVppd
+     - 15.8 dB, 98.9 mVppd
    * - ``vga``
-     - met: 1 dB compression at 0.82 Vppd
-     - met: 0.81 Vppd
-     - met: 0.78 Vppd
-     - met: 0.93 Vppd
+     - met: 1 dB compression at 0.80 Vppd
+     - met: 0.77 Vppd
+     - met: 0.75 Vppd
+     - met: 0.91 Vppd
    * - ``ctle``
-     - peaking 11.4 dB at code 3, compression 0.86 dB at 0.6 Vppd
-     - 10.2 dB, 0.69 dB
-     - 9.3 dB, 0.60 dB
-     - 12.8 dB, 0.95 dB
+     - peaking 11.4 dB at code 3, compression 0.75 dB at 0.6 Vppd
+     - 10.2 dB, 0.65 dB
+     - 9.3 dB, 0.57 dB
+     - 12.8 dB, 0.88 dB
    * - ``sumnode``
-     - bandwidth 14.5 GHz
-     - 19.5 GHz
-     - 15.5 GHz
-     - 17.9 GHz
+     - bandwidth 16.0 GHz, output level 1.124 V
+     - 21.5 GHz, 1.243 V
+     - 16.3 GHz, 1.244 V
+     - 20.7 GHz, 1.324 V
    * - ``comparator``
-     - clock to output 17.7 ps, sensitivity 1.5 mV
-     - 15.1 ps, 0.26 mV
-     - 18.8 ps, 1.7 mV
-     - 15.0 ps, 0.49 mV
+     - clock to output 17.6 ps, sensitivity 3.2 mV, input tail loss 12.6 % at the bottom of a 0.6 Vppd swing
+     - failed: the pseudo-transient start failed at 20 and 10 ps steps
+     - 19.1 ps, 2.9 mV, 3.7 %
+     - 14.9 ps, 1.8 mV, 4.2 %
    * - ``dfe_timing``
-     - met: loop margin 69.3 ps, hold 25.8 ps, 0 errors
-     - met: 73.4 ps, 21.1 ps, 0 errors
-     - met: 65.5 ps, 26.8 ps, 0 errors
-     - met: 74.7 ps, 20.0 ps, 0 errors
+     - met: loop margin 69.3 ps, setup 116.6 ps, hold 25.7 ps, 0 errors
+     - met: 73.1 ps, 114.5 ps, 21.2 ps, 0 errors
+     - met: 64.7 ps, 117.1 ps, 27.0 ps, 0 errors
+     - met: 74.7 ps, 114.8 ps, 19.9 ps, 0 errors
    * - ``cmos_side``
-     - met: duty 50.3 %, 0 errors
-     - met: 51.5 %, 0 errors
-     - met: 54.5 %, 0 errors (after the converter fix)
+     - met: duty 50.4 %, 0 errors
+     - met: 51.4 %, 0 errors
+     - met: 54.5 %, 0 errors
      - met: 50.5 %, 0 errors
    * - ``delay``
-     - met: range 126.2 ps, step 2.38 ps, spread 5.87 ps, tap spacing 29.0 ps
-     - met: 117.1 ps, 1.66 ps, 2.65 ps, 22.2 ps
-     - missed: range 95.4 ps and monitor range 92.0 ps (limits 100), step 1.40 ps, spread 1.91 ps
-     - met: range 129.1 ps, step 2.87 ps, spread 5.81 ps over 96 usable codes, tap spacing 22.9 ps, monitor range 163.4 ps
+     - met: range 117.3 ps, monitor range 106.5 ps, step 1.95 ps, spread 0.60 ps
+     - met: 134.9 ps, 135.0 ps, 1.77 ps, 0.86 ps
+     - met: 112.6 ps, 111.1 ps, 1.48 ps, 1.10 ps
+     - met: 177.1 ps, 167.2 ps, 2.66 ps, 1.48 ps
+
+The slicer benches drive the comparators through a copy of the summation
+node, so their input level lies within 4 mV of the ``sumnode`` bench's
+output level at every crossing. The one row missed is
+``bias_mirror_error``, and the comparator input tails lose more than the
+2 % they should keep. Both stand in ``signoff/pending``.
 
 3 Failures and what was done
 ============================
 
-The comparator bench's operating point, an 80 ns pseudo-transient at 100 ps
-steps, failed at ``slow_cold`` and ``fast_hot`` ("timestep too small"). It
-now takes the lane's 15 ns at 20 ps steps and passes at all four crossings.
+The next table gives what failed at a crossing, in the order found, and
+what was done. Runs before 23 December 2026 were made on earlier trees, and
+their figures are kept only where the table names them.
 
-The converter bench's Newton operating point failed with NaN in the bias
-mirrors at ``slow_cold`` and ``slow_bcs``, and its measurement loops then
-ran on empty vectors until the bench's 30-minute limit. It now takes a
-pseudo-transient operating point at 10 ps steps, and its loops are bounded
-by a count.
-
-With slow transistors against fast passives (``slow_bcs``) the CML-to-CMOS
-converter stopped working: its transimpedance stage swung only 0.17 V each
-way about its switching point and could not overdrive the cross-coupled
-keepers, so the converted clock reached 0.6 V with a 7 % duty cycle and 353
-of 720 bits were wrong. The feedback resistor went from 20 to 30 kOhm and
-the keepers from 0.13 to 0.5 um length. The duty cycle is now 50.0 to 54.5 %
-at the three locked and four crossed corners with no error, the highest at
-``slow_bcs``.
-
-The DFE timing bench's pseudo-transient operating point at 20 ps steps hit
-NaN in the HBT self-heating at ``fast_hot`` and ``slow_bcs`` in the first
-runs, and at 10 ps it failed at the locked slow corner. The start itself is
-unchanged, and on the later tree it finds the operating point at 20 ps at
-the three locked corners and at all four crossings, with the comparators
-behind the summation node's copy and, at ``fast_hot``, also before it.
-
-The bias block misses its own mirror-error row at ``slow_cold`` (3.42 %
-against 2 %) and comes close at ``fast_hot`` (1.97 %), in both the first and
-the lean design. Every line sits at the same voltage, so the error lies
-between the reference unit and the tails' drain level: the series NMOS that
-sets each diode's drain does not track the HBT cascode above every tail when
-the die is cold on slow MOS. The change below mends the cascoded tails at
-``slow_cold``.
-
-A copy of the bias testbench that also prints the drain levels was run with
-ngspice on 21 December 2026, on the netlist and corner headers that signoff
-had composed. Its final state (the transient at 100 ns) gives the next
-table at the locked corners and at two crossings.
-
-.. list-table:: Drain levels behind the mirror error
+.. list-table:: Failures at the crossed corners
    :header-rows: 1
-   :widths: 16 16 16 16 16
+   :widths: 16 42 42
 
-   * - Corner
-     - Unit tail drain
-     - Group diode drain
-     - Reference unit drain
-     - Mirror error, signed
-   * - ``tt``
-     - 446 mV
-     - 464 mV
-     - 334 mV
-     - -0.55 %
-   * - ``slow``
-     - 451 mV
-     - 432 mV
-     - 301 mV
-     - -0.88 %
-   * - ``fast``
-     - 450 mV
-     - 445 mV
-     - 368 mV
-     - +1.12 %
-   * - ``fast_hot``
-     - 421 mV
-     - 386 mV
-     - 330 mV
-     - +1.97 %
-   * - ``slow_cold``
-     - 420 mV
-     - 498 mV
-     - 297 mV
-     - -3.42 %
+   * - Bench
+     - Failure and cause
+     - Fix
+   * - ``comparator``
+     - The operating point, an 80 ns pseudo-transient at 100 ps steps, failed at ``slow_cold`` and ``fast_hot`` ("timestep too small").
+     - The lane's 15 ns at 20 ps steps. With the comparators behind the summation node's copy the start fails again at ``fast_hot``, at 20 and at 10 ps. Not mended, because no row reads the bench.
+   * - ``cmos_side``
+     - The Newton operating point failed with NaN in the bias mirrors at ``slow_cold`` and ``slow_bcs``, and the measurement loops ran on empty vectors until the 30-minute limit.
+     - A pseudo-transient operating point at 10 ps steps, and loops bounded by a count.
+   * - ``cmos_side``
+     - At ``slow_bcs`` the converter's transimpedance stage swung 0.17 V each way and could not overdrive its keepers, so the clock reached 0.6 V at a 7 % duty cycle and 353 of 720 bits were wrong.
+     - Feedback resistor 30 kOhm in place of 20, keepers 0.5 um long in place of 0.13. Duty cycle 50.4 to 54.5 % at every crossing, the highest at ``slow_bcs``.
+   * - ``dfe_timing``
+     - The pseudo-transient start at 20 ps hit NaN in the HBT self-heating at ``fast_hot`` and ``slow_bcs`` in the first runs, and a 10 ps start failed at the locked slow corner.
+     - The start is unchanged. On the later tree it starts at 20 ps at every locked and crossed corner.
+   * - ``delay``
+     - At ``fast_wcs`` the bench's clock pass found no second crossing of its 60 % threshold at codes 125 to 127, because the first pulse after the static start did not reach it.
+     - Each tap edge is timed on the first crossings from 60 ps before its zero crossing. The locked corners' figures did not change.
+   * - ``delay``
+     - On the 16-cell line the alignment and monitor lines covered 95.4 and 92.0 ps at ``slow_bcs``, and on the 28-cell line the monitor covered 97.9 ps at ``slow_cold``. Their delay is set by the varactor-loaded rppd loads, and the span is fixed by the DAC, whose varactors' gate-to-well drop at code 127 is already 1.04 to 1.26 V.
+     - The 28-cell line of the edge-spread fix meets its range at every crossing. The monitor delay has an eleventh cell of the same sizes, 0.4 mA from vcc. Wider varactors met the range too, but at ``fast_wcs`` and code 127 they held the slicer clock below zero for about 5 ns after the static start.
+   * - ``bias``
+     - The series NMOS that set each group diode's drain from ``vcas`` did not follow the npn cascode's Vbe on a cold die with slow MOS, so the unit tail ran 3.42 % low at ``slow_cold``.
+     - Plain group diodes, and ``vcas`` one npn Vbe at 300 uA above a unit Vgs, so a cascoded tail's drain sits at its diode's drain. The cascoded tails lie within 1.71 to 2.75 % at the crossings (table below).
+   * - ``bias``
+     - With one tail of every kind on each line the bench shows the uncascoded latch tails, the DAC units and the converters' return reference far from their units at every corner.
+     - Not mended. The latch tails cannot take an npn cascode, the long narrow DAC units do not keep their ratio to the unit over temperature, and the converter reference drains 0.26 V under its diode at slow (Vanext design failures, section Tails against their diodes).
+   * - ``comparator``
+     - With the lane's input level the comparator input tails lose 3.7 to 12.6 % of their current at the bottom of a 0.6 Vppd swing at the crossings, the most at ``slow_cold``.
+     - Not mended. No tail inside the comparator held 2 % at the lane's level in the runs tried (Vanext design failures, section Slicers at the lane's level).
 
-A least-squares fit of the five errors to the two drain differences (tail
-less diode, tail less reference unit) leaves no residual above 0.18 %. It
-weighs each 10 mV that the diode's drain sits above the tails' drain at
-about -0.37 %, and the reference unit's drain about as much the other way.
-With the diode's drain on the tails' level, the fit puts every one of the
-five corners within 1.6 %, so a diode drain that tracks the tails' drain
-would mend ``slow_cold``. An npn in place of the series NMOS does not fit,
-because the line sits only 0.1 to 0.2 V above the tails' drain and the npn
-would saturate. A replica tail under its own npn cascode that sets the gate
-of the series devices is the candidate. It was neither built nor simulated.
+The next table gives the bias bench's figures by tail kind in the same run,
+each the worst of its kind.
 
-The series devices have since been removed. Every group diode is a plain
-diode, and ``vcas`` is one npn Vbe at 300 uA above a unit Vgs, so a
-cascode's emitter sits at its diode's drain. The bias bench now carries one
-tail of every kind on each line, and ``bias_mirror_error`` is the worst of
-them all. Its runs of 23 December 2026 on the schematic
-(``signoff sim corners/slow_cold.toml bias --corner slow_cold`` and the
-like) give the next table, each figure the worst of its kind.
-
-.. list-table:: Mirror error by tail kind after the change
+.. list-table:: Mirror error by tail kind at the crossings
    :header-rows: 1
    :widths: 16 16 16 16 16 16
 
@@ -230,24 +177,6 @@ like) give the next table, each figure the worst of its kind.
      - DAC units
      - Converter reference
      - Settling
-   * - ``tt``
-     - 0.92 %
-     - 6.89 %
-     - 5.61 %
-     - 3.53 %
-     - 7.13 ns
-   * - ``slow``
-     - 3.33 %
-     - 3.02 %
-     - 17.37 %
-     - 9.62 %
-     - 6.25 ns
-   * - ``fast``
-     - 2.39 %
-     - 11.84 %
-     - 9.15 %
-     - 2.06 %
-     - 8.09 ns
    * - ``slow_cold``
      - 2.75 %
      - 0.71 %
@@ -272,41 +201,3 @@ like) give the next table, each figure the worst of its kind.
      - 9.16 %
      - 2.06 %
      - 9.05 ns
-
-The cascoded tails spread by about 1.8 % between the 0.2 mA and the 1 mA
-cascode, and every line still lies about 1.4 % below iref at slow and
-0.9 % above at fast, in the sink and the PMOS outputs. The latch tails
-cannot take a cascode and the DAC units do not keep their ratio to the unit
-over temperature, so the row misses at every corner.
-
-The alignment delay line and the monitor delay both fall short of their
-100 ps range with slow transistors against fast passives (``slow_bcs``):
-95.4 and 92.0 ps. Their delay is set by the varactor-loaded rppd loads,
-which are lowest there, while the slow HBTs at 100 C do not make up for it.
-Two more tuned cells in each line, or a wider varactor span, would restore
-the range, at about 1.5 mA and a refit of the canceller codes. It is listed
-here and not yet mended.
-
-At ``slow_bcs`` every code is usable and the data edge spread is only
-1.9 ps, so the range there is set by the tuning span, not by the spread.
-The span cannot grow, because the varactors' gate-to-well drop at code 127
-(about 1.16 V at the nominal vcc) is already close to the 1.2 V that the DAC keeps it under.
-The data line needs about 5 % more tuned range and the monitor line about
-9 %, which leaves a larger varactor or more cells. Both cost margin where
-the line is limited by its spread: at the locked slow corner the spread is
-5.98 ps against 6 ps with 115 usable codes, and a slower cell is expected
-to shorten that run. A change of the cell would also need the lane,
-canceller and DFE timing benches, which include it, at every locked corner.
-The monitor line's varactor is set where the monitor delay places its
-cells, not in the cell. No change was built.
-
-At fast transistors against slow passives (``fast_wcs``) the delay bench
-stopped on a measurement of its clock pass ("fall0 ... out of interval") at
-codes 125 to 127. The window was not the cause: the third and fourth tap-0
-crossings lay at 552 and 625 ps, inside the 0.75 ns run. On that longest
-line the first pulse after the static start no longer reached the lower
-60 % threshold at tap 0, so a second crossing of it, counted from the start
-of the run, did not exist. Each tap edge is now timed on the first threshold
-crossings from 60 ps before its zero crossing, the window in which the swing
-check already looked. The figures at the three locked corners did not change,
-and the repeated run at ``fast_wcs`` met every row of the bench (table above).

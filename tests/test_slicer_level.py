@@ -19,7 +19,7 @@ TAILS = {"tail_p_mid_ua": 400.0, "tail_p_low_ua": 380.0, "tail_n_mid_ua": 400.0,
 # ------------------------------------------------------------------------------
 
 def test_lane_level_of_the_slow_corner():
-    assert slicer_level.lane_level("slow") == pytest.approx(1.136)
+    assert slicer_level.lane_level("slow") == pytest.approx(1.1629)
 
 
 def test_lane_level_refuses_an_unknown_corner():
@@ -34,10 +34,10 @@ def test_every_lane_level_lies_between_one_and_two_volts():
 
 
 def test_level_error_is_the_bench_above_the_lane():
-    found = slicer_level.with_lane_level({"input_cm_v": 1.326}, "slow")
-    assert found["lane_cm_v"] == pytest.approx(1.136)
+    found = slicer_level.with_lane_level({"input_cm_v": 1.3529}, "slow")
+    assert found["lane_cm_v"] == pytest.approx(1.1629)
     assert found["level_error_mv"] == pytest.approx(190.0)
-    found = slicer_level.with_lane_level({"input_cm_v": 1.116}, "slow")
+    found = slicer_level.with_lane_level({"input_cm_v": 1.1429}, "slow")
     assert found["level_error_mv"] == pytest.approx(-20.0)
 
 

@@ -120,7 +120,8 @@ The 28-cell alignment line and its three-stage tap cells are described in
 typical, slow and fast (`tap_spacing_ps` of the extraction runs behind
 `model/corners`, schematic). The crossed corners of
 the specification's ranges are recorded in `doc/crossed_corners.rst`,
-failures included.
+failures included. The summation node's floor plan, wire estimates and
+matching plan are in `doc/sumnode_layout.rst`.
 
 A short transient proves no low error rate, and ngspice's devices are silent
 in transient, so the lane's error count is a count of the bits simulated and
@@ -170,6 +171,11 @@ prints its figures. The second runs the tests: the unit tests, then
 make lane
 make test
 ```
+
+The benches need ngspice, `signoff`, Yosys with its built-in `read_slang`,
+Verilator and Icarus Verilog. `.ci/run` installs what it can from apt and
+checks every one of them before the tests, so a machine without one fails
+at once with the tool's name.
 
 `signoff` is the project's sign-off tool and must be installed. Its last line
 is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means

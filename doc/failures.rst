@@ -896,4 +896,4 @@ node's wire estimates, and from the model's own suppression at fixed codes
      - Fix
    * - logic, training
      - ``next_suppression`` fell from 13.34 and 13.62 dB to 7.58 and 3.94 dB at tt and slow (14.64 dB at fast), and the emulation led or lagged the NEXT by 7.1 and 12.7 ps. The model agrees with the transistors at tt and slow (0.19 and 0.26 dB), and it predicts only 7.77 and 3.68 dB at the codes it trained, so the training, not the circuit, missed. At tt the delay search chose code 92. With the same taps the model gives 11.8 dB at code 96 and 7.8 dB at 92. At slow it chose code 32, where the earlier tree's training chose 58. This is the delay search's known miss of 3 to 6 codes (``logic_failures``), which these parameter files turn into a lost row.
-     - Not mended. The tree does not land with the row missed. The delay search must find the model's best code before the circuits of this tree can land.
+     - Not mended. ``next_suppression`` stays missed on this tree until the delay search finds the model's best code.

@@ -392,6 +392,8 @@ let tailn = @n.xdut.xmtn.nsg13_lv_nmos[ids]
 let level = (v(dp) + v(dn))/2
 let pinsdiff = v(dp) - v(dn)
 meas tran input_cm avg level from=2.8n to=3n
+let lane = (v(xdrive.lanep) + v(xdrive.lanen))/2
+meas tran lane_cm avg lane from=2.8n to=3n
 meas tran tailp_mid avg tailp from=2.8n to=3n
 meas tran tailn_mid avg tailn from=2.8n to=3n
 meas tran swing_high avg pinsdiff from=5.8n to=6n
@@ -423,6 +425,7 @@ echo "figure: offset_mv = $&offset_mv"
 echo "figure: hysteresis_mv = $&hysteresis_mv"
 echo "figure: sensitivity_mv = $&sensitivity_mv"
 let input_cm_v = input_cm
+let lane_cm_v = lane_cm
 let tail_drain_v = drain_mid
 let tail_p_mid_ua = tailp_mid*1e6
 let tail_p_low_ua = tailp_low*1e6
@@ -431,6 +434,7 @@ let tail_n_low_ua = tailn_low*1e6
 let drain_p_low_v = drainp_low
 let drain_n_low_v = drainn_low
 echo "figure: input_cm_v = $&input_cm_v"
+echo "figure: lane_cm_v = $&lane_cm_v"
 echo "figure: tail_drain_v = $&tail_drain_v"
 echo "figure: tail_p_mid_ua = $&tail_p_mid_ua"
 echo "figure: tail_p_low_ua = $&tail_p_low_ua"

@@ -239,7 +239,7 @@ option klu
 
 * Only the vectors that the measurement reads are kept. With every node in the
 * plot the crossing loops below took 28 of the bench's 122 CPU seconds at tt.
-save v(inp) v(inn) v(ckep) v(cken) v(xdmx.ip) v(xdmx.in) v(xdmx.qp) v(xdmx.qn) v(xdmx.jp) v(xdmx.jn)
+save v(inp) v(inn) v(xdrive.lanep) v(xdrive.lanen) v(ckep) v(cken) v(xdmx.ip) v(xdmx.in) v(xdmx.qp) v(xdmx.qn) v(xdmx.jp) v(xdmx.jn)
 + v(xdfe.mev_p) v(xdfe.mev_n) v(xdfe.mod_p) v(xdfe.mod_n) v(dep) v(den) v(dop) v(don)
 + v(xdmx.eap) v(xdmx.ean) v(xdmx.ebp) v(xdmx.ebn) v(xdmx.oap) v(xdmx.oan) v(xdmx.obp) v(xdmx.obn)
 + v(c125p) v(c125n) v(d0p) v(d0n) v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n)
@@ -282,6 +282,7 @@ let idfe = -mean(i(vcc_dfe)) * 1e3
 let idmx = -mean(i(vcc_dmx)) * 1e3
 let iclk = -mean(i(vcc_clk)) * 1e3
 let input_cm_v = mean(v(inp) + v(inn)) / 2
+let lane_cm_v = mean(v(xdrive.lanep) + v(xdrive.lanen)) / 2
 
 * ------------------------------------------------------------------------------
 * Crossing times after start-up
@@ -541,5 +542,6 @@ echo "figure: current_dfe_ma = $&idfe"
 echo "figure: current_demux_ma = $&idmx"
 echo "figure: current_clock_ma = $&iclk"
 echo "figure: input_cm_v = $&input_cm_v"
+echo "figure: lane_cm_v = $&lane_cm_v"
 .endc
 .end

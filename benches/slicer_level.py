@@ -2,53 +2,62 @@
 # ==============================================================================
 # slicer_level.py  slicer bench beside the lane's summation output level
 # ==============================================================================
-"""Run a slicer bench deck and print the lane's slicer input level beside its own.
+"""Run a slicer bench deck at the summation node's level, beside the lane's.
 
-The deck prints its own input level as `input_cm_v`. This script adds
-`lane_cm_v`, the summation node's output common level in the lane at the
-corner in SIGNOFF_CORNER, and `level_error_mv`, the bench's level less the
-lane's. A deck that prints the input tails' currents at balance and at the
+The deck drives its comparators through `sumnode_copy`, the summation node
+of the bench's own netlist with its summing loads brought out as ports, which
+this script writes beside the netlist. The deck prints its own input level as
+`input_cm_v` and the cell's own output level at the same idle inputs and codes
+as `lane_cm_v`, and this script adds `level_error_mv`, the first less the
+second. A deck that prints the input tails' currents at balance and at the
 bottom of the swing also gets `tail_droop_pct`, the larger loss of the two
 tails, and `tail_drain_low_v`, the lower drain at the bottom.
 """
 
-import os
+import re
 import sys
 
 from benches import sim
 
 # ------------------------------------------------------------------------------
-# Lane levels
+# Summation node copy
 # ------------------------------------------------------------------------------
-# Output common level of the summation node, V, from the out_cm figure of the
-# sumnode bench (signoff sim at each corner, schematic). The weight DACs steer
-# a constant total current, so the level is the same at the lane's codes.
-LANE_CM_V = {
-    "tt":        1.2746,
-    "slow":      1.1629,
-    "fast":      1.4112,
-    "fast_hot":  1.2426,
-    "slow_bcs":  1.2437,
-    "slow_cold": 1.1236,
-    "fast_wcs":  1.3236,
-}
+CELL = re.compile(r"^\.subckt\s+sumnode\s+(.*?)$(.*?)^\.ends\b[^\n]*$", re.M | re.S | re.I)
+LOADS = ("sump", "sumn")
 
 
-def lane_level(corner):
-    """The lane's summation output level at `corner`, V."""
-    if corner not in LANE_CM_V:
-        raise sim.BenchError(f"no lane level for corner {corner!r}")
-    return LANE_CM_V[corner]
+def copy_of_sumnode(netlist_text):
+    """The netlist's sumnode cell as sumnode_copy, its summing loads added after outn."""
+    found = CELL.findall(netlist_text)
+    if len(found) != 1:
+        raise sim.BenchError(f"expected one sumnode cell in the netlist, found {len(found)}")
+    ports, body = found[0]
+    ports = ports.split()
+    if "outn" not in ports or any(load in ports for load in LOADS):
+        raise sim.BenchError(f"sumnode ports {' '.join(ports)} do not take the summing loads")
+    for load in LOADS:
+        if not re.search(rf"\b{load}\b", body):
+            raise sim.BenchError(f"sumnode has no node {load}")
+    at = ports.index("outn") + 1
+    ports = ports[:at] + list(LOADS) + ports[at:]
+    return f".subckt sumnode_copy {' '.join(ports)}{body}.ends sumnode_copy\n"
 
 
-def with_lane_level(found, corner):
-    """The deck's figures with the lane's level and the bench's distance from it."""
-    if "input_cm_v" not in found:
-        raise sim.BenchError("the deck printed no input_cm_v")
-    lane = lane_level(corner)
+def netlist_with_copy(folder, netlist):
+    """Path of the cell netlist with the summation node copy appended."""
+    text = netlist.read_text()
+    path = folder / "cells_with_copy.spice"
+    path.write_text(text.rstrip("\n") + "\n\n" + copy_of_sumnode(text))
+    return path
+
+
+def with_lane_level(found):
+    """The deck's figures with the bench's distance from the cell's own level."""
+    for name in ("input_cm_v", "lane_cm_v"):
+        if name not in found:
+            raise sim.BenchError(f"the deck printed no {name}")
     result = dict(found)
-    result["lane_cm_v"] = lane
-    result["level_error_mv"] = 1e3 * (found["input_cm_v"] - lane)
+    result["level_error_mv"] = 1e3 * (found["input_cm_v"] - found["lane_cm_v"])
     return result
 
 
@@ -84,9 +93,9 @@ def main(argv):
         print("usage: slicer_level.py DECK", file=sys.stderr)
         return 2
     try:
-        corner = os.environ.get("SIGNOFF_CORNER", "")
-        lane_level(corner)
-        found = with_tail_droop(with_lane_level(sim.run(argv[1]), corner))
+        folder, _, netlist = sim.environment()
+        found = sim.run(argv[1], netlist=netlist_with_copy(folder, netlist))
+        found = with_tail_droop(with_lane_level(found))
     except (sim.BenchError, OSError) as error:
         print(f"slicer_level.py: {error}", file=sys.stderr)
         return 1

@@ -11,12 +11,10 @@ the CPU time of the ngspice processes it ran, retries included,
 that of its Verilator build and runs and of the lane, and
 ``benches/offset.py`` and ``benches/logic.py`` those of every simulation
 they ran. The next table gives those figures from one whole ``.ci/run`` on
-a clean clone of commit 26a3a88 (41.2 minutes of wall time and 244.6 CPU
-minutes in all, verdict SIGNOFF OPEN). signoff ran up to eight simulations
-at once on the 8-core machine, which nothing else shared, at a load of up
-to about 6. CPU time grows with the load: an offset sample took 78 to 139
-CPU seconds here, and 64 to 96 in a run of the offset bench alone at the
-three corners, three samples at a time.
+a clean clone of commit 552df2a (44.6 minutes of wall time, verdict SIGNOFF
+FAIL on ``next_suppression``). signoff ran up to eight simulations at once
+on the 8-core machine, which a ``make crossed`` run at two simulations
+shared for its first half.
 
 .. list-table:: CPU minutes of each bench by corner
    :header-rows: 1
@@ -28,95 +26,88 @@ three corners, three samples at a time.
      - fast
      - Sum
    * - ``bias``
-     - 0.2
      - 0.3
-     - 0.2
-     - 0.6
+     - 0.3
+     - 0.3
+     - 0.9
    * - ``channel``
+     - 0.6
+     - 0.6
      - 0.7
-     - 0.7
-     - 0.7
-     - 2.1
+     - 1.9
    * - ``cmos_side``
-     - 4.2
-     - 4.1
-     - 4.5
-     - 12.8
-   * - ``delay``
-     - 3.5
+     - 3.8
      - 3.6
-     - 3.5
-     - 10.6
+     - 3.7
+     - 11.1
+   * - ``delay``
+     - 4.4
+     - 4.6
+     - 4.6
+     - 13.6
    * - ``dfe_timing``
-     - 1.0
-     - 1.0
-     - 1.4
-     - 3.4
+     - 1.8
+     - 1.6
+     - 2.0
+     - 5.4
    * - ``lane``
-     - 20.8
-     - 18.2
-     - 24.7
-     - 63.7
+     - 19.0
+     - 18.1
+     - 22.4
+     - 59.5
    * - ``lane_tt``
-     - 19.7
+     - 16.9
      - none, the row is at tt alone
      - none, the row is at tt alone
-     - 19.7
+     - 16.9
    * - ``logic``
-     - 10.0
+     - 10.8
      - none, no corner bears on it
      - none, no corner bears on it
-     - 10.0
+     - 10.8
    * - ``model``
-     - 1.1
-     - 1.1
-     - 1.1
-     - 3.3
+     - 1.2
+     - 1.2
+     - 1.3
+     - 3.7
    * - ``offset``, 12 samples a corner
-     - 19.3
-     - 19.9
-     - 20.8
-     - 60.1
+     - 16.8
+     - 17.5
+     - 19.7
+     - 54.0
    * - ``suppression``
-     - 7.6
-     - 7.8
-     - 8.8
-     - 24.2
+     - 7.1
+     - 6.8
+     - 7.4
+     - 21.3
    * - ``vga``
      - 1.3
      - 1.7
-     - 1.1
-     - 4.1
-   * - fault ``delay_dac_span_short`` (``suppression``)
-     - 7.2
-     - 7.1
-     - 7.8
-     - 22.2
-   * - fault ``dfe_select_swapped`` (``dfe_timing``)
-     - 1.2
-     - 1.1
      - 1.3
-     - 3.6
+     - 4.3
+   * - fault ``delay_dac_span_short`` (``suppression``)
+     - 6.8
+     - 6.9
+     - 7.4
+     - 21.1
+   * - fault ``dfe_select_swapped`` (``dfe_timing``)
+     - 1.4
+     - 1.5
+     - 1.6
+     - 4.5
    * - Total
      -
      -
      -
-     - 240.4
+     - 229.0
 
-The sum is 240.4 CPU minutes, over the 200 that CI can spend on a
+The sum is 229.0 CPU minutes, over the 200 that CI can spend on a
 2-core machine within its 120 minutes, and the item stands in
 ``signoff/pending`` (``ci_cost``). No bench passed 30 CPU minutes at one
-corner, and each bench's ``minutes`` is at least twice its wall time in
-this run. Against the run of commit d56fa89 (266.2 CPU minutes at a load of
-about 8) most benches cost less at the lower load, and ``offset`` grew from
-40.3 to 60.1 CPU minutes, because its slicers now sit behind the summation
-node with its weight DACs and the monitor's clock follower, and each of its
-two transients a sample starts from the lanes' 15 ns soft-start
-pseudo-transient. The three trained lanes, the twelve offset samples at
-each corner and the planted fault's three ``suppression`` runs are most of
-what remains. The benches that no row reads (``ctle``, ``sumnode``,
-``comparator``, ``canceller``, ``lane_behavioural``, ``extraction``) are not
-run.
+corner. The three trained lanes, the twelve offset samples at each corner
+and the planted fault's three ``suppression`` runs are most of it. The
+benches that no row reads (``ctle``, ``sumnode``, ``comparator``,
+``canceller``, ``lane_behavioural``, ``extraction``) are not run.
 
 2 Block benches
 ===============

@@ -420,8 +420,9 @@ are not, and they stand in ``signoff/pending`` under ``corners``,
      - Degrades ``slicer_offset`` and the DFE rows
      - The ``comparator`` and ``dfe_timing`` benches drive the comparators
        through a copy of the summation node whose loads take the data as a
-       current, and print their input level beside the lane's (the
-       ``sumnode`` bench's output level at each corner). The offset bench
+       current, written by the bench from the netlist it simulates, and
+       print their input level beside the summation node cell's own level
+       at the same idle inputs and codes. The offset bench
        already had the summation node in front of its slicers. The input
        stage and the quad bleed are unchanged: no input tail tried holds
        its current at the lane's level (Vanext design failures, section

@@ -1,7 +1,6 @@
 # ==============================================================================
 # test_slicer_level.py  slicer bench level, input tails and summation copy
 # ==============================================================================
-import re
 from pathlib import Path
 
 import pytest
@@ -18,32 +17,18 @@ TAILS = {"tail_p_mid_ua": 400.0, "tail_p_low_ua": 380.0, "tail_n_mid_ua": 400.0,
 # Lane level
 # ------------------------------------------------------------------------------
 
-def test_lane_level_of_the_slow_corner():
-    assert slicer_level.lane_level("slow") == pytest.approx(1.1629)
-
-
-def test_lane_level_refuses_an_unknown_corner():
-    with pytest.raises(sim.BenchError):
-        slicer_level.lane_level("slow_wet")
-    with pytest.raises(sim.BenchError):
-        slicer_level.lane_level("")
-
-
-def test_every_lane_level_lies_between_one_and_two_volts():
-    assert all(1.0 < level < 2.0 for level in slicer_level.LANE_CM_V.values())
-
-
 def test_level_error_is_the_bench_above_the_lane():
-    found = slicer_level.with_lane_level({"input_cm_v": 1.3529}, "slow")
-    assert found["lane_cm_v"] == pytest.approx(1.1629)
+    found = slicer_level.with_lane_level({"input_cm_v": 1.3529, "lane_cm_v": 1.1629})
     assert found["level_error_mv"] == pytest.approx(190.0)
-    found = slicer_level.with_lane_level({"input_cm_v": 1.1429}, "slow")
-    assert found["level_error_mv"] == pytest.approx(-20.0)
+    found = slicer_level.with_lane_level({"input_cm_v": 1.1629, "lane_cm_v": 1.3529})
+    assert found["level_error_mv"] == pytest.approx(-190.0)
 
 
-def test_level_needs_the_deck_level():
+def test_level_needs_both_levels():
     with pytest.raises(sim.BenchError):
-        slicer_level.with_lane_level({"tcq_ps": 20.0}, "slow")
+        slicer_level.with_lane_level({"tcq_ps": 20.0, "lane_cm_v": 1.2})
+    with pytest.raises(sim.BenchError):
+        slicer_level.with_lane_level({"input_cm_v": 1.2})
 
 
 # ------------------------------------------------------------------------------
@@ -88,20 +73,49 @@ def test_tail_droop_refuses_a_missing_or_garbled_figure():
 # Summation node copy
 # ------------------------------------------------------------------------------
 
-def body(text, name):
-    """Element lines of subcircuit `name`, comments and blank lines dropped, and its ports."""
-    lines = text.splitlines()
-    start = next(i for i, line in enumerate(lines) if re.match(rf"\.subckt\s+{name}\b", line, re.I))
-    end = next(i for i, line in enumerate(lines) if re.match(rf"\.ends\s+{name}\b", line, re.I))
-    ports = lines[start].split()[2:]
-    elements = [line.split(";")[0].split() for line in lines[start + 1:end]
-                if line.strip() and not line.lstrip().startswith("*")]
-    return ports, elements
+CELL = """* cells
+.subckt other a b
+r1 a b 1k
+.ends other
+.subckt sumnode vip vin outp outn vbn vcc gnd
+xrlp vcc sump gnd rppd w=4u l=2.8u
+xrln vcc sumn gnd rppd w=4u l=2.8u
+xqop vcc sump outp gnd npn13G2 Nx=2
+.ends sumnode
+"""
 
 
-def test_drive_copies_every_element_of_the_summation_node():
-    ports, elements = body((ROOT / "spice/sumnode.sp").read_text(), "sumnode")
-    copy_ports, copy_elements = body((ROOT / "benches/slicer_drive.sp").read_text(), "sumnode_copy")
-    assert copy_elements == elements
-    assert copy_ports == ports[:10] + ["sump", "sumn"] + ports[10:]
-    assert {"sump", "sumn"} <= {node for element in elements for node in element[1:3]}
+def test_copy_brings_the_loads_out_after_outn():
+    copy = slicer_level.copy_of_sumnode(CELL)
+    lines = copy.splitlines()
+    assert lines[0] == ".subckt sumnode_copy vip vin outp outn sump sumn vbn vcc gnd"
+    assert lines[1:4] == CELL.splitlines()[5:8]
+    assert lines[-1] == ".ends sumnode_copy"
+
+
+def test_copy_of_the_summation_node_of_this_tree():
+    copy = slicer_level.copy_of_sumnode((ROOT / "spice/sumnode.sp").read_text())
+    header = copy.splitlines()[0].split()
+    ports = header[2:]
+    assert ports[ports.index("outn") + 1:ports.index("outn") + 3] == ["sump", "sumn"]
+    assert len(ports) == 16
+
+
+def test_copy_refuses_a_missing_doubled_or_unfit_cell():
+    with pytest.raises(sim.BenchError):
+        slicer_level.copy_of_sumnode(CELL.replace("sumnode", "sumnodes"))
+    with pytest.raises(sim.BenchError):
+        slicer_level.copy_of_sumnode(CELL + CELL)
+    with pytest.raises(sim.BenchError):
+        slicer_level.copy_of_sumnode(CELL.replace("outp outn vbn", "outp outn sump vbn"))
+    with pytest.raises(sim.BenchError):
+        slicer_level.copy_of_sumnode(CELL.replace("sumn ", "sumx "))
+
+
+def test_netlist_with_copy_keeps_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELL)
+    path = slicer_level.netlist_with_copy(tmp_path, netlist)
+    text = path.read_text()
+    assert text.startswith(CELL.rstrip("\n"))
+    assert text.count(".subckt sumnode_copy ") == 1

@@ -115,6 +115,15 @@ corners.
 | `canceller_model_error` | at most 2 dB | 4.20 dB (fast); 1.15 at tt, 3.62 at slow | `suppression` | model against schematic | pending |
 | `emulation_offset` | at most 2 ps | 2.18 ps (tt); 0.28 at slow, 0.34 at fast | `suppression` | schematic | pending |
 
+The figures above are those of commit 26a3a88. The later tree changes the
+bias block and bench, the monitor delay, the summation node's wire
+estimates and the slicer benches. In its whole CI run (commit 552df2a,
+schematic) `next_suppression` fell to 7.58 and 3.94 dB at tt and slow,
+because the training chose poor delay codes, and `bias_mirror_error`
+missed at every corner once it covered every tail kind. Both are in
+`doc/failures.rst`, and the CPU time of that run is in
+`doc/bench_cost.rst`.
+
 The 28-cell alignment line and its three-stage tap cells are described in
 `doc/delay_line.rst`. Their tap spacing is 24.9, 31.0 and 20.8 ps at
 typical, slow and fast (`tap_spacing_ps` of the extraction runs behind

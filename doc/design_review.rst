@@ -365,7 +365,7 @@ are not, and they stand in ``signoff/pending`` under ``corners``,
        own suppression at the codes it trained (``model_suppression_db``).
      - Project rows ``canceller_model_error`` (model against transistors,
        at most 2 dB) and ``emulation_offset`` (at most 2 ps), both from the
-       ``suppression`` bench at every corner. In ``signoff sim`` runs of ``suppression`` at the three corners on this tree (schematic, the model's codes of ``lane/model_codes.toml``) the model error is 1.15, 3.62 and 2.81 dB and the offset 2.18, 0.28 and 0.82 ps at typical, slow and fast. The model error at slow and fast and the offset at typical miss and stand in ``signoff/pending``.
+       ``suppression`` bench at every corner. In ``signoff sim`` runs of ``suppression`` at the three corners on this tree (schematic, the model's codes of ``lane/model_codes.toml``) the model error is 2.98, 2.57 and 5.10 dB and the offset 0.39, 0.92 and 0.80 ps at typical, slow and fast. The offset is met; the model error misses at every corner, with the model below the transistors, and stands in ``signoff/pending``.
    * - R22
      - The one-bit regressors and the delay score could not find the
        model's own optimum (5.2 dB at tt on the model's parameters against
@@ -377,9 +377,10 @@ are not, and they stand in ``signoff/pending`` under ``corners``,
        on its own residual with equal sample counts. During the search and
        the adaptation the canceller VGA runs at a code (TRAINGAIN) whose gain
        matches the victim path's NEXT gain on the training samples, and the
-       adaptation dithers the monitor threshold about the data level.
+       adaptation and the delay score dither the monitor threshold about the
+       data level, and the fine pass scores over four times the samples.
      - The logic bench's training cases at eight seeds, each judged against
-       the integer optimum within the ±31 rail (``doc/logic.rst``). The model bench's trained codes give 12.2, 10.0 and 10.2 dB on the model against its best of 13.4, 11.3 and 11.8 dB, and 13.3, 13.6 and 13.0 dB on transistors, so ``next_suppression`` is met at every corner (runs: ``signoff sim`` of ``model`` and ``suppression`` at each corner on this tree, schematic). The logic bench misses 40 of its 62 cases, listed in ``signoff/pending``.
+       the integer optimum within the ±31 rail (``doc/logic.rst``). The model bench's trained codes give 11.7, 10.4 and 8.9 dB on the model against its best of 13.2, 11.2 and 11.7 dB, and 14.71, 12.94 and 14.02 dB on transistors, so ``next_suppression`` is met at every corner (runs: ``signoff sim`` of ``model`` and ``suppression`` at each corner on this tree, schematic). The logic bench's misses are listed in ``signoff/pending``.
    * - R23
      - The logic missed timing by about 19 ns at 156.25 MHz before placement.
      - Blocks ``setup_slack``
@@ -388,7 +389,8 @@ are not, and they stand in ``signoff/pending`` under ``corners``,
        serially.
      - ``make timing`` maps the logic with Yosys to the kit's slow Liberty
        and times it with OpenSTA at 156.25 MHz with a 5 % derate: setup
-       slack +0.277 ns, hold slack +0.123 ns, 74330 cells (``doc/logic.rst``).
+       slack +0.338 ns, hold slack +0.052 ns, 75023 cells (run: ``make timing``
+       on this tree, before placement).
        The flow's rows wait for the placed and routed logic.
    * - R24
      - A restart after a time-out left the offset engine busy, and the
@@ -510,8 +512,8 @@ are not, and they stand in ``signoff/pending`` under ``corners``,
      - Blocks ``training_time``
      - Each update follows each phase visit with a running projection, each
        delay candidate starts from its neighbour's weights, and the
-       time-outs sum to 975 us.
-     - ``training_time`` at every corner. 758.7, 747.7 and 757.3 us at typical, slow and fast (runs: ``signoff sim`` of ``model`` on this tree, model).
+       time-outs sum to 999.4 us with the fine pass's longer scores.
+     - ``training_time`` at every corner. 822.0, 782.2 and 797.6 us at typical, slow and fast (runs: ``signoff sim`` of ``model`` on this tree, model).
    * - R37
      - Calibration failed on 3 of 12 slow samples, because the slicers also
        see the summation node's offset (up to 86 mV).

@@ -896,4 +896,13 @@ node's wire estimates, and from the model's own suppression at fixed codes
      - Fix
    * - logic, training
      - ``next_suppression`` fell from 13.34 and 13.62 dB to 7.58 and 3.94 dB at tt and slow (14.64 dB at fast), and the emulation led or lagged the NEXT by 7.1 and 12.7 ps. The model agrees with the transistors at tt and slow (0.19 and 0.26 dB), and it predicts only 7.77 and 3.68 dB at the codes it trained, so the training, not the circuit, missed. At tt the delay search chose code 92. With the same taps the model gives 11.8 dB at code 96 and 7.8 dB at 92. At slow it chose code 32, where the earlier tree's training chose 58. This is the delay search's known miss of 3 to 6 codes (``logic_failures``), which these parameter files turn into a lost row.
-     - Not mended. ``next_suppression`` stays missed on this tree until the delay search finds the model's best code.
+     - The delay search's score now dithers the threshold about the data level, as the adaptation does, so it weighs the residual alike at every phase; the fine pass's scores take four times the samples; the adaptation's dither is plus and minus 32 codes in place of 16 (Vanext slice logic, section 6.6). The model bench then trains codes 98, 60 and 110 at tt, slow and fast, and ``signoff sim`` of ``suppression`` on this tree gives 14.71, 12.94 and 14.02 dB at those codes, with the emulation 0.39, 0.92 and 0.80 ps from the NEXT.
+   * - logic, delay search
+     - With the score undithered, the coarse pass's samples in the fine pass and the adaptation's dither at plus and minus 16 codes, the quiet suppression at the trained codes over model seeds 1 to 8 (runs of the model bench's training outside the sign-off flow, no drawn offsets) averaged 8.4, 8.0 and 9.0 dB at tt, slow and fast, least 4.0, 3.7 and 7.6 dB, against the model's best of 13.2, 11.2 and 11.7 dB. The scores of neighbouring fine codes differed by about their own counting noise (a score of 80 to 120 against a noise floor of 54), and each phase counted by the slicer's gain there.
+     - With the score's dither and the fine pass's samples: 10.1, 9.2 and 9.8 dB on average, least 5.5, 6.7 and 8.2 dB. A fine pass over a whole coarse step in steps of 4 gave the same mean (9.7 dB over the corners), and cursor vectors of half the samples in the search with twice as many at the chosen code gave less (9.4 dB); neither was kept. The delay search takes 453 us in place of 416 us at tt, and TO_DELAY is 1260 units, so the time-outs sum to 999.4 us.
+   * - logic, tap adaptation
+     - With the delay search held to one code (96 at tt, 56 at slow) the final weights moved by up to 4 codes with the model seed along the taps' weakest direction, for example (-6, -3, 12) and (-7, 1, 8) at code 96, 11.6 and 8.2 dB, where the best weights there give 12.9 dB. Eight times the cursor samples at the chosen code, or 32 rounds of 256-sample visits in the final adaptation, narrowed the spread (10.3 to 11.6 dB at code 96) but took about 180 us more, which the 1 ms training limit cannot hold with the search above.
+     - Not mended. The spread stays in ``logic_failures``.
+   * - logic, lag search
+     - In one training of the comparison above, an extra register write before the bring-up (which moves its start against the model's bit streams) made the phase sweep and lag search at tt, seed 6, run past TO_LAG (status 4 after 297.6 us).
+     - Not mended. It is one of the 18 trainings made with that write (seeds 1 to 6 at three corners).

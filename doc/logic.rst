@@ -76,7 +76,7 @@ Port                                                     Width  Function
 Every register is 32 bits wide at a word address. The reset values give a
 bring-up at 156.25 MHz within the 1 ms that the specification allows for
 calibration and training, and the time-outs of the seven bring-up states add
-up to 2380 units (975 us), so no bring-up can pass 1 ms either. CYCLES reports
+up to 2440 units (999.4 us), so no bring-up can pass 1 ms either. CYCLES reports
 the time that a bring-up took. Time-outs count units of 64 ``clk156`` cycles
 (0.41 us).
 
@@ -110,7 +110,7 @@ Address  Name         Fields                                                    
 0x24     TO_BIAS      15:0 time-out of bias settling                                              8
 0x28     TO_OFFSET    15:0 time-out of offset calibration                                         128
 0x2C     TO_LAG       15:0 time-out of the phase sweep and lag search                             720
-0x30     TO_DELAY     15:0 time-out of the delay search                                           1200
+0x30     TO_DELAY     15:0 time-out of the delay search                                           1260
 0x34     TO_ADAPT     15:0 time-out of tap adaptation                                             280
 0x38     TO_LOCK      15:0 time-out of PRBS lock                                                  40
 0x3C     BRINGUP      7:0 cycles in reset, 31:16 cycles of bias settling                          16, 156
@@ -126,11 +126,12 @@ Address  Name         Fields                                                    
                       averaged at each candidate, 27:24 extra log2 samples of the cursors
                       at the chosen code, 31:28 log2 samples a phase visit of the final
                       adaptation
-0x58     SELECT       7:4 rail margin in quarter codes (0 off), 12:8 log2 samples of each         0, 7, 0, 1, 4
-                      score, 17:16 log2 of the first sign step, 23:20 rounds at each sign
-                      step, 31:28 step scale of the solved steps
+0x58     SELECT       7:4 rail margin in quarter codes (0 off), 12:8 log2 samples of each         0, 7, 0, 1, 2,
+                      score, 17:16 log2 of the first sign step, 23:20 rounds at each sign         4
+                      step, 27:24 extra log2 samples of each score of the fine pass,
+                      31:28 step scale of the solved steps
 0x5C     TIMING       4:0 log2 samples of the monitor alignment, 12:8 tap timing weight,          6, 31, 8, 3, 2,
-                      20:16 log2 samples of the cursor vectors, 27:24 right shift of their        1
+                      20:16 log2 samples of the cursor vectors, 27:24 right shift of their        2
                       correlations, 29:28 log2 of the threshold step of the dither,
                       31:30 dither of the adaptation, steps of 2^(n-1) codes (0 off)
 0x60     LOCKCFG      15:0 clean words for lock                                                   64
@@ -348,13 +349,15 @@ the margin is set. The margin is zero at reset, because the score below
 already charges a weight held on its rail with the residual it leaves.
 
 The threshold of the adaptation runs the same 32-cycle sawtooth around each
-phase's data level, over plus and minus 16 codes with the reset value of
-TIMING 31:30 (about 34 mV at the typical corner). Without it the error sign
+phase's data level, over plus and minus 32 codes with the reset value of
+TIMING 31:30 (about 67 mV at the typical corner). Without it the error sign
 weights each phase by the slicer's gain there, which is highest where the
 victim's own ISI is narrowest, and the weights settle where that weighted
 residual is least rather than the residual across the UI. In the model at
-the typical corner the dither raised the quiet suppression at the trained
-codes from 9.7 to 12.2 dB (seed 1, no drawn offsets).
+the typical corner a dither of plus and minus 16 codes raised the quiet
+suppression at the trained codes from 9.7 to 12.2 dB (seed 1, no drawn
+offsets). The dither was widened to plus and minus 32 codes together with
+the score's dither of section 6.6.
 
 6.5 Canceller gain during training
 ----------------------------------
@@ -397,18 +400,43 @@ their averages, the error sign is correlated with the aggressor bits at the
 nine lags at every phase, over the same number of samples at every code
 (SELECT 12:8), and the squared correlations are summed. The sum tracks the
 residual NEXT energy as the monitor sees it, because the victim's own ISI is
-uncorrelated with the aggressor. The code with the lowest score is kept.
+uncorrelated with the aggressor. The code with the lowest score is kept. The
+threshold runs the adaptation's sawtooth about each phase's data level
+while the score is taken, so the score too weighs the residual alike at
+every phase rather than by the slicer's gain there.
 
 The candidate codes run from the first to the last code in coarse steps. A
 fine pass then steps through the codes on the coarse winner's grid within
 half a coarse step of it, the winner included and measured again, starting
-from the winner's weights, and the best code of the fine pass is kept. With
-the reset values the search visits 21 codes.
+from the winner's weights, and the best code of the fine pass is kept. Each
+score of the fine pass takes four times the samples (SELECT 27:24), because
+the fine codes' residuals differ by less than the counting noise of a coarse
+score. With the reset values the search visits 21 codes in about 453 us at
+the typical corner (416 us with the coarse pass's samples in the fine pass).
 
-Note that the score weights each phase by the slicer's gain there, which is
-highest where the victim's own ISI at the monitor is lowest. It can therefore
-rank two codes differently from a residual energy taken evenly across the UI,
-which is what the logic bench judges (section 9).
+Without the score's dither each phase was weighted by the slicer's gain
+there, which is highest where the victim's own ISI at the monitor is lowest,
+and the search ranked codes differently from a residual energy taken evenly
+across the UI, which is what the logic bench judges (section 9). The score's
+dither, the fine pass's samples and the adaptation's wider dither were
+compared on the training of the model bench, run outside the sign-off flow
+on this tree's parameter files of the typical, slow and fast corners without
+drawn offsets, at model seeds 1 to 8. The quiet suppression at the trained
+codes is given in the next table as the mean over the eight seeds and, in
+brackets, the least.
+
+===================================  ============  ============  ============
+Search                               tt (dB)       slow (dB)     fast (dB)
+===================================  ============  ============  ============
+undithered score, coarse samples     8.4 (4.0)     8.0 (3.7)     9.0 (7.6)
+reset values of this section         10.1 (5.5)    9.2 (6.7)     9.8 (8.2)
+model's best code and weights        13.2          11.2          11.7
+===================================  ============  ============  ============
+
+The delay search still lands up to 8 codes from the best code at some
+seeds, and at a fixed code the final weights move by up to 4 codes with the
+seed along the weakest direction of the taps' Gram matrix, which costs up to
+3 dB at the typical corner.
 
 6.7 Final adaptation and tracking
 ---------------------------------
@@ -436,7 +464,9 @@ written by hand while it was off are where it starts.
 The time of each step of a bring-up on the typical model parameters is given
 in the next table, with the time-out that bounds it. The sweep and lag search
 come from the logic bench's case lag_seed6 and the later steps from its case
-delay_middle at seed 3 (model, commit 8db25fc).
+delay_middle at seed 3 (model, commit 8db25fc), except the delay search,
+which comes from a training on the typical parameter file of this tree at
+model seed 1 with the reset values of section 6.6.
 
 =====================  ==========  ============================
 Step                   Time (us)   Time-out (us)
@@ -445,38 +475,36 @@ reset and bias         1.2         1.6 and 3.3
 offset calibration     2.5         52.4
 phase sweep            143         294.9 (with the lag search)
 lag search             105
-delay search           416         491.5
+delay search           453         516.1
 tap adaptation         90          114.7
 PRBS lock              0.4         16.4
-total                  758         975
+total                  795         999.4
 =====================  ==========  ============================
 
-On the model bench's own parameter files the training takes 758.7, 750.6
-and 760.2 us at the typical, slow and fast corners (``train_time_us``, model,
-drawn offsets, seed 1).
+On the model bench's own parameter files the training takes 822.0, 782.2
+and 797.6 us at the typical, slow and fast corners (``train_time_us``,
+model, drawn offsets, seed 1, ``signoff sim`` of ``model`` on this tree).
 
 The codes trained without drawn offsets, which the model bench passes to
 the lane, are compared with the model's own best codes in the next table.
-The best codes come from every fourth delay code and the integer weights
-near the least-squares fit, scored by the model's quiet suppression. The
-figures come from ``model`` bench runs of commits 389cdf0 (typical) and
-37b8ba7 (slow and fast), whose parameter files were the same as those of
-the best codes.
+The best codes come from every delay code and the integer weights near the
+least-squares fit, scored by the model's quiet suppression. The trained
+codes come from ``signoff sim`` runs of ``model`` on this tree, whose
+parameter files are those of the best codes.
 
 ======  ==================  ===============  ==================  ===============
 Corner  Best codes          Best (dB)        Trained codes       Trained (dB)
 ======  ==================  ===============  ==================  ===============
-tt      97; -8, -1, 10      13.4             94; -6, -5, 13      12.2
-slow    60; -4, -10, 18     11.3             66; -6, -5, 15      9.3
-fast    105; -6, -4, 13     11.8             110; -9, 4, 7       9.4
+tt      98; -8, -1, 10      13.2             98; -9, 0, 11       11.7
+slow    59; -4, -11, 19     11.2             60; -4, -11, 21     10.4
+fast    105; -6, -5, 14     11.7             110; -11, 5, 6      8.9
 ======  ==================  ===============  ==================  ===============
 
-Only the typical corner comes near the 1 dB that the training may lose. The
-delay search lands 3, 6 and 5 codes from the best code, where the chosen
-code's own optimum is 12.7, 10.4 and 9.7 dB at the typical, slow and fast
-corners, and the weights lose another 0.5, 1.1 and 0.3 dB. The result also moves with the start: one more
-register write before the bring-up, which starts it three cycles later
-against the model's bit streams, gives 58; -4, -12, 19 (10.8 dB) at slow.
+The delay search lands 0, 1 and 5 codes from the best code, where the
+chosen code's own optimum is 13.2, 11.2 and 10.0 dB at the typical, slow and
+fast corners, and the weights lose another 1.5, 0.8 and 1.1 dB. Over the
+model seeds of section 6.6 the result moves by several dB, so the seed-1
+codes that the lane takes are one draw of that spread.
 
 7 PRBS generator and checker
 ============================
@@ -521,12 +549,12 @@ estimate are in the next table.
 ====================================  ==============================================
 Figure                                Value
 ====================================  ==============================================
-worst setup slack, ``clk156``         +0.376 ns
+worst setup slack, ``clk156``         +0.338 ns
 worst setup slack, ``clk312``         +1.890 ns (gearbox pairing)
 worst recovery slack, reset           +2.079 ns
-worst hold slack                      +0.123 ns
-cells                                 74544 mapped, 5460 buffers in the trees
-cell area before the trees            1.124 mm2
+worst hold slack                      +0.052 ns (APB ``penable`` to ``pslverr``)
+cells                                 75023 mapped, 5457 buffers in the trees
+cell area before the trees            1.125 mm2
 ====================================  ==============================================
 
 These figures are an estimate before placement from ``make timing`` on this

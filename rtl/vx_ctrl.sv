@@ -110,6 +110,7 @@ module vx_ctrl (
   logic signed [7:0]  level_start;
   logic [3:0]         level_block, delay_step, delay_fine_step, adapt_block, final_block, rail_quarters;
   logic [3:0]         stride_rounds, averaged_rounds, cursor_shift, step_down, final_extra;
+  logic [3:0]         fine_score_extra;
   logic [1:0]         sweep_shift, stride_first, dither_shift, adapt_dither;
   logic [3:0]         track_block, track_threshold;
   logic [4:0]         lag_samples, count_samples, timing_samples, timing_weight, cursor_samples;
@@ -155,7 +156,7 @@ module vx_ctrl (
     .search_rounds (search_rounds), .adapt_rounds (adapt_rounds),
     .averaged_rounds (averaged_rounds), .final_extra (final_extra), .rail_quarters (rail_quarters),
     .stride_first (stride_first), .stride_rounds (stride_rounds), .step_down (step_down),
-    .count_samples (count_samples), .timing_samples (timing_samples),
+    .count_samples (count_samples), .fine_score_extra (fine_score_extra), .timing_samples (timing_samples),
     .timing_weight (timing_weight), .cursor_samples (cursor_samples), .cursor_shift (cursor_shift),
     .dither_shift (dither_shift), .adapt_dither (adapt_dither), .lock_words (lock_words), .track_block (track_block),
     .track_threshold (track_threshold), .track_rounds (track_rounds),
@@ -360,7 +361,7 @@ module vx_ctrl (
     .delay_fine_step (delay_fine_step), .adapt_block (adapt_block), .final_block (final_block),
     .search_rounds (search_rounds), .adapt_rounds (adapt_rounds), .averaged_rounds (averaged_rounds),
     .rail_quarters (rail_quarters), .stride_first (stride_first), .stride_rounds (stride_rounds),
-    .step_down (step_down), .count_samples (count_samples), .timing_samples (timing_samples),
+    .step_down (step_down), .count_samples (count_samples), .fine_score_extra (fine_score_extra), .timing_samples (timing_samples),
     .timing_weight (timing_weight), .cursor_samples (cursor_samples), .cursor_shift (cursor_shift),
     .final_extra (final_extra), .dither_shift (dither_shift), .adapt_dither (adapt_dither), .track_block (track_block), .track_threshold (track_threshold), .track_rounds (track_rounds),
     .done (train_done), .fail (train_fail), .writing (train_writing),

@@ -39,6 +39,7 @@ module vx_delay_search
   input  logic [3:0]         step_down,
   input  logic [3:0]         stride_rounds,
   input  logic [4:0]         count_samples,
+  input  logic [3:0]         fine_score_extra,
   input  logic [4:0]         timing_weight,
   input  logic [4:0]         cursor_samples,
   input  logic [3:0]         cursor_shift,
@@ -122,6 +123,12 @@ module vx_delay_search
   logic [15:0]        block_length;
   logic [5:0]         magnitude0, magnitude2;
   logic signed [7:0]  balance;
+
+  // the fine pass decides between neighbouring codes, so its scores take
+  // more samples; each is scaled back to the same units
+  logic [4:0] score_log2;
+
+  assign score_log2 = fine_pass ? count_samples + 5'(fine_score_extra) : count_samples;
 
   // the final code's cursors take more samples, scaled to the same codes
   logic [4:0] timing_log2;
@@ -399,7 +406,9 @@ module vx_delay_search
             step              <= resume;
             control.clear     <= 1'b1;
             control.correlate <= 1'b1;
-            control.level     <= resume == D_VISIT_RUN;
+            // the adaptation and the score dither the threshold about the
+            // data level, so both weigh the residual alike at every phase
+            control.level     <= resume == D_VISIT_RUN || resume == D_SCORE_RUN;
           end else begin
             wait_count <= wait_count - 8'd1;
           end
@@ -658,9 +667,10 @@ module vx_delay_search
         end
 
         D_SCORE_RUN: begin
-          if (!control.clear && samples >= (16'd1 << count_samples)) begin
+          if (!control.clear && samples >= (16'd1 << score_log2)) begin
             for (int i = 0; i < LAGS; i++) snapshot[i] <= $signed(correlation[i]);
             control.correlate <= 1'b0;
+            control.level     <= 1'b0;
             mac_start         <= 1'b1;
             mac_square        <= 1'b1;
             step              <= D_SCORE_SUM;
@@ -670,7 +680,7 @@ module vx_delay_search
         // each phase's sum is scaled down before it is added
         D_SCORE_SUM: begin
           if (mac_done) begin
-            phase_energy <= 22'(36'(unsigned'(mac_sum[0])) >> count_samples);
+            phase_energy <= 22'(36'(unsigned'(mac_sum[0])) >> score_log2);
             step         <= D_SCORE_ADD;
           end
         end

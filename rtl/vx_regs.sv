@@ -62,6 +62,7 @@ module vx_regs (
   output logic [3:0]         step_down,
   output logic [3:0]         stride_rounds,
   output logic [4:0]         count_samples,
+  output logic [3:0]         fine_score_extra,
   output logic [4:0]         timing_samples,
   output logic [4:0]         timing_weight,
   output logic [4:0]         cursor_samples,
@@ -199,7 +200,7 @@ module vx_regs (
       to_bias   <= 16'd8;
       to_offset <= 16'd128;
       to_lag    <= 16'd720;
-      to_delay  <= 16'd1200;
+      to_delay  <= 16'd1260;
       to_adapt  <= 16'd280;
       to_lock   <= 16'd40;
       bringup   <= {16'd156, 8'd0, 8'd16};
@@ -209,8 +210,8 @@ module vx_regs (
       phase     <= {8'd10, 2'd0, 2'd2, 1'b0, 3'd6, 1'b0, 7'd17, 1'b0, 7'd0};
       delaycfg  <= {8'd0, 4'd2, 4'd8, 1'b0, 7'd127, 1'b0, 7'd0};
       adapt     <= {4'd7, 4'd2, 4'd2, 8'd16, 8'd3, 4'd6};
-      select    <= {4'd4, 4'd0, 4'd1, 2'd0, 2'd0, 3'd0, 5'd7, 4'd0, 4'd0};
-      timing    <= {2'd1, 2'd2, 4'd3, 3'd0, 5'd8, 3'd0, 5'd31, 3'd0, 5'd6};
+      select    <= {4'd4, 4'd2, 4'd1, 2'd0, 2'd0, 3'd0, 5'd7, 4'd0, 4'd0};
+      timing    <= {2'd2, 2'd2, 4'd3, 3'd0, 5'd8, 3'd0, 5'd31, 3'd0, 5'd6};
       lockcfg   <= {16'd0, 16'd64};
       track     <= {16'd4, 4'd0, 4'd2, 4'd0, 4'd7};
       traingain <= '0;
@@ -352,6 +353,7 @@ module vx_regs (
   assign count_samples    = select[12:8];
   assign stride_first     = select[17:16];
   assign stride_rounds    = select[23:20];
+  assign fine_score_extra = select[27:24];
   assign step_down        = select[31:28];
   assign timing_samples   = timing[4:0];
   assign timing_weight    = timing[12:8];

@@ -300,10 +300,16 @@ PERIOD = 12.7e-9             # one PRBS7 period at 10 Gb/s
 SAMPLE = 1e-12
 STOP = 14.7e-9
 REFERENCE_CODE = 16          # tap code of the single-tap runs
+UNITY_STEP = 0.025           # far-end step of each side in the victim gain sweep, V
 DELAY_CODES = list(range(0, 128, 16)) + [127]
 SHIFTS_PS = np.arange(-150.0, 150.5, 1.0)
 
 TRAN = "tran 1p 14.7n 0 2p"
+
+# Every Newton operating point of the bench circuit fails in the bias block,
+# gmin and source stepping included, so each reset is followed by the
+# runner's pseudo-transient start, which then serves every analysis after it.
+RESTART = ["reset", sim.START]
 
 
 def circuit_of(deck_text):
@@ -327,13 +333,109 @@ def bench_codes(deck_text):
     return values
 
 
+# ------------------------------------------------------------------------------
+# Bench circuit
+# ------------------------------------------------------------------------------
+
+SUM_OUTPUT = ("slp", "sln")          # summation node output, at the slicers
+CTLE_OUTPUT = ("ctp", "ctn")         # victim CTLE output, the victim VGA's input
+FAR_END = ("vfarp", "vfarn")
+CANCELLER = "xcanc"
+FIR_OUTPUT = ("firp", "firn")
+MIDDLE_TAP = ("t1p", "t1n")
+PARAMETERS = ("delay_code", "weight0", "weight1", "weight2", "peaking", "unity",
+              "weights_on", "tx_latency_ps", "aggressor_delay_ps")
+
+UNITY_SOURCES = ["vu4", "vu3", "vu2", "vu1", "vu0"]
+CANCELLER_UNITY_SOURCES = ["vcu4", "vcu3", "vcu2", "vcu1", "vcu0"]
+WEIGHT1_SOURCES = ["vw1s", "vw14", "vw13", "vw12", "vw11", "vw10"]
+DELAY_SOURCES = ["vd6", "vd5", "vd4", "vd3", "vd2", "vd1", "vd0"]
+
+
+def difference(pair, instance=None):
+    prefix = f"{instance}." if instance else ""
+    return f"v({prefix}{pair[0]}) - v({prefix}{pair[1]})"
+
+
+def deck_lines(text, root=ROOT, seen=()):
+    """Deck lines with $ROOT includes read in, continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise FitError("a continuation line has nothing to continue")
+            lines[-1] += " " + line[1:]
+            continue
+        fields = line.split()
+        if fields[0].lower() == ".include":
+            path = Path(" ".join(fields[1:]).strip("\"'").replace("$ROOT", str(root)))
+            if not path.is_file():
+                raise FitError(f"included file {path} not found")
+            if path.resolve() in seen:
+                raise FitError(f"{path} includes itself")
+            lines += deck_lines(path.read_text(), root, seen + (path.resolve(),))
+            continue
+        lines.append(line)
+    return lines
+
+
+def circuit_names(circuit_text, root=ROOT):
+    """Top-level elements and parameters of a circuit after its title, and each subcircuit's nodes."""
+    elements, parameters, subcircuits = {}, {}, {}
+    inside = None
+    for line in deck_lines(circuit_text.partition("\n")[2], root):
+        fields = line.lower().split()
+        if fields[0] == ".subckt":
+            inside = fields[1]
+            subcircuits[inside] = set(fields[2:])
+        elif fields[0] == ".ends":
+            inside = None
+        elif inside is not None:
+            if not fields[0].startswith("."):
+                subcircuits[inside].update(fields[1:])
+        elif fields[0] == ".param":
+            parameters.update(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line.lower()))
+        elif not fields[0].startswith("."):
+            elements[fields[0]] = fields[1:]
+    return elements, parameters, subcircuits
+
+
+def check_circuit(circuit_text, root=ROOT):
+    """Refuse a bench circuit without a node, source or parameter that the runs probe or set."""
+    elements, parameters, subcircuits = circuit_names(circuit_text, root)
+    nodes = {field for fields in elements.values() for field in fields}
+    sources = FAR_END + tuple(UNITY_SOURCES + CANCELLER_UNITY_SOURCES + WEIGHT1_SOURCES)
+    missing = [f"node {node}" for node in SUM_OUTPUT + CTLE_OUTPUT if node not in nodes]
+    missing += [f"source {name}" for name in sources if name not in elements]
+    missing += [f"parameter {name}" for name in PARAMETERS if name not in parameters]
+    if CANCELLER in elements:
+        model = [field for field in elements[CANCELLER] if "=" not in field][-1]
+        inner = subcircuits.get(model, set())
+        missing += [f"node {CANCELLER}.{node}" for node in FIR_OUTPUT + MIDDLE_TAP if node not in inner]
+    else:
+        missing.append(f"instance {CANCELLER}")
+    if missing:
+        raise FitError("the bench circuit has no " + ", ".join(missing))
+
+    # The victim steps start from each far-end source's DC value, which must
+    # be the far-end node's own level.
+    for name in FAR_END:
+        if len(elements[name]) < 3 or elements[name][1] != "0":
+            raise FitError(f"{name} must hold its far-end node against ground")
+    if parameters.get("canceller_unity") != "{unity}":
+        raise FitError("the canceller VGA's code must follow the unity parameter")
+
+
 def settings(codes):
     lines = [f"alterparam {name} = {value}" for name, value in codes.items()]
-    return lines + ["reset"]
+    return lines + RESTART
 
 
 def tran_to(name, codes):
-    return settings(codes) + [TRAN, "let out = v(sump) - v(sumn)", f"wrdata {name} out"]
+    return settings(codes) + [TRAN, f"let out = {difference(SUM_OUTPUT)}", f"wrdata {name} out"]
 
 
 def set_code(sources, code, signed=False):
@@ -349,18 +451,35 @@ def set_code(sources, code, signed=False):
     return lines
 
 
-UNITY_SOURCES = ["vu4", "vu3", "vu2", "vu1", "vu0"]
-WEIGHT1_SOURCES = ["vw1s", "vw14", "vw13", "vw12", "vw11", "vw10"]
-DELAY_SOURCES = ["vd6", "vd5", "vd4", "vd3", "vd2", "vd1", "vd0"]
-
-
 def sweep_unity():
-    """Victim VGA gain at 100 MHz against its code, canceller VGA alike."""
-    lines = ["alterparam weights_on = 0", "reset"]
+    """Victim VGA gain near signal frequencies against its code, canceller VGA alike.
+
+    The far end steps differentially with both aggressor sources held, and the
+    gain is the change of the VGA's output over that of its input 1.3 ns after
+    the step reaches the CTLE, well inside the HBTs' thermal time constant. In
+    ngspice 45 an AC analysis after the pseudo-transient start gives a gain
+    that falls with the start's step, as if the last step's capacitor
+    conductances stayed in it (0.45 at code 18 at tt, where the DC slope is
+    1.02), and a DC slope reads a few percent high from the self-heating.
+    """
+    positive, negative = FAR_END
+    lines = ["alterparam weights_on = 0", "alterparam aggressor_delay_ps = 20000", *RESTART]
     for code in range(32):
-        lines += set_code(UNITY_SOURCES, code) + [
-            "ac lin 1 100meg 100meg",
-            "let gain = mag((v(sump) - v(sumn))/(v(ctlep) - v(ctlen)))",
+        lines += set_code(UNITY_SOURCES, code) + set_code(CANCELLER_UNITY_SOURCES, code) + [
+            f"let far_level = @{positive}[dc]",
+            f"let far_high = far_level + {UNITY_STEP:g}",
+            f"alter @{positive}[pulse] = [ $&far_level $&far_high 0.2n 30p 30p 100n 200n ]",
+            f"let far_level = @{negative}[dc]",
+            f"let far_low = far_level - {UNITY_STEP:g}",
+            f"alter @{negative}[pulse] = [ $&far_level $&far_low 0.2n 30p 30p 100n 200n ]",
+            "tran 1p 2.6n 0 2p",
+            f"let out = {difference(SUM_OUTPUT)}",
+            f"let victim = {difference(CTLE_OUTPUT)}",
+            "meas tran out_before find out at=0.15n",
+            "meas tran out_after find out at=2.5n",
+            "meas tran victim_before find victim at=0.15n",
+            "meas tran victim_after find victim at=2.5n",
+            "let gain = (out_after - out_before)/(victim_after - victim_before)",
             f"echo \"{code} $&gain\" >> unity.dat",
         ]
     return lines
@@ -369,11 +488,11 @@ def sweep_unity():
 def sweep_tap_gain():
     """FIR output against the middle tap's code, taps held at their DC level."""
     lines = ["alterparam weights_on = 1", "alterparam weight0 = 0", "alterparam weight1 = 0",
-             "alterparam weight2 = 0", "reset"]
+             "alterparam weight2 = 0", *RESTART]
     for code in range(-31, 32):
         lines += set_code(WEIGHT1_SOURCES, code, signed=True) + [
             "op",
-            "let gain = v(xcanc.firp) - v(xcanc.firn)",
+            f"let gain = {difference(FIR_OUTPUT, CANCELLER)}",
             f"echo \"{code} $&gain\" >> gain.dat",
         ]
     return lines
@@ -389,9 +508,9 @@ def sweep_delay():
     for code in DELAY_CODES:
         lines += [
             f"alterparam delay_code = {code}",
-            "reset",
+            *RESTART,
             "tran 1p 0.6n 0 2p",
-            "let tap = v(xcanc.t1p) - v(xcanc.t1n)",
+            f"let tap = {difference(MIDDLE_TAP, CANCELLER)}",
             "meas tran edge when tap=0 cross=1",
             f"echo \"{code} $&edge\" >> delay.dat",
         ]
@@ -402,13 +521,20 @@ def sweep_peaking():
     """Victim pulse response at the summation output for every peaking code.
 
     The aggressor driver is held still by launching it after the run ends.
+    Each far-end source steps 0.25 V away from its own DC level, the two in
+    opposite directions, for a pulse of 0.5 V differential at the far end.
     """
+    positive, negative = FAR_END
     lines = ["alterparam weights_on = 0", "alterparam tx_latency_ps = 20000"]
     for code in range(4):
-        lines += [f"alterparam peaking = {code}", "reset",
-                  "alter @vfarp[pulse] = [ 0 -0.25 1n 30p 30p 70p 100n ]",
-                  "alter @vfarn[pulse] = [ 0 -0.25 1n 30p 30p 70p 100n ]",
-                  "tran 1p 4n 0 2p", "let out = v(sump) - v(sumn)", f"wrdata pulse{code}.dat out"]
+        lines += [f"alterparam peaking = {code}", *RESTART,
+                  f"let far_level = @{positive}[dc]",
+                  "let far_high = far_level + 0.25",
+                  f"alter @{positive}[pulse] = [ $&far_level $&far_high 1n 30p 30p 70p 100n ]",
+                  f"let far_level = @{negative}[dc]",
+                  "let far_low = far_level - 0.25",
+                  f"alter @{negative}[pulse] = [ $&far_level $&far_low 1n 30p 30p 70p 100n ]",
+                  "tran 1p 4n 0 2p", f"let out = {difference(SUM_OUTPUT)}", f"wrdata pulse{code}.dat out"]
     return lines
 
 
@@ -429,6 +555,7 @@ class Runner:
         self.header, self.netlist = Path(header), Path(netlist)
         self.resume = resume
         self.circuit = circuit_of(BENCH.read_text())
+        check_circuit(self.circuit)
         sim.spiceinit(self.folder)
 
     def run(self, jobs):

@@ -847,7 +847,7 @@ and the extraction's decks to templates in ``model/decks``.
      - A check judges each run as it ends, and once it fails no further deck of the batch starts.
    * - canceller fit
      - ``benches/fit_weights.py`` fails in its first sweep at tt on this tree, before and after the move, with ``Error: RHS "mag((v(sump) - v(sumn))/(v(ctlep) - v(ctlen)))" invalid``. The canceller bench takes its circuit from ``benches/suppression.sp``, whose summation outputs are ``slp`` and ``sln`` and whose CTLE outputs are ``ctp`` and ``ctn``, and the fit still probes the older names.
-     - Not mended here. The fit's hand codes in ``lane/hand_codes.toml`` come from runs before the bench changed.
+     - The fit probes ``slp``, ``sln``, ``ctp`` and ``ctn``, sets the canceller VGA's code sources (``vcu4`` to ``vcu0``) beside the victim's in the unity sweep, and steps the far-end sources from their own DC level, because they now hold their nodes against ground with no AC or pulse part. Before any run starts, it refuses a bench circuit that lacks a node, source or parameter that its runs probe or set. Every Newton operating point of the bench circuit failed at tt in the bias block (NaN in the self-heating, gmin and source stepping included), so each analysis starts from the runner's 15 ns pseudo-transient. In ngspice 45 an AC analysis after that start gives a gain that falls with the start's step (0.45 at unity code 18, where the DC slope is 1.02), so the unity sweep reads the gain 1.3 ns after a far-end step reaches the CTLE (0.973 and 1.006 at codes 17 and 18). These figures come from check runs of single sweep points at tt on this tree (schematic). The fit at tt on this tree (schematic) was not run, because each operating point now costs about 63 CPU s and each unity code about 136 CPU s, which puts the whole fit near 3 CPU hours, and near 1.8 CPU hours with the peaking and unity codes given. The hand codes in ``lane/hand_codes.toml`` still come from runs before the bench changed.
 
 Slicers at the lane's level
 ===========================

@@ -2,6 +2,8 @@
 # test_fit_weights.py  known answers for the canceller weight fit
 # ==============================================================================
 
+import re
+
 import numpy as np
 import pytest
 
@@ -284,3 +286,115 @@ def test_pwl_bits_are_read_at_mid_bit():
 def test_the_bench_sends_prbs7_on_the_serialiser_copy():
     bits = fw.pwl_bits(fw.SOURCES.read_text(), "vserp")
     assert bits.tolist() == prbs7(127, seed=0x7F).tolist()
+
+
+# bench circuit
+
+def bench_circuit():
+    return fw.circuit_of(fw.BENCH.read_text())
+
+
+def flat_circuit():
+    """The bench circuit with its includes read in, so that a test can garble any line."""
+    return "\n".join(["canceller bench, flattened"] + fw.deck_lines(bench_circuit().partition("\n")[2]))
+
+
+def every_run():
+    codes = {"delay_code": 96, "peaking": 3, "unity": 18, "weights_on": 1, "weight1": 16}
+    return {"unity": fw.sweep_unity(), "tap gain": fw.sweep_tap_gain(), "delay": fw.sweep_delay(),
+            "peaking": fw.sweep_peaking(), "tap run": fw.tran_to("tap.dat", codes)}
+
+
+def test_the_bench_circuit_holds_what_the_runs_probe():
+    fw.check_circuit(bench_circuit())
+    elements, parameters, subcircuits = fw.circuit_names(bench_circuit())
+    nodes = {field for fields in elements.values() for field in fields}
+    inner = subcircuits[elements[fw.CANCELLER][-1]]
+    for name, lines in every_run().items():
+        text = "\n".join(lines)
+        for probe in re.findall(r"\bv\(([\w.]+)\)", text):
+            instance, _, node = probe.rpartition(".")
+            assert (node in inner and instance == fw.CANCELLER) if instance else node in nodes, (name, probe)
+        for source in re.findall(r"^alter @?(\w+)", text, re.M):
+            assert source in elements, (name, source)
+        for parameter in re.findall(r"^alterparam (\w+)", text, re.M):
+            assert parameter in parameters, (name, parameter)
+
+
+def test_the_flattened_circuit_reads_as_the_bench():
+    assert fw.circuit_names(flat_circuit()) == fw.circuit_names(bench_circuit())
+    elements, parameters, _ = fw.circuit_names(bench_circuit())
+    assert elements["vfarp"] == ["farp", "0", "{vcc-0.25}"]
+    assert elements["xsum"][-7:-5] == ["slp", "sln"]
+    assert parameters["canceller_unity"] == "{unity}"
+    assert parameters["weight0"] == "-6"
+
+
+@pytest.mark.parametrize("garble, complaint", [
+    (lambda text: re.sub(r"\bslp\b", "sump", text), "node slp"),
+    (lambda text: re.sub(r"\bctn\b", "ctlen", text), "node ctn"),
+    (lambda text: re.sub(r"\bvcu3\b", "vcu3x", text), "source vcu3"),
+    (lambda text: re.sub(r"\bfirp\b", "firq", text), "node xcanc.firp"),
+    (lambda text: re.sub(r"^\.param weights_on.*$", "", text, flags=re.M), "parameter weights_on"),
+    (lambda text: re.sub(r"^vfarp\s+farp\s+0", "vfarp farcm farp", text, flags=re.M), "vfarp"),
+    (lambda text: text.replace("canceller_unity = {unity}", "canceller_unity = 18"), "canceller VGA"),
+])
+def test_a_garbled_circuit_is_refused_by_name(garble, complaint):
+    text = flat_circuit()
+    fw.check_circuit(text)
+    with pytest.raises(fw.FitError, match=re.escape(complaint)):
+        fw.check_circuit(garble(text))
+
+
+def test_unreadable_circuits_fail(tmp_path):
+    with pytest.raises(fw.FitError):
+        fw.check_circuit("title\n.include $ROOT/benches/no_such_deck.sp\n", root=tmp_path)
+    (tmp_path / "loop.sp").write_text(".include $ROOT/loop.sp\n")
+    with pytest.raises(fw.FitError):
+        fw.check_circuit("title\n.include $ROOT/loop.sp\n", root=tmp_path)
+    with pytest.raises(fw.FitError):
+        fw.deck_lines("+ farp 0 1\n")
+    with pytest.raises(fw.FitError):
+        fw.check_circuit("title\n")
+    with pytest.raises(fw.FitError):
+        fw.circuit_of("title\nvfarp farp 0 1\n.end\n")
+
+
+# control lines
+
+def test_codes_reach_both_vgas_and_the_signed_tap():
+    assert fw.set_code(fw.CANCELLER_UNITY_SOURCES, 18) == [
+        "alter vcu4 dc = code_high", "alter vcu3 dc = 0", "alter vcu2 dc = 0",
+        "alter vcu1 dc = code_high", "alter vcu0 dc = 0"]
+    assert fw.set_code(fw.WEIGHT1_SOURCES, -5, signed=True) == [
+        "alter vw1s dc = code_high", "alter vw14 dc = 0", "alter vw13 dc = 0", "alter vw12 dc = code_high",
+        "alter vw11 dc = 0", "alter vw10 dc = code_high"]
+    unity = "\n".join(fw.sweep_unity())
+    assert unity.count("alter vu4 dc") == unity.count("alter vcu4 dc") == 32
+
+
+def test_the_far_end_drives_the_victim():
+    unity = fw.sweep_unity()
+    assert unity[:2] == ["alterparam weights_on = 0", "alterparam aggressor_delay_ps = 20000"]
+    assert unity.count("let far_high = far_level + 0.025") == unity.count("let far_low = far_level - 0.025") == 32
+    assert unity.count("alter @vfarp[pulse] = [ $&far_level $&far_high 0.2n 30p 30p 100n 200n ]") == 32
+    assert unity.count("alter @vfarn[pulse] = [ $&far_level $&far_low 0.2n 30p 30p 100n 200n ]") == 32
+    assert "let gain = (out_after - out_before)/(victim_after - victim_before)" in unity
+    peaking = fw.sweep_peaking()
+    assert peaking.count("let far_high = far_level + 0.25") == peaking.count("let far_low = far_level - 0.25") == 4
+    steps = [line for line in peaking if line.startswith("alter @vfar")]
+    assert steps[:2] == ["alter @vfarp[pulse] = [ $&far_level $&far_high 1n 30p 30p 70p 100n ]",
+                         "alter @vfarn[pulse] = [ $&far_level $&far_low 1n 30p 30p 70p 100n ]"]
+
+
+def test_every_analysis_starts_from_the_pseudo_transient():
+    for name, lines in every_run().items():
+        started = False
+        for line in lines:
+            if line == "reset":
+                started = False
+            elif line == fw.sim.START:
+                started = True
+            elif line.split()[0] in ("op", "ac", "tran", "dc"):
+                assert started, (name, line)
+        assert any(line.split()[0] in ("op", "ac", "tran", "dc") for line in lines), name

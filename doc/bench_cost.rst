@@ -11,10 +11,14 @@ the CPU time of the ngspice processes it ran, retries included,
 that of its Verilator build and runs and of the lane, and
 ``benches/offset.py`` and ``benches/logic.py`` those of every simulation
 they ran. The next table gives those figures from one whole ``.ci/run`` on
-a clean clone of commit 552df2a (44.6 minutes of wall time, verdict SIGNOFF
-FAIL on ``next_suppression``). signoff ran up to eight simulations at once
-on the 8-core machine, which a ``make crossed`` run at two simulations
-shared for its first half.
+a clean clone of commit 870549d (52.3 minutes of wall time, verdict SIGNOFF
+OPEN). signoff ran up to eight simulations at once on the 8-core machine,
+which other simulations at two at a time shared for most of the run, so the
+load reached about 9. Each bench took 10 to 30 % more CPU time than in the
+run of commit 552df2a (229.0 CPU minutes), which shared the machine with a
+crossed-corner run for its first half. The block benches did not change
+between the two commits, and the training that the model, lane and logic
+benches run is about 8 % longer.
 
 .. list-table:: CPU minutes of each bench by corner
    :header-rows: 1
@@ -29,85 +33,86 @@ shared for its first half.
      - 0.3
      - 0.3
      - 0.3
-     - 0.9
+     - 0.8
    * - ``channel``
-     - 0.6
-     - 0.6
      - 0.7
-     - 1.9
+     - 0.7
+     - 0.7
+     - 2.1
    * - ``cmos_side``
-     - 3.8
-     - 3.6
-     - 3.7
-     - 11.1
-   * - ``delay``
-     - 4.4
-     - 4.6
-     - 4.6
-     - 13.6
-   * - ``dfe_timing``
-     - 1.8
-     - 1.6
-     - 2.0
-     - 5.4
-   * - ``lane``
-     - 19.0
-     - 18.1
-     - 22.4
-     - 59.5
-   * - ``lane_tt``
-     - 16.9
-     - none, the row is at tt alone
-     - none, the row is at tt alone
-     - 16.9
-   * - ``logic``
-     - 10.8
-     - none, no corner bears on it
-     - none, no corner bears on it
-     - 10.8
-   * - ``model``
-     - 1.2
-     - 1.2
-     - 1.3
-     - 3.7
-   * - ``offset``, 12 samples a corner
-     - 16.8
-     - 17.5
-     - 19.7
-     - 54.0
-   * - ``suppression``
-     - 7.1
-     - 6.8
-     - 7.4
-     - 21.3
-   * - ``vga``
-     - 1.3
-     - 1.7
-     - 1.3
-     - 4.3
-   * - fault ``delay_dac_span_short`` (``suppression``)
-     - 6.8
-     - 6.9
-     - 7.4
-     - 21.1
-   * - fault ``dfe_select_swapped`` (``dfe_timing``)
-     - 1.4
-     - 1.5
-     - 1.6
+     - 4.7
      - 4.5
+     - 4.7
+     - 14.0
+   * - ``delay``
+     - 5.0
+     - 5.4
+     - 5.1
+     - 15.6
+   * - ``dfe_timing``
+     - 1.9
+     - 1.9
+     - 2.1
+     - 5.9
+   * - ``lane``
+     - 21.7
+     - 20.7
+     - 28.0
+     - 70.4
+   * - ``lane_tt``
+     - 20.2
+     - none, the row is at tt alone
+     - none, the row is at tt alone
+     - 20.2
+   * - ``logic``
+     - 13.1
+     - none, no corner bears on it
+     - none, no corner bears on it
+     - 13.1
+   * - ``model``
+     - 1.6
+     - 1.6
+     - 1.6
+     - 4.8
+   * - ``offset``, 12 samples a corner
+     - 20.4
+     - 20.7
+     - 20.2
+     - 61.3
+   * - ``suppression``
+     - 8.6
+     - 8.3
+     - 9.1
+     - 26.0
+   * - ``vga``
+     - 1.8
+     - 2.1
+     - 1.6
+     - 5.4
+   * - fault ``delay_dac_span_short`` (``suppression``)
+     - 9.3
+     - 8.6
+     - 10.0
+     - 27.9
+   * - fault ``dfe_select_swapped`` (``dfe_timing``)
+     - 2.0
+     - 1.9
+     - 2.2
+     - 6.1
    * - Total
      -
      -
      -
-     - 229.0
+     - 273.5
 
-The sum is 229.0 CPU minutes, over the 200 that CI can spend on a
+The sum is 273.5 CPU minutes, over the 200 that CI can spend on a
 2-core machine within its 120 minutes, and the item stands in
 ``signoff/pending`` (``ci_cost``). No bench passed 30 CPU minutes at one
-corner. The three trained lanes, the twelve offset samples at each corner
-and the planted fault's three ``suppression`` runs are most of it. The
-benches that no row reads (``ctle``, ``sumnode``, ``comparator``,
-``canceller``, ``lane_behavioural``, ``extraction``) are not run.
+corner, and the trained lane at fast came nearest at 28.0. The three
+trained lanes, the twelve offset samples at each corner and the planted
+fault's three ``suppression`` runs are most of it. The benches that no row
+reads (``ctle``, ``sumnode``, ``comparator``, ``canceller``,
+``lane_behavioural``, ``extraction``) are not run.
 
 2 Block benches
 ===============

@@ -56,9 +56,13 @@ a configuration in ``corners/`` that adds one corner to
 =========
 
 Every result below is from the schematic, from one ``make crossed`` run on
-23 December 2026 on commit 54ba123, the tree whose circuits the CI run of
-the README uses. Each bench ran as ``signoff sim corners/NAME.toml BENCH
---corner NAME``, and the logs stay in ``build/crossed``. The next table
+23 December 2026 on commit 54ba123, whose circuits are those of the CI run
+of the README. The slicer benches changed after it (their copy of the
+summation node is now written from the netlist that each run composes), so
+``comparator`` and ``dfe_timing`` were run again at every crossing with
+``make crossed`` on commit da9e289, and their rows come from those runs.
+Each bench ran as ``signoff sim corners/NAME.toml BENCH --corner NAME``, and
+the logs stay in ``build/crossed``. The next table
 gives each bench's outcome and its deciding figures.
 
 .. list-table:: Crossed-corner runs
@@ -97,9 +101,9 @@ gives each bench's outcome and its deciding figures.
      - 20.7 GHz, 1.324 V
    * - ``comparator``
      - clock to output 17.6 ps, sensitivity 3.2 mV, input tail loss 12.6 % at the bottom of a 0.6 Vppd swing
-     - failed: the pseudo-transient start failed at 20 and 10 ps steps
+     - 15.1 ps, 0.85 mV, 3.7 %
      - 19.1 ps, 2.9 mV, 3.7 %
-     - 14.9 ps, 1.8 mV, 4.2 %
+     - 14.9 ps, 1.8 mV, 4.1 %
    * - ``dfe_timing``
      - met: loop margin 69.3 ps, setup 116.6 ps, hold 25.7 ps, 0 errors
      - met: 73.1 ps, 114.5 ps, 21.2 ps, 0 errors
@@ -118,7 +122,8 @@ gives each bench's outcome and its deciding figures.
 
 The slicer benches drive the comparators through a copy of the summation
 node, so their input level lies within 4 mV of the ``sumnode`` bench's
-output level at every crossing. The one row missed is
+output level at every crossing. The ``dfe_timing`` runs on commit da9e289
+gave the same figures as those on commit 54ba123 to the digits shown. The one row missed is
 ``bias_mirror_error``, and the comparator input tails lose more than the
 2 % they should keep. Both stand in ``signoff/pending``.
 
@@ -138,7 +143,7 @@ their figures are kept only where the table names them.
      - Fix
    * - ``comparator``
      - The operating point, an 80 ns pseudo-transient at 100 ps steps, failed at ``slow_cold`` and ``fast_hot`` ("timestep too small").
-     - The lane's 15 ns at 20 ps steps. With the comparators behind the summation node's copy the start fails again at ``fast_hot``, at 20 and at 10 ps. Not mended, because no row reads the bench.
+     - The lane's 15 ns at 20 ps steps. With the comparators behind the summation node's first copy the start failed again at ``fast_hot``, at 20 and at 10 ps. With the copy written from the composed netlist (commit da9e289) the bench runs to its end at every crossing, at 448 to 961 CPU seconds a run.
    * - ``cmos_side``
      - The Newton operating point failed with NaN in the bias mirrors at ``slow_cold`` and ``slow_bcs``, and the measurement loops ran on empty vectors until the 30-minute limit.
      - A pseudo-transient operating point at 10 ps steps, and loops bounded by a count.

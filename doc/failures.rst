@@ -873,7 +873,7 @@ level of the summation node at the slow lane codes in the same decks).
      - ``delete all`` comes before ``save``.
    * - comparator bench
      - With the summation node's copy in the deck, the 20 ps pseudo-transient start of one of the later runs hit NaN in the bias block's self-heating nodes at slow and at ``fast_hot``, and the runner ran the whole deck again at 10 ps (1060 CPU seconds at slow, where one pass takes about 300). At ``fast_hot`` the 10 ps start failed too, and the run passed its 30-minute limit at 5 ps.
-     - Not mended in the deck. The bench has no row, so CI does not run it.
+     - Not mended in the deck. The bench has no row, so CI does not run it. With the copy written from the composed netlist, ``make crossed`` runs of the bench on commit da9e289 reached their end at every crossing, ``fast_hot`` included.
    * - comparator bench
      - A measure of the data's second crossing at the source failed, because the source starts at balance and its first transition is not counted as a crossing.
      - Both the source and the pins are read at their first falling crossing after 100 ps.

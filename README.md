@@ -31,11 +31,12 @@ aggressor data ─ buffer ─ 28 tuned delay cells ─ tap0 ─ tap cell ─ tap
 ## 2 Results
 
 The figures below come from `signoff run signoff/vanext.toml` in the whole
-CI run of commit 26a3a88 on a clean clone recorded in `doc/bench_cost.rst`
+CI run of commit 870549d on a clean clone recorded in `doc/bench_cost.rst`
 (benches at the typical, slow and fast corners, schematics with estimated
 wire loads; nothing is extracted yet). The run ended SIGNOFF OPEN: every
-failing row stands in `signoff/pending`. Each figure is the worst over the
-corners that its row names, with the corner in brackets.
+failing row stands in `signoff/pending`, and both planted faults were
+caught. Each figure is the worst over the corners that its row names, with
+the corner in brackets.
 
 | Row | Limit | Figure | Bench | Source | State |
 |---|---|---|---|---|---|
@@ -43,30 +44,31 @@ corners that its row names, with the corner in brackets.
 | `next_at_pad` | at least 80 mVppd | 93.4 mVppd (fast) | `channel` | schematic | met |
 | `lane_tt_errors` | 0 bits | 0 of 256 (tt) | `lane_tt` | schematic | met |
 | `lane_tt_bits` | at least 256 bits | 256 bits (tt) | `lane_tt` | schematic | met |
-| `lane_errors` | 0 bits | 0 of 256 at each corner, each lane at its 4 ps step with no retry | `lane` | schematic | met |
+| `lane_errors` | 0 bits | 0 of 256 at each corner | `lane` | schematic | met |
 | `lane_bits` | at least 256 bits | 256 bits | `lane` | schematic | met |
-| `eye_inner` | at least 40 mVppd | 264.7 mVppd (slow); 259.9 at tt and 265.1 at fast, not judged | `lane` | schematic | met |
-| `model_agreement` | at most 20 % | 4.58 % (fast); 0.21 at tt, 2.47 at slow | `lane` | model against schematic | met |
-| `energy` | at most 22 pJ/bit | 21.74 pJ/bit (tt) | `lane` | schematic | met |
-| `next_suppression` | at least 12 dB | 13.34 dB (tt); 13.62 at slow, 14.61 at fast | `suppression` | schematic, the model's codes | met |
-| `slicer_offset` | at most 8 mV | 4.63 mV (tt); 4.09 at slow, 3.48 at fast, worst of 12 samples of five comparators behind the summation node | `offset` | schematic, kit mismatch | met |
-| `delay_range` | at least 100 ps | 130.0 ps (slow) | `delay` | schematic | met |
+| `eye_inner` | at least 40 mVppd | 310.3 mVppd (slow); 244.4 at tt and 265.2 at fast, not judged | `lane` | schematic | met |
+| `model_agreement` | at most 20 % | 10.72 % (slow); 8.21 at tt, 1.87 at fast | `lane` | model against schematic | met |
+| `energy` | at most 22 pJ/bit | 21.75 pJ/bit (tt) | `lane` | schematic | met |
+| `next_suppression` | at least 12 dB | 12.94 dB (slow); 14.71 at tt, 14.02 at fast | `suppression` | schematic, the model's codes | met |
+| `slicer_offset` | at most 8 mV | 6.75 mV (tt); 6.10 at slow, 4.15 at fast, worst of 12 samples of five comparators behind the summation node | `offset` | schematic, kit mismatch | met |
+| `delay_range` | at least 100 ps | 129.9 ps (slow) | `delay` | schematic | met |
 | `delay_step` | at most 8 ps | 2.32 ps (fast) | `delay` | schematic | met |
-| `training_time` | at most 1000 us | 758.7 us (tt) | `model` | model | met |
-| `eye_width` | at least 0.25 UI | 0.66 UI (slow), an estimate at 1e-12 with 1 mV rms noise and 1 ps rms jitter | `model` | model | met |
+| `training_time` | at most 1000 us | 822.0 us (tt) | `model` | model | met |
+| `eye_width` | at least 0.25 UI | 0.65 UI (slow), an estimate at 1e-12 with 1 mV rms noise and 1 ps rms jitter | `model` | model | met |
 | `logic_cases` | at least 8 | 63 | `logic` | model | met |
 | `reset_unknowns` | 0 outputs | 0 | `logic` | Icarus | met |
-| `logic_failures` | 0 | 39 of 63 cases miss (training cases at eight seeds judged within 1 dB of the integer optimum) | `logic` | model | pending |
+| `logic_failures` | 0 | 40 of 63 cases miss (training cases at eight seeds judged within 1 dB of the integer optimum) | `logic` | model | pending |
 | flow rows | | not measured | `flow` | | pending: flow not built |
 
 `next_at_pad` and `next_suppression` are measured with an aggressor of 1.0
 Vppd open circuit through 50 Ohm per side with linear 30 ps edges (0 to
 100 %, 18 ps from 20 to 80 %), and with codes trained on its NEXT. With 30 ps
-from 20 to 80 % the same codes give less than 12 dB.
+from 20 to 80 % the codes of an earlier tree gave less than 12 dB, and the
+codes of this tree were not run with those edges.
 
 The stretch rows are printed and gate nothing: `energy_stretch` (14 pJ/bit)
-is missed at 21.74 pJ/bit and `next_suppression_stretch` (20 dB) at
-13.34 dB.
+is missed at 21.75 pJ/bit and `next_suppression_stretch` (20 dB) at
+12.94 dB.
 
 The `model` and `lane` benches read the parameter file of their corner from
 `model/corners`, which `make model-params` wrote from extraction runs of
@@ -87,11 +89,11 @@ rows do not judge (run: `lane_tt` at tt in the whole CI run recorded in
 
 | Figure | Value | Note |
 |---|---|---|
-| `eye_inner_mv` | 319.4 mVppd | inner eye at the slicer input with h1 applied, over the compared bits |
-| `energy_pj_per_bit` | 21.71 pJ/bit | every supply from pad to 32-bit word |
-| `current_drift_pct` | 0.21 % | worst static supply group, first against last quarter of the compared words |
-| `bias_drift_pct` | 0.016 % | worst bias line, the same quarters |
-| `cpu_s`, `cpu_s_per_bit` | 1183 s, 4.62 s/bit | CPU time of the ngspice run (parse, operating point, transient of 352 bits) in the CI run on eight cores at a load of about 6; the aim is about 12 minutes (720 s) |
+| `eye_inner_mv` | 321.3 mVppd | inner eye at the slicer input with h1 applied, over the compared bits |
+| `energy_pj_per_bit` | 21.73 pJ/bit | every supply from pad to 32-bit word |
+| `current_drift_pct` | 0.27 % | worst static supply group, first against last quarter of the compared words |
+| `bias_drift_pct` | 0.024 % | worst bias line, the same quarters |
+| `cpu_s`, `cpu_s_per_bit` | 1209 s, 4.72 s/bit | CPU time of the ngspice run (parse, operating point, transient of 352 bits) in the CI run on eight cores at a load of up to about 9; the aim is about 12 minutes (720 s) |
 
 The project adds its own rows for the block figures that the review findings
 rest on. The next table gives them from the same run, worst over the three
@@ -99,33 +101,31 @@ corners.
 
 | Row | Limit | Figure | Bench | Source | State |
 |---|---|---|---|---|---|
-| `vga_compression` | at least 0.6 Vppd | 0.780 Vppd (fast) | `vga` | schematic | met |
-| `dfe_loop_margin` | at least 0 ps | 63.7 ps (slow) | `dfe_timing` | schematic | met |
-| `dfe_setup_margin` | at least 0 ps | 112.9 ps (fast) | `dfe_timing` | schematic | met |
+| `vga_compression` | at least 0.6 Vppd | 0.760 Vppd (fast) | `vga` | schematic | met |
+| `dfe_loop_margin` | at least 0 ps | 63.1 ps (slow) | `dfe_timing` | schematic | met |
+| `dfe_setup_margin` | at least 0 ps | 112.8 ps (fast) | `dfe_timing` | schematic | met |
 | `dfe_hold_margin` | at least 0 ps | 18.3 ps (fast) | `dfe_timing` | schematic | met |
-| `dfe_demux_errors` | 0 bits | 0 of 40 or 48, every four-bit history | `dfe_timing` | schematic | met |
+| `dfe_demux_errors` | 0 bits | 0, every four-bit history | `dfe_timing` | schematic | met |
 | `converter_duty_min`, `converter_duty_max` | 45 to 55 % | 50.0 to 52.3 % | `cmos_side` | schematic | met |
-| `word_and_monitor_errors` | 0 bits | 0 of 576 | `cmos_side` | schematic | met |
-| `delay_spread` | at most 6 ps | 1.65 ps (slow) | `delay` | schematic | met |
-| `tap_edge_spread` | at most 3 ps | 2.00 ps (slow) | `delay` | schematic | met |
-| `monitor_delay_range` | at least 100 ps | 107.0 ps (slow) | `delay` | schematic | met |
-| `bias_settle` | at most 10 ns | 7.79 ns (fast) | `bias` | schematic | met |
-| `bias_mirror_error` | at most 2 % | 1.12 % (fast) | `bias` | schematic | met |
+| `word_and_monitor_errors` | 0 bits | 0 | `cmos_side` | schematic | met |
+| `delay_spread` | at most 6 ps | 1.64 ps (slow) | `delay` | schematic | met |
+| `tap_edge_spread` | at most 3 ps | 1.97 ps (slow) | `delay` | schematic | met |
+| `monitor_delay_range` | at least 100 ps | 117.7 ps (slow) | `delay` | schematic | met |
+| `bias_settle` | at most 10 ns | 8.09 ns (fast) | `bias` | schematic | met |
+| `bias_mirror_error` | at most 2 % | 17.37 % (slow); 6.89 at tt, 11.84 at fast, worst over every tail kind | `bias` | schematic | pending |
 | `calibration_failures` | 0 samples | 0 of 12 at each corner, slicers behind the summation node | `offset` | schematic, kit mismatch | met |
-| `canceller_model_error` | at most 2 dB | 4.20 dB (fast); 1.15 at tt, 3.62 at slow | `suppression` | model against schematic | pending |
-| `emulation_offset` | at most 2 ps | 2.18 ps (tt); 0.28 at slow, 0.34 at fast | `suppression` | schematic | pending |
+| `canceller_model_error` | at most 2 dB | 5.10 dB (fast); 2.98 at tt, 2.57 at slow, the model below the transistors | `suppression` | model against schematic | pending |
+| `emulation_offset` | at most 2 ps | 0.92 ps (slow); 0.39 at tt, 0.80 at fast | `suppression` | schematic | met |
 
-The figures above are those of commit 26a3a88. The later tree changes the
-bias block and bench, the monitor delay, the summation node's wire
-estimates and the slicer benches. In its whole CI run (commit 552df2a,
-schematic) `next_suppression` fell to 7.58 and 3.94 dB at tt and slow,
-because the training chose poor delay codes, and `bias_mirror_error`
-missed at every corner once it covered every tail kind. Both are in
-`doc/failures.rst`, and the CPU time of that run is in
-`doc/bench_cost.rst`.
+The training's delay search scores each candidate with the monitor
+threshold dithered about the data level, as the adaptation does, and scores
+its fine pass over four times the samples. The earlier search lost
+`next_suppression` at tt and slow on this tree's parameter files
+(`doc/failures.rst`), and the comparison over model seeds is in
+`doc/logic.rst`.
 
 The 28-cell alignment line and its three-stage tap cells are described in
-`doc/delay_line.rst`. Their tap spacing is 24.9, 31.0 and 20.8 ps at
+`doc/delay_line.rst`. Their tap spacing is 24.7, 31.0 and 20.7 ps at
 typical, slow and fast (`tap_spacing_ps` of the extraction runs behind
 `model/corners`, schematic). The crossed corners of
 the specification's ranges are recorded in `doc/crossed_corners.rst`,

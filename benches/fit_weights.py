@@ -451,6 +451,19 @@ def set_code(sources, code, signed=False):
     return lines
 
 
+def far_end_step(step, pulse):
+    """Both far-end sources step by step volts from their own DC levels, in opposite directions.
+
+    pulse holds the delay, edges, width and period of the pulse source.
+    """
+    lines = []
+    for name, sign, target in zip(FAR_END, ("+", "-"), ("far_high", "far_low")):
+        lines += [f"let far_level = @{name}[dc]",
+                  f"let {target} = far_level {sign} {step:g}",
+                  f"alter @{name}[pulse] = [ $&far_level $&{target} {pulse} ]"]
+    return lines
+
+
 def sweep_unity():
     """Victim VGA gain near signal frequencies against its code, canceller VGA alike.
 
@@ -462,16 +475,10 @@ def sweep_unity():
     conductances stayed in it (0.45 at code 18 at tt, where the DC slope is
     1.02), and a DC slope reads a few percent high from the self-heating.
     """
-    positive, negative = FAR_END
     lines = ["alterparam weights_on = 0", "alterparam aggressor_delay_ps = 20000", *RESTART]
     for code in range(32):
-        lines += set_code(UNITY_SOURCES, code) + set_code(CANCELLER_UNITY_SOURCES, code) + [
-            f"let far_level = @{positive}[dc]",
-            f"let far_high = far_level + {UNITY_STEP:g}",
-            f"alter @{positive}[pulse] = [ $&far_level $&far_high 0.2n 30p 30p 100n 200n ]",
-            f"let far_level = @{negative}[dc]",
-            f"let far_low = far_level - {UNITY_STEP:g}",
-            f"alter @{negative}[pulse] = [ $&far_level $&far_low 0.2n 30p 30p 100n 200n ]",
+        lines += set_code(UNITY_SOURCES, code) + set_code(CANCELLER_UNITY_SOURCES, code)
+        lines += far_end_step(UNITY_STEP, "0.2n 30p 30p 100n 200n") + [
             "tran 1p 2.6n 0 2p",
             f"let out = {difference(SUM_OUTPUT)}",
             f"let victim = {difference(CTLE_OUTPUT)}",
@@ -524,17 +531,11 @@ def sweep_peaking():
     Each far-end source steps 0.25 V away from its own DC level, the two in
     opposite directions, for a pulse of 0.5 V differential at the far end.
     """
-    positive, negative = FAR_END
     lines = ["alterparam weights_on = 0", "alterparam tx_latency_ps = 20000"]
     for code in range(4):
-        lines += [f"alterparam peaking = {code}", *RESTART,
-                  f"let far_level = @{positive}[dc]",
-                  "let far_high = far_level + 0.25",
-                  f"alter @{positive}[pulse] = [ $&far_level $&far_high 1n 30p 30p 70p 100n ]",
-                  f"let far_level = @{negative}[dc]",
-                  "let far_low = far_level - 0.25",
-                  f"alter @{negative}[pulse] = [ $&far_level $&far_low 1n 30p 30p 70p 100n ]",
-                  "tran 1p 4n 0 2p", f"let out = {difference(SUM_OUTPUT)}", f"wrdata pulse{code}.dat out"]
+        lines += [f"alterparam peaking = {code}", *RESTART]
+        lines += far_end_step(0.25, "1n 30p 30p 70p 100n")
+        lines += ["tran 1p 4n 0 2p", f"let out = {difference(SUM_OUTPUT)}", f"wrdata pulse{code}.dat out"]
     return lines
 
 

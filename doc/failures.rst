@@ -810,6 +810,51 @@ decks with the drain levels printed.
      - With the new ``vcas`` the comparator deck's Newton operating point at tt and 100 C received NaN in the HBT self-heating, and its gmin, source and transient fallbacks failed, so ``make model-params`` wrote no hot parameter file. A pseudo-transient of 15 or 60 ns failed the same way.
      - The deck starts Newton from a node set of ``vcas`` at 1.4 V and the slicer line at 0.55 V, which gives the same figures as a run that converges without it.
 
+Tails against their diodes, second attempt
+==========================================
+
+A second attempt gave the bias block a latch cascode line and DAC lines
+and the converter a new return reference, with every deck rewired to the new
+ports. These notes come from ``signoff sim`` runs of ``bias`` at the three
+locked and the four crossed corners on 23 December 2026 on that design, from
+``signoff sim`` runs of ``lane_tt``, ``dfe_timing``, ``cmos_side``,
+``comparator``, ``vga``, ``sumnode``, ``delay`` and ``suppression`` at tt on
+it, and from operating points of copies of its decks. The figures are from
+the schematic. The design is not in this tree, because its model parameter
+files could not all be written (last row).
+
+.. list-table:: Tails against their diodes, second attempt
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - latch tails
+     - A line whose diode drain follows the latch node cannot be fed from vdd: the node sits 0.8 to 0.94 V up, and a diode held there needs its gate shifted up again, above the 1.14 V of vdd at slow.
+     - An NMOS cascode of 12 um a tail finger at 0.18 um (gate on ``vcasn``) holds each latch tail's drain at the cascoded tails' level, and at ``slow_cold`` runs in triode 60 to 83 mV under the latch node. ``vcasn`` is a cascode diode over a unit diode, fed 0.8 mA from the PMOS mirror and about 0.23 mA from vcc through a resistor, with a MIM split to vcc that lands it at power-up. Latch tails lie within 1 % of the cascoded tails at every corner (2.2 % below the reference at slow).
+   * - latch tails
+     - Cascodes of 2 to 10 um a finger at 0.18 or 0.25 um left the latch tails 1.0 to 2.4 % under the cascoded tails at ``slow_cold``, where the latch node has 45 to 75 mV over the diode. A ``vcasn`` stack fed from vcc alone moved with its resistor's quarter spread and put ``fast_hot`` and ``slow_cold`` about 1 % off.
+     - Not kept; the 12 um cascode and the mirror share above.
+   * - DAC units
+     - DAC lines of their own geometry first missed ``bias_settle``, at 10 to 17 ns. The long narrow units have little gm for their current, so each line decays for 4 to 5 ns after its boost, and where a plain boost stops moved by about 45 mV between a hot slow die and a cold fast one.
+     - Each DAC line's boost is a switched PMOS source on ``pboost``, a diode node at pgate's density, so its current follows the reference. The threshold line's sense takes 37 units against a 32 uA copy. Every line settles within 9.4 ns at the locked corners, 9.85 ns at ``fast_hot`` and 10.05 ns at ``fast_wcs``, where ``bias_settle`` misses at that crossing by 0.05 ns. A threshold diode at 1.2 mA in place of 0.9 mA settled later at slow (10.9 ns) and was not kept.
+   * - DAC units
+     - The threshold and trim units' drains sit under their switches, and a plain diode of their geometry left them 1.4 to 2.0 % under the cascoded tails at slow.
+     - Each of those diodes carries a switch replica at half the switches' density, which puts them within 0.7 % of the cascoded tails.
+   * - weight DAC units
+     - The weight units' drains sit at vdd less the switch's Vgs, 150 mV under to 160 mV over their diode's drain over the corners, and the units run 3.1 % under and 3.1 % over the reference at slow and fast. Nothing in series with the diode can raise its drain, and a replica stack from the PMOS copy lacks the headroom at fast.
+     - Open. A slow trim loop on the weight lines would be needed.
+   * - converter
+     - The return reference's drain is its PMOS diode's gate, 0.34 V at slow against 0.63 V on the line, so it ran 9.6 % low.
+     - A small amplifier drives the PMOS mirror's gate so that the reference finger's drain sits at the line's level, and the tail takes its gate from a finger under a replica of half the input pair, so tail and return stay matched. The return reference lies within 1.75 % of the reference (1.36 % from the cascoded tails at ``slow_cold``). Each converter draws about 44 uA more from vdd. ``cmos_side`` is met at tt, slow and fast with duty 48.9 to 51.2 %.
+   * - bias
+     - The common error of the group lines stays: 1.4 % under iref at slow and 0.9 % over at fast. A loop that compares a replica diode with the reference (a Wilson loop with a landing diode, or an amplifier on pgate) brought the group diodes within 0.25 % in operating points, but settled in 13 ns at slow or 4.9 to 14 ns over the corners.
+     - Open. The cascoded tails still lie up to 3.3 % from the reference at slow, and ``bias_mirror_error`` stays in ``signoff/pending``.
+   * - extraction
+     - With the new lines the comparator deck's operating point at tt and 100 C failed (NaN in the HBT self-heating, then "timestep too small"). A node set that holds every start-up boost off and sets ``vcasn`` and the DAC lines near their levels mended it, with the same records at 27 C as the run without it. The gain deck at fast then failed one of its operating points after 31 CPU minutes (gmin and source stepping and the pseudo-transient all failed, with the trouble at the ``vcas`` stack's npn), so ``make model-params`` wrote no fast parameter file.
+     - Not mended. The design stays out of this tree until every parameter file can be written from it. On it, ``lane_tt`` at tt had 0 errors in 256 bits at 21.84 pJ/bit, ``dfe_timing`` at tt a loop margin of 70.4 ps, ``cmos_side`` at tt, slow and fast met every row, and ``suppression`` at tt gave 14.87 dB with the first cut of the DAC lines.
+
 Deck runner and waveform reader
 ===============================
 
